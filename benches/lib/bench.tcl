@@ -1,0 +1,128 @@
+# bench.tcl -- shared plumbing for the project's ngspice benches.
+#
+# A bench is a plain ngspice deck that starts with
+#     .include header.spice     (kit models of the corner, .temp, .param vdd)
+#     .include cells.spice      (leaf cells, netlisted from xschem, and the hand-SPICE levels)
+# This file writes those two files and a .spiceinit into a run folder and runs ngspice there.
+# Under `signoff` the header and the leaf netlist come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST;
+# run by hand, they are made here from the corner table of the specification (section 2).
+
+namespace eval bench {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable pdk  $::env(PDK_ROOT)/ihp-sg13g2
+    # corner -> {process vdd temp passives}; the specification's corner table
+    variable corners {
+        tt   {tt 1.20  27 typ}
+        slow {ss 1.14 105 wcs}
+        fast {ff 1.26 -40 bcs}
+    }
+}
+
+proc bench::die {msg} {
+    puts stderr "bench: $msg"
+    exit 1
+}
+
+proc bench::slurp {path} {
+    if {![file readable $path]} { bench::die "missing file $path" }
+    set f [open $path]; set t [read $f]; close $f
+    return $t
+}
+
+proc bench::spit {path text} {
+    set f [open $path w]; puts -nonewline $f $text; close $f
+}
+
+# The corner in force: SIGNOFF_CORNER under signoff, else the argument (default tt).
+proc bench::corner {{fallback tt}} {
+    if {[info exists ::env(SIGNOFF_CORNER)]} { return $::env(SIGNOFF_CORNER) }
+    return $fallback
+}
+
+proc bench::vdd {corner} {
+    variable corners
+    if {[info exists ::env(SIGNOFF_VDD)]} { return $::env(SIGNOFF_VDD) }
+    return [lindex [dict get $corners $corner] 1]
+}
+
+# Header text for a corner, in the form signoff writes it.
+proc bench::header_text {corner {mismatch 0}} {
+    variable corners
+    variable pdk
+    if {[info exists ::env(SIGNOFF_HEADER)]} { return [bench::slurp $::env(SIGNOFF_HEADER)] }
+    if {![dict exists $corners $corner]} { bench::die "unknown corner $corner" }
+    lassign [dict get $corners $corner] proc vdd temp pas
+    set m [expr {$mismatch ? "_mismatch" : ""}]
+    set dio [dict get {tt tt ss ss ff ff} $proc]
+    set t "* $corner (made by benches/lib/bench.tcl)\n"
+    append t ".lib $pdk/libs.tech/ngspice/models/cornerMOSlv.lib mos_${proc}$m\n"
+    append t ".lib $pdk/libs.tech/ngspice/models/cornerMOShv.lib mos_${proc}$m\n"
+    append t ".lib $pdk/libs.tech/ngspice/models/cornerRES.lib res_${pas}$m\n"
+    append t ".lib $pdk/libs.tech/ngspice/models/cornerCAP.lib cap_${pas}$m\n"
+    append t ".lib $pdk/libs.tech/ngspice/models/cornerHBT.lib hbt_${pas}$m\n"
+    append t ".lib $pdk/libs.tech/ngspice/models/cornerDIO.lib dio_$dio\n"
+    append t ".option seed=1\n.temp $temp\n.param vdd=$vdd\n"
+    return $t
+}
+
+# Leaf netlists (xschem, via make) + kit standard cells + hand-SPICE levels.
+proc bench::cells_text {} {
+    variable root
+    variable pdk
+    if {[info exists ::env(SIGNOFF_NETLIST)]} {
+        set t [bench::slurp $::env(SIGNOFF_NETLIST)]
+    } else {
+        set t "* leaf cells from build/netlist (make netlist)\n"
+        set leaves [lsort [glob -nocomplain $root/build/netlist/*.spice]]
+        if {![llength $leaves]} { bench::die "no leaf netlists: run make netlist" }
+        foreach f $leaves { append t [bench::slurp $f] "\n" }
+    }
+    append t "\n* kit standard cells (the PFD's flip-flops)\n"
+    append t ".include $pdk/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n"
+    append t "\n* hand-SPICE levels\n"
+    foreach f [lsort [glob -nocomplain $root/spice/*.spice]] {
+        append t ".include $f\n"
+    }
+    return $t
+}
+
+# Make a run folder ready: header.spice, cells.spice, .spiceinit.
+proc bench::prepare {rundir corner {mismatch 0}} {
+    variable pdk
+    file mkdir $rundir
+    bench::spit $rundir/header.spice [bench::header_text $corner $mismatch]
+    bench::spit $rundir/cells.spice  [bench::cells_text]
+    set init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+    foreach o {psp103 psp103_nqs r3_cmc mosvar} {
+        append init "osdi $pdk/libs.tech/ngspice/osdi/$o.osdi\n"
+    }
+    bench::spit $rundir/.spiceinit $init
+}
+
+# Copy a deck into the run folder (substituting @KEY@ from a dict) and run it.
+# Returns the log text; a simulation error or a missing measure in `need` ends the bench.
+proc bench::run {rundir deck {subst {}} {need {}}} {
+    set text [bench::slurp $deck]
+    dict for {k v} $subst { set text [string map [list @$k@ $v] $text] }
+    set name [file tail $deck]
+    bench::spit $rundir/$name $text
+    set here [pwd]
+    cd $rundir
+    set rc [catch {exec ngspice -b $name >& [file rootname $name].log} err]
+    cd $here
+    set log [bench::slurp $rundir/[file rootname $name].log]
+    if {[regexp -line {^(.*(Error|error:|ERROR|aborted|Timestep too small).*)$} $log -> line]} {
+        bench::die "$deck: $line (see $rundir/[file rootname $name].log)"
+    }
+    if {$rc} { bench::die "$deck: ngspice failed: $err" }
+    foreach m $need {
+        if {[bench::meas $log $m] eq ""} { bench::die "$deck: measure $m missing" }
+    }
+    return $log
+}
+
+# Value of "name = number" in an ngspice log ("" if absent or failed).
+proc bench::meas {log name} {
+    if {[regexp -line -nocase "^\\s*$name\\s*=\\s*(\[-+0-9.eE\]+)" $log -> v]} { return $v }
+    return ""
+}

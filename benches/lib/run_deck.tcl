@@ -1,0 +1,12 @@
+# run_deck.tcl DECK ?CORNER? ?RUNDIR? -- run one block bench deck by hand at one corner.
+# Prints the deck's "name = value" lines. Exit 1 on a simulation error.
+source [file join [file dirname [info script]] bench.tcl]
+lassign $argv deck corner rundir
+if {$deck eq ""} { bench::die "usage: tclsh benches/lib/run_deck.tcl DECK ?CORNER? ?RUNDIR?" }
+if {$corner eq ""} { set corner tt }
+if {$rundir eq ""} { set rundir build/runs/[file rootname [file tail $deck]]/$corner }
+bench::prepare $rundir $corner
+set log [bench::run $rundir $deck]
+foreach line [split $log \n] {
+    if {[regexp {^\s*[A-Za-z_][A-Za-z0-9_]*\s*=\s*[-+0-9.eE]+\s*$} $line]} { puts [string trim $line] }
+}
