@@ -126,3 +126,64 @@ proc bench::meas {log name} {
     if {[regexp -line -nocase "^\\s*$name\\s*=\\s*(\[-+0-9.eE\]+)" $log -> v]} { return $v }
     return ""
 }
+
+# The behavioural divider's state table (spice/behav/divider.spice): 32 states, inputs P[3:0].
+proc bench::divider_state {rundir} {
+    set t "* divider.state: modulus counter for spice/behav/divider.spice (written by bench.tcl)\n"
+    for {set s 0} {$s < 32} {incr s} {
+        set raw [expr {$s < 8}]
+        set ret [expr {$s >= 1 && $s <= 8}]
+        for {set p 0} {$p < 16} {incr p} {
+            set nxt [expr {$s + 1 >= 16 + $p ? 0 : $s + 1}]
+            set bits [join [split [format %04b $p] ""] " "]
+            if {$p == 0} {
+                append t "$s ${raw}s ${ret}s $bits -> $nxt\n"
+            } else {
+                append t "        $bits -> $nxt\n"
+            }
+        }
+    }
+    bench::spit $rundir/divider.state $t
+}
+
+# Swap blocks for their behavioural twins (spice/behav/NAME.spice) in a prepared run folder:
+# the leaf's .subckt or the level's .include leaves cells.spice, the twin's .include comes in.
+proc bench::use_twins {rundir names} {
+    variable root
+    set out {}
+    set skip 0
+    foreach line [split [bench::slurp $rundir/cells.spice] \n] {
+        set w [string tolower [lindex [regexp -inline {^\S+\s+(\S+)} $line] 1]]
+        if {[regexp -nocase {^\.subckt\s} $line] && $w in $names} { set skip 1 }
+        if {!$skip} {
+            set drop 0
+            foreach n $names {
+                if {[regexp -nocase "^\\.include .*/spice/$n\\.spice$" $line]} { set drop 1 }
+            }
+            if {$drop} { lappend out "* [file tail $line]: behavioural twin below" } else { lappend out $line }
+        }
+        if {$skip && [regexp -nocase {^\.ends} $line]} { set skip 0 }
+    }
+    foreach n $names {
+        set twin $root/spice/behav/$n.spice
+        if {![file exists $twin]} { bench::die "no behavioural twin $twin" }
+        lappend out ".include $twin"
+        if {$n eq "divider"} { bench::divider_state $rundir }
+    }
+    bench::spit $rundir/cells.spice [join $out \n]\n
+}
+
+# Compile the logic (rtl/) for ngspice's d_cosim with Icarus into the run folder; returns the
+# deck lines of the co-simulated instance: inputs {rst_n ref fdiv_raw}, outputs
+# {steer c[5:0] p[3:0]} (rtl/cosim/pll_logic_cosim.sv). The divider's P timing is P_LATENCY.
+proc bench::build_logic {rundir nint frac {pnc 1} {platency 0}} {
+    variable root
+    set srcs [list $root/rtl/cosim/pll_logic_cosim.sv $root/rtl/mash111.sv $root/rtl/pnc.sv]
+    if {[catch {exec iverilog -g2012 -Ppll_logic_cosim.P_LATENCY=$platency \
+            -o $rundir/logic.vvp {*}$srcs 2>@1} err]} {
+        bench::die "iverilog: $err"
+    }
+    set m ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"logic.vvp\" \"+nint=$nint\" \"+frac=$frac\" \"+pnc_en=$pnc\" \"+dither=1\"\]\n"
+    append m "Alogic \[d_rst d_ref d_fdiv\] \[d_steer d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_p3 d_p2 d_p1 d_p0\] logic"
+    return $m
+}

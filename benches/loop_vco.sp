@@ -1,0 +1,27 @@
+* loop_vco -- the loop bench's own oscillator measurement: frequency at a few (band, tune) points
+* with the real CML buffer on the tank. benches/loop.tcl fills the control block, one group a point.
+.include header.spice
+.include cells.spice
+
+Vdd  vdd 0 {vdd}
+* 50 uA references for the core and the buffer (ib0, ib1 of the bias block)
+Ib0  vdd ib0 dc 50u
+Ib1  vdd ib1 dc 50u
+Vt   vt  0 0.575
+Vb3  b3  0 0
+Vb2  b2  0 0
+Vb1  b1  0 0
+Vb0  b0  0 0
+Xvco vdd 0 tp tn vt vt b3 b2 b1 b0 ib0 vco
+Xcoil tp tn 0 coil_pi
+Xbuf vdd 0 tp tn ckp ckn ib1 vcobuf
+* the buffer's load in the pll: divider stage 1, retimer and ckout inputs, wire
+Cckp ckp 0 40f
+Cckn ckn 0 40f
+Ikick tp tn pulse(0 1m 0.1n 20p 20p 0.2n)
+.options method=trap
+
+.control
+@POINTS@
+.endc
+.end

@@ -70,10 +70,11 @@ into the run folder. Supplies are `{vdd}`; nothing else in a deck names a corner
 | dac_bit | vdd vss d win sa sb outa outb vbn | sinks m·Iu (Iu = 12.5 µA at unity trim) from the steered output while d and win are high |
 | dac_trim | vdd vss t6 t5 t4 t3 t2 t1 t0 iin vbn | vbn sets Iu = 12.5 µA × (0.5 + 1.5·t/127) |
 | lf_half | in vt vss | series 2R ≈ 9.4 kΩ + C1/2 ≈ 33 pF, C2/2 ≈ 1.7 pF, R3/C3 pole ≈ 33 MHz; in = pump node, vt = to the varactor |
-| lf | outa outb vta vtb force vmid vss | two lf_half, DM leak τ ≈ 0.2 µs, force = 1 ties both to vmid |
+| lf | outa outb vta vtb force vmid vss vdd | two lf_half, DM leak τ ≈ 0.2 µs, force = 1 ties both to vmid (vdd for the switches' drivers) |
 | cmp | vdd vss inp inn clk q | samples inp − inn on clk↑ (the logic drives clk = not ref, i.e. ref↓), q = 1 when inp > inn |
 | bias | vdd vss pd ib0 … ib11 ibp0 | see above |
 | ckout | vdd vss ip in ck | CML → CMOS into the ADC clock tree (250 fF) |
+| pll | vdd vss ref pd force vmid b3 b2 b1 b0 t6 t5 t4 t3 t2 t1 t0 p3 p2 p1 p0 c5 c4 c3 c2 c1 c0 steer fdiv_raw q ckout tp tn vta vtb | the whole analog top; the coil (coil_pi on tp, tn) and the logic stay outside |
 | pump | vdd vss ref up upb dn dnb c5 c4 c3 c2 c1 c0 steer t6 t5 t4 t3 t2 t1 t0 force vmid clk_cmp vta vtb q ibp ibn ib_win ib_trim | cp + six dac_bit + dac_trim + dacwin + lf + cmp, and the inverter that makes sa/sb from steer |
 
 ## Timing contract (one reference cycle)
