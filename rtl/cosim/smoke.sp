@@ -1,0 +1,56 @@
+* smoke -- pll_logic_cosim in ngspice's d_cosim (Icarus, ivlng): do the outputs move?
+* Plain ngspice, no kit. Run from the folder that holds pll_logic_cosim.vvp:
+*   iverilog -g2012 -o pll_logic_cosim.vvp rtl/cosim/pll_logic_cosim.sv rtl/mash111.sv rtl/pnc.sv
+*   ngspice -b smoke.sp          (.spiceinit there: set num_threads=1)
+* fdiv_raw: a 150.6 MHz pulse (a free-running divider near lock), ref: 150 MHz, rst_n
+* released at 20 ns. 2 us: about 300 fdiv cycles.
+
+.param vdd=1.2 tref=6.6667n tdiv=6.64n
+
+vref  ref      0 pulse(0 {vdd} 0    30p 30p {tref/2-30p} {tref})
+vdiv  fdiv_raw 0 pulse(0 {vdd} 1n   30p 30p 1.5n        {tdiv})
+vrst  rst_n    0 pwl(0 0 20n 0 20.03n {vdd})
+
+* analog -> digital: threshold vdd/2, 1 ps delays (the bridge's default is 1 ns)
+.model a2d adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
+aa2d [rst_n ref fdiv_raw] [d_rst_n d_ref d_fdiv_raw] a2d
+
+* the logic: one input vector {rst_n, ref, fdiv_raw}, one output vector {steer, c[5:0], p[3:0]}
+.model logic d_cosim simulation="ivlng" sim_args=["pll_logic_cosim.vvp" "+N=24.6173" "+pnc_en=1" "+dither=1"]
+alogic [d_rst_n d_ref d_fdiv_raw] [d_steer d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_p3 d_p2 d_p1 d_p0] logic
+
+* digital -> analog: 0 / 1.2 V, 30 ps edges
+.model d2a dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 input_load=1f t_rise=30p t_fall=30p)
+ad2a [d_steer d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_p3 d_p2 d_p1 d_p0]
++    [steer c5 c4 c3 c2 c1 c0 p3 p2 p1 p0] d2a
+rl1 steer 0 100k
+rl2 c0 0 100k
+rl3 p0 0 100k
+rl4 c5 0 100k
+rl5 p3 0 100k
+
+.tran 10p 2u
+
+.control
+set num_threads=1
+run
+* count the level changes of p0 and c0 after the reset (t > 40 ns)
+let t = time
+let nt = length(t)
+foreach sig p0 c0 steer
+  let b = v($sig) gt 0.6
+  let db = abs(b[1,nt-1] - b[0,nt-2])
+  let tm = t[1,nt-1] gt 40n
+  let n_$sig = mean(db * tm) * length(db)
+end
+print n_p0 n_c0 n_steer
+meas tran c5_avg avg v(c5) from=40n to=2u
+meas tran p3_avg avg v(p3) from=40n to=2u
+meas tran steer_avg avg v(steer) from=40n to=2u
+if n_p0 > 20 & n_c0 > 20
+  echo "smoke: outputs move: PASS"
+else
+  echo "smoke: outputs stuck: FAIL"
+end
+.endc
+.end

@@ -1,0 +1,86 @@
+// mash111 -- MASH 1-1-1 sigma-delta modulator, 20 bits, fdiv domain.
+//
+// N = nint + frac/2^20 (24.0 ... 25.2). x = frac + d, d = one pseudo-random LSB from a
+// 17-bit LFSR (x^17 + x^14 + 1, fixed seed) added at the first accumulator's carry-in,
+// so that the frac spurs of simple fractions break up (mean of d: 1/2 LSB, 2^-21).
+//
+// Pipelined for the 5.0 ns fdiv cycle (modulus 21 at 3.75 GHz is 5.6 ns): one 20-bit
+// adder a stage, a register between the accumulators. With E_k the accumulator
+// residues (normalized by 2^20) and C_k the carries:
+//   C1 = X - (1 - z^-1) E1
+//   C2 = z^-1 E1 - (1 - z^-1) E2
+//   C3 = z^-1 E2 - (1 - z^-1) E3
+//   Y  = z^-2 C1 + z^-1 (1 - z^-1) C2 + (1 - z^-1)^2 C3 = z^-2 X - (1 - z^-1)^3 E3
+// so y in {-3 ... +4} and the running sum of (y - x) is -(e3[n] - 2 e3[n-1] + e3[n-2]),
+// the quantization phase that the pnc computes from e3_o (architecture, section 1; DR7).
+//
+// Outputs y_o, nint_o and e3_o are registered and aligned: y_o[n] = x[n - LAT_X] - D^3 e3_o[n]
+// (D the first difference, x counted in clock edges); d_o is the dither bit inside that x.
+// nint_o travels with it, so the modulus is nint_o + y_o.
+// The channel word (nint, frac) is held by the instantiating level (it enters the fdiv
+// domain through a toggle handshake there).
+module mash111 #(
+  parameter int          W    = 20,
+  parameter logic [16:0] SEED = 17'h1ACE5
+) (
+  input  logic         clk,        // fdiv_raw rising edge
+  input  logic         rst_n,      // asynchronous, active low
+  input  logic [4:0]   nint,       // 24 or 25
+  input  logic [W-1:0] frac,
+  input  logic         dither_en,
+  output logic signed [3:0] y_o,   // -3 ... +4
+  output logic [4:0]   nint_o,     // nint aligned with y_o
+  output logic [W-1:0] e3_o,       // third residue aligned with y_o
+  output logic         d_o         // dither bit that y_o carries (for the bench's sum)
+);
+  // y_o after clock edge t + LAT_X carries the channel word sampled at edge t.
+  localparam int LAT_X = 3;
+
+  logic [16:0]  lfsr;
+  logic         d;
+  logic [W-1:0] acc1, acc2, acc3;
+  logic         c1, c2, c3;
+  logic         c1_d1, c1_d2, c2_d1, c2_d2, c3_d1, c3_d2;
+  logic [4:0]   nint_p [0:3];
+  logic         d_p    [0:3];
+
+  assign d = dither_en & lfsr[0];
+
+  // Stage 1: acc1 <- acc1 + frac + d (d as carry-in, the sum fits 21 bits).
+  // Stage 2, 3: acc_k <- acc_k + acc_(k-1) of the previous cycle.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      lfsr  <= SEED;
+      acc1  <= '0; acc2 <= '0; acc3 <= '0;
+      c1    <= 1'b0; c2 <= 1'b0; c3 <= 1'b0;
+      c1_d1 <= 1'b0; c1_d2 <= 1'b0;
+      c2_d1 <= 1'b0; c2_d2 <= 1'b0;
+      c3_d1 <= 1'b0; c3_d2 <= 1'b0;
+      y_o   <= '0;
+      e3_o  <= '0;
+      for (int i = 0; i < 4; i++) begin
+        nint_p[i] <= 5'd24; d_p[i] <= 1'b0;
+      end
+    end else begin
+      lfsr         <= {lfsr[15:0], lfsr[16] ^ lfsr[13]};
+      {c1, acc1}   <= {1'b0, acc1} + {1'b0, frac} + {{W{1'b0}}, d};
+      {c2, acc2}   <= {1'b0, acc2} + {1'b0, acc1};
+      {c3, acc3}   <= {1'b0, acc3} + {1'b0, acc2};
+      c1_d1 <= c1;    c1_d2 <= c1_d1;
+      c2_d1 <= c2;    c2_d2 <= c2_d1;
+      c3_d1 <= c3;    c3_d2 <= c3_d1;
+      // y = z^-2 c1 + z^-1 (1 - z^-1) c2 + (1 - z^-1)^2 c3, registered.
+      y_o   <= $signed({3'b000, c1_d2}) + $signed({3'b000, c2_d1}) - $signed({3'b000, c2_d2})
+             + $signed({3'b000, c3})    - $signed({2'b00, c3_d1, 1'b0}) + $signed({3'b000, c3_d2});
+      e3_o  <= acc3;   // e3 of the c3 that y_o takes now
+      // The channel word and the dither bit travel with the carry they make.
+      nint_p[0] <= nint;  d_p[0] <= d;
+      for (int i = 1; i < 4; i++) begin
+        nint_p[i] <= nint_p[i-1]; d_p[i] <= d_p[i-1];
+      end
+    end
+  end
+
+  assign nint_o = nint_p[3];
+  assign d_o    = d_p[3];
+endmodule
