@@ -1,0 +1,28 @@
+* lf -- split loop filter: two lf_half, the DM leak between them, the force-to-vmid switches.
+* Ports: outa outb vta vtb force vmid vss vdd (vdd added as the last port: the force switches'
+* inverter needs a supply).
+* CM (both halves in parallel): R 4.7k, C1 66 pF, C2 3.4 pF, R3/C3 pole 33 MHz.
+* DM: the leak Rl between the pump nodes. DM half circuit at a pump node: Rl/2 to the virtual
+* ground in parallel with C2/2 and (2R + C1/2). Its slow pole is
+*   tau_dm = 2R*C1/2 + (Rl/2)*(C1/2 + C2/2 + C3/2) = 9.4k*33p + 5.70k*35.1p = 0.31 + 0.20 = 0.51 us.
+* The 0.2 us of the leak term is the plan's value; the 2R*C1/2 = 0.31 us term cannot be removed
+* from outside lf_half (the leak reaches C1/2 only through 2R). Rl/2 = 5.70k also sets the DM
+* gain: the mean DM current I_dm gives vta - vtb = I_dm * Rl (0.57 mV per 1 % gain error).
+.subckt lf outa outb vta vtb force vmid vss vdd
+* half A: pump node outa, varactor A on vta
+Xa outa vta vss lf_half
+* half B: pump node outb, varactor B on vtb
+Xb outb vtb vss lf_half
+* DM leak, rppd w=1u l=44.1u = 11.4k (257 ohm/um + 70 ohm heads): Rl/2 * 35.1 pF = 0.20 us
+XRl outa outb vss rppd w=1e-6 l=44.1e-6 m=1 b=0
+* force inverter: forceb for the PMOS of the transmission gates; minimum size, slow edges are fine
+XMfp forceb force vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMfn forceb force vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+* transmission gates pump node -> vmid: w=4u keeps Ron (about 1.5k at vmid 0.575 V, slow) small
+* against 2R = 9.4k, so force settles with about (2R + Ron)*C1/2 = 0.36 us; l=0.2u cuts the off
+* leakage into the pump nodes (a mismatch of it is a DM offset through Rl/2)
+XMna outa force vmid vss sg13_lv_nmos w=4u l=0.2u ng=2 m=1
+XMpa outa forceb vmid vdd sg13_lv_pmos w=4u l=0.2u ng=2 m=1
+XMnb outb force vmid vss sg13_lv_nmos w=4u l=0.2u ng=2 m=1
+XMpb outb forceb vmid vdd sg13_lv_pmos w=4u l=0.2u ng=2 m=1
+.ends lf

@@ -1,0 +1,48 @@
+* pump -- split charge pump, 6-bit DAC, its window and trim, the split loop filter, the comparator.
+* Ports as docs/interfaces.md; the pll drives clk_cmp with not ref, force/vmid from the logic and bias.
+* Wire loads: Cwire_* = 0.2 fF/um of planned route (until drawn).
+.subckt pump vdd vss ref up upb dn dnb c5 c4 c3 c2 c1 c0 steer t6 t5 t4 t3 t2 t1 t0 force vmid
++ clk_cmp vta vtb q ibp ibn ib_win ib_trim
+* steering: sa = steer, sb = not steer; both rebuilt by kit inverters (x4) so the logic's steer
+* line sees one gate and the 64 steered cells get sharp, equal edges
+Xsb sb steer vdd vss sg13g2_inv_4
+Xsa sa sb vdd vss sg13g2_inv_4
+* split cascode pump: 400 uA UP (and the PFD reset's short DN) into outa when sa, outb when sb
+Xcp vdd vss up upb dn dnb sa sb outa outb ibp ibn cp
+* DAC window: win high for Tw (about 0.72 ns) from ref rise
+Xwin vdd vss ref ib_win win dacwin
+* DAC unit bias: vbn sets Iu = 12.5 uA x (0.5 + 1.5 t/127)
+Xtrim vdd vss t6 t5 t4 t3 t2 t1 t0 ib_trim vbn dac_trim
+* six binary DAC bits, c0 = LSB; weight m = 1 .. 32 units of Iu; mid code 32 sinks Icp during Tw
+Xd5 vdd vss c5 win sa sb outa outb vbn dac_bit m=32
+Xd4 vdd vss c4 win sa sb outa outb vbn dac_bit m=16
+Xd3 vdd vss c3 win sa sb outa outb vbn dac_bit m=8
+Xd2 vdd vss c2 win sa sb outa outb vbn dac_bit m=4
+Xd1 vdd vss c1 win sa sb outa outb vbn dac_bit m=2
+Xd0 vdd vss c0 win sa sb outa outb vbn dac_bit m=1
+* split loop filter with the DM leak and the force-to-vmid switches (vdd is its last port)
+Xlf outa outb vta vtb force vmid vss vdd lf
+* comparator on vta - vtb, sampled on clk_cmp rise (ref fall): q = 1 when vta > vtb
+Xcmp vdd vss vta vtb clk_cmp q cmp
+* wire loads (planned routes)
+* pump nodes: cp and the 6 DAC bits to the filter halves, 150 um each
+Cwire_outa outa vss 30f
+Cwire_outb outb vss 30f
+* tune lines to the comparator, 100 um each (the varactor routes belong to the pll level)
+Cwire_vta vta vss 20f
+Cwire_vtb vtb vss 20f
+* code lines from the logic edge to the DAC bits, 100 um each
+Cwire_c5 c5 vss 20f
+Cwire_c4 c4 vss 20f
+Cwire_c3 c3 vss 20f
+Cwire_c2 c2 vss 20f
+Cwire_c1 c1 vss 20f
+Cwire_c0 c0 vss 20f
+* window line: dacwin to the six bits, 200 um
+Cwire_win win vss 40f
+* steer lines sa/sb: to the pump cascode muxes and the six bits, 200 um each
+Cwire_sa sa vss 40f
+Cwire_sb sb vss 40f
+* DAC bias line vbn: dac_trim to the six bits, 150 um
+Cwire_vbn vbn vss 30f
+.ends pump
