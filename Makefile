@@ -16,3 +16,29 @@ build/netlist/%.spice: xschem/%.sch benches/lib/netlist.tcl
 
 clean:
 	rm -rf build
+
+# --- the main job: the vco and loop benches at tt, the results table, the plots ---
+.PHONY: runs results plots
+all: runs results plots
+runs: build/runs/vco-tt.out build/runs/loop-tt.out
+
+build/runs/vco-tt.out: $(NETS) benches/vco.tcl benches/vco_tune.sp spice/vco.spice spice/coil_pi.spice
+	@mkdir -p build/runs
+	$(TCLSH) benches/vco.tcl tt > $@.tmp && mv $@.tmp $@
+
+build/runs/loop-tt.out: $(NETS) benches/loop.tcl benches/loop.sp $(wildcard spice/*.spice) $(wildcard rtl/*.sv)
+	@mkdir -p build/runs
+	$(TCLSH) benches/loop.tcl tt > $@.tmp && mv $@.tmp $@
+
+results: runs
+	$(TCLSH) benches/lib/results.tcl build/runs/vco-tt.out build/runs/loop-tt.out
+
+plots: runs
+	python3 model/plots.py build/runs/vco/tt/vco_table.txt build/runs/loop/tt/tune.txt docs/img
+
+# --- the tests: own tests, the sign-off, the pending list ---
+test: netlist
+	$(TCLSH) tests/run.tcl
+	signoff run signoff/bombus_tone.toml
+	@echo "--- signoff/pending: what is not met or not built yet ---"
+	@cat signoff/pending

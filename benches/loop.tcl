@@ -16,14 +16,16 @@
 # Under signoff: $SIGNOFF_DIR, $SIGNOFF_HEADER, $SIGNOFF_NETLIST. By hand:
 #    tclsh benches/loop.tcl ?corner?        (run folder build/runs/loop/CORNER)
 # By hand only: LOOP_TWINS="vco pfd ..." swaps blocks for their behavioural twins (spice/behav/),
-# LOOP_TSTOP sets the run length.
+# LOOP_TSTOP sets the run length, LOOP_DIR the run folder.
 
 source [file join [file dirname [info script]] lib bench.tcl]
 source [file join [file dirname [info script]] lib phase.tcl]
 
 set corner [bench::corner [lindex $argv 0]]
 set by_hand [expr {![info exists ::env(SIGNOFF_DIR)]}]
-set rundir [file normalize [expr {$by_hand ? "build/runs/loop/$corner" : $::env(SIGNOFF_DIR)}]]
+set rundir [expr {$by_hand ? "build/runs/loop/$corner" : $::env(SIGNOFF_DIR)}]
+if {$by_hand && [info exists ::env(LOOP_DIR)]} { set rundir $::env(LOOP_DIR) }
+set rundir [file normalize $rundir]
 set vdd [bench::vdd $corner]
 set t_start [clock seconds]
 

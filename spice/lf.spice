@@ -2,19 +2,19 @@
 * Ports: outa outb vta vtb force vmid vss vdd (vdd added as the last port: the force switches'
 * inverter needs a supply).
 * CM (both halves in parallel): R 4.7k, C1 66 pF, C2 3.4 pF, R3/C3 pole 33 MHz.
-* DM: the leak Rl between the pump nodes. DM half circuit at a pump node: Rl/2 to the virtual
-* ground in parallel with C2/2 and (2R + C1/2). Its slow pole is
-*   tau_dm = 2R*C1/2 + (Rl/2)*(C1/2 + C2/2 + C3/2) = 9.4k*33p + 5.70k*35.1p = 0.31 + 0.20 = 0.51 us.
-* The 0.2 us of the leak term is the plan's value; the 2R*C1/2 = 0.31 us term cannot be removed
-* from outside lf_half (the leak reaches C1/2 only through 2R). Rl/2 = 5.70k also sets the DM
-* gain: the mean DM current I_dm gives vta - vtb = I_dm * Rl (0.57 mV per 1 % gain error).
+* DM: the leak Rl between the two halves' C1/2 top plates (lf_half port c1). DM half circuit at a
+* C1 plate: Rl/2 to the virtual ground, C1/2 in parallel with (2R + C2/2 + C3/2); its slow pole is
+*   tau_dm = (Rl/2)*(C1/2 + C2/2 + C3/2) = 5.70k*35.1p = 0.20 us      (the plan's value)
+* A leak between the pump nodes instead would add 2R*C1/2 = 0.31 us (0.51 us in all: the first cut).
+* Rl/2 = 5.70k also sets the DM gain: the mean DM current I_dm gives vta - vtb = I_dm * Rl
+* (0.57 mV per 1 % gain error).
 .subckt lf outa outb vta vtb force vmid vss vdd
 * half A: pump node outa, varactor A on vta
-Xa outa vta vss lf_half
+Xa outa vta vss c1a lf_half
 * half B: pump node outb, varactor B on vtb
-Xb outb vtb vss lf_half
-* DM leak, rppd w=1u l=44.1u = 11.4k (257 ohm/um + 70 ohm heads): Rl/2 * 35.1 pF = 0.20 us
-XRl outa outb vss rppd w=1e-6 l=44.1e-6 m=1 b=0
+Xb outb vtb vss c1b lf_half
+* DM leak across the C1 plates, rppd w=1u l=44.1u = 11.4k (257 ohm/um + 70 ohm heads): Rl/2 * 35.1 pF = 0.20 us
+XRl c1a c1b vss rppd w=1e-6 l=44.1e-6 m=1 b=0
 * force inverter: forceb for the PMOS of the transmission gates; minimum size, slow edges are fine
 XMfp forceb force vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMfn forceb force vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1

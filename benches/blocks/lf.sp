@@ -10,7 +10,7 @@ Vmid vmid 0 {vmidv}
 Vlo lo 0 0
 
 * 1) one half alone: AC current into its pump node (1 G to vmid only sets the DC point)
-Xh hin hvt 0 lf_half
+Xh hin hvt 0 hc1 lf_half
 Rbh hin vmid 1G
 Ih 0 hin dc 0 ac 1
 
@@ -31,7 +31,7 @@ Idb dinb 0 pulse(0 10u 10n 1n 1n 100n 1)
 * 4) force: halves start at 0.30 V and vdd-0.35 V, force rises at 0.2 us and falls at 4 us
 Xf fina finb fvta fvtb fforce vmid 0 vdd lf
 Vf fforce 0 pulse(0 {vdd} 0.2u 0.1n 0.1n 3.8u 100u)
-.ic v(fina)=0.30 v(xf.xa.n1)=0.30 v(fvta)=0.30 v(finb)={vdd-0.35} v(xf.xb.n1)={vdd-0.35} v(fvtb)={vdd-0.35}
+.ic v(fina)=0.30 v(xf.c1a)=0.30 v(fvta)=0.30 v(finb)={vdd-0.35} v(xf.c1b)={vdd-0.35} v(fvtb)={vdd-0.35}
 
 .control
 ac dec 50 1k 1g

@@ -69,7 +69,7 @@ into the run folder. Supplies are `{vdd}`; nothing else in a deck names a corner
 | cp | vdd vss up upb dn dnb sa sb outa outb ibp ibn | Icp = 400 µA; sa = 1 sends the pulse to outa, sb = 1 to outb (sb = not sa) |
 | dac_bit | vdd vss d win sa sb outa outb vbn | sinks m·Iu (Iu = 12.5 µA at unity trim) from the steered output while d and win are high |
 | dac_trim | vdd vss t6 t5 t4 t3 t2 t1 t0 iin vbn | vbn sets Iu = 12.5 µA × (0.5 + 1.5·t/127) |
-| lf_half | in vt vss | series 2R ≈ 9.4 kΩ + C1/2 ≈ 33 pF, C2/2 ≈ 1.7 pF, R3/C3 pole ≈ 33 MHz; in = pump node, vt = to the varactor |
+| lf_half | in vt vss c1 | series 2R ≈ 9.4 kΩ + C1/2 ≈ 33 pF, C2/2 ≈ 1.7 pF, R3/C3 pole ≈ 33 MHz; in = pump node, vt = to the varactor, c1 = the C1/2 top plate (for the DM leak) |
 | lf | outa outb vta vtb force vmid vss vdd | two lf_half, DM leak τ ≈ 0.2 µs, force = 1 ties both to vmid (vdd for the switches' drivers) |
 | cmp | vdd vss inp inn clk q | samples inp − inn on clk↑ (the logic drives clk = not ref, i.e. ref↓), q = 1 when inp > inn |
 | bias | vdd vss pd ib0 … ib11 ibp0 | see above |
