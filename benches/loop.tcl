@@ -6,8 +6,9 @@
 #      pump charge (benches/loop_pump.sp).
 #   3. Logic: rtl/ compiled with Icarus for d_cosim.
 #   4. The loop (benches/loop.sp): band and trim preset, tune forced to the measured voltage and
-#      released, PNC on. A short first run finds the first retimed divider edge after the
-#      release; the reference is then placed 2.67 VCO periods ahead of it (the offset lock of the
+#      released, PNC on. Two short runs first: one measures the oscillator inside the loop
+#      while the tune is forced and corrects the preset; one finds the first retimed divider
+#      edge after the release. The reference is placed 2.67 VCO periods ahead of it (the offset lock of the
 #      architecture, section 1), so that the loop starts near its locked phase. One extra
 #      reference edge at 50 ps, before the divider's first edge, starts the PFD ref-first.
 #   5. Figures: phase_error_ps (largest output phase error against the ideal N*fref phase over
@@ -39,7 +40,7 @@ set fout [expr {$N * $fref}]
 set tvco [expr {1.0 / $fout}]
 
 # --- run length (simulated time, a count): settle, then the last 1 us is judged ---
-set tstop 2.0e-6
+set tstop 1.6e-6
 if {$by_hand && [info exists ::env(LOOP_TSTOP)]} { set tstop $::env(LOOP_TSTOP) }
 set twin [expr {$tstop - 1.0e-6}]
 set tforce 60e-9
@@ -141,10 +142,25 @@ set cosim [bench::build_logic $rundir $nint $frac]
 proc loop_sub {tref0 tstop} {
     global vdd tforce vpre twin cosim band trim
     return [list VDD $vdd VTH [expr {$vdd/2}] TREF0 $tref0 TFORCE $tforce VPRE $vpre TRST 1n \
-        TSTOP $tstop TMAX 5p TWIN [expr {min($twin, $tstop/2)}] COSIM $cosim \
+        TSTOP $tstop TMAX 10p TWIN [expr {min($twin, $tstop/2)}] COSIM $cosim \
         {*}[bits B $band 4 $vdd] {*}[bits T $trim 7 $vdd]]
 }
-set log [bench::run $rundir benches/loop.sp [loop_sub 1n [expr {$tforce + 15e-9}]] {tdiv}]
+# first short run: the oscillator's frequency inside the loop while the tune is forced (the
+# buffer, divider and bias of the loop load it, not the preset bench's), and the tune preset
+# corrected by it; second short run: the first retimed divider edge after the release
+set tpre [expr {$tforce + 15e-9}]
+bench::run $rundir benches/loop.sp [loop_sub 1n $tpre] {tdiv}
+set xs [phase::crossings $rundir/tank.txt 20e-9 $tforce]
+if {[llength $xs] < 50} { bench::die "loop: the oscillator did not run in the first short run" }
+set f_in [expr {([llength $xs] - 1) / ([lindex $xs end] - [lindex $xs 0])}]
+# the divider must divide by the channel's N on average; a miscounting divider cannot lock
+set fdiv_in [bench::meas [bench::slurp $rundir/loop.log] fdiv_mean]
+set n_in [expr {$f_in / $fdiv_in}]
+puts "loop: the divider divides by [format %.3f $n_in] on average (N = [format %.4f $N]) while the tune is forced"
+if {abs($n_in - $N) > 1.5} { bench::die "loop: the divider divides by $n_in, not $N: the loop cannot lock" }
+set vpre [expr {$vpre + ($fout - $f_in) / $kvco}]
+puts "loop: in the loop at the preset the oscillator runs at [format %.5f [expr {$f_in/1e9}]] GHz; tune preset now [format %.4f $vpre] V"
+set log [bench::run $rundir benches/loop.sp [loop_sub 1n $tpre] {tdiv}]
 set tdiv [bench::meas $log tdiv]
 set tref0 [expr {$tdiv - 2.67 * $tvco}]
 set tref0 [expr {$tref0 - floor(($tref0 - 1.0e-9) / $tref) * $tref}]
