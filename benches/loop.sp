@@ -45,9 +45,10 @@ Alog_out [d_steer d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_p3 d_p2 d_p1 d_p0]
 + [steer c5 c4 c3 c2 c1 c0 p3 p2 p1 p0] log_out
 .model log_out dac_bridge(out_low=0 out_high=@VDD@ out_undef=@VTH@ t_rise=30e-12 t_fall=30e-12)
 
-* trap; reltol 3e-3 and a 10 ps step limit still give about 52 time points a VCO period on
-* average (the truncation-error control sets them), and cut the run by about a quarter
-.options method=trap reltol=3e-3
+* trap; a 10 ps step limit and loose tolerances (reltol 1e-2, abstol 1 nA, vntol 0.1 mV)
+* give about 27 time points a VCO period and half the Newton iterations of the defaults: the
+* loop's figures are timings that the loop itself holds, judged against 20 ps
+.options method=trap reltol=1e-2 abstol=1e-9 vntol=1e-4
 .save v(tp) v(tn) v(vta) v(vtb) i(vdd) v(xpll.fdiv)
 .tran 5p @TSTOP@ 0 @TMAX@
 
@@ -59,7 +60,7 @@ let vcm = 0.5*(v(vta) + v(vtb))
 let vdm = v(vta) - v(vtb)
 wrdata tune.txt vcm vdm
 meas tran tdiv when v(xpll.fdiv)=@VTH@ rise=1 from=@TFORCE@
-meas tran tdiv_a when v(xpll.fdiv)=@VTH@ rise=1 from=20n
+meas tran tdiv_a when v(xpll.fdiv)=@VTH@ rise=1 from=40n
 meas tran tdiv_b when v(xpll.fdiv)=@VTH@ rise=6 from=20n
 let fdiv_mean = 5/(tdiv_b - tdiv_a)
 echo "fdiv_mean = $&fdiv_mean"

@@ -40,10 +40,10 @@ set fout [expr {$N * $fref}]
 set tvco [expr {1.0 / $fout}]
 
 # --- run length (simulated time, a count): settle, then the last 1 us is judged ---
-set tstop 1.6e-6
+set tstop 1.5e-6
 if {$by_hand && [info exists ::env(LOOP_TSTOP)]} { set tstop $::env(LOOP_TSTOP) }
 set twin [expr {$tstop - 1.0e-6}]
-set tforce 60e-9
+set tforce 150e-9
 
 bench::prepare $rundir $corner
 set twins {}
@@ -145,12 +145,13 @@ proc loop_sub {tref0 tstop} {
         TSTOP $tstop TMAX 10p TWIN [expr {min($twin, $tstop/2)}] COSIM $cosim \
         {*}[bits B $band 4 $vdd] {*}[bits T $trim 7 $vdd]]
 }
-# first short run: the oscillator's frequency inside the loop while the tune is forced (the
-# buffer, divider and bias of the loop load it, not the preset bench's), and the tune preset
-# corrected by it; second short run: the first retimed divider edge after the release
+# first short run: the oscillator's frequency inside the loop while the tune is forced, over the
+# last 60 ns of the force (the bias has started, the swing has settled; the buffer, divider and
+# bias of the loop load the tank, not the preset bench's), and the tune preset corrected by it;
+# second short run: the first retimed divider edge after the release
 set tpre [expr {$tforce + 15e-9}]
 bench::run $rundir benches/loop.sp [loop_sub 1n $tpre] {tdiv}
-set xs [phase::crossings $rundir/tank.txt 20e-9 $tforce]
+set xs [phase::crossings $rundir/tank.txt [expr {$tforce - 60e-9}] $tforce]
 if {[llength $xs] < 50} { bench::die "loop: the oscillator did not run in the first short run" }
 set f_in [expr {([llength $xs] - 1) / ([lindex $xs end] - [lindex $xs 0])}]
 # the divider must divide by the channel's N on average; a miscounting divider cannot lock

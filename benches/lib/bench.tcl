@@ -132,7 +132,7 @@ proc bench::divider_state {rundir} {
     set t "* divider.state: modulus counter for spice/behav/divider.spice (written by bench.tcl)\n"
     for {set s 0} {$s < 32} {incr s} {
         set raw [expr {$s < 8}]
-        set ret [expr {$s >= 1 && $s <= 8}]
+        set ret [expr {$s >= 13 && $s <= 20}]
         for {set p 0} {$p < 16} {incr p} {
             set nxt [expr {$s + 1 >= 16 + $p ? 0 : $s + 1}]
             set bits [join [split [format %04b $p] ""] " "]

@@ -1,9 +1,11 @@
-# run_deck.tcl DECK ?CORNER? ?RUNDIR? -- run one block bench deck by hand at one corner.
+# run_deck.tcl DECK ?CORNER? ?RUNDIR? -- run one block bench deck at one corner.
 # Prints the deck's "name = value" lines. Exit 1 on a simulation error.
+# Under signoff (a command bench) the corner and the run folder are signoff's.
 source [file join [file dirname [info script]] bench.tcl]
 lassign $argv deck corner rundir
 if {$deck eq ""} { bench::die "usage: tclsh benches/lib/run_deck.tcl DECK ?CORNER? ?RUNDIR?" }
-if {$corner eq ""} { set corner tt }
+set corner [bench::corner [expr {$corner eq "" ? "tt" : $corner}]]
+if {[info exists ::env(SIGNOFF_DIR)]} { set rundir $::env(SIGNOFF_DIR) }
 if {$rundir eq ""} { set rundir build/runs/[file rootname [file tail $deck]]/$corner }
 bench::prepare $rundir $corner
 set log [bench::run $rundir $deck]

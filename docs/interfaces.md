@@ -39,8 +39,8 @@ into the run folder. Supplies are `{vdd}`; nothing else in a deck names a corner
 |---|---|
 | ib0 | vco_core ibias (tail, mirrored up to 3–4 mA) |
 | ib1 | vcobuf ibias |
-| ib2, ib3, ib4 | div23_cml stages 1, 2, 3 |
-| ib5 | cml2cmos, stage 3 → 4 |
+| ib2, ib3, ib4 | the divider's CML cells (joined inside the divider: stage 1 three units, stage 2 one unit) |
+| ib5 | cml2cmos, stage 2 → 3 |
 | ib6 | retimer |
 | ib7 | cml2cmos, retimer → PFD |
 | ib8 | cp ibn |
@@ -59,11 +59,11 @@ into the run folder. Supplies are `{vdd}`; nothing else in a deck names a corner
 | vco_var | tp tn vt vss | sg13_lv_nmos rfmode=1, gates on the tank, source/drain on vt |
 | vco | vdd vss tp tn vta vtb b3 b2 b1 b0 ibias | band code B = b[3:0]; B = 0 is the highest band |
 | vcobuf | vdd vss tp tn op on ibias | CML buffer, tank → divider, retimer, ckout |
-| div23_cml | vdd vss ckp ckn mip min p op on mop mon ibias | 2/3 cell; p = 1 (CMOS) divides by 3 when the modulus input mi is active (mip high) |
+| div23_cml | vdd vss ckp ckn mip min p op on mop mon ibias | 2/3 cell, a 0.6 mA unit (stage 1: three in parallel, stage 2: one); p = 1 (CMOS) divides by 3 when the modulus input is active; the logic inputs are single-ended against the cell's own mid-swing, so min carries not-mi (CML or CMOS) and mip is unused |
 | cml2cmos | vdd vss ip in o ibias | CML pair in, CMOS out (o high when ip > in) |
 | div23_cmos | vdd vss ck mi p o mo | static CMOS 2/3 cell, stage 4 |
-| retimer | vdd vss d ckp ckn op on ibias | CML flip-flop on the VCO clock; d is CMOS |
-| divider | vdd vss ckp ckn p3 p2 p1 p0 fdiv fdiv_raw ib_s1 ib_s2 ib_s3 ib_c2c ib_rt ib_c2c2 | modulus 16 + P; fdiv_raw = stage-4 output (clocks the logic), fdiv = retimed, CMOS, to the PFD |
+| retimer | vdd vss d ckp ckn op on ibias | CML flip-flop on ckp rising; d single-ended, CMOS or one side of a CML pair (the divider feeds it stage 2's mo and clocks it with ckn) |
+| divider | vdd vss ckp ckn p3 p2 p1 p0 fdiv fdiv_raw ib_s1 ib_s2 ib_s3 ib_c2c ib_rt ib_c2c2 | modulus 16 + P: stages 1–2 CML, 3–4 CMOS; fdiv_raw = stage-4 output (clocks the logic); fdiv = stage 2's mo retimed on the VCO clock (13.5 VCO periods after the launching edge of fdiv_raw), CMOS, to the PFD. A P presented after fdiv_raw↑ k sets the period from edge k to edge k+1 (the logic's P_LATENCY = 0) |
 | pfd | vdd vss ref div up upb dn dnb | two sg13g2_dfrbp_1 and a NAND reset with ≈ 150 ps delay |
 | dacwin | vdd vss ref ib win | win high for Tw ≈ 0.72 ns from ref↑ |
 | cp | vdd vss up upb dn dnb sa sb outa outb ibp ibn | Icp = 400 µA; sa = 1 sends the pulse to outa, sb = 1 to outb (sb = not sa) |
