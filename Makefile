@@ -34,6 +34,7 @@ results: runs
 	$(TCLSH) benches/lib/results.tcl build/runs/vco-tt.out build/runs/loop-tt.out
 
 plots: runs
+	python3 -c "import numpy, matplotlib" || { echo "plots: pip install -r model/requirements.txt"; exit 1; }
 	python3 model/plots.py build/runs/vco/tt/vco_table.txt build/runs/loop/tt/tune.txt docs/img
 
 # --- the tests: own tests, the sign-off, the pending list ---

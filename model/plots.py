@@ -1,6 +1,6 @@
 """Plots of the main job (make plots): the oscillator's tuning curves and the loop's lock transient.
 
-    python3 model/plots.py VCO_TABLE TUNE_DATA OUTDIR
+    python3 model/plots.py VCO_TABLE TUNE_DATA OUTDIR [LOCK_TITLE]
 
 VCO_TABLE: the vco bench's vco_table.txt (band, vt in V, f in GHz), one line a point.
 TUNE_DATA: the loop bench's tune.txt (ngspice wrdata: time, vcm, time, vdm).
@@ -30,7 +30,7 @@ def tuning(table, out):
     fig.savefig(out)
 
 
-def lock(tune, out):
+def lock(tune, out, title="loop bench, tt: tune common and differential mode"):
     d = np.loadtxt(tune)
     t, vcm, vdm = d[:, 0], d[:, 1], d[:, 3]
     step = max(1, len(t) // 4000)
@@ -40,7 +40,7 @@ def lock(tune, out):
     ax[1].plot(t[::step] * 1e6, vdm[::step] * 1e3, lw=0.8, color="C1")
     ax[1].set_ylabel("vta-vtb (mV)")
     ax[1].set_xlabel("time (us)")
-    ax[0].set_title("loop bench, tt: tune common and differential mode", fontsize=9)
+    ax[0].set_title(title, fontsize=9)
     fig.tight_layout()
     fig.savefig(out)
 
@@ -48,4 +48,7 @@ def lock(tune, out):
 if __name__ == "__main__":
     table, tune, outdir = sys.argv[1:4]
     tuning(table, f"{outdir}/tuning.png")
-    lock(tune, f"{outdir}/lock.png")
+    if len(sys.argv) > 4:
+        lock(tune, f"{outdir}/lock.png", sys.argv[4])
+    else:
+        lock(tune, f"{outdir}/lock.png")

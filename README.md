@@ -27,7 +27,50 @@ Every figure names the run that printed it. Runs: **vco** = `tclsh benches/vco.t
 `tclsh benches/lib/run_deck.tcl benches/blocks/NAME.sp CORNER`, **rtl** = `tclsh rtl/tb/run.tcl`.
 The generated table of the last `make` is docs/results.md.
 
-RESULTS_TABLE
+**State.** Every block is a first-cut transistor circuit, benched at tt, slow and fast; the
+logic's modulator and noise-cancellation path are RTL with their bench. The whole transistor
+loop has not yet run to the end in CI: it needs about 2.5 h of ngspice a corner (about 930 PSP
+devices at 3.7 GHz), against the architecture's budget of 20 minutes, and its bench is bounded to
+30 minutes in CI, so the rows `locks`, `locks_typical` and `power` stay in signoff/pending. The
+model, the pump bench, the rest of the logic, the flow and the layout are not built yet (the
+pending list names each).
+
+| what | tt | slow | fast | limit | run |
+|---|---|---|---|---|---|
+| lowest band, lowest frequency (GHz) | 3.4667 | 3.3927 | 3.5215 | ≤ 3.60 | vco bench (`tclsh benches/vco.tcl CORNER`) |
+| highest band, highest frequency (GHz) | 3.8806 | 3.8625 | 3.8909 | ≥ 3.78 | vco bench |
+| smallest band overlap (band steps) | 1.764 | 2.451 | 1.359 | ≥ 1.0 | vco bench |
+| Kvco at the jitter channel's band (MHz/V) | 109.4 | 77.6 | 108.5 | plan 150–250 | vco bench |
+| VCO core current (mA) | 3.31 | 3.02 | 3.55 | budget 3.5 | vco bench |
+| divider, wrong periods over 21/29 at 3.78 GHz | 0 | 0 | 0 | 0 (project row) | divider bench (`tclsh benches/lib/run_deck.tcl benches/blocks/div_alt.sp CORNER`; fast also by `signoff sim … divider --corner fast`) |
+| retimer input after the earlier sampling edge (ps) | 32 | 57 | 16 | ≥ 30 (project row) | divider bench |
+| divider + retimer current (mA) | 3.96 | 3.56 | 4.23 | budget 4.0 | divider bench |
+| Icp, UP (µA, from charge over 2 ns at vmid) | 419 | 405 | 417 | plan 400 | charge bench (`benches/blocks/charge.sp`) |
+| DAC step at vmid (fC per code) | 9.11 | 9.22 | 8.84 | Iu·Tw ≈ 9 | charge bench |
+| trim ratio at t = 0 / 127 | 0.49 / 1.92 | 0.45 / 1.73 | 0.52 / 2.12 | 0.5–2.0 | charge bench |
+| DAC window Tw (ns) | 0.731 | 0.812 | 0.647 | plan 0.72 | charge bench |
+| filter: R, C1, C2 eff. (kΩ, pF, pF) | 4.67, 65.8, 4.21 | 5.21, 72.4, 4.62 | 4.17, 59.2, 3.79 | plan 4.7, 66, 3.4 | lf bench (`benches/blocks/lf.sp`) |
+| filter DM time constant (µs) | 0.201 | | | plan 0.2 | lf bench |
+| bias output (µA) | 49.7 | 54.0 | 47.2 | 50 | bias bench (`benches/blocks/bias.sp`) |
+| ckout duty (%), 20–80 % edges (ps) into 250 fF | 50.1, 24.9 | 48.0, 34.3 | 49.5, 18.2 | 50 ± 3, ≤ 35 | ckout bench (`benches/blocks/ckout.sp`) |
+| RTL bench (mash111, pnc, d_cosim smoke) | 17 passed, 0 failed | | | 0 failures | `tclsh rtl/tb/run.tcl` |
+
+The loop, by hand at tt (`tclsh benches/loop.tcl tt`, with `LOOP_TWINS` and `LOOP_TSTOP` where
+named):
+
+| loop run | blocks | phase_error_ps (last 1 µs) | power_mw | what it shows |
+|---|---|---|---|---|
+| all behavioural twins, 2.0 µs | twins of every block | 2.340 | 0.795 (twins draw nothing) | the bench, the logic co-simulation and the offset lock work; locked in ≈ 0.3 µs |
+| transistors but the divider's twin, 1.4 µs (`LOOP_TWINS=divider`), an earlier bench with a 60 ns preset | VCO, buffer, PFD, pump, DAC, filter, comparator, bias, ckout in transistors | 114.252 (not settled: the window began 0.4 µs after the release; −95 ppm) | 12.772 | the transistor pump, DAC and PFD close the loop; the tune settled to ≈ 0.503 V, 32 mV above the preset bench's value, within ≈ 0.8 µs (plot below); 77 minutes of ngspice |
+
+A run of the whole transistor loop at tt (every block in transistors, the bench as committed)
+did not finish in the session that built it: its first 165 ns took about 10 minutes.
+
+![tuning curves](docs/img/tuning.png) ![lock transient](docs/img/lock.png)
+
+The tuning curves are the vco bench's at tt (`make`'s vco run); the lock transient is the loop
+run by hand with the divider's twin, named above.
+
 
 ## Sign-off
 
@@ -39,8 +82,11 @@ and `make test` prints that list.
 
 ## Two commands
 
-    make          # netlists, the vco and loop benches at tt, docs/results.md
+    make          # netlists, the vco and loop benches at tt, docs/results.md, docs/img/
     make test     # own tests, signoff run signoff/bombus_tone.toml, the pending list
+
+`make` runs the whole transistor loop at tt, which takes hours (see above). `make test` is
+what CI runs (`.ci/run`); there the loop bench is bounded to 30 minutes a corner.
 
 Both need the machine's tools: ngspice 45 (with d_cosim and the IHP OSDI models), xschem, Icarus
 Verilog, Verilator, Yosys, tclsh, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. `make`

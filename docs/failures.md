@@ -94,3 +94,25 @@ within each block.
 - **The code-range watch compared unsigned with signed.** Fix: converted to longint first.
 - **The Verilator co-simulation hung ngspice.** Cause: `$value$plusargs` stops its d_cosim shim.
   Fix: plusargs Icarus-only; parameters under Verilator.
+
+## Divider (div23_cml, cml2cmos, div23_cmos, retimer, divider)
+
+- **An instance `m=5` on the CML cell left the stage stuck.** Cause: ngspice scaled the transistors
+  but not the rppd loads. Fix: parallel unit instances.
+- **Latches without a tail: the high level drooped with the clock's peak current, no p0 swallow at
+  tt.** Fix: a tail source a latch, the clock AC-coupled onto a bias from a clock-device replica.
+- **50 µA latches with 8 kΩ loads did not regenerate in half a clock period.** Fix: 100 µA a latch,
+  5.2 kΩ, wider hold pair.
+- **The logic inputs' reference sat 50–70 mV off mid-swing.** Fix: the reference is the common mode
+  of the cell's own output pair.
+- **Stage 3 in CML, clocked by stage 2's small ≈ 1 GHz swing, raced at slow.** Fix: stage 3 in
+  CMOS behind a cml2cmos.
+- **Stage 1 too slow at slow with two units; p3 missed at slow.** Fix: three units; p sampled by a
+  bare flip-flop, a stronger flip-flop for o.
+- **Retiming stage 4's output on stage 2's output took more than 4 VCO periods at slow.** Fix: the
+  retimer samples stage 2's mo directly (a CML-only path), on ckn.
+- **The first divider's chain delay crossed a whole VCO period between fast and tt** (2.61 to 3.88
+  periods; second review, case 2). Fix: the short CML path above: 0.56–0.72 periods from fast to
+  slow. Still open: 16 ps from the earlier sampling edge at fast (signoff/pending).
+- **4.1 GHz at slow miscounts** (fdiv_raw periods 15.8/28.2; the band search's fastest band).
+  Not fixed; not on the jitter channel.

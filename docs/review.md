@@ -23,8 +23,8 @@ stays in signoff/pending).
 
 | case | finding | test or run that answers it | state |
 |---|---|---|---|
-| R2-1 | comparator offset σ 3 mV leaves ≈ 5 % gain error; the calibration row has no mismatch | cmp built and its offset estimated (benches/blocks/cmp.sp); the rule for the LMS and calibration row: auto-zero the comparator while force holds both halves at vmid, and run the calibration row with the remaining 3σ offset. The LMS and the model are not built | open: listed in signoff/pending (cmp_autozero) |
-| R2-2 | retimer margin at each corner but a sampling edge between corners | divider bench prints the chain delay in VCO periods at each corner and its margin to the nearest whole period over the span fast ↔ slow (benches/blocks/div_*.sp) | see the divider's figures below |
+| R2-1 | comparator offset σ 3 mV leaves ≈ 5 % gain error; the calibration row has no mismatch | cmp built (benches/blocks/cmp.sp: resolves ±0.5 mV, kickback 0.1 fC on vta − vtb); a by-hand run of 24 mismatch samples (deck not committed, one sample's measure failed) put σ near 2.0 mV, about 3.5 % of gain error per σ, so the case holds; auto-zero at vmid alone does not hold at the lock voltage, because the comparator's input pair in use changes with the input level; the rule for the LMS and calibration row: auto-zero the comparator while force holds both halves at vmid, and run the calibration row with the remaining 3σ offset. The LMS and the model are not built | open: listed in signoff/pending (cmp_autozero) |
+| R2-2 | retimer margin at each corner but a sampling edge between corners | the `divider` bench (benches/blocks/div_alt.sp: 21/29 alternating at 3.78 GHz) prints the chain delay from the VCO edge to the retimer's input and its margins to the sampling edges before and after; the project's rows retimer_hold_margin (≥ 30 ps) and retimer_setup_margin (≥ 140 ps) hold it at every corner. The first divider crossed a whole period between fast and tt (2.61 → 3.88 periods); the retimer now samples stage 2's mo: 0.56 / 0.62 / 0.72 periods at fast / tt / slow, one sampling window | still open: hold margin 16 ps at fast (signoff sim divider --corner fast), listed in signoff/pending |
 | R2-3 | a channel change after lock starts no band search | seq, regs and band_search are not built; the rule for them: a commit write that loads nint and frac together restarts the sequencer at band search, and the RTL bench tests 24.0 → 25.2 | open: listed in signoff/pending (channel_change_search) |
 | R2-4 | frac_spur from 3 MHz up drops the main spur at exactly 3 MHz | the model bench is not built; the rule for it: count spurs from 2.9 MHz up, limit −45 dBc kept | open: listed in signoff/pending (frac_spur_from_2p9mhz) |
 | R2-5 | a pump code chosen per corner passes bandwidth but cannot be chosen on a part | the model is not built; the rule: every row at every corner runs with the reset icp code; the bias block's output spread over corners is measured (benches/blocks/bias.sp: 49.7 / 54.0 / 47.2 µA at tt / slow / fast) | open: listed in signoff/pending (icp_reset_code) |
