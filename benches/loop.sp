@@ -45,10 +45,10 @@ Alog_out [d_steer d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_p3 d_p2 d_p1 d_p0]
 + [steer c5 c4 c3 c2 c1 c0 p3 p2 p1 p0] log_out
 .model log_out dac_bridge(out_low=0 out_high=@VDD@ out_undef=@VTH@ t_rise=30e-12 t_fall=30e-12)
 
-* trap; a 10 ps step limit and loose tolerances (reltol 1e-2, abstol 1 nA, vntol 0.1 mV)
-* give about 27 time points a VCO period and half the Newton iterations of the defaults: the
-* loop's figures are timings that the loop itself holds, judged against 20 ps
-.options method=trap reltol=1e-2 abstol=1e-9 vntol=1e-4
+* trap; reltol 3e-3 and a 10 ps step limit still give about 52 time points a VCO period on
+* average (the truncation-error control sets them), with a quarter fewer Newton iterations than
+* the defaults. Looser (reltol 1e-2, abstol 1 nA, vntol 0.1 mV) broke the CML divider's count.
+.options method=trap reltol=3e-3
 .save v(tp) v(tn) v(vta) v(vtb) i(vdd) v(xpll.fdiv)
 .tran 5p @TSTOP@ 0 @TMAX@
 

@@ -22,9 +22,12 @@ within each block.
   PSP transistor at every time point, and the VCO sets the time points (≈ 3 ps apart); 20 ns of
   the loop with the oscillator, PFD, bias, buffer and ckout in transistors (≈ 150 devices) took
   20 s, of which the PFD's kit flip-flops alone took 9 s. The divider's first cut had ≈ 700
-  devices. Fix so far: the run is short (1.4 µs simulated: preset, 0.4 µs to settle, the judged
-  1 µs), the tune and the reference phase are preset from the bench's own measurements. Still
-  open: see signoff/pending (loop_runtime).
+  devices; the whole loop, about 930, takes about 2.5 h a corner. Fix so far: a 1.5 µs run (the
+  tune preset measured inside the loop, the reference phase placed from a short first run, the
+  judged 1 µs), a 10 ps step limit and reltol 3e-3. Still open: signoff/pending (loop_runtime).
+- **Loose tolerances broke the divider.** Cause: with reltol 1e-2, abstol 1 nA and vntol 0.1 mV the
+  CML latches no longer regenerated right and the divider divided by 10 in the loop (the bench's
+  divider check stopped the run). Fix: back to reltol 3e-3.
 
 ## Oscillator (vco_core, vco_bank_bit, vco_var, vco, coil_pi; vco bench)
 
