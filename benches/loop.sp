@@ -41,13 +41,28 @@ Ikick tp tn pulse(0 1m 0.1n 20p 20p 0.2n)
 Alog_in [rst_n ref fdiv_raw] [d_rst d_ref d_fdiv] log_in
 .model log_in adc_bridge(in_low=@VTH@ in_high=@VTH@ rise_delay=1e-12 fall_delay=1e-12)
 @COSIM@
-Alog_out [d_steer d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_p3 d_p2 d_p1 d_p0]
+* the co-simulated logic has no delays: its outputs go through 0.5 ns buffers, standing for the
+* clock-to-output and route of the synthesised logic (the RTL bench and the divider bench take
+* P arriving 0.5 to 1.5 ns after fdiv_raw rises)
+Alog_dly0 d_steer q_steer log_dly
+Alog_dly1 d_c5 q_c5 log_dly
+Alog_dly2 d_c4 q_c4 log_dly
+Alog_dly3 d_c3 q_c3 log_dly
+Alog_dly4 d_c2 q_c2 log_dly
+Alog_dly5 d_c1 q_c1 log_dly
+Alog_dly6 d_c0 q_c0 log_dly
+Alog_dly7 d_p3 q_p3 log_dly
+Alog_dly8 d_p2 q_p2 log_dly
+Alog_dly9 d_p1 q_p1 log_dly
+Alog_dly10 d_p0 q_p0 log_dly
+.model log_dly d_buffer(rise_delay=0.5e-9 fall_delay=0.5e-9)
+Alog_out [q_steer q_c5 q_c4 q_c3 q_c2 q_c1 q_c0 q_p3 q_p2 q_p1 q_p0]
 + [steer c5 c4 c3 c2 c1 c0 p3 p2 p1 p0] log_out
 .model log_out dac_bridge(out_low=0 out_high=@VDD@ out_undef=@VTH@ t_rise=30e-12 t_fall=30e-12)
 
 * trap; reltol 3e-3 and a 10 ps step limit still give about 52 time points a VCO period on
 * average (the truncation-error control sets them), with a quarter fewer Newton iterations than
-* the defaults. Looser (reltol 1e-2, abstol 1 nA, vntol 0.1 mV) broke the CML divider's count.
+* the defaults
 .options method=trap reltol=3e-3
 .save v(tp) v(tn) v(vta) v(vtb) i(vdd) v(xpll.fdiv)
 .tran 5p @TSTOP@ 0 @TMAX@
@@ -61,7 +76,7 @@ let vdm = v(vta) - v(vtb)
 wrdata tune.txt vcm vdm
 meas tran tdiv when v(xpll.fdiv)=@VTH@ rise=1 from=@TFORCE@
 meas tran tdiv_a when v(xpll.fdiv)=@VTH@ rise=1 from=40n
-meas tran tdiv_b when v(xpll.fdiv)=@VTH@ rise=6 from=20n
+meas tran tdiv_b when v(xpll.fdiv)=@VTH@ rise=6 from=40n
 let fdiv_mean = 5/(tdiv_b - tdiv_a)
 echo "fdiv_mean = $&fdiv_mean"
 meas tran i_avg avg i(vdd) from=@TWIN@ to=@TSTOP@

@@ -40,7 +40,7 @@ set fout [expr {$N * $fref}]
 set tvco [expr {1.0 / $fout}]
 
 # --- run length (simulated time, a count): settle, then the last 1 us is judged ---
-set tstop 1.5e-6
+set tstop 1.8e-6
 if {$by_hand && [info exists ::env(LOOP_TSTOP)]} { set tstop $::env(LOOP_TSTOP) }
 set twin [expr {$tstop - 1.0e-6}]
 set tforce 150e-9

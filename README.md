@@ -60,14 +60,12 @@ named):
 
 | loop run | blocks | phase_error_ps (last 1 µs) | power_mw | what it shows |
 |---|---|---|---|---|
-| all behavioural twins, 2.0 µs | twins of every block | 2.340 | 0.795 (twins draw nothing) | the bench, the logic co-simulation and the offset lock work; locked in ≈ 0.3 µs |
+| all behavioural twins, 1.8 µs, the bench as committed (`LOOP_TWINS="vco vcobuf divider pfd pump bias ckout"`) | twins of every block | 4.367 | 0.794 (twins draw nothing) | the bench, the logic co-simulation and the offset lock work: locked, rms 2.083 ps, −4.1 ppm over the judged 1 µs |
 | transistors but the divider's twin, 1.4 µs (`LOOP_TWINS=divider`), an earlier bench with a 60 ns preset | VCO, buffer, PFD, pump, DAC, filter, comparator, bias, ckout in transistors | 114.252 (not settled: the window began 0.4 µs after the release; −95 ppm) | 12.772 | the transistor pump, DAC and PFD close the loop; the tune settled to ≈ 0.503 V, 32 mV above the preset bench's value, within ≈ 0.8 µs (plot below); 77 minutes of ngspice |
 
-The whole transistor loop at tt (every block in transistors) has not run to its end: with the
-committed tolerances its first short run (75 ns, an earlier bench) took about 8 minutes and showed
-the divider dividing by 24.4 on average and the oscillator at 3.69199 GHz at the tune preset; a
-run with looser tolerances stopped at the bench's divider check (the CML divider then divided
-by 10), so those tolerances were dropped.
+The whole transistor loop at tt (every block in transistors) has not run to its end: its first
+short run (75 ns, an earlier bench) took about 8 minutes and showed the divider dividing by 24.4
+on average and the oscillator at 3.69199 GHz at the tune preset.
 
 ![tuning curves](docs/img/tuning.png) ![lock transient](docs/img/lock.png)
 

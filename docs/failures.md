@@ -22,12 +22,18 @@ within each block.
   PSP transistor at every time point, and the VCO sets the time points (≈ 3 ps apart); 20 ns of
   the loop with the oscillator, PFD, bias, buffer and ckout in transistors (≈ 150 devices) took
   20 s, of which the PFD's kit flip-flops alone took 9 s. The divider's first cut had ≈ 700
-  devices; the whole loop, about 930, takes about 2.5 h a corner. Fix so far: a 1.5 µs run (the
+  devices; the whole loop, about 930, takes about 2.5 h a corner. Fix so far: a 1.8 µs run (the
   tune preset measured inside the loop, the reference phase placed from a short first run, the
   judged 1 µs), a 10 ps step limit and reltol 3e-3. Still open: signoff/pending (loop_runtime).
-- **Loose tolerances broke the divider.** Cause: with reltol 1e-2, abstol 1 nA and vntol 0.1 mV the
-  CML latches no longer regenerated right and the divider divided by 10 in the loop (the bench's
-  divider check stopped the run). Fix: back to reltol 3e-3.
+- **The loop bench's divider check stopped every run: "the divider divides by 10".** Cause: the
+  check's two measures started at different times (the first edge after 40 ns against the sixth
+  after 20 ns), a bench error, not the divider's. Fix: both from 40 ns. The looser tolerances that
+  were being tried when it appeared (reltol 1e-2, abstol 1 nA, vntol 0.1 mV) were dropped with it
+  and not tried again.
+- **The behavioural loop settled later after the divider's retimed edge moved.** Cause: with fdiv
+  13 VCO periods after fdiv_raw and the logic's 0.5 ns output delay, the loop's first 0.4 µs after
+  the release still carried the acquisition (18.9 ps over 0.5–1.5 µs, by hand with every twin).
+  Fix: a 1.8 µs run, so that the judged 1 µs starts 0.65 µs after the release.
 
 ## Oscillator (vco_core, vco_bank_bit, vco_var, vco, coil_pi; vco bench)
 
