@@ -61,11 +61,12 @@ named):
 | loop run | blocks | phase_error_ps (last 1 µs) | power_mw | what it shows |
 |---|---|---|---|---|
 | all behavioural twins, 1.8 µs, the bench as committed (`LOOP_TWINS="vco vcobuf divider pfd pump bias ckout"`) | twins of every block | 4.367 | 0.794 (twins draw nothing) | the bench, the logic co-simulation and the offset lock work: locked, rms 2.083 ps, −4.1 ppm over the judged 1 µs |
-| transistors but the divider's twin, 1.4 µs (`LOOP_TWINS=divider`), an earlier bench with a 60 ns preset | VCO, buffer, PFD, pump, DAC, filter, comparator, bias, ckout in transistors | 114.252 (not settled: the window began 0.4 µs after the release; −95 ppm) | 12.772 | the transistor pump, DAC and PFD close the loop; the tune settled to ≈ 0.503 V, 32 mV above the preset bench's value, within ≈ 0.8 µs (plot below); 77 minutes of ngspice |
+| transistors but the divider's twin, 1.4 µs (`LOOP_TWINS=divider`), an earlier bench with a 60 ns preset | VCO, buffer, PFD, pump, DAC, filter, comparator, bias, ckout in transistors | 114.252 (not settled: the window began 0.4 µs after the release; −95 ppm) | 12.772 | the transistor pump, DAC and PFD close the loop; the tune's mean over the judged window is 0.5062 V against the preset's 0.4710 V, so the window began before the loop had settled (plot below); sim_minutes 77.0 |
 
-The whole transistor loop at tt (every block in transistors) has not run to its end: its first
-short run (75 ns, an earlier bench) took about 8 minutes and showed the divider dividing by 24.4
-on average and the oscillator at 3.69199 GHz at the tune preset.
+The whole transistor loop at tt (every block in transistors) has not run to its end. Its first
+short run (75 ns, an earlier bench) printed the divider dividing by 24.4 on average (the
+modulator's pipeline still filling) and the oscillator at 3.69199 GHz at the tune preset; 10 ns of
+the whole loop took 70 s of ngspice analysis time (a profiling run of the same deck).
 
 ![tuning curves](docs/img/tuning.png) ![lock transient](docs/img/lock.png)
 
