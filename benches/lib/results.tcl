@@ -1,4 +1,4 @@
-# results.tcl -- writes docs/results.md, the table of results of `make`, from the run logs it
+# results.tcl -- writes doc/results.md, the table of results of `make`, from the run logs it
 # names (build/runs/*.out: what the benches printed). Generated; the table says so.
 #   tclsh benches/lib/results.tcl LOG...      (each LOG: build/runs/BENCH-CORNER.out)
 set root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -47,4 +47,4 @@ foreach log $argv {
         append out "| $rowname | $fig | $value | $limit | $run |\n"
     }
 }
-set f [open $root/docs/results.md w]; puts -nonewline $f $out; close $f
+set f [open $root/doc/results.md w]; puts -nonewline $f $out; close $f

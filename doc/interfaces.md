@@ -64,6 +64,7 @@ into the run folder. Supplies are `{vdd}`; nothing else in a deck names a corner
 | div23_cmos | vdd vss ck mi p o mo | static CMOS 2/3 cell, stage 4 |
 | retimer | vdd vss d ckp ckn op on ibias | CML flip-flop on ckp rising; d single-ended, CMOS or one side of a CML pair (the divider feeds it stage 2's mo and clocks it with ckn) |
 | divider | vdd vss ckp ckn p3 p2 p1 p0 fdiv fdiv_raw ib_s1 ib_s2 ib_s3 ib_c2c ib_rt ib_c2c2 | modulus 16 + P: stages 1–2 CML, 3–4 CMOS; fdiv_raw = stage-4 output (clocks the logic); fdiv = stage 2's mo retimed on the VCO clock (13.5 VCO periods after the launching edge of fdiv_raw), CMOS, to the PFD. A P presented after fdiv_raw↑ k sets the period from edge k to edge k+1 (the logic's P_LATENCY = 0) |
+| vcodiv | vdd vss tp tn vta vtb b3 b2 b1 b0 p3 p2 p1 p0 fdiv fdiv_raw ckout ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 | vco + vcobuf + divider + ckout: the part that runs at the VCO frequency; ib0 core, ib1 buffer, ib2–ib7 the divider's six references. Its behavioural twin (spice/behav/vcodiv.spice) is the loop bench's fitted oscillator and divider |
 | pfd | vdd vss ref div up upb dn dnb | two sg13g2_dfrbp_1 and a NAND reset with ≈ 150 ps delay |
 | dacwin | vdd vss ref ib win | win high for Tw ≈ 0.72 ns from ref↑ |
 | cp | vdd vss up upb dn dnb sa sb outa outb ibp ibn | Icp = 400 µA; sa = 1 sends the pulse to outa, sb = 1 to outb (sb = not sa) |
