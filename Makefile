@@ -1,6 +1,6 @@
 # bombus-tone -- 3.60-3.78 GHz fractional-N synthesizer IP, IHP SG13G2.
 #   make          netlists, the vco and loop benches at tt, the results table
-#   make test     own tests, signoff run, the pending list
+#   make test     own tests, signoff run on every configuration, the pending list
 SHELL := /bin/bash
 TCLSH ?= tclsh
 SCH   := $(wildcard xschem/*.sch)
@@ -26,7 +26,8 @@ build/runs/vco-tt.out: $(NETS) benches/vco.tcl benches/vco_tune.sp spice/vco.spi
 	@mkdir -p build/runs
 	$(TCLSH) benches/vco.tcl tt > $@.tmp && mv $@.tmp $@
 
-build/runs/loop-tt.out: $(NETS) benches/loop.tcl benches/loop.sp $(wildcard spice/*.spice) $(wildcard rtl/*.sv)
+build/runs/loop-tt.out: $(NETS) benches/loop.tcl $(wildcard benches/loop*.sp) $(wildcard benches/lib/*.tcl) \
+		$(wildcard spice/*.spice) $(wildcard spice/behav/*.spice) $(wildcard rtl/*.sv) $(wildcard rtl/cosim/*.sv)
 	@mkdir -p build/runs
 	$(TCLSH) benches/loop.tcl tt > $@.tmp && mv $@.tmp $@
 
@@ -35,11 +36,13 @@ results: runs
 
 plots: runs
 	python3 -c "import numpy, matplotlib" || { echo "plots: pip install -r model/requirements.txt"; exit 1; }
-	python3 model/plots.py build/runs/vco/tt/vco_table.txt build/runs/loop/tt/tune.txt docs/img
+	python3 model/plots.py build/runs/vco/tt/vco_table.txt build/runs/loop/tt/tune.txt doc/img
 
 # --- the tests: own tests, the sign-off, the pending list ---
+# every configuration in signoff/ (the limits files are included by them, not run)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: netlist
 	$(TCLSH) tests/run.tcl
-	signoff run signoff/bombus_tone.toml
-	@echo "--- signoff/pending: what is not met or not built yet ---"
-	@cat signoff/pending
+	@st=0; for c in $(CONFIGS); do signoff run $$c || st=1; done; \
+	echo "--- signoff/pending: what is not met or not built yet ---"; \
+	cat signoff/pending; exit $$st

@@ -1,24 +1,4 @@
-# loop.tcl -- the `loop` bench: the whole transistor loop of bombus-tone at one corner.
-#
-#   1. Oscillator: the band that holds the jitter channel, its tune voltage and Kvco
-#      (benches/loop_vco.sp, the real buffer on the tank).
-#   2. Pump: Icp and the DAC step; the trim code that makes 12 DAC codes one VCO period of
-#      pump charge (benches/loop_pump.sp).
-#   3. Logic: rtl/ compiled with Icarus for d_cosim.
-#   4. The loop (benches/loop.sp): band and trim preset, tune forced to the measured voltage and
-#      released, PNC on. Two short runs first: one measures the oscillator inside the loop
-#      while the tune is forced and corrects the preset; one finds the first retimed divider
-#      edge after the release. The reference is placed 2.67 VCO periods ahead of it (the offset lock of the
-#      architecture, section 1), so that the loop starts near its locked phase. One extra
-#      reference edge at 50 ps, before the divider's first edge, starts the PFD ref-first.
-#   5. Figures: phase_error_ps (largest output phase error against the ideal N*fref phase over
-#      the last 1 us, settled mean removed) and power_mw (supply, last 1 us), with what the loop
-#      used.
-# Under signoff: $SIGNOFF_DIR, $SIGNOFF_HEADER, $SIGNOFF_NETLIST. By hand:
-#    tclsh benches/loop.tcl ?corner?        (run folder build/runs/loop/CORNER)
-# By hand only: LOOP_TWINS="vco pfd ..." swaps blocks for their behavioural twins (spice/behav/),
-# LOOP_TSTOP sets the run length, LOOP_DIR the run folder.
-
+# Loop bench
 source [file join [file dirname [info script]] lib bench.tcl]
 source [file join [file dirname [info script]] lib phase.tcl]
 
@@ -28,9 +8,11 @@ set rundir [expr {$by_hand ? "build/runs/loop/$corner" : $::env(SIGNOFF_DIR)}]
 if {$by_hand && [info exists ::env(LOOP_DIR)]} { set rundir $::env(LOOP_DIR) }
 set rundir [file normalize $rundir]
 set vdd [bench::vdd $corner]
+set vth [expr {$vdd / 2}]
 set t_start [clock seconds]
 
-# --- the channel: the specification's jitter channel N = 24.6173 ---
+# Channel
+# the specification's jitter channel, N = 24.6173
 set fref 150e6
 set tref [expr {1.0 / $fref}]
 set nint 24
@@ -39,31 +21,32 @@ set N [expr {$nint + $frac / double(2**20)}]
 set fout [expr {$N * $fref}]
 set tvco [expr {1.0 / $fout}]
 
-# --- run length (simulated time, a count): settle, then the last 1 us is judged ---
-set tstop 1.8e-6
-if {$by_hand && [info exists ::env(LOOP_TSTOP)]} { set tstop $::env(LOOP_TSTOP) }
-set twin [expr {$tstop - 1.0e-6}]
-set tforce 150e-9
+# Run lengths
+# settling run: tune held to 50 ns, the last 1 us judged; cycles run: 20 ns warm-up, 10 cycles
+set tstop1 2.0e-6
+if {$by_hand && [info exists ::env(LOOP_TSTOP)]} { set tstop1 $::env(LOOP_TSTOP) }
+set twin1 [expr {$tstop1 - 1.0e-6}]
+set tforce1 50e-9
+set tforce2 20e-9
+set trst 1e-9
+set ncyc 10
+set tstep 100e-12
 
 bench::prepare $rundir $corner
 set twins {}
-if {$by_hand && [info exists ::env(LOOP_TWINS)]} {
-    set twins $::env(LOOP_TWINS)
-    bench::use_twins $rundir $twins
-}
+if {$by_hand && [info exists ::env(LOOP_TWINS)]} { set twins $::env(LOOP_TWINS) }
 puts "loop: corner $corner, vdd $vdd, N = $N ($nint + $frac/2^20), f = [format %.6f [expr {$fout/1e9}]] GHz"
-if {[llength $twins]} { puts "loop: behavioural twins: $twins" }
 
-# --------------------------------------------------------------------------------------------
-# 1. Oscillator preset
 proc bits {name value n vdd} {
     set sub {}
     for {set b 0} {$b < $n} {incr b} { lappend sub $name$b [expr {($value >> $b) & 1 ? $vdd : 0}] }
     return $sub
 }
 
-proc vco_points {rundir vdd points} {
-    # points: list of {band vt}; returns the frequencies (Hz), one run for all
+# --------------------------------------------------------------------------------------------
+# 1. Oscillator fit
+# frequency at (band, tune) points, one transient each, the real buffer on the tank
+proc vco_points {rundir vdd points tag} {
     set ctl ""
     set i 0
     foreach pt $points {
@@ -79,7 +62,7 @@ proc vco_points {rundir vdd points} {
         append ctl "destroy all\n"
         incr i
     }
-    set log [bench::run $rundir benches/loop_vco.sp [list POINTS $ctl]]
+    set log [bench::run $rundir benches/loop_vco.sp [list POINTS $ctl] {} $tag]
     set fs {}
     for {set j 0} {$j < $i} {incr j} {
         set f [bench::meas $log f$j]
@@ -89,39 +72,72 @@ proc vco_points {rundir vdd points} {
     return $fs
 }
 
-# All 16 bands at one tune voltage in one run (B = 0 is the highest band); the band nearest
-# the channel there, then Kvco and the channel's tune voltage from two points around it.
-# The search voltage sits in the varactor's steep part (the oscillator's tuning curves).
+# band: all 16 at 0.45 V, in the varactor's steep part; the nearest to the channel
 set vsearch 0.45
 set pts {}
 for {set b 0} {$b < 16} {incr b} { lappend pts [list $b $vsearch] }
-set fsearch [vco_points $rundir $vdd $pts]
+set fsearch [vco_points $rundir $vdd $pts vco_bands]
 set band -1; set berr 1e99
 for {set b 0} {$b < 16} {incr b} {
     set e [expr {abs([lindex $fsearch $b] - $fout)}]
     if {$e < $berr} { set berr $e; set band $b }
 }
-set dv 0.05
-lassign [vco_points $rundir $vdd [list [list $band [expr {$vsearch - $dv}]] [list $band [expr {$vsearch + $dv}]]]] flo fhi
-set kvco [expr {($fhi - $flo) / (2 * $dv)}]
-if {$kvco <= 0} { bench::die "loop: Kvco not positive ($kvco Hz/V) in band $band" }
-set vpre [expr {$vsearch + ($fout - [lindex $fsearch $band]) / $kvco}]
-if {$vpre < 0.30 || $vpre > $vdd - 0.35} {
-    bench::die "loop: no band holds [expr {$fout/1e9}] GHz inside the tune range (band $band, vt $vpre V)"
+
+# tune curve of that band in 25 mV steps over the tune range
+set vlo 0.30
+set vhi [expr {$vdd - 0.35}]
+set vts {}
+for {set k 0} {$vlo + 0.025 * $k <= $vhi + 1e-9} {incr k} { lappend vts [expr {$vlo + 0.025 * $k}] }
+set pts {}
+foreach v $vts { lappend pts [list $band $v] }
+set fts [vco_points $rundir $vdd $pts vco_tune]
+
+# tune preset: the channel's frequency on that curve
+set vpre ""
+for {set k 0} {$k < [llength $vts] - 1} {incr k} {
+    set f1 [lindex $fts $k]; set f2 [lindex $fts $k+1]
+    if {($f1 - $fout) * ($f2 - $fout) <= 0 && $f1 != $f2} {
+        set v1 [lindex $vts $k]
+        set kvco [expr {($f2 - $f1) / 0.025}]
+        set vpre [expr {$v1 + ($fout - $f1) / $kvco}]
+        break
+    }
 }
-puts "loop: band $band, f([format %.2f $vsearch] V) = [format %.4f [expr {[lindex $fsearch $band]/1e9}]] GHz, Kvco [format %.1f [expr {$kvco/1e6}]] MHz/V, tune preset [format %.4f $vpre] V"
+if {$vpre eq ""} {
+    bench::die "loop: band $band does not reach [expr {$fout/1e9}] GHz between $vlo and $vhi V"
+}
+if {$kvco <= 0} { bench::die "loop: Kvco not positive ($kvco Hz/V) in band $band" }
+puts "loop: band $band, Kvco [format %.1f [expr {$kvco/1e6}]] MHz/V (25 mV step), tune preset [format %.4f $vpre] V"
+
+# tune-line capacitance at the preset: both halves' current on a 10 mV/ns ramp
+set ctl "alter vt dc = $vpre\n"
+foreach {name v} [bits vb $band 4 $vdd] { append ctl "alter $name dc = $v\n" }
+append ctl "alter @vramp\[pwl\] = \[ 0 0 10n 0 12n 0.02 \]\n"
+append ctl "tran 5p 12n 0 5p\n"
+# whole tank periods, so that the tank's own current on the line averages out
+append ctl "let vd = v(tp) - v(tn)\n"
+append ctl "meas tran ta when vd=0 rise=20\nmeas tran tb when vd=0 rise=36\n"
+append ctl "meas tran tc when vd=0 rise=1 td=10.1n\nmeas tran td when vd=0 rise=7 td=10.1n\n"
+append ctl "meas tran i_flat avg i(vt) from=\$&ta to=\$&tb\n"
+append ctl "meas tran i_ramp avg i(vt) from=\$&tc to=\$&td\n"
+append ctl "let ct = (i_flat - i_ramp) / 1e7 / 2\n"
+append ctl "echo \"ct = \$&ct\"\n"
+set log [bench::run $rundir benches/loop_vco.sp [list POINTS $ctl] {ct} vco_cap]
+set ct [bench::meas $log ct]
+if {$ct <= 0} { bench::die "loop: tune-line capacitance not positive ($ct F)" }
+puts "loop: tune-line capacitance [format %.3f [expr {$ct*1e12}]] pF a half at the preset"
 
 # --------------------------------------------------------------------------------------------
-# 2. Pump preset: Icp and the DAC step; the trim for 12 codes = one VCO period of charge
+# 2. Pump: Icp and the DAC step; the trim for 12 codes = one VCO period of charge
 proc pump_charge {rundir vdd vpre trim code upw} {
     set sub [list VPRE $vpre CODE $code UPW $upw {*}[bits T $trim 7 $vdd] {*}[bits C $code 6 $vdd]]
-    set log [bench::run $rundir benches/loop_pump.sp $sub {qa qb}]
-    return [list [bench::meas $log qa] [bench::meas $log qb]]
+    set log [bench::run $rundir benches/loop_pump.sp $sub {qa} pump_c$code]
+    return [bench::meas $log qa]
 }
 set t_meas 42
 set upw 1.0e-9
-lassign [pump_charge $rundir $vdd $vpre $t_meas 8 $upw] q8 -
-lassign [pump_charge $rundir $vdd $vpre $t_meas 56 $upw] q56 -
+set q8 [pump_charge $rundir $vdd $vpre $t_meas 8 $upw]
+set q56 [pump_charge $rundir $vdd $vpre $t_meas 56 $upw]
 # net charge into half A: q = Icp*upw - code*q_u
 set q_u [expr {($q8 - $q56) / 48.0}]
 set icp [expr {($q8 + 8 * $q_u) / $upw}]
@@ -131,6 +147,7 @@ set r_meas [expr {0.5 + 1.5 * $t_meas / 127.0}]
 set r_want [expr {$r_meas * $icp * $tvco / (12.0 * $q_u)}]
 set trim [expr {round(($r_want - 0.5) * 127 / 1.5)}]
 if {$trim < 0 || $trim > 127} { bench::die "loop: trim $trim outside 0..127 (wanted ratio $r_want)" }
+set q_trim [expr {$q_u * (0.5 + 1.5 * $trim / 127.0) / $r_meas}]
 puts "loop: Icp [format %.1f [expr {$icp*1e6}]] uA, DAC step [format %.3f [expr {$q_u*1e15}]] fC at trim $t_meas, trim preset $trim"
 
 # --------------------------------------------------------------------------------------------
@@ -138,51 +155,295 @@ puts "loop: Icp [format %.1f [expr {$icp*1e6}]] uA, DAC step [format %.3f [expr 
 set cosim [bench::build_logic $rundir $nint $frac]
 
 # --------------------------------------------------------------------------------------------
-# 4. The loop
-proc loop_sub {tref0 tstop} {
-    global vdd tforce vpre twin cosim band trim
-    return [list VDD $vdd VTH [expr {$vdd/2}] TREF0 $tref0 TFORCE $tforce VPRE $vpre TRST 1n \
-        TSTOP $tstop TMAX 10p TWIN [expr {min($twin, $tstop/2)}] COSIM $cosim \
+# The loop deck
+# reference: an early edge at 50 ps starts the PFD ref-first, then the train back to 1 ns
+# from t0; edges from t_shift on move by shift
+proc ref_pwl {t0 tstop {t_shift 1e99} {shift 0.0}} {
+    global vdd tref
+    set t0 [expr {$t0 - floor(($t0 - 1e-9) / $tref) * $tref}]
+    set w "pwl(0 0 50p 0 70p $vdd 570p $vdd 590p 0"
+    for {set n 0} {$t0 + $n * $tref < $tstop} {incr n} {
+        set t [expr {$t0 + $n * $tref}]
+        set te [expr {$t >= $t_shift - 1e-12 ? $t + $shift : $t}]
+        append w "\n+ [format %.6e $te] 0 [format %.6e [expr {$te + 20e-12}]] $vdd"
+        append w " [format %.6e [expr {$te + $tref/2}]] $vdd [format %.6e [expr {$te + $tref/2 + 20e-12}]] 0"
+    }
+    return "$w)"
+}
+
+proc loop_sub {fit ref tforce vmid tstop tmax save control} {
+    global vdd vth cosim band trim trst
+    return [list FIT $fit REF $ref TFORCE $tforce VPRE $vmid TRST $trst TSTOP $tstop TMAX $tmax \
+        VDD $vdd VTH $vth COSIM $cosim SAVE $save CONTROL $control \
         {*}[bits B $band 4 $vdd] {*}[bits T $trim 7 $vdd]]
 }
-# first short run: the oscillator's frequency inside the loop while the tune is forced, over the
-# last 60 ns of the force (the bias has started, the swing has settled; the buffer, divider and
-# bias of the loop load the tank, not the preset bench's), and the tune preset corrected by it;
-# second short run: the first retimed divider edge after the release
-set tpre [expr {$tforce + 15e-9}]
-bench::run $rundir benches/loop.sp [loop_sub 1n $tpre] {tdiv}
-set xs [phase::crossings $rundir/tank.txt [expr {$tforce - 60e-9}] $tforce]
-if {[llength $xs] < 50} { bench::die "loop: the oscillator did not run in the first short run" }
+
+# edges and P of a run, from its wrdata files
+proc run_edges {rundir} {
+    global vth
+    set raw [phase::edges $rundir/fraw.txt $vth]
+    set ret [phase::edges $rundir/fdiv.txt $vth]
+    # P in force at the end of each raw period: sampled 0.2 ns before the edge
+    set ts {}
+    foreach t $raw { lappend ts [expr {$t - 0.2e-9}] }
+    set ps {}
+    foreach b {3 2 1 0} { lappend ps [phase::at $rundir/p$b.txt $ts] }
+    set mods {}
+    foreach v3 [lindex $ps 0] v2 [lindex $ps 1] v1 [lindex $ps 2] v0 [lindex $ps 3] {
+        lappend mods [expr {16 + 8*($v3 > $vth) + 4*($v2 > $vth) + 2*($v1 > $vth) + ($v0 > $vth)}]
+    }
+    return [list $raw $ret $mods]
+}
+
+# Count from reset: D_k, the VCO periods that raw edge k (the first after reset = 0) lies
+# behind k N, from the moduli
+proc count_from_reset {raw mods} {
+    global trst N
+    set k0 -1
+    for {set i 0} {$i < [llength $raw]} {incr i} {
+        if {[lindex $raw $i] > $trst + 0.5e-9} { set k0 $i; break }
+    }
+    if {$k0 < 0} { bench::die "loop: no fdiv_raw edge after the logic's reset" }
+    set d 0.0
+    set out {}
+    for {set i $k0} {$i < [llength $raw]} {incr i} {
+        lappend out [lindex $raw $i] $d
+        # modulus of the period raw i -> raw i+1: P in force at its end (mods index i+1)
+        if {$i + 1 < [llength $mods]} { set d [expr {$d + [lindex $mods $i+1] - $N}] }
+    }
+    return $out
+}
+
+set wr_common "wrdata fraw.txt v(fdiv_raw)\nwrdata fdiv.txt v(xpll.fdiv)\nwrdata p3.txt v(p3)\nwrdata p2.txt v(p2)\nwrdata p1.txt v(p1)\nwrdata p0.txt v(p0)\n"
+set save_common "v(fdiv_raw) v(xpll.fdiv) v(p3) v(p2) v(p1) v(p0)"
+
+# --------------------------------------------------------------------------------------------
+# 4. Warm-up run: every block in transistors, tune held at the preset; the in-loop
+# oscillator, the divider's delay and count, the retimed edges after the warm-up
+set ctl2 "let vd = v(tp) - v(tn)\nwrdata tank.txt vd\n$wr_common"
+append ctl2 "wrdata qa.txt i(v.xpll.xpump.vqa)\nwrdata qb.txt i(v.xpll.xpump.vqb)\n"
+foreach b {5 4 3 2 1 0} { append ctl2 "wrdata c$b.txt v(c$b)\n" }
+append ctl2 "@MEAS@"
+set save2 "v(tp) v(tn) $save_common i(v.xpll.xpump.vqa) i(v.xpll.xpump.vqb) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vdd)"
+bench::prepare $rundir $corner
+if {[llength $twins]} { bench::use_twins $rundir $twins }
+set tpre2 [expr {$tforce2 + $tref + 2.5e-9}]
+set sub [loop_sub "" [ref_pwl 1e-9 $tpre2] $tforce2 $vpre $tpre2 5p $save2 [string map {@MEAS@ ""} $ctl2]]
+bench::run $rundir benches/loop.sp $sub {} warmup
+lassign [run_edges $rundir] raw_w ret_w mods_w
+set xs [phase::crossings $rundir/tank.txt [expr {$tforce2 - 10e-9}] $tforce2]
+if {[llength $xs] < 20} { bench::die "loop: the oscillator did not run in the warm-up" }
 set f_in [expr {([llength $xs] - 1) / ([lindex $xs end] - [lindex $xs 0])}]
-# the divider must divide by the channel's N on average; a miscounting divider cannot lock
-set fdiv_in [bench::meas [bench::slurp $rundir/loop.log] fdiv_mean]
-set n_in [expr {$f_in / $fdiv_in}]
-puts "loop: the divider divides by [format %.3f $n_in] on average (N = [format %.4f $N]) while the tune is forced"
-if {abs($n_in - $N) > 1.5} { bench::die "loop: the divider divides by $n_in, not $N: the loop cannot lock" }
-set vpre [expr {$vpre + ($fout - $f_in) / $kvco}]
-puts "loop: in the loop at the preset the oscillator runs at [format %.5f [expr {$f_in/1e9}]] GHz; tune preset now [format %.4f $vpre] V"
-set log [bench::run $rundir benches/loop.sp [loop_sub 1n $tpre] {tdiv}]
-set tdiv [bench::meas $log tdiv]
+set xs [phase::crossings $rundir/tank.txt 0 $tpre2]
+# fdiv after fdiv_raw and the divider's count, on the periods after 10 ns
+set drs {}
+for {set i 0} {$i < [llength $raw_w] - 1} {incr i} {
+    set t1 [lindex $raw_w $i]; set t2 [lindex $raw_w $i+1]
+    if {$t1 < 10e-9} { continue }
+    foreach t $ret_w { if {$t > $t1} { lappend drs [expr {($t - $t1) * $f_in}]; break } }
+    set n 0
+    foreach x $xs { if {$x >= $t1 && $x < $t2} { incr n } }
+    if {$t1 > [lindex $xs 0] && $n != [lindex $mods_w $i+1]} {
+        bench::die "loop: warm-up: divider period at [expr {$t1*1e9}] ns counts $n, modulus [lindex $mods_w $i+1]"
+    }
+}
+if {![llength $drs]} { bench::die "loop: warm-up: no retimed edge after 10 ns" }
+set dr [expr {[tcl::mathop::+ {*}$drs] / [llength $drs]}]
+puts "loop: warm-up: oscillator [format %.5f [expr {$f_in/1e9}]] GHz at the preset ([format %+.0f [expr {($f_in/$fout - 1)*1e6}]] ppm), fdiv [format %.3f $dr] VCO periods after fdiv_raw"
+
+# --------------------------------------------------------------------------------------------
+# 5. Settling run: oscillator and divider by their fitted twin (the tune curve scaled by the
+# warm-up's in-loop frequency), every other block in transistors
+set fit "* Loop bench: fitted oscillator and divider (written by benches/loop.tcl)\n"
+append fit ".param vcodiv_f0=$fout vcodiv_ct=$ct vcodiv_dr=$dr\n"
+append fit ".func vcodiv_f(x) = pwl(x"
+foreach v $vts f $fts { append fit "\n+ , [format %.4f $v], [format %.6e [expr {$f * $f_in / $fout}]]" }
+append fit ")\n"
+bench::spit $rundir/fit.spice $fit
+bench::prepare $rundir $corner
+bench::use_twins $rundir [lsort -unique [concat vcodiv $twins]]
+
+set ctl1 "wrdata q.txt v(xpll.xosc.q)\nlet vcm = 0.5*(v(vta) + v(vtb))\nlet vdm = v(vta) - v(vtb)\n"
+append ctl1 "wrdata tune.txt vcm vdm\n$wr_common"
+append ctl1 "meas tran vcm_end avg vcm from=@TWIN@ to=@TSTOP@\nmeas tran vdm_end avg vdm from=@TWIN@ to=@TSTOP@\n"
+set save1 "v(xpll.xosc.q) v(vta) v(vtb) $save_common"
+
+# short run: the first retimed edge after the release places the reference
+set tpre [expr {$tforce1 + 10e-9}]
+set sub [loop_sub ".include fit.spice" [ref_pwl 1e-9 $tpre] $tforce1 $vpre $tpre 50p $save1 \
+    [string map [list @TWIN@ 0 @TSTOP@ $tpre] $ctl1]]
+bench::run $rundir benches/loop.sp $sub {} settle_pre
+lassign [run_edges $rundir] raw ret mods
+set tdiv ""
+foreach t $ret { if {$t > $tforce1} { set tdiv $t; break } }
+if {$tdiv eq ""} { bench::die "loop: no retimed divider edge after the release (settling run)" }
 set tref0 [expr {$tdiv - 2.67 * $tvco}]
-set tref0 [expr {$tref0 - floor(($tref0 - 1.0e-9) / $tref) * $tref}]
-puts "loop: first retimed divider edge after the preset at [format %.3f [expr {$tdiv*1e9}]] ns; reference from [format %.3f [expr {$tref0*1e9}]] ns"
-set log [bench::run $rundir benches/loop.sp [loop_sub $tref0 $tstop] {i_avg vcm_end}]
+puts "loop: settling run: first retimed edge after the release at [format %.3f [expr {$tdiv*1e9}]] ns; reference from [format %.3f [expr {$tref0*1e9}]] ns"
+
+# the run
+set sub [loop_sub ".include fit.spice" [ref_pwl $tref0 $tstop1] $tforce1 $vpre $tstop1 50p $save1 \
+    [string map [list @TWIN@ $twin1 @TSTOP@ $tstop1] $ctl1]]
+set log1 [bench::run $rundir benches/loop.sp $sub {vcm_end vdm_end} settle]
+set pe [phase::window $rundir/q.txt $twin1 $tstop1]
+set vcm_end [bench::meas $log1 vcm_end]
+set vdm_end [bench::meas $log1 vdm_end]
+set min1 [expr {([clock seconds] - $t_start) / 60.0}]
+puts "loop: settling run: phase error [format %.3f [dict get $pe max_ps]] ps largest, [format %.3f [dict get $pe rms_ps]] ps rms over the last 1 us; tune [format %.4f $vcm_end] V, DM [format %.3f [expr {$vdm_end*1e3}]] mV"
+
+# lock offset: retimed edge after its reference edge, in VCO periods, less D_k
+lassign [run_edges $rundir] raw ret mods
+set offs {}
+foreach {traw d} [count_from_reset $raw $mods] {
+    if {$traw < $twin1} { continue }
+    # the retimed edge of raw edge k and the last reference edge before it
+    set tr ""
+    foreach t $ret { if {$t > $traw} { set tr $t; break } }
+    if {$tr eq ""} { break }
+    set tf [expr {$tref0 + floor(($tr - $tref0) / $tref) * $tref}]
+    lappend offs [expr {($tr - $tf) / $tvco - $d}]
+}
+if {[llength $offs] < 50} { bench::die "loop: only [llength $offs] locked edges in the settling run" }
+set a [expr {[tcl::mathop::+ {*}$offs] / [llength $offs]}]
+set sa 0.0
+foreach o $offs { set sa [expr {$sa + ($o - $a) ** 2}] }
+set sa [expr {sqrt($sa / [llength $offs])}]
+puts "loop: lock offset less D_k: [format %.4f $a] VCO periods, spread [format %.4f $sa] rms over [llength $offs] edges"
+
+# --------------------------------------------------------------------------------------------
+# 6. Cycles run: every block in transistors, started in lock: the reference one lock offset
+# ahead of the first retimed edge after the warm-up
+proc place_ref {raw ret mods} {
+    global a tvco tforce2
+    foreach {traw d} [count_from_reset $raw $mods] {
+        set tr ""
+        foreach t $ret { if {$t > $traw} { set tr $t; break } }
+        if {$tr eq ""} { break }
+        set tcand [expr {$tr - ($a + $d) * $tvco}]
+        if {$tcand > $tforce2 + 0.5e-9} { return [list $tcand $tr] }
+    }
+    bench::die "loop: no retimed edge after the warm-up"
+}
+# tune held where the transistor oscillator runs at N fref (the warm-up's offset over the
+# local Kvco)
+set vlock [expr {$vpre + ($fout - $f_in) / $kvco}]
+lassign [place_ref $raw_w $ret_w $mods_w] ref0 tdiv2
+# the warm-up again at that tune with the reference in that phase: pump pulses during the
+# warm-up move the tune through the force switches, so the phase of the reference moves the edges
+bench::prepare $rundir $corner
+if {[llength $twins]} { bench::use_twins $rundir $twins }
+set sub [loop_sub "" [ref_pwl $ref0 $tpre2] $tforce2 $vlock $tpre2 5p $save2 [string map {@MEAS@ ""} $ctl2]]
+bench::run $rundir benches/loop.sp $sub {} warmup_placed
+lassign [run_edges $rundir] raw_p ret_p mods_p
+lassign [place_ref $raw_p $ret_p $mods_p] ref1 tdiv2
+puts "loop: cycles run: tune held at [format %.4f $vlock] V (settling run [format %.4f $vcm_end] V), first retimed edge after the warm-up [format %.3f [expr {$tdiv2*1e9}]] ns, reference from [format %.3f [expr {$ref1*1e9}]] ns ([format %+.1f [expr {($ref1 - $ref0)*1e12}]] ps on the first warm-up's)"
+set ref0 $ref1
+
+# five cycles, the reference 100 ps earlier, five more
+bench::prepare $rundir $corner
+if {[llength $twins]} { bench::use_twins $rundir $twins }
+set tstop2 [expr {$ref0 + $ncyc * $tref + 1e-9}]
+set tend2 [expr {$ref0 + $ncyc * $tref}]
+set meas "meas tran i_avg avg i(vdd) from=$ref0 to=$tend2\n"
+set sub [loop_sub "" [ref_pwl $ref0 $tstop2 [expr {$ref0 + ($ncyc / 2) * $tref}] [expr {-$tstep}]] \
+    $tforce2 $vlock $tstop2 5p $save2 [string map [list @MEAS@ $meas] $ctl2]]
+set log2 [bench::run $rundir benches/loop.sp $sub {i_avg} cycles]
+set power_mw [expr {-[bench::meas $log2 i_avg] * $vdd * 1e3}]
+lassign [run_edges $rundir] raw ret mods
+set xs [phase::crossings $rundir/tank.txt $tforce2 $tstop2]
+
+# divider periods against the modulus set (periods starting after the warm-up)
+set count_errors 0
+set nper 0
+for {set i 0} {$i < [llength $raw] - 1} {incr i} {
+    set t1 [lindex $raw $i]; set t2 [lindex $raw $i+1]
+    if {$t1 < $tforce2} { continue }
+    set n 0
+    foreach x $xs { if {$x >= $t1 && $x < $t2} { incr n } }
+    incr nper
+    if {$n != [lindex $mods $i+1]} {
+        incr count_errors
+        puts "loop: period [format %.3f [expr {$t1*1e9}]] ns: $n VCO periods, modulus [lindex $mods $i+1]"
+    }
+}
+if {$nper < $ncyc - 1} { bench::die "loop: only $nper divider periods after the warm-up" }
+
+# P after fdiv_raw: the latest P-bit move within 3 ns of a raw edge
+set p_after 0.0
+foreach b {3 2 1 0} {
+    set up [phase::edges $rundir/p$b.txt $vth]
+    foreach t $raw {
+        if {$t < $tforce2} { continue }
+        foreach e $up { if {$e > $t && $e < $t + 3e-9} { set p_after [expr {max($p_after, $e - $t)}] } }
+    }
+}
+
+# charge per reference cycle against what the moduli and codes predict
+set dk2 [count_from_reset $raw $mods]
+set qs {}
+for {set n 0} {$n < $ncyc} {incr n} {
+    set tr [expr {$ref0 + $n * $tref + ($n >= $ncyc / 2 ? -$tstep : 0)}]
+    lappend qs $tr
+}
+set wa [phase::rows $rundir/qa.txt]
+set wb [phase::rows $rundir/qb.txt]
+proc integrate {rows t1 t2} {
+    set q 0.0
+    foreach {t v} $rows {
+        if {[info exists tp] && $t > $t1 && $tp < $t2} {
+            set a [expr {max($tp, $t1)}]; set b [expr {min($t, $t2)}]
+            set q [expr {$q + 0.5 * ($v + $vp) * ($b - $a)}]
+        }
+        set tp $t; set vp $v
+    }
+    return $q
+}
+set codes {}
+set ts {}
+foreach tr $qs { lappend ts [expr {$tr + 0.3e-9}] }
+set cb {}
+foreach b {5 4 3 2 1 0} { lappend cb [phase::at $rundir/c$b.txt $ts] }
+foreach v5 [lindex $cb 0] v4 [lindex $cb 1] v3 [lindex $cb 2] v2 [lindex $cb 3] v1 [lindex $cb 4] v0 [lindex $cb 5] {
+    lappend codes [expr {32*($v5>$vth) + 16*($v4>$vth) + 8*($v3>$vth) + 4*($v2>$vth) + 2*($v1>$vth) + ($v0>$vth)}]
+}
+set resid {}
+for {set n 0} {$n < $ncyc} {incr n} {
+    set t1 [expr {[lindex $qs $n] - 0.3e-9}]
+    set t2 [expr {$t1 + $tref}]
+    set q [expr {[integrate $wa $t1 $t2] + [integrate $wb $t1 $t2]}]
+    # D of the retimed edge that ends pulse n: the last raw edge before it
+    set d ""
+    foreach {traw dd} $dk2 { if {$traw < [lindex $qs $n] + 2e-9 && $traw > [lindex $qs $n] - $tref} { set d $dd } }
+    if {$d eq ""} { bench::die "loop: no divider edge for reference cycle $n" }
+    set qp [expr {$icp * $tvco * $d - $q_trim * ([lindex $codes $n] - 32)}]
+    lappend resid [expr {$q - $qp}]
+    puts "loop: cycle $n: charge [format %+.2f [expr {$q*1e15}]] fC, code [lindex $codes $n], D [format %+.4f $d], less the prediction [format %+.2f [expr {($q - $qp)*1e15}]] fC"
+}
+set h [expr {$ncyc / 2}]
+set before [expr {[tcl::mathop::+ {*}[lrange $resid 0 $h-1]] / $h}]
+set after [expr {[tcl::mathop::+ {*}[lrange $resid $h end]] / ($ncyc - $h)}]
+set correction [expr {($after - $before) / ($icp * $tstep)}]
 set minutes [expr {([clock seconds] - $t_start) / 60.0}]
 
 # --------------------------------------------------------------------------------------------
-# 5. Figures
-set pe [phase::error $rundir/tank.txt $twin $tstop $tvco]
-set power_mw [expr {-[bench::meas $log i_avg] * $vdd * 1e3}]
+# 7. Figures
 puts "phase_error_ps = [format %.3f [dict get $pe max_ps]]"
 puts "power_mw = [format %.3f $power_mw]"
+puts "count_errors = $count_errors"
+puts "correction_ratio = [format %.3f $correction]"
 puts "phase_error_rms_ps = [format %.3f [dict get $pe rms_ps]]"
-puts "freq_offset_ppm = [format %.4f [dict get $pe fit_ppm]]"
+puts "phase_drift_ppm = [format %.4f [dict get $pe drift_ppm]]"
 puts "kvco_mhz_per_v = [format %.2f [expr {$kvco/1e6}]]"
+puts "ct_pf = [format %.4f [expr {$ct*1e12}]]"
 puts "icp_ua = [format %.2f [expr {$icp*1e6}]]"
-puts "dac_step_fc = [format %.4f [expr {$q_u*1e15}]]"
+puts "dac_step_fc = [format %.4f [expr {$q_trim*1e15}]]"
 puts "band = $band"
 puts "trim = $trim"
+puts "div_delay_periods = [format %.3f $dr]"
 puts "vt_preset_v = [format %.4f $vpre]"
-puts "vt_locked_v = [format %.4f [bench::meas $log vcm_end]]"
-puts "vt_dm_mv = [format %.3f [expr {1e3*[bench::meas $log vdm_end]}]]"
+puts "vt_locked_v = [format %.4f $vcm_end]"
+puts "vt_cycles_v = [format %.4f $vlock]"
+puts "vt_dm_mv = [format %.3f [expr {1e3*$vdm_end}]]"
+puts "cycles_periods = $nper"
+puts "p_after_fdiv_raw_ns = [format %.3f [expr {$p_after*1e9}]]"
+puts "settle_minutes = [format %.1f $min1]"
 puts "sim_minutes = [format %.1f $minutes]"

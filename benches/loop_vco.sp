@@ -1,5 +1,5 @@
-* loop_vco -- the loop bench's own oscillator measurement: frequency at a few (band, tune) points
-* with the real CML buffer on the tank. benches/loop.tcl fills the control block, one group a point.
+* Loop bench: oscillator points
+* benches/loop.tcl fills the control block: one group a (band, tune) point, the real CML buffer on the tank
 .include header.spice
 .include cells.spice
 
@@ -7,7 +7,9 @@ Vdd  vdd 0 {vdd}
 * 50 uA references for the core and the buffer (ib0, ib1 of the bias block)
 Ib0  vdd ib0 dc 50u
 Ib1  vdd ib1 dc 50u
-Vt   vt  0 0.575
+Vt   vt  vtr 0.575
+* a ramp under the tune: the tune line's capacitance
+Vramp vtr 0 pwl(0 0 10n 0 12n 0)
 Vb3  b3  0 0
 Vb2  b2  0 0
 Vb1  b1  0 0

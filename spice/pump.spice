@@ -1,5 +1,5 @@
 * pump -- split charge pump, 6-bit DAC, its window and trim, the split loop filter, the comparator.
-* Ports as docs/interfaces.md; the pll drives clk_cmp with not ref, force/vmid from the logic and bias.
+* Ports as doc/interfaces.md; the pll drives clk_cmp with not ref, force/vmid from the logic and bias.
 * Wire loads: Cwire_* = 0.2 fF/um of planned route (until drawn).
 .subckt pump vdd vss ref up upb dn dnb c5 c4 c3 c2 c1 c0 steer t6 t5 t4 t3 t2 t1 t0 force vmid
 + clk_cmp vta vtb q ibp ibn ib_win ib_trim
@@ -20,8 +20,11 @@ Xd3 vdd vss c3 win sa sb outa outb vbn dac_bit m=8
 Xd2 vdd vss c2 win sa sb outa outb vbn dac_bit m=4
 Xd1 vdd vss c1 win sa sb outa outb vbn dac_bit m=2
 Xd0 vdd vss c0 win sa sb outa outb vbn dac_bit m=1
+* charge probes: pump and DAC current into each filter half
+Vqa outa outa_f 0
+Vqb outb outb_f 0
 * split loop filter with the DM leak and the force-to-vmid switches (vdd is its last port)
-Xlf outa outb vta vtb force vmid vss vdd lf
+Xlf outa_f outb_f vta vtb force vmid vss vdd lf
 * comparator on vta - vtb, sampled on clk_cmp rise (ref fall): q = 1 when vta > vtb
 Xcmp vdd vss vta vtb clk_cmp q cmp
 * wire loads (planned routes)

@@ -1,6 +1,7 @@
 # tests/run.tcl -- the project's own tests (make test runs them before signoff).
-#   ports      every leaf netlist and hand-SPICE level has the ports of docs/interfaces.md, in order
+#   ports      every leaf netlist and hand-SPICE level has the ports of doc/interfaces.md, in order
 #   reasons    every device of every leaf schematic has its size reason in a text beside it
+#   twin       the loop's oscillator and divider twin counts its moduli exactly
 #   rtl        the RTL bench (rtl/tb/run.tcl) passes
 # Ends with "K passed, N failed"; exit 1 when any test failed or could not run.
 
@@ -14,9 +15,9 @@ proc result {name ok {why ""}} {
 }
 proc slurp {p} { set f [open $p]; set t [read $f]; close $f; return $t }
 
-# --- port lists from docs/interfaces.md (the Blocks table) ---
+# --- port lists from doc/interfaces.md (the Blocks table) ---
 set ports [dict create]
-foreach line [split [slurp docs/interfaces.md] \n] {
+foreach line [split [slurp doc/interfaces.md] \n] {
     if {[regexp {^\| (\w+) \| ([a-z0-9_ …]+) \| } $line -> blk plist]} {
         if {[string first … $plist] >= 0} {
             # "ib0 … ib11": expand a numbered range
@@ -31,7 +32,7 @@ foreach line [split [slurp docs/interfaces.md] \n] {
         dict set ports $blk $out
     }
 }
-if {[dict size $ports] < 20} { result ports 0 "docs/interfaces.md: only [dict size $ports] blocks parsed" }
+if {[dict size $ports] < 20} { result ports 0 "doc/interfaces.md: only [dict size $ports] blocks parsed" }
 
 proc subckt_ports {text name} {
     # join continuation lines, then find ".subckt name ports..."
@@ -51,14 +52,14 @@ foreach sch $leaves {
     set cell [file rootname [file tail $sch]]
     set net build/netlist/$cell.spice
     if {![file exists $net]} { result ports:$cell 0 "no netlist $net (make netlist)"; continue }
-    if {![dict exists $ports $cell]} { result ports:$cell 0 "$cell is not in docs/interfaces.md"; continue }
+    if {![dict exists $ports $cell]} { result ports:$cell 0 "$cell is not in doc/interfaces.md"; continue }
     set got [subckt_ports [slurp $net] $cell]
     result ports:$cell [expr {$got eq [dict get $ports $cell]}] "netlist has ($got), interfaces.md ([dict get $ports $cell])"
     # floating nets: xschem names an unlabelled pin net1, net2, ...
     set body [slurp $net]
     result floating:$cell [expr {![regexp {\s(net\d+)\s} $body -> n]}] "unlabelled net in $net"
 }
-foreach lvl {vco divider lf pump pll coil_pi} {
+foreach lvl {vco vcodiv divider lf pump pll coil_pi} {
     set f spice/$lvl.spice
     if {![file exists $f]} { result ports:$lvl 0 "missing $f"; continue }
     if {![dict exists $ports $lvl]} { continue }
@@ -79,6 +80,22 @@ foreach sch $leaves {
         }
     }
     result reasons:$cell [expr {![llength $missing]}] "no size reason beside: $missing"
+}
+
+# --- the loop's oscillator and divider twin counts its moduli ---
+if {![info exists ::env(PDK_ROOT)]} {
+    result twin 0 "PDK_ROOT is not set"
+} else {
+    source benches/lib/bench.tcl
+    set dir [file normalize build/tests/twin]
+    bench::prepare $dir tt
+    bench::use_twins $dir vcodiv
+    # a deck that fails ends the tests here (bench::run exits 1)
+    set log [bench::run $dir tests/cases/vcodiv_twin.sp {} {n24 n25 dr}]
+    foreach {m v} {n24 24 n25 25 dr 14.3} {
+        set got [bench::meas $log $m]
+        result twin:$m [expr {abs($got - $v) < 0.01}] "$m = $got, want $v"
+    }
 }
 
 # --- RTL bench ---

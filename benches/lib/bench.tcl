@@ -101,10 +101,12 @@ proc bench::prepare {rundir corner {mismatch 0}} {
 
 # Copy a deck into the run folder (substituting @KEY@ from a dict) and run it.
 # Returns the log text; a simulation error or a missing measure in `need` ends the bench.
-proc bench::run {rundir deck {subst {}} {need {}}} {
+# A tag names the run's own copy and log (TAG.sp, TAG.log) where one deck runs several times.
+proc bench::run {rundir deck {subst {}} {need {}} {tag {}}} {
     set text [bench::slurp $deck]
     dict for {k v} $subst { set text [string map [list @$k@ $v] $text] }
-    set name [file tail $deck]
+    if {[regexp {@[A-Z][A-Z0-9_]*@} $text key]} { bench::die "$deck: $key left unfilled" }
+    set name [expr {$tag eq "" ? [file tail $deck] : "$tag.sp"}]
     bench::spit $rundir/$name $text
     set here [pwd]
     cd $rundir
@@ -174,7 +176,7 @@ proc bench::use_twins {rundir names} {
 }
 
 # Compile the logic (rtl/) for ngspice's d_cosim with Icarus into the run folder; returns the
-# deck lines of the co-simulated instance: inputs {rst_n ref fdiv_raw}, outputs
+# deck lines of the co-simulated instance: inputs {rst_n ref fdiv_raw warm}, outputs
 # {steer c[5:0] p[3:0]} (rtl/cosim/pll_logic_cosim.sv). The divider's P timing is P_LATENCY.
 proc bench::build_logic {rundir nint frac {pnc 1} {platency 0}} {
     variable root
@@ -183,7 +185,7 @@ proc bench::build_logic {rundir nint frac {pnc 1} {platency 0}} {
             -o $rundir/logic.vvp {*}$srcs 2>@1} err]} {
         bench::die "iverilog: $err"
     }
-    set m ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"logic.vvp\" \"+nint=$nint\" \"+frac=$frac\" \"+pnc_en=$pnc\" \"+dither=1\"\]\n"
-    append m "Alogic \[d_rst d_ref d_fdiv\] \[d_steer d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_p3 d_p2 d_p1 d_p0\] logic"
+    set m ".model logic d_cosim simulation=\"ivlng\" delay=10e-12 sim_args=\[\"logic.vvp\" \"+nint=$nint\" \"+frac=$frac\" \"+pnc_en=$pnc\" \"+dither=1\"\]\n"
+    append m "Alogic \[d_rst d_ref d_fdiv d_warm\] \[d_steer d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_p3 d_p2 d_p1 d_p0\] logic"
     return $m
 }

@@ -1,59 +1,92 @@
-# phase.tcl -- output phase error of the loop against the ideal N*fref phase.
-#
-# Reads an ngspice wrdata file of (time, v(tp)-v(tn)), finds the rising zero crossings inside a
-# window by linear interpolation, and compares crossing k with t0 + k*Tref/N. The specification
-# (section 2, Channels) defines the phase error as output phase against the ideal N*fref phase, in
-# seconds of output time, with its settled mean removed. Returns a dict: max_ps, rms_ps, cycles,
-# fit_ppm (the frequency offset a straight-line fit would remove, for diagnosis only).
+# Phase and edge tools for the loop bench
+# Each reads an ngspice wrdata file of (time, value) rows; an unparsed line ends the bench.
 
 namespace eval phase {}
 
-proc phase::crossings {path t_from t_to} {
+# Rows of a wrdata file as a flat list t0 v0 t1 v1 ...
+proc phase::rows {path} {
     set f [open $path]
     set out {}
-    set tp ""; set vp ""
     while {[gets $f line] >= 0} {
         if {[scan $line "%g %g" t v] != 2} {
             close $f
             error "phase: unparsed line in $path: $line"
         }
-        if {$tp ne "" && $t >= $t_from && $t <= $t_to && $vp < 0 && $v >= 0} {
-            lappend out [expr {$tp + ($t - $tp) * (0 - $vp) / ($v - $vp)}]
-        }
-        set tp $t; set vp $v
+        lappend out $t $v
     }
     close $f
     return $out
 }
 
-proc phase::error {path t_from t_to tvco} {
-    set xs [phase::crossings $path $t_from $t_to]
-    set n [llength $xs]
-    if {$n < 100} { error "phase: only $n crossings in the window: the oscillator did not run" }
-    # e_k = t_k - k*Tvco; its mean removed
-    set sum 0.0
-    set es {}
-    set k 0
-    set t0 [lindex $xs 0]
-    foreach t $xs {
-        set e [expr {$t - $t0 - $k * $tvco}]
-        lappend es $e
-        set sum [expr {$sum + $e}]
-        incr k
+# Rising crossings of a level inside a window, by linear interpolation
+proc phase::edges {path {level 0.0} {t_from -1e99} {t_to 1e99}} {
+    set out {}
+    set tp ""; set vp ""
+    foreach {t v} [phase::rows $path] {
+        if {$tp ne "" && $t >= $t_from && $t <= $t_to && $vp < $level && $v >= $level} {
+            lappend out [expr {$tp + ($t - $tp) * ($level - $vp) / ($v - $vp)}]
+        }
+        set tp $t; set vp $v
     }
-    set mean [expr {$sum / $n}]
-    set mx 0.0; set ss 0.0
-    # least-squares slope of e against k, for diagnosis
-    set sk 0.0; set skk 0.0; set ske 0.0
-    set k 0
-    foreach e $es {
-        set d [expr {$e - $mean}]
-        if {abs($d) > $mx} { set mx [expr {abs($d)}] }
-        set ss [expr {$ss + $d * $d}]
-        set sk [expr {$sk + $k}]; set skk [expr {$skk + $k * $k}]; set ske [expr {$ske + $k * $e}]
-        incr k
+    return $out
+}
+
+# Tank zero crossings (rising) inside a window
+proc phase::crossings {path t_from t_to} {
+    return [phase::edges $path 0.0 $t_from $t_to]
+}
+
+# Values at a sorted list of times, linearly interpolated
+proc phase::at {path times} {
+    set out {}
+    set rows [phase::rows $path]
+    set n [expr {[llength $rows] / 2}]
+    set i 0
+    foreach t $times {
+        while {$i < $n - 2 && [lindex $rows [expr {2 * ($i + 1)}]] < $t} { incr i }
+        set t0 [lindex $rows [expr {2 * $i}]];     set v0 [lindex $rows [expr {2 * $i + 1}]]
+        set t1 [lindex $rows [expr {2 * $i + 2}]]; set v1 [lindex $rows [expr {2 * $i + 3}]]
+        lappend out [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0) : $v0}]
     }
-    set slope [expr {($n * $ske - $sk * $sum) / ($n * $skk - $sk * $sk)}]
-    return [dict create max_ps [expr {$mx * 1e12}] rms_ps [expr {sqrt($ss / $n) * 1e12}] \
-        cycles $n fit_ppm [expr {$slope / $tvco * 1e6}]]
+    return $out
+}
+
+# A phase node (ns) over a window: its time-weighted mean removed, the largest and rms
+# deviation in ps, and its drift (least squares, ppm) for diagnosis
+proc phase::window {path t_from t_to} {
+    set pts {}
+    foreach {t v} [phase::rows $path] {
+        if {$t >= $t_from && $t <= $t_to} { lappend pts $t $v }
+    }
+    set n [expr {[llength $pts] / 2}]
+    if {$n < 100} { error "phase: only $n points of $path in the window" }
+    # time-weighted sums (trapezoids)
+    set w 0.0; set s 0.0; set st 0.0; set stt 0.0; set stv 0.0
+    foreach {t v} $pts {
+        if {[info exists tp]} {
+            set dt [expr {$t - $tp}]
+            set vm [expr {0.5 * ($v + $vp)}]; set tm [expr {0.5 * ($t + $tp)}]
+            set w [expr {$w + $dt}]; set s [expr {$s + $vm * $dt}]
+            set st [expr {$st + $tm * $dt}]; set stt [expr {$stt + $tm * $tm * $dt}]
+            set stv [expr {$stv + $tm * $vm * $dt}]
+        }
+        set tp $t; set vp $v
+    }
+    set mean [expr {$s / $w}]
+    set slope [expr {($stv / $w - ($st / $w) * $mean) / ($stt / $w - ($st / $w) ** 2)}]
+    set mx 0.0; set ss 0.0; set w2 0.0
+    unset tp
+    foreach {t v} $pts {
+        set d [expr {abs($v - $mean)}]
+        if {$d > $mx} { set mx $d }
+        if {[info exists tp]} {
+            set dt [expr {$t - $tp}]
+            set ss [expr {$ss + 0.5 * (($v - $mean) ** 2 + ($vp - $mean) ** 2) * $dt}]
+            set w2 [expr {$w2 + $dt}]
+        }
+        set tp $t; set vp $v
+    }
+    # q in ns: ps = 1e3 ns; drift in ns/s -> ppm
+    return [dict create max_ps [expr {$mx * 1e3}] rms_ps [expr {sqrt($ss / $w2) * 1e3}] \
+        drift_ppm [expr {$slope * 1e-9 * 1e6}]]
 }

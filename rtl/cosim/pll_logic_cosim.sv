@@ -2,10 +2,12 @@
 // loop in ngspice; not for synthesis. Icarus: iverilog -g2012 -o pll_logic_cosim.vvp
 // rtl/cosim/pll_logic_cosim.sv rtl/mash111.sv rtl/pnc.sv, then in the deck
 //   .model logic d_cosim simulation="ivlng" sim_args=["pll_logic_cosim.vvp" "+N=24.6173"]
-//   alogic [rst_n ref fdiv_raw] [steer c5 c4 c3 c2 c1 c0 p3 p2 p1 p0] logic
+//   alogic [rst_n ref fdiv_raw warm] [steer c5 c4 c3 c2 c1 c0 p3 p2 p1 p0] logic
 // One input vector and one output vector (Verilator reorders ports; ivlng maps a vector's
 // most significant bit to the first node of the bracket).
-//   din  = {rst_n, ref, fdiv_raw}
+//   din  = {rst_n, ref, fdiv_raw, warm}   warm: extra fdiv clock pulses from the deck after the
+//          reset, so that the MASH and PNC are past their pipeline's start when the divider's
+//          first edge comes (stands in for the sequencer's preset mode, not built yet)
 //   dout = {steer, c[5:0], p[3:0]}
 // Run-time settings (sim_args after the .vvp file, as vvp plusargs):
 //   +N=24.6173            channel as a number (nint = 24 or 25, frac = round((N - nint) 2^20))
@@ -23,12 +25,17 @@ module pll_logic_cosim #(
   parameter int PNC_EN    = 1,
   parameter int DITHER    = 1
 ) (
-  input  wire [2:0]  din,
+  input  wire [3:0]  din,
   output wire [10:0] dout
 );
-  wire rst_n    = din[2];
-  wire ref_clk  = din[1];
-  wire fdiv_raw = din[0];
+  wire rst_n    = din[3];
+  wire ref_clk  = din[2];
+  wire fdiv_raw = din[1];
+  wire warm     = din[0];
+
+  // Warm start
+  // the deck's short pulses on the fdiv clock while the divider's first edge is still far
+  wire clk_fdiv = fdiv_raw | warm;
 
   reg  [4:0]  nint      = 5'(NINT);
   reg  [19:0] frac      = 20'(FRAC);
@@ -57,6 +64,7 @@ module pll_logic_cosim #(
   end
 `endif
 
+
   wire signed [3:0] y;
   wire [4:0]  nint_a;
   wire [19:0] e3;
@@ -65,9 +73,9 @@ module pll_logic_cosim #(
   wire [5:0]  c, c_fdiv;
   wire        steer, steer_fdiv;
 
-  mash111 u_mash (.clk(fdiv_raw), .rst_n(rst_n), .nint(nint), .frac(frac), .dither_en(dither_en),
+  mash111 u_mash (.clk(clk_fdiv), .rst_n(rst_n), .nint(nint), .frac(frac), .dither_en(dither_en),
                   .y_o(y), .nint_o(nint_a), .e3_o(e3), .d_o(d_o));
-  pnc #(.P_LATENCY(P_LATENCY)) u_pnc (.clk(fdiv_raw), .ref_clk(ref_clk), .rst_n(rst_n),
+  pnc #(.P_LATENCY(P_LATENCY)) u_pnc (.clk(clk_fdiv), .ref_clk(ref_clk), .rst_n(rst_n),
                   .pnc_en(pnc_en), .y_i(y), .nint_i(nint_a), .e3_i(e3), .p(p), .c(c),
                   .steer(steer), .c_fdiv(c_fdiv), .steer_fdiv(steer_fdiv));
 

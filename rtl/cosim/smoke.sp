@@ -10,14 +10,15 @@
 vref  ref      0 pulse(0 {vdd} 0    30p 30p {tref/2-30p} {tref})
 vdiv  fdiv_raw 0 pulse(0 {vdd} 1n   30p 30p 1.5n        {tdiv})
 vrst  rst_n    0 pwl(0 0 20n 0 20.03n {vdd})
+vwarm warm     0 0
 
 * analog -> digital: threshold vdd/2, 1 ps delays (the bridge's default is 1 ns)
 .model a2d adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
-aa2d [rst_n ref fdiv_raw] [d_rst_n d_ref d_fdiv_raw] a2d
+aa2d [rst_n ref fdiv_raw warm] [d_rst_n d_ref d_fdiv_raw d_warm] a2d
 
-* the logic: one input vector {rst_n, ref, fdiv_raw}, one output vector {steer, c[5:0], p[3:0]}
+* the logic: one input vector {rst_n, ref, fdiv_raw, warm}, one output vector {steer, c[5:0], p[3:0]}
 .model logic d_cosim simulation="ivlng" sim_args=["pll_logic_cosim.vvp" "+N=24.6173" "+pnc_en=1" "+dither=1"]
-alogic [d_rst_n d_ref d_fdiv_raw] [d_steer d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_p3 d_p2 d_p1 d_p0] logic
+alogic [d_rst_n d_ref d_fdiv_raw d_warm] [d_steer d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_p3 d_p2 d_p1 d_p0] logic
 
 * digital -> analog: 0 / 1.2 V, 30 ps edges
 .model d2a dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 input_load=1f t_rise=30p t_fall=30p)
