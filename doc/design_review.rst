@@ -131,14 +131,18 @@ Review of the first loop as built (DR9–DR19, DR25)
      - high
      - The varactor's tune-line capacitance moves the third pole (PM 28–50°, design review)
      - C3 counts the measured tune-line capacitance; lf bench and model load the filter with it
-     - vco bench prints the tune-line capacitance; model's phase_margin row
-     - open: no run prints it; model not built
+     - loop bench prints the tune-line capacitance (ct_pf) and its settling run loads the filter
+       with it; model's phase_margin row
+     - in part: 0.657 / 0.737 / 0.666 pF a half at the preset, tt / slow / fast (loop bench);
+       C3 not resized yet, model not built (pending: pump_repair, model)
    * - DR11
      - high
      - A steer change disturbs the pump's cascode bias (≈ 4–6 ps rms, design review)
      - Bias nodes still while steering; steer changes after the last pulse
      - pump bench: charge after a steer change within 1 fC; charge against Φ from −2 to 2
-     - open: pump bench not built (pending: pump_bench)
+     - open: pump bench not built; the loop bench's cycles run shows the charge of each cycle
+       against what the moduli and codes predict (−21 to +68 fC at tt) (pending: pump_repair,
+       pump_bench)
    * - DR12
      - high
      - The fdiv-to-ref crossing samples near fdiv_raw (24.5 ps margin, design review)
@@ -195,15 +199,19 @@ Review of the first loop as built (DR9–DR19, DR25)
      - Each bench bounded by count, done in a third of its minutes on a loaded machine;
        ``set xtrtol=7`` with XSPICE devices
      - a clean-clone CI run on a loaded machine
-     - open: no such run recorded; whole loop ≈ 2.5 h a corner against 20 minutes (pending:
-       loop_runtime)
+     - in part: ``set xtrtol=7`` in the loop deck; the loop bench in two runs takes 40 to 43
+       minutes a corner by hand (its bound 120); the divider bench is not repaired yet (pending:
+       loop_runtime, divider_repair)
    * - DR25
      - high
      - Co-simulated logic's outputs arrive 1 ns later than the deck says (P 1.524 ns after
        fdiv_raw, design review)
      - Every XSPICE delay set in the deck; the logic's outputs through kit buffers
      - loop bench prints P's arrival after fdiv_raw; divider bench covers it with margin
-     - open: no run prints P's arrival after fdiv_raw
+     - in part: d_cosim delay 10 ps, the logic's 0.5 ns written as its own delay, kit buffers on
+       its 11 outputs; p_after_fdiv_raw_ns 0.585 / 0.602 / 0.572 ns at tt / slow / fast (loop bench), inside the
+       divider bench's 1.5 ns; the divider bench's own sweep of P's arrival is not repaired yet
+       (pending: divider_repair)
 
 Review of the changed plan (DR20–DR24)
 --------------------------------------
@@ -232,9 +240,10 @@ Review of the changed plan (DR20–DR24)
      - Preset mode in the logic; a warm-up, the reference one lock offset ahead of the first
        retimed edge, counting after it
      - RTL bench covers the preset; loop bench prints its warm-up
-     - in part: the loop bench presets band, trim and tune; with every block's twin it locked,
-       rms 2.083 ps (loop bench, tt, by hand); the logic's preset mode is not built (pending:
-       logic)
+     - in part: the loop bench's cycles run warms up 20 ns holding the tune, places the
+       reference one lock offset ahead of the first retimed edge after it (a second warm-up in that
+       phase) and counts after it; 16 extra fdiv clock pulses after the logic's reset stand in for
+       the preset mode, which is not built (pending: preset_mode)
    * - DR22
      - high
      - A low Kvco breaks the tune window (landing 0.37–0.78 V, design review)
@@ -247,8 +256,9 @@ Review of the changed plan (DR20–DR24)
      - Subtract the charge the logic's own codes predict, or a run from the same state without
        the step
      - loop bench
-     - open: no loop bench run shows it; model_match waits for the model (pending:
-       bombus_tone:spec:model_match)
+     - in part: the cycles run subtracts the charge that the moduli and the codes predict;
+       correction_ratio 0.769 / 1.115 / 0.819 at tt / slow / fast (loop bench); cycle residuals of −21 to +68 fC
+       at tt (DR11) leave it noisy
    * - DR24
      - medium
      - The varactor's gate network adds a doublet the DC slope misses (PM 58° → 51°, design

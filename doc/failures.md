@@ -10,10 +10,11 @@ Each table below holds the failures met while building one group of blocks, newe
 | bench decks | Control text lands in a deck's comment: the control lines after the first become netlist lines. | A placeholder (@POINTS@) written inside a comment line is substituted too. | Placeholders only where they are meant to be filled. | the decks that take @POINTS@ (benches/vco_tune.sp, benches/loop_vco.sp); run not recorded |
 | twin swap (bench::use_twins) | Swapping a block for its twin deletes other blocks. | A Tcl regular expression whose first quantifier is greedy makes every later quantifier greedy, so `.subckt pump … .ends` runs to the file's last `.ends`. | Line-by-line removal of the one subcircuit. | loop bench with `LOOP_TWINS` |
 | pump twin | The behavioural loop starts with its tune at 0 V. | The pump twin has no force switches, so the preset never reaches the filter. | Force switches in the twin, like the transistor `lf`. | loop bench with `LOOP_TWINS` |
-| whole transistor loop | The loop runs far over its 20-minute budget: about 2.5 h a corner for about 930 devices. | ngspice evaluates every PSP transistor at every time point, and the VCO sets the time points (≈ 3 ps apart): 20 ns with the oscillator, PFD, bias, buffer and ckout in transistors (≈ 150 devices) took 20 s, the PFD's kit flip-flops alone 9 s; the divider's first cut had ≈ 700 devices. | So far: a 1.8 µs run (the tune preset measured inside the loop, the reference phase placed from a short first run, the judged 1 µs), a 10 ps step limit and reltol 3e-3. Still open: signoff/pending (loop_runtime). | loop bench at tt, short runs by hand and a profiling run (10 ns of the whole loop: 70 s) |
+| whole transistor loop | The loop runs far over its 20-minute budget: about 2.5 h a corner for about 930 devices. | ngspice evaluates every PSP transistor at every time point, and the VCO sets the time points (≈ 3 ps apart): 20 ns with the oscillator, PFD, bias, buffer and ckout in transistors (≈ 150 devices) took 20 s, the PFD's kit flip-flops alone 9 s; the divider's first cut had ≈ 700 devices. | The specification's two runs: a 2 µs settling run with the oscillator and divider as a fitted twin (0.45 s of ngspice a simulated ns at a 50 ps step) and ten cycles on transistors alone (9 s a ns at 5 ps): 40 to 43 minutes a corner in all. | loop bench at tt, short runs by hand and a profiling run (10 ns of the whole loop: 70 s) |
 | loop bench, divider check | Every run stops at "the divider divides by 10". | The check's two measures start at different times (the first edge after 40 ns against the sixth after 20 ns): a bench error, not the divider's. | Both from 40 ns. The looser tolerances on trial when it appeared (reltol 1e-2, abstol 1 nA, vntol 0.1 mV) were dropped with it and not tried again. | loop bench at tt |
 | behavioural loop | The loop settles later after the divider's retimed edge moves: 18.9 ps over 0.5–1.5 µs. | With fdiv 13 VCO periods after fdiv_raw and the logic's 0.5 ns output delay, the loop's first 0.4 µs after the release still carries the acquisition. | A 1.8 µs run, so that the judged 1 µs starts 0.65 µs after the release. | loop bench at tt by hand, every block's twin |
-| loop bench, cycles run | For four cycles the codes stay at 32 while D falls 0.62 VCO periods a cycle; the pump's charge falls from 203 to 3 fC. | The logic starts from reset three divider cycles before the judged cycles: the MASH's pipeline has not filled, so the modulator's quantization is not yet cancelled. | The co-simulation wrapper runs 16 fdiv cycles at once after the reset (`+warm=16`), standing in for the sequencer's preset mode. | `tclsh benches/loop.tcl tt`, cycles run |
+| loop bench, cycles run | For four cycles the codes stay at 32 while D falls 0.62 VCO periods a cycle; the pump's charge falls from 203 to 3 fC. | The logic starts from reset three divider cycles before the judged cycles: the MASH's pipeline has not filled, so the modulator's quantization is not yet cancelled. | The co-simulation wrapper runs 16 fdiv cycles at once after the reset (`+warm=16`), standing in for the sequencer's preset mode. | `tclsh benches/loop.tcl tt`, cycles run, by hand before the warm start |
+| loop bench, cycles run | Before the step the pump and DAC put 53 fC a cycle on average into the filter at tt: the loop started about 116 ps off its lock. | The reference is placed from the warm-up's retimed edges, but the warm-up ran its reference train in another phase: the pump's pulses through the force switches moved the tune and so the edges. | A second warm-up with the reference already in the placed phase. | `tclsh benches/loop.tcl tt`, cycles run at commit 478ef0c |
 | oscillator and divider twin | A period counts one modulus too many after P moves. | XSPICE's d_dff has output rise_delay and fall_delay (1 ns each by default) besides clk_delay, so the select flip-flop toggled 1.15 ns after its clock, after P had moved. | rise_delay and fall_delay of 1 ps. | `tests/cases/vcodiv_twin.sp` (own test `twin`) |
 | oscillator and divider twin | The select flip-flop misses its clock. | With in_low below in_high, adc_bridge passes 0 → U → 1, which d_dff does not take as a rising edge. | One threshold. | the same |
 | oscillator and divider twin | The retimed edge lands 5.5 ps rms off its count at a 50 ps step (18 ps at 100 ps). | A 13 ps tanh edge is sampled by the time step. | 68 ps edges into kit buffers: 2.2 ps rms at 50 ps. | settling run by hand, tt, 200 ns |
