@@ -32,7 +32,7 @@ logic's modulator and noise-cancellation path are RTL with their bench. The loop
 loop in the specification's two parts (its section 2, Channels): a 2 µs settling run with the
 oscillator and divider as one behavioural block fitted by the bench's own transistor runs at
 that corner, every other block in transistors and the logic co-simulated; then ten reference
-cycles with every block in transistors, started in lock. At this revision, by hand, the settling run locks within 20 ps at tt (14.0 ps) and fast (17.9 ps) and misses it at slow (21.4 ps), where the varactor's steep low end nearly doubles the loop gain; in the ten cycles the loop draws 17.2 mW at tt, its divider counts no period wrong, and its charge answers the 100 ps step with 0.77, 1.12 and 0.82 of Icp × 100 ps at tt, slow and fast. The model, the pump bench, the
+cycles with every block in transistors, started near lock (about 100 ps off at tt: signoff/pending, cycles_start). At this revision, by hand, the settling run locks within 20 ps at tt (14.0 ps) and fast (17.9 ps) and misses it at slow (21.4 ps), where the varactor's steep low end nearly doubles the loop gain; in the ten cycles the loop draws 17.2 mW at tt, its divider counts no period wrong, and its charge answers the 100 ps step with 0.77, 1.12 and 0.82 of Icp × 100 ps at tt, slow and fast. The model, the pump bench, the
 rest of the logic, the flow and the layout are not built yet (the pending list names each).
 
 | what | tt | slow | fast | limit | run |
