@@ -69,8 +69,11 @@ proc bench::header_text {corner {mismatch 0}} {
 proc bench::cells_text {} {
     variable root
     variable pdk
+    variable signoff_cells
     if {[info exists ::env(SIGNOFF_NETLIST)]} {
-        set t [bench::slurp $::env(SIGNOFF_NETLIST)]
+        # read once: signoff writes it as the run folder's cells.spice, which prepare rewrites
+        if {![info exists signoff_cells]} { set signoff_cells [bench::slurp $::env(SIGNOFF_NETLIST)] }
+        set t $signoff_cells
     } else {
         set t "* leaf cells from build/netlist (make netlist)\n"
         set leaves [lsort [glob -nocomplain $root/build/netlist/*.spice]]

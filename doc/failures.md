@@ -15,6 +15,7 @@ Each table below holds the failures met while building one group of blocks, newe
 | behavioural loop | The loop settles later after the divider's retimed edge moves: 18.9 ps over 0.5–1.5 µs. | With fdiv 13 VCO periods after fdiv_raw and the logic's 0.5 ns output delay, the loop's first 0.4 µs after the release still carries the acquisition. | A 1.8 µs run, so that the judged 1 µs starts 0.65 µs after the release. | loop bench at tt by hand, every block's twin |
 | loop bench, cycles run | For four cycles the codes stay at 32 while D falls 0.62 VCO periods a cycle; the pump's charge falls from 203 to 3 fC. | The logic starts from reset three divider cycles before the judged cycles: the MASH's pipeline has not filled, so the modulator's quantization is not yet cancelled. | The co-simulation wrapper runs 16 fdiv cycles at once after the reset (`+warm=16`), standing in for the sequencer's preset mode. | `tclsh benches/loop.tcl tt`, cycles run, by hand before the warm start |
 | loop bench, cycles run | Before the step the pump and DAC put 53 fC a cycle on average into the filter at tt: the cycles run starts about 116 ps off its lock. | In part: the reference is placed from the warm-up's retimed edges, but the warm-up ran its reference train in another phase, and the pump's pulses through the force switches moved the tune and so the edges. The rest is not found yet. | A second warm-up with the reference already in the placed phase moves the placement by 23 / 35 / 48 ps at tt / slow / fast; 45 fC a cycle (about 100 ps) remains at tt. Open (signoff/pending, cycles_start). | `tclsh benches/loop.tcl tt`, cycles run, by hand before and after the second warm-up |
+| loop bench under signoff | At every corner the second warm-up stops: "Syntax error: letter [$]", a second `.subckt vcodiv` ignored. | signoff writes the netlist as the run folder's own cells.spice, which the bench's later preparations overwrite: each read the last one's text, the twin's include with it. | The netlist is read once and kept. | clean-clone `.ci/run`, `signoff run` loop bench |
 | oscillator and divider twin | A period counts one modulus too many after P moves. | XSPICE's d_dff has output rise_delay and fall_delay (1 ns each by default) besides clk_delay, so the select flip-flop toggled 1.15 ns after its clock, after P had moved. | rise_delay and fall_delay of 1 ps. | `tests/cases/vcodiv_twin.sp` (own test `twin`) |
 | oscillator and divider twin | The select flip-flop misses its clock. | With in_low below in_high, adc_bridge passes 0 → U → 1, which d_dff does not take as a rising edge. | One threshold. | the same |
 | oscillator and divider twin | The retimed edge lands 5.5 ps rms off its count at a 50 ps step (18 ps at 100 ps). | A 13 ps tanh edge is sampled by the time step. | 68 ps edges into kit buffers: 2.2 ps rms at 50 ps. | settling run by hand, tt, 200 ns |
