@@ -214,6 +214,39 @@ proc count_from_reset {raw mods} {
     return $out
 }
 
+# the first of a sorted list of times after t ("" if none)
+proc first_after {times t} {
+    foreach x $times { if {$x > $t} { return $x } }
+    return ""
+}
+
+# tank crossings in [t1, t2)
+proc count_between {xs t1 t2} {
+    set n 0
+    foreach x $xs { if {$x >= $t1 && $x < $t2} { incr n } }
+    return $n
+}
+
+# charge of (time, current) rows over [t1, t2] (trapezoids)
+proc integrate {rows t1 t2} {
+    set q 0.0
+    foreach {t v} $rows {
+        if {[info exists tp] && $t > $t1 && $tp < $t2} {
+            set a [expr {max($tp, $t1)}]; set b [expr {min($t, $t2)}]
+            set q [expr {$q + 0.5 * ($v + $vp) * ($b - $a)}]
+        }
+        set tp $t; set vp $v
+    }
+    return $q
+}
+
+# a fresh cells.spice, the named blocks by their twins
+proc prepare_cells {names} {
+    global rundir corner
+    bench::prepare $rundir $corner
+    if {[llength $names]} { bench::use_twins $rundir $names }
+}
+
 set wr_common "wrdata fraw.txt v(fdiv_raw)\nwrdata fdiv.txt v(xpll.fdiv)\nwrdata p3.txt v(p3)\nwrdata p2.txt v(p2)\nwrdata p1.txt v(p1)\nwrdata p0.txt v(p0)\n"
 set save_common "v(fdiv_raw) v(xpll.fdiv) v(p3) v(p2) v(p1) v(p0)"
 
@@ -225,8 +258,7 @@ append ctl2 "wrdata qa.txt i(v.xpll.xpump.vqa)\nwrdata qb.txt i(v.xpll.xpump.vqb
 foreach b {5 4 3 2 1 0} { append ctl2 "wrdata c$b.txt v(c$b)\n" }
 append ctl2 "@MEAS@"
 set save2 "v(tp) v(tn) $save_common i(v.xpll.xpump.vqa) i(v.xpll.xpump.vqb) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vdd)"
-bench::prepare $rundir $corner
-if {[llength $twins]} { bench::use_twins $rundir $twins }
+prepare_cells $twins
 set tpre2 [expr {$tforce2 + $tref + 2.5e-9}]
 set sub [loop_sub "" [ref_pwl 1e-9 $tpre2] $tforce2 $vpre $tpre2 5p $save2 [string map {@MEAS@ ""} $ctl2]]
 bench::run $rundir benches/loop.sp $sub {} warmup
@@ -240,9 +272,9 @@ set drs {}
 for {set i 0} {$i < [llength $raw_w] - 1} {incr i} {
     set t1 [lindex $raw_w $i]; set t2 [lindex $raw_w $i+1]
     if {$t1 < 10e-9} { continue }
-    foreach t $ret_w { if {$t > $t1} { lappend drs [expr {($t - $t1) * $f_in}]; break } }
-    set n 0
-    foreach x $xs { if {$x >= $t1 && $x < $t2} { incr n } }
+    set tr [first_after $ret_w $t1]
+    if {$tr ne ""} { lappend drs [expr {($tr - $t1) * $f_in}] }
+    set n [count_between $xs $t1 $t2]
     if {$t1 > [lindex $xs 0] && $n != [lindex $mods_w $i+1]} {
         bench::die "loop: warm-up: divider period at [expr {$t1*1e9}] ns counts $n, modulus [lindex $mods_w $i+1]"
     }
@@ -260,8 +292,7 @@ append fit ".func vcodiv_f(x) = pwl(x"
 foreach v $vts f $fts { append fit "\n+ , [format %.4f $v], [format %.6e [expr {$f * $f_in / $fout}]]" }
 append fit ")\n"
 bench::spit $rundir/fit.spice $fit
-bench::prepare $rundir $corner
-bench::use_twins $rundir [lsort -unique [concat vcodiv $twins]]
+prepare_cells [lsort -unique [concat vcodiv $twins]]
 
 set ctl1 "wrdata q.txt v(xpll.xosc.q)\nlet vcm = 0.5*(v(vta) + v(vtb))\nlet vdm = v(vta) - v(vtb)\n"
 append ctl1 "wrdata tune.txt vcm vdm\n$wr_common"
@@ -274,8 +305,7 @@ set sub [loop_sub ".include fit.spice" [ref_pwl 1e-9 $tpre] $tforce1 $vpre $tpre
     [string map [list @TWIN@ 0 @TSTOP@ $tpre] $ctl1]]
 bench::run $rundir benches/loop.sp $sub {} settle_pre
 lassign [run_edges $rundir] raw ret mods
-set tdiv ""
-foreach t $ret { if {$t > $tforce1} { set tdiv $t; break } }
+set tdiv [first_after $ret $tforce1]
 if {$tdiv eq ""} { bench::die "loop: no retimed divider edge after the release (settling run)" }
 set tref0 [expr {$tdiv - 2.67 * $tvco}]
 puts "loop: settling run: first retimed edge after the release at [format %.3f [expr {$tdiv*1e9}]] ns; reference from [format %.3f [expr {$tref0*1e9}]] ns"
@@ -296,8 +326,7 @@ set offs {}
 foreach {traw d} [count_from_reset $raw $mods] {
     if {$traw < $twin1} { continue }
     # the retimed edge of raw edge k and the last reference edge before it
-    set tr ""
-    foreach t $ret { if {$t > $traw} { set tr $t; break } }
+    set tr [first_after $ret $traw]
     if {$tr eq ""} { break }
     set tf [expr {$tref0 + floor(($tr - $tref0) / $tref) * $tref}]
     lappend offs [expr {($tr - $tf) / $tvco - $d}]
@@ -315,8 +344,7 @@ puts "loop: lock offset less D_k: [format %.4f $a] VCO periods, spread [format %
 proc place_ref {raw ret mods} {
     global a tvco tforce2
     foreach {traw d} [count_from_reset $raw $mods] {
-        set tr ""
-        foreach t $ret { if {$t > $traw} { set tr $t; break } }
+        set tr [first_after $ret $traw]
         if {$tr eq ""} { break }
         set tcand [expr {$tr - ($a + $d) * $tvco}]
         if {$tcand > $tforce2 + 0.5e-9} { return [list $tcand $tr] }
@@ -329,8 +357,7 @@ set vlock [expr {$vpre + ($fout - $f_in) / $kvco}]
 lassign [place_ref $raw_w $ret_w $mods_w] ref0 tdiv2
 # the warm-up again at that tune with the reference in that phase: pump pulses during the
 # warm-up move the tune through the force switches, so the phase of the reference moves the edges
-bench::prepare $rundir $corner
-if {[llength $twins]} { bench::use_twins $rundir $twins }
+prepare_cells $twins
 set sub [loop_sub "" [ref_pwl $ref0 $tpre2] $tforce2 $vlock $tpre2 5p $save2 [string map {@MEAS@ ""} $ctl2]]
 bench::run $rundir benches/loop.sp $sub {} warmup_placed
 lassign [run_edges $rundir] raw_p ret_p mods_p
@@ -339,8 +366,7 @@ puts "loop: cycles run: tune held at [format %.4f $vlock] V (settling run [forma
 set ref0 $ref1
 
 # five cycles, the reference 100 ps earlier, five more
-bench::prepare $rundir $corner
-if {[llength $twins]} { bench::use_twins $rundir $twins }
+prepare_cells $twins
 set tstop2 [expr {$ref0 + $ncyc * $tref + 1e-9}]
 set tend2 [expr {$ref0 + $ncyc * $tref}]
 set meas "meas tran i_avg avg i(vdd) from=$ref0 to=$tend2\n"
@@ -357,8 +383,7 @@ set nper 0
 for {set i 0} {$i < [llength $raw] - 1} {incr i} {
     set t1 [lindex $raw $i]; set t2 [lindex $raw $i+1]
     if {$t1 < $tforce2} { continue }
-    set n 0
-    foreach x $xs { if {$x >= $t1 && $x < $t2} { incr n } }
+    set n [count_between $xs $t1 $t2]
     incr nper
     if {$n != [lindex $mods $i+1]} {
         incr count_errors
@@ -386,17 +411,6 @@ for {set n 0} {$n < $ncyc} {incr n} {
 }
 set wa [phase::rows $rundir/qa.txt]
 set wb [phase::rows $rundir/qb.txt]
-proc integrate {rows t1 t2} {
-    set q 0.0
-    foreach {t v} $rows {
-        if {[info exists tp] && $t > $t1 && $tp < $t2} {
-            set a [expr {max($tp, $t1)}]; set b [expr {min($t, $t2)}]
-            set q [expr {$q + 0.5 * ($v + $vp) * ($b - $a)}]
-        }
-        set tp $t; set vp $v
-    }
-    return $q
-}
 set codes {}
 set ts {}
 foreach tr $qs { lappend ts [expr {$tr + 0.3e-9}] }

@@ -64,7 +64,6 @@ module pll_logic_cosim #(
   end
 `endif
 
-
   wire signed [3:0] y;
   wire [4:0]  nint_a;
   wire [19:0] e3;
