@@ -1,6 +1,4 @@
-# bombus-tone -- 3.60-3.78 GHz fractional-N synthesizer IP, IHP SG13G2.
-#   make          netlists, the vco and loop benches at tt, the results table
-#   make test     own tests, signoff run on every configuration, the pending list
+# bombus-tone
 SHELL := /bin/bash
 TCLSH ?= tclsh
 SCH   := $(wildcard xschem/*.sch)

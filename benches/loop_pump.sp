@@ -1,6 +1,4 @@
-* loop_pump -- the loop bench's own pump measurement: net charge of one pump cycle into half A
-* (pump UP pulse of @UPW@ from ref rising, DAC code @CODE@ sinking during its window), the pump
-* nodes held at the tune preset @VPRE@. Filled in by benches/loop.tcl.
+* Loop bench: pump charge of one cycle
 .include header.spice
 .include cells.spice
 

@@ -1,9 +1,4 @@
-# tests/run.tcl -- the project's own tests (make test runs them before signoff).
-#   ports      every leaf netlist and hand-SPICE level has the ports of doc/interfaces.md, in order
-#   reasons    every device of every leaf schematic has its size reason in a text beside it
-#   twin       the loop's oscillator and divider twin counts its moduli exactly
-#   rtl        the RTL bench (rtl/tb/run.tcl) passes
-# Ends with "K passed, N failed"; exit 1 when any test failed or could not run.
+# Own tests
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root

@@ -1,11 +1,4 @@
-# bench.tcl -- shared plumbing for the project's ngspice benches.
-#
-# A bench is a plain ngspice deck that starts with
-#     .include header.spice     (kit models of the corner, .temp, .param vdd)
-#     .include cells.spice      (leaf cells, netlisted from xschem, and the hand-SPICE levels)
-# This file writes those two files and a .spiceinit into a run folder and runs ngspice there.
-# Under `signoff` the header and the leaf netlist come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST;
-# run by hand, they are made here from the corner table of the specification (section 2).
+# Bench plumbing
 
 namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -183,7 +176,7 @@ proc bench::use_twins {rundir names} {
 # {steer c[5:0] p[3:0]} (rtl/cosim/pll_logic_cosim.sv). The divider's P timing is P_LATENCY.
 proc bench::build_logic {rundir nint frac {pnc 1} {platency 0}} {
     variable root
-    set srcs [list $root/rtl/cosim/pll_logic_cosim.sv $root/rtl/mash111.sv $root/rtl/pnc.sv]
+    set srcs [concat [list $root/rtl/cosim/pll_logic_cosim.sv] [lsort [glob $root/rtl/*.sv]]]
     if {[catch {exec iverilog -g2012 -Ppll_logic_cosim.P_LATENCY=$platency \
             -o $rundir/logic.vvp {*}$srcs 2>@1} err]} {
         bench::die "iverilog: $err"

@@ -1,4 +1,4 @@
-# netlist.tcl SCH OUTDIR -- netlist one xschem leaf schematic as a .subckt (xschem -n -s -q -x).
+# Leaf netlister
 lassign $argv sch outdir
 set rc $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 if {![file readable $rc]} { puts stderr "netlist: no xschemrc under PDK_ROOT"; exit 1 }

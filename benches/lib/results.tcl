@@ -1,6 +1,4 @@
-# results.tcl -- writes doc/results.md, the table of results of `make`, from the run logs it
-# names (build/runs/*.out: what the benches printed). Generated; the table says so.
-#   tclsh benches/lib/results.tcl LOG...      (each LOG: build/runs/BENCH-CORNER.out)
+# Results table
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 
 # rows of the locked limits: figure -> {name min max unit}

@@ -1,6 +1,4 @@
-# run_deck.tcl DECK ?CORNER? ?RUNDIR? -- run one block bench deck at one corner.
-# Prints the deck's "name = value" lines. Exit 1 on a simulation error.
-# Under signoff (a command bench) the corner and the run folder are signoff's.
+# Block deck runner
 source [file join [file dirname [info script]] bench.tcl]
 lassign $argv deck corner rundir
 if {$deck eq ""} { bench::die "usage: tclsh benches/lib/run_deck.tcl DECK ?CORNER? ?RUNDIR?" }

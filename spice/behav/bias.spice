@@ -1,4 +1,4 @@
-* bias (behavioural twin): ideal 50 uA references.
+* Bias twin
 .subckt bias vdd vss pd ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ibp0
 I0 vdd ib0 50u
 I1 vdd ib1 50u

@@ -1,10 +1,4 @@
-* divider (behavioural twin): a modulus counter on the VCO clock, a d_state machine.
-* State s counts VCO edges; the next state is 0 once s+1 >= 16 + P, so the P present at the
-* count's end sets the period just ending: P written after fdiv_raw rises (edge k) sets the
-* length of the period from edge k to edge k+1 (as the transistor divider). fdiv_raw is high for
-* states 0..7; fdiv, the retimed edge, for states 13..20 (the transistor divider retimes stage 2's
-* mo, 13.5 VCO periods after fdiv_raw's launching edge). The state table divider.state is written
-* into the run folder by benches/lib/bench.tcl (bench::divider_state).
+* Divider twin
 .subckt divider vdd vss ckp ckn p3 p2 p1 p0 fdiv fdiv_raw ib_s1 ib_s2 ib_s3 ib_c2c ib_rt ib_c2c2
 Bck ck vss V = 0.6 + 10*(v(ckp)-v(ckn))
 Ain [ck p3 p2 p1 p0] [dck dp3 dp2 dp1 dp0] div_in

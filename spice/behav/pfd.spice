@@ -1,4 +1,4 @@
-* pfd (behavioural twin): two reset flip-flops, AND reset after a 150 ps delay.
+* PFD twin
 .subckt pfd vdd vss ref div up upb dn dnb
 Aref [ref div] [dref ddiv] pfd_in
 .model pfd_in adc_bridge(in_low=0.59 in_high=0.61 rise_delay=1e-12 fall_delay=1e-12)

@@ -1,7 +1,4 @@
-* pump (behavioural twin): ideal pump and DAC currents, ideal split filter, ideal comparator.
-* Icp = 400 uA; the DAC sinks code*Iu*(0.5 + 1.5 t/127) during the window Tw after ref rises;
-* steer = 1 sends both to half A. Filter halves: 2R = 9.4k + C1/2 = 33p, C2/2 = 1.7p,
-* R3 = 2k / C3 = 2.4p (pole 33 MHz); DM leak 11.4k between the C1 nodes (tau ~ 0.2 us).
+* Pump twin
 .subckt pump vdd vss ref up upb dn dnb c5 c4 c3 c2 c1 c0 steer t6 t5 t4 t3 t2 t1 t0 force vmid
 + clk_cmp vta vtb q ibp ibn ib_win ib_trim icp=400u iu=12.5u tw=0.72n
 * window: ref AND NOT ref delayed by Tw

@@ -1,7 +1,4 @@
-* vco (behavioural twin): the oscillator as an ideal phase integrator.
-* Ports as the transistor level (doc/interfaces.md). f = fb0 - B*fstep + kvco*(vcm - vmid),
-* vcm = (vta + vtb)/2: the common mode tunes, the differential mode does nothing (the split varactor).
-* The phase node ph counts cycles (1 V a cycle on 1 F); the deck sets .ic v(x….ph)=0.
+* Oscillator twin
 .subckt vco vdd vss tp tn vta vtb b3 b2 b1 b0 ibias fb0=3.98e9 fstep=38.7e6 kvco=200e6 vmid=0.575 amp=0.4
 Bband nb vss V = 8*(v(b3)>0.6) + 4*(v(b2)>0.6) + 2*(v(b1)>0.6) + (v(b0)>0.6)
 Bph vss ph I = (time > 0)*(fb0 - fstep*v(nb) + kvco*(0.5*(v(vta)+v(vtb)) - vmid))

@@ -1,4 +1,4 @@
-* vcobuf (behavioural twin): a limiting CML buffer, high = vdd, low = vdd - 0.4 V.
+* VCO buffer twin
 .subckt vcobuf vdd vss tp tn op on ibias
 Bop op vss V = v(vdd) - 0.2 + 0.2*tanh((v(tp)-v(tn))/0.05)
 Bon on vss V = v(vdd) - 0.2 - 0.2*tanh((v(tp)-v(tn))/0.05)

@@ -1,9 +1,4 @@
-* vcodiv (behavioural twin)
-* Oscillator and divider as one block, fitted per corner by the loop bench: no 3.7 GHz waveform.
-* The deck's fit defines .func vcodiv_f(v), the band in use from tune to Hz (both halves
-* tied), and .param vcodiv_f0 (N fref), vcodiv_ct (tune-line capacitance a half) and
-* vcodiv_dr (fdiv after fdiv_raw, VCO periods). w is the edge width in VCO periods: wide
-* enough that a 50 ps step resolves it; kit buffers sharpen it.
+* Oscillator and divider twin
 .subckt vcodiv vdd vss tp tn vta vtb b3 b2 b1 b0 p3 p2 p1 p0 fdiv fdiv_raw ckout
 + ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 w=0.25 c0=2
 * count helpers: smooth step, wrap to 0..64, the two output pulses, VCO periods since
