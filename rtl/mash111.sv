@@ -1,5 +1,6 @@
-// mash111 -- MASH 1-1-1 sigma-delta modulator, 20 bits, fdiv domain.
+// MASH 1-1-1 modulator
 //
+// A 20-bit MASH 1-1-1 sigma-delta modulator in the fdiv domain.
 // N = nint + frac/2^20 (24.0 ... 25.2). x = frac + d, d = one pseudo-random LSB from a
 // 17-bit LFSR (x^17 + x^14 + 1, fixed seed) added at the first accumulator's carry-in,
 // so that the frac spurs of simple fractions break up (mean of d: 1/2 LSB, 2^-21).
@@ -18,23 +19,22 @@
 // (D the first difference, x counted in clock edges); d_o is the dither bit inside that x.
 // nint_o travels with it, so the modulus is nint_o + y_o.
 // The channel word (nint, frac) is held by the instantiating level (it enters the fdiv
-// domain through a toggle handshake there).
+// domain through the handshake of chan_sync).
 module mash111 #(
   parameter int          W    = 20,
   parameter logic [16:0] SEED = 17'h1ACE5
 ) (
-  input  logic         clk,        // fdiv_raw rising edge
-  input  logic         rst_n,      // asynchronous, active low
-  input  logic [4:0]   nint,       // 24 or 25
-  input  logic [W-1:0] frac,
-  input  logic         dither_en,
+  input  logic         clk_i,      // fdiv_raw rising edge
+  input  logic         rst_ni,     // asynchronous, active low
+  input  logic [4:0]   nint_i,     // 24 or 25
+  input  logic [W-1:0] frac_i,
+  input  logic         dither_en_i,
   output logic signed [3:0] y_o,   // -3 ... +4
   output logic [4:0]   nint_o,     // nint aligned with y_o
   output logic [W-1:0] e3_o,       // third residue aligned with y_o
   output logic         d_o         // dither bit that y_o carries (for the bench's sum)
 );
-  // y_o after clock edge t + LAT_X carries the channel word sampled at edge t.
-  localparam int LAT_X = 3;
+  // y_o after clock edge t + 3 carries the channel word sampled at edge t (LAT_X = 3).
 
   logic [16:0]  lfsr;
   logic         d;
@@ -44,12 +44,12 @@ module mash111 #(
   logic [4:0]   nint_p [0:3];
   logic         d_p    [0:3];
 
-  assign d = dither_en & lfsr[0];
+  assign d = dither_en_i & lfsr[0];
 
   // Stage 1: acc1 <- acc1 + frac + d (d as carry-in, the sum fits 21 bits).
   // Stage 2, 3: acc_k <- acc_k + acc_(k-1) of the previous cycle.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
       lfsr  <= SEED;
       acc1  <= '0; acc2 <= '0; acc3 <= '0;
       c1    <= 1'b0; c2 <= 1'b0; c3 <= 1'b0;
@@ -63,7 +63,7 @@ module mash111 #(
       end
     end else begin
       lfsr         <= {lfsr[15:0], lfsr[16] ^ lfsr[13]};
-      {c1, acc1}   <= {1'b0, acc1} + {1'b0, frac} + {{W{1'b0}}, d};
+      {c1, acc1}   <= {1'b0, acc1} + {1'b0, frac_i} + {{W{1'b0}}, d};
       {c2, acc2}   <= {1'b0, acc2} + {1'b0, acc1};
       {c3, acc3}   <= {1'b0, acc3} + {1'b0, acc2};
       c1_d1 <= c1;    c1_d2 <= c1_d1;
@@ -74,7 +74,7 @@ module mash111 #(
              + $signed({3'b000, c3})    - $signed({2'b00, c3_d1, 1'b0}) + $signed({3'b000, c3_d2});
       e3_o  <= acc3;   // e3 of the c3 that y_o takes now
       // The channel word and the dither bit travel with the carry they make.
-      nint_p[0] <= nint;  d_p[0] <= d;
+      nint_p[0] <= nint_i;  d_p[0] <= d;
       for (int i = 1; i < 4; i++) begin
         nint_p[i] <= nint_p[i-1]; d_p[i] <= d_p[i-1];
       end

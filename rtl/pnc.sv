@@ -1,5 +1,7 @@
-// pnc -- quantization-noise cancellation path: phase from e3, requantizer, DAC code and
-// steer, modulus word P, and the crossing to the reference domain on ref falling.
+// Noise-cancellation path
+//
+// Phase from e3, requantizer, DAC code and steer, the modulus word P, and the crossing of
+// code and steer to the reference domain.
 //
 // Phi[n] = -(e3[n] - 2 e3[n-1] + e3[n-2]) / 2^20 in VCO periods, bounded in (-2, +2) with no
 // memory (architecture, section 1; design review, DR7). It is the running sum of
@@ -17,25 +19,40 @@
 //   P_LATENCY = 1: ... for the period from edge k+1 to edge k+2 (one period later);
 //   P_LATENCY = 2: two periods later.
 // Either way the code register, updated on divider edge n-1, holds the Phi of edge n (made
-// by the moduli up to the period n-1 -> n). The ref-falling register of cycle n-1 takes it
-// (edge n-1 comes 0.7-1.3 ns after ref rising, ref falls at 3.33 ns) and holds it through
-// the pump window of cycle n (ref rising + 0.72 ns).
+// by the moduli up to the period n-1 -> n): the code is ready a cycle early.
+//
+// Crossing (architecture, section 1; design review, DR12). fdiv_raw leads the retimed edge
+// by about 11.3 VCO periods (3.1 ns), so in lock its edges fall from 3.5 to 5.1 ns after ref
+// rising over Phi (+-0.54 ns), a +-20 % gain error (+-0.5 Tvco) and the corners; the rest of
+// the cycle, 5.1 ns to 3.5 ns of the next (6.7 ns wide), holds no fdiv_raw edge. The
+// code register of edge n-1 is captured on ref rising of cycle n-1, 1.6 ns after the latest
+// fdiv_raw edge and 3.5 ns before the earliest next one. A second register moves it to the
+// outputs on ref falling of cycle n-1: after the last pump pulse of cycle n-1 (2.3 ns),
+// 3.3 ns before the DAC window of cycle n opens, and held through it. No register samples
+// an fdiv-domain signal on ref falling. out_en_i (reference domain) holds the outputs at
+// code 32, steer 1 until the sequencer's settle timer has run: out of lock the crossing has
+// no margin.
+// The two reference-side registers carry data only (no state), so they take the chip's
+// reset directly: a release near a reference edge picks the reset value or the data.
 module pnc #(
   parameter int W         = 20,
   parameter int P_LATENCY = 0      // 0, 1 or 2 (see above); 3 or more does not elaborate
 ) (
-  input  logic              clk,       // fdiv_raw rising edge
-  input  logic              ref_clk,   // reference; the crossing register takes its falling edge
-  input  logic              rst_n,     // asynchronous, active low
-  input  logic              pnc_en,    // 0: c = 32, steer = 1 every cycle
-  input  logic signed [3:0] y_i,       // from mash111, aligned with e3_i and nint_i
+  input  logic              clk_fdiv_i,   // fdiv_raw rising edge
+  input  logic              rst_fdiv_ni,  // fdiv domain's reset (synchronised)
+  input  logic              clk_ref_i,    // reference
+  input  logic              rst_ni,       // the chip's reset, for the two reference registers
+  input  logic              pnc_en_i,     // fdiv domain: 0: c = 32, steer = 1 every cycle
+  input  logic              int_mode_i,   // fdiv domain: P = nint - 16 (band search)
+  input  logic              out_en_i,     // reference domain: 0: outputs c = 32, steer = 1
+  input  logic signed [3:0] y_i,          // from mash111, aligned with e3_i and nint_i
   input  logic [4:0]        nint_i,
   input  logic [W-1:0]      e3_i,
-  output logic [3:0]        p,         // modulus - 16 (5 ... 13), to the four 2/3 cells
-  output logic [5:0]        c,         // DAC code, reference domain
-  output logic              steer,     // 1: pump and DAC to half A, reference domain
-  output logic [5:0]        c_fdiv,    // the same two in the fdiv domain (bench, lms)
-  output logic              steer_fdiv
+  output logic [3:0]        p_o,          // modulus - 16 (5 ... 13), to the four 2/3 cells
+  output logic [5:0]        code_o,       // DAC code, reference domain
+  output logic              steer_o,      // 1: pump and DAC to half A, reference domain
+  output logic [5:0]        code_fdiv_o,  // the same two in the fdiv domain (bench)
+  output logic              steer_fdiv_o
 );
   localparam int PIPE = 3;
   localparam int NP   = PIPE - P_LATENCY;   // registers on the y path, the last one is p
@@ -66,12 +83,12 @@ module pnc #(
              - $signed({2'b00, ur[FB-1:0]});          // ... - frac(u + 1/2)
   assign qc  = (q > 24) ? 7'sd24 : (q < -24) ? -7'sd24 : q[6:0];
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk_fdiv_i or negedge rst_fdiv_ni) begin
+    if (!rst_fdiv_ni) begin
       e3_h1 <= '0; b_r <= '0;
       phi_r <= '0; w_r <= '0; s_r <= 1'b1;
       eps1  <= '0; eps2 <= '0;
-      c_fdiv <= 6'd32; steer_fdiv <= 1'b1;
+      code_fdiv_o <= 6'd32; steer_fdiv_o <= 1'b1;
     end else begin
       e3_h1 <= e3_i;
       // Phi[n] = (2 e3[n-1] - e3[n-2]) - e3[n]: the first part one cycle ahead, so that
@@ -82,29 +99,41 @@ module pnc #(
       s_r   <= ~phi_r[W+1];
       eps1  <= eps;
       eps2  <= eps1;
-      c_fdiv     <= pnc_en ? 6'(7'sd32 + qc) : 6'd32;
-      steer_fdiv <= pnc_en ? s_r : 1'b1;
+      code_fdiv_o  <= pnc_en_i ? 6'(7'sd32 + qc) : 6'd32;
+      steer_fdiv_o <= pnc_en_i ? s_r : 1'b1;
     end
   end
 
   // Modulus path: P = nint + y - 16 (5 ... 13) formed at once and delayed NP registers, so
   // that P leads the code by P_LATENCY cycles and leaves a register (no glitch to the cells).
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  // In integer mode P = nint - 16 (y left out).
+  always_ff @(posedge clk_fdiv_i or negedge rst_fdiv_ni) begin
+    if (!rst_fdiv_ni) begin
       for (int i = 0; i < NP; i++) p_p[i] <= 4'd8;   // modulus 24 in reset
     end else begin
-      p_p[0] <= 4'($signed({1'b0, nint_i}) + $signed({{2{y_i[3]}}, y_i}) - 6'sd16);
+      p_p[0] <= int_mode_i ? 4'(nint_i - 5'd16)
+                           : 4'($signed({1'b0, nint_i}) + $signed({{2{y_i[3]}}, y_i}) - 6'sd16);
       for (int i = 1; i < NP; i++) p_p[i] <= p_p[i-1];
     end
   end
-  assign p = p_p[NP-1];
+  assign p_o = p_p[NP-1];
 
-  // Crossing to the reference domain on a fixed phase: ref falling of cycle n-1.
-  always_ff @(negedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      c <= 6'd32; steer <= 1'b1;
+  // Crossing: captured on ref rising of cycle n-1
+  logic [6:0] xing_d, xing_q;
+  assign xing_d = {steer_fdiv_o, code_fdiv_o};
+  always_ff @(posedge clk_ref_i or negedge rst_ni) begin
+    if (!rst_ni) xing_q <= {1'b1, 6'd32};
+    else         xing_q <= xing_d;
+  end
+
+  // To the DAC on ref falling of cycle n-1 (reference data only)
+  always_ff @(negedge clk_ref_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      code_o <= 6'd32; steer_o <= 1'b1;
+    end else if (out_en_i) begin
+      code_o <= xing_q[5:0]; steer_o <= xing_q[6];
     end else begin
-      c <= c_fdiv; steer <= steer_fdiv;
+      code_o <= 6'd32; steer_o <= 1'b1;
     end
   end
 endmodule

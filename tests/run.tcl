@@ -93,6 +93,15 @@ if {![info exists ::env(PDK_ROOT)]} {
     }
 }
 
+# --- the model's own check ---
+if {![file exists tests/model_loop.tcl]} {
+    result model 0 "tests/model_loop.tcl missing"
+} else {
+    set rc [catch {exec tclsh tests/model_loop.tcl 2>@1} out]
+    puts [join [lrange [split $out \n] end-1 end] \n]
+    result model [expr {$rc == 0}] "the model's own check failed"
+}
+
 # --- RTL bench ---
 if {![file exists rtl/tb/run.tcl]} {
     result rtl 0 "rtl/tb/run.tcl missing"

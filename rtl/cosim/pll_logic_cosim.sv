@@ -1,29 +1,44 @@
-// pll_logic_cosim -- d_cosim wrapper of the fdiv-domain logic (mash111 + pnc) for the analog
-// loop in ngspice; not for synthesis. Icarus: iverilog -g2012 -o pll_logic_cosim.vvp
-// rtl/cosim/pll_logic_cosim.sv rtl/mash111.sv rtl/pnc.sv, then in the deck
-//   .model logic d_cosim simulation="ivlng" sim_args=["pll_logic_cosim.vvp" "+N=24.6173"]
+// Co-simulation wrapper of the logic
+//
+// pll_logic in preset mode for the analog loop in ngspice's d_cosim; not for synthesis.
+// Icarus: iverilog -g2012 -o pll_logic_cosim.vvp rtl/cosim/pll_logic_cosim.sv rtl/*.sv, then
+// in the deck
+//   .model logic d_cosim simulation="ivlng" delay=10e-12 sim_args=["pll_logic_cosim.vvp" "+N=24.6173"]
 //   alogic [rst_n ref fdiv_raw warm] [steer c5 c4 c3 c2 c1 c0 p3 p2 p1 p0] logic
 // One input vector and one output vector (Verilator reorders ports; ivlng maps a vector's
 // most significant bit to the first node of the bracket).
 //   din  = {rst_n, ref, fdiv_raw, warm}   warm: extra fdiv clock pulses from the deck after the
-//          reset, so that the MASH and PNC are past their pipeline's start when the divider's
-//          first edge comes (stands in for the sequencer's preset mode, not built yet)
+//          reset, so that the fdiv domain's reset synchronizer, the channel word, the MASH and
+//          the PNC are past their pipeline's start when the divider's first edge comes
 //   dout = {steer, c[5:0], p[3:0]}
 // Run-time settings (sim_args after the .vvp file, as vvp plusargs):
 //   +N=24.6173            channel as a number (nint = 24 or 25, frac = round((N - nint) 2^20))
 //   +nint=24 +frac=647286 channel as the register words (override +N)
-//   +pnc_en=1             0: c = 32 and steer = 1 every cycle
+//   +pnc_en=1             0: c = 32 and steer = 1 every cycle (ctrl.pnc_off)
 //   +dither=1             0: no LSB dither
-// Compile time: -Ppll_logic_cosim.P_LATENCY=0|1|2 (see pnc: which divider period a P takes);
-// NINT, FRAC, PNC_EN, DITHER give the defaults (Verilator: the only way, -GNINT=... to vlnggen).
-// Default: N = 24.6173 (3.692595 GHz, the specification's jitter channel), PNC on, dither on.
+//   +band=8 +trim=42 +cmp_trim=16   preset band, DAC trim and comparator code
+//   +lms=0                1: the LMS runs in the slow gear from the preset trim (ctrl.lms_run)
+// Compile time: -Ppll_logic_cosim.P_LATENCY=0|1|2 (see pnc); the other parameters give the
+// defaults (Verilator: the only way, -GNINT=... to vlnggen).
+//
+// Preset: the register file holds these settings from the reset on, as if written before it
+// was released: they are forced while the reference domain is in reset and released when
+// its reset synchronizer lets go (a released register keeps its value). The reference side
+// of the channel-word handshake is preset the same way, so the fdiv domain runs the channel
+// from its first clock after the reset, before any reference edge (the loop bench starts
+// the reference after the divider's first edges). No timed events: everything follows the
+// deck's edges.
 `timescale 1ps/1ps
 module pll_logic_cosim #(
   parameter int P_LATENCY = 0,
   parameter int NINT      = 24,       // defaults of the run-time settings below
   parameter int FRAC      = 647286,
   parameter int PNC_EN    = 1,
-  parameter int DITHER    = 1
+  parameter int DITHER    = 1,
+  parameter int BAND      = 8,
+  parameter int TRIM      = 42,
+  parameter int CMP_TRIM  = 16,
+  parameter int LMS       = 0
 ) (
   input  wire [3:0]  din,
   output wire [10:0] dout
@@ -41,6 +56,26 @@ module pll_logic_cosim #(
   reg  [19:0] frac      = 20'(FRAC);
   reg         pnc_en    = (PNC_EN != 0);
   reg         dither_en = (DITHER != 0);
+  reg  [3:0]  band      = 4'(BAND);
+  reg  [6:0]  trim      = 7'(TRIM);
+  reg  [4:0]  cmp_trim  = 5'(CMP_TRIM);
+  reg         lms_run   = (LMS != 0);
+
+  wire [7:0] rdata;
+  wire       pd, force_vmid, short_in, steer, lock;
+  wire [3:0] band_o, p;
+  wire [6:0] trim_o;
+  wire [4:0] cmp_trim_o;
+  wire [2:0] icp;
+  wire [5:0] code;
+
+  pll_logic #(.P_LATENCY(P_LATENCY)) u_logic (
+    .clk_ref_i(ref_clk), .clk_fdiv_i(clk_fdiv), .rst_ni(rst_n),
+    .reg_we_i(1'b0), .reg_addr_i(4'h0), .reg_wdata_i(8'h00), .reg_rdata_o(rdata),
+    .cmp_q_i(1'b0), .up_i(1'b0), .dn_i(1'b0),
+    .pd_o(pd), .force_o(force_vmid), .short_o(short_in), .band_o(band_o), .trim_o(trim_o),
+    .cmp_trim_o(cmp_trim_o), .icp_o(icp), .p_o(p), .code_o(code), .steer_o(steer),
+    .lock_o(lock));
 
 `ifndef VERILATOR
   // Verilator's d_cosim shim hands the model no command line ($value$plusargs stops it):
@@ -55,28 +90,47 @@ module pll_logic_cosim #(
       if (fr < 0) fr = 0;
       nint = v[4:0]; frac = fr[19:0];
     end
-    if ($value$plusargs("nint=%d", v))   nint = v[4:0];
-    if ($value$plusargs("frac=%d", v))   frac = v[19:0];
-    if ($value$plusargs("pnc_en=%d", v)) pnc_en = (v != 0);
-    if ($value$plusargs("dither=%d", v)) dither_en = (v != 0);
-    $display("pll_logic_cosim: nint %0d frac %0d (N = %.7f), pnc_en %0d, dither %0d, P_LATENCY %0d",
-             nint, frac, nint + frac / 1048576.0, pnc_en, dither_en, P_LATENCY);
+    if ($value$plusargs("nint=%d", v))     nint = v[4:0];
+    if ($value$plusargs("frac=%d", v))     frac = v[19:0];
+    if ($value$plusargs("pnc_en=%d", v))   pnc_en = (v != 0);
+    if ($value$plusargs("dither=%d", v))   dither_en = (v != 0);
+    if ($value$plusargs("band=%d", v))     band = v[3:0];
+    if ($value$plusargs("trim=%d", v))     trim = v[6:0];
+    if ($value$plusargs("cmp_trim=%d", v)) cmp_trim = v[4:0];
+    if ($value$plusargs("lms=%d", v))      lms_run = (v != 0);
+    $display("pll_logic_cosim: nint %0d frac %0d (N = %.7f), pnc_en %0d, dither %0d, band %0d, trim %0d, cmp_trim %0d, lms %0d, P_LATENCY %0d",
+             nint, frac, nint + frac / 1048576.0, pnc_en, dither_en, band, trim, cmp_trim,
+             lms_run, P_LATENCY);
   end
 `endif
 
-  wire signed [3:0] y;
-  wire [4:0]  nint_a;
-  wire [19:0] e3;
-  wire        d_o;
-  wire [3:0]  p;
-  wire [5:0]  c, c_fdiv;
-  wire        steer, steer_fdiv;
+  // Preset registers
+  // ctrl = {lms_freeze 0, pnc_off, dither, lms_run, preset 1}
+  initial begin : preset
+    force u_logic.u_regs.ctrl_q        = {1'b0, !pnc_en, dither_en, lms_run, 1'b1};
+    force u_logic.u_regs.nint_shadow_q = nint;
+    force u_logic.u_regs.nint_q        = nint;
+    force u_logic.u_regs.frac_shadow_q = frac;
+    force u_logic.u_regs.frac_q        = frac;
+    force u_logic.u_regs.band_q        = band;
+    force u_logic.u_regs.trim_q        = trim;
+    force u_logic.u_regs.cmp_q         = cmp_trim;
+    // the channel word {int_mode 0, pnc_en, dither, nint, frac} already across
+    force u_logic.u_chan.word_q        = {1'b0, pnc_en, dither_en, nint, frac};
+  end
 
-  mash111 u_mash (.clk(clk_fdiv), .rst_n(rst_n), .nint(nint), .frac(frac), .dither_en(dither_en),
-                  .y_o(y), .nint_o(nint_a), .e3_o(e3), .d_o(d_o));
-  pnc #(.P_LATENCY(P_LATENCY)) u_pnc (.clk(clk_fdiv), .ref_clk(ref_clk), .rst_n(rst_n),
-                  .pnc_en(pnc_en), .y_i(y), .nint_i(nint_a), .e3_i(e3), .p(p), .c(c),
-                  .steer(steer), .c_fdiv(c_fdiv), .steer_fdiv(steer_fdiv));
+  // Released with the reference domain's reset
+  always @(posedge u_logic.rst_ref_n) begin
+    release u_logic.u_regs.ctrl_q;
+    release u_logic.u_regs.nint_shadow_q;
+    release u_logic.u_regs.nint_q;
+    release u_logic.u_regs.frac_shadow_q;
+    release u_logic.u_regs.frac_q;
+    release u_logic.u_regs.band_q;
+    release u_logic.u_regs.trim_q;
+    release u_logic.u_regs.cmp_q;
+    release u_logic.u_chan.word_q;
+  end
 
-  assign dout = {steer, c, p};
+  assign dout = {steer, code, p};
 endmodule

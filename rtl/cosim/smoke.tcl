@@ -1,5 +1,5 @@
-#!/usr/bin/env tclsh
-# smoke.tcl -- compile pll_logic_cosim for ivlng and run rtl/cosim/smoke.sp in ngspice.
+# Co-simulation smoke test
+# Compiles pll_logic_cosim (with every rtl/*.sv) for ivlng and runs rtl/cosim/smoke.sp in ngspice.
 #   tclsh rtl/cosim/smoke.tcl [RUN_FOLDER]     (default build/runs/rtl/smoke)
 # Prints "PASS cosim_smoke: ..." or "FAIL cosim_smoke: ..."; exit 1 on failure.
 set root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -8,7 +8,7 @@ file mkdir $run
 cd $run
 set fh [open .spiceinit w]; puts $fh "set num_threads=1"; close $fh
 file copy -force [file join $root rtl cosim smoke.sp] smoke.sp
-set src [list [file join $root rtl cosim pll_logic_cosim.sv] [file join $root rtl mash111.sv] [file join $root rtl pnc.sv]]
+set src [list [file join $root rtl cosim pll_logic_cosim.sv] {*}[lsort [glob [file join $root rtl *.sv]]]]
 if {[catch {exec iverilog -g2012 -o pll_logic_cosim.vvp {*}$src 2>@1} out]} {
     puts "FAIL cosim_smoke: iverilog: $out"; exit 1
 }

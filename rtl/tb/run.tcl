@@ -1,13 +1,14 @@
-#!/usr/bin/env tclsh
-# run.tcl -- the logic's RTL bench for mash111 and pnc.
+# Logic bench
 #   tclsh rtl/tb/run.tcl [RUN_FOLDER]        (from the repository root; default build/runs/rtl)
-# Lints (Verilator), checks synthesis (Yosys, read_slang), compiles and runs the two Icarus
-# benches, runs the d_cosim smoke deck (rtl/cosim/smoke.tcl), counts the PASS/FAIL lines,
-# and ends with
+# Lints every module (Verilator -Wall), synthesises every module (Yosys read_slang + synth,
+# no latches) and maps pll_logic onto sg13g2_stdcell for its cell count, runs the Icarus
+# benches (tb_mash_pnc, the tb_edge sweep, the tb_logic scenarios) and the d_cosim smoke
+# deck (rtl/cosim/smoke.tcl), counts the PASS/FAIL lines, and ends with
 #   failures = N
 #   K passed, N failed
 # exit status 1 when N > 0. A tool that is missing, a build that fails, or a simulation that
-# ends without its "tb done" line counts as a failure.
+# ends without its "tb done" line counts as a failure. tb_mash_pnc (about 80 s) runs beside
+# the rest, one core each.
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set run  [expr {$argc > 0 ? [lindex $argv 0] : [file join $root build runs rtl]}]
@@ -16,9 +17,12 @@ file mkdir $run
 cd $run
 set env(TMPDIR) /tmp
 
-set rtl  [list [file join $root rtl mash111.sv] [file join $root rtl pnc.sv]]
+set rtl  [lsort [glob [file join $root rtl *.sv]]]
 set tb   [file join $root rtl tb]
 set seq  [file join $root tests cases pnc_channel_sequence.txt]
+set pts  [file join $root tests cases logic_points.txt]
+set mods {}
+foreach f $rtl { lappend mods [file rootname [file tail $f]] }
 
 set passed 0
 set failed 0
@@ -33,9 +37,8 @@ proc run_cmd {args} {
 }
 
 # Count one simulation's PASS/FAIL lines; no "tb done" line is a failure.
-proc sim {name vvp log} {
+proc count_sim {name ok out log} {
     global passed failed
-    lassign [run_cmd vvp -n $vvp] ok out
     set fh [open $log w]; puts $fh $out; close $fh
     set done 0
     foreach line [split $out \n] {
@@ -45,36 +48,102 @@ proc sim {name vvp log} {
     }
     if {!$ok || !$done} { fail "$name: simulation did not finish (see $log)" }
 }
+proc sim {name vvp log args} {
+    lassign [run_cmd vvp -n $vvp {*}$args] ok out
+    count_sim $name $ok $out $log
+}
+
+# 0. the long cycle bench, started first, read at the end
+set vvp_mp [file join $run tb_mash_pnc.vvp]
+lassign [run_cmd iverilog -g2012 -Ptb_mash_pnc.P_LATENCY=0 -Ptb_mash_pnc.SEQ="$seq" -o $vvp_mp \
+    [file join $root rtl mash111.sv] [file join $root rtl pnc.sv] [file join $tb tb_mash_pnc.sv]] ok_mp out_mp
+set chan_mp ""
+if {$ok_mp} { set chan_mp [open "|vvp -n $vvp_mp 2>@1" r] }
 
 # 1. lint
-foreach top {mash111 pnc} {
-    lassign [run_cmd verilator --lint-only -Wall -Wno-UNUSEDPARAM --top-module $top {*}$rtl] ok out
+foreach top $mods {
+    lassign [run_cmd verilator --lint-only -Wall --top-module $top {*}$rtl] ok out
     if {$ok} { pass "lint $top: verilator -Wall clean" } else { fail "lint $top: [lindex [split $out \n] 0]" }
 }
 
 # 2. synthesis: generic cells, no latches
-foreach top {mash111 pnc} {
+foreach top $mods {
     set script "read_slang [join $rtl] --top $top; synth -top $top; select -assert-none t:\$dlatch* t:\$_DLATCH*; stat"
     lassign [run_cmd yosys -q -l synth_$top.log -p $script] ok out
     if {$ok} { pass "synth $top: yosys read_slang + synth, no latches" } else { fail "synth $top: [lindex [split $out \n] 0]" }
 }
+# pll_logic on the kit's cells (typical library): its count, for the record
+set lib [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
+if {![info exists ::env(PDK_ROOT)] || ![file exists $lib]} {
+    fail "synth_cells pll_logic: no sg13g2_stdcell library ($lib)"
+} else {
+    set script "read_slang [join $rtl] --top pll_logic; synth -top pll_logic -flatten; dfflibmap -liberty $lib; abc -liberty $lib; opt_clean; select -assert-none t:\$dlatch* t:\$_DLATCH*; stat -liberty $lib"
+    lassign [run_cmd yosys -q -l synth_cells.log -p $script] ok out
+    set fh [open synth_cells.log]; set log [read $fh]; close $fh
+    if {$ok && [regexp {(\d+)\s+cells\n} $log -> ncell] && [regexp {Chip area for (?:top )?module '\\?pll_logic':\s+([0-9.]+)} $log -> area]} {
+        pass "synth_cells pll_logic: $ncell sg13g2_stdcell cells, [format %.0f $area] um2 (typical library, no placement)"
+    } else {
+        fail "synth_cells pll_logic: mapping failed or no count (see synth_cells.log)"
+    }
+}
 
-# 3. cycle bench: checks (1), (2), (3), (5)
-set vvp [file join $run tb_mash_pnc.vvp]
-lassign [run_cmd iverilog -g2012 -Ptb_mash_pnc.P_LATENCY=0 -Ptb_mash_pnc.SEQ="$seq" -o $vvp {*}$rtl [file join $tb tb_mash_pnc.sv]] ok out
-if {$ok} { sim tb_mash_pnc $vvp tb_mash_pnc.log } else { fail "build tb_mash_pnc: $out" }
-
-# 4. divider bench: check (4) at both divider latencies
+# 3. divider and crossing bench: lock offset over +-20 % gain error, the three corners' fdiv_raw
+#    leads, three channels (tests/cases/logic_points.txt); P_LATENCY 1 at the typical point
 foreach lat {0 1} {
     set vvp [file join $run tb_edge_$lat.vvp]
-    lassign [run_cmd iverilog -g2012 -Ptb_edge.P_LATENCY=$lat -o $vvp {*}$rtl [file join $tb tb_edge.sv]] ok out
-    if {$ok} { sim tb_edge_$lat $vvp tb_edge_$lat.log } else { fail "build tb_edge P_LATENCY=$lat: $out" }
+    lassign [run_cmd iverilog -g2012 -Ptb_edge.P_LATENCY=$lat -o $vvp \
+        [file join $root rtl mash111.sv] [file join $root rtl pnc.sv] [file join $tb tb_edge.sv]] ok out
+    if {!$ok} { fail "build tb_edge P_LATENCY=$lat: $out"; continue }
+}
+if {![file exists $pts]} {
+    fail "tb_edge: no sweep points ($pts)"
+} else {
+    set fh [open $pts]; set lines [split [read $fh] \n]; close $fh
+    set npt 0
+    foreach line $lines {
+        if {[regexp {^\s*#} $line] || [string trim $line] eq ""} continue
+        if {[llength $line] != 6} { fail "tb_edge: unparsed point line: $line"; continue }
+        lassign $line lat gain lead nint frac nedge
+        incr npt
+        set vvp [file join $run tb_edge_$lat.vvp]
+        if {![file exists $vvp]} { fail "tb_edge P_LATENCY=$lat: not built"; continue }
+        sim "tb_edge $line" $vvp tb_edge_$npt.log +gain=$gain +lead=$lead +nint=$nint +frac=$frac +nedge=$nedge
+    }
+    if {$npt < 10} { fail "tb_edge: only $npt sweep points" }
+}
+
+# 4. the logic in a behavioural loop, one scenario a run
+set vvp [file join $run tb_logic.vvp]
+lassign [run_cmd iverilog -g2012 -o $vvp {*}$rtl [file join $tb tb_logic.sv]] ok out
+if {$ok} {
+    foreach sc {
+        {sequence +g0=0.8 +cmp_off=2.5}
+        {strong +g0=1.2 +cmp_off=-3.1}
+        {preset}
+        {band}
+        {lms_fail +g0=0.3}
+        {cmp_fail +cmp_off=9}
+    } {
+        set name [lindex $sc 0]
+        sim "tb_logic $name" $vvp tb_logic_$name.log +scen=$name {*}[lrange $sc 1 end]
+    }
+} else {
+    fail "build tb_logic: [lindex [split $out \n] 0]"
 }
 
 # 5. the d_cosim wrapper in ngspice (outputs move)
 lassign [run_cmd tclsh [file join $root rtl cosim smoke.tcl] [file join $run smoke]] ok out
 set line [lindex [lsearch -all -inline -regexp [split $out \n] {^(PASS|FAIL) cosim_smoke}] 0]
 if {$ok && [string match "PASS *" $line]} { incr passed; puts $line } else { fail "cosim_smoke: [expr {$line eq {} ? $out : $line}]" }
+
+# 6. the cycle bench's result
+if {!$ok_mp} {
+    fail "build tb_mash_pnc: [lindex [split $out_mp \n] 0]"
+} else {
+    set out [read $chan_mp]
+    set ok [expr {![catch {close $chan_mp}]}]
+    count_sim tb_mash_pnc $ok $out tb_mash_pnc.log
+}
 
 puts "failures = $failed"
 puts "$passed passed, $failed failed"

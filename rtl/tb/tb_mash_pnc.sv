@@ -1,7 +1,11 @@
-// tb_mash_pnc -- cycle bench of mash111 + pnc on a plain fdiv clock (no VCO).
-// Checks: (1) mean modulus, (2) Phi bounded over 10^6 cycles and a channel change,
-// (3) Phi equals the running sum of (M - nint - alpha - d) on a fixed sequence,
-// (5) codes in 8 ... 56. Prints one "PASS ..." or "FAIL ..." line a check and "tb done".
+// Modulator and cancellation bench
+//
+// mash111 + pnc on a plain fdiv clock (no VCO). Checks: (1) mean modulus, (2) over 10^6
+// cycles and a channel change the phase that the moduli make, the running sum of
+// (M - nint - alpha - d), moves with Phi on every cycle and stays in (-2, 2), the code
+// holds |c - 32 - 12 Phi| <= 2 (+2^-10) and steer = (Phi >= 0) on every cycle, clamps
+// counted, (3) Phi equals that running sum from reset on a fixed sequence, (5) codes in
+// 8 ... 56, PNC off. Prints one "PASS ..." or "FAIL ..." line a check and "tb done".
 `timescale 1ns/1ps
 module tb_mash_pnc;
   parameter int    P_LATENCY = 0;
@@ -18,9 +22,12 @@ module tb_mash_pnc;
   logic signed [3:0] y; logic [4:0] nint_a; logic [19:0] e3; logic d_o;
   logic [3:0]  p; logic [5:0] c, c_fdiv; logic steer, steer_fdiv;
 
-  mash111 u_mash (.clk, .rst_n, .nint, .frac, .dither_en, .y_o(y), .nint_o(nint_a), .e3_o(e3), .d_o);
-  pnc #(.P_LATENCY(P_LATENCY)) u_pnc (.clk, .ref_clk, .rst_n, .pnc_en, .y_i(y), .nint_i(nint_a),
-      .e3_i(e3), .p, .c, .steer, .c_fdiv, .steer_fdiv);
+  mash111 u_mash (.clk_i(clk), .rst_ni(rst_n), .nint_i(nint), .frac_i(frac),
+      .dither_en_i(dither_en), .y_o(y), .nint_o(nint_a), .e3_o(e3), .d_o);
+  pnc #(.P_LATENCY(P_LATENCY)) u_pnc (.clk_fdiv_i(clk), .rst_fdiv_ni(rst_n), .clk_ref_i(ref_clk),
+      .rst_ni(rst_n), .pnc_en_i(pnc_en), .int_mode_i(1'b0), .out_en_i(1'b1), .y_i(y),
+      .nint_i(nint_a), .e3_i(e3), .p_o(p), .code_o(c), .steer_o(steer), .code_fdiv_o(c_fdiv),
+      .steer_fdiv_o(steer_fdiv));
 
   always #2.5 clk = ~clk;
   always @(posedge clk) begin #1 ref_clk = 1; #1.5 ref_clk = 0; end   // crossing exercised only
@@ -77,14 +84,69 @@ module tb_mash_pnc;
                 ni, fr, err, bound, n, corr * 2.0 * TWO20));
   endtask
 
-  // (2) Phi bounded
-  task automatic bound_run(input int ni, input int fr, input int n, inout longint pmin, inout longint pmax);
-    nint = 5'(ni); frac = 20'(fr);
-    for (int k = 0; k < n; k++) begin
-      @(posedge clk);
-      if (phi20() < pmin) pmin = phi20();
-      if (phi20() > pmax) pmax = phi20();
+  // (2) Phase of the moduli against Phi, code against Phi, on every cycle
+  // M after edge t = 16 + p[t] carries the word of edge t-L and d_o of edge t-NP; the Phi
+  // that includes it is phi_r after edge t-NP+1; the code and steer after edge t+2 come
+  // from phi_r after edge t.
+  bit     mon_en = 0, mon_first;
+  longint mon_sum, mon_cycles, mon_pmin, mon_pmax, mon_sum_bad, mon_code_bad, mon_steer_bad, mon_clamps;
+  real    mon_err_max;
+  int     ring_nint [0:7], ring_frac [0:7], ring_d [0:7];
+  longint ring_phi [0:7];
+  longint mon_t;
+  task automatic mon_start();
+    mon_first = 1; mon_cycles = 0; mon_pmin = 0; mon_pmax = 0; mon_sum_bad = 0;
+    mon_code_bad = 0; mon_steer_bad = 0; mon_clamps = 0; mon_err_max = 0; mon_t = 0;
+    mon_en = 1;
+  endtask
+  int word_nint, word_frac;
+  always @(posedge clk) begin word_nint = nint; word_frac = frac; end
+  always @(negedge clk) if (mon_en) begin
+    longint ph, pt;
+    ring_nint[mon_t % 8] = word_nint; ring_frac[mon_t % 8] = word_frac;
+    ring_d[mon_t % 8] = d_o; ring_phi[mon_t % 8] = phi20();
+    if (mon_t >= 8) begin
+      ph = ring_phi[(mon_t - NP + 1) % 8];
+      // running sum from the first checked cycle on
+      if (mon_first) begin mon_sum = ph; mon_first = 0; end
+      else begin
+        mon_sum += (longint'(16 + p) - ring_nint[(mon_t - L) % 8]) * 1048576
+                 - ring_frac[(mon_t - L) % 8] - ring_d[(mon_t - NP) % 8];
+        if (ph != mon_sum) mon_sum_bad++;
+      end
+      if (mon_sum < mon_pmin) mon_pmin = mon_sum;
+      if (mon_sum > mon_pmax) mon_pmax = mon_sum;
+      // code and steer against the Phi two edges back
+      pt = ring_phi[(mon_t - 2) % 8];
+      begin
+        real e;
+        e = real'(c_fdiv) - 32.0 - 12.0 * pt / TWO20;
+        if (e < 0) e = -e;
+        if (e > mon_err_max) mon_err_max = e;
+        if (e > 2.0 + 1.0 / 1024.0 + 1e-9) mon_code_bad++;
+      end
+      if (steer_fdiv != (pt >= 0)) mon_steer_bad++;
+      mon_cycles++;
     end
+    // clamp events (requantizer output beyond +-24)
+    if (u_pnc.q > 24 || u_pnc.q < -24) mon_clamps++;
+    mon_t++;
+  end
+
+  // the word changes half a cycle away from the edges that sample it
+  task automatic held_run(input int ni, input int fr, input int n);
+    @(negedge clk); nint = 5'(ni); frac = 20'(fr);
+    repeat (n) @(posedge clk);
+  endtask
+
+  task automatic mon_report(input string name, input string what);
+    mon_en = 0;
+    report(mon_sum_bad == 0 && mon_pmin > -2 * 1048576 && mon_pmax < 2 * 1048576 && mon_cycles > 300000,
+      $sformatf("%s: %s, %0d cycles: phase of the moduli = Phi on every cycle (%0d misses), in [%.5f, %.5f] (open bound +-2)",
+                name, what, mon_cycles, mon_sum_bad, mon_pmin / TWO20, mon_pmax / TWO20));
+    report(mon_code_bad == 0 && mon_steer_bad == 0 && mon_cycles > 300000,
+      $sformatf("%s_code: |c - 32 - 12 Phi| <= 2 + 2^-10 on every cycle: max %.4f, %0d over; steer != (Phi >= 0) on %0d; %0d clamp events",
+                name, mon_err_max, mon_code_bad, mon_steer_bad, mon_clamps));
   endtask
 
   // (3) fixed sequence, recorded then checked
@@ -98,7 +160,7 @@ module tb_mash_pnc;
 
   initial begin
     int fd, cyc, ni, fr, r; string line;
-    longint pmin, pmax, sum, bad, first_bad; int nseg;
+    longint sum, bad, first_bad; int nseg;
     // ---------------- (3) fixed sequence from reset ----------------
     fd = $fopen(SEQ, "r");
     if (fd == 0) begin
@@ -146,19 +208,18 @@ module tb_mash_pnc;
     mean_check(24, 647286, 100000);
     mean_check(25, 188744, 100000);
 
-    // ---------------- (2) Phi bounded ----------------
-    pmin = 0; pmax = 0;
-    bound_run(24, 647286, 1000000, pmin, pmax);
-    report(pmin > -2 * 1048576 && pmax < 2 * 1048576,
-      $sformatf("phi_bounded: 10^6 cycles at N=24.6173 with dither: Phi in [%.5f, %.5f] (open bound +-2)",
-                pmin / TWO20, pmax / TWO20));
-    pmin = 0; pmax = 0;
-    bound_run(24, 0,      200000, pmin, pmax);
-    bound_run(25, 209715, 200000, pmin, pmax);
-    bound_run(24, 0,      200000, pmin, pmax);
-    report(pmin > -2 * 1048576 && pmax < 2 * 1048576,
-      $sformatf("phi_bounded_channel_change: 24.0 -> 25.2 -> 24.0 mid-run, 6x10^5 cycles: Phi in [%.5f, %.5f]",
-                pmin / TWO20, pmax / TWO20));
+    // ---------------- (2) phase and code on every cycle ----------------
+    held_run(24, 647286, 100);
+    mon_start();
+    held_run(24, 647286, 1000000);
+    mon_report("phi_bounded", "N=24.6173 with dither");
+    held_run(24, 0, 100);
+    mon_start();
+    held_run(24, 0,      100000);
+    held_run(25, 209715, 100000);
+    held_run(24, 0,      100000);
+    held_run(25, 188744, 100000);
+    mon_report("phi_bounded_channel_change", "24.0 -> 25.2 -> 24.0 -> 25.18 mid-run");
 
     // ---------------- (5) codes ----------------
     report(ccount > 1000000 && cmin >= 8 && cmax <= 56,

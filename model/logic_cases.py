@@ -1,0 +1,181 @@
+# Closed-loop cases of the logic
+#
+#   python3 model/logic_cases.py PARAMS_FILE [--out DIR]
+#
+# The logic (rtl/pll_logic.sv, Verilator) in the model's event-driven loop: lock from reset,
+# a channel change after lock through the commit write, a +20 % and a -20 % DAC gain start,
+# and a DAC gain beyond the trim's reach that the logic must report as a failure without
+# ever claiming calibration or lock. Prints PASS/FAIL lines and `cases_failed = N`; exits 1
+# when a case could not run.
+
+import argparse
+import os
+import sys
+import time
+
+import numpy as np
+
+import cosim
+import params
+import rows
+import run
+
+LOCK_MAX = 20e-6
+PHASE_LIMIT = 20e-12
+failed = 0
+
+
+def check(name, ok, why=""):
+    global failed
+    if ok:
+        print(f"PASS {name}")
+    else:
+        failed += 1
+        print(f"FAIL {name}: {why}")
+
+
+def bits(r, bit):
+    return np.array([(s >> bit) & 1 for s in r.status])
+
+
+def settled_error(p, r, t_from):
+    """Largest phase error over the run from t_from, against the offset lock point of each
+    cycle's trim, mean removed."""
+    a = rows.arrays(r.loop)
+    x = rows.phase_error(a, r.ne, p["fref"], 0)
+    q32 = rows.dac_q(p, np.full(len(x), 32), a["trim"], r.loop.q_bits[0] / p["dac_q_bits"][0])
+    e = x + q32 / p["icp"]
+    sel = a["t"] >= t_from
+    e = e[sel] - e[sel].mean()
+    return float(np.max(np.abs(e)))
+
+
+def case_lock(p, lib, n):
+    r = run.Run(p, lib, n)
+    t_slow = r.run_until(cosim.ST_SLOW, run.T_CAL_MAX)
+    r.run(r.loop.t + 3e-6)
+    a = rows.arrays(r.loop)
+    t_lock, _ = rows.lock_time(a, p, r.ne)
+    lock = np.asarray(r.loop.rec["lock"])
+    first_lock = np.nonzero(lock)[0]
+    t_det = a["t"][first_lock[0]] if len(first_lock) else np.inf
+    check(f"lock_from_reset_{n}", t_lock <= LOCK_MAX and t_det <= LOCK_MAX + 5e-6,
+          f"phase within 20 ps at {t_lock * 1e6:.2f} us, lock_o at {t_det * 1e6:.2f} us")
+    check(f"calibrated_{n}", t_slow is not None and not r.failed(),
+          f"slow gear at {t_slow}, fail {int(r.failed())}")
+    print(f"# lock {n}: phase within 20 ps at {t_lock * 1e6:.2f} us, lock_o at "
+          f"{t_det * 1e6:.2f} us, band {r.loop.outs['band_o']}, trim {r.loop.outs['trim_o']}")
+    return r
+
+
+def case_channel_change(p, lib, n0, n1):
+    r = run.Run(p, lib, n0)
+    if r.run_until(cosim.ST_SLOW, run.T_CAL_MAX) is None:
+        check("channel_change_first_lock", False, f"{n0} never calibrated")
+        return
+    r.run(r.loop.t + 2e-6)
+    band0 = r.loop.outs["band_o"]
+    lock0 = r.loop.outs["lock_o"]
+    check("channel_change_locked_before", lock0 == 1, f"lock_o {lock0} on {n0}")
+    # Commit the new channel
+    k0 = len(r.state)
+    t0 = r.loop.t
+    r.n = n1
+    r.nint, r.frac = cosim.channel_words(n1)
+    r.ne = rows.n_eff(r.nint, r.frac)
+    r.loop.writes += cosim.channel_writes(n1)
+    r.t_state = {}
+    t_band = r.run_until(cosim.ST_BAND, t0 + 2e-6, chunk=0.1e-6)
+    st = r.state[k0:]
+    check("channel_change_search_restarts", t_band is not None and r.loop.outs["force_o"] == 1,
+          f"states after the commit: {sorted(set(st))}, force {r.loop.outs['force_o']}")
+    r.t_state = {}
+    t_slow = r.run_until(cosim.ST_SLOW, t0 + run.T_CAL_MAX)
+    r.run(r.loop.t + 3e-6)
+    band1 = r.loop.outs["band_o"]
+    check("channel_change_relocks", t_slow is not None and r.loop.outs["lock_o"] == 1
+          and not r.failed(), f"slow gear {t_slow}, lock_o {r.loop.outs['lock_o']}")
+    check("channel_change_new_band", band1 != band0, f"band {band0} -> {band1}")
+    # Phase of the new channel: count from the last commit on
+    a = rows.arrays(r.loop)
+    k = np.arange(len(a["t"]))
+    sel = k >= k0 + int(3e-6 * p["fref"])
+    err = settled_error_from(p, a, r.ne, k[sel][-1] - int(1e-6 * p["fref"]))
+    check("channel_change_phase_error", err <= PHASE_LIMIT,
+          f"{err * 1e12:.2f} ps over the last 1 us")
+    vt = float(np.mean(a["vcm"][-150:]))
+    check("channel_change_tune_window", 0.30 <= vt <= p["vdd"] - 0.35, f"vt {vt:.3f} V")
+    print(f"# channel change {n0} -> {n1}: band {band0} -> {band1}, calibrated again "
+          f"{(t_slow - t0) * 1e6 if t_slow else float('nan'):.2f} us after the commit, "
+          f"vt {vt:.3f} V, phase error {err * 1e12:.2f} ps")
+
+
+def settled_error_from(p, a, ne, k_from):
+    """Largest phase error from cycle k_from on (mean removed, trim's lock point out)."""
+    k = np.arange(len(a["t"]))
+    x = (a["theta"] - k * ne) / (ne * p["fref"])
+    q32 = rows.dac_q(p, np.full(len(x), 32), a["trim"])
+    e = (x + q32 / p["icp"])[k_from:]
+    return float(np.max(np.abs(e - e.mean())))
+
+
+def case_gain(p, lib, n, start, name, expect_fail=False):
+    tvco = 1.0 / (rows.n_eff(*cosim.channel_words(n)) * p["fref"])
+    slope = rows.lsb_fit(p)[0]
+    ideal = p["icp"] * tvco / 12.0
+    k = start * ideal / (slope * rows.dac_gain(p, 42))
+    r = run.Run(p, lib, n, dac_error=k, cmp_offset=p["cmp_resid_3sigma"],
+                cmp_raw=3.0 * p["cmp_sigma"])
+    t_fast = r.run_until(cosim.ST_FAST, run.T_CAL_MAX)
+    if t_fast is None:
+        check(name, False, "the LMS never started")
+        return
+    r.run(t_fast + run.CAL_WINDOW[1] + 1e-7)
+    a = rows.arrays(r.loop)
+    fail = bits(r, 2)
+    cal = bits(r, 3)
+    lock = np.asarray(r.loop.rec["lock"])
+    if expect_fail:
+        f0 = np.nonzero(fail)[0]
+        after = lock[f0[0]:] if len(f0) else lock
+        check(name + "_reports_fail", len(f0) > 0, "status fail never set")
+        check(name + "_never_calibrated", not cal.any(), "status calibrated set")
+        check(name + "_no_lock_after_fail", len(f0) > 0 and not after.any(),
+              "lock_o high after the failure")
+        print(f"# {name}: fail at {a['t'][f0[0]] * 1e6 if len(f0) else float('nan'):.2f} us, "
+              f"trim {r.loop.outs['trim_o']}")
+        return
+    used = a["code"][a["t"] >= t_fast].astype(int)
+    slope_w = rows.lsb_fit(p, used)[0]
+    vfac = 1.0 + p["dac_q_vt_slope"] * (a["vpump"] - p["vmid"])
+    g = k * slope_w * rows.dac_gain(p, a["trim"]) * vfac / ideal - 1.0
+    sel = (a["t"] >= t_fast + run.CAL_WINDOW[0]) & (a["t"] <= t_fast + run.CAL_WINDOW[1])
+    res = 100.0 * np.max(np.abs(g[sel]))
+    check(name, res <= 3.0 and not fail.any() and cal.any(),
+          f"residual {res:.2f} %, fail {int(fail.any())}, calibrated {int(cal.any())}")
+    print(f"# {name}: residual {res:.2f} % at 50-60 us after the LMS start, trim "
+          f"{r.loop.outs['trim_o']}")
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("params")
+    ap.add_argument("--out", default=os.path.join(cosim.ROOT, "build", "runs", "logic_cases"))
+    args = ap.parse_args()
+    t0 = time.time()
+    p = params.read(args.params)
+    os.makedirs(args.out, exist_ok=True)
+    lib = cosim.build_pll_logic(args.out)
+    case_lock(p, lib, p["n_jitter"])
+    case_channel_change(p, lib, 24.0, 25.2)
+    case_gain(p, lib, p["n_jitter"], 1.2, "gain_start_plus20")
+    case_gain(p, lib, p["n_jitter"], 0.8, "gain_start_minus20")
+    # Beyond the trim: 0.4 of the right gain needs 2.5x, the trim reaches 2.0x
+    case_gain(p, lib, p["n_jitter"], 0.4, "gain_beyond_trim", expect_fail=True)
+    print(f"cases_failed = {failed}")
+    print(f"# cases wall time {time.time() - t0:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,114 @@
+# Linear loop and noise transfer
+#
+# The loop in the phase domain, in seconds of output time: x is the divider edge's (and the
+# output's) time error. The pump turns an input time error into Icp·x of charge a cycle, the
+# filter turns current into tune voltage, the oscillator integrates Kvco·vt into phase.
+
+import numpy as np
+from scipy import integrate, optimize, signal
+
+K_BOLTZMANN = 1.380649e-23
+
+
+def filter_z(p, s):
+    """Tune voltage over pump current of the common-mode filter (both halves together)."""
+    # Tune line counts in the third pole
+    c3t = p["c3"] + 2.0 * p["ct"]
+    # Pump node: C2, R-C1 branch, R3-C3 branch in parallel
+    y_in = s * p["c2"] + 1.0 / (p["r"] + 1.0 / (s * p["c1"])) + 1.0 / (p["r3"] + 1.0 / (s * c3t))
+    # Third pole to the varactors
+    return (1.0 / y_in) / (1.0 + s * p["r3"] * c3t)
+
+
+def open_loop(p, f, n, kvco, icp):
+    """Open-loop gain L(f) with the reference sampling delay of half a period."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    tref = 1.0 / p["fref"]
+    # L = Icp Z Kvco / (N s) e^(-s Tref/2)
+    return icp * filter_z(p, s) * kvco / (n * s) * np.exp(-s * tref / 2.0)
+
+
+def loop_figures(p, n, kvco, icp):
+    """Crossover, phase margin, closed-loop -3 dB and peaking of one channel."""
+    mag = lambda f: abs(open_loop(p, f, n, kvco, icp)) - 1.0
+    fc = optimize.brentq(mag, 1e4, p["fref"] / 2.0)
+    pm = 180.0 + np.degrees(np.angle(open_loop(p, fc, n, kvco, icp)))
+    # Closed loop H = L / (1 + L)
+    hmag = lambda f: abs(closed_loop(p, f, n, kvco, icp))
+    grid = np.logspace(4, np.log10(p["fref"] / 2.0), 4000)
+    h = hmag(grid)
+    peak_db = 20.0 * np.log10(h.max())
+    above = np.nonzero(h >= 1.0 / np.sqrt(2.0))[0]
+    k = above[-1]
+    bw = optimize.brentq(lambda f: hmag(f) - 1.0 / np.sqrt(2.0), grid[k], grid[k + 1])
+    return {"fc": fc, "pm": pm, "bw": bw, "peak_db": peak_db}
+
+
+def closed_loop(p, f, n, kvco, icp):
+    el = open_loop(p, f, n, kvco, icp)
+    return el / (1.0 + el)
+
+
+def seq_psd(x, fref, nper=4096):
+    """One-sided PSD (s^2/Hz) of a time-error sequence sampled once a reference cycle."""
+    x = np.asarray(x, dtype=float)
+    x = x - x.mean()
+    nper = min(nper, len(x))
+    f, sxx = signal.welch(x, fs=fref, window="hann", nperseg=nper, detrend="linear")
+    return f, sxx
+
+
+def jitter(p, n, kvco, icp, seqs, vt_lock, t_up, lo=1e4, hi=75e6):
+    """Output jitter by source, fs rms over lo..hi.
+
+    seqs: name -> (sequence, side): a per-cycle sequence of time error (s) referred to the
+    pump's input (side 'in', transfer H) or applied at the oscillator (side 'vco', 1 - H).
+    t_up: mean UP on-time a cycle (s)."""
+    fref = p["fref"]
+    fvco = n * fref
+    f = np.logspace(np.log10(lo), np.log10(hi), 3000)
+    el = open_loop(p, f, n, kvco, icp)
+    h_in = np.abs(el / (1.0 + el)) ** 2
+    h_vco = np.abs(1.0 / (1.0 + el)) ** 2
+    s = 2j * np.pi * f
+    out = {}
+
+    def integ(psd):
+        return 1e15 * np.sqrt(integrate.trapezoid(psd, f))
+
+    # Reference floor, rad^2/Hz at fref into s^2/Hz
+    s_ref = 2.0 * 10.0 ** (p["ref_floor"] / 10.0) / (2.0 * np.pi * fref) ** 2
+    out["ref"] = integ(s_ref * h_in)
+    # Divider, retimer, PFD: white per edge, 2 sigma^2 / fref
+    out["div"] = integ(2.0 * p["div_jitter"] ** 2 / fref * h_in)
+    # Pump noise over its on-time, referred to input time: S T_on / (fref Icp^2)
+    out["cp"] = integ(p["s_icp"] * (t_up + p["t_reset"]) / (fref * icp ** 2) * h_in
+                      + p["s_icp"] * (p["idn"] / icp) * p["t_reset"] / (fref * icp ** 2) * h_in)
+    # DAC noise at code 32 over the window
+    out["dac"] = integ(p["s_dac"] * p["tw"] / (fref * icp ** 2) * h_in)
+    # Filter resistors: 4kT R in series with C1, 4kT R3 in series with C3
+    kt4 = 4.0 * K_BOLTZMANN * (p["temp"] + 273.15)
+    c3t = p["c3"] + 2.0 * p["ct"]
+    z_rc1 = p["r"] + 1.0 / (s * p["c1"])
+    z_r3c3 = p["r3"] + 1.0 / (s * c3t)
+    y_other = s * p["c2"] + 1.0 / z_r3c3
+    # R's voltage to the pump node, then the third pole
+    v_in_r = (1.0 / y_other) / (z_rc1 + 1.0 / y_other)
+    t_r = v_in_r / (1.0 + s * p["r3"] * c3t)
+    # R3's voltage to the varactors
+    z_rest = 1.0 / (s * p["c2"] + 1.0 / z_rc1)
+    t_r3 = (1.0 / (s * c3t)) / (p["r3"] + 1.0 / (s * c3t) + z_rest)
+    # Tune voltage to output time: Kvco / (fvco s)
+    vco_t = np.abs(kvco / (fvco * s)) ** 2
+    out["lf"] = integ((kt4 * p["r"] * np.abs(t_r) ** 2 + kt4 * p["r3"] * np.abs(t_r3) ** 2)
+                      * vco_t * h_vco)
+    # Oscillator: L(f) = L1M - 20 log(f/1 MHz), 1/f^3 below vco_fc
+    l_vco = 10.0 ** (p["vco_l1m"] / 10.0) * (1e6 / f) ** 2 * (1.0 + p["vco_fc"] / f)
+    out["vco"] = integ(2.0 * l_vco / (2.0 * np.pi * fvco) ** 2 * h_vco)
+    # Sequences from the event-driven run
+    for name, (x, side) in seqs.items():
+        fs_, sxx = seq_psd(x, fref)
+        sx = np.interp(f, fs_, sxx)
+        out[name] = integ(sx * (h_in if side == "in" else h_vco))
+    total = np.sqrt(sum(v ** 2 for v in out.values()))
+    return total, out

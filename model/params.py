@@ -1,0 +1,60 @@
+# Parameter file of the model
+#
+# `name = value` lines, SI units, `#` comments; a list is space-separated values.
+# The names are the list in the model's user guide (section "Parameters").
+
+import numpy as np
+
+# Names, with the count of values each takes (0: any count)
+SCALARS = ["fref", "vdd", "vmid", "n_jitter", "icp", "idn", "t_reset", "t_fdiv_delay",
+           "iu", "tw", "dac_q_vt_slope", "trim_step", "trim_unity", "f_vt_band", "ct",
+           "r", "c1", "c2", "r3", "c3", "rl", "cmp_sigma", "cmp_trim_step",
+           "cmp_resid_3sigma", "s_icp", "s_dac", "vco_l1m", "vco_fc", "isf_rms",
+           "div_jitter", "ref_floor", "temp", "q_steer", "seed"]
+LISTS = {"dac_q_bits": 6, "band_f": 16, "kvco_vt": 0, "f_vt": 0}
+DEFAULTS = {"temp": 27.0, "q_steer": 0.0, "seed": 1.0}
+
+
+class ParamError(Exception):
+    pass
+
+
+def read(path):
+    """Read a parameter file into a dict; every name of the list must be there."""
+    p = {}
+    with open(path) as fh:
+        for num, line in enumerate(fh, 1):
+            line = line.split("#", 1)[0].strip()
+            if not line:
+                continue
+            if "=" not in line:
+                raise ParamError(f"{path}:{num}: no '=' in '{line}'")
+            name, value = (s.strip() for s in line.split("=", 1))
+            if name not in SCALARS and name not in LISTS:
+                raise ParamError(f"{path}:{num}: unknown parameter '{name}'")
+            try:
+                vals = [float(v) for v in value.split()]
+            except ValueError:
+                raise ParamError(f"{path}:{num}: not a number in '{value}'")
+            if name in SCALARS:
+                if len(vals) != 1:
+                    raise ParamError(f"{path}:{num}: '{name}' takes one value")
+                p[name] = vals[0]
+            else:
+                p[name] = np.array(vals)
+    for name, val in DEFAULTS.items():
+        p.setdefault(name, val)
+    missing = [n for n in SCALARS + list(LISTS) if n not in p]
+    if missing:
+        raise ParamError(f"{path}: missing {' '.join(missing)}")
+    for name, count in LISTS.items():
+        if count and len(p[name]) != count:
+            raise ParamError(f"{path}: '{name}' takes {count} values, not {len(p[name])}")
+    # Pairs: vt then value
+    for name in ("kvco_vt", "f_vt"):
+        if len(p[name]) < 4 or len(p[name]) % 2:
+            raise ParamError(f"{path}: '{name}' takes pairs 'vt value', two at least")
+        pairs = p[name].reshape(-1, 2)
+        pairs = pairs[np.argsort(pairs[:, 0])]
+        p[name + "_v"], p[name + "_y"] = pairs[:, 0], pairs[:, 1]
+    return p

@@ -1,0 +1,147 @@
+# Rows from the event-driven runs
+#
+# Output phase error, fractional spurs, jitter sequences, calibration residual and lock time
+# from the records that events.Loop keeps a reference cycle.
+
+import numpy as np
+from scipy import signal
+
+
+def arrays(loop, start=0):
+    """The loop's records from cycle `start` on, as arrays (the last cycle, whose divider
+    edge may not have come yet, left out)."""
+    m = min(len(v) for v in loop.rec.values()) - 1
+    return {k: np.asarray(v[start:m], dtype=float) for k, v in loop.rec.items()}
+
+
+def n_eff(nint, frac):
+    """Channel with the dither's mean half LSB."""
+    return nint + (frac + 0.5) / 2.0 ** 20
+
+
+def phase_error(r, n, fref, cycle0):
+    """Output phase against the ideal N fref phase, seconds of output time."""
+    k = np.arange(len(r["t"])) + cycle0
+    return (r["theta"] - k * n) / (n * fref)
+
+
+def phase_error2(r, n, fref, cycle0):
+    """The same twice a reference cycle (at ref rising and falling): fref x 2 samples."""
+    k = np.arange(len(r["t"])) + cycle0
+    x = np.empty(2 * len(k))
+    x[0::2] = (r["theta"] - k * n) / (n * fref)
+    x[1::2] = (r["theta_f"] - (k + 0.5) * n) / (n * fref)
+    return x
+
+
+def dac_gain(p, trim):
+    return 1.0 + (np.asarray(trim, dtype=float) - p["trim_unity"]) * p["trim_step"]
+
+
+def dac_q(p, code, trim, dac_error=1.0):
+    """DAC charge of each cycle's code (bits' own charges, trim, start error)."""
+    code = np.asarray(code, dtype=int)
+    bits = (code[:, None] >> np.arange(6)[None, :]) & 1
+    return bits @ p["dac_q_bits"] * dac_gain(p, trim) * dac_error
+
+
+def lsb_fit(p, used=None):
+    """Best straight line through the DAC's charges at unity trim (slope, offset): over the
+    codes a run used, each as often as it came, through code 32 (the least uncancelled charge
+    power); over codes 8..56 evenly when no run is given."""
+    codes = np.arange(8, 57)
+    q = dac_q(p, codes, np.full(len(codes), p["trim_unity"]))
+    if used is None:
+        slope, offset = np.polyfit(codes, q, 1)
+        return slope, offset, codes, q
+    used = np.asarray(used, dtype=int)
+    d = used - 32
+    q_used = q[used - 8] - q[32 - 8]
+    slope = np.sum(q_used * d) / np.sum(d * d)
+    return slope, q[32 - 8] - 32 * slope, codes, q
+
+
+def spur(x, fs, fvco, f_lo=2.9e6, f_ref=None):
+    """Largest line from f_lo up in the output phase x (s) sampled at fs, the reference's own
+    line (within 1 MHz of f_ref, if given) left out; dBc and its offset (Hz)."""
+    fref = fs
+    m = len(x)
+    x = signal.detrend(x)
+    w = signal.windows.blackmanharris(m)
+    pw = np.abs(np.fft.rfft(x * w)) ** 2
+    # Power of a line: its main lobe, +-4 bins; a^2 = 4 sum / (M sum w^2)
+    lobe = np.convolve(pw, np.ones(9), mode="same")
+    f = np.fft.rfftfreq(m, 1.0 / fref)
+    keep = f >= f_lo
+    if f_ref is not None:
+        keep &= np.abs(f - f_ref) > 1e6
+    k = np.nonzero(keep)[0]
+    k_max = k[np.argmax(lobe[k])]
+    a = np.sqrt(4.0 * lobe[k_max] / (m * np.sum(w ** 2)))
+    # Phase amplitude 2 pi fvco a; sideband (phi/2)^2
+    return 20.0 * np.log10(np.pi * fvco * a), f[k_max]
+
+
+def integrated_fs(x, fref, lo=1e4, hi=75e6, nper=8192):
+    """Jitter of a sampled output phase sequence (s), fs rms over lo..hi."""
+    f, sxx = signal.welch(signal.detrend(x), fs=fref, window="hann",
+                          nperseg=min(nper, len(x)), detrend="linear")
+    sel = (f >= lo) & (f <= hi)
+    return 1e15 * np.sqrt(np.trapezoid(sxx[sel], f[sel]))
+
+
+def sequences(p, r, n, kvco):
+    """Per-cycle time-error sequences of the quantization and DAC sources.
+
+    Returns name -> (sequence in seconds, side) for loop.jitter, and the mean UP time."""
+    fref = p["fref"]
+    tvco = 1.0 / (n * fref)
+    icp = p["icp"]
+    if np.isnan(r["tdiv"]).any():
+        raise RuntimeError("a reference cycle without its divider edge in the record")
+    k = np.arange(len(r["t"]))
+    # Quantization phase of each edge, VCO periods (the count against the ideal)
+    phi = r["thdiv"] - k * n
+    phi = phi - phi.mean()
+    code = r["code"].astype(int)
+    t_d = r["tdiv"] - r["t"]
+    # Requantizer: Phi against the code's 12 a period
+    req = (phi - (code - 32) / 12.0) * tvco
+    req = req - req.mean()
+    # DAC mismatch: the bits' charges against their best straight line
+    slope, offset, codes, q = lsb_fit(p, code)
+    qd = dac_q(p, code, r["trim"])
+    mism = (qd - (slope * code + offset) * dac_gain(p, r["trim"])) / icp
+    # Gain left after calibration: (1 - g) Phi
+    g = slope * dac_gain(p, r["trim"]).mean() / (icp * tvco / 12.0)
+    mash = (1.0 - g) * phi * tvco
+    # Charge dipole: moment of UP, DN and DAC about ref rising, at the oscillator
+    tr = p["t_reset"]
+    mom = icp * (t_d + tr) ** 2 / 2.0 - p["idn"] * tr * (t_d + tr / 2.0) - qd * p["tw"] / 2.0
+    ctot = p["c1"] + p["c2"] + p["c3"] + 2.0 * p["ct"]
+    dip = kvco * (mom - mom.mean()) / (ctot * n * fref)
+    # Trim: the offset lock point moves with the gain
+    q32 = dac_q(p, np.full(len(code), 32), r["trim"])
+    trim = (q32 - q32.mean()) / icp
+    seqs = {"requant": (req, "in"), "mismatch": (mism, "in"), "mash": (mash, "in"),
+            "dipole": (dip, "vco"), "trim": (trim, "in")}
+    return seqs, float(np.mean(t_d)), g, float(np.std(req) / tvco * 12.0)
+
+
+def lock_time(r, p, n, t_end_avg=2e-6, limit=20e-12, follow_trim=True):
+    """Reset to the last cycle with |phase error| > limit; phase error against the offset
+    lock point of each cycle's trim (or of the last trim), its settled mean (last t_end_avg)
+    removed."""
+    fref = p["fref"]
+    x = phase_error(r, n, fref, 0)
+    trim = r["trim"] if follow_trim else np.full(len(x), r["trim"][-1])
+    q32 = dac_q(p, np.full(len(x), 32), trim)
+    e = x + q32 / p["icp"]
+    tail = r["t"] >= r["t"][-1] - t_end_avg
+    e = e - e[tail].mean()
+    bad = np.nonzero((np.abs(e) > limit) | (r["force"] > 0))[0]
+    if len(bad) == 0:
+        return 0.0, e
+    if bad[-1] >= len(e) - 1:
+        return np.inf, e
+    return r["t"][bad[-1] + 1], e

@@ -1,0 +1,310 @@
+# Phase-domain model
+#
+#   python3 model/run.py PARAMS_FILE [--out DIR]
+#   python3 model/run.py PARAMS_FILE --step FILE [--step-ps 100] [--channel N] [--out DIR]
+#   python3 model/run.py PARAMS_FILE --loop-only [--channel N]
+#
+# Reads the block figures, co-simulates the logic (rtl/pll_logic.sv through Verilator) in the
+# event-driven loop, and prints the rows as "name = number" lines, each a model estimate.
+# The user guide is the model's document (doc/model.md).
+
+import argparse
+import os
+import sys
+import time
+
+import numpy as np
+
+import cosim
+import events
+import loop
+import params
+import rows
+
+SPUR_CHANNELS = [24.02, 24.25, 24.5, 24.98, 25.02, 25.18]
+LOOP_CHANNELS = [24.0, 24.6173, 25.2] + SPUR_CHANNELS
+M_FFT = 16384              # cycles of output phase for spurs and jitter
+SETTLE_AFTER_CAL = 3e-6    # slow gear running before the record
+T_CAL_MAX = 80e-6          # a run that reaches no calibration by then has failed
+CAL_WINDOW = (50e-6, 60e-6)
+
+
+class Run:
+    """One loop from reset on one channel, the logic co-simulated."""
+
+    def __init__(self, p, lib, n, **kw):
+        self.p, self.n = p, n
+        self.nint, self.frac = cosim.channel_words(n)
+        self.ne = rows.n_eff(self.nint, self.frac)
+        # Comparator: one draw of its offset before the trim (the seed's)
+        if "cmp_raw" not in kw:
+            kw["cmp_raw"] = p["cmp_sigma"] * np.random.default_rng(int(p["seed"])).standard_normal()
+        self.loop = events.Loop(p, cosim.RtlLogic(lib), **kw)
+        self.loop.reset_logic()
+        self.state = []
+        self.status = []
+        self.committed = False
+        self.t_state = {}
+
+    def on_ref(self, lp):
+        s = lp.status()
+        st = s >> 4
+        # Channel: commit it once the sequencer is at the band search
+        if not self.committed and st == cosim.ST_BAND:
+            lp.writes += cosim.channel_writes(self.n)
+            self.committed = True
+        if st not in self.t_state:
+            self.t_state[st] = lp.t
+        self.state.append(st)
+        self.status.append(s)
+
+    def run(self, t_stop):
+        self.loop.run(t_stop, self.on_ref)
+
+    def run_until(self, state, t_max, chunk=1e-6):
+        while state not in self.t_state and self.loop.t < t_max:
+            self.run(self.loop.t + chunk)
+        return self.t_state.get(state)
+
+    def failed(self):
+        return any(s & 4 for s in self.status)
+
+
+def calibrated_run(p, lib, n, cycles, **kw):
+    """Reset, lock, calibrate, then `cycles` reference cycles in the slow gear."""
+    r = Run(p, lib, n, **kw)
+    t_slow = r.run_until(cosim.ST_SLOW, T_CAL_MAX)
+    if t_slow is None:
+        raise RuntimeError(f"channel {n}: no calibration within {T_CAL_MAX * 1e6:.0f} us "
+                           f"(states reached: {sorted(r.t_state)})")
+    t0 = t_slow + SETTLE_AFTER_CAL
+    r.run(t0 + cycles / p["fref"])
+    r.first = int(np.ceil(t0 * p["fref"]))
+    return r
+
+
+def loop_row(p, osc, band, vt, n):
+    kv = osc.kvco(vt, band)
+    fig = loop.loop_figures(p, n, kv, p["icp"])
+    return fig, kv
+
+
+def jitter_rows(p, r, out):
+    """Jitter on the jitter channel: device noise through the linear loop, quantization and
+    DAC sources from the co-simulated run, and the run's own output phase."""
+    a = rows.arrays(r.loop, r.first)
+    vt = float(a["vcm"].mean())
+    band = int(a["band"][-1])
+    kv = r.loop.osc.kvco(vt, band)
+    seqs, t_d, g, req_codes = rows.sequences(p, a, r.ne, kv)
+    total_lin, parts = loop.jitter(p, r.ne, kv, p["icp"], seqs, vt, t_d)
+    x = rows.phase_error(a, r.ne, p["fref"], r.first)
+    event = rows.integrated_fs(rows.phase_error2(a, r.ne, p["fref"], r.first), 2.0 * p["fref"])
+    det = np.sqrt(sum(parts[k] ** 2 for k in seqs))
+    device = np.sqrt(sum(v ** 2 for k, v in parts.items() if k not in seqs))
+    # The run's own phase holds every deterministic source together; take the larger
+    total = np.sqrt(device ** 2 + max(det, event) ** 2)
+    np.savetxt(os.path.join(out, "phase_jitter_channel.txt"), np.c_[a["t"], x],
+               header="t_s output_phase_s (jitter channel, calibrated)")
+    return total, parts, event, g, req_codes
+
+
+def cal_rows(p, lib, n, out):
+    """Largest gain error 50-60 us after the LMS starts, from +20 % and -20 %, with the
+    comparator offset at its 3-sigma residual of either sign."""
+    tvco = 1.0 / (rows.n_eff(*cosim.channel_words(n)) * p["fref"])
+    slope = rows.lsb_fit(p)[0]
+    trim_reset = 42
+    ideal = p["icp"] * tvco / 12.0
+    worst, lines = 0.0, []
+    for start in (1.2, 0.8):
+        # DAC gain error at the reset trim: start - 1
+        k = start * ideal / (slope * rows.dac_gain(p, trim_reset))
+        for sign in (1, -1):
+            r = Run(p, lib, n, dac_error=k, cmp_offset=sign * p["cmp_resid_3sigma"],
+                    cmp_raw=3.0 * p["cmp_sigma"])
+            t_fast = r.run_until(cosim.ST_FAST, T_CAL_MAX)
+            if t_fast is None:
+                raise RuntimeError(f"calibration run {start:+.1f}: the LMS never started")
+            r.run(t_fast + CAL_WINDOW[1] + 1e-7)
+            a = rows.arrays(r.loop)
+            # Gain at the lock's pump node, against the codes the run used after the LMS start
+            used = a["code"][a["t"] >= t_fast].astype(int)
+            slope_w = rows.lsb_fit(p, used)[0]
+            vfac = 1.0 + p["dac_q_vt_slope"] * (a["vpump"] - p["vmid"])
+            gerr = k * slope_w * rows.dac_gain(p, a["trim"]) * vfac / ideal - 1.0
+            # 50-60 us after the LMS starts, and after reset: the worse of the two readings
+            sel = ((a["t"] >= t_fast + CAL_WINDOW[0]) & (a["t"] <= t_fast + CAL_WINDOW[1])) | \
+                ((a["t"] >= CAL_WINDOW[0]) & (a["t"] <= CAL_WINDOW[1]))
+            res = 100.0 * np.max(np.abs(gerr[sel]))
+            worst = max(worst, res)
+            lines.append(f"# calibration start {100 * (start - 1):+.0f} %, comparator "
+                         f"{sign * p['cmp_resid_3sigma'] * 1e3:+.2f} mV: LMS from "
+                         f"{t_fast * 1e6:.2f} us, residual {res:.2f} %, trim "
+                         f"{int(a['trim'][-1])}, fail {int(r.failed())}")
+            np.savetxt(os.path.join(out, f"cal_{int(100 * start)}_{'p' if sign > 0 else 'n'}.txt"),
+                       np.c_[a["t"], a["trim"], 100 * gerr], fmt="%.6g",
+                       header="t_s trim gain_error_pct")
+    return worst, lines
+
+
+def step_response(p, lib, n, step_s, path):
+    """Output phase after a reference phase step, against the same run without it."""
+    runs = []
+    for s in (0.0, step_s):
+        r = Run(p, lib, n)
+        t_slow = r.run_until(cosim.ST_SLOW, T_CAL_MAX)
+        if t_slow is None:
+            raise RuntimeError("step: no calibration")
+        t_step = np.ceil((t_slow + SETTLE_AFTER_CAL) * p["fref"]) / p["fref"]
+        r.loop.ref_step, r.loop.step_at = s, t_step
+        r.run(t_step + 3e-6)
+        runs.append((r, t_step))
+    (r0, t_step), (r1, _) = runs
+    a0, a1 = rows.arrays(r0.loop), rows.arrays(r1.loop)
+    m = min(len(a0["t"]), len(a1["t"]))
+    # A later reference delays the output: delay = -(phase change); two samples a cycle
+    x0 = rows.phase_error2({k: v[:m] for k, v in a0.items()}, r0.ne, p["fref"], 0)
+    x1 = rows.phase_error2({k: v[:m] for k, v in a1.items()}, r1.ne, p["fref"], 0)
+    y = -(x1 - x0)
+    t2 = np.repeat(a0["t"][:m], 2) + np.tile([0.0, 0.5 / p["fref"]], m)
+    sel = t2 >= t_step - 0.1e-6
+    t = t2[sel] - t_step
+    np.savetxt(path, np.c_[t, y[sel]], fmt="%.6e",
+               header=f"time_s output_phase_s (delay after a {step_s * 1e12:.1f} ps reference "
+                      f"step at time 0, channel {n}; model estimate)")
+    return y[sel][-1]
+
+
+def self_check(p):
+    """The modal step against the matrix exponential; a -50 dBc line read back."""
+    from scipy import linalg
+    flt = events.Filter(p)
+    g, cap = flt.matrices
+    # Augmented system [x; i]: d/dt x = -C^-1 G x + C^-1 B i, i constant
+    a = np.zeros((8, 8))
+    a[:6, :6] = -g / cap[:, None]
+    a[0, 6] = 1.0 / cap[0]
+    a[3, 7] = 1.0 / cap[3]
+    rng = np.random.default_rng(1)
+    worst = 0.0
+    for tau in (1e-10, 7.3e-10, 3e-9, 1e-7, 2e-6):
+        x0 = 0.5 + 0.1 * rng.standard_normal(6)
+        ia, ib = 4e-4 * rng.standard_normal(2)
+        ref = linalg.expm(a * tau) @ np.r_[x0, ia, ib]
+        z, _ = flt.step(flt.state(x0), tau, ia, ib)
+        worst = max(worst, np.max(np.abs(flt.x(z) - ref[:6])) / np.max(np.abs(ref[:6] - x0)))
+    # A line of -50 dBc at 3.1 MHz: phase amplitude 2 10^(-50/20)
+    fvco = 24.6 * p["fref"]
+    amp = 2.0 * 10.0 ** (-50.0 / 20.0) / (2.0 * np.pi * fvco)
+    k = np.arange(M_FFT)
+    x = amp * np.sin(2.0 * np.pi * 3.1e6 * k / p["fref"]) + 1e-15 * rng.standard_normal(M_FFT)
+    db, _ = rows.spur(x, p["fref"], fvco)
+    return worst, db
+
+
+def main():
+    ap = argparse.ArgumentParser(description="bombus-tone phase-domain model")
+    ap.add_argument("params")
+    ap.add_argument("--out", default=os.path.join(cosim.ROOT, "build", "runs", "model"))
+    ap.add_argument("--step", help="write the step response to this file and stop")
+    ap.add_argument("--step-ps", type=float, default=100.0)
+    ap.add_argument("--channel", type=float, default=None)
+    ap.add_argument("--loop-only", action="store_true",
+                    help="bandwidth and phase margin at vmid of band f_vt_band, no logic")
+    ap.add_argument("--self-check", action="store_true",
+                    help="filter step against scipy's expm, spur reading of a known line")
+    args = ap.parse_args()
+    t_start = time.time()
+    p = params.read(args.params)
+    os.makedirs(args.out, exist_ok=True)
+    n_jit = p["n_jitter"]
+    print("# phase-domain model: every row below is a model estimate (reference floor "
+          f"{p['ref_floor']:.0f} dBc/Hz assumed)")
+    if args.self_check:
+        err, db = self_check(p)
+        print(f"check_filter_step_rel_err = {err:.3e}")
+        print(f"check_spur_read_db = {db:.3f}")
+        return 0
+    if args.loop_only:
+        n = args.channel or n_jit
+        osc = events.Oscillator(p)
+        fig, kv = loop_row(p, osc, int(p["f_vt_band"]), p["vmid"], n)
+        print(f"fc_mhz = {fig['fc'] / 1e6:.4f}")
+        print(f"bw_mhz = {fig['bw'] / 1e6:.4f}")
+        print(f"pm_deg = {fig['pm']:.3f}")
+        print(f"peaking_db = {fig['peak_db']:.3f}")
+        return 0
+    lib = cosim.build_pll_logic(args.out)
+    print(f"# logic co-simulated: {cosim.RtlLogic.name} (Verilator)")
+    if args.step:
+        n = args.channel or n_jit
+        final = step_response(p, lib, n, args.step_ps * 1e-12, args.step)
+        print(f"step_final_ps = {final * 1e12:.3f}")
+        print(f"# model wall time {time.time() - t_start:.1f} s")
+        return 0
+    osc = events.Oscillator(p)
+    # Jitter channel: lock time, loop, jitter
+    rj = calibrated_run(p, lib, n_jit, M_FFT)
+    aj = rows.arrays(rj.loop)
+    t_lock, e = rows.lock_time(aj, p, rj.ne)
+    t_lock_raw, _ = rows.lock_time(aj, p, rj.ne, follow_trim=False)
+    np.savetxt(os.path.join(args.out, "lock_jitter_channel.txt"), np.c_[aj["t"], e], fmt="%.6e",
+               header="t_s phase_error_s (reset, band search, lock, calibration)")
+    total, parts, event, g, req_codes = jitter_rows(p, rj, args.out)
+    print(f"jitter_fs = {total:.1f}")
+    for k, v in parts.items():
+        print(f"jitter_fs_{k} = {v:.1f}")
+    print(f"jitter_fs_event = {event:.1f}")
+    print(f"# jitter channel: DAC gain after calibration {g:.4f}, requantizer "
+          f"{req_codes:.2f} codes rms")
+    lock_rows = {n_jit: rj}
+    # Spur channels, calibrated, LSB dither on
+    spurs = []
+    for n in SPUR_CHANNELS:
+        r = calibrated_run(p, lib, n, M_FFT)
+        lock_rows[n] = r
+        a = rows.arrays(r.loop, r.first)
+        x = rows.phase_error2(a, r.ne, p["fref"], r.first)
+        db, f = rows.spur(x, 2.0 * p["fref"], r.ne * p["fref"], f_ref=p["fref"])
+        spurs.append((db, f, n))
+        print(f"# spur channel {n}: largest line {db:.1f} dBc at {f / 1e6:.3f} MHz")
+        t2 = np.repeat(a["t"], 2) + np.tile([0.0, 0.5 / p["fref"]], len(a["t"]))
+        np.savetxt(os.path.join(args.out, f"phase_{n}.txt"), np.c_[t2, x], fmt="%.6e",
+                   header=f"t_s output_phase_s (channel {n}, calibrated)")
+    worst = max(spurs)
+    print(f"frac_spur_dbc = {worst[0]:.2f}")
+    print(f"# worst spur: channel {worst[2]}, {worst[1] / 1e6:.3f} MHz")
+    # Loop channels at the band and tune voltage the search leaves, reset pump code
+    for n in LOOP_CHANNELS:
+        r = lock_rows.get(n)
+        if r is None:
+            r = calibrated_run(p, lib, n, 300)
+            lock_rows[n] = r
+        a = rows.arrays(r.loop, r.first)
+        band, vt = int(a["band"][-1]), float(a["vcm"].mean())
+        fig, kv = loop_row(p, osc, band, vt, r.ne)
+        icp_code = r.loop.outs["icp_o"]
+        print(f"bw_mhz = {fig['bw'] / 1e6:.4f}")
+        print(f"pm_deg = {fig['pm']:.3f}")
+        print(f"# channel {n}: band {band}, vt {vt:.4f} V, Kvco {kv / 1e6:.1f} MHz/V, "
+              f"icp code {icp_code}, crossover {fig['fc'] / 1e6:.3f} MHz, peaking "
+              f"{fig['peak_db']:.2f} dB")
+    # Calibration from +-20 %
+    cal, lines = cal_rows(p, lib, n_jit, args.out)
+    print(f"cal_residual_pct = {cal:.3f}")
+    for line in lines:
+        print(line)
+    print(f"lock_time_us = {t_lock * 1e6:.3f}")
+    print(f"# lock time without following the trim's move of the lock point: "
+          f"{t_lock_raw * 1e6:.3f} us")
+    print(f"# model wall time {time.time() - t_start:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (params.ParamError, RuntimeError) as err:
+        print(f"ERROR model: {err}")
+        sys.exit(1)

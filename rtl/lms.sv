@@ -1,0 +1,92 @@
+// Sign-LMS trim of the DAC gain
+//
+// Two gears on one accumulator, a DeltaSigma LSB in the slow one, freeze and preset
+// (architecture, sections 4 and 8; design review, DR4). The trim leaves on the falling
+// reference edge, away from the DAC window (ref rising to + 0.72 ns).
+module lms #(
+  parameter int         REVERSALS   = 4,
+  parameter logic [6:0] START_RESET = 7'd42
+) (
+  input  logic       clk_i,         // reference
+  input  logic       rst_ni,
+  input  logic       q_i,           // comparator decision, synchronised
+  input  logic       load_i,        // acc = start_i 2^10 (preset, or before the fast gear)
+  input  logic [6:0] start_i,
+  input  logic       run_i,         // 0: frozen
+  input  logic       slow_i,        // 1: slow gear
+  output logic [6:0] trim_o,        // on ref falling
+  output logic       converged_o,   // fast gear has turned REVERSALS times
+  output logic       fail_o
+);
+  localparam int AW = 17;
+  localparam logic [AW-1:0] AccMax = '1;
+
+  logic [AW-1:0] acc_q;
+  logic [9:0]    dsm_q;           // DeltaSigma state
+  logic          carry_q;
+  logic          fail_q;
+  logic          dir_q, moved_q;  // direction of the last trim change, one seen
+  logic [2:0]    reversals_q;
+  logic [6:0]    trim_next;
+
+  // Sign of the step
+  // Differential charge a cycle = s[n] (CP - DAC charge), mean (1 - g) Icp Tvco Cov(s, Phi),
+  // Cov(s, Phi) > 0: positive when the DAC gain g < 1. q = 1 (vta > vtb) means the DAC is
+  // too weak, and the trim goes up (Iu = 12.5 µA (0.5 + 1.5 t / 127) rises with t).
+  // acc = trim 2^10 + fraction: fast gear +-16 a cycle (a 13-bit acc >> 6), slow gear +-1;
+  // it stops at both ends, where fail_o rises (sticky until the next load).
+  logic [AW-1:0] step;
+  logic [AW:0]   sum_up;
+  logic [AW-1:0] acc_next;
+  logic          at_end;
+  assign step   = slow_i ? AW'(1) : AW'(16);
+  assign sum_up = {1'b0, acc_q} + {1'b0, step};
+  always_comb begin
+    if (q_i) acc_next = sum_up[AW] ? AccMax : sum_up[AW-1:0];
+    else     acc_next = (acc_q < step) ? '0 : acc_q - step;
+  end
+  assign at_end = (acc_next[AW-1:10] == 7'd0) || (acc_next[AW-1:10] == 7'h7f);
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      acc_q       <= {START_RESET, 10'd0};
+      dsm_q       <= '0;
+      carry_q     <= 1'b0;
+      fail_q      <= 1'b0;
+      dir_q       <= 1'b0;
+      moved_q     <= 1'b0;
+      reversals_q <= '0;
+    end else if (load_i) begin
+      acc_q       <= {start_i, 10'd0};
+      dsm_q       <= '0;
+      carry_q     <= 1'b0;
+      fail_q      <= 1'b0;
+      moved_q     <= 1'b0;
+      reversals_q <= '0;
+    end else if (run_i) begin
+      acc_q <= acc_next;
+      if (at_end) fail_q <= 1'b1;
+      // First-order DeltaSigma of the dropped bits (slow gear)
+      // its carry adds one LSB, so the trim's mean is acc / 2^10
+      {carry_q, dsm_q} <= slow_i ? {1'b0, dsm_q} + {1'b0, acc_q[9:0]} : 11'd0;
+      // Turns of the trim (fast gear): REVERSALS of them is convergence
+      if (acc_next[AW-1:10] != acc_q[AW-1:10] && !slow_i) begin
+        moved_q <= 1'b1;
+        dir_q   <= q_i;
+        if (moved_q && dir_q != q_i && reversals_q != 3'(REVERSALS)) reversals_q <= reversals_q + 3'd1;
+      end
+    end
+  end
+
+  // Trim: integer part plus the DeltaSigma's carry, held at the top
+  assign trim_next = (carry_q && acc_q[AW-1:10] != 7'h7f) ? acc_q[AW-1:10] + 7'd1 : acc_q[AW-1:10];
+
+  // Out on the falling edge
+  always_ff @(negedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) trim_o <= START_RESET;
+    else         trim_o <= trim_next;
+  end
+
+  assign converged_o = (reversals_q == 3'(REVERSALS));
+  assign fail_o      = fail_q;
+endmodule

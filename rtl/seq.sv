@@ -1,0 +1,148 @@
+// Start-up sequencer
+//
+// From reset: bias on and 1 µs for it to settle, the band search with the tune lines at vmid
+// and the divider on the integer modulus, the loop closed on the fractional channel and a
+// settle timer, then PNC on, the comparator's offset trim with vta and vtb shorted, the
+// LMS's fast gear until it has converged, and its slow gear for good (architecture,
+// section 5). PNC waits for the settle timer, never for the lock detector (design review,
+// DR2): its crossing to the reference domain holds its margins only in lock.
+// A commit write restarts at the band search (second review, case 3); the LMS goes on from
+// its trim, in the fast gear again.
+// Preset (ctrl.preset): band, trim and comparator code come from their registers, the loop
+// is closed with PNC on and the LMS frozen (or in the slow gear with ctrl.lms_run). The
+// closed-loop outputs follow the preset bit at once, so a block that starts in preset never
+// passes through the band search's settings.
+module seq #(
+  parameter int BIAS_CYCLES   = 150,    // 1 µs
+  parameter int SETTLE_CYCLES = 300,    // 2 µs of closed loop before PNC
+  parameter int FAST_MAX      = 8192    // the fast gear's longest run (55 µs)
+) (
+  input  logic       clk_i,             // reference
+  input  logic       rst_ni,
+  input  logic       preset_i,
+  input  logic       lms_run_i,         // preset: LMS in the slow gear
+  input  logic       lms_freeze_i,
+  input  logic       pnc_off_i,
+  input  logic       commit_i,
+  input  logic       chan_busy_i,       // the fdiv domain's word not yet updated
+  input  logic       band_done_i,
+  input  logic       cmp_done_i,
+  input  logic       lms_converged_i,
+  input  logic       fail_i,
+  output logic [3:0] state_o,
+  output logic       pd_o,
+  output logic       force_o,
+  output logic       short_o,
+  output logic       int_mode_o,        // divider on nint (band search)
+  output logic       pnc_on_o,
+  output logic       loop_closed_o,
+  output logic       band_start_o,
+  output logic       cmp_start_o,
+  output logic       lms_load_o,
+  output logic       lms_run_o,
+  output logic       lms_slow_o,
+  output logic       calibrated_o
+);
+  typedef enum logic [3:0] {
+    Reset   = 4'd0,
+    Bias    = 4'd1,
+    Band    = 4'd2,
+    Settle  = 4'd3,
+    CmpTrim = 4'd4,
+    Fast    = 4'd5,
+    Slow    = 4'd6,
+    Preset  = 4'd7
+  } seq_state_e;
+
+  seq_state_e state_q;
+  logic [12:0] timer_q;
+  logic        started_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q   <= Reset;
+      timer_q   <= '0;
+      started_q <= 1'b0;
+    end else begin
+      timer_q   <= timer_q + 13'd1;
+      started_q <= 1'b0;
+      unique case (state_q)
+        Reset: begin
+          timer_q <= '0;
+          state_q <= Bias;
+        end
+        // Bias settles
+        Bias: if (timer_q == 13'(BIAS_CYCLES - 1)) begin
+          timer_q <= '0;
+          state_q <= Band;
+        end
+        // Band search, once the integer modulus has reached the fdiv domain
+        Band: begin
+          started_q <= started_q || (!chan_busy_i);
+          if (started_q && band_done_i) begin
+            timer_q <= '0;
+            state_q <= Settle;
+          end
+        end
+        // Loop closed, PNC off
+        Settle: if (timer_q == 13'(SETTLE_CYCLES - 1)) begin
+          timer_q <= '0;
+          state_q <= CmpTrim;
+        end
+        // Comparator offset, inputs shorted
+        CmpTrim: if (started_q || timer_q == 13'd0) begin
+          started_q <= 1'b1;
+          if (started_q && cmp_done_i) begin
+            timer_q   <= '0;
+            started_q <= 1'b0;
+            state_q   <= Fast;
+          end
+        end
+        // LMS fast gear until it has converged
+        Fast: if (lms_converged_i || timer_q == 13'(FAST_MAX - 1)) begin
+          timer_q <= '0;
+          state_q <= Slow;
+        end
+        Slow: timer_q <= '0;
+        Preset: begin
+          timer_q <= '0;
+          if (!preset_i) state_q <= Reset;
+        end
+        default: state_q <= Reset;
+      endcase
+      if (preset_i && state_q != Preset) begin
+        timer_q <= '0;
+        state_q <= Preset;
+      end else if (commit_i && !preset_i && state_q != Reset && state_q != Bias) begin
+        timer_q   <= '0;
+        started_q <= 1'b0;
+        state_q   <= Band;
+      end
+    end
+  end
+
+  // Outputs of each state; preset's at once from the register bit
+  logic band_state, closed_state;
+  assign band_state   = (state_q == Band);
+  assign closed_state = (state_q == Settle) || (state_q == CmpTrim) || (state_q == Fast)
+                     || (state_q == Slow);
+
+  assign state_o       = state_q;
+  assign pd_o          = !preset_i && (state_q == Reset);
+  assign force_o       = !preset_i && (state_q == Reset || state_q == Bias || band_state);
+  assign short_o       = !preset_i && (state_q == CmpTrim);
+  assign int_mode_o    = !preset_i && !closed_state;
+  assign pnc_on_o      = !pnc_off_i && (preset_i || (closed_state && state_q != Settle));
+  assign loop_closed_o = preset_i || closed_state;
+  // Band search starts on the first cycle of Band with the word across
+  assign band_start_o  = band_state && !started_q && !chan_busy_i;
+  assign cmp_start_o   = (state_q == CmpTrim) && !started_q && timer_q == 13'd0;
+  // LMS: loaded from the trim register at the end of bias (after reset: software has 1 µs
+  // to write the starting trim) and on entering preset
+  assign lms_load_o    = (state_q == Bias && timer_q == 13'(BIAS_CYCLES - 1))
+                      || (preset_i && state_q != Preset);
+  assign lms_run_o     = !lms_freeze_i && !fail_i
+                      && ((state_q == Fast) || (state_q == Slow) || (state_q == Preset && lms_run_i));
+  assign lms_slow_o    = (state_q != Fast);
+  assign calibrated_o  = (state_q == Slow) && !fail_i;
+endmodule

@@ -1,27 +1,44 @@
-# RTL bench: mash111 and pnc
+# RTL bench
 
 `tclsh rtl/tb/run.tcl [RUN_FOLDER]` from the repository root (default `build/runs/rtl`).
-One core, fixed seeds (the LFSR seed is a parameter of mash111), limits by cycle count.
-It ends with `failures = N` and `K passed, N failed`; exit status 1 when N > 0.
+Fixed seeds (the LFSR seed is a parameter of mash111, the comparator noise a fixed
+`$dist_normal` seed), limits by cycle count. It ends with `failures = N` and
+`K passed, N failed`; exit status 1 when N > 0. It takes about 2 minutes: tb_mash_pnc
+(about 80 s) runs beside the rest, one core each. doc/logic.md is the logic's user guide.
 
 | check | bench | what |
 |---|---|---|
-| lint | Verilator `--lint-only -Wall` | both modules clean |
-| synth | Yosys `read_slang` + `synth` | both modules synthesise, no latches |
-| phi_equals_sum | tb_mash_pnc | Φ equals the running sum of (M − nint − α − d) on every cycle of tests/cases/pnc_channel_sequence.txt (12 segments, 24.0 ↔ 25.2 jumps) |
-| mean_modulus | tb_mash_pnc | mean of M over 10^5 cycles within 2^-21 + 4/n of N at 24.02, 24.6173, 25.18 (4/n: Φ's end effect over a finite window; without it the offset is the dither's 2^-21) |
-| phi_bounded | tb_mash_pnc | Φ in (−2, 2) over 10^6 cycles with dither, and over 24.0 → 25.2 → 24.0 |
-| code_range | tb_mash_pnc, tb_edge | c in 8 … 56 |
-| pnc_disabled | tb_mash_pnc | c = 32, steer = 1 |
-| code_of_edge | tb_edge, P_LATENCY 0 and 1 | behavioural divider counting VCO cycles + reference on the ideal N·Tvco grid: c − 32 − 12·e stays within the requantizer's ±2 (+0.02) of one fitted constant (the lock point), e = measured edge error in VCO periods; steer = sign of the measured Φ; c and steer steady through the 0.72 ns window |
+| lint | Verilator `--lint-only -Wall` | every module of rtl/ clean |
+| synth | Yosys `read_slang` + `synth` | every module synthesises, no latches |
+| synth_cells | Yosys, `dfflibmap` + `abc` on sg13g2_stdcell (typical library) | pll_logic maps; its cell count and area, for the record |
+| phi_equals_sum | tb_mash_pnc | Φ equals the running sum of (M − nint − α − d) from reset on every cycle of tests/cases/pnc_channel_sequence.txt (12 segments, 24.0 ↔ 25.2 jumps) |
+| mean_modulus | tb_mash_pnc | mean of M over 10^5 cycles within 2^-21 + 4/n of N at 24.02, 24.6173, 25.18 |
+| phi_bounded, phi_bounded_channel_change | tb_mash_pnc | over 10^6 cycles at 24.6173 and over 24.0 → 25.2 → 24.0 → 25.18: the phase that the moduli make (running sum of M − nint − α − d) moves with Φ on every cycle and stays in (−2, 2) |
+| phi_bounded_code, phi_bounded_channel_change_code | tb_mash_pnc | \|c − 32 − 12Φ\| ≤ 2 + 2^-10 and steer = (Φ ≥ 0) on every cycle; clamp events (requantizer beyond ±24) counted and printed |
+| code_range, pnc_disabled | tb_mash_pnc | c in 8 … 56; PNC off gives c = 32, steer = 1 |
+| code_of_edge | tb_edge, 20 points | behavioural divider counting VCO cycles, fdiv_raw leading the retimed edge by the loop bench's measured 10.953 / 11.335 / 11.870 VCO periods (and 15.7: 13.5 periods plus 0.6 ns), P 0.60 ns after fdiv_raw, reference on the ideal grid with the lock offset 2.667·g VCO periods, g = 0.8 … 1.2, channels 24.02 … 25.2 (tests/cases/logic_points.txt): c − 32 − 12·e within ±2 (+0.02) of one fitted constant on every pulse, steer = sign of the measured Φ, both known and steady through the 0.72 ns window |
+| xing_margin | tb_edge | the fdiv code register reads X from 1 ns before to 1 ns after every fdiv_raw edge (forced in the bench), so any capture there reaches the outputs as X; the distances from the capture edge to the fdiv_raw edges on both sides printed |
+| code_timing | tb_edge | code and steer change only from 2.3 ns after ref rising to 1 ns before the next |
+| code_range_pulses | tb_edge | c in 8 … 56 on the pulses |
+| seq_*, band_search*, cmp_trim, lock_in_sequence, lms_*, status | tb_logic sequence (N 24.0, DAC gain 0.8, offset +2.5 mV) and strong (24.6173, 1.2, −3.1 mV) | from reset: bias 150 cycles, band search (behavioural oscillator, band centres as a table) ends on the nearest band within one count in ≤ 10 µs, loop closed 300 cycles with code 32 / steer 1, comparator offset within one code, lock, the LMS's sign (the trim moves at least 3 steps the right way in the fast gear's first 640 cycles), fast then slow gear, mean gain within 2 % over 3000 slow-gear cycles with the ΔΣ LSB moving, status register |
+| shadow, commit_restart, band_search_after_commit, commit_recalibrated | tb_logic sequence | writes without a commit change nothing; the commit 24.0 → 25.2 restarts at the band search, which ends on the band of 3.78 GHz, and the logic calibrates and locks again (second review, case 3) |
+| preset* | tb_logic preset | preset mode: closed-loop outputs and the preset band, trim, code two cycles after the write; fractional P, PNC on, LMS frozen, then the slow gear (+2 steps in 2100 cycles with q = 1); leaving preset restarts the sequence |
+| lock_det_lock_g*, lock_det_relock, lock_det_off, lock_det_miss | tb_logic preset | lock 256–260 cycles after the last pulse overlapping ref falling at gains 0.8, 1.0, 1.2; with the divider edge walking 0.5 ns a cycle lock falls and stays low for 3000 cycles; one missed cycle clears it (design review, DR2) |
+| band_search_0 … 2 | tb_logic band | the search at 24.15 (answer R + 1), 24.6173 (R) and 26.45 (nint 26: band 0 through the fifth window), each on the nearest band within one count and in ≤ 10 µs |
+| lms_fail, cmp_fail | tb_logic | DAC gain 0.3 (trim runs to 127) and a 9 mV offset (beyond the trim): fail set, no lock or calibration claimed |
+| reset_x, icp_reset_code | tb_logic, every scenario | no X or Z on any output at any reference edge after the reset (asserted at 1 ps, released, and once mid-run); icp_o at its reset code throughout (second review, case 5) |
 | cosim_smoke | rtl/cosim/smoke.tcl | pll_logic_cosim in ngspice d_cosim (Icarus, ivlng): p0, c0 and steer change |
+
+Planted faults in tests/faults/ (each a patch for a copy of the tree): pnc_one_cycle_slip
+(FAIL code_of_edge), pnc_capture_on_ref_fall (FAIL xing_margin), lms_sign_inverted (FAIL
+lms_sign), lock_det_one_cycle (FAIL lock_det_off).
 
 ## P_LATENCY (pnc parameter, default 0)
 
 Which divider period takes the P that the logic presents after fdiv_raw↑ k:
 0 = the period from edge k to edge k+1; 1 = from edge k+1 to edge k+2; 2 = one more.
 The pnc delays P against the code so that the code register, updated on edge n−1, holds the
-Φ of edge n for each setting; the transistor divider's measured latency picks the value.
+Φ of edge n for each setting; the transistor divider's measured latency picks the value (0).
 
 ## Design failures met
 
@@ -32,12 +49,30 @@ The pnc delays P against the code so that the code register, updated on edge n�
   into the 2/3 cells. Fix: P is formed before the delay line and leaves a register.
 - The divider bench never produced an edge: a reset declared low at time 0 gives no negedge,
   so the asynchronous-reset registers stayed X and the modulus compare never matched. Fix:
-  the bench asserts reset at 1 ps.
+  the bench asserts reset at 1 ps. tb_logic met it again through the fdiv domain's reset
+  synchronizer, which sees no clock while the bias is down: the same fix.
 - The code-range watch compared a 6-bit unsigned code with a signed longint (unsigned
-  compare, the maximum stayed −99). Fix: the code is converted to longint first.
+  compare, the maximum stayed −99). Fix: the code is converted to longint first. tb_logic's
+  trim and P watches met it again (int against a 7-bit or 4-bit logic): int'() first.
 - The Verilator build of pll_logic_cosim (`ngspice vlnggen`) stopped ngspice with no CPU
   use: its d_cosim shim hands the model no command line, and `$value$plusargs` stops it.
   Fix: the plusargs block is Icarus-only (`ifndef VERILATOR`); under Verilator the settings
-  are parameters (NINT, FRAC, PNC_EN, DITHER, P_LATENCY; `-G...` to vlnggen). The smoke deck
-  then gives the same counts with either simulator. vlnggen names its library after the first
-  `.v` file only: with `.sv` sources it writes a hidden `.so`, so give it the wrapper as `.v`.
+  are parameters (NINT, FRAC, PNC_EN, DITHER, BAND, TRIM, CMP_TRIM, LMS, P_LATENCY; `-G...`
+  to vlnggen). vlnggen names its library after the first `.v` file only: with `.sv` sources
+  it writes a hidden `.so`, so give it the wrapper as `.v`.
+- The crossing sampled the fdiv code on ref falling, 0.15–1.6 ns from fdiv_raw edges over
+  the lock offset's range (design review, DR12). Fix: captured on ref rising, moved to the
+  outputs on ref falling (≥ 1.575 ns after, ≥ 2.492 ns before over 20 points, tb_edge).
+- phi_bounded and code_range could not fail (design review, DR18): Φ's 22-bit register holds
+  (−2, 2) by its width, and the clamp forces 8 … 56. Fix: the phase that the moduli make is
+  checked against Φ on every cycle, |c − 32 − 12Φ| ≤ 2 on every cycle, clamps counted.
+- band_search took 1346 generic cells, 37 % of the logic: three count·nint products and two
+  distances, one for each stored count. Fix: one product a window, and the distance of the
+  kept and of the rejected count stored instead of the counts (729 cells; pll_logic 3606 →
+  2994 sg13g2 cells).
+- Icarus 13's `$isunknown` on a concatenation of the code and steer returned 1 with both
+  known: every window read as unknown. Fix: `(^{...}) === 1'bx`.
+- The channel change in tb_mash_pnc raced the MASH: the bench changed nint and frac in the
+  same time step as the clock edge that samples them, so its record and the MASH disagreed
+  on 199 994 cycles once the monitor sampled on the other edge. Fix: the bench changes the
+  word on the falling edge.

@@ -1,0 +1,258 @@
+# The logic
+
+This guide tells you how the synthesizer's logic is built and how you drive it: its ports,
+its registers, the start-up sequence with its timers, the preset mode for the loop bench,
+the crossings between its two clock domains with their margins, and the checks of its bench.
+The sources are `rtl/*.sv` (synthesisable SystemVerilog, one module a file, for
+sg13g2_stdcell); the bench is `rtl/tb/`, the ngspice co-simulation wrapper `rtl/cosim/`.
+
+## Modules
+
+| module | domain | what it does |
+|---|---|---|
+| `pll_logic` | both | the top: the modules below and the output muxes |
+| `regs` | reference | register file, shadow channel and the commit write |
+| `seq` | reference | start-up sequencer, preset mode |
+| `band_search` | reference | four-step successive approximation and the nearest of two |
+| `band_count` | fdiv | counts fdiv clocks in the search's window, synchronised stop |
+| `chan_sync` | both | the channel word into the fdiv domain (four-phase handshake) |
+| `mash111` | fdiv | 20-bit MASH 1-1-1, pipelined, LFSR LSB dither |
+| `pnc` | both | Φ from e3, requantizer, code, steer, P, the crossing to the reference |
+| `cmp_cal` | reference | comparator offset trim (successive approximation, majority votes) |
+| `lms` | reference | sign-LMS DAC gain trim, two gears, ΔΣ LSB |
+| `lock_det` | reference (falling edge) | 256 clean cycles in a row |
+| `sync2` | any | two-register synchronizer; also the reset synchronizers |
+
+## Ports
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| `clk_ref_i` | in | 1 | 150 MHz reference |
+| `clk_fdiv_i` | in | 1 | fdiv_raw, the divider's stage-4 output |
+| `rst_ni` | in | 1 | asynchronous reset, active low; each domain releases it through its own synchronizer (two clocks of that domain) |
+| `reg_we_i`, `reg_addr_i`, `reg_wdata_i` | in | 1, 4, 8 | register write, taken on ref rising |
+| `reg_rdata_o` | out | 8 | the addressed register, combinational |
+| `cmp_q_i` | in | 1 | comparator, 1 when vta > vtb; it decides on ref falling and its latch holds the decision, which the logic takes on the next ref rising through a synchronizer |
+| `up_i`, `dn_i` | in | 1 | PFD outputs, sampled on ref falling through a synchronizer (lock detector) |
+| `pd_o` | out | 1 | bias power-down (high only in the first state after reset) |
+| `force_o` | out | 1 | tune lines to vmid (reset, bias, band search) |
+| `short_o` | out | 1 | vta–vtb shorted (comparator offset trim) |
+| `band_o` | out | 4 | oscillator band, B = 0 the highest |
+| `trim_o` | out | 7 | DAC gain trim, 0.5–2.0× in 128 steps; changes on ref falling |
+| `cmp_trim_o` | out | 5 | comparator offset code, 16 = none |
+| `icp_o` | out | 3 | pump current code: the icp register, reset code 4, never changed by the logic |
+| `p_o` | out | 4 | modulus − 16 to the four 2/3 cells, from a register on fdiv_raw rising |
+| `code_o` | out | 6 | DAC code 32 + 12Φ (8 … 56), changes on ref falling |
+| `steer_o` | out | 1 | 1: pump and DAC to half A; changes on ref falling |
+| `lock_o` | out | 1 | lock detector, claimed only with the loop closed and no calibration failure |
+
+Parameters of `pll_logic`: `P_LATENCY` (0, the transistor divider: a P presented after
+fdiv_raw edge k sets the period from edge k to edge k+1), `ICP_RESET` (4), `CMP_VOTES` (15,
+odd) and `CMP_POLARITY` (1: a higher comparator code pushes q toward 1).
+
+## Register map
+
+Eight-bit registers on a four-bit address. You write on ref rising with `reg_we_i` high;
+`reg_rdata_o` shows the addressed register at once, and a read has no side effect.
+
+| addr | name | access | reset | bits |
+|---|---|---|---|---|
+| 0x0 | ctrl | rw | 0x04 | [0] preset, [1] lms_run (in preset: the LMS runs in the slow gear), [2] dither, [3] pnc_off (code 32, steer 1 always), [4] lms_freeze |
+| 0x1 | nint | rw | 0x18 | [4:0] integer part of N, 24 or 25 (shadow) |
+| 0x2 | frac0 | rw | 0x00 | frac[7:0] (shadow) |
+| 0x3 | frac1 | rw | 0x00 | frac[15:8] (shadow) |
+| 0x4 | frac2 | rw | 0x00 | [3:0] frac[19:16] (shadow) |
+| 0x5 | commit | w | – | any write: nint and frac move from the shadows together, and the sequencer restarts at the band search; reads 0 |
+| 0x6 | status | r | – | [0] lock, [1] band search done, [2] fail, [3] calibrated, [7:4] sequencer state |
+| 0x7 | band | rw | 0x08 | [3:0] the preset band; reads the band in use |
+| 0x8 | trim | rw | 0x2a | [6:0] the preset trim and the LMS's starting trim (42: 0.5 + 1.5·42/127 = 1.0); reads the trim in use |
+| 0x9 | icp | rw | 0x04 | [2:0] pump current code |
+| 0xa | cmp | rw | 0x10 | [4:0] the preset comparator code; reads the code in use |
+| 0xb–0xf | – | r | 0x00 | – |
+
+N = nint + frac/2^20. To change channel, you write nint, frac0, frac1 and frac2 in any
+order (nothing moves yet), then commit: the new N reaches the band search and the MASH as
+one word, and the sequence runs again from the band search (a move of up to 180 MHz is
+beyond one band's reach; second review, case 3).
+
+The icp register has one reset code, 4, and the logic never writes it: every row of the
+specification runs with it at every corner (second review, case 5). The bench checks that
+`icp_o` holds it on every reference edge of every scenario.
+
+fail (status[2]) rises when the LMS's trim has run to 0 or 127, when the comparator trim
+ends at code 0 or 31, or when a band-search window saw no fdiv clock. While it is set,
+`lock_o`, status[0] and status[3] stay low and the LMS stops.
+
+## The start-up sequence
+
+`seq` runs it on the reference clock (6.67 ns a cycle). status[7:4] gives the state.
+
+| state | code | pd | force | short | divider | PNC | LMS | leaves after |
+|---|---|---|---|---|---|---|---|---|
+| Reset | 0 | 1 | 1 | 0 | nint | off | – | one cycle |
+| Bias | 1 | 0 | 1 | 0 | nint | off | loaded from the trim register on its last cycle | 150 cycles (1 µs) |
+| Band | 2 | 0 | 1 | 0 | nint | off | held | the search is done (7.4 µs, 9.3 µs with the fifth window) |
+| Settle | 3 | 0 | 0 | 0 | N | off | held | 300 cycles (2 µs) of closed loop |
+| CmpTrim | 4 | 0 | 0 | 1 | N | on | held | 95 cycles (0.63 µs) |
+| Fast | 5 | 0 | 0 | 0 | N | on | fast gear | the trim has turned 4 times, at most 8192 cycles (55 µs) |
+| Slow | 6 | 0 | 0 | 0 | N | on | slow gear | stays; status calibrated |
+| Preset | 7 | 0 | 0 | 0 | N | on | frozen, or slow gear with lms_run | ctrl.preset cleared (back to Reset) |
+
+PNC comes on at the end of the settle timer and never waits for the lock detector (design
+review, DR2): its crossing holds its margins only in lock, and until then `code_o` is 32 and
+`steer_o` 1. A commit restarts at Band from any state after Bias; the LMS then goes on from
+the trim it had, in the fast gear again. You have the whole of Bias (1 µs) to write the
+starting trim after a reset.
+
+Times at the bench's channels: band search 7.43–7.49 µs (9.33 µs with the fifth window);
+reset to PNC on ≈ 10.5 µs; the fast gear 9.5 µs from a DAC gain of 0.8 and 26.8 µs from 1.2 (`tclsh
+rtl/tb/run.tcl`, tb_logic).
+
+### Band search
+
+With the tune lines at vmid and the divider on the integer modulus nint, a window of 256
+reference cycles counts fdiv clocks: count = 256·f_vco/(nint·f_ref), against the target
+256·N/nint. The comparison count > 256·N/nint is count·nint·2^12 > {nint, frac}, one product
+and no division. The search keeps a trial band's bit when that band runs above the target:
+
+1. the trials are 8, then the kept bits plus 4, 2 and 1 (B = 0 the highest band); the search
+   ends on band R, above the target, with R + 1 at or below it;
+2. R is the last kept trial and R + 1 the last rejected one, so both were measured; the
+   logic keeps each one's distance from the target. Only when no trial was kept (R = 0) does
+   a fifth window measure band 0;
+3. the nearer of R and R + 1 (design review, DR6) is the answer.
+
+The plan's fifth, nearest-of-two decision thus costs a window only at band 0; the search
+takes four windows (7.4 µs) everywhere else.
+
+Each window is 16 cycles for the band switch, 256 counting and the wait for the counter's
+synchronised stop (2–4 cycles): ≈ 1.84 µs. One count is 1/256 of the frequency (14 MHz at
+3.6 GHz).
+
+### Comparator offset trim
+
+With vta and vtb shorted, a successive approximation over the five bits, most significant
+first, from code 16: each trial code is applied, 4 cycles pass (the comparator's decision then
+reaches the logic through its synchronizer), and the majority of 15 decisions says which side
+of zero the trimmed offset lies. `CMP_POLARITY` = 1 means a higher code pushes q toward 1; if
+the comparator's trim runs the other way, set it to 0. A result of 0 or 31 sets fail.
+
+### LMS
+
+The differential charge a cycle is s[n]·(CP − DAC charge), with mean
+(1 − g)·Icp·Tvco·Cov(s, Φ) > 0 when the DAC gain g < 1. So q = 1 (vta > vtb) means the DAC
+is too weak and the trim goes up (architecture, section 4). One 17-bit accumulator,
+acc = trim·2^10 + fraction:
+
+- fast gear: acc += ±16 a cycle, trim = acc ≫ 10 (a 13-bit acc ≫ 6: 64 cycles a trim step);
+- slow gear: acc += ±1 a cycle, trim = (acc ≫ 10) + the carry of a first-order ΔΣ on the ten
+  dropped bits, so the trim's mean is acc/2^10 and the lock point moves by fractions of a
+  picosecond (design review, DR4).
+
+The trim leaves on ref falling, away from the DAC window. The fast gear has converged when
+the trim has turned 4 times.
+
+### Lock detector
+
+In lock every pump pulse has ended by ≈ 1.7 ns after ref rising (the widest UP pulse plus
+the PFD's reset), long before ref falls at 3.33 ns. UP and DN both low at ref falling for
+256 cycles in a row is lock; one cycle with either high clears it (design review, DR2). The
+samples pass a synchronizer, so `lock_o` rises 259 cycles after the last pulse that
+overlapped ref falling.
+
+A static offset of the loop does not reach ref falling until the retimed edge comes
+≈ 2.9 ns after ref rising (≈ 1.6 ns late against lock), so the detector reads a loop held
+0.5 ns off its lock point as locked; what it rejects is a loop that is not locked: the bench's
+case "0.5 ns off" walks the divider edge 0.5 ns a cycle.
+
+## Preset mode
+
+ctrl.preset (write 0x05 for preset with dither) puts the logic in its closed-loop state at
+once: pd, force and short low, the divider on N, PNC on, the band from the band register,
+the trim from the trim register (the LMS loaded there and frozen; with ctrl.lms_run it runs in
+the slow gear), the comparator code from the cmp register. The closed-loop outputs follow the
+preset bit directly, so the logic never passes through the band search's settings on the way.
+Clearing ctrl.preset restarts the full sequence from Reset.
+
+The loop bench's co-simulation wrapper `rtl/cosim/pll_logic_cosim.sv` runs pll_logic in
+preset mode with no register writes: it holds the register file (and the reference side of
+the channel word) at the run's settings while the reference domain is in reset and lets go
+when that domain's reset synchronizer releases; a released register keeps its value, so the
+logic behaves as if those registers had been written before the reset was released. The fdiv
+domain then runs the channel from its first clock after the reset, before any reference edge.
+
+| plusarg | default | meaning |
+|---|---|---|
+| `+N=` | 24.6173 | channel as a number |
+| `+nint=`, `+frac=` | 24, 647286 | channel as register words (override +N) |
+| `+pnc_en=` | 1 | 0: ctrl.pnc_off |
+| `+dither=` | 1 | 0: no LSB dither |
+| `+band=`, `+trim=`, `+cmp_trim=` | 8, 42, 16 | preset band, trim, comparator code |
+| `+lms=` | 0 | 1: the LMS runs in the slow gear from the preset trim |
+
+Its ports stay one input vector `din = {rst_n, ref, fdiv_raw, warm}` and one output vector
+`dout = {steer, c[5:0], p[3:0]}`; `warm` pulses still clock the fdiv domain after the reset, so
+that its reset synchronizer, the channel word, the MASH and the PNC are past their pipelines'
+start when the divider's first edge comes. Compile it with every module:
+`iverilog -g2012 -o logic.vvp rtl/cosim/pll_logic_cosim.sv rtl/*.sv`.
+
+## Crossings and their margins
+
+| crossing | how | margin |
+|---|---|---|
+| channel word, reference → fdiv | four-phase handshake (`chan_sync`): the fdiv side loads the word on every clock while its synchronised enable is high; to change it, the reference side drops the enable, waits for the echo to fall, loads the word and raises the enable | the word is ≥ 2 fdiv clocks old when sampled |
+| band count, fdiv → reference | the window enters the fdiv domain through `sync2`; the counter's echo returns through `sync2`; the count is read once the echo has fallen | quasi-static: still for ≥ 2 reference cycles before it is read |
+| code and steer, fdiv → reference | captured on ref rising of cycle n−1 (the code register updated on fdiv_raw edge n−1 holds the Φ of edge n), moved to the outputs on ref falling | below |
+| comparator, UP, DN | `sync2` (on ref rising for q; on ref falling for UP and DN) | – |
+
+The code crossing (architecture, section 1; design review, DR12). fdiv_raw leads the retimed
+edge by 11.335 VCO periods at tt (10.953 at slow, 11.870 at fast; loop bench), so in lock
+its edge n falls (L − LEAD + Φ)·Tvco from ref rising of cycle n, L = 2.667·g VCO periods.
+Over Φ (±0.54 ns), a ±20 % gain error and the three corners, every fdiv_raw edge falls 3.5
+to 5.1 ns after ref rising; no register samples an fdiv-domain signal on ref falling. The
+capture on ref rising keeps, over the bench's 20 sweep points (leads 10.953, 11.335 and
+11.870 VCO periods, and 15.7 for a delay of 13.5 VCO periods plus 0.6 ns; gain 0.8–1.2;
+channels 24.02–25.2):
+
+- at least 1.575 ns after the latest fdiv_raw edge (N = 25.2, gain 1.2, lead 10.953), and
+- at least 2.492 ns before the next one (N = 24.6173, gain 0.8, lead 15.7; 3.530 ns at the
+  measured leads);
+
+the outputs change on ref falling, 3.33 ns after ref rising: after the last pump pulse
+(≈ 2.3 ns) and 3.33 ns before the next DAC window, which they hold through.
+
+The MASH already knows the moduli a cycle ahead, so the pairing is the same as the first
+loop's: the code that pump pulse n sees comes from the moduli that made divider edge n, and
+the output still changes on ref falling of cycle n − 1. What moved is where the fdiv data is
+taken: half a reference cycle earlier, on ref rising.
+
+## The bench
+
+`tclsh rtl/tb/run.tcl [RUN_FOLDER]` (default `build/runs/rtl`) ends with `failures = N` and
+`K passed, N failed` and exits 1 when N > 0; it takes about 2 minutes (tb_mash_pnc runs
+beside the rest). `rtl/tb/README.md` lists every check; in short:
+
+| check | what can fail it |
+|---|---|
+| lint, synth (every module) | Verilator -Wall warnings; Yosys errors or latches |
+| synth_cells | pll_logic not mapping onto sg13g2_stdcell |
+| phi_equals_sum, phi_bounded*, mean_modulus, code_range, pnc_disabled | the MASH, Φ and the requantizer: the phase of the moduli against Φ on every cycle, \|c − 32 − 12Φ\| ≤ 2 on every cycle, clamp events counted |
+| code_of_edge, xing_margin, code_timing, code_range_pulses (20 points) | a slip of the code against its edge; a capture within 1 ns of an fdiv_raw edge (the fdiv code reads X there); an output change before the last pulse or within 1 ns of ref rising |
+| tb_logic sequence, strong | the sequence's states and timers, the band search's answer and time, PNC held off until the settle timer, the comparator trim, lock in the sequence, the LMS's sign (≥ 3 trim steps the right way in the fast gear's first 640 cycles), gears and convergence, the status register, the commit 24.0 → 25.2 |
+| tb_logic preset | preset mode, lock within 256–260 cycles at gains 0.8, 1.0, 1.2, no lock with the loop 0.5 ns off, one miss clears, the LMS frozen and in the slow gear, leaving preset, a reset mid-run |
+| tb_logic band | the search at 24.15 (the answer is R + 1), 24.6173 (R) and 26.45 (band 0 through the fifth window) |
+| tb_logic lms_fail, cmp_fail | fail set and no lock or calibration claimed |
+| reset_x, icp_reset_code (every scenario) | an unknown output after the reset; icp_o off its reset code |
+| cosim_smoke | the d_cosim wrapper's outputs not moving in ngspice |
+
+Planted faults (tests/faults/, each caught by the bench): `pnc_one_cycle_slip` (FAIL
+code_of_edge), `pnc_capture_on_ref_fall` (FAIL xing_margin), `lms_sign_inverted` (FAIL
+lms_sign), `lock_det_one_cycle` (FAIL lock_det_off).
+
+## Synthesis
+
+pll_logic maps onto 2994 sg13g2_stdcell cells, 54 030 µm² of cell area with the typical
+library, before placement (`tclsh rtl/tb/run.tcl`, synth_cells). Yosys's generic cells by
+module: pnc 686, band_search 729, mash111 475, lms 330, regs 209, seq 163, chan_sync 152,
+cmp_cal 142, lock_det 52, band_count 45. Timing closes in the flow (setup, hold), which is not
+built yet.

@@ -1,0 +1,252 @@
+# Phase-domain model
+
+The model estimates the rows that no transistor run can reach in CI's time: jitter, fractional
+spurs, bandwidth and phase margin at every loop channel, the calibration residual and the lock
+time. It reads the block figures that the `model` bench measures on transistors, and it says of
+every row it prints that it is a model estimate. It is NumPy and SciPy, written so that you can
+read each equation over the lines that use it.
+
+## Running it
+
+Install the pinned packages once:
+
+    python3 -m pip install -r model/requirements.txt
+
+Then give it a parameter file:
+
+    python3 model/run.py PARAMS_FILE [--out DIR]
+
+It prints `name = number` lines (see "Rows" below) and writes into DIR (default:
+build/runs/model) the Verilated logic and its run files: the output phase of each calibrated channel
+(`phase_N.txt`), the lock trace of the jitter channel, the trims of the calibration runs.
+One run takes about 2.7 minutes on one core with the plan's figures.
+`model/params_plan.txt` holds the plan's figures (architecture, sections 3 and 6, and the figures
+measured so far); use it while you design and in the model's own test.
+
+The step response for the loop bench's comparison (model_match):
+
+    python3 model/run.py PARAMS_FILE --step FILE [--step-ps 100] [--channel N]
+
+writes `time_s output_phase_s` pairs to FILE: the output's delay (in seconds of output time,
+against the same run without the step) after a reference phase step of 100 ps at time 0, with the loop locked
+and calibrated on the channel (default: the jitter channel). It prints `step_final_ps = ...`.
+The step goes in on the reference cycle 3 µs after calibration (slow gear); the model runs the
+same loop twice, with and without the step, and writes the difference, so the quantization
+and trim sequences that both runs share drop out. Samples are two a reference cycle (at
+ref rising and falling), 0.1 µs before the step to 3 µs after it.
+
+Two short modes serve the model's own check (`tclsh tests/model_loop.tcl`):
+`--loop-only` prints crossover, −3 dB, phase margin and peaking at vmid of band f_vt_band
+with no logic; `--self-check` compares the filter's exact step against SciPy's matrix
+exponential and reads back a −50 dBc line through the spur estimator.
+
+## Parameters
+
+A parameter file has one `name = value` line each, SI units, `#` starts a comment. A list is
+space-separated values on one line. Every name below is read; a name the model does not know,
+or a line it cannot parse, stops the run with an error (no default hides a missing figure,
+except where the table gives one).
+
+| name | unit | what it is (and who measures it) |
+|---|---|---|
+| fref | Hz | reference frequency (150e6) |
+| vdd | V | supply of the corner |
+| vmid | V | the middle of the tune window, where force holds both halves during band search |
+| n_jitter | – | the jitter channel (24.6173) |
+| icp | A | UP current of the pump at the lock tune voltage, reset pump-current code |
+| idn | A | DN current during the PFD's reset pulse |
+| t_reset | s | PFD reset pulse width (UP and DN both on), ≈ 0.47e-9 |
+| t_fdiv_delay | s | fdiv_raw rising edge to the retimed fdiv rising edge (≈ 3e-9) |
+| iu | A | DAC unit current at unity trim (the trim code trim_unity); printed for the record, the charges come from dac_q_bits |
+| tw | s | DAC window width from ref rising |
+| dac_q_bits | C (6 values) | charge of bit 0 … bit 5 alone over one window, at trim_unity and the pump node at vmid |
+| dac_q_vt_slope | 1/V | relative change of the DAC charge per volt of the pump node (about vmid) |
+| trim_step | – | relative DAC gain per trim code (1.5/127 as planned) |
+| trim_unity | code | trim code at which dac_q_bits were measured (gain 1) |
+| kvco_vt | pairs: V Hz/V | local Kvco against tune voltage, band f_vt_band (≤ 25 mV steps) |
+| f_vt | pairs: V Hz | oscillator frequency against tune voltage, band f_vt_band |
+| f_vt_band | code | the band on which f_vt and kvco_vt were measured (0 = highest) |
+| band_f | Hz (16 values) | frequency of band 0 … 15 at vmid |
+| ct | F | the varactor's tune-line capacitance, one half, at the lock voltage |
+| r, c1, c2, r3, c3 | Ω, F | loop filter as full common-mode values (each half: 2r, c1/2, c2/2, 2r3, c3/2 + ct); c2 the effective value |
+| rl | Ω | DM leak between the two C1/2 top plates (τ ≈ rl·c1/4 ≈ 0.2 µs) |
+| cmp_sigma | V | comparator offset, one sigma, untrimmed |
+| cmp_trim_step | V | offset change per comparator trim code |
+| cmp_resid_3sigma | V | offset left after the trim at 3 sigma (the calibration row runs with it) |
+| s_icp | A²/Hz | pump current noise (one-sided, white) while UP is on |
+| s_dac | A²/Hz | DAC current noise at code 32 while the window is open (scales with the code) |
+| vco_l1m | dBc/Hz | free-running oscillator phase noise at 1 MHz offset (from the ISF and .noise) |
+| vco_fc | Hz | its 1/f³ corner |
+| isf_rms | – | rms of the oscillator's ISF (printed with the oscillator's line, for the record) |
+| div_jitter | s rms | divider, retimer and PFD jitter on each retimed edge |
+| ref_floor | dBc/Hz | reference phase-noise floor, −155 (assumed, the specification's figure) |
+| temp | °C | temperature of the corner (filter resistor noise); default 27 |
+| q_steer | C | charge missing from the pulse after a steer change (design review, DR11); default 0 |
+| seed | – | seed of the model's one random draw, the comparator's untrimmed offset (cmp_sigma × a normal draw); default 1 |
+
+The oscillator on another band than f_vt_band follows f_vt shifted by that band's band_f
+against band f_vt_band's, and its Kvco scales as the cube of the frequency ratio.
+
+## The loop, event by event
+
+The model runs in continuous time, one event at a time: reference rising and falling edges,
+the end of the DAC window, the end of the PFD's reset pulse, and the divider's edges. Between
+two events every current is constant, so you can advance the filter exactly.
+
+**Reference.** Rising edges at n·Tref (plus the step of `--step` from its cycle on), falling
+edges half a period later.
+
+**Oscillator and divider.** The phase θ counts VCO periods. Over an interval of length τ,
+
+    θ(t + τ) = θ(t) + f(v0)·τ + K(v0)·(∫ vt dt − v0·τ)
+
+with f the band's tuning curve (f_vt, shifted to band B as described under Parameters), v0 the
+tune common mode (vta + vtb)/2 at the interval's start and K its local slope. fdiv_raw edge k
+falls where θ reaches Θk, with Θk+1 = Θk + 16 + P and P read from the logic right after edge k
+(the logic's P_LATENCY = 0). The retimed edge fdiv, which the PFD sees, falls at
+Θk + D, D = t_fdiv_delay·f rounded to half a period: it is a VCO edge, so divider jitter
+enters only through div_jitter in the noise part. An edge time inside an interval is found
+by Newton's method on θ(t) = Θ.
+
+**PFD and pump.** UP rises on ref, DN on fdiv; when both are high they reset t_reset later.
+The pump sources icp while UP is high and sinks idn while DN is high.
+
+**DAC.** At ref rising the logic's code c and steer s are taken for the cycle. The DAC sinks
+
+    Q(c) = Σk bitk(c)·qk · g(trim) · (1 + dac_q_vt_slope·(vpump − vmid)),
+    g(trim) = 1 + (trim − trim_unity)·trim_step
+
+as a constant current Q/tw for tw from ref rising; qk are the measured dac_q_bits (their
+mismatch stays in), vpump the steered half's pump node at ref rising. A start error of the
+calibration cases multiplies every qk.
+
+**Steer.** Pump and DAC currents of the cycle go to half A when s = 1, to half B otherwise.
+q_steer is taken off the steered pump node at ref rising on a cycle whose steer changed
+(design review, DR11).
+
+**Split filter.** Each half has its pump node v2 (c2/2), the C1 plate v1 (2r to v2, c1/2 to
+ground) and the tune node v3 (2r3 from v2, c3/2 + ct to ground); rl joins the two C1 plates.
+With x = [v2a v1a v3a v2b v1b v3b], C the node capacitances and G the conductances,
+
+    C·dx/dt = −G·x + B·[ia ib]
+
+The model diagonalises C^−1/2·G·C^−1/2 = Q·diag(μ)·Qᵀ once; in modal coordinates
+z = Qᵀ·C^1/2·x each mode advances exactly over τ,
+
+    z(τ) = e^(−μτ)·z0 + (1 − e^(−μτ))/μ · b
+
+and the integral of vt over the interval (for the phase) is exact too. The mode with μ = 0 is
+the total charge. force = 1 holds every node at vmid; short = 1 ties vta and vtb together.
+
+**Comparator and lock detector.** On ref falling the comparator decides
+q = (vta − vtb + offset > 0) and the logic gets UP and DN as they are. The offset is
+cmp_raw + (cmp_trim − 16)·cmp_trim_step (a higher code pushes q towards 1, as the logic's
+comparator trim assumes); cmp_raw is one draw of cmp_sigma (seed) in the ordinary runs and
+3·cmp_sigma in the calibration runs, which also hold the offset after the trim at
+±cmp_resid_3sigma (second review, case 1).
+
+**Logic.** rtl/pll_logic.sv with every module of rtl/ is Verilated into the run folder and
+called through a small C shim (ctypes) at every edge of clk_ref_i and clk_fdiv_i (fdiv_raw
+rises at its edge and falls at the retimed edge), with reg_we_i, reg_addr_i and reg_wdata_i
+for the register writes, and cmp_q_i, up_i, dn_i as above. So the band search, sequencer,
+MASH, PNC, comparator trim, LMS (both gears, its ΔΣ LSB) and lock detector are the RTL's.
+After reset the model writes the channel (nint, frac0–2) and commits it once the sequencer
+reaches the band search: the commit restarts the search on the new channel.
+
+**Output phase.** Each reference cycle n the model records the phase at n·Tref. The output
+phase error is
+
+    x[n] = (θ(n·Tref) − n·N) / (N·fref)
+
+in seconds of output time, N the programmed channel with the dither's half LSB. It is also
+recorded at each ref falling edge, so the spur and jitter readings see 300 MHz samples and a
+line at 75 MHz (channel 24.5) whatever its phase.
+
+## The linear part
+
+The loop gain in seconds of output time, with the reference sampling delay of half a period:
+
+    L(s) = Icp · Z(s) · Kvco / (N·s) · e^(−s·Tref/2)
+    Z(s) = 1 / (s·c2 + 1/(r + 1/(s·c1)) + 1/(r3 + 1/(s·c3t))) · 1/(1 + s·r3·c3t),  c3t = c3 + 2·ct
+
+Z is the common-mode filter (both halves together); the tune-line capacitance loads the third
+pole and the pump node both (design review, DR10). Kvco is kvco_vt at the tune voltage that
+the band search and lock leave, on the band in use, and Icp the reset pump-current code's.
+Bandwidth is the highest frequency where |L/(1 + L)| = 1/√2, phase margin 180° + arg L at
+|L| = 1.
+
+Device noise goes through H = L/(1 + L) when it enters at the PFD and through 1/(1 + L) when
+it enters at the oscillator, and is integrated over 10 kHz–75 MHz:
+
+| line | source | its spectrum (one-sided, s²/Hz of input time unless said) |
+|---|---|---|
+| ref | reference floor ref_floor (assumed −155 dBc/Hz) | 2·10^(L/10)/(2π·fref)² through H |
+| div | divider, retimer, PFD | 2·div_jitter²/fref through H |
+| cp | pump noise while UP (mean UP time + t_reset) and DN (t_reset) are on | s_icp·Ton/(fref·Icp²) through H |
+| dac | DAC noise at code 32 over tw | s_dac·tw/(fref·Icp²) through H |
+| lf | 4kT·r and 4kT·r3 to the tune node | through Kvco/(N·fref·s) and 1/(1 + L) |
+| vco | L(f) = vco_l1m − 20 log(f/1 MHz), 1/f³ below vco_fc | 2·L/(2π·f_vco)² through 1/(1 + L) |
+| requant | (Φ − (c − 32)/12)·Tvco per cycle | Welch spectrum of the run's sequence, through H |
+| mismatch | DAC charge off its best straight line (least squares through code 32 over the codes the run used), over Icp | the same |
+| mash | (1 − g)·Φ·Tvco, g the calibrated DAC gain | the same |
+| dipole | moment of UP, DN and DAC charge about ref rising, Kvco·M/(Ctot·N·fref) | the same, through 1/(1 + L) |
+| trim | the offset lock point's move, (Q(32, trim) − mean)/Icp | the same, through H |
+
+Φ is the count of each retimed edge against n·N, from the calibrated run on the jitter
+channel, with its settled mean removed. The run's own output phase x[n] carries every
+deterministic source together (jitter_fs_event); jitter_fs is the root sum of the device lines
+and the larger of jitter_fs_event and the root sum of the sequence lines.
+
+## Rows
+
+Every row is a model estimate, and the model says so in its first line.
+
+| row | how the model gets it |
+|---|---|
+| jitter_fs, jitter_fs_SOURCE | jitter channel (n_jitter): reset, band search, lock, calibration, 3 µs in the slow gear, then 16384 cycles with the LMS running; the sources as above |
+| frac_spur_dbc | each spur channel (24.02, 24.25, 24.5, 24.98, 25.02, 25.18), dither on, the same run: x at ref rising and falling detrended, Blackman–Harris window, a line's power summed over ±4 bins; the largest from 2.9 MHz up over all channels (second review, case 4), the reference's own line at fref (the pump bench's row) left out; a line of phase amplitude φ is (φ/2)² |
+| bw_mhz, pm_deg | printed once for each loop channel (24.0, 24.6173, 25.2 and the spur channels), at the band and mean tune voltage that the band search and lock leave on that channel, the reset pump-current code (second review, case 5) |
+| cal_residual_pct | jitter channel, DAC gain at the reset trim 1.2× and 0.8× the right one (Icp·Tvco/12 a code), comparator offset 3·cmp_sigma for its trim and ±cmp_resid_3sigma after it: the largest gain error from 50 to 60 µs, read both after the LMS starts and after reset, over the four runs. The gain is the DAC's least-squares slope through code 32 over the codes the run used (each as often as it came), times the trim's gain and the pump node's factor, over Icp·Tvco/12: with mismatched bits there is no single gain, and this one leaves the least uncancelled charge |
+| lock_time_us | jitter channel from reset: the first cycle after which the output phase error stays within 20 ps, against the offset lock point of each cycle's trim, its mean over the last 2 µs removed (the run goes on 3 µs past calibration and 109 µs more) |
+
+Lines that begin with `#` say where each figure came from (band, tune voltage, Kvco, trims,
+the calibration runs, the worst spur's channel and offset).
+
+## The logic bench
+
+`tclsh benches/logic.tcl [RUN_FOLDER]` first checks the ports by which the logic drives the
+circuits in the cells' netlist ($SIGNOFF_NETLIST; build/netlist/ when you run it by hand): the
+DAC trim's t ports against trim_o, the comparator's o ports against cmp_trim_o, the PFD's up
+and dn, the pump's sa and sb, a DAC bit's d against the 6-bit code_o. Then it runs the RTL
+bench (`tclsh rtl/tb/run.tcl`) and the logic's loops closed around this model
+(`python3 model/logic_cases.py model/params_plan.txt`):
+
+| case | passes when |
+|---|---|
+| lock_from_reset_24.6173 | the output phase is within 20 ps by 20 µs and lock_o rises |
+| calibrated_24.6173 | the sequencer reaches the slow gear with no failure |
+| channel_change_* | after lock on 24.0, the commit of 25.2 sends the sequencer back to the band search with the tune forced, the loop calibrates and locks again on a new band, the phase error is within 20 ps over the last 1 µs, the tune voltage inside 0.30 V … vdd − 0.35 V |
+| gain_start_plus20, gain_start_minus20 | gain error ≤ 3 % 50–60 µs after the LMS starts, no failure, calibrated |
+| gain_beyond_trim_* | a DAC at 0.4× of the right gain (it needs 2.5×, the trim reaches 2.0×): the status fail bit rises, calibrated never does, and lock_o stays low after the failure |
+
+It prints every FAIL line and `failures = N` (the row logic_bench reads logic.failures), and
+exits 1 when a part could not run.
+
+## What the benches call
+
+- `model` bench: `python3 model/run.py PARAMS_FILE --out $SIGNOFF_DIR/model`, with PARAMS_FILE
+  written from its own ngspice measurements at the corner (every name of the list above).
+  It must exit non-zero when the model does; the model exits non-zero on a missing parameter,
+  a failed build of the logic, or a channel that never calibrates.
+- `loop` bench (model_match): `python3 model/run.py PARAMS_FILE --step FILE --out DIR` with
+  the parameters fitted at its corner; FILE holds `time_s output_phase_s` pairs (the output's
+  delay after a 100 ps reference step at time 0, two a reference cycle).
+
+## What the model leaves out
+
+- The pump node's dip inside the pulse: the DAC's charge follows the pump node's voltage at ref
+  rising, not its dip during the window.
+- The up/down mismatch's and the pump's charge against Φ beyond its time (only q_steer, the
+  steered-pulse loss, is carried).
+- Comparator kickback and the reference spur (the pump bench's row).
+- Device noise in the event-driven run: it goes through the linear part only.
