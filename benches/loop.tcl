@@ -26,6 +26,8 @@ set tvco [expr {1.0 / $fout}]
 set tstop1 2.0e-6
 if {$by_hand && [info exists ::env(LOOP_TSTOP)]} { set tstop1 $::env(LOOP_TSTOP) }
 set twin1 [expr {$tstop1 - 1.0e-6}]
+# then the 100 ps reference step, and its response for 0.4 us
+set tresp 0.4e-6
 set tforce1 50e-9
 set tforce2 20e-9
 set trst 1e-9
@@ -310,9 +312,11 @@ if {$tdiv eq ""} { bench::die "loop: no retimed divider edge after the release (
 set tref0 [expr {$tdiv - 2.67 * $tvco}]
 puts "loop: settling run: first retimed edge after the release at [format %.3f [expr {$tdiv*1e9}]] ns; reference from [format %.3f [expr {$tref0*1e9}]] ns"
 
-# the run
-set sub [loop_sub ".include fit.spice" [ref_pwl $tref0 $tstop1] $tforce1 $vpre $tstop1 50p $save1 \
-    [string map [list @TWIN@ $twin1 @TSTOP@ $tstop1] $ctl1]]
+# the run: settling, then the reference 100 ps earlier from its first edge after tstop1
+set tstep1 [expr {$tref0 + ceil(($tstop1 - $tref0) / $tref) * $tref}]
+set tend1 [expr {$tstep1 + $tresp}]
+set sub [loop_sub ".include fit.spice" [ref_pwl $tref0 $tend1 $tstep1 [expr {-$tstep}]] $tforce1 $vpre \
+    $tend1 50p $save1 [string map [list @TWIN@ $twin1 @TSTOP@ $tstop1] $ctl1]]
 set log1 [bench::run $rundir benches/loop.sp $sub {vcm_end vdm_end} settle]
 set pe [phase::window $rundir/q.txt $twin1 $tstop1]
 set vcm_end [bench::meas $log1 vcm_end]
@@ -325,6 +329,7 @@ lassign [run_edges $rundir] raw ret mods
 set offs {}
 foreach {traw d} [count_from_reset $raw $mods] {
     if {$traw < $twin1} { continue }
+    if {$traw > $tstop1} { break }
     # the retimed edge of raw edge k and the last reference edge before it
     set tr [first_after $ret $traw]
     if {$tr eq ""} { break }
@@ -337,6 +342,17 @@ set sa 0.0
 foreach o $offs { set sa [expr {$sa + ($o - $a) ** 2}] }
 set sa [expr {sqrt($sa / [llength $offs])}]
 puts "loop: lock offset less D_k: [format %.4f $a] VCO periods, spread [format %.4f $sa] rms over [llength $offs] edges"
+
+# step response: the output's advance over the step, on a 1 ns grid, averaged over 4 reference
+# cycles (the quantization ripple), 0 before the step and 1 when the output has moved 100 ps
+set resp [phase::step $rundir/q.txt $tstep1 $tresp [expr {$tstep * 1e9}] 1e-9 [expr {4 * $tref}]]
+set f [open $rundir/step_loop.txt w]
+foreach {t r} $resp { puts $f "[format %.4e $t] [format %.5f $r]" }
+close $f
+set rmax 0.0
+foreach {t r} $resp { set rmax [expr {max($rmax, $r)}] }
+set rend [lindex $resp end]
+puts "loop: step response: peak [format %.3f $rmax], [format %.3f $rend] of the step after [format %.0f [expr {$tresp*1e9}]] ns (step_loop.txt)"
 
 # --------------------------------------------------------------------------------------------
 # 6. Cycles run: every block in transistors, started in lock: the reference one lock offset

@@ -8,6 +8,10 @@ namespace eval bench {
         tt   {tt 1.20  27 typ}
         slow {ss 1.14 105 wcs}
         fast {ff 1.26 -40 bcs}
+        slow_cold     {ss 1.14 -40 wcs}
+        fast_hot_low  {ff 1.14 105 bcs}
+        slow_bcs      {ss 1.14 105 bcs}
+        fast_wcs      {ff 1.26 -40 wcs}
     }
 }
 

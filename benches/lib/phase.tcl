@@ -90,3 +90,36 @@ proc phase::window {path t_from t_to} {
     return [dict create max_ps [expr {$mx * 1e3}] rms_ps [expr {sqrt($ss / $w2) * 1e3}] \
         drift_ppm [expr {$slope * 1e-9 * 1e6}]]
 }
+
+# Response of a phase node (ns) to a step of size ns at t0: (v - v0) / size on a grid of dt
+# from t0 to t0 + span, v0 the mean over the span before t0, each value the mean over the
+# avg before it (pairs t - t0, r)
+proc phase::step {path t0 span size dt avg} {
+    set rows [phase::rows $path]
+    set s 0.0; set w 0.0
+    foreach {t v} $rows {
+        if {[info exists tp] && $t > $t0 - $span && $tp < $t0} {
+            set a [expr {max($tp, $t0 - $span)}]; set b [expr {min($t, $t0)}]
+            set s [expr {$s + 0.5 * ($v + $vp) * ($b - $a)}]; set w [expr {$w + $b - $a}]
+        }
+        set tp $t; set vp $v
+    }
+    if {$w < 0.9 * $span} { error "phase: $path does not cover the span before the step" }
+    set v0 [expr {$s / $w}]
+    # sample and hold on the grid
+    set grid {}
+    set i 0
+    set n [expr {[llength $rows] / 2}]
+    for {set tg [expr {$t0 - $avg}]} {$tg <= $t0 + $span + 1e-15} {set tg [expr {$tg + $dt}]} {
+        while {$i < $n - 1 && [lindex $rows [expr {2 * ($i + 1)}]] <= $tg} { incr i }
+        lappend grid [lindex $rows [expr {2 * $i + 1}]]
+    }
+    if {[lindex $rows end-1] < $t0 + $span - $dt} { error "phase: $path ends before the step's span" }
+    set k [expr {round($avg / $dt)}]
+    set out {}
+    for {set j $k} {$j < [llength $grid]} {incr j} {
+        set m [expr {[tcl::mathop::+ {*}[lrange $grid [expr {$j - $k + 1}] $j]] / double($k)}]
+        lappend out [expr {($j - $k) * $dt}] [expr {($m - $v0) / $size}]
+    }
+    return $out
+}
