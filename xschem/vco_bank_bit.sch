@@ -10,11 +10,11 @@ C {ipin.sym} -600 -560 0 0 {name=p3 lab=b}
 C {iopin.sym} -600 -540 0 0 {name=p4 lab=vss}
 T {vco_bank_bit: one unit of the 4-bit band bank (the level weights it by m = 1, 2, 4, 8).} -600 -720 0 0 0.25 0.25 {}
 T {b = 1: switch on, both caps across the tank (lower band). b = 0: switch off, plates biased at the tank CM by R1/R2.} -600 -690 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=5.55e-6 l=5.55e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=5.85e-6 l=5.85e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=tp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=ca}
-T {C1: 5.55e-6 x 5.55e-6: 46 fF each, the pair in series = one band step (~25 MHz at tt); 16 bands cover 3.60-3.78 GHz at every corner with 1 % spare} 40 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C2 model=cap_cmim w=5.55e-6 l=5.55e-6 m=1 spiceprefix=X}
+T {C1: ~51 fF, the pair in series = one band step (~32 MHz at 3.69 GHz, tt, 1.6 nH coil): 16 bands span ~3.40-4.00 GHz at tt, 3.60-3.78 GHz at every corner with 1 % spare and the overlap >= 1.5 steps at slow} 40 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C2 model=cap_cmim w=5.85e-6 l=5.85e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l3 lab=tn}
 C {lab_pin.sym} 0 230 0 0 {name=l4 lab=cb}
 T {C2: same as C1, the tn side} 40 180 0 0 0.2 0.2 {}

@@ -16,7 +16,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l1 lab=tn}
 C {lab_pin.sym} 20 0 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=tp}
 C {lab_pin.sym} 20 30 0 0 {name=l4 lab=vss}
-T {M1: w=56u min l: sets the tank CM (~0.52 V, Vgs at ~1.6 mA); wider lowers the CM and the varactor's tune range, narrower loses start-up gm} 60 -20 0 0 0.2 0.2 {}
+T {M1: w=56u min l: half the start-up gm with M3; the tank CM (~0.5 V) no longer sets the tuning (varactor gates AC-coupled); wider adds tank C, narrower loses start-up gm} 60 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M2 l=0.13u w=56u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 200 0 0 {name=l5 lab=tp}
 C {lab_pin.sym} 20 200 0 0 {name=l6 lab=vss}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 920 200 0 0 {name=l30 lab=vdd}
 C {lab_pin.sym} 920 170 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 920 230 0 0 {name=l32 lab=ptail}
 T {M8: m=35 of 24u/0.3u: tail 3.5 mA (17.5 x the 200 uA diode); wide and short for a small drop under the pair (at slow it is in triode and the pair sets ~3.0 mA)} 960 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C1 model=cap_cmim w=18.35e-6 l=18.35e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C1 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l33 lab=tp}
 C {lab_pin.sym} 1200 30 0 0 {name=l34 lab=tn}
-T {C1: 18.35e-6 x 18.35e-6: ~0.50 pF across the tank: places the bands with the 1.2 nH coil (top band ~3.86 GHz at tt)} 1240 -20 0 0 0.2 0.2 {}
+T {C1: ~0.10 pF across the tank: places the top band at ~4.0 GHz at tt with the 1.6 nH coil} 1240 -20 0 0 0.2 0.2 {}

@@ -1,4 +1,5 @@
-* vco_startup -- small-signal start-up margin of the oscillator at its operating point.
+* Oscillator start-up margin
+* Small-signal, at the operating point (the vco bench runs the same in every band, at Q 10 and Q 8).
 * 1 A differential AC into tp/tn: Y = 1/v(tp,tn) = G_tank + G_gds - G_neg + jB.
 * G_neg = (gm_n + gm_p)/2 of the cross-coupled pairs (from the op point); the margin is
 * G_neg / (Re Y + G_neg) at the zero of Im Y, worst case: lowest band (B = 15), vt = 0.30 V.
