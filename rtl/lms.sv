@@ -5,7 +5,8 @@
 // reference edge, away from the DAC window (ref rising to + 0.72 ns).
 module lms #(
   parameter int         REVERSALS   = 4,
-  parameter logic [6:0] START_RESET = 7'd42
+  parameter logic [6:0] START_RESET = 7'd42,
+  parameter int         SLOW_SHIFT  = 4      // slow gear: one acc step every 2^SLOW_SHIFT cycles
 ) (
   input  logic       clk_i,         // reference
   input  logic       rst_ni,
@@ -20,21 +21,25 @@ module lms #(
 );
   localparam int AW = 17;
   localparam logic [AW-1:0] AccMax = '1;
+  localparam int TURN = 512;       // a turn: half a trim step back
 
   logic [AW-1:0] acc_q;
   logic [9:0]    dsm_q;           // DeltaSigma state
   logic          carry_q;
   logic          fail_q;
-  logic          dir_q, moved_q;  // direction of the last trim change, one seen
+  logic          dir_q, moved_q;  // direction of the fast gear's run, one step seen
+  logic [AW-1:0] peak_q;          // acc's furthest point in that direction
   logic [2:0]    reversals_q;
   logic [6:0]    trim_next;
+  logic [SLOW_SHIFT-1:0] slow_div_q;  // slow gear's step timer
 
   // Sign of the step
   // Differential charge a cycle = s[n] (CP - DAC charge), mean (1 - g) Icp Tvco Cov(s, Phi),
   // Cov(s, Phi) > 0: positive when the DAC gain g < 1. q = 1 (vta > vtb) means the DAC is
   // too weak, and the trim goes up (Iu = 12.5 µA (0.5 + 1.5 t / 127) rises with t).
-  // acc = trim 2^10 + fraction: fast gear +-16 a cycle (a 13-bit acc >> 6), slow gear +-1;
-  // it stops at both ends, where fail_o rises (sticky until the next load).
+  // acc = trim 2^10 + fraction: fast gear +-16 a cycle (a 13-bit acc >> 6), slow gear +-1
+  // every 2^SLOW_SHIFT cycles; it stops at both ends, where fail_o rises (sticky until the
+  // next load).
   logic [AW-1:0] step;
   logic [AW:0]   sum_up;
   logic [AW-1:0] acc_next;
@@ -46,15 +51,19 @@ module lms #(
     else     acc_next = (acc_q < step) ? '0 : acc_q - step;
   end
   assign at_end = (acc_next[AW-1:10] == 7'd0) || (acc_next[AW-1:10] == 7'h7f);
+  logic step_now;
+  assign step_now = !slow_i || slow_div_q == '0;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       acc_q       <= {START_RESET, 10'd0};
+      slow_div_q  <= '0;
       dsm_q       <= '0;
       carry_q     <= 1'b0;
       fail_q      <= 1'b0;
       dir_q       <= 1'b0;
       moved_q     <= 1'b0;
+      peak_q      <= '0;
       reversals_q <= '0;
     end else if (load_i) begin
       acc_q       <= {start_i, 10'd0};
@@ -64,16 +73,39 @@ module lms #(
       moved_q     <= 1'b0;
       reversals_q <= '0;
     end else if (run_i) begin
-      acc_q <= acc_next;
-      if (at_end) fail_q <= 1'b1;
+      // Slow gear's step every 2^SLOW_SHIFT cycles
+      // The comparator sees the DM voltage with the loop's quantization charge on it
+      // (about 4 mV rms against 1.65 mV a trim step), so each decision is a noisy sign: at
+      // a step every cycle the acc's walk moved the trim's mean by 0.19 of a step rms, most
+      // of it at 10-300 kHz, inside the loop bandwidth (design review, DR4). A step every
+      // 16 cycles cuts the walk about fourfold, and the slow gear follows drift 16 times slower.
+      slow_div_q <= slow_i ? slow_div_q + 1'b1 : '0;
+      if (step_now) begin
+        acc_q <= acc_next;
+        if (at_end) fail_q <= 1'b1;
+      end
       // First-order DeltaSigma of the dropped bits (slow gear)
-      // its carry adds one LSB, so the trim's mean is acc / 2^10
+      // its carry adds one LSB, so the trim's mean is acc / 2^10. First order and no dither:
+      // the trim scales the whole DAC charge, so a toggling LSB also multiplies the code's
+      // charge (c - 32) and folds Phi's noise near fref/2 into the band. A first order
+      // toggles least, f (1 - f) of a step squared; a MASH 1-1 with a dither LSB toggles
+      // 0.7 step rms at any f and raised the model's event jitter (561 to 694 fs).
       {carry_q, dsm_q} <= slow_i ? {1'b0, dsm_q} + {1'b0, acc_q[9:0]} : 11'd0;
-      // Turns of the trim (fast gear): REVERSALS of them is convergence
-      if (acc_next[AW-1:10] != acc_q[AW-1:10] && !slow_i) begin
-        moved_q <= 1'b1;
-        dir_q   <= q_i;
-        if (moved_q && dir_q != q_i && reversals_q != 3'(REVERSALS)) reversals_q <= reversals_q + 3'd1;
+      // Turns of the fast gear: REVERSALS of them is convergence
+      // a turn is the acc back half a trim step from its furthest point, so that a noisy
+      // decision near a step's edge does not count as one (taken from acc_q, a cycle late)
+      if (!slow_i) begin
+        if (!moved_q) begin
+          moved_q <= 1'b1;
+          dir_q   <= q_i;
+          peak_q  <= acc_q;
+        end else if (dir_q ? acc_q > peak_q : acc_q < peak_q) begin
+          peak_q  <= acc_q;
+        end else if ((dir_q ? peak_q - acc_q : acc_q - peak_q) >= AW'(TURN)) begin
+          dir_q   <= !dir_q;
+          peak_q  <= acc_q;
+          if (reversals_q != 3'(REVERSALS)) reversals_q <= reversals_q + 3'd1;
+        end
       end
     end
   end

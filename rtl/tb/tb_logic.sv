@@ -402,9 +402,24 @@ module tb_logic;
         repeat (1500) @(posedge clk_ref);
         report(trim == t_a, $sformatf("preset_lms_frozen: q = 1 for 1500 cycles, trim %0d -> %0d", t_a, trim));
         reg_write(4'h0, 8'h07);                                // lms_run
-        repeat (2100) @(posedge clk_ref);
-        #2 report(trim == t_a + 2 || trim == t_a + 3,
-          $sformatf("preset_lms_slow: q = 1 for 2100 cycles in the slow gear: trim %0d -> %0d (+2 wanted: one step a 1024 cycles)", t_a, trim));
+        // slow gear: one acc step every 16 cycles, one trim step a 16384 cycles, so the
+        // trim's mean over cycles 1077-2100 is t_a + 1588.5 / 16384 (the DeltaSigma LSB
+        // carries the fraction)
+        begin
+          real tsum; int tlo, thi;
+          tsum = 0.0; tlo = 999; thi = -1;
+          for (int i = 1; i <= 2100; i++) begin
+            @(posedge clk_ref); #2;
+            if (i > 1076) begin
+              tsum += trim;
+              if (int'(trim) < tlo) tlo = int'(trim);
+              if (int'(trim) > thi) thi = int'(trim);
+            end
+          end
+          report((tsum / 1024.0 - t_a - 0.097) ** 2 <= 0.005 ** 2 && tlo >= t_a && thi <= t_a + 1,
+            $sformatf("preset_lms_slow: q = 1 for 2100 cycles in the slow gear: trim from %0d, mean %.4f over cycles 1077-2100 (%.3f +- 0.005 wanted: one step a 16384 cycles), trim %0d to %0d",
+                      t_a, tsum / 1024.0, t_a + 0.097, tlo, thi));
+        end
         release cmp_q;
       end
       // leaving preset restarts the sequence

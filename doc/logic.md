@@ -105,7 +105,7 @@ the trim it had, in the fast gear again. You have the whole of Bias (1 µs) to w
 starting trim after a reset.
 
 Times at the bench's channels: band search 7.43–7.49 µs (9.33 µs with the fifth window);
-reset to PNC on ≈ 10.5 µs; the fast gear 9.5 µs from a DAC gain of 0.8 and 26.8 µs from 1.2 (`tclsh
+reset to PNC on ≈ 10.5 µs; the fast gear 16.3 µs from a DAC gain of 0.8 and 23.6 µs from 1.2 (`tclsh
 rtl/tb/run.tcl`, tb_logic).
 
 ### Band search
@@ -145,12 +145,43 @@ is too weak and the trim goes up (architecture, section 4). One 17-bit accumulat
 acc = trim·2^10 + fraction:
 
 - fast gear: acc += ±16 a cycle, trim = acc ≫ 10 (a 13-bit acc ≫ 6: 64 cycles a trim step);
-- slow gear: acc += ±1 a cycle, trim = (acc ≫ 10) + the carry of a first-order ΔΣ on the ten
-  dropped bits, so the trim's mean is acc/2^10 and the lock point moves by fractions of a
-  picosecond (design review, DR4).
+- slow gear: acc += ±1 every 16th cycle (one trim step in 16384 cycles, 109 µs), trim =
+  (acc ≫ 10) + the carry of a first-order ΔΣ on the ten dropped bits, updated every cycle, so
+  the trim's mean is acc/2^10 and the lock point moves by fractions of a picosecond (design
+  review, DR4).
 
 The trim leaves on ref falling, away from the DAC window. The fast gear has converged when
-the trim has turned 4 times.
+it has turned 4 times; a turn is the accumulator coming back half a trim step (512) from its
+furthest point in the direction it was going, so a noisy decision at a step's edge does not
+count as one. ctrl.lms_freeze holds the trim where it is; a load (preset, or the end of bias)
+puts acc at the start trim with no fraction.
+
+Why the slow gear is built this way, from the model on the plan's figures
+(`python3 model/run.py model/params_plan.txt`, jitter channel):
+
+- The comparator sees the DM voltage with the loop's quantization charge on it, about 4 mV
+  rms against 1.65 mV a trim step, so each decision is a noisy sign. At a step every cycle the
+  accumulator's walk moved the trim's mean by 0.19 step rms, most of it at 10–300 kHz inside
+  the loop bandwidth: jitter_fs_trim 451 fs of the 100 fs budget (architecture, section 6).
+  A step every 16th cycle cuts the walk about fourfold (jitter_fs_trim 56 fs).
+- The trim scales the whole DAC charge, so a toggling LSB also multiplies the code's charge
+  (c − 32) and folds Φ's noise near fref/2 into the band. This product is in the model's
+  event-driven jitter (jitter_fs_event), not in its trim line. A first-order ΔΣ toggles
+  least, f·(1 − f) of a step squared; a second order (MASH 1-1 with a dither LSB) toggles
+  0.7 step rms at any f and raised jitter_fs_event from 561 to 694 fs, so the slow gear keeps
+  the first order and no dither.
+- Counting turns from half a step back keeps the fast gear from stopping early, on a noisy
+  decision two or three steps short of the right trim: the slow gear, now 16 times slower,
+  could not make that up by the calibration row's 50–60 µs.
+
+| plan's figures (model) | a step every cycle | a step every 16th cycle |
+|---|---|---|
+| jitter_fs | 655 | 480 |
+| jitter_fs_trim | 451 | 56 |
+| jitter_fs_event | 561 | 341 |
+| frac_spur_dbc | −56.1 | −60.2 |
+| cal_residual_pct | 1.44 | 1.44 |
+| lock_time_us | 9.66 | 9.66 |
 
 ### Lock detector
 
