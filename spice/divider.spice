@@ -2,11 +2,12 @@
 * retimed in two steps. Chain: stage 1 (fastest) is clocked by the VCO buffer, each cell's
 * output o clocks the next, each cell's mo is the previous cell's mi, stage 4's mi is held high.
 * Stages 1 and 2 are CML (div23_cml), stages 3 and 4 static CMOS (div23_cmos, clocked at fvco/4 and
-* below). Cell logic (all flip-flops on the cell's clock rising): o' = NOR(o,sw), mo' = NOR(o,sw,not mi),
-* sw' = mo AND p. Each stage loads its p once a cycle, at the VCO edge 8 (p3), 12 (p2), 14 (p1)
-* and 15 (p0) periods after the VCO edge that launches fdiv_raw rising (plus swallows already
-* made in that cycle); the swallows all fall after VCO edge 14, so the first 14 periods of every
-* cycle are a plain count: stage 2's output rises 4, 8 and 12 VCO periods after the launching edge.
+* below). Cell logic (flip-flops on the cell's clock rising): o' = NOR(o,sw), mo' = NOR(o,sw,not mi),
+* sw' = mo AND p. Each stage loads its p once a cycle, at the VCO edge 12 (p3: stage 4 samples it
+* on o3 falling, 4 periods after o3 rises at edge 8, and uses it on o3 rising at edge 16 as
+* before), 12 (p2), 14 (p1) and 15 (p0) periods after the VCO edge that launches fdiv_raw rising
+* (plus swallows already made in that cycle); the swallows all fall after VCO edge 14, so the
+* first 14 periods of every cycle are a plain count: stage 2's output rises 4, 8 and 12 VCO periods after the launching edge.
 * P timing rule: a P presented after fdiv_raw rising edge k (0.5-1.5 ns later, the logic's window)
 * sets the length of the period from edge k to edge k+1.
 * Retiming: fdiv_raw (stage 4, CMOS: a long, corner-dependent delay) is not sampled. Stage 2's mo
@@ -35,15 +36,17 @@ Xi3 mo3b mo3 vdd vss sg13g2_inv_1
 Xc3 vdd vss o2p o2n ck3 ib_c2c cml2cmos
 * stage 3: static CMOS 2/3 on ck3, loads p2. Stage 2 needs mo3 two o1 periods (4 VCO periods)
 * after o2 rises: cml2cmos + one flip-flop + an inverter fit with room at slow
-X3 vdd vss ck3 mo4 p2 o3 mo3 div23_cmos
+X3 vdd vss ck3 mo4 p2 o3 mo3 ck3 div23_cmos
 * stage 4: static CMOS 2/3 clocked by stage 3's output, mi held high (the chain's end), loads p3;
-* its output is fdiv_raw
-X4 vdd vss o3 vdd p3 fdiv_raw mo4 div23_cmos
+* its output is fdiv_raw. Its p3 flip-flop samples on o3 falling: P may come half an o3 period
+* (at least 4 VCO periods) later than on o3 rising, which at slow came 1.69 ns after fdiv_raw
+Xi4 o3b o3 vdd vss sg13g2_inv_1
+X4 vdd vss o3 vdd p3 fdiv_raw mo4 o3b div23_cmos
 * retimer: stage 2's mo (CML) rises once a cycle, exactly 12 VCO periods after the edge that
 * launches fdiv_raw, whatever P; it is CML all the way from the VCO (stage 1, stage 2: a short delay
-* with a small corner spread), so it is sampled on the VCO clock directly, ckn rising (mid-window
-* over the corners, see the bench's chain_delay and rt_delay)
-Xrt vdd vss mo2p ckn ckp rtp rtn ib_rt retimer
+* with a small corner spread), so it is sampled on the VCO clock directly, as a pair (its own
+* crossing), on ckn rising (the bench sweeps the data against this clock to find the window)
+Xrt vdd vss mo2p mo2n ckn ckp rtp rtn ib_rt retimer
 * retimer -> PFD: CML to CMOS, 150 uA
 Xc2 vdd vss rtp rtn fdiv ib_c2c2 cml2cmos
 * planned routes (0.2 fF/um): VCO buffer to stage 1 and retimer 60 um each side, cell to cell 20 um
@@ -56,7 +59,7 @@ Cwire_o2n o2n vss 8f
 Cwire_ck3 ck3 vss 4f
 Cwire_o3 o3 vss 4f
 Cwire_mo2 mo2p vss 8f
-Cwire_mo2n mo2n vss 4f
+Cwire_mo2n mo2n vss 8f
 Cwire_mo3 mo3 vss 4f
 Cwire_mo3b mo3b vss 4f
 Cwire_mo4 mo4 vss 4f

@@ -11,7 +11,8 @@ C {ipin.sym} -400 -340 0 0 {name=p4 lab=mi}
 C {ipin.sym} -400 -320 0 0 {name=p5 lab=p}
 C {opin.sym} -400 -300 0 0 {name=p6 lab=o}
 C {opin.sym} -400 -280 0 0 {name=p7 lab=mo}
-T {same logic as div23_cml in kit cells, all flip-flops on ck rising: o' = NOR(o,sw); mo' = NOR(o,sw,not mi); sw' = mo AND p (built as sw = AND(mo one clock late, p sampled), so p meets a bare flip-flop)} -400 -500 0 0 0.25 0.25 {}
+C {ipin.sym} -400 -260 0 0 {name=p8 lab=pck}
+T {same logic as div23_cml in kit cells, flip-flops on ck rising: o' = NOR(o,sw); mo' = NOR(o,sw,not mi); sw' = mo AND p (built as sw = AND(mo one clock late, p sampled), so p meets a bare flip-flop). p is sampled on pck rising: ck itself, or ck inverted where P comes late (stage 4: half a clock period more for P, and sw still settles in the half period left)} -400 -500 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_2.sym} 0 300 0 0 {name=xf1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -90 280 0 0 {name=l1 lab=ck}
 C {lab_pin.sym} -90 300 0 0 {name=l2 lab=d1}
@@ -27,12 +28,12 @@ C {lab_pin.sym} 350 280 0 0 {name=l9 lab=mo}
 C {lab_pin.sym} 350 300 0 0 {name=l10 lab=net_mo_n}
 T {xf2: mo flip-flop} 260 240 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 520 300 0 0 {name=xf3 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 430 280 0 0 {name=l11 lab=ck}
+C {lab_pin.sym} 430 280 0 0 {name=l11 lab=pck}
 C {lab_pin.sym} 430 300 0 0 {name=l12 lab=p}
 C {lab_pin.sym} 430 320 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 610 280 0 0 {name=l14 lab=ps}
 C {lab_pin.sym} 610 300 0 0 {name=l15 lab=net_ps_n}
-T {xf3: p flip-flop: p is sampled straight on the clock edge (no gate before it), so P may arrive one and2 delay later than with sw' = mo AND p gated before the flip-flop} 520 240 0 0 0.15 0.15 {}
+T {xf3: p flip-flop on pck: p is sampled straight on the clock edge (no gate before it), so P may arrive one and2 delay later than with sw' = mo AND p gated before the flip-flop} 520 240 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 780 300 0 0 {name=xg1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 720 280 0 0 {name=l16 lab=o}
 C {lab_pin.sym} 720 320 0 0 {name=l17 lab=sw}

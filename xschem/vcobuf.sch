@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {vcobuf: AC-coupled CML buffer, tank to divider, retimer, ckout; tail 1.2 mA = 24 x ibias} -400 -400 0 0 0.3 0.3 {}
+T {vcobuf: AC-coupled CML buffer, tank to divider, retimer, ckout; tail 1.4 mA = 28 x ibias} -400 -400 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -280 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -260 0 0 {name=p3 lab=tp}
@@ -55,17 +55,17 @@ T {M2: pair, matches M1} 60 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 450 520 0 0 {name=R1 w=1u l=1.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 450 490 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 450 550 0 0 {name=l24 lab=on}
-T {R1: rppd 1.3 sq, about 400 ohm: 1.0 mA x 400 = 0.4 V low level} 510 440 0 0 0.2 0.2 {}
+T {R1: rppd 1.3 sq, about 400 ohm: 1.2 mA x 400 = 0.48 V low level, before the load's roll-off} 510 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 520 0 0 {name=R2 w=1u l=1.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 490 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 900 550 0 0 {name=l26 lab=op}
 T {R2: rppd, matches R1} 960 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 520 0 0 {name=M3 l=0.26u w=2u ng=1 m=24 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 520 0 0 {name=M3 l=0.26u w=2u ng=1 m=28 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1370 490 0 0 {name=l27 lab=tail}
 C {lab_pin.sym} 1330 520 0 0 {name=l28 lab=ibias}
 C {lab_pin.sym} 1370 550 0 0 {name=l29 lab=vss}
 C {lab_pin.sym} 1370 520 0 0 {name=l30 lab=vss}
-T {M3: tail 24 x M4: 24 x 50 uA = 1.2 mA nominal (about 1.0 mA at 0.2 V headroom); L 0.26 keeps the tail node cap small} 1410 440 0 0 0.2 0.2 {}
+T {M3: tail 28 x M4: 28 x 50 uA = 1.4 mA nominal (about 1.2 mA at 0.2 V headroom; the most the 1.5 mA budget leaves): the pll's loads (three stage-1 units, retimer, ckout, 42 fF of wire) take the swing down to 0.36 V at 1.0 mA; L 0.26 keeps the tail node cap small} 1410 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=M4 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l31 lab=ibias}
 C {lab_pin.sym} -20 780 0 0 {name=l32 lab=ibias}
