@@ -29,7 +29,7 @@ Vrst rst_n 0 pwl(0 0 @TRST@ 0 '@TRST@+0.1n' {vdd})
 Vwarm warm 0 pulse(0 {vdd} '@TRST@+0.3n' 10p 10p 40p 100p 16)
 
 Xpll vdd 0 ref pd force vmid b3 b2 b1 b0 t6 t5 t4 t3 t2 t1 t0 p3 p2 p1 p0
-+ c5 c4 c3 c2 c1 c0 steer fdiv_raw q ckout tp tn vta vtb pll
++ c5 c4 c3 c2 c1 c0 steer fdiv_raw q ckout tp tn vta vtb 0 vdd 0 0 0 0 pll
 * coil outside the drawn blocks
 Xcoil tp tn 0 coil_pi
 * ADC clock tree

@@ -74,8 +74,8 @@ proc vco_points {rundir vdd points tag} {
     return $fs
 }
 
-# band: all 16 at 0.45 V, in the varactor's steep part; the nearest to the channel
-set vsearch 0.45
+# band: all 16 at the tune window's middle, as the band search; the nearest to the channel
+set vsearch [expr {($vdd - 0.05) / 2.0}]
 set pts {}
 for {set b 0} {$b < 16} {incr b} { lappend pts [list $b $vsearch] }
 set fsearch [vco_points $rundir $vdd $pts vco_bands]
@@ -354,6 +354,43 @@ foreach {t r} $resp { set rmax [expr {max($rmax, $r)}] }
 set rend [lindex $resp end]
 puts "loop: step response: peak [format %.3f $rmax], [format %.3f $rend] of the step after [format %.0f [expr {$tresp*1e9}]] ns (step_loop.txt)"
 
+# the model's step at this lock point: the filter's elements (benches/model/lf.sp), this bench's
+# Icp, tune-line capacitance and tune curve, through the model's linear loop
+set vmid_w [expr {($vdd - 0.05) / 2.0}]
+set log [bench::run $rundir benches/model/lf.sp [list VMID $vmid_w] {half_r1 half_c1 half_r3 half_c3 half_c2} lf]
+foreach m {half_r1 half_c1 half_r3 half_c3 half_c2} { set $m [bench::meas $log $m] }
+set pl [list "# Loop bench: the model's linear loop at the settling run's lock point (written by benches/loop.tcl)"]
+lappend pl "fref = $fref" "icp = $icp" "ct = $ct"
+# one half's elements as common-mode values
+lappend pl "r = [expr {$half_r1 / 2}]" "c1 = [expr {2 * $half_c1}]" "c2 = [expr {2 * $half_c2}]"
+lappend pl "r3 = [expr {$half_r3 / 2}]" "c3 = [expr {2 * $half_c3}]"
+# local slopes of the fitted tune curve, at the steps' middles
+set kv {}
+for {set k 0} {$k < [llength $vts] - 1} {incr k} {
+    set s [expr {([lindex $fts $k+1] - [lindex $fts $k]) / ([lindex $vts $k+1] - [lindex $vts $k]) * $f_in / $fout}]
+    lappend kv [format %.4f [expr {([lindex $vts $k] + [lindex $vts $k+1]) / 2}]] [format %.5e $s]
+}
+lappend pl "kvco_vt = $kv"
+bench::spit $rundir/params_step.txt [join $pl \n]\n
+if {[catch {exec python3 $bench::root/model/run.py $rundir/params_step.txt --step-linear $rundir/step_model.txt \
+        --vt $vcm_end --channel $N 2>@1} out]} {
+    bench::die "loop: the model's step failed: [lindex [split $out \n] end]"
+}
+set mrows [phase::rows $rundir/step_model.txt]
+# the same 4-cycle mean as the transistor response, on its grid
+set step_err 0.0
+foreach {tg r} $resp {
+    set s 0.0; set w 0
+    foreach {tm y} $mrows {
+        if {$tm > $tg - 4 * $tref && $tm <= $tg} { set s [expr {$s + $y}]; incr w }
+    }
+    # the mean's window before the step counts as zero
+    set nwin [expr {round(4 * $tref / 0.5e-9)}]
+    set ym [expr {$s / $nwin}]
+    set step_err [expr {max($step_err, abs($r - $ym))}]
+}
+puts "loop: the model's step (linear loop): [join [lrange [split [string trim $out] \n] 1 end] {, }]"
+
 # --------------------------------------------------------------------------------------------
 # 6. Cycles run: every block in transistors, started in lock: the reference one lock offset
 # ahead of the first retimed edge after the warm-up
@@ -457,6 +494,7 @@ set minutes [expr {([clock seconds] - $t_start) / 60.0}]
 # --------------------------------------------------------------------------------------------
 # 7. Figures
 puts "phase_error_ps = [format %.3f [dict get $pe max_ps]]"
+puts "step_error_pct = [format %.2f [expr {100.0 * $step_err}]]"
 puts "power_mw = [format %.3f $power_mw]"
 puts "count_errors = $count_errors"
 puts "correction_ratio = [format %.3f $correction]"

@@ -49,6 +49,20 @@ def closed_loop(p, f, n, kvco, icp):
     return el / (1.0 + el)
 
 
+def step(p, n, kvco, icp, t):
+    """Output time change over a reference step, at times t after it (linear loop).
+
+    For a causal loop the step response is y(t) = (2/pi) int_0^inf Re H(jw) sin(wt)/w dw."""
+    f = np.concatenate([np.logspace(2, 6, 4000, endpoint=False), np.linspace(1e6, 2e9, 400000)])
+    w = 2.0 * np.pi * f
+    re_h = np.real(closed_loop(p, f, n, kvco, icp))
+    t = np.asarray(t, dtype=float)
+    out = np.empty_like(t)
+    for i, ti in enumerate(t):
+        out[i] = 2.0 / np.pi * integrate.trapezoid(re_h * np.sin(w * ti) / w, w) if ti > 0 else 0.0
+    return out
+
+
 def seq_psd(x, fref, nper=4096):
     """One-sided PSD (s^2/Hz) of a time-error sequence sampled once a reference cycle."""
     x = np.asarray(x, dtype=float)

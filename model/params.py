@@ -19,8 +19,8 @@ class ParamError(Exception):
     pass
 
 
-def read(path):
-    """Read a parameter file into a dict; every name of the list must be there."""
+def read(path, names=None):
+    """Read a parameter file into a dict; every name of the list (or of names) must be there."""
     p = {}
     with open(path) as fh:
         for num, line in enumerate(fh, 1):
@@ -44,14 +44,17 @@ def read(path):
                 p[name] = np.array(vals)
     for name, val in DEFAULTS.items():
         p.setdefault(name, val)
-    missing = [n for n in SCALARS + list(LISTS) if n not in p]
+    need = names if names is not None else SCALARS + list(LISTS)
+    missing = [n for n in need if n not in p]
     if missing:
         raise ParamError(f"{path}: missing {' '.join(missing)}")
     for name, count in LISTS.items():
-        if count and len(p[name]) != count:
+        if name in p and count and len(p[name]) != count:
             raise ParamError(f"{path}: '{name}' takes {count} values, not {len(p[name])}")
     # Pairs: vt then value
     for name in ("kvco_vt", "f_vt"):
+        if name not in p:
+            continue
         if len(p[name]) < 4 or len(p[name]) % 2:
             raise ParamError(f"{path}: '{name}' takes pairs 'vt value', two at least")
         pairs = p[name].reshape(-1, 2)

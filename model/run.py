@@ -1,8 +1,9 @@
 # Phase-domain model
 #
-#   python3 model/run.py PARAMS_FILE [--out DIR]
+#   python3 model/run.py PARAMS_FILE [--out DIR] [--sample]
 #   python3 model/run.py PARAMS_FILE --step FILE [--step-ps 100] [--channel N] [--out DIR]
 #   python3 model/run.py PARAMS_FILE --loop-only [--channel N]
+#   python3 model/run.py PARAMS_FILE --step-linear FILE --vt V [--channel N]
 #
 # Reads the block figures, co-simulates the logic (rtl/pll_logic.sv through Verilator) in the
 # event-driven loop, and prints the rows as "name = number" lines, each a model estimate.
@@ -203,6 +204,25 @@ def self_check(p):
     return worst, db
 
 
+def step_linear(args):
+    """Linear loop's answer to a reference step, from the filter, Icp and the tune curve."""
+    p = params.read(args.params, ["fref", "icp", "ct", "r", "c1", "c2", "r3", "c3", "kvco_vt"])
+    n = args.channel or 24.6173
+    kv = float(np.interp(args.vt, p["kvco_vt_v"], p["kvco_vt_y"]))
+    t = np.arange(0.0, 1.0e-6, 0.5e-9)
+    y = loop.step(p, n, kv, p["icp"], t)
+    np.savetxt(args.step_linear, np.c_[t, y], fmt="%.6e",
+               header=f"time_s response (output time change over a reference step at time 0, "
+                      f"channel {n}, Kvco {kv / 1e6:.1f} MHz/V; model estimate, linear loop)")
+    fig = loop.loop_figures(p, n, kv, p["icp"])
+    print("# phase-domain model, linear loop: every figure below is a model estimate")
+    print(f"step_peak = {y.max():.4f}")
+    print(f"step_final = {y[-1]:.4f}")
+    print(f"bw_mhz = {fig['bw'] / 1e6:.4f}")
+    print(f"pm_deg = {fig['pm']:.3f}")
+    return 0
+
+
 def main():
     ap = argparse.ArgumentParser(description="bombus-tone phase-domain model")
     ap.add_argument("params")
@@ -210,12 +230,19 @@ def main():
     ap.add_argument("--step", help="write the step response to this file and stop")
     ap.add_argument("--step-ps", type=float, default=100.0)
     ap.add_argument("--channel", type=float, default=None)
+    ap.add_argument("--step-linear", metavar="FILE",
+                    help="the linear loop's step response at --vt on band f_vt_band to FILE")
+    ap.add_argument("--vt", type=float, default=None)
     ap.add_argument("--loop-only", action="store_true",
                     help="bandwidth and phase margin at vmid of band f_vt_band, no logic")
+    ap.add_argument("--sample", action="store_true",
+                    help="jitter and frac_spur alone: the rows that a mismatch sample judges")
     ap.add_argument("--self-check", action="store_true",
                     help="filter step against scipy's expm, spur reading of a known line")
     args = ap.parse_args()
     t_start = time.time()
+    if args.step_linear:
+        return step_linear(args)
     p = params.read(args.params)
     os.makedirs(args.out, exist_ok=True)
     n_jit = p["n_jitter"]
@@ -275,6 +302,9 @@ def main():
     worst = max(spurs)
     print(f"frac_spur_dbc = {worst[0]:.2f}")
     print(f"# worst spur: channel {worst[2]}, {worst[1] / 1e6:.3f} MHz")
+    if args.sample:
+        print(f"# model wall time {time.time() - t_start:.1f} s (mismatch sample: jitter and frac_spur)")
+        return 0
     # Loop channels at the band and tune voltage the search leaves, reset pump code
     for n in LOOP_CHANNELS:
         r = lock_rows.get(n)

@@ -1,8 +1,7 @@
-* pump -- split charge pump, 6-bit DAC, its window and trim, the split loop filter, the comparator.
-* Ports as doc/interfaces.md; the pll drives clk_cmp with not ref, force/vmid from the logic and bias.
-* Wire loads: Cwire_* = 0.2 fF/um of planned route (until drawn).
+* Pump level
+* Wire loads until drawn: 0.2 fF per um of planned route.
 .subckt pump vdd vss ref up upb dn dnb c5 c4 c3 c2 c1 c0 steer t6 t5 t4 t3 t2 t1 t0 force vmid
-+ clk_cmp vta vtb q ibp ibn ib_win ib_trim
++ clk_cmp vta vtb q ibp ibn ib_win ib_trim short o4 o3 o2 o1 o0
 * steering: sa = steer, sb = not steer; both rebuilt by kit inverters (x4) so the logic's steer
 * line sees one gate and the 64 steered cells get sharp, equal edges
 Xsb sb steer vdd vss sg13g2_inv_4
@@ -26,7 +25,13 @@ Vqb outb outb_f 0
 * split loop filter with the DM leak and the force-to-vmid switches (vdd is its last port)
 Xlf outa_f outb_f vta vtb force vmid vss vdd lf
 * comparator on vta - vtb, sampled on clk_cmp rise (ref fall): q = 1 when vta > vtb
-Xcmp vdd vss vta vtb clk_cmp q cmp
+* o[4:0]: its offset trim, code 16 = none
+Xcmp vdd vss vta vtb clk_cmp q o4 o3 o2 o1 o0 cmp
+* short = 1 ties vta to vtb for the comparator's offset trim at the lock common mode
+* w=2u: about 1.5 kOhm, against the 0.2 us DM leak; l=0.2u: little off leakage
+Xshi shortb short vdd vss sg13g2_inv_1
+XMsn vta short vtb vss sg13_lv_nmos w=2u l=0.2u ng=1 m=1
+XMsp vta shortb vtb vdd sg13_lv_pmos w=2u l=0.2u ng=1 m=1
 * wire loads (planned routes)
 * pump nodes: cp and the 6 DAC bits to the filter halves, 150 um each
 Cwire_outa outa vss 30f

@@ -1,21 +1,23 @@
-* lf bench: impedance of one half and of the common mode (AC), zero and poles, C1, C2, R;
-* read from the phase peak of Z: b = (1+sin pk)/(1-sin pk) = (C1+C2)/C2, zero = f_pk/sqrt(b),
-* pole = f_pk*sqrt(b); C2 so read includes the share of C3 below the R3/C3 pole (c2_eff);
-* the DM time constant (transient decay of a DM charge); force pulls both halves to vmid.
+* Loop filter bench
 .include header.spice
 .include cells.spice
 .param vmidv={vdd/2-0.025}
 Vdd vdd 0 {vdd}
 Vmid vmid 0 {vmidv}
 Vlo lo 0 0
+* varactor tune-line capacitance a half (oscillator bench: about 0.66 pF at tt) and its route
+.param cvar=0.69p
 
 * 1) one half alone: AC current into its pump node (1 G to vmid only sets the DC point)
 Xh hin hvt 0 hc1 lf_half
+Cvh hvt 0 {cvar}
 Rbh hin vmid 1G
 Ih 0 hin dc 0 ac 1
 
 * 2) common mode: equal AC currents into both pump nodes of the whole filter
 Xc cina cinb cvta cvtb lo vmid 0 vdd lf
+Cvca cvta 0 {cvar}
+Cvcb cvtb 0 {cvar}
 Rbca cina vmid 1G
 Rbcb cinb vmid 1G
 Ica 0 cina dc 0 ac 0.5
@@ -23,6 +25,8 @@ Icb 0 cinb dc 0 ac 0.5
 
 * 3) differential mode: 1 pC DM charge (10 uA for 100 ns), then the free decay
 Xd dina dinb dvta dvtb lo vmid 0 vdd lf
+Cvda dvta 0 {cvar}
+Cvdb dvtb 0 {cvar}
 Rbda dina vmid 1G
 Rbdb dinb vmid 1G
 Ida 0 dina pulse(0 10u 10n 1n 1n 100n 1)
@@ -30,10 +34,15 @@ Idb dinb 0 pulse(0 10u 10n 1n 1n 100n 1)
 
 * 4) force: halves start at 0.30 V and vdd-0.35 V, force rises at 0.2 us and falls at 4 us
 Xf fina finb fvta fvtb fforce vmid 0 vdd lf
+Cvfa fvta 0 {cvar}
+Cvfb fvtb 0 {cvar}
 Vf fforce 0 pulse(0 {vdd} 0.2u 0.1n 0.1n 3.8u 100u)
 .ic v(fina)=0.30 v(xf.c1a)=0.30 v(fvta)=0.30 v(finb)={vdd-0.35} v(xf.c1b)={vdd-0.35} v(fvtb)={vdd-0.35}
 
 .control
+* Zero and poles from the phase peak of Z
+* b = (1 + sin pk)/(1 - sin pk) = (C1 + C2)/C2, zero = f_pk/sqrt(b), pole = f_pk sqrt(b);
+* C2 so read includes the varactor's share below the third pole (c2_eff)
 ac dec 50 1k 1g
 let zh = v(hin)
 let zc = v(cina)
@@ -88,6 +97,7 @@ echo "half_zero_mhz = $&half_fz_mhz"
 echo "half_pole2_mhz = $&half_fp2_mhz"
 echo "z_cm_1mhz_kohm = $&zc_1mhz_k"
 echo "z_half_1mhz_kohm = $&zh_1mhz_k"
+* DM time constant from the free decay
 tran 2n 8u
 let vdm = v(dvta)-v(dvtb)
 meas tran vdm1 find vdm at=1.5u

@@ -1,4 +1,5 @@
-* pfd.sp -- phase-frequency detector: reset pulse width, up/dn widths for +-20 ps and +-500 ps
+* Phase detector bench
+* reset pulse width, up/dn widths for +-20 ps and +-500 ps
 * offsets (dead-zone check), average supply current at 150 MHz. Loaded by the real pump (cp).
 .include header.spice
 .include cells.spice

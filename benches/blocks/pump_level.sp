@@ -1,4 +1,5 @@
-* pump level bench: cp + dac (6 bits, trim at unity) + dacwin + lf + cmp with the locked timing.
+* Pump level bench
+* cp + dac (6 bits, trim at unity) + dacwin + lf + cmp with the locked timing.
 * ref 150 MHz; per cycle n: UP from ref rise for Tw + phi[n]*Tvco (Tw 0.72 ns, Tvco 271 ps) plus
 * the PFD reset overlap (UP and DN both high for the last 150 ps); code = 32 + round(12 phi),
 * steer = (phi >= 0), both changed on the ref fall before. phi is a MASH 1-1-1 at N = 24.6173.
@@ -160,9 +161,9 @@ Vc0 c0n 0 pwl(0.0000n 0 3.3333n 0 3.3634n 1 16.6668n 1 16.6968n 0 23.3334n 0 23.
 + 0 336.6984n 1 350.0017n 1 350.0317n 0 363.3351n 0 363.3651n 1)
 * mean |phi| = 0.618, mean phi = -0.001
 Xp vdd 0 ref up upb dn dnb c5 c4 c3 c2 c1 c0 steer t6 t5 t4 t3 t2 t1 t0 force vmid clk_cmp
-+ vta vtb q ibp ibn ib_win ib_trim pump
++ vta vtb q ibp ibn ib_win ib_trim 0 vdd 0 0 0 0 pump
 * start with both halves at vmid (as after force)
-.ic v(xp.outa)={vmidv} v(xp.outb)={vmidv} v(xp.xlf.xa.n1)={vmidv} v(xp.xlf.xb.n1)={vmidv}
+.ic v(xp.outa)={vmidv} v(xp.outb)={vmidv} v(xp.xlf.c1a)={vmidv} v(xp.xlf.c1b)={vmidv}
 + v(vta)={vmidv} v(vtb)={vmidv}
 .control
 tran 10p 370n

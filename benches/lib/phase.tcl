@@ -8,6 +8,7 @@ proc phase::rows {path} {
     set f [open $path]
     set out {}
     while {[gets $f line] >= 0} {
+        if {[string index $line 0] eq "#"} { continue }
         if {[scan $line "%g %g" t v] != 2} {
             close $f
             error "phase: unparsed line in $path: $line"

@@ -1,0 +1,592 @@
+# Model bench
+source [file join [file dirname [info script]] lib bench.tcl]
+source [file join [file dirname [info script]] lib phase.tcl]
+
+set here [file dirname [file normalize [info script]]]
+set corner [bench::corner [lindex $argv 0]]
+set by_hand [expr {![info exists ::env(SIGNOFF_DIR)]}]
+set rundir [file normalize [expr {$by_hand ? "build/runs/model/$corner" : $::env(SIGNOFF_DIR)}]]
+set mismatch [expr {[info exists ::env(SIGNOFF_SEED)] ? 1 : 0}]
+set vdd [bench::vdd $corner]
+set t_start [clock milliseconds]
+bench::prepare $rundir $corner $mismatch
+
+# Channel and tune window
+# the jitter channel N = 24.6173 (specification, section 2); tune 0.30 V to vdd - 0.35 V
+set fref 150e6
+set n_jitter 24.6173
+set f_chan [expr {$n_jitter * $fref}]
+set tvco [expr {1.0 / $f_chan}]
+set vlo 0.30
+set vhi [expr {$vdd - 0.35}]
+set vmid [expr {($vlo + $vhi) / 2.0}]
+puts "model: corner $corner, vdd $vdd, mismatch $mismatch, channel [format %.6f [expr {$f_chan/1e9}]] GHz, vmid [format %.4f $vmid] V"
+
+# name = value lines of the parameter file, each with its source
+set params {}
+proc param {name value {why ""}} {
+    global params
+    if {$why ne ""} { lappend params "# $why" }
+    lappend params "$name = $value"
+}
+
+proc bits {name value n vdd} {
+    set sub {}
+    for {set b 0} {$b < $n} {incr b} { lappend sub $name$b [expr {($value >> $b) & 1 ? $vdd : 0}] }
+    return $sub
+}
+
+proc lap {what} {
+    global t_start
+    puts "model: $what ([format %.0f [expr {([clock milliseconds] - $t_start) / 1000.0}]] s)"
+}
+
+# ---------------------------------------------------------------------------------------------
+# 1. Oscillator: bands at vmid, the band that holds the channel, its tune curve and gain,
+# the tune line's capacitance (benches/model/vco.sp, the real buffer on the tank)
+proc vco_points {points tag} {
+    global rundir vdd here
+    set ctl ""
+    set i 0
+    foreach pt $points {
+        lassign $pt band vt
+        foreach {name v} [bits vb $band 4 $vdd] { append ctl "alter $name dc = $v\n" }
+        append ctl "alter vt dc = $vt\n"
+        # 50 steps a cycle; 15 cycles after a 12-cycle start
+        append ctl "tran 5p 8n 0 5p\n"
+        append ctl "let vd = v(tp) - v(tn)\n"
+        append ctl "meas tran ta when vd=0 rise=12\n"
+        append ctl "meas tran tb when vd=0 rise=27\n"
+        append ctl "let f$i = 15/(tb - ta)\n"
+        append ctl "echo \"f$i = \$&f$i\"\n"
+        append ctl "destroy all\n"
+        incr i
+    }
+    set log [bench::run $rundir $here/model/vco.sp [list POINTS $ctl] {} $tag]
+    set fs {}
+    for {set j 0} {$j < $i} {incr j} {
+        set f [bench::meas $log f$j]
+        if {$f eq ""} { bench::die "model: oscillator: no frequency at [lindex $points $j]" }
+        lappend fs $f
+    }
+    return $fs
+}
+
+# band frequencies at vmid
+set pts {}
+for {set b 0} {$b < 16} {incr b} { lappend pts [list $b $vmid] }
+set band_f [vco_points $pts vco_bands]
+
+# band in use: nearest at vmid (the band search's choice), its range must hold the channel
+set band -1; set berr 1e99
+for {set b 0} {$b < 16} {incr b} {
+    set e [expr {abs([lindex $band_f $b] - $f_chan)}]
+    if {$e < $berr} { set berr $e; set band $b }
+}
+
+# tune curve of that band in 25 mV steps
+set vts {}
+for {set k 0} {$vlo + 0.025 * $k <= $vhi + 1e-9} {incr k} { lappend vts [expr {$vlo + 0.025 * $k}] }
+set pts {}
+foreach v $vts { lappend pts [list $band $v] }
+set fts [vco_points $pts vco_tune]
+
+# local gain between neighbouring points, at their middle
+set kv {}
+for {set k 0} {$k < [llength $vts] - 1} {incr k} {
+    set v1 [lindex $vts $k]; set v2 [lindex $vts $k+1]
+    lappend kv [expr {($v1 + $v2) / 2}] [expr {([lindex $fts $k+1] - [lindex $fts $k]) / ($v2 - $v1)}]
+}
+
+# lock tune voltage: the channel on that curve
+set vlock ""
+for {set k 0} {$k < [llength $vts] - 1} {incr k} {
+    set f1 [lindex $fts $k]; set f2 [lindex $fts $k+1]
+    if {($f1 - $f_chan) * ($f2 - $f_chan) <= 0 && $f1 != $f2} {
+        set v1 [lindex $vts $k]
+        set vlock [expr {$v1 + ($f_chan - $f1) * 0.025 / ($f2 - $f1)}]
+        set klock [expr {($f2 - $f1) / 0.025}]
+        break
+    }
+}
+if {$vlock eq ""} {
+    bench::die "model: band $band ([format %.4f [expr {[lindex $fts 0]/1e9}]] to [format %.4f [expr {[lindex $fts end]/1e9}]] GHz) does not hold the channel"
+}
+if {$klock <= 0} { bench::die "model: Kvco not positive ($klock Hz/V) in band $band" }
+
+# tune-line capacitance at the lock voltage: both halves' current on a 10 mV/ns ramp after the
+# tank has settled, over whole tank periods so that its own current on the line averages out
+set ctl "alter vt dc = $vlock\n"
+foreach {name v} [bits vb $band 4 $vdd] { append ctl "alter $name dc = $v\n" }
+append ctl "alter @vramp\[pwl\] = \[ 0 0 10n 0 12n 0.02 \]\n"
+append ctl "tran 5p 12n 0 5p\n"
+append ctl "let vd = v(tp) - v(tn)\n"
+append ctl "meas tran ta when vd=0 rise=18\nmeas tran tb when vd=0 rise=34\n"
+append ctl "meas tran tc when vd=0 rise=1 td=10.1n\nmeas tran td when vd=0 rise=6 td=10.1n\n"
+append ctl "meas tran i_flat avg i(vt) from=\$&ta to=\$&tb\n"
+append ctl "meas tran i_ramp avg i(vt) from=\$&tc to=\$&td\n"
+append ctl "let ct = (i_flat - i_ramp) / 1e7 / 2\n"
+append ctl "echo \"ct = \$&ct\"\n"
+set log [bench::run $rundir $here/model/vco.sp [list POINTS $ctl] {ct} vco_cap]
+set ct [bench::meas $log ct]
+if {$ct <= 0} { bench::die "model: tune-line capacitance not positive ($ct F)" }
+lap "oscillator: band $band, lock at [format %.4f $vlock] V, Kvco [format %.1f [expr {$klock/1e6}]] MHz/V there, tune line [format %.3f [expr {$ct*1e12}]] pF a half"
+
+param f_vt_band $band "oscillator: band whose range holds the channel (vco_tune, $corner)"
+set l {}
+foreach v $vts f $fts { lappend l [format %.4f $v] [format %.6e $f] }
+param f_vt [join $l] "frequency against tune voltage, 25 mV steps (vco_tune)"
+set l {}
+foreach {v k} $kv { lappend l [format %.4f $v] [format %.5e $k] }
+param kvco_vt [join $l] "local gain between neighbouring points, at their middle (vco_tune)"
+set l {}
+foreach f $band_f { lappend l [format %.6e $f] }
+param band_f [join $l] "bands 0 .. 15 at vmid (vco_bands)"
+param ct [format %.5e $ct] "tune-line capacitance, one half, at the lock voltage [format %.4f $vlock] V (vco_cap)"
+
+# ---------------------------------------------------------------------------------------------
+# 2. PFD: the reset pulse with the divider edge at the lock offset (2.67 Tvco after ref)
+set lag [expr {2.67 * $tvco}]
+set log [bench::run $rundir $here/model/pfd.sp [list LAG $lag VT $vlock VH [expr {$vdd / 2}]] \
+    {t_up t_reset d_up d_dn}]
+foreach m {t_up t_reset d_up d_dn} { set $m [bench::meas $log $m] }
+if {$t_reset <= 0 || $d_up <= 0} { bench::die "model: PFD pulse makes no sense (reset $t_reset, ref to up $d_up)" }
+lap "PFD: reset [format %.1f [expr {$t_reset*1e12}]] ps, UP [format %.1f [expr {$t_up*1e12}]] ps, ref to UP [format %.1f [expr {$d_up*1e12}]] ps"
+
+# ---------------------------------------------------------------------------------------------
+# 3. Pump and DAC: charge into half A through the real filter (benches/model/pump.sp): pump a
+# with the UP and DN pulses alone, pump b with the same pulses and the DAC code, in one transient
+# UP of a cycle with quantization error phi: (2.67 + phi) Tvco + the reset, from ref + d_up
+proc up_width {phi} {
+    global tvco t_reset
+    return [expr {(2.67 + $phi) * $tvco + $t_reset}]
+}
+
+# Control text of one charge: {tag vt trim code upw dnw}; the probes' integrals over 60 ns
+proc charge_text {runs} {
+    global vdd d_up
+    set t0 [expr {1e-9 + $d_up}]
+    set ctl ""
+    foreach r $runs {
+        lassign $r tag vt trim code upw dnw
+        append ctl "alter vtune dc = $vt\n"
+        foreach {name v} [bits vt $trim 7 $vdd] { append ctl "alter $name dc = $v\n" }
+        foreach {name v} [bits vc $code 6 $vdd] { append ctl "alter $name dc = $v\n" }
+        set tu [expr {$upw > 0 ? $t0 : 200e-9}]
+        set td [expr {$dnw > 0 ? $t0 + $upw - $dnw : 200e-9}]
+        set wu [expr {$upw > 0 ? $upw : 1e-9}]
+        set wd [expr {$dnw > 0 ? $dnw : 1e-9}]
+        append ctl "alter @vup\[pulse\] = \[ 0 $vdd $tu 20p 20p $wu 400n \]\n"
+        append ctl "alter @vupb\[pulse\] = \[ $vdd 0 $tu 20p 20p $wu 400n \]\n"
+        append ctl "alter @vdn\[pulse\] = \[ 0 $vdd $td 20p 20p $wd 400n \]\n"
+        append ctl "alter @vdnb\[pulse\] = \[ $vdd 0 $td 20p 20p $wd 400n \]\n"
+        # fine steps through the edges, up to 1 ns while the filter relaxes
+        append ctl "tran 2p 60n 0 1n\n"
+        append ctl "meas tran qa_$tag integ i(v.xa.vqa) from=0 to=60n\n"
+        append ctl "meas tran qb_$tag integ i(v.xb.vqa) from=0 to=60n\n"
+        append ctl "meas tran dip_$tag min v(xb.outa) from=1n to=6n\n"
+        append ctl "meas tran twr when v(xb.win)=[expr {$vdd/2}] rise=1\n"
+        append ctl "meas tran twf when v(xb.win)=[expr {$vdd/2}] fall=1\n"
+        append ctl "let tw_$tag = twf - twr\n"
+        append ctl "echo \"tw_$tag = \$&tw_$tag\"\n"
+        append ctl "destroy all\n"
+    }
+    return $ctl
+}
+
+# a's charge (the pulses alone) and the DAC's (a's less b's: positive = sunk from the filter)
+proc charges {runs tag} {
+    global rundir here
+    set need {}
+    foreach r $runs { lappend need qa_[lindex $r 0] qb_[lindex $r 0] }
+    set log [bench::run $rundir $here/model/pump.sp [list POINTS [charge_text $runs]] $need $tag]
+    set out {}
+    foreach r $runs {
+        set k [lindex $r 0]
+        set qa [bench::meas $log qa_$k]
+        dict set out a_$k $qa
+        dict set out d_$k [expr {$qa - [bench::meas $log qb_$k]}]
+        dict set out dip_$k [bench::meas $log dip_$k]
+        dict set out tw_$k [bench::meas $log tw_$k]
+    }
+    return $out
+}
+
+# run A at trim 42: codes 8 and 56 with the UP of phi = -2 and +2 over the tune window; the DN
+# pulse of the reset alone
+set t_a 42
+set vq [list $vlo [expr {$vmid - 0.1}] $vlock [expr {$vmid + 0.1}] $vhi]
+set kq {lo m1 lock p1 hi}
+set wlo [up_width -2]; set whi [up_width 2]
+set runs {}
+foreach v $vq k $kq {
+    lappend runs [list c8_$k $v $t_a 8 $wlo 0] [list c56_$k $v $t_a 56 $whi 0]
+}
+lappend runs [list dn $vlock $t_a 0 0 $t_reset]
+set qa [charges $runs pump_a]
+
+# Icp at the lock voltage: charge against UP width, edges cancel
+set icp [expr {([dict get $qa a_c56_lock] - [dict get $qa a_c8_lock]) / ($whi - $wlo)}]
+# DN charge of the reset pulse
+set q_dn [expr {-[dict get $qa a_dn]}]
+set idn [expr {$q_dn / $t_reset}]
+foreach k $kq {
+    set d8($k) [dict get $qa d_c8_$k]
+    set d56($k) [dict get $qa d_c56_$k]
+}
+set q_u [expr {($d56(lock) - $d8(lock)) / 48.0}]
+if {$icp <= 0 || $idn <= 0 || $q_u <= 0} {
+    bench::die "model: pump measurement makes no sense (Icp $icp, Idn $idn, DAC step $q_u)"
+}
+
+# relative DAC charge per volt of the pump node, codes 8 and 56 within 0.1 V of vmid (least
+# squares); the window's ends for the record
+set xs {}; set ys {}
+foreach k {m1 lock p1} v [lrange $vq 1 3] {
+    foreach d [list $d8($k) $d56($k)] ref [list $d8(lock) $d56(lock)] {
+        lappend xs [expr {$v - $vmid}]; lappend ys [expr {$d / $ref}]
+    }
+}
+set n [llength $xs]
+set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+foreach x $xs y $ys {
+    set sx [expr {$sx + $x}]; set sy [expr {$sy + $y}]
+    set sxx [expr {$sxx + $x*$x}]; set sxy [expr {$sxy + $x*$y}]
+}
+set slope [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
+set y0 [expr {($sy - $slope * $sx) / $n}]
+set dac_q_vt_slope [expr {$slope / $y0}]
+foreach k $kq v $vq {
+    set iup [expr {([dict get $qa a_c56_$k] - [dict get $qa a_c8_$k]) / ($whi - $wlo)}]
+    puts "model: at [format %.3f $v] V: UP [format %.1f [expr {$iup*1e6}]] uA, DAC code 8 [format %.2f [expr {$d8($k)*1e15}]] fC, code 56 [format %.2f [expr {$d56($k)*1e15}]] fC, lowest pump node [format %.3f [dict get $qa dip_c56_$k]] V"
+}
+
+# trim for unity: 12 DAC steps = Icp x Tvco; Iu scales as (0.5 + 1.5 t/127) (dac_trim)
+set r_meas [expr {0.5 + 1.5 * $t_a / 127.0}]
+set r_want [expr {$r_meas * $icp * $tvco / (12.0 * $q_u)}]
+set trim [expr {round(($r_want - 0.5) * 127 / 1.5)}]
+if {$trim < 0 || $trim > 127} { bench::die "model: trim for unity $trim outside 0..127 (ratio $r_want)" }
+lap "pump: Icp [format %.1f [expr {$icp*1e6}]] uA at [format %.4f $vlock] V, DN [format %.1f [expr {$q_dn*1e15}]] fC in the reset ([format %.1f [expr {$idn*1e6}]] uA), DAC step [format %.3f [expr {$q_u*1e15}]] fC at trim $t_a, trim for unity $trim"
+
+# run B at the unity trim: codes across 8 .. 56, each with its own UP (phi = (code - 32) / 12),
+# as in the loop; code 32 at trim + 16 for the trim step
+set codes {8 9 10 12 16 24 31 32 33 40 48 56}
+set dtrim [expr {$trim <= 111 ? 16 : -16}]
+set runs {}
+foreach c $codes { lappend runs [list k$c $vmid $trim $c [up_width [expr {($c - 32) / 12.0}]] 0] }
+lappend runs [list t16 $vmid [expr {$trim + $dtrim}] 32 [up_width 0] 0]
+set qb [charges $runs pump_b]
+
+# bit charges: least squares of the codes' charges on their bits (normal equations, Gauss)
+proc bit_fit {codes qs} {
+    for {set i 0} {$i < 6} {incr i} {
+        for {set j 0} {$j < 7} {incr j} { set m($i,$j) 0.0 }
+    }
+    foreach c $codes q $qs {
+        for {set i 0} {$i < 6} {incr i} {
+            if {!(($c >> $i) & 1)} { continue }
+            for {set j 0} {$j < 6} {incr j} { if {($c >> $j) & 1} { set m($i,$j) [expr {$m($i,$j) + 1}] } }
+            set m($i,6) [expr {$m($i,6) + $q}]
+        }
+    }
+    for {set k 0} {$k < 6} {incr k} {
+        if {abs($m($k,$k)) < 1e-9} { bench::die "model: DAC codes leave bit $k undetermined" }
+        for {set i 0} {$i < 6} {incr i} {
+            if {$i == $k} { continue }
+            set f [expr {$m($i,$k) / $m($k,$k)}]
+            for {set j $k} {$j < 7} {incr j} { set m($i,$j) [expr {$m($i,$j) - $f * $m($k,$j)}] }
+        }
+    }
+    set out {}
+    for {set k 0} {$k < 6} {incr k} { lappend out [expr {$m($k,6) / $m($k,$k)}] }
+    return $out
+}
+set qcodes [lmap c $codes {dict get $qb d_k$c}]
+set qbits [bit_fit $codes $qcodes]
+# the fit's worst miss, against one code step
+set miss 0.0
+foreach c $codes q $qcodes {
+    set fit 0.0
+    for {set b 0} {$b < 6} {incr b} { if {($c >> $b) & 1} { set fit [expr {$fit + [lindex $qbits $b]}] } }
+    set miss [expr {max($miss, abs($q - $fit))}]
+}
+set q32 [dict get $qb d_k32]
+set q32t [dict get $qb d_t16]
+set trim_step [expr {($q32t / $q32 - 1.0) / $dtrim}]
+set tw [dict get $qb tw_k32]
+set iu [expr {[tcl::mathop::+ {*}$qbits] / 63.0 / $tw}]
+puts "model: DAC codes at trim $trim: [join [lmap c $codes q $qcodes {format "%d %.2f" $c [expr {$q*1e15}]}] {, }] fC; the bit fit misses by [format %.2f [expr {$miss*1e15}]] fC at most"
+lap "DAC at trim $trim: bits [join [lmap q $qbits {format %.3f [expr {$q*1e15}]}] {, }] fC, window [format %.1f [expr {$tw*1e12}]] ps, step [format %.5f $trim_step] a code, charge slope [format %.4f $dac_q_vt_slope] /V"
+
+param icp [format %.5e $icp] "pump: UP charge against UP width (phi = -2 and +2) at the lock voltage (pump_a, pump a)"
+param idn [format %.5e $idn] "DN charge of a reset-wide DN pulse over its width (pump_a)"
+param t_reset [format %.5e $t_reset] "PFD: DN width with the divider edge 2.67 Tvco late, reference and divider through kit inverters (pfd)"
+param iu [format %.5e $iu] "DAC: the six fitted bits' charge over 63 units and the window, at the unity trim (pump_b)"
+param tw [format %.5e $tw] "window: win above vdd/2 (pump_b)"
+param dac_q_bits [join [lmap q $qbits {format %.5e $q}]] "bit charges fitted (least squares) to codes 8 .. 56, each with its own UP pulse, less the same UP alone in the twin pump, through the real filter from vmid (pump_b)"
+param dac_q_vt_slope [format %.5f $dac_q_vt_slope] "codes 8 and 56 with their UP pulses at vmid - 0.1 V, the lock voltage and vmid + 0.1 V, trim $t_a (pump_a)"
+param trim_step [format %.6f $trim_step] "code 32 at trim [expr {$trim + $dtrim}] against $trim (pump_b)"
+param trim_unity $trim "12 DAC steps = Icp Tvco, from the trim $t_a run"
+
+# ---------------------------------------------------------------------------------------------
+# 4. Loop filter: one half's elements at 1 MHz and the DM leak (benches/model/lf.sp)
+set log [bench::run $rundir $here/model/lf.sp [list VMID $vmid] {v_leak half_r1 half_c1 half_r3 half_c3 half_c2}]
+foreach m {v_leak half_r1 half_c1 half_r3 half_c3 half_c2} { set $m [bench::meas $log $m] }
+set rl [expr {$v_leak / 10e-6 - 2 * $half_r1}]
+param r [format %.5e [expr {$half_r1 / 2}]] "filter: one half's elements from its port admittances at 1 MHz, as common-mode values (lf)"
+param c1 [format %.5e [expr {2 * $half_c1}]]
+param c2 [format %.5e [expr {2 * $half_c2}]]
+param r3 [format %.5e [expr {$half_r3 / 2}]]
+param c3 [format %.5e [expr {2 * $half_c3}]]
+param rl [format %.5e $rl] "DM leak: DC resistance between the pump nodes less the two series resistors (lf)"
+lap "filter: R [format %.0f [expr {$half_r1/2}]], C1 [format %.2f [expr {2e12*$half_c1}]] pF, C2 [format %.3f [expr {2e12*$half_c2}]] pF, R3 [format %.0f [expr {$half_r3/2}]], C3 [format %.3f [expr {2e12*$half_c3}]] pF, leak [format %.0f $rl] ohm"
+
+# ---------------------------------------------------------------------------------------------
+# 5. Oscillator noise: the ISF from 20 small kicks in one transient, the device noise by .noise
+# at 16 points of the cycle, the coil's loss from its pi model
+set nkick 20
+set mcyc 8
+set ikick 10e-3
+set tkick0 6e-9
+# each kick 1 ps up, 1 ps flat, 1 ps down: q = 2 ps x i
+set qkick [expr {2e-12 * $ikick}]
+set kicks {}
+set w "0 0"
+for {set k 0} {$k < $nkick} {incr k} {
+    set t [expr {$tkick0 + $k * ($mcyc + 1.0 / $nkick) * $tvco}]
+    lappend kicks $t
+    append w " [format %.6e $t] 0 [format %.6e [expr {$t + 1e-12}]] $ikick"
+    append w " [format %.6e [expr {$t + 2e-12}]] $ikick [format %.6e [expr {$t + 3e-12}]] 0"
+}
+set tstop_isf [expr {[lindex $kicks end] + $mcyc * $tvco}]
+set sub [list VT $vlock KICKS $w TSTEP 5p TSTOP [format %.6e $tstop_isf] \
+    TAMP [format %.6e [expr {($tkick0 + $tstop_isf) / 2}]] {*}[bits B $band 4 $vdd]]
+set log [bench::run $rundir $here/model/isf.sp $sub {amp} isf]
+set amp [bench::meas $log amp]
+# crossings paired by index: b moves by well under a period
+set xa [phase::crossings $rundir/isf_a.txt 1e-9 [expr {$tstop_isf - $tvco}]]
+set xb [phase::crossings $rundir/isf_b.txt 1e-9 [expr {$tstop_isf - $tvco}]]
+if {abs([lindex $xa 0] - [lindex $xb 0]) > 0.25 * $tvco} { bench::die "model: ISF run: the two oscillators start apart" }
+if {abs([llength $xa] - [llength $xb]) > 1 || [llength $xa] < 20} {
+    bench::die "model: ISF run: [llength $xa] and [llength $xb] crossings in the two oscillators"
+}
+set nx [expr {min([llength $xa], [llength $xb])}]
+set xa [lrange $xa 0 $nx-1]
+set xb [lrange $xb 0 $nx-1]
+# oscillator period from a's crossings over the run
+set t_osc [expr {([lindex $xa end] - [lindex $xa 0]) / ([llength $xa] - 1)}]
+set f_osc [expr {1.0 / $t_osc}]
+# b's delay against a inside a window: mean time, mean delay and slope (a mismatch sample's two
+# oscillators differ a little in frequency: the slope removes that drift)
+proc delay_in {xa xb t1 t2} {
+    set ts {}; set ds {}
+    foreach a $xa b $xb { if {$a >= $t1 && $a < $t2} { lappend ts $a; lappend ds [expr {$b - $a}] } }
+    set n [llength $ts]
+    if {$n < 2} { bench::die "model: ISF run: under two crossings between $t1 and $t2" }
+    set tm [expr {[tcl::mathop::+ {*}$ts] / $n}]
+    set dm [expr {[tcl::mathop::+ {*}$ds] / $n}]
+    set sxy 0.0; set sxx 0.0
+    foreach x $ts y $ds { set sxy [expr {$sxy + ($x - $tm) * ($y - $dm)}]; set sxx [expr {$sxx + ($x - $tm)**2}] }
+    return [list $tm $dm [expr {$sxy / $sxx}]]
+}
+set wins {}
+set drift 0.0
+foreach t $kicks {
+    set w0 [delay_in $xa $xb [expr {$t - 3 * $tvco}] [expr {$t - 0.1 * $tvco}]]
+    set w1 [delay_in $xa $xb [expr {$t + 5 * $tvco}] [expr {$t + ($mcyc - 0.2) * $tvco}]]
+    lappend wins [list $w0 $w1]
+    set drift [expr {$drift + ([lindex $w0 2] + [lindex $w1 2]) / (2.0 * $nkick)}]
+}
+# phase of each kick after a's last rising crossing; the phase step from b's delay
+# (a delay is a phase lag), per equivalent differential charge (the kick takes q out of tp)
+set isf {}
+foreach t $kicks w $wins {
+    lassign $w w0 w1
+    set step [expr {[lindex $w1 1] - [lindex $w0 1] - $drift * ([lindex $w1 0] - [lindex $w0 0])}]
+    set tc [lindex $xa 0]
+    foreach a $xa { if {$a <= $t} { set tc $a } }
+    set th [expr {fmod(($t + 2e-12 - $tc) / $t_osc, 1.0)}]
+    lappend isf [list $th [expr {-2 * acos(-1) * $step / $t_osc / (-$qkick)}]]
+}
+set isf [lsort -real -index 0 $isf]
+
+# periodic linear interpolation of the ISF at a phase (0..1)
+proc isf_at {isf th} {
+    set n [llength $isf]
+    for {set i 0} {$i < $n} {incr i} {
+        set j [expr {($i + 1) % $n}]
+        lassign [lindex $isf $i] t1 g1
+        lassign [lindex $isf $j] t2 g2
+        if {$j == 0} { set t2 [expr {$t2 + 1.0}] }
+        set x $th
+        if {$x < $t1} { set x [expr {$x + 1.0}] }
+        if {$x >= $t1 && $x <= $t2} { return [expr {$g1 + ($g2 - $g1) * ($x - $t1) / ($t2 - $t1)}] }
+    }
+    return [lindex $isf 0 1]
+}
+
+# the cycle's bias points: tank nodes over one period of a, 16 phases after a rising crossing
+set npt 16
+set tc0 [lindex $xa end-3]
+set ths {}; set tss {}
+for {set j 0} {$j < $npt} {incr j} {
+    lappend ths [expr {($j + 0.5) / $npt}]
+    lappend tss [expr {$tc0 + ($j + 0.5) / $npt * $t_osc}]
+}
+set vps [phase::at $rundir/isf_p.txt $tss]
+set vns [phase::at $rundir/isf_n.txt $tss]
+
+# .noise: the tank's differential current at 1 kHz .. 10 MHz and at the carrier; the pump's
+# UP and the DAC at code 32 (noise1, noise3, ... hold the spectra)
+set ctl ""
+set k 1
+set j 0
+foreach vp $vps vn $vns {
+    append ctl "alter vhp dc = $vp\nalter vhn dc = $vn\n"
+    append ctl "noise v(xo) vhp dec 1 1e3 1e7\n"
+    append ctl "let s_lf_$j = noise${k}.onoise_spectrum\[0\]\nlet s_w_$j = noise${k}.onoise_spectrum\[4\]\n"
+    append ctl "echo \"osc_$j = \$&s_lf_$j \$&s_w_$j\"\n"
+    incr k 2
+    append ctl "noise v(xo) vhp lin 2 $f_osc [expr {1.01 * $f_osc}]\n"
+    append ctl "let s_f0_$j = noise${k}.onoise_spectrum\[0\]\n"
+    append ctl "echo \"osc0_$j = \$&s_f0_$j\"\n"
+    incr k 2
+    incr j
+}
+foreach {out src tag} {xp vpa cp xd vda dac} {
+    append ctl "noise v($out) $src dec 1 1e3 1e7\n"
+    foreach f {0 1 2 3 4} { append ctl "let s_${tag}_$f = noise${k}.onoise_spectrum\[$f\]\n" }
+    incr k 2
+    append ctl "echo \"$tag = \$&s_${tag}_0 \$&s_${tag}_1 \$&s_${tag}_2 \$&s_${tag}_3 \$&s_${tag}_4\"\n"
+}
+set sub [list POINTS $ctl VT $vlock {*}[bits B $band 4 $vdd] {*}[bits T $trim 7 $vdd]]
+set log [bench::run $rundir $here/model/noise.sp $sub {} noise]
+proc noise_line {log tag n} {
+    if {![regexp -line "^$tag = (.*)$" $log -> vals] || [llength $vals] != $n} {
+        bench::die "model: noise: no line $tag"
+    }
+    foreach v $vals { if {![string is double -strict $v]} { bench::die "model: noise: $tag: $vals" } }
+    return $vals
+}
+
+# coil loss: series R and the substrate branches at the carrier, as parallel conductances
+set coil [bench::slurp $bench::root/spice/coil_pi.spice]
+foreach {name re} {rs {^Rsp\s+\S+\s+\S+\s+(\S+)} rn {^Rsn\s+\S+\s+\S+\s+(\S+)} l {^L1\s+\S+\s+\S+\s+(\S+)}
+                   cox {^Coxp\s+\S+\s+\S+\s+(\S+)} rsub {^Rsubp\s+\S+\s+\S+\s+(\S+)}} {
+    if {![regexp -line -nocase $re $coil -> v]} { bench::die "model: coil_pi: no $name" }
+    set v [string map {f e-15 p e-12 n e-9 u e-6} [string tolower $v]]
+    set coil_$name [expr {double($v)}]
+}
+set temp [expr {[info exists ::env(SIGNOFF_TEMP)] ? $::env(SIGNOFF_TEMP) : [lindex [dict get $bench::corners $corner] 2]}]
+set kt4 [expr {4 * 1.380649e-23 * ($temp + 273.15)}]
+set w0 [expr {2 * acos(-1) * $f_osc}]
+set g_coil [expr {($coil_rs + $coil_rn) / pow($w0 * $coil_l, 2)}]
+set g_sub [expr {$coil_rsub * pow($w0 * $coil_cox, 2) / (1 + pow($w0 * $coil_rsub * $coil_cox, 2))}]
+# differential: a conductance across the tank counts whole, one to ground on each side a quarter
+set s_coil [expr {$kt4 * ($g_coil + 2 * $g_sub / 4.0)}]
+
+# phase noise: white part mean(G^2 S) / (2 dw^2), flicker part (mean G sqrt(K))^2 / f / (2 dw^2),
+# G the ISF per unit of differential charge (rad/C), S one-sided (A^2/Hz)
+set sum_w 0.0; set sum_f 0.0; set sum_g2 0.0
+for {set j 0} {$j < $npt} {incr j} {
+    lassign [noise_line $log osc_$j 2] a_lf a_w
+    set a_f0 [noise_line $log osc0_$j 1]
+    set g [isf_at $isf [lindex $ths $j]]
+    set s_w [expr {$a_f0 * $a_f0 + $s_coil}]
+    set kf [expr {max(0.0, $a_lf * $a_lf - $a_w * $a_w) * 1e3}]
+    set sum_w [expr {$sum_w + $g * $g * $s_w / $npt}]
+    set sum_f [expr {$sum_f + $g * sqrt($kf) / $npt}]
+}
+set dw1m [expr {2 * acos(-1) * 1e6}]
+set l_w [expr {$sum_w / (2 * $dw1m * $dw1m)}]
+set l_f [expr {$sum_f * $sum_f / 1e6 / (2 * $dw1m * $dw1m)}]
+set vco_l1m [expr {10 * log10($l_w)}]
+set vco_fc [expr {$sum_f * $sum_f / $sum_w}]
+# ISF normalised to the tank's largest charge: differential C from the coil at the carrier
+set cd [expr {1.0 / ($w0 * $w0 * $coil_l)}]
+set qmax [expr {$cd * $amp}]
+set g2 0.0
+foreach p $isf { set g2 [expr {$g2 + pow([lindex $p 1] * $qmax, 2)}] }
+set isf_rms [expr {sqrt($g2 / [llength $isf])}]
+
+# pump and DAC: the white level the model takes, equal in power over 10 kHz .. 4 MHz (the loop's
+# band) to white (10 MHz) plus flicker K/f (K from 1 kHz)
+proc white_equiv {s} {
+    set sw [expr {pow([lindex $s 4], 2)}]
+    set kf [expr {max(0.0, pow([lindex $s 0], 2) - $sw) * 1e3}]
+    return [expr {$sw + $kf * log(4e6 / 1e4) / (4e6 - 1e4)}]
+}
+set cp [noise_line $log cp 5]
+set dac [noise_line $log dac 5]
+set s_icp [white_equiv $cp]
+set s_dac [white_equiv $dac]
+lap "oscillator noise: ISF rms [format %.3f $isf_rms], L(1 MHz) [format %.1f $vco_l1m] dBc/Hz white + [format %.1f [expr {10*log10($l_f)}]] flicker, corner [format %.0f [expr {$vco_fc/1e3}]] kHz; pump [format %.3g $s_icp] A2/Hz, DAC [format %.3g $s_dac] A2/Hz white-equivalent"
+foreach {tag s} [list cp $cp dac $dac] {
+    puts "model: $tag noise 1k..10M: [join [lmap a $s {format %.3g [expr {$a*$a}]}] {, }] A2/Hz"
+}
+
+param isf_rms [format %.4f $isf_rms] "ISF from $nkick kicks of [format %.0f [expr {$qkick*1e15}]] fC, $mcyc cycles apart, against a clean twin (isf); q_max = C_diff x [format %.3f $amp] V"
+param vco_l1m [format %.2f $vco_l1m] "1/f^2 part at 1 MHz: the ISF over the .noise of the tank held at $npt points of the cycle (at the carrier) and the coil's loss (noise)"
+param vco_fc [format %.5e $vco_fc] "its 1/f^3 corner from the same points' noise at 1 kHz"
+param s_icp [format %.5e $s_icp] "pump UP on, output held at the lock voltage; white at 10 MHz plus its flicker as equal power over 10 kHz .. 4 MHz (noise)"
+param s_dac [format %.5e $s_dac] "DAC code 32, window open, unity trim, held at the lock voltage; the same reading (noise)"
+
+# ---------------------------------------------------------------------------------------------
+# 6. Divider: fdiv_raw rising to the retimed fdiv rising, clocked at the lock frequency
+set log [bench::run $rundir $here/model/div.sp [list FVCO [format %.6e $f_osc] TSTOP 22n VH [expr {$vdd / 2}]] \
+    {t_fdiv_delay div_period}]
+set t_fdiv_delay [bench::meas $log t_fdiv_delay]
+set div_period [bench::meas $log div_period]
+if {abs($div_period * $f_osc - 24) > 0.1} {
+    bench::die "model: divider counted [format %.2f [expr {$div_period * $f_osc}]] periods for modulus 24"
+}
+lap "divider: fdiv [format %.1f [expr {$t_fdiv_delay*1e12}]] ps after fdiv_raw ([format %.2f [expr {$t_fdiv_delay * $f_osc}]] VCO periods)"
+param t_fdiv_delay [format %.5e $t_fdiv_delay] "divider: fdiv_raw rising to fdiv rising, modulus 24, CML clock at the lock frequency (div)"
+
+# ---------------------------------------------------------------------------------------------
+# 7. Parameter file and the model
+set p0 {}
+lappend p0 "# Model bench: block figures at corner $corner[expr {$mismatch ? ", mismatch seed $::env(SIGNOFF_SEED)" : ""}]"
+lappend p0 "# written by benches/model.tcl from its runs in this folder; each figure names its run"
+lappend p0 "fref = $fref" "vdd = $vdd" "vmid = [format %.4f $vmid]" "n_jitter = $n_jitter"
+lappend p0 "temp = $temp"
+set params [concat $p0 $params]
+# not measured by this bench: the plan's figures, said as such
+param cmp_sigma 2.0e-3 "comparator: the plan's figures (architecture, section 4: 2 mV untrimmed; section 2: 0.5 mV at 3 sigma after a trim of 0.4 mV steps), not measured by this bench"
+param cmp_trim_step 0.4e-3
+param cmp_resid_3sigma 0.5e-3
+param div_jitter 150e-15 "divider, retimer and PFD jitter: the plan's figure (architecture, section 6), not measured by this bench"
+param ref_floor -155 "reference floor: the specification's assumption (section 2)"
+param q_steer 0 "charge missing after a steer change: none assumed here"
+param seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : 1}] "the model's own draws: the sample's seed"
+set pfile $rundir/params.txt
+bench::spit $pfile [join $params \n]\n
+lap "parameter file $pfile"
+
+set run_py $bench::root/model/run.py
+if {![file exists $run_py]} { bench::die "model: no $run_py" }
+set outdir $rundir/model_out
+file mkdir $outdir
+# a mismatch sample judges jitter and frac_spur alone
+set only [expr {$mismatch ? "--sample" : ""}]
+if {[catch {exec python3 $run_py $pfile --out $outdir {*}$only 2>@1} out]} {
+    bench::spit $rundir/model.log $out
+    bench::die "model: model/run.py failed (see $rundir/model.log): [lindex [split $out \n] end]"
+}
+bench::spit $rundir/model.log $out
+lap "model run"
+
+# the model's rows, as it printed them
+set rows {jitter_fs frac_spur_dbc bw_mhz pm_deg cal_residual_pct lock_time_us}
+set seen {}
+foreach line [split $out \n] {
+    if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
+        if {$name in $rows} { puts "$name = $value"; lappend seen $name } else { puts "model: $name $value" }
+    } elseif {[regexp {^#\s*(.*)$} $line -> text]} {
+        puts "model: $text"
+    }
+}
+if {$mismatch} { set rows {jitter_fs frac_spur_dbc} }
+foreach r $rows {
+    if {$r ni $seen} { bench::die "model: model/run.py printed no $r" }
+}

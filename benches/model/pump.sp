@@ -1,0 +1,75 @@
+* Model bench: pump and DAC charge
+* Two equal pump levels (cp, six DAC bits, trim, window, split filter, comparator), each with its
+* real filter: a runs the UP and DN pulses alone, b the same pulses with the DAC code. Both run in
+* one transient, on the same time steps, so b's charge less a's is the DAC's charge, with the pump
+* node dipping as in the loop and the integration error of the pulses cancelled.
+* The charge probes v.xa.vqa and v.xb.vqa count what reaches half A.
+* benches/model.tcl fills the control block: one group a charge (alter codes, pulses, tune, tran).
+.include header.spice
+.include cells.spice
+
+Vdd  vdd 0 {vdd}
+* reference: one edge, through a kit inverter chain to each pump (the pll's ref line)
+Vrefi refi 0 pulse(0 {vdd} 1n 20p 20p 3.313n 100n)
+Xra1 refab refi vdd 0 sg13g2_inv_1
+Xra2 refa refab vdd 0 sg13g2_inv_4
+Xrb1 refbb refi vdd 0 sg13g2_inv_1
+Xrb2 refb refbb vdd 0 sg13g2_inv_4
+* UP and DN: altered a charge, parked past the run when unused
+Vup  up  0 pulse(0 {vdd} 200n 20p 20p 1n 400n)
+Vupb upb 0 pulse({vdd} 0 200n 20p 20p 1n 400n)
+Vdn  dn  0 pulse(0 {vdd} 200n 20p 20p 1n 400n)
+Vdnb dnb 0 pulse({vdd} 0 200n 20p 20p 1n 400n)
+* steer = 1: pump and DAC into half A
+Vst  steer 0 {vdd}
+* b's code; a's code stays 0
+Vc5 c5 0 0
+Vc4 c4 0 0
+Vc3 c3 0 0
+Vc2 c2 0 0
+Vc1 c1 0 0
+Vc0 c0 0 0
+Vc00 c00 0 0
+Vt6 t6 0 0
+Vt5 t5 0 0
+Vt4 t4 0 0
+Vt3 t3 0 0
+Vt2 t2 0 0
+Vt1 t1 0 0
+Vt0 t0 0 0
+* filter released, comparator clock still (its kickback does not pass the charge probe)
+Vforce force 0 0
+Vmid vmid 0 0.575
+Vclk clk_cmp 0 0
+* comparator trim at its middle (16), the tune lines not shorted
+Vshort short 0 0
+Vo4 o4 0 {vdd}
+Vo3 o3 0 0
+Vo2 o2 0 0
+Vo1 o1 0 0
+Vo0 o0 0 0
+* 50 uA references for each pump: ibp sinks out of its pin, the others source into theirs
+Iibpa ibpa 0 dc 50u
+Iibna vdd ibna dc 50u
+Iibwa vdd ibwa dc 50u
+Iibta vdd ibta dc 50u
+Iibpb ibpb 0 dc 50u
+Iibnb vdd ibnb dc 50u
+Iibwb vdd ibwb dc 50u
+Iibtb vdd ibtb dc 50u
+Xa vdd 0 refa up upb dn dnb c00 c00 c00 c00 c00 c00 steer t6 t5 t4 t3 t2 t1 t0 force vmid
++ clk_cmp vtaa vtba qa ibpa ibna ibwa ibta short o4 o3 o2 o1 o0 pump
+Xb vdd 0 refb up upb dn dnb c5 c4 c3 c2 c1 c0 steer t6 t5 t4 t3 t2 t1 t0 force vmid
++ clk_cmp vtab vtbb qb ibpb ibnb ibwb ibtb short o4 o3 o2 o1 o0 pump
+* the tune lines held at vtune through 1 MOhm (70 us with the filter: still over a charge)
+Vtune vtune 0 0.575
+Rtaa vtaa vtune 1meg
+Rtba vtba vtune 1meg
+Rtab vtab vtune 1meg
+Rtbb vtbb vtune 1meg
+.options method=trap reltol=1e-4 chgtol=1e-16
+
+.control
+@POINTS@
+.endc
+.end

@@ -1,0 +1,78 @@
+* Pump bench: reference cycles with the locked timing
+.include header.spice
+.include cells.spice
+.option method=trap
+* charge to 0.1 fC on pulses of a few hundred fC
+.option reltol=1e-4 chgtol=1e-16
+.param vlock=@VLOCK@
+Vdd vdd 0 {vdd}
+* force off; vmid only biases the idle force switches
+Vforce force 0 0
+Vmid vmid 0 {vlock}
+
+* Reference through a kit inverter chain
+Vref0 ref0 0 pulse(0 {vdd} @TREF0@ 20p 20p 3.3133n 6.66667n)
+Xr1 ref1 ref0 vdd 0 sg13g2_inv_1
+Xr2 ref ref1 vdd 0 sg13g2_inv_4
+* comparator clock: ref inverted, as in the pll
+Xck clk_cmp ref vdd 0 sg13g2_inv_1
+
+* Divider edge through the same chain
+* ref + t_lock + Phi Tvco, from the bench's cycle list
+Vdiv0 div0 0 pwl(@DIVPWL@)
+Xd1 div1 div0 vdd 0 sg13g2_inv_1
+Xd2 div div1 vdd 0 sg13g2_inv_4
+Cwire_div div 0 20f
+Xpfd vdd 0 ref div up upb dn dnb pfd
+Cwire_up up 0 10f
+Cwire_upb upb 0 10f
+Cwire_dn dn 0 10f
+Cwire_dnb dnb 0 10f
+
+* Logic outputs through kit buffers
+* code and steer change on ref falling of the cycle before
+@LOGIC@
+
+* Bias references, 50 uA each
+Iibn 0 ibn 50u
+Iibw 0 ib_win 50u
+Iibt 0 ib_trim 50u
+Iibp ibp 0 50u
+
+* DAC trim from the bench's calibration
+@TRIM@
+
+Xp vdd 0 ref up upb dn dnb c5 c4 c3 c2 c1 c0 steer t6 t5 t4 t3 t2 t1 t0 force vmid clk_cmp
++ vta vtb q ibp ibn ib_win ib_trim short o4 o3 o2 o1 o0 pump
+* comparator trim at its middle code (16), short open
+Vshort short 0 0
+Vo4 o4 0 {vdd}
+Vo3 o3 0 0
+Vo2 o2 0 0
+Vo1 o1 0 0
+Vo0 o0 0 0
+* varactor tune-line capacitance, measured by the oscillator bench (about 0.66 pF a half at tt)
+Cvara vta 0 @CVAR@
+Cvarb vtb 0 @CVAR@
+* tune-line routes of the pll level, 150 um each
+Cwire_vta vta 0 30f
+Cwire_vtb vtb 0 30f
+
+* Start in lock: every filter node at vlock
+.ic v(xp.outa)={vlock} v(xp.outb)={vlock} v(vta)={vlock} v(vtb)={vlock}
++ v(xp.xlf.c1a)={vlock} v(xp.xlf.c1b)={vlock}
+
+.control
+tran 5p @TSTOP@ 0 @TMAX@
+* Running charge into each half
+let qa = integ(i(v.xp.vqa))
+let qb = integ(i(v.xp.vqb))
+let cm = (v(vta)+v(vtb))/2
+let dm = v(vta)-v(vtb)
+wrdata @TAG@.txt qa qb cm dm
+meas tran i_avg avg i(vdd) from=@TAVG0@ to=@TSTOP@
+let i_pump_ma = -i_avg*1e3
+echo "i_pump_ma = $&i_pump_ma"
+rusage time
+.endc
+.end
