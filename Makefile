@@ -15,22 +15,27 @@ build/netlist/%.spice: xschem/%.sch benches/lib/netlist.tcl
 clean:
 	rm -rf build
 
-# --- the main job: the vco and loop benches at tt, the results table, the plots ---
+# --- the main job: every bench and the model at tt, the results table, the plots ---
 .PHONY: runs results plots
 all: runs results plots
-runs: build/runs/vco-tt.out build/runs/loop-tt.out
+BENCHES := vco divider pump model loop
+RUNS := $(patsubst %,build/runs/%-tt.out,$(BENCHES)) build/runs/logic-tt.out
+runs: $(RUNS)
 
-build/runs/vco-tt.out: $(NETS) benches/vco.tcl benches/vco_tune.sp spice/vco.spice spice/coil_pi.spice
-	@mkdir -p build/runs
-	$(TCLSH) benches/vco.tcl tt > $@.tmp && mv $@.tmp $@
+# every source a bench can read
+SRCS := $(NETS) $(wildcard benches/*.tcl benches/*.sp benches/model/*.sp benches/lib/*.tcl) \
+	$(wildcard spice/*.spice spice/behav/*.spice rtl/*.sv rtl/cosim/*.sv model/*.py)
 
-build/runs/loop-tt.out: $(NETS) benches/loop.tcl $(wildcard benches/loop*.sp) $(wildcard benches/lib/*.tcl) \
-		$(wildcard spice/*.spice) $(wildcard spice/behav/*.spice) $(wildcard rtl/*.sv) $(wildcard rtl/cosim/*.sv)
+build/runs/%-tt.out: $(SRCS)
 	@mkdir -p build/runs
-	$(TCLSH) benches/loop.tcl tt > $@.tmp && mv $@.tmp $@
+	$(TCLSH) benches/$*.tcl tt > $@.tmp && mv $@.tmp $@
+
+build/runs/logic-tt.out: $(SRCS) $(wildcard rtl/tb/*)
+	@mkdir -p build/runs
+	$(TCLSH) benches/logic.tcl build/runs/logic > $@.tmp && mv $@.tmp $@
 
 results: runs
-	$(TCLSH) benches/lib/results.tcl build/runs/vco-tt.out build/runs/loop-tt.out
+	$(TCLSH) benches/lib/results.tcl $(RUNS)
 
 plots: runs
 	python3 -c "import numpy, matplotlib" || { echo "plots: pip install -r model/requirements.txt"; exit 1; }

@@ -1,9 +1,4 @@
 * Divider bench deck
-* benches/divider.tcl fills in the marked fields and reads the written waveforms.
-* The VCO clock comes from a tank-like source through vcobuf, loaded as in the pll (spice/vcodiv.spice):
-* the divider's stage-1 units and retimer, ckout into the ADC tree, the wires. P comes from a
-* state machine clocked by fdiv_raw rising, @PDELAY@ s after it, through kit buffers (the logic's
-* outputs). A probe retimer on a copy of the same clock samples swept data pulses: its window.
 .include header.spice
 .include cells.spice
 .param fvco=@FVCO@ amp=@AMP@

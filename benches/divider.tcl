@@ -1,23 +1,4 @@
 # Divider bench
-# Usage: tclsh benches/divider.tcl ?CORNER? ?RUNDIR? ?RUNS?  (under signoff: its corner and folder;
-# RUNS, by hand only, names a subset of the runs below)
-#
-# The divider clocked through vcobuf from a tank-like source, with the pll's loads (deck
-# benches/divider.sp), in two or three runs of one corner:
-#   f378  3.78 GHz, a fixed pseudo-random modulus sequence 21-29 (every modulus, both extreme jumps),
-#         P at the divider's pins 1.5 ns after fdiv_raw (the logic's latest, through kit buffers)
-#   f360  3.60 GHz, a short sequence: the retimer's margins at the band's low end; P 0.5 ns after
-#         fdiv_raw (the logic's earliest)
-#   f410  4.10 GHz, modulus 24 (the top band's search frequency at slow), slow only; P the latest
-# A probe retimer on a copy of the clock samples data pulses shaped like stage 2's mo, swept from
-# 160 ps before to 100 ps after a sampling edge (about 3.4 ps a step): its window is where it
-# captures on the edge that follows with its usual clock-to-output delay (within 10 ps); both ends
-# are found by failure.
-# Figures: fails, rfails (wrong fdiv_raw and fdiv periods, every run), margin_prev_ps and
-# margin_next_ps (the data's distance to the earlier and to the capturing sampling edge),
-# hold_margin_ps and setup_margin_ps (to the window's ends; these four the least of 3.60 and
-# 3.78 GHz), i_divider_ma, chain_delay_ps, the P timing, ckout (a coarse look: the ckout bench
-# judges it at a 1 ps step).
 
 source [file join [file dirname [info script]] lib bench.tcl]
 source [file join [file dirname [info script]] lib phase.tcl]

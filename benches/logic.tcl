@@ -1,19 +1,4 @@
 # Logic bench
-#
-#   tclsh benches/logic.tcl [RUN_FOLDER]      (from the project's root)
-#
-# The RTL bench (rtl/tb/run.tcl: lint, synthesis, its cycle and edge benches, the d_cosim
-# smoke deck) and the logic's loops closed around the phase-domain model, the logic
-# co-simulated through Verilator (model/logic_cases.py on the plan's block figures): lock from
-# reset at 24.6173, a channel change 24.0 -> 25.2 after lock through the commit write, a +20 %
-# and a -20 % DAC gain start, and a DAC gain beyond the trim's reach that must end in a
-# reported failure with no calibration or lock claimed. Prints every FAIL line and
-#   failures = N
-# Before them, the ports by which the logic drives the circuits: in the cells' netlist
-# ($SIGNOFF_NETLIST, or build/netlist/ by hand) the DAC trim, the comparator's offset trim,
-# the PFD, the pump's steer and a DAC bit against the widths of rtl/pll_logic.sv's ports.
-# Exit status 1 when a part could not run (missing tool or file, crash, no count line); a
-# failing check is counted, not an error.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root

@@ -131,18 +131,20 @@ puts "loop: tune-line capacitance [format %.3f [expr {$ct*1e12}]] pF a half at t
 
 # --------------------------------------------------------------------------------------------
 # 2. Pump: Icp and the DAC step; the trim for 12 codes = one VCO period of charge
-proc pump_charge {rundir vdd vpre trim code upw} {
+proc pump_charge {rundir vdd vpre trim code upw tag} {
     set sub [list VPRE $vpre CODE $code UPW $upw {*}[bits T $trim 7 $vdd] {*}[bits C $code 6 $vdd]]
-    set log [bench::run $rundir benches/loop_pump.sp $sub {qa} pump_c$code]
+    set log [bench::run $rundir benches/loop_pump.sp $sub {qa} $tag]
     return [bench::meas $log qa]
 }
 set t_meas 42
 set upw 1.0e-9
-set q8 [pump_charge $rundir $vdd $vpre $t_meas 8 $upw]
-set q56 [pump_charge $rundir $vdd $vpre $t_meas 56 $upw]
-# net charge into half A: q = Icp*upw - code*q_u
+set q8 [pump_charge $rundir $vdd $vpre $t_meas 8 $upw pump_c8]
+set q56 [pump_charge $rundir $vdd $vpre $t_meas 56 $upw pump_c56]
+set q8w [pump_charge $rundir $vdd $vpre $t_meas 8 [expr {$upw + $tvco}] pump_c8w]
+# net charge into half A: q = Icp*upw + q_fixed - code*q_u; one VCO period more of UP
+# gives Icp, free of the charge that each pulse's edges carry
 set q_u [expr {($q8 - $q56) / 48.0}]
-set icp [expr {($q8 + 8 * $q_u) / $upw}]
+set icp [expr {($q8w - $q8) / $tvco}]
 if {$q_u <= 0 || $icp <= 0} { bench::die "loop: pump measurement makes no sense (q_u $q_u, Icp $icp)" }
 # Iu scales as (0.5 + 1.5 t/127): the t with 12 q_u(t) = Icp * Tvco
 set r_meas [expr {0.5 + 1.5 * $t_meas / 127.0}]

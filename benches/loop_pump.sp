@@ -40,7 +40,7 @@ Xd3 vdd 0 c3 win sa sb outa outb vbn dac_bit m=8
 Xd2 vdd 0 c2 win sa sb outa outb vbn dac_bit m=4
 Xd1 vdd 0 c1 win sa sb outa outb vbn dac_bit m=2
 Xd0 vdd 0 c0 win sa sb outa outb vbn dac_bit m=1
-.options method=trap
+.options method=trap reltol=1e-4 chgtol=1e-16
 .tran 2p 21n 0 5p
 * the third cycle: ref rises at 14.33 ns
 .meas tran qa integ i(vouta) from=14.0n to=20.5n

@@ -1,21 +1,4 @@
 # Oscillator bench
-#
-# The vco level on transistors, the coil (coil_pi) beside it on tp/tn, vta = vtb moved together.
-# You run it by hand as `tclsh benches/vco.tcl ?CORNER?` (folder build/runs/vco/CORNER), or as the
-# signoff command bench `vco`. One ngspice run a step, one thread. It prints:
-#   f_low_ghz, f_high_ghz      lowest frequency of band 15, highest of band 0, over vt 0.30 V .. vdd - 0.35 V
-#   overlap_steps              smallest [f_max(B+1) - f_min(B)] in that pair's band step (mean of the two ends)
-#   band_jitter, vt_jitter     band holding 3.692595 GHz nearest mid tune, and its tune voltage (25 mV curve)
-#   kvco_mhz_per_v             local gain (25 mV step) at vt_jitter
-#   kvco_min/max_mhz_per_v     local gains (25 mV steps) over the window 0.40-0.75 V that the band search leaves
-#   kvco_spread_pct            (max - min) / (max + min) over that window
-#   ct_pf                      tune-line capacitance a half, at the 25 mV point nearest vt_jitter
-#   step_settle_pct            frequency change 20 ns after a 10 mV tune step, in % of its DC change (same point)
-#   pushing_mhz_per_v          frequency against vdd (+-25 mV), same point
-#   startup_gmrp               worst small-signal start-up margin gm*Rp, bands 0, 5, 10, 15 at vt 0.30 V
-#   startup_gmrp_q8            the same with the coil at Q 8
-#   i_core_ma, swing_vpp_diff  tail current and differential swing, same point
-# and writes vco_table.txt (band, vt, f_ghz) into the run folder for the plots.
 source [file join [file dirname [info script]] lib bench.tcl]
 
 set corner [bench::corner [expr {[llength $argv] ? [lindex $argv 0] : "tt"}]]

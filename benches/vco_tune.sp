@@ -1,7 +1,4 @@
 * Oscillator points
-* benches/vco.tcl fills the control block: one group a point (set the bits, the tune and the supply,
-* then a transient, or an operating point and an AC sweep for the start-up margin).
-* Tank load of the CML buffer (vcobuf) until it exists: Cwire_buf on each side, value from the bench.
 .include header.spice
 .include cells.spice
 .option method=trap

@@ -1,9 +1,4 @@
 # RTL co-simulation of the logic
-#
-# Verilator turns the logic into a C++ model; a small C shim (written here into the run
-# folder) exposes its ports, and Python calls it through ctypes at every clock edge that the
-# event-driven loop produces. The top is rtl/pll_logic.sv with every other module of rtl/
-# (the whole logic, as synthesised).
 
 import ctypes
 import glob

@@ -1,12 +1,4 @@
 # Event-driven loop
-#
-# One event at a time in continuous time: reference edges, the DAC window's end, the PFD's
-# reset, and the divider's edges where the oscillator's phase reaches the next count. Between
-# events every current is constant, so the split filter's state advances exactly through its
-# modes (the matrix exponential, diagonalised once), and the phase integrates the oscillator's
-# frequency over the tune voltage of that interval. The logic is co-simulated: every clock
-# edge goes to it, and its outputs (band, modulus, code, steer, trim, force, short, pd) drive
-# the next events.
 
 import numpy as np
 

@@ -1,12 +1,4 @@
 # Closed-loop cases of the logic
-#
-#   python3 model/logic_cases.py PARAMS_FILE [--out DIR]
-#
-# The logic (rtl/pll_logic.sv, Verilator) in the model's event-driven loop: lock from reset,
-# a channel change after lock through the commit write, a +20 % and a -20 % DAC gain start,
-# and a DAC gain beyond the trim's reach that the logic must report as a failure without
-# ever claiming calibration or lock. Prints PASS/FAIL lines and `cases_failed = N`; exits 1
-# when a case could not run.
 
 import argparse
 import os

@@ -1,8 +1,4 @@
 # Linear loop and noise transfer
-#
-# The loop in the phase domain, in seconds of output time: x is the divider edge's (and the
-# output's) time error. The pump turns an input time error into Icp·x of charge a cycle, the
-# filter turns current into tune voltage, the oscillator integrates Kvco·vt into phase.
 
 import numpy as np
 from scipy import integrate, optimize, signal

@@ -1,7 +1,4 @@
 # Parameter file of the model
-#
-# `name = value` lines, SI units, `#` comments; a list is space-separated values.
-# The names are the list in the model's user guide (section "Parameters").
 
 import numpy as np
 

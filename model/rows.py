@@ -1,7 +1,4 @@
 # Rows from the event-driven runs
-#
-# Output phase error, fractional spurs, jitter sequences, calibration residual and lock time
-# from the records that events.Loop keeps a reference cycle.
 
 import numpy as np
 from scipy import signal

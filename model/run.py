@@ -1,13 +1,4 @@
 # Phase-domain model
-#
-#   python3 model/run.py PARAMS_FILE [--out DIR] [--sample]
-#   python3 model/run.py PARAMS_FILE --step FILE [--step-ps 100] [--channel N] [--out DIR]
-#   python3 model/run.py PARAMS_FILE --loop-only [--channel N]
-#   python3 model/run.py PARAMS_FILE --step-linear FILE --vt V [--channel N]
-#
-# Reads the block figures, co-simulates the logic (rtl/pll_logic.sv through Verilator) in the
-# event-driven loop, and prints the rows as "name = number" lines, each a model estimate.
-# The user guide is the model's document (doc/model.md).
 
 import argparse
 import os

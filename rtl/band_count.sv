@@ -1,11 +1,4 @@
 // Band counter
-//
-// Counts fdiv clocks while the band search's window is open, in the fdiv domain. The window
-// enters through a two-register synchronizer; the count restarts at 1 on the window's first
-// synchronised clock, and its echo goes back to the reference side one clock after the last
-// count, so that once the reference side sees the echo fall, count_o no longer moves and
-// may be read there (a synchronised stop). Start and stop pass the same synchronizer, so the
-// count is the window's length in fdiv clocks within one.
 module band_count #(
   parameter int W = 10
 ) (

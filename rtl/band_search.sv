@@ -1,10 +1,4 @@
 // Band search
-//
-// With the tune lines forced to vmid and the divider on the integer modulus nint, counts of
-// fdiv clocks over 256 reference cycles pick the band nearest the channel (architecture,
-// section 5; design review, DR6). B = 0 is the highest band. Each window: SETTLE cycles for
-// the band switch, WINDOW cycles counting, then the wait for the counter's echo to fall;
-// 16 + 256 + 4 cycles = 1.84 µs, four or five windows 7.4 to 9.2 µs.
 module band_search #(
   parameter int WINDOW = 256,       // reference cycles a window (the comparison assumes 256)
   parameter int SETTLE = 16,        // reference cycles after a band switch

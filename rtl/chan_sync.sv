@@ -1,16 +1,4 @@
 // Channel word crossing
-//
-// Carries the fdiv domain's control word (integer mode, PNC on, dither, nint, frac) from the
-// reference domain by a four-phase handshake. The reference side holds the word in word_q
-// and raises enable_q; the fdiv side loads word_q on every fdiv clock while its synchronised
-// enable is high. To change the word, the reference side
-//   1. drops enable_q,
-//   2. waits until the fdiv side's synchronised enable comes back low (it loads no more),
-//   3. loads the new word and raises enable_q again,
-//   4. waits until the fdiv side echoes it high.
-// word_q is then at least two fdiv clocks old when the fdiv side samples it.
-// Both enables reset high, so the fdiv side takes the reset word from its first clock on;
-// without an fdiv clock (bias off) a change waits in step 2, and busy_o stays high.
 module chan_sync #(
   parameter int          W          = 28,
   parameter logic [W-1:0] RESET_WORD = '0

@@ -1,14 +1,4 @@
 // Comparator offset trim
-//
-// With vta and vtb shorted, a successive approximation over the comparator's five trim
-// bits, most significant first, finds the code where its decisions split evenly. Each bit:
-// the trial code (the bits so far plus this one) is applied, SETTLE cycles pass (the
-// decision then reaches q_i through its synchronizer), and VOTES decisions are counted; the
-// majority says which side of zero the trimmed offset lies on. Code 16 adds no offset.
-// POLARITY = 1: a higher code pushes q toward 1 (so a majority of ones clears the bit);
-// POLARITY = 0: the other way. A result at either end of the range (0 or 31) means the
-// offset is beyond the trim: fail_o.
-// Time: 5 (SETTLE + VOTES) cycles, 95 at the defaults (0.63 µs).
 module cmp_cal #(
   parameter int   VOTES    = 15,     // odd
   parameter int   SETTLE   = 4,

@@ -1,8 +1,4 @@
 // Sign-LMS trim of the DAC gain
-//
-// Two gears on one accumulator, a DeltaSigma LSB in the slow one, freeze and preset
-// (architecture, sections 4 and 8; design review, DR4). The trim leaves on the falling
-// reference edge, away from the DAC window (ref rising to + 0.72 ns).
 module lms #(
   parameter int         REVERSALS   = 4,
   parameter logic [6:0] START_RESET = 7'd42,

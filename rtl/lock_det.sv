@@ -1,12 +1,4 @@
 // Lock detector
-//
-// In lock every pump pulse has ended by about 1.7 ns after ref rising (the widest UP
-// pulse, Phi = 2 at a 20 % gain error, plus the PFD's reset), long before ref falls at
-// 3.33 ns. So UP and DN both low at ref falling for CYCLES cycles in a row is lock, and a
-// single cycle with either high clears it (design review, DR2). The sequencer never waits
-// on it: PNC comes on after the sequencer's settle timer.
-// UP and DN are sampled on ref falling through a two-register synchronizer (they are
-// asynchronous to it out of lock), so lock_o follows the pump pulses two cycles late.
 module lock_det #(
   parameter int CYCLES = 256
 ) (

@@ -1,25 +1,4 @@
 // MASH 1-1-1 modulator
-//
-// A 20-bit MASH 1-1-1 sigma-delta modulator in the fdiv domain.
-// N = nint + frac/2^20 (24.0 ... 25.2). x = frac + d, d = one pseudo-random LSB from a
-// 17-bit LFSR (x^17 + x^14 + 1, fixed seed) added at the first accumulator's carry-in,
-// so that the frac spurs of simple fractions break up (mean of d: 1/2 LSB, 2^-21).
-//
-// Pipelined for the 5.0 ns fdiv cycle (modulus 21 at 3.75 GHz is 5.6 ns): one 20-bit
-// adder a stage, a register between the accumulators. With E_k the accumulator
-// residues (normalized by 2^20) and C_k the carries:
-//   C1 = X - (1 - z^-1) E1
-//   C2 = z^-1 E1 - (1 - z^-1) E2
-//   C3 = z^-1 E2 - (1 - z^-1) E3
-//   Y  = z^-2 C1 + z^-1 (1 - z^-1) C2 + (1 - z^-1)^2 C3 = z^-2 X - (1 - z^-1)^3 E3
-// so y in {-3 ... +4} and the running sum of (y - x) is -(e3[n] - 2 e3[n-1] + e3[n-2]),
-// the quantization phase that the pnc computes from e3_o (architecture, section 1; DR7).
-//
-// Outputs y_o, nint_o and e3_o are registered and aligned: y_o[n] = x[n - LAT_X] - D^3 e3_o[n]
-// (D the first difference, x counted in clock edges); d_o is the dither bit inside that x.
-// nint_o travels with it, so the modulus is nint_o + y_o.
-// The channel word (nint, frac) is held by the instantiating level (it enters the fdiv
-// domain through the handshake of chan_sync).
 module mash111 #(
   parameter int          W    = 20,
   parameter logic [16:0] SEED = 17'h1ACE5

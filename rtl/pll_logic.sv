@@ -1,15 +1,4 @@
 // Synthesizer logic
-//
-// The top of the logic (architecture, section 5). Reference domain (clk_ref_i): regs, seq,
-// band_search, cmp_cal, lms, lock_det, the reference side of chan_sync and the pnc's two
-// output registers. Fdiv domain (clk_fdiv_i = fdiv_raw): mash111, pnc, band_count and the
-// fdiv side of chan_sync. Crossings:
-//   channel word (integer mode, PNC on, dither, nint, frac) into fdiv: chan_sync's handshake
-//   band count out of fdiv: read after a synchronised stop (band_count)
-//   code and steer out of fdiv: on ref rising, then ref falling (pnc)
-//   comparator decision and PFD outputs: two-register synchronizers
-// Each domain has its own reset synchronizer; the pnc's reference-side data registers take
-// rst_ni directly.
 module pll_logic #(
   parameter int         P_LATENCY    = 0,
   parameter logic [2:0] ICP_RESET    = 3'd4,

@@ -1,39 +1,4 @@
 // Noise-cancellation path
-//
-// Phase from e3, requantizer, DAC code and steer, the modulus word P, and the crossing of
-// code and steer to the reference domain.
-//
-// Phi[n] = -(e3[n] - 2 e3[n-1] + e3[n-2]) / 2^20 in VCO periods, bounded in (-2, +2) with no
-// memory (architecture, section 1; design review, DR7). It is the running sum of
-// (y - alpha - d), the quantization part of divider edge n's timing error (Phi > 0: late).
-// Requantizer: w = 12 Phi (10 fractional bits), second-order error feedback
-//   u = w - 2 eps[n-1] + eps[n-2],  q = round(u),  eps = q - u,  q = w + (1 - z^-1)^2 eps,
-// so |q - w| <= 2 codes (plus 2^-10 from dropping the low bits of w); q clamps to -24 ... +24
-// (that keeps the bound, since |w| < 24). Code c = 32 + q in 8 ... 56, steer s = (Phi >= 0).
-//
-// Alignment: Phi takes PIPE = 3 fdiv cycles from e3_i to the code register. The modulus
-// word P = nint + y - 16 is delayed so that the code register holds Phi[m] P_LATENCY
-// cycles after the P register first holds y[m]:
-//   P_LATENCY = 0: the divider takes the P presented after fdiv_raw rising edge k for the
-//                  period from edge k to edge k+1;
-//   P_LATENCY = 1: ... for the period from edge k+1 to edge k+2 (one period later);
-//   P_LATENCY = 2: two periods later.
-// Either way the code register, updated on divider edge n-1, holds the Phi of edge n (made
-// by the moduli up to the period n-1 -> n): the code is ready a cycle early.
-//
-// Crossing (architecture, section 1; design review, DR12). fdiv_raw leads the retimed edge
-// by about 11.3 VCO periods (3.1 ns), so in lock its edges fall from 3.5 to 5.1 ns after ref
-// rising over Phi (+-0.54 ns), a +-20 % gain error (+-0.5 Tvco) and the corners; the rest of
-// the cycle, 5.1 ns to 3.5 ns of the next (6.7 ns wide), holds no fdiv_raw edge. The
-// code register of edge n-1 is captured on ref rising of cycle n-1, 1.6 ns after the latest
-// fdiv_raw edge and 3.5 ns before the earliest next one. A second register moves it to the
-// outputs on ref falling of cycle n-1: after the last pump pulse of cycle n-1 (2.3 ns),
-// 3.3 ns before the DAC window of cycle n opens, and held through it. No register samples
-// an fdiv-domain signal on ref falling. out_en_i (reference domain) holds the outputs at
-// code 32, steer 1 until the sequencer's settle timer has run: out of lock the crossing has
-// no margin.
-// The two reference-side registers carry data only (no state), so they take the chip's
-// reset directly: a release near a reference edge picks the reset value or the data.
 module pnc #(
   parameter int W         = 20,
   parameter int P_LATENCY = 0      // 0, 1 or 2 (see above); 3 or more does not elaborate

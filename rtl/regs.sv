@@ -1,22 +1,4 @@
 // Register block
-//
-// Eight-bit registers on a four-bit address, written on the reference clock when reg_we_i
-// is high; reg_rdata_o shows the addressed register at once (a read has no side effect).
-//   0x0 ctrl     rw  0x04  [0] preset  [1] lms_run (preset: LMS in the slow gear)  [2] dither
-//                          [3] pnc_off  [4] lms_freeze
-//   0x1 nint     rw  0x18  [4:0] integer part of N (24 or 25), written to a shadow
-//   0x2 frac0    rw  0x00  frac[7:0], shadow
-//   0x3 frac1    rw  0x00  frac[15:8], shadow
-//   0x4 frac2    rw  0x00  [3:0] frac[19:16], shadow
-//   0x5 commit   w         any write: nint and frac from the shadows at once, and the
-//                          sequencer restarts at the band search; reads 0
-//   0x6 status   r         [0] lock  [1] band search done  [2] fail  [3] calibrated
-//                          [7:4] sequencer state
-//   0x7 band     rw  0x08  [3:0] preset band; reads the band in use
-//   0x8 trim     rw  0x2a  [6:0] preset trim and the LMS's starting trim; reads the trim in use
-//   0x9 icp      rw  0x04  [2:0] pump current code (one reset code, used at every corner)
-//   0xa cmp      rw  0x10  [4:0] preset comparator offset code; reads the code in use
-//   0xb-0xf      r   0x00
 module regs #(
   parameter logic [2:0] ICP_RESET  = 3'd4,
   parameter logic [6:0] TRIM_RESET = 7'd42     // 0.5 + 1.5 t / 127 = 1.0

@@ -1,17 +1,4 @@
 // Start-up sequencer
-//
-// From reset: bias on and 1 µs for it to settle, the band search with the tune lines at vmid
-// and the divider on the integer modulus, the loop closed on the fractional channel and a
-// settle timer, then PNC on, the comparator's offset trim with vta and vtb shorted, the
-// LMS's fast gear until it has converged, and its slow gear for good (architecture,
-// section 5). PNC waits for the settle timer, never for the lock detector (design review,
-// DR2): its crossing to the reference domain holds its margins only in lock.
-// A commit write restarts at the band search (second review, case 3); the LMS goes on from
-// its trim, in the fast gear again.
-// Preset (ctrl.preset): band, trim and comparator code come from their registers, the loop
-// is closed with PNC on and the LMS frozen (or in the slow gear with ctrl.lms_run). The
-// closed-loop outputs follow the preset bit at once, so a block that starts in preset never
-// passes through the band search's settings.
 module seq #(
   parameter int BIAS_CYCLES   = 150,    // 1 µs
   parameter int SETTLE_CYCLES = 300,    // 2 µs of closed loop before PNC

@@ -1,8 +1,4 @@
 // Two-register synchronizer
-//
-// One bit into the clock domain of clk_i. The first register may go metastable; the second
-// gives it a whole cycle to settle. With d_i tied high and rst_ni the chip's reset, it is a
-// reset synchronizer: asserted at once, released on the second clock edge.
 module sync2 #(
   parameter logic RESET_VALUE = 1'b0
 ) (

@@ -1,25 +1,4 @@
-* divider -- modulus 16 + P (P = p3..p0, 16-31; the loop uses 21-29) on four 2/3 cells,
-* retimed in two steps. Chain: stage 1 (fastest) is clocked by the VCO buffer, each cell's
-* output o clocks the next, each cell's mo is the previous cell's mi, stage 4's mi is held high.
-* Stages 1 and 2 are CML (div23_cml), stages 3 and 4 static CMOS (div23_cmos, clocked at fvco/4 and
-* below). Cell logic (flip-flops on the cell's clock rising): o' = NOR(o,sw), mo' = NOR(o,sw,not mi),
-* sw' = mo AND p. Each stage loads its p once a cycle, at the VCO edge 12 (p3: stage 4 samples it
-* on o3 falling, 4 periods after o3 rises at edge 8, and uses it on o3 rising at edge 16 as
-* before), 12 (p2), 14 (p1) and 15 (p0) periods after the VCO edge that launches fdiv_raw rising
-* (plus swallows already made in that cycle); the swallows all fall after VCO edge 14, so the
-* first 14 periods of every cycle are a plain count: stage 2's output rises 4, 8 and 12 VCO periods after the launching edge.
-* P timing rule: a P presented after fdiv_raw rising edge k (0.5-1.5 ns later, the logic's window)
-* sets the length of the period from edge k to edge k+1.
-* Retiming: fdiv_raw (stage 4, CMOS: a long, corner-dependent delay) is not sampled. Stage 2's mo
-* rises once a cycle, 12 VCO periods after the VCO edge that launches fdiv_raw rising, for every
-* P (the swallows all come later in the cycle); the retimer samples it on the VCO clock. So fdiv
-* rises a fixed 12 + 1.5 VCO periods (+ the retimer and cml2cmos delay) after the launching
-* edge, between fdiv_raw edges k and k+1: fdiv edge k ends the period that fdiv_raw edge k starts
-* plus 12 Tvco, and the retimed period k equals fdiv_raw's period k.
-* Tail currents: the CML stages are one schematic sized as a unit (100 uA a latch, 0.6 mA);
-* stage 1 is three units in parallel (every pin shared), stage 2 one. ib_s1, ib_s2 and ib_s3 are
-* joined here, so the 150 uA divides over the four units' reference diodes: 37.5 uA a unit. (An
-* instance m = 3 does not do it: ngspice passes m to the transistors, not to the resistors.)
+* Programmable divider
 .subckt divider vdd vss ckp ckn p3 p2 p1 p0 fdiv fdiv_raw ib_s1 ib_s2 ib_s3 ib_c2c ib_rt ib_c2c2
 * the three stage references joined: one 37.5 uA/unit bias for the four CML units (see above)
 Vj2 ib_s2 ib_s1 0

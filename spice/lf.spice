@@ -1,14 +1,4 @@
 * Split loop filter
-* Two lf_half, the DM leak between them, the force-to-vmid switches; vdd (the last port) feeds the
-* force switches' inverter.
-* CM (both halves in parallel): R 4.7k, C1 66 pF, C2 2.6 pF of its own plus the varactors' tune-line
-* capacitance beyond R3/2 (about 1.4 pF at tt), third pole about 45 MHz.
-* DM: the leak Rl between the two halves' C1/2 top plates (lf_half port c1). DM half circuit at a
-* C1 plate: Rl/2 to the virtual ground, C1/2 in parallel with (2R + C2/2 + C3/2); its slow pole is
-*   tau_dm = (Rl/2)*(C1/2 + C2/2 + C3/2) = 5.70k*35.0p = 0.20 us      (the plan's value)
-* A leak between the pump nodes instead would add 2R*C1/2 = 0.31 us (0.51 us in all: the first cut).
-* Rl/2 = 5.70k also sets the DM gain: the mean DM current I_dm gives vta - vtb = I_dm * Rl
-* (0.57 mV per 1 % gain error).
 .subckt lf outa outb vta vtb force vmid vss vdd
 * half A: pump node outa, varactor A on vta
 Xa outa vta vss c1a lf_half

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {cmp: complementary preamp (rail-to-rail: inp/inn sit anywhere in 0.30 V .. vdd-0.35 V) + StrongARM + inverters and a NOR SR latch.} -600 -700 0 0 0.25 0.25 {}
-T {Offset: sigma 2.0 mV measured (24 samples, mismatch libraries, 0.30 V to vdd-0.35 V); kickback 1 fC a side, 0.1 fC DM (cmp bench).} -600 -640 0 0 0.25 0.25 {}
+T {Offset: sigma 2.0 mV measured untrimmed (24 samples, mismatch libraries, 0.30 V to vdd-0.35 V); kickback 1 fC a side, 0.1 fC DM (cmp bench). After the sequencer's search at the lock common mode the offset left is one-sided, 0 to one step (cmp trim bench).} -600 -640 0 0 0.25 0.25 {}
 T {q = 1 when inp > inn, sampled on clk rise, held through reset. About 53 uA at tt (preamp and its self-bias; the latch draws only on edges).} -600 -670 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 -500 0 0 {name=MB1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -520 -500 0 0 {name=l1 lab=pb}
@@ -184,3 +184,119 @@ C {ipin.sym} -700 -560 0 0 {name=p3 lab=inp}
 C {ipin.sym} -700 -540 0 0 {name=p4 lab=inn}
 C {ipin.sym} -700 -520 0 0 {name=p5 lab=clk}
 C {opin.sym} -700 -500 0 0 {name=p6 lab=q}
+T {Offset trim o[4:0] (code 16 = none): bit i steers 2^i units u out of the fold diode a1 when set, out of a2 when clear; one fixed unit on a2. MM1/MM2 copy that onto op/on, so I(op) - I(on) falls by 2(c - 16)u and the code adds (c - 16) x 0.47 mV to inp - inn at tt (0.55 slow, 0.41 fast: the units come from the preamp's bias, so the step follows its Id/gm).} -600 -610 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 300 0 0 {name=MTB1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -520 300 0 0 {name=l113 lab=pb}
+C {lab_pin.sym} -480 300 0 0 {name=l114 lab=vdd}
+C {lab_pin.sym} -480 270 0 0 {name=l115 lab=vdd}
+C {lab_pin.sym} -480 330 0 0 {name=l116 lab=nt}
+T {MTB1 w=1u l=4u: 1/8 of MB1's 5 uA (0.63 uA) feeds the trim diode; 4 um2 for match} -460 280 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 450 0 0 {name=MTB2 l=4u w=1u ng=1 m=21 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -520 450 0 0 {name=l117 lab=nt}
+C {lab_pin.sym} -480 450 0 0 {name=l118 lab=vss}
+C {lab_pin.sym} -480 420 0 0 {name=l119 lab=nt}
+C {lab_pin.sym} -480 480 0 0 {name=l120 lab=vss}
+T {MTB2 m=21: trim diode of 21 units, so one unit u = 0.03 uA and one code (2u moved between the fold diodes) is 0.47 mV at the input at tt and 0.55 mV at slow, where 3 sigma of a half-step residual stays within 0.5 mV; 16 units gave 0.69 mV} -460 430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 450 0 0 {name=MUH l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -320 450 0 0 {name=l121 lab=nt}
+C {lab_pin.sym} -280 450 0 0 {name=l122 lab=vss}
+C {lab_pin.sym} -280 420 0 0 {name=l123 lab=a2}
+C {lab_pin.sym} -280 480 0 0 {name=l124 lab=vss}
+T {MUH m=1: the fixed unit on a2 that makes code 16 zero} -260 430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 450 0 0 {name=MU0 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -120 450 0 0 {name=l125 lab=nt}
+C {lab_pin.sym} -80 450 0 0 {name=l126 lab=vss}
+C {lab_pin.sym} -80 420 0 0 {name=l127 lab=k0}
+C {lab_pin.sym} -80 480 0 0 {name=l128 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 450 0 0 {name=MU1 l=4u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 450 0 0 {name=l129 lab=nt}
+C {lab_pin.sym} 120 450 0 0 {name=l130 lab=vss}
+C {lab_pin.sym} 120 420 0 0 {name=l131 lab=k1}
+C {lab_pin.sym} 120 480 0 0 {name=l132 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 450 0 0 {name=MU2 l=4u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 450 0 0 {name=l133 lab=nt}
+C {lab_pin.sym} 320 450 0 0 {name=l134 lab=vss}
+C {lab_pin.sym} 320 420 0 0 {name=l135 lab=k2}
+C {lab_pin.sym} 320 480 0 0 {name=l136 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 450 0 0 {name=MU3 l=4u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 450 0 0 {name=l137 lab=nt}
+C {lab_pin.sym} 520 450 0 0 {name=l138 lab=vss}
+C {lab_pin.sym} 520 420 0 0 {name=l139 lab=k3}
+C {lab_pin.sym} 520 480 0 0 {name=l140 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 450 0 0 {name=MU4 l=4u w=1u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 450 0 0 {name=l141 lab=nt}
+C {lab_pin.sym} 720 450 0 0 {name=l142 lab=vss}
+C {lab_pin.sym} 720 420 0 0 {name=l143 lab=k4}
+C {lab_pin.sym} 720 480 0 0 {name=l144 lab=vss}
+T {MU0, MU1, MU2, MU3, MU4 (m = 1, 2, 4, 8, 16): binary units copied from MTB2, so the code is monotonic by construction (a unit's 4 um2 keeps its current within a few %)} -120 500 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 600 0 0 {name=MSS0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -120 600 0 0 {name=l145 lab=o0}
+C {lab_pin.sym} -80 600 0 0 {name=l146 lab=vss}
+C {lab_pin.sym} -80 570 0 0 {name=l147 lab=a1}
+C {lab_pin.sym} -80 630 0 0 {name=l148 lab=k0}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 700 0 0 {name=MSC0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -120 700 0 0 {name=l149 lab=ob0}
+C {lab_pin.sym} -80 700 0 0 {name=l150 lab=vss}
+C {lab_pin.sym} -80 670 0 0 {name=l151 lab=a2}
+C {lab_pin.sym} -80 730 0 0 {name=l152 lab=k0}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -100 800 0 0 {name=XT0 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -140 800 0 0 {name=l153 lab=o0}
+C {lab_pin.sym} -60 800 0 0 {name=l154 lab=ob0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 600 0 0 {name=MSS1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 600 0 0 {name=l155 lab=o1}
+C {lab_pin.sym} 120 600 0 0 {name=l156 lab=vss}
+C {lab_pin.sym} 120 570 0 0 {name=l157 lab=a1}
+C {lab_pin.sym} 120 630 0 0 {name=l158 lab=k1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 700 0 0 {name=MSC1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 700 0 0 {name=l159 lab=ob1}
+C {lab_pin.sym} 120 700 0 0 {name=l160 lab=vss}
+C {lab_pin.sym} 120 670 0 0 {name=l161 lab=a2}
+C {lab_pin.sym} 120 730 0 0 {name=l162 lab=k1}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 100 800 0 0 {name=XT1 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 60 800 0 0 {name=l163 lab=o1}
+C {lab_pin.sym} 140 800 0 0 {name=l164 lab=ob1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=MSS2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 600 0 0 {name=l165 lab=o2}
+C {lab_pin.sym} 320 600 0 0 {name=l166 lab=vss}
+C {lab_pin.sym} 320 570 0 0 {name=l167 lab=a1}
+C {lab_pin.sym} 320 630 0 0 {name=l168 lab=k2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 700 0 0 {name=MSC2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 700 0 0 {name=l169 lab=ob2}
+C {lab_pin.sym} 320 700 0 0 {name=l170 lab=vss}
+C {lab_pin.sym} 320 670 0 0 {name=l171 lab=a2}
+C {lab_pin.sym} 320 730 0 0 {name=l172 lab=k2}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 300 800 0 0 {name=XT2 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 260 800 0 0 {name=l173 lab=o2}
+C {lab_pin.sym} 340 800 0 0 {name=l174 lab=ob2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=MSS3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 600 0 0 {name=l175 lab=o3}
+C {lab_pin.sym} 520 600 0 0 {name=l176 lab=vss}
+C {lab_pin.sym} 520 570 0 0 {name=l177 lab=a1}
+C {lab_pin.sym} 520 630 0 0 {name=l178 lab=k3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 700 0 0 {name=MSC3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 700 0 0 {name=l179 lab=ob3}
+C {lab_pin.sym} 520 700 0 0 {name=l180 lab=vss}
+C {lab_pin.sym} 520 670 0 0 {name=l181 lab=a2}
+C {lab_pin.sym} 520 730 0 0 {name=l182 lab=k3}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 500 800 0 0 {name=XT3 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 460 800 0 0 {name=l183 lab=o3}
+C {lab_pin.sym} 540 800 0 0 {name=l184 lab=ob3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 600 0 0 {name=MSS4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 600 0 0 {name=l185 lab=o4}
+C {lab_pin.sym} 720 600 0 0 {name=l186 lab=vss}
+C {lab_pin.sym} 720 570 0 0 {name=l187 lab=a1}
+C {lab_pin.sym} 720 630 0 0 {name=l188 lab=k4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 700 0 0 {name=MSC4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 700 0 0 {name=l189 lab=ob4}
+C {lab_pin.sym} 720 700 0 0 {name=l190 lab=vss}
+C {lab_pin.sym} 720 670 0 0 {name=l191 lab=a2}
+C {lab_pin.sym} 720 730 0 0 {name=l192 lab=k4}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 700 800 0 0 {name=XT4 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 660 800 0 0 {name=l193 lab=o4}
+C {lab_pin.sym} 740 800 0 0 {name=l194 lab=ob4}
+T {MSS0, MSS1, MSS2, MSS3, MSS4 (set) and MSC0, MSC1, MSC2, MSC3, MSC4 (clear): minimum steering switches, in triode at the 0.4 V fold diodes (0.03-0.4 uA through them). The units sink from a1/a2, not from op/on: there the latch's kick pulled op below the switches' cascode level and their nodes' recharge left 2 mV of memory (comparator stuck). XT0, XT1, XT2, XT3, XT4: kit inverters make the clear-bit gates} -120 850 0 0 0.15 0.15 {}
+C {ipin.sym} -700 -480 0 0 {name=p7 lab=o4}
+C {ipin.sym} -700 -460 0 0 {name=p8 lab=o3}
+C {ipin.sym} -700 -440 0 0 {name=p9 lab=o2}
+C {ipin.sym} -700 -420 0 0 {name=p10 lab=o1}
+C {ipin.sym} -700 -400 0 0 {name=p11 lab=o0}

@@ -1,10 +1,4 @@
 * Bias bench
-* beta multiplier, start-up from pd falling (X1) and from vdd ramping (X2).
-* Loads: each ibK into a diode-connected NMOS (2u/0.26u, about 0.55 V, as the blocks end it), ibp0 from
-* a diode-connected PMOS to vdd. Figures: ib_ua at every output, ib_min_ua/ib_max_ua, ibp0_ua,
-* i_core_ma (bias vdd pin minus the 12 sourced outputs), i_pd_ua (vdd pin while pd = 1), startup_ok.
-* Design notes (failure: cause -> fix):
-*  ib 42 uA at tt with R = 11 um: the first estimate of uCox was high -> R = 9.8 um (I ~ 1/R^2).
 .include header.spice
 .include cells.spice
 Vdd vdd 0 {vdd}

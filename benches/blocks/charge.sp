@@ -1,4 +1,5 @@
-* charge.sp -- the pump bench's core: cp + six dac_bit (m = 1..32) + dac_trim + dacwin.
+* Pump and DAC charge bench
+* cp + six dac_bit (m = 1..32) + dac_trim + dacwin.
 * Ideal ref/up/dn pulses; each output into a source at vt through a series resistor (1 mOhm:
 * stiff node; 9.4 kOhm: the filter's series branch) with the 1.7 pF pump-node shunt.
 * Charge per pulse Q = integral of the source current + 1.7 pF times the node's change.
@@ -96,9 +97,9 @@ foreach ks 1 2 3
   echo "icp_ua_$tag = $&icp"
   echo "icp_mid_ua_$tag = $&icpm"
   meas tran vps find v(xcp.ps) at=2.7e-9
-  meas tran vpc find v(xcp.pc) at=2.7e-9
+  meas tran vpc find v(xcp.pcd) at=2.7e-9
   echo "cp_ps_v_$tag = $&vps"
-  echo "cp_pc_v_$tag = $&vpc"
+  echo "cp_pcd_v_$tag = $&vpc"
   alter @vup[pulse] = [ 0 $vddv 20e-9 20e-12 20e-12 2e-9 40e-9 ]
   alter @vupb[pulse] = [ $vddv 0 20e-9 20e-12 20e-12 2e-9 40e-9 ]
   alter @vdn[pulse] = [ 0 $vddv 1e-9 20e-12 20e-12 2e-9 40e-9 ]
@@ -115,9 +116,9 @@ foreach ks 1 2 3
   echo "idn_ua_$tag = $&idn"
   echo "idn_mid_ua_$tag = $&idnm"
   meas tran vns find v(xcp.ns) at=2.7e-9
-  meas tran vnc find v(xcp.nc) at=2.7e-9
+  meas tran vnc find v(xcp.ncd) at=2.7e-9
   echo "cp_ns_v_$tag = $&vns"
-  echo "cp_nc_v_$tag = $&vnc"
+  echo "cp_ncd_v_$tag = $&vnc"
   echo "updn_mismatch_pct_$tag = $&mmp"
   alter @vdn[pulse] = [ 0 $vddv 20e-9 20e-12 20e-12 2e-9 40e-9 ]
   alter @vdnb[pulse] = [ $vddv 0 20e-9 20e-12 20e-12 2e-9 40e-9 ]

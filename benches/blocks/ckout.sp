@@ -1,18 +1,4 @@
 * ckout block bench: tank -> vcobuf -> ckout -> ADC clock tree (250 fF) at 3.78 GHz (the band's top).
-* vcobuf carries the pll's loads (spice/vcodiv.spice): the divider (modulus 24) and 30 fF of wire a
-* side; tank amplitude 0.42 V a side (the oscillator's 1.7 V peak-to-peak differential).
-* Figures over cycles 20-28: duty_min_pct, duty_max_pct, rise_ps and fall_ps (20-80 %, the slowest),
-* i_ma (ckout vdd pin only), delay_ps (tank crossing to ck at vdd/2).
-* Design notes (failure: cause -> fix):
-*  duty 44 % from a single AC-coupled inverter chain on ip: the CML output is not symmetric about its
-*    mean (55.6 % high) and a self-biased inverter has gain of only about 1.3 at 3.7 GHz -> resistor
-*    preamp (differential crossing) ahead of the self-biased inverter.
-*  cross-coupled inverters between the ip and in chains latched: the coupled nodes did not swing to
-*    the rails -> dropped.
-*  summing an ip path and an in path (transfer gate for the missing inversion) failed at slow: the
-*    transfer gate attenuates at mid-rail and the in path drifted off its trip point -> single path.
-*  edges 50 ps and dead chain at slow: taper too steep (fan-out 3.6 onto the driver) -> gentle taper
-*    1, 1.5, 2, 2.3, 2.6 and a 38u/84u driver.
 .include header.spice
 .include cells.spice
 .param fo=3.78e9 amp=0.42 vcm={vdd/2}

@@ -2,13 +2,22 @@
 * vdd-0.35 V); offset from a slow differential ramp (0.2 mV a sample); kickback charge into
 * each input at the clock edges; supply current. With the kit's nominal models the offset is the
 * systematic one; with the mismatch libraries (bench::prepare RUNDIR tt 1) every instance is one
-* sample: 24 instances of the ramp test (8 at each common mode) gave sigma 2.0 mV.
+* sample: 24 instances of the ramp test (8 at each common mode) gave sigma 2.0 mV. Every instance
+* holds trim code 16 (no trim); the trim itself is benched in cmp_trim.sp.
 .include header.spice
 .include cells.spice
 .param tck=6.6667n
 .param vmidv={vdd/2-0.025}
 Vdd vdd 0 {vdd}
 Vdd2 vdd2 0 {vdd}
+* trim code 16 from the logic through kit buffers
+Vl4 l4 0 {vdd}
+Vl0 l0 0 0
+Xb4 o4 l4 vdd 0 sg13g2_buf_1
+Xb3 o3 l0 vdd 0 sg13g2_buf_1
+Xb2 o2 l0 vdd 0 sg13g2_buf_1
+Xb1 o1 l0 vdd 0 sg13g2_buf_1
+Xb0 o0 l0 vdd 0 sg13g2_buf_1
 * clk = not ref: rises at 3.333 ns + k*tck (ref falls there)
 Vck clk 0 pulse(0 {vdd} 3.3333n 30p 30p 3.3033n 6.6667n)
 * toggling input: +0.5 mV for even samples, -0.5 mV for odd, changed while clk is low
@@ -23,21 +32,21 @@ Vc3 c3 0 {vdd-0.35}
 
 * 1..3: toggle test at each CM (inp = cm + vd, inn = cm)
 E1 p1 c1 vd 0 1
-X1 vdd 0 p1 c1 clk q1 cmp
+X1 vdd 0 p1 c1 clk q1 o4 o3 o2 o1 o0 cmp
 * the vmid instance on its own supply (current) and its own input sources (kickback)
 E2 p2x c2 vd 0 1
 Vkp p2x p2 0
 Vkn c2 n2 0
-X2 vdd2 0 p2 n2 clk q2 cmp
+X2 vdd2 0 p2 n2 clk q2 o4 o3 o2 o1 o0 cmp
 E3 p3 c3 vd 0 1
-X3 vdd 0 p3 c3 clk q3 cmp
+X3 vdd 0 p3 c3 clk q3 o4 o3 o2 o1 o0 cmp
 * 4..6: offset ramps at each CM
 E4 p4 c1 vr 0 1
-X4 vdd 0 p4 c1 clk q4 cmp
+X4 vdd 0 p4 c1 clk q4 o4 o3 o2 o1 o0 cmp
 E5 p5 c2 vr 0 1
-X5 vdd 0 p5 c2 clk q5 cmp
+X5 vdd 0 p5 c2 clk q5 o4 o3 o2 o1 o0 cmp
 E6 p6 c3 vr 0 1
-X6 vdd 0 p6 c3 clk q6 cmp
+X6 vdd 0 p6 c3 clk q6 o4 o3 o2 o1 o0 cmp
 
 .control
 tran 20p 520n

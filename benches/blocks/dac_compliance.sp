@@ -1,4 +1,5 @@
-* dac_compliance.sp -- DR5: the DAC sink's current against its output voltage (DC).
+* DAC compliance bench
+* Design review DR5: the DAC sink's current against its output voltage (DC).
 * dac_trim at t = 42 and one dac_bit of weight 32 held on (d = win = sa = 1) into a source vo.
 * Prints the current at vo = 0.15 (vt - 0.15 at the bottom of the tune range), 0.30, 0.45,
 * vmid 0.575, vdd - 0.35, each relative to vmid, and the unit current there.

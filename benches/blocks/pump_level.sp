@@ -1,10 +1,4 @@
 * Pump level bench
-* cp + dac (6 bits, trim at unity) + dacwin + lf + cmp with the locked timing.
-* ref 150 MHz; per cycle n: UP from ref rise for Tw + phi[n]*Tvco (Tw 0.72 ns, Tvco 271 ps) plus
-* the PFD reset overlap (UP and DN both high for the last 150 ps); code = 32 + round(12 phi),
-* steer = (phi >= 0), both changed on the ref fall before. phi is a MASH 1-1-1 at N = 24.6173.
-* The pump and the DAC charge cancel in each cycle when the DAC gain is right, so the common mode
-* stays steady; its drift over 50 cycles is the charge imbalance. Prints the CM ripple and the DM.
 .include header.spice
 .include cells.spice
 .param tck=6.6667n

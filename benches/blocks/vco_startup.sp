@@ -1,9 +1,4 @@
 * Oscillator start-up margin
-* Small-signal, at the operating point (the vco bench runs the same in every band, at Q 10 and Q 8).
-* 1 A differential AC into tp/tn: Y = 1/v(tp,tn) = G_tank + G_gds - G_neg + jB.
-* G_neg = (gm_n + gm_p)/2 of the cross-coupled pairs (from the op point); the margin is
-* G_neg / (Re Y + G_neg) at the zero of Im Y, worst case: lowest band (B = 15), vt = 0.30 V.
-* Tank load of the CML buffer until it exists: Cwire_buf 15 fF a side.
 .include header.spice
 .include cells.spice
 .param cwbuf=15f

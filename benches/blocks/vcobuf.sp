@@ -1,14 +1,4 @@
 * vcobuf block bench: tank-driven CML buffer with the pll's loads.
-* Loads as in spice/vcodiv.spice: the divider (stage-1 units, retimer, its wires; modulus 24), ckout
-* into the ADC tree (250 fF), 30 fF of wire a side. Tank amplitude 0.42 V a side (the oscillator's
-* 1.7 V peak-to-peak differential), 3.78 GHz (the band's top).
-* Figures: cin_ff and rin_kohm (large-signal, per side, at the tank amplitude amp: the load the tank
-* sees), cin_ss_ff and rin_ss_kohm (small signal at the crossing, per side), swing_v (single-ended, op), i_ma (vdd pin), delay_ps (tank crossing to output crossing).
-* Design notes (failure: cause -> fix):
-*  tail current 0.5 mA of 1.2 mA with the tank DC-coupled to the pair: tank common mode vdd/2 leaves
-*    the tail 40 mV -> AC coupling (cmim) and gate bias vb = 3/4 vdd from an rppd divider.
-*  swing 0.54 V at 0.6 V tank amplitude: tail node capacitance charges at the peaks -> accepted
-*    (every CML input takes a full CMOS pair); the 55 fF coupling cap keeps the gates below 1.4 V.
 .include header.spice
 .include cells.spice
 .param fo=3.78e9 amp=0.42 vcm={vdd/2}

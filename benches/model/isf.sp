@@ -1,7 +1,4 @@
 * Model bench: oscillator impulse sensitivity
-* Two equal oscillators (core, varactors, bank, coil, real buffer and its loads) side by side in
-* one transient: b gets small differential charge kicks, a runs clean; b's phase against a's
-* after each kick gives the ISF at the kick's phase. benches/model.tcl fills the kicks.
 .include header.spice
 .include cells.spice
 

@@ -1,8 +1,4 @@
 * Model bench: noise sources
-* .noise at bias points: the oscillator with its tank held at points of its cycle (coil out,
-* its loss added by the bench), the pump's UP branch on, the DAC at code 32 with the window open.
-* Each output is a held node's current as a voltage (H sources, 1 V per A).
-* benches/model.tcl fills the control block.
 .include header.spice
 .include cells.spice
 

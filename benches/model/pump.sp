@@ -1,10 +1,4 @@
 * Model bench: pump and DAC charge
-* Two equal pump levels (cp, six DAC bits, trim, window, split filter, comparator), each with its
-* real filter: a runs the UP and DN pulses alone, b the same pulses with the DAC code. Both run in
-* one transient, on the same time steps, so b's charge less a's is the DAC's charge, with the pump
-* node dipping as in the loop and the integration error of the pulses cancelled.
-* The charge probes v.xa.vqa and v.xb.vqa count what reaches half A.
-* benches/model.tcl fills the control block: one group a charge (alter codes, pulses, tune, tran).
 .include header.spice
 .include cells.spice
 

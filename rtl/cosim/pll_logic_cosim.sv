@@ -1,33 +1,4 @@
 // Co-simulation wrapper of the logic
-//
-// pll_logic in preset mode for the analog loop in ngspice's d_cosim; not for synthesis.
-// Icarus: iverilog -g2012 -o pll_logic_cosim.vvp rtl/cosim/pll_logic_cosim.sv rtl/*.sv, then
-// in the deck
-//   .model logic d_cosim simulation="ivlng" delay=10e-12 sim_args=["pll_logic_cosim.vvp" "+N=24.6173"]
-//   alogic [rst_n ref fdiv_raw warm] [steer c5 c4 c3 c2 c1 c0 p3 p2 p1 p0] logic
-// One input vector and one output vector (Verilator reorders ports; ivlng maps a vector's
-// most significant bit to the first node of the bracket).
-//   din  = {rst_n, ref, fdiv_raw, warm}   warm: extra fdiv clock pulses from the deck after the
-//          reset, so that the fdiv domain's reset synchronizer, the channel word, the MASH and
-//          the PNC are past their pipeline's start when the divider's first edge comes
-//   dout = {steer, c[5:0], p[3:0]}
-// Run-time settings (sim_args after the .vvp file, as vvp plusargs):
-//   +N=24.6173            channel as a number (nint = 24 or 25, frac = round((N - nint) 2^20))
-//   +nint=24 +frac=647286 channel as the register words (override +N)
-//   +pnc_en=1             0: c = 32 and steer = 1 every cycle (ctrl.pnc_off)
-//   +dither=1             0: no LSB dither
-//   +band=8 +trim=42 +cmp_trim=16   preset band, DAC trim and comparator code
-//   +lms=0                1: the LMS runs in the slow gear from the preset trim (ctrl.lms_run)
-// Compile time: -Ppll_logic_cosim.P_LATENCY=0|1|2 (see pnc); the other parameters give the
-// defaults (Verilator: the only way, -GNINT=... to vlnggen).
-//
-// Preset: the register file holds these settings from the reset on, as if written before it
-// was released: they are forced while the reference domain is in reset and released when
-// its reset synchronizer lets go (a released register keeps its value). The reference side
-// of the channel-word handshake is preset the same way, so the fdiv domain runs the channel
-// from its first clock after the reset, before any reference edge (the loop bench starts
-// the reference after the divider's first edges). No timed events: everything follows the
-// deck's edges.
 `timescale 1ps/1ps
 module pll_logic_cosim #(
   parameter int P_LATENCY = 0,

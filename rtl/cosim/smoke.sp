@@ -1,10 +1,4 @@
 * Co-simulation smoke deck
-* pll_logic_cosim in ngspice's d_cosim (Icarus, ivlng): do the outputs move?
-* Plain ngspice, no kit. Run from the folder that holds pll_logic_cosim.vvp:
-*   iverilog -g2012 -o pll_logic_cosim.vvp rtl/cosim/pll_logic_cosim.sv rtl/*.sv
-*   ngspice -b smoke.sp          (.spiceinit there: set num_threads=1)
-* fdiv_raw: a 150.6 MHz pulse (a free-running divider near lock), ref: 150 MHz, rst_n
-* released at 20 ns. 2 us: about 300 fdiv cycles.
 
 .param vdd=1.2 tref=6.6667n tdiv=6.64n
 

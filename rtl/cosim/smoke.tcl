@@ -1,7 +1,4 @@
 # Co-simulation smoke test
-# Compiles pll_logic_cosim (with every rtl/*.sv) for ivlng and runs rtl/cosim/smoke.sp in ngspice.
-#   tclsh rtl/cosim/smoke.tcl [RUN_FOLDER]     (default build/runs/rtl/smoke)
-# Prints "PASS cosim_smoke: ..." or "FAIL cosim_smoke: ..."; exit 1 on failure.
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set run  [file normalize [expr {$argc > 0 ? [lindex $argv 0] : [file join $root build runs rtl smoke]}]]
 file mkdir $run

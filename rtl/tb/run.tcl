@@ -1,14 +1,4 @@
 # Logic bench
-#   tclsh rtl/tb/run.tcl [RUN_FOLDER]        (from the repository root; default build/runs/rtl)
-# Lints every module (Verilator -Wall), synthesises every module (Yosys read_slang + synth,
-# no latches) and maps pll_logic onto sg13g2_stdcell for its cell count, runs the Icarus
-# benches (tb_mash_pnc, the tb_edge sweep, the tb_logic scenarios) and the d_cosim smoke
-# deck (rtl/cosim/smoke.tcl), counts the PASS/FAIL lines, and ends with
-#   failures = N
-#   K passed, N failed
-# exit status 1 when N > 0. A tool that is missing, a build that fails, or a simulation that
-# ends without its "tb done" line counts as a failure. tb_mash_pnc (about 80 s) runs beside
-# the rest, one core each.
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set run  [expr {$argc > 0 ? [lindex $argv 0] : [file join $root build runs rtl]}]

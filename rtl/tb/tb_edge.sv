@@ -1,27 +1,4 @@
 // Divider and crossing bench
-//
-// mash111 + pnc clocked by a behavioural divider that counts VCO cycles, with the divider
-// bench's measured delays: fdiv_raw leads the retimed edge fdiv by LEAD VCO periods (11.335 at
-// tt, 10.953 at slow, 11.870 at fast; 13.5 periods from the launching VCO edge less
-// fdiv_raw's own 0.44 to 0.69 ns) and P reaches the divider 0.60 ns after fdiv_raw. The
-// 150 MHz reference sits on the ideal N Tvco grid, in lock: fdiv rises L = 2.667 g VCO
-// periods after ref rising plus the edge's quantization phase, g the DAC gain (a +-20 %
-// gain error moves it by +-0.53 periods). So fdiv_raw edge n falls at
-//   ref_rise[n] + (L - LEAD + Phi[n]) Tvco.
-// Checks, on every reference cycle:
-//   code_of_edge  the code and steer that the DAC window of cycle n sees come from the
-//                 moduli that made edge n: c - 32 - 12 e within the requantizer's +-2 (+0.02)
-//                 of one fitted constant (the lock point), e the measured edge error in VCO
-//                 periods; steer = sign of the measured Phi; both known and steady through the
-//                 window (ref rising to + 0.72 ns)
-//   xing_margin   the fdiv domain's code register reads unknown (X) from 1 ns before to 1 ns
-//                 after every fdiv_raw edge; a reference register that samples it there
-//                 passes the X on and the code check fails. Also printed: the distance from
-//                 each ref rising edge (the capture) to the fdiv_raw edges on both sides
-//   code_timing   code and steer change only from 2.3 ns after ref rising (the last pump
-//                 pulse has ended) to 1 ns before the next ref rising
-//   code_range    c in 8 ... 56
-// Plusargs: +gain=1.0 +lead=11.335 +nint=24 +frac=647286 +nedge=10000
 `timescale 1ps/1fs
 module tb_edge;
   parameter int  P_LATENCY = 0;

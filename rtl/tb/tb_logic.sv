@@ -1,16 +1,4 @@
 // Logic bench
-//
-// pll_logic in a behavioural loop: an oscillator whose frequency comes from a table of band
-// centres while the tune lines are forced to vmid, and sits on N f_ref once the loop is
-// closed (the bench then places its phase in lock, the retimed edge L = 2.667 g VCO periods
-// after ref rising, as the loop would); a divider that counts VCO cycles on 16 + P, P 0.60 ns
-// late; the retimed edge LEAD VCO periods after fdiv_raw; a PFD (UP from ref rising, DN from
-// the retimed edge, both reset 0.47 ns after the later); a comparator on a differential
-// voltage that settles in 30 reference cycles to 1.4 mV per 1 % of DAC gain error (with PNC
-// on), plus its offset, its trim (0.4 mV a code, code 16 none) and 0.3 mV rms of noise.
-// One scenario a run (+scen=...): sequence, strong, preset, lms_fail, cmp_fail.
-// Every scenario also checks, on every reference edge after the reset, that no output is
-// unknown, and that icp_o keeps its reset code.
 `timescale 1ps/1fs
 module tb_logic;
   localparam real TREF   = 1.0e6 / 150.0;   // ps

@@ -1,11 +1,4 @@
 // Modulator and cancellation bench
-//
-// mash111 + pnc on a plain fdiv clock (no VCO). Checks: (1) mean modulus, (2) over 10^6
-// cycles and a channel change the phase that the moduli make, the running sum of
-// (M - nint - alpha - d), moves with Phi on every cycle and stays in (-2, 2), the code
-// holds |c - 32 - 12 Phi| <= 2 (+2^-10) and steer = (Phi >= 0) on every cycle, clamps
-// counted, (3) Phi equals that running sum from reset on a fixed sequence, (5) codes in
-// 8 ... 56, PNC off. Prints one "PASS ..." or "FAIL ..." line a check and "tb done".
 `timescale 1ns/1ps
 module tb_mash_pnc;
   parameter int    P_LATENCY = 0;

@@ -37,3 +37,253 @@ Signoff writes its netlist as the run folder's `cells.spice`; the plumbing reads
 | twin | the loop's oscillator and divider twin counts its moduli exactly (tests/cases/vcodiv_twin.sp) |
 | model | the model's linear loop against the closed form of the architecture's section 3 case (tests/cases/model_closed_form.txt), its filter step against the matrix exponential, its spur reading of a known line (`tclsh tests/model_loop.tcl`, a few seconds) |
 | rtl | the RTL bench (`tclsh rtl/tb/run.tcl`) passes |
+
+## The signoff benches
+
+Each is a command that signoff runs at tt, slow and fast (the logic bench once), and that you
+can run by hand at one corner; by hand each writes into `build/runs/BENCH/CORNER`.
+
+| bench | command by hand | what it prints |
+|---|---|---|
+| vco | `tclsh benches/vco.tcl CORNER` | the band rows (f_low_ghz, f_high_ghz, overlap_steps), local Kvco over 0.40–0.75 V in 25 mV steps and its spread, the tune line's capacitance, start-up gm·Rp (Q 10 and Q 8), supply pushing, the frequency 20 ns after a 10 mV tune step |
+| divider | `tclsh benches/divider.tcl CORNER ?DIR?` | wrong fdiv_raw and fdiv periods over a random modulus sequence 21–29 through vcobuf with the pll's loads (3.78 GHz with P at its latest, 3.60 GHz with P at its earliest, 4.1 GHz at slow), the retimer's window swept to failure and the data's margins to both ends, currents |
+| ckout | `tclsh benches/lib/run_deck.tcl benches/blocks/ckout.sp CORNER` | duty and 20–80 % edges into the ADC tree (250 fF) at 3.78 GHz, on vcobuf with the pll's loads |
+| pump | `tclsh benches/pump.tcl CORNER` | UP and DN at DC over the tune window, the charge after a steer change, the charge against Φ from −2 to 2, the DAC's bow at the window's ends, the tune ripple at fref over the logic's codes, Kvco, ref_spur_dbc |
+| model | `tclsh benches/model.tcl CORNER` | the blocks' figures measured on transistors, written as the model's parameter file (doc/model.md), then the model's rows: jitter_fs, frac_spur_dbc, bw_mhz and pm_deg for each loop channel, cal_residual_pct, lock_time_us |
+| loop | `tclsh benches/loop.tcl CORNER` | the two-run loop (the README's "The loop"): phase_error_ps, step_error_pct, power_mw, count_errors, correction_ratio |
+| logic | `tclsh benches/logic.tcl ?DIR?` | the RTL bench's failures and the logic's loops closed around the model (doc/model.md, "The logic bench"): failures |
+
+A mismatch sample (signoff's `samples`, by hand `PUMP_SAMPLE=N` for the pump bench) runs the
+kit's mismatch models with its seed; the pump and model benches then run only what their
+sampled rows (ref_spur, jitter, frac_spur) need.
+
+| variable | bench | default | what it does |
+|---|---|---|---|
+| `PUMP_SAMPLE` | pump | none | a mismatch sample with this seed, in `build/runs/pump/CORNER-sN` |
+| `DIVIDER_REANALYSE` | divider | none | reads a finished run's waveforms again without simulating |
+| `LOOP_TWINS` | loop | none | swaps more blocks for their behavioural twins (spice/behav/) in both runs |
+| `LOOP_TSTOP` | loop | 2 µs | the settling run's length before the step (its last 1 µs is judged) |
+| `LOOP_DIR` | loop | `build/runs/loop/CORNER` | the run folder |
+
+## Crossing corners
+
+`tclsh benches/crossings.tcl ?JOBS?` runs every deck of `benches/blocks/` (the divider's long
+sequences left out) at four corners beyond the specification's three — slow and cold
+(ss, 1.14 V, −40 °C, wcs), fast and hot at low supply (ff, 1.14 V, 105 °C, bcs), and the
+passives against the transistors (ss with bcs, ff with wcs) — JOBS at a time (default 4), and
+prints one table of every figure with a FAILED line for each deck that did not run. It runs
+outside CI.
+
+## Notes from the benches' sources
+
+What each file's opening comment said before the file was cut to its title; read it beside the file.
+
+### benches/divider.tcl
+
+```
+Usage: tclsh benches/divider.tcl ?CORNER? ?RUNDIR? ?RUNS?  (under signoff: its corner and folder;
+RUNS, by hand only, names a subset of the runs below)
+
+The divider clocked through vcobuf from a tank-like source, with the pll's loads (deck
+benches/divider.sp), in two or three runs of one corner:
+  f378  3.78 GHz, a fixed pseudo-random modulus sequence 21-29 (every modulus, both extreme jumps),
+        P at the divider's pins 1.5 ns after fdiv_raw (the logic's latest, through kit buffers)
+  f360  3.60 GHz, a short sequence: the retimer's margins at the band's low end; P 0.5 ns after
+        fdiv_raw (the logic's earliest)
+  f410  4.10 GHz, modulus 24 (the top band's search frequency at slow), slow only; P the latest
+A probe retimer on a copy of the clock samples data pulses shaped like stage 2's mo, swept from
+160 ps before to 100 ps after a sampling edge (about 3.4 ps a step): its window is where it
+captures on the edge that follows with its usual clock-to-output delay (within 10 ps); both ends
+are found by failure.
+Figures: fails, rfails (wrong fdiv_raw and fdiv periods, every run), margin_prev_ps and
+margin_next_ps (the data's distance to the earlier and to the capturing sampling edge),
+hold_margin_ps and setup_margin_ps (to the window's ends; these four the least of 3.60 and
+3.78 GHz), i_divider_ma, chain_delay_ps, the P timing, ckout (a coarse look: the ckout bench
+judges it at a 1 ps step).
+```
+
+### benches/logic.tcl
+
+```
+  tclsh benches/logic.tcl [RUN_FOLDER]      (from the project's root)
+
+The RTL bench (rtl/tb/run.tcl: lint, synthesis, its cycle and edge benches, the d_cosim
+smoke deck) and the logic's loops closed around the phase-domain model, the logic
+co-simulated through Verilator (model/logic_cases.py on the plan's block figures): lock from
+reset at 24.6173, a channel change 24.0 -> 25.2 after lock through the commit write, a +20 %
+and a -20 % DAC gain start, and a DAC gain beyond the trim's reach that must end in a
+reported failure with no calibration or lock claimed. Prints every FAIL line and
+  failures = N
+Before them, the ports by which the logic drives the circuits: in the cells' netlist
+($SIGNOFF_NETLIST, or build/netlist/ by hand) the DAC trim, the comparator's offset trim,
+the PFD, the pump's steer and a DAC bit against the widths of rtl/pll_logic.sv's ports.
+Exit status 1 when a part could not run (missing tool or file, crash, no count line); a
+failing check is counted, not an error.
+```
+
+### benches/vco.tcl
+
+```
+The vco level on transistors, the coil (coil_pi) beside it on tp/tn, vta = vtb moved together.
+You run it by hand as `tclsh benches/vco.tcl ?CORNER?` (folder build/runs/vco/CORNER), or as the
+signoff command bench `vco`. One ngspice run a step, one thread. It prints:
+  f_low_ghz, f_high_ghz      lowest frequency of band 15, highest of band 0, over vt 0.30 V .. vdd - 0.35 V
+  overlap_steps              smallest [f_max(B+1) - f_min(B)] in that pair's band step (mean of the two ends)
+  band_jitter, vt_jitter     band holding 3.692595 GHz nearest mid tune, and its tune voltage (25 mV curve)
+  kvco_mhz_per_v             local gain (25 mV step) at vt_jitter
+  kvco_min/max_mhz_per_v     local gains (25 mV steps) over the window 0.40-0.75 V that the band search leaves
+  kvco_spread_pct            (max - min) / (max + min) over that window
+  ct_pf                      tune-line capacitance a half, at the 25 mV point nearest vt_jitter
+  step_settle_pct            frequency change 20 ns after a 10 mV tune step, in % of its DC change (same point)
+  pushing_mhz_per_v          frequency against vdd (+-25 mV), same point
+  startup_gmrp               worst small-signal start-up margin gm*Rp, bands 0, 5, 10, 15 at vt 0.30 V
+  startup_gmrp_q8            the same with the coil at Q 8
+  i_core_ma, swing_vpp_diff  tail current and differential swing, same point
+and writes vco_table.txt (band, vt, f_ghz) into the run folder for the plots.
+```
+
+### benches/divider.sp
+
+```
+benches/divider.tcl fills in the marked fields and reads the written waveforms.
+The VCO clock comes from a tank-like source through vcobuf, loaded as in the pll (spice/vcodiv.spice):
+the divider's stage-1 units and retimer, ckout into the ADC tree, the wires. P comes from a
+state machine clocked by fdiv_raw rising, @PDELAY@ s after it, through kit buffers (the logic's
+outputs). A probe retimer on a copy of the same clock samples swept data pulses: its window.
+```
+
+### benches/vco_tune.sp
+
+```
+benches/vco.tcl fills the control block: one group a point (set the bits, the tune and the supply,
+then a transient, or an operating point and an AC sweep for the start-up margin).
+Tank load of the CML buffer (vcobuf) until it exists: Cwire_buf on each side, value from the bench.
+```
+
+### benches/model/isf.sp
+
+```
+Two equal oscillators (core, varactors, bank, coil, real buffer and its loads) side by side in
+one transient: b gets small differential charge kicks, a runs clean; b's phase against a's
+after each kick gives the ISF at the kick's phase. benches/model.tcl fills the kicks.
+```
+
+### benches/model/noise.sp
+
+```
+.noise at bias points: the oscillator with its tank held at points of its cycle (coil out,
+its loss added by the bench), the pump's UP branch on, the DAC at code 32 with the window open.
+Each output is a held node's current as a voltage (H sources, 1 V per A).
+benches/model.tcl fills the control block.
+```
+
+### benches/model/pump.sp
+
+```
+Two equal pump levels (cp, six DAC bits, trim, window, split filter, comparator), each with its
+real filter: a runs the UP and DN pulses alone, b the same pulses with the DAC code. Both run in
+one transient, on the same time steps, so b's charge less a's is the DAC's charge, with the pump
+node dipping as in the loop and the integration error of the pulses cancelled.
+The charge probes v.xa.vqa and v.xb.vqa count what reaches half A.
+benches/model.tcl fills the control block: one group a charge (alter codes, pulses, tune, tran).
+```
+
+### benches/blocks/bias.sp
+
+```
+beta multiplier, start-up from pd falling (X1) and from vdd ramping (X2).
+Loads: each ibK into a diode-connected NMOS (2u/0.26u, about 0.55 V, as the blocks end it), ibp0 from
+a diode-connected PMOS to vdd. Figures: ib_ua at every output, ib_min_ua/ib_max_ua, ibp0_ua,
+i_core_ma (bias vdd pin minus the 12 sourced outputs), i_pd_ua (vdd pin while pd = 1), startup_ok.
+Design notes (failure: cause -> fix):
+ ib 42 uA at tt with R = 11 um: the first estimate of uCox was high -> R = 9.8 um (I ~ 1/R^2).
+```
+
+### benches/blocks/ckout.sp
+
+```
+vcobuf carries the pll's loads (spice/vcodiv.spice): the divider (modulus 24) and 30 fF of wire a
+side; tank amplitude 0.42 V a side (the oscillator's 1.7 V peak-to-peak differential).
+Figures over cycles 20-28: duty_min_pct, duty_max_pct, rise_ps and fall_ps (20-80 %, the slowest),
+i_ma (ckout vdd pin only), delay_ps (tank crossing to ck at vdd/2).
+Design notes (failure: cause -> fix):
+ duty 44 % from a single AC-coupled inverter chain on ip: the CML output is not symmetric about its
+   mean (55.6 % high) and a self-biased inverter has gain of only about 1.3 at 3.7 GHz -> resistor
+   preamp (differential crossing) ahead of the self-biased inverter.
+ cross-coupled inverters between the ip and in chains latched: the coupled nodes did not swing to
+   the rails -> dropped.
+ summing an ip path and an in path (transfer gate for the missing inversion) failed at slow: the
+   transfer gate attenuates at mid-rail and the in path drifted off its trip point -> single path.
+ edges 50 ps and dead chain at slow: taper too steep (fan-out 3.6 onto the driver) -> gentle taper
+   1, 1.5, 2, 2.3, 2.6 and a 38u/84u driver.
+```
+
+### benches/blocks/pump_level.sp
+
+```
+cp + dac (6 bits, trim at unity) + dacwin + lf + cmp with the locked timing.
+ref 150 MHz; per cycle n: UP from ref rise for Tw + phi[n]*Tvco (Tw 0.72 ns, Tvco 271 ps) plus
+the PFD reset overlap (UP and DN both high for the last 150 ps); code = 32 + round(12 phi),
+steer = (phi >= 0), both changed on the ref fall before. phi is a MASH 1-1-1 at N = 24.6173.
+The pump and the DAC charge cancel in each cycle when the DAC gain is right, so the common mode
+stays steady; its drift over 50 cycles is the charge imbalance. Prints the CM ripple and the DM.
+```
+
+### benches/blocks/vco_startup.sp
+
+```
+Small-signal, at the operating point (the vco bench runs the same in every band, at Q 10 and Q 8).
+1 A differential AC into tp/tn: Y = 1/v(tp,tn) = G_tank + G_gds - G_neg + jB.
+G_neg = (gm_n + gm_p)/2 of the cross-coupled pairs (from the op point); the margin is
+G_neg / (Re Y + G_neg) at the zero of Im Y, worst case: lowest band (B = 15), vt = 0.30 V.
+Tank load of the CML buffer until it exists: Cwire_buf 15 fF a side.
+```
+
+### benches/blocks/vcobuf.sp
+
+```
+Loads as in spice/vcodiv.spice: the divider (stage-1 units, retimer, its wires; modulus 24), ckout
+into the ADC tree (250 fF), 30 fF of wire a side. Tank amplitude 0.42 V a side (the oscillator's
+1.7 V peak-to-peak differential), 3.78 GHz (the band's top).
+Figures: cin_ff and rin_kohm (large-signal, per side, at the tank amplitude amp: the load the tank
+sees), cin_ss_ff and rin_ss_kohm (small signal at the crossing, per side), swing_v (single-ended, op), i_ma (vdd pin), delay_ps (tank crossing to output crossing).
+Design notes (failure: cause -> fix):
+ tail current 0.5 mA of 1.2 mA with the tank DC-coupled to the pair: tank common mode vdd/2 leaves
+   the tail 40 mV -> AC coupling (cmim) and gate bias vb = 3/4 vdd from an rppd divider.
+ swing 0.54 V at 0.6 V tank amplitude: tail node capacitance charges at the peaks -> accepted
+   (every CML input takes a full CMOS pair); the 55 fF coupling cap keeps the gates below 1.4 V.
+```
+
+### rtl/tb/run.tcl
+
+```
+  tclsh rtl/tb/run.tcl [RUN_FOLDER]        (from the repository root; default build/runs/rtl)
+Lints every module (Verilator -Wall), synthesises every module (Yosys read_slang + synth,
+no latches) and maps pll_logic onto sg13g2_stdcell for its cell count, runs the Icarus
+benches (tb_mash_pnc, the tb_edge sweep, the tb_logic scenarios) and the d_cosim smoke
+deck (rtl/cosim/smoke.tcl), counts the PASS/FAIL lines, and ends with
+  failures = N
+  K passed, N failed
+exit status 1 when N > 0. A tool that is missing, a build that fails, or a simulation that
+ends without its "tb done" line counts as a failure. tb_mash_pnc (about 80 s) runs beside
+the rest, one core each.
+```
+
+### rtl/cosim/smoke.sp
+
+```
+pll_logic_cosim in ngspice's d_cosim (Icarus, ivlng): do the outputs move?
+Plain ngspice, no kit. Run from the folder that holds pll_logic_cosim.vvp:
+  iverilog -g2012 -o pll_logic_cosim.vvp rtl/cosim/pll_logic_cosim.sv rtl/*.sv
+  ngspice -b smoke.sp          (.spiceinit there: set num_threads=1)
+fdiv_raw: a 150.6 MHz pulse (a free-running divider near lock), ref: 150 MHz, rst_n
+released at 20 ns. 2 us: about 300 fdiv cycles.
+```
+
+### rtl/cosim/smoke.tcl
+
+```
+Compiles pll_logic_cosim (with every rtl/*.sv) for ivlng and runs rtl/cosim/smoke.sp in ngspice.
+  tclsh rtl/cosim/smoke.tcl [RUN_FOLDER]     (default build/runs/rtl/smoke)
+Prints "PASS cosim_smoke: ..." or "FAIL cosim_smoke: ..."; exit 1 on failure.
+```

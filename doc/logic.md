@@ -48,7 +48,11 @@ sg13g2_stdcell); the bench is `rtl/tb/`, the ngspice co-simulation wrapper `rtl/
 
 Parameters of `pll_logic`: `P_LATENCY` (0, the transistor divider: a P presented after
 fdiv_raw edge k sets the period from edge k to edge k+1), `ICP_RESET` (4), `CMP_VOTES` (15,
-odd) and `CMP_POLARITY` (1: a higher comparator code pushes q toward 1).
+odd) and `CMP_POLARITY` (1: a higher comparator code pushes q toward 1). The comparator's trim
+bench (benches/blocks/cmp_trim.sp, 8 mismatch samples at each corner) confirms that polarity (a
+code up adds ≈ 0.47 mV to inp − inn at tt) and shows that a code change needs three reference
+cycles to settle before the comparator's decision holds; the four settle cycles of the search
+cover them.
 
 ## Register map
 
@@ -287,3 +291,291 @@ library, before placement (`tclsh rtl/tb/run.tcl`, synth_cells). Yosys's generic
 module: pnc 686, band_search 729, mash111 475, lms 330, regs 209, seq 163, chan_sync 152,
 cmp_cal 142, lock_det 52, band_count 45. Timing closes in the flow (setup, hold), which is not
 built yet.
+
+## Notes from the logic's sources
+
+What each file's opening comment said before the file was cut to its title; read it beside the file.
+
+### rtl/band_count.sv
+
+```
+Counts fdiv clocks while the band search's window is open, in the fdiv domain. The window
+enters through a two-register synchronizer; the count restarts at 1 on the window's first
+synchronised clock, and its echo goes back to the reference side one clock after the last
+count, so that once the reference side sees the echo fall, count_o no longer moves and
+may be read there (a synchronised stop). Start and stop pass the same synchronizer, so the
+count is the window's length in fdiv clocks within one.
+```
+
+### rtl/band_search.sv
+
+```
+With the tune lines forced to vmid and the divider on the integer modulus nint, counts of
+fdiv clocks over 256 reference cycles pick the band nearest the channel (architecture,
+section 5; design review, DR6). B = 0 is the highest band. Each window: SETTLE cycles for
+the band switch, WINDOW cycles counting, then the wait for the counter's echo to fall;
+16 + 256 + 4 cycles = 1.84 µs, four or five windows 7.4 to 9.2 µs.
+```
+
+### rtl/chan_sync.sv
+
+```
+Carries the fdiv domain's control word (integer mode, PNC on, dither, nint, frac) from the
+reference domain by a four-phase handshake. The reference side holds the word in word_q
+and raises enable_q; the fdiv side loads word_q on every fdiv clock while its synchronised
+enable is high. To change the word, the reference side
+  1. drops enable_q,
+  2. waits until the fdiv side's synchronised enable comes back low (it loads no more),
+  3. loads the new word and raises enable_q again,
+  4. waits until the fdiv side echoes it high.
+word_q is then at least two fdiv clocks old when the fdiv side samples it.
+Both enables reset high, so the fdiv side takes the reset word from its first clock on;
+without an fdiv clock (bias off) a change waits in step 2, and busy_o stays high.
+```
+
+### rtl/cmp_cal.sv
+
+```
+With vta and vtb shorted, a successive approximation over the comparator's five trim
+bits, most significant first, finds the code where its decisions split evenly. Each bit:
+the trial code (the bits so far plus this one) is applied, SETTLE cycles pass (the
+decision then reaches q_i through its synchronizer), and VOTES decisions are counted; the
+majority says which side of zero the trimmed offset lies on. Code 16 adds no offset.
+POLARITY = 1: a higher code pushes q toward 1 (so a majority of ones clears the bit);
+POLARITY = 0: the other way. A result at either end of the range (0 or 31) means the
+offset is beyond the trim: fail_o.
+Time: 5 (SETTLE + VOTES) cycles, 95 at the defaults (0.63 µs).
+```
+
+### rtl/lms.sv
+
+```
+Two gears on one accumulator, a DeltaSigma LSB in the slow one, freeze and preset
+(architecture, sections 4 and 8; design review, DR4). The trim leaves on the falling
+reference edge, away from the DAC window (ref rising to + 0.72 ns).
+```
+
+### rtl/lock_det.sv
+
+```
+In lock every pump pulse has ended by about 1.7 ns after ref rising (the widest UP
+pulse, Phi = 2 at a 20 % gain error, plus the PFD's reset), long before ref falls at
+3.33 ns. So UP and DN both low at ref falling for CYCLES cycles in a row is lock, and a
+single cycle with either high clears it (design review, DR2). The sequencer never waits
+on it: PNC comes on after the sequencer's settle timer.
+UP and DN are sampled on ref falling through a two-register synchronizer (they are
+asynchronous to it out of lock), so lock_o follows the pump pulses two cycles late.
+```
+
+### rtl/mash111.sv
+
+```
+A 20-bit MASH 1-1-1 sigma-delta modulator in the fdiv domain.
+N = nint + frac/2^20 (24.0 ... 25.2). x = frac + d, d = one pseudo-random LSB from a
+17-bit LFSR (x^17 + x^14 + 1, fixed seed) added at the first accumulator's carry-in,
+so that the frac spurs of simple fractions break up (mean of d: 1/2 LSB, 2^-21).
+
+Pipelined for the 5.0 ns fdiv cycle (modulus 21 at 3.75 GHz is 5.6 ns): one 20-bit
+adder a stage, a register between the accumulators. With E_k the accumulator
+residues (normalized by 2^20) and C_k the carries:
+  C1 = X - (1 - z^-1) E1
+  C2 = z^-1 E1 - (1 - z^-1) E2
+  C3 = z^-1 E2 - (1 - z^-1) E3
+  Y  = z^-2 C1 + z^-1 (1 - z^-1) C2 + (1 - z^-1)^2 C3 = z^-2 X - (1 - z^-1)^3 E3
+so y in {-3 ... +4} and the running sum of (y - x) is -(e3[n] - 2 e3[n-1] + e3[n-2]),
+the quantization phase that the pnc computes from e3_o (architecture, section 1; DR7).
+
+Outputs y_o, nint_o and e3_o are registered and aligned: y_o[n] = x[n - LAT_X] - D^3 e3_o[n]
+(D the first difference, x counted in clock edges); d_o is the dither bit inside that x.
+nint_o travels with it, so the modulus is nint_o + y_o.
+The channel word (nint, frac) is held by the instantiating level (it enters the fdiv
+domain through the handshake of chan_sync).
+```
+
+### rtl/pll_logic.sv
+
+```
+The top of the logic (architecture, section 5). Reference domain (clk_ref_i): regs, seq,
+band_search, cmp_cal, lms, lock_det, the reference side of chan_sync and the pnc's two
+output registers. Fdiv domain (clk_fdiv_i = fdiv_raw): mash111, pnc, band_count and the
+fdiv side of chan_sync. Crossings:
+  channel word (integer mode, PNC on, dither, nint, frac) into fdiv: chan_sync's handshake
+  band count out of fdiv: read after a synchronised stop (band_count)
+  code and steer out of fdiv: on ref rising, then ref falling (pnc)
+  comparator decision and PFD outputs: two-register synchronizers
+Each domain has its own reset synchronizer; the pnc's reference-side data registers take
+rst_ni directly.
+```
+
+### rtl/pnc.sv
+
+```
+Phase from e3, requantizer, DAC code and steer, the modulus word P, and the crossing of
+code and steer to the reference domain.
+
+Phi[n] = -(e3[n] - 2 e3[n-1] + e3[n-2]) / 2^20 in VCO periods, bounded in (-2, +2) with no
+memory (architecture, section 1; design review, DR7). It is the running sum of
+(y - alpha - d), the quantization part of divider edge n's timing error (Phi > 0: late).
+Requantizer: w = 12 Phi (10 fractional bits), second-order error feedback
+  u = w - 2 eps[n-1] + eps[n-2],  q = round(u),  eps = q - u,  q = w + (1 - z^-1)^2 eps,
+so |q - w| <= 2 codes (plus 2^-10 from dropping the low bits of w); q clamps to -24 ... +24
+(that keeps the bound, since |w| < 24). Code c = 32 + q in 8 ... 56, steer s = (Phi >= 0).
+
+Alignment: Phi takes PIPE = 3 fdiv cycles from e3_i to the code register. The modulus
+word P = nint + y - 16 is delayed so that the code register holds Phi[m] P_LATENCY
+cycles after the P register first holds y[m]:
+  P_LATENCY = 0: the divider takes the P presented after fdiv_raw rising edge k for the
+                 period from edge k to edge k+1;
+  P_LATENCY = 1: ... for the period from edge k+1 to edge k+2 (one period later);
+  P_LATENCY = 2: two periods later.
+Either way the code register, updated on divider edge n-1, holds the Phi of edge n (made
+by the moduli up to the period n-1 -> n): the code is ready a cycle early.
+
+Crossing (architecture, section 1; design review, DR12). fdiv_raw leads the retimed edge
+by about 11.3 VCO periods (3.1 ns), so in lock its edges fall from 3.5 to 5.1 ns after ref
+rising over Phi (+-0.54 ns), a +-20 % gain error (+-0.5 Tvco) and the corners; the rest of
+the cycle, 5.1 ns to 3.5 ns of the next (6.7 ns wide), holds no fdiv_raw edge. The
+code register of edge n-1 is captured on ref rising of cycle n-1, 1.6 ns after the latest
+fdiv_raw edge and 3.5 ns before the earliest next one. A second register moves it to the
+outputs on ref falling of cycle n-1: after the last pump pulse of cycle n-1 (2.3 ns),
+3.3 ns before the DAC window of cycle n opens, and held through it. No register samples
+an fdiv-domain signal on ref falling. out_en_i (reference domain) holds the outputs at
+code 32, steer 1 until the sequencer's settle timer has run: out of lock the crossing has
+no margin.
+The two reference-side registers carry data only (no state), so they take the chip's
+reset directly: a release near a reference edge picks the reset value or the data.
+```
+
+### rtl/regs.sv
+
+```
+Eight-bit registers on a four-bit address, written on the reference clock when reg_we_i
+is high; reg_rdata_o shows the addressed register at once (a read has no side effect).
+  0x0 ctrl     rw  0x04  [0] preset  [1] lms_run (preset: LMS in the slow gear)  [2] dither
+                         [3] pnc_off  [4] lms_freeze
+  0x1 nint     rw  0x18  [4:0] integer part of N (24 or 25), written to a shadow
+  0x2 frac0    rw  0x00  frac[7:0], shadow
+  0x3 frac1    rw  0x00  frac[15:8], shadow
+  0x4 frac2    rw  0x00  [3:0] frac[19:16], shadow
+  0x5 commit   w         any write: nint and frac from the shadows at once, and the
+                         sequencer restarts at the band search; reads 0
+  0x6 status   r         [0] lock  [1] band search done  [2] fail  [3] calibrated
+                         [7:4] sequencer state
+  0x7 band     rw  0x08  [3:0] preset band; reads the band in use
+  0x8 trim     rw  0x2a  [6:0] preset trim and the LMS's starting trim; reads the trim in use
+  0x9 icp      rw  0x04  [2:0] pump current code (one reset code, used at every corner)
+  0xa cmp      rw  0x10  [4:0] preset comparator offset code; reads the code in use
+  0xb-0xf      r   0x00
+```
+
+### rtl/seq.sv
+
+```
+From reset: bias on and 1 µs for it to settle, the band search with the tune lines at vmid
+and the divider on the integer modulus, the loop closed on the fractional channel and a
+settle timer, then PNC on, the comparator's offset trim with vta and vtb shorted, the
+LMS's fast gear until it has converged, and its slow gear for good (architecture,
+section 5). PNC waits for the settle timer, never for the lock detector (design review,
+DR2): its crossing to the reference domain holds its margins only in lock.
+A commit write restarts at the band search (second review, case 3); the LMS goes on from
+its trim, in the fast gear again.
+Preset (ctrl.preset): band, trim and comparator code come from their registers, the loop
+is closed with PNC on and the LMS frozen (or in the slow gear with ctrl.lms_run). The
+closed-loop outputs follow the preset bit at once, so a block that starts in preset never
+passes through the band search's settings.
+```
+
+### rtl/sync2.sv
+
+```
+One bit into the clock domain of clk_i. The first register may go metastable; the second
+gives it a whole cycle to settle. With d_i tied high and rst_ni the chip's reset, it is a
+reset synchronizer: asserted at once, released on the second clock edge.
+```
+
+### rtl/tb/tb_edge.sv
+
+```
+mash111 + pnc clocked by a behavioural divider that counts VCO cycles, with the divider
+bench's measured delays: fdiv_raw leads the retimed edge fdiv by LEAD VCO periods (11.335 at
+tt, 10.953 at slow, 11.870 at fast; 13.5 periods from the launching VCO edge less
+fdiv_raw's own 0.44 to 0.69 ns) and P reaches the divider 0.60 ns after fdiv_raw. The
+150 MHz reference sits on the ideal N Tvco grid, in lock: fdiv rises L = 2.667 g VCO
+periods after ref rising plus the edge's quantization phase, g the DAC gain (a +-20 %
+gain error moves it by +-0.53 periods). So fdiv_raw edge n falls at
+  ref_rise[n] + (L - LEAD + Phi[n]) Tvco.
+Checks, on every reference cycle:
+  code_of_edge  the code and steer that the DAC window of cycle n sees come from the
+                moduli that made edge n: c - 32 - 12 e within the requantizer's +-2 (+0.02)
+                of one fitted constant (the lock point), e the measured edge error in VCO
+                periods; steer = sign of the measured Phi; both known and steady through the
+                window (ref rising to + 0.72 ns)
+  xing_margin   the fdiv domain's code register reads unknown (X) from 1 ns before to 1 ns
+                after every fdiv_raw edge; a reference register that samples it there
+                passes the X on and the code check fails. Also printed: the distance from
+                each ref rising edge (the capture) to the fdiv_raw edges on both sides
+  code_timing   code and steer change only from 2.3 ns after ref rising (the last pump
+                pulse has ended) to 1 ns before the next ref rising
+  code_range    c in 8 ... 56
+Plusargs: +gain=1.0 +lead=11.335 +nint=24 +frac=647286 +nedge=10000
+```
+
+### rtl/tb/tb_logic.sv
+
+```
+pll_logic in a behavioural loop: an oscillator whose frequency comes from a table of band
+centres while the tune lines are forced to vmid, and sits on N f_ref once the loop is
+closed (the bench then places its phase in lock, the retimed edge L = 2.667 g VCO periods
+after ref rising, as the loop would); a divider that counts VCO cycles on 16 + P, P 0.60 ns
+late; the retimed edge LEAD VCO periods after fdiv_raw; a PFD (UP from ref rising, DN from
+the retimed edge, both reset 0.47 ns after the later); a comparator on a differential
+voltage that settles in 30 reference cycles to 1.4 mV per 1 % of DAC gain error (with PNC
+on), plus its offset, its trim (0.4 mV a code, code 16 none) and 0.3 mV rms of noise.
+One scenario a run (+scen=...): sequence, strong, preset, lms_fail, cmp_fail.
+Every scenario also checks, on every reference edge after the reset, that no output is
+unknown, and that icp_o keeps its reset code.
+```
+
+### rtl/tb/tb_mash_pnc.sv
+
+```
+mash111 + pnc on a plain fdiv clock (no VCO). Checks: (1) mean modulus, (2) over 10^6
+cycles and a channel change the phase that the moduli make, the running sum of
+(M - nint - alpha - d), moves with Phi on every cycle and stays in (-2, 2), the code
+holds |c - 32 - 12 Phi| <= 2 (+2^-10) and steer = (Phi >= 0) on every cycle, clamps
+counted, (3) Phi equals that running sum from reset on a fixed sequence, (5) codes in
+8 ... 56, PNC off. Prints one "PASS ..." or "FAIL ..." line a check and "tb done".
+```
+
+### rtl/cosim/pll_logic_cosim.sv
+
+```
+pll_logic in preset mode for the analog loop in ngspice's d_cosim; not for synthesis.
+Icarus: iverilog -g2012 -o pll_logic_cosim.vvp rtl/cosim/pll_logic_cosim.sv rtl/*.sv, then
+in the deck
+  .model logic d_cosim simulation="ivlng" delay=10e-12 sim_args=["pll_logic_cosim.vvp" "+N=24.6173"]
+  alogic [rst_n ref fdiv_raw warm] [steer c5 c4 c3 c2 c1 c0 p3 p2 p1 p0] logic
+One input vector and one output vector (Verilator reorders ports; ivlng maps a vector's
+most significant bit to the first node of the bracket).
+  din  = {rst_n, ref, fdiv_raw, warm}   warm: extra fdiv clock pulses from the deck after the
+         reset, so that the fdiv domain's reset synchronizer, the channel word, the MASH and
+         the PNC are past their pipeline's start when the divider's first edge comes
+  dout = {steer, c[5:0], p[3:0]}
+Run-time settings (sim_args after the .vvp file, as vvp plusargs):
+  +N=24.6173            channel as a number (nint = 24 or 25, frac = round((N - nint) 2^20))
+  +nint=24 +frac=647286 channel as the register words (override +N)
+  +pnc_en=1             0: c = 32 and steer = 1 every cycle (ctrl.pnc_off)
+  +dither=1             0: no LSB dither
+  +band=8 +trim=42 +cmp_trim=16   preset band, DAC trim and comparator code
+  +lms=0                1: the LMS runs in the slow gear from the preset trim (ctrl.lms_run)
+Compile time: -Ppll_logic_cosim.P_LATENCY=0|1|2 (see pnc); the other parameters give the
+defaults (Verilator: the only way, -GNINT=... to vlnggen).
+
+Preset: the register file holds these settings from the reset on, as if written before it
+was released: they are forced while the reference domain is in reset and released when
+its reset synchronizer lets go (a released register keeps its value). The reference side
+of the channel-word handshake is preset the same way, so the fdiv domain runs the channel
+from its first clock after the reset, before any reference edge (the loop bench starts
+the reference after the divider's first edges). No timed events: everything follows the
+deck's edges.
+```

@@ -250,3 +250,75 @@ exits 1 when a part could not run.
   steered-pulse loss, is carried).
 - Comparator kickback and the reference spur (the pump bench's row).
 - Device noise in the event-driven run: it goes through the linear part only.
+
+## Notes from the model's sources
+
+What each file's opening comment said before the file was cut to its title; read it beside the file.
+
+### model/cosim.py
+
+```
+Verilator turns the logic into a C++ model; a small C shim (written here into the run
+folder) exposes its ports, and Python calls it through ctypes at every clock edge that the
+event-driven loop produces. The top is rtl/pll_logic.sv with every other module of rtl/
+(the whole logic, as synthesised).
+```
+
+### model/events.py
+
+```
+One event at a time in continuous time: reference edges, the DAC window's end, the PFD's
+reset, and the divider's edges where the oscillator's phase reaches the next count. Between
+events every current is constant, so the split filter's state advances exactly through its
+modes (the matrix exponential, diagonalised once), and the phase integrates the oscillator's
+frequency over the tune voltage of that interval. The logic is co-simulated: every clock
+edge goes to it, and its outputs (band, modulus, code, steer, trim, force, short, pd) drive
+the next events.
+```
+
+### model/logic_cases.py
+
+```
+  python3 model/logic_cases.py PARAMS_FILE [--out DIR]
+
+The logic (rtl/pll_logic.sv, Verilator) in the model's event-driven loop: lock from reset,
+a channel change after lock through the commit write, a +20 % and a -20 % DAC gain start,
+and a DAC gain beyond the trim's reach that the logic must report as a failure without
+ever claiming calibration or lock. Prints PASS/FAIL lines and `cases_failed = N`; exits 1
+when a case could not run.
+```
+
+### model/loop.py
+
+```
+The loop in the phase domain, in seconds of output time: x is the divider edge's (and the
+output's) time error. The pump turns an input time error into Icp·x of charge a cycle, the
+filter turns current into tune voltage, the oscillator integrates Kvco·vt into phase.
+```
+
+### model/params.py
+
+```
+`name = value` lines, SI units, `#` comments; a list is space-separated values.
+The names are the list in the model's user guide (section "Parameters").
+```
+
+### model/rows.py
+
+```
+Output phase error, fractional spurs, jitter sequences, calibration residual and lock time
+from the records that events.Loop keeps a reference cycle.
+```
+
+### model/run.py
+
+```
+  python3 model/run.py PARAMS_FILE [--out DIR] [--sample]
+  python3 model/run.py PARAMS_FILE --step FILE [--step-ps 100] [--channel N] [--out DIR]
+  python3 model/run.py PARAMS_FILE --loop-only [--channel N]
+  python3 model/run.py PARAMS_FILE --step-linear FILE --vt V [--channel N]
+
+Reads the block figures, co-simulates the logic (rtl/pll_logic.sv through Verilator) in the
+event-driven loop, and prints the rows as "name = number" lines, each a model estimate.
+The user guide is the model's document (doc/model.md).
+```
