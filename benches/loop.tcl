@@ -49,29 +49,7 @@ proc bits {name value n vdd} {
 # 1. Oscillator fit
 # frequency at (band, tune) points, one transient each, the real buffer on the tank
 proc vco_points {rundir vdd points tag} {
-    set ctl ""
-    set i 0
-    foreach pt $points {
-        lassign $pt band vt
-        foreach {name v} [bits vb $band 4 $vdd] { append ctl "alter $name dc = $v\n" }
-        append ctl "alter vt dc = $vt\n"
-        append ctl "tran 5p 14n 0 5p\n"
-        append ctl "let vd = v(tp) - v(tn)\n"
-        append ctl "meas tran ta when vd=0 rise=20\n"
-        append ctl "meas tran tb when vd=0 rise=40\n"
-        append ctl "let f$i = 20/(tb - ta)\n"
-        append ctl "echo \"f$i = \$&f$i\"\n"
-        append ctl "destroy all\n"
-        incr i
-    }
-    set log [bench::run $rundir benches/loop_vco.sp [list POINTS $ctl] {} $tag]
-    set fs {}
-    for {set j 0} {$j < $i} {incr j} {
-        set f [bench::meas $log f$j]
-        if {$f eq ""} { bench::die "loop_vco: no frequency at point $j ([lindex $points $j])" }
-        lappend fs $f
-    }
-    return $fs
+    return [bench::osc_points $rundir benches/loop_vco.sp $vdd $points $tag 14n 20 20]
 }
 
 # band: all 16 at the tune window's middle, as the band search; the nearest to the channel

@@ -46,30 +46,8 @@ proc lap {what} {
 # the tune line's capacitance (benches/model/vco.sp, the real buffer on the tank)
 proc vco_points {points tag} {
     global rundir vdd here
-    set ctl ""
-    set i 0
-    foreach pt $points {
-        lassign $pt band vt
-        foreach {name v} [bits vb $band 4 $vdd] { append ctl "alter $name dc = $v\n" }
-        append ctl "alter vt dc = $vt\n"
-        # 50 steps a cycle; 15 cycles after a 12-cycle start
-        append ctl "tran 5p 8n 0 5p\n"
-        append ctl "let vd = v(tp) - v(tn)\n"
-        append ctl "meas tran ta when vd=0 rise=12\n"
-        append ctl "meas tran tb when vd=0 rise=27\n"
-        append ctl "let f$i = 15/(tb - ta)\n"
-        append ctl "echo \"f$i = \$&f$i\"\n"
-        append ctl "destroy all\n"
-        incr i
-    }
-    set log [bench::run $rundir $here/model/vco.sp [list POINTS $ctl] {} $tag]
-    set fs {}
-    for {set j 0} {$j < $i} {incr j} {
-        set f [bench::meas $log f$j]
-        if {$f eq ""} { bench::die "model: oscillator: no frequency at [lindex $points $j]" }
-        lappend fs $f
-    }
-    return $fs
+    # 50 steps a cycle; 15 cycles after a 12-cycle start
+    return [bench::osc_points $rundir $here/model/vco.sp $vdd $points $tag 8n 12 15]
 }
 
 # band frequencies at vmid

@@ -45,7 +45,7 @@ C {lab_pin.sym} 1180 0 0 0 {name=l17 lab=z}
 C {lab_pin.sym} 1220 0 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 1220 -30 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 1220 30 0 0 {name=l20 lab=z}
-T {M5: w=1.5u l=0.3u, dump diode: parks x at ~0.43 V, inside the tune range, so little x charge moves at the window edges} 1240 -70 0 0 0.2 0.2 {}
+T {M5: dump diode: M4 parks x at about its in-window level (0.36-0.39 V at tt, the DAC bits bench), so little x charge moves at the window edges while M2 or M3 stays saturated} 1240 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=M10 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 0 0 0 {name=l21 lab=d}
 C {lab_pin.sym} 1520 0 0 0 {name=l22 lab=vdd}
@@ -59,29 +59,29 @@ C {lab_pin.sym} 1820 -30 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 1820 30 0 0 {name=l28 lab=enb}
 T {M11: w=0.6u l=0.13u, NAND} 1840 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=M12 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2080 0 0 0 {name=l29 lab=d}
+C {lab_pin.sym} 2080 0 0 0 {name=l29 lab=win}
 C {lab_pin.sym} 2120 0 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} 2120 -30 0 0 {name=l31 lab=enb}
 C {lab_pin.sym} 2120 30 0 0 {name=l32 lab=e1}
-T {M12: w=0.6u l=0.13u, NAND} 2140 -70 0 0 0.2 0.2 {}
+T {M12: NAND, win next to the output: the window edge never waits on the stack node} 2140 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M13 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 300 0 0 {name=l33 lab=win}
+C {lab_pin.sym} -20 300 0 0 {name=l33 lab=d}
 C {lab_pin.sym} 20 300 0 0 {name=l34 lab=vss}
 C {lab_pin.sym} 20 270 0 0 {name=l35 lab=e1}
 C {lab_pin.sym} 20 330 0 0 {name=l36 lab=vss}
-T {M13: w=0.6u l=0.13u, NAND} 40 230 0 0 0.2 0.2 {}
+T {M13: NAND, d at the bottom: with d high, e1 sits at vss between windows, so every window starts from the same state (with win at the bottom, e1 charged to 0.85-1.03 V and the first window after a rest or a code change started late)} 40 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=M20 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 300 0 0 {name=l37 lab=enb}
+C {lab_pin.sym} 280 300 0 0 {name=l37 lab=sb}
 C {lab_pin.sym} 320 300 0 0 {name=l38 lab=vdd}
 C {lab_pin.sym} 320 270 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 320 330 0 0 {name=l40 lab=o0}
-T {M20: w=0.6u l=0.13u, NOR: ga = d.win.sa} 340 230 0 0 0.2 0.2 {}
+T {M20: NOR ga = d.win.sa, the steer at the top: while steered here o0 is held at vdd, so ga always rises from the same state (with enb at the top, o0 floated at 0.19-0.36 V and the first window after a rest started late)} 340 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=M21 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 300 0 0 {name=l41 lab=sb}
+C {lab_pin.sym} 580 300 0 0 {name=l41 lab=enb}
 C {lab_pin.sym} 620 300 0 0 {name=l42 lab=vdd}
 C {lab_pin.sym} 620 270 0 0 {name=l43 lab=o0}
 C {lab_pin.sym} 620 330 0 0 {name=l44 lab=ga}
-T {M21: w=0.6u l=0.13u, NOR} 640 230 0 0 0.2 0.2 {}
+T {M21: NOR, enb next to the output: the window edge} 640 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=M22 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 300 0 0 {name=l45 lab=enb}
 C {lab_pin.sym} 920 300 0 0 {name=l46 lab=vss}
@@ -95,17 +95,17 @@ C {lab_pin.sym} 1220 270 0 0 {name=l51 lab=ga}
 C {lab_pin.sym} 1220 330 0 0 {name=l52 lab=vss}
 T {M23: w=0.4u l=0.13u, NOR} 1240 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 300 0 0 {name=M30 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 300 0 0 {name=l53 lab=enb}
+C {lab_pin.sym} 1480 300 0 0 {name=l53 lab=sa}
 C {lab_pin.sym} 1520 300 0 0 {name=l54 lab=vdd}
 C {lab_pin.sym} 1520 270 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 1520 330 0 0 {name=l56 lab=o1}
-T {M30: w=0.6u l=0.13u, NOR: gb = d.win.sb} 1540 230 0 0 0.2 0.2 {}
+T {M30: NOR gb = d.win.sb, the steer at the top, as M20} 1540 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 300 0 0 {name=M31 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 300 0 0 {name=l57 lab=sa}
+C {lab_pin.sym} 1780 300 0 0 {name=l57 lab=enb}
 C {lab_pin.sym} 1820 300 0 0 {name=l58 lab=vdd}
 C {lab_pin.sym} 1820 270 0 0 {name=l59 lab=o1}
 C {lab_pin.sym} 1820 330 0 0 {name=l60 lab=gb}
-T {M31: w=0.6u l=0.13u, NOR} 1840 230 0 0 0.2 0.2 {}
+T {M31: NOR, enb next to the output, as M21} 1840 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 300 0 0 {name=M32 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2080 300 0 0 {name=l61 lab=enb}
 C {lab_pin.sym} 2120 300 0 0 {name=l62 lab=vss}

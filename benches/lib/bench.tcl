@@ -189,3 +189,34 @@ proc bench::build_logic {rundir nint frac {pnc 1} {platency 0}} {
     append m "Alogic \[d_rst d_ref d_fdiv d_warm\] \[d_steer d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_p3 d_p2 d_p1 d_p0\] logic"
     return $m
 }
+
+# Oscillator frequency at (band, tune) points, one transient a point in one run of DECK (its
+# @POINTS@ takes the control text): ncyc periods counted after skip rising crossings of
+# v(tp) - v(tn), a 5 ps step to tstop. Returns the frequencies; a point with none ends the bench.
+proc bench::osc_points {rundir deck vdd points tag tstop skip ncyc} {
+    set ctl ""
+    set i 0
+    foreach pt $points {
+        lassign $pt band vt
+        for {set b 0} {$b < 4} {incr b} {
+            append ctl "alter vb$b dc = [expr {($band >> $b) & 1 ? $vdd : 0}]\n"
+        }
+        append ctl "alter vt dc = $vt\n"
+        append ctl "tran 5p $tstop 0 5p\n"
+        append ctl "let vd = v(tp) - v(tn)\n"
+        append ctl "meas tran ta when vd=0 rise=$skip\n"
+        append ctl "meas tran tb when vd=0 rise=[expr {$skip + $ncyc}]\n"
+        append ctl "let f$i = $ncyc/(tb - ta)\n"
+        append ctl "echo \"f$i = \$&f$i\"\n"
+        append ctl "destroy all\n"
+        incr i
+    }
+    set log [bench::run $rundir $deck [list POINTS $ctl] {} $tag]
+    set fs {}
+    for {set j 0} {$j < $i} {incr j} {
+        set f [bench::meas $log f$j]
+        if {$f eq ""} { bench::die "$deck: no frequency at point $j ([lindex $points $j])" }
+        lappend fs $f
+    }
+    return $fs
+}
