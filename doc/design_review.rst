@@ -22,14 +22,22 @@ How to read a row
 - Every figure names the run that printed it. Figures marked "design review" or "second
   review" are the review's own figures for the failing case, not runs of the benches below.
 
-The runs named below, from the repository root:
+The runs named below, from the repository root (doc/benches.md tells what each prints):
 
 - **vco bench**: ``tclsh benches/vco.tcl CORNER``
-- **loop bench**: ``tclsh benches/loop.tcl tt`` (``LOOP_TWINS`` and ``LOOP_TSTOP`` by hand)
+- **divider bench**: ``tclsh benches/divider.tcl CORNER``; **ckout bench**: ``tclsh
+  benches/lib/run_deck.tcl benches/blocks/ckout.sp CORNER``
+- **pump bench**: ``tclsh benches/pump.tcl CORNER``; **model bench**: ``tclsh benches/model.tcl
+  CORNER``; **loop bench**: ``tclsh benches/loop.tcl CORNER``; **logic bench**: ``tclsh
+  benches/logic.tcl``
 - **block benches**: ``tclsh benches/lib/run_deck.tcl benches/blocks/NAME.sp CORNER``; the
-  charge bench is ``charge.sp``, the divider bench ``div_alt.sp``, the lf bench ``lf.sp``, the
-  bias bench ``bias.sp``, the cmp bench ``cmp.sp``, the compliance bench ``dac_compliance.sp``
+  charge bench is ``charge.sp``, the cp bench ``cp_out.sp``, the DAC bits bench ``dac_bits.sp``,
+  the lf bench ``lf.sp``, the bias bench ``bias.sp``, the cmp bench ``cmp.sp``, the cmp trim
+  bench ``cmp_trim.sp`` (with the kit's mismatch libraries)
 - **RTL bench**: ``tclsh rtl/tb/run.tcl``
+
+All were run by hand at this revision, one corner a run, several side by side on a loaded
+machine, unless the row says otherwise.
 
 The corner figures of these runs are collected in the Results section of the project's front
 page, "bombus-tone".
@@ -51,18 +59,15 @@ First review (DR1–DR8)
      - high
      - Loop sized for a 4 MHz crossover, not a 4 MHz closed-loop −3 dB (−3 dB 7.2 MHz, design
        review)
-     - Crossover 2.3 MHz: lf_half = 2R 9.4 kΩ, C1/2 33 pF, C2/2 1.7 pF, R3/C3 pole
-       (xschem/lf_half.sch)
-     - lf bench; model rows bandwidth and phase_margin
-     - in part: R 4.67 kΩ, C1 65.8 pF, C2 eff. 4.21 pF at tt (lf bench); bandwidth and PM open
-       (pending: model)
+     - Crossover 2.3 MHz: lf_half 2R 9.4 kΩ, C1/2 33 pF, C2/2 1.3 pF, R3 5 kΩ with the varactor's tune line as C3 (xschem/lf_half.sch)
+     - model bench: bandwidth and phase_margin at each loop channel, reset pump-current code
+     - answered: −3 dB 3.60–4.08 / 3.50–4.36 / 3.10–3.52 MHz, PM 59.7–60.2 / 60.2–61.8 / 59.2–59.5° over the nine loop channels at tt / slow / fast (model bench, by hand, this revision)
    * - DR2
      - high
      - Lock detector threshold equals the widest UP pulse, so PNC may never start
      - UP and DN both low at ref↓ for 256 cycles; PNC enabled by the sequencer's settle timer
-     - RTL bench and model: lock within lock_time; loop 0.5 ns off stays unlocked
-       (pending: fault_lock_detect)
-     - open: lock_det and seq not built (pending: logic)
+     - RTL bench (tb_logic): lock at gains 0.8, 1.0 and 1.2; an edge walking 0.5 ns a cycle stays unlocked for 3000 cycles; one miss clears it; planted fault lock_det_one_cycle (FAIL lock_det_off)
+     - in part: RTL bench 171 passed, 0 failed; a loop held still 0.5 ns off reads as locked until its edge is ≈ 1.6 ns late (UP and DN both low at ref↓ cannot see a static offset), so the review's 0.5 ns case is tested as a walking edge (for the specification's owner)
    * - DR3
      - high
      - Trim range cannot cover Tw's spread plus the 20 % start error (residual ≈ 12 %, design
@@ -70,42 +75,38 @@ First review (DR1–DR8)
      - 7-bit trim over 0.5–2.0×; window delay current-starved (xschem/dac_trim.sch,
        xschem/dacwin.sch)
      - charge bench: trim ratio at t = 0 / 127; calibration row from ±20 % starts
-     - in part: 0.49–1.92× at tt, 0.45–1.73× at slow, 0.52–2.12× at fast (charge bench);
-       calibration row open (pending: model)
+     - in part: trim 0.502–1.948× at tt (charge bench); calibration residual from ±20 % starts 1.93 / 4.00 / 3.79 % at tt / slow / fast (model bench, limit 3; pending: pump_repair)
    * - DR4
      - high
      - Every trim step moves the offset lock point (≈ 2–3 ps rms, design review)
-     - Slow gear after convergence, trim[0] from a first-order ΔΣ of the dropped bits
-     - model: jitter and frac_spur with the LMS running; planted fault without the slow gear
-     - open: LMS and model not built (pending: fault_no_slow_gear, fault_trim_lock_point)
+     - Slow gear: the accumulator steps every 16 reference cycles, trim[0] from a first-order ΔΣ of the dropped bits; the fast gear's turn needs half a trim step of return (rtl/lms.sv)
+     - model: jitter_fs_trim with the LMS running; a planted fault without the slow gear
+     - in part: jitter_fs_trim 56 fs on the plan's figures (451 fs before; `python3 model/run.py model/params_plan.txt`); the fault without the slow gear is not planted (pending: fault_no_slow_gear)
    * - DR5
      - medium
      - Pump-node dip takes the DAC sink out of compliance
-     - C2/2 = 1.7 pF in lf_half; the sink stays on and is steered, no switch on its gate
-     - charge bench (Φ = 2 into 9.4 kΩ + 1.7 pF, codes 8 and 56); compliance bench
-     - in part: dip 0.05–0.13 V, code-56 charge 0–2.2 % at tt, up to 5.7 % at fast (charge
-       bench); sink 0.92 of its current at 0.30 V, 0.81 at 0.15 V, tt (compliance bench):
-       "down to vt − 0.15 V" not met; model's charge table open
+     - C2/2 = 1.3 pF with the tune line as C3; the sink stays on and is steered, no switch on its gate
+     - pump bench: the DAC's bow at the window's ends; model bench: UP and DAC charge against the tune voltage with the real filter
+     - open: the pump's UP now holds in the pulse (the dump path: 363 → 346 µA over 0.40–0.75 V at tt, cp bench), but the DAC bows in the node's dip: 5.43 / 4.88 / 5.82 % at tt / slow / fast (pump bench; the steer switch in triode below ≈ 0.7 V, DAC bits bench) (pending: pump_repair)
    * - DR6
      - high
      - Band search leaves the target beyond a band's reach at slow
      - Fifth, nearest-of-two decision; bank with ≥ 1.5 steps of overlap at slow
      - vco bench (row band_overlap); model with the RTL: band search over 24.0–25.2
-     - in part: overlap 1.764 / 2.451 / 1.359 band steps at tt / slow / fast (vco bench);
-       band search open (pending: logic)
+     - in part: overlap 2.417 / 1.830 / 3.135 band steps at tt / slow / fast (vco bench; ≥ 1.5 at slow met); band search with the fifth decision in the RTL (RTL bench: 24.15 picks R+1, 26.45 reaches band 0 through the fifth window); the model's band search at every corner ends in band 7 / 9 / 6 on the jitter channel (model bench)
    * - DR7
      - high
      - Φ as a running sum drifts (codes clip after ≈ 8 ms, design review)
      - Φ[n] = −(e3[n] − 2e3[n−1] + e3[n−2]) in rtl/pnc.sv
-     - RTL bench: phi_bounded, phi_bounded_channel_change, phi_equals_sum
-     - answered: 17 passed, 0 failed (RTL bench); phi_bounded itself cannot fail (DR18)
+     - RTL bench: phi_equals_sum, phi_bounded (the moduli's phase equals Φ on every cycle), phi_bounded_channel_change
+     - answered: RTL bench 171 passed, 0 failed; Φ within −1.979 … 1.980
    * - DR8
      - medium
      - Jitter budget missed the pump/DAC dipole and misstated the requantizer line
      - Budget for DR1's loop: dipole ≈ 220 fs, requantizer ≈ 140 fs, RSS ≈ 700 fs (design
        review)
      - model: jitter by source; the phase-noise-by-source plot
-     - open: model not built (pending: model, datasheet)
+     - in part: the model prints jitter by source, dipole and requantizer among them (model bench); the plot by source is not drawn (pending: datasheet)
 
 Review of the first loop as built (DR9–DR19, DR25)
 --------------------------------------------------
@@ -123,75 +124,66 @@ Review of the first loop as built (DR9–DR19, DR25)
    * - DR9
      - high
      - Varactor tunes where the tank's common mode puts it, not in the tune window
-     - Gates through cmim, DC-biased, staggered slices; Kvco 180–250 MHz/V within ±15 %
+     - Gates through cmim, DC-biased through rppd from taps at vdd, 0.92 vdd and 0.854 vdd, three slices a half (xschem/vco_var.sch)
      - vco bench: local Kvco in ≤ 25 mV steps at every corner; model bandwidth and PM
-     - open: gate still on the tank (xschem/vco_var.sch); Kvco 109.4 / 77.6 / 108.5 MHz/V at
-       tt / slow / fast (vco bench)
+     - answered: local Kvco 201.9–235.4 / 190.2–245.3 / 181.5–226.8 MHz/V over 0.40–0.75 V in 25 mV steps, spread 7.7 / 12.7 / 11.1 % at tt / slow / fast (vco bench); the margins to 180 at fast and 250 at slow are thin
    * - DR10
      - high
      - The varactor's tune-line capacitance moves the third pole (PM 28–50°, design review)
-     - C3 counts the measured tune-line capacitance; lf bench and model load the filter with it
+     - C3 is the varactor's tune-line capacitance (R3 5 kΩ, C2/2 1.3 pF, xschem/lf_half.sch)
      - loop bench prints the tune-line capacitance (ct_pf) and its settling run loads the filter
        with it; model's phase_margin row
-     - in part: 0.657 / 0.737 / 0.666 pF a half at the preset, tt / slow / fast (loop bench);
-       C3 not resized yet, model not built (pending: pump_repair, model)
+     - answered: tune line 0.464 / 0.411 / 0.385 pF a half (vco bench); PM 59.7–60.2 / 60.2–61.8 / 59.2–59.5° at tt / slow / fast over the loop channels (model bench)
    * - DR11
      - high
      - A steer change disturbs the pump's cascode bias (≈ 4–6 ps rms, design review)
-     - Bias nodes still while steering; steer changes after the last pulse
+     - Fixed cascode gates; four output switches gated by up·sa, up·sb, dn·sa, dn·sb (xschem/cp.sch)
      - pump bench: charge after a steer change within 1 fC; charge against Φ from −2 to 2
-     - open: pump bench not built; the loop bench's cycles run shows the charge of each cycle
-       against what the moduli and codes predict (−21 to +68 fC at tt) (pending: pump_repair,
-       pump_bench)
+     - answered: charge after a steer change 0.43 / 0.71 / 0.61 fC at tt / slow / fast, ≈ 22 fC in the first loop (pump bench); the planted fault (steering by the cascode gates again) gives 145.22 fC at tt by hand (planted fault cp_cascode_gate_steer)
    * - DR12
      - high
      - The fdiv-to-ref crossing samples near fdiv_raw (24.5 ps margin, design review)
-     - Capture ≥ 1 ns from every fdiv_raw edge
-     - RTL bench clocked with the divider bench's delay, lock offset over ±20 % gain error
-     - open: no such RTL bench case
+     - Capture on ref↑ of the cycle before, outputs moved on ref↓ (rtl/pnc.sv)
+     - RTL bench (tb_edge) clocked with the loop bench's measured fdiv delays, gain error 0.8–1.2; planted fault pnc_capture_on_ref_fall
+     - answered: ≥ 1.575 ns after the last fdiv_raw edge and ≥ 2.492 ns before the next over 20 points (RTL bench); the planted fault is caught (FAIL xing_margin)
    * - DR13
      - high
      - Filter never resized for the measured gain (−3 dB 1.67–2.20 MHz, design review)
      - Filter and Icp set from the measured Kvco after DR9
      - model: bandwidth and phase_margin at every corner
-     - open: R 4.67 kΩ, C1 65.8 pF, C2 eff. 4.21 pF at tt (lf bench), unchanged; waits for DR9
-       and the model
+     - answered: with Icp 355 / 342 / 346 µA (pump bench) the filter as built gives −3 dB 3.10–4.36 MHz over every corner and loop channel (model bench)
    * - DR14
      - medium
      - Pump-node dip costs charge where the loop locks, for Φ > 0 only (2.4–2.8 %, design
        review)
      - DAC charge linear within 1 % over the window the loop uses, at the real dip
      - pump bench: vt over that window with a Φ sweep
-     - open: pump bench not built (pending: pump_bench); code-56 charge moves up to 2.2 % at tt,
-       5.7 % at fast (charge bench, DR5)
+     - open: dac_lin_pct 5.43 / 4.88 / 5.82 % at tt / slow / fast (pump bench; row pump_dac_linearity ≤ 1 % pending)
    * - DR15
      - medium
      - Divider and clock-path benches miss the loop's conditions
      - Random moduli 21–29 through vcobuf with the pll's loads at 3.78 GHz, and the top band's
        search frequency at slow
-     - divider bench rows; ckout and vcobuf benches with the loop's loads
-     - open: 0 wrong periods over 21/29 alternating at 3.78 GHz at every corner (divider bench),
-       not through vcobuf; 4.1 GHz at slow miscounts ("bombus-tone: design failures", Divider)
+     - divider bench (benches/divider.tcl); ckout and vcobuf benches with the loop's loads
+     - answered for the divider: 0 wrong periods at every corner over random moduli 21–29 through vcobuf with the pll's loads at 3.78 and 3.60 GHz, and at 4.1 GHz at slow (divider bench); ckout misses duty (45.0 %) and rise (35.06 ps) at slow (ckout bench; pending rows)
    * - DR16
      - medium
      - Retimer margin measured at the wrong threshold and frequency
      - Differential sampling, a faster master latch; window from a clock-delay sweep to failure
      - divider bench: margins at 3.60 and 3.78 GHz at every corner
-     - open: 32 / 57 / 16 ps at tt / slow / fast at 3.78 GHz only (divider bench); no
-       3.60 GHz margin
+     - answered: the window swept to failure; the data's margins to its ends ≥ 49.0 ps (hold) and ≥ 66.9 ps (setup) at every corner, least of 3.60 and 3.78 GHz (divider bench)
    * - DR17
      - medium
      - Start-up margin low at slow (gm·Rp 1.39, design review); supply pushing unmeasured
-     - Coil 1.2–2.0 nH, gm·Rp ≥ 2 at slow (≥ 1.5 at Q 8); pushing measured
+     - Coil 1.6 nH, varactor l 0.2 µm (Q ≈ 25)
      - vco bench: start-up margin and pushing at every corner
-     - open: coil unchanged ("bombus-tone: design failures", Oscillator); no run prints pushing
+     - answered: gm·Rp 3.02 / 2.14 / 3.77 at Q 10 and 2.64 / 1.86 / 3.31 at Q 8 (worst band 15); pushing −377 / −457 / −331 MHz/V at tt / slow / fast (vco bench)
    * - DR18
      - medium
      - RTL checks that cannot fail: phi_bounded, code_range
      - Count clamp events; check \|q − 12Φ\| ≤ 2
      - RTL bench
-     - open: the RTL bench run (17 passed, 0 failed) has no clamp count and no \|q − 12Φ\|
-       check
+     - answered: clamp events counted (2 over 10^6 cycles), |c − 32 − 12Φ| ≤ 2 on every cycle (largest 1.978), the moduli's phase equals Φ (RTL bench)
    * - DR19
      - medium
      - CI benches run near their time bound (divider bench timed out at tt and fast, design
@@ -199,19 +191,14 @@ Review of the first loop as built (DR9–DR19, DR25)
      - Each bench bounded by count, done in a third of its minutes on a loaded machine;
        ``set xtrtol=7`` with XSPICE devices
      - a clean-clone CI run on a loaded machine
-     - in part: ``set xtrtol=7`` in the loop deck; the loop bench in two runs takes 40 to 43
-       minutes a corner by hand (its bound 120); the divider bench is not repaired yet (pending:
-       loop_runtime, divider_repair)
+     - in part: `set xtrtol=7` in every deck with XSPICE devices; by hand on a loaded machine the benches take divider 10.5–16.3 min (bound 60), pump 13–16 (50), model 13–16 (50), loop 54–58 min (130): over a third of their bounds (pending: bench_runtime, loop_runtime)
    * - DR25
      - high
      - Co-simulated logic's outputs arrive 1 ns later than the deck says (P 1.524 ns after
        fdiv_raw, design review)
      - Every XSPICE delay set in the deck; the logic's outputs through kit buffers
      - loop bench prints P's arrival after fdiv_raw; divider bench covers it with margin
-     - in part: d_cosim delay 10 ps, the logic's 0.5 ns written as its own delay, kit buffers on
-       its 11 outputs; p_after_fdiv_raw_ns 0.585 / 0.602 / 0.572 ns at tt / slow / fast (loop bench), inside the
-       divider bench's 1.5 ns; the divider bench's own sweep of P's arrival is not repaired yet
-       (pending: divider_repair)
+     - answered: P 0.585 / 0.605 / 0.572 ns after fdiv_raw at tt / slow / fast (loop bench), inside the 0.47–1.54 ns that the divider bench proves
 
 Review of the changed plan (DR20–DR24)
 --------------------------------------
@@ -231,42 +218,34 @@ Review of the changed plan (DR20–DR24)
      - Icp·R drifts with temperature at the one reset code (Icp·R·Kvco 0.77× at slow, design
        review)
      - Icp·R·Kvco within ±15 % at the reset code; a bias that tracks rppd if the corners miss it
-     - bias bench prints Icp·R at every corner; model's bandwidth row
-     - open: bias bench prints 49.7 / 54.0 / 47.2 µA at tt / slow / fast, not Icp·R (pending:
-       fault_icp_r_kvco)
+     - pump bench's Icp with the bias bench's reference; model's bandwidth row at every corner
+     - in part: Icp·R·Kvco 1.14× / 0.91× of tt at slow / fast on the first cp (pump bench's Icp scaled by the bias bench's ibp0, lf bench's R, vco bench's Kvco); −3 dB 3.10–4.36 MHz at the reset code over every corner (model bench): the bandwidth row holds
    * - DR21
      - high
      - Neither loop run can start from reset
      - Preset mode in the logic; a warm-up, the reference one lock offset ahead of the first
        retimed edge, counting after it
      - RTL bench covers the preset; loop bench prints its warm-up
-     - in part: the loop bench's cycles run warms up 20 ns holding the tune, places the
-       reference one lock offset ahead of the first retimed edge after it (a second warm-up in that
-       phase) and counts after it; 16 extra fdiv clock pulses after the logic's reset stand in for
-       the preset mode, which is not built (pending: preset_mode)
+     - in part: preset mode built (band, trim, comparator code, loop closed, PNC on, LMS frozen; RTL bench scenario); the co-simulation wrapper runs pll_logic in preset mode from plusargs, but the loop deck still drives band and trim from its own sources and gives 16 fdiv pulses after the reset (pending: preset_mode)
    * - DR22
      - high
      - A low Kvco breaks the tune window (landing 0.37–0.78 V, design review)
      - Kvco ≥ 180 MHz/V over the window at every corner
      - vco bench: Kvco and overlap at every corner
-     - open: Kvco 109.4 / 77.6 / 108.5 MHz/V at tt / slow / fast (vco bench)
+     - answered: Kvco ≥ 181.5 MHz/V over the window at every corner (vco bench)
    * - DR23
      - medium
      - cycles_correction read on single cycles fails a good circuit
-     - Subtract the charge the logic's own codes predict, or a run from the same state without
-       the step
+     - The codes' predicted charge subtracted; Icp from one VCO period more of UP (free of each pulse's edge charge)
      - loop bench
-     - in part: the cycles run subtracts the charge that the moduli and the codes predict;
-       correction_ratio 0.769 / 1.115 / 0.819 at tt / slow / fast (loop bench); cycle residuals of −21 to +68 fC
-       at tt (DR11) leave it noisy
+     - in part: correction_ratio 5.057 / 1.379 / 2.360 at tt / slow / fast (loop bench)
    * - DR24
      - medium
      - The varactor's gate network adds a doublet the DC slope misses (PM 58° → 51°, design
        review)
-     - Cc ≥ 4 Cv, doublet below 0.2 MHz or above 20 MHz; vco bench reads f after a 10 mV tune
-       step
+     - Cc 5.7× the varactor's largest C; the gate network's pole and zero 25–53 MHz (xschem/vco_var.sch)
      - vco bench step response; model_match
-     - open: the gate network is not built (DR9); no step response printed
+     - answered: f 20 ns after a 10 mV step 100.27 / 99.87 / 98.23 % of its DC value (vco bench; ±1 % numerical noise); model_match 6.5 % / 7.7 % / 11.4 % at tt / slow / fast (loop bench)
 
 Second review (R2-1 … R2-5)
 ---------------------------
@@ -285,37 +264,32 @@ Second review (R2-1 … R2-5)
      - high
      - Comparator offset σ 3 mV leaves ≈ 5 % gain error (second review); the calibration row
        has no mismatch
-     - cmp resized; an offset trim run by the logic at force and at the lock voltage;
-       calibration row with the remaining 3σ offset
-     - cmp bench (resolves ±0.5 mV, kickback 0.1 fC); calibration row with the 3σ offset
-     - open: σ ≈ 2.0 mV, ≈ 3.5 % gain error per σ (cmp bench, 24 mismatch samples by hand, deck
-       not committed, one measure failed); auto-zero at vmid alone fails at the lock voltage
-       (pending: cmp_autozero)
+     - A 5-bit offset trim in the comparator (code 16 = none), run by the sequencer with vta and vtb shorted at the lock common mode; calibration row with the remaining 3σ offset
+     - cmp trim bench (benches/blocks/cmp_trim.sp); model's calibration row
+     - in part: the trim and its bench are built: residual 3σ 0.45 / 0.47 / 0.40 mV at tt / slow / fast (8 mismatch samples each), but always on one side of zero, so |mean| + 3σ is 0.6–0.8 mV, and the range covers ±4σ of 2.0 mV at slow only (cmp trim bench); the model's calibration row runs with the plan's 0.5 mV (pending: cmp_figures)
    * - R2-2
      - high
      - Retimer margin at each corner, but a sampling edge between corners (first divider:
        2.61 → 3.88 periods from fast to tt, divider bench)
      - Retimer samples stage 2's mo: 0.56 / 0.62 / 0.72 periods at fast / tt / slow, one window
        (divider bench)
-     - divider bench; rows retimer_hold_margin ≥ 30 ps, retimer_setup_margin ≥ 140 ps
-     - open: hold margin 16 ps at fast (divider bench; also ``signoff sim … divider --corner
-       fast``) (pending: bombus_tone:spec:retimer_hold_margin)
+     - divider bench; rows retimer_window_hold, retimer_window_setup (swept window) and retimer_hold_margin, retimer_setup_margin
+     - answered: ≥ 49.0 ps to the swept window's ends at every corner; margin_prev_ps 49.5 / 76.5 / 30.9 ps at tt / slow / fast (divider bench)
    * - R2-3
      - high
      - A channel change after lock starts no band search
      - A commit write that loads nint and frac together restarts the sequencer at band search
-     - RTL bench case 24.0 → 25.2
-     - open: seq, regs and band_search not built (pending: channel_change_search)
+     - RTL bench case 24.0 → 25.2; logic bench on the model
+     - answered: the commit restarts the band search, which picks band 5, and the logic recalibrates (RTL bench); on the model the loop relocks 10.2 µs after the commit (logic bench)
    * - R2-4
      - medium
      - frac_spur counted from 3 MHz up drops the main spur at exactly 3 MHz
      - Count spurs from 2.9 MHz up; the −45 dBc limit kept
      - model bench, row frac_spur
-     - open: model not built (pending: frac_spur_from_2p9mhz)
+     - answered: the model counts spurs from 2.9 MHz up (doc/model.md); frac_spur -35.42 / -31.87 / -33.56 dBc at tt / slow / fast against −45 (model bench; pending: pump_repair)
    * - R2-5
      - high
      - A pump code chosen per corner passes bandwidth but cannot be chosen on a part
      - Every row at every corner runs with the reset icp code
-     - model rows at the reset code; bias bench for the spread over corners
-     - open: bias 49.7 / 54.0 / 47.2 µA at tt / slow / fast (bias bench); model and regs not
-       built (pending: icp_reset_code)
+     - RTL bench (icp_reset_code in every scenario); model rows at the reset code
+     - in part: one reset icp code (4) that the logic never writes, checked in every RTL scenario; every model row runs with it; the pump has no icp input yet, so the code sets nothing in the circuit (pending: icp_reset_code)

@@ -22,92 +22,113 @@ a sign-LMS trim of the DAC gain.
 
 ## Results
 
-Every figure names the run that printed it. Runs: **vco** = `tclsh benches/vco.tcl CORNER`
-(the `vco` bench), **loop** = `tclsh benches/loop.tcl CORNER` (the `loop` bench), block benches =
-`tclsh benches/lib/run_deck.tcl benches/blocks/NAME.sp CORNER`, **rtl** = `tclsh rtl/tb/run.tcl`.
-The generated table of the last `make` is doc/results.md.
+Every figure names the run that printed it. Runs, from the root: **vco** = `tclsh benches/vco.tcl
+CORNER`, **divider** = `tclsh benches/divider.tcl CORNER`, **ckout** = `tclsh
+benches/lib/run_deck.tcl benches/blocks/ckout.sp CORNER`, **pump** = `tclsh benches/pump.tcl
+CORNER`, **model** = `tclsh benches/model.tcl CORNER`, **loop** = `tclsh benches/loop.tcl CORNER`,
+**logic** = `tclsh benches/logic.tcl`, **rtl** = `tclsh rtl/tb/run.tcl` (doc/benches.md tells what
+each does). All were run by hand at this revision, one corner a run, several side by side on a
+loaded machine; CI's `signoff run` repeats them at every corner and on the mismatch samples. The
+generated table of the last `make` is doc/results.md.
 
-**State.** Every block is a first-cut transistor circuit, benched at tt, slow and fast; the
-logic's modulator and noise-cancellation path are RTL with their bench. The loop bench runs the
-loop in the specification's two parts (its section 2, Channels): a 2 µs settling run with the
-oscillator and divider as one behavioural block fitted by the bench's own transistor runs at
-that corner, every other block in transistors and the logic co-simulated; then ten reference
-cycles with every block in transistors, started near lock (about 100 ps off at tt: signoff/pending, cycles_start). At this revision, by hand, the settling run locks within 20 ps at tt (14.0 ps) and fast (17.9 ps) and misses it at slow (21.4 ps), where the varactor's steep low end nearly doubles the loop gain; in the ten cycles the loop draws 17.2 mW at tt, its divider counts no period wrong, and its charge answers the 100 ps step with 0.77, 1.12 and 0.82 of Icp × 100 ps at tt, slow and fast. The model, the pump bench, the
-rest of the logic, the flow and the layout are not built yet (the pending list names each).
+**State.** The review of the first loop (DR9–DR25) is repaired in the oscillator (varactor gates
+through cmim with staggered bias: Kvco 182–245 MHz/V over the tune window at every corner; coil
+1.6 nH), the divider and clock path (differential retimer, its window swept to failure; the
+divider bench on random moduli through vcobuf with the pll's loads), the pump's steering (fixed
+cascode gates, output switches) and the filter (C3 = the tune line), and the logic is built
+(sequencer with preset mode and comparator trim, band search, two-gear sign-LMS, lock detector,
+registers with a commit write, the crossing moved to ref↑). The phase-domain model runs on the
+blocks' measured figures with the logic co-simulated. The charge pump now keeps its source and
+sink running through a dump held at the outputs' mean, which cut the model's jitter from 5.5 to
+2.9 ps and its fractional spur from −21 to −35 dBc at tt (model bench on the pump before and
+after). The model meets bandwidth, phase margin, lock time at every corner; calibration, jitter, fractional spur miss at one corner or more, on the pump's and DAC's charge (the DAC's bow in the pump node's dip). signoff/pending names each miss and its cause.
 
 | what | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| lowest band, lowest frequency (GHz) | 3.4667 | 3.3927 | 3.5215 | ≤ 3.60 | vco bench (`tclsh benches/vco.tcl CORNER`) |
-| highest band, highest frequency (GHz) | 3.8806 | 3.8625 | 3.8909 | ≥ 3.78 | vco bench |
-| smallest band overlap (band steps) | 1.764 | 2.451 | 1.359 | ≥ 1.0 | vco bench |
-| Kvco at the jitter channel's band (MHz/V) | 109.4 | 77.6 | 108.5 | plan 150–250 | vco bench |
-| VCO core current (mA) | 3.31 | 3.02 | 3.55 | budget 3.5 | vco bench |
-| divider, wrong periods over 21/29 at 3.78 GHz | 0 | 0 | 0 | 0 (project row) | divider bench (`tclsh benches/lib/run_deck.tcl benches/blocks/div_alt.sp CORNER`; fast also by `signoff sim … divider --corner fast`) |
-| retimer input after the earlier sampling edge (ps) | 32 | 57 | 16 | ≥ 30 (project row) | divider bench |
-| divider + retimer current (mA) | 3.96 | 3.56 | 4.23 | budget 4.0 | divider bench |
-| Icp, UP (µA, from charge over 2 ns at vmid) | 419 | 405 | 417 | plan 400 | charge bench (`benches/blocks/charge.sp`) |
-| DAC step at vmid (fC per code) | 9.11 | 9.22 | 8.84 | Iu·Tw ≈ 9 | charge bench |
-| trim ratio at t = 0 / 127 | 0.49 / 1.92 | 0.45 / 1.73 | 0.52 / 2.12 | 0.5–2.0 | charge bench |
-| DAC window Tw (ns) | 0.731 | 0.812 | 0.647 | plan 0.72 | charge bench |
-| filter: R, C1, C2 eff. (kΩ, pF, pF) | 4.67, 65.8, 4.21 | 5.21, 72.4, 4.62 | 4.17, 59.2, 3.79 | plan 4.7, 66, 3.4 | lf bench (`benches/blocks/lf.sp`) |
-| filter DM time constant (µs) | 0.201 | | | plan 0.2 | lf bench |
-| bias output (µA) | 49.7 | 54.0 | 47.2 | 50 | bias bench (`benches/blocks/bias.sp`) |
-| ckout duty (%), 20–80 % edges (ps) into 250 fF | 50.1, 24.9 | 48.0, 34.3 | 49.5, 18.2 | 50 ± 3, ≤ 35 | ckout bench (`benches/blocks/ckout.sp`) |
-| RTL bench (mash111, pnc, d_cosim smoke) | 17 passed, 0 failed | | | 0 failures | `tclsh rtl/tb/run.tcl` |
+| lowest / highest frequency of the bank (GHz) | 3.4134 / 4.0197 | 3.4264 / 4.1162 | 3.3979 / 3.9243 | ≤ 3.60 / ≥ 3.78 | vco |
+| smallest band overlap (band steps) | 2.417 | 1.830 | 3.135 | ≥ 1.0 (plan ≥ 1.5 at slow) | vco |
+| local Kvco over 0.40–0.75 V, 25 mV steps (MHz/V) | 201.9–235.4 | 190.2–245.3 | 181.5–226.8 | 180–250 | vco |
+| its spread over the window (%) | 7.66 | 12.66 | 11.10 | ≤ 15 | vco |
+| tune line's capacitance a half (pF) | 0.464 | 0.411 | 0.385 | | vco |
+| start-up gm·Rp, worst band, Q 10 / Q 8 | 3.02 / 2.64 | 2.14 / 1.86 | 3.77 / 3.31 | ≥ 2 / ≥ 1.5 | vco |
+| supply pushing (MHz/V) | −377 | −457 | −331 | measured | vco |
+| f 20 ns after a 10 mV step, of its DC value (%) | 100.27 | 99.87 | 98.23 | 97–103 | vco |
+| VCO core current (mA) | 3.19 | 2.89 | 3.44 | budget 3.5 | vco |
+| divider: wrong fdiv_raw / fdiv periods | 0 / 0 | 0 / 0 (4.1 GHz too) | 0 / 0 | 0 | divider |
+| retimer: margin to the swept window's hold / setup end (ps) | 62.7 / 133.5 | 55.3 / 66.9 | 49.0 / 169.6 | ≥ 30 | divider |
+| divider + retimer current; vcobuf current (mA) | 3.83; 1.21 | 3.41; 1.06 | 4.12; 1.30 | ≤ 4.0; ≤ 1.5 | divider |
+| fdiv after fdiv_raw (VCO periods) | 11.01 | 10.21 | 11.66 | | divider |
+| ckout duty (%), 20–80 % rise / fall (ps) into 250 fF | 50.2–50.5, 24.9 / 24.5 | 45.0–46.7, 35.06 / 34.6 | 49.7–49.8, 18.2 / 18.2 | 47–53, ≤ 35 | ckout |
+| pump: Icp in the loop (µA) | 355 | 342 | 346 | plan 400 | pump |
+| UP/DN at DC, largest mismatch over the window (%) | 1.00 | 6.00 | 3.06 | ≤ 5 | pump |
+| charge after a steer change (fC) | 0.43 | 0.71 | 0.61 | ≤ 1 | pump |
+| DAC bow at the window's ends (%) | 5.43 | 4.88 | 5.82 | ≤ 1 | pump |
+| reference spur (dBc) | −64.6 | −64.9 | −63.2 | ≤ −40 | pump (the mismatch samples run in CI only) |
+| pump level's supply current (mA) | 1.77 | 1.64 | 1.94 | cp + DAC + window: budget 1.5 | pump |
+| jitter, jitter channel, after calibration (fs rms; model estimate) | 2932 | 3328 | 2956 | ≤ 1500 | model |
+| largest fractional spur from 2.9 MHz (dBc; model estimate) | −35.42 | −31.87 | −33.56 | ≤ −45 | model |
+| −3 dB bandwidth over the nine loop channels (MHz; model estimate) | 3.60–4.08 | 3.50–4.36 | 3.10–3.52 | 3.0–5.0 | model |
+| phase margin over the nine loop channels (°; model estimate) | 59.7–60.2 | 60.2–61.8 | 59.2–59.5 | ≥ 50 | model |
+| calibration residual 50–60 µs after ±20 % (%; model estimate) | 1.93 | 4.00 | 3.79 | ≤ 3 | model |
+| lock time from reset (µs; model estimate) | 10.6 | 10.6 | 10.7 | ≤ 20 | model |
+| logic: RTL bench; logic bench failures | 171 passed, 0 failed; 0 | | | 0 | rtl; logic |
+
+The model's figures are estimates from device noise and the blocks' measured figures, with the
+reference taken as a clean 150 MHz square wave with a −155 dBc/Hz floor (an assumption).
 
 ### The loop
 
-The loop bench (`tclsh benches/loop.tcl CORNER`, about 40 to 43 minutes a corner) fits, then runs:
+The loop bench (`tclsh benches/loop.tcl CORNER`) fits, then runs:
 
-1. its own oscillator runs (the 16 bands at 0.45 V, the band nearest the channel in 25 mV steps
-   over 0.30 V … vdd − 0.35 V, the tune line's capacitance at the preset) and pump runs (Icp, the
-   DAC step, the trim for 12 codes a VCO period);
+1. its own oscillator runs (the 16 bands at the tune window's middle, the band nearest the
+   channel in 25 mV steps over 0.30 V … vdd − 0.35 V, the tune line's capacitance at the preset)
+   and pump runs (Icp from one VCO period more of UP, the DAC step, the trim for 12 codes a VCO
+   period);
 2. a 28 ns warm-up with every block in transistors and the tune held at the preset: the in-loop
    oscillator's frequency, the retimed edge's delay after fdiv_raw, the divider's count;
 3. the settling run, 2 µs: the oscillator and divider as their twin (spice/behav/vcodiv.spice,
    the tune curve scaled to the warm-up's frequency), every other block in transistors, the logic
-   co-simulated; phase error over the last 1 µs from the twin's phase node;
+   co-simulated in preset mode; phase error over the last 1 µs from the twin's phase node; then
+   the reference 100 ps earlier and 0.4 µs of the response, against the model's linear loop at
+   that lock point (the filter's elements from benches/model/lf.sp, this bench's Icp, tune-line
+   capacitance and tune curve), both averaged over four reference cycles;
 4. ten reference cycles with every block in transistors, the tune held where the oscillator runs
    at N·fref, the reference one lock offset ahead of the first retimed edge after a 20 ns
    warm-up, stepped 100 ps earlier after five cycles: power, the divider's counts, the charge's
    correction.
 
-The co-simulated logic gets 16 extra fdiv clock pulses after its reset, so that the modulator and
-the noise-cancellation path are past their pipeline's start at the divider's first edge; they
-stand in for the sequencer's preset mode, which is not built yet.
+The co-simulated logic also gets 16 extra fdiv clock pulses after its reset, so that the
+modulator and the noise-cancellation path are past their pipeline's start at the divider's first
+edge; the deck drives band and trim from its own sources (signoff/pending, preset_mode).
 
 | figure | tt | slow | fast | limit | row |
 |---|---|---|---|---|---|
-| settling run: largest phase error, last 1 µs (ps) | 14.032 | 21.429 | 17.886 | ≤ 20 | locks (every corner), locks_typical (tt) |
-| settling run: rms phase error, last 1 µs (ps) | 6.509 | 10.481 | 6.496 | | |
-| ten cycles: supply power (mW) | 17.195 | 15.042 | 19.137 | ≤ 90 at tt (stretch 60) | power |
-| ten cycles: divider periods off the modulus set | 0 of 10 | 0 of 9 | 0 of 10 | 0 | cycles_count |
-| ten cycles: charge change after the 100 ps step, over Icp × 100 ps | 0.769 | 1.115 | 0.819 | 0.5–2.0 | cycles_correction |
-| Kvco at the tune preset, 25 mV step (MHz/V) | 168.80 | 317.20 | 177.60 | plan 180–250 | |
-| tune-line capacitance a half, at the preset (pF) | 0.6568 | 0.7368 | 0.6658 | plan 0.55–1.0 | |
-| Icp (µA); DAC step at the trim preset (fC) | 455.86; 10.2877 | 432.93; 9.7678 | 467.13; 10.5328 | plan 400; Icp·Tvco/12 | |
-| band; trim preset | 7; 56 | 5; 50 | 8; 70 | | |
-| tune: preset, settled, held in the cycles run (V) | 0.4741, 0.4748, 0.4744 | 0.4236, 0.3853, 0.3823 | 0.4179, 0.3988, 0.3978 | 0.30 … vdd − 0.35 | |
-| DM at lock, vta − vtb (mV) | −7.473 | −3.650 | −6.453 | near 0 at unity trim | |
-| fdiv after fdiv_raw (VCO periods) | 11.335 | 10.953 | 11.870 | | |
-| P's latest move after fdiv_raw (ns) | 0.585 | 0.602 | 0.572 | ≤ 1.5 (divider bench) | |
-| bench run time (minutes, three corners side by side) | 41.8 | 40.0 | 43.0 | architecture: 35 | |
+| settling run: largest phase error, last 1 µs (ps) | 6.757 | 11.921 | 8.982 | ≤ 20 | locks, locks_typical (tt) |
+| settling run: rms phase error, last 1 µs (ps) | 3.560 | 3.334 | 3.332 | | |
+| 100 ps step: largest difference from the model, share of the step (%) | 6.50 | 7.71 | 11.41 | ≤ 20 | model_match |
+| ten cycles: supply power (mW) | 17.837 | 15.850 | 19.787 | ≤ 90 at tt (stretch 60) | power |
+| ten cycles: divider periods off the modulus set | 0 of 9 | 0 of 10 | 0 of 10 | 0 | cycles_count |
+| ten cycles: charge change after the 100 ps step, over Icp × 100 ps | 5.057 | 1.379 | 2.360 | 0.5–2.0 | cycles_correction |
+| Kvco at the tune preset, 25 mV step (MHz/V) | 235.60 | 233.60 | 218.00 | plan 180–250 | |
+| tune-line capacitance a half, at the preset (pF) | 0.4596 | 0.2933 | 0.4145 | | |
+| Icp (µA); DAC step at the trim preset (fC) | 389.19; 8.7721 | 387.94; 8.7677 | 382.96; 8.5978 | plan 400; Icp·Tvco/12 | |
+| band; trim preset | 7; 40 | 9; 37 | 6; 37 | | |
+| tune: preset, settled, held in the cycles run (V) | 0.5125, 0.5135, 0.5135 | 0.5890, 0.5638, 0.5638 | 0.6520, 0.5780, 0.5748 | 0.30 … vdd − 0.35 | |
+| DM at lock, vta − vtb (mV) | 20.618 | 25.629 | 12.932 | near 0 at unity trim | |
+| fdiv after fdiv_raw (VCO periods) | 11.166 | 10.391 | 11.761 | | |
+| P's latest move after fdiv_raw (ns) | 0.585 | 0.605 | 0.572 | 0.47–1.54 (divider bench) | |
+| bench run time (minutes, three corners side by side, loaded machine) | 55.7 | 54.5 | 58.5 | a third of 130 | |
 
-Runs: `tclsh benches/loop.tcl CORNER` by hand, this revision, on an idle machine. Every figure of
-the table is what those runs printed; CI's `signoff run` repeats them at every corner.
-
-By hand only, three variables change the loop bench:
-
-| variable | default | what it does |
-|---|---|---|
-| `LOOP_TWINS` | none | swaps more blocks for their behavioural twins (spice/behav/) in both runs |
-| `LOOP_TSTOP` | 2 µs | sets the settling run's length (its last 1 µs is judged) |
-| `LOOP_DIR` | `build/runs/loop/CORNER` | sets the run folder |
+Runs: `tclsh benches/loop.tcl CORNER` by hand, three corners side by side on a machine loaded by
+other benches, on this revision's blocks but for the DAC unit's last change (the order of its
+gate inputs, which moves only the first window after a rest by about 2 fC; the pump and model
+figures above are on the final blocks). Every figure of the table is what those runs printed;
+CI's `signoff run` repeats them on the final blocks.
 
 ![tuning curves](doc/img/tuning.png) ![lock transient](doc/img/lock.png)
 
-The tuning curves are the vco bench's at tt (`make`'s vco run); the lock transient is the loop
-bench's settling run at tt (this revision, by hand), drawn by model/plots.py.
+The tuning curves are the vco bench's at tt; the lock transient is the loop bench's settling run
+at tt (both by hand at this revision), drawn by model/plots.py.
 
 ## Sign-off
 
@@ -120,15 +141,16 @@ met yet stands in signoff/pending with its reason, and `make test` prints that l
 
 ## Two commands
 
-    make          # netlists, the vco and loop benches at tt, doc/results.md, doc/img/
+    make          # netlists, every bench and the model at tt, doc/results.md, doc/img/
     make test     # own tests, signoff run on every configuration in signoff/, the pending list
 
-`make` takes about 40 minutes (the loop bench at tt is most of it); `make test` is what CI runs
-(`.ci/run`), with every bench at tt, slow and fast side by side.
+`make` takes about 90 minutes on one core (`make -j4` runs the benches side by side; the loop
+bench at tt is about 40 of it); `make test` is what CI runs (`.ci/run`), with every bench at tt,
+slow and fast side by side and the mismatch samples.
 
 Both need the machine's tools: ngspice 45 (with d_cosim and the IHP OSDI models), xschem, Icarus
 Verilog, Verilator, Yosys, tclsh, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. `make`
-also needs Python 3 with NumPy and Matplotlib for the plots (`python3 -m pip install -r
+and the model need Python 3 with NumPy, SciPy and Matplotlib (`python3 -m pip install -r
 model/requirements.txt`); `.ci/run` installs what the tests use and stops with a clear error
 where a tool or the kit is missing.
 
@@ -139,8 +161,9 @@ where a tool or the kit is missing.
 | `xschem/` | leaf cells, one xschem schematic each, with the reason for each size beside the device |
 | `spice/` | hand-SPICE levels: `vco`, `divider`, `vcodiv` (oscillator, buffer, divider, clock output), `lf`, `pump`, `pll`, and the coil model `coil_pi` |
 | `spice/behav/` | behavioural twins of the blocks (same ports): the reference for the model; `vcodiv` is the loop bench's fitted oscillator and divider |
-| `rtl/` | SystemVerilog: `mash111`, `pnc`; `rtl/tb/` the RTL bench; `rtl/cosim/` the d_cosim wrapper |
-| `benches/` | ngspice decks and their Tcl drivers: `vco.tcl`, `loop.tcl`; `benches/blocks/` one deck a block |
+| `rtl/` | SystemVerilog, one module a file: `pll_logic` (top), `regs`, `seq`, `band_search`, `band_count`, `chan_sync`, `cmp_cal`, `lms`, `lock_det`, `mash111`, `pnc`, `sync2` (doc/logic.md); `rtl/tb/` the RTL bench; `rtl/cosim/` the d_cosim wrapper |
+| `benches/` | ngspice decks and their Tcl drivers: `vco`, `divider`, `pump`, `model`, `loop`, `logic`, `crossings` (doc/benches.md); `benches/model/` the model bench's decks; `benches/blocks/` one deck a block |
+| `model/` | the phase-domain model, NumPy and SciPy (doc/model.md), and the plots |
 | `signoff/` | the sign-off configuration, the locked limits, the pending list |
-| `tests/` | own tests (`tests/run.tcl`), planted faults (`tests/faults/`), inputs (`tests/cases/`: the twin's count deck, the PNC's channel sequence) |
-| `doc/` | interfaces between the blocks (`interfaces.md`), the review table (`design_review.rst`), design failures (`failures.md`), the results table of `make` (`results.md`), the plots (`img/`) |
+| `tests/` | own tests (`tests/run.tcl`, `tests/model_loop.tcl`), planted faults (`tests/faults/`), inputs (`tests/cases/`) |
+| `doc/` | interfaces between the blocks (`interfaces.md`), the benches (`benches.md`), the logic (`logic.md`), the model (`model.md`), the twins (`twins.md`), the review table (`design_review.rst`), design failures (`failures.md`), the results table of `make` (`results.md`), the plots (`img/`) |

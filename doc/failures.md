@@ -21,6 +21,17 @@ Each table below holds the failures met while building one group of blocks, newe
 | oscillator and divider twin | The retimed edge lands 5.5 ps rms off its count at a 50 ps step (18 ps at 100 ps). | A 13 ps tanh edge is sampled by the time step. | 68 ps edges into kit buffers: 2.2 ps rms at 50 ps. | settling run by hand, tt, 200 ns |
 | loop bench, short runs | With force on, the tune drifts 60 mV in 50 ns, the DM to −115 mV. | With no reference train the PFD's DN stays on after each divider edge, and the pump sinks Icp against the force switches. | A reference train from 1 ns in every short run. | `tclsh benches/loop.tcl tt`, settle_pre |
 | loop bench, tune-line capacitance | 1.27 pF a half, twice the review's 0.72 pF. | Averaged over whole nanoseconds, the tank's own current on the tune line outweighs the ramp's 13 µA. | Averages over whole tank periods: 0.657 pF. | `tclsh benches/loop.tcl tt`, vco_cap |
+| loop bench, logic co-simulation | A preset mode's outputs (band, trim, comparator code) do not reach the deck. | The d_cosim wrapper keeps its one input and one output vector of the first loop (rst_n, ref, fdiv_raw, warm; steer, code, P), so the deck still drives band and trim from its own sources. | Open: the wrapper's vectors take the preset's outputs when the loop bench drives them (signoff/pending, preset_mode). | `tclsh rtl/cosim/smoke.tcl`; loop bench, tt |
+| loop bench, band fit | From the old search voltage (0.45 V) the landing can reach 0.37 V, where the repaired varactor's Kvco falls at fast. | The search voltage was chosen for the first varactor's steep part. | The bench's band fit at the tune window's middle, (vdd − 0.05)/2, as the band search. | oscillator bench, fast; loop bench |
+| model bench | Three early runs died mid-run on changed ports. | The hand-SPICE levels are included by path at run time while cells.spice is a copy made at preparation: a port changed between the two breaks the deck. | Runs from a snapshot of the tree. | `tclsh benches/model.tcl tt` by hand |
+| model bench | One DAC charge took 80 s. | ngspice's default largest step equals tstep. | 1 ns largest step, reltol 1e-4: 4.5 s, within 0.02 %. | model bench, tt |
+| model bench | About 1 fC of noise in each DAC charge. | Two separate runs subtracted. | Twin pumps in one transient. | model bench, tt |
+| pump bench | Identical cycles differ by 2–4 fC. | The transient's charge error at the default chgtol (1e-14 C). | reltol 1e-4, chgtol 1e-16 (three times the run time). | `tclsh benches/pump.tcl tt` |
+| pump bench | UP/DN read 394/324 µA. | The 0.3–0.6 ns test pulses swing the 1.3 pF pump node 0.2–0.35 V, out of the source's and sink's compliance. | UP and DN measured at DC (benches/pump_dc.sp). | `tclsh benches/pump.tcl tt` |
+| divider bench | A false 2–5 ps hold time (25.9 ps hold margin at fast, 3.60 GHz). | The hold end was measured against the first clock edge after the data, which pins it near 0 ps. | Each probe pulse classified by the edge that took it and its clock-to-output push-out: 49.0 ps. | `tclsh benches/divider.tcl fast` |
+| oscillator bench | The 10 mV tune step read exactly 100.00 %. | echo prints six digits (10 kHz), too coarse for a 2.4 MHz change. | print at ten digits. | `tclsh benches/vco.tcl tt` |
+| oscillator bench | 9 min 20 s at tt, loaded. | Every band in 25 mV steps; start-up in all 16 bands, some falling back to a transient operating point (15–30 s each). | Bands at the tune ends, 12 cycles a point, 25 mV steps over the window only, start-up in bands 0, 5, 10, 15 (band 15 is the worst): 6–7 min loaded. | `tclsh benches/vco.tcl tt` |
+| loop bench, model_match | The model's step (linear loop at the lock point) peaks at 1.28 of the step against the transistor run's 1.13: 28.7 % apart on the first loop's blocks. | Not found yet; the first varactor's Kvco changes by 2× over the step's tune excursion, and the linear loop takes the local slope. | Open (model_match). | loop bench, tt, on the first loop's blocks (by hand) |
 
 ## Oscillator (vco_core, vco_bank_bit, vco_var, vco, coil_pi; vco bench)
 
@@ -28,11 +39,15 @@ Each table below holds the failures met while building one group of blocks, newe
 |---|---|---|---|---|
 | vco_core | A 16u/32u pair passes only 0.9 mA. | The pair's two gate-source voltages use the supply; the PMOS tail sits in deep triode. | Wider pair, 24u/0.3u tail units. | vco bench |
 | vco_core | Low bands at slow give a false frequency. | The oscillation never sustains, and the bench reads the kick's decaying ring. | Pair 56u/400u; the bench rejects a small or decaying swing. | vco bench, slow |
-| vco_var | The upper tune range is flat: Kvco ≈ 290 MHz/V below 0.48 V, 30 MHz/V above 0.58 V (tt). | The NMOS inversion varactor tunes only while the top of the tank swing minus vt exceeds Vth. | Tried: wider pair (lower common mode, less tuning), narrower pair (start-up 1.16×), larger varactor (steeper low end only). Not fixed: the loop works at 0.40–0.50 V, where Kvco is 110–290 MHz/V; the band search and the Icp·R·Kvco budget must take the curve's shape. | vco bench, tt |
+| vco_var | The upper tune range is flat: Kvco ≈ 290 MHz/V below 0.48 V, 30 MHz/V above 0.58 V (tt). | The NMOS inversion varactor tunes only while the top of the tank swing minus vt exceeds Vth. | Tried: wider pair (lower common mode, less tuning), narrower pair (start-up 1.16×), larger varactor (steeper low end only). Not fixed in the first loop; mended by coupling the gates through cmim with staggered bias (rows below): Kvco 182–245 MHz/V over 0.40–0.75 V. | vco bench, tt |
 | vco_core | Pair 72u/560u loses the bands' overlap at fast. | Not recorded. | Back to 56u/400u. | vco bench, fast |
 | vco_var | Varactor l = 0.2 µm loses range; l = 1 µm lowers Q. | 0.2 µm: the overlap capacitance; 1 µm: more channel resistance. | l = 0.35 µm. | vco bench |
 | vco_bank_bit | 40 kΩ bank bias resistors draw 0.4 mA from the tank. | The bias resistors load the tank. | 110 kΩ. | vco bench |
-| vco_core, coil_pi | Start-up margin 1.39× at slow against the plan's 2.5×. | 1.2 nH at Q 10 and 1.14 V leave no headroom for more gm. | Not fixed: a larger coil is an architecture change. | start-up bench (benches/blocks/vco_startup.sp), slow |
+| vco_core, coil_pi | Start-up margin 1.39× at slow against the plan's 2.5×. | 1.2 nH at Q 10 and 1.14 V leave no headroom for more gm. | Mended: coil 1.6 nH (row below), 2.13 at slow. | start-up bench (benches/blocks/vco_startup.sp), slow |
+| vco_var | Gates coupled through cmim with taps 0.833/0.917/1.0 vdd, equal slices: Kvco 194–253 MHz/V at slow, 186–215 at fast over 0.40–0.75 V. | The ≈ 0.5 V gate swing spreads each slice's C–V step over about 1 V of tune, so staggering moves little; the taps follow vdd (±0.06 V between slow and fast). | Taps and slice weights below. | `tclsh benches/vco.tcl` slow and fast, scratch sweeps |
+| vco_var | Taps 0.854/0.937/1.0 vdd, equal 30 µm slices: fast's lowest Kvco 174.7 MHz/V. | Fast's taps sit higher (vdd 1.26 V): its curve starts rising inside the window. | Taps 0.854/0.92/1.0 vdd, the lowest tap's slice 1.3× larger. | `tclsh benches/vco.tcl fast` |
+| vco_var | At 27.7/35.6 µm, slow's highest Kvco 250.8 MHz/V after the bench picked band 8, not 9. | Slow's smaller swing steepens its curve; with vdd taps the slow-to-fast Kvco ratio is ≈ 1.37 against the 1.39 that 180–250 allows. | All slices × 0.99: 182–245 MHz/V at every corner (thin margins). | `tclsh benches/vco.tcl` slow and fast |
+| vco_core, coil_pi | Start-up gm·Rp 1.39 at slow (1.2 nH, Q 10). | Coil and the varactor's Q (≈ 12). | Coil 1.6 nH, varactor l = 0.2 µm (Q ≈ 25): gm·Rp 2.13 at slow, 1.86 at Q 8. | `tclsh benches/vco.tcl slow` |
 
 ## Buffer, output clock, bias (vcobuf, ckout, bias)
 
@@ -43,6 +58,8 @@ Each table below holds the failures met while building one group of blocks, newe
 | ckout | Cross-coupled inverters latch; a two-path sum fails at slow. | The coupled nodes do not swing to the rails; in the sum, the transfer gate attenuates at mid-rail and the other path drifts off its trip point. | One path. | ckout bench; slow for the two-path sum |
 | ckout | Edges 50 ps, and no switching at slow. | Too steep a taper. | Fan-outs 1 / 1.5 / 2 / 2.3 / 2.6 and a 38u/84u driver. | ckout bench |
 | bias | Output 42 µA. | A high first µCox estimate. | Resistor 11 → 9.8 µm. | bias bench (benches/blocks/bias.sp), tt |
+| vcobuf | With the pll's real loads the swing falls to 0.36 V at tt (0.33 V at slow). | The loads of three stage-1 units, the retimer, ckout and 30 fF a side. | Tail 1.4 mA (m = 28), within the 1.5 mA budget: 0.405 V at tt. | vcobuf bench (benches/blocks/vcobuf.sp), tt |
+| ckout | On the loop's loads at 3.78 GHz: duty 45.0–46.7 %, rise 35.06 ps at slow. | The single-ended chain has too little gain and bandwidth at slow, so the rise/fall asymmetry builds up. | Tried: a stronger PMOS on the second inverter (the chain dies at slow), larger last stages (duty 41–43 %); both reverted. Open (pending rows ckout_duty_low, ckout_rise). | ckout bench, slow |
 
 ## Pump path (pfd, dacwin, cp, dac_bit, dac_trim)
 
@@ -56,6 +73,23 @@ Each table below holds the failures met while building one group of blocks, newe
 | dac_trim | Trim span 3.6× instead of 4×. | Units at a higher Vds than the master; weak-inversion current ∝ units^0.92. | Input diode 86 units, base 36. | charge bench |
 | dac_trim | 3 % INL. | The sink drains kick vbn at the window edges. | 20 pF MOS decap on vbn. | charge bench |
 | pfd, cp | −41 fC at zero phase. | In the PFD's reset overlap, DN first charges its drain node. | DN sink 13 units (320 µA DC): net −1.9 fC at tt. | charge bench, tt |
+| cp | The first pulse after a steer change carried 2.4 fC more. | The bench's own calibration left a 13.5 % gain error, so every cycle carried ≈ 10 fC that the pump node remembered. | Two-step calibration (gain within 1–3 %). | `tclsh benches/pump.tcl tt` |
+| cp | A sink of 2.5 µm fingers gave −22 % current for −9 % width. | Narrow-width threshold shift against the 5 µm diode. | 14 fingers of 5 µm. | `tclsh benches/pump.tcl` tt, slow |
+| cp | The first pulse after a rest still carries +1.2 to +1.5 fC at every corner (row ≤ 1 fC). | Found later: the DAC unit's gate stacks kept the last window's charge on their internal nodes (DAC bits bench); the x nodes were not the cause. | The DAC unit's gates reordered (row below): 0.43 / 0.71 / 0.61 fC at tt / slow / fast (pump bench). | pump bench, every corner |
+| cp, pfd | A −25 to −36 fC·ns dipole a cycle and 1.6–1.9 mV of common-mode ripple at fref. | The source and sink drains collapse to the rails between pulses (≈ +60 fC at UP-on, −60 fC at DN-on). | The dump path (rows below). | pump bench, tt |
+| cp | UP falls across the tune window in the pulse: 442 µA at 0.30 V, 369 at the lock voltage, 190 at 0.85 V (≈ 2.4 kΩ at lock); with UP running the DAC's net charge is 24 % lower and compressive in code. | The source's drain collapses to vdd between pulses and its charge goes to the output at switch-on; the source also ran near triode (Vds ≈ 0.28 V). | The dump path and the wider cascode (rows below): in the pulse UP 363 → 346 µA over 0.40–0.75 V at tt (cp bench). | model bench, tt |
+| cp | The reset pulse's DN sinks 581 µA against UP 369 µA (ratio 1.81 at slow, 2.14 at fast): ≈ −94 fC a cycle. | The sink's drain collapses to 0 V between pulses; the DN switches turned on late. | The dump path and AND2 switch gates (rows below): reset-only charge −6 to −12 fC at tt (cp bench). | model bench, every corner |
+| dac_bit | The bits are heavy with their weight: bit 5 +5.5 %, bit 4 +3 % over bit 0 × its weight; code 32 carries ≈ 15.5 fC more than code 31. | Not found yet (the cp's falling UP current above is a candidate: the DAC's charge was measured with UP running). | Open (pump_repair): the model reads −28.9 dBc of fractional spur from it (−54.6 with ideal weights). | model bench and model, tt |
+| lf_half | PM 46.6° and a third pole at 12 MHz once the 0.66 pF of varactor is counted. | The tune line's capacitance was not in C3 (DR10). | C3 is the varactor's tune line, R3 5 kΩ, C2/2 1.3 pF. | lf bench (benches/blocks/lf.sp), tt |
+| cp | In the pulse, UP fell 539 → 454 µA over 0.40–0.75 V while DC was flat; DN was large in the reset; a ±60 fC dipole. | Between pulses the source and sink drains collapsed to the rails, and at switch-on that charge went to the output. | Source and sink run all the time: between pulses through twin switches (M12, M22) into a dump node held at the mean of outa and outb by a small buffer (M30–M34). | cp bench (benches/blocks/cp_out.sp), tt, slow, fast |
+| cp | UP current falls at the top of the tune window. | vcp at 0.25 V and a 40 µm cascode left the source ≈ 0.25 V. | Cascode 80 µm, M6 4u: ≈ 0.17 V more. | cp bench, DC sweep |
+| cp | The reset's DN charge 14 % short. | DN switches from a NOR of dnb: a slow turn-on, one inverter earlier than up. | AND2 gates from dn. | cp bench, tt |
+| cp | 35 half-width sink units give 342 µA, not 400. | Narrow-width effect (≈ 0.85× the current per µm). | Full 5 µm units. | cp bench, tt |
+| cp | At slow, UP and DN part at the top of the window: DC 380 against 403 µA at 0.75 V; reset-only charge −13 to −27 fC. | The cascode runs out of headroom at 1.14 V. | Tried: a wider M6, a wider M4, a 150 µA buffer tail; none helped. Open. | cp bench, slow |
+| pump_level bench | upb and dnb at 1.44 V high and 0.24 V low, outside the rails. | `Eupb upb 0 vdd upn {vdd}` and its twin. | Not mended in pump_level.sp; cp_out.sp uses a 1 V reference node. | cp bench, first run |
+| dac_bit | The first window after a rest sinks 2.6 fC less at tt (3.3 slow, 2.0 fast). | The window edge drove the bottom of the NAND stack and enb the top of the NOR stack, so their internal nodes kept the last window's charge. | The window edge next to the output in each stack: −0.72 / −0.92 / −0.53 fC. | DAC bits bench (benches/blocks/dac_bits.sp), tt, slow, fast |
+| dac_bit | Large bits look 10–19 % heavy when each is measured against UP alone. | The cp delivers extra charge while a bit holds the node lower, a smaller share for larger bits (the cp near its compliance at 0.97 V with UP alone); the DAC's own charge is binary within 0.2 % of full scale with the first cp. | Not in the DAC: the model bench's method (codes near 32, not each bit against UP alone) or the cp. | DAC bits bench, tt; ideal-sink probes |
+| dac_bit | The DAC's own bow 4.7 / 3.1 / 1.2 % at 0.40 / 0.575 / 0.75 V (tt), 5.7 % at fast 0.40 V. | The steer switch is in triode below ≈ 0.7 V, so its node x (≈ 5 fF) follows the pump node's code-dependent dip. | Tried: a composite sink (halves the bow, but the upper device sets the current: 15 % less and worse matching), a cascode with an ideal bias (no headroom at 0.40 V). Open: a cascode line from dac_trim (a port change) or a smaller dip. | DAC bits bench, tt, slow, fast |
 
 ## Filter, comparator, pump level (lf_half, lf, cmp, pump)
 
@@ -66,6 +100,10 @@ Each table below holds the failures met while building one group of blocks, newe
 | cmp | Kit NAND instances named U1 are read as distributed RC lines. | ngspice reads an instance name that begins with U as a distributed RC line. | XU1. | cmp bench |
 | lf_half | The second pole falls to 8 MHz with C3 = 0.6 pF. | Not recorded. | C3 0.40 pF, R3 12 kΩ. | lf bench (benches/blocks/lf.sp) |
 | lf_half, lf | The DM time constant comes out 0.50 µs, not 0.2 µs. | A leak between the pump nodes reaches C1/2 only through 2R (2R·C1/2 = 0.31 µs). | lf_half has a port on the C1/2 plate and the leak sits across the C1 plates: τ 0.201 µs. | lf bench, tt |
+| cmp | With the trim first injected into op/on the comparator stuck at code 16: 21 of 42 resolve errors, −2.4 mV of offset at vmid. | The steering switches sat as cascodes near 0.63 V; the latch's kick pulled op/on below that and the switch nodes' recharge took charge from op/on after each decision, a memory of the last decision. | The trim units sink from the fold diodes a1/a2 (low impedance, not kicked): the memory back to ±0.16 mV. | cmp bench, tt |
+| cmp | 0.69 mV a trim code. | A 16-unit trim diode. | 21 units: 0.47 mV at tt, ≤ 0.55 mV at slow. | cmp trim bench (benches/blocks/cmp_trim.sp), DC code sweep |
+| cmp trim bench | The residual read below −0.4 mV just after the last bit. | The fold node settles slowly (43 % at 6 ns, 97 % at 20 ns). | Four reference cycles a bit (three decisions ignored), the ramp five cycles after the last bit. | cmp trim bench, tt |
+| cmp | The trim's range covers ±8 mV (±4σ of 2.0 mV) at slow only (±7 mV tt, ±6.5 mV fast); the residual always lands on one side of zero, so its mean plus 3σ is 0.6–0.8 mV. | The step follows the preamp's Id/gm (0.41–0.55 mV a code over the corners); a search on the comparator's own sign leaves the offset between 0 and one step. | Tried: direct injection into op/on, a load-resistor trim, an auxiliary pair (slow/fast step ratios 1.38, 1.27, 1.47 against the 1.08 needed). Open: six bits, or an LSB toggled by the comparator's noise. | cmp trim bench, 8 mismatch samples a corner, seeds 1–3 |
 
 ## Logic (mash111, pnc)
 
@@ -76,6 +114,14 @@ Each table below holds the failures met while building one group of blocks, newe
 | RTL bench (tb_edge) | The RTL bench's divider produces no edges. | A reset low from time 0 has no negedge. | Reset asserted at 1 ps. | RTL bench (`tclsh rtl/tb/run.tcl`) |
 | RTL bench | The code-range watch compares unsigned with signed. | A 6-bit unsigned code against a signed longint. | Converted to longint first. | RTL bench |
 | pll_logic_cosim | The Verilator co-simulation hangs ngspice. | `$value$plusargs` stops its d_cosim shim. | Plusargs Icarus-only; parameters under Verilator. | d_cosim smoke deck (rtl/cosim/smoke.tcl) under Verilator |
+| pnc | The code was captured on ref↓, 0.15–1.6 ns from fdiv_raw edges (DR12). | The crossing's phase was fixed at ref↓, where fdiv_raw moves with Φ and the lock offset. | Captured on ref↑ of the cycle before, moved to the outputs on ref↓: ≥ 1.575 ns after the last fdiv_raw edge, ≥ 2.492 ns before the next. | RTL bench, tb_edge |
+| RTL bench | phi_bounded and code_range could not fail (DR18). | A 22-bit Φ register and a clamp that forces 8–56. | Moduli-phase equals Φ, per-cycle code error, clamp events counted. | RTL bench |
+| tb_logic | The fdiv reset synchronizer stayed X. | A reset held low from time 0 gives no negedge, and the VCO is off during bias. | Reset asserted at 1 ps. | RTL bench |
+| tb_edge | Every window read as unknown. | Icarus 13's $isunknown on a concatenation returned 1 for known values. | `(^{...}) === 1'bx`. | RTL bench |
+| band_search | 1346 generic cells, 37 % of the logic. | Three multipliers. | One product a window, distances stored: 729 cells. | RTL bench, synth |
+| lms | With a MASH 1-1 LSB and an LFSR dither, the trim's jitter stayed (451 → 454 fs) and the event jitter rose 561 → 694 fs. | The trim line comes from the sign-LMS accumulator's wander, not from ΔΣ tones; more toggling multiplies the (c − 32) charge and folds Φ's noise into the band. | Slow-gear accumulator steps every 16 cycles, first-order LSB kept: 56 fs (plan's figures). | model, plan's figures (`python3 model/run.py model/params_plan.txt`) |
+| lms | Slow gear 16× slower alone: calibration residual 4.26 %. | The fast gear stopped early on noisy turns. | A turn counts after half a trim step of return: 1.44 %. | model, plan's figures |
+| lms | −2.36 ns setup slack at the slow corner. | Turn tracking built on the accumulator's next value. | Tracked from the register: +1.27 ns. | OpenSTA on the kit's slow library, by hand |
 
 ## Divider (div23_cml, cml2cmos, div23_cmos, retimer, divider)
 
@@ -88,5 +134,11 @@ Each table below holds the failures met while building one group of blocks, newe
 | div23_cml, div23_cmos | Stage 3 in CML races at slow. | Stage 2's small ≈ 1 GHz swing clocks it. | Stage 3 in CMOS behind a cml2cmos. | divider bench, slow |
 | div23_cml | Stage 1 too slow at slow with two units; p3 missed at slow. | Not recorded. | Three units; p sampled by a bare flip-flop, a stronger flip-flop for o. | divider bench, slow |
 | retimer | Retiming stage 4's output on stage 2's output takes more than 4 VCO periods at slow. | Not recorded. | The retimer samples stage 2's mo directly (a CML-only path), on ckn. | divider bench, slow |
-| retimer, divider | The first divider's chain delay crosses a whole VCO period between fast and tt (2.61 to 3.88 periods; second review, case 2). | Not recorded. | The short CML path above: 0.56–0.72 periods from fast to slow. Still open: 16 ps from the earlier sampling edge at fast (signoff/pending). | divider bench (benches/blocks/div_alt.sp) at fast and tt; fast also `signoff sim … divider --corner fast` |
-| divider | 4.1 GHz at slow miscounts (fdiv_raw periods 15.8/28.2; the band search's fastest band). | Not recorded. | Not fixed; not on the jitter channel. | div_fast deck (benches/blocks/div_fast.sp), slow |
+| retimer, divider | The first divider's chain delay crosses a whole VCO period between fast and tt (2.61 to 3.88 periods; second review, case 2). | Not recorded. | The short CML path above: 0.56–0.72 periods from fast to slow. 16 ps from the earlier sampling edge at fast remained; mended by differential sampling (rows below): ≥ 49 ps to the swept window's ends. | divider bench (benches/blocks/div_alt.sp) at fast and tt; fast also `signoff sim … divider --corner fast` |
+| divider | 4.1 GHz at slow miscounts (fdiv_raw periods 15.8/28.2; the band search's fastest band). | Not recorded. | Mended by stage 4's pck (row below). | div_fast deck (benches/blocks/div_fast.sp), slow |
+| div23_cmos, divider | At slow, 3.78 GHz, P at its latest: 5 of 10 periods wrong (27 → 19, 21 → 29). | Stage 4 loads p3 on o3 rising, only 1.69 ns after fdiv_raw. | The p flip-flop clocks on o3 falling (port pck): deadline 2.70 ns. | `tclsh benches/divider.tcl slow` |
+| retimer | Input pair widened to 6u: odd moduli one short at slow. | Stage 2's mo is also stage 1's modulus input. | Reverted. | divider bench, slow |
+| retimer | A series resistor at the input shrank the window to 62 ps at slow; a clock lead network cut it 240 → 217 ps at fast. | Slower data edges; less setup at slow 4.1 GHz. | Both reverted; differential sampling with a faster master: window ≥ 153 ps, margins ≥ 49 ps. | divider bench, slow and fast |
+| divider | 4.1 GHz at slow miscounted. | Stage 4's p3 deadline (above). | Fixed with pck: 24.00 × 3 at 4.1 GHz, setup margin 11 ps there. | `tclsh benches/divider.tcl slow` |
+| divider | 4.115 mA at fast against the 4.0 mA budget. | The faster master (+100 µA, DR16) and the new inverter. | Open (pending row divider_current). | divider bench, fast |
+
