@@ -6,7 +6,8 @@ set here [file dirname [file normalize [info script]]]
 set corner [bench::corner [lindex $argv 0]]
 set by_hand [expr {![info exists ::env(SIGNOFF_DIR)]}]
 set rundir [file normalize [expr {$by_hand ? "build/runs/model/$corner" : $::env(SIGNOFF_DIR)}]]
-set mismatch [expr {[info exists ::env(SIGNOFF_SEED)] ? 1 : 0}]
+# a mismatch sample: signoff sets SIGNOFF_SEED, empty on a corner's own run
+set mismatch [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""}]
 set vdd [bench::vdd $corner]
 set t_start [clock milliseconds]
 bench::prepare $rundir $corner $mismatch
@@ -536,7 +537,7 @@ param cmp_resid_3sigma 0.5e-3
 param div_jitter 150e-15 "divider, retimer and PFD jitter: the plan's figure (architecture, section 6), not measured by this bench"
 param ref_floor -155 "reference floor: the specification's assumption (section 2)"
 param q_steer 0 "charge missing after a steer change: none assumed here"
-param seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : 1}] "the model's own draws: the sample's seed"
+param seed [expr {$mismatch ? $::env(SIGNOFF_SEED) : 1}] "the model's own draws: the sample's seed"
 set pfile $rundir/params.txt
 bench::spit $pfile [join $params \n]\n
 lap "parameter file $pfile"

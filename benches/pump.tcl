@@ -12,7 +12,7 @@ if {[info exists ::env(SIGNOFF_DIR)]} {
     set rundir [file join $bench::root build runs pump $sub]
 }
 # a sample judges the reference spur alone: no steer, Phi or window segments
-set sampled [expr {$sample > 0 || [info exists ::env(SIGNOFF_SEED)]}]
+set sampled [expr {$sample > 0 || ([info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne "")}]
 bench::prepare $rundir $corner [expr {$sample > 0}]
 # by hand, a mismatch sample is a seed
 if {$sample && ![info exists ::env(SIGNOFF_HEADER)]} {
