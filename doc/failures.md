@@ -32,6 +32,7 @@ Each table below holds the failures met while building one group of blocks, newe
 | oscillator bench | The 10 mV tune step read exactly 100.00 %. | echo prints six digits (10 kHz), too coarse for a 2.4 MHz change. | print at ten digits. | `tclsh benches/vco.tcl tt` |
 | oscillator bench | 9 min 20 s at tt, loaded. | Every band in 25 mV steps; start-up in all 16 bands, some falling back to a transient operating point (15–30 s each). | Bands at the tune ends, 12 cycles a point, 25 mV steps over the window only, start-up in bands 0, 5, 10, 15 (band 15 is the worst): 6–7 min loaded. | `tclsh benches/vco.tcl tt` |
 | loop bench, model_match | The model's step (linear loop at the lock point) peaks at 1.28 of the step against the transistor run's 1.13: 28.7 % apart on the first loop's blocks. | Not found yet; the first varactor's Kvco changes by 2× over the step's tune excursion, and the linear loop takes the local slope. | Open (model_match). | loop bench, tt, on the first loop's blocks (by hand) |
+| model bench, pump bench under signoff | In the clean-clone CI run the model bench failed at every corner ("'seed' takes one value") and the pump bench printed no steer_change_fc or dac_lin_pct at its corners. | signoff sets SIGNOFF_SEED on every run, empty on a corner's own: both benches took its presence for a mismatch sample (by hand it is unset, so no by-hand run showed it). | A sample is a run whose SIGNOFF_SEED is set and not empty. | clean-clone `.ci/run`, `signoff run`, model and pump benches |
 
 ## Oscillator (vco_core, vco_bank_bit, vco_var, vco, coil_pi; vco bench)
 
