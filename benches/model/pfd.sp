@@ -33,11 +33,12 @@ Cwdb dnb 0 10f
 tran 2p 11n 0 10p
 let vh = @VH@
 * the second cycle: ref at 7.67 ns
-meas tran tr when v(ref)=vh rise=2
-meas tran ur when v(up)=vh rise=2
-meas tran uf when v(up)=vh fall=2
-meas tran dr when v(dn)=vh rise=2
-meas tran df when v(dn)=vh fall=2
+* (counted from 7 ns: a sample may wake with up high)
+meas tran tr when v(ref)=vh rise=1 td=7n
+meas tran ur when v(up)=vh rise=1 td=7n
+meas tran uf when v(up)=vh fall=1 td=7n
+meas tran dr when v(dn)=vh rise=1 td=7n
+meas tran df when v(dn)=vh fall=1 td=7n
 let t_up = uf - ur
 let t_reset = df - dr
 let d_up = ur - tr
