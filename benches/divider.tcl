@@ -309,7 +309,8 @@ proc run_one {tag fvco seq ncount pdelay} {
     dict set r i_divider_ma [format %.3f [expr {-1e3 * [bench::meas $log i_div]}]]
     dict set r i_vcobuf_ma [format %.3f [expr {-1e3 * [bench::meas $log i_buf]}]]
     dict set r i_ckout_ma [format %.3f [expr {-1e3 * [bench::meas $log i_ck]}]]
-    dict for {k v} $r { puts "$tag.$k = $v" }
+    # a run's figures, in words
+    dict for {k v} $r { puts "divider: $tag $k $v" }
     return $r
 }
 
