@@ -45,7 +45,11 @@ plots: runs
 # every configuration in signoff/ (the limits files are included by them, not run)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: netlist
-	$(TCLSH) tests/run.tcl
-	@st=0; for c in $(CONFIGS); do signoff run $$c || st=1; done; \
+	@t0=$$(date +%s); $(TCLSH) tests/run.tcl; st=$$?; \
+	echo "own tests: $$(( $$(date +%s) - t0 )) s"; exit $$st
+	@st=0; for c in $(CONFIGS); do \
+	  t0=$$(date +%s); signoff run $$c || st=1; \
+	  echo "signoff run $$c: $$(( $$(date +%s) - t0 )) s"; \
+	done; \
 	echo "--- signoff/pending: what is not met or not built yet ---"; \
 	cat signoff/pending; exit $$st

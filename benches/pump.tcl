@@ -23,109 +23,10 @@ set vdd [bench::vdd $corner]
 set here [file dirname [info script]]
 set t_start [clock milliseconds]
 
-# Timing of the jitter channel
-set fref 150e6
-set tck [expr {1e9 / $fref}]
-set tvco [expr {$tck / 24.6173}]
-set tref0 2.0
+# Cycle deck and its tools (timing, stimulus, charges)
+source [file join $here lib cycles.tcl]
 set vlock [format %.4f [expr {$vdd / 2.0 - 0.025}]]
 set vwin {0.40 0.75}
-# varactor tune-line capacitance a half (architecture, section 2: 0.55-1.0 pF; 0.66 at tt)
-set cvar 0.66p
-# largest time step: the pulses set their own, the quiet rest of a cycle needs no finer
-set tmax 50p
-
-# --- helpers ---
-proc num {x} { return [format %.6g $x] }
-
-# Stimulus text for a cycle list: each cycle {div_offset_ns code steer}
-proc stimulus {cycles} {
-    global tck tref0 vdd
-    set div "0 0"
-    set bits {steer c5 c4 c3 c2 c1 c0}
-    foreach b $bits { set pw($b) "" }
-    set k 0
-    foreach cy $cycles {
-        lassign $cy off code steer
-        set t [expr {$tref0 + $k * $tck}]
-        set tr [expr {$t + $off}]
-        append div " [num [expr {$tr - 0.02}]]n 0 [num $tr]n $vdd [num [expr {$tr + 1.2}]]n $vdd [num [expr {$tr + 1.22}]]n 0"
-        set val(steer) $steer
-        for {set i 0} {$i < 6} {incr i} { set val(c$i) [expr {($code >> $i) & 1}] }
-        set tc [expr {$t - $tck / 2.0}]
-        foreach b $bits {
-            set v [expr {$val($b) ? $vdd : 0}]
-            if {$k == 0} {
-                set pw($b) "0 $v"
-            } else {
-                append pw($b) " [num $tc]n $pw(last_$b) [num [expr {$tc + 0.03}]]n $v"
-            }
-            set pw(last_$b) $v
-        }
-        incr k
-    }
-    set logic ""
-    foreach b $bits {
-        append logic "V${b}0 ${b}0 0 pwl($pw($b))\nXb$b $b ${b}0 vdd 0 sg13g2_buf_1\n"
-    }
-    return [list $div $logic]
-}
-
-proc trim_text {t} {
-    global vdd
-    set s ""
-    for {set i 6} {$i >= 0} {incr i -1} {
-        append s "Vt$i t$i 0 [expr {(($t >> $i) & 1) ? $vdd : 0}]\n"
-    }
-    return $s
-}
-
-# Run the cycle deck; returns {times qa qb cm dm} lists and the log
-proc run_cycles {tag cycles trim vstart} {
-    global rundir here tck tref0 cvar tmax
-    lassign [stimulus $cycles] div logic
-    set tstop [expr {$tref0 + [llength $cycles] * $tck - 0.2}]
-    set sub [list VLOCK $vstart TREF0 ${tref0}n DIVPWL $div LOGIC $logic TRIM [trim_text $trim] \
-        CVAR $cvar TMAX $tmax TSTOP [num $tstop]n TAVG0 [num [expr {$tref0 + 2 * $tck}]]n TAG $tag]
-    set log [bench::run $rundir $here/pump_cycles.sp $sub {i_pump_ma} $tag]
-    set f [open $rundir/$tag.txt]
-    set ts {}; set qa {}; set qb {}; set cm {}; set dm {}
-    while {[gets $f line] >= 0} {
-        set w [regexp -all -inline {\S+} $line]
-        if {[llength $w] < 8} continue
-        lappend ts [lindex $w 0]; lappend qa [lindex $w 1]; lappend qb [lindex $w 3]
-        lappend cm [lindex $w 5]; lappend dm [lindex $w 7]
-    }
-    close $f
-    if {[llength $ts] < 100} { bench::die "$tag: no waveform in $tag.txt" }
-    return [list $ts $qa $qb $cm $dm $log]
-}
-
-# Value of a running quantity at time t (linear between points)
-proc at {ts ys t} {
-    set lo 0; set hi [expr {[llength $ts] - 1}]
-    if {$t <= [lindex $ts 0]} { return [lindex $ys 0] }
-    if {$t >= [lindex $ts $hi]} { return [lindex $ys $hi] }
-    while {$hi - $lo > 1} {
-        set mid [expr {($lo + $hi) / 2}]
-        if {[lindex $ts $mid] <= $t} { set lo $mid } else { set hi $mid }
-    }
-    set t0 [lindex $ts $lo]; set t1 [lindex $ts $hi]
-    set y0 [lindex $ys $lo]; set y1 [lindex $ys $hi]
-    if {$t1 == $t0} { return $y0 }
-    return [expr {$y0 + ($y1 - $y0) * ($t - $t0) / ($t1 - $t0)}]
-}
-
-# Charge (fC) into A and B over cycle k: from just before its steer change to the next one
-proc cycle_charge {wave k} {
-    global tck tref0
-    lassign $wave ts qa qb
-    set t1 [expr {($tref0 + $k * $tck - $tck / 2.0 - 0.15) * 1e-9}]
-    set t2 [expr {$t1 + $tck * 1e-9}]
-    set a [expr {1e15 * ([at $ts $qa $t2] - [at $ts $qa $t1])}]
-    set b [expr {1e15 * ([at $ts $qb $t2] - [at $ts $qb $t1])}]
-    return [list $a $b [expr {$a + $b}]]
-}
 
 # Fundamental at fref of v over cycles k1 .. k2-1, a straight line removed (volts, amplitude)
 proc fref_amplitude {wave col k1 k2} {
@@ -169,13 +70,6 @@ proc fig {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-# Pump-level cycles
-# div offset of a cycle: t_lock + Phi Tvco after ref (UP from ref to the divider edge)
-proc cyc {phi code steer} {
-    global tlock tvco
-    return [list [expr {$tlock + $phi * $tvco}] $code $steer]
-}
-
 # --- 0. UP and DN currents at DC over the tune window ---
 set pts ""
 foreach v [list [lindex $vwin 0] $vlock [lindex $vwin 1]] tag {lo mid hi} {
@@ -197,47 +91,12 @@ foreach tag {lo mid hi} {
 }
 fig updn_abs_pct $umax
 
-# --- 1. Calibration at the trim's middle setting ---
-set tlock [expr {2.67 * $tvco}]
-set trim 42
-set cal {}
-lappend cal [cyc 0 32 1] [cyc 0 32 1] [cyc 0 32 1]
-# one Tvco more UP, then a cycle to recover
-lappend cal [cyc 0 32 1] [cyc 1 32 1] [cyc 0 32 1]
-# Phi +1 and -1 with their codes (a first B cycle before it): nearly balanced cycles
-lappend cal [cyc 1 44 1] [cyc 0 32 1] [cyc -1 20 0] [cyc -1 20 0] [cyc 0 32 1] [cyc 0 32 1]
-set wave [run_cycles cal $cal $trim $vlock]
-for {set k 3} {$k < [llength $cal]} {incr k} { set q($k) [lindex [cycle_charge $wave $k] 2] }
-set q0 $q(3)
-set qtvco [expr {$q(4) - $q(3)}]
-set icp [expr {$qtvco / $tvco}]
+# --- 1. Calibration: the trim for unity gain and the lock point ---
+set c [calibrate $vlock]
+foreach k {icp qtvco qdac12 trim tlock} { set $k [dict get $c $k] }
 fig icp_ua $icp
-# DAC charge of 12 codes from the slope over Phi = -1 .. +1
-set qdac12 [expr {$qtvco - ($q(6) - $q(9)) / 2.0}]
-set g [expr {$qdac12 / $qtvco}]
-fig dac_gain_trim42 $g
-# trim for unity gain, first from the plan's Iu = 12.5 uA (0.5 + 1.5 t/127)
-proc ratio {t} { return [expr {0.5 + 1.5 * $t / 127.0}] }
-proc clamp {t} { return [expr {$t < 0 ? 0 : ($t > 127 ? 127 : $t)}] }
-set trim1 [clamp [expr {int(round((([ratio 42] / $g) - 0.5) * 127 / 1.5))}]]
-# lock point with that trim: net charge of a Phi = 0 cycle to zero
-set d32 [expr {32.0 / 12.0 * $qdac12}]
-set g1 [expr {$g * [ratio $trim1] / [ratio 42]}]
-set tlock [expr {$tlock - ($q0 + $d32 - $d32 * $g1 / $g) / $icp}]
-
-# --- 1b. The gain again at that trim, then a second step ---
-set cal2 {}
-lappend cal2 [cyc 0 32 1] [cyc 0 32 1] [cyc 1 44 1] [cyc 0 32 1] [cyc -1 20 0] [cyc -1 20 0] [cyc 0 32 1]
-set wave [run_cycles cal2 $cal2 $trim1 $vlock]
-for {set k 1} {$k < [llength $cal2]} {incr k} { set qc2($k) [lindex [cycle_charge $wave $k] 2] }
-set gb [expr {1.0 - ($qc2(2) - $qc2(5)) / (2.0 * $qtvco)}]
-fig dac_gain_trim1 $gb
-# a second step with the plan's trim law, from trim1 and the gain measured there
-set trim [clamp [expr {int(round((([ratio $trim1] / $gb) - 0.5) * 127 / 1.5))}]]
-set gt [expr {$gb * [ratio $trim] / [ratio $trim1]}]
-# lock point: the Phi = 0 cycles at trim1, moved by the code-32 charge's change
-set q0b [expr {($qc2(1) + $qc2(3) + $qc2(6)) / 3.0}]
-set tlock [expr {$tlock - ($q0b - $d32 * ($gt - $gb) / $g) / $icp}]
+fig dac_gain_trim42 [dict get $c g]
+fig dac_gain_trim1 [dict get $c gb]
 fig trim_code $trim
 fig t_lock_ns $tlock
 

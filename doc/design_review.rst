@@ -138,8 +138,8 @@ Review of the first loop as built (DR9–DR19, DR25)
      - high
      - A steer change disturbs the pump's cascode bias (≈ 4–6 ps rms, design review)
      - Fixed cascode gates; four output switches gated by up·sa, up·sb, dn·sa, dn·sb (xschem/cp.sch)
-     - pump bench: charge after a steer change within 1 fC; charge against Φ from −2 to 2
-     - answered: charge after a steer change 0.43 / 0.71 / 0.61 fC at tt / slow / fast, ≈ 22 fC in the first loop (pump bench); the planted fault (steering by the cascode gates again) gives 145.22 fC at tt by hand (planted fault cp_cascode_gate_steer)
+     - steer bench: charge after a steer change within 1 fC (row pump_steer_change); pump bench: the same in its lock run, charge against Φ from −2 to 2
+     - answered: charge after a steer change 0.20 / 0.32 / 0.15 fC at tt / slow / fast (steer bench by hand, Φ = 0 with the cycle balanced), 0.43 / 0.71 / 0.61 fC in the pump bench's lock run at Φ = +1, ≈ 22 fC in the first loop; the planted fault (steering by the cascode gates again) gives 112.40 fC at tt on the steer bench (by hand, on a patched copy; planted fault cp_cascode_gate_steer)
    * - DR12
      - high
      - The fdiv-to-ref crossing samples near fdiv_raw (24.5 ps margin, design review)

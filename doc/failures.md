@@ -35,6 +35,7 @@ Each table below holds the failures met while building one group of blocks, newe
 | model bench, pump bench under signoff | In the clean-clone CI run the model bench failed at every corner ("'seed' takes one value") and the pump bench printed no steer_change_fc or dac_lin_pct at its corners. | signoff sets SIGNOFF_SEED on every run, empty on a corner's own: both benches took its presence for a mismatch sample (by hand it is unset, so no by-hand run showed it). | A sample is a run whose SIGNOFF_SEED is set and not empty. | clean-clone `.ci/run`, `signoff run`, model and pump benches |
 | model bench, mismatch samples | Two of the eight jitter and frac_spur runs gave no value: the PFD deck's measure `ur` out of interval at tt sample 4. | The deck counted the second rising edge of UP from time zero; a sample's PFD may wake with UP high, so the first cycle has no rising edge and the second cycle's is the first. | The second cycle's edges are counted from 7 ns (rise=1 td=7n). | CI of 445856f (`signoff run`, model bench, tt sample 4); `signoff sim ... model --samples 8` after the fix: every sample measured |
 | divider bench under signoff | retimer_window_setup 11 ps and retimer_setup_margin 120.7 ps at slow, though the 3.60 and 3.78 GHz runs give 66.9 and 166.9 ps. | The bench printed each run's figures as `f410.setup_margin_ps = 11`; signoff read the 4.1 GHz search-frequency run's lines (where the window does not apply) as values of the rows. | A run's own figures are printed in words (`divider: f410 setup_margin_ps 11`); only the corner's figures are `name = value`. | CI of 445856f; `signoff sim ... divider --corner slow` |
+| steer bench | At trim 42 with the divider 2.67 Tvco after ref, the cycle after a steer change reads 1.27 fC off the two after it at tt. | Each cycle netted −18 fC, so the active half's pump node drifted between cycles (−18.35, −17.79, −17.50 fC): the row read the drift, not the bias. | A short first run (Φ = 0, then one Tvco more UP) places the divider edge where a Φ = 0 cycle nets no charge, and the changes run at Φ = 0 (code 32): 0.20 fC at tt. | `tclsh benches/steer.tcl tt` before and after |
 
 ## Oscillator (vco_core, vco_bank_bit, vco_var, vco, coil_pi; vco bench)
 
