@@ -123,6 +123,26 @@ foreach f $band_f { lappend l [format %.6e $f] }
 param band_f [join $l] "bands 0 .. 15 at vmid (vco_bands)"
 param ct [format %.5e $ct] "tune-line capacitance, one half, at the lock voltage [format %.4f $vlock] V (vco_cap)"
 
+# the ISF run (section 5) from here on, side by side with the PFD and pump runs
+set nkick 20
+set mcyc 8
+set ikick 10e-3
+set tkick0 6e-9
+# each kick 1 ps up, 1 ps flat, 1 ps down: q = 2 ps x i
+set qkick [expr {2e-12 * $ikick}]
+set kicks {}
+set w "0 0"
+for {set k 0} {$k < $nkick} {incr k} {
+    set t [expr {$tkick0 + $k * ($mcyc + 1.0 / $nkick) * $tvco}]
+    lappend kicks $t
+    append w " [format %.6e $t] 0 [format %.6e [expr {$t + 1e-12}]] $ikick"
+    append w " [format %.6e [expr {$t + 2e-12}]] $ikick [format %.6e [expr {$t + 3e-12}]] 0"
+}
+set tstop_isf [expr {[lindex $kicks end] + $mcyc * $tvco}]
+set sub [list VT $vlock KICKS $w TSTEP 5p TSTOP [format %.6e $tstop_isf] \
+    TAMP [format %.6e [expr {($tkick0 + $tstop_isf) / 2}]] {*}[bits B $band 4 $vdd]]
+set h_isf [bench::start $rundir $here/model/isf.sp $sub {amp} isf]
+
 # ---------------------------------------------------------------------------------------------
 # 2. PFD: the reset pulse with the divider edge at the lock offset (2.67 Tvco after ref)
 set lag [expr {2.67 * $tvco}]
@@ -173,12 +193,22 @@ proc charge_text {runs} {
     return $ctl
 }
 
-# a's charge (the pulses alone) and the DAC's (a's less b's: positive = sunk from the filter)
+# a's charge (the pulses alone) and the DAC's (a's less b's: positive = sunk from the filter);
+# the charges shared by two runs side by side
 proc charges {runs tag} {
     global rundir here
-    set need {}
-    foreach r $runs { lappend need qa_[lindex $r 0] qb_[lindex $r 0] }
-    set log [bench::run $rundir $here/model/pump.sp [list POINTS [charge_text $runs]] $need $tag]
+    set hs {}
+    foreach k {1 2} {
+        set part {}; set need {}
+        set i 0
+        foreach r $runs {
+            if {$i % 2 == $k - 1} { lappend part $r; lappend need qa_[lindex $r 0] qb_[lindex $r 0] }
+            incr i
+        }
+        lappend hs [bench::start $rundir $here/model/pump.sp [list POINTS [charge_text $part]] $need ${tag}_$k]
+    }
+    set log ""
+    foreach h $hs { append log [bench::finish $h] }
     set out {}
     foreach r $runs {
         set k [lindex $r 0]
@@ -323,24 +353,7 @@ lap "filter: R [format %.0f [expr {$half_r1/2}]], C1 [format %.2f [expr {2e12*$h
 # ---------------------------------------------------------------------------------------------
 # 5. Oscillator noise: the ISF from 20 small kicks in one transient, the device noise by .noise
 # at 16 points of the cycle, the coil's loss from its pi model
-set nkick 20
-set mcyc 8
-set ikick 10e-3
-set tkick0 6e-9
-# each kick 1 ps up, 1 ps flat, 1 ps down: q = 2 ps x i
-set qkick [expr {2e-12 * $ikick}]
-set kicks {}
-set w "0 0"
-for {set k 0} {$k < $nkick} {incr k} {
-    set t [expr {$tkick0 + $k * ($mcyc + 1.0 / $nkick) * $tvco}]
-    lappend kicks $t
-    append w " [format %.6e $t] 0 [format %.6e [expr {$t + 1e-12}]] $ikick"
-    append w " [format %.6e [expr {$t + 2e-12}]] $ikick [format %.6e [expr {$t + 3e-12}]] 0"
-}
-set tstop_isf [expr {[lindex $kicks end] + $mcyc * $tvco}]
-set sub [list VT $vlock KICKS $w TSTEP 5p TSTOP [format %.6e $tstop_isf] \
-    TAMP [format %.6e [expr {($tkick0 + $tstop_isf) / 2}]] {*}[bits B $band 4 $vdd]]
-set log [bench::run $rundir $here/model/isf.sp $sub {amp} isf]
+set log [bench::finish $h_isf]
 set amp [bench::meas $log amp]
 # crossings paired by index: b moves by well under a period
 set xa [phase::crossings $rundir/isf_a.txt 1e-9 [expr {$tstop_isf - $tvco}]]
@@ -439,6 +452,9 @@ foreach {out src tag} {xp vpa cp xd vda dac} {
     append ctl "echo \"$tag = \$&s_${tag}_0 \$&s_${tag}_1 \$&s_${tag}_2 \$&s_${tag}_3 \$&s_${tag}_4\"\n"
 }
 set sub [list POINTS $ctl VT $vlock {*}[bits B $band 4 $vdd] {*}[bits T $trim 7 $vdd]]
+# the divider run (section 6) side by side with the noise run
+set h_div [bench::start $rundir $here/model/div.sp [list FVCO [format %.6e $f_osc] TSTOP 22n VH [expr {$vdd / 2}]] \
+    {t_fdiv_delay div_period}]
 set log [bench::run $rundir $here/model/noise.sp $sub {} noise]
 proc noise_line {log tag n} {
     if {![regexp -line "^$tag = (.*)$" $log -> vals] || [llength $vals] != $n} {
@@ -512,8 +528,7 @@ param s_dac [format %.5e $s_dac] "DAC code 32, window open, unity trim, held at 
 
 # ---------------------------------------------------------------------------------------------
 # 6. Divider: fdiv_raw rising to the retimed fdiv rising, clocked at the lock frequency
-set log [bench::run $rundir $here/model/div.sp [list FVCO [format %.6e $f_osc] TSTOP 22n VH [expr {$vdd / 2}]] \
-    {t_fdiv_delay div_period}]
+set log [bench::finish $h_div]
 set t_fdiv_delay [bench::meas $log t_fdiv_delay]
 set div_period [bench::meas $log div_period]
 if {abs($div_period * $f_osc - 24) > 0.1} {

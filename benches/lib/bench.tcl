@@ -103,6 +103,12 @@ proc bench::prepare {rundir corner {mismatch 0}} {
 # Returns the log text; a simulation error or a missing measure in `need` ends the bench.
 # A tag names the run's own copy and log (TAG.sp, TAG.log) where one deck runs several times.
 proc bench::run {rundir deck {subst {}} {need {}} {tag {}}} {
+    return [bench::finish [bench::start $rundir $deck $subst $need $tag]]
+}
+
+# The same in two steps: start returns a handle at once, finish waits for the run and returns its
+# log; runs started side by side each have their own deck and log.
+proc bench::start {rundir deck {subst {}} {need {}} {tag {}}} {
     set text [bench::slurp $deck]
     dict for {k v} $subst { set text [string map [list @$k@ $v] $text] }
     if {[regexp {@[A-Z][A-Z0-9_]*@} $text key]} { bench::die "$deck: $key left unfilled" }
@@ -110,8 +116,13 @@ proc bench::run {rundir deck {subst {}} {need {}} {tag {}}} {
     bench::spit $rundir/$name $text
     set here [pwd]
     cd $rundir
-    set rc [catch {exec ngspice -b $name >& [file rootname $name].log} err]
+    set ch [open "|ngspice -b $name >& [file rootname $name].log" w]
     cd $here
+    return [list $ch $rundir $deck $name $need]
+}
+proc bench::finish {handle} {
+    lassign $handle ch rundir deck name need
+    set rc [catch {close $ch} err]
     set log [bench::slurp $rundir/[file rootname $name].log]
     if {[regexp -line {^(.*(Error|error:|ERROR|aborted|Timestep too small).*)$} $log -> line]} {
         bench::die "$deck: $line (see $rundir/[file rootname $name].log)"
@@ -190,28 +201,36 @@ proc bench::build_logic {rundir nint frac {pnc 1} {platency 0}} {
     return $m
 }
 
-# Oscillator frequency at (band, tune) points, one transient a point in one run of DECK (its
-# @POINTS@ takes the control text): ncyc periods counted after skip rising crossings of
-# v(tp) - v(tn), a 5 ps step to tstop. Returns the frequencies; a point with none ends the bench.
+# Oscillator frequency at (band, tune) points, one transient a point, the points shared by two
+# runs of DECK side by side (its @POINTS@ takes the control text): ncyc periods counted after skip
+# rising crossings of v(tp) - v(tn), a 5 ps step to tstop. Returns the frequencies; a point with
+# none ends the bench.
 proc bench::osc_points {rundir deck vdd points tag tstop skip ncyc} {
-    set ctl ""
+    set ctl {"" ""}
     set i 0
     foreach pt $points {
         lassign $pt band vt
+        set c ""
         for {set b 0} {$b < 4} {incr b} {
-            append ctl "alter vb$b dc = [expr {($band >> $b) & 1 ? $vdd : 0}]\n"
+            append c "alter vb$b dc = [expr {($band >> $b) & 1 ? $vdd : 0}]\n"
         }
-        append ctl "alter vt dc = $vt\n"
-        append ctl "tran 5p $tstop 0 5p\n"
-        append ctl "let vd = v(tp) - v(tn)\n"
-        append ctl "meas tran ta when vd=0 rise=$skip\n"
-        append ctl "meas tran tb when vd=0 rise=[expr {$skip + $ncyc}]\n"
-        append ctl "let f$i = $ncyc/(tb - ta)\n"
-        append ctl "echo \"f$i = \$&f$i\"\n"
-        append ctl "destroy all\n"
+        append c "alter vt dc = $vt\n"
+        append c "tran 5p $tstop 0 5p\n"
+        append c "let vd = v(tp) - v(tn)\n"
+        append c "meas tran ta when vd=0 rise=$skip\n"
+        append c "meas tran tb when vd=0 rise=[expr {$skip + $ncyc}]\n"
+        append c "let f$i = $ncyc/(tb - ta)\n"
+        append c "echo \"f$i = \$&f$i\"\n"
+        append c "destroy all\n"
+        lset ctl [expr {$i % 2}] "[lindex $ctl [expr {$i % 2}]]$c"
         incr i
     }
-    set log [bench::run $rundir $deck [list POINTS $ctl] {} $tag]
+    set hs {}
+    foreach c $ctl k {1 2} {
+        if {$c ne ""} { lappend hs [bench::start $rundir $deck [list POINTS $c] {} ${tag}_$k] }
+    }
+    set log ""
+    foreach h $hs { append log [bench::finish $h] }
     set fs {}
     for {set j 0} {$j < $i} {incr j} {
         set f [bench::meas $log f$j]

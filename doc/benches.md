@@ -16,7 +16,11 @@ A bench is a plain ngspice deck that starts with two includes:
 into a run folder (`bench::prepare DIR CORNER ?MISMATCH?`) and runs a deck there
 (`bench::run DIR DECK ?SUBST? ?NEED? ?TAG?`): it fills `@KEY@` placeholders, writes the run's own
 copy and log (`TAG.sp`, `TAG.log`), and ends the bench on any ngspice error or missing measure.
-Signoff writes its netlist as the run folder's `cells.spice`; the plumbing reads it once.
+`bench::start` and `bench::finish` do the same in two steps, so that a bench can run two decks
+side by side (each one ngspice thread with its own copy and log): the oscillator's points
+(`bench::osc_points`, runs `TAG_1` and `TAG_2`), the model bench's charges and its ISF and
+divider runs. Signoff writes its netlist as the run folder's `cells.spice`; the plumbing reads it
+once.
 
 ## Commands
 
