@@ -165,7 +165,7 @@ Review of the first loop as built (DR9–DR19, DR25)
      - Random moduli 21–29 through vcobuf with the pll's loads at 3.78 GHz, and the top band's
        search frequency at slow
      - divider bench (benches/divider.tcl); ckout and vcobuf benches with the loop's loads
-     - answered for the divider: 0 wrong periods at every corner over random moduli 21–29 through vcobuf with the pll's loads at 3.78 and 3.60 GHz, and at 4.1 GHz at slow (divider bench); ckout misses duty (45.0 %) and rise (35.06 ps) at slow (ckout bench; pending rows)
+     - answered for the divider: 0 wrong periods at every corner over random moduli 21–29 through vcobuf with the pll's loads at 3.78 and 3.60 GHz, and at 4.1 GHz at slow (divider bench); ckout, with a duty loop, meets its edges at every corner (34.3 / 34.7 ps at slow) and misses duty at slow only: 46.0 % for 2–3 cycles after each divider event over a whole divider period (ckout bench by hand; pending row ckout_duty_low)
    * - DR16
      - medium
      - Retimer margin measured at the wrong threshold and frequency

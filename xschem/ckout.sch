@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ckout: CML to CMOS into the ADC clock tree (250 fF): resistor preamp (differential crossing), AC-coupled self-biased inverter, taper to the driver} -400 -400 0 0 0.3 0.3 {}
+T {ckout: CML to CMOS into the ADC clock tree (250 fF): resistor preamp (differential crossing), AC-coupled self-biased inverter, taper to the driver, duty loop (the driver input low-passed back to the first inverter)} -400 -400 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -280 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -260 0 0 {name=p3 lab=ip}
@@ -96,12 +96,12 @@ C {lab_pin.sym} 1330 780 0 0 {name=l52 lab=fp}
 C {lab_pin.sym} 1370 750 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 1370 780 0 0 {name=l54 lab=vdd}
 T {M3ap: fan-out 2.3; drives the driver at fan-out 2.6 (fast enough at slow, 105 C)} 1410 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=M3an l=0.13u w=15u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=M3an l=0.13u w=17u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 0 {name=l55 lab=ep}
 C {lab_pin.sym} -20 1040 0 0 {name=l56 lab=fp}
 C {lab_pin.sym} 20 1070 0 0 {name=l57 lab=vss}
 C {lab_pin.sym} 20 1040 0 0 {name=l58 lab=vss}
-T {M3an: NMOS half of 3a} 60 960 0 0 0.2 0.2 {}
+T {M3an: NMOS half of 3a, stronger than the 2.2 ratio: ep falls faster, so ck rises within 35 ps at slow} 60 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 1040 0 0 {name=M4p l=0.13u w=84u ng=19 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 470 1070 0 0 {name=l59 lab=ck}
 C {lab_pin.sym} 430 1040 0 0 {name=l60 lab=ep}
@@ -114,3 +114,15 @@ C {lab_pin.sym} 880 1040 0 0 {name=l64 lab=ep}
 C {lab_pin.sym} 920 1070 0 0 {name=l65 lab=vss}
 C {lab_pin.sym} 920 1040 0 0 {name=l66 lab=vss}
 T {M4n: NMOS half of 4} 960 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1350 1040 0 0 {name=R6 w=0.5u l=36.8u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1350 1010 0 0 {name=l67 lab=ep}
+C {lab_pin.sym} 1350 1070 0 0 {name=l68 lab=sm}
+T {R6: rhigh 74 sq, about 100 kohm: with C2 the duty loop's one slow pole (15 ns), so that it stays stable at slow, where the chain's mean gain is highest} 1410 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=C2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1270 0 0 {name=l69 lab=sm}
+C {lab_pin.sym} 0 1330 0 0 {name=l70 lab=vss}
+T {C2: cmim 10x10 um, about 150 fF: holds the driver input's mean (ripple under 10 mV)} 60 1220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 450 1300 0 0 {name=R7 w=0.5u l=36.8u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 450 1270 0 0 {name=l71 lab=sm}
+C {lab_pin.sym} 450 1330 0 0 {name=l72 lab=ap}
+T {R7: rhigh 74 sq, about 100 kohm, 5x R1: the loop's weight against the first inverter's own bias; 50 kohm rings at slow, 400 kohm corrects a third} 510 1220 0 0 0.2 0.2 {}

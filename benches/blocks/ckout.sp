@@ -30,9 +30,9 @@ Ctree ck 0 250f
 .control
 set num_threads=1
 option method=trap
-* 30 cycles at a 1 ps step
+* 70 cycles at a 1 ps step: the duty loop settles in about 40
 let tv = 1/3.78e9
-let tstop = 30*tv
+let tstop = 70*tv
 tran 1e-12 $&tstop 0 1e-12
 let vsup = v(vdd)[0]
 let v20 = 0.2*vsup
@@ -42,10 +42,11 @@ let dmin = 1
 let dmax = 0
 let rmax = 0
 let fmax = 0
-* cycle by cycle from cycle 20
+* cycle by cycle over one divider period (24 cycles) from cycle 44, the
+* divider's load kick on vcobuf among them
 let k = 0
-while k < 8
-  let t0 = (20 + k)*tv
+while k < 24
+  let t0 = (44 + k)*tv
   meas tran tu when v(ck)=$&v50 rise=1 td=$&t0
   meas tran tu2 when v(ck)=$&v50 rise=2 td=$&t0
   meas tran td when v(ck)=$&v50 fall=1 td=$&tu
@@ -73,8 +74,8 @@ let duty_min_pct = 100*dmin
 let duty_max_pct = 100*dmax
 let rise_ps = rmax*1e12
 let fall_ps = fmax*1e12
-let ta = 20*tv
-let tb = 28*tv
+let ta = 44*tv
+let tb = 68*tv
 meas tran iavg avg i(vdc) from=$&ta to=$&tb
 let i_ma = -iavg*1e3
 let vdif = v(tp)-v(tn)

@@ -64,6 +64,8 @@ Each table below holds the failures met while building one group of blocks, newe
 | bias | Output 42 µA. | A high first µCox estimate. | Resistor 11 → 9.8 µm. | bias bench (benches/blocks/bias.sp), tt |
 | vcobuf | With the pll's real loads the swing falls to 0.36 V at tt (0.33 V at slow). | The loads of three stage-1 units, the retimer, ckout and 30 fF a side. | Tail 1.4 mA (m = 28), within the 1.5 mA budget: 0.405 V at tt. | vcobuf bench (benches/blocks/vcobuf.sp), tt |
 | ckout | On the loop's loads at 3.78 GHz: duty 45.0–46.7 %, rise 35.06 ps at slow. | The single-ended chain has too little gain and bandwidth at slow, so the rise/fall asymmetry builds up. | Tried: a stronger PMOS on the second inverter (the chain dies at slow), larger last stages (duty 41–43 %); both reverted. Open (pending rows ckout_duty_low, ckout_rise). | ckout bench, slow |
+| ckout | At slow a few mV of offset at the first inverter's input stops `ck` switching; loops that sense `ck` (a sense inverter on `bp` or into `ap`, 20 k–400 k) oscillate or limit-cycle (duty 5–97 %), and moving the self-bias resistor to the driver's input leaves the chain unable to start. | At slow the stages after the first do not clip, so an offset in a node's mean is multiplied by each stage's DC gain (about 250 from `ap` to the mean of `ep`), while the clock gains about 1.4 a stage. | R1's local self-bias kept, and a weak duty loop beside it: the driver's input `ep` (five inversions on) low-passed by 100 kΩ and 150 fF (15 ns) back into `ap` through 100 kΩ; M3an 15 → 17 µm for the rise. | ckout bench, slow (trial folders of the ckout work) |
+| ckout | With the duty loop the bench's eight judged cycles read 48.7–50.7 % at slow, but over a whole divider period the duty falls to 46.0 % for 2–3 cycles after each divider event. | The divider's load kick moves vcobuf's common mode; the resistor-tailed preamp passes it to `qp` and the chain amplifies it; the loop is too slow to follow. The bench's eight cycles (20–27 before, 44–51 in the first cut) held none of those cycles. | The bench judges one whole divider period (24 cycles from cycle 44, after the loop has settled): tt 51.7–52.1 %, slow 46.0–51.1 %, fast 50.9–51.0 %; the dip stays open (pending ckout_duty_low): a preamp with less common-mode gain, or both of its outputs. | `tclsh benches/lib/run_deck.tcl benches/blocks/ckout.sp CORNER`, each corner |
 
 ## Pump path (pfd, dacwin, cp, dac_bit, dac_trim)
 
