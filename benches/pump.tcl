@@ -139,18 +139,7 @@ proc bow {qm q0 qp} {
 
 # steer change: each half's charge in the cycle after a change against the two after it
 if {!$sampled} {
-    set dmax 0
-    foreach k [list [expr {$k_st + 1}] [expr {$k_st + 4}]] tag {b a} {
-        set qc [cycle_charge $wave $k]
-        set q1 [cycle_charge $wave [expr {$k + 1}]]
-        set q2 [cycle_charge $wave [expr {$k + 2}]]
-        foreach i {0 1} half {a b} {
-            set d [expr {[lindex $qc $i] - ([lindex $q1 $i] + [lindex $q2 $i]) / 2.0}]
-            fig steer_change_to_${tag}_q${half}_fc $d
-            if {abs($d) > $dmax} { set dmax [expr {abs($d)}] }
-        }
-    }
-    fig steer_change_fc $dmax
+    dict for {n v} [steer_change $wave $k_st] { fig $n $v }
 
     # charge against Phi: a line through it, the rest
     set sx 0; set sy 0; set sxx 0; set sxy 0; set n 0

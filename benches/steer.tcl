@@ -3,11 +3,8 @@ source [file join [file dirname [info script]] lib bench.tcl]
 
 # Corner and run folder
 set corner [bench::corner [expr {[llength $argv] ? [lindex $argv 0] : "tt"}]]
-if {[info exists ::env(SIGNOFF_DIR)]} {
-    set rundir $::env(SIGNOFF_DIR)
-} else {
-    set rundir [file join $bench::root build runs steer $corner]
-}
+set rundir [file join $bench::root build runs steer $corner]
+if {[info exists ::env(SIGNOFF_DIR)]} { set rundir $::env(SIGNOFF_DIR) }
 bench::prepare $rundir $corner
 set vdd [bench::vdd $corner]
 set here [file dirname [info script]]
@@ -37,18 +34,4 @@ foreach s {1 0 0 0 1 1 1} { lappend seq [cyc 0 32 $s] }
 set wave [run_cycles steer $seq $trim $vlock]
 
 # Charge after each change
-# each half's charge in the cycle after a change against the mean of the two after it
-set dmax 0
-foreach k [list [expr {$k_st + 1}] [expr {$k_st + 4}]] tag {b a} {
-    set qc [cycle_charge $wave $k]
-    set q1 [cycle_charge $wave [expr {$k + 1}]]
-    set q2 [cycle_charge $wave [expr {$k + 2}]]
-    foreach i {0 1} half {a b} {
-        set d [expr {[lindex $qc $i] - ([lindex $q1 $i] + [lindex $q2 $i]) / 2.0}]
-        puts [format "steer_change_to_%s_q%s_fc = %.4f" $tag $half $d]
-        if {abs($d) > $dmax} { set dmax [expr {abs($d)}] }
-    }
-    puts [format "steer: to %s: cycle %d carries %.2f fC (A %.2f, B %.2f), the next two %.2f and %.2f" \
-        $tag $k [lindex $qc 2] [lindex $qc 0] [lindex $qc 1] [lindex $q1 2] [lindex $q2 2]]
-}
-puts [format "steer_change_fc = %.4f" $dmax]
+dict for {n v} [steer_change $wave $k_st] { puts [format "%s = %.4f" $n $v] }

@@ -156,3 +156,22 @@ proc calibrate {vlock} {
     return [dict create icp $icp qtvco $qtvco qdac12 $qdac12 g $g gb $gb gt $gt \
         trim1 $trim1 trim $trim tlock $tlock]
 }
+
+# Charge after a steer change: each half's charge in the cycle after a change (to B at k_st + 1,
+# back to A at k_st + 4) against the mean of the two cycles after it; a dict of fC figures
+proc steer_change {wave k_st} {
+    set out {}
+    set dmax 0
+    foreach k [list [expr {$k_st + 1}] [expr {$k_st + 4}]] tag {b a} {
+        set qc [cycle_charge $wave $k]
+        set q1 [cycle_charge $wave [expr {$k + 1}]]
+        set q2 [cycle_charge $wave [expr {$k + 2}]]
+        foreach i {0 1} half {a b} {
+            set d [expr {[lindex $qc $i] - ([lindex $q1 $i] + [lindex $q2 $i]) / 2.0}]
+            dict set out steer_change_to_${tag}_q${half}_fc $d
+            if {abs($d) > $dmax} { set dmax [expr {abs($d)}] }
+        }
+    }
+    dict set out steer_change_fc $dmax
+    return $out
+}
