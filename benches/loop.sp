@@ -71,8 +71,9 @@ Xo_p2 p2 l_p2 vdd 0 sg13g2_buf_1
 Xo_p1 p1 l_p1 vdd 0 sg13g2_buf_1
 Xo_p0 p0 l_p0 vdd 0 sg13g2_buf_1
 
-* trap; reltol 3e-3 keeps Newton's iterations down
-.options method=trap reltol=3e-3
+* trap; reltol 3e-3 keeps Newton's iterations down; 1 TOhm from every node to ground (1 pA at
+* 1 V) lets the operating point of the latches and the tank converge at every tune and trim
+.options method=trap reltol=3e-3 rshunt=1e12
 .save @SAVE@
 .tran 5p @TSTOP@ 0 @TMAX@
 

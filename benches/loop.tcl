@@ -108,32 +108,7 @@ if {$ct <= 0} { bench::die "loop: tune-line capacitance not positive ($ct F)" }
 puts "loop: tune-line capacitance [format %.3f [expr {$ct*1e12}]] pF a half at the preset"
 
 # --------------------------------------------------------------------------------------------
-# 2. Pump: Icp and the DAC step; the trim for 12 codes = one VCO period of charge
-proc pump_charge {rundir vdd vpre trim code upw tag} {
-    set sub [list VPRE $vpre CODE $code UPW $upw {*}[bits T $trim 7 $vdd] {*}[bits C $code 6 $vdd]]
-    set log [bench::run $rundir benches/loop_pump.sp $sub {qa} $tag]
-    return [bench::meas $log qa]
-}
-set t_meas 42
-set upw 1.0e-9
-set q8 [pump_charge $rundir $vdd $vpre $t_meas 8 $upw pump_c8]
-set q56 [pump_charge $rundir $vdd $vpre $t_meas 56 $upw pump_c56]
-set q8w [pump_charge $rundir $vdd $vpre $t_meas 8 [expr {$upw + $tvco}] pump_c8w]
-# net charge into half A: q = Icp*upw + q_fixed - code*q_u; one VCO period more of UP
-# gives Icp, free of the charge that each pulse's edges carry
-set q_u [expr {($q8 - $q56) / 48.0}]
-set icp [expr {($q8w - $q8) / $tvco}]
-if {$q_u <= 0 || $icp <= 0} { bench::die "loop: pump measurement makes no sense (q_u $q_u, Icp $icp)" }
-# Iu scales as (0.5 + 1.5 t/127): the t with 12 q_u(t) = Icp * Tvco
-set r_meas [expr {0.5 + 1.5 * $t_meas / 127.0}]
-set r_want [expr {$r_meas * $icp * $tvco / (12.0 * $q_u)}]
-set trim [expr {round(($r_want - 0.5) * 127 / 1.5)}]
-if {$trim < 0 || $trim > 127} { bench::die "loop: trim $trim outside 0..127 (wanted ratio $r_want)" }
-set q_trim [expr {$q_u * (0.5 + 1.5 * $trim / 127.0) / $r_meas}]
-puts "loop: Icp [format %.1f [expr {$icp*1e6}]] uA, DAC step [format %.3f [expr {$q_u*1e15}]] fC at trim $t_meas, trim preset $trim"
-
-# --------------------------------------------------------------------------------------------
-# 3. Logic for d_cosim
+# 2. Logic for d_cosim
 set cosim [bench::build_logic $rundir $nint $frac]
 
 # --------------------------------------------------------------------------------------------
@@ -233,7 +208,7 @@ set wr_common "wrdata fraw.txt v(fdiv_raw)\nwrdata fdiv.txt v(xpll.fdiv)\nwrdata
 set save_common "v(fdiv_raw) v(xpll.fdiv) v(p3) v(p2) v(p1) v(p0)"
 
 # --------------------------------------------------------------------------------------------
-# 4. Warm-up run: every block in transistors, tune held at the preset; the in-loop
+# 3. Warm-up run: every block in transistors, tune held at the preset; the in-loop
 # oscillator, the divider's delay and count, the retimed edges after the warm-up
 set ctl2 "let vd = v(tp) - v(tn)\nwrdata tank.txt vd\n$wr_common"
 append ctl2 "wrdata qa.txt i(v.xpll.xpump.vqa)\nwrdata qb.txt i(v.xpll.xpump.vqb)\n"
@@ -242,6 +217,9 @@ append ctl2 "@MEAS@"
 set save2 "v(tp) v(tn) $save_common i(v.xpll.xpump.vqa) i(v.xpll.xpump.vqb) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vdd)"
 prepare_cells $twins
 set tpre2 [expr {$tforce2 + $tref + 2.5e-9}]
+# the DAC trim at its middle: with the tune held it moves neither the oscillator nor the divider,
+# and the pump's calibration (below) needs the warm-up's frequency
+set trim 42
 set sub [loop_sub "" [ref_pwl 1e-9 $tpre2] $tforce2 $vpre $tpre2 5p $save2 [string map {@MEAS@ ""} $ctl2]]
 bench::run $rundir benches/loop.sp $sub {} warmup
 lassign [run_edges $rundir] raw_w ret_w mods_w
@@ -265,8 +243,29 @@ if {![llength $drs]} { bench::die "loop: warm-up: no retimed edge after 10 ns" }
 set dr [expr {[tcl::mathop::+ {*}$drs] / [llength $drs]}]
 puts "loop: warm-up: oscillator [format %.5f [expr {$f_in/1e9}]] GHz at the preset ([format %+.0f [expr {($f_in/$fout - 1)*1e6}]] ppm), fdiv [format %.3f $dr] VCO periods after fdiv_raw"
 
+# The pump bench's calibration where the loop will lock (benches/lib/cycles.tcl): at the tune where
+# the warm-up's oscillator runs at the channel (its offset over the local Kvco), on the pump level
+# with the real filter and the tune line's measured capacitance: Icp from one VCO period more of
+# UP, the trim for 12 DAC codes = one VCO period of charge, the DAC step at that trim
+set ci [interp create]
+$ci eval [list set ::argv {}]
+$ci eval [list source [file join $bench::root benches lib bench.tcl]]
+$ci eval [list set rundir $rundir]
+$ci eval [list set here [file join $bench::root benches]]
+$ci eval [list set vdd $vdd]
+$ci eval [list source [file join $bench::root benches lib cycles.tcl]]
+$ci eval [list set cvar [format %.4e $ct]]
+set vcal [expr {$vpre + ($fout - $f_in) / $kvco}]
+set cal [$ci eval [list calibrate $vcal]]
+interp delete $ci
+set icp [expr {[dict get $cal icp] * 1e-6}]
+set trim [dict get $cal trim]
+set q_trim [expr {[dict get $cal gt] * [dict get $cal qtvco] / 12.0 * 1e-15}]
+if {$icp <= 0 || $q_trim <= 0} { bench::die "loop: pump calibration makes no sense (Icp $icp, DAC step $q_trim)" }
+puts "loop: at [format %.4f $vcal] V: Icp [format %.1f [expr {$icp*1e6}]] uA, DAC gain [format %.4f [dict get $cal g]] at trim 42, trim preset $trim (DAC step [format %.3f [expr {$q_trim*1e15}]] fC, gain [format %.4f [dict get $cal gt]])"
+
 # --------------------------------------------------------------------------------------------
-# 5. Settling run: oscillator and divider by their fitted twin (the tune curve scaled by the
+# 4. Settling run: oscillator and divider by their fitted twin (the tune curve scaled by the
 # warm-up's in-loop frequency), every other block in transistors
 set fit "* Loop bench: fitted oscillator and divider (written by benches/loop.tcl)\n"
 append fit ".param vcodiv_f0=$fout vcodiv_ct=$ct vcodiv_dr=$dr\n"
@@ -372,7 +371,7 @@ foreach {tg r} $resp {
 puts "loop: the model's step (linear loop): [join [lrange [split [string trim $out] \n] 1 end] {, }]"
 
 # --------------------------------------------------------------------------------------------
-# 6. Cycles run: every block in transistors, started in lock: the reference one lock offset
+# 5. Cycles run: every block in transistors, started in lock: the reference one lock offset
 # ahead of the first retimed edge after the warm-up
 proc place_ref {raw ret mods} {
     global a tvco tforce2
@@ -472,7 +471,7 @@ set correction [expr {($after - $before) / ($icp * $tstep)}]
 set minutes [expr {([clock seconds] - $t_start) / 60.0}]
 
 # --------------------------------------------------------------------------------------------
-# 7. Figures
+# 6. Figures
 puts "phase_error_ps = [format %.3f [dict get $pe max_ps]]"
 puts "step_error_pct = [format %.2f [expr {100.0 * $step_err}]]"
 puts "power_mw = [format %.3f $power_mw]"

@@ -25,7 +25,7 @@ a sign-LMS trim of the DAC gain.
 Every figure names the run that printed it. Runs, from the root: **vco** = `tclsh benches/vco.tcl
 CORNER`, **divider** = `tclsh benches/divider.tcl CORNER`, **ckout** = `tclsh
 benches/lib/run_deck.tcl benches/blocks/ckout.sp CORNER`, **pump** = `tclsh benches/pump.tcl
-CORNER`, **model** = `tclsh benches/model.tcl CORNER`, **loop** = `tclsh benches/loop.tcl CORNER`,
+CORNER`, **steer** = `tclsh benches/steer.tcl CORNER`, **model** = `tclsh benches/model.tcl CORNER`, **loop** = `tclsh benches/loop.tcl CORNER`,
 **logic** = `tclsh benches/logic.tcl`, **rtl** = `tclsh rtl/tb/run.tcl` (doc/benches.md tells what
 each does). All were run by hand at this revision, one corner a run, several side by side on a
 loaded machine; CI's `signoff run` repeats them at every corner and on the mismatch samples. The
@@ -58,10 +58,11 @@ after). The model meets bandwidth, phase margin, lock time at every corner; cali
 | retimer: margin to the swept window's hold / setup end (ps) | 62.7 / 133.5 | 55.3 / 66.9 | 49.0 / 169.6 | ≥ 30 | divider |
 | divider + retimer current; vcobuf current (mA) | 3.83; 1.21 | 3.41; 1.06 | 4.12; 1.30 | ≤ 4.0; ≤ 1.5 | divider |
 | fdiv after fdiv_raw (VCO periods) | 11.01 | 10.21 | 11.66 | | divider |
-| ckout duty (%), 20–80 % rise / fall (ps) into 250 fF | 50.2–50.5, 24.9 / 24.5 | 45.0–46.7, 35.06 / 34.6 | 49.7–49.8, 18.2 / 18.2 | 47–53, ≤ 35 | ckout |
+| ckout duty over a divider period (%), 20–80 % rise / fall (ps) into 250 fF | 51.7–52.1, 24.0 / 24.7 | 46.0–51.1, 34.3 / 34.7 | 50.9–51.0, 17.5 / 18.3 | 47–53, ≤ 35 | ckout |
+| ckout current, tree included (mA) | 4.013 | 3.341 | 4.486 | budget 4.0 at tt | ckout |
 | pump: Icp in the loop (µA) | 355 | 342 | 346 | plan 400 | pump |
 | UP/DN at DC, largest mismatch over the window (%) | 1.00 | 6.00 | 3.06 | ≤ 5 | pump |
-| charge after a steer change (fC) | 0.43 | 0.71 | 0.61 | ≤ 1 | pump |
+| charge after a steer change (fC) | 0.20 | 0.32 | 0.15 | ≤ 1 | steer (Φ = 0, the cycle balanced); the pump bench's lock run at Φ = +1 prints 0.43 / 0.71 / 0.61 |
 | DAC bow at the window's ends (%) | 5.43 | 4.88 | 5.82 | ≤ 1 | pump |
 | reference spur (dBc) | −64.6 | −64.9 | −63.2 | ≤ −40 | pump (the mismatch samples run in CI only) |
 | pump level's supply current (mA) | 1.77 | 1.64 | 1.94 | cp + DAC + window: budget 1.5 | pump |
@@ -82,10 +83,13 @@ The loop bench (`tclsh benches/loop.tcl CORNER`) fits, then runs:
 
 1. its own oscillator runs (the 16 bands at the tune window's middle, the band nearest the
    channel in 25 mV steps over 0.30 V … vdd − 0.35 V, the tune line's capacitance at the preset)
-   and pump runs (Icp from one VCO period more of UP, the DAC step, the trim for 12 codes a VCO
-   period);
-2. a 28 ns warm-up with every block in transistors and the tune held at the preset: the in-loop
-   oscillator's frequency, the retimed edge's delay after fdiv_raw, the divider's count;
+   and, after the warm-up below, the pump bench's calibration (the pump level with the real
+   filter and the measured tune-line capacitance: Icp from one VCO period more of UP, the trim for
+   12 DAC codes a VCO period in two steps, the DAC step at that trim; benches/lib/cycles.tcl);
+2. a 28 ns warm-up with every block in transistors, the tune held at the preset and the DAC trim
+   at its middle: the in-loop oscillator's frequency, the retimed edge's delay after fdiv_raw, the
+   divider's count; then the pump's calibration at the tune where that oscillator runs at the
+   channel;
 3. the settling run, 2 µs: the oscillator and divider as their twin (spice/behav/vcodiv.spice,
    the tune curve scaled to the warm-up's frequency), every other block in transistors, the logic
    co-simulated in preset mode; phase error over the last 1 µs from the twin's phase node; then

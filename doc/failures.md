@@ -36,6 +36,9 @@ Each table below holds the failures met while building one group of blocks, newe
 | model bench, mismatch samples | Two of the eight jitter and frac_spur runs gave no value: the PFD deck's measure `ur` out of interval at tt sample 4. | The deck counted the second rising edge of UP from time zero; a sample's PFD may wake with UP high, so the first cycle has no rising edge and the second cycle's is the first. | The second cycle's edges are counted from 7 ns (rise=1 td=7n). | CI of 445856f (`signoff run`, model bench, tt sample 4); `signoff sim ... model --samples 8` after the fix: every sample measured |
 | divider bench under signoff | retimer_window_setup 11 ps and retimer_setup_margin 120.7 ps at slow, though the 3.60 and 3.78 GHz runs give 66.9 and 166.9 ps. | The bench printed each run's figures as `f410.setup_margin_ps = 11`; signoff read the 4.1 GHz search-frequency run's lines (where the window does not apply) as values of the rows. | A run's own figures are printed in words (`divider: f410 setup_margin_ps 11`); only the corner's figures are `name = value`. | CI of 445856f; `signoff sim ... divider --corner slow` |
 | steer bench | At trim 42 with the divider 2.67 Tvco after ref, the cycle after a steer change reads 1.27 fC off the two after it at tt. | Each cycle netted −18 fC, so the active half's pump node drifted between cycles (−18.35, −17.79, −17.50 fC): the row read the drift, not the bias. | A short first run (Φ = 0, then one Tvco more UP) places the divider edge where a Φ = 0 cycle nets no charge, and the changes run at Φ = 0 (code 32): 0.20 fC at tt. | `tclsh benches/steer.tcl tt` before and after |
+| loop bench, pump fit | The settling run locks with vta − vtb at 20.6 / 25.6 / 12.9 mV at tt / slow / fast, though the trim is set for unity gain. | The bench fitted Icp and the DAC step on a stiff node (a voltage source, one 1 ns UP): 383–389 µA where the pump bench, with the real filter and the node's dip, measures 342–355 µA, so its unity trim was not the pump bench's. | The pump bench's calibration (benches/lib/cycles.tcl: the pump level with the real filter, Icp from one Tvco more UP, the trim in two steps) inside the loop bench: 3.7 / 8.9 / −2.0 mV. | `tclsh benches/loop.tcl CORNER`, each corner, before and after |
+| loop bench, pump calibration | With the calibration at the preset, the slow corner locked at 0.854 V with 110.5 ps of phase error (33 ps rms). | The preset comes from the oscillator fit; in the loop the oscillator ran 1.4 % below it (with a ckout variant then under work), so the loop locked 0.27 V above the tune where the trim was set, where the DAC's gain against Icp is far off. | The calibration runs after the warm-up, at the tune where the warm-up's oscillator runs at the channel (its offset over the local Kvco): 16.9 ps at slow. | `tclsh benches/loop.tcl slow`, before and after |
+| loop bench, placed warm-up | At tt the placed warm-up stops: "Transient op failed, timestep too small". | The whole transistor loop's operating point converges only through source stepping (both gmin steppings fail at every corner); at the tune 0.447 V and trim 49, source stepping failed too. | 1 TΩ from every node to ground (`rshunt=1e12`, 1 pA at 1 V): the warm-up and placed warm-up of every corner converge (operating-point runs of each). | `tclsh benches/loop.tcl tt`; op-only copies of each corner's decks |
 
 ## Oscillator (vco_core, vco_bank_bit, vco_var, vco, coil_pi; vco bench)
 
