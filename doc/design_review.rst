@@ -191,7 +191,7 @@ Review of the first loop as built (DR9–DR19, DR25)
      - Each bench bounded by count, done in a third of its minutes on a loaded machine;
        ``set xtrtol=7`` with XSPICE devices
      - a clean-clone CI run on a loaded machine
-     - in part: `set xtrtol=7` in every deck with XSPICE devices; by hand on a loaded machine the benches take divider 10.5–16.3 min (bound 60), pump 13–16 (50), model 13–16 (50), loop 54–58 min (130): over a third of their bounds (pending: bench_runtime, loop_runtime)
+     - in part: `set xtrtol=7` in every deck with XSPICE devices; the model bench runs its charges, oscillator points, ISF and divider runs two side by side (9.2 min at tt by hand, where it took 14–17); the steering row and its planted fault moved to a short steer bench (about 6 min); by hand on a loaded machine the divider bench takes 10.5–16.3 min (bound 60), the pump bench 16–32 (60), the loop 46.5–47.4 min (130): over a third of their bounds (pending: bench_runtime, loop_runtime)
    * - DR25
      - high
      - Co-simulated logic's outputs arrive 1 ns later than the deck says (P 1.524 ns after

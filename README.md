@@ -41,7 +41,7 @@ registers with a commit write, the crossing moved to ref↑). The phase-domain m
 blocks' measured figures with the logic co-simulated. The charge pump now keeps its source and
 sink running through a dump held at the outputs' mean, which cut the model's jitter from 5.5 to
 2.9 ps and its fractional spur from −21 to −35 dBc at tt (model bench on the pump before and
-after). The model meets bandwidth, phase margin, lock time at every corner; calibration, jitter, fractional spur miss at one corner or more, on the pump's and DAC's charge (the DAC's bow in the pump node's dip). signoff/pending names each miss and its cause.
+after). The model meets bandwidth, phase margin, lock time at every corner; calibration, jitter, fractional spur miss at one corner or more, on the pump's and DAC's charge (the DAC's bow in the pump node's dip). The clock output has a duty loop (its edges now meet 35 ps at slow; its duty still dips to 46 % at slow after each divider event); the steering row runs on a short bench of its own; the loop bench trims the DAC with the pump bench's calibration at the tune where the loop locks, so the settling run's DM at lock falls to a few mV. The crossing corners were run once by hand (doc/crossings.md). signoff/pending names each miss and its cause.
 
 | what | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
@@ -166,8 +166,8 @@ where a tool or the kit is missing.
 | `spice/` | hand-SPICE levels: `vco`, `divider`, `vcodiv` (oscillator, buffer, divider, clock output), `lf`, `pump`, `pll`, and the coil model `coil_pi` |
 | `spice/behav/` | behavioural twins of the blocks (same ports): the reference for the model; `vcodiv` is the loop bench's fitted oscillator and divider |
 | `rtl/` | SystemVerilog, one module a file: `pll_logic` (top), `regs`, `seq`, `band_search`, `band_count`, `chan_sync`, `cmp_cal`, `lms`, `lock_det`, `mash111`, `pnc`, `sync2` (doc/logic.md); `rtl/tb/` the RTL bench; `rtl/cosim/` the d_cosim wrapper |
-| `benches/` | ngspice decks and their Tcl drivers: `vco`, `divider`, `pump`, `model`, `loop`, `logic`, `crossings` (doc/benches.md); `benches/model/` the model bench's decks; `benches/blocks/` one deck a block |
+| `benches/` | ngspice decks and their Tcl drivers: `vco`, `divider`, `pump`, `steer`, `model`, `loop`, `logic`, `crossings` (doc/benches.md); `benches/lib/` the shared plumbing (`bench.tcl`) and the pump level's cycle tools and calibration (`cycles.tcl`); `benches/model/` the model bench's decks; `benches/blocks/` one deck a block |
 | `model/` | the phase-domain model, NumPy and SciPy (doc/model.md), and the plots |
 | `signoff/` | the sign-off configuration, the locked limits, the pending list |
 | `tests/` | own tests (`tests/run.tcl`, `tests/model_loop.tcl`), planted faults (`tests/faults/`), inputs (`tests/cases/`) |
-| `doc/` | interfaces between the blocks (`interfaces.md`), the benches (`benches.md`), the logic (`logic.md`), the model (`model.md`), the twins (`twins.md`), the review table (`design_review.rst`), design failures (`failures.md`), the results table of `make` (`results.md`), the plots (`img/`) |
+| `doc/` | interfaces between the blocks (`interfaces.md`), the benches (`benches.md`), the logic (`logic.md`), the model (`model.md`), the twins (`twins.md`), the review table (`design_review.rst`), design failures (`failures.md`), the crossing corners (`crossings.md`), the results table of `make` (`results.md`), the plots (`img/`) |
