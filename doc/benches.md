@@ -51,7 +51,7 @@ can run by hand at one corner; by hand each writes into `build/runs/BENCH/CORNER
 |---|---|---|
 | vco | `tclsh benches/vco.tcl CORNER` | the band rows (f_low_ghz, f_high_ghz, overlap_steps), local Kvco over 0.40–0.75 V in 25 mV steps and its spread, the tune line's capacitance, start-up gm·Rp (Q 10 and Q 8), supply pushing, the frequency 20 ns after a 10 mV tune step |
 | divider | `tclsh benches/divider.tcl CORNER ?DIR?` | wrong fdiv_raw and fdiv periods over a random modulus sequence 21–29 through vcobuf with the pll's loads (3.78 GHz with P at its latest, 3.60 GHz with P at its earliest, 4.1 GHz at slow), the retimer's window swept to failure and the data's margins to both ends, currents |
-| ckout | `tclsh benches/lib/run_deck.tcl benches/blocks/ckout.sp CORNER` | duty and 20–80 % edges into the ADC tree (250 fF) at 3.78 GHz, on vcobuf with the pll's loads |
+| ckout | `tclsh benches/lib/run_deck.tcl benches/blocks/ckout.sp CORNER` | duty and 20–80 % edges into the ADC tree (250 fF) at 3.78 GHz, on vcobuf with the pll's loads, cycle by cycle over one divider period (24 cycles) after the duty loop has settled |
 | pump | `tclsh benches/pump.tcl CORNER` | UP and DN at DC over the tune window, the charge after a steer change, the charge against Φ from −2 to 2, the DAC's bow at the window's ends, the tune ripple at fref over the logic's codes, Kvco, ref_spur_dbc |
 | steer | `tclsh benches/steer.tcl CORNER` | the pump level with the PFD's real timing: a short run places the divider edge so that a Φ = 0 cycle nets no charge, then steer changes A B B B A A A; each half's charge in the cycle after a change against the two after it (steer_change_fc; the row pump_steer_change and the planted steering slip) |
 | model | `tclsh benches/model.tcl CORNER` | the blocks' figures measured on transistors, written as the model's parameter file (doc/model.md), then the model's rows: jitter_fs, frac_spur_dbc, bw_mhz and pm_deg for each loop channel, cal_residual_pct, lock_time_us |
@@ -209,8 +209,9 @@ Design notes (failure: cause -> fix):
 ```
 vcobuf carries the pll's loads (spice/vcodiv.spice): the divider (modulus 24) and 30 fF of wire a
 side; tank amplitude 0.42 V a side (the oscillator's 1.7 V peak-to-peak differential).
-Figures over cycles 20-28: duty_min_pct, duty_max_pct, rise_ps and fall_ps (20-80 %, the slowest),
-i_ma (ckout vdd pin only), delay_ps (tank crossing to ck at vdd/2).
+Figures over cycles 44-68 (one divider period, after the duty loop has settled): duty_min_pct,
+duty_max_pct, rise_ps and fall_ps (20-80 %, the slowest), i_ma (ckout vdd pin only), delay_ps (tank
+crossing to ck at vdd/2).
 Design notes (failure: cause -> fix):
  duty 44 % from a single AC-coupled inverter chain on ip: the CML output is not symmetric about its
    mean (55.6 % high) and a self-biased inverter has gain of only about 1.3 at 3.7 GHz -> resistor
@@ -221,6 +222,9 @@ Design notes (failure: cause -> fix):
    transfer gate attenuates at mid-rail and the in path drifted off its trip point -> single path.
  edges 50 ps and dead chain at slow: taper too steep (fan-out 3.6 onto the driver) -> gentle taper
    1, 1.5, 2, 2.3, 2.6 and a 38u/84u driver.
+ duty 45-47 % at slow: the chain's mean drifts by corner and each stage multiplies it -> a duty
+   loop (ep low-passed, 100 kOhm and 150 fF, back into ap through 100 kOhm) beside the self-bias;
+   M3an 17 um for the rise.
 ```
 
 ### benches/blocks/pump_level.sp
