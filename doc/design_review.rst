@@ -226,7 +226,7 @@ Review of the changed plan (DR20–DR24)
      - Preset mode in the logic; a warm-up, the reference one lock offset ahead of the first
        retimed edge, counting after it
      - RTL bench covers the preset; loop bench prints its warm-up
-     - in part: preset mode built (band, trim, comparator code, loop closed, PNC on, LMS frozen; RTL bench scenario); the co-simulation wrapper runs pll_logic in preset mode from plusargs, but the loop deck still drives band and trim from its own sources and gives 16 fdiv pulses after the reset (pending: preset_mode)
+     - in part: preset mode built (band, trim, comparator code, loop closed, PNC on, LMS frozen; RTL bench scenario); the co-simulation wrapper runs pll_logic in preset mode from plusargs, but the loop deck still drives band and trim from its own sources and gives 16 fdiv pulses after the reset; those pulses come before the reference domain releases the preset, so in the cycles run the MASH starts three to five reference cycles late at tt and fast (loop bench, this revision), which spoils cycles_correction (pending: preset_mode, cycles_correction)
    * - DR22
      - high
      - A low Kvco breaks the tune window (landing 0.37–0.78 V, design review)

@@ -101,38 +101,41 @@ The loop bench (`tclsh benches/loop.tcl CORNER`) fits, then runs:
    warm-up, stepped 100 ps earlier after five cycles: power, the divider's counts, the charge's
    correction.
 
-The co-simulated logic also gets 16 extra fdiv clock pulses after its reset, so that the
-modulator and the noise-cancellation path are past their pipeline's start at the divider's first
-edge; the deck drives band and trim from its own sources (signoff/pending, preset_mode).
+The co-simulated logic also gets 16 extra fdiv clock pulses after its reset; they come before the
+reference domain releases the preset, so the modulator and the noise-cancellation path start only
+three to five reference cycles into the cycles run; the deck drives band and trim from its own
+sources (signoff/pending, preset_mode).
 
 | figure | tt | slow | fast | limit | row |
 |---|---|---|---|---|---|
-| settling run: largest phase error, last 1 µs (ps) | 6.757 | 11.921 | 8.982 | ≤ 20 | locks, locks_typical (tt) |
-| settling run: rms phase error, last 1 µs (ps) | 3.560 | 3.334 | 3.332 | | |
-| 100 ps step: largest difference from the model, share of the step (%) | 6.50 | 7.71 | 11.41 | ≤ 20 | model_match |
-| ten cycles: supply power (mW) | 17.837 | 15.850 | 19.787 | ≤ 90 at tt (stretch 60) | power |
-| ten cycles: divider periods off the modulus set | 0 of 9 | 0 of 10 | 0 of 10 | 0 | cycles_count |
-| ten cycles: charge change after the 100 ps step, over Icp × 100 ps | 5.057 | 1.379 | 2.360 | 0.5–2.0 | cycles_correction |
-| Kvco at the tune preset, 25 mV step (MHz/V) | 235.60 | 233.60 | 218.00 | plan 180–250 | |
-| tune-line capacitance a half, at the preset (pF) | 0.4596 | 0.2933 | 0.4145 | | |
-| Icp (µA); DAC step at the trim preset (fC) | 389.19; 8.7721 | 387.94; 8.7677 | 382.96; 8.5978 | plan 400; Icp·Tvco/12 | |
-| band; trim preset | 7; 40 | 9; 37 | 6; 37 | | |
-| tune: preset, settled, held in the cycles run (V) | 0.5125, 0.5135, 0.5135 | 0.5890, 0.5638, 0.5638 | 0.6520, 0.5780, 0.5748 | 0.30 … vdd − 0.35 | |
-| DM at lock, vta − vtb (mV) | 20.618 | 25.629 | 12.932 | near 0 at unity trim | |
-| fdiv after fdiv_raw (VCO periods) | 11.166 | 10.391 | 11.761 | | |
-| P's latest move after fdiv_raw (ns) | 0.585 | 0.605 | 0.572 | 0.47–1.54 (divider bench) | |
-| bench run time (minutes, three corners side by side, loaded machine) | 55.7 | 54.5 | 58.5 | a third of 130 | |
+| settling run: largest phase error, last 1 µs (ps) | 5.851 | 9.698 | 9.975 | ≤ 20 | locks, locks_typical (tt) |
+| settling run: rms phase error, last 1 µs (ps) | 2.848 | 3.030 | 4.426 |  |  |
+| 100 ps step: largest difference from the model, share of the step (%) | 9.68 | 7.50 | 10.60 | ≤ 20 | model_match |
+| ten cycles: supply power (mW) | 18.099 | 15.892 | 19.917 | ≤ 90 at tt (stretch 60) | power |
+| ten cycles: divider periods off the modulus set | 0 of 10 | 0 of 10 | 0 of 10 | 0 | cycles_count |
+| ten cycles: charge change after the 100 ps step, over Icp × 100 ps | −1.764 | −0.672 | 2.959 | 0.5–2.0 | cycles_correction |
+| Kvco at the tune preset, 25 mV step (MHz/V) | 235.60 | 233.60 | 218.00 | plan 180–250 |  |
+| tune-line capacitance a half, at the preset (pF) | 0.4596 | 0.2933 | 0.4145 |  |  |
+| Icp (µA); DAC step at the trim (fC), from the pump calibration at the lock tune | 351.52; 7.9318 | 344.12; 7.7631 | 345.38; 7.7660 | plan 400; Icp·Tvco/12 |  |
+| band; trim | 7; 45 | 9; 38 | 6; 45 |  |  |
+| tune: preset, settled, held in the cycles run (V) | 0.5125, 0.5148, 0.5148 | 0.5890, 0.5747, 0.5748 | 0.6520, 0.6068, 0.6052 | 0.30 … vdd − 0.35 |  |
+| DM at lock, vta − vtb (mV) | 2.954 | 8.674 | −1.602 | near 0 at the pump's unity trim |  |
+| fdiv after fdiv_raw (VCO periods) | 11.166 | 10.384 | 11.759 |  |  |
+| P's latest move after fdiv_raw (ns) | 0.584 | 0.604 | 0.573 | 0.47–1.54 (divider bench) |  |
+| bench run time (minutes) | 53.5 | 52.7 | 55.3 | a third of 130 |  |
 
-Runs: `tclsh benches/loop.tcl CORNER` by hand, three corners side by side on a machine loaded by
-other benches, on this revision's blocks but for the DAC unit's last change (the order of its
-gate inputs, which moves only the first window after a rest by about 2 fC; the pump and model
-figures above are on the final blocks). Every figure of the table is what those runs printed;
-CI's `signoff run` repeats them on the final blocks.
+Runs: the loop bench in the clean-clone `.ci/run` of commit d6be4f3 (`signoff run
+signoff/bombus_tone.toml`, its three corners side by side with the other benches on 8 cores).
+By hand at tt the same bench gave 5.460 ps, 9.42 %, 17.918 mW, 0 of 9 and a correction ratio of
+5.239: the two runs differ a little from the settling run on, and most in the ratio, which
+follows where the cycles run starts. The ratio misses at every corner: the logic's modulator
+starts three to five reference cycles into the cycles run (signoff/pending, cycles_correction
+and preset_mode).
 
 ![tuning curves](doc/img/tuning.png) ![lock transient](doc/img/lock.png)
 
 The tuning curves are the vco bench's at tt; the lock transient is the loop bench's settling run
-at tt (both by hand at this revision), drawn by model/plots.py.
+at tt (both by hand, the lock on this revision), drawn by model/plots.py.
 
 ## Sign-off
 
