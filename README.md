@@ -146,6 +146,12 @@ signed off.** Their limits are the specification's, locked in signoff/bombus_ton
 signoff/bombus_tone_pump.limits.toml (equal copies of the specification owner's). Everything not
 met yet stands in signoff/pending with its reason, and `make test` prints that list.
 
+At this revision the clean-clone `.ci/run` of commit d6be4f3 ended SIGNOFF OPEN for both
+configurations: of the synthesizer's 49 spec items 34 are met and the rest stand in the pending
+list; five of the six planted faults are caught, and the DAC-bit fault stays pending while
+frac_spur fails on the clean design. That run took 6830 s on 8 cores, other runs sharing the
+machine for its first hour.
+
 ## Two commands
 
     make          # netlists, every bench and the model at tt, doc/results.md, doc/img/
