@@ -278,61 +278,86 @@ if {$trim < 0 || $trim > 127} { bench::die "model: trim for unity $trim outside 
 lap "pump: Icp [format %.1f [expr {$icp*1e6}]] uA at [format %.4f $vlock] V, DN [format %.1f [expr {$q_dn*1e15}]] fC in the reset ([format %.1f [expr {$idn*1e6}]] uA), DAC step [format %.3f [expr {$q_u*1e15}]] fC at trim $t_a, trim for unity $trim"
 
 # run B at the unity trim: codes across 8 .. 56, each with its own UP (phi = (code - 32) / 12),
-# as in the loop; code 32 at trim + 16 for the trim step
-set codes {8 9 10 12 16 24 31 32 33 40 48 56}
+# as in the loop; code 32 at trim + 16 for the trim step; 19, 26 and 54 hold the bow's ends
+set codes {8 9 10 12 16 19 24 26 31 32 33 40 48 54 56}
 set dtrim [expr {$trim <= 111 ? 16 : -16}]
 set runs {}
 foreach c $codes { lappend runs [list k$c $vmid $trim $c [up_width [expr {($c - 32) / 12.0}]] 0] }
 lappend runs [list t16 $vmid [expr {$trim + $dtrim}] 32 [up_width 0] 0]
 set qb [charges $runs pump_b]
 
-# bit charges: least squares of the codes' charges on their bits (normal equations, Gauss)
-proc bit_fit {codes qs} {
-    for {set i 0} {$i < 6} {incr i} {
-        for {set j 0} {$j < 7} {incr j} { set m($i,$j) 0.0 }
+# DAC map: q(c) = sum_k bit_k(c) q_k + a0 + a2 x^2 + a3 x^3, x = (c - 32) / 24; the bits carry
+# a sample's mismatch, the bow the pump node's smooth compression
+proc dac_row {c bow} {
+    set row {}
+    for {set b 0} {$b < 6} {incr b} { lappend row [expr {($c >> $b) & 1}] }
+    if {$bow} {
+        set x [expr {($c - 32) / 24.0}]
+        lappend row 1.0 [expr {$x * $x}] [expr {$x * $x * $x}]
+    }
+    return $row
+}
+
+# least squares of the codes' charges on the map's terms (normal equations, Gauss)
+proc dac_fit {codes qs bow} {
+    set n [expr {$bow ? 9 : 6}]
+    for {set i 0} {$i < $n} {incr i} {
+        for {set j 0} {$j <= $n} {incr j} { set m($i,$j) 0.0 }
     }
     foreach c $codes q $qs {
-        for {set i 0} {$i < 6} {incr i} {
-            if {!(($c >> $i) & 1)} { continue }
-            for {set j 0} {$j < 6} {incr j} { if {($c >> $j) & 1} { set m($i,$j) [expr {$m($i,$j) + 1}] } }
-            set m($i,6) [expr {$m($i,6) + $q}]
+        set row [dac_row $c $bow]
+        for {set i 0} {$i < $n} {incr i} {
+            set ri [lindex $row $i]
+            for {set j 0} {$j < $n} {incr j} { set m($i,$j) [expr {$m($i,$j) + $ri * [lindex $row $j]}] }
+            set m($i,$n) [expr {$m($i,$n) + $ri * $q}]
         }
     }
-    for {set k 0} {$k < 6} {incr k} {
-        if {abs($m($k,$k)) < 1e-9} { bench::die "model: DAC codes leave bit $k undetermined" }
-        for {set i 0} {$i < 6} {incr i} {
+    # a pivot under 1e-6 of its own diagonal: the codes leave a term undetermined
+    for {set k 0} {$k < $n} {incr k} { set d($k) $m($k,$k) }
+    for {set k 0} {$k < $n} {incr k} {
+        if {$m($k,$k) <= 1e-6 * $d($k)} { bench::die "model: DAC codes leave term $k of the map undetermined" }
+        for {set i 0} {$i < $n} {incr i} {
             if {$i == $k} { continue }
             set f [expr {$m($i,$k) / $m($k,$k)}]
-            for {set j $k} {$j < 7} {incr j} { set m($i,$j) [expr {$m($i,$j) - $f * $m($k,$j)}] }
+            for {set j $k} {$j <= $n} {incr j} { set m($i,$j) [expr {$m($i,$j) - $f * $m($k,$j)}] }
         }
     }
     set out {}
-    for {set k 0} {$k < 6} {incr k} { lappend out [expr {$m($k,6) / $m($k,$k)}] }
+    for {set k 0} {$k < $n} {incr k} { lappend out [expr {$m($k,$n) / $m($k,$k)}] }
     return $out
 }
-set qcodes [lmap c $codes {dict get $qb d_k$c}]
-set qbits [bit_fit $codes $qcodes]
-# the fit's worst miss, against one code step
-set miss 0.0
-foreach c $codes q $qcodes {
-    set fit 0.0
-    for {set b 0} {$b < 6} {incr b} { if {($c >> $b) & 1} { set fit [expr {$fit + [lindex $qbits $b]}] } }
-    set miss [expr {max($miss, abs($q - $fit))}]
+
+# the fit's worst miss over the codes
+proc dac_miss {codes qs coef bow} {
+    set miss 0.0
+    foreach c $codes q $qs {
+        set fit [tcl::mathop::+ {*}[lmap a [dac_row $c $bow] k $coef {expr {$a * $k}}]]
+        set miss [expr {max($miss, abs($q - $fit))}]
+    }
+    return $miss
 }
+set qcodes [lmap c $codes {dict get $qb d_k$c}]
+# bits alone for the record, then bits and bow together
+set miss_bits [dac_miss $codes $qcodes [dac_fit $codes $qcodes 0] 0]
+set qfit [dac_fit $codes $qcodes 1]
+set miss [dac_miss $codes $qcodes $qfit 1]
+set qbits [lrange $qfit 0 5]
+set qbow [lrange $qfit 6 8]
 set q32 [dict get $qb d_k32]
 set q32t [dict get $qb d_t16]
 set trim_step [expr {($q32t / $q32 - 1.0) / $dtrim}]
 set tw [dict get $qb tw_k32]
 set iu [expr {[tcl::mathop::+ {*}$qbits] / 63.0 / $tw}]
-puts "model: DAC codes at trim $trim: [join [lmap c $codes q $qcodes {format "%d %.2f" $c [expr {$q*1e15}]}] {, }] fC; the bit fit misses by [format %.2f [expr {$miss*1e15}]] fC at most"
-lap "DAC at trim $trim: bits [join [lmap q $qbits {format %.3f [expr {$q*1e15}]}] {, }] fC, window [format %.1f [expr {$tw*1e12}]] ps, step [format %.5f $trim_step] a code, charge slope [format %.4f $dac_q_vt_slope] /V"
+puts "model: DAC codes at trim $trim: [join [lmap c $codes q $qcodes {format "%d %.2f" $c [expr {$q*1e15}]}] {, }] fC; bits alone miss by [format %.2f [expr {$miss_bits*1e15}]] fC at most, bits and bow by [format %.2f [expr {$miss*1e15}]] fC"
+lap "DAC at trim $trim: bits [join [lmap q $qbits {format %.3f [expr {$q*1e15}]}] {, }] fC, bow a0 a2 a3 [join [lmap q $qbow {format %.3f [expr {$q*1e15}]}] {, }] fC, window [format %.1f [expr {$tw*1e12}]] ps, step [format %.5f $trim_step] a code, charge slope [format %.4f $dac_q_vt_slope] /V"
 
 param icp [format %.5e $icp] "pump: UP charge against UP width (phi = -2 and +2) at the lock voltage (pump_a, pump a)"
 param idn [format %.5e $idn] "DN charge of a reset-wide DN pulse over its width (pump_a)"
 param t_reset [format %.5e $t_reset] "PFD: DN width with the divider edge 2.67 Tvco late, reference and divider through kit inverters (pfd)"
 param iu [format %.5e $iu] "DAC: the six fitted bits' charge over 63 units and the window, at the unity trim (pump_b)"
 param tw [format %.5e $tw] "window: win above vdd/2 (pump_b)"
-param dac_q_bits [join [lmap q $qbits {format %.5e $q}]] "bit charges fitted (least squares) to codes 8 .. 56, each with its own UP pulse, less the same UP alone in the twin pump, through the real filter from vmid (pump_b)"
+param dac_q_bits [join [lmap q $qbits {format %.5e $q}]] "bit charges fitted (least squares, with the bow) to codes 8 .. 56, each with its own UP pulse, less the same UP alone in the twin pump, through the real filter from vmid (pump_b)"
+param dac_q_bow [join [lmap q $qbow {format %.5e $q}]] "the map's smooth bow a0 a2 a3 (a0 + a2 x^2 + a3 x^3, x = (code - 32) / 24) from the same fit; it misses the codes by [format %.2f [expr {$miss*1e15}]] fC at most, bits alone by [format %.2f [expr {$miss_bits*1e15}]] fC (pump_b)"
 param dac_q_vt_slope [format %.5f $dac_q_vt_slope] "codes 8 and 56 with their UP pulses at vmid - 0.1 V, the lock voltage and vmid + 0.1 V, trim $t_a (pump_a)"
 param trim_step [format %.6f $trim_step] "code 32 at trim [expr {$trim + $dtrim}] against $trim (pump_b)"
 param trim_unity $trim "12 DAC steps = Icp Tvco, from the trim $t_a run"

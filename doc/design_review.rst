@@ -75,7 +75,7 @@ First review (DR1–DR8)
      - 7-bit trim over 0.5–2.0×; window delay current-starved (xschem/dac_trim.sch,
        xschem/dacwin.sch)
      - charge bench: trim ratio at t = 0 / 127; calibration row from ±20 % starts
-     - in part: trim 0.502–1.948× at tt (charge bench); calibration residual from ±20 % starts 1.93 / 4.00 / 3.79 % at tt / slow / fast (model bench, limit 3; pending: pump_repair)
+     - in part: trim 0.502–1.948× at tt (charge bench); calibration residual from ±20 % starts 1.62 / 2.54 / 2.25 % at tt / slow / fast (model bench, limit 3, with the DAC taken as measured: bits and bow)
    * - DR4
      - high
      - Every trim step moves the offset lock point (≈ 2–3 ps rms, design review)
@@ -286,7 +286,7 @@ Second review (R2-1 … R2-5)
      - frac_spur counted from 3 MHz up drops the main spur at exactly 3 MHz
      - Count spurs from 2.9 MHz up; the −45 dBc limit kept
      - model bench, row frac_spur
-     - answered: the model counts spurs from 2.9 MHz up (doc/model.md); frac_spur -35.42 / -31.87 / -33.56 dBc at tt / slow / fast against −45 (model bench; pending: pump_repair)
+     - answered: the model counts spurs from 2.9 MHz up (doc/model.md); frac_spur −41.39 / −39.97 / −43.19 dBc at tt / slow / fast against −45 (model bench, the DAC taken as measured: bits and bow; pending: pump_repair)
    * - R2-5
      - high
      - A pump code chosen per corner passes bandwidth but cannot be chosen on a part

@@ -3,6 +3,16 @@
 import numpy as np
 
 
+def dac_code_charge(p, code):
+    """DAC charge of a code at unity trim, pump node at vmid: bits plus bow."""
+    code = np.asarray(code, dtype=int)
+    bits = (code[..., None] >> np.arange(6)) & 1
+    # Bow: q_bow = a0 + a2 x^2 + a3 x^3, x = (c - 32)/24
+    x = (code - 32) / 24.0
+    a0, a2, a3 = p["dac_q_bow"]
+    return bits @ p["dac_q_bits"] + a0 + a2 * x ** 2 + a3 * x ** 3
+
+
 class Filter:
     """Split filter: two halves (2R + C1/2, C2/2, 2R3 to C3/2 + ct), DM leak between C1 plates.
 
@@ -112,8 +122,9 @@ class Loop:
         self.d_cyc = round(2.0 * p["t_fdiv_delay"] * p["band_f"][int(p["f_vt_band"])]) / 2.0
         self.theta_raw = 24.0
         self.theta_fdiv = []
-        # DAC: charge of each bit at unity trim, with the start error of a test
-        self.q_bits = p["dac_q_bits"] * dac_error
+        # DAC charge a code, start error in
+        self.dac_error = dac_error
+        self.q_code = dac_code_charge(p, np.arange(64)) * dac_error
         self.cmp_offset = cmp_offset      # fixed offset after the trim (None: from the trim)
         self.cmp_raw = cmp_raw            # untrimmed offset (used while short_o is high)
         self.ref_step = 0.0               # reference phase step (s), from step_at on
@@ -179,8 +190,8 @@ class Loop:
         return 1.0 + (self.outs["trim_o"] - self.p["trim_unity"]) * self.p["trim_step"]
 
     def dac_charge(self, code, v_pump):
-        bits = [(code >> k) & 1 for k in range(6)]
-        q = float(np.dot(bits, self.q_bits))
+        # Q = q(c) g(trim) (1 + slope (vpump - vmid))
+        q = float(self.q_code[code])
         return q * self.trim_gain() * (1.0 + self.p["dac_q_vt_slope"] * (v_pump - self.vmid))
 
     def advance(self, t_end):

@@ -35,7 +35,7 @@ def settled_error(p, r, t_from):
     cycle's trim, mean removed."""
     a = rows.arrays(r.loop)
     x = rows.phase_error(a, r.ne, p["fref"], 0)
-    q32 = rows.dac_q(p, np.full(len(x), 32), a["trim"], r.loop.q_bits[0] / p["dac_q_bits"][0])
+    q32 = rows.dac_q(p, np.full(len(x), 32), a["trim"], r.loop.dac_error)
     e = x + q32 / p["icp"]
     sel = a["t"] >= t_from
     e = e[sel] - e[sel].mean()

@@ -8,7 +8,7 @@ SCALARS = ["fref", "vdd", "vmid", "n_jitter", "icp", "idn", "t_reset", "t_fdiv_d
            "r", "c1", "c2", "r3", "c3", "rl", "cmp_sigma", "cmp_trim_step",
            "cmp_resid_3sigma", "s_icp", "s_dac", "vco_l1m", "vco_fc", "isf_rms",
            "div_jitter", "ref_floor", "temp", "q_steer", "seed"]
-LISTS = {"dac_q_bits": 6, "band_f": 16, "kvco_vt": 0, "f_vt": 0}
+LISTS = {"dac_q_bits": 6, "dac_q_bow": 3, "band_f": 16, "kvco_vt": 0, "f_vt": 0}
 DEFAULTS = {"temp": 27.0, "q_steer": 0.0, "seed": 1.0}
 
 

@@ -3,6 +3,8 @@
 import numpy as np
 from scipy import signal
 
+import events
+
 
 def arrays(loop, start=0):
     """The loop's records from cycle `start` on, as arrays (the last cycle, whose divider
@@ -36,10 +38,8 @@ def dac_gain(p, trim):
 
 
 def dac_q(p, code, trim, dac_error=1.0):
-    """DAC charge of each cycle's code (bits' own charges, trim, start error)."""
-    code = np.asarray(code, dtype=int)
-    bits = (code[:, None] >> np.arange(6)[None, :]) & 1
-    return bits @ p["dac_q_bits"] * dac_gain(p, trim) * dac_error
+    """DAC charge of each cycle's code (bits and bow, trim, start error)."""
+    return events.dac_code_charge(p, code) * dac_gain(p, trim) * dac_error
 
 
 def lsb_fit(p, used=None):

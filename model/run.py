@@ -1,9 +1,11 @@
 # Phase-domain model
 
 import argparse
+import multiprocessing
 import os
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
@@ -19,6 +21,8 @@ M_FFT = 16384              # cycles of output phase for spurs and jitter
 SETTLE_AFTER_CAL = 3e-6    # slow gear running before the record
 T_CAL_MAX = 80e-6          # a run that reaches no calibration by then has failed
 CAL_WINDOW = (50e-6, 60e-6)
+WORKERS = 4                # independent runs side by side
+CAL_CASES = [(1.2, 1), (1.2, -1), (0.8, 1), (0.8, -1)]   # start gain, comparator sign
 
 
 class Run:
@@ -81,7 +85,7 @@ def loop_row(p, osc, band, vt, n):
     return fig, kv
 
 
-def jitter_rows(p, r, out):
+def jitter_rows(p, r):
     """Jitter on the jitter channel: device noise through the linear loop, quantization and
     DAC sources from the co-simulated run, and the run's own output phase."""
     a = rows.arrays(r.loop, r.first)
@@ -96,48 +100,70 @@ def jitter_rows(p, r, out):
     device = np.sqrt(sum(v ** 2 for k, v in parts.items() if k not in seqs))
     # The run's own phase holds every deterministic source together; take the larger
     total = np.sqrt(device ** 2 + max(det, event) ** 2)
-    np.savetxt(os.path.join(out, "phase_jitter_channel.txt"), np.c_[a["t"], x],
-               header="t_s output_phase_s (jitter channel, calibrated)")
-    return total, parts, event, g, req_codes
+    return total, parts, event, g, req_codes, np.c_[a["t"], x]
 
 
-def cal_rows(p, lib, n, out):
-    """Largest gain error 50-60 us after the LMS starts, from +20 % and -20 %, with the
-    comparator offset at its 3-sigma residual of either sign."""
+def channel_figures(r):
+    """Band, mean tune voltage, pump code and channel of a calibrated run."""
+    a = rows.arrays(r.loop, r.first)
+    return int(a["band"][-1]), float(a["vcm"].mean()), r.loop.outs["icp_o"], r.ne
+
+
+# Pool runs: plain numbers back
+def jitter_run(p, lib, n):
+    """The jitter channel: lock time, jitter, its loop figures."""
+    r = calibrated_run(p, lib, n, M_FFT)
+    a = rows.arrays(r.loop)
+    t_lock, e = rows.lock_time(a, p, r.ne)
+    t_lock_raw, _ = rows.lock_time(a, p, r.ne, follow_trim=False)
+    return t_lock, t_lock_raw, np.c_[a["t"], e], jitter_rows(p, r), channel_figures(r)
+
+
+def spur_run(p, lib, n):
+    """A spur channel: largest line, output phase, its loop figures."""
+    r = calibrated_run(p, lib, n, M_FFT)
+    a = rows.arrays(r.loop, r.first)
+    x = rows.phase_error2(a, r.ne, p["fref"], r.first)
+    db, f = rows.spur(x, 2.0 * p["fref"], r.ne * p["fref"], f_ref=p["fref"])
+    t2 = np.repeat(a["t"], 2) + np.tile([0.0, 0.5 / p["fref"]], len(a["t"]))
+    return (db, f, n), np.c_[t2, x], channel_figures(r)
+
+
+def loop_run(p, lib, n):
+    """A loop channel: band, tune voltage and pump code after calibration."""
+    return channel_figures(calibrated_run(p, lib, n, 300))
+
+
+def cal_run(p, lib, n, start, sign):
+    """Largest gain error 50-60 us after the LMS starts, from `start` times the ideal gain,
+    with the comparator offset at its 3-sigma residual of sign `sign`."""
     tvco = 1.0 / (rows.n_eff(*cosim.channel_words(n)) * p["fref"])
     slope = rows.lsb_fit(p)[0]
     trim_reset = 42
     ideal = p["icp"] * tvco / 12.0
-    worst, lines = 0.0, []
-    for start in (1.2, 0.8):
-        # DAC gain error at the reset trim: start - 1
-        k = start * ideal / (slope * rows.dac_gain(p, trim_reset))
-        for sign in (1, -1):
-            r = Run(p, lib, n, dac_error=k, cmp_offset=sign * p["cmp_resid_3sigma"],
-                    cmp_raw=3.0 * p["cmp_sigma"])
-            t_fast = r.run_until(cosim.ST_FAST, T_CAL_MAX)
-            if t_fast is None:
-                raise RuntimeError(f"calibration run {start:+.1f}: the LMS never started")
-            r.run(t_fast + CAL_WINDOW[1] + 1e-7)
-            a = rows.arrays(r.loop)
-            # Gain at the lock's pump node, against the codes the run used after the LMS start
-            used = a["code"][a["t"] >= t_fast].astype(int)
-            slope_w = rows.lsb_fit(p, used)[0]
-            vfac = 1.0 + p["dac_q_vt_slope"] * (a["vpump"] - p["vmid"])
-            gerr = k * slope_w * rows.dac_gain(p, a["trim"]) * vfac / ideal - 1.0
-            # 50-60 us after the LMS starts, and after reset: the worse of the two readings
-            sel = ((a["t"] >= t_fast + CAL_WINDOW[0]) & (a["t"] <= t_fast + CAL_WINDOW[1])) | \
-                ((a["t"] >= CAL_WINDOW[0]) & (a["t"] <= CAL_WINDOW[1]))
-            res = 100.0 * np.max(np.abs(gerr[sel]))
-            worst = max(worst, res)
-            lines.append(f"# calibration start {100 * (start - 1):+.0f} %, comparator "
-                         f"{sign * p['cmp_resid_3sigma'] * 1e3:+.2f} mV: LMS from "
-                         f"{t_fast * 1e6:.2f} us, residual {res:.2f} %, trim "
-                         f"{int(a['trim'][-1])}, fail {int(r.failed())}")
-            np.savetxt(os.path.join(out, f"cal_{int(100 * start)}_{'p' if sign > 0 else 'n'}.txt"),
-                       np.c_[a["t"], a["trim"], 100 * gerr], fmt="%.6g",
-                       header="t_s trim gain_error_pct")
-    return worst, lines
+    # DAC gain error at the reset trim: start - 1
+    k = start * ideal / (slope * rows.dac_gain(p, trim_reset))
+    r = Run(p, lib, n, dac_error=k, cmp_offset=sign * p["cmp_resid_3sigma"],
+            cmp_raw=3.0 * p["cmp_sigma"])
+    t_fast = r.run_until(cosim.ST_FAST, T_CAL_MAX)
+    if t_fast is None:
+        raise RuntimeError(f"calibration run {start:+.1f}: the LMS never started")
+    r.run(t_fast + CAL_WINDOW[1] + 1e-7)
+    a = rows.arrays(r.loop)
+    # Gain at the lock's pump node, against the codes the run used after the LMS start
+    used = a["code"][a["t"] >= t_fast].astype(int)
+    slope_w = rows.lsb_fit(p, used)[0]
+    vfac = 1.0 + p["dac_q_vt_slope"] * (a["vpump"] - p["vmid"])
+    gerr = k * slope_w * rows.dac_gain(p, a["trim"]) * vfac / ideal - 1.0
+    # 50-60 us after the LMS starts, and after reset: the worse of the two readings
+    sel = ((a["t"] >= t_fast + CAL_WINDOW[0]) & (a["t"] <= t_fast + CAL_WINDOW[1])) | \
+        ((a["t"] >= CAL_WINDOW[0]) & (a["t"] <= CAL_WINDOW[1]))
+    res = 100.0 * np.max(np.abs(gerr[sel]))
+    line = (f"# calibration start {100 * (start - 1):+.0f} %, comparator "
+            f"{sign * p['cmp_resid_3sigma'] * 1e3:+.2f} mV: LMS from "
+            f"{t_fast * 1e6:.2f} us, residual {res:.2f} %, trim "
+            f"{int(a['trim'][-1])}, fail {int(r.failed())}")
+    return line, res, np.c_[a["t"], a["trim"], 100 * gerr]
 
 
 def step_response(p, lib, n, step_s, path):
@@ -262,57 +288,66 @@ def main():
         print(f"# model wall time {time.time() - t_start:.1f} s")
         return 0
     osc = events.Oscillator(p)
-    # Jitter channel: lock time, loop, jitter
-    rj = calibrated_run(p, lib, n_jit, M_FFT)
-    aj = rows.arrays(rj.loop)
-    t_lock, e = rows.lock_time(aj, p, rj.ne)
-    t_lock_raw, _ = rows.lock_time(aj, p, rj.ne, follow_trim=False)
-    np.savetxt(os.path.join(args.out, "lock_jitter_channel.txt"), np.c_[aj["t"], e], fmt="%.6e",
-               header="t_s phase_error_s (reset, band search, lock, calibration)")
-    total, parts, event, g, req_codes = jitter_rows(p, rj, args.out)
-    print(f"jitter_fs = {total:.1f}")
-    for k, v in parts.items():
-        print(f"jitter_fs_{k} = {v:.1f}")
-    print(f"jitter_fs_event = {event:.1f}")
-    print(f"# jitter channel: DAC gain after calibration {g:.4f}, requantizer "
-          f"{req_codes:.2f} codes rms")
-    lock_rows = {n_jit: rj}
-    # Spur channels, calibrated, LSB dither on
-    spurs = []
-    for n in SPUR_CHANNELS:
-        r = calibrated_run(p, lib, n, M_FFT)
-        lock_rows[n] = r
-        a = rows.arrays(r.loop, r.first)
-        x = rows.phase_error2(a, r.ne, p["fref"], r.first)
-        db, f = rows.spur(x, 2.0 * p["fref"], r.ne * p["fref"], f_ref=p["fref"])
-        spurs.append((db, f, n))
-        print(f"# spur channel {n}: largest line {db:.1f} dBc at {f / 1e6:.3f} MHz")
-        t2 = np.repeat(a["t"], 2) + np.tile([0.0, 0.5 / p["fref"]], len(a["t"]))
-        np.savetxt(os.path.join(args.out, f"phase_{n}.txt"), np.c_[t2, x], fmt="%.6e",
-                   header=f"t_s output_phase_s (channel {n}, calibrated)")
-    worst = max(spurs)
-    print(f"frac_spur_dbc = {worst[0]:.2f}")
-    print(f"# worst spur: channel {worst[2]}, {worst[1] / 1e6:.3f} MHz")
-    if args.sample:
-        print(f"# model wall time {time.time() - t_start:.1f} s (mismatch sample: jitter and frac_spur)")
-        return 0
-    # Loop channels at the band and tune voltage the search leaves, reset pump code
-    for n in LOOP_CHANNELS:
-        r = lock_rows.get(n)
-        if r is None:
-            r = calibrated_run(p, lib, n, 300)
-            lock_rows[n] = r
-        a = rows.arrays(r.loop, r.first)
-        band, vt = int(a["band"][-1]), float(a["vcm"].mean())
-        fig, kv = loop_row(p, osc, band, vt, r.ne)
-        icp_code = r.loop.outs["icp_o"]
-        print(f"bw_mhz = {fig['bw'] / 1e6:.4f}")
-        print(f"pm_deg = {fig['pm']:.3f}")
-        print(f"# channel {n}: band {band}, vt {vt:.4f} V, Kvco {kv / 1e6:.1f} MHz/V, "
-              f"icp code {icp_code}, crossover {fig['fc'] / 1e6:.3f} MHz, peaking "
-              f"{fig['peak_db']:.2f} dB")
-    # Calibration from +-20 %
-    cal, lines = cal_rows(p, lib, n_jit, args.out)
+    # Independent runs side by side, the longest first
+    pool = ProcessPoolExecutor(WORKERS, mp_context=multiprocessing.get_context("fork"))
+    try:
+        jit = pool.submit(jitter_run, p, lib, n_jit)
+        spur_runs = [pool.submit(spur_run, p, lib, n) for n in SPUR_CHANNELS]
+        if not args.sample:
+            cal_runs = [pool.submit(cal_run, p, lib, n_jit, *case) for case in CAL_CASES]
+            loop_runs = {n: pool.submit(loop_run, p, lib, n) for n in LOOP_CHANNELS
+                         if n != n_jit and n not in SPUR_CHANNELS}
+        # Jitter channel: lock time, loop, jitter
+        t_lock, t_lock_raw, lock_trace, jitter, lock_fig = jit.result()
+        np.savetxt(os.path.join(args.out, "lock_jitter_channel.txt"), lock_trace, fmt="%.6e",
+                   header="t_s phase_error_s (reset, band search, lock, calibration)")
+        total, parts, event, g, req_codes, phase = jitter
+        np.savetxt(os.path.join(args.out, "phase_jitter_channel.txt"), phase,
+                   header="t_s output_phase_s (jitter channel, calibrated)")
+        print(f"jitter_fs = {total:.1f}")
+        for k, v in parts.items():
+            print(f"jitter_fs_{k} = {v:.1f}")
+        print(f"jitter_fs_event = {event:.1f}")
+        print(f"# jitter channel: DAC gain after calibration {g:.4f}, requantizer "
+              f"{req_codes:.2f} codes rms")
+        lock_rows = {n_jit: lock_fig}
+        # Spur channels, calibrated, LSB dither on
+        spurs = []
+        for n, job in zip(SPUR_CHANNELS, spur_runs):
+            (db, f, _), phase, lock_rows[n] = job.result()
+            spurs.append((db, f, n))
+            print(f"# spur channel {n}: largest line {db:.1f} dBc at {f / 1e6:.3f} MHz")
+            np.savetxt(os.path.join(args.out, f"phase_{n}.txt"), phase, fmt="%.6e",
+                       header=f"t_s output_phase_s (channel {n}, calibrated)")
+        worst = max(spurs)
+        print(f"frac_spur_dbc = {worst[0]:.2f}")
+        print(f"# worst spur: channel {worst[2]}, {worst[1] / 1e6:.3f} MHz")
+        if args.sample:
+            print(f"# model wall time {time.time() - t_start:.1f} s "
+                  "(mismatch sample: jitter and frac_spur)")
+            return 0
+        # Loop channels at the band and tune voltage the search leaves, reset pump code
+        for n in LOOP_CHANNELS:
+            if n not in lock_rows:
+                lock_rows[n] = loop_runs[n].result()
+            band, vt, icp_code, ne = lock_rows[n]
+            fig, kv = loop_row(p, osc, band, vt, ne)
+            print(f"bw_mhz = {fig['bw'] / 1e6:.4f}")
+            print(f"pm_deg = {fig['pm']:.3f}")
+            print(f"# channel {n}: band {band}, vt {vt:.4f} V, Kvco {kv / 1e6:.1f} MHz/V, "
+                  f"icp code {icp_code}, crossover {fig['fc'] / 1e6:.3f} MHz, peaking "
+                  f"{fig['peak_db']:.2f} dB")
+        # Calibration from +-20 %: the largest residual
+        cal, lines = 0.0, []
+        for (start, sign), job in zip(CAL_CASES, cal_runs):
+            line, res, trace = job.result()
+            cal = max(cal, res)
+            lines.append(line)
+            name = f"cal_{int(100 * start)}_{'p' if sign > 0 else 'n'}.txt"
+            np.savetxt(os.path.join(args.out, name), trace, fmt="%.6g",
+                       header="t_s trim gain_error_pct")
+    finally:
+        pool.shutdown(cancel_futures=True)
     print(f"cal_residual_pct = {cal:.3f}")
     for line in lines:
         print(line)

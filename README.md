@@ -66,12 +66,12 @@ after). The model meets bandwidth, phase margin, lock time at every corner; cali
 | DAC bow at the window's ends (%) | 5.43 | 4.88 | 5.82 | ≤ 1 | pump |
 | reference spur (dBc) | −64.6 | −64.9 | −63.2 | ≤ −40 | pump (the mismatch samples run in CI only) |
 | pump level's supply current (mA) | 1.77 | 1.64 | 1.94 | cp + DAC + window: budget 1.5 | pump |
-| jitter, jitter channel, after calibration (fs rms; model estimate) | 2932 | 3328 | 2956 | ≤ 1500 | model |
-| largest fractional spur from 2.9 MHz (dBc; model estimate) | −35.42 | −31.87 | −33.56 | ≤ −45 | model |
-| −3 dB bandwidth over the nine loop channels (MHz; model estimate) | 3.60–4.08 | 3.50–4.36 | 3.10–3.52 | 3.0–5.0 | model |
+| jitter, jitter channel, after calibration (fs rms; model estimate) | 2838 | 3189 | 2928 | ≤ 1500 | model |
+| largest fractional spur from 2.9 MHz (dBc; model estimate) | −41.39 | −39.97 | −43.19 | ≤ −45 | model |
+| −3 dB bandwidth over the nine loop channels (MHz; model estimate) | 3.60–4.08 | 3.49–4.36 | 3.10–3.53 | 3.0–5.0 | model |
 | phase margin over the nine loop channels (°; model estimate) | 59.7–60.2 | 60.2–61.8 | 59.2–59.5 | ≥ 50 | model |
-| calibration residual 50–60 µs after ±20 % (%; model estimate) | 1.93 | 4.00 | 3.79 | ≤ 3 | model |
-| lock time from reset (µs; model estimate) | 10.6 | 10.6 | 10.7 | ≤ 20 | model |
+| calibration residual 50–60 µs after ±20 % (%; model estimate) | 1.62 | 2.54 | 2.25 | ≤ 3 | model |
+| lock time from reset (µs; model estimate) | 9.7 | 39.2 | 9.5 | ≤ 20 | model |
 | logic: RTL bench; logic bench failures | 171 passed, 0 failed; 0 | | | 0 | rtl; logic |
 
 The model's figures are estimates from device noise and the blocks' measured figures, with the

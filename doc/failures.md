@@ -39,6 +39,8 @@ Each table below holds the failures met while building one group of blocks, newe
 | loop bench, pump fit | The settling run locks with vta − vtb at 20.6 / 25.6 / 12.9 mV at tt / slow / fast, though the trim is set for unity gain. | The bench fitted Icp and the DAC step on a stiff node (a voltage source, one 1 ns UP): 383–389 µA where the pump bench, with the real filter and the node's dip, measures 342–355 µA, so its unity trim was not the pump bench's. | The pump bench's calibration (benches/lib/cycles.tcl: the pump level with the real filter, Icp from one Tvco more UP, the trim in two steps) inside the loop bench: 3.7 / 8.9 / −2.0 mV. | `tclsh benches/loop.tcl CORNER`, each corner, before and after |
 | loop bench, pump calibration | With the calibration at the preset, the slow corner locked at 0.854 V with 110.5 ps of phase error (33 ps rms). | The preset comes from the oscillator fit; in the loop the oscillator ran 1.4 % below it (with a ckout variant then under work), so the loop locked 0.27 V above the tune where the trim was set, where the DAC's gain against Icp is far off. | The calibration runs after the warm-up, at the tune where the warm-up's oscillator runs at the channel (its offset over the local Kvco): 16.9 ps at slow. | `tclsh benches/loop.tcl slow`, before and after |
 | loop bench, placed warm-up | At tt the placed warm-up stops: "Transient op failed, timestep too small". | The whole transistor loop's operating point converges only through source stepping (both gmin steppings fail at every corner); at the tune 0.447 V and trim 49, source stepping failed too. | 1 TΩ from every node to ground (`rshunt=1e12`, 1 pA at 1 V): the warm-up and placed warm-up of every corner converge (operating-point runs of each). | `tclsh benches/loop.tcl tt`; op-only copies of each corner's decks |
+| model bench (DAC form) | The six fitted bit charges missed the measured codes by about 20 fC, bit 0 came out 15.8 fC (about two code steps) and the step between neighbouring codes ran from −9.3 to +15.8 fC. | The measured code-to-charge map is smooth and compressive (the pump node's dip), with a constant term; six binary bits can hold neither. | Bits and a smooth bow (a0 + a2 x² + a3 x³, x = (code − 32)/24) fitted together to 15 codes: the fit misses by under 0.1 fC at every corner; calibration now meets 3 % at every corner. The bow itself stays (jitter, frac_spur, lock_time at slow: pending, pump_repair). | `tclsh benches/model.tcl CORNER` by hand, tt, slow, fast; the CI run's parameter files before and after |
+| model run | The model's Python part took about 240 s of each model bench in the clean-clone CI run. | Its thirteen independent co-simulated runs (jitter channel, six spur channels, two loop channels, four calibration cases) ran one after another. | Four worker processes side by side: the same printed lines and files to the last digit, 0.32–0.42 of the time. | model/run.py before and after on the CI run's parameter files at tt, fast and a mismatch sample |
 
 ## Oscillator (vco_core, vco_bank_bit, vco_var, vco, coil_pi; vco bench)
 

@@ -19,7 +19,10 @@ Then give it a parameter file:
 It prints `name = number` lines (see "Rows" below) and writes into DIR (default:
 build/runs/model) the Verilated logic and its run files: the output phase of each calibrated channel
 (`phase_N.txt`), the lock trace of the jitter channel, the trims of the calibration runs.
-One run takes about 2.7 minutes on one core with the plan's figures.
+The independent runs (the jitter channel, the six spur channels, the two other loop channels
+and the four calibration cases) go side by side in four worker processes, each with its own
+instance of the Verilated logic; the printed figures and files are the same as one after
+another. One run takes about 50 s on four cores with the plan's figures.
 `model/params_plan.txt` holds the plan's figures (architecture, sections 3 and 6, and the figures
 measured so far); use it while you design and in the model's own test.
 
@@ -59,7 +62,8 @@ except where the table gives one).
 | t_fdiv_delay | s | fdiv_raw rising edge to the retimed fdiv rising edge (≈ 3e-9) |
 | iu | A | DAC unit current at unity trim (the trim code trim_unity); printed for the record, the charges come from dac_q_bits |
 | tw | s | DAC window width from ref rising |
-| dac_q_bits | C (6 values) | charge of bit 0 … bit 5 alone over one window, at trim_unity and the pump node at vmid |
+| dac_q_bits | C (6 values) | charge of bit 0 … bit 5 over one window, at trim_unity and the pump node at vmid, fitted together with dac_q_bow |
+| dac_q_bow | C (3 values) | the code-to-charge map's smooth bow a0, a2, a3 (see "DAC" below); 0 0 0 takes the bits alone |
 | dac_q_vt_slope | 1/V | relative change of the DAC charge per volt of the pump node (about vmid) |
 | trim_step | – | relative DAC gain per trim code (1.5/127 as planned) |
 | trim_unity | code | trim code at which dac_q_bits were measured (gain 1) |
@@ -113,12 +117,21 @@ The pump sources icp while UP is high and sinks idn while DN is high.
 
 **DAC.** At ref rising the logic's code c and steer s are taken for the cycle. The DAC sinks
 
-    Q(c) = Σk bitk(c)·qk · g(trim) · (1 + dac_q_vt_slope·(vpump − vmid)),
+    q(c) = Σk bitk(c)·qk + a0 + a2·x² + a3·x³,  x = (c − 32)/24
+    Q(c) = q(c) · g(trim) · (1 + dac_q_vt_slope·(vpump − vmid)),
     g(trim) = 1 + (trim − trim_unity)·trim_step
 
-as a constant current Q/tw for tw from ref rising; qk are the measured dac_q_bits (their
-mismatch stays in), vpump the steered half's pump node at ref rising. A start error of the
-calibration cases multiplies every qk.
+as a constant current Q/tw for tw from ref rising; vpump is the steered half's pump node at
+ref rising. The measured map is smooth and compressive (the pump node dips while the steer
+switch is in triode: the step per code falls from about 9.4 to 6.7 fC over 8 … 56), which six
+binary bits cannot hold. So the model bench fits the six bit charges qk (dac_q_bits, which
+carry a sample's mismatch) and the bow a0, a2, a3 (dac_q_bow) together, by least squares, to
+15 codes from 8 to 56, each measured with its own UP pulse (Φ = (c − 32)/12). At tt, slow
+and fast the bits alone miss the measured codes by up to 21 fC; bits and bow miss them by
+under 0.1 fC, and the bits come out binary within 0.5 %. The bow is the DAC's own curve: the
+calibration takes out its gain, not its curve, and what is left goes into the loop every
+cycle (the mismatch line below). A start error of the calibration cases multiplies the whole
+q(c).
 
 **Steer.** Pump and DAC currents of the cycle go to half A when s = 1, to half B otherwise.
 q_steer is taken off the steered pump node at ref rising on a cycle whose steer changed
@@ -187,7 +200,7 @@ it enters at the oscillator, and is integrated over 10 kHz–75 MHz:
 | lf | 4kT·r and 4kT·r3 to the tune node | through Kvco/(N·fref·s) and 1/(1 + L) |
 | vco | L(f) = vco_l1m − 20 log(f/1 MHz), 1/f³ below vco_fc | 2·L/(2π·f_vco)² through 1/(1 + L) |
 | requant | (Φ − (c − 32)/12)·Tvco per cycle | Welch spectrum of the run's sequence, through H |
-| mismatch | DAC charge off its best straight line (least squares through code 32 over the codes the run used), over Icp | the same |
+| mismatch | DAC charge (bits and bow) off its best straight line (least squares through code 32 over the codes the run used), over Icp | the same |
 | mash | (1 − g)·Φ·Tvco, g the calibrated DAC gain | the same |
 | dipole | moment of UP, DN and DAC charge about ref rising, Kvco·M/(Ctot·N·fref) | the same, through 1/(1 + L) |
 | trim | the offset lock point's move, (Q(32, trim) − mean)/Icp | the same, through H |
@@ -206,7 +219,7 @@ Every row is a model estimate, and the model says so in its first line.
 | jitter_fs, jitter_fs_SOURCE | jitter channel (n_jitter): reset, band search, lock, calibration, 3 µs in the slow gear, then 16384 cycles with the LMS running; the sources as above |
 | frac_spur_dbc | each spur channel (24.02, 24.25, 24.5, 24.98, 25.02, 25.18), dither on, the same run: x at ref rising and falling detrended, Blackman–Harris window, a line's power summed over ±4 bins; the largest from 2.9 MHz up over all channels (second review, case 4), the reference's own line at fref (the pump bench's row) left out; a line of phase amplitude φ is (φ/2)² |
 | bw_mhz, pm_deg | printed once for each loop channel (24.0, 24.6173, 25.2 and the spur channels), at the band and mean tune voltage that the band search and lock leave on that channel, the reset pump-current code (second review, case 5) |
-| cal_residual_pct | jitter channel, DAC gain at the reset trim 1.2× and 0.8× the right one (Icp·Tvco/12 a code), comparator offset 3·cmp_sigma for its trim and ±cmp_resid_3sigma after it: the largest gain error from 50 to 60 µs, read both after the LMS starts and after reset, over the four runs. The gain is the DAC's least-squares slope through code 32 over the codes the run used (each as often as it came), times the trim's gain and the pump node's factor, over Icp·Tvco/12: with mismatched bits there is no single gain, and this one leaves the least uncancelled charge |
+| cal_residual_pct | jitter channel, DAC gain at the reset trim 1.2× and 0.8× the right one (Icp·Tvco/12 a code), comparator offset 3·cmp_sigma for its trim and ±cmp_resid_3sigma after it: the largest gain error from 50 to 60 µs, read both after the LMS starts and after reset, over the four runs. The gain is the DAC's least-squares slope through code 32 over the codes the run used (each as often as it came), times the trim's gain and the pump node's factor, over Icp·Tvco/12: with mismatched bits and the bow there is no single gain, and this one leaves the least uncancelled charge |
 | lock_time_us | jitter channel from reset: the first cycle after which the output phase error stays within 20 ps, against the offset lock point of each cycle's trim, its mean over the last 2 µs removed (the run goes on 3 µs past calibration and 109 µs more) |
 
 Lines that begin with `#` say where each figure came from (band, tune voltage, Kvco, trims,
@@ -245,7 +258,9 @@ exits 1 when a part could not run.
 ## What the model leaves out
 
 - The pump node's dip inside the pulse: the DAC's charge follows the pump node's voltage at ref
-  rising, not its dip during the window.
+  rising; the dip's compression enters through the bow as measured with each code's own UP
+  pulse (Φ = (c − 32)/12), so a cycle whose UP differs from that (the requantizer's error)
+  gets no change of it.
 - The up/down mismatch's and the pump's charge against Φ beyond its time (only q_steer, the
   steered-pulse loss, is carried).
 - Comparator kickback and the reference spur (the pump bench's row).
