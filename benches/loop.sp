@@ -10,7 +10,9 @@ Vpd   pd   0 0
 * tune preset: force holds both filter halves at vmid
 Vforce force 0 pwl(0 {vdd} @TFORCE@ {vdd} '@TFORCE@+0.1n' 0)
 Vvmid vmid 0 @VPRE@
-* band and trim presets
+* band and trim presets: from sources, because the co-simulation's outputs first move after the
+* operating point (the DAC trim's 20 pF bias would take some 100 ns to follow them); the logic's
+* preset outputs are read below and must agree
 Vb3 b3 0 @B3@
 Vb2 b2 0 @B2@
 Vb1 b1 0 @B1@
@@ -24,8 +26,8 @@ Vt1 t1 0 @T1@
 Vt0 t0 0 @T0@
 * logic reset, released after the oscillator has started
 Vrst rst_n 0 pwl(0 0 @TRST@ 0 '@TRST@+0.1n' {vdd})
-* warm start: 16 fdiv clock pulses after the reset, before the divider's first edge; they
-* stand in for the sequencer's preset mode (not built yet)
+* warm start: 16 fdiv clock pulses after the reset, before the divider's first edge: the fdiv
+* domain's reset, channel word and modulator pipeline are through before the run's cycles
 Vwarm warm 0 pulse(0 {vdd} '@TRST@+0.3n' 10p 10p 40p 100p 16)
 
 Xpll vdd 0 ref pd force vmid b3 b2 b1 b0 t6 t5 t4 t3 t2 t1 t0 p3 p2 p1 p0
@@ -38,7 +40,8 @@ Ctree ckout 0 250f
 Ikick tp tn pulse(0 1m 0.1n 20p 20p 0.2n)
 
 * Logic
-* MASH 1-1-1 and the noise-cancellation path (rtl/), co-simulated with Icarus
+* the logic (rtl/) in its preset mode, co-simulated with Icarus: the MASH 1-1-1 and the
+* noise-cancellation path, and the preset's band, trim and comparator code
 Alog_in [rst_n ref fdiv_raw warm] [d_rst d_ref d_fdiv d_warm] log_in
 .model log_in adc_bridge(in_low=@VTH@ in_high=@VTH@ rise_delay=1e-12 fall_delay=1e-12)
 @COSIM@
@@ -70,16 +73,40 @@ Xo_p3 p3 l_p3 vdd 0 sg13g2_buf_1
 Xo_p2 p2 l_p2 vdd 0 sg13g2_buf_1
 Xo_p1 p1 l_p1 vdd 0 sg13g2_buf_1
 Xo_p0 p0 l_p0 vdd 0 sg13g2_buf_1
+* the preset's settings, read at the end of the run
+Alog_set [d_short d_o4 d_o3 d_o2 d_o1 d_o0 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_b3 d_b2 d_b1 d_b0]
++ [s_short s_o4 s_o3 s_o2 s_o1 s_o0 s_t6 s_t5 s_t4 s_t3 s_t2 s_t1 s_t0 s_b3 s_b2 s_b1 s_b0] log_out
 
 * trap; reltol 3e-3 keeps Newton's iterations down; 1 TOhm from every node to ground (1 pA at
 * 1 V) lets the operating point of the latches and the tank converge at every tune and trim
 .options method=trap reltol=3e-3 rshunt=1e12
 .save @SAVE@
++ v(s_short) v(s_o4) v(s_o3) v(s_o2) v(s_o1) v(s_o0) v(s_t6) v(s_t5) v(s_t4) v(s_t3) v(s_t2) v(s_t1)
++ v(s_t0) v(s_b3) v(s_b2) v(s_b1) v(s_b0)
 .tran 5p @TSTOP@ 0 @TMAX@
 
 .control
 set xtrtol=7
 run
 @CONTROL@
+* the logic's preset settings as words at the run's end
+let n_end = length(time) - 1
+let w_band = 0
+foreach sig s_b3 s_b2 s_b1 s_b0
+  let w_band = 2 * w_band + (v($sig)[n_end] gt @VTH@)
+end
+let w_trim = 0
+foreach sig s_t6 s_t5 s_t4 s_t3 s_t2 s_t1 s_t0
+  let w_trim = 2 * w_trim + (v($sig)[n_end] gt @VTH@)
+end
+let w_cmp = 0
+foreach sig s_o4 s_o3 s_o2 s_o1 s_o0
+  let w_cmp = 2 * w_cmp + (v($sig)[n_end] gt @VTH@)
+end
+let w_short = v(s_short)[n_end] gt @VTH@
+echo "preset_band = $&w_band"
+echo "preset_trim = $&w_trim"
+echo "preset_cmp = $&w_cmp"
+echo "preset_short = $&w_short"
 .endc
 .end

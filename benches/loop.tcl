@@ -109,18 +109,25 @@ puts "loop: tune-line capacitance [format %.3f [expr {$ct*1e12}]] pF a half at t
 
 # --------------------------------------------------------------------------------------------
 # 2. Logic for d_cosim
-set cosim [bench::build_logic $rundir $nint $frac]
+bench::build_logic $rundir
 
 # --------------------------------------------------------------------------------------------
 # The loop deck
-# reference: an early edge at 50 ps starts the PFD ref-first, then the train back to 1 ns
-# from t0; edges from t_shift on move by shift
+# reference rising edges: a train back to 1 ns from t0
+proc ref_edges {t0 tstop} {
+    global tref
+    set t0 [expr {$t0 - floor(($t0 - 1e-9) / $tref) * $tref}]
+    set out {}
+    for {set n 0} {$t0 + $n * $tref < $tstop} {incr n} { lappend out [expr {$t0 + $n * $tref}] }
+    return $out
+}
+
+# reference: an early edge at 50 ps starts the PFD ref-first, then the train from t0; edges
+# from t_shift on move by shift
 proc ref_pwl {t0 tstop {t_shift 1e99} {shift 0.0}} {
     global vdd tref
-    set t0 [expr {$t0 - floor(($t0 - 1e-9) / $tref) * $tref}]
     set w "pwl(0 0 50p 0 70p $vdd 570p $vdd 590p 0"
-    for {set n 0} {$t0 + $n * $tref < $tstop} {incr n} {
-        set t [expr {$t0 + $n * $tref}]
+    foreach t [ref_edges $t0 $tstop] {
         set te [expr {$t >= $t_shift - 1e-12 ? $t + $shift : $t}]
         append w "\n+ [format %.6e $te] 0 [format %.6e [expr {$te + 20e-12}]] $vdd"
         append w " [format %.6e [expr {$te + $tref/2}]] $vdd [format %.6e [expr {$te + $tref/2 + 20e-12}]] 0"
@@ -128,11 +135,25 @@ proc ref_pwl {t0 tstop {t_shift 1e99} {shift 0.0}} {
     return "$w)"
 }
 
+# the logic in its preset mode with the band and trim of the run; comparator code 16 (its middle)
 proc loop_sub {fit ref tforce vmid tstop tmax save control} {
-    global vdd vth cosim band trim trst
+    global vdd vth band trim trst nint frac
     return [list FIT $fit REF $ref TFORCE $tforce VPRE $vmid TRST $trst TSTOP $tstop TMAX $tmax \
-        VDD $vdd VTH $vth COSIM $cosim SAVE $save CONTROL $control \
-        {*}[bits B $band 4 $vdd] {*}[bits T $trim 7 $vdd]]
+        VDD $vdd VTH $vth COSIM [bench::logic_text $nint $frac $band $trim 16] SAVE $save \
+        CONTROL $control {*}[bits B $band 4 $vdd] {*}[bits T $trim 7 $vdd]]
+}
+
+# a run's end: the logic's preset settings against the deck's
+proc loop_finish {h} {
+    global band trim
+    set log [bench::finish $h]
+    foreach {name want} [list band $band trim $trim cmp 16 short 0] {
+        set got [bench::meas $log preset_$name]
+        if {$got eq "" || $got != $want} {
+            bench::die "loop: the logic's preset $name is '$got', the deck's $want ([lindex $h 3])"
+        }
+    }
+    return $log
 }
 
 # edges and P of a run, from its wrdata files
@@ -171,6 +192,46 @@ proc count_from_reset {raw mods} {
     return $out
 }
 
+# The codes' phase: the PNC sets code = 32 + 12 Phi_k for raw edge k, while D_k counts from an
+# edge that the run's start picks, so Phi_k - D_k is the run's own constant. The reference edge
+# r captures the code that the fdiv domain made at the last raw edge before r, for the raw edge
+# after it; it shows after the next reference fall. Mean over the capture edges in caps.
+proc code_offset {dir raw mods caps} {
+    global tref vth
+    set dk [count_from_reset $raw $mods]
+    set ts {}
+    foreach r $caps { lappend ts [expr {$r + $tref / 2 + 1.0e-9}] }
+    set cb {}
+    foreach b {5 4 3 2 1 0} { lappend cb [phase::at $dir/c$b.txt $ts] }
+    set offs {}
+    set codes {}
+    set i 0
+    foreach r $caps {
+        set code 0
+        foreach l $cb { set code [expr {2 * $code + ([lindex $l $i] > $vth)}] }
+        incr i
+        # the raw edge after the last one before r's crossing (10 ps after its start); none
+        # within 5 ps of it
+        set rc [expr {$r + 10e-12}]
+        set prev ""; set next ""; set clear 1
+        foreach {t d} $dk {
+            if {abs($t - $rc) < 5e-12} { set clear 0 }
+            if {$t < $rc} { set prev $d } elseif {$prev ne "" && $next eq ""} { set next $d }
+        }
+        if {$clear && $next ne ""} { lappend offs [expr {($code - 32) / 12.0 - $next}]; lappend codes $code }
+    }
+    if {[llength $offs]} {
+        set m [expr {[tcl::mathop::+ {*}$offs] / [llength $offs]}]
+        puts "loop: code offset in [file tail $dir]: [format %+.4f $m] VCO periods over [llength $offs] codes ([format %+.4f [tcl::mathfunc::min {*}$offs]] to [format %+.4f [tcl::mathfunc::max {*}$offs]])"
+    }
+    # codes all 32 and moduli all 24: the modulator has not started
+    set moved 0
+    foreach {t d} $dk { if {abs($d - round($d / (24 - $::N)) * (24 - $::N)) > 1e-6} { set moved 1 } }
+    if {!$moved && [lsort -unique $codes] eq "32"} { bench::die "loop: the logic's modulator has not started in $dir (codes 32, moduli 24)" }
+    if {[llength $offs] < 2} { bench::die "loop: only [llength $offs] codes to place the reference in $dir" }
+    return [expr {[tcl::mathop::+ {*}$offs] / [llength $offs]}]
+}
+
 # the first of a sorted list of times after t ("" if none)
 proc first_after {times t} {
     foreach x $times { if {$x > $t} { return $x } }
@@ -197,11 +258,11 @@ proc integrate {rows t1 t2} {
     return $q
 }
 
-# a fresh cells.spice, the named blocks by their twins
-proc prepare_cells {names} {
-    global rundir corner
-    bench::prepare $rundir $corner
-    if {[llength $names]} { bench::use_twins $rundir $names }
+# a fresh cells.spice in a run folder, the named blocks by their twins
+proc prepare_cells {dir names} {
+    global corner
+    bench::prepare $dir $corner
+    if {[llength $names]} { bench::use_twins $dir $names }
 }
 
 set wr_common "wrdata fraw.txt v(fdiv_raw)\nwrdata fdiv.txt v(xpll.fdiv)\nwrdata p3.txt v(p3)\nwrdata p2.txt v(p2)\nwrdata p1.txt v(p1)\nwrdata p0.txt v(p0)\n"
@@ -215,17 +276,18 @@ append ctl2 "wrdata qa.txt i(v.xpll.xpump.vqa)\nwrdata qb.txt i(v.xpll.xpump.vqb
 foreach b {5 4 3 2 1 0} { append ctl2 "wrdata c$b.txt v(c$b)\n" }
 append ctl2 "@MEAS@"
 set save2 "v(tp) v(tn) $save_common i(v.xpll.xpump.vqa) i(v.xpll.xpump.vqb) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vdd)"
-prepare_cells $twins
+prepare_cells $rundir $twins
 set tpre2 [expr {$tforce2 + $tref + 2.5e-9}]
 # the DAC trim at its middle: with the tune held it moves neither the oscillator nor the divider,
 # and the pump's calibration (below) needs the warm-up's frequency
 set trim 42
 set sub [loop_sub "" [ref_pwl 1e-9 $tpre2] $tforce2 $vpre $tpre2 5p $save2 [string map {@MEAS@ ""} $ctl2]]
-bench::run $rundir benches/loop.sp $sub {} warmup
+loop_finish [bench::start $rundir benches/loop.sp $sub {} warmup]
 lassign [run_edges $rundir] raw_w ret_w mods_w
 set xs [phase::crossings $rundir/tank.txt [expr {$tforce2 - 10e-9}] $tforce2]
 if {[llength $xs] < 20} { bench::die "loop: the oscillator did not run in the warm-up" }
 set f_in [expr {([llength $xs] - 1) / ([lindex $xs end] - [lindex $xs 0])}]
+
 set xs [phase::crossings $rundir/tank.txt 0 $tpre2]
 # fdiv after fdiv_raw and the divider's count, on the periods after 10 ns
 set drs {}
@@ -263,47 +325,112 @@ set trim [dict get $cal trim]
 set q_trim [expr {[dict get $cal gt] * [dict get $cal qtvco] / 12.0 * 1e-15}]
 if {$icp <= 0 || $q_trim <= 0} { bench::die "loop: pump calibration makes no sense (Icp $icp, DAC step $q_trim)" }
 puts "loop: at [format %.4f $vcal] V: Icp [format %.1f [expr {$icp*1e6}]] uA, DAC gain [format %.4f [dict get $cal g]] at trim 42, trim preset $trim (DAC step [format %.3f [expr {$q_trim*1e15}]] fC, gain [format %.4f [dict get $cal gt]])"
+# the lock point: a Phi = 0 cycle nets no charge with the divider edge tlock after the reference
+set tlock_p [expr {[dict get $cal tlock] * 1e-9 / $tvco}]
 
 # --------------------------------------------------------------------------------------------
-# 4. Settling run: oscillator and divider by their fitted twin (the tune curve scaled by the
-# warm-up's in-loop frequency), every other block in transistors
+# 4. Cycles run placed: every block in transistors, started in lock: the reference where the
+# calibration locks, retimed edge k (tlock + Phi_k) Tvco after its reference edge, Phi_k = D_k +
+# the run's code offset; the source's edge starts 10 ps (half its ramp) before its crossing
+proc place_ref {dir raw ret mods caps} {
+    global tlock_p tvco tforce2
+    set c [code_offset $dir $raw $mods $caps]
+    foreach {traw d} [count_from_reset $raw $mods] {
+        set tr [first_after $ret $traw]
+        if {$tr eq ""} { break }
+        set tcand [expr {$tr - ($tlock_p + $d + $c) * $tvco - 10e-12}]
+        if {$tcand > $tforce2 + 0.5e-9} { return [list $tcand $tr $c] }
+    }
+    bench::die "loop: no retimed edge after the warm-up"
+}
+# the codes that the warm-up's reference captured after the MASH has started
+proc caps_of {t0} {
+    global tpre2 tref
+    set out {}
+    foreach r [ref_edges $t0 $tpre2] {
+        if {$r > 4e-9 && $r + $tref / 2 + 1.0e-9 < $tpre2} { lappend out $r }
+    }
+    return $out
+}
+lassign [place_ref $rundir $raw_w $ret_w $mods_w [caps_of 1e-9]] ref0 tdiv2 c_w
+# tune held where the transistor oscillator runs at N fref (the warm-up's offset over the
+# local Kvco)
+set vlock $vcal
+
+# --------------------------------------------------------------------------------------------
+# 5. Settling run: oscillator and divider by their fitted twin (the tune curve scaled by the
+# warm-up's in-loop frequency), every other block in transistors; in its own folder beside the
+# cycles run's
 set fit "* Loop bench: fitted oscillator and divider (written by benches/loop.tcl)\n"
 append fit ".param vcodiv_f0=$fout vcodiv_ct=$ct vcodiv_dr=$dr\n"
 append fit ".func vcodiv_f(x) = pwl(x"
 foreach v $vts f $fts { append fit "\n+ , [format %.4f $v], [format %.6e [expr {$f * $f_in / $fout}]]" }
 append fit ")\n"
 bench::spit $rundir/fit.spice $fit
-prepare_cells [lsort -unique [concat vcodiv $twins]]
+prepare_cells $rundir [lsort -unique [concat vcodiv $twins]]
+set cycdir $rundir/cycles
+prepare_cells $cycdir $twins
+file copy -force $rundir/logic.vvp $cycdir/logic.vvp
 
 set ctl1 "wrdata q.txt v(xpll.xosc.q)\nlet vcm = 0.5*(v(vta) + v(vtb))\nlet vdm = v(vta) - v(vtb)\n"
 append ctl1 "wrdata tune.txt vcm vdm\n$wr_common"
+foreach b {5 4 3 2 1 0} { append ctl1 "wrdata c$b.txt v(c$b)\n" }
 append ctl1 "meas tran vcm_end avg vcm from=@TWIN@ to=@TSTOP@\nmeas tran vdm_end avg vdm from=@TWIN@ to=@TSTOP@\n"
-set save1 "v(xpll.xosc.q) v(vta) v(vtb) $save_common"
+set save1 "v(xpll.xosc.q) v(vta) v(vtb) $save_common v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)"
 
-# short run: the first retimed edge after the release places the reference
+# short runs first, side by side: the settling run's first retimed edge after the release places
+# its reference; the warm-up again at the cycles run's tune with the reference in its place
+# (pump pulses during the warm-up move the tune through the force switches, so the reference's
+# phase moves the edges)
 set tpre [expr {$tforce1 + 10e-9}]
 set sub [loop_sub ".include fit.spice" [ref_pwl 1e-9 $tpre] $tforce1 $vpre $tpre 50p $save1 \
     [string map [list @TWIN@ 0 @TSTOP@ $tpre] $ctl1]]
-bench::run $rundir benches/loop.sp $sub {} settle_pre
+set h1 [bench::start $rundir benches/loop.sp $sub {} settle_pre]
+set sub [loop_sub "" [ref_pwl $ref0 $tpre2] $tforce2 $vlock $tpre2 5p $save2 [string map {@MEAS@ ""} $ctl2]]
+set h2 [bench::start $cycdir benches/loop.sp $sub {} warmup_placed]
+loop_finish $h1
 lassign [run_edges $rundir] raw ret mods
 set tdiv [first_after $ret $tforce1]
 if {$tdiv eq ""} { bench::die "loop: no retimed divider edge after the release (settling run)" }
 set tref0 [expr {$tdiv - 2.67 * $tvco}]
 puts "loop: settling run: first retimed edge after the release at [format %.3f [expr {$tdiv*1e9}]] ns; reference from [format %.3f [expr {$tref0*1e9}]] ns"
 
-# the run: settling, then the reference 100 ps earlier from its first edge after tstop1
+# the settling run: settling, then the reference 100 ps earlier from its first edge after tstop1
 set tstep1 [expr {$tref0 + ceil(($tstop1 - $tref0) / $tref) * $tref}]
 set tend1 [expr {$tstep1 + $tresp}]
 set sub [loop_sub ".include fit.spice" [ref_pwl $tref0 $tend1 $tstep1 [expr {-$tstep}]] $tforce1 $vpre \
     $tend1 50p $save1 [string map [list @TWIN@ $twin1 @TSTOP@ $tstop1] $ctl1]]
-set log1 [bench::run $rundir benches/loop.sp $sub {vcm_end vdm_end} settle]
+set h1 [bench::start $rundir benches/loop.sp $sub {vcm_end vdm_end} settle]
+
+# the cycles run: five cycles, the reference 100 ps earlier, five more
+loop_finish $h2
+lassign [run_edges $cycdir] raw_p ret_p mods_p
+# the oscillator under the force in the placed phase, at the calibrated trim, against the channel
+set xs [phase::crossings $cycdir/tank.txt [expr {$tforce2 - 10e-9}] $tforce2]
+set f_p [expr {([llength $xs] - 1) / ([lindex $xs end] - [lindex $xs 0])}]
+puts "loop: placed warm-up: oscillator [format %+.0f [expr {($f_p/$fout - 1)*1e6}]] ppm off the channel at the held tune"
+lassign [place_ref $cycdir $raw_p $ret_p $mods_p [caps_of $ref0]] ref1 tdiv2 c_p
+puts "loop: cycles run: tune held at [format %.4f $vlock] V, the calibration's lock point [format %.4f $tlock_p] VCO periods, code offsets [format %+.4f $c_w] and [format %+.4f $c_p] (warm-ups), first retimed edge after the warm-up [format %.3f [expr {$tdiv2*1e9}]] ns, reference from [format %.3f [expr {$ref1*1e9}]] ns ([format %+.1f [expr {($ref1 - $ref0)*1e12}]] ps on the first warm-up's)"
+set ref0 $ref1
+prepare_cells $cycdir $twins
+set tstop2 [expr {$ref0 + $ncyc * $tref + 1e-9}]
+set tend2 [expr {$ref0 + $ncyc * $tref}]
+set meas "meas tran i_avg avg i(vdd) from=$ref0 to=$tend2\n"
+set sub [loop_sub "" [ref_pwl $ref0 $tstop2 [expr {$ref0 + ($ncyc / 2) * $tref}] [expr {-$tstep}]] \
+    $tforce2 $vlock $tstop2 5p $save2 [string map [list @MEAS@ $meas] $ctl2]]
+set h2 [bench::start $cycdir benches/loop.sp $sub {i_avg} cycles]
+
+# --------------------------------------------------------------------------------------------
+# 6. Settling run's figures
+set log1 [loop_finish $h1]
 set pe [phase::window $rundir/q.txt $twin1 $tstop1]
 set vcm_end [bench::meas $log1 vcm_end]
 set vdm_end [bench::meas $log1 vdm_end]
 set min1 [expr {([clock seconds] - $t_start) / 60.0}]
 puts "loop: settling run: phase error [format %.3f [dict get $pe max_ps]] ps largest, [format %.3f [dict get $pe rms_ps]] ps rms over the last 1 us; tune [format %.4f $vcm_end] V, DM [format %.3f [expr {$vdm_end*1e3}]] mV"
 
-# lock offset: retimed edge after its reference edge, in VCO periods, less D_k
+# lock offset: retimed edge after its reference edge, in VCO periods, less D_k; with the codes'
+# offset, against the calibration's lock point
 lassign [run_edges $rundir] raw ret mods
 set offs {}
 foreach {traw d} [count_from_reset $raw $mods] {
@@ -320,8 +447,11 @@ set a [expr {[tcl::mathop::+ {*}$offs] / [llength $offs]}]
 set sa 0.0
 foreach o $offs { set sa [expr {$sa + ($o - $a) ** 2}] }
 set sa [expr {sqrt($sa / [llength $offs])}]
-puts "loop: lock offset less D_k: [format %.4f $a] VCO periods, spread [format %.4f $sa] rms over [llength $offs] edges"
-
+set caps {}
+foreach r [ref_edges $tref0 $tstop1] { if {$r > $twin1 && $r < $tstop1 - $tref} { lappend caps $r } }
+# the lock point: retimed edge after the reference's crossing, less Phi_k = D_k + the code offset
+set lock_p [expr {$a - [code_offset $rundir $raw $mods $caps] - 10e-12 / $tvco}]
+puts "loop: lock offset less D_k: [format %.4f $a] VCO periods, spread [format %.4f $sa] rms over [llength $offs] edges; lock point [format %.4f $lock_p] VCO periods (the calibration's [format %.4f $tlock_p])"
 # step response: the output's advance over the step, on a 1 ns grid, averaged over 4 reference
 # cycles (the quantization ripple), 0 before the step and 1 when the output has moved 100 ps
 set resp [phase::step $rundir/q.txt $tstep1 $tresp [expr {$tstep * 1e9}] 1e-9 [expr {4 * $tref}]]
@@ -371,43 +501,11 @@ foreach {tg r} $resp {
 puts "loop: the model's step (linear loop): [join [lrange [split [string trim $out] \n] 1 end] {, }]"
 
 # --------------------------------------------------------------------------------------------
-# 5. Cycles run: every block in transistors, started in lock: the reference one lock offset
-# ahead of the first retimed edge after the warm-up
-proc place_ref {raw ret mods} {
-    global a tvco tforce2
-    foreach {traw d} [count_from_reset $raw $mods] {
-        set tr [first_after $ret $traw]
-        if {$tr eq ""} { break }
-        set tcand [expr {$tr - ($a + $d) * $tvco}]
-        if {$tcand > $tforce2 + 0.5e-9} { return [list $tcand $tr] }
-    }
-    bench::die "loop: no retimed edge after the warm-up"
-}
-# tune held where the transistor oscillator runs at N fref (the warm-up's offset over the
-# local Kvco)
-set vlock [expr {$vpre + ($fout - $f_in) / $kvco}]
-lassign [place_ref $raw_w $ret_w $mods_w] ref0 tdiv2
-# the warm-up again at that tune with the reference in that phase: pump pulses during the
-# warm-up move the tune through the force switches, so the phase of the reference moves the edges
-prepare_cells $twins
-set sub [loop_sub "" [ref_pwl $ref0 $tpre2] $tforce2 $vlock $tpre2 5p $save2 [string map {@MEAS@ ""} $ctl2]]
-bench::run $rundir benches/loop.sp $sub {} warmup_placed
-lassign [run_edges $rundir] raw_p ret_p mods_p
-lassign [place_ref $raw_p $ret_p $mods_p] ref1 tdiv2
-puts "loop: cycles run: tune held at [format %.4f $vlock] V (settling run [format %.4f $vcm_end] V), first retimed edge after the warm-up [format %.3f [expr {$tdiv2*1e9}]] ns, reference from [format %.3f [expr {$ref1*1e9}]] ns ([format %+.1f [expr {($ref1 - $ref0)*1e12}]] ps on the first warm-up's)"
-set ref0 $ref1
-
-# five cycles, the reference 100 ps earlier, five more
-prepare_cells $twins
-set tstop2 [expr {$ref0 + $ncyc * $tref + 1e-9}]
-set tend2 [expr {$ref0 + $ncyc * $tref}]
-set meas "meas tran i_avg avg i(vdd) from=$ref0 to=$tend2\n"
-set sub [loop_sub "" [ref_pwl $ref0 $tstop2 [expr {$ref0 + ($ncyc / 2) * $tref}] [expr {-$tstep}]] \
-    $tforce2 $vlock $tstop2 5p $save2 [string map [list @MEAS@ $meas] $ctl2]]
-set log2 [bench::run $rundir benches/loop.sp $sub {i_avg} cycles]
+# 7. Cycles run's figures
+set log2 [loop_finish $h2]
 set power_mw [expr {-[bench::meas $log2 i_avg] * $vdd * 1e3}]
-lassign [run_edges $rundir] raw ret mods
-set xs [phase::crossings $rundir/tank.txt $tforce2 $tstop2]
+lassign [run_edges $cycdir] raw ret mods
+set xs [phase::crossings $cycdir/tank.txt $tforce2 $tstop2]
 
 # divider periods against the modulus set (periods starting after the warm-up)
 set count_errors 0
@@ -427,7 +525,7 @@ if {$nper < $ncyc - 1} { bench::die "loop: only $nper divider periods after the 
 # P after fdiv_raw: the latest P-bit move within 3 ns of a raw edge
 set p_after 0.0
 foreach b {3 2 1 0} {
-    set up [phase::edges $rundir/p$b.txt $vth]
+    set up [phase::edges $cycdir/p$b.txt $vth]
     foreach t $raw {
         if {$t < $tforce2} { continue }
         foreach e $up { if {$e > $t && $e < $t + 3e-9} { set p_after [expr {max($p_after, $e - $t)}] } }
@@ -441,13 +539,13 @@ for {set n 0} {$n < $ncyc} {incr n} {
     set tr [expr {$ref0 + $n * $tref + ($n >= $ncyc / 2 ? -$tstep : 0)}]
     lappend qs $tr
 }
-set wa [phase::rows $rundir/qa.txt]
-set wb [phase::rows $rundir/qb.txt]
+set wa [phase::rows $cycdir/qa.txt]
+set wb [phase::rows $cycdir/qb.txt]
 set codes {}
 set ts {}
 foreach tr $qs { lappend ts [expr {$tr + 0.3e-9}] }
 set cb {}
-foreach b {5 4 3 2 1 0} { lappend cb [phase::at $rundir/c$b.txt $ts] }
+foreach b {5 4 3 2 1 0} { lappend cb [phase::at $cycdir/c$b.txt $ts] }
 foreach v5 [lindex $cb 0] v4 [lindex $cb 1] v3 [lindex $cb 2] v2 [lindex $cb 3] v1 [lindex $cb 4] v0 [lindex $cb 5] {
     lappend codes [expr {32*($v5>$vth) + 16*($v4>$vth) + 8*($v3>$vth) + 4*($v2>$vth) + 2*($v1>$vth) + ($v0>$vth)}]
 }
@@ -471,7 +569,7 @@ set correction [expr {($after - $before) / ($icp * $tstep)}]
 set minutes [expr {([clock seconds] - $t_start) / 60.0}]
 
 # --------------------------------------------------------------------------------------------
-# 6. Figures
+# 8. Figures
 puts "phase_error_ps = [format %.3f [dict get $pe max_ps]]"
 puts "step_error_pct = [format %.2f [expr {100.0 * $step_err}]]"
 puts "power_mw = [format %.3f $power_mw]"
@@ -490,6 +588,9 @@ puts "vt_preset_v = [format %.4f $vpre]"
 puts "vt_locked_v = [format %.4f $vcm_end]"
 puts "vt_cycles_v = [format %.4f $vlock]"
 puts "vt_dm_mv = [format %.3f [expr {1e3*$vdm_end}]]"
+puts "lock_point_periods = [format %.4f $lock_p]"
+puts "cal_lock_point_periods = [format %.4f $tlock_p]"
+puts "placed_warmup_ppm = [format %.0f [expr {($f_p/$fout - 1)*1e6}]]"
 puts "cycles_periods = $nper"
 puts "p_after_fdiv_raw_ns = [format %.3f [expr {$p_after*1e9}]]"
 puts "settle_minutes = [format %.1f $min1]"

@@ -226,7 +226,7 @@ Review of the changed plan (DR20–DR24)
      - Preset mode in the logic; a warm-up, the reference one lock offset ahead of the first
        retimed edge, counting after it
      - RTL bench covers the preset; loop bench prints its warm-up
-     - in part: preset mode built (band, trim, comparator code, loop closed, PNC on, LMS frozen; RTL bench scenario); the co-simulation wrapper runs pll_logic in preset mode from plusargs, but the loop deck still drives band and trim from its own sources and gives 16 fdiv pulses after the reset; those pulses come before the reference domain releases the preset, so in the cycles run the MASH starts three to five reference cycles late at tt and fast (loop bench, this revision), which spoils cycles_correction (pending: preset_mode, cycles_correction)
+     - answered: preset mode built (band, trim, comparator code, loop closed, PNC on, LMS frozen; RTL bench scenario); every loop run co-simulates pll_logic in preset mode, its 16 warm pulses now make fdiv clock edges whatever the divider's level (XOR; an OR lost them while fdiv_raw was high, which had held the modulator at code 32 and modulus 24 for the first reference cycles), and the deck reads the logic's preset outputs (band, trim, comparator code, short) at each run's end; the analog blocks take band and trim from the deck's sources, because d_cosim's outputs first move after the operating point (loop bench, every corner; smoke deck)
    * - DR22
      - high
      - A low Kvco breaks the tune window (landing 0.37–0.78 V, design review)
@@ -238,7 +238,7 @@ Review of the changed plan (DR20–DR24)
      - cycles_correction read on single cycles fails a good circuit
      - The codes' predicted charge subtracted; Icp from one VCO period more of UP (free of each pulse's edge charge)
      - loop bench
-     - in part: correction_ratio 5.057 / 1.379 / 2.360 at tt / slow / fast (loop bench)
+     - in part: the codes' predicted charge subtracted and the reference placed at the pump calibration's lock point with the logic's own codes; correction_ratio 2.734 / 4.778 / 2.340 at tt / slow / fast (loop bench): the ten cycles drift (the placed warm-up's oscillator −3145 / −11540 / −859 ppm off the channel at the held tune; the calibration's lock point 0.19–0.37 VCO periods after the settling run's) (pending: cycles_correction)
    * - DR24
      - medium
      - The varactor's gate network adds a doublet the DC slope misses (PM 58° → 51°, design

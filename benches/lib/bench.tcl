@@ -186,18 +186,27 @@ proc bench::use_twins {rundir names} {
     bench::spit $rundir/cells.spice [join $out \n]\n
 }
 
-# Compile the logic (rtl/) for ngspice's d_cosim with Icarus into the run folder; returns the
-# deck lines of the co-simulated instance: inputs {rst_n ref fdiv_raw warm}, outputs
-# {steer c[5:0] p[3:0]} (rtl/cosim/pll_logic_cosim.sv). The divider's P timing is P_LATENCY.
-proc bench::build_logic {rundir nint frac {pnc 1} {platency 0}} {
+# Compile the logic (rtl/) for ngspice's d_cosim with Icarus into the run folder (logic.vvp).
+# The divider's P timing is P_LATENCY.
+proc bench::build_logic {rundir {platency 0}} {
     variable root
     set srcs [concat [list $root/rtl/cosim/pll_logic_cosim.sv] [lsort [glob $root/rtl/*.sv]]]
     if {[catch {exec iverilog -g2012 -Ppll_logic_cosim.P_LATENCY=$platency \
             -o $rundir/logic.vvp {*}$srcs 2>@1} err]} {
         bench::die "iverilog: $err"
     }
-    set m ".model logic d_cosim simulation=\"ivlng\" delay=10e-12 sim_args=\[\"logic.vvp\" \"+nint=$nint\" \"+frac=$frac\" \"+pnc_en=$pnc\" \"+dither=1\"\]\n"
-    append m "Alogic \[d_rst d_ref d_fdiv d_warm\] \[d_steer d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_p3 d_p2 d_p1 d_p0\] logic"
+}
+
+# Deck lines of the co-simulated logic (rtl/cosim/pll_logic_cosim.sv), in its preset mode with
+# the channel and the settings given: inputs {rst_n ref fdiv_raw warm}, outputs {short
+# cmp_trim[4:0] trim[6:0] band[3:0] steer c[5:0] p[3:0]}
+proc bench::logic_text {nint frac band trim cmp_trim {pnc 1}} {
+    set args [list logic.vvp +nint=$nint +frac=$frac +pnc_en=$pnc +dither=1 +band=$band +trim=$trim \
+        +cmp_trim=$cmp_trim]
+    set m ".model logic d_cosim simulation=\"ivlng\" delay=10e-12 sim_args=\[[join [lmap a $args {format {"%s"} $a}] { }]\]\n"
+    append m "Alogic \[d_rst d_ref d_fdiv d_warm\] \[d_short d_o4 d_o3 d_o2 d_o1 d_o0"
+    append m " d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_b3 d_b2 d_b1 d_b0"
+    append m " d_steer d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_p3 d_p2 d_p1 d_p0\] logic"
     return $m
 }
 

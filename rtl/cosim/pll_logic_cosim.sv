@@ -12,7 +12,7 @@ module pll_logic_cosim #(
   parameter int LMS       = 0
 ) (
   input  wire [3:0]  din,
-  output wire [10:0] dout
+  output wire [27:0] dout
 );
   wire rst_n    = din[3];
   wire ref_clk  = din[2];
@@ -20,8 +20,9 @@ module pll_logic_cosim #(
   wire warm     = din[0];
 
   // Warm start
-  // the deck's short pulses on the fdiv clock while the divider's first edge is still far
-  wire clk_fdiv = fdiv_raw | warm;
+  // the deck's short pulses on the fdiv clock while the divider's first edge is still far;
+  // each makes one rising edge whatever fdiv_raw's level (an OR lost them while it was high)
+  wire clk_fdiv = fdiv_raw ^ warm;
 
   reg  [4:0]  nint      = 5'(NINT);
   reg  [19:0] frac      = 20'(FRAC);
@@ -103,5 +104,6 @@ module pll_logic_cosim #(
     release u_logic.u_chan.word_q;
   end
 
-  assign dout = {steer, code, p};
+  // To the deck: the preset's settings, then the cycle's code and modulus
+  assign dout = {short_in, cmp_trim_o, trim_o, band_o, steer, code, p};
 endmodule

@@ -41,7 +41,7 @@ registers with a commit write, the crossing moved to ref↑). The phase-domain m
 blocks' measured figures with the logic co-simulated. The charge pump now keeps its source and
 sink running through a dump held at the outputs' mean, which cut the model's jitter from 5.5 to
 2.9 ps and its fractional spur from −21 to −35 dBc at tt (model bench on the pump before and
-after). The model meets bandwidth, phase margin, lock time at every corner; calibration, jitter, fractional spur miss at one corner or more, on the pump's and DAC's charge (the DAC's bow in the pump node's dip). The clock output has a duty loop (its edges now meet 35 ps at slow; its duty still dips to 46 % at slow after each divider event); the steering row runs on a short bench of its own; the loop bench trims the DAC with the pump bench's calibration at the tune where the loop locks, so the settling run's DM at lock falls to a few mV. The crossing corners were run once by hand (doc/crossings.md). signoff/pending names each miss and its cause.
+after). The model now takes the DAC as measured (six bit charges and a smooth bow, fitted together within 0.1 fC): it meets bandwidth, phase margin and calibration at every corner and lock time at tt and fast; jitter and the fractional spur miss at every corner and lock time at slow, on the DAC's bow in the pump node's dip, which the calibration's gain cannot take out. The clock output has a duty loop (its edges now meet 35 ps at slow; its duty still dips to 46 % at slow after each divider event); the steering row runs on a short bench of its own; the loop bench trims the DAC with the pump bench's calibration at the tune where the loop locks, so the settling run's DM at lock falls to a few mV, and runs its settling run and its cycles run side by side, the logic in its preset mode in both. The crossing corners were run once by hand (doc/crossings.md). signoff/pending names each miss and its cause.
 
 | what | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
@@ -82,55 +82,61 @@ reference taken as a clean 150 MHz square wave with a −155 dBc/Hz floor (an as
 The loop bench (`tclsh benches/loop.tcl CORNER`) fits, then runs:
 
 1. its own oscillator runs (the 16 bands at the tune window's middle, the band nearest the
-   channel in 25 mV steps over 0.30 V … vdd − 0.35 V, the tune line's capacitance at the preset)
-   and, after the warm-up below, the pump bench's calibration (the pump level with the real
-   filter and the measured tune-line capacitance: Icp from one VCO period more of UP, the trim for
-   12 DAC codes a VCO period in two steps, the DAC step at that trim; benches/lib/cycles.tcl);
+   channel in 25 mV steps over 0.30 V … vdd − 0.35 V, the tune line's capacitance at the preset);
 2. a 28 ns warm-up with every block in transistors, the tune held at the preset and the DAC trim
    at its middle: the in-loop oscillator's frequency, the retimed edge's delay after fdiv_raw, the
-   divider's count; then the pump's calibration at the tune where that oscillator runs at the
-   channel;
-3. the settling run, 2 µs: the oscillator and divider as their twin (spice/behav/vcodiv.spice,
-   the tune curve scaled to the warm-up's frequency), every other block in transistors, the logic
-   co-simulated in preset mode; phase error over the last 1 µs from the twin's phase node; then
-   the reference 100 ps earlier and 0.4 µs of the response, against the model's linear loop at
-   that lock point (the filter's elements from benches/model/lf.sp, this bench's Icp, tune-line
-   capacitance and tune curve), both averaged over four reference cycles;
-4. ten reference cycles with every block in transistors, the tune held where the oscillator runs
-   at N·fref, the reference one lock offset ahead of the first retimed edge after a 20 ns
-   warm-up, stepped 100 ps earlier after five cycles: power, the divider's counts, the charge's
-   correction.
+   divider's count; then the pump bench's calibration at the tune where that oscillator runs at
+   the channel (the pump level with the real filter and the measured tune-line capacitance: Icp
+   from one VCO period more of UP, the trim for 12 DAC codes a VCO period in two steps, the DAC
+   step at that trim, and the lock point, where a Φ = 0 cycle nets no charge;
+   benches/lib/cycles.tcl);
+3. two chains side by side, each in its own folder:
+   - the settling run, 2 µs: the oscillator and divider as their twin (spice/behav/vcodiv.spice,
+     the tune curve scaled to the warm-up's frequency), every other block in transistors; phase
+     error over the last 1 µs from the twin's phase node; then the reference 100 ps earlier and
+     0.4 µs of the response, against the model's linear loop at that lock point (the filter's
+     elements from benches/model/lf.sp, this bench's Icp, tune-line capacitance and tune curve),
+     both averaged over four reference cycles;
+   - the cycles run: every block in transistors, the tune held where the oscillator runs at
+     N·fref, the reference placed where the calibration locks (the retimed edge of raw edge k
+     at the lock point plus Φ_k VCO periods after its reference edge, Φ_k read from the logic's
+     own codes in a warm-up with the reference already near that phase), ten reference cycles
+     after a 20 ns warm-up, stepped 100 ps earlier after five: power, the divider's counts, the
+     charge's correction.
 
-The co-simulated logic also gets 16 extra fdiv clock pulses after its reset; they come before the
-reference domain releases the preset, so the modulator and the noise-cancellation path start only
-three to five reference cycles into the cycles run; the deck drives band and trim from its own
-sources (signoff/pending, preset_mode).
+In every run the logic is co-simulated in its preset mode (band, trim, comparator code, loop
+closed, noise cancellation on); 16 short pulses on its fdiv clock after the reset fill the fdiv
+domain's reset, channel word and modulator pipeline before the divider's first edge. The deck
+drives band and trim to the analog blocks from its own sources, because the co-simulation's
+outputs first move after the operating point; the bench reads the logic's preset outputs at the
+end of each run and stops if they differ.
 
 | figure | tt | slow | fast | limit | row |
 |---|---|---|---|---|---|
-| settling run: largest phase error, last 1 µs (ps) | 5.851 | 9.698 | 9.975 | ≤ 20 | locks, locks_typical (tt) |
-| settling run: rms phase error, last 1 µs (ps) | 2.848 | 3.030 | 4.426 |  |  |
-| 100 ps step: largest difference from the model, share of the step (%) | 9.68 | 7.50 | 10.60 | ≤ 20 | model_match |
-| ten cycles: supply power (mW) | 18.099 | 15.892 | 19.917 | ≤ 90 at tt (stretch 60) | power |
+| settling run: largest phase error, last 1 µs (ps) | 4.873 | 4.670 | 9.871 | ≤ 20 | locks, locks_typical (tt) |
+| settling run: rms phase error, last 1 µs (ps) | 2.259 | 1.533 | 4.042 |  |  |
+| 100 ps step: largest difference from the model, share of the step (%) | 10.78 | 8.05 | 5.48 | ≤ 20 | model_match |
+| ten cycles: supply power (mW) | 18.043 | 15.842 | 19.917 | ≤ 90 at tt (stretch 60) | power |
 | ten cycles: divider periods off the modulus set | 0 of 10 | 0 of 10 | 0 of 10 | 0 | cycles_count |
-| ten cycles: charge change after the 100 ps step, over Icp × 100 ps | −1.764 | −0.672 | 2.959 | 0.5–2.0 | cycles_correction |
+| ten cycles: charge change after the 100 ps step, over Icp × 100 ps | 2.734 | 4.778 | 2.340 | 0.5–2.0 | cycles_correction |
+| lock point: retimed edge after the reference, less Φ (VCO periods); settling run, calibration | 2.623, 2.914 | 2.549, 2.919 | 2.705, 2.899 |  |  |
+| placed warm-up: oscillator off the channel at the held tune (ppm) | −3145 | −11540 | −859 | near 0 |  |
 | Kvco at the tune preset, 25 mV step (MHz/V) | 235.60 | 233.60 | 218.00 | plan 180–250 |  |
 | tune-line capacitance a half, at the preset (pF) | 0.4596 | 0.2933 | 0.4145 |  |  |
-| Icp (µA); DAC step at the trim (fC), from the pump calibration at the lock tune | 351.52; 7.9318 | 344.12; 7.7631 | 345.38; 7.7660 | plan 400; Icp·Tvco/12 |  |
+| Icp (µA); DAC step at the trim (fC), from the pump calibration at the lock tune | 350.75; 7.8787 | 344.11; 7.7629 | 345.39; 7.7589 | plan 400; Icp·Tvco/12 |  |
 | band; trim | 7; 45 | 9; 38 | 6; 45 |  |  |
-| tune: preset, settled, held in the cycles run (V) | 0.5125, 0.5148, 0.5148 | 0.5890, 0.5747, 0.5748 | 0.6520, 0.6068, 0.6052 | 0.30 … vdd − 0.35 |  |
-| DM at lock, vta − vtb (mV) | 2.954 | 8.674 | −1.602 | near 0 at the pump's unity trim |  |
-| fdiv after fdiv_raw (VCO periods) | 11.166 | 10.384 | 11.759 |  |  |
-| P's latest move after fdiv_raw (ns) | 0.584 | 0.604 | 0.573 | 0.47–1.54 (divider bench) |  |
-| bench run time (minutes) | 53.5 | 52.7 | 55.3 | a third of 130 |  |
+| tune: preset, settled, held in the cycles run (V) | 0.5125, 0.5068, 0.5069 | 0.5890, 0.5748, 0.5748 | 0.6520, 0.6053, 0.6036 | 0.30 … vdd − 0.35 |  |
+| DM at lock, vta − vtb (mV) | 3.713 | 8.509 | −1.711 | near 0 at the pump's unity trim |  |
+| fdiv after fdiv_raw (VCO periods) | 11.173 | 10.384 | 11.758 |  |  |
+| P's latest move after fdiv_raw (ns) | 0.584 | 0.605 | 0.572 | 0.47–1.54 (divider bench) |  |
+| bench run time (minutes) | 32.5 | 31.4 | 34.5 | a third of 130 |  |
 
-Runs: the loop bench in the clean-clone `.ci/run` of commit d6be4f3 (`signoff run
-signoff/bombus_tone.toml`, its three corners side by side with the other benches on 8 cores).
-By hand at tt the same bench gave 5.460 ps, 9.42 %, 17.918 mW, 0 of 9 and a correction ratio of
-5.239: the two runs differ a little from the settling run on, and most in the ratio, which
-follows where the cycles run starts. The ratio misses at every corner: the logic's modulator
-starts three to five reference cycles into the cycles run (signoff/pending, cycles_correction
-and preset_mode).
+Runs: `tclsh benches/loop.tcl CORNER` by hand at this revision, the three corners side by side
+(load 4–8 on 8 cores). The settling rows hold at every corner; the correction ratio misses at
+every corner: the ten cycles drift because the placed warm-up's oscillator runs off the channel
+at the held tune and the calibration's lock point, where the reference is placed, sits 0.19–0.37
+VCO periods after the settling run's (signoff/pending, cycles_correction, with its three
+attempts).
 
 ![tuning curves](doc/img/tuning.png) ![lock transient](doc/img/lock.png)
 

@@ -281,12 +281,15 @@ the rest, one core each.
 ### rtl/cosim/smoke.sp
 
 ```
-pll_logic_cosim in ngspice's d_cosim (Icarus, ivlng): do the outputs move?
+pll_logic_cosim in ngspice's d_cosim (Icarus, ivlng): do the outputs move, and do the preset's
+band, trim and comparator code (+band=9 +trim=45 +cmp_trim=21) reach the output vector?
 Plain ngspice, no kit. Run from the folder that holds pll_logic_cosim.vvp:
   iverilog -g2012 -o pll_logic_cosim.vvp rtl/cosim/pll_logic_cosim.sv rtl/*.sv
   ngspice -b smoke.sp          (.spiceinit there: set num_threads=1)
 fdiv_raw: a 150.6 MHz pulse (a free-running divider near lock), ref: 150 MHz, rst_n
-released at 20 ns. 2 us: about 300 fdiv cycles.
+released at 20 ns. 2 us: about 300 fdiv cycles. The band must hold 9 from 2 ns on (the
+outputs first move after the operating point and the co-simulation's 1 ns delay), and band,
+trim and code read 9, 45 and 21 at the end.
 ```
 
 ### rtl/cosim/smoke.tcl

@@ -14,14 +14,14 @@ Each table below holds the failures met while building one group of blocks, newe
 | loop bench, divider check | Every run stops at "the divider divides by 10". | The check's two measures start at different times (the first edge after 40 ns against the sixth after 20 ns): a bench error, not the divider's. | Both from 40 ns. The looser tolerances on trial when it appeared (reltol 1e-2, abstol 1 nA, vntol 0.1 mV) were dropped with it and not tried again. | loop bench at tt |
 | behavioural loop | The loop settles later after the divider's retimed edge moves: 18.9 ps over 0.5–1.5 µs. | With fdiv 13 VCO periods after fdiv_raw and the logic's 0.5 ns output delay, the loop's first 0.4 µs after the release still carries the acquisition. | A 1.8 µs run, so that the judged 1 µs starts 0.65 µs after the release. | loop bench at tt by hand, every block's twin |
 | loop bench, cycles run | For four cycles the codes stay at 32 while D falls 0.62 VCO periods a cycle; the pump's charge falls from 203 to 3 fC. | The logic starts from reset three divider cycles before the judged cycles: the MASH's pipeline has not filled, so the modulator's quantization is not yet cancelled. | The co-simulation wrapper runs 16 fdiv cycles at once after the reset (`+warm=16`), standing in for the sequencer's preset mode. | `tclsh benches/loop.tcl tt`, cycles run, by hand before the warm start |
-| loop bench, cycles run | Before the step the pump and DAC put 53 fC a cycle on average into the filter at tt: the cycles run starts about 116 ps off its lock. | In part: the reference is placed from the warm-up's retimed edges, but the warm-up ran its reference train in another phase, and the pump's pulses through the force switches moved the tune and so the edges. The rest is not found yet. | A second warm-up with the reference already in the placed phase moves the placement by 23 / 35 / 48 ps at tt / slow / fast; 45 fC a cycle (about 100 ps) remains at tt. Open (signoff/pending, cycles_start). | `tclsh benches/loop.tcl tt`, cycles run, by hand before and after the second warm-up |
+| loop bench, cycles run | Before the step the pump and DAC put 53 fC a cycle on average into the filter at tt: the cycles run starts about 116 ps off its lock. | In part: the reference is placed from the warm-up's retimed edges, but the warm-up ran its reference train in another phase, and the pump's pulses through the force switches moved the tune and so the edges. The rest is not found yet. | A second warm-up with the reference already in the placed phase moves the placement by 23 / 35 / 48 ps at tt / slow / fast; 45 fC a cycle (about 100 ps) remained at tt; its cause was found later (the row on the code offset, below). | `tclsh benches/loop.tcl tt`, cycles run, by hand before and after the second warm-up |
 | loop bench under signoff | At every corner the second warm-up stops: "Syntax error: letter [$]", a second `.subckt vcodiv` ignored. | signoff writes the netlist as the run folder's own cells.spice, which the bench's later preparations overwrite: each read the last one's text, the twin's include with it. | The netlist is read once and kept. | clean-clone `.ci/run`, `signoff run` loop bench |
 | oscillator and divider twin | A period counts one modulus too many after P moves. | XSPICE's d_dff has output rise_delay and fall_delay (1 ns each by default) besides clk_delay, so the select flip-flop toggled 1.15 ns after its clock, after P had moved. | rise_delay and fall_delay of 1 ps. | `tests/cases/vcodiv_twin.sp` (own test `twin`) |
 | oscillator and divider twin | The select flip-flop misses its clock. | With in_low below in_high, adc_bridge passes 0 → U → 1, which d_dff does not take as a rising edge. | One threshold. | the same |
 | oscillator and divider twin | The retimed edge lands 5.5 ps rms off its count at a 50 ps step (18 ps at 100 ps). | A 13 ps tanh edge is sampled by the time step. | 68 ps edges into kit buffers: 2.2 ps rms at 50 ps. | settling run by hand, tt, 200 ns |
 | loop bench, short runs | With force on, the tune drifts 60 mV in 50 ns, the DM to −115 mV. | With no reference train the PFD's DN stays on after each divider edge, and the pump sinks Icp against the force switches. | A reference train from 1 ns in every short run. | `tclsh benches/loop.tcl tt`, settle_pre |
 | loop bench, tune-line capacitance | 1.27 pF a half, twice the review's 0.72 pF. | Averaged over whole nanoseconds, the tank's own current on the tune line outweighs the ramp's 13 µA. | Averages over whole tank periods: 0.657 pF. | `tclsh benches/loop.tcl tt`, vco_cap |
-| loop bench, logic co-simulation | A preset mode's outputs (band, trim, comparator code) do not reach the deck. | The d_cosim wrapper keeps its one input and one output vector of the first loop (rst_n, ref, fdiv_raw, warm; steer, code, P), so the deck still drives band and trim from its own sources. | Open: the wrapper's vectors take the preset's outputs when the loop bench drives them (signoff/pending, preset_mode). | `tclsh rtl/cosim/smoke.tcl`; loop bench, tt |
+| loop bench, logic co-simulation | A preset mode's outputs (band, trim, comparator code) do not reach the deck. | The d_cosim wrapper keeps its one input and one output vector of the first loop (rst_n, ref, fdiv_raw, warm; steer, code, P), so the deck still drives band and trim from its own sources. | The wrapper's output vector took the preset's outputs later (the row on the preset's outputs, below). | `tclsh rtl/cosim/smoke.tcl`; loop bench, tt |
 | loop bench, band fit | From the old search voltage (0.45 V) the landing can reach 0.37 V, where the repaired varactor's Kvco falls at fast. | The search voltage was chosen for the first varactor's steep part. | The bench's band fit at the tune window's middle, (vdd − 0.05)/2, as the band search. | oscillator bench, fast; loop bench |
 | model bench | Three early runs died mid-run on changed ports. | The hand-SPICE levels are included by path at run time while cells.spice is a copy made at preparation: a port changed between the two breaks the deck. | Runs from a snapshot of the tree. | `tclsh benches/model.tcl tt` by hand |
 | model bench | One DAC charge took 80 s. | ngspice's default largest step equals tstep. | 1 ns largest step, reltol 1e-4: 4.5 s, within 0.02 %. | model bench, tt |
@@ -41,6 +41,9 @@ Each table below holds the failures met while building one group of blocks, newe
 | loop bench, placed warm-up | At tt the placed warm-up stops: "Transient op failed, timestep too small". | The whole transistor loop's operating point converges only through source stepping (both gmin steppings fail at every corner); at the tune 0.447 V and trim 49, source stepping failed too. | 1 TΩ from every node to ground (`rshunt=1e12`, 1 pA at 1 V): the warm-up and placed warm-up of every corner converge (operating-point runs of each). | `tclsh benches/loop.tcl tt`; op-only copies of each corner's decks |
 | model bench (DAC form) | The six fitted bit charges missed the measured codes by about 20 fC, bit 0 came out 15.8 fC (about two code steps) and the step between neighbouring codes ran from −9.3 to +15.8 fC. | The measured code-to-charge map is smooth and compressive (the pump node's dip), with a constant term; six binary bits can hold neither. | Bits and a smooth bow (a0 + a2 x² + a3 x³, x = (code − 32)/24) fitted together to 15 codes: the fit misses by under 0.1 fC at every corner; calibration now meets 3 % at every corner. The bow itself stays (jitter, frac_spur, lock_time at slow: pending, pump_repair). | `tclsh benches/model.tcl CORNER` by hand, tt, slow, fast; the CI run's parameter files before and after |
 | model run | The model's Python part took about 240 s of each model bench in the clean-clone CI run. | Its thirteen independent co-simulated runs (jitter channel, six spur channels, two loop channels, four calibration cases) ran one after another. | Four worker processes side by side: the same printed lines and files to the last digit, 0.32–0.42 of the time. | model/run.py before and after on the CI run's parameter files at tt, fast and a mismatch sample |
+| loop bench, cycles run (code offset) | The cycles run started off its lock: at tt +30 to +47 fC a cycle before the step and the oscillator 9000 ppm fast 30 ns after the force's release; correction ratio −1.764 / −0.672 / 2.959 at tt / slow / fast in the clean-clone CI run. | The reference was placed from the settling run's lock offset less D_k; D_k counts from the first raw edge after the reset, and the modulator's state at that edge differs between runs (the warm pulses meet the divider's first edge differently), so the offset carried another run's constant: 0.37 VCO periods at tt, 0.79 at fast (the CI run's waveforms read again: the codes' phase Φ_k − D_k is −0.47 at tt in the cycles run). | The reference placed where the pump bench's calibration locks, Φ_k read from the logic's own codes in the same run (Φ_k = D_k + the run's code offset); the cycles run no longer waits for the settling run, and the two run side by side. The ten cycles still drift (correction ratio 2.734 / 4.778 / 2.340): in the placed warm-up the oscillator runs −3145 / −11540 / −859 ppm off the channel at the held tune, and the calibration's lock point sits 0.19–0.37 VCO periods after the settling run's (2.91 against 2.62 at tt); open (pending, cycles_correction). | the CI run's loop waveforms read again; `tclsh benches/loop.tcl CORNER` before and after, tt, slow, fast |
+| logic co-simulation, warm start | In some runs the modulator stayed at code 32 and modulus 24 for the first three to five reference cycles (the first warm-up at tt and fast: code offsets +0.6173, +1.2346, +1.8519, one modulus 24 after another). | The wrapper ORed the deck's 16 warm pulses into the fdiv clock; while the divider's output was high they made no edges, so the fdiv domain's reset, channel word and modulator waited for the divider's own edges. | XOR: each warm pulse makes one rising edge whatever fdiv_raw's level; the loop bench stops when a run's codes stay at 32 with every modulus 24. | `tclsh benches/loop.tcl fast` before and after |
+| logic co-simulation, preset's outputs | With the preset's band, trim and comparator code driven into the pll from the logic, the operating point would see band 0 and trim 0. | d_cosim's outputs first move after the operating point (1 ns after it with the default delay, 10 ps in the loop deck), and the DAC trim's 20 pF bias would then take some 100 ns to follow. | The wrapper's output vector carries short, comparator code, trim and band; the deck keeps its band and trim sources for the analog blocks and reads the logic's preset outputs at each run's end, stopping if they differ; the smoke deck checks them (+band=9, +trim=45, +cmp_trim=21). | `tclsh rtl/cosim/smoke.tcl`; loop bench, every corner |
 
 ## Oscillator (vco_core, vco_bank_bit, vco_var, vco, coil_pi; vco bench)
 
