@@ -113,30 +113,32 @@ end of each run and stops if they differ.
 
 | figure | tt | slow | fast | limit | row |
 |---|---|---|---|---|---|
-| settling run: largest phase error, last 1 µs (ps) | 4.873 | 4.670 | 9.871 | ≤ 20 | locks, locks_typical (tt) |
-| settling run: rms phase error, last 1 µs (ps) | 2.259 | 1.533 | 4.042 |  |  |
-| 100 ps step: largest difference from the model, share of the step (%) | 10.78 | 8.05 | 5.48 | ≤ 20 | model_match |
+| settling run: largest phase error, last 1 µs (ps) | 5.033 | 4.670 | 9.871 | ≤ 20 | locks, locks_typical (tt) |
+| settling run: rms phase error, last 1 µs (ps) | 1.515 | 1.533 | 4.042 |  |  |
+| 100 ps step: largest difference from the model, share of the step (%) | 7.74 | 8.05 | 5.48 | ≤ 20 | model_match |
 | ten cycles: supply power (mW) | 18.043 | 15.842 | 19.917 | ≤ 90 at tt (stretch 60) | power |
 | ten cycles: divider periods off the modulus set | 0 of 10 | 0 of 10 | 0 of 10 | 0 | cycles_count |
-| ten cycles: charge change after the 100 ps step, over Icp × 100 ps | 2.734 | 4.778 | 2.340 | 0.5–2.0 | cycles_correction |
-| lock point: retimed edge after the reference, less Φ (VCO periods); settling run, calibration | 2.623, 2.914 | 2.549, 2.919 | 2.705, 2.899 |  |  |
-| placed warm-up: oscillator off the channel at the held tune (ppm) | −3145 | −11540 | −859 | near 0 |  |
+| ten cycles: charge change after the 100 ps step, over Icp × 100 ps | 2.735 | 4.778 | 2.340 | 0.5–2.0 | cycles_correction |
+| lock point: retimed edge after the reference, less Φ (VCO periods); settling run, calibration | 2.622, 2.914 | 2.549, 2.919 | 2.705, 2.899 |  |  |
+| placed warm-up: oscillator off the channel at the held tune (ppm) | −3149 | −11540 | −859 | near 0 |  |
 | Kvco at the tune preset, 25 mV step (MHz/V) | 235.60 | 233.60 | 218.00 | plan 180–250 |  |
 | tune-line capacitance a half, at the preset (pF) | 0.4596 | 0.2933 | 0.4145 |  |  |
-| Icp (µA); DAC step at the trim (fC), from the pump calibration at the lock tune | 350.75; 7.8787 | 344.11; 7.7629 | 345.39; 7.7589 | plan 400; Icp·Tvco/12 |  |
+| Icp (µA); DAC step at the trim (fC), from the pump calibration at the lock tune | 350.78; 7.8778 | 344.11; 7.7629 | 345.39; 7.7589 | plan 400; Icp·Tvco/12 |  |
 | band; trim | 7; 45 | 9; 38 | 6; 45 |  |  |
-| tune: preset, settled, held in the cycles run (V) | 0.5125, 0.5068, 0.5069 | 0.5890, 0.5748, 0.5748 | 0.6520, 0.6053, 0.6036 | 0.30 … vdd − 0.35 |  |
-| DM at lock, vta − vtb (mV) | 3.713 | 8.509 | −1.711 | near 0 at the pump's unity trim |  |
+| tune: preset, settled, held in the cycles run (V) | 0.5125, 0.5067, 0.5068 | 0.5890, 0.5748, 0.5748 | 0.6520, 0.6053, 0.6036 | 0.30 … vdd − 0.35 |  |
+| DM at lock, vta − vtb (mV) | 3.683 | 8.509 | −1.711 | near 0 at the pump's unity trim |  |
 | fdiv after fdiv_raw (VCO periods) | 11.173 | 10.384 | 11.758 |  |  |
-| P's latest move after fdiv_raw (ns) | 0.584 | 0.605 | 0.572 | 0.47–1.54 (divider bench) |  |
-| bench run time (minutes) | 32.5 | 31.4 | 34.5 | a third of 130 |  |
+| P's latest move after fdiv_raw (ns) | 0.583 | 0.605 | 0.572 | 0.47–1.54 (divider bench) |  |
+| bench run time (minutes) | 30.8 | 29.1 | 32.1 | a third of 130 |  |
 
-Runs: `tclsh benches/loop.tcl CORNER` by hand at this revision, the three corners side by side
-(load 4–8 on 8 cores). The settling rows hold at every corner; the correction ratio misses at
-every corner: the ten cycles drift because the placed warm-up's oscillator runs off the channel
-at the held tune and the calibration's lock point, where the reference is placed, sits 0.19–0.37
-VCO periods after the settling run's (signoff/pending, cycles_correction, with its three
-attempts).
+Runs: the loop bench in the clean-clone `.ci/run` of commit 9d2c6e9 (`signoff run
+signoff/bombus_tone.toml`, its three corners side by side with the other benches on 8 cores).
+By hand at this revision (`tclsh benches/loop.tcl CORNER`, three corners side by side) slow and
+fast gave the same figures and tt 4.873 ps, 10.78 %, a ratio of 2.734 and 32.5 minutes. The
+settling rows hold at every corner; the correction ratio misses at every corner: the ten cycles
+drift because the placed warm-up's oscillator runs off the channel at the held tune and the
+calibration's lock point, where the reference is placed, sits 0.19–0.37 VCO periods after the
+settling run's (signoff/pending, cycles_correction, with its three attempts).
 
 ![tuning curves](doc/img/tuning.png) ![lock transient](doc/img/lock.png)
 
@@ -152,11 +154,11 @@ signed off.** Their limits are the specification's, locked in signoff/bombus_ton
 signoff/bombus_tone_pump.limits.toml (equal copies of the specification owner's). Everything not
 met yet stands in signoff/pending with its reason, and `make test` prints that list.
 
-At this revision the clean-clone `.ci/run` of commit d6be4f3 ended SIGNOFF OPEN for both
+At this revision the clean-clone `.ci/run` of commit 9d2c6e9 ended SIGNOFF OPEN for both
 configurations: of the synthesizer's 49 spec items 34 are met and the rest stand in the pending
 list; five of the six planted faults are caught, and the DAC-bit fault stays pending while
-frac_spur fails on the clean design. That run took 6830 s on 8 cores, other runs sharing the
-machine for its first hour.
+frac_spur fails on the clean design. That run took 4796 s on 8 cores with no other runs on the
+machine (own tests 108 s, spec 3716 s, faults 968 s), against the 75 minutes that issue 6 asks.
 
 ## Two commands
 
