@@ -45,11 +45,14 @@ plots: runs
 # every configuration in signoff/ (the limits files are included by them, not run)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: netlist
-	@t0=$$(date +%s); $(TCLSH) tests/run.tcl; st=$$?; \
-	echo "own tests: $$(( $$(date +%s) - t0 )) s"; exit $$st
-	@st=0; for c in $(CONFIGS); do \
+	@st=0; t0=$$(date +%s); \
+	$(TCLSH) tests/run.tcl || st=1; \
+	echo "own tests: $$(( $$(date +%s) - t0 )) s"; \
+	for c in $(CONFIGS); do \
 	  t0=$$(date +%s); signoff run $$c || st=1; \
 	  echo "signoff run $$c: $$(( $$(date +%s) - t0 )) s"; \
 	done; \
 	echo "--- signoff/pending: what is not met or not built yet ---"; \
-	cat signoff/pending; exit $$st
+	cat signoff/pending; \
+	[ $$st -eq 0 ] || echo "make test: FAILED (own tests or a sign-off above)"; \
+	exit $$st

@@ -17,15 +17,24 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 def tuning(table, out):
     d = np.loadtxt(table, comments=("#", "*"))
+    bands = np.unique(d[:, 0]).astype(int)
+    # band in use: the one measured in 25 mV steps
+    used = max(bands, key=lambda b: np.count_nonzero(d[:, 0] == b))
     fig, ax = plt.subplots(figsize=(5.0, 3.4), dpi=100)
-    for band in np.unique(d[:, 0]).astype(int):
+    for band in bands:
         s = d[d[:, 0] == band]
         s = s[np.argsort(s[:, 1])]
-        ax.plot(s[:, 1], s[:, 2], lw=1)
+        if band == used:
+            ax.plot(s[:, 1], s[:, 2], "o", ms=3, color="C3", zorder=3,
+                    label=f"band {band}, 25 mV steps")
+        else:
+            ax.plot(s[:, 1], s[:, 2], ".", ms=4, color="C0")
+    ax.plot([], [], ".", ms=4, color="C0", label="other bands, tune ends")
     ax.axhspan(3.60, 3.78, color="0.9", zorder=0)
     ax.set_xlabel("tune voltage vta = vtb (V)")
     ax.set_ylabel("frequency (GHz)")
-    ax.set_title("vco bench, tt: 16 bands (grey: 3.60-3.78 GHz)", fontsize=9)
+    ax.set_title("vco bench, tt: measured points (grey: 3.60-3.78 GHz)", fontsize=9)
+    ax.legend(fontsize=7, loc="upper right")
     fig.tight_layout()
     fig.savefig(out)
 

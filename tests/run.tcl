@@ -2,6 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+fconfigure stdout -buffering line
 set passed 0
 set failed 0
 proc result {name ok {why ""}} {
@@ -9,6 +10,14 @@ proc result {name ok {why ""}} {
     if {$ok} { incr passed; puts "PASS $name" } else { incr failed; puts "FAIL $name: $why" }
 }
 proc slurp {p} { set f [open $p]; set t [read $f]; close $f; return $t }
+
+# Sub-test output, line by line
+# Each line is shown as it comes; true when the command exits 0.
+proc streamed {args} {
+    set ch [open |[list {*}$args 2>@1] r]
+    while {[gets $ch line] >= 0} { puts "  $line"; flush stdout }
+    return [expr {![catch {close $ch}]}]
+}
 
 # --- port lists from doc/interfaces.md (the Blocks table) ---
 set ports [dict create]
@@ -97,18 +106,14 @@ if {![info exists ::env(PDK_ROOT)]} {
 if {![file exists tests/model_loop.tcl]} {
     result model 0 "tests/model_loop.tcl missing"
 } else {
-    set rc [catch {exec tclsh tests/model_loop.tcl 2>@1} out]
-    puts [join [lrange [split $out \n] end-1 end] \n]
-    result model [expr {$rc == 0}] "the model's own check failed"
+    result model [streamed tclsh tests/model_loop.tcl] "the model's own check failed"
 }
 
 # --- RTL bench ---
 if {![file exists rtl/tb/run.tcl]} {
     result rtl 0 "rtl/tb/run.tcl missing"
 } else {
-    set rc [catch {exec tclsh rtl/tb/run.tcl build/tests/rtl 2>@1} out]
-    puts [join [lrange [split $out \n] end-3 end] \n]
-    result rtl [expr {$rc == 0}] "the RTL bench failed"
+    result rtl [streamed tclsh rtl/tb/run.tcl build/tests/rtl] "the RTL bench failed"
 }
 
 puts "$passed passed, $failed failed"

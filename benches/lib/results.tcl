@@ -45,4 +45,5 @@ foreach log $argv {
         append out "| $rowname | $fig | $value | $limit | $run |\n"
     }
 }
-set f [open $root/doc/results.md w]; puts -nonewline $f $out; close $f
+file mkdir $root/build
+set f [open $root/build/results.md w]; puts -nonewline $f $out; close $f

@@ -28,7 +28,7 @@ once.
 |---|---|
 | `tclsh benches/lib/run_deck.tcl DECK ?CORNER? ?RUNDIR?` | runs one block deck (`benches/blocks/*.sp`) at one corner and prints its `name = value` lines; exit 1 on a simulation error; default folder `build/runs/DECK/CORNER` |
 | `tclsh benches/lib/netlist.tcl SCH OUTDIR` | netlists one xschem leaf as a `.subckt` (`xschem -n -s -q -x`); `make netlist` runs it for every leaf |
-| `tclsh benches/lib/results.tcl LOG...` | writes doc/results.md from the logs of `make` (`build/runs/BENCH-CORNER.out`); the table says it is generated |
+| `tclsh benches/lib/results.tcl LOG...` | writes the results table from the logs of `make` (`build/runs/BENCH-CORNER.out`) into build/results.md, a table that says it is generated; it is not committed, since it holds one `make`'s runs |
 | `tclsh tests/run.tcl` | the own tests, below; ends with `K passed, N failed`, exit 1 when any failed or could not run |
 
 ## Own tests
