@@ -34,7 +34,7 @@ def tuning(table, out):
     ax.set_xlabel("tune voltage vta = vtb (V)")
     ax.set_ylabel("frequency (GHz)")
     ax.set_title("vco bench, tt: measured points (grey: 3.60-3.78 GHz)", fontsize=9)
-    ax.legend(fontsize=7, loc="upper right")
+    ax.legend(fontsize=7, loc="upper center")
     fig.tight_layout()
     fig.savefig(out)
 
