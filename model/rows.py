@@ -4,6 +4,7 @@ import numpy as np
 from scipy import signal
 
 import events
+import loop
 
 
 def arrays(loop, start=0):
@@ -125,16 +126,51 @@ def sequences(p, r, n, kvco):
     return seqs, float(np.mean(t_d)), g, float(np.std(req) / tvco * 12.0)
 
 
+def closed_step(p, n, kvco, icp, cycles, over=16):
+    """The closed loop's step response (H = L/(1 + L)) once a reference cycle, from the step
+    at cycle 0 on: the impulse response from an inverse FFT of H, summed."""
+    fref = p["fref"]
+    # Period four times the span, `over` samples a cycle
+    m = over * int(2 ** np.ceil(np.log2(4 * cycles)))
+    f = np.fft.rfftfreq(m, 1.0 / (over * fref))
+    h = np.ones(len(f), dtype=complex)
+    h[1:] = loop.closed_loop(p, f[1:], n, kvco, icp)
+    # h(k dt) dt, then its running sum by trapezoids
+    g = np.fft.irfft(h, m)
+    s = np.cumsum(g) - 0.5 * g
+    return s[:over * cycles:over]
+
+
+def lock_point(p, r, n, kvco, span=1500):
+    """Offset lock point of the trim through the closed loop, seconds of output time.
+
+    The DAC's mean charge Q(32, trim) moves the lock point by -Q/Icp; the loop follows that
+    move through H, as the jitter row's trim line does. The trim recorded at cycle k set the
+    window of cycle k - 1, so a change between record k and k + 1 starts at k Tref."""
+    icp = p["icp"]
+    u = dac_q(p, np.full(len(r["t"]), 32), r["trim"]) / icp
+    s = closed_step(p, n, kvco, icp, span)
+    # y[n] = u[0] + sum_k<=n du[k] s(n - k), du[k] = u[k+1] - u[k]; s = 1 from span on,
+    # so y[n] = u[n+1] - sum_k du[k] (1 - s(n - k))
+    du = np.diff(u, append=u[-1])
+    return np.r_[u[1:], u[-1]] - np.convolve(du, 1.0 - s)[:len(u)]
+
+
 def lock_time(r, p, n, t_end_avg=2e-6, limit=20e-12, follow_trim=True):
-    """Reset to the last cycle with |phase error| > limit; phase error against the offset
-    lock point of each cycle's trim (or of the last trim), its settled mean (last t_end_avg)
-    removed."""
+    """Reset to the cycle after the last one with |phase error| > limit (inf when the last
+    cycle is one): the phase error against the offset lock point of the trim, its settled mean
+    (the last t_end_avg) removed. follow_trim: True, the trim's lock point through the closed
+    loop; "cycle", each cycle's trim as it comes; False, the last trim."""
     fref = p["fref"]
     x = phase_error(r, n, fref, 0)
-    trim = r["trim"] if follow_trim else np.full(len(x), r["trim"][-1])
-    q32 = dac_q(p, np.full(len(x), 32), trim)
-    e = x + q32 / p["icp"]
     tail = r["t"] >= r["t"][-1] - t_end_avg
+    if follow_trim is True:
+        # The loop's Kvco at the settled tune voltage and band
+        kv = events.Oscillator(p).kvco(float(r["vcm"][tail].mean()), int(r["band"][-1]))
+        e = x + lock_point(p, r, n, kv)
+    else:
+        trim = r["trim"] if follow_trim == "cycle" else np.full(len(x), r["trim"][-1])
+        e = x + dac_q(p, np.full(len(x), 32), trim) / p["icp"]
     e = e - e[tail].mean()
     bad = np.nonzero((np.abs(e) > limit) | (r["force"] > 0))[0]
     if len(bad) == 0:

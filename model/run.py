@@ -21,7 +21,10 @@ M_FFT = 16384              # cycles of output phase for spurs and jitter
 SETTLE_AFTER_CAL = 3e-6    # slow gear running before the record
 T_CAL_MAX = 80e-6          # a run that reaches no calibration by then has failed
 CAL_WINDOW = (50e-6, 60e-6)
-WORKERS = 4                # independent runs side by side
+WORKERS = int(os.environ.get("MODEL_WORKERS", "4"))   # independent runs side by side
+LOCK_TAIL = 300            # loop channels: cycles after SETTLE_AFTER_CAL
+LOCK_PROOF = 3e-6          # a lock time needs this much settled run after it
+LOCK_RUN_MIN = 25e-6       # a loop channel's shortest run
 CAL_CASES = [(1.2, 1), (1.2, -1), (0.8, 1), (0.8, -1)]   # start gain, comparator sign
 
 
@@ -109,29 +112,41 @@ def channel_figures(r):
     return int(a["band"][-1]), float(a["vcm"].mean()), r.loop.outs["icp_o"], r.ne
 
 
+def lock_figures(p, r):
+    """Lock time of a run from reset (the row's reading, and the two readings that follow the
+    trim cycle by cycle or not at all), the run's length, the slow gear's start, the trace."""
+    a = rows.arrays(r.loop)
+    t_lock, e = rows.lock_time(a, p, r.ne)
+    fig = {"t": t_lock, "end": float(a["t"][-1]), "slow": r.t_state.get(cosim.ST_SLOW),
+           "cycle": rows.lock_time(a, p, r.ne, follow_trim="cycle")[0],
+           "last": rows.lock_time(a, p, r.ne, follow_trim=False)[0]}
+    return fig, np.c_[a["t"], e]
+
+
 # Pool runs: plain numbers back
 def jitter_run(p, lib, n):
     """The jitter channel: lock time, jitter, its loop figures."""
     r = calibrated_run(p, lib, n, M_FFT)
-    a = rows.arrays(r.loop)
-    t_lock, e = rows.lock_time(a, p, r.ne)
-    t_lock_raw, _ = rows.lock_time(a, p, r.ne, follow_trim=False)
-    return t_lock, t_lock_raw, np.c_[a["t"], e], jitter_rows(p, r), channel_figures(r)
+    return lock_figures(p, r), jitter_rows(p, r), channel_figures(r)
 
 
 def spur_run(p, lib, n):
-    """A spur channel: largest line, output phase, its loop figures."""
+    """A spur channel: largest line, output phase, lock time, its loop figures."""
     r = calibrated_run(p, lib, n, M_FFT)
     a = rows.arrays(r.loop, r.first)
     x = rows.phase_error2(a, r.ne, p["fref"], r.first)
     db, f = rows.spur(x, 2.0 * p["fref"], r.ne * p["fref"], f_ref=p["fref"])
     t2 = np.repeat(a["t"], 2) + np.tile([0.0, 0.5 / p["fref"]], len(a["t"]))
-    return (db, f, n), np.c_[t2, x], channel_figures(r)
+    return (db, f, n), np.c_[t2, x], lock_figures(p, r), channel_figures(r)
 
 
 def loop_run(p, lib, n):
-    """A loop channel: band, tune voltage and pump code after calibration."""
-    return channel_figures(calibrated_run(p, lib, n, 300))
+    """A loop channel: lock time; band, tune voltage and pump code after calibration."""
+    r = calibrated_run(p, lib, n, LOCK_TAIL)
+    # Past the row's 20 us, so that a channel never settled fails it
+    if r.loop.t < LOCK_RUN_MIN:
+        r.run(LOCK_RUN_MIN)
+    return lock_figures(p, r), channel_figures(r)
 
 
 def cal_run(p, lib, n, start, sign):
@@ -194,6 +209,89 @@ def step_response(p, lib, n, step_s, path):
     return y[sel][-1]
 
 
+def lock_reading(fig):
+    """A run's lock time and its words: the run's length when the error is not within 20 ps
+    over LOCK_PROOF before the run's end (a window shorter than that proves nothing)."""
+    t, end = fig["t"], fig["end"]
+    if np.isfinite(t) and end - t >= LOCK_PROOF:
+        return t, f"within 20 ps from {t * 1e6:.3f} us to the end of its {end * 1e6:.1f} us run"
+    return end, (f"not within 20 ps over the last {LOCK_PROOF * 1e6:.0f} us of its "
+                 f"{end * 1e6:.1f} us run: its run length counts")
+
+
+def lock_rows_print(out, locks):
+    """Each loop channel's lock time in words, its trace to a file, the worst as the row."""
+    worst = (-1.0, None)
+    for n in LOOP_CHANNELS:
+        fig, trace = locks[n]
+        np.savetxt(os.path.join(out, f"lock_{n}.txt"), trace, fmt="%.6e",
+                   header=f"t_s phase_error_s (channel {n} from reset, against the trim's lock "
+                          "point through the closed loop, settled mean removed)")
+        t, words = lock_reading(fig)
+        slow = f"{fig['slow'] * 1e6:.2f} us" if fig["slow"] is not None else "never"
+        print(f"# lock time, channel {n}: {words} (slow gear from {slow}; the trim's lock "
+              f"point cycle by cycle {fig['cycle'] * 1e6:.3f} us, the last trim's "
+              f"{fig['last'] * 1e6:.3f} us)")
+        worst = max(worst, (t, n))
+    print(f"lock_time_us = {worst[0] * 1e6:.3f}")
+    print(f"# worst lock time: channel {worst[1]}")
+
+
+def lock_record(p, path):
+    """Lock time of a synthetic record (the model's own check): a loop settled at the lock point
+    of its trim's mean, its trim from a first-order delta-sigma, its own error by segments."""
+    spec = {"error": [], "wander": []}
+    with open(path) as fh:
+        for line in fh:
+            line = line.split("#", 1)[0].strip()
+            if not line:
+                continue
+            try:
+                name, value = (w.strip() for w in line.split("=", 1))
+                vals = [float(v) for v in value.split()]
+            except ValueError:
+                raise RuntimeError(f"{path}: cannot read '{line}'")
+            if name in spec:
+                spec[name].append(vals)
+            else:
+                spec[name] = vals
+    missing = [k for k in ("channel", "cycles", "trim", "vt", "band") if k not in spec]
+    if missing:
+        raise RuntimeError(f"{path}: missing {' '.join(missing)}")
+    n, cycles = spec["channel"][0], int(spec["cycles"][0])
+    fref = p["fref"]
+    k = np.arange(cycles)
+    t = k / fref
+    # Trim: code + the delta-sigma bit of its fraction
+    code, frac = spec["trim"]
+    acc, bit = 0.0, np.zeros(cycles)
+    for i in k:
+        acc += frac
+        bit[i] = acc >= 1.0
+        acc -= bit[i]
+    trim = code + bit
+    # The loop's own error: steps, then wanders
+    err = np.zeros(cycles)
+    for t0, v in spec["error"]:
+        err[t >= t0] = v
+    for amp, f, t0 in spec["wander"]:
+        err += np.where(t >= t0, amp * np.sin(2.0 * np.pi * f * (t - t0)), 0.0)
+    # Settled at the lock point of the trim's mean
+    u = rows.dac_q(p, np.full(cycles, 32), trim) / p["icp"]
+    x = err - u.mean()
+    rec = {"t": t, "theta": (k + x * fref) * n, "trim": trim, "force": np.zeros(cycles),
+           "vcm": np.full(cycles, spec["vt"][0]), "band": np.full(cycles, spec["band"][0])}
+    t_lock, e = rows.lock_time(rec, p, n)
+    fig = {"t": t_lock, "end": float(t[-1])}
+    t_row, words = lock_reading(fig)
+    print(f"# lock record {os.path.basename(path)}: {words}")
+    print(f"lock_record_us = {t_row * 1e6:.3f}")
+    print(f"lock_record_settled = {int(t_row == t_lock)}")
+    print(f"lock_record_cycle_us = {rows.lock_time(rec, p, n, follow_trim='cycle')[0] * 1e6:.3f}")
+    print(f"lock_record_step_ps = {(u.max() - u.min()) * 1e12:.3f}")
+    return 0
+
+
 def self_check(p):
     """The modal step against the matrix exponential; a -50 dBc line read back."""
     from scipy import linalg
@@ -254,6 +352,8 @@ def main():
                     help="bandwidth and phase margin at vmid of band f_vt_band, no logic")
     ap.add_argument("--sample", action="store_true",
                     help="jitter and frac_spur alone: the rows that a mismatch sample judges")
+    ap.add_argument("--lock-record", metavar="CASE",
+                    help="lock time of the synthetic record that CASE describes")
     ap.add_argument("--self-check", action="store_true",
                     help="filter step against scipy's expm, spur reading of a known line")
     args = ap.parse_args()
@@ -270,6 +370,8 @@ def main():
         print(f"check_filter_step_rel_err = {err:.3e}")
         print(f"check_spur_read_db = {db:.3f}")
         return 0
+    if args.lock_record:
+        return lock_record(p, args.lock_record)
     if args.loop_only:
         n = args.channel or n_jit
         osc = events.Oscillator(p)
@@ -298,9 +400,8 @@ def main():
             loop_runs = {n: pool.submit(loop_run, p, lib, n) for n in LOOP_CHANNELS
                          if n != n_jit and n not in SPUR_CHANNELS}
         # Jitter channel: lock time, loop, jitter
-        t_lock, t_lock_raw, lock_trace, jitter, lock_fig = jit.result()
-        np.savetxt(os.path.join(args.out, "lock_jitter_channel.txt"), lock_trace, fmt="%.6e",
-                   header="t_s phase_error_s (reset, band search, lock, calibration)")
+        locks = {}
+        locks[n_jit], jitter, lock_fig = jit.result()
         total, parts, event, g, req_codes, phase = jitter
         np.savetxt(os.path.join(args.out, "phase_jitter_channel.txt"), phase,
                    header="t_s output_phase_s (jitter channel, calibrated)")
@@ -314,7 +415,7 @@ def main():
         # Spur channels, calibrated, LSB dither on
         spurs = []
         for n, job in zip(SPUR_CHANNELS, spur_runs):
-            (db, f, _), phase, lock_rows[n] = job.result()
+            (db, f, _), phase, locks[n], lock_rows[n] = job.result()
             spurs.append((db, f, n))
             print(f"# spur channel {n}: largest line {db:.1f} dBc at {f / 1e6:.3f} MHz")
             np.savetxt(os.path.join(args.out, f"phase_{n}.txt"), phase, fmt="%.6e",
@@ -329,7 +430,7 @@ def main():
         # Loop channels at the band and tune voltage the search leaves, reset pump code
         for n in LOOP_CHANNELS:
             if n not in lock_rows:
-                lock_rows[n] = loop_runs[n].result()
+                locks[n], lock_rows[n] = loop_runs[n].result()
             band, vt, icp_code, ne = lock_rows[n]
             fig, kv = loop_row(p, osc, band, vt, ne)
             print(f"bw_mhz = {fig['bw'] / 1e6:.4f}")
@@ -351,9 +452,7 @@ def main():
     print(f"cal_residual_pct = {cal:.3f}")
     for line in lines:
         print(line)
-    print(f"lock_time_us = {t_lock * 1e6:.3f}")
-    print(f"# lock time without following the trim's move of the lock point: "
-          f"{t_lock_raw * 1e6:.3f} us")
+    lock_rows_print(args.out, locks)
     print(f"# model wall time {time.time() - t_start:.1f} s")
     return 0
 

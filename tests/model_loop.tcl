@@ -64,5 +64,14 @@ if {[dict exists $fig check_filter_step_rel_err]} {
 } else { result "filter step against expm" 0 "not printed" }
 near $fig check_spur_read_db -50.0 0.1
 
+# Lock time: a settled record whose trim toggles (3.000 us; the toggle added cycle by cycle
+# reads 6.000 us), and one that wanders past 20 ps to its end (its length, 11.993 us)
+set fig [figures $case --lock-record tests/cases/model_lock_record.txt]
+near $fig lock_record_us 3.000 0.004
+near $fig lock_record_settled 1 0
+set fig [figures $case --lock-record tests/cases/model_lock_wander.txt]
+near $fig lock_record_us 11.993 0.004
+near $fig lock_record_settled 0 0
+
 puts "failures = $failed"
 exit [expr {$failed > 0}]

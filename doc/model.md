@@ -18,11 +18,14 @@ Then give it a parameter file:
 
 It prints `name = number` lines (see "Rows" below) and writes into DIR (default:
 build/runs/model) the Verilated logic and its run files: the output phase of each calibrated channel
-(`phase_N.txt`), the lock trace of the jitter channel, the trims of the calibration runs.
+(`phase_N.txt`), the lock trace of each loop channel (`lock_N.txt`), the trims of the
+calibration runs.
 The independent runs (the jitter channel, the six spur channels, the two other loop channels
 and the four calibration cases) go side by side in four worker processes, each with its own
 instance of the Verilated logic; the printed figures and files are the same as one after
-another. One run takes about 50 s on four cores with the plan's figures.
+another. One run takes about 50 s on four cores with the plan's figures. `MODEL_WORKERS=2`
+in the environment runs two workers instead of four (the figures stay the same) when you have
+fewer cores.
 `model/params_plan.txt` holds the plan's figures (architecture, sections 3 and 6, and the figures
 measured so far); use it while you design and in the model's own test.
 
@@ -41,7 +44,8 @@ ref rising and falling), 0.1 µs before the step to 3 µs after it.
 Two short modes serve the model's own check (`tclsh tests/model_loop.tcl`):
 `--loop-only` prints crossover, −3 dB, phase margin and peaking at vmid of band f_vt_band
 with no logic; `--self-check` compares the filter's exact step against SciPy's matrix
-exponential and reads back a −50 dBc line through the spur estimator.
+exponential and reads back a −50 dBc line through the spur estimator; `--lock-record CASE`
+reads the lock time of a synthetic record (see "Lock time" below).
 
 ## Parameters
 
@@ -220,10 +224,66 @@ Every row is a model estimate, and the model says so in its first line.
 | frac_spur_dbc | each spur channel (24.02, 24.25, 24.5, 24.98, 25.02, 25.18), dither on, the same run: x at ref rising and falling detrended, Blackman–Harris window, a line's power summed over ±4 bins; the largest from 2.9 MHz up over all channels (second review, case 4), the reference's own line at fref (the pump bench's row) left out; a line of phase amplitude φ is (φ/2)² |
 | bw_mhz, pm_deg | printed once for each loop channel (24.0, 24.6173, 25.2 and the spur channels), at the band and mean tune voltage that the band search and lock leave on that channel, the reset pump-current code (second review, case 5) |
 | cal_residual_pct | jitter channel, DAC gain at the reset trim 1.2× and 0.8× the right one (Icp·Tvco/12 a code), comparator offset 3·cmp_sigma for its trim and ±cmp_resid_3sigma after it: the largest gain error from 50 to 60 µs, read both after the LMS starts and after reset, over the four runs. The gain is the DAC's least-squares slope through code 32 over the codes the run used (each as often as it came), times the trim's gain and the pump node's factor, over Icp·Tvco/12: with mismatched bits and the bow there is no single gain, and this one leaves the least uncancelled charge |
-| lock_time_us | jitter channel from reset: the first cycle after which the output phase error stays within 20 ps, against the offset lock point of each cycle's trim, its mean over the last 2 µs removed (the run goes on 3 µs past calibration and 109 µs more) |
+| lock_time_us | the worst over the nine loop channels, each from reset: the first cycle after which the output phase error stays within 20 ps to the run's end, against the trim's offset lock point passed through the closed loop, its mean over the last 2 µs removed (see "Lock time" below) |
 
 Lines that begin with `#` say where each figure came from (band, tune voltage, Kvco, trims,
 the calibration runs, the worst spur's channel and offset).
+
+## Lock time
+
+The specification's row: from reset, through band search, to a phase error within 20 ps takes
+at most 20 µs. The model prints it as `lock_time_us`, the worst of the nine loop channels
+(24.0, 24.6173, 25.2 and the six spur channels) at the corner of its parameter file.
+
+**Where the records come from.** Every loop channel already runs from reset for its other rows:
+the jitter channel and the spur channels go on 3 µs past the slow gear's start and 16384
+cycles more, 24.0 and 25.2 3 µs past it and 300 cycles more (and to 25 µs at least). The lock
+time reads those records from reset on, so the nine channels cost no run of their own.
+
+**What you read as the phase error.** For each reference cycle n the model takes the output
+phase error x[n] (see "Output phase" above) and adds the lock point that the trim sets:
+
+    e[n] = x[n] + y[n],   y = Q(32, trim)/Icp passed through H = L/(1 + L)
+
+A DAC gain g moves the offset lock point by −Q(32, trim)/Icp; one trim step moves it about
+8.5 ps (248 fC × 1.18 % / 344 µA at slow). The loop follows that move only through its closed
+loop, as the jitter row's `trim` line has it: in the slow gear, trim[0] comes from a
+first-order ΔΣ and toggles from cycle to cycle, and the loop passes the toggle's mean, not the
+toggle. So the model filters the move with the step response of H once a reference cycle
+(an inverse FFT of H at the channel's Kvco, taken at the band and mean tune voltage of the run's
+last 2 µs, with the reset Icp), each trim change starting on the reference cycle whose DAC
+window it set. Adding the trim cycle by cycle instead reads ±4 ps of toggle that the loop
+never has; at slow that pushed the row from 12.4 µs to 39.2 µs (design review, DR31).
+
+**How the time is read.** The mean of e over the run's last 2 µs is taken off (the settled
+lock point). The lock time is the reference cycle after the last one where |e| > 20 ps or the
+tune is forced (band search), so a channel whose error wanders past 20 ps late in its run has
+not locked until after the wander. The settled window must then last at least 3 µs to the
+run's end; when it does not, or the run's last cycle is itself outside 20 ps, the channel has
+not settled in its run and its run length counts as its lock time. That length is over 20 µs
+(every run goes 3 µs past the slow gear, and 24.0 and 25.2 on to 25 µs at least), so the row
+fails: it never reads zero and never skips the channel.
+
+**What it prints.** One line a channel, then the row and its channel:
+
+    # lock time, channel 24.0: within 20 ps from T us to the end of its L us run (slow gear
+      from S us; the trim's lock point cycle by cycle Tc us, the last trim's Tl us)
+    lock_time_us = T_WORST
+    # worst lock time: channel N
+
+The two readings in brackets are for comparison only: the trim's lock point added cycle by
+cycle (the row before DR31) and the last trim held over the whole run. Each channel's e[n]
+goes to `lock_N.txt` in the run folder (`t_s phase_error_s`), for a plot of the settling.
+
+**The own check.** `python3 model/run.py tests/cases/model_closed_form.txt --lock-record CASE`
+builds a record from the case file (channel, cycles, band and tune voltage, the trim as a code
+and the ΔΣ fraction of the next code, the loop's own error as steps and wanders) with the loop
+settled at the lock point of the trim's mean, and prints `lock_record_us` and
+`lock_record_settled`. `tclsh tests/model_loop.tcl` runs two cases:
+tests/cases/model_lock_record.txt, whose trim toggles 42/43 every cycle over an error of 40 ps
+to 3 µs and 17 ps to 6 µs, must read 3.000 µs (the toggle added cycle by cycle reads 6.000 µs,
+and the check then fails); tests/cases/model_lock_wander.txt wanders by 25 ps at 1 MHz to its
+end and must read its length, 11.993 µs, not settled.
 
 ## The logic bench
 
@@ -265,6 +325,9 @@ exits 1 when a part could not run.
   steered-pulse loss, is carried).
 - Comparator kickback and the reference spur (the pump bench's row).
 - Device noise in the event-driven run: it goes through the linear part only.
+- The lock time's trim lock point goes through the linear closed loop at one Kvco (the band and
+  tune voltage of the run's last 2 µs) and the reset Icp; before the band search ends the
+  cycles count as out of lock anyway, and the trim does not move there.
 
 ## Notes from the model's sources
 
@@ -332,6 +395,7 @@ from the records that events.Loop keeps a reference cycle.
   python3 model/run.py PARAMS_FILE --step FILE [--step-ps 100] [--channel N] [--out DIR]
   python3 model/run.py PARAMS_FILE --loop-only [--channel N]
   python3 model/run.py PARAMS_FILE --step-linear FILE --vt V [--channel N]
+  python3 model/run.py PARAMS_FILE --lock-record CASE
 
 Reads the block figures, co-simulates the logic (rtl/pll_logic.sv through Verilator) in the
 event-driven loop, and prints the rows as "name = number" lines, each a model estimate.
