@@ -60,46 +60,89 @@ def case_lock(p, lib, n):
     return r
 
 
-def case_channel_change(p, lib, n0, n1):
-    r = run.Run(p, lib, n0)
+def gain_error(p, a, k, n, t_lms):
+    """DAC gain error of each record against the gain that cancels on channel n, over the
+    codes the run used from t_lms on (the calibration row's reading)."""
+    tvco = 1.0 / (rows.n_eff(*cosim.channel_words(n)) * p["fref"])
+    ideal = p["icp"] * tvco / 12.0
+    used = a["code"][a["t"] >= t_lms].astype(int)
+    slope_w = rows.lsb_fit(p, used)[0]
+    vfac = 1.0 + p["dac_q_vt_slope"] * (a["vpump"] - p["vmid"])
+    return k * slope_w * rows.dac_gain(p, a["trim"]) * vfac / ideal - 1.0
+
+
+def case_channel_changes(p, lib, chans):
+    """Calibrated on chans[0], then a commit of each next channel: the search runs again, the
+    LMS re-enters its fast gear with its accumulator kept (design review, DR29), and the gain
+    error is within 3 % 50-60 us after each commit."""
+    r = run.Run(p, lib, chans[0])
     if r.run_until(cosim.ST_SLOW, run.T_CAL_MAX) is None:
-        check("channel_change_first_lock", False, f"{n0} never calibrated")
+        check("channel_change_first_lock", False, f"{chans[0]} never calibrated")
         return
     r.run(r.loop.t + 2e-6)
-    band0 = r.loop.outs["band_o"]
     lock0 = r.loop.outs["lock_o"]
-    check("channel_change_locked_before", lock0 == 1, f"lock_o {lock0} on {n0}")
-    # Commit the new channel
-    k0 = len(r.state)
-    t0 = r.loop.t
-    r.n = n1
-    r.nint, r.frac = cosim.channel_words(n1)
-    r.ne = rows.n_eff(r.nint, r.frac)
-    r.loop.writes += cosim.channel_writes(n1)
-    r.t_state = {}
-    t_band = r.run_until(cosim.ST_BAND, t0 + 2e-6, chunk=0.1e-6)
-    st = r.state[k0:]
-    check("channel_change_search_restarts", t_band is not None and r.loop.outs["force_o"] == 1,
-          f"states after the commit: {sorted(set(st))}, force {r.loop.outs['force_o']}")
-    r.t_state = {}
-    t_slow = r.run_until(cosim.ST_SLOW, t0 + run.T_CAL_MAX)
-    r.run(r.loop.t + 3e-6)
-    band1 = r.loop.outs["band_o"]
-    check("channel_change_relocks", t_slow is not None and r.loop.outs["lock_o"] == 1
-          and not r.failed(), f"slow gear {t_slow}, lock_o {r.loop.outs['lock_o']}")
-    check("channel_change_new_band", band1 != band0, f"band {band0} -> {band1}")
-    # Phase of the new channel: count from the last commit on
-    a = rows.arrays(r.loop)
-    k = np.arange(len(a["t"]))
-    sel = k >= k0 + int(3e-6 * p["fref"])
-    err = settled_error_from(p, a, r.ne, k[sel][-1] - int(1e-6 * p["fref"]))
-    check("channel_change_phase_error", err <= PHASE_LIMIT,
-          f"{err * 1e12:.2f} ps over the last 1 us")
-    vt = float(np.mean(a["vcm"][-150:]))
-    check("channel_change_tune_window", 0.30 <= vt <= p["vdd"] - 0.35, f"vt {vt:.3f} V")
-    print(f"# channel change {n0} -> {n1}: band {band0} -> {band1}, calibrated again "
-          f"{(t_slow - t0) * 1e6 if t_slow else float('nan'):.2f} us after the commit, "
-          f"vt {vt:.3f} V, phase error {err * 1e12:.2f} ps")
+    check("channel_change_locked_before", lock0 == 1, f"lock_o {lock0} on {chans[0]}")
+    for n1 in chans[1:]:
+        n0 = r.n
+        tag = f"{n0}_{n1}"
+        band0 = r.loop.outs["band_o"]
+        trim0 = r.loop.outs["trim_o"]
+        # Commit the new channel
+        k0 = len(r.state)
+        t0 = r.loop.t
+        r.n = n1
+        r.nint, r.frac = cosim.channel_words(n1)
+        r.ne = rows.n_eff(r.nint, r.frac)
+        r.loop.writes += cosim.channel_writes(n1)
+        r.t_state = {}
+        t_band = r.run_until(cosim.ST_BAND, t0 + 2e-6, chunk=0.1e-6)
+        t_taken = r.t_state.get(cosim.ST_BAND, np.inf)   # the commit taken (writes one a cycle)
+        st = r.state[k0:]
+        check(f"channel_change_search_restarts_{tag}",
+              t_band is not None and r.loop.outs["force_o"] == 1,
+              f"states after the commit: {sorted(set(st))}, force {r.loop.outs['force_o']}")
+        r.t_state = {}
+        r.run(t0 + run.CAL_WINDOW[1] + 1e-7)
+        t_fast = r.t_state.get(cosim.ST_FAST)
+        t_slow = r.t_state.get(cosim.ST_SLOW)
+        t_all = np.asarray(rows.arrays(r.loop)["t"])
+        m = min(len(t_all), len(r.status))
+        status = np.array(r.status[k0:m])
+        times = t_all[k0:m]
+        cal_early = int(np.sum((status >> 3) & 1 & (times >= t_taken)
+                               & (times < (t_slow if t_slow else np.inf))))
+        fast_us = (t_slow - t_fast) * 1e6 if t_fast and t_slow else float("nan")
+        check(f"channel_change_fast_gear_{tag}",
+              t_fast is not None and t_slow is not None and t_slow - t_fast >= 1e-6
+              and cal_early == 0,
+              f"fast gear from {t_fast} to {t_slow}, calibrated on {cal_early} cycles from "
+              f"the commit to the slow gear")
+        # Gain error 50-60 us after the commit
+        a = rows.arrays(r.loop)
+        g = gain_error(p, a, r.loop.dac_error, n1, t_fast if t_fast else t0)
+        sel = (a["t"] >= t0 + run.CAL_WINDOW[0]) & (a["t"] <= t0 + run.CAL_WINDOW[1])
+        res = 100.0 * float(np.max(np.abs(g[sel]))) if sel.any() else float("inf")
+        check(f"channel_change_gain_{tag}", res <= 3.0,
+              f"gain error {res:.2f} % 50-60 us after the commit")
+        band1 = r.loop.outs["band_o"]
+        check(f"channel_change_relocks_{tag}", t_slow is not None and r.loop.outs["lock_o"] == 1
+              and not any(s & 4 for s in r.status[k0:]),
+              f"slow gear {t_slow}, lock_o {r.loop.outs['lock_o']}")
+        check(f"channel_change_new_band_{tag}", band1 != band0, f"band {band0} -> {band1}")
+        # Phase of the new channel over its last 1 us
+        k = np.arange(len(a["t"]))
+        sel = k >= k0 + int(3e-6 * p["fref"])
+        err = settled_error_from(p, a, r.ne, k[sel][-1] - int(1e-6 * p["fref"]))
+        check(f"channel_change_phase_error_{tag}", err <= PHASE_LIMIT,
+              f"{err * 1e12:.2f} ps over the last 1 us")
+        vt = float(np.mean(a["vcm"][-150:]))
+        check(f"channel_change_tune_window_{tag}", 0.30 <= vt <= p["vdd"] - 0.35,
+              f"vt {vt:.3f} V")
+        print(f"# channel change {n0} -> {n1}: band {band0} -> {band1}, trim {trim0} -> "
+              f"{r.loop.outs['trim_o']}, fast gear {fast_us:.2f} us, calibrated again "
+              f"{(t_slow - t0) * 1e6 if t_slow else float('nan'):.2f} us after the commit, "
+              f"gain error {res:.2f} % 50-60 us after it, vt {vt:.3f} V, phase error "
+              f"{err * 1e12:.2f} ps")
 
 
 def settled_error_from(p, a, ne, k_from):
@@ -156,10 +199,13 @@ def main():
     args = ap.parse_args()
     t0 = time.time()
     p = params.read(args.params)
+    print(f"# parameters: {os.path.relpath(os.path.abspath(args.params), cosim.ROOT)}"
+          + (" (the plan's block figures, not a corner's measured ones)"
+             if os.path.basename(args.params) == "params_plan.txt" else ""))
     os.makedirs(args.out, exist_ok=True)
     lib = cosim.build_pll_logic(args.out)
     case_lock(p, lib, p["n_jitter"])
-    case_channel_change(p, lib, 24.0, 25.2)
+    case_channel_changes(p, lib, [24.0, 25.2, 24.0])
     case_gain(p, lib, p["n_jitter"], 1.2, "gain_start_plus20")
     case_gain(p, lib, p["n_jitter"], 0.8, "gain_start_minus20")
     # Beyond the trim: 0.4 of the right gain needs 2.5x, the trim reaches 2.0x

@@ -2,6 +2,7 @@
 module band_search #(
   parameter int WINDOW = 256,       // reference cycles a window (the comparison assumes 256)
   parameter int SETTLE = 16,        // reference cycles after a band switch
+  parameter int STOP_MAX = 32,      // the counter's echo falls 4-6 cycles after the window
   parameter int CW     = 10         // count width
 ) (
   input  logic          clk_i,       // reference
@@ -15,7 +16,7 @@ module band_search #(
   output logic [3:0]    band_o,      // band under test, then the answer
   output logic          busy_o,
   output logic          done_o,      // answer valid (until the next start)
-  output logic          error_o      // a window saw no fdiv clock
+  output logic          error_o      // a window saw no fdiv clock: the search gave up
 );
   typedef enum logic [2:0] {Idle, Settle, Count, Stop, Decide, Done} bs_state_e;
 
@@ -82,13 +83,19 @@ module band_search #(
           end
         end
         // Synchronised stop: the count is still once the echo has fallen
+        // no echo, or one that never falls (the fdiv clock died in the window), within
+        // STOP_MAX cycles: the search gives up at once with error_o
         Stop: begin
           if (echo_i) echo_seen_q <= 1'b1;
-          if (!echo_i && (echo_seen_q || timer_q == 9'd31)) begin
+          if (!echo_i && echo_seen_q) begin
             timer_q <= '0;
-            if (!echo_seen_q) error_q <= 1'b1;
             state_q <= Decide;
-          end else if (!echo_i) begin
+          end else if (timer_q == 9'(STOP_MAX - 1)) begin
+            timer_q <= '0;
+            error_q <= 1'b1;
+            done_q  <= 1'b1;
+            state_q <= Done;
+          end else begin
             timer_q <= timer_q + 9'd1;
           end
         end

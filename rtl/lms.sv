@@ -8,6 +8,7 @@ module lms #(
   input  logic       rst_ni,
   input  logic       q_i,           // comparator decision, synchronised
   input  logic       load_i,        // acc = start_i 2^10 (preset, or before the fast gear)
+  input  logic       restart_i,     // a commit, or the fast gear's start: acc kept, the rest cleared
   input  logic [6:0] start_i,
   input  logic       run_i,         // 0: frozen
   input  logic       slow_i,        // 1: slow gear
@@ -34,8 +35,8 @@ module lms #(
   // Cov(s, Phi) > 0: positive when the DAC gain g < 1. q = 1 (vta > vtb) means the DAC is
   // too weak, and the trim goes up (Iu = 12.5 µA (0.5 + 1.5 t / 127) rises with t).
   // acc = trim 2^10 + fraction: fast gear +-16 a cycle (a 13-bit acc >> 6), slow gear +-1
-  // every 2^SLOW_SHIFT cycles; it stops at both ends, where fail_o rises (sticky until the
-  // next load).
+  // every 2^SLOW_SHIFT cycles; it stops at both ends, where fail_o rises when a step runs
+  // into an end (sticky until the next load or restart; a step away from an end is no fail).
   logic [AW-1:0] step;
   logic [AW:0]   sum_up;
   logic [AW-1:0] acc_next;
@@ -46,7 +47,7 @@ module lms #(
     if (q_i) acc_next = sum_up[AW] ? AccMax : sum_up[AW-1:0];
     else     acc_next = (acc_q < step) ? '0 : acc_q - step;
   end
-  assign at_end = (acc_next[AW-1:10] == 7'd0) || (acc_next[AW-1:10] == 7'h7f);
+  assign at_end = q_i ? (acc_next[AW-1:10] == 7'h7f) : (acc_next[AW-1:10] == 7'd0);
   logic step_now;
   assign step_now = !slow_i || slow_div_q == '0;
 
@@ -61,8 +62,12 @@ module lms #(
       moved_q     <= 1'b0;
       peak_q      <= '0;
       reversals_q <= '0;
-    end else if (load_i) begin
-      acc_q       <= {start_i, 10'd0};
+    end else if (load_i || restart_i) begin
+      // A load puts acc at the start trim; a restart keeps it (design review, DR29)
+      // the DAC gain that cancels moves 4.8 % from N = 24.0 to 25.2: each commit, and the
+      // fast gear's start, clear the turns, the DeltaSigma and the fail
+      if (load_i) acc_q <= {start_i, 10'd0};
+      slow_div_q  <= '0;
       dsm_q       <= '0;
       carry_q     <= 1'b0;
       fail_q      <= 1'b0;

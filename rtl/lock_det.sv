@@ -1,8 +1,8 @@
 // Lock detector
 module lock_det #(
-  parameter int CYCLES = 256
+  parameter int CYCLES = 1536
 ) (
-  input  logic clk_i,        // reference; samples on its falling edge
+  input  logic clk_i,        // reference: DN sampled on its rising edge, UP on its falling edge
   input  logic rst_ni,
   input  logic up_i,
   input  logic dn_i,
@@ -10,23 +10,47 @@ module lock_det #(
 );
   localparam int CW = $clog2(CYCLES + 1);
 
-  logic          up_meta_q, dn_meta_q, busy_q;
-  logic [CW-1:0] clean_q;
+  // Where each output is sampled
+  // In offset lock every pulse is UP first: ref rises, the retimed divider edge follows
+  // 0.04-1.45 ns later, and both end one PFD reset (0.47 ns tt, 0.64 ns slow) after it, by
+  // 2.11 ns at the latest. So DN high just before ref rising means a divider edge came
+  // before the reference: the loop leads. UP high at ref falling (3.33 ns) means a pulse
+  // wider than any in lock: the loop lags. Both are blind only while the divider edge sits
+  // from ref rising to 3.33 ns less the reset (2.7-2.9 ns). A slip of s a cycle crosses
+  // that zone in 2.9 ns / s cycles, so 1536 clean cycles in a row keep any slip of 1.9 ps a
+  // cycle or more from reading as locked (design review, DR30 and DR37).
+  logic dn_meta_q, dn_sync_q;   // ref rising
+  logic up_meta_q, up_sync_q;   // ref falling
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      dn_meta_q <= 1'b1;
+      dn_sync_q <= 1'b1;
+    end else begin
+      dn_meta_q <= dn_i;
+      dn_sync_q <= dn_meta_q;
+    end
+  end
 
   always_ff @(negedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       up_meta_q <= 1'b1;
-      dn_meta_q <= 1'b1;
-      busy_q    <= 1'b1;
-      clean_q   <= '0;
+      up_sync_q <= 1'b1;
     end else begin
       up_meta_q <= up_i;
-      dn_meta_q <= dn_i;
-      busy_q    <= up_meta_q | dn_meta_q;
-      // Clean cycles in a row, one miss clears
-      if (busy_q)                     clean_q <= '0;
-      else if (clean_q != CW'(CYCLES)) clean_q <= clean_q + CW'(1);
+      up_sync_q <= up_meta_q;
     end
+  end
+
+  // Clean cycles in a row, one miss clears
+  logic          miss;
+  logic [CW-1:0] clean_q;
+  assign miss = dn_sync_q | up_sync_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni)                     clean_q <= '0;
+    else if (miss)                   clean_q <= '0;
+    else if (clean_q != CW'(CYCLES)) clean_q <= clean_q + CW'(1);
   end
 
   assign lock_o = (clean_q == CW'(CYCLES));

@@ -43,12 +43,13 @@ module pll_logic #(
   logic [6:0]  trim_start;
   logic [4:0]  cmp_preset;
   logic        band_done, fail, calibrated;
-  logic [3:0]  state;
+  logic [3:0]  state, fault;
 
   regs #(.ICP_RESET(ICP_RESET)) u_regs (
     .clk_i(clk_ref_i), .rst_ni(rst_ref_n),
     .we_i(reg_we_i), .addr_i(reg_addr_i), .wdata_i(reg_wdata_i), .rdata_o(reg_rdata_o),
     .lock_i(lock_o), .band_done_i(band_done), .fail_i(fail), .calibrated_i(calibrated),
+    .fault_i(fault),
     .state_i(state), .band_i(band_o), .trim_i(trim_o), .cmp_trim_i(cmp_trim_o),
     .preset_o(preset), .lms_run_o(lms_run_preset), .dither_o(dither), .pnc_off_o(pnc_off),
     .lms_freeze_o(lms_freeze), .nint_o(nint), .frac_o(frac), .commit_o(commit),
@@ -57,19 +58,23 @@ module pll_logic #(
   // Sequencer
   logic chan_busy, cmp_done, cmp_fail, lms_converged, lms_fail, band_error;
   logic int_mode, pnc_on, loop_closed, band_start, cmp_start;
-  logic lms_load, lms_run, lms_slow;
+  logic lms_load, lms_restart, lms_run, lms_slow;
+  logic [2:0] seq_fault;   // {fast gear time-out, comparator at an end, no fdiv clock}
 
-  assign fail = lms_fail | cmp_fail | band_error;
+  // Faults: each one clears on a commit (design review, DR29)
+  assign fault = {seq_fault[2], lms_fail, seq_fault[1:0]};
+  assign fail  = |fault;
 
   seq u_seq (
     .clk_i(clk_ref_i), .rst_ni(rst_ref_n),
     .preset_i(preset), .lms_run_i(lms_run_preset), .lms_freeze_i(lms_freeze),
     .pnc_off_i(pnc_off), .commit_i(commit), .chan_busy_i(chan_busy),
-    .band_done_i(band_done), .cmp_done_i(cmp_done), .lms_converged_i(lms_converged),
-    .fail_i(fail), .state_o(state), .pd_o, .force_o, .short_o, .int_mode_o(int_mode),
+    .band_done_i(band_done), .band_error_i(band_error), .cmp_done_i(cmp_done),
+    .cmp_fail_i(cmp_fail), .lms_converged_i(lms_converged), .fail_i(fail), .state_o(state),
+    .fault_o(seq_fault), .pd_o, .force_o, .short_o, .int_mode_o(int_mode),
     .pnc_on_o(pnc_on), .loop_closed_o(loop_closed), .band_start_o(band_start),
-    .cmp_start_o(cmp_start), .lms_load_o(lms_load), .lms_run_o(lms_run),
-    .lms_slow_o(lms_slow), .calibrated_o(calibrated));
+    .cmp_start_o(cmp_start), .lms_load_o(lms_load), .lms_restart_o(lms_restart),
+    .lms_run_o(lms_run), .lms_slow_o(lms_slow), .calibrated_o(calibrated));
 
   // Channel word into the fdiv domain
   logic [WW-1:0] word_ref, word_fdiv;
@@ -127,7 +132,7 @@ module pll_logic #(
   // DAC gain trim
   lms u_lms (
     .clk_i(clk_ref_i), .rst_ni(rst_ref_n), .q_i(cmp_q_sync), .load_i(lms_load),
-    .start_i(trim_start), .run_i(lms_run), .slow_i(lms_slow), .trim_o,
+    .restart_i(lms_restart), .start_i(trim_start), .run_i(lms_run), .slow_i(lms_slow), .trim_o,
     .converged_o(lms_converged), .fail_o(lms_fail));
 
   // Lock detector

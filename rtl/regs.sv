@@ -14,6 +14,7 @@ module regs #(
   input  logic        band_done_i,
   input  logic        fail_i,
   input  logic        calibrated_i,
+  input  logic [3:0]  fault_i,        // {fast gear time-out, LMS at an end, comparator at an end, no fdiv clock}
   input  logic [3:0]  state_i,
   input  logic [3:0]  band_i,
   input  logic [6:0]  trim_i,
@@ -43,6 +44,7 @@ module regs #(
   localparam logic [3:0] AddrTrim   = 4'h8;
   localparam logic [3:0] AddrIcp    = 4'h9;
   localparam logic [3:0] AddrCmp    = 4'ha;
+  localparam logic [3:0] AddrFault  = 4'hb;
 
   logic [4:0]  ctrl_q;
   logic [4:0]  nint_shadow_q, nint_q;
@@ -103,6 +105,7 @@ module regs #(
       AddrTrim:   rdata_o = {1'b0, trim_i};
       AddrIcp:    rdata_o = {5'b00000, icp_q};
       AddrCmp:    rdata_o = {3'b000, cmp_trim_i};
+      AddrFault:  rdata_o = {4'b0000, fault_i};
       default:    rdata_o = 8'h00;
     endcase
   end

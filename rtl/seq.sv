@@ -1,6 +1,7 @@
 // Start-up sequencer
 module seq #(
   parameter int BIAS_CYCLES   = 150,    // 1 µs
+  parameter int HANDSHAKE_MAX = 64,     // the channel word's handshake, at most (0.43 µs)
   parameter int SETTLE_CYCLES = 300,    // 2 µs of closed loop before PNC
   parameter int FAST_MAX      = 8192    // the fast gear's longest run (55 µs)
 ) (
@@ -13,10 +14,13 @@ module seq #(
   input  logic       commit_i,
   input  logic       chan_busy_i,       // the fdiv domain's word not yet updated
   input  logic       band_done_i,
+  input  logic       band_error_i,      // a window saw no fdiv clock
   input  logic       cmp_done_i,
+  input  logic       cmp_fail_i,        // the comparator's code at an end
   input  logic       lms_converged_i,
-  input  logic       fail_i,
+  input  logic       fail_i,            // any fault, the LMS's included
   output logic [3:0] state_o,
+  output logic [2:0] fault_o,           // {fast gear time-out, comparator trim, no fdiv clock}
   output logic       pd_o,
   output logic       force_o,
   output logic       short_o,
@@ -26,6 +30,7 @@ module seq #(
   output logic       band_start_o,
   output logic       cmp_start_o,
   output logic       lms_load_o,
+  output logic       lms_restart_o,     // fast gear again, the accumulator kept
   output logic       lms_run_o,
   output logic       lms_slow_o,
   output logic       calibrated_o
@@ -38,25 +43,39 @@ module seq #(
     CmpTrim = 4'd4,
     Fast    = 4'd5,
     Slow    = 4'd6,
-    Preset  = 4'd7
+    Preset  = 4'd7,
+    Stopped = 4'd8
   } seq_state_e;
 
   seq_state_e state_q;
   logic [12:0] timer_q;
   logic        started_q;
+  logic        no_fdiv_q, cmp_fault_q, timeout_q;
+  logic        commit_taken, cmp_end, fast_start;
+
+  // A commit restarts at the band search from any state after bias (second review, case 3)
+  assign commit_taken = commit_i && !preset_i && state_q != Reset && state_q != Bias;
+  assign cmp_end      = (state_q == CmpTrim) && started_q && cmp_done_i;
+  assign fast_start   = cmp_end && !commit_taken && !preset_i;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      state_q   <= Reset;
-      timer_q   <= '0;
-      started_q <= 1'b0;
+      state_q     <= Reset;
+      timer_q     <= '0;
+      started_q   <= 1'b0;
+      no_fdiv_q   <= 1'b0;
+      cmp_fault_q <= 1'b0;
+      timeout_q   <= 1'b0;
     end else begin
       timer_q   <= timer_q + 13'd1;
       started_q <= 1'b0;
       unique case (state_q)
         Reset: begin
-          timer_q <= '0;
-          state_q <= Bias;
+          timer_q     <= '0;
+          no_fdiv_q   <= 1'b0;
+          cmp_fault_q <= 1'b0;
+          timeout_q   <= 1'b0;
+          state_q     <= Bias;
         end
         // Bias settles
         Bias: if (timer_q == 13'(BIAS_CYCLES - 1)) begin
@@ -64,11 +83,21 @@ module seq #(
           state_q <= Band;
         end
         // Band search, once the integer modulus has reached the fdiv domain
+        // a dead fdiv clock stops the handshake or leaves a window without counts: the
+        // search gives up with fault no_fdiv and the sequencer stops, never hangs
         Band: begin
           started_q <= started_q || (!chan_busy_i);
-          if (started_q && band_done_i) begin
+          if (!started_q && chan_busy_i && timer_q == 13'(HANDSHAKE_MAX - 1)) begin
+            no_fdiv_q <= 1'b1;
+            state_q   <= Stopped;
+          end else if (started_q && band_done_i) begin
             timer_q <= '0;
-            state_q <= Settle;
+            if (band_error_i) begin
+              no_fdiv_q <= 1'b1;
+              state_q   <= Stopped;
+            end else begin
+              state_q   <= Settle;
+            end
           end
         end
         // Loop closed, PNC off
@@ -79,31 +108,45 @@ module seq #(
         // Comparator offset, inputs shorted
         CmpTrim: if (started_q || timer_q == 13'd0) begin
           started_q <= 1'b1;
-          if (started_q && cmp_done_i) begin
-            timer_q   <= '0;
-            started_q <= 1'b0;
-            state_q   <= Fast;
+          if (cmp_end) begin
+            timer_q     <= '0;
+            started_q   <= 1'b0;
+            cmp_fault_q <= cmp_fail_i;
+            state_q     <= Fast;
           end
         end
-        // LMS fast gear until it has converged
-        Fast: if (lms_converged_i || timer_q == 13'(FAST_MAX - 1)) begin
+        // LMS fast gear until it has converged; a time-out is a fault, never calibrated
+        Fast: if (lms_converged_i) begin
           timer_q <= '0;
           state_q <= Slow;
+        end else if (timer_q == 13'(FAST_MAX - 1)) begin
+          timer_q   <= '0;
+          timeout_q <= 1'b1;
+          state_q   <= Slow;
         end
         Slow: timer_q <= '0;
         Preset: begin
           timer_q <= '0;
           if (!preset_i) state_q <= Reset;
         end
+        // Given up: tune at vmid, left by a commit, a preset or a reset
+        Stopped: timer_q <= '0;
         default: state_q <= Reset;
       endcase
       if (preset_i && state_q != Preset) begin
-        timer_q <= '0;
-        state_q <= Preset;
-      end else if (commit_i && !preset_i && state_q != Reset && state_q != Bias) begin
-        timer_q   <= '0;
-        started_q <= 1'b0;
-        state_q   <= Band;
+        timer_q     <= '0;
+        no_fdiv_q   <= 1'b0;
+        cmp_fault_q <= 1'b0;
+        timeout_q   <= 1'b0;
+        state_q     <= Preset;
+      end else if (commit_taken) begin
+        // A commit clears every fault (design review, DR29)
+        timer_q     <= '0;
+        started_q   <= 1'b0;
+        no_fdiv_q   <= 1'b0;
+        cmp_fault_q <= 1'b0;
+        timeout_q   <= 1'b0;
+        state_q     <= Band;
       end
     end
   end
@@ -115,8 +158,10 @@ module seq #(
                      || (state_q == Slow);
 
   assign state_o       = state_q;
+  assign fault_o       = {timeout_q, cmp_fault_q, no_fdiv_q};
   assign pd_o          = !preset_i && (state_q == Reset);
-  assign force_o       = !preset_i && (state_q == Reset || state_q == Bias || band_state);
+  assign force_o       = !preset_i && (state_q == Reset || state_q == Bias || band_state
+                                    || state_q == Stopped);
   assign short_o       = !preset_i && (state_q == CmpTrim);
   assign int_mode_o    = !preset_i && !closed_state;
   assign pnc_on_o      = !pnc_off_i && (preset_i || (closed_state && state_q != Settle));
@@ -125,9 +170,11 @@ module seq #(
   assign band_start_o  = band_state && !started_q && !chan_busy_i;
   assign cmp_start_o   = (state_q == CmpTrim) && !started_q && timer_q == 13'd0;
   // LMS: loaded from the trim register at the end of bias (after reset: software has 1 µs
-  // to write the starting trim) and on entering preset
+  // to write the starting trim) and on entering preset; restarted in the fast gear with its
+  // accumulator kept on a commit and as the fast gear begins
   assign lms_load_o    = (state_q == Bias && timer_q == 13'(BIAS_CYCLES - 1))
                       || (preset_i && state_q != Preset);
+  assign lms_restart_o = commit_taken || fast_start;
   assign lms_run_o     = !lms_freeze_i && !fail_i
                       && ((state_q == Fast) || (state_q == Slow) || (state_q == Preset && lms_run_i));
   assign lms_slow_o    = (state_q != Fast);

@@ -113,9 +113,15 @@ if {$ok} {
         {band}
         {lms_fail +g0=0.3}
         {cmp_fail +cmp_off=9}
+        {timeout}
+        {dead_fdiv}
+        {lock_det_tt +trst=470 +lead=11.335 +hold=20000}
+        {lock_det_slow +trst=640 +lead=10.953 +hold=100000}
     } {
         set name [lindex $sc 0]
-        sim "tb_logic $name" $vvp tb_logic_$name.log +scen=$name {*}[lrange $sc 1 end]
+        # lock_det_tt and lock_det_slow: scenario lock_det at a corner's PFD reset and lead
+        set scen [expr {[string match lock_det_* $name] ? "lock_det" : $name}]
+        sim "tb_logic $name" $vvp tb_logic_$name.log +scen=$scen {*}[lrange $sc 1 end]
     }
 } else {
     fail "build tb_logic: [lindex [split $out \n] 0]"

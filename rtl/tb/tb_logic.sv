@@ -2,9 +2,9 @@
 `timescale 1ps/1fs
 module tb_logic;
   localparam real TREF   = 1.0e6 / 150.0;   // ps
-  localparam real LEAD   = 11.335;          // fdiv after fdiv_raw, VCO periods (tt)
+  localparam real N_CAL  = 24.0;            // channel of g0, the DAC gain at trim 42
   localparam real TP     = 600.0;           // P after fdiv_raw at the divider
-  localparam real TRST   = 470.0;           // PFD reset
+  localparam int  LOCK_CYCLES = 1536;       // the lock detector's clean cycles in a row
   localparam int  PSAMPLE = 8;
   localparam real CMP_LSB = 0.4;            // mV a comparator code
   localparam real DM_GAIN = 140.0;          // mV of DM for a gain error of 1 (1.4 mV per 1 %)
@@ -16,6 +16,10 @@ module tb_logic;
 
   string scen = "sequence";
   real   g0 = 0.8, cmp_off = 2.5, gain_l = 1.0;
+  real   lead = 11.335;                     // fdiv after fdiv_raw, VCO periods (tt; slow 10.953)
+  real   trst = 470.0;                      // PFD reset, ps (tt; slow 640)
+  bit    vco_dead = 0, q_toggle = 0;        // a dead fdiv clock; a comparator that toggles
+  int    n_hold = 100000;                   // lock_det: cycles held in lock at each gain
 
   logic clk_ref = 0, vco = 0, fdiv_raw = 0, fdiv_ret = 0, rst_n;   // reset asserted at 1 ps (an edge)
   logic we = 0; logic [3:0] addr = 0; logic [7:0] wdata = 0; logic [7:0] rdata;
@@ -61,8 +65,8 @@ module tb_logic;
     #10;
     forever begin
       real th;
-      if (pd !== 1'b0) begin
-        wait (pd === 1'b0);
+      if (pd !== 1'b0 || vco_dead) begin
+        wait (pd === 1'b0 && !vco_dead);
         anchor = $realtime; kh = 0; th_cur = 0;
       end
       th = half_period();
@@ -88,7 +92,7 @@ module tb_logic;
       fdiv_raw = 1;
     end
   end
-  always @(fdiv_raw) fdiv_ret <= #(LEAD * tvco) fdiv_raw;
+  always @(fdiv_raw) fdiv_ret <= #(lead * tvco) fdiv_raw;
 
   // ---------------------------------------------------------------- PFD
   bit pfd_resetting = 0, up_stuck = 0;
@@ -96,15 +100,16 @@ module tb_logic;
   always @(posedge fdiv_ret) dn = 1;
   always @(up, dn) if (up && dn && !pfd_resetting) begin
     pfd_resetting = 1;
-    #(TRST);
+    #(trst);
     up = up_stuck; dn = 0; pfd_resetting = 0;
   end
 
   // ---------------------------------------------------------------- comparator
   real v_dm = 0.0;
   int  seed = 7;
+  // against the gain that cancels, which scales with Tvco, 1/N (4.8 % from 24.0 to 25.2)
   function automatic real dac_gain();
-    return g0 * (0.5 + 1.5 * trim / 127.0) / (0.5 + 1.5 * 42 / 127.0);
+    return g0 * (0.5 + 1.5 * trim / 127.0) / (0.5 + 1.5 * 42 / 127.0) * n_mean() / N_CAL;
   endfunction
   always @(negedge clk_ref) begin
     real target, vin, noise;
@@ -112,7 +117,8 @@ module tb_logic;
     v_dm   = v_dm + (target - v_dm) / 30.0;
     vin    = short_in ? 0.0 : v_dm;
     noise  = $dist_normal(seed, 0, 300) / 1000.0;
-    cmp_q  <= (vin + cmp_off + (int'(cmp_trim) - 16) * CMP_LSB + noise) > 0.0;
+    if (q_toggle) cmp_q <= !cmp_q;
+    else          cmp_q <= (vin + cmp_off + (int'(cmp_trim) - 16) * CMP_LSB + noise) > 0.0;
   end
 
   // ---------------------------------------------------------------- watches
@@ -158,8 +164,10 @@ module tb_logic;
   // ---------------------------------------------------------------- lock placement
   real tr_last = 0;
   always @(posedge clk_ref) tr_last = $realtime;
-  // the retimed edge L = 2.667 gain_l VCO periods after ref rising: circular mean of its
-  // position over 64 edges, then the oscillator held once by the difference
+  // the retimed edge L = 2.667 gain_l VCO periods after ref rising (plus place_offset ps):
+  // circular mean of its position over 64 edges, then the oscillator held once by the
+  // difference
+  real place_offset = 0.0;
   task automatic place_lock();
     real sx, sy, x, ang, want, d; real tr;
     sx = 0; sy = 0;
@@ -170,28 +178,29 @@ module tb_logic;
       sx += $cos(ang); sy += $sin(ang);
     end
     x    = $atan2(sy, sx) * TREF / (2.0 * 3.14159265358979);
-    want = 2.6667 * gain_l * tvco;
+    want = 2.6667 * gain_l * tvco + place_offset;
     d    = want - x;
     while (d < 0) d += TREF;
     while (d >= TREF) d -= TREF;
     hold = d;
     repeat (4) @(posedge clk_ref);
   endtask
-  // the last reference cycle with UP or DN high at ref falling
+  // the last reference cycle with a miss: DN high at ref rising or UP high at ref falling
   longint last_miss = 0;
-  always @(negedge clk_ref) if (up || dn) last_miss = ncyc;
+  always @(posedge clk_ref) if (dn) last_miss = ncyc;
+  always @(negedge clk_ref) if (up) last_miss = ncyc;
 
-  // lock 256 clean cycles after the last miss (+ 2 for the synchronizer, + 1 to see it), never sooner,
-  // and within 300 cycles of the placement
+  // lock LOCK_CYCLES clean cycles after the last miss (+ 2 for the synchronizer, + 1 to see
+  // it), never sooner, and within LOCK_CYCLES + 300 cycles of the placement
   task automatic lock_budget(input string name, output bit ok);
     int n; longint d; n = -1; d = -1;
-    for (int i = 0; i < 300; i++) begin
+    for (int i = 0; i < LOCK_CYCLES + 300; i++) begin
       @(posedge clk_ref); #2;
       if (lock) begin n = i; d = ncyc - last_miss; break; end
     end
-    ok = (n >= 0 && d >= 256 && d <= 260);
-    report(ok, $sformatf("%s: lock_o %0d cycles after the placement, %0d after the last cycle with UP or DN high at ref falling (256 to 260 wanted; gain %.2f, N = %.4f)",
-                         name, n, d, gain_l, n_mean()));
+    ok = (n >= 0 && d >= LOCK_CYCLES && d <= LOCK_CYCLES + 4);
+    report(ok, $sformatf("%s: lock_o %0d cycles after the placement, %0d after the last cycle with DN high at ref rising or UP at ref falling (%0d to %0d wanted; gain %.2f, N = %.4f, reset %.0f ps)",
+                         name, n, d, LOCK_CYCLES, LOCK_CYCLES + 4, gain_l, n_mean(), trst));
   endtask
 
   // ---------------------------------------------------------------- band search check
@@ -212,7 +221,7 @@ module tb_logic;
   // ---------------------------------------------------------------- the full sequence
   // from reset: bias, band search, settle (PNC off), comparator trim, fast gear, slow gear
   task automatic run_sequence(input string tag, input bit check_lms_up);
-    bit ok; longint t0, t1; int trim0, first_dir, n_short_other, n_pnc_early, lock_n;
+    bit ok; longint t0, t1, t_placed; int trim0, first_dir, n_short_other, n_pnc_early, lock_n;
     real gsum; int gn; int slow_moves; int tmin, tmax; logic [7:0] st;
     // bias
     wait_state(1, 10, ok);
@@ -230,6 +239,7 @@ module tb_logic;
     t0 = ncyc;
     repeat (40) @(posedge clk_ref);
     place_lock();
+    t_placed = ncyc;
     n_pnc_early = 0;
     while (state() == 3) begin
       @(posedge clk_ref); #2;
@@ -249,9 +259,6 @@ module tb_logic;
         $sformatf("cmp_trim %s: offset %.2f mV trimmed to %.2f mV with code %0d in %0d cycles (within one code, %.1f mV)",
                   tag, cmp_off, resid, cmp_trim, ncyc - t0, CMP_LSB));
     end
-    // lock (placed at the start of the settle timer)
-    reg_read(4'h6, st);
-    report(st[0] == 1 && lock == 1, $sformatf("lock_in_sequence %s: lock_o %0d, status lock %0d after the comparator trim", tag, lock, st[0]));
     // fast gear: where the trim goes in its first 640 cycles (10 steps at 64 cycles a step)
     trim0 = trim; first_dir = 0; t0 = ncyc;
     while (state() == 5 && ncyc - t0 < 9000) begin
@@ -259,6 +266,10 @@ module tb_logic;
       if (ncyc - t0 == 640) first_dir = int'(trim) - trim0;
     end
     t1 = ncyc;
+    // lock (placed at the start of the settle timer, LOCK_CYCLES before this)
+    reg_read(4'h6, st);
+    report(st[0] == 1 && lock == 1, $sformatf("lock_in_sequence %s: lock_o %0d, status lock %0d at the end of the fast gear, %0d cycles after the placement",
+                                              tag, lock, st[0], ncyc - t_placed));
     report(check_lms_up ? first_dir >= 3 : first_dir <= -3,
       $sformatf("lms_sign %s: DAC gain %.2f at trim %0d: the fast gear moves the trim by %0d in 640 cycles (%0s wanted: q = 1, vta > vtb, means the DAC is too weak)",
                 tag, g0, trim0, first_dir, check_lms_up ? "up" : "down"));
@@ -285,6 +296,138 @@ module tb_logic;
       $sformatf("status %s: 0x%02h (lock %0d, done %0d, fail %0d, calibrated %0d, state %0d)", tag, st, st[0], st[1], st[2], st[3], st[7:4]));
   endtask
 
+  // ---------------------------------------------------------------- a commit after calibration
+  // design review, DR29: the DAC gain that cancels moves 4.8 % from 24.0 to 25.2; the commit
+  // re-enters the fast gear with the accumulator kept, and the status reads calibrated only
+  // once the fast gear has converged again
+  task automatic commit_case(input string tag, input int want_dir);
+    bit ok; logic [7:0] st; longint t0, tf, ts; logic [16:0] acc0, acc_fast;
+    int trim0, trim_slow, n_cal, n_moved; real gsum; int gn;
+    reg_write(4'h5, 8'h01);
+    @(posedge clk_ref); #2;
+    acc0 = u_dut.u_lms.acc_q; trim0 = trim;
+    report(state() == 2 && force_vmid == 1 && lock == 0 && u_dut.calibrated == 0,
+      $sformatf("commit_restart %s: after the commit: state %0d (2 = band search), force %0d, lock %0d, calibrated %0d",
+                tag, state(), force_vmid, lock, u_dut.calibrated));
+    t0 = ncyc;
+    wait_state(3, 2000, ok);
+    band_check({"band_search_after_commit ", tag}, t0);
+    repeat (40) @(posedge clk_ref);
+    place_lock();
+    // up to the fast gear: the LMS held, never calibrated
+    n_cal = 0; n_moved = 0;
+    while (state() != 5 && ncyc - t0 < 4000) begin
+      @(posedge clk_ref); #2;
+      if (u_dut.calibrated) n_cal++;
+      if (u_dut.u_lms.acc_q != acc0) n_moved++;
+    end
+    acc_fast = u_dut.u_lms.acc_q; tf = ncyc;
+    while (state() == 5 && ncyc - tf < 9000) begin
+      @(posedge clk_ref); #2;
+      if (state() == 5 && u_dut.calibrated) n_cal++;
+    end
+    ts = ncyc; trim_slow = trim;
+    report(state() == 5 || state() == 6 ? acc_fast == acc0 && n_moved == 0 : 0,
+      $sformatf("commit_acc_kept %s: accumulator 0x%05h at the commit, 0x%05h as the fast gear starts (moved on %0d cycles between)",
+                tag, acc0, acc_fast, n_moved));
+    report(state() == 6 && ts - tf >= 128 && n_cal == 0 && !u_dut.fail
+           && (want_dir > 0 ? int'(trim_slow) - trim0 >= 3 : trim0 - int'(trim_slow) >= 3),
+      $sformatf("commit_fast_gear %s: the fast gear ran %0d cycles (%.1f us) and moved the trim %0d -> %0d (%0s wanted); calibrated on %0d cycles before the slow gear; state %0d, fail %0d",
+                tag, ts - tf, (ts - tf) * TREF / 1e6, trim0, trim_slow, want_dir > 0 ? "up" : "down",
+                n_cal, state(), u_dut.fail));
+    // converged again: mean gain over 1000 slow-gear cycles
+    gsum = 0; gn = 0;
+    repeat (1000) begin @(posedge clk_ref); #2; gsum += dac_gain(); gn++; end
+    reg_read(4'h6, st);
+    report(st[0] && st[3] && !st[2] && st[7:4] == 6 && (gsum / gn - 1.0) ** 2 <= 0.02 ** 2,
+      $sformatf("commit_recalibrated %s: mean DAC gain %.4f over the slow gear's first 1000 cycles (within 2 %%; the gain that cancels moved %.1f %%), lock %0d, calibrated %0d, fail %0d",
+                tag, gsum / gn, 100.0 * (n_mean() / (want_dir > 0 ? 25.2 : 24.0) - 1.0), st[0], st[3], st[2]));
+  endtask
+
+  // ---------------------------------------------------------------- a fault clears on a commit
+  // (design review, DR29): at once, then the sequence runs again and finds it again
+  task automatic commit_clears(input string name, input logic [3:0] bit_want);
+    bit ok; logic [7:0] st, fl; longint t0, n_claim;
+    reg_write(4'h5, 8'h01);
+    @(posedge clk_ref); #2;
+    reg_read(4'h6, st); reg_read(4'hb, fl);
+    report(!st[2] && fl == 8'h00 && st[7:4] == 2 && !u_dut.fail,
+      $sformatf("%s_clears_on_commit: after a commit: status 0x%02h (fail %0d, state %0d), fault 0x%02h", name, st, st[2], st[7:4], fl));
+    if (name == "fast_timeout") begin
+      // the comparator works again: the sequence converges
+      wait_state(3, 3000, ok);
+      repeat (40) @(posedge clk_ref);
+      place_lock();
+      wait_state(6, 12000, ok);
+      repeat (300) @(posedge clk_ref);
+      reg_read(4'h6, st); reg_read(4'hb, fl);
+      report(ok && st[3] && !st[2] && fl == 8'h00,
+        $sformatf("%s_then_calibrated: status 0x%02h (calibrated %0d, fail %0d), fault 0x%02h", name, st, st[3], st[2], fl));
+      return;
+    end
+    // the same fault again, and never lock or calibrated with it
+    t0 = ncyc; n_claim = 0;
+    while (ncyc - t0 < 12000 && !u_dut.fail) @(posedge clk_ref);
+    #2;
+    repeat (500) begin @(posedge clk_ref); #2; if (lock || u_dut.calibrated) n_claim++; end
+    reg_read(4'h6, st); reg_read(4'hb, fl);
+    report(u_dut.fail && fl[3:0] == bit_want && n_claim == 0 && !st[3],
+      $sformatf("%s_found_again: %0d cycles after the commit: status 0x%02h, fault 0x%02h (0x%02h wanted), lock or calibrated on %0d of 500 cycles after",
+                name, ncyc - t0, st, fl, bit_want, n_claim));
+  endtask
+
+  // ---------------------------------------------------------------- lock detector cases
+  // held `cycles` cycles: lock_o low on how many
+  task automatic lock_hold(input string name, input int cycles);
+    bit ok; longint nlow;
+    lock_budget($sformatf("%s_lock", name), ok);
+    nlow = 0;
+    repeat (cycles) begin @(posedge clk_ref); #2; if (!lock) nlow++; end
+    report(ok && nlow == 0,
+      $sformatf("%s: gain %.2f, reset %.0f ps, lead %.3f: lock_o low on %0d of %0d cycles in lock",
+                name, gain_l, trst, lead, nlow, cycles));
+  endtask
+  // out of lock first: the edge walks 400 ps a cycle for 20 cycles
+  task automatic unlock();
+    walk = 400.0; repeat (20) @(posedge clk_ref); walk = 0.0;
+    repeat (4) @(posedge clk_ref);
+  endtask
+  // from lock, the divider edge walks w ps a cycle for `cycles` cycles: lock_o must fall and
+  // never rise again
+  task automatic lock_walk(input string name, input real w, input int cycles);
+    bit ok; int n_fall; longint n_high;
+    gain_l = 1.0; place_offset = 0.0;
+    unlock(); place_lock();
+    lock_budget($sformatf("%s_lock", name), ok);
+    walk = w; n_fall = -1; n_high = 0;
+    for (int i = 0; i < cycles; i++) begin
+      @(posedge clk_ref); #2;
+      if (n_fall < 0 && !lock) n_fall = i;
+      if (n_fall >= 0 && lock) n_high++;
+    end
+    walk = 0.0;
+    report(ok && n_fall >= 0 && n_high == 0,
+      $sformatf("%s: the divider edge walking %+.1f ps a cycle (%0d cycles, %.1f slips of the whole cycle), reset %.0f ps: lock_o fell %0d cycles after the walk began, then high on %0d cycles",
+                name, w, cycles, cycles * (w > 0 ? w : -w) / TREF, trst, n_fall, n_high));
+  endtask
+  // the loop held `off` ps off its lock point: lock_o high on how many cycles
+  task automatic lock_offset(input string name, input real g, input real off, input int cycles,
+                             input bit must_stay_low);
+    longint n_high;
+    gain_l = g; place_offset = off;
+    unlock(); place_lock();
+    n_high = 0;
+    repeat (cycles) begin @(posedge clk_ref); #2; if (lock) n_high++; end
+    place_offset = 0.0;
+    if (must_stay_low)
+      report(n_high == 0,
+        $sformatf("%s: the loop held %+.0f ps off its lock point (gain %.2f, reset %.0f ps): lock_o high on %0d of %0d cycles",
+                  name, off, g, trst, n_high, cycles));
+    else
+      $display("# %s: the loop held %+.0f ps off its lock point (gain %.2f, reset %.0f ps): lock_o high on %0d of %0d cycles (a late loop whose widest pulse ends before ref falling reads as locked)",
+               name, off, g, trst, n_high, cycles);
+  endtask
+
   // ---------------------------------------------------------------- scenarios
   int chans [0:2][0:1] = '{'{24, 157286}, '{24, 647286}, '{26, 471859}};
   initial begin
@@ -292,7 +435,11 @@ module tb_logic;
     void'($value$plusargs("scen=%s", scen));
     void'($value$plusargs("g0=%f", g0));
     void'($value$plusargs("cmp_off=%f", cmp_off));
-    $display("tb_logic: scenario %s, DAC gain %.2f at trim 42, comparator offset %.2f mV", scen, g0, cmp_off);
+    void'($value$plusargs("trst=%f", trst));
+    void'($value$plusargs("lead=%f", lead));
+    void'($value$plusargs("hold=%d", n_hold));
+    $display("tb_logic: scenario %s, DAC gain %.2f at trim 42 on N = %.1f, comparator offset %.2f mV, PFD reset %.0f ps, fdiv_raw lead %.3f VCO periods",
+             scen, g0, N_CAL, cmp_off, trst, lead);
     #1 rst_n = 0;
     #(3 * TREF) rst_n = 1;
     // reset: no unknown output from here on
@@ -307,27 +454,13 @@ module tb_logic;
         report(u_dut.word_fdiv == w0 && state() == 6,
           $sformatf("shadow: nint and frac written without a commit: channel word unchanged (%0d), state %0d", u_dut.word_fdiv == w0, state()));
       end
-      // second review, case 3: the commit restarts at the band search
-      reg_write(4'h5, 8'h01);
-      @(posedge clk_ref); #2;
-      report(state() == 2 && force_vmid == 1 && lock == 0,
-        $sformatf("commit_restart: after the commit 24.0 -> 25.2: state %0d (2 = band search), force %0d, lock %0d", state(), force_vmid, lock));
-      begin
-        longint t0b; t0b = ncyc;
-        wait_state(3, 2000, ok);
-        band_check("band_search_after_commit 25.2", t0b);
-      end
-      repeat (40) @(posedge clk_ref);
-      place_lock();
-      wait_state(6, 12000, ok);
-      repeat (300) @(posedge clk_ref);
-      reg_read(4'h6, st);
-      begin
-        real g; g = dac_gain();
-        report(ok && st[0] && st[3] && !st[2] && (g - 1.0) ** 2 <= 0.03 ** 2,
-          $sformatf("commit_recalibrated: at 25.2 again in the slow gear (%0d), lock %0d, calibrated %0d, fail %0d, DAC gain %.3f", ok, st[0], st[3], st[2], g));
-      end
+      // second review, case 3, and DR29: the commit restarts at the band search and
+      // re-enters the fast gear; 24.0 -> 25.2 -> 24.0
+      commit_case("25.2", -1);
+      reg_write(4'h1, 8'd24); reg_write(4'h2, 8'h00); reg_write(4'h3, 8'h00); reg_write(4'h4, 8'h00);
+      commit_case("24.0", +1);
     end else if (scen == "strong") begin
+      repeat (5) @(posedge clk_ref);                           // the register block out of reset
       reg_write(4'h2, 8'h76); reg_write(4'h3, 8'he0); reg_write(4'h4, 8'h09);  // frac 647286
       reg_write(4'h5, 8'h01);                                                  // during bias
       run_sequence("24.6173", g0 < 1.0);
@@ -452,6 +585,7 @@ module tb_logic;
       report(n > 0 && nlow == 0 && trim == 127 && st[2] && !st[0] && !st[3],
         $sformatf("lms_fail: DAC gain %.2f: trim %0d, fail for %0d cycles, lock or calibrated claimed on %0d of them; status 0x%02h",
                   g0, trim, n, nlow, st));
+      commit_clears("lms_fail", 4'b0100);
     end else if (scen == "cmp_fail") begin
       wait_state(5, 4000, ok);
       repeat (300) @(posedge clk_ref);
@@ -459,6 +593,91 @@ module tb_logic;
       report(ok && (cmp_trim == 0 || cmp_trim == 31) && st[2] && !st[0] && !st[3] && !lock,
         $sformatf("cmp_fail: offset %.1f mV beyond the trim: code %0d, status 0x%02h (fail %0d, lock %0d, calibrated %0d)",
                   cmp_off, cmp_trim, st, st[2], st[0], st[3]));
+      commit_clears("cmp_fail", 4'b0010);
+    end else if (scen == "timeout") begin
+      // the fast gear never turns (the comparator toggles every cycle): its time-out is a
+      // fault, never calibrated (design review, DR29)
+      logic [7:0] fl; longint n_cal;
+      wait_state(5, 4000, ok);
+      q_toggle = 1;
+      t0 = ncyc; n_cal = 0;
+      while (state() == 5 && ncyc - t0 < 9000) begin
+        @(posedge clk_ref); #2;
+        if (u_dut.calibrated) n_cal++;
+      end
+      n = int'(ncyc - t0);
+      repeat (500) begin @(posedge clk_ref); #2; if (u_dut.calibrated || lock) n_cal++; end
+      reg_read(4'h6, st); reg_read(4'hb, fl);
+      report(ok && n >= 8185 && n <= 8200 && st[2] && !st[3] && !st[0] && fl == 8'h08 && n_cal == 0,
+        $sformatf("fast_timeout: the fast gear gave up after %0d cycles (8192 planned): status 0x%02h (fail %0d, calibrated %0d, lock %0d), fault 0x%02h (0x08 wanted), calibrated or lock on %0d cycles",
+                  n, st, st[2], st[3], st[0], fl, n_cal));
+      q_toggle = 0;
+      commit_clears("fast_timeout", 4'b1000);
+    end else if (scen == "dead_fdiv") begin
+      // no fdiv clock (design review, pending logic_timeout): the band search gives up with
+      // fault bit 0, never hangs
+      logic [7:0] fl; longint t_band;
+      vco_dead = 1;
+      repeat (5) @(posedge clk_ref);                           // the register block out of reset
+      reg_write(4'h1, 8'd25); reg_write(4'h2, 8'h33); reg_write(4'h3, 8'h33); reg_write(4'h4, 8'h03);
+      reg_write(4'h5, 8'h01);                                  // during bias: a new word to hand over
+      wait_state(2, 400, ok);
+      t_band = ncyc;
+      wait_state(8, 2000, ok);
+      reg_read(4'h6, st); reg_read(4'hb, fl);
+      report(ok && st[2] && !st[1] && !st[0] && !st[3] && fl == 8'h01 && force_vmid && u_dut.chan_busy,
+        $sformatf("dead_fdiv_handshake: no fdiv clock during the channel word's handshake: stopped %0d cycles after the band search began (state %0d), status 0x%02h, fault 0x%02h (0x01 wanted), force %0d, handshake still open %0d",
+                  ncyc - t_band, state(), st, fl, force_vmid, u_dut.chan_busy));
+      // the clock back and a commit: the sequence runs to the end
+      vco_dead = 0;
+      reg_write(4'h5, 8'h01);
+      t_band = ncyc;
+      wait_state(3, 3000, ok);
+      band_check("dead_fdiv_retry", t_band);
+      repeat (40) @(posedge clk_ref);
+      place_lock();
+      wait_state(6, 12000, ok);
+      repeat (LOCK_CYCLES) @(posedge clk_ref);
+      reg_read(4'h6, st); reg_read(4'hb, fl);
+      report(ok && st[0] && st[3] && !st[2] && fl == 8'h00,
+        $sformatf("dead_fdiv_recovers: the clock back and a commit: status 0x%02h (lock %0d, calibrated %0d, fail %0d), fault 0x%02h",
+                  st, st[0], st[3], st[2], fl));
+      // the clock dies inside a count window
+      reg_write(4'h5, 8'h01);
+      wait_state(2, 10, ok);
+      t_band = ncyc;
+      while (int'(u_dut.u_band.state_q) != 2 && ncyc - t_band < 2000) @(posedge clk_ref);
+      repeat (100) @(posedge clk_ref);
+      vco_dead = 1;
+      t0 = ncyc;
+      wait_state(8, 2000, ok);
+      reg_read(4'h6, st); reg_read(4'hb, fl);
+      report(ok && st[2] && !st[0] && !st[3] && fl == 8'h01 && force_vmid,
+        $sformatf("dead_fdiv_window: the fdiv clock dead from 100 cycles into a count window: stopped %0d cycles later (state %0d), status 0x%02h, fault 0x%02h, force %0d",
+                  ncyc - t0, state(), st, fl, force_vmid));
+      vco_dead = 0;
+    end else if (scen == "lock_det") begin
+      // design review, DR30 and DR37, at the reset width and lead of +trst and +lead
+      repeat (5) @(posedge clk_ref);
+      reg_write(4'h2, 8'h76); reg_write(4'h3, 8'he0); reg_write(4'h4, 8'h09);
+      reg_write(4'h5, 8'h01);
+      reg_write(4'h0, 8'h05);                                  // preset, dither
+      repeat (20) @(posedge clk_ref);
+      // a slow slip both ways, 0.1 % (6.7 ps a cycle) and 0.03 % (2 ps a cycle)
+      lock_walk("lock_det_walk_6p7_late", 6.7, 4000);
+      lock_walk("lock_det_walk_6p7_early", -6.7, 4000);
+      lock_walk("lock_det_walk_2p0_late", 2.0, 9000);
+      lock_walk("lock_det_walk_2p0_early", -2.0, 9000);
+      // a static offset of 0.5 ns: early stays unlocked; late is printed
+      for (int k = 0; k < 3; k++)
+        lock_offset($sformatf("lock_det_static_early_g%.1f", 0.8 + 0.2 * k), 0.8 + 0.2 * k, -500.0, 6000, 1);
+      lock_offset("lock_det_static_late_g1.0", 1.0, 500.0, 3000, 0);
+      // lock held over 10^5 cycles at the gain's extremes
+      for (int k = 0; k < 3; k++) begin
+        gain_l = (k == 0) ? 1.0 : (k == 1) ? 1.2 : 0.8;
+        unlock(); place_lock();
+        lock_hold($sformatf("lock_det_hold_g%.1f", gain_l), n_hold);
+      end
     end else begin
       report(0, $sformatf("scenario %s unknown", scen));
     end

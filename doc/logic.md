@@ -20,7 +20,7 @@ sg13g2_stdcell); the bench is `rtl/tb/`, the ngspice co-simulation wrapper `rtl/
 | `pnc` | both | Φ from e3, requantizer, code, steer, P, the crossing to the reference |
 | `cmp_cal` | reference | comparator offset trim (successive approximation, majority votes) |
 | `lms` | reference | sign-LMS DAC gain trim, two gears, ΔΣ LSB |
-| `lock_det` | reference (falling edge) | 256 clean cycles in a row |
+| `lock_det` | reference (both edges) | DN sampled on ref rising, UP on ref falling; 1536 clean cycles in a row |
 | `sync2` | any | two-register synchronizer; also the reset synchronizers |
 
 ## Ports
@@ -33,7 +33,7 @@ sg13g2_stdcell); the bench is `rtl/tb/`, the ngspice co-simulation wrapper `rtl/
 | `reg_we_i`, `reg_addr_i`, `reg_wdata_i` | in | 1, 4, 8 | register write, taken on ref rising |
 | `reg_rdata_o` | out | 8 | the addressed register, combinational |
 | `cmp_q_i` | in | 1 | comparator, 1 when vta > vtb; it decides on ref falling and its latch holds the decision, which the logic takes on the next ref rising through a synchronizer |
-| `up_i`, `dn_i` | in | 1 | PFD outputs, sampled on ref falling through a synchronizer (lock detector) |
+| `up_i`, `dn_i` | in | 1 | PFD outputs for the lock detector, each through a synchronizer: DN sampled on ref rising (just before the reference edge), UP on ref falling |
 | `pd_o` | out | 1 | bias power-down (high only in the first state after reset) |
 | `force_o` | out | 1 | tune lines to vmid (reset, bias, band search) |
 | `short_o` | out | 1 | vta–vtb shorted (comparator offset trim) |
@@ -44,7 +44,7 @@ sg13g2_stdcell); the bench is `rtl/tb/`, the ngspice co-simulation wrapper `rtl/
 | `p_o` | out | 4 | modulus − 16 to the four 2/3 cells, from a register on fdiv_raw rising |
 | `code_o` | out | 6 | DAC code 32 + 12Φ (8 … 56), changes on ref falling |
 | `steer_o` | out | 1 | 1: pump and DAC to half A; changes on ref falling |
-| `lock_o` | out | 1 | lock detector, claimed only with the loop closed and no calibration failure |
+| `lock_o` | out | 1 | lock detector, claimed only with the loop closed and no fault |
 
 Parameters of `pll_logic`: `P_LATENCY` (0, the transistor divider: a P presented after
 fdiv_raw edge k sets the period from edge k to edge k+1), `ICP_RESET` (4), `CMP_VOTES` (15,
@@ -67,12 +67,13 @@ Eight-bit registers on a four-bit address. You write on ref rising with `reg_we_
 | 0x3 | frac1 | rw | 0x00 | frac[15:8] (shadow) |
 | 0x4 | frac2 | rw | 0x00 | [3:0] frac[19:16] (shadow) |
 | 0x5 | commit | w | – | any write: nint and frac move from the shadows together, and the sequencer restarts at the band search; reads 0 |
-| 0x6 | status | r | – | [0] lock, [1] band search done, [2] fail, [3] calibrated, [7:4] sequencer state |
+| 0x6 | status | r | – | [0] lock, [1] band search done, [2] fail (any bit of fault), [3] calibrated, [7:4] sequencer state |
 | 0x7 | band | rw | 0x08 | [3:0] the preset band; reads the band in use |
 | 0x8 | trim | rw | 0x2a | [6:0] the preset trim and the LMS's starting trim (42: 0.5 + 1.5·42/127 = 1.0); reads the trim in use |
 | 0x9 | icp | rw | 0x04 | [2:0] pump current code |
 | 0xa | cmp | rw | 0x10 | [4:0] the preset comparator code; reads the code in use |
-| 0xb–0xf | – | r | 0x00 | – |
+| 0xb | fault | r | 0x00 | [0] no fdiv clock (the channel word's handshake or a count window timed out), [1] comparator trim at an end, [2] LMS trim at an end, [3] the fast gear timed out |
+| 0xc–0xf | – | r | 0x00 | – |
 
 N = nint + frac/2^20. To change channel, you write nint, frac0, frac1 and frac2 in any
 order (nothing moves yet), then commit: the new N reaches the band search and the MASH as
@@ -83,9 +84,19 @@ The icp register has one reset code, 4, and the logic never writes it: every row
 specification runs with it at every corner (second review, case 5). The bench checks that
 `icp_o` holds it on every reference edge of every scenario.
 
-fail (status[2]) rises when the LMS's trim has run to 0 or 127, when the comparator trim
-ends at code 0 or 31, or when a band-search window saw no fdiv clock. While it is set,
-`lock_o`, status[0] and status[3] stay low and the LMS stops.
+fail (status[2]) is the OR of the fault register's four bits; read 0xb to see which:
+
+| fault bit | set when | then |
+|---|---|---|
+| 0, no fdiv clock | the channel word's handshake has not finished 64 cycles (0.43 µs) into the band search, or a count window's echo has not come and gone 32 cycles after the window | the search gives up at once and the sequencer stops in state Stopped (tune at vmid) |
+| 1, comparator | the comparator trim ends at code 0 or 31 | the sequence goes on with the LMS held |
+| 2, LMS | a step of the LMS runs the trim into 0 (stepping down) or 127 (stepping up) | the LMS stops |
+| 3, fast gear time-out | the fast gear has not turned 4 times in 8192 cycles (55 µs) | the slow gear's state, never calibrated |
+
+While any bit is set, `lock_o`, status[0] and status[3] stay low and the LMS stops. Every
+commit clears all four at once (design review, DR29), and the sequence runs again from the
+band search, so a fault that is still there comes back when its step runs again; a reset or
+entering preset clears them too.
 
 ## The start-up sequence
 
@@ -95,22 +106,32 @@ ends at code 0 or 31, or when a band-search window saw no fdiv clock. While it i
 |---|---|---|---|---|---|---|---|---|
 | Reset | 0 | 1 | 1 | 0 | nint | off | – | one cycle |
 | Bias | 1 | 0 | 1 | 0 | nint | off | loaded from the trim register on its last cycle | 150 cycles (1 µs) |
-| Band | 2 | 0 | 1 | 0 | nint | off | held | the search is done (7.4 µs, 9.3 µs with the fifth window) |
+| Band | 2 | 0 | 1 | 0 | nint | off | held | the search is done (7.4 µs, 9.3 µs with the fifth window); to Stopped if the fdiv clock is dead |
 | Settle | 3 | 0 | 0 | 0 | N | off | held | 300 cycles (2 µs) of closed loop |
 | CmpTrim | 4 | 0 | 0 | 1 | N | on | held | 95 cycles (0.63 µs) |
-| Fast | 5 | 0 | 0 | 0 | N | on | fast gear | the trim has turned 4 times, at most 8192 cycles (55 µs) |
-| Slow | 6 | 0 | 0 | 0 | N | on | slow gear | stays; status calibrated |
+| Fast | 5 | 0 | 0 | 0 | N | on | fast gear, restarted with its accumulator kept | the trim has turned 4 times; after 8192 cycles (55 µs) with fault bit 3 |
+| Slow | 6 | 0 | 0 | 0 | N | on | slow gear | stays; status calibrated unless a fault is set |
 | Preset | 7 | 0 | 0 | 0 | N | on | frozen, or slow gear with lms_run | ctrl.preset cleared (back to Reset) |
+| Stopped | 8 | 0 | 1 | 0 | nint | off | held | a commit (back to Band), preset or reset |
 
 PNC comes on at the end of the settle timer and never waits for the lock detector (design
 review, DR2): its crossing holds its margins only in lock, and until then `code_o` is 32 and
-`steer_o` 1. A commit restarts at Band from any state after Bias; the LMS then goes on from
-the trim it had, in the fast gear again. You have the whole of Bias (1 µs) to write the
-starting trim after a reset.
+`steer_o` 1. A commit restarts at Band from any state after Bias, Stopped included, and
+clears the faults. The LMS keeps its accumulator, so it goes on from the trim it had, but its
+turns are cleared on the commit and again as the fast gear begins: it runs the fast gear
+until it has turned 4 times anew, and status[3] stays low until the slow gear (design
+review, DR29). That matters because the DAC gain that cancels moves with Tvco, 4.8 % between
+24.0 and 25.2, about 5 trim steps: the fast gear moves them and turns 4 times in 24–28 µs
+(`tclsh rtl/tb/run.tcl`, tb_logic sequence), where the slow gear's step every 16384 cycles
+would take ≈ 440 µs. You have the whole of Bias (1 µs) to
+write the starting trim after a reset.
 
 Times at the bench's channels: band search 7.43–7.49 µs (9.33 µs with the fifth window);
-reset to PNC on ≈ 10.5 µs; the fast gear 16.3 µs from a DAC gain of 0.8 and 23.6 µs from 1.2 (`tclsh
-rtl/tb/run.tcl`, tb_logic).
+reset to PNC on ≈ 10.5 µs; the fast gear 16.3 µs from a DAC gain of 0.8 (24.0) and 11.6 µs
+from 1.2 (24.6173), 23.6 µs after the commit 24.0 → 25.2 and 27.5 µs after the one back to
+24.0; lock_o 1538 cycles (10.25 µs) after the last miss (`tclsh rtl/tb/run.tcl`, tb_logic).
+On a dead fdiv clock the sequencer stops 65 cycles into the band search (handshake) or
+≈ 190 cycles after the clock dies in a count window.
 
 ### Band search
 
@@ -158,7 +179,10 @@ The trim leaves on ref falling, away from the DAC window. The fast gear has conv
 it has turned 4 times; a turn is the accumulator coming back half a trim step (512) from its
 furthest point in the direction it was going, so a noisy decision at a step's edge does not
 count as one. ctrl.lms_freeze holds the trim where it is; a load (preset, or the end of bias)
-puts acc at the start trim with no fraction.
+puts acc at the start trim with no fraction. A restart (every commit, and the fast gear's
+start) clears the turns, the slow gear's ΔΣ and a fail, and keeps acc. A fail is a step that
+runs the trim into an end (up into 127, down into 0); a step away from an end is none, so a
+trim left at an end by an earlier channel may come back from it after a commit.
 
 Why the slow gear is built this way, from the model on the plan's figures
 (`python3 model/run.py model/params_plan.txt`, jitter channel):
@@ -189,16 +213,36 @@ Why the slow gear is built this way, from the model on the plan's figures
 
 ### Lock detector
 
-In lock every pump pulse has ended by ≈ 1.7 ns after ref rising (the widest UP pulse plus
-the PFD's reset), long before ref falls at 3.33 ns. UP and DN both low at ref falling for
-256 cycles in a row is lock; one cycle with either high clears it (design review, DR2). The
-samples pass a synchronizer, so `lock_o` rises 259 cycles after the last pulse that
-overlapped ref falling.
+A single sample of UP and DN is blind wherever it sits (design review, DR30 and DR37): at
+ref falling it saw only pulses that outlast 2.86 ns (UP) or divider edges 3.33 ns early (DN),
+so a loop 0.1 % off, slipping 6.7 ps a cycle, spent ≈ 925 cycles in a row unseen. The
+detector now takes each output where lock leaves it low with the most margin:
 
-A static offset of the loop does not reach ref falling until the retimed edge comes
-≈ 2.9 ns after ref rising (≈ 1.6 ns late against lock), so the detector reads a loop held
-0.5 ns off its lock point as locked; what it rejects is a loop that is not locked: the bench's
-case "0.5 ns off" walks the divider edge 0.5 ns a cycle.
+- DN on ref rising, just before the reference edge. In offset lock every pulse is UP first,
+  and the divider edge comes 0.04–1.45 ns after ref rising (lock point 2.67 Tvco, ±20 % gain,
+  Φ ±2), so DN is low there; DN high means a divider edge came before the reference: the
+  loop leads.
+- UP on ref falling, 3.33 ns after ref rising. The widest pulse in lock ends by 2.11 ns (slow,
+  reset 0.64 ns, +20 % gain, Φ = 2), so UP is low there; UP high means a pulse wider than
+  any in lock: the loop lags.
+
+Both are blind only while the divider edge sits between ref rising and 3.33 ns less the
+PFD's reset (2.69 ns at slow, 2.86 ns at tt), where a lagging loop's pulse ends before ref
+falls and a leading one has no edge before ref yet. A slip of s a cycle crosses that zone in
+2.9 ns / s cycles, so lock takes 1536 clean cycles in a row, and one miss clears it: any slip
+of 1.9 ps a cycle or more (2.2 ps with no reset at all) never reads as locked. `lock_o` rises 1538 cycles (10.25 µs) after
+the last miss (two cycles for the synchronizer).
+
+The plan put the UP sample ≈ 2.5 ns after ref rising for a 2 ns zone and 1024 cycles; the
+logic has no clock edge there (the reference's two edges are at 0 and 3.33 ns, and a delay
+line would move with the corners by more than the margin), so it samples at ref falling and
+lengthens the count to keep the plan's aim, no slip of 2 ps a cycle read as locked.
+
+What it cannot see: a loop held still with its divider edge late but inside the zone. A
+loop 0.5 ns early against its lock point reads as unlocked (its Φ < −1 edges come before
+ref), but one 0.5 ns late reads as locked, since its widest pulse (≈ 2.2 ns at tt) ends before
+ref falls, as a loop in lock at +20 % gain and slow does (2.11 ns). Such a loop is not
+slipping: it has a static phase error, which the lock-time row reads from the phase.
 
 ## Preset mode
 
@@ -238,7 +282,7 @@ start when the divider's first edge comes. Compile it with every module:
 | channel word, reference → fdiv | four-phase handshake (`chan_sync`): the fdiv side loads the word on every clock while its synchronised enable is high; to change it, the reference side drops the enable, waits for the echo to fall, loads the word and raises the enable | the word is ≥ 2 fdiv clocks old when sampled |
 | band count, fdiv → reference | the window enters the fdiv domain through `sync2`; the counter's echo returns through `sync2`; the count is read once the echo has fallen | quasi-static: still for ≥ 2 reference cycles before it is read |
 | code and steer, fdiv → reference | captured on ref rising of cycle n−1 (the code register updated on fdiv_raw edge n−1 holds the Φ of edge n), moved to the outputs on ref falling | below |
-| comparator, UP, DN | `sync2` (on ref rising for q; on ref falling for UP and DN) | – |
+| comparator, UP, DN | `sync2` on ref rising for q and DN; two registers on ref falling for UP | – |
 
 The code crossing (architecture, section 1; design review, DR12). fdiv_raw leads the retimed
 edge by 11.335 VCO periods at tt (10.953 at slow, 11.870 at fast; loop bench), so in lock
@@ -264,8 +308,8 @@ taken: half a reference cycle earlier, on ref rising.
 ## The bench
 
 `tclsh rtl/tb/run.tcl [RUN_FOLDER]` (default `build/runs/rtl`) ends with `failures = N` and
-`K passed, N failed` and exits 1 when N > 0; it takes about 2 minutes (tb_mash_pnc runs
-beside the rest). `rtl/tb/README.md` lists every check; in short:
+`K passed, N failed` and exits 1 when N > 0; it takes about 9 minutes (tb_mash_pnc runs
+beside the rest; lock_det_slow's 3·10^5 cycles in lock take about 4 of them). `rtl/tb/README.md` lists every check; in short:
 
 | check | what can fail it |
 |---|---|
@@ -273,16 +317,37 @@ beside the rest). `rtl/tb/README.md` lists every check; in short:
 | synth_cells | pll_logic not mapping onto sg13g2_stdcell |
 | phi_equals_sum, phi_bounded*, mean_modulus, code_range, pnc_disabled | the MASH, Φ and the requantizer: the phase of the moduli against Φ on every cycle, \|c − 32 − 12Φ\| ≤ 2 on every cycle, clamp events counted |
 | code_of_edge, xing_margin, code_timing, code_range_pulses (20 points) | a slip of the code against its edge; a capture within 1 ns of an fdiv_raw edge (the fdiv code reads X there); an output change before the last pulse or within 1 ns of ref rising |
-| tb_logic sequence, strong | the sequence's states and timers, the band search's answer and time, PNC held off until the settle timer, the comparator trim, lock in the sequence, the LMS's sign (≥ 3 trim steps the right way in the fast gear's first 640 cycles), gears and convergence, the status register, the commit 24.0 → 25.2 |
-| tb_logic preset | preset mode, lock within 256–260 cycles at gains 0.8, 1.0, 1.2, no lock with the loop 0.5 ns off, one miss clears, the LMS frozen and in the slow gear, leaving preset, a reset mid-run |
+| tb_logic sequence, strong | the sequence's states and timers, the band search's answer and time, PNC held off until the settle timer, the comparator trim, lock in the sequence, the LMS's sign (≥ 3 trim steps the right way in the fast gear's first 640 cycles), gears and convergence, the status register; the commits 24.0 → 25.2 → 24.0 after calibration (DR29): the accumulator kept to the fast gear, the fast gear run anew (≥ 128 cycles, ≥ 3 trim steps the right way), calibrated never claimed before the slow gear, the mean gain within 2 % over the slow gear's first 1000 cycles. The bench's DAC gain that cancels scales with 1/N |
+| tb_logic preset | preset mode, lock within 1536–1540 cycles of the last miss at gains 0.8, 1.0, 1.2, no lock with the divider edge walking 0.5 ns a cycle, one miss clears, the LMS frozen and in the slow gear, leaving preset, a reset mid-run |
+| tb_logic lock_det_tt, lock_det_slow | the lock detector at the PFD reset and fdiv_raw lead of tt (0.47 ns, 11.335) and slow (0.64 ns, 10.953), DR30 and DR37: walks of ±6.7 ps and ±2 ps a cycle from lock (lock_o falls and never rises again over 2.7–4 slips of the whole cycle), the loop held 0.5 ns early at gains 0.8, 1.0, 1.2 (never locked, 6000 cycles), lock held at gains 1.0, 1.2, 0.8 (10^5 cycles each at slow, 2·10^4 at tt); the loop held 0.5 ns late is printed, not judged |
+| tb_logic timeout | the comparator toggling every cycle through the fast gear: its time-out after 8192 cycles sets fault bit 3 and fail, never calibrated or lock; a commit clears it and the sequence then calibrates |
+| tb_logic dead_fdiv | no fdiv clock during the channel word's handshake: the sequencer stops in Stopped with fault bit 0 within 64 cycles; the clock back and a commit: the sequence calibrates and locks; the clock dying inside a count window: Stopped with fault bit 0 |
 | tb_logic band | the search at 24.15 (the answer is R + 1), 24.6173 (R) and 26.45 (band 0 through the fifth window) |
-| tb_logic lms_fail, cmp_fail | fail set and no lock or calibration claimed |
+| tb_logic lms_fail, cmp_fail | fail set and no lock or calibration claimed; a commit clears it at once, and the sequence finds it again with the same fault bit |
 | reset_x, icp_reset_code (every scenario) | an unknown output after the reset; icp_o off its reset code |
 | cosim_smoke | the d_cosim wrapper's outputs not moving in ngspice |
 
 Planted faults (tests/faults/, each caught by the bench): `pnc_one_cycle_slip` (FAIL
 code_of_edge), `pnc_capture_on_ref_fall` (FAIL xing_margin), `lms_sign_inverted` (FAIL
 lms_sign), `lock_det_one_cycle` (FAIL lock_det_off).
+
+## The logic bench
+
+`tclsh benches/logic.tcl [RUN_FOLDER]` runs the RTL bench above, then closes the logic's loops
+around the phase-domain model with pll_logic co-simulated through Verilator
+(`python3 model/logic_cases.py model/params_plan.txt`). It runs on the plan's block figures
+(model/params_plan.txt), not on a corner's measured ones, and says so in its first line.
+Its cases:
+
+| case | passes when |
+|---|---|
+| lock_from_reset_24.6173, calibrated_24.6173 | the phase within 20 ps by 20 µs, lock_o by 25 µs, the slow gear with no fault |
+| channel_change_* (24.0 → 25.2 → 24.0) | after calibration on 24.0, each commit sends the sequencer back to the band search with the tune forced; the fast gear runs again (≥ 1 µs) and calibrated is never claimed from the commit to the slow gear; the gain error, against the gain that cancels on the new channel, is within 3 % 50–60 µs after the commit (DR29); the loop locks on a new band with no fault, its phase within 20 ps over the last 1 µs, its tune inside 0.30 V … vdd − 0.35 V |
+| gain_start_plus20, gain_start_minus20 | gain error ≤ 3 % 50–60 µs after the LMS starts, no fault, calibrated |
+| gain_beyond_trim_* | a DAC at 0.4× of the right gain: fail rises, calibrated never does, lock_o stays low after it |
+
+In the model the PFD's outputs reach the logic's pins at ref falling only, so its lock
+detector takes DN half a cycle before the logic would; in lock DN is low at both points.
 
 ## Synthesis
 
@@ -314,7 +379,9 @@ With the tune lines forced to vmid and the divider on the integer modulus nint, 
 fdiv clocks over 256 reference cycles pick the band nearest the channel (architecture,
 section 5; design review, DR6). B = 0 is the highest band. Each window: SETTLE cycles for
 the band switch, WINDOW cycles counting, then the wait for the counter's echo to fall;
-16 + 256 + 4 cycles = 1.84 µs, four or five windows 7.4 to 9.2 µs.
+16 + 256 + 4 cycles = 1.84 µs, four or five windows 7.4 to 9.2 µs. A window whose echo
+has not come and gone STOP_MAX cycles after it closed (no fdiv clock) ends the search at
+once with error_o.
 ```
 
 ### rtl/chan_sync.sv
@@ -352,19 +419,19 @@ Time: 5 (SETTLE + VOTES) cycles, 95 at the defaults (0.63 µs).
 ```
 Two gears on one accumulator, a DeltaSigma LSB in the slow one, freeze and preset
 (architecture, sections 4 and 8; design review, DR4). The trim leaves on the falling
-reference edge, away from the DAC window (ref rising to + 0.72 ns).
+reference edge, away from the DAC window. A restart (each commit, and the fast gear's
+start) clears the turns, the DeltaSigma and a fail and keeps the accumulator (DR29).
 ```
 
 ### rtl/lock_det.sv
 
 ```
-In lock every pump pulse has ended by about 1.7 ns after ref rising (the widest UP
-pulse, Phi = 2 at a 20 % gain error, plus the PFD's reset), long before ref falls at
-3.33 ns. So UP and DN both low at ref falling for CYCLES cycles in a row is lock, and a
-single cycle with either high clears it (design review, DR2). The sequencer never waits
-on it: PNC comes on after the sequencer's settle timer.
-UP and DN are sampled on ref falling through a two-register synchronizer (they are
-asynchronous to it out of lock), so lock_o follows the pump pulses two cycles late.
+DN sampled just before ref rising (on ref rising), UP on ref falling, each through two
+registers (they are asynchronous to the reference out of lock); CYCLES (1536) clean cycles
+in a row is lock, one miss clears it (design review, DR2, DR30, DR37). In offset lock no
+divider edge has come before ref rises, and every pulse has ended by 2.11 ns (slow, +20 %
+gain, Phi = 2), before ref falls. The sequencer never waits on it: PNC comes on after the
+sequencer's settle timer.
 ```
 
 ### rtl/mash111.sv
@@ -465,7 +532,9 @@ is high; reg_rdata_o shows the addressed register at once (a read has no side ef
   0x8 trim     rw  0x2a  [6:0] preset trim and the LMS's starting trim; reads the trim in use
   0x9 icp      rw  0x04  [2:0] pump current code (one reset code, used at every corner)
   0xa cmp      rw  0x10  [4:0] preset comparator offset code; reads the code in use
-  0xb-0xf      r   0x00
+  0xb fault    r         [0] no fdiv clock  [1] comparator trim at an end  [2] LMS trim at an
+                         end  [3] fast gear time-out; status[2] is their OR; a commit clears them
+  0xc-0xf      r   0x00
 ```
 
 ### rtl/seq.sv
@@ -477,8 +546,11 @@ settle timer, then PNC on, the comparator's offset trim with vta and vtb shorted
 LMS's fast gear until it has converged, and its slow gear for good (architecture,
 section 5). PNC waits for the settle timer, never for the lock detector (design review,
 DR2): its crossing to the reference domain holds its margins only in lock.
-A commit write restarts at the band search (second review, case 3); the LMS goes on from
-its trim, in the fast gear again.
+A commit write restarts at the band search (second review, case 3) and clears every fault;
+the LMS goes on from its accumulator, its turns cleared, in the fast gear again (DR29). The
+fast gear's time-out is a fault, never calibrated. A dead fdiv clock (the channel word's
+handshake open HANDSHAKE_MAX cycles into the band search, or a window with no echo) stops the
+sequencer in Stopped with fault no_fdiv; a commit, preset or reset leaves it.
 Preset (ctrl.preset): band, trim and comparator code come from their registers, the loop
 is closed with PNC on and the LMS frozen (or in the slow gear with ctrl.lms_run). The
 closed-loop outputs follow the preset bit at once, so a block that starts in preset never
