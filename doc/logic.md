@@ -160,7 +160,8 @@ With vta and vtb shorted, a successive approximation over the five bits, most si
 first, from code 16: each trial code is applied, 4 cycles pass (the comparator's decision then
 reaches the logic through its synchronizer), and the majority of 15 decisions says which side
 of zero the trimmed offset lies. `CMP_POLARITY` = 1 means a higher code pushes q toward 1; if
-the comparator's trim runs the other way, set it to 0. A result of 0 or 31 sets fail.
+the comparator's trim runs the other way, set it to 0. A result of 0 or 31 sets fault bit 1
+(and so fail).
 
 ### LMS
 
@@ -351,11 +352,12 @@ detector takes DN half a cycle before the logic would; in lock DN is low at both
 
 ## Synthesis
 
-pll_logic maps onto 2994 sg13g2_stdcell cells, 54 030 µm² of cell area with the typical
-library, before placement (`tclsh rtl/tb/run.tcl`, synth_cells). Yosys's generic cells by
-module: pnc 686, band_search 729, mash111 475, lms 330, regs 209, seq 163, chan_sync 152,
-cmp_cal 142, lock_det 52, band_count 45. Timing closes in the flow (setup, hold), which is not
-built yet.
+pll_logic maps onto 3326 sg13g2_stdcell cells, 58 167 µm² of cell area with the typical
+library, before placement (`tclsh rtl/tb/run.tcl` as run by `tclsh tests/run.tcl`,
+synth_cells). Yosys's generic cells by module: band_search 745, pnc 686, lms 588, mash111 475,
+regs 218, seq 207, chan_sync 152, cmp_cal 142, lock_det 67, band_count 45. Timing closes in
+the flow (setup, hold), which is not built yet; lock_det's UP samples, taken on ref falling,
+reach its counter on ref rising: a half-cycle path (3.33 ns).
 
 ## Notes from the logic's sources
 
@@ -599,11 +601,13 @@ pll_logic in a behavioural loop: an oscillator whose frequency comes from a tabl
 centres while the tune lines are forced to vmid, and sits on N f_ref once the loop is
 closed (the bench then places its phase in lock, the retimed edge L = 2.667 g VCO periods
 after ref rising, as the loop would); a divider that counts VCO cycles on 16 + P, P 0.60 ns
-late; the retimed edge LEAD VCO periods after fdiv_raw; a PFD (UP from ref rising, DN from
-the retimed edge, both reset 0.47 ns after the later); a comparator on a differential
-voltage that settles in 30 reference cycles to 1.4 mV per 1 % of DAC gain error (with PNC
-on), plus its offset, its trim (0.4 mV a code, code 16 none) and 0.3 mV rms of noise.
-One scenario a run (+scen=...): sequence, strong, preset, lms_fail, cmp_fail.
+late; the retimed edge +lead VCO periods after fdiv_raw; a PFD (UP from ref rising, DN from
+the retimed edge, both reset +trst ps after the later, 470 by default); a comparator on a
+differential voltage that settles in 30 reference cycles to 1.4 mV per 1 % of DAC gain error
+(with PNC on), plus its offset, its trim (0.4 mV a code, code 16 none) and 0.3 mV rms of
+noise. The DAC gain g0 is given at trim 42 on 24.0; the gain that cancels scales with 1/N.
+One scenario a run (+scen=...): sequence, strong, preset, band, lms_fail, cmp_fail, timeout,
+dead_fdiv, lock_det (+trst, +lead, +hold).
 Every scenario also checks, on every reference edge after the reset, that no output is
 unknown, and that icp_o keeps its reset code.
 ```
