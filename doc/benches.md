@@ -115,7 +115,7 @@ judges it at a 1 ps step).
 The RTL bench (rtl/tb/run.tcl: lint, synthesis, its cycle and edge benches, the d_cosim
 smoke deck) and the logic's loops closed around the phase-domain model, the logic
 co-simulated through Verilator (model/logic_cases.py on the plan's block figures): lock from
-reset at 24.6173, a channel change 24.0 -> 25.2 after lock through the commit write, a +20 %
+reset at 24.6173, channel changes 24.0 -> 25.2 -> 24.0 after calibration through the commit write, each with its gain error within 3 % 50-60 us after the commit, a +20 %
 and a -20 % DAC gain start, and a DAC gain beyond the trim's reach that must end in a
 reported failure with no calibration or lock claimed. Prints every FAIL line and
   failures = N

@@ -298,7 +298,7 @@ bench (`tclsh rtl/tb/run.tcl`) and the logic's loops closed around this model
 |---|---|
 | lock_from_reset_24.6173 | the output phase is within 20 ps by 20 µs and lock_o rises |
 | calibrated_24.6173 | the sequencer reaches the slow gear with no failure |
-| channel_change_* | after lock on 24.0, the commit of 25.2 sends the sequencer back to the band search with the tune forced, the loop calibrates and locks again on a new band, the phase error is within 20 ps over the last 1 µs, the tune voltage inside 0.30 V … vdd − 0.35 V |
+| channel_change_* (24.0 → 25.2 → 24.0) | after calibration on 24.0, each commit sends the sequencer back to the band search with the tune forced; the fast gear runs again and calibrated is never claimed from the commit to the slow gear; the gain error against the new channel's cancelling gain is within 3 % 50–60 µs after the commit (DR29); the loop locks on a new band with no fault, phase within 20 ps over the last 1 µs, tune inside 0.30 V … vdd − 0.35 V |
 | gain_start_plus20, gain_start_minus20 | gain error ≤ 3 % 50–60 µs after the LMS starts, no failure, calibrated |
 | gain_beyond_trim_* | a DAC at 0.4× of the right gain (it needs 2.5×, the trim reaches 2.0×): the status fail bit rises, calibrated never does, and lock_o stays low after the failure |
 
