@@ -338,6 +338,9 @@ class Loop:
             self.lg.pin("reg_we_i", 1)
             self.lg.pin("reg_addr_i", addr)
             self.lg.pin("reg_wdata_i", data)
+        # Lock detector: DN just before ref rising
+        self.lg.pin("up_i", int(self.up))
+        self.lg.pin("dn_i", int(self.dn))
         self.logic_edge("clk_ref_i", 1)
         self.lg.pin("reg_we_i", 0)
         # Code and steer hold through this cycle's window
@@ -359,7 +362,7 @@ class Loop:
         t_nom = (self.n_ref + 0.5) * self.tref
         self.rec["theta_f"].append(self.theta + (t_nom - self.t) * self.osc.f(
             self.vt(), o["band_o"])[0] if not o["pd_o"] else self.theta)
-        # Lock detector and comparator sample on ref falling
+        # Lock detector (UP) and comparator sample on ref falling
         self.lg.pin("up_i", int(self.up))
         self.lg.pin("dn_i", int(self.dn))
         self.logic_edge("clk_ref_i", 0)

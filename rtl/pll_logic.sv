@@ -13,7 +13,7 @@ module pll_logic #(
   input  logic [7:0] reg_wdata_i,
   output logic [7:0] reg_rdata_o,
   input  logic       cmp_q_i,      // comparator: 1 when vta > vtb (it samples on ref falling)
-  input  logic       up_i,         // PFD outputs, for the lock detector (sampled on ref falling)
+  input  logic       up_i,         // PFD outputs, for the lock detector (DN on ref rising, UP on ref falling)
   input  logic       dn_i,
   output logic       pd_o,         // bias power-down
   output logic       force_o,      // tune lines to vmid (band search)

@@ -44,6 +44,7 @@ Each table below holds the failures met while building one group of blocks, newe
 | loop bench, cycles run (code offset) | The cycles run started off its lock: at tt +30 to +47 fC a cycle before the step and the oscillator 9000 ppm fast 30 ns after the force's release; correction ratio −1.764 / −0.672 / 2.959 at tt / slow / fast in the clean-clone CI run. | The reference was placed from the settling run's lock offset less D_k; D_k counts from the first raw edge after the reset, and the modulator's state at that edge differs between runs (the warm pulses meet the divider's first edge differently), so the offset carried another run's constant: 0.37 VCO periods at tt, 0.79 at fast (the CI run's waveforms read again: the codes' phase Φ_k − D_k is −0.47 at tt in the cycles run). | The reference placed where the pump bench's calibration locks, Φ_k read from the logic's own codes in the same run (Φ_k = D_k + the run's code offset); the cycles run no longer waits for the settling run, and the two run side by side. The ten cycles still drift (correction ratio 2.734 / 4.778 / 2.340): in the placed warm-up the oscillator runs −3145 / −11540 / −859 ppm off the channel at the held tune, and the calibration's lock point sits 0.19–0.37 VCO periods after the settling run's (2.91 against 2.62 at tt); open (pending, cycles_correction). | the CI run's loop waveforms read again; `tclsh benches/loop.tcl CORNER` before and after, tt, slow, fast |
 | logic co-simulation, warm start | In some runs the modulator stayed at code 32 and modulus 24 for the first three to five reference cycles (the first warm-up at tt and fast: code offsets +0.6173, +1.2346, +1.8519, one modulus 24 after another). | The wrapper ORed the deck's 16 warm pulses into the fdiv clock; while the divider's output was high they made no edges, so the fdiv domain's reset, channel word and modulator waited for the divider's own edges. | XOR: each warm pulse makes one rising edge whatever fdiv_raw's level; the loop bench stops when a run's codes stay at 32 with every modulus 24. | `tclsh benches/loop.tcl fast` before and after |
 | logic co-simulation, preset's outputs | With the preset's band, trim and comparator code driven into the pll from the logic, the operating point would see band 0 and trim 0. | d_cosim's outputs first move after the operating point (1 ns after it with the default delay, 10 ps in the loop deck), and the DAC trim's 20 pF bias would then take some 100 ns to follow. | The wrapper's output vector carries short, comparator code, trim and band; the deck keeps its band and trim sources for the analog blocks and reads the logic's preset outputs at each run's end, stopping if they differ; the smoke deck checks them (+band=9, +trim=45, +cmp_trim=21). | `tclsh rtl/cosim/smoke.tcl`; loop bench, every corner |
+| model (lock_time, DR31) | The lock-time row read 39.2 µs at slow where the last trim held gave 12.4 µs; at tt the spur channels read up to 131 µs the same way, but the row looked at the jitter channel alone. | The row added the trim's ΔΣ move of the lock point (≈ 8.5 ps a step) cycle by cycle, while the loop follows it only through its closed loop. | The move passes through the closed loop's step response, as the jitter row's trim line does; the row is the worst of the nine loop channels, and a channel not within 20 ps over the last 3 µs of its run counts its run length: 9.83 / 10.65 / 9.57 µs. | tests/model_loop.tcl (a toggling-trim record reads 3.000 µs, the old row 6.000); `tclsh benches/model.tcl tt`, `slow`, `fast` by hand before and after |
 
 ## Oscillator (vco_core, vco_bank_bit, vco_var, vco, coil_pi; vco bench)
 
@@ -136,6 +137,11 @@ Each table below holds the failures met while building one group of blocks, newe
 | lms | With a MASH 1-1 LSB and an LFSR dither, the trim's jitter stayed (451 → 454 fs) and the event jitter rose 561 → 694 fs. | The trim line comes from the sign-LMS accumulator's wander, not from ΔΣ tones; more toggling multiplies the (c − 32) charge and folds Φ's noise into the band. | Slow-gear accumulator steps every 16 cycles, first-order LSB kept: 56 fs (plan's figures). | model, plan's figures (`python3 model/run.py model/params_plan.txt`) |
 | lms | Slow gear 16× slower alone: calibration residual 4.26 %. | The fast gear stopped early on noisy turns. | A turn counts after half a trim step of return: 1.44 %. | model, plan's figures |
 | lms | −2.36 ns setup slack at the slow corner. | Turn tracking built on the accumulator's next value. | Tracked from the register: +1.27 ns. | OpenSTA on the kit's slow library, by hand |
+| lms, seq (DR29) | After a commit 24.0 → 25.2 the gain error stayed 5.44 % 50–60 µs later while status read calibrated (logic bench on the plan's figures, the logic before the fix). | The LMS's turns were cleared only on a load, so after a commit the fast gear lasted one cycle and the slow gear (1.2 % a 16 384 cycles) was left with the 4.8 % move; a fail and the fast gear's time-out never cleared on a commit. | Each commit and each start of the fast gear restart the LMS with its accumulator kept; a commit clears every fault; the fast gear's time-out is a fault (bit 3 of the fault register): 1.16 % and 1.57 % after 24.0 → 25.2 and back. | `python3 model/logic_cases.py model/params_plan.txt` before and after; RTL bench (commit_* checks) |
+| lock_det (DR30, DR37) | A loop slipping 6.7 ps a cycle read as locked. | UP and DN were sampled once, at ref↓, blind over 6.2 of the 6.67 ns, and 256 clean cycles were fewer than a slow slip spends in the blind zone. | DN sampled on ref↑ and UP on ref↓, each through two registers, 1536 clean cycles in a row (1024 missed the 2 ps-a-cycle walk): ±6.7 and ±2 ps-a-cycle walks never lock, a loop 0.5 ns early never locks, lock held 10⁵ cycles at gains 0.8, 1.0, 1.2 with the slow corner's reset. A loop held 0.5 ns late still reads as locked (pending, lock_det_static_late). | RTL bench, scenarios lock_det_tt and lock_det_slow |
+| seq, band_search (logic_timeout) | With the fdiv clock dead the sequencer waited for ever in the band search. | It waited on the channel word's handshake, and the search on a counter echo stuck high, with no time-out. | A 64-cycle handshake time-out and a 32-cycle stop time-out, ending in a state Stopped with bit 0 of the fault register (readable at 0xb). | RTL bench, scenario dead_fdiv |
+| lms | After a commit, a trim left at 0 or 127 failed on its first step, even a step away from the end. | Any step landing on an end set the fail. | Only a step into an end is a fail. | RTL bench, lms_fail |
+| RTL bench (tb_logic) | The strong scenario ran at frac 647168, not 647286. | The first register write after reset was lost in the reset synchronizer. | The bench waits five cycles after reset before its first write. | RTL bench |
 
 ## Divider (div23_cml, cml2cmos, div23_cmos, retimer, divider)
 
