@@ -45,6 +45,7 @@ Each table below holds the failures met while building one group of blocks, newe
 | logic co-simulation, warm start | In some runs the modulator stayed at code 32 and modulus 24 for the first three to five reference cycles (the first warm-up at tt and fast: code offsets +0.6173, +1.2346, +1.8519, one modulus 24 after another). | The wrapper ORed the deck's 16 warm pulses into the fdiv clock; while the divider's output was high they made no edges, so the fdiv domain's reset, channel word and modulator waited for the divider's own edges. | XOR: each warm pulse makes one rising edge whatever fdiv_raw's level; the loop bench stops when a run's codes stay at 32 with every modulus 24. | `tclsh benches/loop.tcl fast` before and after |
 | logic co-simulation, preset's outputs | With the preset's band, trim and comparator code driven into the pll from the logic, the operating point would see band 0 and trim 0. | d_cosim's outputs first move after the operating point (1 ns after it with the default delay, 10 ps in the loop deck), and the DAC trim's 20 pF bias would then take some 100 ns to follow. | The wrapper's output vector carries short, comparator code, trim and band; the deck keeps its band and trim sources for the analog blocks and reads the logic's preset outputs at each run's end, stopping if they differ; the smoke deck checks them (+band=9, +trim=45, +cmp_trim=21). | `tclsh rtl/cosim/smoke.tcl`; loop bench, every corner |
 | model (lock_time, DR31) | The lock-time row read 39.2 µs at slow where the last trim held gave 12.4 µs; at tt the spur channels read up to 131 µs the same way, but the row looked at the jitter channel alone. | The row added the trim's ΔΣ move of the lock point (≈ 8.5 ps a step) cycle by cycle, while the loop follows it only through its closed loop. | The move passes through the closed loop's step response, as the jitter row's trim line does; the row is the worst of the nine loop channels, and a channel not within 20 ps over the last 3 µs of its run counts its run length: 9.83 / 10.65 / 9.57 µs. | tests/model_loop.tcl (a toggling-trim record reads 3.000 µs, the old row 6.000); `tclsh benches/model.tcl tt`, `slow`, `fast` by hand before and after |
+| model (logic pins) | After the lock detector's change the model's lock flag could not see a loop whose divider runs early. | The model passed UP and DN to the co-simulated logic at ref↓ only, while the detector now samples DN on ref↑. | UP and DN are set just before ref↑ as well: lock_o 18.92 µs after reset at 24.6173 (18.85 before), every logic case passes. | `python3 model/logic_cases.py model/params_plan.txt` |
 
 ## Oscillator (vco_core, vco_bank_bit, vco_var, vco, coil_pi; vco bench)
 
