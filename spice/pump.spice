@@ -8,17 +8,17 @@ Xsb sb steer vdd vss sg13g2_inv_4
 Xsa sa sb vdd vss sg13g2_inv_4
 * split cascode pump: 400 uA UP (and the PFD reset's short DN) into outa when sa, outb when sb
 Xcp vdd vss up upb dn dnb sa sb outa outb ibp ibn cp
-* DAC window: win high for Tw (about 0.72 ns) from ref rise
+* DAC window: win high for Tw (about 1.1 ns) from ref rise
 Xwin vdd vss ref ib_win win dacwin
-* DAC unit bias: vbn sets Iu = 12.5 uA x (0.5 + 1.5 t/127)
-Xtrim vdd vss t6 t5 t4 t3 t2 t1 t0 ib_trim vbn dac_trim
+* DAC unit bias: vbn sets Iu = 9 uA x (0.5 + 1.5 t/127); vcas holds the units' cascode gates
+Xtrim vdd vss t6 t5 t4 t3 t2 t1 t0 ib_trim vbn vcas dac_trim
 * six binary DAC bits, c0 = LSB; weight m = 1 .. 32 units of Iu; mid code 32 sinks Icp during Tw
-Xd5 vdd vss c5 win sa sb outa outb vbn dac_bit m=32
-Xd4 vdd vss c4 win sa sb outa outb vbn dac_bit m=16
-Xd3 vdd vss c3 win sa sb outa outb vbn dac_bit m=8
-Xd2 vdd vss c2 win sa sb outa outb vbn dac_bit m=4
-Xd1 vdd vss c1 win sa sb outa outb vbn dac_bit m=2
-Xd0 vdd vss c0 win sa sb outa outb vbn dac_bit m=1
+Xd5 vdd vss c5 win sa sb outa outb vbn vcas dac_bit m=32
+Xd4 vdd vss c4 win sa sb outa outb vbn vcas dac_bit m=16
+Xd3 vdd vss c3 win sa sb outa outb vbn vcas dac_bit m=8
+Xd2 vdd vss c2 win sa sb outa outb vbn vcas dac_bit m=4
+Xd1 vdd vss c1 win sa sb outa outb vbn vcas dac_bit m=2
+Xd0 vdd vss c0 win sa sb outa outb vbn vcas dac_bit m=1
 * charge probes: pump and DAC current into each filter half
 Vqa outa outa_f 0
 Vqb outb outb_f 0
@@ -53,4 +53,6 @@ Cwire_sa sa vss 40f
 Cwire_sb sb vss 40f
 * DAC bias line vbn: dac_trim to the six bits, 150 um
 Cwire_vbn vbn vss 30f
+* DAC cascode line vcas: dac_trim to the six bits' gate drivers, 150 um
+Cwire_vcas vcas vss 30f
 .ends pump

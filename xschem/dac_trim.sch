@@ -4,8 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {dac_trim: iin (50 uA) into 86 units; base 36 units + binary t[6:0] (1..64 units) summed, PMOS 4:1 into the master,} -400 -620 0 0 0.3 0.3 {}
-T {one unit of the dac_bit sink (same w, l): Iu = 12.5 uA x (0.5 + 1.5 t/127) at vt = vmid, tt.} -400 -590 0 0 0.3 0.3 {}
+T {dac_trim: iin (50 uA) into 156 units; base 42 units + binary t[6:0] (1..64 units) summed, PMOS 4:1 into the master,} -400 -620 0 0 0.3 0.3 {}
+T {one unit of the dac_bit sink (same w, l) under one unit's cascode at vcas: Iu = 8 uA x (42 + t)/84 = 8 uA x (0.5 + 1.5 t/127) at tt, so 0.5-2.0x spans the window's and Icp's corner spread and a 20 % start.} -400 -590 0 0 0.3 0.3 {}
+T {Noise filter (rppd and MOS capacitance, about 0.2 MHz) on the input mirror's gate, ahead of the trim's switches: a trim step is never delayed by it.} -400 -560 0 0 0.3 0.3 {}
+T {vcas: a replica of the unit's sink and cascode (the cascode as a diode over 24 sinks as a diode): x = vcas - Vgs(cascode) = Vgs(sink at 1/24 density), about 0.17 V.} -400 -530 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=t6}
@@ -17,129 +19,170 @@ C {ipin.sym} -400 -260 0 0 {name=p8 lab=t1}
 C {ipin.sym} -400 -240 0 0 {name=p9 lab=t0}
 C {iopin.sym} -400 -220 0 0 {name=p10 lab=iin}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=vbn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=2u w=1u ng=1 m=86 model=sg13_lv_nmos spiceprefix=X}
+C {iopin.sym} -400 -180 0 0 {name=p12 lab=vcas}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=2u w=1u ng=1 m=156 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=iin}
 C {lab_pin.sym} 20 0 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=iin}
 C {lab_pin.sym} 20 30 0 0 {name=l4 lab=vss}
-T {M1: w=1u l=2u m=86, input diode, 86 units: one unit = 0.58 uA; 86 (not 85) sets 1.0x at t=42, the units run at a higher Vds than the master} 40 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 l=2u w=1u ng=1 m=36 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 0 0 0 {name=l5 lab=iin}
-C {lab_pin.sym} 320 0 0 0 {name=l6 lab=vss}
-C {lab_pin.sym} 320 -30 0 0 {name=l7 lab=b0}
-C {lab_pin.sym} 320 30 0 0 {name=l8 lab=vss}
-T {M2: w=1u l=2u m=36, base 36 units: Iu grows as units^0.92 (weak inversion), 36 gives the 4x span 0.5-2.0} 340 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 0 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} 620 0 0 0 {name=l10 lab=vss}
-C {lab_pin.sym} 620 -30 0 0 {name=l11 lab=sum}
-C {lab_pin.sym} 620 30 0 0 {name=l12 lab=b0}
-T {M3: w=1u l=0.13u, always-on switch, matches the bit switches} 640 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M10 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 0 0 0 {name=l13 lab=iin}
-C {lab_pin.sym} 920 0 0 0 {name=l14 lab=vss}
-C {lab_pin.sym} 920 -30 0 0 {name=l15 lab=d0}
-C {lab_pin.sym} 920 30 0 0 {name=l16 lab=vss}
-T {M10: w=1u l=2u, trim bit 0: 1 units} 940 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 0 0 0 {name=l17 lab=t0}
-C {lab_pin.sym} 1220 0 0 0 {name=l18 lab=vss}
-C {lab_pin.sym} 1220 -30 0 0 {name=l19 lab=sum}
-C {lab_pin.sym} 1220 30 0 0 {name=l20 lab=d0}
-T {M20: w=1u l=0.13u, bit switch} 1240 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M11 l=2u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 0 0 0 {name=l21 lab=iin}
-C {lab_pin.sym} 1520 0 0 0 {name=l22 lab=vss}
-C {lab_pin.sym} 1520 -30 0 0 {name=l23 lab=d1}
-C {lab_pin.sym} 1520 30 0 0 {name=l24 lab=vss}
-T {M11: w=1u l=2u m=2, trim bit 1: 2 units} 1540 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 0 0 0 {name=l25 lab=t1}
-C {lab_pin.sym} 1820 0 0 0 {name=l26 lab=vss}
-C {lab_pin.sym} 1820 -30 0 0 {name=l27 lab=sum}
-C {lab_pin.sym} 1820 30 0 0 {name=l28 lab=d1}
-T {M21: w=1u l=0.13u, bit switch} 1840 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=M12 l=2u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2080 0 0 0 {name=l29 lab=iin}
-C {lab_pin.sym} 2120 0 0 0 {name=l30 lab=vss}
-C {lab_pin.sym} 2120 -30 0 0 {name=l31 lab=d2}
-C {lab_pin.sym} 2120 30 0 0 {name=l32 lab=vss}
-T {M12: w=1u l=2u m=4, trim bit 2: 4 units} 2140 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 300 0 0 {name=l33 lab=t2}
-C {lab_pin.sym} 20 300 0 0 {name=l34 lab=vss}
-C {lab_pin.sym} 20 270 0 0 {name=l35 lab=sum}
-C {lab_pin.sym} 20 330 0 0 {name=l36 lab=d2}
-T {M22: w=1u l=0.13u, bit switch} 40 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M13 l=2u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 300 0 0 {name=l37 lab=iin}
-C {lab_pin.sym} 320 300 0 0 {name=l38 lab=vss}
-C {lab_pin.sym} 320 270 0 0 {name=l39 lab=d3}
-C {lab_pin.sym} 320 330 0 0 {name=l40 lab=vss}
-T {M13: w=1u l=2u m=8, trim bit 3: 8 units} 340 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 300 0 0 {name=l41 lab=t3}
-C {lab_pin.sym} 620 300 0 0 {name=l42 lab=vss}
-C {lab_pin.sym} 620 270 0 0 {name=l43 lab=sum}
-C {lab_pin.sym} 620 330 0 0 {name=l44 lab=d3}
-T {M23: w=1u l=0.13u, bit switch} 640 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=M14 l=2u w=1u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 300 0 0 {name=l45 lab=iin}
-C {lab_pin.sym} 920 300 0 0 {name=l46 lab=vss}
-C {lab_pin.sym} 920 270 0 0 {name=l47 lab=d4}
-C {lab_pin.sym} 920 330 0 0 {name=l48 lab=vss}
-T {M14: w=1u l=2u m=16, trim bit 4: 16 units} 940 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 300 0 0 {name=l49 lab=t4}
-C {lab_pin.sym} 1220 300 0 0 {name=l50 lab=vss}
-C {lab_pin.sym} 1220 270 0 0 {name=l51 lab=sum}
-C {lab_pin.sym} 1220 330 0 0 {name=l52 lab=d4}
-T {M24: w=1u l=0.13u, bit switch} 1240 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=M15 l=2u w=1u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 300 0 0 {name=l53 lab=iin}
-C {lab_pin.sym} 1520 300 0 0 {name=l54 lab=vss}
-C {lab_pin.sym} 1520 270 0 0 {name=l55 lab=d5}
-C {lab_pin.sym} 1520 330 0 0 {name=l56 lab=vss}
-T {M15: w=1u l=2u m=32, trim bit 5: 32 units} 1540 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=M25 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 300 0 0 {name=l57 lab=t5}
-C {lab_pin.sym} 1820 300 0 0 {name=l58 lab=vss}
-C {lab_pin.sym} 1820 270 0 0 {name=l59 lab=sum}
-C {lab_pin.sym} 1820 330 0 0 {name=l60 lab=d5}
-T {M25: w=1u l=0.13u, bit switch} 1840 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 300 0 0 {name=M16 l=2u w=1u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2080 300 0 0 {name=l61 lab=iin}
-C {lab_pin.sym} 2120 300 0 0 {name=l62 lab=vss}
-C {lab_pin.sym} 2120 270 0 0 {name=l63 lab=d6}
-C {lab_pin.sym} 2120 330 0 0 {name=l64 lab=vss}
-T {M16: w=1u l=2u m=64, trim bit 6: 64 units} 2140 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 600 0 0 {name=l65 lab=t6}
-C {lab_pin.sym} 20 600 0 0 {name=l66 lab=vss}
-C {lab_pin.sym} 20 570 0 0 {name=l67 lab=sum}
-C {lab_pin.sym} 20 630 0 0 {name=l68 lab=d6}
-T {M26: w=1u l=0.13u, bit switch} 40 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=M4 l=1u w=10u ng=2 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 600 0 0 {name=l69 lab=sum}
-C {lab_pin.sym} 320 600 0 0 {name=l70 lab=vdd}
-C {lab_pin.sym} 320 570 0 0 {name=l71 lab=vdd}
-C {lab_pin.sym} 320 630 0 0 {name=l72 lab=sum}
-T {M4: w=10u l=1u m=4, PMOS diode, 25-100 uA} 340 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=M5 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 600 0 0 {name=l73 lab=sum}
-C {lab_pin.sym} 620 600 0 0 {name=l74 lab=vdd}
-C {lab_pin.sym} 620 570 0 0 {name=l75 lab=vdd}
-C {lab_pin.sym} 620 630 0 0 {name=l76 lab=vbn}
-T {M5: w=10u l=1u, 4:1 copy into the master: Iu = 6.25-25 uA} 640 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=M6 l=1u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 600 0 0 {name=l77 lab=vbn}
-C {lab_pin.sym} 920 600 0 0 {name=l78 lab=vss}
-C {lab_pin.sym} 920 570 0 0 {name=l79 lab=vbn}
-C {lab_pin.sym} 920 630 0 0 {name=l80 lab=vss}
-T {M6: w=6u l=1u, master: one unit of the dac_bit sink (same w, l)} 940 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=M7 l=40u w=50u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 600 0 0 {name=l81 lab=vbn}
-C {lab_pin.sym} 1220 600 0 0 {name=l82 lab=vss}
-C {lab_pin.sym} 1220 570 0 0 {name=l83 lab=vss}
-C {lab_pin.sym} 1220 630 0 0 {name=l84 lab=vss}
-T {M7: w=50u l=40u, decap on vbn, ~20 pF: holds vbn against the Cgd kicks of 63 sink drains at the window edges} 1240 530 0 0 0.2 0.2 {}
+T {M1: w=1u l=2u m=156, input diode, 156 units: one unit about 0.42 uA; sets Iu at t = 42 to the 1.0 ns window's unity (Iu Tw = Icp Tvco / 12)} 40 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R1 w=0.5u l=190u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 -30 0 0 {name=l5 lab=iin}
+C {lab_pin.sym} 300 30 0 0 {name=l6 lab=gf}
+T {R1: w=0.5u l=190u, about 100 k: with M8 a pole near 0.2 MHz on the copies' gates, the bias's and M1's noise filtered (DR28)} 340 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M8 l=20u w=20u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 0 0 0 {name=l7 lab=gf}
+C {lab_pin.sym} 620 0 0 0 {name=l8 lab=vss}
+C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=vss}
+C {lab_pin.sym} 620 30 0 0 {name=l10 lab=vss}
+T {M8: w=20u l=20u m=2, MOS capacitance on gf, about 9 pF at its 0.26 V gate: with R1 the pole is at 0.17 MHz (AC at tt)} 640 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M2 l=2u w=1u ng=1 m=42 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 0 0 0 {name=l11 lab=gf}
+C {lab_pin.sym} 920 0 0 0 {name=l12 lab=vss}
+C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=b0}
+C {lab_pin.sym} 920 30 0 0 {name=l14 lab=vss}
+T {M2: w=1u l=2u m=42, base 42 units: (42 + t)/84 = 0.5 + 1.5 t/127 within 0.3 %, the span 0.5-2.0 (the master's cascode makes the sum linear in units)} 940 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 0 0 0 {name=l15 lab=vdd}
+C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=vss}
+C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=sum}
+C {lab_pin.sym} 1220 30 0 0 {name=l18 lab=b0}
+T {M3: w=1u l=0.13u, always-on switch, matches the bit switches} 1240 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M10 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 0 0 0 {name=l19 lab=gf}
+C {lab_pin.sym} 1520 0 0 0 {name=l20 lab=vss}
+C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=d0}
+C {lab_pin.sym} 1520 30 0 0 {name=l22 lab=vss}
+T {M10: w=1u l=2u, trim bit 0: 1 units} 1540 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 0 0 0 {name=l23 lab=t0}
+C {lab_pin.sym} 1820 0 0 0 {name=l24 lab=vss}
+C {lab_pin.sym} 1820 -30 0 0 {name=l25 lab=sum}
+C {lab_pin.sym} 1820 30 0 0 {name=l26 lab=d0}
+T {M20: w=1u l=0.13u, bit switch} 1840 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=M11 l=2u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2080 0 0 0 {name=l27 lab=gf}
+C {lab_pin.sym} 2120 0 0 0 {name=l28 lab=vss}
+C {lab_pin.sym} 2120 -30 0 0 {name=l29 lab=d1}
+C {lab_pin.sym} 2120 30 0 0 {name=l30 lab=vss}
+T {M11: w=1u l=2u m=2, trim bit 1: 2 units} 2140 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 300 0 0 {name=l31 lab=t1}
+C {lab_pin.sym} 20 300 0 0 {name=l32 lab=vss}
+C {lab_pin.sym} 20 270 0 0 {name=l33 lab=sum}
+C {lab_pin.sym} 20 330 0 0 {name=l34 lab=d1}
+T {M21: w=1u l=0.13u, bit switch} 40 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M12 l=2u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 300 0 0 {name=l35 lab=gf}
+C {lab_pin.sym} 320 300 0 0 {name=l36 lab=vss}
+C {lab_pin.sym} 320 270 0 0 {name=l37 lab=d2}
+C {lab_pin.sym} 320 330 0 0 {name=l38 lab=vss}
+T {M12: w=1u l=2u m=4, trim bit 2: 4 units} 340 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 300 0 0 {name=l39 lab=t2}
+C {lab_pin.sym} 620 300 0 0 {name=l40 lab=vss}
+C {lab_pin.sym} 620 270 0 0 {name=l41 lab=sum}
+C {lab_pin.sym} 620 330 0 0 {name=l42 lab=d2}
+T {M22: w=1u l=0.13u, bit switch} 640 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=M13 l=2u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 300 0 0 {name=l43 lab=gf}
+C {lab_pin.sym} 920 300 0 0 {name=l44 lab=vss}
+C {lab_pin.sym} 920 270 0 0 {name=l45 lab=d3}
+C {lab_pin.sym} 920 330 0 0 {name=l46 lab=vss}
+T {M13: w=1u l=2u m=8, trim bit 3: 8 units} 940 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 300 0 0 {name=l47 lab=t3}
+C {lab_pin.sym} 1220 300 0 0 {name=l48 lab=vss}
+C {lab_pin.sym} 1220 270 0 0 {name=l49 lab=sum}
+C {lab_pin.sym} 1220 330 0 0 {name=l50 lab=d3}
+T {M23: w=1u l=0.13u, bit switch} 1240 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=M14 l=2u w=1u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 300 0 0 {name=l51 lab=gf}
+C {lab_pin.sym} 1520 300 0 0 {name=l52 lab=vss}
+C {lab_pin.sym} 1520 270 0 0 {name=l53 lab=d4}
+C {lab_pin.sym} 1520 330 0 0 {name=l54 lab=vss}
+T {M14: w=1u l=2u m=16, trim bit 4: 16 units} 1540 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 300 0 0 {name=l55 lab=t4}
+C {lab_pin.sym} 1820 300 0 0 {name=l56 lab=vss}
+C {lab_pin.sym} 1820 270 0 0 {name=l57 lab=sum}
+C {lab_pin.sym} 1820 330 0 0 {name=l58 lab=d4}
+T {M24: w=1u l=0.13u, bit switch} 1840 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 300 0 0 {name=M15 l=2u w=1u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2080 300 0 0 {name=l59 lab=gf}
+C {lab_pin.sym} 2120 300 0 0 {name=l60 lab=vss}
+C {lab_pin.sym} 2120 270 0 0 {name=l61 lab=d5}
+C {lab_pin.sym} 2120 330 0 0 {name=l62 lab=vss}
+T {M15: w=1u l=2u m=32, trim bit 5: 32 units} 2140 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M25 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 600 0 0 {name=l63 lab=t5}
+C {lab_pin.sym} 20 600 0 0 {name=l64 lab=vss}
+C {lab_pin.sym} 20 570 0 0 {name=l65 lab=sum}
+C {lab_pin.sym} 20 630 0 0 {name=l66 lab=d5}
+T {M25: w=1u l=0.13u, bit switch} 40 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=M16 l=2u w=1u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 600 0 0 {name=l67 lab=gf}
+C {lab_pin.sym} 320 600 0 0 {name=l68 lab=vss}
+C {lab_pin.sym} 320 570 0 0 {name=l69 lab=d6}
+C {lab_pin.sym} 320 630 0 0 {name=l70 lab=vss}
+T {M16: w=1u l=2u m=64, trim bit 6: 64 units} 340 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 600 0 0 {name=l71 lab=t6}
+C {lab_pin.sym} 620 600 0 0 {name=l72 lab=vss}
+C {lab_pin.sym} 620 570 0 0 {name=l73 lab=sum}
+C {lab_pin.sym} 620 630 0 0 {name=l74 lab=d6}
+T {M26: w=1u l=0.13u, bit switch} 640 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=M4 l=1u w=10u ng=2 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 600 0 0 {name=l75 lab=sum}
+C {lab_pin.sym} 920 600 0 0 {name=l76 lab=vdd}
+C {lab_pin.sym} 920 570 0 0 {name=l77 lab=vdd}
+C {lab_pin.sym} 920 630 0 0 {name=l78 lab=sum}
+T {M4: w=10u l=1u m=4, PMOS diode, 4 Iu: 16-65 uA over the trim} 940 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=M5 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 600 0 0 {name=l79 lab=sum}
+C {lab_pin.sym} 1220 600 0 0 {name=l80 lab=vdd}
+C {lab_pin.sym} 1220 570 0 0 {name=l81 lab=vdd}
+C {lab_pin.sym} 1220 630 0 0 {name=l82 lab=vbn}
+T {M5: w=10u l=1u, 4:1 copy into the master: Iu = 4-16 uA} 1240 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=M6 l=1u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 600 0 0 {name=l83 lab=vbn}
+C {lab_pin.sym} 1520 600 0 0 {name=l84 lab=vss}
+C {lab_pin.sym} 1520 570 0 0 {name=l85 lab=xm}
+C {lab_pin.sym} 1520 630 0 0 {name=l86 lab=vss}
+T {M6: w=6u l=1u, master: one unit of the dac_bit sink (same w, l)} 1540 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=M7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 600 0 0 {name=l87 lab=vcas}
+C {lab_pin.sym} 1820 600 0 0 {name=l88 lab=vss}
+C {lab_pin.sym} 1820 570 0 0 {name=l89 lab=vbn}
+C {lab_pin.sym} 1820 630 0 0 {name=l90 lab=xm}
+T {M7: w=0.3u l=0.13u, one unit's cascode on the master: its Vds is the units' x, so Iu copies the master whatever x is (a 0.9 % trim step is a 0.9 % step in Iu)} 1840 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=M30 l=40u w=50u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2080 600 0 0 {name=l91 lab=vbn}
+C {lab_pin.sym} 2120 600 0 0 {name=l92 lab=vss}
+C {lab_pin.sym} 2120 570 0 0 {name=l93 lab=vss}
+C {lab_pin.sym} 2120 630 0 0 {name=l94 lab=vss}
+T {M30: w=50u l=40u, decap on vbn, about 20 pF: holds vbn against the units' edges} 2140 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=M31 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 900 0 0 {name=l95 lab=sum}
+C {lab_pin.sym} 20 900 0 0 {name=l96 lab=vdd}
+C {lab_pin.sym} 20 870 0 0 {name=l97 lab=vdd}
+C {lab_pin.sym} 20 930 0 0 {name=l98 lab=vcas}
+T {M31: w=10u l=1u, Iu into the replica (a copy of M5), so the replica follows the trim as the units do} 40 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 900 0 0 {name=M32 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 900 0 0 {name=l99 lab=vcas}
+C {lab_pin.sym} 320 900 0 0 {name=l100 lab=vss}
+C {lab_pin.sym} 320 870 0 0 {name=l101 lab=vcas}
+C {lab_pin.sym} 320 930 0 0 {name=l102 lab=xr}
+T {M32: w=0.3u l=0.13u, replica of the unit's cascode, as a diode: vcas = Vgs(cascode at Iu) + xr} 340 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=M33 l=1u w=6u ng=2 m=24 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 900 0 0 {name=l103 lab=xr}
+C {lab_pin.sym} 620 900 0 0 {name=l104 lab=vss}
+C {lab_pin.sym} 620 870 0 0 {name=l105 lab=xr}
+C {lab_pin.sym} 620 930 0 0 {name=l106 lab=vss}
+T {M33: w=6u l=1u m=24, replica of the sink at 1/24 of its density, as a diode: xr = Vgs(sink) - nVt ln 24 = about 0.17 V (0.15-0.19 over corners), so the sink keeps about 0.07 V above saturation and the cascode 0.12 V at a 0.34 V pump node} 640 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 900 0 0 {name=M34 l=20u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 900 0 0 {name=l107 lab=vcas}
+C {lab_pin.sym} 920 900 0 0 {name=l108 lab=vss}
+C {lab_pin.sym} 920 870 0 0 {name=l109 lab=vss}
+C {lab_pin.sym} 920 930 0 0 {name=l110 lab=vss}
+T {M34: w=20u l=20u, decap on vcas, about 10 pF in inversion: holds it against the cascodes' drain edges (under 1 mV at code 56) and filters the replica's noise (pole near 1 MHz)} 940 830 0 0 0.2 0.2 {}

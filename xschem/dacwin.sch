@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {dacwin: win = ref and not(ramp crossed): n1 discharged by a 1:1 copy of ib (50 uA) into a cmim,} -400 -620 0 0 0.3 0.3 {}
-T {Tw = C dV / I + gate delays = 0.72 ns at tt; the bias current and a cmim set it, not gate delays alone.} -400 -590 0 0 0.3 0.3 {}
+T {Tw = C dV / I + gate delays = 1.11 ns at tt (1.22 slow, 0.98 fast); the bias current and a cmim set it, not gate delays alone.} -400 -590 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=ref}
@@ -35,10 +35,10 @@ C {lab_pin.sym} 920 0 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 920 -30 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 920 30 0 0 {name=l16 lab=n1}
 T {M4: w=2u l=0.13u, fast reset of n1 while ref low} 940 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C1 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C1 model=cap_cmim w=7.1u l=7.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l17 lab=n1}
 C {lab_pin.sym} 1200 30 0 0 {name=l18 lab=vss}
-T {C1: 5.6ux5.6u, timing cap: Tw = C dV / I, cmim for a stable C} 1240 -70 0 0 0.2 0.2 {}
+T {C1: 7.1ux7.1u, timing cap: Tw = C dV / I, cmim for a stable C; 7.1u for Tw = 1.1 ns: the UP of Phi = +2 outlasts it by about 0.2 ns, so the pump node closes within about 50 mV of its start, and UP ending inside it lifts the node about 70 mV (DR26, DR39)} 1240 -70 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1500 0 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 1460 0 0 0 {name=l19 lab=n1}
 C {lab_pin.sym} 1540 0 0 0 {name=l20 lab=n2}

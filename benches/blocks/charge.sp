@@ -4,7 +4,7 @@
 * stiff node; 9.4 kOhm: the filter's series branch) with the 1.7 pF pump-node shunt.
 * Charge per pulse Q = integral of the source current + 1.7 pF times the node's change.
 * Prints Icp, up/down mismatch, DAC charge against code and vt, DAC step, charge error against
-* ideal (code x 12.5 uA x trim(42) x Tw), trim ratio, Tw, steering leakage, average current.
+* ideal (code x 8 uA x trim(42) x Tw), trim ratio, Tw, steering leakage, average current.
 .include header.spice
 .include cells.spice
 
@@ -48,13 +48,13 @@ ca outa 0 1.7p
 cb outb 0 1.7p
 
 xcp vdd 0 up upb dn dnb sa sb outa outb ibp ibn cp
-xb5 vdd 0 c5 win sa sb outa outb vbn dac_bit m=32
-xb4 vdd 0 c4 win sa sb outa outb vbn dac_bit m=16
-xb3 vdd 0 c3 win sa sb outa outb vbn dac_bit m=8
-xb2 vdd 0 c2 win sa sb outa outb vbn dac_bit m=4
-xb1 vdd 0 c1 win sa sb outa outb vbn dac_bit m=2
-xb0 vdd 0 c0 win sa sb outa outb vbn dac_bit m=1
-xtr vdd 0 t6 t5 t4 t3 t2 t1 t0 iin vbn dac_trim
+xb5 vdd 0 c5 win sa sb outa outb vbn vcas dac_bit m=32
+xb4 vdd 0 c4 win sa sb outa outb vbn vcas dac_bit m=16
+xb3 vdd 0 c3 win sa sb outa outb vbn vcas dac_bit m=8
+xb2 vdd 0 c2 win sa sb outa outb vbn vcas dac_bit m=4
+xb1 vdd 0 c1 win sa sb outa outb vbn vcas dac_bit m=2
+xb0 vdd 0 c0 win sa sb outa outb vbn vcas dac_bit m=1
+xtr vdd 0 t6 t5 t4 t3 t2 t1 t0 iin vbn vcas dac_trim
 xw vdd 0 ref ibw win dacwin
 
 .options method=trap reltol=1e-4 abstol=1e-12 chgtol=1e-16
@@ -149,7 +149,7 @@ foreach ks 1 2 3
   echo "qdac_c56_fc_$tag = $&q56n"
   let dstep = (q56n-$q8)/48
   echo "dac_step_fc_$tag = $&dstep"
-  let qideal = 12.5e-6*0.99606* $tw * 1e15
+  let qideal = 8e-6*0.99606* $tw * 1e15
   let err8 = 100*($q8 / (8*qideal) - 1)
   let err32 = 100*($q32 / (32*qideal) - 1)
   let err56 = 100*(q56n/(56*qideal)-1)
@@ -192,9 +192,9 @@ let iu127 = -1e6*(qia + 1.7e-12*(va1-va0))/(32 * $tw )
 foreach b vt6 vt4 vt2 vt0
   alter $b dc = 0
 end
-let r0 = $iu0s / 12.5
-let r42 = $iu42s / 12.5
-let r127 = iu127/12.5
+let r0 = $iu0s / 8
+let r42 = $iu42s / 8
+let r127 = iu127/8
 let span = iu127 / $iu0s
 echo "iu_ua_t0 = $iu0s"
 echo "iu_ua_t42 = $iu42s"
@@ -253,7 +253,7 @@ foreach ks 1 2 3
   let qd = 1e15*(qia + 1.7e-12*(va1-va0))
   let dip = $vts - vmin
   let rise = vmax - $vts
-  let de = 100*(qd-$qss)/(56*12.5e-6*0.99606* $tw * 1e15)
+  let de = 100*(qd-$qss)/(56*8e-6*0.99606* $tw * 1e15)
   echo "phi2_q_dip_fc_$tag = $&qd"
   echo "phi2_dip_v_$tag = $&dip"
   echo "phi2_rise_v_$tag = $&rise"

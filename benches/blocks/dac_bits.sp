@@ -6,7 +6,8 @@
 * at vt 0.40, 0.575 and 0.75 V (the tune window the loop uses); the pump node dips as in the loop.
 * Then, pump nodes held at vmid: four windows of code 32 after a rest, each against the third
 * (first_pulse_excess_fc: the DAC's sink charge more in the first), and the first window into B
-* after a steer change against the third (steer_first_excess_fc).
+* after a steer change against the third (steer_first_excess_fc). vcas_droop: the cascode line's
+* dip as the window opens (DR38: the active units' gate charge).
 .include header.spice
 .include cells.spice
 
@@ -50,13 +51,13 @@ Xcp vdd 0 up upb dn dnb sa sb cpa cpb ibp ibn cp
 Vqc cpa outa 0
 Vqcb cpb outb 0
 Xwin vdd 0 ref ibw win dacwin
-Xtrim vdd 0 t6 t5 t4 t3 t2 t1 t0 ibt vbn dac_trim
-Xd5 vdd 0 c5 win sa sb da db vbn dac_bit m=32
-Xd4 vdd 0 c4 win sa sb da db vbn dac_bit m=16
-Xd3 vdd 0 c3 win sa sb da db vbn dac_bit m=8
-Xd2 vdd 0 c2 win sa sb da db vbn dac_bit m=4
-Xd1 vdd 0 c1 win sa sb da db vbn dac_bit m=2
-Xd0 vdd 0 c0 win sa sb da db vbn dac_bit m=1
+Xtrim vdd 0 t6 t5 t4 t3 t2 t1 t0 ibt vbn vcas dac_trim
+Xd5 vdd 0 c5 win sa sb da db vbn vcas dac_bit m=32
+Xd4 vdd 0 c4 win sa sb da db vbn vcas dac_bit m=16
+Xd3 vdd 0 c3 win sa sb da db vbn vcas dac_bit m=8
+Xd2 vdd 0 c2 win sa sb da db vbn vcas dac_bit m=4
+Xd1 vdd 0 c1 win sa sb da db vbn vcas dac_bit m=2
+Xd0 vdd 0 c0 win sa sb da db vbn vcas dac_bit m=1
 Vqd da outa 0
 Vqdb db outb 0
 Vqa outa outa_f 0
@@ -69,6 +70,7 @@ Cwire_win win 0 40f
 Cwire_sa sa 0 40f
 Cwire_sb sb 0 40f
 Cwire_vbn vbn 0 30f
+Cwire_vcas vcas 0 30f
 * tune lines held at vtune through 1 MOhm
 Vtune vtune 0 0.575
 Rta vta vtune 1meg
@@ -135,6 +137,8 @@ foreach ks 1 2 3
     meas tran qc integ i(vqc) from=0 to=30n
     meas tran qa integ i(vqa) from=0 to=30n
     meas tran vmn min v(outa) from=1n to=6n
+    meas tran vc0 find v(vcas) at=1.2n
+    meas tran vcmin min v(vcas) from=1.2n to=3n
     let qdc = -1e15*qd
     let qcc = 1e15*qc
     let qac = 1e15*qa
@@ -143,6 +147,8 @@ foreach ks 1 2 3
     echo "qcp_c{$code}_fc_$tag = $&qcc"
     echo "qnet_c{$code}_fc_$tag = $&qac"
     echo "dip_c{$code}_v_$tag = $&dip"
+    let vdroop = 1e3*(vc0 - vcmin)
+    echo "vcas_droop_c{$code}_mv_$tag = $&vdroop"
     foreach kb 1 2 3 4 5 6
       alter $bits[$kb] dc = 0
     end

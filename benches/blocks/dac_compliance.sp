@@ -17,8 +17,8 @@ vt1 t1 0 {vdd}
 vt0 t0 0 0
 vh h 0 {vdd}
 vl l 0 0
-xtr vdd 0 t6 t5 t4 t3 t2 t1 t0 iin vbn dac_trim
-xb vdd 0 h h h l o ob vbn dac_bit m=32
+xtr vdd 0 t6 t5 t4 t3 t2 t1 t0 iin vbn vcas dac_trim
+xb vdd 0 h h h l o ob vbn vcas dac_bit m=32
 vo o 0 0.575
 vob ob 0 0.575
 .control

@@ -49,13 +49,13 @@ Vt1 t1 0 @T1@
 Vt0 t0 0 @T0@
 Vda da 0 dc @VT@ ac 1
 Vdb db 0 @VT@
-Xtrim vdd 0 t6 t5 t4 t3 t2 t1 t0 ibt vbn dac_trim
-Xd5 vdd 0 d1 win sa sb da db vbn dac_bit m=32
-Xd4 vdd 0 d0 win sa sb da db vbn dac_bit m=16
-Xd3 vdd 0 d0 win sa sb da db vbn dac_bit m=8
-Xd2 vdd 0 d0 win sa sb da db vbn dac_bit m=4
-Xd1 vdd 0 d0 win sa sb da db vbn dac_bit m=2
-Xd0 vdd 0 d0 win sa sb da db vbn dac_bit m=1
+Xtrim vdd 0 t6 t5 t4 t3 t2 t1 t0 ibt vbn vcas dac_trim
+Xd5 vdd 0 d1 win sa sb da db vbn vcas dac_bit m=32
+Xd4 vdd 0 d0 win sa sb da db vbn vcas dac_bit m=16
+Xd3 vdd 0 d0 win sa sb da db vbn vcas dac_bit m=8
+Xd2 vdd 0 d0 win sa sb da db vbn vcas dac_bit m=4
+Xd1 vdd 0 d0 win sa sb da db vbn vcas dac_bit m=2
+Xd0 vdd 0 d0 win sa sb da db vbn vcas dac_bit m=1
 Hd xd 0 Vda 1
 
 .control

@@ -66,10 +66,10 @@ into the run folder. Supplies are `{vdd}`; nothing else in a deck names a corner
 | divider | vdd vss ckp ckn p3 p2 p1 p0 fdiv fdiv_raw ib_s1 ib_s2 ib_s3 ib_c2c ib_rt ib_c2c2 | modulus 16 + P: stages 1–2 CML, 3–4 CMOS; fdiv_raw = stage-4 output (clocks the logic); fdiv = stage 2's mo retimed on the VCO clock (10.2–11.7 VCO periods after fdiv_raw from slow to fast, divider bench), CMOS, to the PFD. A P presented after fdiv_raw↑ k sets the period from edge k to edge k+1 (the logic's P_LATENCY = 0) |
 | vcodiv | vdd vss tp tn vta vtb b3 b2 b1 b0 p3 p2 p1 p0 fdiv fdiv_raw ckout ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 | vco + vcobuf + divider + ckout: the part that runs at the VCO frequency; ib0 core, ib1 buffer, ib2–ib7 the divider's six references. Its behavioural twin (spice/behav/vcodiv.spice) is the loop bench's fitted oscillator and divider |
 | pfd | vdd vss ref div up upb dn dnb | two sg13g2_dfrbp_1 and a NAND reset with ≈ 150 ps delay |
-| dacwin | vdd vss ref ib win | win high for Tw ≈ 0.72 ns from ref↑ |
+| dacwin | vdd vss ref ib win | win high for Tw ≈ 1.1 ns from ref↑ (1.11 ns at tt, 1.22 at slow, 0.98 at fast), a ramp on a cmim from the bias current |
 | cp | vdd vss up upb dn dnb sa sb outa outb ibp ibn | Icp ≈ 390 µA (UP 390, DN 386–391 µA at DC over the 0.40–0.75 V window at tt, pump output bench); sa = 1 sends the pulse to outa, sb = 1 to outb (sb = not sa); fixed cascode gates, the output switches gated by up·sa, up·sb, dn·sa, dn·sb, so a steer change alone switches nothing; between pulses source and sink run into a dump node that a buffer holds at the mean of outa and outb, so no drain collapses to a rail; up and dn drive it (dn one PFD inverter after dnb, like up), upb and dnb are unused; ≈ 0.55–0.6 mA from vdd |
-| dac_bit | vdd vss d win sa sb outa outb vbn | sinks m·Iu (Iu = 12.5 µA at unity trim) from the steered output while d and win are high |
-| dac_trim | vdd vss t6 t5 t4 t3 t2 t1 t0 iin vbn | vbn sets Iu = 12.5 µA × (0.5 + 1.5·t/127) |
+| dac_bit | vdd vss d win sa sb outa outb vbn vcas | sinks m·Iu (Iu ≈ 8 µA at unity trim, tt) from the steered output while d and win are high: the sink sits under a cascode whose gate stays at vcas, so its own node stays put while the pump node moves; small switches steer the cascode's drain to outa, outb or a dump |
+| dac_trim | vdd vss t6 t5 t4 t3 t2 t1 t0 iin vbn vcas | vbn sets Iu ≈ 8 µA × (0.5 + 1.5·t/127) at tt; vcas, from a replica of the unit's sink and cascode, holds the units' sink node at ≈ 0.17 V (the master sits under the same cascode); the input mirror's noise filter (≈ 0.2 MHz) sits ahead of the trim's switches, so a trim step is not delayed by it |
 | lf_half | in vt vss c1 | series 2R ≈ 9.4 kΩ + C1/2 ≈ 33 pF, C2/2 ≈ 1.3 pF, R3 ≈ 5.0 kΩ; C3 is the varactor's tune-line capacitance on vt (≈ 0.7 pF a half with its route: third pole ≈ 45 MHz); in = pump node, vt = to the varactor, c1 = the C1/2 top plate (for the DM leak) |
 | lf | outa outb vta vtb force vmid vss vdd | two lf_half, DM leak τ ≈ 0.2 µs, force = 1 ties both to vmid (vdd for the switches' drivers) |
 | cmp | vdd vss inp inn clk q o4 o3 o2 o1 o0 | samples inp − inn on clk↑ (the logic drives clk = not ref, i.e. ref↓), q = 1 when inp > inn; o[4:0] the offset trim code (CMOS, from the logic through kit buffers): code 16 = no trim, each code up adds ≈ 0.47 mV to inp − inn (tt; 0.55 slow, 0.41 fast), monotonic; the sequencer's search is in the cmp trim bench |
@@ -80,7 +80,7 @@ into the run folder. Supplies are `{vdd}`; nothing else in a deck names a corner
 
 ## Timing contract (one reference cycle)
 
-- ref↑ at t = 0 opens the DAC window (Tw ≈ 0.72 ns) and starts the UP pulse; the retimed divider
+- ref↑ at t = 0 opens the DAC window (Tw ≈ 1.1 ns) and starts the UP pulse; the retimed divider
   edge fdiv↑ at ≈ 2.67 Tvco + Φ[n]·Tvco ends it (Φ > 0: the edge is late).
 - The DAC code `c[5:0]` = 32 + 12Φ[n] and the steer `steer` = (Φ[n] ≥ 0) are set on ref↓ of the
   cycle before and hold through the window. `steer` = 1 sends pump and DAC to half A (sa = steer,
