@@ -21,7 +21,19 @@ set tvco [expr {1.0 / $f_chan}]
 set vlo 0.30
 set vhi [expr {$vdd - 0.35}]
 set vmid [expr {($vlo + $vhi) / 2.0}]
+# the DAC cells' bias nets (dac_trim's and dac_bit's last ports, interfaces)
+set dac_bias vbn
 puts "model: corner $corner, vdd $vdd, mismatch $mismatch, channel [format %.6f [expr {$f_chan/1e9}]] GHz, vmid [format %.4f $vmid] V"
+
+# The charge after a steer change: the steer bench's decks (benches/steer.tcl: pump level,
+# real filter, Phi = 0 at trim 42, A B B B A A A) in this run's own folder, beside the rest
+# with this run's header (a sample's libraries and seed)
+set steer_env [array get ::env SIGNOFF_*]
+set ::env(SIGNOFF_DIR) $rundir/steer
+set ::env(SIGNOFF_HEADER) $rundir/header.spice
+set h_steer [open "|tclsh [file join [file dirname [file normalize [info script]]] steer.tcl] $corner 2>@1" r]
+foreach v {SIGNOFF_DIR SIGNOFF_HEADER} { unset ::env($v) }
+array set ::env $steer_env
 
 # name = value lines of the parameter file, each with its source
 set params {}
@@ -144,13 +156,182 @@ set sub [list VT $vlock KICKS $w TSTEP 5p TSTOP [format %.6e $tstop_isf] \
 set h_isf [bench::start $rundir $here/model/isf.sp $sub {amp} isf]
 
 # ---------------------------------------------------------------------------------------------
+# Edge noise: a node's timing noise from its noise current at the instant it crosses. Every
+# signal node of the edge's cells is held at its voltage of that instant (the transient's
+# waveform); the held node's noise current S (1 GHz, white) charges it over tau, the time its
+# slewing current I takes from its start to the crossing: sigma^2 = S tau / (2 I^2). A pair
+# {p n} is one differential node: (i_p - i_n) / 2 and v_p - v_n.
+
+# waveform file of wrdata (one scale): times and a list of columns
+proc edge_waves {path n} {
+    set ts {}
+    for {set i 0} {$i < $n} {incr i} { set col($i) {} }
+    foreach line [split [bench::slurp $path] \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[llength $w] != $n + 1 || ![string is double -strict [lindex $w 0]]} continue
+        lappend ts [lindex $w 0]
+        for {set i 0} {$i < $n} {incr i} { lappend col($i) [lindex $w $i+1] }
+    }
+    if {[llength $ts] < 100} { bench::die "model: edge noise: no waveform in $path" }
+    set cols {}
+    for {set i 0} {$i < $n} {incr i} { lappend cols $col($i) }
+    return [list $ts $cols]
+}
+
+# value at t, linear between points
+proc edge_at {ts ys t} {
+    set lo 0; set hi [expr {[llength $ts] - 1}]
+    if {$t <= [lindex $ts 0]} { return [lindex $ys 0] }
+    if {$t >= [lindex $ts $hi]} { return [lindex $ys $hi] }
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[lindex $ts $mid] <= $t} { set lo $mid } else { set hi $mid }
+    }
+    lassign [lrange $ts $lo $hi] t0 t1
+    lassign [lrange $ys $lo $hi] y0 y1
+    return [expr {$t1 == $t0 ? $y0 : $y0 + ($y1 - $y0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# crossings of level by ys between t1 and t2
+proc edge_crossings {ts ys level t1 t2} {
+    set out {}
+    for {set i 1} {$i < [llength $ts]} {incr i} {
+        set ta [lindex $ts $i-1]; set tb [lindex $ts $i]
+        if {$tb < $t1 || $ta > $t2} continue
+        set a [expr {[lindex $ys $i-1] - $level}]; set b [expr {[lindex $ys $i] - $level}]
+        if {$a * $b < 0 || ($b == 0 && $a != 0)} { lappend out [expr {$ta + ($tb - $ta) * $a / ($a - $b)}] }
+    }
+    return $out
+}
+
+# Held deck: holds {deck_node wave_column ...}, path {name node_or_pair crossing_time level};
+# returns its HOLDS and POINTS texts and {name tau} a path node
+proc edge_deck {waves holds path} {
+    lassign $waves ts cols
+    set hl ""
+    set i 0
+    foreach {node c} $holds { append hl "Vh$i $node 0 dc 0\n"; set src($node) vh$i; incr i }
+    set ctl ""
+    set taus {}
+    set k 0; set m 1
+    foreach entry $path {
+        lassign $entry name nodes tx level
+        # the node's (or pair's) waveform, slope and start
+        set ys {}
+        if {[llength $nodes] == 2} {
+            set cp [dict get $holds [lindex $nodes 0]]; set cn [dict get $holds [lindex $nodes 1]]
+            foreach a [lindex $cols $cp] b [lindex $cols $cn] { lappend ys [expr {$a - $b}] }
+        } else {
+            set ys [lindex $cols [dict get $holds $nodes]]
+        }
+        set slope [expr {([edge_at $ts $ys [expr {$tx + 2e-12}]] - [edge_at $ts $ys [expr {$tx - 2e-12}]]) / 4e-12}]
+        # start: the node's level 150 ps before it crosses (a rail, or the pair's other side)
+        set v0 [edge_at $ts $ys [expr {$tx - 150e-12}]]
+        if {$slope == 0} { bench::die "model: edge noise: $name does not slew at its crossing" }
+        lappend taus [list $name [expr {abs(($level - $v0) / $slope)}]]
+        foreach {node c} $holds {
+            append ctl "alter $src($node) dc = [format %.6f [edge_at $ts [lindex $cols $c] $tx]]\n"
+        }
+        if {[llength $nodes] == 2} {
+            lassign $nodes np nn
+            append hl "He${k}a e${k}x 0 $src($np) 0.5\nHe${k}b e$k e${k}x $src($nn) -0.5\n"
+            append ctl "op\nlet ei_$k = (i($src($np)) - i($src($nn))) / 2\n"
+        } else {
+            append hl "He$k e$k 0 $src($nodes) 1\n"
+            append ctl "op\nlet ei_$k = i($src($nodes))\n"
+        }
+        append ctl "echo \"ei_$k = \$&ei_$k\"\n"
+        append ctl "noise v(e$k) vnin lin 2 1e9 1.01e9\n"
+        append ctl "let es_$k = noise${m}.onoise_spectrum\[0\]\necho \"es_$k = \$&es_$k\"\n"
+        incr k; incr m 2
+    }
+    return [list $hl $ctl $taus]
+}
+
+# the figures from the held run's log: {name sigma tau current noise} a node, and the path's rss;
+# k0 the path's first point in the run
+proc edge_sigma {log taus {k0 0}} {
+    set out {}; set sum 0.0
+    set k $k0
+    foreach nt $taus {
+        lassign $nt name tau
+        set i [bench::meas $log ei_$k]; set s [bench::meas $log es_$k]
+        if {$i eq "" || $s eq ""} { bench::die "model: edge noise: no figures for $name" }
+        set s [expr {$s * $s}]
+        if {abs($i) < 1e-7} { bench::die "model: edge noise: $name held at its crossing draws [format %.3g $i] A" }
+        set sig [expr {sqrt($s * $tau / 2.0) / abs($i)}]
+        set sum [expr {$sum + $sig * $sig}]
+        lappend out [list $name $sig $tau $i $s]
+        incr k
+    }
+    return [list [expr {sqrt($sum)}] $out]
+}
+
+proc edge_report {tag res} {
+    lassign $res tot nodes
+    set l {}
+    foreach n $nodes {
+        lassign $n name sig tau i s
+        lappend l "$name [format %.1f [expr {$sig*1e15}]] fs ([format %.0f [expr {$tau*1e12}]] ps, [format %.0f [expr {abs($i)*1e6}]] uA, [format %.2g $s] A2/Hz)"
+    }
+    puts "model: edge noise, $tag: [format %.1f [expr {$tot*1e15}]] fs rms: [join $l {; }]"
+}
+
+# ---------------------------------------------------------------------------------------------
 # 2. PFD: the reset pulse with the divider edge at the lock offset (2.67 Tvco after ref)
 set lag [expr {2.67 * $tvco}]
-set log [bench::run $rundir $here/model/pfd.sp [list LAG $lag VT $vlock VH [expr {$vdd / 2}]] \
-    {t_up t_reset d_up d_dn}]
+# the PFD's and the pump gates' signal nodes (stack nodes stay free), in pfd.sp's names
+set pfd_nodes {ref div up upb dn dnb xpfd.qu xpfd.qun xpfd.qd xpfd.qdn xpfd.rn xpfd.rd0 xpfd.rd1
+    xpfd.rd2 xpfd.rstb xcp.upna xcp.upnb xcp.dna xcp.dnb_b xcp.updump xcp.dndump xcp.x3.net1
+    xcp.x4.net1}
+foreach ff {x1 x2} {
+    foreach n {clkneg clkpos db net6 net4 net5 net2 net1} { lappend pfd_nodes xpfd.$ff.$n }
+}
+set log [bench::run $rundir $here/model/pfd.sp [list LAG $lag VT $vlock VH [expr {$vdd / 2}] \
+    NODES [join [lmap n $pfd_nodes {format v(%s) $n}]]] {t_up t_reset d_up d_dn}]
 foreach m {t_up t_reset d_up d_dn} { set $m [bench::meas $log $m] }
 if {$t_reset <= 0 || $d_up <= 0} { bench::die "model: PFD pulse makes no sense (reset $t_reset, ref to up $d_up)" }
 lap "PFD: reset [format %.1f [expr {$t_reset*1e12}]] ps, UP [format %.1f [expr {$t_up*1e12}]] ps, ref to UP [format %.1f [expr {$d_up*1e12}]] ps"
+
+# its edge noise (edge_pfd), side by side with the pump runs: the reference's path to the UP
+# switch's gate and the divider's to the DN switch's, each node at its first crossing of vdd/2
+# after its input's edge of the second cycle (7 ns on)
+set waves [edge_waves $rundir/pfd_nodes.txt [llength $pfd_nodes]]
+set holds {}
+set i 0
+foreach n $pfd_nodes { lappend holds $n $i; incr i }
+set path {}
+foreach {tag in nodes} {
+    ref ref {xpfd.x1.clkneg xpfd.x1.clkpos xpfd.x1.net5 xpfd.x1.net1 xpfd.qu upb up xcp.upna}
+    div div {xpfd.x2.clkneg xpfd.x2.clkpos xpfd.x2.net5 xpfd.x2.net1 xpfd.qd dnb dn xcp.x3.net1 xcp.dna}
+} {
+    set vh [expr {$vdd / 2}]
+    set t_in [lindex [edge_crossings [lindex $waves 0] [lindex $waves 1 [dict get $holds $in]] $vh 7e-9 11e-9] 0]
+    if {$t_in eq ""} { bench::die "model: edge noise: no $in edge after 7 ns" }
+    set npath($tag) 0
+    foreach n $nodes {
+        set x [lindex [edge_crossings [lindex $waves 0] [lindex $waves 1 [dict get $holds $n]] $vh $t_in 11e-9] 0]
+        if {$x eq ""} { bench::die "model: edge noise: $n does not cross after the $in edge" }
+        lappend path [list $n $n $x $vh]
+        incr npath($tag)
+    }
+}
+lassign [edge_deck $waves $holds $path] hl ctl taus_pfd
+set h_edge_pfd [bench::start $rundir $here/model/edge_pfd.sp [list HOLDS $hl POINTS $ctl VT $vlock] {} edge_pfd]
+
+# comparator (cmp): the balance input at each trim code 0 .. 31 with the latch in reset, inputs
+# about the lock voltage; then at code 16's balance, the noise of op - on over its DC gain
+set ctl ""
+for {set c 0} {$c < 32} {incr c} {
+    foreach {name v} [bits vo $c 5 $vdd] { append ctl "alter $name dc = $v\n" }
+    append ctl "dc vr -16m 16m 0.1m\nlet a = v(xc.op) - v(xc.on)\nmeas dc zb_$c when a=0\n"
+    if {$c == 16} { append ctl "set vbal = \"\$&zb_16\"\nlet da = deriv(a)\nmeas dc cmp_a0 find da when a=0\nset a0 = \"\$&cmp_a0\"\n" }
+}
+foreach {name v} [bits vo 16 5 $vdd] { append ctl "alter $name dc = $v\n" }
+append ctl "alter vr dc = \$vbal\n"
+append ctl "noise v(xc.op,xc.on) vr dec 10 1e3 1e10\n"
+append ctl "let vn = onoise_total / abs(\$a0)\necho \"cmp_vn = \$&vn\"\n"
+set h_cmp [bench::start $rundir $here/model/cmp.sp [list POINTS $ctl CM [format %.4f $vlock]] {cmp_a0 cmp_vn} cmp]
 
 # ---------------------------------------------------------------------------------------------
 # 3. Pump and DAC: charge into half A through the real filter (benches/model/pump.sp): pump a
@@ -362,6 +543,18 @@ param dac_q_vt_slope [format %.5f $dac_q_vt_slope] "codes 8 and 56 with their UP
 param trim_step [format %.6f $trim_step] "code 32 at trim [expr {$trim + $dtrim}] against $trim (pump_b)"
 param trim_unity $trim "12 DAC steps = Icp Tvco, from the trim $t_a run"
 
+# the pump's and DAC's noise (section 5) beside the filter run: UP, DN and the DAC as in a cycle
+# at lock (UP for the lock's 2.67 Tvco and the reset, DN for the reset, the DAC at code 32 for
+# its window), fed from ideal references and from the bias block (ibp0, ib8, ib11, ib10)
+set t_nup [up_width 0]
+set refs(ideal) "Iibpa ibpa 0 dc 50u\nIibna vdd ibna dc 50u\nIibpb ibpb 0 dc 50u\nIibnb vdd ibnb dc 50u\nIibt vdd ibt dc 50u"
+set refs(bias) "* pump b's ibp from an ideal sink (the bias block has one ibp0)\nIibpb ibpb 0 dc 50u\nVpd pd 0 0\n* the other outputs into 0.6 V, about their blocks' diode level\nVrest rest 0 0.6\nXbias vdd 0 pd rest rest rest rest rest rest rest rest ibna rest ibt ibnb ibpa bias"
+foreach feed {ideal bias} {
+    set h_ncp($feed) [bench::start $rundir $here/model/noise_cp.sp [list REFS $refs($feed) FEED $feed \
+        VT $vlock TUP [format %.5e $t_nup] TDN [format %.5e $t_reset] TW [format %.5e $tw] \
+        DACBIAS $dac_bias {*}[bits T $trim 7 $vdd]] {idc_up idc_dn idc_dac} noise_cp_$feed]
+}
+
 # ---------------------------------------------------------------------------------------------
 # 4. Loop filter: one half's elements at 1 MHz and the DM leak (benches/model/lf.sp)
 set log [bench::run $rundir $here/model/lf.sp [list VMID $vmid] {v_leak half_r1 half_c1 half_r3 half_c3 half_c2}]
@@ -470,15 +663,14 @@ foreach vp $vps vn $vns {
     incr k 2
     incr j
 }
-foreach {out src tag} {xp vpa cp xd vda dac} {
-    append ctl "noise v($out) $src dec 1 1e3 1e7\n"
-    foreach f {0 1 2 3 4} { append ctl "let s_${tag}_$f = noise${k}.onoise_spectrum\[$f\]\n" }
-    incr k 2
-    append ctl "echo \"$tag = \$&s_${tag}_0 \$&s_${tag}_1 \$&s_${tag}_2 \$&s_${tag}_3 \$&s_${tag}_4\"\n"
-}
-set sub [list POINTS $ctl VT $vlock {*}[bits B $band 4 $vdd] {*}[bits T $trim 7 $vdd]]
+set sub [list POINTS $ctl VT $vlock {*}[bits B $band 4 $vdd]]
 # the divider run (section 6) side by side with the noise run
-set h_div [bench::start $rundir $here/model/div.sp [list FVCO [format %.6e $f_osc] TSTOP 22n VH [expr {$vdd / 2}]] \
+# the retimer's and its buffer's signal nodes: div.sp's names, then edge_div.sp's
+set div_nodes {xdut.mo2p dp xdut.mo2n dn ckp ckp ckn ckn xdut.xrt.kp xrt.kp xdut.xrt.kn xrt.kn
+    xdut.xrt.mp xrt.mp xdut.xrt.mn xrt.mn xdut.rtp rtp xdut.rtn rtn xdut.xc2.y xc2.y
+    xdut.xc2.yb xc2.yb fdiv fdiv}
+set h_div [bench::start $rundir $here/model/div.sp [list FVCO [format %.6e $f_osc] TSTOP 22n VH [expr {$vdd / 2}] \
+    NODES [join [lmap {a b} $div_nodes {format v(%s) $a}]]] \
     {t_fdiv_delay div_period}]
 set log [bench::run $rundir $here/model/noise.sp $sub {} noise]
 proc noise_line {log tag n} {
@@ -529,27 +721,60 @@ set g2 0.0
 foreach p $isf { set g2 [expr {$g2 + pow([lindex $p 1] * $qmax, 2)}] }
 set isf_rms [expr {sqrt($g2 / [llength $isf])}]
 
-# pump and DAC: the white level the model takes, equal in power over 10 kHz .. 4 MHz (the loop's
-# band) to white (10 MHz) plus flicker K/f (K from 1 kHz)
+# pump and DAC (noise_cp): each spectrum from its file (A2/Hz, the net charge's C2/Hz); the bias
+# must have started (DC currents within a factor of two of the charge runs')
+proc noise_spectrum {rundir name} {
+    set fs {}; set ss {}
+    foreach line [split [bench::slurp $rundir/$name.txt] \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[llength $w] < 2 || ![string is double -strict [lindex $w 0]]} continue
+        if {![string is double -strict [lindex $w 1]]} { bench::die "model: noise: $name.txt: $line" }
+        lappend fs [lindex $w 0]; lappend ss [expr {pow([lindex $w 1], 2)}]
+    }
+    if {[llength $fs] != 29} { bench::die "model: noise: $name.txt holds [llength $fs] points, not 29" }
+    foreach s $ss { if {!($s >= 0.0 && $s < 1e-10)} { bench::die "model: noise: $name spectrum: $s" } }
+    return [list $fs $ss]
+}
+foreach feed {ideal bias} {
+    set log [bench::finish $h_ncp($feed)]
+    foreach tag {up dn dac q} { lassign [noise_spectrum $rundir ${feed}_$tag] noise_f spec($feed,$tag) }
+    foreach {tag want} [list up $icp dn $idn dac [expr {32 * $iu}]] {
+        set idc($feed,$tag) [expr {abs([bench::meas $log idc_$tag])}]
+        if {!($idc($feed,$tag) > 0.5 * $want && $idc($feed,$tag) < 2.0 * $want)} {
+            bench::die "model: noise: $tag draws [format %.1f [expr {$idc($feed,$tag)*1e6}]] uA ($feed references) against [format %.1f [expr {$want*1e6}]] uA in the charge runs"
+        }
+    }
+}
+# the bias block's own part of the net charge: with it less with ideal references
+set spec(bias) [lmap a $spec(bias,q) b $spec(ideal,q) {expr {max(0.0, $a - $b)}}]
+# white-equivalent for the record (the bias block's feed): white at 10 MHz plus the flicker (K from
+# 1 kHz) as equal power over 10 kHz .. 4 MHz; the model takes the spectra
 proc white_equiv {s} {
-    set sw [expr {pow([lindex $s 4], 2)}]
-    set kf [expr {max(0.0, pow([lindex $s 0], 2) - $sw) * 1e3}]
+    set sw [lindex $s 16]
+    set kf [expr {max(0.0, [lindex $s 0] - $sw) * 1e3}]
     return [expr {$sw + $kf * log(4e6 / 1e4) / (4e6 - 1e4)}]
 }
-set cp [noise_line $log cp 5]
-set dac [noise_line $log dac 5]
-set s_icp [white_equiv $cp]
-set s_dac [white_equiv $dac]
+set s_icp [white_equiv $spec(bias,up)]
+set s_dac [white_equiv $spec(bias,dac)]
 lap "oscillator noise: ISF rms [format %.3f $isf_rms], L(1 MHz) [format %.1f $vco_l1m] dBc/Hz white + [format %.1f [expr {10*log10($l_f)}]] flicker, corner [format %.0f [expr {$vco_fc/1e3}]] kHz; pump [format %.3g $s_icp] A2/Hz, DAC [format %.3g $s_dac] A2/Hz white-equivalent"
-foreach {tag s} [list cp $cp dac $dac] {
-    puts "model: $tag noise 1k..10M: [join [lmap a $s {format %.3g [expr {$a*$a}]}] {, }] A2/Hz"
+foreach key {ideal,up ideal,dn ideal,dac bias,up bias,dn bias,dac ideal,q bias,q bias} {
+    set l {}
+    foreach i {0 4 8 12 16 20 24} { lappend l [format %.3g [lindex $spec($key) $i]] }
+    set u [expr {[string match *q $key] || $key eq "bias" ? "C2/Hz" : "A2/Hz"}]
+    set i [expr {[info exists idc($key)] ? " ([format %.1f [expr {$idc($key)*1e6}]] uA)" : ""}]
+    puts "model: noise $key$i at 1k, 10k .. 10G: [join $l {, }] $u"
 }
 
 param isf_rms [format %.4f $isf_rms] "ISF from $nkick kicks of [format %.0f [expr {$qkick*1e15}]] fC, $mcyc cycles apart, against a clean twin (isf); q_max = C_diff x [format %.3f $amp] V"
 param vco_l1m [format %.2f $vco_l1m] "1/f^2 part at 1 MHz: the ISF over the .noise of the tank held at $npt points of the cycle (at the carrier) and the coil's loss (noise)"
 param vco_fc [format %.5e $vco_fc] "its 1/f^3 corner from the same points' noise at 1 kHz"
-param s_icp [format %.5e $s_icp] "pump UP on, output held at the lock voltage; white at 10 MHz plus its flicker as equal power over 10 kHz .. 4 MHz (noise)"
-param s_dac [format %.5e $s_dac] "DAC code 32, window open, unity trim, held at the lock voltage; the same reading (noise)"
+param s_icp [format %.5e $s_icp] "pump UP on from the bias block, output held at the lock voltage; white at 10 MHz plus its flicker as equal power over 10 kHz .. 4 MHz, for the record: the model takes the spectra (noise_cp bias)"
+param s_dac [format %.5e $s_dac] "DAC code 32, window open, unity trim, from the bias block; the same reading (noise_cp bias)"
+param noise_f [join [lmap f $noise_f {format %.4e $f}]] "pump and DAC noise, outputs held at the lock voltage: frequencies (noise_cp)"
+param noise_up [join [lmap s $spec(ideal,up) {format %.4e $s}]] "pump UP on, DN off, its own devices (ideal references), A2/Hz (noise_cp ideal)"
+param noise_dn [join [lmap s $spec(ideal,dn) {format %.4e $s}]] "pump DN on, UP off, its own devices (noise_cp ideal)"
+param noise_dac [join [lmap s $spec(ideal,dac) {format %.4e $s}]] "DAC code 32, window open, unity trim, its own devices (noise_cp ideal)"
+param noise_bias [join [lmap s $spec(bias) {format %.4e $s}]] "the bias block's part of the net charge (UP [format %.3e $t_nup] s, DN [format %.3e $t_reset] s, DAC [format %.3e $tw] s of each current), C2/Hz: fed from the bias block less fed from ideal references (noise_cp bias, noise_cp ideal)"
 
 # ---------------------------------------------------------------------------------------------
 # 6. Divider: fdiv_raw rising to the retimed fdiv rising, clocked at the lock frequency
@@ -562,21 +787,98 @@ if {abs($div_period * $f_osc - 24) > 0.1} {
 lap "divider: fdiv [format %.1f [expr {$t_fdiv_delay*1e12}]] ps after fdiv_raw ([format %.2f [expr {$t_fdiv_delay * $f_osc}]] VCO periods)"
 param t_fdiv_delay [format %.5e $t_fdiv_delay] "divider: fdiv_raw rising to fdiv rising, modulus 24, CML clock at the lock frequency (div)"
 
+# its edge noise (edge_div): the retimer's output pair, then the buffer's y, yb and fdiv, each
+# at its last crossing before fdiv's last rising edge (the pair at 0, the rest at vdd / 2)
+set waves [edge_waves $rundir/div_nodes.txt [expr {[llength $div_nodes] / 2}]]
+set holds {}
+set i 0
+foreach {a b} $div_nodes { lappend holds $b $i; incr i }
+set vh [expr {$vdd / 2}]
+set ts [lindex $waves 0]
+set t_f [lindex [edge_crossings $ts [lindex $waves 1 [dict get $holds fdiv]] $vh 10e-9 22e-9] end]
+if {$t_f eq ""} { bench::die "model: edge noise: no fdiv edge after 10 ns" }
+set path {}
+foreach {name nodes level} [list rt {rtp rtn} 0.0 xc2.y xc2.y $vh xc2.yb xc2.yb $vh fdiv fdiv $vh] {
+    if {[llength $nodes] == 2} {
+        set ys [lmap a [lindex $waves 1 [dict get $holds rtp]] b [lindex $waves 1 [dict get $holds rtn]] {expr {$a - $b}}]
+    } else {
+        set ys [lindex $waves 1 [dict get $holds $nodes]]
+    }
+    set x [lindex [edge_crossings $ts $ys $level [expr {$t_f - 1.5e-9}] [expr {$t_f + 1e-12}]] end]
+    if {$x eq ""} { bench::die "model: edge noise: $name does not cross before fdiv" }
+    lappend path [list $name $nodes $x $level]
+}
+lassign [edge_deck $waves $holds $path] hl ctl taus_div
+set log [bench::run $rundir $here/model/edge_div.sp [list HOLDS $hl POINTS $ctl] {} edge_div]
+set edge_div_rt [edge_sigma $log $taus_div]
+edge_report "retimer to fdiv" $edge_div_rt
+
 # ---------------------------------------------------------------------------------------------
-# 7. Parameter file and the model
+# 7. The edges' noise, the comparator and the steer change (the runs started beside the others)
+set log [bench::finish $h_edge_pfd]
+set edge_ref [edge_sigma $log [lrange $taus_pfd 0 $npath(ref)-1] 0]
+set edge_div_pfd [edge_sigma $log [lrange $taus_pfd $npath(ref) end] $npath(ref)]
+edge_report "reference to the UP switch" $edge_ref
+edge_report "divider edge to the DN switch" $edge_div_pfd
+set s_ref [lindex $edge_ref 0]
+set s_div [expr {hypot([lindex $edge_div_pfd 0], [lindex $edge_div_rt 0])}]
+set div_jitter [expr {hypot($s_ref, $s_div)}]
+lap "edge noise: reference to UP [format %.1f [expr {$s_ref*1e15}]] fs, retimer to DN [format %.1f [expr {$s_div*1e15}]] fs, a cycle's pulse [format %.1f [expr {$div_jitter*1e15}]] fs rms"
+
+set log [bench::finish $h_cmp]
+set zs {}
+for {set c 0} {$c < 32} {incr c} {
+    set z [bench::meas $log zb_$c]
+    if {$z eq ""} { bench::die "model: comparator: no balance within 16 mV at trim code $c" }
+    lappend zs $z
+}
+# step: least squares over the codes, a higher code adds to inp - inn (the balance input falls)
+set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+set dmin 1e9
+for {set c 0} {$c < 32} {incr c} {
+    set z [lindex $zs $c]
+    set sx [expr {$sx + $c}]; set sy [expr {$sy + $z}]; set sxx [expr {$sxx + $c * $c}]; set sxy [expr {$sxy + $c * $z}]
+    if {$c} { set dmin [expr {min($dmin, [lindex $zs $c-1] - $z)}] }
+}
+set cmp_step [expr {-(32 * $sxy - $sx * $sy) / (32 * $sxx - $sx * $sx)}]
+set cmp_vn [bench::meas $log cmp_vn]
+set cmp_a0 [bench::meas $log cmp_a0]
+if {$cmp_step <= 0 || $dmin <= 0} { bench::die "model: comparator trim not monotonic (step [format %.3g $cmp_step] V, least [format %.3g $dmin] V)" }
+set cmp_resid [expr {$cmp_step / 2.0 + 3.0 * $cmp_vn}]
+lap "comparator: trim step [format %.3f [expr {$cmp_step*1e3}]] mV a code (least [format %.3f [expr {$dmin*1e3}]]), range [format %.2f [expr {([lindex $zs 0] - [lindex $zs 31])*1e3}]] mV, balance at code 16 [format %.3f [expr {[lindex $zs 16]*1e3}]] mV, noise [format %.1f [expr {$cmp_vn*1e6}]] uV rms at the input (preamp gain [format %.1f $cmp_a0])"
+
+set out [read $h_steer]
+if {[catch {close $h_steer} err]} {
+    bench::die "model: steer run failed: [lindex [split [string trim $out] \n] end] (see $rundir/steer)"
+}
+foreach n {steer_change_to_b_qb_fc steer_change_to_a_qa_fc steer_change_to_b_qa_fc steer_change_to_a_qb_fc} {
+    if {![regexp -line "^$n = (\\S+)\$" $out -> st($n)] || ![string is double -strict $st($n)]} {
+        bench::die "model: steer run printed no $n"
+    }
+}
+# charge missing on the steered half in the cycle after a change: the mean of the two changes
+set q_steer [expr {-($st(steer_change_to_b_qb_fc) + $st(steer_change_to_a_qa_fc)) / 2.0 * 1e-15}]
+lap "steer change: steered half [format %+.3f $st(steer_change_to_b_qb_fc)] fC (to B), [format %+.3f $st(steer_change_to_a_qa_fc)] fC (to A), the other half [format %+.3f $st(steer_change_to_b_qa_fc)] / [format %+.3f $st(steer_change_to_a_qb_fc)] fC; q_steer [format %.3f [expr {$q_steer*1e15}]] fC"
+
+param div_jitter [format %.4e $div_jitter] "edges: a cycle's UP-DN pulse, the reference's path to the UP switch and the retimer's to the DN switch as independent; each node's noise current held at its crossing over its slewing current (edge_pfd from pfd's waveforms, edge_div from div's)"
+param edge_ref [format %.4e $s_ref] "reference: the PFD's clock buffers, slave, output, UP inverters and the pump's UP gate (edge_pfd)"
+param edge_div [format %.4e $s_div] "divider: retimer output pair, its CML-to-CMOS buffer (edge_div), the PFD's divider side and the pump's DN gate (edge_pfd)"
+param cmp_trim_step [format %.5e $cmp_step] "comparator: balance input against trim code 0 .. 31, least squares, latch in reset, inputs at the lock voltage (cmp)"
+param cmp_noise [format %.5e $cmp_vn] "comparator: preamp output noise 1 kHz .. 10 GHz over its DC gain, at code 16's balance (cmp)"
+param cmp_resid_3sigma [format %.5e $cmp_resid] "offset after the trim at 3 sigma: half a trim step and three noise sigma (cmp)"
+param cmp_sigma 2.0e-3 "comparator offset untrimmed, one sigma: the plan's figure (architecture, section 4), kept because a sigma needs the mismatch samples that one corner run does not hold (the comparator trim bench's)"
+param q_steer [format %.5e $q_steer] "charge missing on the steered half in the cycle after a steer change, mean of the change to B and back to A (steer: the steer bench's decks in this run's folder steer/)"
+
+# ---------------------------------------------------------------------------------------------
+# 8. Parameter file and the model
 set p0 {}
 lappend p0 "# Model bench: block figures at corner $corner[expr {$mismatch ? ", mismatch seed $::env(SIGNOFF_SEED)" : ""}]"
 lappend p0 "# written by benches/model.tcl from its runs in this folder; each figure names its run"
+lappend p0 "# settings: the specification's reference and jitter channel, the corner's supply and temperature, the tune window's middle"
 lappend p0 "fref = $fref" "vdd = $vdd" "vmid = [format %.4f $vmid]" "n_jitter = $n_jitter"
 lappend p0 "temp = $temp"
 set params [concat $p0 $params]
-# not measured by this bench: the plan's figures, said as such
-param cmp_sigma 2.0e-3 "comparator: the plan's figures (architecture, section 4: 2 mV untrimmed; section 2: 0.5 mV at 3 sigma after a trim of 0.4 mV steps), not measured by this bench"
-param cmp_trim_step 0.4e-3
-param cmp_resid_3sigma 0.5e-3
-param div_jitter 150e-15 "divider, retimer and PFD jitter: the plan's figure (architecture, section 6), not measured by this bench"
-param ref_floor -155 "reference floor: the specification's assumption (section 2)"
-param q_steer 0 "charge missing after a steer change: none assumed here"
+param ref_floor -155 "reference floor: the specification's assumption (section 2), the one figure no run here measures"
 param seed [expr {$mismatch ? $::env(SIGNOFF_SEED) : 1}] "the model's own draws: the sample's seed"
 set pfile $rundir/params.txt
 bench::spit $pfile [join $params \n]\n

@@ -68,6 +68,29 @@ def seq_psd(x, fref, nper=4096):
     return f, sxx
 
 
+def folded(p, f, s_name):
+    """Sum of a one-sided spectrum over the bands f + m fref that a per-cycle sample folds onto f
+    (log-log between the noise run's points, none above the last)."""
+    fref = p["fref"]
+    fs, si = p["noise_f"], p[s_name]
+    top = fs[-1]
+    m = np.arange(-int(np.ceil(top / fref)) - 1, int(np.ceil(top / fref)) + 2)
+    nu = np.abs(f[:, None] + m[None, :] * fref)
+    s = np.exp(np.interp(np.log(np.maximum(nu, fs[0])), np.log(fs), np.log(np.maximum(si, 1e-60))))
+    return nu, np.where((nu <= top) & (np.interp(nu, fs, si) > 0), s, 0.0)
+
+
+def window_psd(p, f, s_name, t_on):
+    """One-sided PSD (C^2/Hz) of the charge a reference cycle of a source that is on for t_on.
+
+    The charge of cycle k samples the current noise through the window: q_k = (i * w)(k Tref),
+    |W(nu)| = t_on |sinc(nu t_on)|; the samples fold every band nu = f + m fref onto f:
+    S_q(f) = sum_m S_i(|f + m fref|) |W(f + m fref)|^2 (S_i one-sided, from the noise run)."""
+    nu, s = folded(p, f, s_name)
+    w2 = (t_on * np.sinc(nu * t_on)) ** 2
+    return np.sum(s * w2, axis=1)
+
+
 def jitter(p, n, kvco, icp, seqs, vt_lock, t_up, lo=1e4, hi=75e6):
     """Output jitter by source, fs rms over lo..hi.
 
@@ -89,13 +112,22 @@ def jitter(p, n, kvco, icp, seqs, vt_lock, t_up, lo=1e4, hi=75e6):
     # Reference floor, rad^2/Hz at fref into s^2/Hz
     s_ref = 2.0 * 10.0 ** (p["ref_floor"] / 10.0) / (2.0 * np.pi * fref) ** 2
     out["ref"] = integ(s_ref * h_in)
-    # Divider, retimer, PFD: white per edge, 2 sigma^2 / fref
+    # Divider, retimer, PFD: the UP and DN pulses' edges, white, div_jitter the rms of their
+    # difference a cycle: 2 sigma^2 / fref
     out["div"] = integ(2.0 * p["div_jitter"] ** 2 / fref * h_in)
-    # Pump noise over its on-time, referred to input time: S T_on / (fref Icp^2)
-    out["cp"] = integ(p["s_icp"] * (t_up + p["t_reset"]) / (fref * icp ** 2) * h_in
-                      + p["s_icp"] * (p["idn"] / icp) * p["t_reset"] / (fref * icp ** 2) * h_in)
-    # DAC noise at code 32 over the window
-    out["dac"] = integ(p["s_dac"] * p["tw"] / (fref * icp ** 2) * h_in)
+    # Pump and DAC: each source's own devices, its charge a cycle over its window (UP on for
+    # t_up + t_reset, DN for t_reset, the DAC for tw at code 32); the bias block's noise through
+    # all three together, as the net charge a cycle (a common change cancels)
+    if "noise_f" in p:
+        out["cp"] = integ((window_psd(p, f, "noise_up", t_up + p["t_reset"])
+                           + window_psd(p, f, "noise_dn", p["t_reset"])) / icp ** 2 * h_in)
+        out["dac"] = integ(window_psd(p, f, "noise_dac", p["tw"]) / icp ** 2 * h_in)
+        out["bias"] = integ(np.sum(folded(p, f, "noise_bias")[1], axis=1) / icp ** 2 * h_in)
+    else:
+        # White levels: S T_on / (fref Icp^2) of input time
+        out["cp"] = integ(p["s_icp"] * (t_up + p["t_reset"]) / (fref * icp ** 2) * h_in
+                          + p["s_icp"] * (p["idn"] / icp) * p["t_reset"] / (fref * icp ** 2) * h_in)
+        out["dac"] = integ(p["s_dac"] * p["tw"] / (fref * icp ** 2) * h_in)
     # Filter resistors: 4kT R in series with C1, 4kT R3 in series with C3
     kt4 = 4.0 * K_BOLTZMANN * (p["temp"] + 273.15)
     c3t = p["c3"] + 2.0 * p["ct"]

@@ -28,6 +28,9 @@ Cl2 fdiv 0 30f
 
 .control
 tran 5p @TSTOP@ 0 5p
+* the retimer's and its buffer's signal nodes for the edge noise (benches/model/edge_div.sp)
+set wr_singlescale
+wrdata div_nodes.txt @NODES@
 meas tran tr1 when v(fdiv_raw)=@VH@ rise=2
 meas tran tr2 when v(fdiv_raw)=@VH@ rise=3
 meas tran tf when v(fdiv)=@VH@ rise=1 from=$&tr1 to=$&tr2

@@ -31,6 +31,9 @@ Cwdb dnb 0 10f
 
 .control
 tran 2p 11n 0 10p
+* the signal nodes for the edge noise (benches/model/edge_pfd.sp)
+set wr_singlescale
+wrdata pfd_nodes.txt @NODES@
 let vh = @VH@
 * the second cycle: ref at 7.67 ns
 * (counted from 7 ns: a sample may wake with up high)

@@ -74,15 +74,21 @@ except where the table gives one).
 | ct | F | the varactor's tune-line capacitance, one half, at the lock voltage |
 | r, c1, c2, r3, c3 | Ω, F | loop filter as full common-mode values (each half: 2r, c1/2, c2/2, 2r3, c3/2 + ct); c2 the effective value |
 | rl | Ω | DM leak between the two C1/2 top plates (τ ≈ rl·c1/4 ≈ 0.2 µs) |
-| cmp_sigma | V | comparator offset, one sigma, untrimmed |
+| cmp_sigma | V | comparator offset, one sigma, untrimmed (the plan's figure: see "Noise sources") |
 | cmp_trim_step | V | offset change per comparator trim code |
-| cmp_resid_3sigma | V | offset left after the trim at 3 sigma (the calibration row runs with it) |
-| s_icp | A²/Hz | pump current noise (one-sided, white) while UP is on |
-| s_dac | A²/Hz | DAC current noise at code 32 while the window is open (scales with the code) |
+| cmp_resid_3sigma | V | offset left after the trim at 3 sigma (the calibration row runs with it): half a trim step and three noise sigma |
+| cmp_noise | V rms | the comparator's input-referred noise at a decision; for the record, optional |
+| s_icp | A²/Hz | pump current noise while UP is on, white-equivalent over the loop's band (for the record; the model takes it only when the spectra below are missing) |
+| s_dac | A²/Hz | DAC current noise at code 32 while the window is open, the same reading |
+| noise_f | Hz (list) | frequencies of the spectra below (the bench: 1 kHz … 10 GHz, 4 a decade); optional, with the four below |
+| noise_up, noise_dn | A²/Hz (list) | pump current noise with UP on (DN on), its own devices, references ideal |
+| noise_dac | A²/Hz (list) | DAC current noise at code 32, window open, unity trim, its own devices |
+| noise_bias | C²/Hz (list) | the bias block's noise in the net charge a cycle: each reference through UP, DN and the DAC at once, each current times its on-time, so a common change cancels |
 | vco_l1m | dBc/Hz | free-running oscillator phase noise at 1 MHz offset (from the ISF and .noise) |
 | vco_fc | Hz | its 1/f³ corner |
 | isf_rms | – | rms of the oscillator's ISF (printed with the oscillator's line, for the record) |
-| div_jitter | s rms | divider, retimer and PFD jitter on each retimed edge |
+| div_jitter | s rms | the UP–DN pulse's time noise a cycle from the divider's retimer, its buffer, the PFD and the pump's gates (both edges) |
+| edge_ref, edge_div | s rms | its two parts: reference to the UP switch, retimer to the DN switch; for the record, optional |
 | ref_floor | dBc/Hz | reference phase-noise floor, −155 (assumed, the specification's figure) |
 | temp | °C | temperature of the corner (filter resistor noise); default 27 |
 | q_steer | C | charge missing from the pulse after a steer change (design review, DR11); default 0 |
@@ -194,9 +200,10 @@ it enters at the oscillator, and is integrated over 10 kHz–75 MHz:
 | line | source | its spectrum (one-sided, s²/Hz of input time unless said) |
 |---|---|---|
 | ref | reference floor ref_floor (assumed −155 dBc/Hz) | 2·10^(L/10)/(2π·fref)² through H |
-| div | divider, retimer, PFD | 2·div_jitter²/fref through H |
-| cp | pump noise while UP (mean UP time + t_reset) and DN (t_reset) are on | s_icp·Ton/(fref·Icp²) through H |
-| dac | DAC noise at code 32 over tw | s_dac·tw/(fref·Icp²) through H |
+| div | divider, retimer, PFD, the pump's gates | 2·div_jitter²/fref through H |
+| cp | the pump's own devices while UP (mean UP time + t_reset) and DN (t_reset) are on | Σm S(f + m·fref)·Ton²·sinc²((f + m·fref)·Ton) / Icp² for UP and DN, through H |
+| dac | the DAC's own devices at code 32 over tw | the same with noise_dac and tw |
+| bias | the bias block through UP, DN and the DAC together | Σm noise_bias(f + m·fref) / Icp², through H |
 | lf | 4kT·r and 4kT·r3 to the tune node | through Kvco/(N·fref·s) and 1/(1 + L) |
 | vco | L(f) = vco_l1m − 20 log(f/1 MHz), 1/f³ below vco_fc | 2·L/(2π·f_vco)² through 1/(1 + L) |
 | requant | (Φ − (c − 32)/12)·Tvco per cycle | Welch spectrum of the run's sequence, through H |
@@ -206,9 +213,50 @@ it enters at the oscillator, and is integrated over 10 kHz–75 MHz:
 | trim | the offset lock point's move, (Q(32, trim) − mean)/Icp | the same, through H |
 
 Φ is the count of each retimed edge against n·N, from the calibrated run on the jitter
-channel, with its settled mean removed. The run's own output phase x[n] carries every
+channel, with its settled mean removed.
+
+A source that is on for Ton of each cycle adds the charge of its current over that window,
+once a reference cycle. The window passes the current's noise up to about 1/Ton (≈ 1 GHz), and
+the once-a-cycle sample folds every band f + m·fref onto f. So noise slower than the cycle
+counts as S·Ton² (the source's duty squared), white noise as S·Ton/fref. Without noise_f … noise_bias
+(the plan's file) the cp and dac lines take s_icp and s_dac as white. The run's own output phase x[n] carries every
 deterministic source together (jitter_fs_event); jitter_fs is the root sum of the device lines
 and the larger of jitter_fs_event and the root sum of the sequence lines.
+
+## Noise sources and where each figure comes from
+
+The model bench (`tclsh benches/model.tcl CORNER`) measures every figure of the jitter's device
+lines inside its own run, in its own run folder, and writes with each the deck that made it
+(`# ...` above the line in params.txt). The reference floor, −155 dBc/Hz, is the one figure it
+assumes (the specification's). The jitter row prints one line a source, `jitter_fs_SOURCE`.
+
+| line | what the bench runs | figures |
+|---|---|---|
+| cp, dac | noise_cp.sp twice, side by side: pump a with UP on, pump b with DN on and the DAC at code 32 (window open, unity trim), each output held at the lock voltage, references ideal; .noise of each current at 1 kHz … 10 GHz | noise_up, noise_dn, noise_dac |
+| bias | the same deck fed from the bias block as in the pll (ibp0 and ib8 to pump a, ib11 to pump b's DN mirror, ib10 to dac_trim), .noise of the net charge: UP current × (2.67 Tvco + t_reset), DN × t_reset, DAC × tw; less the same with ideal references | noise_bias |
+| div | pfd.sp's transient writes the PFD's and pump gates' signal nodes, div.sp's the retimer's and its buffer's; edge_pfd.sp and edge_div.sp hold every signal node at its value of the instant one path node crosses, and take that node's noise current at 1 GHz, S, and its DC current, I, the current that slews it. The node adds S·τ/(2·I²), τ its time from its start to the crossing; the paths from ref to the UP switch's gate and from the retimer's output to the DN switch's gate add as independent | div_jitter (edge_ref, edge_div) |
+| vco | isf.sp (20 kicks) and noise.sp (the tank held at 16 points of its cycle) | vco_l1m, vco_fc |
+| lf | lf.sp | r, c1, c2, r3, c3 |
+| ref | none: the specification's floor | ref_floor |
+
+Three figures that the event-driven run uses come from the same bench:
+
+- **Steer change.** The steer bench's decks (benches/steer.tcl through benches/lib/cycles.tcl:
+  the pump level with the real filter, Φ = 0 at trim 42, steer A B B B A A A) run in the model's
+  folder `steer/`, beside the others; q_steer is the charge missing on the steered half in the
+  cycle after a change, the mean of the change to B and back to A.
+- **Comparator.** cmp.sp: the preamp's balance input at each trim code 0 … 31 (DC, latch in
+  reset, inputs at the lock voltage), least squares, gives cmp_trim_step; the noise of op − on
+  from 1 kHz to 10 GHz over the preamp's DC gain gives cmp_noise, the noise the latch samples.
+  cmp_resid_3sigma is half a step and three cmp_noise. cmp_sigma stays the plan's 2 mV: a sigma
+  needs the mismatch samples of the comparator's trim bench, which one corner run does not hold.
+- **Edges.** The held-node reading above counts the noise over each node's whole slewing
+  time; a node with a resistive or diode load, whose conductance limits its noise over that
+  time, reads high, so div_jitter is an upper estimate.
+
+A mismatch sample (SIGNOFF_SEED set) runs the same decks with the sample's libraries (the
+jitter and frac_spur rows that it judges take every figure above), and the model with
+`--sample`.
 
 ## Rows
 
@@ -265,6 +313,11 @@ exits 1 when a part could not run.
   steered-pulse loss, is carried).
 - Comparator kickback and the reference spur (the pump bench's row).
 - Device noise in the event-driven run: it goes through the linear part only.
+- The correlation of the pump's own mirror noise between UP and DN (one diode sets the other's
+  cascode gate), and the bias block's noise folded from above the bands that noise_bias holds
+  with each window's sinc: both small beside the lines they belong to.
+- The DAC window's width noise (dacwin's delay) and the reset edge's noise (UP and DN end
+  together, so it cancels but for Icp − Idn).
 
 ## Notes from the model's sources
 
