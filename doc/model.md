@@ -213,15 +213,15 @@ it enters at the oscillator, and is integrated over 10 kHz–75 MHz:
 | trim | the offset lock point's move, (Q(32, trim) − mean)/Icp | the same, through H |
 
 Φ is the count of each retimed edge against n·N, from the calibrated run on the jitter
-channel, with its settled mean removed.
+channel, with its settled mean removed. The run's own output phase x[n] carries every
+deterministic source together (jitter_fs_event); jitter_fs is the root sum of the device lines
+and the larger of jitter_fs_event and the root sum of the sequence lines.
 
 A source that is on for Ton of each cycle adds the charge of its current over that window,
 once a reference cycle. The window passes the current's noise up to about 1/Ton (≈ 1 GHz), and
 the once-a-cycle sample folds every band f + m·fref onto f. So noise slower than the cycle
-counts as S·Ton² (the source's duty squared), white noise as S·Ton/fref. Without noise_f … noise_bias
-(the plan's file) the cp and dac lines take s_icp and s_dac as white. The run's own output phase x[n] carries every
-deterministic source together (jitter_fs_event); jitter_fs is the root sum of the device lines
-and the larger of jitter_fs_event and the root sum of the sequence lines.
+counts as S·Ton² (the source's duty squared), white noise as S·Ton/fref. Without noise_f …
+noise_bias (the plan's file) the cp and dac lines take s_icp and s_dac as white.
 
 ## Noise sources and where each figure comes from
 
