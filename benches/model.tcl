@@ -449,7 +449,7 @@ foreach k $kq v $vq {
     puts "model: at [format %.3f $v] V: UP [format %.1f [expr {$iup*1e6}]] uA, DAC code 8 [format %.2f [expr {$d8($k)*1e15}]] fC, code 56 [format %.2f [expr {$d56($k)*1e15}]] fC, lowest pump node [format %.3f [dict get $qa dip_c56_$k]] V"
 }
 
-# trim for unity: 12 DAC steps = Icp x Tvco; Iu scales as (0.5 + 1.5 t/127) (dac_trim)
+# trim for unity: 12 DAC steps = Icp x Tvco; Iu scales as (42 + t)/84, within 0.6 % of (0.5 + 1.5 t/127) (dac_trim)
 set r_meas [expr {0.5 + 1.5 * $t_a / 127.0}]
 set r_want [expr {$r_meas * $icp * $tvco / (12.0 * $q_u)}]
 set trim [expr {round(($r_want - 0.5) * 127 / 1.5)}]

@@ -109,7 +109,7 @@ proc cyc {phi code steer} {
     return [list [expr {$tlock + $phi * $tvco}] $code $steer]
 }
 
-# Trim law of dac_trim: Iu in units of 12.5 uA, (0.5 + 1.5 t/127)
+# Trim law of dac_trim: Iu over its value at t = 42, (42 + t)/84, within 0.6 % of (0.5 + 1.5 t/127)
 proc ratio {t} { return [expr {0.5 + 1.5 * $t / 127.0}] }
 proc clamp {t} { return [expr {$t < 0 ? 0 : ($t > 127 ? 127 : $t)}] }
 

@@ -46,6 +46,9 @@ Each table below holds the failures met while building one group of blocks, newe
 | logic co-simulation, preset's outputs | With the preset's band, trim and comparator code driven into the pll from the logic, the operating point would see band 0 and trim 0. | d_cosim's outputs first move after the operating point (1 ns after it with the default delay, 10 ps in the loop deck), and the DAC trim's 20 pF bias would then take some 100 ns to follow. | The wrapper's output vector carries short, comparator code, trim and band; the deck keeps its band and trim sources for the analog blocks and reads the logic's preset outputs at each run's end, stopping if they differ; the smoke deck checks them (+band=9, +trim=45, +cmp_trim=21). | `tclsh rtl/cosim/smoke.tcl`; loop bench, every corner |
 | model (lock_time, DR31) | The lock-time row read 39.2 µs at slow where the last trim held gave 12.4 µs; at tt the spur channels read up to 131 µs the same way, but the row looked at the jitter channel alone. | The row added the trim's ΔΣ move of the lock point (≈ 8.5 ps a step) cycle by cycle, while the loop follows it only through its closed loop. | The move passes through the closed loop's step response, as the jitter row's trim line does; the row is the worst of the nine loop channels, and a channel not within 20 ps over the last 3 µs of its run counts its run length: 9.83 / 10.65 / 9.57 µs. | tests/model_loop.tcl (a toggling-trim record reads 3.000 µs, the old row 6.000); `tclsh benches/model.tcl tt`, `slow`, `fast` by hand before and after |
 | model (logic pins) | After the lock detector's change the model's lock flag could not see a loop whose divider runs early. | The model passed UP and DN to the co-simulated logic at ref↓ only, while the detector now samples DN on ref↑. | UP and DN are set just before ref↑ as well: lock_o 18.92 µs after reset at 24.6173 (18.85 before), every logic case passes. | `python3 model/logic_cases.py model/params_plan.txt` |
+| model bench (pump and DAC noise) | The pump's and DAC's device-noise lines read 933 and 878 fs at tt. | Each source's noise was taken as white (its 10 MHz level and its flicker) and weighted by its on-time, S·Ton/fref; noise slower than the cycle counts by the duty squared, S·Ton². | Each source's spectrum from 1 kHz to 10 GHz, its charge over its own window, folded at fref: 387 and 348 fs with the same ideal references. | `tclsh benches/model.tcl tt` before (a8c6cfd) and after (h-noise 1d8b337) |
+| model bench (bias noise, DR28) | The bias block's noise was left out of the jitter. | The noise deck fed the pump and DAC from ideal 50 µA sources. | The deck runs fed from the bias block as in the pll and from ideal references; the difference in the net charge a cycle is the bias line, 506 / 676 / 444 fs at tt / slow / fast, the largest device line (pending, pump_dac_noise). | `tclsh benches/model.tcl CORNER` by hand (h-noise 1d8b337) |
+| model bench (assumed inputs, DR35) | The divider's, retimer's and PFD's jitter (150 fs), the comparator's trim step and residual, and the charge after a steer change (0) were the plan's figures. | No bench measured them inside the model bench. | The bench runs its own edge decks (each node held at its crossing: its noise current over its slewing current), a comparator deck (balance at each trim code, input noise) and the steer bench's decks: div line 185 / 270 / 134 fs, trim step 0.468 / 0.549 / 0.414 mV, q_steer 0.199 / 0.264 / 0.150 fC at tt / slow / fast; only the comparator's sigma and the reference floor stay assumed. | `tclsh benches/model.tcl CORNER` by hand (h-noise 1d8b337) |
 
 ## Oscillator (vco_core, vco_bank_bit, vco_var, vco, coil_pi; vco bench)
 
@@ -106,6 +109,11 @@ Each table below holds the failures met while building one group of blocks, newe
 | dac_bit | The first window after a rest sinks 2.6 fC less at tt (3.3 slow, 2.0 fast). | The window edge drove the bottom of the NAND stack and enb the top of the NOR stack, so their internal nodes kept the last window's charge. | The window edge next to the output in each stack: −0.72 / −0.92 / −0.53 fC. | DAC bits bench (benches/blocks/dac_bits.sp), tt, slow, fast |
 | dac_bit | Large bits look 10–19 % heavy when each is measured against UP alone. | The cp delivers extra charge while a bit holds the node lower, a smaller share for larger bits (the cp near its compliance at 0.97 V with UP alone); the DAC's own charge is binary within 0.2 % of full scale with the first cp. | Not in the DAC: the model bench's method (codes near 32, not each bit against UP alone) or the cp. | DAC bits bench, tt; ideal-sink probes |
 | dac_bit | The DAC's own bow 4.7 / 3.1 / 1.2 % at 0.40 / 0.575 / 0.75 V (tt), 5.7 % at fast 0.40 V. | The steer switch is in triode below ≈ 0.7 V, so its node x (≈ 5 fF) follows the pump node's code-dependent dip. | Tried: a composite sink (halves the bow, but the upper device sets the current: 15 % less and worse matching), a cascode with an ideal bias (no headroom at 0.40 V). Open: a cascode line from dac_trim (a port change) or a smaller dip. | DAC bits bench, tt, slow, fast |
+| dac_bit (DR26, the cause shown) | At vt 0.40 V, tt, the net charge a cycle is flat within 0.5 fC for Φ = −2 … −0.5 and rises 4.5–5.4 fC a half step above Φ = 0: 13.00, 12.88, 12.55, 12.99, 14.92, 19.44, 24.02, 28.81, 34.19 fC for Φ = −2 … +2 (≈ 19 fC short at code 56, half the review's 38–42 fC). | Each unit's node x (≈ 5 fF) followed the pump node through its triode steer switch; the UP of a Φ > 0 pulse outlasts the 0.72 ns window, so the node closes low and x's charge goes missing. | The sink under a cascode, the window 1.1 ns (rows below). On the new cells at slow the knee is gone: 3.10 … 0.98 fC, a 4.5 fC step left between the halves. | a Φ sweep on the pump bench's cycle tools (benches/lib/cycles.tcl), calibrated, then one run at vt 0.40 V in 0.5 steps, tt, the cells of a8c6cfd; the same at slow on the new cells (script in its run folder, not committed) |
+| dac_bit (the plan's switched cascodes) | With the pump node held at 0.575 V, code 32 sat 4.4 fC (1.6 %) off the line through codes 8 and 56; with vcas from an ideal source, 0.13 fC. | The active units' gate charge (≈ 1.5 fC an edge) drew vcas down with the code (7.9 mV at code 56 on 12 pF, its mean through the replica's ≈ 3.5 kΩ), and the weak-inversion sink moves ≈ 0.07 % per mV of its node; a buffer of ten times the load (≳ 150 µA) does not fit at 1.14 V. | The cascode's gate held static at vcas, the three switches above it: no gate charge on vcas, 0.01 % on the same deck, vcas dips 0.1–1.1 mV at codes 8–56 (DR38 answered by taking the load off the line). | stiff-node deck by hand, tt (not committed); DAC bits bench, tt |
+| dac_bit (static cascode) | At vt 0.40 V a 65 mV dip over the window costs the code-56 charge 7.0 fC (3.0 fC at 0.575 V); a lower x, a wider cascode or wider switches do not help (6.5–11.3 fC). | The switches' node above the cascode (≈ 1.3–1.9 fF a unit) still follows the pump node. | The window at 1.1 ns (the Φ = +2 UP outlasts it by ≈ 0.2 ns, not 0.3): bow 1.647 / 1.998 / 1.338 % at tt / slow / fast, all at vt 0.40 V (0.09–0.96 % at the lock voltage and 0.75 V); open (pending, pump_dac_linearity). | dip deck by hand, tt; `tclsh benches/pump.tcl CORNER`, tt, slow, fast |
+| dac_trim | With the master under the units' cascode, 36 base units gave a trim span of 4.47×, not 4×. | The master's Vds now equals the units', so the sum is linear in units (the old 0.92 power came from the Vds difference). | Base 42 units, Iu = 8 µA × (42 + t)/84: 0.502 / 1.005 / 1.956 at t = 0 / 42 / 127. | charge bench, tt |
+| dacwin | Tw 0.72 ns let the Φ = +2 pulse's node close 0.13–0.145 V low (DR26). | The window ended well before the widest UP. | cmim 7.1 µm: Tw 1.11 / 1.22 / 0.98 ns at tt / slow / fast (+10 / −11 %, DR39); the units at 8 µA keep the mid-code charge at 2.67·Icp·Tvco and bring the pump level to 1.445 mA at tt (budget 1.5). | dacwin deck by hand (0.35 pF on win); charge bench and pump bench, tt |
 
 ## Filter, comparator, pump level (lf_half, lf, cmp, pump)
 
