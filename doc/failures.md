@@ -49,6 +49,9 @@ Each table below holds the failures met while building one group of blocks, newe
 | model bench (pump and DAC noise) | The pump's and DAC's device-noise lines read 933 and 878 fs at tt. | Each source's noise was taken as white (its 10 MHz level and its flicker) and weighted by its on-time, S·Ton/fref; noise slower than the cycle counts by the duty squared, S·Ton². | Each source's spectrum from 1 kHz to 10 GHz, its charge over its own window, folded at fref: 387 and 348 fs with the same ideal references. | `tclsh benches/model.tcl tt` before (a8c6cfd) and after (h-noise 1d8b337) |
 | model bench (bias noise, DR28) | The bias block's noise was left out of the jitter. | The noise deck fed the pump and DAC from ideal 50 µA sources. | The deck runs fed from the bias block as in the pll and from ideal references; the difference in the net charge a cycle is the bias line, 506 / 676 / 444 fs at tt / slow / fast, the largest device line (pending, pump_dac_noise). | `tclsh benches/model.tcl CORNER` by hand (h-noise 1d8b337) |
 | model bench (assumed inputs, DR35) | The divider's, retimer's and PFD's jitter (150 fs), the comparator's trim step and residual, and the charge after a steer change (0) were the plan's figures. | No bench measured them inside the model bench. | The bench runs its own edge decks (each node held at its crossing: its noise current over its slewing current), a comparator deck (balance at each trim code, input noise) and the steer bench's decks: div line 185 / 270 / 134 fs, trim step 0.468 / 0.549 / 0.414 mV, q_steer 0.199 / 0.264 / 0.150 fC at tt / slow / fast; only the comparator's sigma and the reference floor stay assumed. | `tclsh benches/model.tcl CORNER` by hand (h-noise 1d8b337) |
+| loop bench, warm-up tune (DR33) | The placed warm-up ran −3149 / −11540 / −859 ppm off the channel at the held tune. | The pump's net UP current through the force switches (≈ 1.5 kΩ) lifts the first warm-up's tune above its hold: 0.5646 V held at 0.5125 V at tt. The bench took the hold for the tune, so the channel's tune, the calibration and the twin's scaling sat 52 mV low. | Tried on a branch (attempt 4 at cycles_correction, not merged): each warm-up reads its own tune and the channel's tune comes from the fit scaled to that oscillator (0.5588 V at tt, where the settling run locked, 0.5589 V); placed warm-ups then ran −61, −277, −2419 and −108 ppm. | `tclsh benches/loop.tcl tt` on branch h-loop (3304b75), by hand |
+| loop bench, placed warm-up at a new hold (DR33) | Held 46 mV higher, the retimed edges came 9.4–12.1 VCO periods after their reference, the tune ran 67 mV above the hold (+4004 ppm) and the placement moved 2170.6 ps; a 4.5 mV hold step did the same (−2304.5 ps). | The operating point leaves the divider in another state at another hold: the first fdiv_raw edge came after 27 tank periods at 0.5125 V and after 10 at 0.5588 V, so every later edge moves by whole VCO periods. | Not mended: with a stop past four placed warm-ups the bench stopped at −108 ppm after 63 minutes at tt, so every loop row would have failed; the change was not merged. Next: the operating point at one hold (vmid started at the channel's tune, moved after the operating point, or nodesets on the divider's latches), so each hold step costs one warm-up. | the same run |
+| loop bench, model_match (DR32) | step_error_pct compares the transistors with the bench's own linear loop. | The bench never reads the model bench's parameters. | Tried on the same branch: the model bench as a child in the loop's folder and the event-driven `--step` on its parameters: 8.19 % at tt (read from the run's files; the bench stopped before printing it), the model starting from its own reset, not from preset; the child took 20.4 minutes beside the warm-up on a loaded machine. Not merged with the rest (pending, model). | the same run |
 
 ## Oscillator (vco_core, vco_bank_bit, vco_var, vco, coil_pi; vco bench)
 
