@@ -117,6 +117,7 @@ Each table below holds the failures met while building one group of blocks, newe
 | dac_bit (static cascode) | At vt 0.40 V a 65 mV dip over the window costs the code-56 charge 7.0 fC (3.0 fC at 0.575 V); a lower x, a wider cascode or wider switches do not help (6.5–11.3 fC). | The switches' node above the cascode (≈ 1.3–1.9 fF a unit) still follows the pump node. | The window at 1.1 ns (the Φ = +2 UP outlasts it by ≈ 0.2 ns, not 0.3): bow 1.647 / 1.998 / 1.338 % at tt / slow / fast, all at vt 0.40 V (0.09–0.96 % at the lock voltage and 0.75 V); open (pending, pump_dac_linearity). | dip deck by hand, tt; `tclsh benches/pump.tcl CORNER`, tt, slow, fast |
 | dac_trim | With the master under the units' cascode, 36 base units gave a trim span of 4.47×, not 4×. | The master's Vds now equals the units', so the sum is linear in units (the old 0.92 power came from the Vds difference). | Base 42 units, Iu = 8 µA × (42 + t)/84: 0.502 / 1.005 / 1.956 at t = 0 / 42 / 127. | charge bench, tt |
 | dacwin | Tw 0.72 ns let the Φ = +2 pulse's node close 0.13–0.145 V low (DR26). | The window ended well before the widest UP. | cmim 7.1 µm: Tw 1.11 / 1.22 / 0.98 ns at tt / slow / fast (+10 / −11 %, DR39); the units at 8 µA keep the mid-code charge at 2.67·Icp·Tvco and bring the pump level to 1.445 mA at tt (budget 1.5). | dacwin deck by hand (0.35 pF on win); charge bench and pump bench, tt |
+| cp (DR27, DR28; tried on a branch, not merged) | UP and DN 6 % apart at slow at 0.75 V; the pump's device noise 2.14e-21 A²/Hz in band at tt with ideal references, 1.88e-20 fed from the bias block. | At 1.14 V the source (0.16–0.18 V), cascode (0.11–0.15 V) and switch (0.11 V) leave no room at the window's top; the mirror diodes' and the bias block's noise pass the mirrors unfiltered. | Tried: each input a diode through a replica of its output cascode, cascode 5.9× its W/L, switches 3× with a driver each, rppd and MOS capacitance on the mirror gates (≈ 27 kΩ, ≈ 40 pF, 0.15 MHz) and on the cascode gates (0.2 MHz): UP/DN within 1.1–3.1 % at tt, slow, fast, slow_bcs, fast_hot_low (pump output bench) and 1.879 % on the pump bench at slow; noise 1.04e-21 (ideal) and 6.93e-21 (bias block). Not merged: the pump calibration's Icp fell to 303 µA at slow (342 before; DC unchanged), the DN side's drains taking charge from the dump node's sag, and the pump bench at tt and fast and the loop were not run on it. The plan's 100 kΩ with ≈ 20 pF alone made the noise worse (4.9e-21 against 1.36e-21 unfiltered): the rppd's thermal noise reaches the gate below the pole. | `tclsh benches/lib/run_deck.tcl benches/blocks/cp_out.sp CORNER`, `tclsh benches/pump.tcl slow`, `tclsh benches/steer.tcl tt` (0.280 fC; the remade planted fault 141 fC), a noise deck by hand, all on branch h-cp (7f1c1af) |
 
 ## Filter, comparator, pump level (lf_half, lf, cmp, pump)
 
