@@ -293,3 +293,161 @@ Second review (R2-1 … R2-5)
      - Every row at every corner runs with the reset icp code
      - RTL bench (icp_reset_code in every scenario); model rows at the reset code
      - in part: one reset icp code (4) that the logic never writes, checked in every RTL scenario; every model row runs with it; the pump has no icp input yet, so the code sets nothing in the circuit (pending: icp_reset_code)
+
+Review of the second loop as built (DR26–DR41)
+----------------------------------------------
+
+The review's sections "Review of the second loop as built" (DR26–DR36) and its reader's findings
+on the repairs (DR37–DR41). Figures marked "by hand" come from the runs named in the row, on the
+revision or branch it names; CI's run repeats them at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 6 22 22 20 25
+
+   * - id
+     - severity
+     - finding
+     - fix
+     - test or run that answers it
+     - state
+   * - DR26
+     - high
+     - The DAC loses the charge of its units' own node for Φ > 0 (a 5 % bow; 2.5–2.8 of the
+       model's 2.8–3.2 ps, second review of the loop)
+     - The sink under a cascode whose gate stays at vcas (a replica in dac_trim), the steer and
+       dump switches above it; the window 1.1 ns (xschem/dac_bit.sch, dac_trim.sch, dacwin.sch).
+       The plan's switched cascodes were built first and dropped (DR38)
+     - pump bench Φ sweep at vt 0.40 V (the cause); row pump_dac_linearity; the model's
+       mismatch line, jitter, frac_spur
+     - in part: the cause shown (at tt on the old cells the charge is flat for Φ ≤ 0 and rises
+       4.5–5.4 fC a half step above, ≈ 19 fC short at code 56); the bow 1.647 / 1.998 / 1.338 %
+       at tt / slow / fast (5.43 / 4.88 / 5.82 before; pump bench), all of it at vt 0.40 V, where
+       the switches' node still follows the dip (pending: pump_dac_linearity, pump_repair);
+       MODEL_DR26
+   * - DR27
+     - medium
+     - The UP source runs out of headroom at the window's top (UP/DN 6 % apart at slow, 12–13 %
+       at the crossings)
+     - Wider switches and cascode, about 70 mV freed
+     - pump_updn_balance at every corner and at the crossings
+     - open: tried on a branch (replica-cascoded mirrors, cascode 5.9×, switches 3×): UP/DN
+       within 1.1–3.1 % at tt, slow, fast, slow_bcs and fast_hot_low (pump output bench) and
+       1.879 % at slow (pump bench), but the calibration's Icp fell to 303 µA at slow; not merged
+       (doc/failures.md; pending: pump_updn_balance)
+   * - DR28
+     - high
+     - The pump's and DAC's bias noise left out of the jitter (≈ 0.9 ps by hand)
+     - The model bench's noise deck fed from the bias block; rppd and MOS capacitance on the
+       mirror gates in cp and dac_trim
+     - the model's cp, dac and bias lines at every corner
+     - in part: the noise deck runs fed from the bias block and from ideal references, each
+       source's spectrum folded over its own window; the bias line is counted (model bench);
+       dac_trim's filter is built (0.17 MHz, ahead of the trim's switches); the cp's filters were
+       tried on a branch (halved its own noise) and not merged; NOISE_DR28 (pending:
+       pump_dac_noise)
+   * - DR29
+     - high
+     - A channel change leaves the calibration in its slow gear (≈ 4.8 % for ≈ 440 µs while
+       status reads calibrated)
+     - Each commit and each start of the fast gear restart the LMS with its accumulator kept; a
+       commit clears every fault; the fast gear's time-out is a fault
+     - RTL bench (commit_* checks, fast_timeout, the wanted gain scaled with 1/N); logic bench
+       24.0 → 25.2 → 24.0 after calibration
+     - answered on the plan's block figures: gain error 1.16 % and 1.57 % 50–60 µs after each
+       commit (5.44 % with the logic before; `python3 model/logic_cases.py
+       model/params_plan.txt`); the logic bench does not yet close its loops on a corner's
+       measured figures
+   * - DR30
+     - medium
+     - The lock detector reads a loop slipping 6.7 ps a cycle as locked
+     - DN sampled on ref↑ and UP on ref↓, each through two registers, 1536 clean cycles in a row
+     - RTL bench scenarios lock_det_tt and lock_det_slow
+     - in part: walks of ±6.7 and ±2 ps a cycle never lock and a loop 0.5 ns early never locks
+       (RTL bench); a loop held still 0.5 ns late reads as locked (pending:
+       lock_det_static_late)
+   * - DR31
+     - high
+     - The lock-time row adds the trim's ΔΣ bit without the loop (39.2 µs at slow)
+     - The trim's lock-point move through the closed loop's step response; the row the worst of
+       the nine loop channels; a channel not within 20 ps over its run's last 3 µs counts its
+       run length
+     - own test (a toggling-trim record reads 3.000 µs; the old row 6.000); lock_time at every
+       corner
+     - answered by hand: 9.827 / 10.653 / 9.573 µs at tt / slow / fast (model bench, branch
+       h-model 2dd5409, the cells before the DAC's repair); LOCK_DR31
+   * - DR32
+     - high
+     - model_match compares the transistors with the bench's own linear loop
+     - The event-driven model's step on the corner's model-bench parameters, in preset
+     - loop bench model_match at every corner
+     - open: tried on a branch (the model bench as the loop bench's child, the event-driven
+       step on its parameters: 8.19 % at tt read from the run's files; the model started from
+       reset, not preset); not merged with the DR33 attempt it came with (pending: model)
+   * - DR33
+     - medium
+     - The ten-cycle run is placed from a displaced warm-up (−3149 / −11540 / −859 ppm)
+     - Read each warm-up's tune; hold the cycles run within ±100 ppm of the channel, stop past it
+     - loop bench: the placed warm-up's ppm, then cycles_correction
+     - open: cause found on a branch (the first warm-up's tune sits 52 mV above its hold at
+       tt; read, the placed warm-ups ran −61 to −277 ppm), but each new hold moves the divider's
+       operating-point state by whole VCO periods, and the bench stopped at −108 ppm after four
+       warm-ups; not merged (doc/failures.md; pending: cycles_correction)
+   * - DR34
+     - high
+     - Blocks stop working at the crossings of process and temperature
+     - A flatter bias; each failing case a row at its crossing
+     - the short benches at the crossings, as rows
+     - open: issue "The blocks at the crossings of process and temperature" (pending: crossings)
+   * - DR35
+     - medium
+     - The jitter's inputs hold assumed figures where benches measure them
+     - The model bench measures the edges' noise (PFD, retimer, its buffer, the pump's gates),
+       the comparator's trim step and noise, and the charge after a steer change in its own runs
+     - the model bench's parameter file names a run for every figure but the reference floor
+     - in part: every figure named with its run but the comparator's offset sigma (the plan's
+       2 mV: a sigma needs mismatch samples; pending: cmp_sigma) and the reference floor; the
+       logic bench still closes its loops on the plan's figures
+   * - DR36
+     - high
+     - Bandwidth sits at its floor at fast and the reset icp code reaches no circuit
+     - The pump's current follows the icp code; one reset value ≥ 5 % inside 3.0–5.0 MHz
+     - bandwidth at every corner and loop channel
+     - open (pending: icp_reset_code)
+   * - DR37
+     - high
+     - A lock detector that samples once a cycle is blind wherever it samples
+     - As DR30: DN before ref↑, UP after the widest in-lock pulse (at ref↓, 3.33 ns, which the
+       fref clock gives; the plan's 2.5 ns has no clock edge), 1536 cycles
+     - RTL bench with the slow corner's reset width: walks never lock; gains 0.8, 1.0, 1.2 hold
+       lock over 10⁵ cycles
+     - answered (RTL bench); the late static offset as DR30
+   * - DR38
+     - medium
+     - The cascode line feeds the DAC's gate charge in proportion to the code
+     - The cascode's gate static at vcas, so vcas carries no gate charge (no buffer of ten times
+       the load: an NMOS follower does not fit at 1.14 V)
+     - DAC bits bench (vcas droop); a stiff-node deck
+     - answered: switched cascodes on a one-unit replica with 12 pF gave 1.6 % off the line at
+       code 32; the static gate 0.01 %, vcas dips 0.1–1.1 mV at codes 8–56 (DAC bits bench, tt)
+   * - DR39
+     - medium
+     - The node's ±60 mV holds at one window length
+     - Tw held within ≈ ±15 % over corners; DR27's budget with the longest window's lift
+     - pump bench, Φ in 0.25 steps, at vt 0.75 V at slow and 0.40 V at the shortest window
+     - in part: Tw 1.11 / 1.22 / 0.98 ns at tt / slow / fast (+10 / −11 %, dacwin deck); the
+       crossings and the Φ-step runs not run; the cp's budget redone on the branch of DR27 only
+   * - DR40
+     - high
+     - A filtered DAC bias lags the LMS's fast gear
+     - The filter ahead of the trim's switches
+     - model with the logic and the lag, ±20 % starts at every corner
+     - in part: the filter is ahead of the switches (0.17 MHz on the copies' gates); a trim step
+       reaches 90 % of its current in 336 ns (vbn's 20 pF), against one step every 0.43 µs; the
+       model's run with that lag is not built
+   * - DR41
+     - high
+     - One current scale cannot hold −3 dB in 3.3–4.6 MHz at slow and fast
+     - The target ≥ 5 % inside 3.0–5.0 MHz at every corner and channel with one reset code
+     - bandwidth at every corner and loop channel with the icp code driving the pump
+     - open with DR36 (pending: icp_reset_code)
