@@ -324,7 +324,10 @@ revision or branch it names; CI's run repeats them at every corner.
        4.5–5.4 fC a half step above, ≈ 19 fC short at code 56); the bow 1.647 / 1.998 / 1.338 %
        at tt / slow / fast (5.43 / 4.88 / 5.82 before; pump bench), all of it at vt 0.40 V, where
        the switches' node still follows the dip (pending: pump_dac_linearity, pump_repair);
-       MODEL_DR26
+       with the model bench at this revision (0f03aad, by hand) jitter 1757 / 2469 /
+       1379 fs and frac_spur −45.66 / −41.95 / −50.34 dBc at tt / slow / fast (2838 / 3189 / 2928 fs
+       and −41.39 / −39.97 / −43.19 dBc before); the mismatch line is still the largest at tt and
+       slow, where the LMS settles the gain ≈ 3 % high (pending: jitter, frac_spur)
    * - DR27
      - medium
      - The UP source runs out of headroom at the window's top (UP/DN 6 % apart at slow, 12–13 %
@@ -344,7 +347,8 @@ revision or branch it names; CI's run repeats them at every corner.
      - in part: the noise deck runs fed from the bias block and from ideal references, each
        source's spectrum folded over its own window; the bias line is counted (model bench);
        dac_trim's filter is built (0.17 MHz, ahead of the trim's switches); the cp's filters were
-       tried on a branch (halved its own noise) and not merged; NOISE_DR28 (pending:
+       tried on a branch (halved its own noise) and not merged; at this revision (model bench by hand, 0f03aad) the cp, dac and bias lines are 385 /
+       480 / 624 fs at tt, 876 fs together against the 600 fs goal (pending:
        pump_dac_noise)
    * - DR29
      - high
@@ -375,7 +379,8 @@ revision or branch it names; CI's run repeats them at every corner.
      - own test (a toggling-trim record reads 3.000 µs; the old row 6.000); lock_time at every
        corner
      - answered by hand: 9.827 / 10.653 / 9.573 µs at tt / slow / fast (model bench, branch
-       h-model 2dd5409, the cells before the DAC's repair); LOCK_DR31
+       h-model 2dd5409, the cells before the DAC's repair); at this revision with the repaired DAC 9.767 / 10.120 / 9.513 µs (model bench by hand,
+       0f03aad)
    * - DR32
      - high
      - model_match compares the transistors with the bench's own linear loop
