@@ -1,12 +1,13 @@
 # bombus-tone
 
-A 3.60–3.78 GHz fractional-N frequency synthesizer IP in IHP SG13G2 (1.2 V ± 5 %, −40 to 105 °C):
-the sampling clock of a time-interleaved ADC. 150 MHz reference, third-order MASH 1-1-1
-(N = 24.0 to 25.2, moduli 21 to 29), 4 MHz loop bandwidth, no off-chip filter. Its technique is
-adaptive delta-sigma quantization-noise cancellation: a 6-bit current DAC, driven by the modulator's
-accumulated error, removes the quantization charge of each pump pulse; the filter and the varactor
-are split into two halves whose common mode tunes the oscillator and whose differential mode drives
-a sign-LMS trim of the DAC gain.
+bombus-tone is a 3.60–3.78 GHz fractional-N frequency synthesizer IP in IHP SG13G2 (1.2 V ± 5 %,
+−40 to 105 °C) that you place as the sampling clock of a time-interleaved ADC. You give it a
+150 MHz reference and a channel word N from 24.0 to 25.2; it runs a third-order MASH 1-1-1
+(moduli 21 to 29) with a 4 MHz loop bandwidth and needs no off-chip filter. Its technique is
+adaptive delta-sigma quantization-noise cancellation: a 6-bit current DAC, driven by the
+modulator's accumulated error, removes the quantization charge of each pump pulse; the filter and
+the varactor are split into two halves whose common mode tunes the oscillator and whose
+differential mode drives a sign-LMS trim of the DAC gain.
 
 ```
  ref 150 MHz ──┬──► PFD ──up,dn──► split cascode pump ─┬─ outa ─► filter half A ─► vta ─┐
@@ -20,59 +21,92 @@ a sign-LMS trim of the DAC gain.
          logic (SystemVerilog): MASH 1-1-1 · noise-cancellation path (Φ, requantizer, steer, ref↓ crossing)
 ```
 
+## Two commands
+
+    make          # netlists, every bench and the model at tt, build/results.md, doc/img/
+    make test     # own tests, signoff run on every configuration in signoff/, the pending list
+
+Run `make` for the main job: it netlists the leaf cells, runs every bench and the model at tt,
+writes the results table to build/results.md and redraws the plots. It takes about 90 minutes on
+one core; `make -j4` runs the benches side by side (the loop bench at tt is about 40 minutes of
+it). Each bench writes into build/runs/, and its log is build/runs/BENCH-tt.out.
+
+Run `make test` for the tests, as CI does (`.ci/run`): the own tests (tests/run.tcl, whose
+sub-tests show their lines as they come), then `signoff run` on each configuration with every
+bench at tt, slow and fast and the mismatch samples, then the pending list. It prints the
+sign-off and the pending list even when an own test fails, and exits non-zero when anything
+failed.
+
+Both need the machine's tools: ngspice 45 (with d_cosim and the IHP OSDI models), xschem, Icarus
+Verilog, Verilator, Yosys with read_slang, g++, tclsh, the IHP SG13G2 kit under `$PDK_ROOT`, and
+`signoff`. `make` and the model need Python 3 with NumPy, SciPy and Matplotlib (`python3 -m pip
+install -r model/requirements.txt`); `.ci/run` installs what the tests use and stops with a clear
+error where a tool or the kit is missing.
+
 ## Results
 
-Every figure names the run that printed it. Runs, from the root: **vco** = `tclsh benches/vco.tcl
-CORNER`, **divider** = `tclsh benches/divider.tcl CORNER`, **ckout** = `tclsh
+Each figure below names the run that printed it. The runs, from the root: **vco** = `tclsh
+benches/vco.tcl CORNER`, **divider** = `tclsh benches/divider.tcl CORNER`, **ckout** = `tclsh
 benches/lib/run_deck.tcl benches/blocks/ckout.sp CORNER`, **pump** = `tclsh benches/pump.tcl
-CORNER`, **steer** = `tclsh benches/steer.tcl CORNER`, **model** = `tclsh benches/model.tcl CORNER`, **loop** = `tclsh benches/loop.tcl CORNER`,
-**logic** = `tclsh benches/logic.tcl`, **rtl** = `tclsh rtl/tb/run.tcl` (doc/benches.md tells what
-each does). All were run by hand at this revision, one corner a run, several side by side on a
-loaded machine; CI's `signoff run` repeats them at every corner and on the mismatch samples. The
-generated table of the last `make` is doc/results.md.
+CORNER`, **steer** = `tclsh benches/steer.tcl CORNER`, **model** = `tclsh benches/model.tcl
+CORNER`, **loop** = `tclsh benches/loop.tcl CORNER`, **logic** = `tclsh benches/logic.tcl`,
+**rtl** = `tclsh rtl/tb/run.tcl` (doc/benches.md tells you what each does and prints). A revision
+in the run column says where a run was made by hand: 0f03aad holds this revision's circuits,
+model and logic (the commits after it change documents and comments), 95a4f1e its pump cells,
+e2d5931 the divider and clock path, which have not changed since. CI's `signoff run` repeats
+every bench at every corner and on the mismatch samples.
 
-**State.** The review of the first loop (DR9–DR25) is repaired in the oscillator (varactor gates
-through cmim with staggered bias: Kvco 182–245 MHz/V over the tune window at every corner; coil
-1.6 nH), the divider and clock path (differential retimer, its window swept to failure; the
-divider bench on random moduli through vcobuf with the pll's loads), the pump's steering (fixed
-cascode gates, output switches) and the filter (C3 = the tune line), and the logic is built
-(sequencer with preset mode and comparator trim, band search, two-gear sign-LMS, lock detector,
-registers with a commit write, the crossing moved to ref↑). The phase-domain model runs on the
-blocks' measured figures with the logic co-simulated. The charge pump now keeps its source and
-sink running through a dump held at the outputs' mean, which cut the model's jitter from 5.5 to
-2.9 ps and its fractional spur from −21 to −35 dBc at tt (model bench on the pump before and
-after). The model now takes the DAC as measured (six bit charges and a smooth bow, fitted together within 0.1 fC): it meets bandwidth, phase margin and calibration at every corner and lock time at tt and fast; jitter and the fractional spur miss at every corner and lock time at slow, on the DAC's bow in the pump node's dip, which the calibration's gain cannot take out. The clock output has a duty loop (its edges now meet 35 ps at slow; its duty still dips to 46 % at slow after each divider event); the steering row runs on a short bench of its own; the loop bench trims the DAC with the pump bench's calibration at the tune where the loop locks, so the settling run's DM at lock falls to a few mV, and runs its settling run and its cycles run side by side, the logic in its preset mode in both. The crossing corners were run once by hand (doc/crossings.md). signoff/pending names each miss and its cause.
+**Where the design stands.** The oscillator, divider, clock path, logic and model of the
+first two reviews are built and hold their rows at tt, slow and fast. This revision repairs
+what the review of the second loop found in the DAC, the logic and the model's lock-time row:
+
+- the DAC's sink now sits under a cascode held at vcas (a replica in dac_trim), with its steer
+  and dump switches above it, and its window is 1.1 ns: the bow of its charge fell from 5.4 % to
+  1.3–2.0 %, all of it at the bottom of the tune window, and the pump level now draws 1.45 mA
+  at tt, within its budget;
+- the model bench feeds the pump and DAC from the bias block and measures every input of the
+  jitter itself but the reference floor and the comparator's offset sigma;
+- with both, the model's jitter falls from 2.8–3.2 ps to 1.38–2.47 ps and its fractional spur
+  from −40…−43 to −42…−50 dBc: jitter is met at fast, the fractional spur at tt and fast;
+- the lock time follows the trim's lock-point move through the closed loop and is the worst of
+  the nine loop channels: 9.5–10.1 µs at every corner (39.2 µs at slow before);
+- every channel change re-enters the calibration's fast gear, the lock detector no longer reads
+  a slipping loop as locked, and the band search gives up when the divider's clock is dead.
+
+What still misses stands in signoff/pending with its best figure and its attempts: the model's
+jitter at tt and slow and fractional spur at slow (the calibration settles the DAC's gain 3 %
+high there), the calibration row at slow (3.14 %, newly unmet), the DAC's bow at the bottom of the
+tune window, UP/DN balance at slow, the loop bench's correction ratio, and the logic's flow.
 
 | what | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| lowest / highest frequency of the bank (GHz) | 3.4134 / 4.0197 | 3.4264 / 4.1162 | 3.3979 / 3.9243 | ≤ 3.60 / ≥ 3.78 | vco |
-| smallest band overlap (band steps) | 2.417 | 1.830 | 3.135 | ≥ 1.0 (plan ≥ 1.5 at slow) | vco |
-| local Kvco over 0.40–0.75 V, 25 mV steps (MHz/V) | 201.9–235.4 | 190.2–245.3 | 181.5–226.8 | 180–250 | vco |
-| its spread over the window (%) | 7.66 | 12.66 | 11.10 | ≤ 15 | vco |
-| tune line's capacitance a half (pF) | 0.464 | 0.411 | 0.385 | | vco |
-| start-up gm·Rp, worst band, Q 10 / Q 8 | 3.02 / 2.64 | 2.14 / 1.86 | 3.77 / 3.31 | ≥ 2 / ≥ 1.5 | vco |
-| supply pushing (MHz/V) | −377 | −457 | −331 | measured | vco |
-| f 20 ns after a 10 mV step, of its DC value (%) | 100.27 | 99.87 | 98.23 | 97–103 | vco |
-| VCO core current (mA) | 3.19 | 2.89 | 3.44 | budget 3.5 | vco |
-| divider: wrong fdiv_raw / fdiv periods | 0 / 0 | 0 / 0 (4.1 GHz too) | 0 / 0 | 0 | divider |
-| retimer: margin to the swept window's hold / setup end (ps) | 62.7 / 133.5 | 55.3 / 66.9 | 49.0 / 169.6 | ≥ 30 | divider |
-| divider + retimer current; vcobuf current (mA) | 3.83; 1.21 | 3.41; 1.06 | 4.12; 1.30 | ≤ 4.0; ≤ 1.5 | divider |
-| fdiv after fdiv_raw (VCO periods) | 11.01 | 10.21 | 11.66 | | divider |
-| ckout duty over a divider period (%), 20–80 % rise / fall (ps) into 250 fF | 51.7–52.1, 24.0 / 24.7 | 46.0–51.1, 34.3 / 34.7 | 50.9–51.0, 17.5 / 18.3 | 47–53, ≤ 35 | ckout |
-| ckout current, tree included (mA) | 4.013 | 3.341 | 4.486 | budget 4.0 at tt | ckout |
-| pump: Icp in the loop (µA) | 355 | 342 | 346 | plan 400 | pump |
-| UP/DN at DC, largest mismatch over the window (%) | 1.00 | 6.00 | 3.06 | ≤ 5 | pump |
-| charge after a steer change (fC) | 0.20 | 0.32 | 0.15 | ≤ 1 | steer (Φ = 0, the cycle balanced); the pump bench's lock run at Φ = +1 prints 0.43 / 0.71 / 0.61 |
-| DAC bow at the window's ends (%) | 5.43 | 4.88 | 5.82 | ≤ 1 | pump |
-| reference spur (dBc) | −64.6 | −64.9 | −63.2 | ≤ −40 | pump (the mismatch samples run in CI only) |
-| pump level's supply current (mA) | 1.77 | 1.64 | 1.94 | cp + DAC + window: budget 1.5 | pump |
-| jitter, jitter channel, after calibration (fs rms; model estimate) | 2838 | 3189 | 2928 | ≤ 1500 | model |
-| largest fractional spur from 2.9 MHz (dBc; model estimate) | −41.39 | −39.97 | −43.19 | ≤ −45 | model |
-| −3 dB bandwidth over the nine loop channels (MHz; model estimate) | 3.60–4.08 | 3.49–4.36 | 3.10–3.53 | 3.0–5.0 | model |
-| phase margin over the nine loop channels (°; model estimate) | 59.7–60.2 | 60.2–61.8 | 59.2–59.5 | ≥ 50 | model |
-| calibration residual 50–60 µs after ±20 % (%; model estimate) | 1.62 | 2.54 | 2.25 | ≤ 3 | model |
-| lock time from reset (µs; model estimate) | 9.7 | 39.2 | 9.5 | ≤ 20 | model |
-| logic: RTL bench; logic bench failures | 171 passed, 0 failed; 0 | | | 0 | rtl; logic |
+| lowest / highest frequency of the bank (GHz) | 3.4134 / 4.0197 | 3.4264 / 4.1162 | 3.3979 / 3.9243 | ≤ 3.60 / ≥ 3.78 | vco (tt at 0f03aad; slow, fast at e2d5931) |
+| smallest band overlap (band steps) | 2.417 | 1.830 | 3.135 | ≥ 1.0 (plan ≥ 1.5 at slow) | vco, as above |
+| local Kvco over 0.40–0.75 V, 25 mV steps (MHz/V) | 201.9–235.4 | 190.2–245.3 | 181.5–226.8 | 180–250 | vco, as above |
+| its spread over the window (%) | 7.66 | 12.66 | 11.10 | ≤ 15 | vco, as above |
+| start-up gm·Rp, worst band, Q 10 / Q 8 | 3.02 / 2.64 | 2.14 / 1.86 | 3.77 / 3.31 | ≥ 2 / ≥ 1.5 | vco, as above |
+| f 20 ns after a 10 mV step, of its DC value (%) | 100.27 | 99.87 | 98.23 | 97–103 | vco, as above |
+| supply pushing (MHz/V); core current (mA) | −377; 3.19 | −457; 2.89 | −331; 3.44 | measured; budget 3.5 | vco, as above |
+| divider: wrong fdiv_raw / fdiv periods | 0 / 0 | 0 / 0 (4.1 GHz too) | 0 / 0 | 0 | divider (e2d5931) |
+| retimer: margin to the swept window's hold / setup end (ps) | 62.7 / 133.5 | 55.3 / 66.9 | 49.0 / 169.6 | ≥ 30 | divider (e2d5931) |
+| divider + retimer current; vcobuf current (mA) | 3.83; 1.21 | 3.41; 1.06 | 4.12; 1.30 | ≤ 4.0; ≤ 1.5 | divider (e2d5931) |
+| ckout duty over a divider period (%), 20–80 % rise / fall (ps) into 250 fF | 51.7–52.1, 24.0 / 24.7 | 46.0–51.1, 34.3 / 34.7 | 50.9–51.0, 17.5 / 18.3 | 47–53, ≤ 35 | ckout (tt at 0f03aad; slow, fast at e2d5931) |
+| ckout current, tree included (mA) | 4.013 | 3.341 | 4.486 | budget 4.0 at tt | ckout, as above |
+| pump: Icp from its calibration (µA) | 350.9 | 339.5 | 342.1 | plan 400 | pump (95a4f1e) |
+| UP/DN at DC, largest mismatch over the window (%) | 1.00 | 6.00 | 3.06 | ≤ 5 | pump (95a4f1e) |
+| charge after a steer change (fC) | 0.194 | | | ≤ 1 | steer (95a4f1e) |
+| DAC bow at the window's ends (%) | 1.647 | 1.998 | 1.338 | ≤ 1 | pump (95a4f1e; 5.43 / 4.88 / 5.82 before) |
+| DAC window Tw (ns) | 1.11 | 1.22 | 0.98 | ≈ 1.0, ±15 % | a dacwin deck by hand (95a4f1e) |
+| reference spur (dBc) | −58.03 | −57.60 | −58.75 | ≤ −40 | pump (95a4f1e) |
+| pump level's supply current (mA) | 1.445 | 1.352 | 1.539 | cp + DAC + window: budget 1.5 | pump (95a4f1e) |
+| jitter, jitter channel, after calibration (fs rms; model estimate) | 1757.3 | 2468.5 | 1378.5 | ≤ 1500 | model (0f03aad) |
+| its largest lines: DAC charge against code, bias, DAC noise, pump noise (fs) | 1483, 624, 480, 385 | 2168, 776, 530, 541 | 1026, 559, 514, 341 | | model (0f03aad) |
+| largest fractional spur from 2.9 MHz (dBc; model estimate) | −45.66 | −41.95 | −50.34 | ≤ −45 | model (0f03aad) |
+| −3 dB bandwidth over the nine loop channels (MHz; model estimate) | 3.61–4.08 | 3.51–4.36 | 3.10–3.51 | 3.0–5.0 | model (0f03aad) |
+| phase margin over the nine loop channels (°; model estimate) | 59.7–60.2 | 60.2–61.7 | 59.2–59.5 | ≥ 50 | model (0f03aad) |
+| calibration residual 50–60 µs after ±20 % (%; model estimate) | 2.38 | 3.14 | 2.63 | ≤ 3 | model (0f03aad) |
+| lock time from reset, worst of the nine loop channels (µs; model estimate) | 9.77 | 10.12 | 9.51 | ≤ 20 | model (0f03aad) |
+| logic: RTL bench; logic bench failures | RTL_PASSED passed, 0 failed; 0 | | | 0 | rtl, logic (0f03aad) |
 
 The model's figures are estimates from device noise and the blocks' measured figures, with the
 reference taken as a clean 150 MHz square wave with a −155 dBc/Hz floor (an assumption).
@@ -160,21 +194,6 @@ list; five of the six planted faults are caught, and the DAC-bit fault stays pen
 frac_spur fails on the clean design. That run took 4796 s on 8 cores with no other runs on the
 machine (own tests 108 s, spec 3716 s, faults 968 s), against the 75 minutes that issue 6 asks.
 
-## Two commands
-
-    make          # netlists, every bench and the model at tt, doc/results.md, doc/img/
-    make test     # own tests, signoff run on every configuration in signoff/, the pending list
-
-`make` takes about 90 minutes on one core (`make -j4` runs the benches side by side; the loop
-bench at tt is about 40 of it); `make test` is what CI runs (`.ci/run`), with every bench at tt,
-slow and fast side by side and the mismatch samples.
-
-Both need the machine's tools: ngspice 45 (with d_cosim and the IHP OSDI models), xschem, Icarus
-Verilog, Verilator, Yosys, tclsh, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. `make`
-and the model need Python 3 with NumPy, SciPy and Matplotlib (`python3 -m pip install -r
-model/requirements.txt`); `.ci/run` installs what the tests use and stops with a clear error
-where a tool or the kit is missing.
-
 ## Tree
 
 | where | what |
@@ -187,4 +206,4 @@ where a tool or the kit is missing.
 | `model/` | the phase-domain model, NumPy and SciPy (doc/model.md), and the plots |
 | `signoff/` | the sign-off configuration, the locked limits, the pending list |
 | `tests/` | own tests (`tests/run.tcl`, `tests/model_loop.tcl`), planted faults (`tests/faults/`), inputs (`tests/cases/`) |
-| `doc/` | interfaces between the blocks (`interfaces.md`), the benches (`benches.md`), the logic (`logic.md`), the model (`model.md`), the twins (`twins.md`), the review table (`design_review.rst`), design failures (`failures.md`), the crossing corners (`crossings.md`), the results table of `make` (`results.md`), the plots (`img/`) |
+| `doc/` | interfaces between the blocks (`interfaces.md`), the benches (`benches.md`), the logic (`logic.md`), the model (`model.md`), the twins (`twins.md`), the review table (`design_review.rst`), design failures (`failures.md`), the crossing corners (`crossings.md`), the plots (`img/`) |

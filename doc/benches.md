@@ -39,7 +39,7 @@ once.
 | floating | no leaf has an unlabelled net |
 | reasons | every device of every leaf schematic has its size reason in a text beside it |
 | twin | the loop's oscillator and divider twin counts its moduli exactly (tests/cases/vcodiv_twin.sp) |
-| model | the model's linear loop against the closed form of the architecture's section 3 case (tests/cases/model_closed_form.txt), its filter step against the matrix exponential, its spur reading of a known line (`tclsh tests/model_loop.tcl`, a few seconds) |
+| model | the model's linear loop against the closed form of the architecture's section 3 case (tests/cases/model_closed_form.txt), its filter step against the matrix exponential, its spur reading of a known line, and the lock time of a settled record with a toggling trim and of one that wanders to its end (tests/cases/model_lock_record.txt, model_lock_wander.txt) (`tclsh tests/model_loop.tcl`, a few seconds) |
 | rtl | the RTL bench (`tclsh rtl/tb/run.tcl`) passes |
 
 ## The signoff benches
