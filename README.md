@@ -106,7 +106,7 @@ tune window, UP/DN balance at slow, the loop bench's correction ratio, and the l
 | phase margin over the nine loop channels (°; model estimate) | 59.7–60.2 | 60.2–61.7 | 59.2–59.5 | ≥ 50 | model (0f03aad) |
 | calibration residual 50–60 µs after ±20 % (%; model estimate) | 2.38 | 3.14 | 2.63 | ≤ 3 | model (0f03aad) |
 | lock time from reset, worst of the nine loop channels (µs; model estimate) | 9.77 | 10.12 | 9.51 | ≤ 20 | model (0f03aad) |
-| logic: RTL bench; logic bench failures | RTL_PASSED passed, 0 failed; 0 | | | 0 | rtl, logic (0f03aad) |
+| logic: RTL bench; logic bench failures | 231 passed, 0 failed; 0 | | | 0 | rtl (in `tclsh tests/run.tcl`), logic cases (`python3 model/logic_cases.py model/params_plan.txt`), both at this revision |
 
 The model's figures are estimates from device noise and the blocks' measured figures, with the
 reference taken as a clean 150 MHz square wave with a −155 dBc/Hz floor (an assumption).
