@@ -42,6 +42,13 @@ proc sim {name vvp log args} {
     lassign [run_cmd vvp -n $vvp {*}$args] ok out
     count_sim $name $ok $out $log
 }
+# The same in two steps, so that independent runs go side by side
+proc sim_start {vvp args} { return [open |[list vvp -n $vvp {*}$args 2>@1] r] }
+proc sim_finish {name chan log} {
+    set out [read $chan]
+    set ok [expr {![catch {close $chan}]}]
+    count_sim $name $ok $out $log
+}
 
 # 0. the long cycle bench, started first, read at the end
 set vvp_mp [file join $run tb_mash_pnc.vvp]
@@ -106,6 +113,7 @@ if {![file exists $pts]} {
 set vvp [file join $run tb_logic.vvp]
 lassign [run_cmd iverilog -g2012 -o $vvp {*}$rtl [file join $tb tb_logic.sv]] ok out
 if {$ok} {
+    set runs {}
     foreach sc {
         {sequence +g0=0.8 +cmp_off=2.5}
         {strong +g0=1.2 +cmp_off=-3.1}
@@ -116,13 +124,19 @@ if {$ok} {
         {timeout}
         {dead_fdiv}
         {lock_det_tt +trst=470 +lead=11.335 +hold=20000}
-        {lock_det_slow +trst=640 +lead=10.953 +hold=100000}
+        {lock_det_slow +trst=640 +lead=10.953 +hold_mask=0}
+        {lock_det_slow_hold_g1.0 +trst=640 +lead=10.953 +hold=100000 +walks=0 +hold_mask=1}
+        {lock_det_slow_hold_g1.2 +trst=640 +lead=10.953 +hold=100000 +walks=0 +hold_mask=2}
+        {lock_det_slow_hold_g0.8 +trst=640 +lead=10.953 +hold=100000 +walks=0 +hold_mask=4}
     } {
         set name [lindex $sc 0]
-        # lock_det_tt and lock_det_slow: scenario lock_det at a corner's PFD reset and lead
+        # lock_det_*: scenario lock_det at a corner's PFD reset and lead (the slow corner's three
+        # holds of 10^5 cycles as runs of their own, side by side)
         set scen [expr {[string match lock_det_* $name] ? "lock_det" : $name}]
-        sim "tb_logic $name" $vvp tb_logic_$name.log +scen=$scen {*}[lrange $sc 1 end]
+        lappend runs $name [sim_start $vvp +scen=$scen {*}[lrange $sc 1 end]]
     }
+    # scenarios side by side, read in order
+    foreach {name chan} $runs { sim_finish "tb_logic $name" $chan tb_logic_$name.log }
 } else {
     fail "build tb_logic: [lindex [split $out \n] 0]"
 }

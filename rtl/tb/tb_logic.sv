@@ -20,6 +20,8 @@ module tb_logic;
   real   trst = 470.0;                      // PFD reset, ps (tt; slow 640)
   bit    vco_dead = 0, q_toggle = 0;        // a dead fdiv clock; a comparator that toggles
   int    n_hold = 100000;                   // lock_det: cycles held in lock at each gain
+  int    hold_mask = 7;                     // lock_det: gains held, 1.0 / 1.2 / 0.8 as bits 0 / 1 / 2
+  bit    walks = 1;                         // lock_det: the walks and static offsets too
 
   logic clk_ref = 0, vco = 0, fdiv_raw = 0, fdiv_ret = 0, rst_n;   // reset asserted at 1 ps (an edge)
   logic we = 0; logic [3:0] addr = 0; logic [7:0] wdata = 0; logic [7:0] rdata;
@@ -438,6 +440,8 @@ module tb_logic;
     void'($value$plusargs("trst=%f", trst));
     void'($value$plusargs("lead=%f", lead));
     void'($value$plusargs("hold=%d", n_hold));
+    void'($value$plusargs("hold_mask=%d", hold_mask));
+    void'($value$plusargs("walks=%d", walks));
     $display("tb_logic: scenario %s, DAC gain %.2f at trim 42 on N = %.1f, comparator offset %.2f mV, PFD reset %.0f ps, fdiv_raw lead %.3f VCO periods",
              scen, g0, N_CAL, cmp_off, trst, lead);
     #1 rst_n = 0;
@@ -663,17 +667,20 @@ module tb_logic;
       reg_write(4'h5, 8'h01);
       reg_write(4'h0, 8'h05);                                  // preset, dither
       repeat (20) @(posedge clk_ref);
-      // a slow slip both ways, 0.1 % (6.7 ps a cycle) and 0.03 % (2 ps a cycle)
-      lock_walk("lock_det_walk_6p7_late", 6.7, 4000);
-      lock_walk("lock_det_walk_6p7_early", -6.7, 4000);
-      lock_walk("lock_det_walk_2p0_late", 2.0, 9000);
-      lock_walk("lock_det_walk_2p0_early", -2.0, 9000);
-      // a static offset of 0.5 ns: early stays unlocked; late is printed
-      for (int k = 0; k < 3; k++)
-        lock_offset($sformatf("lock_det_static_early_g%.1f", 0.8 + 0.2 * k), 0.8 + 0.2 * k, -500.0, 6000, 1);
-      lock_offset("lock_det_static_late_g1.0", 1.0, 500.0, 3000, 0);
+      if (walks) begin
+        // a slow slip both ways, 0.1 % (6.7 ps a cycle) and 0.03 % (2 ps a cycle)
+        lock_walk("lock_det_walk_6p7_late", 6.7, 4000);
+        lock_walk("lock_det_walk_6p7_early", -6.7, 4000);
+        lock_walk("lock_det_walk_2p0_late", 2.0, 9000);
+        lock_walk("lock_det_walk_2p0_early", -2.0, 9000);
+        // a static offset of 0.5 ns: early stays unlocked; late is printed
+        for (int k = 0; k < 3; k++)
+          lock_offset($sformatf("lock_det_static_early_g%.1f", 0.8 + 0.2 * k), 0.8 + 0.2 * k, -500.0, 6000, 1);
+        lock_offset("lock_det_static_late_g1.0", 1.0, 500.0, 3000, 0);
+      end
       // lock held over 10^5 cycles at the gain's extremes
       for (int k = 0; k < 3; k++) begin
+        if (!hold_mask[k]) continue;
         gain_l = (k == 0) ? 1.0 : (k == 1) ? 1.2 : 0.8;
         unlock(); place_lock();
         lock_hold($sformatf("lock_det_hold_g%.1f", gain_l), n_hold);

@@ -106,7 +106,7 @@ tune window, UP/DN balance at slow, the loop bench's correction ratio, and the l
 | phase margin over the nine loop channels (°; model estimate) | 59.7–60.2 | 60.2–61.7 | 59.2–59.5 | ≥ 50 | model (0f03aad) |
 | calibration residual 50–60 µs after ±20 % (%; model estimate) | 2.38 | 3.14 | 2.63 | ≤ 3 | model (0f03aad) |
 | lock time from reset, worst of the nine loop channels (µs; model estimate) | 9.77 | 10.12 | 9.51 | ≤ 20 | model (0f03aad) |
-| logic: RTL bench; logic bench failures | 231 passed, 0 failed; 0 | | | 0 | rtl (in `tclsh tests/run.tcl`), logic cases (`python3 model/logic_cases.py model/params_plan.txt`), both at this revision |
+| logic: RTL bench; logic bench failures | 237 passed, 0 failed; 0 | | | 0 | rtl (`tclsh rtl/tb/run.tcl`), logic cases (`python3 model/logic_cases.py model/params_plan.txt`), both by hand at this revision |
 
 The model's figures are estimates from device noise and the blocks' measured figures, with the
 reference taken as a clean 150 MHz square wave with a −155 dBc/Hz floor (an assumption).
@@ -145,39 +145,37 @@ drives band and trim to the analog blocks from its own sources, because the co-s
 outputs first move after the operating point; the bench reads the logic's preset outputs at the
 end of each run and stops if they differ.
 
-| figure | tt | slow | fast | limit | row |
-|---|---|---|---|---|---|
-| settling run: largest phase error, last 1 µs (ps) | 5.033 | 4.670 | 9.871 | ≤ 20 | locks, locks_typical (tt) |
-| settling run: rms phase error, last 1 µs (ps) | 1.515 | 1.533 | 4.042 |  |  |
-| 100 ps step: largest difference from the model, share of the step (%) | 7.74 | 8.05 | 5.48 | ≤ 20 | model_match |
-| ten cycles: supply power (mW) | 18.043 | 15.842 | 19.917 | ≤ 90 at tt (stretch 60) | power |
-| ten cycles: divider periods off the modulus set | 0 of 10 | 0 of 10 | 0 of 10 | 0 | cycles_count |
-| ten cycles: charge change after the 100 ps step, over Icp × 100 ps | 2.735 | 4.778 | 2.340 | 0.5–2.0 | cycles_correction |
-| lock point: retimed edge after the reference, less Φ (VCO periods); settling run, calibration | 2.622, 2.914 | 2.549, 2.919 | 2.705, 2.899 |  |  |
-| placed warm-up: oscillator off the channel at the held tune (ppm) | −3149 | −11540 | −859 | near 0 |  |
-| Kvco at the tune preset, 25 mV step (MHz/V) | 235.60 | 233.60 | 218.00 | plan 180–250 |  |
-| tune-line capacitance a half, at the preset (pF) | 0.4596 | 0.2933 | 0.4145 |  |  |
-| Icp (µA); DAC step at the trim (fC), from the pump calibration at the lock tune | 350.78; 7.8778 | 344.11; 7.7629 | 345.39; 7.7589 | plan 400; Icp·Tvco/12 |  |
-| band; trim | 7; 45 | 9; 38 | 6; 45 |  |  |
-| tune: preset, settled, held in the cycles run (V) | 0.5125, 0.5067, 0.5068 | 0.5890, 0.5748, 0.5748 | 0.6520, 0.6053, 0.6036 | 0.30 … vdd − 0.35 |  |
-| DM at lock, vta − vtb (mV) | 3.683 | 8.509 | −1.711 | near 0 at the pump's unity trim |  |
-| fdiv after fdiv_raw (VCO periods) | 11.173 | 10.384 | 11.758 |  |  |
-| P's latest move after fdiv_raw (ns) | 0.583 | 0.605 | 0.572 | 0.47–1.54 (divider bench) |  |
-| bench run time (minutes) | 30.8 | 29.1 | 32.1 | a third of 130 |  |
+| figure | tt | limit | row |
+|---|---|---|---|
+| settling run: largest phase error, last 1 µs (ps) | 5.598 | ≤ 20 | locks, locks_typical |
+| settling run: rms phase error, last 1 µs (ps) | 2.121 |  |  |
+| 100 ps step: largest difference from the model's linear loop, share of the step (%) | 8.75 | ≤ 20 | model_match |
+| ten cycles: supply power (mW) | 17.611 | ≤ 90 (stretch 60) | power |
+| ten cycles: divider periods off the modulus set | 0 of 10 | 0 | cycles_count |
+| ten cycles: charge change after the 100 ps step, over Icp × 100 ps | 2.906 | 0.5–2.0 | cycles_correction |
+| lock point: retimed edge after the reference, less Φ (VCO periods); settling run, calibration | 2.512, 2.783 |  |  |
+| placed warm-up: oscillator off the channel at the held tune (ppm) | −3066 | near 0 |  |
+| Icp (µA); DAC step at the trim (fC), from the pump calibration at the lock tune | 345.07; 7.811 | plan 400; Icp·Tvco/12 |  |
+| band; trim | 7; 41 |  |  |
+| tune: preset, settled, held in the cycles run (V) | 0.5125, 0.5079, 0.5078 | 0.30 … vdd − 0.35 |  |
+| DM at lock, vta − vtb (mV) | 0.336 | near 0 at the pump's unity trim |  |
+| fdiv after fdiv_raw (VCO periods); P's latest move after fdiv_raw (ns) | 11.172; 0.583 | 0.47–1.54 (divider bench) |  |
+| bench run time (minutes) | 45.4 | a third of 130 |  |
 
-Runs: the loop bench in the clean-clone `.ci/run` of commit 9d2c6e9 (`signoff run
-signoff/bombus_tone.toml`, its three corners side by side with the other benches on 8 cores).
-By hand at this revision (`tclsh benches/loop.tcl CORNER`, three corners side by side) slow and
-fast gave the same figures and tt 4.873 ps, 10.78 %, a ratio of 2.734 and 32.5 minutes. The
-settling rows hold at every corner; the correction ratio misses at every corner: the ten cycles
-drift because the placed warm-up's oscillator runs off the channel at the held tune and the
-calibration's lock point, where the reference is placed, sits 0.19–0.37 VCO periods after the
-settling run's (signoff/pending, cycles_correction, with its three attempts).
+Run: `tclsh benches/loop.tcl tt` by hand at 0f03aad, alone on the machine but for two model
+runs in its first 10 minutes. LOOP_CI_SENTENCE The settling rows hold; the correction ratio
+misses: the ten cycles drift, because the placed warm-up's oscillator runs −3066 ppm off the
+channel at the held tune (the first warm-up's tune sits above its hold, which the bench takes for
+the tune; doc/failures.md, loop bench) and the calibration's lock point, where the reference is
+placed, sits 0.27 VCO periods after the settling run's (signoff/pending, cycles_correction, with
+its four attempts). With the repaired DAC the settling run's DM at lock falls from 3.7 to
+0.34 mV.
 
 ![tuning curves](doc/img/tuning.png) ![lock transient](doc/img/lock.png)
 
-The tuning curves are the vco bench's at tt; the lock transient is the loop bench's settling run
-at tt (both by hand, the lock on this revision), drawn by model/plots.py.
+The tuning curves are the vco bench's measured points at tt; the lock transient is the loop
+bench's settling run at tt, its 100 ps reference step at 2 µs (both by hand at 0f03aad); both
+drawn by model/plots.py.
 
 ## Sign-off
 
