@@ -177,9 +177,35 @@ after each kick gives the ISF at the kick's phase. benches/model.tcl fills the k
 
 ```
 .noise at bias points: the oscillator with its tank held at points of its cycle (coil out,
-its loss added by the bench), the pump's UP branch on, the DAC at code 32 with the window open.
-Each output is a held node's current as a voltage (H sources, 1 V per A).
-benches/model.tcl fills the control block.
+its loss added by the bench). Each output is a held node's current as a voltage (H sources,
+1 V per A). benches/model.tcl fills the control block.
+```
+
+### benches/model/noise_cp.sp
+
+```
+The pump's and DAC's noise: pump a with UP on, pump b with DN on, the DAC at code 32 with its
+window open, each output held at the lock voltage; .noise of each current and of the net
+charge a cycle (UP over 2.67 Tvco plus the reset, DN over the reset, the DAC over its window).
+Run twice side by side: fed from ideal 50 uA references, and from the bias block as in the pll;
+the difference in the net charge is the bias block's line.
+```
+
+### benches/model/edge_pfd.sp, edge_div.sp
+
+```
+The edges' noise: every signal node of a path (reference to the UP switch's gate; the
+retimer's output pair through fdiv to the DN switch's gate) held at its voltage at the instant
+each node crosses, from pfd.sp's and div.sp's waveforms; a node's noise current over its
+slewing current, over its time to the crossing, gives its share of the edge's jitter.
+```
+
+### benches/model/cmp.sp
+
+```
+The comparator with its latch in reset and its inputs at the lock voltage: the balance input at
+each trim code 0-31 (the trim step, least squares) and the preamp's output noise over its DC
+gain (the input noise).
 ```
 
 ### benches/model/pump.sp
