@@ -163,7 +163,8 @@ end of each run and stops if they differ.
 | bench run time (minutes) | 45.4 | a third of 130 |  |
 
 Run: `tclsh benches/loop.tcl tt` by hand at 0f03aad, alone on the machine but for two model
-runs in its first 10 minutes. LOOP_CI_SENTENCE The settling rows hold; the correction ratio
+runs in its first 10 minutes; slow and fast were not run by hand at this revision (CI's
+`signoff run` runs them). At tt the settling rows hold; the correction ratio
 misses: the ten cycles drift, because the placed warm-up's oscillator runs −3066 ppm off the
 channel at the held tune (the first warm-up's tune sits above its hold, which the bench takes for
 the tune; doc/failures.md, loop bench) and the calibration's lock point, where the reference is
