@@ -411,8 +411,11 @@ revision or branch it names; CI's run repeats them at every corner.
        the comparator's trim step and noise, and the charge after a steer change in its own runs
      - the model bench's parameter file names a run for every figure but the reference floor
      - in part: every figure named with its run but the comparator's offset sigma (the plan's
-       2 mV: a sigma needs mismatch samples; pending: cmp_sigma) and the reference floor; the
-       logic bench still closes its loops on the plan's figures
+       2 mV: a sigma needs mismatch samples; pending: cmp_sigma), the reference floor, and the
+       charge after a steer change, which the model bench measured with the steer bench's decks
+       inside it (0.021 / 0.121 / −0.030 fC at tt / slow / fast in CI's run of e8a9a78) and now
+       takes from that run, for their CPU time (pending: q_steer_assumed); the logic bench still
+       closes its loops on the plan's figures
    * - DR36
      - high
      - Bandwidth sits at its floor at fast and the reset icp code reaches no circuit
