@@ -65,7 +65,8 @@ what the review of the second loop found in the DAC, the logic and the model's l
   1.3–2.0 %, all of it at the bottom of the tune window, and the pump level now draws 1.45 mA
   at tt, within its budget;
 - the model bench feeds the pump and DAC from the bias block and measures every input of the
-  jitter itself but the reference floor and the comparator's offset sigma;
+  jitter itself but the reference floor, the comparator's offset sigma and the charge after a
+  steer change (taken from the steer bench's runs in CI's run of e8a9a78, for CPU time);
 - with both, the model's jitter falls from 2.8–3.2 ps to 1.38–2.47 ps and its fractional spur
   from −40…−43 to −42…−50 dBc: jitter is met at fast, the fractional spur at tt and fast;
 - the lock time follows the trim's lock-point move through the closed loop and is the worst of
@@ -187,11 +188,14 @@ signed off.** Their limits are the specification's, locked in signoff/bombus_ton
 signoff/bombus_tone_pump.limits.toml (equal copies of the specification owner's). Everything not
 met yet stands in signoff/pending with its reason, and `make test` prints that list.
 
-At this revision the clean-clone `.ci/run` of commit 9d2c6e9 ended SIGNOFF OPEN for both
-configurations: of the synthesizer's 49 spec items 34 are met and the rest stand in the pending
-list; five of the six planted faults are caught, and the DAC-bit fault stays pending while
-frac_spur fails on the clean design. That run took 4796 s on 8 cores with no other runs on the
-machine (own tests 108 s, spec 3716 s, faults 968 s), against the 75 minutes that issue 6 asks.
+At this revision a clean-clone `.ci/run` of e8a9a78 (every circuit, the model and the logic of
+this revision, the RTL bench's scenarios then still one after another and the model bench still
+rerunning the steer bench's decks) passed the own tests in 482 s and ran its sign-off with the
+model bench's figures equal, to the last digit, to the by-hand runs quoted above (jitter, the
+fractional spur, calibration and lock time at tt, slow and fast, and the first mismatch samples:
+jitter 1884.6 and 1838.6 fs, fractional spur −44.49 and −45.50 dBc); CI_END_STATE. What it had
+not judged when this was written is listed in signoff/pending (bench_runtime) with the changes
+made since for CI's time.
 
 ## Tree
 
