@@ -192,10 +192,12 @@ At this revision a clean-clone `.ci/run` of e8a9a78 (every circuit, the model an
 this revision, the RTL bench's scenarios then still one after another and the model bench still
 rerunning the steer bench's decks) passed the own tests in 482 s and ran its sign-off with the
 model bench's figures equal, to the last digit, to the by-hand runs quoted above (jitter, the
-fractional spur, calibration and lock time at tt, slow and fast, and the first mismatch samples:
-jitter 1884.6 and 1838.6 fs, fractional spur −44.49 and −45.50 dBc); CI_END_STATE. What it had
-not judged when this was written is listed in signoff/pending (bench_runtime) with the changes
-made since for CI's time.
+fractional spur, calibration and lock time at tt, slow and fast); its mismatch samples 1–7 gave
+jitter 1744–1986 fs and fractional spur −33.4 to −46.0 dBc. When this was written, 90 minutes
+after it started, its three loop benches were in their last runs, the pump bench and its samples
+were running, and the oscillator, divider, clock-output, steer and logic benches and the planted
+faults had not run yet; the session ended before the run did. signoff/pending (bench_runtime)
+says what that means for CI's time and what has changed since.
 
 ## Tree
 
