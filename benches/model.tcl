@@ -391,6 +391,7 @@ proc charges {runs tag} {
         set k [lindex $r 0]
         set qa [bench::meas $log qa_$k]
         dict set out a_$k $qa
+        dict set out b_$k [bench::meas $log qb_$k]
         dict set out d_$k [expr {$qa - [bench::meas $log qb_$k]}]
         dict set out dip_$k [bench::meas $log dip_$k]
         dict set out tw_$k [bench::meas $log tw_$k]
@@ -513,7 +514,17 @@ proc dac_miss {codes qs coef bow} {
     }
     return $miss
 }
-set qcodes [lmap c $codes {dict get $qb d_k$c}]
+# The map from pump b's own net charge: in the loop the DAC and its UP share one pump node, while
+# twin a's node runs up with UP alone and bends its charge (a's compression is no part of the
+# loop). A code's DAC charge: code 32's (a less b) plus Icp times its extra UP, less b's extra net
+# charge, q(c) = q(32) + Icp (w(c) - w(32)) - (b(c) - b(32))
+set w32 [up_width 0]
+set qcodes [lmap c $codes {expr {[dict get $qb d_k32] + $icp * ([up_width [expr {($c - 32) / 12.0}]] - $w32) \
+    - ([dict get $qb b_k$c] - [dict get $qb b_k32])}}]
+# the twin's reading (a less b) for the record
+set qtwin [lmap c $codes {dict get $qb d_k$c}]
+set twin_bow [lrange [dac_fit $codes $qtwin 1] 6 8]
+puts "model: DAC map against twin a's UP alone (the twin's compression counted): bow a0 a2 a3 [join [lmap q $twin_bow {format %.3f [expr {$q*1e15}]}] {, }] fC"
 # bits alone for the record, then bits and bow together
 set miss_bits [dac_miss $codes $qcodes [dac_fit $codes $qcodes 0] 0]
 set qfit [dac_fit $codes $qcodes 1]
@@ -533,7 +544,7 @@ param idn [format %.5e $idn] "DN charge of a reset-wide DN pulse over its width 
 param t_reset [format %.5e $t_reset] "PFD: DN width with the divider edge 2.67 Tvco late, reference and divider through kit inverters (pfd)"
 param iu [format %.5e $iu] "DAC: the six fitted bits' charge over 63 units and the window, at the unity trim (pump_b)"
 param tw [format %.5e $tw] "window: win above vdd/2 (pump_b)"
-param dac_q_bits [join [lmap q $qbits {format %.5e $q}]] "bit charges fitted (least squares, with the bow) to codes 8 .. 56, each with its own UP pulse, less the same UP alone in the twin pump, through the real filter from vmid (pump_b)"
+param dac_q_bits [join [lmap q $qbits {format %.5e $q}]] "bit charges fitted (least squares, with the bow) to codes 8 .. 56, each with its own UP pulse through the real filter from vmid: code 32's charge (the twin's UP alone less pump b's) plus Icp times the code's extra UP, less pump b's extra net charge (pump_b)"
 param dac_q_bow [join [lmap q $qbow {format %.5e $q}]] "the map's smooth bow a0 a2 a3 (a0 + a2 x^2 + a3 x^3, x = (code - 32) / 24) from the same fit; it misses the codes by [format %.2f [expr {$miss*1e15}]] fC at most, bits alone by [format %.2f [expr {$miss_bits*1e15}]] fC (pump_b)"
 param dac_q_vt_slope [format %.5f $dac_q_vt_slope] "codes 8 and 56 with their UP pulses at vmid - 0.1 V, the lock voltage and vmid + 0.1 V, trim $t_a (pump_a)"
 param trim_step [format %.6f $trim_step] "code 32 at trim [expr {$trim + $dtrim}] against $trim (pump_b)"

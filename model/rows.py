@@ -110,8 +110,9 @@ def sequences(p, r, n, kvco):
     slope, offset, codes, q = lsb_fit(p, code)
     qd = dac_q(p, code, r["trim"])
     mism = (qd - (slope * code + offset) * dac_gain(p, r["trim"])) / icp
-    # Gain left after calibration: (1 - g) Phi
-    g = slope * dac_gain(p, r["trim"]).mean() / (icp * tvco / 12.0)
+    # Gain left after calibration: (1 - g) Phi, at the pump node's voltage of each cycle
+    vfac = 1.0 + p["dac_q_vt_slope"] * (r["vpump"] - p["vmid"])
+    g = slope * np.mean(dac_gain(p, r["trim"]) * vfac) / (icp * tvco / 12.0)
     mash = (1.0 - g) * phi * tvco
     # Charge dipole: moment of UP, DN and DAC about ref rising, at the oscillator
     tr = p["t_reset"]
