@@ -23,13 +23,15 @@ set vhi [expr {$vdd - 0.35}]
 set vmid [expr {($vlo + $vhi) / 2.0}]
 puts "model: corner $corner, vdd $vdd, mismatch $mismatch, channel [format %.6f [expr {$f_chan/1e9}]] GHz, vmid [format %.4f $vmid] V"
 
-# The charge after a steer change: the steer bench's figure, assumed here
-# Measured by the steer bench's decks inside this bench in CI's run of e8a9a78 (the mean of the
-# change to B and back to A on the steered half): 0.02095 / 0.1212 / -0.03045 fC at tt / slow / fast.
-# Not rerun here: the two runs cost about 15 CPU-minutes a model bench, eleven in CI, for a line
-# of a few fs; the steer bench holds the charge within 1 fC at every corner (pump_steer_change).
-set q_steer_fc [dict create tt 0.02095 slow 0.1212 fast -0.03045]
-set q_steer [expr {([dict exists $q_steer_fc $corner] ? [dict get $q_steer_fc $corner] : 0.1212) * 1e-15}]
+# The charge after a steer change: the steer bench's decks (benches/steer.tcl: pump level,
+# real filter, Phi = 0 at trim 42, A B B B A A A) in this run's own folder, beside the rest
+# with this run's header (a sample's libraries and seed)
+set steer_env [array get ::env SIGNOFF_*]
+set ::env(SIGNOFF_DIR) $rundir/steer
+set ::env(SIGNOFF_HEADER) $rundir/header.spice
+set h_steer [open "|tclsh [file join [file dirname [file normalize [info script]]] steer.tcl] $corner 2>@1" r]
+foreach v {SIGNOFF_DIR SIGNOFF_HEADER} { unset ::env($v) }
+array set ::env $steer_env
 
 # name = value lines of the parameter file, each with its source
 set params {}
@@ -821,7 +823,7 @@ set edge_div_rt [edge_sigma $log $taus_div]
 edge_report "retimer to fdiv" $edge_div_rt
 
 # ---------------------------------------------------------------------------------------------
-# 7. The edges' noise and the comparator (the runs started beside the others)
+# 7. The edges' noise, the comparator and the steer change (the runs started beside the others)
 set log [bench::finish $h_edge_pfd]
 set edge_ref [edge_sigma $log [lrange $taus_pfd 0 $npath(ref)-1] 0]
 set edge_div_pfd [edge_sigma $log [lrange $taus_pfd $npath(ref) end] $npath(ref)]
@@ -854,7 +856,18 @@ if {$cmp_step <= 0 || $dmin <= 0} { bench::die "model: comparator trim not monot
 set cmp_resid [expr {$cmp_step / 2.0 + 3.0 * $cmp_vn}]
 lap "comparator: trim step [format %.3f [expr {$cmp_step*1e3}]] mV a code (least [format %.3f [expr {$dmin*1e3}]]), range [format %.2f [expr {([lindex $zs 0] - [lindex $zs 31])*1e3}]] mV, balance at code 16 [format %.3f [expr {[lindex $zs 16]*1e3}]] mV, noise [format %.1f [expr {$cmp_vn*1e6}]] uV rms at the input (preamp gain [format %.1f $cmp_a0])"
 
-lap "steer change: q_steer [format %.3f [expr {$q_steer*1e15}]] fC, assumed (the steer bench's decks at this corner in CI's run of e8a9a78)"
+set out [read $h_steer]
+if {[catch {close $h_steer} err]} {
+    bench::die "model: steer run failed: [lindex [split [string trim $out] \n] end] (see $rundir/steer)"
+}
+foreach n {steer_change_to_b_qb_fc steer_change_to_a_qa_fc steer_change_to_b_qa_fc steer_change_to_a_qb_fc} {
+    if {![regexp -line "^$n = (\\S+)\$" $out -> st($n)] || ![string is double -strict $st($n)]} {
+        bench::die "model: steer run printed no $n"
+    }
+}
+# charge missing on the steered half in the cycle after a change: the mean of the two changes
+set q_steer [expr {-($st(steer_change_to_b_qb_fc) + $st(steer_change_to_a_qa_fc)) / 2.0 * 1e-15}]
+lap "steer change: steered half [format %+.3f $st(steer_change_to_b_qb_fc)] fC (to B), [format %+.3f $st(steer_change_to_a_qa_fc)] fC (to A), the other half [format %+.3f $st(steer_change_to_b_qa_fc)] / [format %+.3f $st(steer_change_to_a_qb_fc)] fC; q_steer [format %.3f [expr {$q_steer*1e15}]] fC"
 
 param div_jitter [format %.4e $div_jitter] "edges: a cycle's UP-DN pulse, the reference's path to the UP switch and the retimer's to the DN switch as independent; each node's noise current held at its crossing over its slewing current (edge_pfd from pfd's waveforms, edge_div from div's)"
 param edge_ref [format %.4e $s_ref] "reference: the PFD's clock buffers, slave, output, UP inverters and the pump's UP gate (edge_pfd)"
@@ -863,7 +876,7 @@ param cmp_trim_step [format %.5e $cmp_step] "comparator: balance input against t
 param cmp_noise [format %.5e $cmp_vn] "comparator: preamp output noise 1 kHz .. 10 GHz over its DC gain, at code 16's balance (cmp)"
 param cmp_resid_3sigma [format %.5e $cmp_resid] "offset after the trim at 3 sigma: half a trim step and three noise sigma (cmp)"
 param cmp_sigma 2.0e-3 "comparator offset untrimmed, one sigma: the plan's figure (architecture, section 4), kept because a sigma needs the mismatch samples that one corner run does not hold (the comparator trim bench's)"
-param q_steer [format %.5e $q_steer] "charge missing on the steered half in the cycle after a steer change, mean of the change to B and back to A: assumed, the steer bench's decks at this corner inside the model bench of CI's run of e8a9a78 (slow's for a corner not run there); not rerun, for its CPU time"
+param q_steer [format %.5e $q_steer] "charge missing on the steered half in the cycle after a steer change, mean of the change to B and back to A (steer: the steer bench's decks in this run's folder steer/)"
 
 # ---------------------------------------------------------------------------------------------
 # 8. Parameter file and the model

@@ -81,13 +81,13 @@ First review (DR1–DR8)
      - Every trim step moves the offset lock point (≈ 2–3 ps rms, design review)
      - Slow gear: the accumulator steps every 16 reference cycles, trim[0] from a first-order ΔΣ of the dropped bits; the fast gear's turn needs half a trim step of return (rtl/lms.sv)
      - model: jitter_fs_trim with the LMS running; a planted fault without the slow gear
-     - in part: jitter_fs_trim 56 fs on the plan's figures (451 fs before; `python3 model/run.py model/params_plan.txt`); the fault without the slow gear is not planted (pending: fault_no_slow_gear)
+     - done: jitter_fs_trim 203 / 97 / 101 fs at tt / slow / fast (model bench by hand on ba87586; 56 fs on the plan's figures, 451 fs before the slow gear); the planted fault lms_no_slow_gear (the fast step on every cycle) raises the jitter from 1019 to 4174 fs at tt (the model's part on the by-hand tt parameter file), caught by the jitter row in signoff's faults
    * - DR5
      - medium
      - Pump-node dip takes the DAC sink out of compliance
      - C2/2 = 1.3 pF with the tune line as C3; the sink stays on and is steered, no switch on its gate
      - pump bench: the DAC's bow at the window's ends; model bench: UP and DAC charge against the tune voltage with the real filter
-     - open: the pump's UP now holds in the pulse (the dump path: 363 → 346 µA over 0.40–0.75 V at tt, cp bench), but the DAC bows in the node's dip: 5.43 / 4.88 / 5.82 % at tt / slow / fast (pump bench; the steer switch in triode below ≈ 0.7 V, DAC bits bench) (pending: pump_repair)
+     - in part: the pump's UP holds in the pulse (the dump path: 363 → 346 µA over 0.40–0.75 V at tt, cp bench); with the DAC under its static cascode (DR26) the bow is 1.647 / 1.998 / 1.338 % at tt / slow / fast, all of it at vt 0.40 V (pump bench by hand on 95a4f1e; 5.43 / 4.88 / 5.82 % before); at the lock voltage the model bench's net charge over codes 8–56 bows 2.2–3.0 fC (ba87586, by hand) (pending: pump_dac_linearity, pump_repair)
    * - DR6
      - high
      - Band search leaves the target beyond a band's reach at slow
@@ -191,7 +191,7 @@ Review of the first loop as built (DR9–DR19, DR25)
      - Each bench bounded by count, done in a third of its minutes on a loaded machine;
        ``set xtrtol=7`` with XSPICE devices
      - a clean-clone CI run on a loaded machine
-     - in part: `set xtrtol=7` in every deck with XSPICE devices; the model bench runs its charges, oscillator points, ISF and divider runs two side by side (9.2 min at tt by hand, where it took 14–17); the steering row and its planted fault moved to a short steer bench (about 6 min); by hand on a loaded machine the divider bench takes 10.5–16.3 min (bound 60), the pump bench 16–32 (60), the loop 46.5–47.4 min (130): over a third of their bounds (pending: bench_runtime, loop_runtime)
+     - done: `set xtrtol=7` in every deck with XSPICE devices, the steering row on a short steer bench, the model bench without the steer bench's decks, the RTL bench's scenarios side by side; in the clean-clone CI run of 03dc8e3 (8 cores, every bench side by side under signoff) each run took well under a third of its bound: loop 9.6–10.8 min (130), model 3.2–4.6 (60), pump 1.8–3.3 (60), divider 1.9–2.3 (60), vco 2.2–2.8 (30), logic 2.4 (20), ckout about 1 (20), steer 0.7–0.8 (20); the whole `.ci/run` 25.1 minutes
    * - DR25
      - high
      - Co-simulated logic's outputs arrive 1 ns later than the deck says (P 1.524 ns after
@@ -324,10 +324,14 @@ revision or branch it names; CI's run repeats them at every corner.
        4.5–5.4 fC a half step above, ≈ 19 fC short at code 56); the bow 1.647 / 1.998 / 1.338 %
        at tt / slow / fast (5.43 / 4.88 / 5.82 before; pump bench), all of it at vt 0.40 V, where
        the switches' node still follows the dip (pending: pump_dac_linearity, pump_repair);
-       with the model bench at this revision (0f03aad, by hand) jitter 1757 / 2469 /
-       1379 fs and frac_spur −45.66 / −41.95 / −50.34 dBc at tt / slow / fast (2838 / 3189 / 2928 fs
-       and −41.39 / −39.97 / −43.19 dBc before); the mismatch line is still the largest at tt and
-       slow, where the LMS settles the gain ≈ 3 % high (pending: jitter, frac_spur)
+       the model bench read each code's DAC charge against a twin pump with UP alone, whose
+       node runs up and bends its charge: read from the pump's own net charge (doc/failures.md,
+       model bench, DAC map) the bow is a2 = −2.26 / −2.24 / −3.04 fC instead of −10.0 / −13.3 /
+       −7.1, and jitter 1018.8 / 1326.3 / 1098.4 fs, frac_spur −55.27 / −52.83 / −54.75 dBc and
+       calibration 1.958 / 2.712 / 2.432 % at tt / slow / fast are met (model bench by hand on
+       ba87586; 1757 / 2469 / 1379 fs and −45.66 / −41.95 / −50.34 dBc at 0f03aad, 2838 / 3189 /
+       2928 fs before the repair); on the 8 mismatch samples at tt frac_spur reads −53.77 to
+       −34.19 dBc, five above −45, the units' own mismatch (pending: frac_spur_mismatch)
    * - DR27
      - medium
      - The UP source runs out of headroom at the window's top (UP/DN 6 % apart at slow, 12–13 %
@@ -411,11 +415,11 @@ revision or branch it names; CI's run repeats them at every corner.
        the comparator's trim step and noise, and the charge after a steer change in its own runs
      - the model bench's parameter file names a run for every figure but the reference floor
      - in part: every figure named with its run but the comparator's offset sigma (the plan's
-       2 mV: a sigma needs mismatch samples; pending: cmp_sigma), the reference floor, and the
-       charge after a steer change, which the model bench measured with the steer bench's decks
-       inside it (0.021 / 0.121 / −0.030 fC at tt / slow / fast in CI's run of e8a9a78) and now
-       takes from that run, for their CPU time (pending: q_steer_assumed); the logic bench still
-       closes its loops on the plan's figures
+       2 mV: a sigma needs mismatch samples; pending: cmp_sigma) and the reference floor; the
+       charge after a steer change comes from the steer bench's decks run inside each model bench
+       (0.021 / 0.121 / −0.030 fC at tt / slow / fast in CI's run of e8a9a78; taken from that run
+       for a while, for CPU time, and measured again since the benches run 4–10 times faster on
+       this machine); the logic bench still closes its loops on the plan's figures
    * - DR36
      - high
      - Bandwidth sits at its floor at fast and the reset icp code reaches no circuit

@@ -27,9 +27,9 @@ differential mode drives a sign-LMS trim of the DAC gain.
     make test     # own tests, signoff run on every configuration in signoff/, the pending list
 
 Run `make` for the main job: it netlists the leaf cells, runs every bench and the model at tt,
-writes the results table to build/results.md and redraws the plots. It takes about 90 minutes on
-one core; `make -j4` runs the benches side by side (the loop bench at tt is about 40 minutes of
-it). Each bench writes into build/runs/, and its log is build/runs/BENCH-tt.out.
+writes the results table to build/results.md and redraws the plots. Its benches at tt took 2.3 to
+9.9 minutes each in the clean-clone CI run of 03dc8e3, where they ran side by side; `make -j4` runs
+them side by side too, the loop bench (about 10 minutes) the longest. Each bench writes into build/runs/, and its log is build/runs/BENCH-tt.out.
 
 Run `make test` for the tests, as CI does (`.ci/run`): the own tests (tests/run.tcl, whose
 sub-tests show their lines as they come), then `signoff run` on each configuration with every
@@ -51,9 +51,9 @@ benches/lib/run_deck.tcl benches/blocks/ckout.sp CORNER`, **pump** = `tclsh benc
 CORNER`, **steer** = `tclsh benches/steer.tcl CORNER`, **model** = `tclsh benches/model.tcl
 CORNER`, **loop** = `tclsh benches/loop.tcl CORNER`, **logic** = `tclsh benches/logic.tcl`,
 **rtl** = `tclsh rtl/tb/run.tcl` (doc/benches.md tells you what each does and prints). A revision
-in the run column says where a run was made by hand: 0f03aad holds this revision's circuits,
-model and logic (the commits after it change documents and comments), 95a4f1e its pump cells,
-e2d5931 the divider and clock path, which have not changed since. CI's `signoff run` repeats
+in the run column says where a run was made by hand: ba87586 holds this revision's model bench
+and model (its DAC map, below), 0f03aad its circuits and logic, 95a4f1e its pump cells, e2d5931
+the divider and clock path, which have not changed since. CI's `signoff run` repeats
 every bench at every corner and on the mismatch samples.
 
 **Where the design stands.** The oscillator, divider, clock path, logic and model of the
@@ -65,19 +65,22 @@ what the review of the second loop found in the DAC, the logic and the model's l
   1.3–2.0 %, all of it at the bottom of the tune window, and the pump level now draws 1.45 mA
   at tt, within its budget;
 - the model bench feeds the pump and DAC from the bias block and measures every input of the
-  jitter itself but the reference floor, the comparator's offset sigma and the charge after a
-  steer change (taken from the steer bench's runs in CI's run of e8a9a78, for CPU time);
-- with both, the model's jitter falls from 2.8–3.2 ps to 1.38–2.47 ps and its fractional spur
-  from −40…−43 to −42…−50 dBc: jitter is met at fast, the fractional spur at tt and fast;
+  jitter itself but the reference floor and the comparator's offset sigma;
+- the model bench now reads each code's DAC charge from the pump's own net charge, where it read
+  it against a twin pump with UP alone, whose node runs up and bent the map: the DAC's bow in the
+  model falls from 7–13 fC to 2.2–3.0 fC, what the pump level itself shows at the lock voltage;
+- with all three, the model's jitter falls from 2.8–3.2 ps to 1.02–1.33 ps and its fractional
+  spur from −40…−43 to −53…−55 dBc, and the calibration settles within 2.0–2.7 %: all met at
+  tt, slow and fast;
 - the lock time follows the trim's lock-point move through the closed loop and is the worst of
   the nine loop channels: 9.5–10.1 µs at every corner (39.2 µs at slow before);
 - every channel change re-enters the calibration's fast gear, the lock detector no longer reads
   a slipping loop as locked, and the band search gives up when the divider's clock is dead.
 
-What still misses stands in signoff/pending with its best figure and its attempts: the model's
-jitter at tt and slow and fractional spur at slow (the calibration settles the DAC's gain 3 %
-high there), the calibration row at slow (3.14 %, newly unmet), the DAC's bow at the bottom of the
-tune window, UP/DN balance at slow, the loop bench's correction ratio, and the logic's flow.
+What still misses stands in signoff/pending with its best figure and its attempts: the
+fractional spur on five of the eight mismatch samples (the DAC's units are about 5 % apart), the
+DAC's bow at the bottom of the tune window, UP/DN balance at slow, the loop bench's correction
+ratio, and the logic's flow.
 
 | what | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
@@ -100,13 +103,14 @@ tune window, UP/DN balance at slow, the loop bench's correction ratio, and the l
 | DAC window Tw (ns) | 1.11 | 1.22 | 0.98 | ≈ 1.0, ±15 % | a dacwin deck by hand (95a4f1e) |
 | reference spur (dBc) | −58.03 | −57.60 | −58.75 | ≤ −40 | pump (95a4f1e) |
 | pump level's supply current (mA) | 1.445 | 1.352 | 1.539 | cp + DAC + window: budget 1.5 | pump (95a4f1e) |
-| jitter, jitter channel, after calibration (fs rms; model estimate) | 1757.3 | 2468.5 | 1378.5 | ≤ 1500 | model (0f03aad) |
-| its largest lines: DAC charge against code, bias, DAC noise, pump noise (fs) | 1483, 624, 480, 385 | 2168, 776, 530, 541 | 1026, 559, 514, 341 | | model (0f03aad) |
-| largest fractional spur from 2.9 MHz (dBc; model estimate) | −45.66 | −41.95 | −50.34 | ≤ −45 | model (0f03aad) |
-| −3 dB bandwidth over the nine loop channels (MHz; model estimate) | 3.61–4.08 | 3.51–4.36 | 3.10–3.51 | 3.0–5.0 | model (0f03aad) |
-| phase margin over the nine loop channels (°; model estimate) | 59.7–60.2 | 60.2–61.7 | 59.2–59.5 | ≥ 50 | model (0f03aad) |
-| calibration residual 50–60 µs after ±20 % (%; model estimate) | 2.38 | 3.14 | 2.63 | ≤ 3 | model (0f03aad) |
-| lock time from reset, worst of the nine loop channels (µs; model estimate) | 9.77 | 10.12 | 9.51 | ≤ 20 | model (0f03aad) |
+| jitter, jitter channel, after calibration (fs rms; model estimate) | 1018.8 | 1326.3 | 1098.4 | ≤ 1500 | model (ba87586) |
+| its largest lines: bias, DAC noise, pump noise, DAC charge against code (fs) | 624, 480, 380, 320 | 776, 530, 556, 390 | 559, 514, 346, 456 | | model (ba87586) |
+| largest fractional spur from 2.9 MHz (dBc; model estimate) | −55.27 | −52.83 | −54.75 | ≤ −45 | model (ba87586) |
+| the same two on the 8 mismatch samples at tt: jitter (fs); fractional spur (dBc) | 1053.7–1390.9; −53.77 to −34.19 | | | ≤ 1500; ≤ −45 | `signoff sim signoff/bombus_tone.toml model --corner tt --samples 8` (ba87586) |
+| −3 dB bandwidth over the nine loop channels (MHz; model estimate) | 3.61–4.08 | 3.51–4.36 | 3.10–3.52 | 3.0–5.0 | model (ba87586) |
+| phase margin over the nine loop channels (°; model estimate) | 59.7–60.2 | 60.2–61.7 | 59.2–59.5 | ≥ 50 | model (ba87586) |
+| calibration residual 50–60 µs after ±20 % (%; model estimate) | 1.96 | 2.71 | 2.43 | ≤ 3 | model (ba87586) |
+| lock time from reset, worst of the nine loop channels (µs; model estimate) | 9.69 | 10.00 | 9.51 | ≤ 20 | model (ba87586) |
 | logic: RTL bench; logic bench failures | 237 passed, 0 failed; 0 | | | 0 | rtl (`tclsh rtl/tb/run.tcl`), logic cases (`python3 model/logic_cases.py model/params_plan.txt`), both by hand at this revision |
 
 The model's figures are estimates from device noise and the blocks' measured figures, with the
@@ -188,16 +192,12 @@ signed off.** Their limits are the specification's, locked in signoff/bombus_ton
 signoff/bombus_tone_pump.limits.toml (equal copies of the specification owner's). Everything not
 met yet stands in signoff/pending with its reason, and `make test` prints that list.
 
-At this revision a clean-clone `.ci/run` of e8a9a78 (every circuit, the model and the logic of
-this revision, the RTL bench's scenarios then still one after another and the model bench still
-rerunning the steer bench's decks) passed the own tests in 482 s and ran its sign-off with the
-model bench's figures equal, to the last digit, to the by-hand runs quoted above (jitter, the
-fractional spur, calibration and lock time at tt, slow and fast); its mismatch samples 1–7 gave
-jitter 1744–1986 fs and fractional spur −33.4 to −46.0 dBc. When this was written, 90 minutes
-after it started, its three loop benches were in their last runs, the pump bench and its samples
-were running, and the oscillator, divider, clock-output, steer and logic benches and the planted
-faults had not run yet; the session ended before the run did. signoff/pending (bench_runtime)
-says what that means for CI's time and what has changed since.
+A clean-clone `.ci/run` of 03dc8e3 (this revision's circuits and logic, the model bench before its
+DAC map) took 25.1 minutes on the 8-core machine: 73 s of own tests, 1422 s for
+`signoff run signoff/bombus_tone.toml` (the rows 964 s, the planted faults 458 s), and it ended
+SIGNOFF OPEN with every failing item on the pending list. Each bench ran well within a third of
+its bound there: the loop 9.6–10.8 minutes a corner (bound 130), the model 3.2–4.6 (60), the pump
+1.8–3.3 (60), the others 0.7–2.8.
 
 ## Tree
 

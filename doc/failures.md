@@ -52,6 +52,8 @@ Each table below holds the failures met while building one group of blocks, newe
 | loop bench, warm-up tune (DR33) | The placed warm-up ran −3149 / −11540 / −859 ppm off the channel at the held tune. | The pump's net UP current through the force switches (≈ 1.5 kΩ) lifts the first warm-up's tune above its hold: 0.5646 V held at 0.5125 V at tt. The bench took the hold for the tune, so the channel's tune, the calibration and the twin's scaling sat 52 mV low. | Tried on a branch (attempt 4 at cycles_correction, not merged): each warm-up reads its own tune and the channel's tune comes from the fit scaled to that oscillator (0.5588 V at tt, where the settling run locked, 0.5589 V); placed warm-ups then ran −61, −277, −2419 and −108 ppm. | `tclsh benches/loop.tcl tt` on branch h-loop (3304b75), by hand |
 | loop bench, placed warm-up at a new hold (DR33) | Held 46 mV higher, the retimed edges came 9.4–12.1 VCO periods after their reference, the tune ran 67 mV above the hold (+4004 ppm) and the placement moved 2170.6 ps; a 4.5 mV hold step did the same (−2304.5 ps). | The operating point leaves the divider in another state at another hold: the first fdiv_raw edge came after 27 tank periods at 0.5125 V and after 10 at 0.5588 V, so every later edge moves by whole VCO periods. | Not mended: with a stop past four placed warm-ups the bench stopped at −108 ppm after 63 minutes at tt, so every loop row would have failed; the change was not merged. Next: the operating point at one hold (vmid started at the channel's tune, moved after the operating point, or nodesets on the divider's latches), so each hold step costs one warm-up. | the same run |
 | loop bench, model_match (DR32) | step_error_pct compares the transistors with the bench's own linear loop. | The bench never reads the model bench's parameters. | Tried on the same branch: the model bench as a child in the loop's folder and the event-driven `--step` on its parameters: 8.19 % at tt (read from the run's files; the bench stopped before printing it), the model starting from its own reset, not from preset; the child took 20.4 minutes beside the warm-up on a loaded machine. Not merged with the rest (pending, model). | the same run |
+| model bench (DAC map, twin's compression) | The model's DAC bow read a2 = −10.0 / −13.3 / −7.1 fC at tt / slow / fast, and its mismatch line 1483 / 2168 / 1026 fs made jitter and frac_spur miss at tt and slow; pump b's own net charge over the same 15 codes in the same runs bows only +2.2 / +2.2 / +3.0 fC. | Each code's DAC charge was read as twin a's charge (UP alone) less pump b's (UP and DAC). With no DAC to cancel it, a's pump node runs up by up to about 0.47 V through the longest UP and bends a's UP charge (a2 = −7.8 / −11.1 / −4.1 fC), a compression that no cycle of the loop sees, where the DAC and its UP share one node. | The map from pump b's own net charge: q(c) = q(32) + Icp (w(c) − w(32)) − (b(c) − b(32)), code 32's charge still a less b; the twin's reading is printed for the record. The bow is now a2 = −2.26 / −2.24 / −3.04 fC, the mismatch line 320 / 390 / 456 fs; jitter 1018.8 / 1326.3 / 1098.4 fs, frac_spur −55.27 / −52.83 / −54.75 dBc, calibration 1.958 / 2.712 / 2.432 %. On the 8 mismatch samples at tt, jitter 1053.7–1390.9 fs and frac_spur −53.77 to −34.19 dBc (five above −45: the units' own mismatch, pending frac_spur_mismatch). | `tclsh benches/model.tcl CORNER` by hand at tt, slow, fast, and `signoff sim signoff/bombus_tone.toml model --corner tt --samples 8`, on ba87586; before: the clean-clone CI run of 03dc8e3 |
+| model (gain after calibration) | The jitter channel's "DAC gain after calibration" read 1.0323 at tt, as if the LMS settled 3 % high. | The figure, and the MASH line from it, left out the DAC charge's dependence on the pump node (dac_q_vt_slope), which the event-driven loop, and so the LMS, includes: at the pump-node voltages the loop holds, the DAC carries about 3 % less charge a code than at vmid (1.0323 / 1.0015). | The gain at each cycle's pump-node voltage: 1.0015 at tt; the jitter row, which takes the event-driven run's phase where it is larger, did not move. | `python3 model/run.py` on the tt parameter file of the by-hand model bench, on ba87586 |
 
 ## Oscillator (vco_core, vco_bank_bit, vco_var, vco, coil_pi; vco bench)
 

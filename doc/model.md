@@ -132,16 +132,22 @@ The pump sources icp while UP is high and sinks idn while DN is high.
     g(trim) = 1 + (trim − trim_unity)·trim_step
 
 as a constant current Q/tw for tw from ref rising; vpump is the steered half's pump node at
-ref rising. The measured map is smooth and compressive (the pump node dips while the steer
-switch is in triode: the step per code falls from about 9.4 to 6.7 fC over 8 … 56), which six
-binary bits cannot hold. So the model bench fits the six bit charges qk (dac_q_bits, which
-carry a sample's mismatch) and the bow a0, a2, a3 (dac_q_bow) together, by least squares, to
-15 codes from 8 to 56, each measured with its own UP pulse (Φ = (c − 32)/12). At tt, slow
-and fast the bits alone miss the measured codes by up to 21 fC; bits and bow miss them by
-under 0.1 fC, and the bits come out binary within 0.5 %. The bow is the DAC's own curve: the
-calibration takes out its gain, not its curve, and what is left goes into the loop every
-cycle (the mismatch line below). A start error of the calibration cases multiplies the whole
-q(c).
+ref rising. The model bench measures the map on twin pumps in one transient (benches/model/pump.sp):
+pump a with the UP pulse alone, pump b with the same UP and the DAC at code c, 15 codes from 8 to
+56, each with its own UP (Φ = (c − 32)/12). In the loop the DAC and its UP share one pump node,
+so a code's DAC charge is read from pump b's own net charge b(c):
+
+    q(c) = q(32) + Icp·(w(c) − w(32)) − (b(c) − b(32)),  q(32) = a(32) − b(32)
+
+with w(c) the UP width of Φ = (c − 32)/12. Twin a's node, with no DAC to cancel its UP, runs
+up by as much as 0.47 V and bends a's charge (a2 about −8 fC at tt); reading every code as
+a(c) − b(c), as the bench did before, put that bend into the DAC's map (doc/failures.md, model
+bench). Six binary bits cannot hold the map alone (they miss the codes by 5 to 22 fC), so the
+bench fits the six bit charges qk (dac_q_bits, which carry a sample's mismatch) and the bow a0,
+a2, a3 (dac_q_bow) together, by least squares: bits and bow miss the codes by under 0.3 fC. The
+bow is the net charge's own curve: the calibration takes out its gain, not its curve, and what
+is left goes into the loop every cycle (the mismatch line below). A start error of the
+calibration cases multiplies the whole q(c).
 
 **Steer.** Pump and DAC currents of the cycle go to half A when s = 1, to half B otherwise.
 q_steer is taken off the steered pump node at ref rising on a cycle whose steer changed
