@@ -176,20 +176,6 @@ proc edge_waves {path n} {
     return [list $ts $cols]
 }
 
-# value at t, linear between points
-proc edge_at {ts ys t} {
-    set lo 0; set hi [expr {[llength $ts] - 1}]
-    if {$t <= [lindex $ts 0]} { return [lindex $ys 0] }
-    if {$t >= [lindex $ts $hi]} { return [lindex $ys $hi] }
-    while {$hi - $lo > 1} {
-        set mid [expr {($lo + $hi) / 2}]
-        if {[lindex $ts $mid] <= $t} { set lo $mid } else { set hi $mid }
-    }
-    lassign [lrange $ts $lo $hi] t0 t1
-    lassign [lrange $ys $lo $hi] y0 y1
-    return [expr {$t1 == $t0 ? $y0 : $y0 + ($y1 - $y0) * ($t - $t0) / ($t1 - $t0)}]
-}
-
 # crossings of level by ys between t1 and t2
 proc edge_crossings {ts ys level t1 t2} {
     set out {}
@@ -222,13 +208,13 @@ proc edge_deck {waves holds path} {
         } else {
             set ys [lindex $cols [dict get $holds $nodes]]
         }
-        set slope [expr {([edge_at $ts $ys [expr {$tx + 2e-12}]] - [edge_at $ts $ys [expr {$tx - 2e-12}]]) / 4e-12}]
+        set slope [expr {([bench::at $ts $ys [expr {$tx + 2e-12}]] - [bench::at $ts $ys [expr {$tx - 2e-12}]]) / 4e-12}]
         # start: the node's level 150 ps before it crosses (a rail, or the pair's other side)
-        set v0 [edge_at $ts $ys [expr {$tx - 150e-12}]]
+        set v0 [bench::at $ts $ys [expr {$tx - 150e-12}]]
         if {$slope == 0} { bench::die "model: edge noise: $name does not slew at its crossing" }
         lappend taus [list $name [expr {abs(($level - $v0) / $slope)}]]
         foreach {node c} $holds {
-            append ctl "alter $src($node) dc = [format %.6f [edge_at $ts [lindex $cols $c] $tx]]\n"
+            append ctl "alter $src($node) dc = [format %.6f [bench::at $ts [lindex $cols $c] $tx]]\n"
         }
         if {[llength $nodes] == 2} {
             lassign $nodes np nn
@@ -450,10 +436,10 @@ foreach k $kq v $vq {
     puts "model: at [format %.3f $v] V: UP [format %.1f [expr {$iup*1e6}]] uA, DAC code 8 [format %.2f [expr {$d8($k)*1e15}]] fC, code 56 [format %.2f [expr {$d56($k)*1e15}]] fC, lowest pump node [format %.3f [dict get $qa dip_c56_$k]] V"
 }
 
-# trim for unity: 12 DAC steps = Icp x Tvco; Iu scales as (42 + t)/84, within 0.6 % of (0.5 + 1.5 t/127) (dac_trim)
-set r_meas [expr {0.5 + 1.5 * $t_a / 127.0}]
+# trim for unity: 12 DAC steps = Icp x Tvco; Iu scales as (42 + t)/84 (dac_trim)
+set r_meas [expr {(42.0 + $t_a) / 84.0}]
 set r_want [expr {$r_meas * $icp * $tvco / (12.0 * $q_u)}]
-set trim [expr {round(($r_want - 0.5) * 127 / 1.5)}]
+set trim [expr {round(84.0 * $r_want - 42.0)}]
 if {$trim < 0 || $trim > 127} { bench::die "model: trim for unity $trim outside 0..127 (ratio $r_want)" }
 lap "pump: Icp [format %.1f [expr {$icp*1e6}]] uA at [format %.4f $vlock] V, DN [format %.1f [expr {$q_dn*1e15}]] fC in the reset ([format %.1f [expr {$idn*1e6}]] uA), DAC step [format %.3f [expr {$q_u*1e15}]] fC at trim $t_a, trim for unity $trim"
 
@@ -853,7 +839,38 @@ set cmp_step [expr {-(32 * $sxy - $sx * $sy) / (32 * $sxx - $sx * $sx)}]
 set cmp_vn [bench::meas $log cmp_vn]
 set cmp_a0 [bench::meas $log cmp_a0]
 if {$cmp_step <= 0 || $dmin <= 0} { bench::die "model: comparator trim not monotonic (step [format %.3g $cmp_step] V, least [format %.3g $dmin] V)" }
-set cmp_resid [expr {$cmp_step / 2.0 + 3.0 * $cmp_vn}]
+# offset left after the trim: the sequencer's SAR (cmp_cal: 5 bits from code 16, each bit a
+# majority of CMP_VOTES decisions) on draws of the untrimmed offset u (cmp_sigma), the input
+# noise on every decision; q = 1 where u - zs(code) + noise > 0, a bit kept where most are 0
+if {![regexp {CMP_VOTES\s*=\s*(\d+)} [bench::slurp $bench::root/rtl/pll_logic.sv] -> cmp_votes]} {
+    bench::die "model: no CMP_VOTES in rtl/pll_logic.sv"
+}
+set cmp_sigma 2.0e-3
+proc gauss {} { return [expr {sqrt(-2.0 * log(1.0 - rand())) * cos(6.283185307179586 * rand())}] }
+proc cmp_sar {zs u vn votes} {
+    set code 16; set result 0; set bit 4
+    while 1 {
+        set ones 0
+        for {set i 0} {$i < $votes} {incr i} {
+            if {$u - [lindex $zs $code] + $vn * [gauss] > 0} { incr ones }
+        }
+        set keep [expr {!($ones > $votes / 2)}]
+        if {$keep} { set result $code }
+        set base [expr {$keep ? $code : $result}]
+        if {$bit == 0} { set code $base; break }
+        incr bit -1
+        set code [expr {$base | (1 << $bit)}]
+    }
+    return [expr {$u - [lindex $zs $code]}]
+}
+expr {srand(1)}
+set n_sar 4000
+set rs {}
+for {set k 0} {$k < $n_sar} {incr k} { lappend rs [cmp_sar $zs [expr {$cmp_sigma * [gauss]}] $cmp_vn $cmp_votes] }
+set r_mean [expr {[tcl::mathop::+ {*}$rs] / $n_sar}]
+set r_sd [expr {sqrt([tcl::mathop::+ {*}[lmap r $rs {expr {($r - $r_mean) ** 2}}]] / ($n_sar - 1))}]
+set cmp_resid [expr {3.0 * $r_sd}]
+puts "model: comparator trim: offset left [format %+.3f [expr {$r_mean*1e3}]] mV mean, [format %.3f [expr {$r_sd*1e3}]] mV sigma over $n_sar draws (SAR, majority of $cmp_votes): [format %+.3f [expr {($r_mean - $cmp_resid)*1e3}]] to [format %+.3f [expr {($r_mean + $cmp_resid)*1e3}]] mV at 3 sigma (half a step and three noise sigma: [format %.3f [expr {($cmp_step / 2.0 + 3.0 * $cmp_vn)*1e3}]] mV)"
 lap "comparator: trim step [format %.3f [expr {$cmp_step*1e3}]] mV a code (least [format %.3f [expr {$dmin*1e3}]]), range [format %.2f [expr {([lindex $zs 0] - [lindex $zs 31])*1e3}]] mV, balance at code 16 [format %.3f [expr {[lindex $zs 16]*1e3}]] mV, noise [format %.1f [expr {$cmp_vn*1e6}]] uV rms at the input (preamp gain [format %.1f $cmp_a0])"
 
 set out [read $h_steer]
@@ -874,8 +891,9 @@ param edge_ref [format %.4e $s_ref] "reference: the PFD's clock buffers, slave, 
 param edge_div [format %.4e $s_div] "divider: retimer output pair, its CML-to-CMOS buffer (edge_div), the PFD's divider side and the pump's DN gate (edge_pfd)"
 param cmp_trim_step [format %.5e $cmp_step] "comparator: balance input against trim code 0 .. 31, least squares, latch in reset, inputs at the lock voltage (cmp)"
 param cmp_noise [format %.5e $cmp_vn] "comparator: preamp output noise 1 kHz .. 10 GHz over its DC gain, at code 16's balance (cmp)"
-param cmp_resid_3sigma [format %.5e $cmp_resid] "offset after the trim at 3 sigma: half a trim step and three noise sigma (cmp)"
-param cmp_sigma 2.0e-3 "comparator offset untrimmed, one sigma: the plan's figure (architecture, section 4), kept because a sigma needs the mismatch samples that one corner run does not hold (the comparator trim bench's)"
+param cmp_resid_3sigma [format %.5e $cmp_resid] "offset after the trim, three sigma about its mean: the sequencer's SAR (majority of $cmp_votes decisions a bit) on $n_sar draws of the untrimmed offset (cmp_sigma), with the balance at each trim code and the input noise on each decision (cmp)"
+param cmp_resid_mean [format %.5e $r_mean] "offset after the trim, its mean over the same draws: the SAR stops on the last code whose decisions were mostly 0, so the offset left sits below zero (cmp)"
+param cmp_sigma $cmp_sigma "comparator offset untrimmed, one sigma: the plan's figure (architecture, section 4), kept because a sigma needs the mismatch samples that one corner run does not hold (the comparator trim bench's)"
 param q_steer [format %.5e $q_steer] "charge missing on the steered half in the cycle after a steer change, mean of the change to B and back to A (steer: the steer bench's decks in this run's folder steer/)"
 
 # ---------------------------------------------------------------------------------------------

@@ -266,7 +266,7 @@ Second review (R2-1 … R2-5)
        has no mismatch
      - A 5-bit offset trim in the comparator (code 16 = none), run by the sequencer with vta and vtb shorted at the lock common mode; calibration row with the remaining 3σ offset
      - cmp trim bench (benches/blocks/cmp_trim.sp); model's calibration row
-     - in part: the trim and its bench are built: residual 3σ 0.45 / 0.47 / 0.40 mV at tt / slow / fast (8 mismatch samples each), but always on one side of zero, so |mean| + 3σ is 0.6–0.8 mV, and the range covers ±4σ of 2.0 mV at slow only (cmp trim bench); the model's calibration row runs with the plan's 0.5 mV (pending: cmp_figures)
+     - in part: the trim and its bench are built: residual 3σ 0.45 / 0.47 / 0.40 mV at tt / slow / fast (8 mismatch samples each), but always on one side of zero, so |mean| + 3σ is 0.6–0.8 mV, and the range covers ±4σ of 2.0 mV at slow only (cmp trim bench); the model bench runs the sequencer's SAR (majority of 15 decisions a bit) 4000 times on draws of the untrimmed offset with its measured balance at each code and the input noise: at slow the offset left is −0.272 mV mean, 0.175 mV sigma (−0.797 to +0.253 mV at 3σ), and the calibration row runs at both ends: 2.722 % (model bench by hand at slow on this revision); the untrimmed sigma stays the plan's 2 mV (pending: cmp_sigma)
    * - R2-2
      - high
      - Retimer margin at each corner, but a sampling edge between corners (first divider:

@@ -159,7 +159,7 @@ def case_gain(p, lib, n, start, name, expect_fail=False):
     slope = rows.lsb_fit(p)[0]
     ideal = p["icp"] * tvco / 12.0
     k = start * ideal / (slope * rows.dac_gain(p, 42))
-    r = run.Run(p, lib, n, dac_error=k, cmp_offset=p["cmp_resid_3sigma"],
+    r = run.Run(p, lib, n, dac_error=k, cmp_offset=p["cmp_resid_mean"] + p["cmp_resid_3sigma"],
                 cmp_raw=3.0 * p["cmp_sigma"])
     t_fast = r.run_until(cosim.ST_FAST, run.T_CAL_MAX)
     if t_fast is None:

@@ -6,7 +6,7 @@ import numpy as np
 SCALARS = ["fref", "vdd", "vmid", "n_jitter", "icp", "idn", "t_reset", "t_fdiv_delay",
            "iu", "tw", "dac_q_vt_slope", "trim_step", "trim_unity", "f_vt_band", "ct",
            "r", "c1", "c2", "r3", "c3", "rl", "cmp_sigma", "cmp_trim_step",
-           "cmp_resid_3sigma", "s_icp", "s_dac", "vco_l1m", "vco_fc", "isf_rms",
+           "cmp_resid_3sigma", "cmp_resid_mean", "s_icp", "s_dac", "vco_l1m", "vco_fc", "isf_rms",
            "div_jitter", "ref_floor", "temp", "q_steer", "seed",
            "edge_ref", "edge_div", "cmp_noise"]
 LISTS = {"dac_q_bits": 6, "dac_q_bow": 3, "band_f": 16, "kvco_vt": 0, "f_vt": 0,
@@ -15,7 +15,7 @@ LISTS = {"dac_q_bits": 6, "dac_q_bow": 3, "band_f": 16, "kvco_vt": 0, "f_vt": 0,
 # the edges' and comparator's parts are for the record
 SPECTRA = ["noise_f", "noise_up", "noise_dn", "noise_dac", "noise_bias"]
 OPTIONAL = SPECTRA + ["edge_ref", "edge_div", "cmp_noise"]
-DEFAULTS = {"temp": 27.0, "q_steer": 0.0, "seed": 1.0}
+DEFAULTS = {"temp": 27.0, "q_steer": 0.0, "seed": 1.0, "cmp_resid_mean": 0.0}
 
 
 class ParamError(Exception):

@@ -151,14 +151,15 @@ def loop_run(p, lib, n):
 
 def cal_run(p, lib, n, start, sign):
     """Largest gain error 50-60 us after the LMS starts, from `start` times the ideal gain,
-    with the comparator offset at its 3-sigma residual of sign `sign`."""
+    with the comparator offset left after its trim at its mean plus `sign` times 3 sigma."""
     tvco = 1.0 / (rows.n_eff(*cosim.channel_words(n)) * p["fref"])
     slope = rows.lsb_fit(p)[0]
     trim_reset = 42
     ideal = p["icp"] * tvco / 12.0
     # DAC gain error at the reset trim: start - 1
     k = start * ideal / (slope * rows.dac_gain(p, trim_reset))
-    r = Run(p, lib, n, dac_error=k, cmp_offset=sign * p["cmp_resid_3sigma"],
+    offset = p["cmp_resid_mean"] + sign * p["cmp_resid_3sigma"]
+    r = Run(p, lib, n, dac_error=k, cmp_offset=offset,
             cmp_raw=3.0 * p["cmp_sigma"])
     t_fast = r.run_until(cosim.ST_FAST, T_CAL_MAX)
     if t_fast is None:
@@ -175,7 +176,7 @@ def cal_run(p, lib, n, start, sign):
         ((a["t"] >= CAL_WINDOW[0]) & (a["t"] <= CAL_WINDOW[1]))
     res = 100.0 * np.max(np.abs(gerr[sel]))
     line = (f"# calibration start {100 * (start - 1):+.0f} %, comparator "
-            f"{sign * p['cmp_resid_3sigma'] * 1e3:+.2f} mV: LMS from "
+            f"{offset * 1e3:+.2f} mV: LMS from "
             f"{t_fast * 1e6:.2f} us, residual {res:.2f} %, trim "
             f"{int(a['trim'][-1])}, fail {int(r.failed())}")
     return line, res, np.c_[a["t"], a["trim"], 100 * gerr]

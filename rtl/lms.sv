@@ -33,7 +33,7 @@ module lms #(
   // Sign of the step
   // Differential charge a cycle = s[n] (CP - DAC charge), mean (1 - g) Icp Tvco Cov(s, Phi),
   // Cov(s, Phi) > 0: positive when the DAC gain g < 1. q = 1 (vta > vtb) means the DAC is
-  // too weak, and the trim goes up (Iu = 12.5 µA (0.5 + 1.5 t / 127) rises with t).
+  // too weak, and the trim goes up (Iu = 8 µA (42 + t) / 84 at tt rises with t).
   // acc = trim 2^10 + fraction: fast gear +-16 a cycle (a 13-bit acc >> 6), slow gear +-1
   // every 2^SLOW_SHIFT cycles; it stops at both ends, where fail_o rises when a step runs
   // into an end (sticky until the next load or restart; a step away from an end is no fail).

@@ -1,7 +1,7 @@
 // Register block
 module regs #(
   parameter logic [2:0] ICP_RESET  = 3'd4,
-  parameter logic [6:0] TRIM_RESET = 7'd42     // 0.5 + 1.5 t / 127 = 1.0
+  parameter logic [6:0] TRIM_RESET = 7'd42     // (42 + t) / 84 = 1.0
 ) (
   input  logic        clk_i,          // reference
   input  logic        rst_ni,

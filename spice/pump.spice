@@ -10,7 +10,7 @@ Xsa sa sb vdd vss sg13g2_inv_4
 Xcp vdd vss up upb dn dnb sa sb outa outb ibp ibn cp
 * DAC window: win high for Tw (about 1.1 ns) from ref rise
 Xwin vdd vss ref ib_win win dacwin
-* DAC unit bias: vbn sets Iu = 9 uA x (0.5 + 1.5 t/127); vcas holds the units' cascode gates
+* DAC unit bias: vbn sets Iu = 8 uA x (42 + t)/84 at tt; vcas holds the units' cascode gates
 Xtrim vdd vss t6 t5 t4 t3 t2 t1 t0 ib_trim vbn vcas dac_trim
 * six binary DAC bits, c0 = LSB; weight m = 1 .. 32 units of Iu; mid code 32 sinks Icp during Tw
 Xd5 vdd vss c5 win sa sb outa outb vbn vcas dac_bit m=32

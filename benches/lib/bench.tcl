@@ -20,6 +20,20 @@ proc bench::die {msg} {
     exit 1
 }
 
+# Value of a sampled quantity at time t (linear between points)
+proc bench::at {ts ys t} {
+    set lo 0; set hi [expr {[llength $ts] - 1}]
+    if {$t <= [lindex $ts 0]} { return [lindex $ys 0] }
+    if {$t >= [lindex $ts $hi]} { return [lindex $ys $hi] }
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[lindex $ts $mid] <= $t} { set lo $mid } else { set hi $mid }
+    }
+    lassign [lrange $ts $lo $hi] t0 t1
+    lassign [lrange $ys $lo $hi] y0 y1
+    return [expr {$t1 == $t0 ? $y0 : $y0 + ($y1 - $y0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
 proc bench::slurp {path} {
     if {![file readable $path]} { bench::die "missing file $path" }
     set f [open $path]; set t [read $f]; close $f

@@ -76,29 +76,14 @@ proc run_cycles {tag cycles trim vstart} {
     return [list $ts $qa $qb $cm $dm $log]
 }
 
-# Value of a running quantity at time t (linear between points)
-proc at {ts ys t} {
-    set lo 0; set hi [expr {[llength $ts] - 1}]
-    if {$t <= [lindex $ts 0]} { return [lindex $ys 0] }
-    if {$t >= [lindex $ts $hi]} { return [lindex $ys $hi] }
-    while {$hi - $lo > 1} {
-        set mid [expr {($lo + $hi) / 2}]
-        if {[lindex $ts $mid] <= $t} { set lo $mid } else { set hi $mid }
-    }
-    set t0 [lindex $ts $lo]; set t1 [lindex $ts $hi]
-    set y0 [lindex $ys $lo]; set y1 [lindex $ys $hi]
-    if {$t1 == $t0} { return $y0 }
-    return [expr {$y0 + ($y1 - $y0) * ($t - $t0) / ($t1 - $t0)}]
-}
-
 # Charge (fC) into A and B over cycle k: from just before its steer change to the next one
 proc cycle_charge {wave k} {
     global tck tref0
     lassign $wave ts qa qb
     set t1 [expr {($tref0 + $k * $tck - $tck / 2.0 - 0.15) * 1e-9}]
     set t2 [expr {$t1 + $tck * 1e-9}]
-    set a [expr {1e15 * ([at $ts $qa $t2] - [at $ts $qa $t1])}]
-    set b [expr {1e15 * ([at $ts $qb $t2] - [at $ts $qb $t1])}]
+    set a [expr {1e15 * ([bench::at $ts $qa $t2] - [bench::at $ts $qa $t1])}]
+    set b [expr {1e15 * ([bench::at $ts $qb $t2] - [bench::at $ts $qb $t1])}]
     return [list $a $b [expr {$a + $b}]]
 }
 
@@ -109,8 +94,9 @@ proc cyc {phi code steer} {
     return [list [expr {$tlock + $phi * $tvco}] $code $steer]
 }
 
-# Trim law of dac_trim: Iu over its value at t = 42, (42 + t)/84, within 0.6 % of (0.5 + 1.5 t/127)
-proc ratio {t} { return [expr {0.5 + 1.5 * $t / 127.0}] }
+# Trim law of dac_trim: Iu over its value at t = 42, (42 + t)/84; and the trim of a ratio
+proc ratio {t} { return [expr {(42.0 + $t) / 84.0}] }
+proc trim_of {r} { return [clamp [expr {int(round(84.0 * $r - 42.0))}]] }
 proc clamp {t} { return [expr {$t < 0 ? 0 : ($t > 127 ? 127 : $t)}] }
 
 # Calibration at a tune voltage, on the pump level with the real filter: the trim for unity gain
@@ -136,7 +122,7 @@ proc calibrate {vlock} {
     set qdac12 [expr {$qtvco - ($q(6) - $q(9)) / 2.0}]
     set g [expr {$qdac12 / $qtvco}]
     # first step, from the trim law
-    set trim1 [clamp [expr {int(round((([ratio 42] / $g) - 0.5) * 127 / 1.5))}]]
+    set trim1 [trim_of [expr {[ratio 42] / $g}]]
     # lock point with that trim: net charge of a Phi = 0 cycle to zero
     set d32 [expr {32.0 / 12.0 * $qdac12}]
     set g1 [expr {$g * [ratio $trim1] / [ratio 42]}]
@@ -148,7 +134,7 @@ proc calibrate {vlock} {
     set wave [run_cycles cal2 $cal2 $trim1 $vlock]
     for {set k 1} {$k < [llength $cal2]} {incr k} { set qc2($k) [lindex [cycle_charge $wave $k] 2] }
     set gb [expr {1.0 - ($qc2(2) - $qc2(5)) / (2.0 * $qtvco)}]
-    set trim [clamp [expr {int(round((([ratio $trim1] / $gb) - 0.5) * 127 / 1.5))}]]
+    set trim [trim_of [expr {[ratio $trim1] / $gb}]]
     set gt [expr {$gb * [ratio $trim] / [ratio $trim1]}]
     # lock point: the Phi = 0 cycles at trim1, moved by the code-32 charge's change
     set q0b [expr {($qc2(1) + $qc2(3) + $qc2(6)) / 3.0}]

@@ -69,7 +69,7 @@ Eight-bit registers on a four-bit address. You write on ref rising with `reg_we_
 | 0x5 | commit | w | – | any write: nint and frac move from the shadows together, and the sequencer restarts at the band search; reads 0 |
 | 0x6 | status | r | – | [0] lock, [1] band search done, [2] fail (any bit of fault), [3] calibrated, [7:4] sequencer state |
 | 0x7 | band | rw | 0x08 | [3:0] the preset band; reads the band in use |
-| 0x8 | trim | rw | 0x2a | [6:0] the preset trim and the LMS's starting trim (42: 0.5 + 1.5·42/127 = 1.0); reads the trim in use |
+| 0x8 | trim | rw | 0x2a | [6:0] the preset trim and the LMS's starting trim (42: (42 + 42)/84 = 1.0); reads the trim in use |
 | 0x9 | icp | rw | 0x04 | [2:0] pump current code |
 | 0xa | cmp | rw | 0x10 | [4:0] the preset comparator code; reads the code in use |
 | 0xb | fault | r | 0x00 | [0] no fdiv clock (the channel word's handshake or a count window timed out), [1] comparator trim at an end, [2] LMS trim at an end, [3] the fast gear timed out |

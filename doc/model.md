@@ -80,7 +80,8 @@ except where the table gives one).
 | rl | Ω | DM leak between the two C1/2 top plates (τ ≈ rl·c1/4 ≈ 0.2 µs) |
 | cmp_sigma | V | comparator offset, one sigma, untrimmed (the plan's figure: see "Noise sources") |
 | cmp_trim_step | V | offset change per comparator trim code |
-| cmp_resid_3sigma | V | offset left after the trim at 3 sigma (the calibration row runs with it): half a trim step and three noise sigma |
+| cmp_resid_3sigma | V | offset left after the trim, three sigma about its mean (the calibration row runs at its mean ± this) |
+| cmp_resid_mean | V | offset left after the trim, its mean; default 0 |
 | cmp_noise | V rms | the comparator's input-referred noise at a decision; for the record, optional |
 | s_icp | A²/Hz | pump current noise while UP is on, white-equivalent over the loop's band (for the record; the model takes it only when the spectra below are missing) |
 | s_dac | A²/Hz | DAC current noise at code 32 while the window is open, the same reading |
@@ -172,7 +173,7 @@ q = (vta − vtb + offset > 0) and the logic gets UP and DN as they are. The off
 cmp_raw + (cmp_trim − 16)·cmp_trim_step (a higher code pushes q towards 1, as the logic's
 comparator trim assumes); cmp_raw is one draw of cmp_sigma (seed) in the ordinary runs and
 3·cmp_sigma in the calibration runs, which also hold the offset after the trim at
-±cmp_resid_3sigma (second review, case 1).
+cmp_resid_mean ± cmp_resid_3sigma (second review, case 1).
 
 **Logic.** rtl/pll_logic.sv with every module of rtl/ is Verilated into the run folder and
 called through a small C shim (ctypes) at every edge of clk_ref_i and clk_fdiv_i (fdiv_raw
@@ -258,7 +259,11 @@ Three figures that the event-driven run uses come from the same bench:
 - **Comparator.** cmp.sp: the preamp's balance input at each trim code 0 … 31 (DC, latch in
   reset, inputs at the lock voltage), least squares, gives cmp_trim_step; the noise of op − on
   from 1 kHz to 10 GHz over the preamp's DC gain gives cmp_noise, the noise the latch samples.
-  cmp_resid_3sigma is half a step and three cmp_noise. cmp_sigma stays the plan's 2 mV: a sigma
+  cmp_resid_mean and cmp_resid_3sigma come from the sequencer's SAR run 4000 times in the
+  bench (rtl/cmp_cal.sv: five bits from code 16, each a majority of CMP_VOTES decisions, read
+  from rtl/pll_logic.sv) on draws of the untrimmed offset, with the measured balance at each
+  code and cmp_noise on every decision: the SAR stops on the last code whose decisions were
+  mostly 0, so the offset left sits about half a step below zero, within about a step. cmp_sigma stays the plan's 2 mV: a sigma
   needs the mismatch samples of the comparator's trim bench, which one corner run does not hold.
 - **Edges.** The held-node reading above counts the noise over each node's whole slewing
   time; a node with a resistive or diode load, whose conductance limits its noise over that
@@ -277,7 +282,7 @@ Every row is a model estimate, and the model says so in its first line.
 | jitter_fs, jitter_fs_SOURCE | jitter channel (n_jitter): reset, band search, lock, calibration, 3 µs in the slow gear, then 16384 cycles with the LMS running; the sources as above |
 | frac_spur_dbc | each spur channel (24.02, 24.25, 24.5, 24.98, 25.02, 25.18), dither on, the same run: x at ref rising and falling detrended, Blackman–Harris window, a line's power summed over ±4 bins; the largest from 2.9 MHz up over all channels (second review, case 4), the reference's own line at fref (the pump bench's row) left out; a line of phase amplitude φ is (φ/2)² |
 | bw_mhz, pm_deg | printed once for each loop channel (24.0, 24.6173, 25.2 and the spur channels), at the band and mean tune voltage that the band search and lock leave on that channel, the reset pump-current code (second review, case 5) |
-| cal_residual_pct | jitter channel, DAC gain at the reset trim 1.2× and 0.8× the right one (Icp·Tvco/12 a code), comparator offset 3·cmp_sigma for its trim and ±cmp_resid_3sigma after it: the largest gain error from 50 to 60 µs, read both after the LMS starts and after reset, over the four runs. The gain is the DAC's least-squares slope through code 32 over the codes the run used (each as often as it came), times the trim's gain and the pump node's factor, over Icp·Tvco/12: with mismatched bits and the bow there is no single gain, and this one leaves the least uncancelled charge |
+| cal_residual_pct | jitter channel, DAC gain at the reset trim 1.2× and 0.8× the right one (Icp·Tvco/12 a code), comparator offset 3·cmp_sigma for its trim and cmp_resid_mean ± cmp_resid_3sigma after it: the largest gain error from 50 to 60 µs, read both after the LMS starts and after reset, over the four runs. The gain is the DAC's least-squares slope through code 32 over the codes the run used (each as often as it came), times the trim's gain and the pump node's factor, over Icp·Tvco/12: with mismatched bits and the bow there is no single gain, and this one leaves the least uncancelled charge |
 | lock_time_us | the worst over the nine loop channels, each from reset: the first cycle after which the output phase error stays within 20 ps to the run's end, against the trim's offset lock point passed through the closed loop, its mean over the last 2 µs removed (see "Lock time" below) |
 
 Lines that begin with `#` say where each figure came from (band, tune voltage, Kvco, trims,
