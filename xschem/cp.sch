@@ -65,7 +65,7 @@ C {lab_pin.sym} 2080 0 0 0 {name=l29 lab=vcp}
 C {lab_pin.sym} 2120 0 0 0 {name=l30 lab=vdd}
 C {lab_pin.sym} 2120 -30 0 0 {name=l31 lab=ps}
 C {lab_pin.sym} 2120 30 0 0 {name=l32 lab=pcd}
-T {M13: one cascode for both halves, gate fixed at vcp; 39 units of 12u/0.2u (2.6 times the W/L of the first 80u/0.2u): saturation near 0.13 V at tt and 0.16 V at slow} 2140 -70 0 0 0.2 0.2 {}
+T {M13: one cascode for both halves, gate fixed at vcp; 39 units of 12u/0.2u (5.9 times the W/L of the first 80u/0.2u): saturation near 0.13 V at tt and 0.16 V at slow} 2140 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M2 l=1u w=5u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 0 0 0 {name=l33 lab=ibn}
 C {lab_pin.sym} 2420 0 0 0 {name=l34 lab=vss}
@@ -83,7 +83,7 @@ C {lab_pin.sym} -20 300 0 0 {name=l41 lab=upna}
 C {lab_pin.sym} 20 300 0 0 {name=l42 lab=vdd}
 C {lab_pin.sym} 20 270 0 0 {name=l43 lab=pcd}
 C {lab_pin.sym} 20 330 0 0 {name=l44 lab=outa}
-T {M11A: UP switch to half A: 28 mV at 390 uA at the window top at slow (60 mV at 20u), which the stack gives back to the cascode} 40 230 0 0 0.2 0.2 {}
+T {M11A: UP switch to half A: 44 mV at 0.75 V and 28 mV at 0.875 V at slow (0.11 V at 20u), which the stack gives back to the cascode} 40 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=M11B l=0.13u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 300 0 0 {name=l45 lab=upnb}
 C {lab_pin.sym} 320 300 0 0 {name=l46 lab=vdd}
@@ -227,7 +227,7 @@ T {CN: MOS capacitance on ng, two 1600 um2 NMOS in inversion (about 37 pF at tt)
 C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=R3 w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1170 0 0 {name=l133 lab=vcpd}
 C {lab_pin.sym} 1200 1230 0 0 {name=l134 lab=vcp}
-T {R3: rppd w=0.5u l=192u, about 100 k: with CPC the vcp pole near 0.2 MHz; without it the vcp diode's noise reached the source's drain above the pg pole, where the replica no longer cancels it (6e-21 A2/Hz at 0.1 MHz)} 1240 1130 0 0 0.2 0.2 {}
+T {R3: rppd w=0.5u l=192u, about 100 k: with CPC the vcp pole near 0.2 MHz; without it the vcp diode's noise reached the source's drain above the pg pole, where the replica no longer cancels it (8e-21 A2/Hz at 0.1 MHz)} 1240 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1200 0 0 {name=CPC l=5u w=180u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 1200 0 0 {name=l135 lab=vcp}
 C {lab_pin.sym} 1520 1200 0 0 {name=l136 lab=vdd}
