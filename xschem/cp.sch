@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Charge pump} -400 -680 0 0 0.4 0.4 {}
-T {Source and sink run all the time: between pulses each one flows into the dump node xd, which a buffer holds at the mean of the outputs, so the drains never collapse to the rails and a pulse moves no stored charge. The steering happens in the output switches, gated by up and dn with sa and sb, so a steer change moves nothing. Each mirror input is a diode through a replica of its cascode, so the diode sits at the output source's drain voltage and the 39:5 ratio holds at every corner. The mirror gates (pg, ng) and the cascode gates (vcp, vcn) each take an rppd and a MOS capacitance (poles 0.1-0.2 MHz); the kick holds sit on the output side of each filter.} -400 -620 0 0 0.25 0.25 {}
+T {Source and sink run all the time: between pulses each one flows into the dump node xd, which a buffer holds at the mean of the outputs, so the drains never collapse to the rails and a pulse moves no stored charge. The steering happens in the output switches, gated by up and dn with sa and sb, so a steer change moves nothing. Each mirror input is a diode through a replica of its cascode, so the diode sits at the output source's drain voltage and the 43:5 ratio holds at every corner. The mirror gates (pg, ng) and the cascode gates (vcp, vcn) each take an rppd and a MOS capacitance (poles 0.1-0.2 MHz); the kick holds sit on the output side of each filter.} -400 -620 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=up}
@@ -24,12 +24,12 @@ C {lab_pin.sym} 20 0 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 30 0 0 {name=l4 lab=p1}
 T {M1: mirror input for the 50 uA of ibp: five units of M10 (10 uA each); 20u/1u units for a large area (low flicker) and a W/L that needs about 0.11 V of drain voltage} 40 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M1C l=0.2u w=12u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M1C l=0.2u w=30u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 0 0 0 {name=l5 lab=vcp}
 C {lab_pin.sym} 320 0 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} 320 -30 0 0 {name=l7 lab=p1}
 C {lab_pin.sym} 320 30 0 0 {name=l8 lab=ibp}
-T {M1C: replica of the cascode M13 (five of its 39 units, gate vcp): holds M1 at the drain voltage of M10, so UP is 39/5 of ibp at every corner; ibp is taken at its drain, the diode closed through it} 340 -70 0 0 0.2 0.2 {}
+T {M1C: replica of the cascode M13 (five of its 43 fingers, gate vcp): holds M1 at the drain voltage of M10, so UP is 43/5 of ibp at every corner; ibp is taken at its drain, the diode closed through it} 340 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M3 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=l9 lab=ibp}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=vdd}
@@ -48,36 +48,36 @@ C {lab_pin.sym} 1220 0 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 1220 -30 0 0 {name=l19 lab=vcpd}
 C {lab_pin.sym} 1220 30 0 0 {name=l20 lab=vss}
 T {M5: half a sink unit: about 5 uA from the vcp diode M6} 1240 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=M6 l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=M6 l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 0 0 0 {name=l21 lab=vcpd}
 C {lab_pin.sym} 1520 0 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 1520 -30 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 1520 30 0 0 {name=l24 lab=vcpd}
-T {M6: vcp diode, the cascode L at six times its current density: the source keeps 0.10-0.11 V (fast, tt, slow), enough for the replica-matched mirror and no more, so the UP stack holds to an output of 0.83 V at slow within 1.5 %} 1540 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M10 l=1u w=20u ng=1 m=39 model=sg13_lv_pmos spiceprefix=X}
+T {M6: vcp diode at about twelve times the cascode's current density (the cascode L): with M13's 6u fingers it sets vcp 0.08 V lower than the 1u diode did for the 12u fingers, so the mirror's drain keeps 0.14 V at slow (1.00 V against 1.14 V) and the UP stack holds to an output of 0.83 V at slow within 1.5 % (1.0 % at 0.80 V)} 1540 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M10 l=1u w=20u ng=1 m=43 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 0 0 0 {name=l25 lab=pg}
 C {lab_pin.sym} 1820 0 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 1820 -30 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 1820 30 0 0 {name=l28 lab=ps}
-T {M10: 39 units of M1: 390 uA (39/5 of 50 uA); its 780 um2 keep the flicker low and add about 8 pF to the pg filter} 1840 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=M13 l=0.2u w=12u ng=1 m=39 model=sg13_lv_pmos spiceprefix=X}
+T {M10: 43 units of M1: 430 uA at DC (43/5 of 50 uA), for a pulse gain near the 35-unit pump's 351 / 340 / 342 uA (tt / slow / fast): while UP is on the cascode drain pcd rises with the pump node, and its charge goes to xd when UP ends; its 860 um2 keep the flicker low and add about 9 pF to the pg filter} 1840 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=M13 l=0.2u w=258u ng=43 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 0 0 0 {name=l29 lab=vcp}
 C {lab_pin.sym} 2120 0 0 0 {name=l30 lab=vdd}
 C {lab_pin.sym} 2120 -30 0 0 {name=l31 lab=ps}
 C {lab_pin.sym} 2120 30 0 0 {name=l32 lab=pcd}
-T {M13: one cascode for both halves, gate fixed at vcp; 39 units of 12u/0.2u (5.9 times the W/L of the first 80u/0.2u): saturation near 0.13 V at tt and 0.16 V at slow} 2140 -70 0 0 0.2 0.2 {}
+T {M13: one cascode for both halves, gate fixed at vcp; 43 fingers of 6u/0.2u, one a unit of M10, saturation near 0.16 V at slow and 0.13 V beyond it at an output of 0.75 V. Its drain capacitance costs pulse charge: pcd follows the pump node while UP is on and empties into xd after, so 39 separate 12u/0.2u devices gave a calibration Icp of 287 / 301 / 266 uA (tt / slow / fast) for 390 uA at DC; fingers share their drains, and 6u fingers halve the width} 2140 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M2 l=1u w=5u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 0 0 0 {name=l33 lab=ibn}
 C {lab_pin.sym} 2420 0 0 0 {name=l34 lab=vss}
 C {lab_pin.sym} 2420 -30 0 0 {name=l35 lab=n1}
 C {lab_pin.sym} 2420 30 0 0 {name=l36 lab=vss}
 T {M2: mirror input for the 50 uA of ibn: five units of M20 (10 uA each); 5u/1u units, the W/L of a sink near 0.15-0.25 V of drain voltage} 2440 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 0 0 0 {name=M2C l=0.3u w=4u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 0 0 0 {name=M2C l=0.3u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2680 0 0 0 {name=l37 lab=vcn}
 C {lab_pin.sym} 2720 0 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 2720 -30 0 0 {name=l39 lab=ibn}
 C {lab_pin.sym} 2720 30 0 0 {name=l40 lab=n1}
-T {M2C: replica of the cascode M23 (five of its 39 units, gate vcn): holds M2 at the drain voltage of M20, so DN is 39/5 of ibn at every corner} 2740 -70 0 0 0.2 0.2 {}
+T {M2C: replica of the cascode M23 (five of its 43 fingers, gate vcn): holds M2 at the drain voltage of M20, so DN is 43/5 of ibn at every corner} 2740 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M11A l=0.13u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 300 0 0 {name=l41 lab=upna}
 C {lab_pin.sym} 20 300 0 0 {name=l42 lab=vdd}
@@ -90,18 +90,18 @@ C {lab_pin.sym} 320 300 0 0 {name=l46 lab=vdd}
 C {lab_pin.sym} 320 270 0 0 {name=l47 lab=pcd}
 C {lab_pin.sym} 320 330 0 0 {name=l48 lab=outb}
 T {M11B: UP switch to half B, the twin of M11A} 340 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M20 l=1u w=5u ng=1 m=39 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M20 l=1u w=5u ng=1 m=43 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 300 0 0 {name=l49 lab=ng}
 C {lab_pin.sym} 620 300 0 0 {name=l50 lab=vss}
 C {lab_pin.sym} 620 270 0 0 {name=l51 lab=ns}
 C {lab_pin.sym} 620 330 0 0 {name=l52 lab=vss}
-T {M20: 39 units of M2: DN equals UP within 2 % at DC over the tune window at tt, slow and fast (3 % at fast_hot_low)} 640 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=M23 l=0.3u w=4u ng=1 m=39 model=sg13_lv_nmos spiceprefix=X}
+T {M20: 43 units of M2, the twin of M10} 640 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=M23 l=0.3u w=172u ng=43 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 300 0 0 {name=l53 lab=vcn}
 C {lab_pin.sym} 920 300 0 0 {name=l54 lab=vss}
 C {lab_pin.sym} 920 270 0 0 {name=l55 lab=ncd}
 C {lab_pin.sym} 920 330 0 0 {name=l56 lab=ns}
-T {M23: one cascode for both halves, gate fixed at vcn; l=0.3u for output resistance, 39 units of 4u for headroom down to an output of 0.30 V; with 1.5u units and 10u switches the pump gain at the window top at slow fell 25 % below the middle} 940 230 0 0 0.2 0.2 {}
+T {M23: one cascode for both halves, gate fixed at vcn; l=0.3u for output resistance, 43 fingers of 4u (shared drains on ncd) for headroom down to an output of 0.30 V; with 1.5u units and 10u switches the pump gain at the window top at slow fell 25 % below the middle} 940 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M21A l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 300 0 0 {name=l57 lab=dna}
 C {lab_pin.sym} 1220 300 0 0 {name=l58 lab=vss}
