@@ -53,19 +53,19 @@ C {lab_pin.sym} 1480 0 0 0 {name=l21 lab=vcpd}
 C {lab_pin.sym} 1520 0 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 1520 -30 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 1520 30 0 0 {name=l24 lab=vcpd}
-T {M6: vcp diode at about twelve times the cascode's current density (the cascode L): with M13's 6u fingers it sets vcp 0.08 V lower than the 1u diode did for the 12u fingers, so the mirror's drain keeps 0.14 V at slow (1.00 V against 1.14 V) and the UP stack holds to an output of 0.83 V at slow within 1.5 % (1.0 % at 0.80 V)} 1540 -70 0 0 0.2 0.2 {}
+T {M6: vcp diode, the cascode L at six times its current density (0.5u at 5 uA against M13's 6u fingers at 10 uA): vcp sits 0.08 V lower than with the 12u fingers and a 1u diode, so the mirror's drain keeps 0.14 V at slow (1.00 V against 1.14 V) and the UP current falls 1.0 % from an output of 0.40 V to 0.80 V at slow (1.8 % to 0.85 V)} 1540 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M10 l=1u w=20u ng=1 m=43 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 0 0 0 {name=l25 lab=pg}
 C {lab_pin.sym} 1820 0 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 1820 -30 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 1820 30 0 0 {name=l28 lab=ps}
-T {M10: 43 units of M1: 430 uA at DC (43/5 of 50 uA), for a pulse gain near the 35-unit pump's 351 / 340 / 342 uA (tt / slow / fast): while UP is on the cascode drain pcd rises with the pump node, and its charge goes to xd when UP ends; its 860 um2 keep the flicker low and add about 9 pF to the pg filter} 1840 -70 0 0 0.2 0.2 {}
+T {M10: 43 units of M1: 430 uA at DC (43/5 of 50 uA). While UP is on the cascode drain pcd rises with the pump node and its charge goes to xd when UP ends, so the pulse delivers less: the pump bench's calibration reads 339 / 351 / 322 uA at tt / slow / fast (351 / 340 / 342 with the 35-unit pump, 287 / 301 / 266 with 39 units and 12u cascode devices); its 860 um2 keep the flicker low and add about 9 pF to the pg filter} 1840 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=M13 l=0.2u w=258u ng=43 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 0 0 0 {name=l29 lab=vcp}
 C {lab_pin.sym} 2120 0 0 0 {name=l30 lab=vdd}
 C {lab_pin.sym} 2120 -30 0 0 {name=l31 lab=ps}
 C {lab_pin.sym} 2120 30 0 0 {name=l32 lab=pcd}
-T {M13: one cascode for both halves, gate fixed at vcp; 43 fingers of 6u/0.2u, one a unit of M10, saturation near 0.16 V at slow and 0.13 V beyond it at an output of 0.75 V. Its drain capacitance costs pulse charge: pcd follows the pump node while UP is on and empties into xd after, so 39 separate 12u/0.2u devices gave a calibration Icp of 287 / 301 / 266 uA (tt / slow / fast) for 390 uA at DC; fingers share their drains, and 6u fingers halve the width} 2140 -70 0 0 0.2 0.2 {}
+T {M13: one cascode for both halves, gate fixed at vcp; 43 fingers of 6u/0.2u, one a unit of M10. Its drain capacitance costs pulse charge (M10): 39 separate 12u/0.2u devices lost about 60 uA of 390 into their own drains while the pump node rose; fingers share their drains and 6u fingers halve the width, and vcp follows M6 so the headroom stays (M6)} 2140 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M2 l=1u w=5u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 0 0 0 {name=l33 lab=ibn}
 C {lab_pin.sym} 2420 0 0 0 {name=l34 lab=vss}
