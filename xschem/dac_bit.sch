@@ -18,18 +18,18 @@ C {iopin.sym} -400 -280 0 0 {name=p7 lab=outa}
 C {iopin.sym} -400 -260 0 0 {name=p8 lab=outb}
 C {ipin.sym} -400 -240 0 0 {name=p9 lab=vbn}
 C {ipin.sym} -400 -220 0 0 {name=p10 lab=vcas}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=4u w=24u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=vbn}
 C {lab_pin.sym} 20 0 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=x}
 C {lab_pin.sym} 20 30 0 0 {name=l4 lab=vss}
-T {M1: w=6u l=1u, ng=2 halves the drain area; unit sink Iu about 8 uA at unity trim (tt), slave of the dac_trim master (same w, l, and the same Vds under the same cascode); weak inversion, its current moves about 0.7 % per 10 mV of x} 40 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1: w=24u l=4u, ng=2 halves the drain area; unit sink Iu about 8 uA at unity trim (tt), slave of the dac_trim master (same w, l, and the same Vds under the same cascode); 96 um2 of gate for 0.4 mV of threshold mismatch, 0.5 % of Iu (6u/1u gave 2.0 %); W/L 6 keeps it near weak inversion; about 0.7 pF on vbn a unit} 40 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M6 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 0 0 0 {name=l5 lab=vcas}
 C {lab_pin.sym} 320 0 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} 320 -30 0 0 {name=l7 lab=y}
 C {lab_pin.sym} 320 30 0 0 {name=l8 lab=x}
-T {M6: w=0.3u l=0.13u, cascode, gate at vcas always: x moves about 0.1 mV per mV of the pump node; narrow so its drain adds little to y} 340 -70 0 0 0.2 0.2 {}
+T {M6: w=1u l=0.5u, cascode, gate at vcas always: its threshold mismatch moves x, and x the sink's current, so 0.5 um2 (5.5 mV, 0.4 % of Iu; 0.3u/0.13u gave 20 mV, 2.2 %); the longer gate also holds x against the pump node (Iu 0.7 % from 0.40 to 0.75 V, 1.6 % before); still narrow for little y} 340 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=l9 lab=ga}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=vss}

@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {dac_trim: iin (50 uA) into 156 units; base 42 units + binary t[6:0] (1..64 units) summed, PMOS 4:1 into the master,} -400 -620 0 0 0.3 0.3 {}
-T {one unit of the dac_bit sink (same w, l) under one unit's cascode at vcas: Iu = 8 uA x (42 + t)/84 = 8 uA x (0.5 + 1.5 t/127) at tt, so 0.5-2.0x spans the window's and Icp's corner spread and a 20 % start.} -400 -590 0 0 0.3 0.3 {}
+T {four units of the dac_bit sink (same w, l) under four units' cascodes at vcas, fed 4 Iu: Iu = 8 uA x (42 + t)/84 = 8 uA x (0.5 + 1.5 t/127) at tt, so 0.5-2.0x spans the window's and Icp's corner spread and a 20 % start.} -400 -590 0 0 0.3 0.3 {}
 T {Noise filter (rppd and MOS capacitance, about 0.2 MHz) on the input mirror's gate, ahead of the trim's switches: a trim step is never delayed by it.} -400 -560 0 0 0.3 0.3 {}
-T {vcas: a replica of the unit's sink and cascode (the cascode as a diode over 24 sinks as a diode): x = vcas - Vgs(cascode) = Vgs(sink at 1/24 density), about 0.17 V.} -400 -530 0 0 0.3 0.3 {}
+T {vcas: a replica of the unit's sink and cascode (the cascode as a diode over 12 sinks as a diode): x = vcas - Vgs(cascode) = Vgs(sink at 1/12 density), about 0.13 V.} -400 -530 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=t6}
@@ -138,48 +138,48 @@ C {lab_pin.sym} 920 600 0 0 {name=l76 lab=vdd}
 C {lab_pin.sym} 920 570 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 920 630 0 0 {name=l78 lab=sum}
 T {M4: w=10u l=1u m=4, PMOS diode, 4 Iu: 16-65 uA over the trim} 940 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=M5 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=M5 l=1u w=10u ng=2 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 600 0 0 {name=l79 lab=sum}
 C {lab_pin.sym} 1220 600 0 0 {name=l80 lab=vdd}
 C {lab_pin.sym} 1220 570 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} 1220 630 0 0 {name=l82 lab=vbn}
-T {M5: w=10u l=1u, 4:1 copy into the master: Iu = 4-16 uA} 1240 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=M6 l=1u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M5: w=10u l=1u m=4, 1:1 copy into the four-unit master: 4 Iu, Iu = 4-16 uA a unit; four times the master's gm, so vbn follows a trim step in 0.15 us (90 %) under the units' 43 pF} 1240 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=M6 l=4u w=24u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 600 0 0 {name=l83 lab=vbn}
 C {lab_pin.sym} 1520 600 0 0 {name=l84 lab=vss}
 C {lab_pin.sym} 1520 570 0 0 {name=l85 lab=xm}
 C {lab_pin.sym} 1520 630 0 0 {name=l86 lab=vss}
-T {M6: w=6u l=1u, master: one unit of the dac_bit sink (same w, l)} 1540 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=M7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M6: w=24u l=4u m=4, master: four units of the dac_bit sink (same w, l, density); one unit's gm (0.13 mS) would take 0.6 us on the larger units' gates} 1540 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=M7 l=0.5u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 600 0 0 {name=l87 lab=vcas}
 C {lab_pin.sym} 1820 600 0 0 {name=l88 lab=vss}
 C {lab_pin.sym} 1820 570 0 0 {name=l89 lab=vbn}
 C {lab_pin.sym} 1820 630 0 0 {name=l90 lab=xm}
-T {M7: w=0.3u l=0.13u, one unit's cascode on the master: its Vds is the units' x, so Iu copies the master whatever x is (a 0.9 % trim step is a 0.9 % step in Iu)} 1840 530 0 0 0.2 0.2 {}
+T {M7: w=1u l=0.5u m=4, four units' cascodes on the master: its Vds is the units' x, so Iu copies the master whatever x is (a 0.9 % trim step is a 0.9 % step in Iu)} 1840 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=M30 l=40u w=50u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2080 600 0 0 {name=l91 lab=vbn}
 C {lab_pin.sym} 2120 600 0 0 {name=l92 lab=vss}
 C {lab_pin.sym} 2120 570 0 0 {name=l93 lab=vss}
 C {lab_pin.sym} 2120 630 0 0 {name=l94 lab=vss}
-T {M30: w=50u l=40u, decap on vbn, about 20 pF: holds vbn against the units' edges} 2140 530 0 0 0.2 0.2 {}
+T {M30: w=50u l=40u, decap on vbn, about 20 pF beside the units' 43 pF: holds vbn against the units' edges and lowers the pole of the master's noise; a trim step still settles 99 % in 0.2 us (DR40)} 2140 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=M31 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 900 0 0 {name=l95 lab=sum}
 C {lab_pin.sym} 20 900 0 0 {name=l96 lab=vdd}
 C {lab_pin.sym} 20 870 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 20 930 0 0 {name=l98 lab=vcas}
 T {M31: w=10u l=1u, Iu into the replica (a copy of M5), so the replica follows the trim as the units do} 40 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 900 0 0 {name=M32 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 900 0 0 {name=M32 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 900 0 0 {name=l99 lab=vcas}
 C {lab_pin.sym} 320 900 0 0 {name=l100 lab=vss}
 C {lab_pin.sym} 320 870 0 0 {name=l101 lab=vcas}
 C {lab_pin.sym} 320 930 0 0 {name=l102 lab=xr}
-T {M32: w=0.3u l=0.13u, replica of the unit's cascode, as a diode: vcas = Vgs(cascode at Iu) + xr} 340 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=M33 l=1u w=6u ng=2 m=24 model=sg13_lv_nmos spiceprefix=X}
+T {M32: w=1u l=0.5u, replica of the unit's cascode, as a diode: vcas = Vgs(cascode at Iu) + xr} 340 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=M33 l=4u w=24u ng=2 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 900 0 0 {name=l103 lab=xr}
 C {lab_pin.sym} 620 900 0 0 {name=l104 lab=vss}
 C {lab_pin.sym} 620 870 0 0 {name=l105 lab=xr}
 C {lab_pin.sym} 620 930 0 0 {name=l106 lab=vss}
-T {M33: w=6u l=1u m=24, replica of the sink at 1/24 of its density, as a diode: xr = Vgs(sink) - nVt ln 24 = about 0.17 V (0.15-0.19 over corners), so the sink keeps about 0.07 V above saturation and the cascode 0.12 V at a 0.34 V pump node} 640 830 0 0 0.2 0.2 {}
+T {M33: w=24u l=4u m=12, replica of the sink at 1/12 of its density, as a diode: xr = about 0.15 V and the units' x 0.13 V at a 0.40 V pump node; the long sink's lower threshold put x at 0.07 V with 24 (triode, Iu 3.7 % from 0.40 to 0.75 V), 12 gives 0.7 %} 640 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 900 0 0 {name=M34 l=20u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 900 0 0 {name=l107 lab=vcas}
 C {lab_pin.sym} 920 900 0 0 {name=l108 lab=vss}
