@@ -2,7 +2,8 @@
 * The kit's mismatch models: dac_trim and 64 single dac_bit units (m = 1), each held on into its own
 * source at 0.40 V (the window's bottom) and 0.75 V (its top). Prints each unit's current against
 * their mean at 0.40 V (unit_sigma_pct, the spread that the bits' weights carry) and the mean's
-* move from 0.40 to 0.75 V, with the units' node x and the master's xm.
+* move from 0.40 to 0.75 V, with the units' node x and the master's xm. Run with the kit's mismatch
+* models: tclsh benches/lib/run_deck.tcl benches/blocks/dac_units_mc.sp CORNER RUNDIR mismatch
 .include header.spice
 .include cells.spice
 Vdd vdd 0 {vdd}
@@ -282,7 +283,7 @@ let s1 = s1 + i(vo63)
 let s2 = s2 + i(vo63)^2
 let m = s1/64
 let sd = sqrt(s2/64 - m^2)
-let sig = 100*sd/m
+let sig = 100*sd/abs(m)
 let iu = -1e6*m
 echo "unit_ua = $&iu"
 echo "unit_sigma_pct = $&sig"

@@ -120,6 +120,9 @@ Each table below holds the failures met while building one group of blocks, newe
 | dac_trim | With the master under the units' cascode, 36 base units gave a trim span of 4.47×, not 4×. | The master's Vds now equals the units', so the sum is linear in units (the old 0.92 power came from the Vds difference). | Base 42 units, Iu = 8 µA × (42 + t)/84: 0.502 / 1.005 / 1.956 at t = 0 / 42 / 127. | charge bench, tt |
 | dacwin | Tw 0.72 ns let the Φ = +2 pulse's node close 0.13–0.145 V low (DR26). | The window ended well before the widest UP. | cmim 7.1 µm: Tw 1.11 / 1.22 / 0.98 ns at tt / slow / fast (+10 / −11 %, DR39); the units at 8 µA keep the mid-code charge at 2.67·Icp·Tvco and bring the pump level to 1.445 mA at tt (budget 1.5). | dacwin deck by hand (0.35 pF on win); charge bench and pump bench, tt |
 | cp (DR27, DR28; tried on a branch, not merged) | UP and DN 6 % apart at slow at 0.75 V; the pump's device noise 2.14e-21 A²/Hz in band at tt with ideal references, 1.88e-20 fed from the bias block. | At 1.14 V the source (0.16–0.18 V), cascode (0.11–0.15 V) and switch (0.11 V) leave no room at the window's top; the mirror diodes' and the bias block's noise pass the mirrors unfiltered. | Tried: each input a diode through a replica of its output cascode, cascode 5.9× its W/L, switches 3× with a driver each, rppd and MOS capacitance on the mirror gates (≈ 27 kΩ, ≈ 40 pF, 0.15 MHz) and on the cascode gates (0.2 MHz): UP/DN within 1.1–3.1 % at tt, slow, fast, slow_bcs, fast_hot_low (pump output bench) and 1.879 % on the pump bench at slow; noise 1.04e-21 (ideal) and 6.93e-21 (bias block). Not merged: the pump calibration's Icp fell to 303 µA at slow (342 before; DC unchanged), the DN side's drains taking charge from the dump node's sag, and the pump bench at tt and fast and the loop were not run on it. The plan's 100 kΩ with ≈ 20 pF alone made the noise worse (4.9e-21 against 1.36e-21 unfiltered): the rppd's thermal noise reaches the gate below the pole. | `tclsh benches/lib/run_deck.tcl benches/blocks/cp_out.sp CORNER`, `tclsh benches/pump.tcl slow`, `tclsh benches/steer.tcl tt` (0.280 fC; the remade planted fault 141 fC), a noise deck by hand, all on branch h-cp (7f1c1af) |
+| cp (the replica-cascoded pump, DR27) | With replica-cascoded mirrors (39:5) and filtered gates the pump balanced UP and DN at every corner, but its calibration read Icp 287 / 301 / 266 µA at tt / slow / fast for 390 µA at DC, and the model's bandwidth at fast fell to 2.60–2.93 MHz. | The shared cascode's drain (39 separate 12u/0.2u devices, about 0.43 pF) follows the pump node while UP is on and empties into the dump node xd when UP ends: about 60 µA of 383 µA went into it. | The cascodes as 43 shared-drain fingers of 6u/0.2u, the vcp diode 0.5u, 43:5 mirrors (430 µA at DC). Icp 339 / 351 / 322 µA; UP/DN 1.29 / 1.56 / 1.23 %; jitter 850.0 / 1086.0 / 937.2 fs, its pump line 328 / 447 / 305 fs; bandwidth 3.21–4.71 MHz over corners and channels, 5 % inside 3.0–5.0. The net charge's bow rose to 2.99 / 3.51 / 2.51 % (pump_dac_linearity). | `tclsh benches/pump.tcl CORNER`, `tclsh benches/model.tcl CORNER` by hand on branch try-cp (04c1249, the model bench of ba87586); merged |
+| cp (per-path cascodes, not kept) | The steer change cost 15.5 / 19.6 fC at tt / slow. | With a cascode for each half and one for the dump, an idle cascode's source keeps draining into its output below threshold for cycles after its last pulse; after a steer change that tail goes to the other half. | Not kept: one shared cascode, steered above it. | pump bench at tt and slow on that schematic, not committed |
+| dac_bit, dac_trim (unit matching) | The model's fractional spur on the 8 mismatch samples at tt read −53.77 to −34.19 dBc, five above −45: the units were 2.97 % apart at one sigma at tt, 4.61 % at slow (64 single units on one dac_trim, the kit's mismatch models). A 16× sink (24u/4u) alone made it worse, 6.08 %. | The 0.3u/0.13u cascode's threshold mismatch moves the unit's node x as much as the sink's own; the long sink's lower threshold, with the 24-unit replica, put x at 0.074 V and the sink in triode. | Sink 24u/4u, cascode 1u/0.5u, replica at 1/12 density (x back to 0.13 V), a four-unit master for the drive on vbn's 74 pF (a trim step settles to 90 % in 147 / 207 / 108 ns at tt / slow / fast, 247 ns at tt before): 0.77 / 1.58 / 0.80 % a unit; samples −53.50 to −42.01 dBc, two above −45; the DAC's noise line 422 / 450 / 455 fs (480 / 530 / 514 before). The bow rose (pump_dac_linearity 2.08 / 2.34 / 1.77 % with the old pump), and the worst samples are not the bits: sample 8's bits match within 1.2 % while its pump current is 8 % low, sample 4's bit 0 is 4.1 % off | `benches/blocks/dac_units_mc.sp` and `dac_trim_step.sp` (through `signoff sim`), pump and model benches by hand and `signoff sim signoff/bombus_tone.toml model --corner tt --samples 8`, on branch try-dac (452a842, the model bench of ba87586); merged |
 
 ## Filter, comparator, pump level (lf_half, lf, cmp, pump)
 
