@@ -330,18 +330,25 @@ revision or branch it names; CI's run repeats them at every corner.
        −7.1, and jitter 1018.8 / 1326.3 / 1098.4 fs, frac_spur −55.27 / −52.83 / −54.75 dBc and
        calibration 1.958 / 2.712 / 2.432 % at tt / slow / fast are met (model bench by hand on
        ba87586; 1757 / 2469 / 1379 fs and −45.66 / −41.95 / −50.34 dBc at 0f03aad, 2838 / 3189 /
-       2928 fs before the repair); on the 8 mismatch samples at tt frac_spur reads −53.77 to
-       −34.19 dBc, five above −45, the units' own mismatch (pending: frac_spur_mismatch)
+       2928 fs before the repair); on the 8 mismatch samples at tt frac_spur read −53.77 to
+       −34.19 dBc, five above −45, the units' own mismatch; with larger units (24u/4u, 0.77 % a
+       unit at tt against 2.97) −53.50 to −42.01 dBc, two above (branch try-dac), and with this
+       revision's pump the model's bow is a2 = −2.12 / −1.22 / −2.45 fC, a3 = 1.69 / 1.05 / 2.55
+       fC, jitter 864.0 / 1053.4 / 921.1 fs, frac_spur −55.35 / −51.99 / −53.94 dBc (model bench
+       by hand on a7033c5), while the pump bench's bow at vt 0.40 V rose to 3.51 / 3.83 / 3.04 %
+       (pending: frac_spur_mismatch, pump_dac_linearity)
    * - DR27
      - medium
      - The UP source runs out of headroom at the window's top (UP/DN 6 % apart at slow, 12–13 %
        at the crossings)
      - Wider switches and cascode, about 70 mV freed
      - pump_updn_balance at every corner and at the crossings
-     - open: tried on a branch (replica-cascoded mirrors, cascode 5.9×, switches 3×): UP/DN
-       within 1.1–3.1 % at tt, slow, fast, slow_bcs and fast_hot_low (pump output bench) and
-       1.879 % at slow (pump bench), but the calibration's Icp fell to 303 µA at slow; not merged
-       (doc/failures.md; pending: pump_updn_balance)
+     - answered at tt, slow and fast: replica-cascoded 43:5 mirrors, the cascodes as 43
+       shared-drain fingers of 6u (the 39 separate devices' drain lost about 60 µA of each pulse,
+       doc/failures.md, cp), wider switches with their own drivers: UP/DN 1.29 / 1.56 / 1.23 % at
+       tt / slow / fast (pump bench by hand on a7033c5; 1.00 / 6.00 / 3.06 % before), UP within
+       1.0 % from 0.40 to 0.80 V at slow (cp alone, branch try-cp); the crossings not run with it
+       (pending: crossings)
    * - DR28
      - high
      - The pump's and DAC's bias noise left out of the jitter (≈ 0.9 ps by hand)
@@ -350,10 +357,12 @@ revision or branch it names; CI's run repeats them at every corner.
      - the model's cp, dac and bias lines at every corner
      - in part: the noise deck runs fed from the bias block and from ideal references, each
        source's spectrum folded over its own window; the bias line is counted (model bench);
-       dac_trim's filter is built (0.17 MHz, ahead of the trim's switches); the cp's filters were
-       tried on a branch (halved its own noise) and not merged; at this revision (model bench by hand, 0f03aad) the cp, dac and bias lines are 385 /
-       480 / 624 fs at tt, 876 fs together against the 600 fs goal (pending:
-       pump_dac_noise)
+       dac_trim's filter is built (0.17 MHz, ahead of the trim's switches), and the cp's mirror
+       and cascode gates each take an rppd and a MOS capacitance (0.1–0.2 MHz); at this revision
+       (model bench by hand, a7033c5) the cp and dac lines are 328 and 450 / 448 and 456 / 306
+       and 484 fs at tt / slow / fast, 557 / 639 / 573 fs together against the 600 fs goal, and
+       the bias line 293 / 518 / 204 fs (624 / 776 / 559 before the cp's filters) (pending:
+       pump_dac_noise, at slow)
    * - DR29
      - high
      - A channel change leaves the calibration in its slow gear (≈ 4.8 % for ≈ 440 µs while
@@ -425,7 +434,10 @@ revision or branch it names; CI's run repeats them at every corner.
      - Bandwidth sits at its floor at fast and the reset icp code reaches no circuit
      - The pump's current follows the icp code; one reset value ≥ 5 % inside 3.0–5.0 MHz
      - bandwidth at every corner and loop channel
-     - open (pending: icp_reset_code)
+     - in part: with this revision's pump the one current scale gives 3.71–4.19 / 3.80–4.71 /
+       3.21–3.64 MHz at tt / slow / fast over the nine loop channels (model bench by hand on
+       a7033c5), 5 % inside 3.0–5.0 MHz at every corner (3.10 MHz at fast before); the pump has
+       no icp input yet (pending: icp_reset_code)
    * - DR37
      - high
      - A lock detector that samples once a cycle is blind wherever it samples
@@ -454,12 +466,15 @@ revision or branch it names; CI's run repeats them at every corner.
      - A filtered DAC bias lags the LMS's fast gear
      - The filter ahead of the trim's switches
      - model with the logic and the lag, ±20 % starts at every corner
-     - in part: the filter is ahead of the switches (0.17 MHz on the copies' gates); a trim step
-       reaches 90 % of its current in 336 ns (vbn's 20 pF), against one step every 0.43 µs; the
-       model's run with that lag is not built
+     - in part: the filter is ahead of the switches (0.17 MHz on the copies' gates); with the
+       larger units and a four-unit master a trim step reaches 90 % of its current in 147 / 207 /
+       108 ns at tt / slow / fast, 99 % in 198 / 320 / 140 ns (benches/blocks/dac_trim_step.sp by
+       hand, branch try-dac; 247 ns at tt before), against one step every 0.43 µs; the model's
+       run with that lag is not built
    * - DR41
      - high
      - One current scale cannot hold −3 dB in 3.3–4.6 MHz at slow and fast
      - The target ≥ 5 % inside 3.0–5.0 MHz at every corner and channel with one reset code
      - bandwidth at every corner and loop channel with the icp code driving the pump
-     - open with DR36 (pending: icp_reset_code)
+     - in part with DR36: 5 % inside at every corner with one scale, by 0.06 MHz at fast and
+       0.04 MHz at slow; no icp code in the circuit (pending: icp_reset_code)
