@@ -22,14 +22,15 @@ set fout [expr {$N * $fref}]
 set tvco [expr {1.0 / $fout}]
 
 # Run lengths
-# settling run: tune held to 50 ns, the last 1 us judged; cycles run: 20 ns warm-up, 10 cycles
+# settling run: tune held to 50 ns, the last 1 us judged; cycles run: 30 ns warm-up (the first
+# cycle's charge decays through the force switches in some 4 ns), 10 cycles
 set tstop1 2.0e-6
 if {$by_hand && [info exists ::env(LOOP_TSTOP)]} { set tstop1 $::env(LOOP_TSTOP) }
 set twin1 [expr {$tstop1 - 1.0e-6}]
 # then the 100 ps reference step, and its response for 0.4 us
 set tresp 0.4e-6
 set tforce1 50e-9
-set tforce2 20e-9
+set tforce2 30e-9
 set trst 1e-9
 set ncyc 10
 set tstep 100e-12
@@ -141,6 +142,18 @@ proc loop_sub {fit ref tforce vmid tstop tmax save control} {
     return [list FIT $fit REF $ref TFORCE $tforce VPRE $vmid TRST $trst TSTOP $tstop TMAX $tmax \
         VDD $vdd VTH $vth COSIM [bench::logic_text $nint $frac $band $trim 16] SAVE $save \
         CONTROL $control {*}[bits B $band 4 $vdd] {*}[bits T $trim 7 $vdd]]
+}
+
+# The force's vmid in a transistor warm-up: vop at the operating point, the hold from 50 ps on.
+# The divider's latches settle at the operating point, and an operating point at another vmid
+# can start the divider a whole number of VCO periods apart (at tt 16 periods for 4 mV); from one
+# operating point a new hold moves its edges by picoseconds. The filter's C1 keeps the operating
+# point's voltage through the warm-up (0.36 us through the switches), and after the release the
+# tune moves towards it: the placed warm-ups take their operating point at the channel's tune.
+set vop ""
+proc hold_src {v} {
+    global vop
+    return "pwl(0 $vop 50p $vop 60p $v)"
 }
 
 # a run's end: the logic's preset settings against the deck's
@@ -265,28 +278,108 @@ proc prepare_cells {dir names} {
     if {[llength $names]} { bench::use_twins $dir $names }
 }
 
+# the time-weighted mean of (time, value) rows over [t1, t2]
+proc mean_between {rows t1 t2} {
+    if {[lindex $rows 0] > $t1 || [lindex $rows end-1] < $t2} { bench::die "loop: rows do not cover [expr {$t1*1e9}] to [expr {$t2*1e9}] ns" }
+    return [expr {[integrate $rows $t1 $t2] / ($t2 - $t1)}]
+}
+
+# The fitted tune curve: frequency at v (linear between the 25 mV points), and the tune where the
+# curve times scale meets f
+proc fit_f {v} {
+    global vts fts
+    set k [expr {min(max(int(floor(($v - [lindex $vts 0]) / 0.025)), 0), [llength $vts] - 2)}]
+    set v1 [lindex $vts $k]; set f1 [lindex $fts $k]; set f2 [lindex $fts $k+1]
+    return [expr {$f1 + ($f2 - $f1) * ($v - $v1) / ([lindex $vts $k+1] - $v1)}]
+}
+proc tune_for {f scale} {
+    global vts fts
+    for {set k 0} {$k < [llength $vts] - 1} {incr k} {
+        set f1 [expr {[lindex $fts $k] * $scale}]; set f2 [expr {[lindex $fts $k+1] * $scale}]
+        if {($f1 - $f) * ($f2 - $f) <= 0 && $f1 != $f2} {
+            return [expr {[lindex $vts $k] + ($f - $f1) * 0.025 / ($f2 - $f1)}]
+        }
+    }
+    bench::die "loop: the fitted curve times [format %.5f $scale] does not reach [format %.6f [expr {$f/1e9}]] GHz"
+}
+
+# The oscillator under the force: its frequency from the tank's crossings and the tune it runs
+# at (vta and vtb's mean), both over the last 5 ns before the release (the charge of the first
+# reference cycle, before the modulator runs, lifts the tune by up to 0.15 V at 5 ns, and it
+# decays through the force switches in some 4 ns: at tt 5245 ppm at 8-10 ns, 712 at 18-20 ns)
+proc under_force {dir} {
+    global tforce2
+    set t1 [expr {$tforce2 - 5e-9}]
+    set xs [phase::crossings $dir/tank.txt $t1 $tforce2]
+    if {[llength $xs] < 10} { bench::die "loop: the oscillator did not run under the force in [file tail $dir] ([llength $xs] crossings in 5 ns)" }
+    set f [expr {([llength $xs] - 1) / ([lindex $xs end] - [lindex $xs 0])}]
+    set vt [mean_between [phase::rows $dir/tune.txt] $t1 $tforce2]
+    return [list $f $vt]
+}
+
+# The pump's charge in each reference cycle of a warm-up whose pulses come under the force after
+# the first cycle's charge has decayed (reference edges from 15 ns to 2 ns before the release;
+# the charge from 0.3 ns before the edge to 0.3 ns before the next)
+proc warm_charges {dir ref} {
+    global tpre2 tref tforce2
+    set wa [phase::rows $dir/qa.txt]
+    set wb [phase::rows $dir/qb.txt]
+    set qs {}
+    foreach r [ref_edges $ref $tpre2] {
+        set t1 [expr {$r - 0.3e-9}]; set t2 [expr {$t1 + $tref}]
+        if {$r >= 15e-9 && $r + 2e-9 <= $tforce2} { lappend qs [expr {[integrate $wa $t1 $t2] + [integrate $wb $t1 $t2]}] }
+    }
+    if {![llength $qs]} { bench::die "loop: no whole reference cycle in the warm-up in [file tail $dir]" }
+    return $qs
+}
+
 set wr_common "wrdata fraw.txt v(fdiv_raw)\nwrdata fdiv.txt v(xpll.fdiv)\nwrdata p3.txt v(p3)\nwrdata p2.txt v(p2)\nwrdata p1.txt v(p1)\nwrdata p0.txt v(p0)\n"
 set save_common "v(fdiv_raw) v(xpll.fdiv) v(p3) v(p2) v(p1) v(p0)"
 
 # --------------------------------------------------------------------------------------------
-# 3. Warm-up run: every block in transistors, tune held at the preset; the in-loop
-# oscillator, the divider's delay and count, the retimed edges after the warm-up
+# 3. The model bench's characterisation: benches/model.tcl as a child in its own folder, beside
+# the warm-ups and the calibration; its parameter file drives the event-driven model's step (6).
+# Under signoff it reads the corner's header and signoff's netlist as signoff wrote it (this
+# bench rewrites the run folder's cells.spice), and it measures the corner's own devices like
+# this bench (no mismatch seed); two model workers unless MODEL_WORKERS says otherwise.
+set modeldir $rundir/model
+file mkdir $modeldir
+set menv [list SIGNOFF_DIR=$modeldir]
+if {[info exists ::env(SIGNOFF_NETLIST)]} {
+    bench::spit $modeldir/signoff_netlist.spice $bench::signoff_cells
+    lappend menv SIGNOFF_NETLIST=$modeldir/signoff_netlist.spice
+}
+if {![info exists ::env(MODEL_WORKERS)]} { lappend menv MODEL_WORKERS=2 }
+set t_model [clock seconds]
+set mch [open "|[list env -u SIGNOFF_SEED {*}$menv [info nameofexecutable] \
+    [file join $bench::root benches model.tcl] $corner >& $modeldir/model.out]" w]
+puts "loop: the model bench's characterisation started in [file tail $modeldir]/ (its lines in model.out)"
+# a bench that stops ends the characterisation with it
+rename bench::die bench::die_alone
+proc bench::die {msg} {
+    catch {exec kill {*}[pid $::mch]}
+    bench::die_alone $msg
+}
+
+# --------------------------------------------------------------------------------------------
+# 4. Warm-up run: every block in transistors, tune held at the preset; the in-loop oscillator
+# and the tune it runs at, the divider's delay and count, the retimed edges after the warm-up
 set ctl2 "let vd = v(tp) - v(tn)\nwrdata tank.txt vd\n$wr_common"
+append ctl2 "let vcm = 0.5*(v(vta) + v(vtb))\nwrdata tune.txt vcm\n"
 append ctl2 "wrdata qa.txt i(v.xpll.xpump.vqa)\nwrdata qb.txt i(v.xpll.xpump.vqb)\n"
 foreach b {5 4 3 2 1 0} { append ctl2 "wrdata c$b.txt v(c$b)\n" }
 append ctl2 "@MEAS@"
-set save2 "v(tp) v(tn) $save_common i(v.xpll.xpump.vqa) i(v.xpll.xpump.vqb) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vdd)"
+set save2 "v(tp) v(tn) v(vta) v(vtb) $save_common i(v.xpll.xpump.vqa) i(v.xpll.xpump.vqb) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vdd)"
 prepare_cells $rundir $twins
 set tpre2 [expr {$tforce2 + $tref + 2.5e-9}]
 # the DAC trim at its middle: with the tune held it moves neither the oscillator nor the divider,
 # and the pump's calibration (below) needs the warm-up's frequency
 set trim 42
-set sub [loop_sub "" [ref_pwl 1e-9 $tpre2] $tforce2 $vpre $tpre2 5p $save2 [string map {@MEAS@ ""} $ctl2]]
+set vop $vpre
+set sub [loop_sub "" [ref_pwl 1e-9 $tpre2] $tforce2 [hold_src $vpre] $tpre2 5p $save2 [string map {@MEAS@ ""} $ctl2]]
 loop_finish [bench::start $rundir benches/loop.sp $sub {} warmup]
 lassign [run_edges $rundir] raw_w ret_w mods_w
-set xs [phase::crossings $rundir/tank.txt [expr {$tforce2 - 10e-9}] $tforce2]
-if {[llength $xs] < 20} { bench::die "loop: the oscillator did not run in the warm-up" }
-set f_in [expr {([llength $xs] - 1) / ([lindex $xs end] - [lindex $xs 0])}]
+lassign [under_force $rundir] f_in vt_w
 
 set xs [phase::crossings $rundir/tank.txt 0 $tpre2]
 # fdiv after fdiv_raw and the divider's count, on the periods after 10 ns
@@ -303,12 +396,16 @@ for {set i 0} {$i < [llength $raw_w] - 1} {incr i} {
 }
 if {![llength $drs]} { bench::die "loop: warm-up: no retimed edge after 10 ns" }
 set dr [expr {[tcl::mathop::+ {*}$drs] / [llength $drs]}]
-puts "loop: warm-up: oscillator [format %.5f [expr {$f_in/1e9}]] GHz at the preset ([format %+.0f [expr {($f_in/$fout - 1)*1e6}]] ppm), fdiv [format %.3f $dr] VCO periods after fdiv_raw"
+# the in-loop oscillator against the fit at the tune it ran at, and the tune where it runs at
+# the channel
+set scale [expr {$f_in / [fit_f $vt_w]}]
+set vchan [tune_for $fout $scale]
+puts "loop: warm-up: oscillator [format %.5f [expr {$f_in/1e9}]] GHz ([format %+.0f [expr {($f_in/$fout - 1)*1e6}]] ppm) at the tune [format %.4f $vt_w] V (held at [format %.4f $vpre] V), [format %.5f $scale] of the fit; the channel at [format %.4f $vchan] V; fdiv [format %.3f $dr] VCO periods after fdiv_raw"
 
 # The pump bench's calibration where the loop will lock (benches/lib/cycles.tcl): at the tune where
-# the warm-up's oscillator runs at the channel (its offset over the local Kvco), on the pump level
-# with the real filter and the tune line's measured capacitance: Icp from one VCO period more of
-# UP, the trim for 12 DAC codes = one VCO period of charge, the DAC step at that trim
+# the warm-up's oscillator runs at the channel, on the pump level with the real filter and the
+# tune line's measured capacitance: Icp from one VCO period more of UP, the trim for 12 DAC codes
+# = one VCO period of charge, the DAC step at that trim
 set ci [interp create]
 $ci eval [list set ::argv {}]
 $ci eval [list source [file join $bench::root benches lib bench.tcl]]
@@ -317,7 +414,7 @@ $ci eval [list set here [file join $bench::root benches]]
 $ci eval [list set vdd $vdd]
 $ci eval [list source [file join $bench::root benches lib cycles.tcl]]
 $ci eval [list set cvar [format %.4e $ct]]
-set vcal [expr {$vpre + ($fout - $f_in) / $kvco}]
+set vcal $vchan
 set cal [$ci eval [list calibrate $vcal]]
 interp delete $ci
 set icp [expr {[dict get $cal icp] * 1e-6}]
@@ -328,17 +425,16 @@ puts "loop: at [format %.4f $vcal] V: Icp [format %.1f [expr {$icp*1e6}]] uA, DA
 # the lock point: a Phi = 0 cycle nets no charge with the divider edge tlock after the reference
 set tlock_p [expr {[dict get $cal tlock] * 1e-9 / $tvco}]
 
-# --------------------------------------------------------------------------------------------
-# 4. Cycles run placed: every block in transistors, started in lock: the reference where the
-# calibration locks, retimed edge k (tlock + Phi_k) Tvco after its reference edge, Phi_k = D_k +
-# the run's code offset; the source's edge starts 10 ps (half its ramp) before its crossing
-proc place_ref {dir raw ret mods caps} {
-    global tlock_p tvco tforce2
+# Cycles run placed: every block in transistors, started in lock: the reference where the loop
+# locks, retimed edge k (tlock + Phi_k) Tvco after its reference edge, Phi_k = D_k + the run's
+# code offset; the source's edge starts 10 ps (half its ramp) before its crossing
+proc place_ref {dir raw ret mods caps tlock} {
+    global tvco tforce2
     set c [code_offset $dir $raw $mods $caps]
     foreach {traw d} [count_from_reset $raw $mods] {
         set tr [first_after $ret $traw]
         if {$tr eq ""} { break }
-        set tcand [expr {$tr - ($tlock_p + $d + $c) * $tvco - 10e-12}]
+        set tcand [expr {$tr - ($tlock + $d + $c) * $tvco - 10e-12}]
         if {$tcand > $tforce2 + 0.5e-9} { return [list $tcand $tr $c] }
     }
     bench::die "loop: no retimed edge after the warm-up"
@@ -352,19 +448,15 @@ proc caps_of {t0} {
     }
     return $out
 }
-lassign [place_ref $rundir $raw_w $ret_w $mods_w [caps_of 1e-9]] ref0 tdiv2 c_w
-# tune held where the transistor oscillator runs at N fref (the warm-up's offset over the
-# local Kvco)
-set vlock $vcal
 
 # --------------------------------------------------------------------------------------------
-# 5. Settling run: oscillator and divider by their fitted twin (the tune curve scaled by the
-# warm-up's in-loop frequency), every other block in transistors; in its own folder beside the
-# cycles run's
+# 5. Settling run: oscillator and divider by their fitted twin (the tune curve scaled to the
+# warm-up's oscillator at the tune it ran at), every other block in transistors; in its own
+# folder beside the cycles run's
 set fit "* Loop bench: fitted oscillator and divider (written by benches/loop.tcl)\n"
 append fit ".param vcodiv_f0=$fout vcodiv_ct=$ct vcodiv_dr=$dr\n"
 append fit ".func vcodiv_f(x) = pwl(x"
-foreach v $vts f $fts { append fit "\n+ , [format %.4f $v], [format %.6e [expr {$f * $f_in / $fout}]]" }
+foreach v $vts f $fts { append fit "\n+ , [format %.4f $v], [format %.6e [expr {$f * $scale}]]" }
 append fit ")\n"
 bench::spit $rundir/fit.spice $fit
 prepare_cells $rundir [lsort -unique [concat vcodiv $twins]]
@@ -378,16 +470,38 @@ foreach b {5 4 3 2 1 0} { append ctl1 "wrdata c$b.txt v(c$b)\n" }
 append ctl1 "meas tran vcm_end avg vcm from=@TWIN@ to=@TSTOP@\nmeas tran vdm_end avg vdm from=@TWIN@ to=@TSTOP@\n"
 set save1 "v(xpll.xosc.q) v(vta) v(vtb) $save_common v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)"
 
-# short runs first, side by side: the settling run's first retimed edge after the release places
-# its reference; the warm-up again at the cycles run's tune with the reference in its place
-# (pump pulses during the warm-up move the tune through the force switches, so the reference's
-# phase moves the edges)
+# The placed warm-ups, beside the settling run: the cycles run's warm-up with the reference in
+# its place. Force holds only the pump nodes, through the switches' resistance, so the pump's
+# net current in a warm-up moves the tune that the oscillator runs at: each placed warm-up reads
+# that tune, its frequency and the pump's mean charge a cycle. One off the channel (or with a net
+# charge) gives the next its hold, lock point and reference:
+# - lock point: the mean charge over Icp Tvco less, and the run's own placement error more;
+# - hold: the tune where the oscillator runs at the channel (the fit scaled to the run) less the
+#   tune's offset from the hold that the next run's charge leaves, that offset taken to follow
+#   the charge by the slope between two placed warm-ups (the switches' 1.5 kOhm before two);
+# - reference: the run's own edges at that lock point.
+# Every placed warm-up starts from the same operating point, vmid at the channel's tune, and
+# steps to its hold (hold_src). That operating point is not the first warm-up's, so the first
+# placed warm-up may start the divider a whole number of VCO periods apart: a warm-up whose own
+# edges place the reference more than half a VCO period from the one it ran with ran misplaced,
+# and runs again at the same hold, placed from itself. The cycles run repeats the warm-up that runs within
+# +-100 ppm of the channel and within a quarter VCO period of its own placement, with its hold
+# and reference; past nwarm_max warm-ups the bench stops with its reason.
+set ppm_max 100
+set nwarm_max 8
+set rf_prior 1.5e3
+set g_prior 1.0
 set tpre [expr {$tforce1 + 10e-9}]
 set sub [loop_sub ".include fit.spice" [ref_pwl 1e-9 $tpre] $tforce1 $vpre $tpre 50p $save1 \
     [string map [list @TWIN@ 0 @TSTOP@ $tpre] $ctl1]]
 set h1 [bench::start $rundir benches/loop.sp $sub {} settle_pre]
-set sub [loop_sub "" [ref_pwl $ref0 $tpre2] $tforce2 $vlock $tpre2 5p $save2 [string map {@MEAS@ ""} $ctl2]]
-set h2 [bench::start $cycdir benches/loop.sp $sub {} warmup_placed]
+set tlock_k $tlock_p
+set vlock $vchan
+set vop $vchan
+lassign [place_ref $rundir $raw_w $ret_w $mods_w [caps_of 1e-9] $tlock_k] ref_k
+set sub [loop_sub "" [ref_pwl $ref_k $tpre2] $tforce2 [hold_src $vlock] $tpre2 5p $save2 [string map {@MEAS@ ""} $ctl2]]
+set h2 [bench::start $cycdir benches/loop.sp $sub {} warmup_placed_1]
+
 loop_finish $h1
 lassign [run_edges $rundir] raw ret mods
 set tdiv [first_after $ret $tforce1]
@@ -402,22 +516,64 @@ set sub [loop_sub ".include fit.spice" [ref_pwl $tref0 $tend1 $tstep1 [expr {-$t
     $tend1 50p $save1 [string map [list @TWIN@ $twin1 @TSTOP@ $tstop1] $ctl1]]
 set h1 [bench::start $rundir benches/loop.sp $sub {vcm_end vdm_end} settle]
 
-# the cycles run: five cycles, the reference 100 ps earlier, five more
-loop_finish $h2
-lassign [run_edges $cycdir] raw_p ret_p mods_p
-# the oscillator under the force in the placed phase, at the calibrated trim, against the channel
-set xs [phase::crossings $cycdir/tank.txt [expr {$tforce2 - 10e-9}] $tforce2]
-set f_p [expr {([llength $xs] - 1) / ([lindex $xs end] - [lindex $xs 0])}]
-puts "loop: placed warm-up: oscillator [format %+.0f [expr {($f_p/$fout - 1)*1e6}]] ppm off the channel at the held tune"
-lassign [place_ref $cycdir $raw_p $ret_p $mods_p [caps_of $ref0]] ref1 tdiv2 c_p
-puts "loop: cycles run: tune held at [format %.4f $vlock] V, the calibration's lock point [format %.4f $tlock_p] VCO periods, code offsets [format %+.4f $c_w] and [format %+.4f $c_p] (warm-ups), first retimed edge after the warm-up [format %.3f [expr {$tdiv2*1e9}]] ns, reference from [format %.3f [expr {$ref1*1e9}]] ns ([format %+.1f [expr {($ref1 - $ref0)*1e12}]] ps on the first warm-up's)"
-set ref0 $ref1
+set placed_runs {}
+set c_w ""
+for {set k 1} {1} {incr k} {
+    loop_finish $h2
+    lassign [run_edges $cycdir] raw_p ret_p mods_p
+    lassign [under_force $cycdir] f_p vt_p
+    set ppm [expr {($f_p / $fout - 1) * 1e6}]
+    set qs [warm_charges $cycdir $ref_k]
+    set qm [expr {[tcl::mathop::+ {*}$qs] / [llength $qs]}]
+    lassign [place_ref $cycdir $raw_p $ret_p $mods_p [caps_of $ref_k] $tlock_k] ref_own tdiv2 c_p
+    if {$c_w eq ""} { set c_w $c_p }
+    set e [expr {$ref_own - $ref_k}]
+    set placed [expr {abs($e) <= 0.5 * $tvco}]
+    puts "loop: placed warm-up $k: held at [format %.4f $vlock] V, runs at [format %.4f $vt_p] V, [format %+.0f $ppm] ppm off the channel; mean charge [format %+.2f [expr {$qm*1e15}]] fC a cycle over [llength $qs]; lock point [format %.4f $tlock_k] VCO periods, reference from [format %.3f [expr {$ref_k*1e9}]] ns, its own edges place it [format %+.1f [expr {$e*1e12}]] ps on[expr {$placed ? "" : ": it ran misplaced"}]"
+    if {$placed && abs($ppm) <= $ppm_max && abs($e) <= 0.25 * $tvco} { break }
+    if {$k >= $nwarm_max} {
+        puts "placed_warmup_ppm = [format %.0f $ppm]"
+        bench::die "loop: after $k placed warm-ups the last runs [format %+.0f $ppm] ppm off the channel[expr {$placed ? "" : ", misplaced"}] with its reference [format %+.1f [expr {$e*1e12}]] ps off its own placement, past +-$ppm_max ppm and a quarter VCO period: the cycles run would start off its lock"
+    }
+    if {$placed} {
+        lappend placed_runs [list $vlock $vt_p $qm]
+        # lock point where the mean charge nets zero
+        set tlock_n [expr {$tlock_k + $e / $tvco - $qm / ($icp * $tvco)}]
+        # the tune against the hold and the mean charge: vt = vt_k + g (hold - hold_k) +
+        # rf (q - q_k) / Tref, g the slope between the last two placed warm-ups (1 before two: at tt
+        # a 4.16 mV step of the hold moved the tune 4.2 mV), rf the switches' resistance; the next
+        # mean charge taken as zero
+        set g $g_prior
+        if {[llength $placed_runs] >= 2} {
+            lassign [lindex $placed_runs end-1] v_a vt_a q_a
+            lassign [lindex $placed_runs end] v_b vt_b q_b
+            if {abs($v_b - $v_a) >= 0.5e-3} {
+                set s [expr {(($vt_b - $rf_prior * $q_b / $tref) - ($vt_a - $rf_prior * $q_a / $tref)) / ($v_b - $v_a)}]
+                if {$s > 0.3 && $s < 1.5} { set g $s }
+            }
+        }
+        set vch_k [tune_for $fout [expr {$f_p / [fit_f $vt_p]}]]
+        set vlock [expr {$vlock + ($vch_k - $vt_p + $rf_prior * $qm / $tref) / $g}]
+        set tlock_k $tlock_n
+        puts "loop: next hold [format %.4f $vlock] V (the channel at [format %.4f $vch_k] V, the tune [format %.3f $g] of the hold), lock point [format %.4f $tlock_k] VCO periods"
+    }
+    lassign [place_ref $cycdir $raw_p $ret_p $mods_p [caps_of $ref_k] $tlock_k] ref_k
+    set sub [loop_sub "" [ref_pwl $ref_k $tpre2] $tforce2 [hold_src $vlock] $tpre2 5p $save2 [string map {@MEAS@ ""} $ctl2]]
+    set h2 [bench::start $cycdir benches/loop.sp $sub {} warmup_placed_[expr {$k + 1}]]
+}
+set nwarm $k
+set ppm_placed $ppm
+set vt_placed $vt_p
+set q_placed $qm
+set e_placed $e
+set ref0 $ref_k
+puts "loop: cycles run: placed warm-up $k repeated: tune held at [format %.4f $vlock] V, lock point [format %.4f $tlock_k] VCO periods (the calibration's [format %.4f $tlock_p]), code offsets [format %+.4f $c_w] and [format %+.4f $c_p] (first and last placed warm-up), reference from [format %.3f [expr {$ref0*1e9}]] ns"
 prepare_cells $cycdir $twins
 set tstop2 [expr {$ref0 + $ncyc * $tref + 1e-9}]
 set tend2 [expr {$ref0 + $ncyc * $tref}]
 set meas "meas tran i_avg avg i(vdd) from=$ref0 to=$tend2\n"
 set sub [loop_sub "" [ref_pwl $ref0 $tstop2 [expr {$ref0 + ($ncyc / 2) * $tref}] [expr {-$tstep}]] \
-    $tforce2 $vlock $tstop2 5p $save2 [string map [list @MEAS@ $meas] $ctl2]]
+    $tforce2 [hold_src $vlock] $tstop2 5p $save2 [string map [list @MEAS@ $meas] $ctl2]]
 set h2 [bench::start $cycdir benches/loop.sp $sub {i_avg} cycles]
 
 # --------------------------------------------------------------------------------------------
@@ -463,42 +619,41 @@ foreach {t r} $resp { set rmax [expr {max($rmax, $r)}] }
 set rend [lindex $resp end]
 puts "loop: step response: peak [format %.3f $rmax], [format %.3f $rend] of the step after [format %.0f [expr {$tresp*1e9}]] ns (step_loop.txt)"
 
-# the model's step at this lock point: the filter's elements (benches/model/lf.sp), this bench's
-# Icp, tune-line capacitance and tune curve, through the model's linear loop
-set vmid_w [expr {($vdd - 0.05) / 2.0}]
-set log [bench::run $rundir benches/model/lf.sp [list VMID $vmid_w] {half_r1 half_c1 half_r3 half_c3 half_c2} lf]
-foreach m {half_r1 half_c1 half_r3 half_c3 half_c2} { set $m [bench::meas $log $m] }
-set pl [list "# Loop bench: the model's linear loop at the settling run's lock point (written by benches/loop.tcl)"]
-lappend pl "fref = $fref" "icp = $icp" "ct = $ct"
-# one half's elements as common-mode values
-lappend pl "r = [expr {$half_r1 / 2}]" "c1 = [expr {2 * $half_c1}]" "c2 = [expr {2 * $half_c2}]"
-lappend pl "r3 = [expr {$half_r3 / 2}]" "c3 = [expr {2 * $half_c3}]"
-# local slopes of the fitted tune curve, at the steps' middles
-set kv {}
-for {set k 0} {$k < [llength $vts] - 1} {incr k} {
-    set s [expr {([lindex $fts $k+1] - [lindex $fts $k]) / ([lindex $vts $k+1] - [lindex $vts $k]) * $f_in / $fout}]
-    lappend kv [format %.4f [expr {([lindex $vts $k] + [lindex $vts $k+1]) / 2}]] [format %.5e $s]
+# The event-driven model's step (model/run.py --step) on the model bench's parameters, in preset
+# like the deck: this bench's band and trim, comparator code 16, LMS off, the tune set where the
+# model's oscillator runs at the channel, the reference 100 ps earlier 2 us on. Its output's
+# delay against the same run without the step, two samples a reference cycle; as a share of the
+# step it is the advance, 0 before and 1 after. The same 4-cycle mean as the transistor response,
+# on its grid.
+if {[catch {close $mch} err]} {
+    bench::die "loop: the model bench's characterisation failed (see $modeldir/model.out): [lindex [split [string trim [bench::slurp $modeldir/model.out]] \n] end]"
 }
-lappend pl "kvco_vt = $kv"
-bench::spit $rundir/params_step.txt [join $pl \n]\n
-if {[catch {exec python3 $bench::root/model/run.py $rundir/params_step.txt --step-linear $rundir/step_model.txt \
-        --vt $vcm_end --channel $N 2>@1} out]} {
-    bench::die "loop: the model's step failed: [lindex [split $out \n] end]"
+if {![file exists $modeldir/params.txt]} { bench::die "loop: the model bench wrote no $modeldir/params.txt" }
+puts "loop: the model bench's characterisation took [format %.1f [expr {([file mtime $modeldir/model.out] - $t_model) / 60.0}]] minutes ([file tail $modeldir]/params.txt)"
+if {[catch {exec python3 [file join $bench::root model run.py] $modeldir/params.txt --step $rundir/step_model.txt \
+        --step-ps=[format %.1f [expr {-$tstep * 1e12}]] --preset $band,$trim --channel $N \
+        --out $rundir/model_step >& $rundir/step_model.log} err]} {
+    bench::die "loop: the model's step failed (see $rundir/step_model.log): [lindex [split [string trim [bench::slurp $rundir/step_model.log]] \n] end]"
 }
+set mlog [bench::slurp $rundir/step_model.log]
+set mfinal [bench::meas $mlog step_final_ps]
+set mvt [bench::meas $mlog step_vt]
+if {$mfinal eq "" || $mvt eq ""} { bench::die "loop: the model's step printed no step_final_ps or step_vt (see $rundir/step_model.log)" }
 set mrows [phase::rows $rundir/step_model.txt]
-# the same 4-cycle mean as the transistor response, on its grid
+if {[lindex $mrows end-1] < $tresp} { bench::die "loop: the model's step ends before [format %.0f [expr {$tresp*1e9}]] ns" }
 set step_err 0.0
+set mmax 0.0
 foreach {tg r} $resp {
     set s 0.0; set w 0
     foreach {tm y} $mrows {
-        if {$tm > $tg - 4 * $tref && $tm <= $tg} { set s [expr {$s + $y}]; incr w }
+        if {$tm > $tg - 4 * $tref + 1e-13 && $tm <= $tg + 1e-13} { set s [expr {$s + $y / -$tstep}]; incr w }
     }
-    # the mean's window before the step counts as zero
-    set nwin [expr {round(4 * $tref / 0.5e-9)}]
-    set ym [expr {$s / $nwin}]
+    if {$w < 7} { bench::die "loop: only $w samples of the model's step in the 4 cycles before [format %.0f [expr {$tg*1e9}]] ns" }
+    set ym [expr {$s / $w}]
+    set mmax [expr {max($mmax, $ym)}]
     set step_err [expr {max($step_err, abs($r - $ym))}]
 }
-puts "loop: the model's step (linear loop): [join [lrange [split [string trim $out] \n] 1 end] {, }]"
+puts "loop: the model's step (event-driven, preset band $band and trim $trim, tune [format %.4f $mvt] V; step_model.txt): peak [format %.3f $mmax], [format %.3f [expr {$mfinal * 1e-12 / -$tstep}]] of the step 3 us after it"
 
 # --------------------------------------------------------------------------------------------
 # 7. Cycles run's figures
@@ -585,12 +740,21 @@ puts "band = $band"
 puts "trim = $trim"
 puts "div_delay_periods = [format %.3f $dr]"
 puts "vt_preset_v = [format %.4f $vpre]"
+puts "vt_warmup_v = [format %.4f $vt_w]"
+puts "vt_channel_v = [format %.4f $vchan]"
 puts "vt_locked_v = [format %.4f $vcm_end]"
 puts "vt_cycles_v = [format %.4f $vlock]"
+puts "vt_placed_v = [format %.4f $vt_placed]"
 puts "vt_dm_mv = [format %.3f [expr {1e3*$vdm_end}]]"
 puts "lock_point_periods = [format %.4f $lock_p]"
 puts "cal_lock_point_periods = [format %.4f $tlock_p]"
-puts "placed_warmup_ppm = [format %.0f [expr {($f_p/$fout - 1)*1e6}]]"
+puts "cycles_lock_point_periods = [format %.4f $tlock_k]"
+puts "placed_warmup_ppm = [format %.0f $ppm_placed]"
+puts "placed_warmups = $nwarm"
+puts "placed_warmup_charge_fc = [format %.2f [expr {$q_placed*1e15}]]"
+puts "placed_warmup_offset_ps = [format %.1f [expr {$e_placed*1e12}]]"
+puts "model_step_peak = [format %.4f $mmax]"
+puts "model_step_vt_v = [format %.4f $mvt]"
 puts "cycles_periods = $nper"
 puts "p_after_fdiv_raw_ns = [format %.3f [expr {$p_after*1e9}]]"
 puts "settle_minutes = [format %.1f $min1]"

@@ -182,19 +182,75 @@ def cal_run(p, lib, n, start, sign):
     return line, res, np.c_[a["t"], a["trim"], 100 * gerr]
 
 
-def step_response(p, lib, n, step_s, path):
-    """Output phase after a reference phase step, against the same run without it."""
+PRESET_CTRL = 0b00101      # ctrl = {lms_freeze 0, pnc_off 0, dither 1, lms_run 0, preset 1}
+ST_PRESET = 7              # the sequencer's preset state (status[7:4])
+PRESET_SETTLE = 2e-6       # preset: the loop bench's settling run before its step
+T_PRESET_MAX = 1e-6        # a preset that the logic has not entered by then has failed
+
+
+def tune_for(osc, f, band):
+    """Tune voltage at which the oscillator runs at f in a band (bisection on the fit)."""
+    lo, hi = -1.0, 3.0
+    for _ in range(80):
+        mid = 0.5 * (lo + hi)
+        if osc.f(mid, band)[0] < f:
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
+
+
+def preset_start(p, lib, n, band, trim):
+    """A loop in the logic's preset mode, as the loop bench's deck runs it: channel, band and
+    trim written, comparator code 16, LMS off, PNC and dither on; the tune set where the
+    oscillator runs at the channel in that band as the logic enters preset (the deck's hold at
+    its preset tune, released). Returns the run and the time of that start."""
+    r = Run(p, lib, n)
+    r.committed = True
+    r.loop.writes += cosim.channel_writes(n) + [
+        (cosim.REG_BAND, band), (cosim.REG_TRIM, trim), (cosim.REG_CMP, 16),
+        (cosim.REG_CTRL, PRESET_CTRL)]
+    t0 = r.run_until(ST_PRESET, T_PRESET_MAX, chunk=1.0 / p["fref"])
+    if t0 is None:
+        raise RuntimeError(f"step: the logic did not enter preset within "
+                           f"{T_PRESET_MAX * 1e6:.0f} us (states reached: {sorted(r.t_state)})")
+    lp = r.loop
+    o = lp.outs
+    if o["band_o"] != band or o["trim_o"] != trim:
+        raise RuntimeError(f"step: the logic's preset band {o['band_o']}, trim {o['trim_o']}, "
+                           f"not {band}, {trim}")
+    v = tune_for(lp.osc, r.ne * p["fref"], band)
+    lp.z = lp.flt.state([v] * 6)
+    return r, lp.t, v
+
+
+def step_response(p, lib, n, step_s, path, preset=None):
+    """Output phase after a reference phase step, against the same run without it: after the
+    calibration from reset, or in preset (band, trim) after PRESET_SETTLE."""
     runs = []
     for s in (0.0, step_s):
-        r = Run(p, lib, n)
-        t_slow = r.run_until(cosim.ST_SLOW, T_CAL_MAX)
-        if t_slow is None:
-            raise RuntimeError("step: no calibration")
-        t_step = np.ceil((t_slow + SETTLE_AFTER_CAL) * p["fref"]) / p["fref"]
+        if preset is None:
+            r = Run(p, lib, n)
+            t_slow = r.run_until(cosim.ST_SLOW, T_CAL_MAX)
+            if t_slow is None:
+                raise RuntimeError("step: no calibration")
+            t_step = np.ceil((t_slow + SETTLE_AFTER_CAL) * p["fref"]) / p["fref"]
+            what = "after the calibration"
+        else:
+            r, t0, v = preset_start(p, lib, n, *preset)
+            t_step = np.ceil((t0 + PRESET_SETTLE) * p["fref"]) / p["fref"]
+            what = (f"in preset, band {preset[0]} and trim {preset[1]}, tune {v:.4f} V at "
+                    f"{t0 * 1e9:.1f} ns")
         r.loop.ref_step, r.loop.step_at = s, t_step
         r.run(t_step + 3e-6)
         runs.append((r, t_step))
     (r0, t_step), (r1, _) = runs
+    if preset is not None:
+        a = rows.arrays(r0.loop)
+        sel = a["t"] >= t_step - 1e-6
+        if np.any(a["band"][sel] != preset[0]) or np.any(a["trim"][sel] != preset[1]):
+            raise RuntimeError("step: band or trim moved in preset")
+        print(f"step_vt = {a['vcm'][sel].mean():.4f}")
     a0, a1 = rows.arrays(r0.loop), rows.arrays(r1.loop)
     m = min(len(a0["t"]), len(a1["t"]))
     # A later reference delays the output: delay = -(phase change); two samples a cycle
@@ -206,7 +262,7 @@ def step_response(p, lib, n, step_s, path):
     t = t2[sel] - t_step
     np.savetxt(path, np.c_[t, y[sel]], fmt="%.6e",
                header=f"time_s output_phase_s (delay after a {step_s * 1e12:.1f} ps reference "
-                      f"step at time 0, channel {n}; model estimate)")
+                      f"step at time 0, channel {n}, {what}; model estimate)")
     return y[sel][-1]
 
 
@@ -345,6 +401,8 @@ def main():
     ap.add_argument("--out", default=os.path.join(cosim.ROOT, "build", "runs", "model"))
     ap.add_argument("--step", help="write the step response to this file and stop")
     ap.add_argument("--step-ps", type=float, default=100.0)
+    ap.add_argument("--preset", metavar="BAND,TRIM",
+                    help="--step in the logic's preset mode at this band and trim (LMS off)")
     ap.add_argument("--channel", type=float, default=None)
     ap.add_argument("--step-linear", metavar="FILE",
                     help="the linear loop's step response at --vt on band f_vt_band to FILE")
@@ -386,7 +444,8 @@ def main():
     print(f"# logic co-simulated: {cosim.RtlLogic.name} (Verilator)")
     if args.step:
         n = args.channel or n_jit
-        final = step_response(p, lib, n, args.step_ps * 1e-12, args.step)
+        preset = tuple(int(x) for x in args.preset.split(",")) if args.preset else None
+        final = step_response(p, lib, n, args.step_ps * 1e-12, args.step, preset)
         print(f"step_final_ps = {final * 1e12:.3f}")
         print(f"# model wall time {time.time() - t_start:.1f} s")
         return 0

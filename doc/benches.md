@@ -66,9 +66,92 @@ sampled rows (ref_spur, jitter, frac_spur) need.
 |---|---|---|---|
 | `PUMP_SAMPLE` | pump | none | a mismatch sample with this seed, in `build/runs/pump/CORNER-sN` |
 | `DIVIDER_REANALYSE` | divider | none | reads a finished run's waveforms again without simulating |
-| `LOOP_TWINS` | loop | none | swaps more blocks for their behavioural twins (spice/behav/) in both runs |
-| `LOOP_TSTOP` | loop | 2 µs | the settling run's length before the step (its last 1 µs is judged) |
-| `LOOP_DIR` | loop | `build/runs/loop/CORNER` | the run folder |
+| `LOOP_TWINS`, `LOOP_TSTOP`, `LOOP_DIR` | loop | | see "The loop bench", below |
+
+## The loop bench
+
+`tclsh benches/loop.tcl CORNER` runs the loop on the jitter channel (N = 24.6173, 3.692595 GHz)
+at one corner, in `build/runs/loop/CORNER` by hand or in signoff's folder. It uses two or three
+cores, more while the model bench's child runs (two model workers unless you set
+`MODEL_WORKERS`); run one loop bench at a time, or two side by side at most. It measures what it
+uses and goes through these steps:
+
+1. **Oscillator fit.** The 16 bands at the tune window's middle, (vdd − 0.05)/2, and the band
+   nearest the channel; that band's frequency in 25 mV steps over 0.30 V … vdd − 0.35 V; the tune
+   preset where the curve meets the channel; the tune line's capacitance there
+   (`benches/loop_vco.sp`, runs `vco_bands_*`, `vco_tune_*`, `vco_cap`).
+2. **The model bench, as a child.** `benches/model.tcl CORNER` starts in the sub-folder `model/`
+   and runs beside the steps that follow: it measures the blocks and writes the model's parameter
+   file `model/params.txt`. Its printed lines go to `model/model.out`, never among the loop's own
+   figures. Under signoff it reads the corner's header and signoff's netlist as signoff wrote it
+   (the loop rewrites its own `cells.spice`, so the bench hands the child a copy,
+   `model/signoff_netlist.spice`); it always measures the corner's own devices. A failed child
+   stops the loop bench, and a stopped loop bench ends the child.
+3. **Warm-up.** About 29 ns with every block in transistors, the force holding the pump nodes at
+   the preset and the DAC trim at its middle (run `warmup`). You get the in-loop oscillator's
+   frequency and the tune it runs at, both over the last 10 ns before the release; the retimed
+   edge's delay after fdiv_raw; the divider's count. The force holds only the pump nodes, through
+   the switches' resistance, so the pump's net current moves the tune (at tt, 0.5634 V held at
+   0.5125 V): the tune is read, never assumed. The fit scaled to that oscillator gives the
+   channel's tune.
+4. **Calibration.** The pump bench's calibration (`benches/lib/cycles.tcl`) at the channel's tune:
+   Icp, the trim for 12 DAC codes a VCO period, the DAC step at that trim and the lock point,
+   where a Φ = 0 cycle nets no charge (runs `cal`, `cal2`).
+5. **Two chains side by side**, each in its own folder:
+   - the settling chain (this folder): a 60 ns run with the oscillator and divider as their twin
+     (`spice/behav/vcodiv.spice`, `fit.spice`) places the reference (`settle_pre`); then the
+     settling run, 2 µs, the reference 100 ps earlier at its end and 0.4 µs of the response
+     (`settle`);
+   - the cycles chain (`cycles/`): placed warm-ups (`warmup_placed_K`), each with the reference
+     placed from the warm-up before it (Φ_k read from the logic's own codes). Each reads the
+     tune it runs at, its oscillator against the channel and the pump's mean charge a reference
+     cycle. The next warm-up's lock point is this one's less the mean charge over Icp·Tvco; its
+     hold, the tune where the oscillator runs at the channel less the tune's offset from the hold
+     that the next mean charge leaves (the offset taken to follow the charge, by the slope
+     between the last two placed warm-ups, 1.5 kΩ before two); its reference, this warm-up's own
+     edges at that lock point. A new hold can start the divider a whole number of VCO periods
+     apart: a warm-up whose own edges place its reference more than half a VCO period from the
+     one it ran with ran misplaced and runs again at the same hold. The first warm-up within
+     ±100 ppm of the channel and within a quarter VCO period of its own placement starts the
+     cycles run, which repeats it (its hold and reference) and goes on for ten reference cycles
+     on transistors, the reference 100 ps earlier after five (`cycles`). After eight placed
+     warm-ups the bench prints `placed_warmup_ppm` and stops.
+6. **The model's step.** Once the child has ended, the event-driven model
+   (`python3 model/run.py model/params.txt --step step_model.txt --step-ps=-100 --preset
+   BAND,TRIM --channel N`, log `step_model.log`) runs in preset like the deck: the bench's band
+   and trim, comparator code 16, LMS off, the tune started where the model's oscillator runs at
+   the channel, the reference 100 ps earlier 2 µs on; the output's delay against the same run
+   without the step.
+7. **Figures.** From the settling run, the phase error over its last 1 µs and the step response
+   (`step_loop.txt`) against the model's, both averaged over four reference cycles on a 1 ns
+   grid; from the cycles run, the supply power, each divider period against its modulus and the
+   charge change after the step against Icp × 100 ps, less the charge the logic's own codes
+   predict.
+
+| figure | row | what it is |
+|---|---|---|
+| `phase_error_ps` | locks | the twin's phase node over the settling run's last 1 µs: largest deviation from its mean |
+| `step_error_pct` | model_match | the largest difference between the settling run's step response and the event-driven model's in preset, as a share of the step |
+| `power_mw` | power | the supply's mean power over the ten cycles |
+| `count_errors` | cycles_count | divider periods of the cycles run off the modulus set |
+| `correction_ratio` | cycles_correction | the charge's change after the step, less the codes' prediction, over Icp × 100 ps |
+| `placed_warmup_ppm` | | the cycles run's oscillator against the channel under the force (its placed warm-up's; within ±100 or the bench stops) |
+| `placed_warmups` | | the placed warm-ups it took (at most eight) |
+| `placed_warmup_charge_fc` | | the pump's mean charge a reference cycle in that warm-up |
+| `placed_warmup_offset_ps` | | that warm-up's reference against the one its own edges place |
+
+The bench prints diagnostic figures after these (the tunes it read and held, Icp, the DAC step,
+the lock points, the model's step, the run's minutes). It exits non-zero when a run fails, a
+measure is missing, the logic's preset outputs differ from the deck's, the child or the model's
+step fails or the hold misses ±100 ppm.
+
+By hand you can change the run with these variables (signoff ignores them):
+
+| variable | default | what it does |
+|---|---|---|
+| `LOOP_TWINS` | none | swaps more blocks for their behavioural twins (spice/behav/) in every run, a list of names |
+| `LOOP_TSTOP` | 2 µs | the settling run's length before the step (its last 1 µs is judged) |
+| `LOOP_DIR` | `build/runs/loop/CORNER` | the run folder; the child's folder is its `model/`, the cycles chain's its `cycles/` |
 
 ## Crossing corners
 
