@@ -103,19 +103,26 @@ uses and goes through these steps:
      settling run, 2 µs, the reference 100 ps earlier at its end and 0.4 µs of the response
      (`settle`);
    - the cycles chain (`cycles/`): placed warm-ups (`warmup_placed_K`), each with the reference
-     placed from the warm-up before it (Φ_k read from the logic's own codes). Each reads the
-     tune it runs at, its oscillator against the channel and the pump's mean charge a reference
-     cycle. The next warm-up's lock point is this one's less the mean charge over Icp·Tvco; its
-     hold, the tune where the oscillator runs at the channel less the tune's offset from the hold
-     that the next mean charge leaves (the offset taken to follow the charge, by the slope
-     between the last two placed warm-ups, 1.5 kΩ before two); its reference, this warm-up's own
-     edges at that lock point. A new hold can start the divider a whole number of VCO periods
-     apart: a warm-up whose own edges place its reference more than half a VCO period from the
-     one it ran with ran misplaced and runs again at the same hold. The first warm-up within
-     ±100 ppm of the channel and within a quarter VCO period of its own placement starts the
-     cycles run, which repeats it (its hold and reference) and goes on for ten reference cycles
-     on transistors, the reference 100 ps earlier after five (`cycles`). After eight placed
-     warm-ups the bench prints `placed_warmup_ppm` and stops.
+     placed from the warm-up before it (Φ_k read from the logic's own codes), the force on for
+     30 ns. Each starts from the same operating point, vmid at the channel's tune, and steps vmid
+     to its hold at 50 ps: the divider's latches settle at the operating point, and one at
+     another vmid can start the divider a whole number of VCO periods apart (at tt, 16 periods
+     for 4 mV), while from one operating point a new hold moves its edges by picoseconds; the
+     filter's C1 keeps the operating point's voltage through the warm-up, so after the release
+     the tune stays near where the oscillator ran. Each warm-up reads the tune it runs at and
+     its oscillator against the channel over the last 5 ns before the release (the first
+     reference cycle's charge lifts the tune by up to 0.15 V and decays through the force
+     switches in some 4 ns at tt), and the pump's mean charge in the cycles under the force after
+     15 ns. The next warm-up's lock point is this one's less the mean charge over Icp·Tvco; its
+     hold, the tune where the oscillator runs at the channel less this one's offset of the tune
+     from its hold, with the offset that the charge left (1.5 kΩ a mean current) taken out; its
+     reference, this warm-up's own edges at that lock point. A warm-up whose own edges place its
+     reference more than half a VCO period from the one it ran with (the first, whose operating
+     point is not the first warm-up's) ran misplaced and runs again at the same hold. The first
+     warm-up within ±100 ppm of the channel and within a quarter VCO period of its own placement
+     starts the cycles run, which repeats it (its operating point, hold and reference) and goes
+     on for ten reference cycles on transistors, the reference 100 ps earlier after five
+     (`cycles`). After eight placed warm-ups the bench prints `placed_warmup_ppm` and stops.
 6. **The model's step.** Once the child has ended, the event-driven model
    (`python3 model/run.py model/params.txt --step step_model.txt --step-ps=-100 --preset
    BAND,TRIM --channel N`, log `step_model.log`) runs in preset like the deck: the bench's band
