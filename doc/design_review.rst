@@ -399,18 +399,22 @@ revision or branch it names; CI's run repeats them at every corner.
      - model_match compares the transistors with the bench's own linear loop
      - The event-driven model's step on the corner's model-bench parameters, in preset
      - loop bench model_match at every corner
-     - open: tried on a branch (the model bench as the loop bench's child, the event-driven
-       step on its parameters: 8.19 % at tt read from the run's files; the model started from
-       reset, not preset); not merged with the DR33 attempt it came with (pending: model)
+     - answered: the loop bench runs the model bench as its child and compares the settling
+       run's step with the event-driven model's in preset (same band and trim, LMS off):
+       step_error_pct 9.17 / 6.63 / 14.92 % at tt / slow / fast (`signoff sim
+       signoff/bombus_tone.toml loop --corner tt,slow,fast` on 8323671; 7.00 / 7.52 % at tt /
+       slow against the bench's own linear loop in CI's run of 03dc8e3)
    * - DR33
      - medium
      - The ten-cycle run is placed from a displaced warm-up (−3149 / −11540 / −859 ppm)
      - Read each warm-up's tune; hold the cycles run within ±100 ppm of the channel, stop past it
      - loop bench: the placed warm-up's ppm, then cycles_correction
-     - open: cause found on a branch (the first warm-up's tune sits 52 mV above its hold at
-       tt; read, the placed warm-ups ran −61 to −277 ppm), but each new hold moves the divider's
-       operating-point state by whole VCO periods, and the bench stopped at −108 ppm after four
-       warm-ups; not merged (doc/failures.md; pending: cycles_correction)
+     - answered: each placed warm-up starts from one operating point at the channel's tune and
+       steps to its hold (a new operating point had moved the divider by whole VCO periods),
+       reads its tune and frequency under the force, and the bench stops past eight: placed at
+       −2 / −5 / −72 ppm, correction ratio 0.836 / 0.922 / 0.957 at tt / slow / fast (`signoff
+       sim signoff/bombus_tone.toml loop --corner tt,slow,fast` on 8323671; 2.907 / 2.176 /
+       1.956 in CI's run of 03dc8e3) (doc/failures.md, loop bench)
    * - DR34
      - high
      - Blocks stop working at the crossings of process and temperature

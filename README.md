@@ -51,36 +51,38 @@ benches/lib/run_deck.tcl benches/blocks/ckout.sp CORNER`, **pump** = `tclsh benc
 CORNER`, **steer** = `tclsh benches/steer.tcl CORNER`, **model** = `tclsh benches/model.tcl
 CORNER`, **loop** = `tclsh benches/loop.tcl CORNER`, **logic** = `tclsh benches/logic.tcl`,
 **rtl** = `tclsh rtl/tb/run.tcl` (doc/benches.md tells you what each does and prints). A revision
-in the run column says where a run was made by hand: ba87586 holds this revision's model bench
-and model (its DAC map, below), 0f03aad its circuits and logic, 95a4f1e its pump cells, e2d5931
-the divider and clock path, which have not changed since. CI's `signoff run` repeats
-every bench at every corner and on the mismatch samples.
+in the run column says where a run was made by hand: a7033c5 holds this revision's pump, DAC
+units, model bench and model, 0f03aad its other circuits and its logic, 95a4f1e the window and
+filter, e2d5931 the divider and clock path, which have not changed since. CI's `signoff run`
+repeats every bench at every corner and on the mismatch samples.
 
 **Where the design stands.** The oscillator, divider, clock path, logic and model of the
 first two reviews are built and hold their rows at tt, slow and fast. This revision repairs
-what the review of the second loop found in the DAC, the logic and the model's lock-time row:
+what the review of the second loop found in the pump, the DAC, the logic and the model:
 
-- the DAC's sink now sits under a cascode held at vcas (a replica in dac_trim), with its steer
-  and dump switches above it, and its window is 1.1 ns: the bow of its charge fell from 5.4 % to
-  1.3–2.0 %, all of it at the bottom of the tune window, and the pump level now draws 1.45 mA
-  at tt, within its budget;
-- the model bench feeds the pump and DAC from the bias block and measures every input of the
-  jitter itself but the reference floor and the comparator's offset sigma;
-- the model bench now reads each code's DAC charge from the pump's own net charge, where it read
-  it against a twin pump with UP alone, whose node runs up and bent the map: the DAC's bow in the
-  model falls from 7–13 fC to 2.2–3.0 fC, what the pump level itself shows at the lock voltage;
-- with all three, the model's jitter falls from 2.8–3.2 ps to 1.02–1.33 ps and its fractional
-  spur from −40…−43 to −53…−55 dBc, and the calibration settles within 2.0–2.7 %: all met at
-  tt, slow and fast;
+- the DAC's sink sits under a cascode held at vcas (a replica in dac_trim), with its steer and
+  dump switches above it, and its window is 1.1 ns; its units are four times larger in gate area
+  (24u/4u) with a 1u/0.5u cascode, so they match within 0.77 % a unit at tt (2.97 % before);
+- the pump's mirrors are replica-cascoded (43:5), their gates filtered (rppd and MOS
+  capacitance, 0.1–0.2 MHz), and its cascodes are shared-drain fingers: UP and DN balance within
+  1.6 % at every corner (6.0 % at slow before) and the bias block's noise line falls by half;
+- the model bench feeds the pump and DAC from the bias block, measures every input of the jitter
+  itself but the reference floor and the comparator's offset sigma, runs the sequencer's offset
+  trim on draws for the comparator's residual, and reads each code's DAC charge from the pump's
+  own net charge, where it read it against a twin pump with UP alone, whose node runs up and bent
+  the map (the model's bow 7–13 fC before, 1.2–2.5 fC now);
+- with all of it, the model's jitter falls from 2.8–3.2 ps to 0.86–1.05 ps and its fractional
+  spur from −40…−43 to −52…−55 dBc, the calibration settles within 1.7–2.6 % and the bandwidth
+  sits 5 % inside its row at every corner: all met at tt, slow and fast;
 - the lock time follows the trim's lock-point move through the closed loop and is the worst of
-  the nine loop channels: 9.5–10.1 µs at every corner (39.2 µs at slow before);
+  the nine loop channels: 9.5–10.0 µs at every corner (39.2 µs at slow before);
 - every channel change re-enters the calibration's fast gear, the lock detector no longer reads
   a slipping loop as locked, and the band search gives up when the divider's clock is dead.
 
 What still misses stands in signoff/pending with its best figure and its attempts: the
-fractional spur on five of the eight mismatch samples (the DAC's units are about 5 % apart), the
-DAC's bow at the bottom of the tune window, UP/DN balance at slow, the loop bench's correction
-ratio, and the logic's flow.
+fractional spur on some of the eight mismatch samples, the net charge's bow at the bottom of the
+tune window (worse with this revision's pump and DAC units), the pump level's supply current,
+the loop bench's correction ratio, and the logic's flow.
 
 | what | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
@@ -128,20 +130,20 @@ The loop bench (`tclsh benches/loop.tcl CORNER`) fits, then runs:
    the channel (the pump level with the real filter and the measured tune-line capacitance: Icp
    from one VCO period more of UP, the trim for 12 DAC codes a VCO period in two steps, the DAC
    step at that trim, and the lock point, where a Φ = 0 cycle nets no charge;
-   benches/lib/cycles.tcl);
+   benches/lib/cycles.tcl); beside them, the model bench as a child in the run's model/ folder;
 3. two chains side by side, each in its own folder:
    - the settling run, 2 µs: the oscillator and divider as their twin (spice/behav/vcodiv.spice,
      the tune curve scaled to the warm-up's frequency), every other block in transistors; phase
      error over the last 1 µs from the twin's phase node; then the reference 100 ps earlier and
-     0.4 µs of the response, against the model's linear loop at that lock point (the filter's
-     elements from benches/model/lf.sp, this bench's Icp, tune-line capacitance and tune curve),
-     both averaged over four reference cycles;
-   - the cycles run: every block in transistors, the tune held where the oscillator runs at
-     N·fref, the reference placed where the calibration locks (the retimed edge of raw edge k
-     at the lock point plus Φ_k VCO periods after its reference edge, Φ_k read from the logic's
-     own codes in a warm-up with the reference already near that phase), ten reference cycles
-     after a 20 ns warm-up, stepped 100 ps earlier after five: power, the divider's counts, the
-     charge's correction.
+     0.4 µs of the response, against the event-driven model's step on the child's parameters,
+     with the logic in preset like the deck (`model/run.py --step --preset BAND,TRIM`), both
+     averaged over four reference cycles;
+   - the cycles run: every block in transistors, placed by warm-ups that all start from one
+     operating point at the channel's tune and step to their hold; each reads its tune,
+     frequency and mean charge over the force's last 5 ns and sets the next one's hold, lock
+     point and reference, until one runs within ±100 ppm of the channel (the bench stops past
+     eight); then ten reference cycles after a 30 ns force, stepped 100 ps earlier after five:
+     power, the divider's counts, the charge's correction.
 
 In every run the logic is co-simulated in its preset mode (band, trim, comparator code, loop
 closed, noise cancellation on); 16 short pulses on its fdiv clock after the reset fill the fdiv
@@ -150,38 +152,35 @@ drives band and trim to the analog blocks from its own sources, because the co-s
 outputs first move after the operating point; the bench reads the logic's preset outputs at the
 end of each run and stops if they differ.
 
-| figure | tt | limit | row |
-|---|---|---|---|
-| settling run: largest phase error, last 1 µs (ps) | 5.598 | ≤ 20 | locks, locks_typical |
-| settling run: rms phase error, last 1 µs (ps) | 2.121 |  |  |
-| 100 ps step: largest difference from the model's linear loop, share of the step (%) | 8.75 | ≤ 20 | model_match |
-| ten cycles: supply power (mW) | 17.611 | ≤ 90 (stretch 60) | power |
-| ten cycles: divider periods off the modulus set | 0 of 10 | 0 | cycles_count |
-| ten cycles: charge change after the 100 ps step, over Icp × 100 ps | 2.906 | 0.5–2.0 | cycles_correction |
-| lock point: retimed edge after the reference, less Φ (VCO periods); settling run, calibration | 2.512, 2.783 |  |  |
-| placed warm-up: oscillator off the channel at the held tune (ppm) | −3066 | near 0 |  |
-| Icp (µA); DAC step at the trim (fC), from the pump calibration at the lock tune | 345.07; 7.811 | plan 400; Icp·Tvco/12 |  |
-| band; trim | 7; 41 |  |  |
-| tune: preset, settled, held in the cycles run (V) | 0.5125, 0.5079, 0.5078 | 0.30 … vdd − 0.35 |  |
-| DM at lock, vta − vtb (mV) | 0.336 | near 0 at the pump's unity trim |  |
-| fdiv after fdiv_raw (VCO periods); P's latest move after fdiv_raw (ns) | 11.172; 0.583 | 0.47–1.54 (divider bench) |  |
-| bench run time (minutes) | 45.4 | a third of 130 |  |
+| figure | tt | slow | fast | limit | row |
+|---|---|---|---|---|---|
+| settling run: largest phase error, last 1 µs (ps) | 10.222 | 13.448 | 11.273 | ≤ 20 | locks, locks_typical |
+| settling run: rms phase error, last 1 µs (ps) | 4.423 | 6.169 | 4.861 |  |  |
+| 100 ps step: largest difference from the event-driven model's step, share of the step (%) | 9.17 | 6.63 | 14.92 | ≤ 20 | model_match |
+| ten cycles: supply power (mW) | 17.806 | 15.691 | 19.669 | ≤ 90 at tt (stretch 60) | power |
+| ten cycles: divider periods off the modulus set | 0 | 0 | 0 | 0 | cycles_count |
+| ten cycles: charge change after the 100 ps step, over Icp × 100 ps | 0.836 | 0.922 | 0.957 | 0.5–2.0 | cycles_correction |
+| placed warm-up: oscillator off the channel under the force (ppm); warm-ups taken | −2, 4 | −5, 2 | −72, 5 | ±100; at most 8 |  |
+| lock point: settling run, calibration, cycles run (VCO periods after the reference, less Φ) | 2.4580, 2.8165, 2.6472 | 2.3725, 2.7802, 2.7802 | 2.4196, 2.8164, 2.5707 |  |  |
+| Icp (µA); DAC step at the trim (fC), from the pump calibration at the lock tune | 337.25, 7.6467 | 345.69, 7.7870 | 321.74, 7.2838 | plan 400; Icp·Tvco/12 |  |
+| band; trim | 7, 47 | 9, 40 | 6, 53 |  |  |
+| tune: channel, settled, held in the cycles run (V) | 0.5616, 0.5617, 0.5578 | 0.6765, 0.6769, 0.6765 | 0.6369, 0.6369, 0.6395 | 0.30 … vdd − 0.35 |  |
+| DM at lock, vta − vtb (mV) | 2.831 | 13.400 | 4.325 | near 0 at the pump's unity trim |  |
+| fdiv after fdiv_raw (VCO periods); P's latest move after fdiv_raw (ns) | 11.162, 0.585 | 10.357, 0.604 | 11.759, 0.571 | 0.47–1.54 (divider bench) |  |
+| simulation time (minutes) | 9.6 | 6.8 | 10.6 | a third of 130 |  |
 
-Run: `tclsh benches/loop.tcl tt` by hand at 0f03aad, alone on the machine but for two model
-runs in its first 10 minutes; slow and fast were not run by hand at this revision (CI's
-`signoff run` runs them). At tt the settling rows hold; the correction ratio
-misses: the ten cycles drift, because the placed warm-up's oscillator runs −3066 ppm off the
-channel at the held tune (the first warm-up's tune sits above its hold, which the bench takes for
-the tune; doc/failures.md, loop bench) and the calibration's lock point, where the reference is
-placed, sits 0.27 VCO periods after the settling run's (signoff/pending, cycles_correction, with
-its four attempts). With the repaired DAC the settling run's DM at lock falls from 3.7 to
-0.34 mV.
+Run: `signoff sim signoff/bombus_tone.toml loop --corner tt,slow,fast` on 8323671 (this
+revision's circuits and loop bench), the three corners side by side. Every loop row holds at
+every corner: the correction ratio, which missed at 1.96–2.91 in CI's run of 03dc8e3, now reads
+0.84–0.96, since the placed warm-ups keep the divider's operating point and land within
+±100 ppm (doc/failures.md, loop bench).
 
 ![tuning curves](doc/img/tuning.png) ![lock transient](doc/img/lock.png)
 
-The tuning curves are the vco bench's measured points at tt; the lock transient is the loop
-bench's settling run at tt, its 100 ps reference step at 2 µs (both by hand at 0f03aad); both
-drawn by model/plots.py.
+The tuning curves are the vco bench's measured points at tt (by hand at 0f03aad; the oscillator
+has not changed since); the lock transient is the loop bench's settling run at tt, its 100 ps
+reference step at 2 µs (`signoff sim signoff/bombus_tone.toml loop --corner tt,slow,fast` on
+8323671); both drawn by model/plots.py.
 
 ## Sign-off
 
