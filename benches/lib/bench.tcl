@@ -130,14 +130,18 @@ proc bench::start {rundir deck {subst {}} {need {}} {tag {}}} {
     bench::spit $rundir/$name $text
     set here [pwd]
     cd $rundir
-    set ch [open "|ngspice -b $name >& [file rootname $name].log" w]
+    # stdout and stderr apart: ngspice's notes on stderr would otherwise land inside a
+    # buffered stdout line ("es_11Note: ...")
+    set ch [open "|ngspice -b $name > [file rootname $name].log 2> [file rootname $name].err" w]
     cd $here
     return [list $ch $rundir $deck $name $need]
 }
 proc bench::finish {handle} {
     lassign $handle ch rundir deck name need
     set rc [catch {close $ch} err]
+    # the log, then its stderr lines after it
     set log [bench::slurp $rundir/[file rootname $name].log]
+    append log \n [bench::slurp $rundir/[file rootname $name].err]
     if {[regexp -line {^(.*(Error|error:|ERROR|aborted|Timestep too small).*)$} $log -> line]} {
         bench::die "$deck: $line (see $rundir/[file rootname $name].log)"
     }

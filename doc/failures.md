@@ -54,6 +54,7 @@ Each table below holds the failures met while building one group of blocks, newe
 | loop bench, model_match (DR32) | step_error_pct compares the transistors with the bench's own linear loop. | The bench never reads the model bench's parameters. | Tried on the same branch: the model bench as a child in the loop's folder and the event-driven `--step` on its parameters: 8.19 % at tt (read from the run's files; the bench stopped before printing it), the model starting from its own reset, not from preset; the child took 20.4 minutes beside the warm-up on a loaded machine. Not merged with the rest (pending, model). | the same run |
 | model bench (DAC map, twin's compression) | The model's DAC bow read a2 = −10.0 / −13.3 / −7.1 fC at tt / slow / fast, and its mismatch line 1483 / 2168 / 1026 fs made jitter and frac_spur miss at tt and slow; pump b's own net charge over the same 15 codes in the same runs bows only +2.2 / +2.2 / +3.0 fC. | Each code's DAC charge was read as twin a's charge (UP alone) less pump b's (UP and DAC). With no DAC to cancel it, a's pump node runs up by up to about 0.47 V through the longest UP and bends a's UP charge (a2 = −7.8 / −11.1 / −4.1 fC), a compression that no cycle of the loop sees, where the DAC and its UP share one node. | The map from pump b's own net charge: q(c) = q(32) + Icp (w(c) − w(32)) − (b(c) − b(32)), code 32's charge still a less b; the twin's reading is printed for the record. The bow is now a2 = −2.26 / −2.24 / −3.04 fC, the mismatch line 320 / 390 / 456 fs; jitter 1018.8 / 1326.3 / 1098.4 fs, frac_spur −55.27 / −52.83 / −54.75 dBc, calibration 1.958 / 2.712 / 2.432 %. On the 8 mismatch samples at tt, jitter 1053.7–1390.9 fs and frac_spur −53.77 to −34.19 dBc (five above −45: the units' own mismatch, pending frac_spur_mismatch). | `tclsh benches/model.tcl CORNER` by hand at tt, slow, fast, and `signoff sim signoff/bombus_tone.toml model --corner tt --samples 8`, on ba87586; before: the clean-clone CI run of 03dc8e3 |
 | model (gain after calibration) | The jitter channel's "DAC gain after calibration" read 1.0323 at tt, as if the LMS settled 3 % high. | The figure, and the MASH line from it, left out the DAC charge's dependence on the pump node (dac_q_vt_slope), which the event-driven loop, and so the LMS, includes: at the pump-node voltages the loop holds, the DAC carries about 3 % less charge a code than at vmid (1.0323 / 1.0015). | The gain at each cycle's pump-node voltage: 1.0015 at tt; the jitter row, which takes the event-driven run's phase where it is larger, did not move. | `python3 model/run.py` on the tt parameter file of the by-hand model bench, on ba87586 |
+| bench logs (every ngspice run) | A mismatch sample's model bench stopped: "edge noise: no figures for xpfd.x2.net1", though the deck had printed the figure. | ngspice's stdout and stderr went into one log; stdout is buffered and stderr is not, so the notes of the next operating point ("Note: Starting dynamic gmin stepping") landed inside the line "es_11 = 2.64286E-12", which no longer parsed. | stdout into NAME.log, stderr into NAME.err, the bench reading the log with the stderr lines after it. | `signoff sim signoff/bombus_tone.toml model --corner tt --samples 8` on 4c83fee, sample 6 |
 | loop bench, placed warm-ups at a new hold (DR33) | On branch h-loop every new hold moved the divider's edges by whole VCO periods, and the bench stopped at −108 ppm after four warm-ups. | The divider's latches settle at the DC operating point, and the operating point follows vmid: 4.16 mV of vmid moved the divider's edges by 4.3 ns (about 16 VCO periods). | Every placed warm-up starts from one operating point at the channel's tune and steps to its hold at 50 ps (0–4 ps of edge move); each reads its tune, frequency and mean charge under the force's last 5 ns and sets the next one's hold, lock point and reference; the bench stops past eight. Placed within −2 / −5 / −72 ppm at tt / slow / fast. | `tclsh benches/loop.tcl tt` by hand on branch try-loop (build/test/op); `signoff sim signoff/bombus_tone.toml loop --corner tt,slow,fast` on 8323671 |
 | loop bench, cycles run (operating point at the preset) | Placed at +59 ppm at tt, the correction ratio still read 2.832. | C1 keeps the operating point's voltage through the force; after the release the tune ran towards it. | The operating point at the channel's tune, and the force 30 ns (the first reference cycle's charge lifts the tune for several ns): correction ratio 0.836 / 0.922 / 0.957 at tt / slow / fast (2.907 / 2.176 / 1.956 in CI's run of 03dc8e3). | `tclsh benches/loop.tcl tt` by hand on branch try-loop (tt_r2, tt_r3); `signoff sim ... loop` on 8323671 |
 | loop bench, cycles run at slow (old pump) | With the pump before this revision's cascode fingers the slow corner read −0.814: the tune under the force sat 49–55 mV above the hold with about 5 fC of net charge a cycle, and after the release the oscillator ran 400–6500 ppm fast. | Not found: the hold sat 55 mV below the operating point; a 50 ns force did not help (−1.032). | Gone with this revision's pump (0.922 at slow, placed at −5 ppm); the cause at 105 °C was not isolated. | `tclsh benches/loop.tcl slow` by hand on branch try-loop (slow_r1); `signoff sim ... loop` on 8323671 |
