@@ -51,7 +51,8 @@ benches/lib/run_deck.tcl benches/blocks/ckout.sp CORNER`, **pump** = `tclsh benc
 CORNER`, **steer** = `tclsh benches/steer.tcl CORNER`, **model** = `tclsh benches/model.tcl
 CORNER`, **loop** = `tclsh benches/loop.tcl CORNER`, **logic** = `tclsh benches/logic.tcl`,
 **rtl** = `tclsh rtl/tb/run.tcl` (doc/benches.md tells you what each does and prints). A revision
-in the run column says where a run was made by hand: a7033c5 holds this revision's pump, DAC
+in the run column says where a run was made by hand; "CI 675b401" is the clean-clone `.ci/run` of
+675b401 (below). a7033c5 holds this revision's pump, DAC
 units, model bench and model, 0f03aad its other circuits and its logic, 95a4f1e the window and
 filter, e2d5931 the divider and clock path, which have not changed since. CI's `signoff run`
 repeats every bench at every corner and on the mismatch samples.
@@ -98,21 +99,21 @@ the loop bench's correction ratio, and the logic's flow.
 | divider + retimer current; vcobuf current (mA) | 3.83; 1.21 | 3.41; 1.06 | 4.12; 1.30 | ≤ 4.0; ≤ 1.5 | divider (e2d5931) |
 | ckout duty over a divider period (%), 20–80 % rise / fall (ps) into 250 fF | 51.7–52.1, 24.0 / 24.7 | 46.0–51.1, 34.3 / 34.7 | 50.9–51.0, 17.5 / 18.3 | 47–53, ≤ 35 | ckout (tt at 0f03aad; slow, fast at e2d5931) |
 | ckout current, tree included (mA) | 4.013 | 3.341 | 4.486 | budget 4.0 at tt | ckout, as above |
-| pump: Icp from its calibration (µA) | 350.9 | 339.5 | 342.1 | plan 400 | pump (95a4f1e) |
-| UP/DN at DC, largest mismatch over the window (%) | 1.00 | 6.00 | 3.06 | ≤ 5 | pump (95a4f1e) |
-| charge after a steer change (fC) | 0.194 | | | ≤ 1 | steer (95a4f1e) |
-| DAC bow at the window's ends (%) | 1.647 | 1.998 | 1.338 | ≤ 1 | pump (95a4f1e; 5.43 / 4.88 / 5.82 before) |
+| pump: Icp from its calibration (µA) | 337.6 | 349.6 | 321.2 | plan 400 | pump (CI 675b401) |
+| UP/DN at DC, largest mismatch over the window (%) | 1.29 | 1.56 | 1.23 | ≤ 5 | pump (CI 675b401; 1.00 / 6.00 / 3.06 before this revision's pump) |
+| charge after a steer change (fC) | 0.160 | 0.224 | 0.119 | ≤ 1 | steer (CI 675b401) |
+| net charge's bow over Φ = −2, 0, +2 at vt 0.40 V (%) | 3.51 | 3.83 | 3.04 | ≤ 1 | pump (CI 675b401; 1.65 / 2.00 / 1.34 before this revision's pump and DAC units) |
+| reference spur (dBc) | −61.28 | −60.90 | −62.28 | ≤ −40 | pump (CI 675b401) |
 | DAC window Tw (ns) | 1.11 | 1.22 | 0.98 | ≈ 1.0, ±15 % | a dacwin deck by hand (95a4f1e) |
-| reference spur (dBc) | −58.03 | −57.60 | −58.75 | ≤ −40 | pump (95a4f1e) |
-| pump level's supply current (mA) | 1.445 | 1.352 | 1.539 | cp + DAC + window: budget 1.5 | pump (95a4f1e) |
-| jitter, jitter channel, after calibration (fs rms; model estimate) | 1018.8 | 1326.3 | 1098.4 | ≤ 1500 | model (ba87586) |
-| its largest lines: bias, DAC noise, pump noise, DAC charge against code (fs) | 624, 480, 380, 320 | 776, 530, 556, 390 | 559, 514, 346, 456 | | model (ba87586) |
-| largest fractional spur from 2.9 MHz (dBc; model estimate) | −55.27 | −52.83 | −54.75 | ≤ −45 | model (ba87586) |
-| the same two on the 8 mismatch samples at tt: jitter (fs); fractional spur (dBc) | 1053.7–1390.9; −53.77 to −34.19 | | | ≤ 1500; ≤ −45 | `signoff sim signoff/bombus_tone.toml model --corner tt --samples 8` (ba87586) |
-| −3 dB bandwidth over the nine loop channels (MHz; model estimate) | 3.61–4.08 | 3.51–4.36 | 3.10–3.52 | 3.0–5.0 | model (ba87586) |
-| phase margin over the nine loop channels (°; model estimate) | 59.7–60.2 | 60.2–61.7 | 59.2–59.5 | ≥ 50 | model (ba87586) |
-| calibration residual 50–60 µs after ±20 % (%; model estimate) | 1.96 | 2.71 | 2.43 | ≤ 3 | model (ba87586) |
-| lock time from reset, worst of the nine loop channels (µs; model estimate) | 9.69 | 10.00 | 9.51 | ≤ 20 | model (ba87586) |
+| pump level's supply current, comparator and trim with it (mA) | 1.581 | 1.479 | 1.715 | cp + DAC + window: budget 1.5 | pump (CI 675b401) |
+| jitter, jitter channel, after calibration (fs rms; model estimate) | 864.0 | 1053.4 | 921.1 | ≤ 1500 | model (CI 675b401) |
+| its lines: pump noise, DAC noise, bias, DAC charge against code (fs) | 328, 450, 293, 423 | 448, 456, 518, 297 | 306, 484, 204, 568 | pump and DAC together ≤ 600 (goal) | model (CI 675b401) |
+| largest fractional spur from 2.9 MHz (dBc; model estimate) | −55.35 | −51.99 | −53.94 | ≤ −45 | model (CI 675b401) |
+| −3 dB bandwidth over the nine loop channels (MHz; model estimate) | 3.71–4.19 | 3.80–4.71 | 3.21–3.64 | 3.0–5.0 | model (CI 675b401) |
+| phase margin over the nine loop channels (°; model estimate) | 59.5–60.1 | 59.5–61.3 | 59.3–59.5 | ≥ 50 | model (CI 675b401) |
+| calibration residual 50–60 µs after ±20 % (%; model estimate) | 1.74 | 2.62 | 1.77 | ≤ 3 | model (CI 675b401) |
+| lock time from reset, worst of the nine loop channels (µs; model estimate) | 9.69 | 9.99 | 9.52 | ≤ 20 | model (CI 675b401) |
+| the 8 mismatch samples at tt: jitter (fs); fractional spur (dBc); reference spur (dBc) | 853.2–992.7; −56.78 to −41.36 (3 above −45); −62.58 to −50.59 | | | ≤ 1500; ≤ −45; ≤ −40 | model, pump (CI 675b401) |
 | logic: RTL bench; logic bench failures | 237 passed, 0 failed; 0 | | | 0 | rtl (`tclsh rtl/tb/run.tcl`), logic cases (`python3 model/logic_cases.py model/params_plan.txt`), both by hand at this revision |
 
 The model's figures are estimates from device noise and the blocks' measured figures, with the
@@ -191,12 +192,15 @@ signed off.** Their limits are the specification's, locked in signoff/bombus_ton
 signoff/bombus_tone_pump.limits.toml (equal copies of the specification owner's). Everything not
 met yet stands in signoff/pending with its reason, and `make test` prints that list.
 
-A clean-clone `.ci/run` of 03dc8e3 (this revision's circuits and logic, the model bench before its
-DAC map) took 25.1 minutes on the 8-core machine: 73 s of own tests, 1422 s for
-`signoff run signoff/bombus_tone.toml` (the rows 964 s, the planted faults 458 s), and it ended
-SIGNOFF OPEN with every failing item on the pending list. Each bench ran well within a third of
-its bound there: the loop 9.6–10.8 minutes a corner (bound 130), the model 3.2–4.6 (60), the pump
-1.8–3.3 (60), the others 0.7–2.8.
+The clean-clone `.ci/run` of 675b401 (this revision's circuits, benches, model and logic; the
+commits after it change documents only) took 32.9 minutes on the 8-core machine: 77 s of own
+tests, 1892 s for `signoff run signoff/bombus_tone.toml` (the rows 1364 s, the seven planted
+faults 527 s, every one caught), and it ended SIGNOFF OPEN with every failing item on the pending
+list: 40 of the 49 rows met, the misses the fractional spur on three of the eight mismatch
+samples, the logic's flow (five rows), the divider's current at fast, the clock output's duty at
+slow and the net charge's bow at the window's bottom. Each bench ran within a third of its bound
+there: the loop 17.3–21.7 minutes of simulation a corner with its model child (bound 130), the
+model 7–8 minutes a run beside it (60). The run before it, of 03dc8e3, took 25.1 minutes.
 
 ## Tree
 
