@@ -81,9 +81,11 @@ what the review of the second loop found in the pump, the DAC, the logic and the
   a slipping loop as locked, and the band search gives up when the divider's clock is dead.
 
 What still misses stands in signoff/pending with its best figure and its attempts: the
-fractional spur on some of the eight mismatch samples, the net charge's bow at the bottom of the
-tune window (worse with this revision's pump and DAC units), the pump level's supply current,
-the loop bench's correction ratio, and the logic's flow.
+fractional spur on three of the eight mismatch samples, the net charge's bow at the bottom of the
+tune window (worse with this revision's pump and DAC units), the pump's and DAC's noise at slow
+(639 fs against a 600 fs goal), the pump level's and the clock output's supply current, the
+divider's current at fast, the clock output's duty at slow, the icp code that no circuit takes
+yet, and the logic's flow. Every loop row, the correction ratio with them, now holds.
 
 | what | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
