@@ -89,17 +89,17 @@ yet, and the logic's flow. Every loop row, the correction ratio with them, now h
 
 | what | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| lowest / highest frequency of the bank (GHz) | 3.4134 / 4.0197 | 3.4264 / 4.1162 | 3.3979 / 3.9243 | ≤ 3.60 / ≥ 3.78 | vco (tt at 0f03aad; slow, fast at e2d5931) |
+| lowest / highest frequency of the bank (GHz) | 3.4134 / 4.0197 | 3.4264 / 4.1162 | 3.3979 / 3.9243 | ≤ 3.60 / ≥ 3.78 | vco (CI 675b401) |
 | smallest band overlap (band steps) | 2.417 | 1.830 | 3.135 | ≥ 1.0 (plan ≥ 1.5 at slow) | vco, as above |
 | local Kvco over 0.40–0.75 V, 25 mV steps (MHz/V) | 201.9–235.4 | 190.2–245.3 | 181.5–226.8 | 180–250 | vco, as above |
 | its spread over the window (%) | 7.66 | 12.66 | 11.10 | ≤ 15 | vco, as above |
 | start-up gm·Rp, worst band, Q 10 / Q 8 | 3.02 / 2.64 | 2.14 / 1.86 | 3.77 / 3.31 | ≥ 2 / ≥ 1.5 | vco, as above |
 | f 20 ns after a 10 mV step, of its DC value (%) | 100.27 | 99.87 | 98.23 | 97–103 | vco, as above |
 | supply pushing (MHz/V); core current (mA) | −377; 3.19 | −457; 2.89 | −331; 3.44 | measured; budget 3.5 | vco, as above |
-| divider: wrong fdiv_raw / fdiv periods | 0 / 0 | 0 / 0 (4.1 GHz too) | 0 / 0 | 0 | divider (e2d5931) |
-| retimer: margin to the swept window's hold / setup end (ps) | 62.7 / 133.5 | 55.3 / 66.9 | 49.0 / 169.6 | ≥ 30 | divider (e2d5931) |
-| divider + retimer current; vcobuf current (mA) | 3.83; 1.21 | 3.41; 1.06 | 4.12; 1.30 | ≤ 4.0; ≤ 1.5 | divider (e2d5931) |
-| ckout duty over a divider period (%), 20–80 % rise / fall (ps) into 250 fF | 51.7–52.1, 24.0 / 24.7 | 46.0–51.1, 34.3 / 34.7 | 50.9–51.0, 17.5 / 18.3 | 47–53, ≤ 35 | ckout (tt at 0f03aad; slow, fast at e2d5931) |
+| divider: wrong fdiv_raw / fdiv periods | 0 / 0 | 0 / 0 (4.1 GHz too) | 0 / 0 | 0 | divider (CI 675b401) |
+| retimer: margin to the swept window's hold / setup end (ps) | 62.7 / 133.5 | 55.3 / 66.9 | 48.7 / 169.3 | ≥ 30 | divider (CI 675b401) |
+| divider + retimer current; vcobuf current (mA) | 3.83; 1.21 | 3.41; 1.06 | 4.12; 1.30 | ≤ 4.0; ≤ 1.5 | divider (CI 675b401) |
+| ckout duty over a divider period (%), 20–80 % rise / fall (ps) into 250 fF | 51.7–52.1, 24.0 / 24.7 | 46.0–51.1, 34.3 / 34.7 | 50.9–51.0, 17.5 / 18.3 | 47–53, ≤ 35 | ckout (CI 675b401) |
 | ckout current, tree included (mA) | 4.013 | 3.341 | 4.486 | budget 4.0 at tt | ckout, as above |
 | pump: Icp from its calibration (µA) | 337.6 | 349.6 | 321.2 | plan 400 | pump (CI 675b401) |
 | UP/DN at DC, largest mismatch over the window (%) | 1.29 | 1.56 | 1.23 | ≤ 5 | pump (CI 675b401; 1.00 / 6.00 / 3.06 before this revision's pump) |
