@@ -238,7 +238,7 @@ Review of the changed plan (DR20–DR24)
      - cycles_correction read on single cycles fails a good circuit
      - The codes' predicted charge subtracted; Icp from one VCO period more of UP (free of each pulse's edge charge)
      - loop bench
-     - in part: the codes' predicted charge subtracted and the reference placed at the pump calibration's lock point with the logic's own codes; correction_ratio 2.734 / 4.778 / 2.340 at tt / slow / fast (loop bench): the ten cycles drift (the placed warm-up's oscillator −3145 / −11540 / −859 ppm off the channel at the held tune; the calibration's lock point 0.19–0.37 VCO periods after the settling run's) (pending: cycles_correction)
+     - answered: the codes' predicted charge subtracted and the reference placed by warm-ups within ±100 ppm of the channel (DR33): correction_ratio 0.836 / 0.922 / 0.957 at tt / slow / fast (clean-clone CI run of 675b401; 2.734 / 4.778 / 2.340 before DR33's repair)
    * - DR24
      - medium
      - The varactor's gate network adds a doublet the DC slope misses (PM 58° → 51°, design
