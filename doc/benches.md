@@ -303,8 +303,10 @@ gain (the input noise).
 ```
 Two equal pump levels (cp, six DAC bits, trim, window, split filter, comparator), each with its
 real filter: a runs the UP and DN pulses alone, b the same pulses with the DAC code. Both run in
-one transient, on the same time steps, so b's charge less a's is the DAC's charge, with the pump
-node dipping as in the loop and the integration error of the pulses cancelled.
+one transient, on the same time steps, so that the integration error of the pulses cancels. At
+code 32, a's charge less b's is the DAC's charge; every other code's follows from b's own net
+charge against code 32's (benches/model.tcl), since a's node, with no DAC to cancel its UP, runs
+up and bends a's charge where b's, like the loop's, stays near its start.
 The charge probes v.xa.vqa and v.xb.vqa count what reaches half A.
 benches/model.tcl fills the control block: one group a charge (alter codes, pulses, tune, tran).
 ```
