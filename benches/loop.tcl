@@ -73,20 +73,29 @@ set pts {}
 foreach v $vts { lappend pts [list $band $v] }
 set fts [vco_points $rundir $vdd $pts vco_tune]
 
-# tune preset: the channel's frequency on that curve
-set vpre ""
-for {set k 0} {$k < [llength $vts] - 1} {incr k} {
-    set f1 [lindex $fts $k]; set f2 [lindex $fts $k+1]
-    if {($f1 - $fout) * ($f2 - $fout) <= 0 && $f1 != $f2} {
-        set v1 [lindex $vts $k]
-        set kvco [expr {($f2 - $f1) / 0.025}]
-        set vpre [expr {$v1 + ($fout - $f1) / $kvco}]
-        break
+# The fitted tune curve: frequency at v (linear between the 25 mV points), and the tune where the
+# curve times scale meets f with the index of its 25 mV step (the first step that holds f)
+proc fit_f {v} {
+    global vts fts
+    set k [expr {min(max(int(floor(($v - [lindex $vts 0]) / 0.025)), 0), [llength $vts] - 2)}]
+    set v1 [lindex $vts $k]; set f1 [lindex $fts $k]; set f2 [lindex $fts $k+1]
+    return [expr {$f1 + ($f2 - $f1) * ($v - $v1) / ([lindex $vts $k+1] - $v1)}]
+}
+proc tune_step {f scale} {
+    global vts fts
+    for {set k 0} {$k < [llength $vts] - 1} {incr k} {
+        set f1 [expr {[lindex $fts $k] * $scale}]; set f2 [expr {[lindex $fts $k+1] * $scale}]
+        if {($f1 - $f) * ($f2 - $f) <= 0 && $f1 != $f2} {
+            return [list [expr {[lindex $vts $k] + ($f - $f1) * 0.025 / ($f2 - $f1)}] $k]
+        }
     }
+    bench::die "loop: the fitted curve times [format %.5f $scale] does not reach [format %.6f [expr {$f/1e9}]] GHz between [lindex $vts 0] and [lindex $vts end] V"
 }
-if {$vpre eq ""} {
-    bench::die "loop: band $band does not reach [expr {$fout/1e9}] GHz between $vlo and $vhi V"
-}
+proc tune_for {f scale} { return [lindex [tune_step $f $scale] 0] }
+
+# tune preset: the channel's frequency on that curve
+lassign [tune_step $fout 1.0] vpre k
+set kvco [expr {([lindex $fts $k+1] - [lindex $fts $k]) / 0.025}]
 if {$kvco <= 0} { bench::die "loop: Kvco not positive ($kvco Hz/V) in band $band" }
 puts "loop: band $band, Kvco [format %.1f [expr {$kvco/1e6}]] MHz/V (25 mV step), tune preset [format %.4f $vpre] V"
 
@@ -282,25 +291,6 @@ proc prepare_cells {dir names} {
 proc mean_between {rows t1 t2} {
     if {[lindex $rows 0] > $t1 || [lindex $rows end-1] < $t2} { bench::die "loop: rows do not cover [expr {$t1*1e9}] to [expr {$t2*1e9}] ns" }
     return [expr {[integrate $rows $t1 $t2] / ($t2 - $t1)}]
-}
-
-# The fitted tune curve: frequency at v (linear between the 25 mV points), and the tune where the
-# curve times scale meets f
-proc fit_f {v} {
-    global vts fts
-    set k [expr {min(max(int(floor(($v - [lindex $vts 0]) / 0.025)), 0), [llength $vts] - 2)}]
-    set v1 [lindex $vts $k]; set f1 [lindex $fts $k]; set f2 [lindex $fts $k+1]
-    return [expr {$f1 + ($f2 - $f1) * ($v - $v1) / ([lindex $vts $k+1] - $v1)}]
-}
-proc tune_for {f scale} {
-    global vts fts
-    for {set k 0} {$k < [llength $vts] - 1} {incr k} {
-        set f1 [expr {[lindex $fts $k] * $scale}]; set f2 [expr {[lindex $fts $k+1] * $scale}]
-        if {($f1 - $f) * ($f2 - $f) <= 0 && $f1 != $f2} {
-            return [expr {[lindex $vts $k] + ($f - $f1) * 0.025 / ($f2 - $f1)}]
-        }
-    }
-    bench::die "loop: the fitted curve times [format %.5f $scale] does not reach [format %.6f [expr {$f/1e9}]] GHz"
 }
 
 # The oscillator under the force: its frequency from the tank's crossings and the tune it runs
