@@ -456,7 +456,7 @@ from the records that events.Loop keeps a reference cycle.
 
 ```
   python3 model/run.py PARAMS_FILE [--out DIR] [--sample]
-  python3 model/run.py PARAMS_FILE --step FILE [--step-ps 100] [--channel N] [--out DIR]
+  python3 model/run.py PARAMS_FILE --step FILE [--step-ps 100] [--preset BAND,TRIM] [--channel N] [--out DIR]
   python3 model/run.py PARAMS_FILE --loop-only [--channel N]
   python3 model/run.py PARAMS_FILE --step-linear FILE --vt V [--channel N]
   python3 model/run.py PARAMS_FILE --lock-record CASE
