@@ -24,6 +24,10 @@ Vt3 t3 0 @T3@
 Vt2 t2 0 @T2@
 Vt1 t1 0 @T1@
 Vt0 t0 0 @T0@
+* pump current: the reset icp code 4 (the logic's icp output, read below, must agree)
+Vi2 i2 0 {vdd}
+Vi1 i1 0 0
+Vi0 i0 0 0
 * logic reset, released after the oscillator has started
 Vrst rst_n 0 pwl(0 0 @TRST@ 0 '@TRST@+0.1n' {vdd})
 * warm start: 16 fdiv clock pulses after the reset, before the divider's first edge: the fdiv
@@ -31,7 +35,7 @@ Vrst rst_n 0 pwl(0 0 @TRST@ 0 '@TRST@+0.1n' {vdd})
 Vwarm warm 0 pulse(0 {vdd} '@TRST@+0.3n' 10p 10p 40p 100p 16)
 
 Xpll vdd 0 ref pd force vmid b3 b2 b1 b0 t6 t5 t4 t3 t2 t1 t0 p3 p2 p1 p0
-+ c5 c4 c3 c2 c1 c0 steer fdiv_raw q ckout tp tn vta vtb 0 vdd 0 0 0 0 pll
++ c5 c4 c3 c2 c1 c0 steer fdiv_raw q ckout tp tn vta vtb 0 vdd 0 0 0 0 i2 i1 i0 pll
 * coil outside the drawn blocks
 Xcoil tp tn 0 coil_pi
 * ADC clock tree
@@ -74,15 +78,15 @@ Xo_p2 p2 l_p2 vdd 0 sg13g2_buf_1
 Xo_p1 p1 l_p1 vdd 0 sg13g2_buf_1
 Xo_p0 p0 l_p0 vdd 0 sg13g2_buf_1
 * the preset's settings, read at the end of the run
-Alog_set [d_short d_o4 d_o3 d_o2 d_o1 d_o0 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_b3 d_b2 d_b1 d_b0]
-+ [s_short s_o4 s_o3 s_o2 s_o1 s_o0 s_t6 s_t5 s_t4 s_t3 s_t2 s_t1 s_t0 s_b3 s_b2 s_b1 s_b0] log_out
+Alog_set [d_i2 d_i1 d_i0 d_short d_o4 d_o3 d_o2 d_o1 d_o0 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_b3 d_b2 d_b1 d_b0]
++ [s_i2 s_i1 s_i0 s_short s_o4 s_o3 s_o2 s_o1 s_o0 s_t6 s_t5 s_t4 s_t3 s_t2 s_t1 s_t0 s_b3 s_b2 s_b1 s_b0] log_out
 
 * trap; reltol 3e-3 keeps Newton's iterations down; 1 TOhm from every node to ground (1 pA at
 * 1 V) lets the operating point of the latches and the tank converge at every tune and trim
 .options method=trap reltol=3e-3 rshunt=1e12
 .save @SAVE@
 + v(s_short) v(s_o4) v(s_o3) v(s_o2) v(s_o1) v(s_o0) v(s_t6) v(s_t5) v(s_t4) v(s_t3) v(s_t2) v(s_t1)
-+ v(s_t0) v(s_b3) v(s_b2) v(s_b1) v(s_b0)
++ v(s_t0) v(s_b3) v(s_b2) v(s_b1) v(s_b0) v(s_i2) v(s_i1) v(s_i0)
 .tran 5p @TSTOP@ 0 @TMAX@
 
 .control
@@ -104,9 +108,14 @@ foreach sig s_o4 s_o3 s_o2 s_o1 s_o0
   let w_cmp = 2 * w_cmp + (v($sig)[n_end] gt @VTH@)
 end
 let w_short = v(s_short)[n_end] gt @VTH@
+let w_icp = 0
+foreach sig s_i2 s_i1 s_i0
+  let w_icp = 2 * w_icp + (v($sig)[n_end] gt @VTH@)
+end
 echo "preset_band = $&w_band"
 echo "preset_trim = $&w_trim"
 echo "preset_cmp = $&w_cmp"
 echo "preset_short = $&w_short"
+echo "preset_icp = $&w_icp"
 .endc
 .end

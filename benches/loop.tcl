@@ -169,7 +169,7 @@ proc hold_src {v} {
 proc loop_finish {h} {
     global band trim
     set log [bench::finish $h]
-    foreach {name want} [list band $band trim $trim cmp 16 short 0] {
+    foreach {name want} [list band $band trim $trim cmp 16 short 0 icp 4] {
         set got [bench::meas $log preset_$name]
         if {$got eq "" || $got != $want} {
             bench::die "loop: the logic's preset $name is '$got', the deck's $want ([lindex $h 3])"

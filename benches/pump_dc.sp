@@ -13,7 +13,11 @@ Vsa sa 0 {vdd}
 Vsb sb 0 0
 Va outa 0 0.575
 Vb outb 0 0.575
-Xcp vdd 0 up upb dn dnb sa sb outa outb ibp ibn cp
+* pump current code: the reset code 4 unless altered
+Vi2 icp2 0 {vdd}
+Vi1 icp1 0 0
+Vi0 icp0 0 0
+Xcp vdd 0 up upb dn dnb sa sb outa outb ibp ibn icp2 icp1 icp0 cp
 .control
 * each tune voltage: UP alone, then DN alone
 @POINTS@

@@ -174,11 +174,13 @@ class Loop:
 
     # Currents into half A and half B
     def currents(self):
+        # pump current code: (35 + 2 icp)/43 of the reset code 4's
+        k = (35 + 2 * self.outs["icp_o"]) / 43.0
         i = 0.0
         if self.up:
-            i += self.p["icp"]
+            i += k * self.p["icp"]
         if self.dn:
-            i -= self.p["idn"]
+            i -= k * self.p["idn"]
         if self.t < self.win_end:
             i -= self.i_dac
         return (i, 0.0) if self.steer else (0.0, i)

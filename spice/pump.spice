@@ -1,13 +1,14 @@
 * Pump level
 * Wire loads until drawn: 0.2 fF per um of planned route.
 .subckt pump vdd vss ref up upb dn dnb c5 c4 c3 c2 c1 c0 steer t6 t5 t4 t3 t2 t1 t0 force vmid
-+ clk_cmp vta vtb q ibp ibn ib_win ib_trim short o4 o3 o2 o1 o0
++ clk_cmp vta vtb q ibp ibn ib_win ib_trim short o4 o3 o2 o1 o0 icp2 icp1 icp0
 * steering: sa = steer, sb = not steer; both rebuilt by kit inverters (x4) so the logic's steer
 * line sees one gate and the 64 steered cells get sharp, equal edges
 Xsb sb steer vdd vss sg13g2_inv_4
 Xsa sa sb vdd vss sg13g2_inv_4
-* split cascode pump: 400 uA UP (and the PFD reset's short DN) into outa when sa, outb when sb
-Xcp vdd vss up upb dn dnb sa sb outa outb ibp ibn cp
+* split cascode pump: 400 uA UP (and the PFD reset's short DN) into outa when sa, outb when sb;
+* icp[2:0] sets its current, (35 + 2 icp)/43 of the reset code 4's
+Xcp vdd vss up upb dn dnb sa sb outa outb ibp ibn icp2 icp1 icp0 cp
 * DAC window: win high for Tw (about 1.1 ns) from ref rise
 Xwin vdd vss ref ib_win win dacwin
 * DAC unit bias: vbn sets Iu = 8 uA x (42 + t)/84 at tt; vcas holds the units' cascode gates
@@ -46,6 +47,10 @@ Cwire_c3 c3 vss 20f
 Cwire_c2 c2 vss 20f
 Cwire_c1 c1 vss 20f
 Cwire_c0 c0 vss 20f
+* pump current code lines from the logic edge to cp, 100 um each
+Cwire_icp2 icp2 vss 20f
+Cwire_icp1 icp1 vss 20f
+Cwire_icp0 icp0 vss 20f
 * window line: dacwin to the six bits, 200 um
 Cwire_win win vss 40f
 * steer lines sa/sb: to the pump cascode muxes and the six bits, 200 um each

@@ -18,6 +18,9 @@ C {iopin.sym} -400 -240 0 0 {name=p9 lab=outa}
 C {iopin.sym} -400 -220 0 0 {name=p10 lab=outb}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=ibp}
 C {iopin.sym} -400 -180 0 0 {name=p12 lab=ibn}
+C {ipin.sym} -400 -160 0 0 {name=p13 lab=icp2}
+C {ipin.sym} -400 -140 0 0 {name=p14 lab=icp1}
+C {ipin.sym} -400 -120 0 0 {name=p15 lab=icp0}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=1u w=20u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=ibp}
 C {lab_pin.sym} 20 0 0 0 {name=l2 lab=vdd}
@@ -54,12 +57,12 @@ C {lab_pin.sym} 1520 0 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 1520 -30 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 1520 30 0 0 {name=l24 lab=vcpd}
 T {M6: vcp diode, the cascode L at six times its current density (0.5u at 5 uA against M13's 6u fingers at 10 uA): vcp sits 0.08 V lower than with the 12u fingers and a 1u diode, so the mirror's drain keeps 0.14 V at slow (1.00 V against 1.14 V) and the UP current falls 1.0 % from an output of 0.40 V to 0.80 V at slow (1.8 % to 0.85 V)} 1540 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M10 l=1u w=20u ng=1 m=43 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M10 l=1u w=20u ng=1 m=35 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 0 0 0 {name=l25 lab=pg}
 C {lab_pin.sym} 1820 0 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 1820 -30 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 1820 30 0 0 {name=l28 lab=ps}
-T {M10: 43 units of M1: 430 uA at DC (43/5 of 50 uA). While UP is on the cascode drain pcd rises with the pump node and its charge goes to xd when UP ends, so the pulse delivers less: the pump bench's calibration reads 339 / 351 / 322 uA at tt / slow / fast (351 / 340 / 342 with the 35-unit pump, 287 / 301 / 266 with 39 units and 12u cascode devices); its 860 um2 keep the flicker low and add about 9 pF to the pg filter} 1840 -70 0 0 0.2 0.2 {}
+T {M10: 35 units of M1 always on, 43 with M10C at the reset icp code 4: 430 uA at DC (43/5 of 50 uA). While UP is on the cascode drain pcd rises with the pump node and its charge goes to xd when UP ends, so the pulse delivers less: the pump bench's calibration reads 339 / 351 / 322 uA at tt / slow / fast (351 / 340 / 342 with the 35-unit pump, 287 / 301 / 266 with 39 units and 12u cascode devices); its 860 um2 keep the flicker low and add about 9 pF to the pg filter} 1840 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=M13 l=0.2u w=258u ng=43 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 0 0 0 {name=l29 lab=vcp}
 C {lab_pin.sym} 2120 0 0 0 {name=l30 lab=vdd}
@@ -90,12 +93,12 @@ C {lab_pin.sym} 320 300 0 0 {name=l46 lab=vdd}
 C {lab_pin.sym} 320 270 0 0 {name=l47 lab=pcd}
 C {lab_pin.sym} 320 330 0 0 {name=l48 lab=outb}
 T {M11B: UP switch to half B, the twin of M11A} 340 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M20 l=1u w=5u ng=1 m=43 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M20 l=1u w=5u ng=1 m=35 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 300 0 0 {name=l49 lab=ng}
 C {lab_pin.sym} 620 300 0 0 {name=l50 lab=vss}
 C {lab_pin.sym} 620 270 0 0 {name=l51 lab=ns}
 C {lab_pin.sym} 620 330 0 0 {name=l52 lab=vss}
-T {M20: 43 units of M2, the twin of M10} 640 230 0 0 0.2 0.2 {}
+T {M20: 35 units of M2 always on, the twin of M10} 640 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=M23 l=0.3u w=172u ng=43 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 300 0 0 {name=l53 lab=vcn}
 C {lab_pin.sym} 920 300 0 0 {name=l54 lab=vss}
@@ -292,3 +295,88 @@ C {sg13g2_stdcells/sg13g2_inv_8.sym} 3300 1500 0 0 {name=x6b VDD=vdd VSS=vss pre
 C {lab_pin.sym} 3260 1500 0 0 {name=l167 lab=dndump1}
 C {lab_pin.sym} 3340 1500 0 0 {name=l168 lab=dndump}
 T {x6b: drives M22 (about 180 fF of gate): a 2-drive gate turned the 60u switch on in about 0.4 ns and lost 44 fC in the reset pulse at tt (84 at slow)} 3340 1430 0 0 0.2 0.2 {}
+T {Pump current code: icp[2:0] switches 2, 4 and 8 units of M10 and M20 onto ps and ns beside their 35 fixed units, so Icp follows (35 + 2 icp)/43 of its reset value: 0.81x at code 0, 1.14x at code 7, 4.7 % a step; the reset code 4 gives the 43 units of the loop's design. The code is static, so the switches only carry DC.} 0 1680 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=M10A l=1u w=20u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1800 0 0 {name=l169 lab=pg}
+C {lab_pin.sym} 20 1800 0 0 {name=l170 lab=vdd}
+C {lab_pin.sym} 20 1770 0 0 {name=l171 lab=vdd}
+C {lab_pin.sym} 20 1830 0 0 {name=l172 lab=psw0}
+T {M10A: 2 units of M1 for icp0, like M10's own} 40 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1800 0 0 {name=MS0 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 1800 0 0 {name=l173 lab=icpb0}
+C {lab_pin.sym} 320 1800 0 0 {name=l174 lab=vdd}
+C {lab_pin.sym} 320 1770 0 0 {name=l175 lab=psw0}
+C {lab_pin.sym} 320 1830 0 0 {name=l176 lab=ps}
+T {MS0: icp0's UP switch, 4u a unit: about 10 mV at the units' 8 uA at slow, so a switched unit's current stays within 0.1 % of a fixed one's} 340 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1800 0 0 {name=M20A l=1u w=5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 1800 0 0 {name=l177 lab=ng}
+C {lab_pin.sym} 620 1800 0 0 {name=l178 lab=vss}
+C {lab_pin.sym} 620 1770 0 0 {name=l179 lab=nsw0}
+C {lab_pin.sym} 620 1830 0 0 {name=l180 lab=vss}
+T {M20A: 2 units of M2 for icp0, the twin of M10A} 640 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1800 0 0 {name=MN0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 1800 0 0 {name=l181 lab=icp0}
+C {lab_pin.sym} 920 1800 0 0 {name=l182 lab=vss}
+C {lab_pin.sym} 920 1770 0 0 {name=l183 lab=ns}
+C {lab_pin.sym} 920 1830 0 0 {name=l184 lab=nsw0}
+T {MN0: icp0's DN switch, 1u a unit: about 6 mV at the units' 8 uA at slow} 940 1730 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1200 1800 0 0 {name=xi0 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1160 1800 0 0 {name=l185 lab=icp0}
+C {lab_pin.sym} 1240 1800 0 0 {name=l186 lab=icpb0}
+T {xi0: icp0 inverted for the PMOS switch MS0; static, the smallest cell} 1240 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1800 0 0 {name=M10B l=1u w=20u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 1800 0 0 {name=l187 lab=pg}
+C {lab_pin.sym} 1820 1800 0 0 {name=l188 lab=vdd}
+C {lab_pin.sym} 1820 1770 0 0 {name=l189 lab=vdd}
+C {lab_pin.sym} 1820 1830 0 0 {name=l190 lab=psw1}
+T {M10B: 4 units of M1 for icp1, like M10's own} 1840 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1800 0 0 {name=MS1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2080 1800 0 0 {name=l191 lab=icpb1}
+C {lab_pin.sym} 2120 1800 0 0 {name=l192 lab=vdd}
+C {lab_pin.sym} 2120 1770 0 0 {name=l193 lab=psw1}
+C {lab_pin.sym} 2120 1830 0 0 {name=l194 lab=ps}
+T {MS1: icp1's UP switch, 4u a unit: about 10 mV at the units' 8 uA at slow, so a switched unit's current stays within 0.1 % of a fixed one's} 2140 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1800 0 0 {name=M20B l=1u w=5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 1800 0 0 {name=l195 lab=ng}
+C {lab_pin.sym} 2420 1800 0 0 {name=l196 lab=vss}
+C {lab_pin.sym} 2420 1770 0 0 {name=l197 lab=nsw1}
+C {lab_pin.sym} 2420 1830 0 0 {name=l198 lab=vss}
+T {M20B: 4 units of M2 for icp1, the twin of M10B} 2440 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1800 0 0 {name=MN1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2680 1800 0 0 {name=l199 lab=icp1}
+C {lab_pin.sym} 2720 1800 0 0 {name=l200 lab=vss}
+C {lab_pin.sym} 2720 1770 0 0 {name=l201 lab=ns}
+C {lab_pin.sym} 2720 1830 0 0 {name=l202 lab=nsw1}
+T {MN1: icp1's DN switch, 1u a unit: about 6 mV at the units' 8 uA at slow} 2740 1730 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 3000 1800 0 0 {name=xi1 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 2960 1800 0 0 {name=l203 lab=icp1}
+C {lab_pin.sym} 3040 1800 0 0 {name=l204 lab=icpb1}
+T {xi1: icp1 inverted for the PMOS switch MS1; static, the smallest cell} 3040 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1800 0 0 {name=M10C l=1u w=20u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3580 1800 0 0 {name=l205 lab=pg}
+C {lab_pin.sym} 3620 1800 0 0 {name=l206 lab=vdd}
+C {lab_pin.sym} 3620 1770 0 0 {name=l207 lab=vdd}
+C {lab_pin.sym} 3620 1830 0 0 {name=l208 lab=psw2}
+T {M10C: 8 units of M1 for icp2, like M10's own} 3640 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 1800 0 0 {name=MS2 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3880 1800 0 0 {name=l209 lab=icpb2}
+C {lab_pin.sym} 3920 1800 0 0 {name=l210 lab=vdd}
+C {lab_pin.sym} 3920 1770 0 0 {name=l211 lab=psw2}
+C {lab_pin.sym} 3920 1830 0 0 {name=l212 lab=ps}
+T {MS2: icp2's UP switch, 4u a unit: about 10 mV at the units' 8 uA at slow, so a switched unit's current stays within 0.1 % of a fixed one's} 3940 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1800 0 0 {name=M20C l=1u w=5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4180 1800 0 0 {name=l213 lab=ng}
+C {lab_pin.sym} 4220 1800 0 0 {name=l214 lab=vss}
+C {lab_pin.sym} 4220 1770 0 0 {name=l215 lab=nsw2}
+C {lab_pin.sym} 4220 1830 0 0 {name=l216 lab=vss}
+T {M20C: 8 units of M2 for icp2, the twin of M10C} 4240 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 1800 0 0 {name=MN2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4480 1800 0 0 {name=l217 lab=icp2}
+C {lab_pin.sym} 4520 1800 0 0 {name=l218 lab=vss}
+C {lab_pin.sym} 4520 1770 0 0 {name=l219 lab=ns}
+C {lab_pin.sym} 4520 1830 0 0 {name=l220 lab=nsw2}
+T {MN2: icp2's DN switch, 1u a unit: about 6 mV at the units' 8 uA at slow} 4540 1730 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 4800 1800 0 0 {name=xi2 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 4760 1800 0 0 {name=l221 lab=icp2}
+C {lab_pin.sym} 4840 1800 0 0 {name=l222 lab=icpb2}
+T {xi2: icp2 inverted for the PMOS switch MS2; static, the smallest cell} 4840 1730 0 0 0.2 0.2 {}

@@ -47,7 +47,8 @@ rb outb vtb 1m
 ca outa 0 1.7p
 cb outb 0 1.7p
 
-xcp vdd 0 up upb dn dnb sa sb outa outb ibp ibn cp
+* pump current: the reset icp code 4
+xcp vdd 0 up upb dn dnb sa sb outa outb ibp ibn vdd 0 0 cp
 xb5 vdd 0 c5 win sa sb outa outb vbn vcas dac_bit m=32
 xb4 vdd 0 c4 win sa sb outa outb vbn vcas dac_bit m=16
 xb3 vdd 0 c3 win sa sb outa outb vbn vcas dac_bit m=8

@@ -44,7 +44,8 @@ Xiu up upb vdd 0 sg13g2_inv_2
 Xidb dnb qd vdd 0 sg13g2_inv_2
 Xid dn dnb vdd 0 sg13g2_inv_2
 * pump; charge probes into each half
-Xcp vdd 0 up upb dn dnb sa sb outa outb ibp ibn cp
+* pump current: the reset icp code 4
+Xcp vdd 0 up upb dn dnb sa sb outa outb ibp ibn vdd 0 0 cp
 Vpa outa ina 0
 Vpb outb inb 0
 * DC: ideal output source (disconnected in the pulse runs)

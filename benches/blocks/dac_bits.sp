@@ -47,7 +47,8 @@ Iibt vdd ibt dc 50u
 * the pump level's parts, with charge probes
 Xsb sb steer vdd 0 sg13g2_inv_4
 Xsa sa sb vdd 0 sg13g2_inv_4
-Xcp vdd 0 up upb dn dnb sa sb cpa cpb ibp ibn cp
+* pump current: the reset icp code 4
+Xcp vdd 0 up upb dn dnb sa sb cpa cpb ibp ibn vdd 0 0 cp
 Vqc cpa outa 0
 Vqcb cpb outb 0
 Xwin vdd 0 ref ibw win dacwin

@@ -17,7 +17,8 @@ vsa sa 0 {vdd}
 vsb sb 0 0
 va outa 0 0.575
 vb outb 0 0.575
-xcp vddp 0 up upb dn dnb sa sb outa outb ibp ibn cp
+* pump current: the reset icp code 4
+xcp vddp 0 up upb dn dnb sa sb outa outb ibp ibn vddp 0 0 cp
 .options method=trap reltol=1e-4
 .control
 op

@@ -15,7 +15,8 @@ Vsa sa 0 {vdd}
 Vsb sb 0 0
 Va outa 0 @VT@
 Vb outb 0 @VT@
-Xcp vddp 0 up upb dn dnb sa sb outa outb ibp ibn cp
+* pump current: the reset icp code 4
+Xcp vddp 0 up upb dn dnb sa sb outa outb ibp ibn vddp 0 0 cp
 * noise analysis input (no path to the held nodes)
 Vnin nin 0 dc 0 ac 1
 Rnin nin 0 1k

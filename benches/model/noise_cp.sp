@@ -17,11 +17,12 @@ Voff off 0 0
 @REFS@
 
 * pump a: UP on, DN off
-Xcpa vdd 0 on off off on sa sb pa pa2 ibpa ibna cp
+* pump current: the reset icp code 4
+Xcpa vdd 0 on off off on sa sb pa pa2 ibpa ibna vdd 0 0 cp
 Vpa pa 0 dc @VT@ ac 1
 Vpa2 pa2 0 @VT@
 * pump b: DN on, UP off
-Xcpb vdd 0 off on on off sa sb pb pb2 ibpb ibnb cp
+Xcpb vdd 0 off on on off sa sb pb pb2 ibpb ibnb vdd 0 0 cp
 Vpb pb 0 @VT@
 Vpb2 pb2 0 @VT@
 

@@ -21,7 +21,8 @@ Vsa sa 0 {vdd}
 Vsb sb 0 0
 Va outa 0 @VT@
 Vb outb 0 @VT@
-Xcp vddp 0 up upb dn dnb sa sb outa outb ibp ibn cp
+* pump current: the reset icp code 4
+Xcp vddp 0 up upb dn dnb sa sb outa outb ibp ibn vddp 0 0 cp
 * PFD-to-pump wires, 50 um each (the pll's Cwire_up ... Cwire_dnb)
 Cwu up 0 10f
 Cwub upb 0 10f

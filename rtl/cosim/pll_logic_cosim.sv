@@ -12,7 +12,7 @@ module pll_logic_cosim #(
   parameter int LMS       = 0
 ) (
   input  wire [3:0]  din,
-  output wire [27:0] dout
+  output wire [30:0] dout
 );
   wire rst_n    = din[3];
   wire ref_clk  = din[2];
@@ -104,6 +104,7 @@ module pll_logic_cosim #(
     release u_logic.u_chan.word_q;
   end
 
-  // To the deck: the preset's settings, then the cycle's code and modulus
-  assign dout = {short_in, cmp_trim_o, trim_o, band_o, steer, code, p};
+  // To the deck: the pump current code and the preset's settings, then the cycle's code and
+  // modulus
+  assign dout = {icp, short_in, cmp_trim_o, trim_o, band_o, steer, code, p};
 endmodule

@@ -11,17 +11,17 @@ vwarm warm     0 0
 .model a2d adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
 aa2d [rst_n ref fdiv_raw warm] [d_rst_n d_ref d_fdiv_raw d_warm] a2d
 
-* the logic: one input vector {rst_n, ref, fdiv_raw, warm}, one output vector {short,
+* the logic: one input vector {rst_n, ref, fdiv_raw, warm}, one output vector {icp[2:0], short,
 * cmp_trim[4:0], trim[6:0], band[3:0], steer, c[5:0], p[3:0]}; preset band 9, trim 45, code 21
 .model logic d_cosim simulation="ivlng" sim_args=["pll_logic_cosim.vvp" "+N=24.6173" "+pnc_en=1" "+dither=1" "+band=9" "+trim=45" "+cmp_trim=21"]
-alogic [d_rst_n d_ref d_fdiv_raw d_warm] [d_short d_o4 d_o3 d_o2 d_o1 d_o0 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
+alogic [d_rst_n d_ref d_fdiv_raw d_warm] [d_i2 d_i1 d_i0 d_short d_o4 d_o3 d_o2 d_o1 d_o0 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
 + d_b3 d_b2 d_b1 d_b0 d_steer d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_p3 d_p2 d_p1 d_p0] logic
 
 * digital -> analog: 0 / 1.2 V, 30 ps edges
 .model d2a dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 input_load=1f t_rise=30p t_fall=30p)
-ad2a [d_short d_o4 d_o3 d_o2 d_o1 d_o0 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_b3 d_b2 d_b1 d_b0
+ad2a [d_i2 d_i1 d_i0 d_short d_o4 d_o3 d_o2 d_o1 d_o0 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_b3 d_b2 d_b1 d_b0
 +    d_steer d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_p3 d_p2 d_p1 d_p0]
-+    [short o4 o3 o2 o1 o0 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 steer c5 c4 c3 c2 c1 c0 p3 p2 p1 p0] d2a
++    [i2 i1 i0 short o4 o3 o2 o1 o0 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 steer c5 c4 c3 c2 c1 c0 p3 p2 p1 p0] d2a
 rl1 steer 0 100k
 rl2 c0 0 100k
 rl3 p0 0 100k
@@ -48,6 +48,7 @@ print n_p0 n_c0 n_steer
 let w1 = 0
 let w2 = 0
 let w3 = 0
+let w4 = 0
 foreach sig b3 b2 b1 b0
   let w1 = 2 * w1 + (v($sig)[nt-1] gt 0.6)
 end
@@ -57,6 +58,9 @@ end
 foreach sig o4 o3 o2 o1 o0
   let w3 = 2 * w3 + (v($sig)[nt-1] gt 0.6)
 end
+foreach sig i2 i1 i0
+  let w4 = 2 * w4 + (v($sig)[nt-1] gt 0.6)
+end
 meas tran b3_min min v(b3) from=2n to=2u
 meas tran b0_min min v(b0) from=2n to=2u
 meas tran b2_max max v(b2) from=2n to=2u
@@ -65,11 +69,12 @@ let band_held = (b3_min gt 0.6) * (b0_min gt 0.6) * (b2_max lt 0.6) * (b1_max lt
 let band_end = w1
 let trim_end = w2
 let cmp_end = w3
-print band_held band_end trim_end cmp_end
+let icp_end = w4
+print band_held band_end trim_end cmp_end icp_end
 meas tran c5_avg avg v(c5) from=40n to=2u
 meas tran p3_avg avg v(p3) from=40n to=2u
 meas tran steer_avg avg v(steer) from=40n to=2u
-if n_p0 > 20 & n_c0 > 20 & band_held = 1 & band_end = 9 & trim_end = 45 & cmp_end = 21
+if n_p0 > 20 & n_c0 > 20 & band_held = 1 & band_end = 9 & trim_end = 45 & cmp_end = 21 & icp_end = 4
   echo "smoke: outputs move: PASS"
 else
   echo "smoke: outputs stuck: FAIL"

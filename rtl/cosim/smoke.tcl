@@ -12,7 +12,7 @@ if {[catch {exec iverilog -g2012 -o pll_logic_cosim.vvp {*}$src 2>@1} out]} {
 set rc [catch {exec ngspice -b smoke.sp > smoke.log 2>@1} out]
 set fh [open smoke.log]; set log [read $fh]; close $fh
 set n {}
-foreach v {n_p0 n_c0 n_steer band_held band_end trim_end cmp_end} {
+foreach v {n_p0 n_c0 n_steer band_held band_end trim_end cmp_end icp_end} {
     if {[regexp "$v = (\\S+)" $log -> x]} { lappend n "$v = [expr {int($x)}]" } else { lappend n "$v missing" }
 }
 if {$rc == 0 && [string match "*smoke: outputs move: PASS*" $log]} {

@@ -124,7 +124,8 @@ enters only through div_jitter in the noise part. An edge time inside an interva
 by Newton's method on θ(t) = Θ.
 
 **PFD and pump.** UP rises on ref, DN on fdiv; when both are high they reset t_reset later.
-The pump sources icp while UP is high and sinks idn while DN is high.
+The pump sources icp while UP is high and sinks idn while DN is high, both at the reset pump-current
+code 4; another code scales both by (35 + 2·icp)/43, as the pump's switched mirror units do.
 
 **DAC.** At ref rising the logic's code c and steer s are taken for the cycle. The DAC sinks
 
