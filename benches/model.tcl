@@ -316,6 +316,8 @@ append ctl "alter vr dc = \$vbal\n"
 append ctl "noise v(xc.op,xc.on) vr dec 10 1e3 1e10\n"
 append ctl "let vn = onoise_total / abs(\$a0)\necho \"cmp_vn = \$&vn\"\n"
 set h_cmp [bench::start $rundir $here/model/cmp.sp [list POINTS $ctl CM [format %.4f $vlock]] {cmp_a0 cmp_vn} cmp]
+# DAC trim step: its lag (design review, DR40)
+set h_tstep [bench::start $rundir $here/blocks/dac_trim_step.sp {} {settle90_ns} trim_step]
 
 # ---------------------------------------------------------------------------------------------
 # 3. Pump and DAC: charge into half A through the real filter (benches/model/pump.sp): pump a
@@ -819,6 +821,12 @@ set s_ref [lindex $edge_ref 0]
 set s_div [expr {hypot([lindex $edge_div_pfd 0], [lindex $edge_div_rt 0])}]
 set div_jitter [expr {hypot($s_ref, $s_div)}]
 lap "edge noise: reference to UP [format %.1f [expr {$s_ref*1e15}]] fs, retimer to DN [format %.1f [expr {$s_div*1e15}]] fs, a cycle's pulse [format %.1f [expr {$div_jitter*1e15}]] fs rms"
+
+set log [bench::finish $h_tstep]
+set t90 [bench::meas $log settle90_ns]
+if {$t90 eq "" || $t90 <= 0} { bench::die "model: trim step: no 90 % time" }
+param trim_tau [format %.4e [expr {$t90 * 1e-9 / log(10)}]] "DAC current's lag after a trim step, first order: the 90 % time over ln 10 (trim_step: t = 66 -> 67, [format %.1f $t90] ns to 90 %)"
+lap "trim step: 90 % in [format %.1f $t90] ns"
 
 set log [bench::finish $h_cmp]
 set zs {}

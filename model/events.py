@@ -134,6 +134,7 @@ class Loop:
         self.reset_end = np.inf
         self.win_end = -1.0
         self.i_dac = 0.0
+        self.trim_eff = None              # the DAC current's trim, lagging trim_o
         self.steer = 1
         self.steer_prev = 1
         self.q_cmp = 0
@@ -189,7 +190,17 @@ class Loop:
         return self.flt.w_cm @ self.z
 
     def trim_gain(self):
-        return 1.0 + (self.outs["trim_o"] - self.p["trim_unity"]) * self.p["trim_step"]
+        t = self.outs["trim_o"] if self.trim_eff is None else self.trim_eff
+        return 1.0 + (t - self.p["trim_unity"]) * self.p["trim_step"]
+
+    def trim_follow(self):
+        # DAC bias lag: first order, trim_tau (design review, DR40)
+        t = self.outs["trim_o"]
+        tau = self.p["trim_tau"]
+        if self.trim_eff is None or tau <= 0.0:
+            self.trim_eff = float(t)
+        else:
+            self.trim_eff = t + (self.trim_eff - t) * np.exp(-self.tref / tau)
 
     def dac_charge(self, code, v_pump):
         # Q = q(c) g(trim) (1 + slope (vpump - vmid))
@@ -350,6 +361,7 @@ class Loop:
         self.steer = o["steer_o"]
         v_pump = (self.flt.w_pa if self.steer else self.flt.w_pb) @ self.z
         r["vpump"].append(v_pump)
+        self.trim_follow()
         self.i_dac = self.dac_charge(o["code_o"], v_pump) / self.p["tw"]
         self.win_end = self.t + self.p["tw"]
         # Charge lost on the pulse after a steer change (design review, DR11)

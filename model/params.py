@@ -7,7 +7,7 @@ SCALARS = ["fref", "vdd", "vmid", "n_jitter", "icp", "idn", "t_reset", "t_fdiv_d
            "iu", "tw", "dac_q_vt_slope", "trim_step", "trim_unity", "f_vt_band", "ct",
            "r", "c1", "c2", "r3", "c3", "rl", "cmp_sigma", "cmp_trim_step",
            "cmp_resid_3sigma", "cmp_resid_mean", "s_icp", "s_dac", "vco_l1m", "vco_fc", "isf_rms",
-           "div_jitter", "ref_floor", "temp", "q_steer", "seed",
+           "div_jitter", "ref_floor", "temp", "q_steer", "seed", "trim_tau",
            "edge_ref", "edge_div", "cmp_noise"]
 LISTS = {"dac_q_bits": 6, "dac_q_bow": 3, "band_f": 16, "kvco_vt": 0, "f_vt": 0,
          "noise_f": 0, "noise_up": 0, "noise_dn": 0, "noise_dac": 0, "noise_bias": 0}

@@ -69,8 +69,9 @@ except where the table gives one).
 | dac_q_bits | C (6 values) | charge of bit 0 … bit 5 over one window, at trim_unity and the pump node at vmid, fitted together with dac_q_bow |
 | dac_q_bow | C (3 values) | the code-to-charge map's smooth bow a0, a2, a3 (see "DAC" below); 0 0 0 takes the bits alone |
 | dac_q_vt_slope | 1/V | relative change of the DAC charge per volt of the pump node (about vmid) |
-| trim_step | – | relative DAC gain per trim code (1.5/127 as planned) |
+| trim_step | – | relative DAC gain per trim code, measured at the unity trim (1/84 by the trim law (42 + t)/84) |
 | trim_unity | code | trim code at which dac_q_bits were measured (gain 1) |
+| trim_tau | s | the DAC current's lag after a trim step, first order: the 90 % time of the trim step deck over ln 10 (design review, DR40); the plan's file has 0, no lag |
 | kvco_vt | pairs: V Hz/V | local Kvco against tune voltage, band f_vt_band (≤ 25 mV steps) |
 | f_vt | pairs: V Hz | oscillator frequency against tune voltage, band f_vt_band |
 | f_vt_band | code | the band on which f_vt and kvco_vt were measured (0 = highest) |
@@ -132,9 +133,11 @@ code 4; another code scales both by (35 + 2·icp)/43, as the pump's switched mir
     q(c) = Σk bitk(c)·qk + a0 + a2·x² + a3·x³,  x = (c − 32)/24
     Q(c) = q(c) · g(trim) · (1 + dac_q_vt_slope·(vpump − vmid)),
     g(trim) = 1 + (trim − trim_unity)·trim_step
+    trim[n] = trim_o + (trim[n−1] − trim_o)·exp(−Tref/trim_tau)
 
 as a constant current Q/tw for tw from ref rising; vpump is the steered half's pump node at
-ref rising. The model bench measures the map on twin pumps in one transient (benches/model/pump.sp):
+ref rising. The trim in g is the logic's trim_o seen through the DAC bias's lag, first order,
+one update a reference cycle (design review, DR40). The model bench measures the map on twin pumps in one transient (benches/model/pump.sp):
 pump a with the UP pulse alone, pump b with the same UP and the DAC at code c, 15 codes from 8 to
 56, each with its own UP (Φ = (c − 32)/12). In the loop the DAC and its UP share one pump node,
 so a code's DAC charge is read from pump b's own net charge b(c):
