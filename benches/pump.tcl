@@ -242,6 +242,43 @@ foreach v $vwin tag {lo hi} {
 }
 if {!$sampled} { fig dac_lin_pct $linmax }
 
+# --- 3b. Phi in quarter steps (design review, DR39) ---
+# at the window's top at slow, its bottom at fast (the shortest window): the net charge against a
+# line over Phi = -2 .. 2, in % of the DAC's 48 codes; -2 .. -0.25 on B, 0 .. 2 on A, each half's
+# first cycle left out
+set vq [dict create slow 0.75 fast 0.40]
+if {!$sampled && [dict exists $vq $corner]} {
+    set s [list [cyc 0 32 0] [cyc 0 32 1] [cyc -2 8 0]]
+    set ks {}
+    set ps {}
+    for {set i -8} {$i <= 8} {incr i} {
+        set p [expr {$i / 4.0}]
+        if {$i == 0} { lappend s [cyc 0 32 1] }
+        lappend ks [llength $s]
+        lappend ps $p
+        lappend s [cyc $p [expr {32 + 3 * $i}] [expr {$i >= 0}]]
+    }
+    set w [run_cycles phi_quarter $s $trim [dict get $vq $corner]]
+    set sx 0; set sy 0; set sxx 0; set sxy 0; set qs {}
+    foreach p $ps k $ks {
+        set q [lindex [cycle_charge $w $k] 2]
+        lappend qs $q
+        set sx [expr {$sx + $p}]; set sy [expr {$sy + $q}]
+        set sxx [expr {$sxx + $p * $p}]; set sxy [expr {$sxy + $p * $q}]
+    }
+    set n [llength $ps]
+    set slope [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
+    set icpt [expr {($sy - $slope * $sx) / $n}]
+    set nl 0
+    foreach p $ps q $qs {
+        set r [expr {$q - $icpt - $slope * $p}]
+        if {abs($r) > abs($nl)} { set nl $r; set pnl $p }
+    }
+    fig phi_quarter_vt_v [dict get $vq $corner]
+    fig phi_quarter_nl_pct [expr {100.0 * abs($nl) / (4.0 * $qdac12)}]
+    fig phi_quarter_nl_phi $pnl
+}
+
 # --- 4. Oscillator gain at the lock voltage ---
 proc kvco_points {pts} {
     global vdd

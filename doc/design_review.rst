@@ -438,10 +438,15 @@ revision or branch it names; CI's run repeats them at every corner.
      - Bandwidth sits at its floor at fast and the reset icp code reaches no circuit
      - The pump's current follows the icp code; one reset value ≥ 5 % inside 3.0–5.0 MHz
      - bandwidth at every corner and loop channel
-     - in part: with this revision's pump the one current scale gives 3.71–4.19 / 3.80–4.71 /
-       3.21–3.64 MHz at tt / slow / fast over the nine loop channels (model bench by hand on
-       a7033c5), 5 % inside 3.0–5.0 MHz at every corner (3.10 MHz at fast before); the pump has
-       no icp input yet (pending: icp_reset_code)
+     - answered: cp switches 2, 4 and 8 of its 43 mirror units (35 fixed) on icp[2:0], so Icp
+       is (35 + 2·icp)/43 of the reset code 4's; the pump bench prints each code's UP current and
+       the row pump_icp_step holds its smallest step ≥ 3 % (4.24–4.46 % a step, 0.824× at code 0,
+       1.128× at code 7, pump bench by hand at tt on 43e2fdb), with the planted fault
+       icp_bits_reversed (a step of −25.1 % at tt by hand); the loop bench reads the logic's icp
+       code back and stops unless it is the reset code 4. At the reset code the bandwidth is
+       3.70–4.18 / 3.78–4.70 MHz at tt / slow over the nine loop channels (model bench by hand
+       on 216ddeb, the tt run inside the loop bench), 3.21–3.64 MHz at fast on a7033c5, whose
+       pump current is the same within 0.3 % (3.10 MHz at fast before)
    * - DR37
      - high
      - A lock detector that samples once a cycle is blind wherever it samples
@@ -464,21 +469,29 @@ revision or branch it names; CI's run repeats them at every corner.
      - Tw held within ≈ ±15 % over corners; DR27's budget with the longest window's lift
      - pump bench, Φ in 0.25 steps, at vt 0.75 V at slow and 0.40 V at the shortest window
      - in part: Tw 1.11 / 1.22 / 0.98 ns at tt / slow / fast (+10 / −11 %, dacwin deck); the
-       crossings and the Φ-step runs not run; the cp's budget redone on the branch of DR27 only
+       pump bench's Φ in 0.25 steps: the net charge within 0.69 % of a line (of the DAC's 48
+       codes) at vt 0.75 V at slow and 0.95 % at vt 0.40 V at fast (phi_quarter_nl_pct, pump
+       bench by hand on 216ddeb with its Φ-step section); the crossings not run (pending:
+       crossings)
    * - DR40
      - high
      - A filtered DAC bias lags the LMS's fast gear
      - The filter ahead of the trim's switches
      - model with the logic and the lag, ±20 % starts at every corner
-     - in part: the filter is ahead of the switches (0.17 MHz on the copies' gates); with the
+     - answered at tt and slow: the filter is ahead of the switches (0.17 MHz on the copies'
+       gates); with the
        larger units and a four-unit master a trim step reaches 90 % of its current in 147 / 207 /
        108 ns at tt / slow / fast, 99 % in 198 / 320 / 140 ns (benches/blocks/dac_trim_step.sp by
-       hand, branch try-dac; 247 ns at tt before), against one step every 0.43 µs; the model's
-       run with that lag is not built
+       hand, branch try-dac; 247 ns at tt before), against one step every 0.43 µs. The model
+       bench runs that deck and the event model passes each trim step through a first-order lag
+       of its 90 % time over ln 10 (trim_tau 64 ns at tt, 90 ns at slow): calibration 1.71 /
+       2.64 % and lock time 9.69 / 9.99 µs at tt / slow (model bench by hand on 216ddeb), 1.74 /
+       2.62 % and 9.69 / 9.99 µs without the lag (CI's run of 675b401); fast not run by hand
    * - DR41
      - high
      - One current scale cannot hold −3 dB in 3.3–4.6 MHz at slow and fast
      - The target ≥ 5 % inside 3.0–5.0 MHz at every corner and channel with one reset code
      - bandwidth at every corner and loop channel with the icp code driving the pump
-     - in part with DR36: 5 % inside at every corner with one scale, by 0.06 MHz at fast and
-       0.04 MHz at slow; no icp code in the circuit (pending: icp_reset_code)
+     - answered with DR36: with the icp code driving the pump, its reset code keeps −3 dB 5 %
+       inside 3.0–5.0 MHz at every corner and loop channel, by 0.06 MHz at fast and 0.05 MHz at
+       slow (the runs of DR36)
