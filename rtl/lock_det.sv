@@ -19,19 +19,12 @@ module lock_det #(
   // from ref rising to 3.33 ns less the reset (2.7-2.9 ns). A slip of s a cycle crosses
   // that zone in 2.9 ns / s cycles, so 1536 clean cycles in a row keep any slip of 1.9 ps a
   // cycle or more from reading as locked (design review, DR30 and DR37).
-  logic dn_meta_q, dn_sync_q;   // ref rising
+  logic dn_sync_q;              // ref rising
   logic up_meta_q, up_sync_q;   // ref falling
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      dn_meta_q <= 1'b1;
-      dn_sync_q <= 1'b1;
-    end else begin
-      dn_meta_q <= dn_i;
-      dn_sync_q <= dn_meta_q;
-    end
-  end
+  sync2 #(.RESET_VALUE(1'b1)) u_sync_dn (.clk_i, .rst_ni, .d_i(dn_i), .q_o(dn_sync_q));
 
+  // the falling-edge twin of sync2
   always_ff @(negedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       up_meta_q <= 1'b1;
