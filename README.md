@@ -151,9 +151,9 @@ The loop bench (`tclsh benches/loop.tcl CORNER`) fits, then runs:
 In every run the logic is co-simulated in its preset mode (band, trim, comparator code, loop
 closed, noise cancellation on); 16 short pulses on its fdiv clock after the reset fill the fdiv
 domain's reset, channel word and modulator pipeline before the divider's first edge. The deck
-drives band and trim to the analog blocks from its own sources, because the co-simulation's
-outputs first move after the operating point; the bench reads the logic's preset outputs at the
-end of each run and stops if they differ.
+drives band, trim and the pump current code (the reset code 4) to the analog blocks from its own
+sources, because the co-simulation's outputs first move after the operating point; the bench
+reads the logic's outputs for them at the end of each run and stops if they differ.
 
 | figure | tt | slow | fast | limit | row |
 |---|---|---|---|---|---|
