@@ -51,12 +51,12 @@ C {lab_pin.sym} 1220 0 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 1220 -30 0 0 {name=l19 lab=vcpd}
 C {lab_pin.sym} 1220 30 0 0 {name=l20 lab=vss}
 T {M5: half a sink unit: about 5 uA from the vcp diode M6} 1240 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=M6 l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=M6 l=0.8u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 0 0 0 {name=l21 lab=vcpd}
 C {lab_pin.sym} 1520 0 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 1520 -30 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 1520 30 0 0 {name=l24 lab=vcpd}
-T {M6: vcp diode, the cascode L at six times its current density (0.5u at 5 uA against M13's 6u fingers at 10 uA): vcp sits 0.08 V lower than with the 12u fingers and a 1u diode, so the mirror's drain keeps 0.14 V at slow (1.00 V against 1.14 V) and the UP current falls 1.0 % from an output of 0.40 V to 0.80 V at slow (1.8 % to 0.85 V)} 1540 -70 0 0 0.2 0.2 {}
+T {M6: vcp diode, 1.4u/0.8u at 5 uA: vcp sits where the 0.5u/0.2u diode (the cascode L at six times its current density) put it, 0.08 V below a 1u diode at the 12u fingers' density, so the mirror's drain keeps 0.14 V at slow (1.00 V against 1.14 V; 5 mV and 12 mV less at tt and fast) and the UP current falls 1.1 % from an output of 0.40 V to 0.80 V at slow (1.8 % to 0.85 V); 11 times the 0.5u/0.2u diode's area, because its flicker on vcp reaches the pump through the mirror's drain above the pg pole, where the replica no longer cancels it: 138 fs of the UP line at slow from the small diode, 44 fs from this one (noise deck, per-device)} 1540 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M10 l=1u w=20u ng=1 m=35 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 0 0 0 {name=l25 lab=pg}
 C {lab_pin.sym} 1820 0 0 0 {name=l26 lab=vdd}
