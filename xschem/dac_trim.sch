@@ -6,7 +6,7 @@ S {}
 E {}
 T {dac_trim: iin (50 uA) into 133 units; base 42 units + binary t[6:0] (1..64 units) summed, PMOS 4:1 into the master,} -400 -620 0 0 0.3 0.3 {}
 T {four units of the dac_bit sink (same w, l) under four units' cascodes at vcas, fed 4 Iu: Iu = 8 uA x (42 + t)/84 = 8 uA x (0.5 + 1.5 t/127) at tt, so 0.5-2.0x spans the window's and Icp's corner spread and a 20 % start.} -400 -590 0 0 0.3 0.3 {}
-T {Noise filter (rppd and MOS capacitance, about 0.1 MHz) on the input mirror's gate, ahead of the trim's switches: a trim step is never delayed by it.} -400 -560 0 0 0.3 0.3 {}
+T {Noise filter (rppd and MOS capacitance, about 0.17 MHz) on the input mirror's gate, ahead of the trim's switches: a trim step is never delayed by it.} -400 -560 0 0 0.3 0.3 {}
 T {vcas: a replica of the unit's sink and cascode (the cascode as a diode over 12 sinks as a diode): x = vcas - Vgs(cascode) = Vgs(sink at 1/12 density), about 0.13 V.} -400 -530 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
@@ -26,16 +26,16 @@ C {lab_pin.sym} 20 0 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=iin}
 C {lab_pin.sym} 20 30 0 0 {name=l4 lab=vss}
 T {M1: w=0.5u l=8u m=133, input diode, 133 units of the copies: one unit about 0.38 uA; W/L 1/16 for a low gm/I, so the filter's kT/C on gf moves the copies' current little (R1's part of the DAC line at slow: 300 fs with 1u/2u units, 121 fs with these); 133 keeps the code-32 current of the 1u/2u mirror at tt (266 against 268 uA), whose copies gained about 15 % from their higher drain voltage} 40 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R1 w=0.5u l=190u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R1 w=0.5u l=124u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l5 lab=iin}
 C {lab_pin.sym} 300 30 0 0 {name=l6 lab=gf}
-T {R1: w=0.5u l=190u, about 100 k: with M8 and the copies' gates a pole at 0.10-0.12 MHz on gf (slow to fast), the bias's and M1's noise filtered (DR28); ahead of the trim's switches, so a trim step is never delayed by it} 340 -70 0 0 0.2 0.2 {}
+T {R1: w=0.5u l=124u, about 65 k: with M8 and the copies' gates a pole at 0.15-0.18 MHz on gf (slow to fast), the bias's and M1's noise filtered (DR28); ahead of the trim's switches, so a trim step is never delayed by it. The pole sits where the pump's mirror poles sit, so the bias core's noise, common to the pump's and the DAC's references, still cancels in the net charge: with 100 k (0.10-0.12 MHz) the model's bias line read 505 / 293 / 223 fs at slow / tt / fast, with 65 k 499 / 285 / 213 (514 / 290 / 196 with the 1u/2u copies, the same decks); the DAC's own line is the same with either (kT/C)} 340 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M8 l=20u w=20u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=l7 lab=gf}
 C {lab_pin.sym} 620 0 0 0 {name=l8 lab=vss}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=vss}
 C {lab_pin.sym} 620 30 0 0 {name=l10 lab=vss}
-T {M8: w=20u l=20u m=2, MOS capacitance on gf beside the copies' gates: with R1 the pole is at 0.11 MHz (AC at tt); twice its area took the DAC line at slow only 5 % lower} 640 -70 0 0 0.2 0.2 {}
+T {M8: w=20u l=20u m=2, MOS capacitance on gf beside the copies' gates: with R1 the pole is at 0.17 MHz (AC at tt); twice its area took the DAC line at slow only 5 % lower} 640 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M2 l=8u w=0.5u ng=1 m=42 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 0 0 0 {name=l11 lab=gf}
 C {lab_pin.sym} 920 0 0 0 {name=l12 lab=vss}
