@@ -59,6 +59,7 @@ Each table below holds the failures met while building one group of blocks, newe
 | loop bench, cycles run (operating point at the preset) | Placed at +59 ppm at tt, the correction ratio still read 2.832. | C1 keeps the operating point's voltage through the force; after the release the tune ran towards it. | The operating point at the channel's tune, and the force 30 ns (the first reference cycle's charge lifts the tune for several ns): correction ratio 0.836 / 0.922 / 0.957 at tt / slow / fast (2.907 / 2.176 / 1.956 in CI's run of 03dc8e3). | `tclsh benches/loop.tcl tt` by hand on branch try-loop (tt_r2, tt_r3); `signoff sim ... loop` on 8323671 |
 | loop bench, cycles run at slow (old pump) | With the pump before this revision's cascode fingers the slow corner read −0.814: the tune under the force sat 49–55 mV above the hold with about 5 fC of net charge a cycle, and after the release the oscillator ran 400–6500 ppm fast. | Not found: the hold sat 55 mV below the operating point; a 50 ns force did not help (−1.032). | Gone with this revision's pump (0.922 at slow, placed at −5 ppm); the cause at 105 °C was not isolated. | `tclsh benches/loop.tcl slow` by hand on branch try-loop (slow_r1); `signoff sim ... loop` on 8323671 |
 | loop bench, model_match (DR32) | step_error_pct compared the transistors with the bench's own linear loop. | The bench never read the model bench's parameters, so no model error could move the row. | The bench runs benches/model.tcl as a child in its model/ folder (signoff's netlist and header, two model workers) and compares the settling run's step with the event-driven model's (`model/run.py --step --preset BAND,TRIM`: the logic in preset like the deck, LMS off, the tune from the model's channel tune), four-cycle means: 9.17 / 6.63 / 14.92 % at tt / slow / fast. | `signoff sim signoff/bombus_tone.toml loop --corner tt,slow,fast` on 8323671 |
+| model bench analysis (ngspice per-device noise) | The per-device contributions named the wrong devices (an UP switch in the DN output). | `wrdata` writes the noise1 plot's per-device vectors in the order they were made; `display` lists them sorted by name. | Names and values from one `write` raw file (`set filetype=ascii`). | the per-device deck, slow |
 
 ## Oscillator (vco_core, vco_bank_bit, vco_var, vco, coil_pi; vco bench)
 
@@ -128,6 +129,11 @@ Each table below holds the failures met while building one group of blocks, newe
 | cp (the replica-cascoded pump, DR27) | With replica-cascoded mirrors (39:5) and filtered gates the pump balanced UP and DN at every corner, but its calibration read Icp 287 / 301 / 266 µA at tt / slow / fast for 390 µA at DC, and the model's bandwidth at fast fell to 2.60–2.93 MHz. | The shared cascode's drain (39 separate 12u/0.2u devices, about 0.43 pF) follows the pump node while UP is on and empties into the dump node xd when UP ends: about 60 µA of 383 µA went into it. | The cascodes as 43 shared-drain fingers of 6u/0.2u, the vcp diode 0.5u, 43:5 mirrors (430 µA at DC). Icp 339 / 351 / 322 µA; UP/DN 1.29 / 1.56 / 1.23 %; jitter 850.0 / 1086.0 / 937.2 fs, its pump line 328 / 447 / 305 fs; bandwidth 3.21–4.71 MHz over corners and channels, 5 % inside 3.0–5.0. The net charge's bow rose to 2.99 / 3.51 / 2.51 % (pump_dac_linearity). | `tclsh benches/pump.tcl CORNER`, `tclsh benches/model.tcl CORNER` by hand on branch try-cp (04c1249, the model bench of ba87586); merged |
 | cp (per-path cascodes, not kept) | The steer change cost 15.5 / 19.6 fC at tt / slow. | With a cascode for each half and one for the dump, an idle cascode's source keeps draining into its output below threshold for cycles after its last pulse; after a steer change that tail goes to the other half. | Not kept: one shared cascode, steered above it. | pump bench at tt and slow on that schematic, not committed |
 | dac_bit, dac_trim (unit matching) | The model's fractional spur on the 8 mismatch samples at tt read −53.77 to −34.19 dBc, five above −45: the units were 2.97 % apart at one sigma at tt, 4.61 % at slow (64 single units on one dac_trim, the kit's mismatch models). A 16× sink (24u/4u) alone made it worse, 6.08 %. | The 0.3u/0.13u cascode's threshold mismatch moves the unit's node x as much as the sink's own; the long sink's lower threshold, with the 24-unit replica, put x at 0.074 V and the sink in triode. | Sink 24u/4u, cascode 1u/0.5u, replica at 1/12 density (x back to 0.13 V), a four-unit master for the drive on vbn's 74 pF (a trim step settles to 90 % in 147 / 207 / 108 ns at tt / slow / fast, 247 ns at tt before): 0.77 / 1.58 / 0.80 % a unit; samples −53.50 to −42.01 dBc, two above −45; the DAC's noise line 422 / 450 / 455 fs (480 / 530 / 514 before). The bow rose (pump_dac_linearity 2.08 / 2.34 / 1.77 % with the old pump), and the worst samples are not the bits: sample 8's bits match within 1.2 % while its pump current is 8 % low, sample 4's bit 0 is 4.1 % off | `benches/blocks/dac_units_mc.sp` and `dac_trim_step.sp` (through `signoff sim`), pump and model benches by hand and `signoff sim signoff/bombus_tone.toml model --corner tt --samples 8`, on branch try-dac (452a842, the model bench of ba87586); merged |
+| model bench (pump and DAC noise), dac_trim | The DAC's device-noise line read 450 / 456 / 484 fs at tt / slow / fast, and with the pump's 448 fs at slow the two made 639 fs against the 600 fs goal (issue 13, part 2). | dac_trim's own devices, not the sinks (dac_bit under 7 % of the line at slow): the gf filter's kT/C through the 1u/2u copies' gm/I (43 % at slow, 55 % at tt), the PMOS mirror after the trim's switches, which nothing filters (M4, M5: 19 %), and the vcas replica (M31, M32: 16 % at slow, where the units' sink node x sits at 0.09 V, near triode at 105 °C; under 1 % at tt). | Copies and input diode 0.5u/8u (133 input units: the same code-32 current at tt), PMOS mirror and replica feed at l=4u, R1 65 k (pole 0.15–0.18 MHz, beside the pump's mirror poles): DAC 258 / 288 / 270 fs; the two lines together 407 / 512 / 399 fs with the vcp diode below. The trim step settles as fast as before; the model's calibration reads 2.52 / 2.86 / 2.43 % at tt / slow / fast (1.74 / 2.62 / 1.75 before), because its trim step at the unity code is 0.0102 a code at tt against 0.0092 (the old copies' drain-voltage gain flattened it) and the +20 % start hands the slow gear more. | per-device copy of the noise deck (benches/model/noise_cp.sp with ngspice's per-device summary) at slow and tt; `tclsh benches/model.tcl CORNER` by hand on e67053a, 4c79a8f, 5755406 and 96927a1; `tclsh benches/lib/run_deck.tcl benches/blocks/dac_trim_step.sp CORNER` |
+| dac_trim (vcas filter, not kept) | An rppd of 100 k between the replica and vcas took the DAC line at slow from 290 to 248 fs. | vcas follows the trim (1.6 mV a step at slow) and behind the rppd and M34 lagged a trim step: 90 % of the step after 327 ns at slow against 186 ns without, inside the fast gear's 430 ns but no longer "not delayed" (DR40). | Left out: vcas stays on the replica with M34 alone. | benches/blocks/dac_trim_step.sp with the cell swapped in, slow; per-device deck |
+| dac_trim (the bias block's line) | With the long copies and the 100 k filter the bias block's line at fast rose from 196 to 223 fs (the same decks), 204 in CI before. | The copies' larger gates put the gf pole at 0.10–0.12 MHz, off the pump's mirror poles (0.15–0.18 MHz): the bias core's noise, common to the pump's and the DAC's references, cancels in the net charge only where the three transfers match (the DAC's at 100 kHz 0.77 at −43° against 0.88 at −31° before; UP 0.82 at −34°). | R1 100 k → 65 k: the pole back at 0.15–0.18 MHz, the bias line 500.7 / 281.9 / 211.6 fs at slow / tt / fast on the model bench (518.0 / 293.0 on e67053a, 200.7 on 43e2fdb at fast; in the same decks 514 / 290 / 196 before and 499 / 285 / 213 after); the rest at fast follows the copies' size (1u/2u copies in the same cell: 206 fs), which the DAC line needs. | the model runs' noise_cp decks re-run with the cell swapped in (build/ana/biasline.py), an AC transfer deck, `tclsh benches/model.tcl CORNER` on 96927a1 |
+| cp (vcp diode) | The vcp diode's flicker made 14 % of the UP noise at slow (138 of 367 fs in the per-device reading). | At 0.5u/0.2u (0.1 µm²) its flicker on vcp moves the mirror's drain, which the replica cancels only below the pg pole. | M6 1.4u/0.8u, vcp within 2 mV at slow (M10's drain 5 / 12 mV less at tt / fast): 44 fs; the model's pump line 447.0 → 422.8 fs at slow, 326.4 → 314.8 at tt, 304.0 → 293.7 at fast; UP and DN at DC and the pulse charges at the window's top unchanged within 0.3 µA (cp_out bench at slow). | per-device deck; `tclsh benches/model.tcl CORNER` on 4c79a8f, 5755406, 96927a1; `tclsh benches/lib/run_deck.tcl benches/blocks/cp_out.sp slow` on 43e2fdb and 96927a1 |
+| cp (mirror gm/I, not kept) | The source mirror's units at l=2u cut the UP noise only with the large vcp diode (367 → 303 fs at slow), and UP at DC then fell 1.18 % by 0.75 V and 1.80 % by 0.80 V (0.70 / 1.09 % before). | M10's drain voltage is vcp's diode less the cascode's Vgs (0.14 V at slow) whatever M10's size, so a longer unit comes near triode: the cascode's and vcp's noise reach the output more, and the window's top loses its 0.05 V of margin. | Not taken (l=1.5u: 310 fs, 0.94 / 1.46 %). What is left of the pump's line is white: M10's channel noise and R1's kT/C on pg through M10's gm, both set by the gm/I that the headroom at slow allows; CP at 1.5 times its area would take UP from 345 to 326 fs (+1600 µm²). | per-device deck and a DC sweep of the deck's pumps, slow |
 
 ## Filter, comparator, pump level (lf_half, lf, cmp, pump)
 
