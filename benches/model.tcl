@@ -444,41 +444,30 @@ if {$trim < 0 || $trim > 127} { bench::die "model: trim for unity $trim outside 
 lap "pump: Icp [format %.1f [expr {$icp*1e6}]] uA at [format %.4f $vlock] V, DN [format %.1f [expr {$q_dn*1e15}]] fC in the reset ([format %.1f [expr {$idn*1e6}]] uA), DAC step [format %.3f [expr {$q_u*1e15}]] fC at trim $t_a, trim for unity $trim"
 
 # run B at the unity trim: codes across 8 .. 56, each with its own UP (phi = (code - 32) / 12),
-# as in the loop; code 32 at trim + 16 for the trim step; 19, 26 and 54 hold the bow's ends
+# as in the loop; code 32 at trim + 16 for the trim step; 19, 26 and 54 hold the bow's ends; the
+# same codes again with code 32's UP, where the node's curve is smooth, for the bits
 set codes {8 9 10 12 16 19 24 26 31 32 33 40 48 54 56}
 set dtrim [expr {$trim <= 111 ? 16 : -16}]
 set runs {}
 foreach c $codes { lappend runs [list k$c $vmid $trim $c [up_width [expr {($c - 32) / 12.0}]] 0] }
 lappend runs [list t16 $vmid [expr {$trim + $dtrim}] 32 [up_width 0] 0]
+foreach c $codes { if {$c != 32} { lappend runs [list f$c $vmid $trim $c [up_width 0] 0] } }
 set qb [charges $runs pump_b]
 
-# DAC map: q(c) = sum_k bit_k(c) q_k + a0 + a2 x^2 + a3 x^3, x = (c - 32) / 24; the bits carry
-# a sample's mismatch, the bow the pump node's smooth compression
-proc dac_row {c bow} {
-    set row {}
-    for {set b 0} {$b < 6} {incr b} { lappend row [expr {($c >> $b) & 1}] }
-    if {$bow} {
-        set x [expr {($c - 32) / 24.0}]
-        lappend row 1.0 [expr {$x * $x}] [expr {$x * $x * $x}]
-    }
-    return $row
-}
-
-# least squares of the codes' charges on the map's terms (normal equations, Gauss)
-proc dac_fit {codes qs bow} {
-    set n [expr {$bow ? 9 : 6}]
+# least squares: rows of terms against values (normal equations, Gauss); a pivot under 1e-6 of
+# its own diagonal leaves a term undetermined
+proc lsq {rows ys} {
+    set n [llength [lindex $rows 0]]
     for {set i 0} {$i < $n} {incr i} {
         for {set j 0} {$j <= $n} {incr j} { set m($i,$j) 0.0 }
     }
-    foreach c $codes q $qs {
-        set row [dac_row $c $bow]
+    foreach row $rows y $ys {
         for {set i 0} {$i < $n} {incr i} {
             set ri [lindex $row $i]
             for {set j 0} {$j < $n} {incr j} { set m($i,$j) [expr {$m($i,$j) + $ri * [lindex $row $j]}] }
-            set m($i,$n) [expr {$m($i,$n) + $ri * $q}]
+            set m($i,$n) [expr {$m($i,$n) + $ri * $y}]
         }
     }
-    # a pivot under 1e-6 of its own diagonal: the codes leave a term undetermined
     for {set k 0} {$k < $n} {incr k} { set d($k) $m($k,$k) }
     for {set k 0} {$k < $n} {incr k} {
         if {$m($k,$k) <= 1e-6 * $d($k)} { bench::die "model: DAC codes leave term $k of the map undetermined" }
@@ -493,15 +482,37 @@ proc dac_fit {codes qs bow} {
     return $out
 }
 
-# the fit's worst miss over the codes
-proc dac_miss {codes qs coef bow} {
+# the fit's worst miss
+proc lsq_miss {rows ys coef} {
     set miss 0.0
-    foreach c $codes q $qs {
-        set fit [tcl::mathop::+ {*}[lmap a [dac_row $c $bow] k $coef {expr {$a * $k}}]]
-        set miss [expr {max($miss, abs($q - $fit))}]
+    foreach row $rows y $ys {
+        set fit [tcl::mathop::+ {*}[lmap a $row k $coef {expr {$a * $k}}]]
+        set miss [expr {max($miss, abs($y - $fit))}]
     }
     return $miss
 }
+
+# a code's terms: its six bits, then the bow's powers of x = (c - 32) / 24 (x^0, x^2 .. x^deg)
+proc dac_row {c deg} {
+    set row {}
+    for {set b 0} {$b < 6} {incr b} { lappend row [expr {($c >> $b) & 1}] }
+    set x [expr {($c - 32) / 24.0}]
+    if {$deg >= 0} { lappend row 1.0 }
+    for {set k 2} {$k <= $deg} {incr k} { lappend row [expr {$x ** $k}] }
+    return $row
+}
+
+# The bits. With code 32's UP for every code the pump node's curve against the code is smooth
+# (bits and a cubic meet the codes within about 0.01 fC), so the bits hold the units' own weights.
+# With each code's own UP the curve turns where the UP's end passes the window's end; bits and a
+# cubic fitted there took that turn into the bits (bit 0 6 % light at nominal, where the units
+# are equal), a bit pattern that no unit carries.
+set qfix [lmap c $codes {dict get $qb [expr {$c == 32 ? "d_k32" : "d_f$c"}]}]
+set rows_f [lmap c $codes {dac_row $c 3}]
+set fit_f [lsq $rows_f $qfix]
+set miss_f [lsq_miss $rows_f $qfix $fit_f]
+set qpat [lrange $fit_f 0 5]
+
 # The map from pump b's own net charge: in the loop the DAC and its UP share one pump node, while
 # twin a's node runs up with UP alone and bends its charge (a's compression is no part of the
 # loop). A code's DAC charge: code 32's (a less b) plus Icp times its extra UP, less b's extra net
@@ -511,29 +522,48 @@ set qcodes [lmap c $codes {expr {[dict get $qb d_k32] + $icp * ([up_width [expr 
     - ([dict get $qb b_k$c] - [dict get $qb b_k32])}}]
 # the twin's reading (a less b) for the record
 set qtwin [lmap c $codes {dict get $qb d_k$c}]
-set twin_bow [lrange [dac_fit $codes $qtwin 1] 6 8]
+set twin_bow [lrange [lsq [lmap c $codes {dac_row $c 3}] $qtwin] 6 8]
 puts "model: DAC map against twin a's UP alone (the twin's compression counted): bow a0 a2 a3 [join [lmap q $twin_bow {format %.3f [expr {$q*1e15}]}] {, }] fC"
-# bits alone for the record, then bits and bow together
-set miss_bits [dac_miss $codes $qcodes [dac_fit $codes $qcodes 0] 0]
-set qfit [dac_fit $codes $qcodes 1]
-set miss [dac_miss $codes $qcodes $qfit 1]
-set qbits [lrange $qfit 0 5]
-set qbow [lrange $qfit 6 8]
+# the bench's earlier form for the record: free bits and a cubic on the own-UP codes
+set rows_o [lmap c $codes {dac_row $c 3}]
+set fit_o [lsq $rows_o $qcodes]
+set miss_o [lsq_miss $rows_o $qcodes $fit_o]
+# the map: the bits' pattern times one scale (the own UP's gain), and the bow a0 + a2 x^2 .. a5 x^5
+# (at tt the fifth power meets the codes within 0.7 fC, free bits and a cube within 0.9)
+set rows {}
+foreach c $codes {
+    set r [dac_row $c 5]
+    lappend rows [concat [tcl::mathop::+ {*}[lmap a [lrange $r 0 5] k $qpat {expr {$a * $k}}]] [lrange $r 6 end]]
+}
+set fit [lsq $rows $qcodes]
+set miss [lsq_miss $rows $qcodes $fit]
+set scale [lindex $fit 0]
+set qbits [lmap k $qpat {expr {$scale * $k}}]
+set qbow [lrange $fit 1 end]
 set q32 [dict get $qb d_k32]
 set q32t [dict get $qb d_t16]
 set trim_step [expr {($q32t / $q32 - 1.0) / $dtrim}]
 set tw [dict get $qb tw_k32]
 set iu [expr {[tcl::mathop::+ {*}$qbits] / 63.0 / $tw}]
-puts "model: DAC codes at trim $trim: [join [lmap c $codes q $qcodes {format "%d %.2f" $c [expr {$q*1e15}]}] {, }] fC; bits alone miss by [format %.2f [expr {$miss_bits*1e15}]] fC at most, bits and bow by [format %.2f [expr {$miss*1e15}]] fC"
-lap "DAC at trim $trim: bits [join [lmap q $qbits {format %.3f [expr {$q*1e15}]}] {, }] fC, bow a0 a2 a3 [join [lmap q $qbow {format %.3f [expr {$q*1e15}]}] {, }] fC, window [format %.1f [expr {$tw*1e12}]] ps, step [format %.5f $trim_step] a code, charge slope [format %.4f $dac_q_vt_slope] /V"
+# each bit against its weight in units of the six bits' mean, per cent
+proc bit_pct {qs} {
+    set u [expr {[tcl::mathop::+ {*}$qs] / 63.0}]
+    set l {}
+    for {set b 0} {$b < 6} {incr b} { lappend l [format %+.2f [expr {100.0 * ([lindex $qs $b] / (1 << $b) / $u - 1.0)}]] }
+    return [join $l " "]
+}
+puts "model: DAC codes at trim $trim: [join [lmap c $codes q $qcodes {format "%d %.2f" $c [expr {$q*1e15}]}] {, }] fC"
+puts "model: DAC codes at trim $trim with code 32's UP: [join [lmap c $codes q $qfix {format "%d %.2f" $c [expr {$q*1e15}]}] {, }] fC; bits and a cubic miss them by [format %.3f [expr {$miss_f*1e15}]] fC"
+puts "model: DAC bits against their weight: [bit_pct $qbits] % (code 32's UP); the earlier form's (each code's own UP, bits free, a cubic): [bit_pct [lrange $fit_o 0 5]] %, missing the codes by [format %.2f [expr {$miss_o*1e15}]] fC"
+lap "DAC at trim $trim: bits [join [lmap q $qbits {format %.3f [expr {$q*1e15}]}] {, }] fC (scale [format %.4f $scale]), bow a0 a2 .. a5 [join [lmap q $qbow {format %.3f [expr {$q*1e15}]}] {, }] fC, missing the codes by [format %.2f [expr {$miss*1e15}]] fC, window [format %.1f [expr {$tw*1e12}]] ps, step [format %.5f $trim_step] a code, charge slope [format %.4f $dac_q_vt_slope] /V"
 
 param icp [format %.5e $icp] "pump: UP charge against UP width (phi = -2 and +2) at the lock voltage (pump_a, pump a)"
 param idn [format %.5e $idn] "DN charge of a reset-wide DN pulse over its width (pump_a)"
 param t_reset [format %.5e $t_reset] "PFD: DN width with the divider edge 2.67 Tvco late, reference and divider through kit inverters (pfd)"
 param iu [format %.5e $iu] "DAC: the six fitted bits' charge over 63 units and the window, at the unity trim (pump_b)"
 param tw [format %.5e $tw] "window: win above vdd/2 (pump_b)"
-param dac_q_bits [join [lmap q $qbits {format %.5e $q}]] "bit charges fitted (least squares, with the bow) to codes 8 .. 56, each with its own UP pulse through the real filter from vmid: code 32's charge (the twin's UP alone less pump b's) plus Icp times the code's extra UP, less pump b's extra net charge (pump_b)"
-param dac_q_bow [join [lmap q $qbow {format %.5e $q}]] "the map's smooth bow a0 a2 a3 (a0 + a2 x^2 + a3 x^3, x = (code - 32) / 24) from the same fit; it misses the codes by [format %.2f [expr {$miss*1e15}]] fC at most, bits alone by [format %.2f [expr {$miss_bits*1e15}]] fC (pump_b)"
+param dac_q_bits [join [lmap q $qbits {format %.5e $q}]] "bit charges: their pattern fitted (least squares, with a cubic) to codes 8 .. 56 at code 32's UP, where the node's curve is smooth (DAC charge a less b; bits and cubic miss by [format %.3f [expr {$miss_f*1e15}]] fC), times the one scale that fits the map below (pump_b)"
+param dac_q_bow [join [lmap q $qbow {format %.5e $q}]] "the map's smooth bow a0 a2 a3 a4 a5 (a0 + a2 x^2 + .. + a5 x^5, x = (code - 32) / 24), fitted with the bits' scale to codes 8 .. 56, each with its own UP pulse through the real filter from vmid: code 32's charge (the twin's UP alone less pump b's) plus Icp times the code's extra UP, less pump b's extra net charge; it misses the codes by [format %.2f [expr {$miss*1e15}]] fC (pump_b)"
 param dac_q_vt_slope [format %.5f $dac_q_vt_slope] "codes 8 and 56 with their UP pulses at vmid - 0.1 V, the lock voltage and vmid + 0.1 V, trim $t_a (pump_a)"
 param trim_step [format %.6f $trim_step] "code 32 at trim [expr {$trim + $dtrim}] against $trim (pump_b)"
 param trim_unity $trim "12 DAC steps = Icp Tvco, from the trim $t_a run"

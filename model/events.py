@@ -7,10 +7,11 @@ def dac_code_charge(p, code):
     """DAC charge of a code at unity trim, pump node at vmid: bits plus bow."""
     code = np.asarray(code, dtype=int)
     bits = (code[..., None] >> np.arange(6)) & 1
-    # Bow: q_bow = a0 + a2 x^2 + a3 x^3, x = (c - 32)/24
+    # Bow: q_bow = a0 + a2 x^2 + a3 x^3 (+ a4 x^4 ..), x = (c - 32)/24
     x = (code - 32) / 24.0
-    a0, a2, a3 = p["dac_q_bow"]
-    return bits @ p["dac_q_bits"] + a0 + a2 * x ** 2 + a3 * x ** 3
+    a = p["dac_q_bow"]
+    bow = a[0] + sum(ak * x ** k for k, ak in enumerate(a[1:], 2))
+    return bits @ p["dac_q_bits"] + bow
 
 
 class Filter:

@@ -9,7 +9,7 @@ SCALARS = ["fref", "vdd", "vmid", "n_jitter", "icp", "idn", "t_reset", "t_fdiv_d
            "cmp_resid_3sigma", "cmp_resid_mean", "s_icp", "s_dac", "vco_l1m", "vco_fc", "isf_rms",
            "div_jitter", "ref_floor", "temp", "q_steer", "seed",
            "edge_ref", "edge_div", "cmp_noise"]
-LISTS = {"dac_q_bits": 6, "dac_q_bow": 3, "band_f": 16, "kvco_vt": 0, "f_vt": 0,
+LISTS = {"dac_q_bits": 6, "dac_q_bow": 0, "band_f": 16, "kvco_vt": 0, "f_vt": 0,
          "noise_f": 0, "noise_up": 0, "noise_dn": 0, "noise_dac": 0, "noise_bias": 0}
 # Names a file may leave out: without the spectra the pump and DAC lines take s_icp and s_dac;
 # the edges' and comparator's parts are for the record
@@ -54,6 +54,9 @@ def read(path, names=None):
     for name, count in LISTS.items():
         if name in p and count and len(p[name]) != count:
             raise ParamError(f"{path}: '{name}' takes {count} values, not {len(p[name])}")
+    # Bow: a0 a2 a3, and a4 a5 .. when given
+    if "dac_q_bow" in p and len(p["dac_q_bow"]) < 3:
+        raise ParamError(f"{path}: 'dac_q_bow' takes a0 a2 a3 at least, not {len(p['dac_q_bow'])} values")
     # Spectra: all four or none, one value a frequency
     spectra = [n for n in SPECTRA if n in p]
     if spectra and len(spectra) != len(SPECTRA):

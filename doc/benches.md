@@ -309,6 +309,8 @@ charge against code 32's (benches/model.tcl), since a's node, with no DAC to can
 up and bends a's charge where b's, like the loop's, stays near its start.
 The charge probes v.xa.vqa and v.xb.vqa count what reaches half A.
 benches/model.tcl fills the control block: one group a charge (alter codes, pulses, tune, tran).
+It runs each of the map's codes twice: with its own UP, for the map's bow, and with code 32's UP,
+where a's charge less b's is the DAC's alone on a smooth node curve, for the bits' pattern.
 ```
 
 ### benches/blocks/bias.sp

@@ -66,8 +66,8 @@ except where the table gives one).
 | t_fdiv_delay | s | fdiv_raw rising edge to the retimed fdiv rising edge (≈ 3e-9) |
 | iu | A | DAC unit current at unity trim (the trim code trim_unity); printed for the record, the charges come from dac_q_bits |
 | tw | s | DAC window width from ref rising |
-| dac_q_bits | C (6 values) | charge of bit 0 … bit 5 over one window, at trim_unity and the pump node at vmid, fitted together with dac_q_bow |
-| dac_q_bow | C (3 values) | the code-to-charge map's smooth bow a0, a2, a3 (see "DAC" below); 0 0 0 takes the bits alone |
+| dac_q_bits | C (6 values) | charge of bit 0 … bit 5 over one window, at trim_unity and the pump node at vmid: their pattern from the codes at code 32's UP, their scale fitted together with dac_q_bow |
+| dac_q_bow | C (3 values or more) | the code-to-charge map's smooth bow a0, a2, a3, a4 … (see "DAC" below; the bench writes five, up to a5); 0 0 0 takes the bits alone |
 | dac_q_vt_slope | 1/V | relative change of the DAC charge per volt of the pump node (about vmid) |
 | trim_step | – | relative DAC gain per trim code (1.5/127 as planned) |
 | trim_unity | code | trim code at which dac_q_bits were measured (gain 1) |
@@ -128,7 +128,7 @@ The pump sources icp while UP is high and sinks idn while DN is high.
 
 **DAC.** At ref rising the logic's code c and steer s are taken for the cycle. The DAC sinks
 
-    q(c) = Σk bitk(c)·qk + a0 + a2·x² + a3·x³,  x = (c − 32)/24
+    q(c) = Σk bitk(c)·qk + a0 + a2·x² + a3·x³ + a4·x⁴ + a5·x⁵,  x = (c − 32)/24
     Q(c) = q(c) · g(trim) · (1 + dac_q_vt_slope·(vpump − vmid)),
     g(trim) = 1 + (trim − trim_unity)·trim_step
 
@@ -143,11 +143,23 @@ so a code's DAC charge is read from pump b's own net charge b(c):
 with w(c) the UP width of Φ = (c − 32)/12. Twin a's node, with no DAC to cancel its UP, runs
 up by as much as 0.47 V and bends a's charge (a2 about −8 fC at tt); reading every code as
 a(c) − b(c), as the bench did before, put that bend into the DAC's map (doc/failures.md, model
-bench). Six binary bits cannot hold the map alone (they miss the codes by 5 to 22 fC), so the
-bench fits the six bit charges qk (dac_q_bits, which carry a sample's mismatch) and the bow a0,
-a2, a3 (dac_q_bow) together, by least squares: bits and bow miss the codes by under 0.3 fC. The
-bow is the net charge's own curve: the calibration takes out its gain, not its curve, and what
-is left goes into the loop every cycle (the mismatch line below). A start error of the
+bench). Six binary bits cannot hold the map alone (they miss the codes by 5 to 22 fC): the map
+has a smooth bow besides the bits, and the bench reads the two apart.
+
+- **Bits.** The same 15 codes run a second time, each with code 32's UP. With one UP width the
+  pump node's curve against the code is smooth, and the six bit charges with a cubic meet the
+  codes within about 0.01 fC: the bits' pattern, which carries a sample's mismatch.
+- **Bow.** With each code's own UP the curve turns where the UP's end passes the window's end
+  (near code 24 at tt). The map is the bits' pattern times one scale (the own UP's gain) plus
+  a0 + a2·x² + … + a5·x⁵, fitted to the 15 codes by least squares; at tt it misses them by
+  0.68 fC, against 0.89 fC for free bits and a cubic.
+
+Fitting free bits and a cubic to the own-UP codes, as the bench did before, took the turn into
+the bits: bit 0 came out 6.4 % light on the nominal design, whose units are equal, and on the
+mismatch samples the bits carried a pattern of 0.3 to 0.6 fC that no unit has, which made the
+worst fractional spurs (doc/failures.md, model bench). The bow is the net charge's own curve:
+the calibration takes out its gain, not its curve, and what is left goes into the loop every
+cycle (the mismatch line below). A start error of the
 calibration cases multiplies the whole q(c).
 
 **Steer.** Pump and DAC currents of the cycle go to half A when s = 1, to half B otherwise.
