@@ -60,6 +60,7 @@ Each table below holds the failures met while building one group of blocks, newe
 | loop bench, cycles run at slow (old pump) | With the pump before this revision's cascode fingers the slow corner read −0.814: the tune under the force sat 49–55 mV above the hold with about 5 fC of net charge a cycle, and after the release the oscillator ran 400–6500 ppm fast. | Not found: the hold sat 55 mV below the operating point; a 50 ns force did not help (−1.032). | Gone with this revision's pump (0.922 at slow, placed at −5 ppm); the cause at 105 °C was not isolated. | `tclsh benches/loop.tcl slow` by hand on branch try-loop (slow_r1); `signoff sim ... loop` on 8323671 |
 | loop bench, model_match (DR32) | step_error_pct compared the transistors with the bench's own linear loop. | The bench never read the model bench's parameters, so no model error could move the row. | The bench runs benches/model.tcl as a child in its model/ folder (signoff's netlist and header, two model workers) and compares the settling run's step with the event-driven model's (`model/run.py --step --preset BAND,TRIM`: the logic in preset like the deck, LMS off, the tune from the model's channel tune), four-cycle means: 9.17 / 6.63 / 14.92 % at tt / slow / fast. | `signoff sim signoff/bombus_tone.toml loop --corner tt,slow,fast` on 8323671 |
 | model bench analysis (ngspice per-device noise) | The per-device contributions named the wrong devices (an UP switch in the DN output). | `wrdata` writes the noise1 plot's per-device vectors in the order they were made; `display` lists them sorted by name. | Names and values from one `write` raw file (`set filetype=ascii`). | the per-device deck, slow |
+| model bench (DAC bits) | On the 8 mismatch samples at tt frac_spur read −56.78 to −41.36 dBc, three above −45, all at the fractional frequency (3.0 MHz on 24.02, 24.98, 25.02); set to the nominal's, the sample's bit charges alone moved sample 8 from −41.36 to −55.92 dBc and sample 4 from −44.33 to −55.91 (pump current, trim map, comparator, steer charge, window, oscillator: under 1 dB). The nominal design's fitted bits were not binary either (bit 0 −6.40 %, bit 4 +0.76 %). | Six free bits and a cubic bow were fitted to 15 codes each run with its own UP; that map turns where the UP's end passes the window's end (near code 24 at tt), a cubic cannot follow it, and the least squares put the rest into the bits: 0.3–0.6 fC of bit pattern that no unit carries (sample 8: bits 0–3 −2.27 −2.71 +0.78 −1.26 % of their weight, against +0.96 −1.08 +0.39 −0.39 % from 35 codes at one UP width, which bits and a cubic meet within 0.007 fC). | The same codes again at code 32's UP give the bits' pattern; the map is that pattern times one scale plus a bow a0 + a2 x² … a5 x⁵ (misses 0.36–0.73 fC). The 8 samples: −56.54 to −45.90 dBc (sample 8 worst); nominal −55.97 dBc, jitter 788 fs (864 before); every row of the bench met. | `signoff sim signoff/bombus_tone.toml model --corner tt --samples 8` on e67053a (before) and on branch try-spur 26fd325 (after); sample 8's pump deck by hand over codes 8–42 at both UP widths; parameter swaps with `python3 model/run.py FILE --sample` |
 
 ## Oscillator (vco_core, vco_bank_bit, vco_var, vco, coil_pi; vco bench)
 
@@ -134,6 +135,7 @@ Each table below holds the failures met while building one group of blocks, newe
 | dac_trim (the bias block's line) | With the long copies and the 100 k filter the bias block's line at fast rose from 196 to 223 fs (the same decks), 204 in CI before. | The copies' larger gates put the gf pole at 0.10–0.12 MHz, off the pump's mirror poles (0.15–0.18 MHz): the bias core's noise, common to the pump's and the DAC's references, cancels in the net charge only where the three transfers match (the DAC's at 100 kHz 0.77 at −43° against 0.88 at −31° before; UP 0.82 at −34°). | R1 100 k → 65 k: the pole back at 0.15–0.18 MHz, the bias line 500.7 / 281.9 / 211.6 fs at slow / tt / fast on the model bench (518.0 / 293.0 on e67053a, 200.7 on 43e2fdb at fast; in the same decks 514 / 290 / 196 before and 499 / 285 / 213 after); the rest at fast follows the copies' size (1u/2u copies in the same cell: 206 fs), which the DAC line needs. | the model runs' noise_cp decks re-run with the cell swapped in (build/ana/biasline.py), an AC transfer deck, `tclsh benches/model.tcl CORNER` on 96927a1 |
 | cp (vcp diode) | The vcp diode's flicker made 14 % of the UP noise at slow (138 of 367 fs in the per-device reading). | At 0.5u/0.2u (0.1 µm²) its flicker on vcp moves the mirror's drain, which the replica cancels only below the pg pole. | M6 1.4u/0.8u, vcp within 2 mV at slow (M10's drain 5 / 12 mV less at tt / fast): 44 fs; the model's pump line 447.0 → 422.8 fs at slow, 326.4 → 314.8 at tt, 304.0 → 293.7 at fast; UP and DN at DC and the pulse charges at the window's top unchanged within 0.3 µA (cp_out bench at slow). | per-device deck; `tclsh benches/model.tcl CORNER` on 4c79a8f, 5755406, 96927a1; `tclsh benches/lib/run_deck.tcl benches/blocks/cp_out.sp slow` on 43e2fdb and 96927a1 |
 | cp (mirror gm/I, not kept) | The source mirror's units at l=2u cut the UP noise only with the large vcp diode (367 → 303 fs at slow), and UP at DC then fell 1.18 % by 0.75 V and 1.80 % by 0.80 V (0.70 / 1.09 % before). | M10's drain voltage is vcp's diode less the cascode's Vgs (0.14 V at slow) whatever M10's size, so a longer unit comes near triode: the cascode's and vcp's noise reach the output more, and the window's top loses its 0.05 V of margin. | Not taken (l=1.5u: 310 fs, 0.94 / 1.46 %). What is left of the pump's line is white: M10's channel noise and R1's kT/C on pg through M10's gm, both set by the gm/I that the headroom at slow allows; CP at 1.5 times its area would take UP from 345 to 326 fs (+1600 µm²). | per-device deck and a DC sweep of the deck's pumps, slow |
+| dac_bit (cascode 2u/1u, not kept) | With the unit's cascode at 2u/1u (same W/L as the trim's replica) the unit spread at DC fell from 0.755 to 0.608 % (64 units, four seeds), but on the 8 samples at tt frac_spur read −58.31 to −22.56 dBc (−56.54 to −45.90 with 1u/0.5u): sample 8 −41.99 dBc, sample 1 −22.56 dBc with 7465 fs of jitter; the nominal −53.57 dBc (−55.97). | Sample 1's steer bench read −20.3 / −33.9 fC on the steered half after a steer change (0.07 fC with 1u/0.5u), cause not found; the longer gate lifts x from 0.129 to 0.165 V (the master's stays 0.126 V), which costs headroom at the window's bottom (pump_dac_linearity 3.51 → 4.20 % at tt); sample 8's bit pattern moved for the worse. | Not kept: the cascode stays 1u/0.5u. The cascode carries about half of the unit's spread (0.52 % of 0.755 %); a larger one wants dac_trim's master cascodes and replica changed with it, so that x stays at the master's. | `tclsh benches/lib/run_deck.tcl benches/blocks/dac_units_mc.sp tt DIR mismatch` (seeds 1–4 by hand), `tclsh benches/pump.tcl tt` and `signoff sim signoff/bombus_tone.toml model --corner tt --samples 8` on branch try-spur 12409c2 |
 
 ## Filter, comparator, pump level (lf_half, lf, cmp, pump)
 
