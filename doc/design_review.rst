@@ -355,14 +355,17 @@ revision or branch it names; CI's run repeats them at every corner.
      - The model bench's noise deck fed from the bias block; rppd and MOS capacitance on the
        mirror gates in cp and dac_trim
      - the model's cp, dac and bias lines at every corner
-     - in part: the noise deck runs fed from the bias block and from ideal references, each
+     - answered: the noise deck runs fed from the bias block and from ideal references, each
        source's spectrum folded over its own window; the bias line is counted (model bench);
-       dac_trim's filter is built (0.17 MHz, ahead of the trim's switches), and the cp's mirror
-       and cascode gates each take an rppd and a MOS capacitance (0.1–0.2 MHz); at this revision
-       (model bench by hand, a7033c5) the cp and dac lines are 328 and 450 / 448 and 456 / 306
-       and 484 fs at tt / slow / fast, 557 / 639 / 573 fs together against the 600 fs goal, and
-       the bias line 293 / 518 / 204 fs (624 / 776 / 559 before the cp's filters) (pending:
-       pump_dac_noise, at slow)
+       dac_trim's filter is built (0.15–0.18 MHz, ahead of the trim's switches), and the cp's
+       mirror and cascode gates each take an rppd and a MOS capacitance (0.1–0.2 MHz). A
+       per-device reading of the noise deck at slow put the DAC's line in dac_trim (its filter's
+       kT/C through short copies, the unfiltered PMOS mirror, the vcas replica) and 14 % of the
+       pump's in the vcp diode: with dac_trim's copies at 0.5u/8u, its PMOS mirror at l=4u, R1
+       at 65 k and the vcp diode at 1.4u/0.8u the cp and dac lines are 421.9 and 287.9 fs at slow
+       (model bench by hand on 171df45), 315 and 258 / 294 and 270 fs at tt / fast (branch
+       try-noise, 5755406 and 96927a1): 408 / 511 / 399 fs together against the 600 fs goal
+       (557 / 639 / 573 before); the bias line 501 fs at slow (518 before)
    * - DR29
      - high
      - A channel change leaves the calibration in its slow gear (≈ 4.8 % for ≈ 440 µs while
