@@ -335,8 +335,11 @@ revision or branch it names; CI's run repeats them at every corner.
        unit at tt against 2.97) −53.50 to −42.01 dBc, two above (branch try-dac), and with this
        revision's pump the model's bow is a2 = −2.12 / −1.22 / −2.45 fC, a3 = 1.69 / 1.05 / 2.55
        fC, jitter 864.0 / 1053.4 / 921.1 fs, frac_spur −55.35 / −51.99 / −53.94 dBc (model bench
-       by hand on a7033c5), while the pump bench's bow at vt 0.40 V rose to 3.51 / 3.83 / 3.04 %
-       (pending: frac_spur_mismatch, pump_dac_linearity)
+       by hand on a7033c5), while the pump bench's bow at vt 0.40 V rose to 3.51 / 3.83 / 3.04 %;
+       the model bench's free bits had taken the own-UP map's turn (the nominal's bit 0 6.4 %
+       light): with the bits' pattern from the codes at code 32's UP the 8 samples read −58.08
+       to −40.09 dBc, one above −45, its MSB 0.23 of a unit heavy (`signoff sim ... model
+       --samples 8` on 589e01c) (pending: frac_spur_mismatch, pump_dac_linearity)
    * - DR27
      - medium
      - The UP source runs out of headroom at the window's top (UP/DN 6 % apart at slow, 12–13 %

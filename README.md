@@ -79,13 +79,21 @@ what the review of the second loop found in the pump, the DAC, the logic and the
   the nine loop channels: 9.5–10.0 µs at every corner (39.2 µs at slow before);
 - every channel change re-enters the calibration's fast gear, the lock detector no longer reads
   a slipping loop as locked, and the band search gives up when the divider's clock is dead.
+- the pump's current follows the logic's icp code: cp switches 2, 4 and 8 of its 43 mirror units
+  on icp[2:0] (0.82× to 1.13× in steps of 4.1–4.5 %, the row pump_icp_step), and the reset code 4
+  keeps the bandwidth 5 % inside its row at every corner;
+- dac_trim's copies are long and narrow (0.5u/8u), its PMOS mirror at l=4u and its filter at 65 k,
+  and the pump's vcp diode is 1.4u/0.8u: the pump's and DAC's noise lines together fall from
+  557 / 639 / 573 fs to 408 / 511 / 399 fs at tt / slow / fast (goal 600);
+- the model bench takes the DAC bits' pattern from the codes run at code 32's UP (its free bits
+  had taken the own-UP map's turn, bit 0 6.4 % light on the nominal design), and the model
+  passes each trim step through the DAC bias's measured lag (design review, DR40).
 
 What still misses stands in signoff/pending with its best figure and its attempts: the
-fractional spur on three of the eight mismatch samples, the net charge's bow at the bottom of the
-tune window (worse with this revision's pump and DAC units), the pump's and DAC's noise at slow
-(639 fs against a 600 fs goal), the pump level's and the clock output's supply current, the
-divider's current at fast, the clock output's duty at slow, the icp code that no circuit takes
-yet, and the logic's flow. Every loop row, the correction ratio with them, now holds.
+fractional spur on one of the eight mismatch samples (the DAC units' own spread), the net
+charge's bow at the bottom of the tune window, the pump level's and the clock output's supply
+current, the divider's current at fast, the clock output's duty at slow, a lock detector that
+cannot yet tell a loop held 0.5 ns late, and the logic's flow. Every loop row, the correction ratio with them, now holds.
 
 | what | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
@@ -194,15 +202,20 @@ signed off.** Their limits are the specification's, locked in signoff/bombus_ton
 signoff/bombus_tone_pump.limits.toml (equal copies of the specification owner's). Everything not
 met yet stands in signoff/pending with its reason, and `make test` prints that list.
 
-The clean-clone `.ci/run` of 675b401 (this revision's circuits, benches, model and logic; the
-commits after it change documents only) took 32.9 minutes on the 8-core machine: 77 s of own
-tests, 1892 s for `signoff run signoff/bombus_tone.toml` (the rows 1364 s, the seven planted
-faults 527 s, every one caught), and it ended SIGNOFF OPEN with every failing item on the pending
-list: 40 of the 49 rows met, the misses the fractional spur on three of the eight mismatch
-samples, the logic's flow (five rows), the divider's current at fast, the clock output's duty at
-slow and the net charge's bow at the window's bottom. Each bench ran within a third of its bound
-there: the loop 17.3–21.7 minutes of simulation a corner with its model child (bound 130), the
-model 7–8 minutes a run beside it (60). The run before it, of 03dc8e3, took 25.1 minutes.
+The clean-clone `.ci/run` of 5745207 (this revision's circuits, benches, model and logic; the
+commits after it change documents only) ended green, SIGNOFF OPEN with every failing item on the
+pending list, in 98.6 minutes on the 8-core machine: 71 s of own tests and 5844 s for `signoff run
+signoff/bombus_tone.toml` (its rows 3721 s, the eight planted faults every one caught). 41 of its
+50 rows are met: jitter 663.1–865.3 fs, frac_spur −57.42 to −54.85 dBc, calibration 1.80–2.70 %,
+lock time 9.51–9.96 µs, bandwidth 3.20–4.69 MHz over the loop channels, pump_icp_step
+4.10–4.22 %, the loop's rows (phase error ≤ 13.21 ps, model_match ≤ 14.85 %, correction
+0.843–0.921, power 17.80 mW at tt). The misses: the fractional spur on one of the eight mismatch
+samples (−40.09 dBc), the logic's flow (five rows), the divider's current at fast, the clock
+output's duty at slow and the net charge's bow (3.10–3.80 %). The run took longer than the 75
+minutes that the issue asks for (32.9 minutes for 675b401): the pump bench's quarter steps, the
+new planted fault on the pump bench and the model bench's second set of DAC codes, on a machine
+that was not idle for the whole run. The results table above still quotes CI's run of 675b401
+where this revision did not change a figure's block.
 
 ## Tree
 
