@@ -149,6 +149,24 @@ set n_mash [expr {[llength $seq] - $k_mash}]
 set wave [run_cycles lock $seq $trim $vlock]
 set ipump [bench::meas [lindex $wave 5] i_pump_ma]
 
+# Least-squares line through (x, y): slope, intercept, the largest residual and its x
+proc line_fit {xs ys} {
+    set n [llength $xs]
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]; set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]; set sxy [expr {$sxy + $x * $y}]
+    }
+    set slope [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
+    set icpt [expr {($sy - $slope * $sx) / $n}]
+    set rmax 0.0; set xmax [lindex $xs 0]
+    foreach x $xs y $ys {
+        set r [expr {$y - $icpt - $slope * $x}]
+        if {abs($r) > abs($rmax)} { set rmax $r; set xmax $x }
+    }
+    return [list $slope $icpt $rmax $xmax]
+}
+
 # Bow of the net charge over Phi = -2, 0, +2 at the real dip, in % of the DAC's 48 codes
 proc bow {qm q0 qp} {
     global qdac12
@@ -160,22 +178,15 @@ if {!$sampled} {
     dict for {n v} [steer_change $wave $k_st] { fig $n $v }
 
     # charge against Phi: a line through it, the rest
-    set sx 0; set sy 0; set sxx 0; set sxy 0; set n 0
+    set qs {}
     foreach p $phis k $k_phis {
         set qp [lindex [cycle_charge $wave $k] 2]
         set qphi($p) $qp
-        set sx [expr {$sx + $p}]; set sy [expr {$sy + $qp}]
-        set sxx [expr {$sxx + $p * $p}]; set sxy [expr {$sxy + $p * $qp}]
-        incr n
+        lappend qs $qp
+        fig charge_phi_[string map {- m . p} $p]_fc $qp
     }
-    set slope [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
-    set icpt [expr {($sy - $slope * $sx) / $n}]
-    set nl 0
-    foreach p $phis {
-        set r [expr {$qphi($p) - $icpt - $slope * $p}]
-        if {abs($r) > $nl} { set nl [expr {abs($r)}] }
-        fig charge_phi_[string map {- m . p} $p]_fc $qphi($p)
-    }
+    lassign [line_fit $phis $qs] slope - r -
+    set nl [expr {abs($r)}]
     fig charge_phi_slope_fc $slope
     fig gain_error_pct [expr {-100.0 * $slope / $qtvco}]
     fig charge_phi_nl_fc $nl
@@ -259,21 +270,8 @@ if {!$sampled && [dict exists $vq $corner]} {
         lappend s [cyc $p [expr {32 + 3 * $i}] [expr {$i >= 0}]]
     }
     set w [run_cycles phi_quarter $s $trim [dict get $vq $corner]]
-    set sx 0; set sy 0; set sxx 0; set sxy 0; set qs {}
-    foreach p $ps k $ks {
-        set q [lindex [cycle_charge $w $k] 2]
-        lappend qs $q
-        set sx [expr {$sx + $p}]; set sy [expr {$sy + $q}]
-        set sxx [expr {$sxx + $p * $p}]; set sxy [expr {$sxy + $p * $q}]
-    }
-    set n [llength $ps]
-    set slope [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
-    set icpt [expr {($sy - $slope * $sx) / $n}]
-    set nl 0
-    foreach p $ps q $qs {
-        set r [expr {$q - $icpt - $slope * $p}]
-        if {abs($r) > abs($nl)} { set nl $r; set pnl $p }
-    }
+    set qs [lmap k $ks {lindex [cycle_charge $w $k] 2}]
+    lassign [line_fit $ps $qs] - - nl pnl
     fig phi_quarter_vt_v [dict get $vq $corner]
     fig phi_quarter_nl_pct [expr {100.0 * abs($nl) / (4.0 * $qdac12)}]
     fig phi_quarter_nl_phi $pnl

@@ -191,8 +191,8 @@ class Loop:
         return self.flt.w_cm @ self.z
 
     def trim_gain(self):
-        t = self.outs["trim_o"] if self.trim_eff is None else self.trim_eff
-        return 1.0 + (t - self.p["trim_unity"]) * self.p["trim_step"]
+        # the lagged trim, set by trim_follow before each cycle's charge
+        return 1.0 + (self.trim_eff - self.p["trim_unity"]) * self.p["trim_step"]
 
     def trim_follow(self):
         # DAC bias lag: first order, trim_tau (design review, DR40)
