@@ -51,9 +51,9 @@ benches/lib/run_deck.tcl benches/blocks/ckout.sp CORNER`, **pump** = `tclsh benc
 CORNER`, **steer** = `tclsh benches/steer.tcl CORNER`, **model** = `tclsh benches/model.tcl
 CORNER`, **loop** = `tclsh benches/loop.tcl CORNER`, **logic** = `tclsh benches/logic.tcl`,
 **rtl** = `tclsh rtl/tb/run.tcl` (doc/benches.md tells you what each does and prints). A revision
-in the run column says where a run was made by hand; "CI 675b401" is the clean-clone `.ci/run` of
-675b401 (below). a7033c5 holds this revision's pump, DAC
-units, model bench and model, 0f03aad its other circuits and its logic, 95a4f1e the window and
+in the run column says where a run was made by hand; "CI 5745207" is the clean-clone `.ci/run`
+of 5745207, this revision (below), and "CI 675b401" the one of 675b401 before it. 5745207 holds
+this revision's pump, DAC, model bench and model, 0f03aad its other circuits and its logic, 95a4f1e the window and
 filter, e2d5931 the divider and clock path, which have not changed since. CI's `signoff run`
 repeats every bench at every corner and on the mismatch samples.
 
@@ -72,8 +72,8 @@ what the review of the second loop found in the pump, the DAC, the logic and the
   trim on draws for the comparator's residual, and reads each code's DAC charge from the pump's
   own net charge, where it read it against a twin pump with UP alone, whose node runs up and bent
   the map (the model's bow 7–13 fC before, 1.2–2.5 fC now);
-- with all of it, the model's jitter falls from 2.8–3.2 ps to 0.86–1.05 ps and its fractional
-  spur from −40…−43 to −52…−55 dBc, the calibration settles within 1.7–2.6 % and the bandwidth
+- with all of it, the model's jitter falls from 2.8–3.2 ps to 0.66–0.87 ps and its fractional
+  spur from −40…−43 to −55…−57 dBc, the calibration settles within 1.8–2.7 % and the bandwidth
   sits 5 % inside its row at every corner: all met at tt, slow and fast;
 - the lock time follows the trim's lock-point move through the closed loop and is the worst of
   the nine loop channels: 9.5–10.0 µs at every corner (39.2 µs at slow before);
@@ -109,21 +109,23 @@ cannot yet tell a loop held 0.5 ns late, and the logic's flow. Every loop row, t
 | divider + retimer current; vcobuf current (mA) | 3.83; 1.21 | 3.41; 1.06 | 4.12; 1.30 | ≤ 4.0; ≤ 1.5 | divider (CI 675b401) |
 | ckout duty over a divider period (%), 20–80 % rise / fall (ps) into 250 fF | 51.7–52.1, 24.0 / 24.7 | 46.0–51.1, 34.3 / 34.7 | 50.9–51.0, 17.5 / 18.3 | 47–53, ≤ 35 | ckout (CI 675b401) |
 | ckout current, tree included (mA) | 4.013 | 3.341 | 4.486 | budget 4.0 at tt | ckout, as above |
-| pump: Icp from its calibration (µA) | 337.6 | 349.6 | 321.2 | plan 400 | pump (CI 675b401) |
-| UP/DN at DC, largest mismatch over the window (%) | 1.29 | 1.56 | 1.23 | ≤ 5 | pump (CI 675b401; 1.00 / 6.00 / 3.06 before this revision's pump) |
-| charge after a steer change (fC) | 0.160 | 0.224 | 0.119 | ≤ 1 | steer (CI 675b401) |
-| net charge's bow over Φ = −2, 0, +2 at vt 0.40 V (%) | 3.51 | 3.83 | 3.04 | ≤ 1 | pump (CI 675b401; 1.65 / 2.00 / 1.34 before this revision's pump and DAC units) |
-| reference spur (dBc) | −61.28 | −60.90 | −62.28 | ≤ −40 | pump (CI 675b401) |
+| pump: Icp from its calibration (µA) | 336.8 | 348.4 | 320.7 | plan 400 | pump (CI 5745207) |
+| pump current at icp codes 0 and 7, of the reset code 4's; smallest and largest step (%) | 0.825, 1.127; 4.18–4.44 | 0.827, 1.124; 4.10–4.39 | 0.824, 1.128; 4.22–4.45 | step ≥ 3 (pump_icp_step) | pump (CI 5745207) |
+| net charge against Φ in 0.25 steps, off a line (% of 48 codes) | | 0.70 at 0.75 V | 0.96 at 0.40 V | design review DR39 | pump (CI 5745207) |
+| UP/DN at DC, largest mismatch over the window (%) | 1.36 | 1.61 | 1.20 | ≤ 5 | pump (CI 5745207) |
+| charge after a steer change (fC) | 0.163 | 0.211 | 0.156 | ≤ 1 | steer (CI 5745207) |
+| net charge's bow over Φ = −2, 0, +2 at vt 0.40 V (%) | 3.56 | 3.80 | 3.10 | ≤ 1 | pump (CI 5745207) |
+| reference spur (dBc) | −61.35 | −60.91 | −62.29 | ≤ −40 | pump (CI 5745207) |
 | DAC window Tw (ns) | 1.11 | 1.22 | 0.98 | ≈ 1.0, ±15 % | a dacwin deck by hand (95a4f1e) |
-| pump level's supply current, comparator and trim with it (mA) | 1.581 | 1.479 | 1.715 | cp + DAC + window: budget 1.5 | pump (CI 675b401) |
-| jitter, jitter channel, after calibration (fs rms; model estimate) | 864.0 | 1053.4 | 921.1 | ≤ 1500 | model (CI 675b401) |
-| its lines: pump noise, DAC noise, bias, DAC charge against code (fs) | 328, 450, 293, 423 | 448, 456, 518, 297 | 306, 484, 204, 568 | pump and DAC together ≤ 600 (goal) | model (CI 675b401) |
-| largest fractional spur from 2.9 MHz (dBc; model estimate) | −55.35 | −51.99 | −53.94 | ≤ −45 | model (CI 675b401) |
-| −3 dB bandwidth over the nine loop channels (MHz; model estimate) | 3.71–4.19 | 3.80–4.71 | 3.21–3.64 | 3.0–5.0 | model (CI 675b401) |
-| phase margin over the nine loop channels (°; model estimate) | 59.5–60.1 | 59.5–61.3 | 59.3–59.5 | ≥ 50 | model (CI 675b401) |
-| calibration residual 50–60 µs after ±20 % (%; model estimate) | 1.74 | 2.62 | 1.77 | ≤ 3 | model (CI 675b401) |
-| lock time from reset, worst of the nine loop channels (µs; model estimate) | 9.69 | 9.99 | 9.52 | ≤ 20 | model (CI 675b401) |
-| the 8 mismatch samples at tt: jitter (fs); fractional spur (dBc); reference spur (dBc) | 853.2–992.7; −56.78 to −41.36 (3 above −45); −62.58 to −50.59 | | | ≤ 1500; ≤ −45; ≤ −40 | model, pump (CI 675b401) |
+| pump level's supply current, comparator and trim with it (mA) | 1.584 | 1.478 | 1.715 | cp + DAC + window: budget 1.5 | pump (CI 5745207) |
+| jitter, jitter channel, after calibration (fs rms; model estimate) | 663.1 | 865.3 | 683.8 | ≤ 1500 | model (CI 5745207) |
+| its lines: pump noise, DAC noise, bias, DAC charge against code (fs) | 314, 259, 282, 265 | 422, 288, 501, 200 | 293, 270, 212, 379 | pump and DAC together ≤ 600 (goal) | model (CI 5745207) |
+| largest fractional spur from 2.9 MHz (dBc; model estimate) | −55.00 | −57.42 | −54.85 | ≤ −45 | model (CI 5745207) |
+| −3 dB bandwidth over the nine loop channels (MHz; model estimate) | 3.70–4.18 | 3.78–4.69 | 3.20–3.63 | 3.0–5.0 | model (CI 5745207) |
+| phase margin over the nine loop channels (°; model estimate) | 59.5–60.1 | 59.5–61.3 | 59.3–59.5 | ≥ 50 | model (CI 5745207) |
+| calibration residual 50–60 µs after ±20 % (%; model estimate) | 2.69 | 1.80 | 2.70 | ≤ 3 | model (CI 5745207) |
+| lock time from reset, worst of the nine loop channels (µs; model estimate) | 9.68 | 9.96 | 9.51 | ≤ 20 | model (CI 5745207) |
+| the 8 mismatch samples at tt: jitter (fs); fractional spur (dBc); reference spur (dBc) | 643.3–786.6; −58.08 to −40.09 (1 above −45); −62.99 to −60.10 | | | ≤ 1500; ≤ −45; ≤ −40 | model, pump (CI 5745207) |
 | logic: RTL bench; logic bench failures | 237 passed, 0 failed; 0 | | | 0 | rtl (`tclsh rtl/tb/run.tcl`), logic cases (`python3 model/logic_cases.py model/params_plan.txt`), both by hand at this revision |
 
 The model's figures are estimates from device noise and the blocks' measured figures, with the
@@ -214,8 +216,8 @@ samples (−40.09 dBc), the logic's flow (five rows), the divider's current at f
 output's duty at slow and the net charge's bow (3.10–3.80 %). The run took longer than the 75
 minutes that the issue asks for (32.9 minutes for 675b401): the pump bench's quarter steps, the
 new planted fault on the pump bench and the model bench's second set of DAC codes, on a machine
-that was not idle for the whole run. The results table above still quotes CI's run of 675b401
-where this revision did not change a figure's block.
+that was not idle for the whole run. The results table above quotes this run for the pump, steer and model rows, and CI's run of
+675b401 for the blocks this revision did not change.
 
 ## Tree
 
