@@ -1,6 +1,9 @@
 # Loop bench
 source [file join [file dirname [info script]] lib bench.tcl]
 source [file join [file dirname [info script]] lib phase.tcl]
+# Its own runs first
+# ahead of the other benches' (niced) and of its model child
+set bench::nice 0
 
 set corner [bench::corner [lindex $argv 0]]
 set by_hand [expr {![info exists ::env(SIGNOFF_DIR)]}]
@@ -399,6 +402,7 @@ puts "loop: warm-up: oscillator [format %.5f [expr {$f_in/1e9}]] GHz ([format %+
 set ci [interp create]
 $ci eval [list set ::argv {}]
 $ci eval [list source [file join $bench::root benches lib bench.tcl]]
+$ci eval [list set bench::nice $bench::nice]
 $ci eval [list set rundir $rundir]
 $ci eval [list set here [file join $bench::root benches]]
 $ci eval [list set vdd $vdd]
@@ -467,8 +471,9 @@ set save1 "v(xpll.xosc.q) v(vta) v(vtb) $save_common v(c5) v(c4) v(c3) v(c2) v(c
 # charge) gives the next its hold, lock point and reference:
 # - lock point: the mean charge over Icp Tvco less, and the run's own placement error more;
 # - hold: the tune where the oscillator runs at the channel (the fit scaled to the run) less the
-#   tune's offset from the hold that the next run's charge leaves, that offset taken to follow
-#   the charge by the slope between two placed warm-ups (the switches' 1.5 kOhm before two);
+#   tune's offset from the hold at zero charge: vt - hold = o + rf q / Tref, rf from the last two
+#   placed warm-ups whose charges differ by 5 fC or more (0.5 kOhm before: the first two at tt
+#   on 36505e6 gave 0.50 kOhm and o = +1.9 mV, where the prior of 1.5 kOhm took three warm-ups);
 # - reference: the run's own edges at that lock point.
 # Every placed warm-up starts from the same operating point, vmid at the channel's tune, and
 # steps to its hold (hold_src). That operating point is not the first warm-up's, so the first
@@ -479,8 +484,7 @@ set save1 "v(xpll.xosc.q) v(vta) v(vtb) $save_common v(c5) v(c4) v(c3) v(c2) v(c
 # and reference; past nwarm_max warm-ups the bench stops with its reason.
 set ppm_max 100
 set nwarm_max 8
-set rf_prior 1.5e3
-set g_prior 1.0
+set rf_prior 0.5e3
 set tpre [expr {$tforce1 + 10e-9}]
 set sub [loop_sub ".include fit.spice" [ref_pwl 1e-9 $tpre] $tforce1 $vpre $tpre 50p $save1 \
     [string map [list @TWIN@ 0 @TSTOP@ $tpre] $ctl1]]
@@ -529,23 +533,22 @@ for {set k 1} {1} {incr k} {
         lappend placed_runs [list $vlock $vt_p $qm]
         # lock point where the mean charge nets zero
         set tlock_n [expr {$tlock_k + $e / $tvco - $qm / ($icp * $tvco)}]
-        # the tune against the hold and the mean charge: vt = vt_k + g (hold - hold_k) +
-        # rf (q - q_k) / Tref, g the slope between the last two placed warm-ups (1 before two: at tt
-        # a 4.16 mV step of the hold moved the tune 4.2 mV), rf the switches' resistance; the next
-        # mean charge taken as zero
-        set g $g_prior
+        # Tune offset from the hold
+        # vt - hold = o + rf q / Tref; the next mean charge taken as zero
+        set rf $rf_prior
         if {[llength $placed_runs] >= 2} {
             lassign [lindex $placed_runs end-1] v_a vt_a q_a
             lassign [lindex $placed_runs end] v_b vt_b q_b
-            if {abs($v_b - $v_a) >= 0.5e-3} {
-                set s [expr {(($vt_b - $rf_prior * $q_b / $tref) - ($vt_a - $rf_prior * $q_a / $tref)) / ($v_b - $v_a)}]
-                if {$s > 0.3 && $s < 1.5} { set g $s }
+            if {abs($q_b - $q_a) >= 5e-15} {
+                set r [expr {(($vt_b - $v_b) - ($vt_a - $v_a)) * $tref / ($q_b - $q_a)}]
+                if {$r > 0.1e3 && $r < 3e3} { set rf $r }
             }
         }
+        set o [expr {$vt_p - $vlock - $rf * $qm / $tref}]
         set vch_k [tune_for $fout [expr {$f_p / [fit_f $vt_p]}]]
-        set vlock [expr {$vlock + ($vch_k - $vt_p + $rf_prior * $qm / $tref) / $g}]
+        set vlock [expr {$vch_k - $o}]
         set tlock_k $tlock_n
-        puts "loop: next hold [format %.4f $vlock] V (the channel at [format %.4f $vch_k] V, the tune [format %.3f $g] of the hold), lock point [format %.4f $tlock_k] VCO periods"
+        puts "loop: next hold [format %.4f $vlock] V (the channel at [format %.4f $vch_k] V, the tune [format %+.2f [expr {$o*1e3}]] mV off the hold at zero charge, rf [format %.2f [expr {$rf/1e3}]] kOhm), lock point [format %.4f $tlock_k] VCO periods"
     }
     lassign [place_ref $cycdir $raw_p $ret_p $mods_p [caps_of $ref_k] $tlock_k] ref_k
     set sub [loop_sub "" [ref_pwl $ref_k $tpre2] $tforce2 [hold_src $vlock] $tpre2 5p $save2 [string map {@MEAS@ ""} $ctl2]]

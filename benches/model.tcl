@@ -955,7 +955,10 @@ set outdir $rundir/model_out
 file mkdir $outdir
 # a mismatch sample judges jitter and frac_spur alone
 set only [expr {$mismatch ? "--sample" : ""}]
-if {[catch {exec python3 $run_py $pfile --out $outdir {*}$only 2>@1} out]} {
+# two model workers
+# unless MODEL_WORKERS says otherwise: CI runs eight benches side by side
+if {![info exists ::env(MODEL_WORKERS)]} { set ::env(MODEL_WORKERS) 2 }
+if {[catch {exec nice -n $bench::nice python3 $run_py $pfile --out $outdir {*}$only 2>@1} out]} {
     bench::spit $rundir/model.log $out
     bench::die "model: model/run.py failed (see $rundir/model.log): [lindex [split $out \n] end]"
 }

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {dac_trim: iin (50 uA) into 133 units; base 42 units + binary t[6:0] (1..64 units) summed, PMOS 4:1 into the master,} -400 -620 0 0 0.3 0.3 {}
-T {four units of the dac_bit sink (same w, l) under four units' cascodes at vcas, fed 4 Iu: Iu = 8 uA x (42 + t)/84 = 8 uA x (0.5 + 1.5 t/127) at tt, so 0.5-2.0x spans the window's and Icp's corner spread and a 20 % start.} -400 -590 0 0 0.3 0.3 {}
+T {four units of the dac_bit sink (same w, l) under four units' cascodes at vcas, fed 4 Iu: Iu = 8 uA x (42 + t)/84 = 8 uA x (0.5 + t/84) at tt (0.5x at t = 0, 2.01x at 127), so 0.5-2.0x spans the window's and Icp's corner spread and a 20 % start.} -400 -590 0 0 0.3 0.3 {}
 T {Noise filter (rppd and MOS capacitance, about 0.17 MHz) on the input mirror's gate, ahead of the trim's switches: a trim step is never delayed by it.} -400 -560 0 0 0.3 0.3 {}
 T {vcas: a replica of the unit's sink and cascode (the cascode as a diode over 12 sinks as a diode): x = vcas - Vgs(cascode) = Vgs(sink at 1/12 density), about 0.13 V.} -400 -530 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}

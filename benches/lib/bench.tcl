@@ -1,6 +1,9 @@
 # Bench plumbing
 
 namespace eval bench {
+    # Priority of the ngspice runs
+    # every bench yields to the loop bench's own runs, CI's longest chain (loop.tcl sets 0)
+    variable nice 5
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable pdk  $::env(PDK_ROOT)/ihp-sg13g2
     # corner -> {process vdd temp passives}; the specification's corner table
@@ -132,7 +135,7 @@ proc bench::start {rundir deck {subst {}} {need {}} {tag {}}} {
     cd $rundir
     # stdout and stderr apart: ngspice's notes on stderr would otherwise land inside a
     # buffered stdout line ("es_11Note: ...")
-    set ch [open "|ngspice -b $name > [file rootname $name].log 2> [file rootname $name].err" w]
+    set ch [open "|nice -n $bench::nice ngspice -b $name > [file rootname $name].log 2> [file rootname $name].err" w]
     cd $here
     return [list $ch $rundir $deck $name $need]
 }

@@ -52,7 +52,8 @@ can run by hand at one corner; by hand each writes into `build/runs/BENCH/CORNER
 | vco | `tclsh benches/vco.tcl CORNER` | the band rows (f_low_ghz, f_high_ghz, overlap_steps), local Kvco over 0.40–0.75 V in 25 mV steps and its spread, the tune line's capacitance, start-up gm·Rp (Q 10 and Q 8), supply pushing, the frequency 20 ns after a 10 mV tune step |
 | divider | `tclsh benches/divider.tcl CORNER ?DIR?` | wrong fdiv_raw and fdiv periods over a random modulus sequence 21–29 through vcobuf with the pll's loads (3.78 GHz with P at its latest, 3.60 GHz with P at its earliest, 4.1 GHz at slow), the retimer's window swept to failure and the data's margins to both ends, currents |
 | ckout | `tclsh benches/lib/run_deck.tcl benches/blocks/ckout.sp CORNER` | duty and 20–80 % edges into the ADC tree (250 fF) at 3.78 GHz, on vcobuf with the pll's loads, cycle by cycle over one divider period (24 cycles) after the duty loop has settled |
-| pump | `tclsh benches/pump.tcl CORNER` | UP and DN at DC over the tune window, UP at each icp code 0–7 against the reset code 4 and its smallest and largest step (icp_step_pct_min, the row pump_icp_step), the charge after a steer change, the charge against Φ from −2 to 2 (and in 0.25 steps at vt 0.75 V at slow and 0.40 V at fast, phi_quarter_nl_pct, design review DR39), the DAC's bow at the window's ends, the tune ripple at fref over the logic's codes, Kvco, ref_spur_dbc |
+| pump_dc | `tclsh benches/pump_dc.tcl CORNER` | cp alone at DC (its bias from ideal 50 µA sources): UP and DN over the tune window and their largest difference (updn_abs_pct, the row pump_updn_balance), UP at each icp code 0–7 against the reset code 4 and its smallest and largest step (icp_step_pct_min, the row pump_icp_step and the planted icp_bits_reversed); seconds a corner |
+| pump | `tclsh benches/pump.tcl CORNER` | the charge after a steer change, the charge against Φ from −2 to 2 (and in 0.25 steps at vt 0.75 V at slow and 0.40 V at fast, phi_quarter_nl_pct, design review DR39), the DAC's bow at the window's ends, the tune ripple at fref over the logic's codes, Kvco, ref_spur_dbc |
 | steer | `tclsh benches/steer.tcl CORNER` | the pump level with the PFD's real timing: a short run places the divider edge so that a Φ = 0 cycle nets no charge, then steer changes A B B B A A A; each half's charge in the cycle after a change against the two after it (steer_change_fc; the row pump_steer_change and the planted steering slip) |
 | model | `tclsh benches/model.tcl CORNER` | the blocks' figures measured on transistors, written as the model's parameter file (doc/model.md), then the model's rows: jitter_fs, frac_spur_dbc, bw_mhz and pm_deg for each loop channel, cal_residual_pct, lock_time_us |
 | loop | `tclsh benches/loop.tcl CORNER` | the two-run loop (the README's "The loop"): phase_error_ps, step_error_pct, power_mw, count_errors, correction_ratio |
@@ -73,8 +74,10 @@ sampled rows (ref_spur, jitter, frac_spur) need.
 `tclsh benches/loop.tcl CORNER` runs the loop on the jitter channel (N = 24.6173, 3.692595 GHz)
 at one corner, in `build/runs/loop/CORNER` by hand or in signoff's folder. It uses two or three
 cores, more while the model bench's child runs (two model workers unless you set
-`MODEL_WORKERS`); run one loop bench at a time, or two side by side at most. It measures what it
-uses and goes through these steps:
+`MODEL_WORKERS`); run one loop bench at a time, or two side by side at most. Its own ngspice
+runs go at normal priority, and every other bench's (its model child's too) at nice 5
+(`bench::nice`), because CI runs eight benches side by side and the loop's runs, one after
+another, are its longest chain. It measures what it uses and goes through these steps:
 
 1. **Oscillator fit.** The 16 bands at the tune window's middle, (vdd − 0.05)/2, and the band
    nearest the channel; that band's frequency in 25 mV steps over 0.30 V … vdd − 0.35 V; the tune

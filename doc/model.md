@@ -25,7 +25,9 @@ and the four calibration cases) go side by side in four worker processes, each w
 instance of the Verilated logic; the printed figures and files are the same as one after
 another. One run takes about 50 s on four cores with the plan's figures. `MODEL_WORKERS=2`
 in the environment runs two workers instead of four (the figures stay the same) when you have
-fewer cores.
+fewer cores; the model and loop benches run it with two unless you set `MODEL_WORKERS`, since
+CI runs eight benches side by side (at tt on 36505e6's parameters: 83 s on four workers, 107 s
+of processor time).
 `model/params_plan.txt` holds the plan's figures (architecture, sections 3 and 6, and the figures
 measured so far); use it while you design and in the model's own test.
 
