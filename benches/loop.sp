@@ -35,7 +35,7 @@ Vrst rst_n 0 pwl(0 0 @TRST@ 0 '@TRST@+0.1n' {vdd})
 Vwarm warm 0 pulse(0 {vdd} '@TRST@+0.3n' 10p 10p 40p 100p 16)
 
 Xpll vdd 0 ref pd force vmid b3 b2 b1 b0 t6 t5 t4 t3 t2 t1 t0 p3 p2 p1 p0
-+ c5 c4 c3 c2 c1 c0 steer fdiv_raw q ckout tp tn vta vtb 0 vdd 0 0 0 0 i2 i1 i0 pll
++ c5 c4 c3 c2 c1 c0 steer fdiv_raw q ckout tp tn vta vtb 0 vdd 0 0 0 0 i2 i1 i0 late pll
 * coil outside the drawn blocks
 Xcoil tp tn 0 coil_pi
 * ADC clock tree
@@ -45,8 +45,9 @@ Ikick tp tn pulse(0 1m 0.1n 20p 20p 0.2n)
 
 * Logic
 * the logic (rtl/) in its preset mode, co-simulated with Icarus: the MASH 1-1-1 and the
-* noise-cancellation path, and the preset's band, trim and comparator code
-Alog_in [rst_n ref fdiv_raw warm] [d_rst d_ref d_fdiv d_warm] log_in
+* noise-cancellation path, the preset's band, trim and comparator code, and the lock detector
+* with the pump level's late sample
+Alog_in [rst_n ref fdiv_raw warm late] [d_rst d_ref d_fdiv d_warm d_late] log_in
 .model log_in adc_bridge(in_low=@VTH@ in_high=@VTH@ rise_delay=1e-12 fall_delay=1e-12)
 @COSIM@
 * clock-to-output and route of the synthesised logic: 0.5 ns
@@ -77,15 +78,15 @@ Xo_p3 p3 l_p3 vdd 0 sg13g2_buf_1
 Xo_p2 p2 l_p2 vdd 0 sg13g2_buf_1
 Xo_p1 p1 l_p1 vdd 0 sg13g2_buf_1
 Xo_p0 p0 l_p0 vdd 0 sg13g2_buf_1
-* the preset's settings, read at the end of the run
-Alog_set [d_i2 d_i1 d_i0 d_short d_o4 d_o3 d_o2 d_o1 d_o0 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_b3 d_b2 d_b1 d_b0]
-+ [s_i2 s_i1 s_i0 s_short s_o4 s_o3 s_o2 s_o1 s_o0 s_t6 s_t5 s_t4 s_t3 s_t2 s_t1 s_t0 s_b3 s_b2 s_b1 s_b0] log_out
+* the preset's settings, read at the end of the run; the lock detector's late miss
+Alog_set [d_lmiss d_i2 d_i1 d_i0 d_short d_o4 d_o3 d_o2 d_o1 d_o0 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_b3 d_b2 d_b1 d_b0]
++ [s_lmiss s_i2 s_i1 s_i0 s_short s_o4 s_o3 s_o2 s_o1 s_o0 s_t6 s_t5 s_t4 s_t3 s_t2 s_t1 s_t0 s_b3 s_b2 s_b1 s_b0] log_out
 
 * trap; reltol 3e-3 keeps Newton's iterations down; 1 TOhm from every node to ground (1 pA at
 * 1 V) lets the operating point of the latches and the tank converge at every tune and trim
 .options method=trap reltol=3e-3 rshunt=1e12
 .save @SAVE@
-+ v(s_short) v(s_o4) v(s_o3) v(s_o2) v(s_o1) v(s_o0) v(s_t6) v(s_t5) v(s_t4) v(s_t3) v(s_t2) v(s_t1)
++ v(late) v(s_lmiss) v(s_short) v(s_o4) v(s_o3) v(s_o2) v(s_o1) v(s_o0) v(s_t6) v(s_t5) v(s_t4) v(s_t3) v(s_t2) v(s_t1)
 + v(s_t0) v(s_b3) v(s_b2) v(s_b1) v(s_b0) v(s_i2) v(s_i1) v(s_i0)
 .tran 5p @TSTOP@ 0 @TMAX@
 

@@ -458,6 +458,9 @@ set ctl1 "wrdata q.txt v(xpll.xosc.q)\nlet vcm = 0.5*(v(vta) + v(vtb))\nlet vdm 
 append ctl1 "wrdata tune.txt vcm vdm\n$wr_common"
 foreach b {5 4 3 2 1 0} { append ctl1 "wrdata c$b.txt v(c$b)\n" }
 append ctl1 "meas tran vcm_end avg vcm from=@TWIN@ to=@TSTOP@\nmeas tran vdm_end avg vdm from=@TWIN@ to=@TSTOP@\n"
+# the late sample over the judged 1 us: high (no divider edge at the window's end, any code), and
+# the lock detector's misses from it (its checked codes); each a reference cycle long
+append ctl1 "meas tran late_high_avg avg v(late) from=@TWIN@ to=@TSTOP@\nmeas tran late_miss_avg avg v(s_lmiss) from=@TWIN@ to=@TSTOP@\n"
 set save1 "v(xpll.xosc.q) v(vta) v(vtb) $save_common v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)"
 
 # The placed warm-ups, beside the settling run: the cycles run's warm-up with the reference in
@@ -504,7 +507,7 @@ set tstep1 [expr {$tref0 + ceil(($tstop1 - $tref0) / $tref) * $tref}]
 set tend1 [expr {$tstep1 + $tresp}]
 set sub [loop_sub ".include fit.spice" [ref_pwl $tref0 $tend1 $tstep1 [expr {-$tstep}]] $tforce1 $vpre \
     $tend1 50p $save1 [string map [list @TWIN@ $twin1 @TSTOP@ $tstop1] $ctl1]]
-set h1 [bench::start $rundir benches/loop.sp $sub {vcm_end vdm_end} settle]
+set h1 [bench::start $rundir benches/loop.sp $sub {vcm_end vdm_end late_high_avg late_miss_avg} settle]
 
 set placed_runs {}
 set c_w ""
@@ -572,6 +575,11 @@ set log1 [loop_finish $h1]
 set pe [phase::window $rundir/q.txt $twin1 $tstop1]
 set vcm_end [bench::meas $log1 vcm_end]
 set vdm_end [bench::meas $log1 vdm_end]
+# the late sample in lock over the judged 1 us: cycles it read high, and the misses it gave
+set ncyc1 [expr {($tstop1 - $twin1) / $tref}]
+set late_high [expr {round([bench::meas $log1 late_high_avg] / $vdd * $ncyc1)}]
+set late_misses [expr {round([bench::meas $log1 late_miss_avg] / $vdd * $ncyc1)}]
+puts "loop: settling run: the late sample read no divider edge at the window's end on $late_high of [format %.0f $ncyc1] cycles over the last 1 us, and gave the lock detector $late_misses misses (none in lock)"
 set min1 [expr {([clock seconds] - $t_start) / 60.0}]
 puts "loop: settling run: phase error [format %.3f [dict get $pe max_ps]] ps largest, [format %.3f [dict get $pe rms_ps]] ps rms over the last 1 us; tune [format %.4f $vcm_end] V, DM [format %.3f [expr {$vdm_end*1e3}]] mV"
 
@@ -721,6 +729,8 @@ puts "power_mw = [format %.3f $power_mw]"
 puts "count_errors = $count_errors"
 puts "correction_ratio = [format %.3f $correction]"
 puts "phase_error_rms_ps = [format %.3f [dict get $pe rms_ps]]"
+puts "late_high_cycles = $late_high"
+puts "late_misses = $late_misses"
 puts "phase_drift_ppm = [format %.4f [dict get $pe drift_ppm]]"
 puts "kvco_mhz_per_v = [format %.2f [expr {$kvco/1e6}]]"
 puts "ct_pf = [format %.4f [expr {$ct*1e12}]]"

@@ -44,7 +44,7 @@ Iibp ibp 0 50u
 
 * pump current: the reset icp code 4 (icp2 icp1 icp0 = 1 0 0)
 Xp vdd 0 ref up upb dn dnb c5 c4 c3 c2 c1 c0 steer t6 t5 t4 t3 t2 t1 t0 force vmid clk_cmp
-+ vta vtb q ibp ibn ib_win ib_trim short o4 o3 o2 o1 o0 vdd 0 0 pump
++ vta vtb q ibp ibn ib_win ib_trim short o4 o3 o2 o1 o0 vdd 0 0 late pump
 * comparator trim at its middle code (16), short open
 Vshort short 0 0
 Vo4 o4 0 {vdd}

@@ -384,11 +384,19 @@ revision or branch it names; CI's run repeats them at every corner.
    * - DR30
      - medium
      - The lock detector reads a loop slipping 6.7 ps a cycle as locked
-     - DN sampled on ref↑ and UP on ref↓, each through two registers, 1536 clean cycles in a row
-     - RTL bench scenarios lock_det_tt and lock_det_slow
-     - in part: walks of ±6.7 and ±2 ps a cycle never lock and a loop 0.5 ns early never locks
-       (RTL bench); a loop held still 0.5 ns late reads as locked (pending:
-       lock_det_static_late)
+     - DN sampled on ref↑ and UP on ref↓, each through two registers, 1536 clean cycles in a row;
+       for a loop held still late, the pump level's late sample (a kit flip-flop at the DAC
+       window's end on UP and not DN: no divider edge yet), a miss on cycles with Φ < 0
+     - RTL bench scenarios lock_det_tt and lock_det_slow, at the late bench's thresholds
+       (`benches/blocks/late.sp`) and the loop bench's earliest and latest lock points;
+       the loop bench's settling run counts the late misses in lock
+     - answered at tt and slow: walks of ±6.7 and ±2 ps a cycle never lock, a loop 0.5 ns early
+       and a loop held 0.5 ns late at the earliest lock point never lock (0 of 6000 cycles),
+       lock holds at gains 0.8, 1.0, 1.2 at the latest lock point (RTL bench, by hand on
+       try-lockdet); the late threshold sits 0.995 / 1.085 / 0.905 ns after the reference at
+       tt / slow / fast (late bench, by hand), 80 / 182 ps after the latest judged edge in lock
+       at gain 1.2 at tt / slow; at fast only up to gain ≈ 1.16 (−10 ps at 1.2, doc/logic.md,
+       lock detector)
    * - DR31
      - high
      - The lock-time row adds the trim's ΔΣ bit without the loop (39.2 µs at slow)
@@ -460,7 +468,7 @@ revision or branch it names; CI's run repeats them at every corner.
        fref clock gives; the plan's 2.5 ns has no clock edge), 1536 cycles
      - RTL bench with the slow corner's reset width: walks never lock; gains 0.8, 1.0, 1.2 hold
        lock over 10⁵ cycles
-     - answered (RTL bench); the late static offset as DR30
+     - answered (RTL bench); the late static offset as DR30, by the late sample
    * - DR38
      - medium
      - The cascode line feeds the DAC's gate charge in proportion to the code

@@ -11,7 +11,7 @@ ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)),
 PLL_LOGIC_PORTS = [
     ("clk_ref_i", 1, True), ("clk_fdiv_i", 1, True), ("rst_ni", 1, True), ("reg_we_i", 1, True),
     ("reg_addr_i", 4, True), ("reg_wdata_i", 8, True), ("cmp_q_i", 1, True), ("up_i", 1, True),
-    ("dn_i", 1, True),
+    ("dn_i", 1, True), ("late_i", 1, True),
     ("reg_rdata_o", 8, False), ("pd_o", 1, False), ("force_o", 1, False), ("short_o", 1, False),
     ("band_o", 4, False), ("trim_o", 7, False), ("cmp_trim_o", 5, False), ("icp_o", 3, False),
     ("p_o", 4, False), ("code_o", 6, False), ("steer_o", 1, False), ("lock_o", 1, False)]

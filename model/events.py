@@ -162,6 +162,9 @@ class Loop:
         self.read_outs()
 
     def reset_logic(self):
+        # the pump level's late sample held low: the model's window is the plan's, not the
+        # circuit's threshold (the RTL and loop benches judge it)
+        self.lg.pin("late_i", 0)
         self.lg.pin("rst_ni", 0)
         self.lg.eval()
         self.lg.pin("rst_ni", 1)

@@ -2,11 +2,13 @@
 module lock_det #(
   parameter int CYCLES = 1536
 ) (
-  input  logic clk_i,        // reference: DN sampled on its rising edge, UP on its falling edge
-  input  logic rst_ni,
-  input  logic up_i,
-  input  logic dn_i,
-  output logic lock_o
+  input  logic       clk_i,        // reference: DN sampled on its rising edge, UP on its falling edge
+  input  logic       rst_ni,
+  input  logic       up_i,
+  input  logic       dn_i,
+  input  logic       late_i,       // pump level: no divider edge yet at the DAC window's end
+  input  logic       steer_i,      // steer of the cycle whose window is open: 0 when Phi < 0
+  output logic       lock_o
 );
   localparam int CW = $clog2(CYCLES + 1);
 
@@ -35,10 +37,29 @@ module lock_det #(
     end
   end
 
+  // The late sample, judged when Phi < 0
+  // A loop held still and late keeps every pulse inside the blind zone. The pump level samples
+  // UP and not DN at the DAC window's end: no divider edge yet. In lock the edge comes
+  // (L + Phi) Tvco after ref rising, so on a cycle with Phi < 0 (steer 0) it has come by then,
+  // and 0.5 ns later it has not (doc/logic.md, lock detector, gives the margins). With the
+  // PNC's outputs off steer is 1: nothing is judged. The sample of cycle n is synchronised on
+  // ref rising n+1 and n+2; its steer travels beside it.
+  logic       late_sync_q, late_miss;
+  logic [2:0] check_q;          // cycle n's steer 0, n, n+1 and n+2 cycles old
+
+  sync2 #(.RESET_VALUE(1'b1)) u_sync_late (.clk_i, .rst_ni, .d_i(late_i), .q_o(late_sync_q));
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) check_q <= '0;
+    else         check_q <= {check_q[1:0], !steer_i};
+  end
+
+  assign late_miss = late_sync_q & check_q[2];
+
   // Clean cycles in a row, one miss clears
   logic          miss;
   logic [CW-1:0] clean_q;
-  assign miss = dn_sync_q | up_sync_q;
+  assign miss = dn_sync_q | up_sync_q | late_miss;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni)                     clean_q <= '0;

@@ -15,6 +15,7 @@ module pll_logic #(
   input  logic       cmp_q_i,      // comparator: 1 when vta > vtb (it samples on ref falling)
   input  logic       up_i,         // PFD outputs, for the lock detector (DN on ref rising, UP on ref falling)
   input  logic       dn_i,
+  input  logic       late_i,       // pump level: no divider edge yet at the DAC window's end
   output logic       pd_o,         // bias power-down
   output logic       force_o,      // tune lines to vmid (band search)
   output logic       short_o,      // vta-vtb shorted (comparator offset trim)
@@ -137,7 +138,8 @@ module pll_logic #(
 
   // Lock detector
   logic lock_raw;
-  lock_det u_lock (.clk_i(clk_ref_i), .rst_ni(rst_ref_n), .up_i, .dn_i, .lock_o(lock_raw));
+  lock_det u_lock (.clk_i(clk_ref_i), .rst_ni(rst_ref_n), .up_i, .dn_i, .late_i,
+    .steer_i(steer_o), .lock_o(lock_raw));
 
   // Outputs
   assign band_o     = preset ? band_preset : band_found;

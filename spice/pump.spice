@@ -1,7 +1,7 @@
 * Pump level
 * Wire loads until drawn: 0.2 fF per um of planned route.
 .subckt pump vdd vss ref up upb dn dnb c5 c4 c3 c2 c1 c0 steer t6 t5 t4 t3 t2 t1 t0 force vmid
-+ clk_cmp vta vtb q ibp ibn ib_win ib_trim short o4 o3 o2 o1 o0 icp2 icp1 icp0
++ clk_cmp vta vtb q ibp ibn ib_win ib_trim short o4 o3 o2 o1 o0 icp2 icp1 icp0 late
 * steering: sa = steer, sb = not steer; both rebuilt by kit inverters (x4) so the logic's steer
 * line sees one gate and the 64 steered cells get sharp, equal edges
 Xsb sb steer vdd vss sg13g2_inv_4
@@ -33,6 +33,14 @@ Xcmp vdd vss vta vtb clk_cmp q o4 o3 o2 o1 o0 cmp
 Xshi shortb short vdd vss sg13g2_inv_1
 XMsn vta short vtb vss sg13_lv_nmos w=2u l=0.2u ng=1 m=1
 XMsp vta shortb vtb vdd sg13_lv_pmos w=2u l=0.2u ng=1 m=1
+* lock detector's late sample (design review, DR30): at the window's end, UP still high with
+* DN low means the divider edge has not come yet; late holds it until the next window's end
+* inv_1 on win: one gate more on the window line (about 2 fF against its 40 fF route)
+Xlwb winb win vdd vss sg13g2_inv_1
+* and2_1: UP and not DN, from the PFD's own dnb (no other load on up and dnb than one gate each)
+Xlud lud up dnb vdd vss sg13g2_and2_1
+* dfrbpq_1: the smallest kit flip-flop with a reset pin (tied off); clocked once a cycle
+Xlff late winb lud vdd vdd vss sg13g2_dfrbpq_1
 * wire loads (planned routes)
 * pump nodes: cp and the 6 DAC bits to the filter halves, 150 um each
 Cwire_outa outa vss 30f
@@ -60,4 +68,6 @@ Cwire_sb sb vss 40f
 Cwire_vbn vbn vss 30f
 * DAC cascode line vcas: dac_trim to the six bits' gate drivers, 150 um
 Cwire_vcas vcas vss 30f
+* late line from the pump level to the logic edge, 100 um
+Cwire_late late vss 20f
 .ends pump

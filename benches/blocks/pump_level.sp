@@ -156,7 +156,7 @@ Vc0 c0n 0 pwl(0.0000n 0 3.3333n 0 3.3634n 1 16.6668n 1 16.6968n 0 23.3334n 0 23.
 * mean |phi| = 0.618, mean phi = -0.001
 * pump current: the reset icp code 4 (icp2 icp1 icp0 = 1 0 0)
 Xp vdd 0 ref up upb dn dnb c5 c4 c3 c2 c1 c0 steer t6 t5 t4 t3 t2 t1 t0 force vmid clk_cmp
-+ vta vtb q ibp ibn ib_win ib_trim 0 vdd 0 0 0 0 vdd 0 0 pump
++ vta vtb q ibp ibn ib_win ib_trim 0 vdd 0 0 0 0 vdd 0 0 late pump
 * start with both halves at vmid (as after force)
 .ic v(xp.outa)={vmidv} v(xp.outb)={vmidv} v(xp.xlf.c1a)={vmidv} v(xp.xlf.c1b)={vmidv}
 + v(vta)={vmidv} v(vtb)={vmidv}

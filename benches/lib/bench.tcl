@@ -216,13 +216,13 @@ proc bench::build_logic {rundir {platency 0}} {
 }
 
 # Deck lines of the co-simulated logic (rtl/cosim/pll_logic_cosim.sv), in its preset mode with
-# the channel and the settings given: inputs {rst_n ref fdiv_raw warm}, outputs {icp[2:0] short
-# cmp_trim[4:0] trim[6:0] band[3:0] steer c[5:0] p[3:0]}
+# the channel and the settings given: inputs {rst_n ref fdiv_raw warm late}, outputs {late_miss
+# icp[2:0] short cmp_trim[4:0] trim[6:0] band[3:0] steer c[5:0] p[3:0]}
 proc bench::logic_text {nint frac band trim cmp_trim {pnc 1}} {
     set args [list logic.vvp +nint=$nint +frac=$frac +pnc_en=$pnc +dither=1 +band=$band +trim=$trim \
         +cmp_trim=$cmp_trim]
     set m ".model logic d_cosim simulation=\"ivlng\" delay=10e-12 sim_args=\[[join [lmap a $args {format {"%s"} $a}] { }]\]\n"
-    append m "Alogic \[d_rst d_ref d_fdiv d_warm\] \[d_i2 d_i1 d_i0 d_short d_o4 d_o3 d_o2 d_o1 d_o0"
+    append m "Alogic \[d_rst d_ref d_fdiv d_warm d_late\] \[d_lmiss d_i2 d_i1 d_i0 d_short d_o4 d_o3 d_o2 d_o1 d_o0"
     append m " d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_b3 d_b2 d_b1 d_b0"
     append m " d_steer d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_p3 d_p2 d_p1 d_p0\] logic"
     return $m

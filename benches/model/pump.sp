@@ -53,9 +53,9 @@ Iibwb vdd ibwb dc 50u
 Iibtb vdd ibtb dc 50u
 * pump current: the reset icp code 4 (icp2 icp1 icp0 = 1 0 0)
 Xa vdd 0 refa up upb dn dnb c00 c00 c00 c00 c00 c00 steer t6 t5 t4 t3 t2 t1 t0 force vmid
-+ clk_cmp vtaa vtba qa ibpa ibna ibwa ibta short o4 o3 o2 o1 o0 vdd 0 0 pump
++ clk_cmp vtaa vtba qa ibpa ibna ibwa ibta short o4 o3 o2 o1 o0 vdd 0 0 latea pump
 Xb vdd 0 refb up upb dn dnb c5 c4 c3 c2 c1 c0 steer t6 t5 t4 t3 t2 t1 t0 force vmid
-+ clk_cmp vtab vtbb qb ibpb ibnb ibwb ibtb short o4 o3 o2 o1 o0 vdd 0 0 pump
++ clk_cmp vtab vtbb qb ibpb ibnb ibwb ibtb short o4 o3 o2 o1 o0 vdd 0 0 lateb pump
 * the tune lines held at vtune through 1 MOhm (70 us with the filter: still over a charge)
 Vtune vtune 0 0.575
 Rtaa vtaa vtune 1meg

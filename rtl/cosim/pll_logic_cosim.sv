@@ -11,13 +11,14 @@ module pll_logic_cosim #(
   parameter int CMP_TRIM  = 16,
   parameter int LMS       = 0
 ) (
-  input  wire [3:0]  din,
-  output wire [30:0] dout
+  input  wire [4:0]  din,
+  output wire [31:0] dout
 );
-  wire rst_n    = din[3];
-  wire ref_clk  = din[2];
-  wire fdiv_raw = din[1];
-  wire warm     = din[0];
+  wire rst_n    = din[4];
+  wire ref_clk  = din[3];
+  wire fdiv_raw = din[2];
+  wire warm     = din[1];
+  wire late     = din[0];   // the pump level's late sample
 
   // Warm start
   // the deck's short pulses on the fdiv clock while the divider's first edge is still far;
@@ -44,7 +45,7 @@ module pll_logic_cosim #(
   pll_logic #(.P_LATENCY(P_LATENCY)) u_logic (
     .clk_ref_i(ref_clk), .clk_fdiv_i(clk_fdiv), .rst_ni(rst_n),
     .reg_we_i(1'b0), .reg_addr_i(4'h0), .reg_wdata_i(8'h00), .reg_rdata_o(rdata),
-    .cmp_q_i(1'b0), .up_i(1'b0), .dn_i(1'b0),
+    .cmp_q_i(1'b0), .up_i(1'b0), .dn_i(1'b0), .late_i(late),
     .pd_o(pd), .force_o(force_vmid), .short_o(short_in), .band_o(band_o), .trim_o(trim_o),
     .cmp_trim_o(cmp_trim_o), .icp_o(icp), .p_o(p), .code_o(code), .steer_o(steer),
     .lock_o(lock));
@@ -104,7 +105,9 @@ module pll_logic_cosim #(
     release u_logic.u_chan.word_q;
   end
 
-  // To the deck: the pump current code and the preset's settings, then the cycle's code and
-  // modulus
-  assign dout = {icp, short_in, cmp_trim_o, trim_o, band_o, steer, code, p};
+  // To the deck: the lock detector's late miss (a reference cycle long, cycle n's two cycles
+  // late), the pump current code and the preset's settings, then the cycle's code and modulus;
+  // 32 bits, the most that ivlng passes back (a 33rd stalls the run)
+  wire late_miss = u_logic.u_lock.late_miss;
+  assign dout = {late_miss, icp, short_in, cmp_trim_o, trim_o, band_o, steer, code, p};
 endmodule

@@ -12,11 +12,11 @@ if {[catch {exec iverilog -g2012 -o pll_logic_cosim.vvp {*}$src 2>@1} out]} {
 set rc [catch {exec ngspice -b smoke.sp > smoke.log 2>@1} out]
 set fh [open smoke.log]; set log [read $fh]; close $fh
 set n {}
-foreach v {n_p0 n_c0 n_steer band_held band_end trim_end cmp_end icp_end} {
+foreach v {n_p0 n_c0 n_steer band_held band_end trim_end cmp_end icp_end late_none late_misses} {
     if {[regexp "$v = (\\S+)" $log -> x]} { lappend n "$v = [expr {int($x)}]" } else { lappend n "$v missing" }
 }
 if {$rc == 0 && [string match "*smoke: outputs move: PASS*" $log]} {
-    puts "PASS cosim_smoke: d_cosim (ivlng) outputs move in 2 us, the preset's settings held: [join $n {, }]"
+    puts "PASS cosim_smoke: d_cosim (ivlng) outputs move in 2 us, the preset's settings held, the late sample's misses on its checked cycles only: [join $n {, }]"
     exit 0
 }
 puts "FAIL cosim_smoke: ngspice rc $rc, [join $n {, }] (see [file join $run smoke.log])"

@@ -123,11 +123,11 @@ if {$ok} {
         {cmp_fail +cmp_off=9}
         {timeout}
         {dead_fdiv}
-        {lock_det_tt +trst=470 +lead=11.335 +hold=20000}
-        {lock_det_slow +trst=640 +lead=10.953 +hold_mask=0}
-        {lock_det_slow_hold_g1.0 +trst=640 +lead=10.953 +hold=100000 +walks=0 +hold_mask=1}
-        {lock_det_slow_hold_g1.2 +trst=640 +lead=10.953 +hold=100000 +walks=0 +hold_mask=2}
-        {lock_det_slow_hold_g0.8 +trst=640 +lead=10.953 +hold=100000 +walks=0 +hold_mask=4}
+        {lock_det_tt +trst=470 +lead=11.335 +tw=995 +lock_hi=2.8165 +lock_lo=2.4580 +hold=20000}
+        {lock_det_slow +trst=640 +lead=10.953 +tw=1085 +lock_hi=2.7802 +lock_lo=2.3725 +hold_mask=0}
+        {lock_det_slow_hold_g1.0 +trst=640 +lead=10.953 +tw=1085 +lock_hi=2.7802 +lock_lo=2.3725 +hold=100000 +walks=0 +hold_mask=1}
+        {lock_det_slow_hold_g1.2 +trst=640 +lead=10.953 +tw=1085 +lock_hi=2.7802 +lock_lo=2.3725 +hold=100000 +walks=0 +hold_mask=2}
+        {lock_det_slow_hold_g0.8 +trst=640 +lead=10.953 +tw=1085 +lock_hi=2.7802 +lock_lo=2.3725 +hold=100000 +walks=0 +hold_mask=4}
     } {
         set name [lindex $sc 0]
         # lock_det_*: scenario lock_det at a corner's PFD reset and lead (the slow corner's three

@@ -18,6 +18,8 @@ module tb_logic;
   real   g0 = 0.8, cmp_off = 2.5, gain_l = 1.0;
   real   lead = 11.335;                     // fdiv after fdiv_raw, VCO periods (tt; slow 10.953)
   real   trst = 470.0;                      // PFD reset, ps (tt; slow 640)
+  real   tw = 995.0;                        // late sample: divider edge after ref rising at which it reads late, ps (late bench, tt)
+  real   lock_hi = 2.6667, lock_lo = 2.6667;  // lock points (VCO periods at unity gain) of the holds and of the late offset
   bit    vco_dead = 0, q_toggle = 0;        // a dead fdiv clock; a comparator that toggles
   int    n_hold = 100000;                   // lock_det: cycles held in lock at each gain
   int    hold_mask = 7;                     // lock_det: gains held, 1.0 / 1.2 / 0.8 as bits 0 / 1 / 2
@@ -25,14 +27,14 @@ module tb_logic;
 
   logic clk_ref = 0, vco = 0, fdiv_raw = 0, fdiv_ret = 0, rst_n;   // reset asserted at 1 ps (an edge)
   logic we = 0; logic [3:0] addr = 0; logic [7:0] wdata = 0; logic [7:0] rdata;
-  logic cmp_q = 0, up = 0, dn = 0;
+  logic cmp_q = 0, up = 0, dn = 0, late = 0;
   logic pd, force_vmid, short_in, steer, lock;
   logic [3:0] band, p; logic [6:0] trim; logic [4:0] cmp_trim; logic [2:0] icp; logic [5:0] code;
 
   pll_logic u_dut (
     .clk_ref_i(clk_ref), .clk_fdiv_i(fdiv_raw), .rst_ni(rst_n),
     .reg_we_i(we), .reg_addr_i(addr), .reg_wdata_i(wdata), .reg_rdata_o(rdata),
-    .cmp_q_i(cmp_q), .up_i(up), .dn_i(dn), .pd_o(pd), .force_o(force_vmid), .short_o(short_in),
+    .cmp_q_i(cmp_q), .up_i(up), .dn_i(dn), .late_i(late), .pd_o(pd), .force_o(force_vmid), .short_o(short_in),
     .band_o(band), .trim_o(trim), .cmp_trim_o(cmp_trim), .icp_o(icp), .p_o(p), .code_o(code),
     .steer_o(steer), .lock_o(lock));
 
@@ -106,6 +108,14 @@ module tb_logic;
     up = up_stuck; dn = 0; pfd_resetting = 0;
   end
 
+  // ---------------------------------------------------------------- late sample
+  // the pump level's flip-flop at the DAC window's end: UP still high with DN low means no
+  // divider edge yet; +tw is where the late bench finds it flips, in divider-edge time
+  always @(posedge clk_ref) begin
+    #(tw);
+    late = up && !dn;
+  end
+
   // ---------------------------------------------------------------- comparator
   real v_dm = 0.0;
   int  seed = 7;
@@ -169,7 +179,7 @@ module tb_logic;
   // the retimed edge L = 2.667 gain_l VCO periods after ref rising (plus place_offset ps):
   // circular mean of its position over 64 edges, then the oscillator held once by the
   // difference
-  real place_offset = 0.0;
+  real place_offset = 0.0, lockpt = 2.6667;
   task automatic place_lock();
     real sx, sy, x, ang, want, d; real tr;
     sx = 0; sy = 0;
@@ -180,17 +190,22 @@ module tb_logic;
       sx += $cos(ang); sy += $sin(ang);
     end
     x    = $atan2(sy, sx) * TREF / (2.0 * 3.14159265358979);
-    want = 2.6667 * gain_l * tvco + place_offset;
+    want = lockpt * gain_l * tvco + place_offset;
     d    = want - x;
     while (d < 0) d += TREF;
     while (d >= TREF) d -= TREF;
     hold = d;
     repeat (4) @(posedge clk_ref);
   endtask
-  // the last reference cycle with a miss: DN high at ref rising or UP high at ref falling
+  // the last reference cycle with a miss: DN high at ref rising or UP high at ref falling, or
+  // the late sample high on a checked cycle (its path is a cycle longer: counted a cycle later)
   longint last_miss = 0;
   always @(posedge clk_ref) if (dn) last_miss = ncyc;
   always @(negedge clk_ref) if (up) last_miss = ncyc;
+  always @(posedge clk_ref) begin
+    #(tw + 1);
+    if (late && !steer) last_miss = ncyc + 1;   // judged on steer 0 (Phi < 0)
+  end
 
   // lock LOCK_CYCLES clean cycles after the last miss (+ 2 for the synchronizer, + 1 to see
   // it), never sooner, and within LOCK_CYCLES + 300 cycles of the placement
@@ -201,8 +216,8 @@ module tb_logic;
       if (lock) begin n = i; d = ncyc - last_miss; break; end
     end
     ok = (n >= 0 && d >= LOCK_CYCLES && d <= LOCK_CYCLES + 4);
-    report(ok, $sformatf("%s: lock_o %0d cycles after the placement, %0d after the last cycle with DN high at ref rising or UP at ref falling (%0d to %0d wanted; gain %.2f, N = %.4f, reset %.0f ps)",
-                         name, n, d, LOCK_CYCLES, LOCK_CYCLES + 4, gain_l, n_mean(), trst));
+    report(ok, $sformatf("%s: lock_o %0d cycles after the placement, %0d after the last cycle with DN high at ref rising, UP at ref falling or a late miss (%0d to %0d wanted; gain %.2f, lock point %.4f, N = %.4f, reset %.0f ps)",
+                         name, n, d, LOCK_CYCLES, LOCK_CYCLES + 4, gain_l, lockpt, n_mean(), trst));
   endtask
 
   // ---------------------------------------------------------------- band search check
@@ -386,8 +401,9 @@ module tb_logic;
     nlow = 0;
     repeat (cycles) begin @(posedge clk_ref); #2; if (!lock) nlow++; end
     report(ok && nlow == 0,
-      $sformatf("%s: gain %.2f, reset %.0f ps, lead %.3f: lock_o low on %0d of %0d cycles in lock",
-                name, gain_l, trst, lead, nlow, cycles));
+      $sformatf("%s: gain %.2f, lock point %.4f VCO periods, reset %.0f ps, lead %.3f, late sample at %.0f ps: lock_o low on %0d of %0d cycles in lock",
+                name, gain_l, lockpt, trst, lead, tw, nlow, cycles));
+    lockpt = 2.6667;
   endtask
   // out of lock first: the edge walks 400 ps a cycle for 20 cycles
   task automatic unlock();
@@ -413,21 +429,17 @@ module tb_logic;
                 name, w, cycles, cycles * (w > 0 ? w : -w) / TREF, trst, n_fall, n_high));
   endtask
   // the loop held `off` ps off its lock point: lock_o high on how many cycles
-  task automatic lock_offset(input string name, input real g, input real off, input int cycles,
-                             input bit must_stay_low);
+  task automatic lock_offset(input string name, input real g, input real off, input int cycles);
     longint n_high;
     gain_l = g; place_offset = off;
+    if (off > 0) lockpt = lock_lo;
     unlock(); place_lock();
     n_high = 0;
     repeat (cycles) begin @(posedge clk_ref); #2; if (lock) n_high++; end
-    place_offset = 0.0;
-    if (must_stay_low)
-      report(n_high == 0,
-        $sformatf("%s: the loop held %+.0f ps off its lock point (gain %.2f, reset %.0f ps): lock_o high on %0d of %0d cycles",
-                  name, off, g, trst, n_high, cycles));
-    else
-      $display("# %s: the loop held %+.0f ps off its lock point (gain %.2f, reset %.0f ps): lock_o high on %0d of %0d cycles (a late loop whose widest pulse ends before ref falling reads as locked)",
-               name, off, g, trst, n_high, cycles);
+    report(n_high == 0,
+      $sformatf("%s: the loop held %+.0f ps off its lock point %.4f VCO periods (gain %.2f, reset %.0f ps, late sample at %.0f ps): lock_o high on %0d of %0d cycles",
+                name, off, lockpt, g, trst, tw, n_high, cycles));
+    place_offset = 0.0; lockpt = 2.6667;
   endtask
 
   // ---------------------------------------------------------------- scenarios
@@ -438,12 +450,15 @@ module tb_logic;
     void'($value$plusargs("g0=%f", g0));
     void'($value$plusargs("cmp_off=%f", cmp_off));
     void'($value$plusargs("trst=%f", trst));
+    void'($value$plusargs("tw=%f", tw));
+    void'($value$plusargs("lock_hi=%f", lock_hi));
+    void'($value$plusargs("lock_lo=%f", lock_lo));
     void'($value$plusargs("lead=%f", lead));
     void'($value$plusargs("hold=%d", n_hold));
     void'($value$plusargs("hold_mask=%d", hold_mask));
     void'($value$plusargs("walks=%d", walks));
-    $display("tb_logic: scenario %s, DAC gain %.2f at trim 42 on N = %.1f, comparator offset %.2f mV, PFD reset %.0f ps, fdiv_raw lead %.3f VCO periods",
-             scen, g0, N_CAL, cmp_off, trst, lead);
+    $display("tb_logic: scenario %s, DAC gain %.2f at trim 42 on N = %.1f, comparator offset %.2f mV, PFD reset %.0f ps, fdiv_raw lead %.3f VCO periods, late sample at %.0f ps, lock points %.4f (holds) and %.4f (late offset)",
+             scen, g0, N_CAL, cmp_off, trst, lead, tw, lock_hi, lock_lo);
     #1 rst_n = 0;
     #(3 * TREF) rst_n = 1;
     // reset: no unknown output from here on
@@ -673,15 +688,16 @@ module tb_logic;
         lock_walk("lock_det_walk_6p7_early", -6.7, 4000);
         lock_walk("lock_det_walk_2p0_late", 2.0, 9000);
         lock_walk("lock_det_walk_2p0_early", -2.0, 9000);
-        // a static offset of 0.5 ns: early stays unlocked; late is printed
+        // a static offset of 0.5 ns either way stays unlocked (late: at the earliest lock point)
         for (int k = 0; k < 3; k++)
-          lock_offset($sformatf("lock_det_static_early_g%.1f", 0.8 + 0.2 * k), 0.8 + 0.2 * k, -500.0, 6000, 1);
-        lock_offset("lock_det_static_late_g1.0", 1.0, 500.0, 3000, 0);
+          lock_offset($sformatf("lock_det_static_early_g%.1f", 0.8 + 0.2 * k), 0.8 + 0.2 * k, -500.0, 6000);
+        lock_offset("lock_det_static_late_g1.0", 1.0, 500.0, 6000);
       end
       // lock held over 10^5 cycles at the gain's extremes
       for (int k = 0; k < 3; k++) begin
         if (!hold_mask[k]) continue;
         gain_l = (k == 0) ? 1.0 : (k == 1) ? 1.2 : 0.8;
+        lockpt = lock_hi;
         unlock(); place_lock();
         lock_hold($sformatf("lock_det_hold_g%.1f", gain_l), n_hold);
       end

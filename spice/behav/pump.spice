@@ -1,6 +1,6 @@
 * Pump twin
 .subckt pump vdd vss ref up upb dn dnb c5 c4 c3 c2 c1 c0 steer t6 t5 t4 t3 t2 t1 t0 force vmid
-+ clk_cmp vta vtb q ibp ibn ib_win ib_trim short o4 o3 o2 o1 o0 icp2 icp1 icp0 icp=400u iu=12.5u tw=0.72n
++ clk_cmp vta vtb q ibp ibn ib_win ib_trim short o4 o3 o2 o1 o0 icp2 icp1 icp0 late icp=400u iu=12.5u tw=0.72n
 * window: ref AND NOT ref delayed by Tw
 Awin_in [ref] [dref] win_adc
 .model win_adc adc_bridge(in_low=0.59 in_high=0.61 rise_delay=1e-12 fall_delay=1e-12)
@@ -12,6 +12,14 @@ Aand [dref drefdb] dwin win_and
 .model win_and d_and(rise_delay=1e-12 fall_delay=1e-12)
 Awin_out [dwin] [win] win_dac
 .model win_dac dac_bridge(out_low=0 out_high=1.2 t_rise=20e-12 t_fall=20e-12)
+* late: UP high with DN low at the window's end, held to the next window's end
+Alate_in [up dn] [dup ddn] win_adc
+Alate_dnb ddn ddnb win_inv
+Alate_and [dup ddnb] dlud win_and
+Alate_ck dwin dwinb win_inv
+Alate_ff dlud dwinb null null dlate null late_ff
+.model late_ff d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12)
+Alate_out [dlate] [late] win_dac
 Bcode code vss V = 32*(v(c5)>0.6)+16*(v(c4)>0.6)+8*(v(c3)>0.6)+4*(v(c2)>0.6)+2*(v(c1)>0.6)+(v(c0)>0.6)
 Btrim trim vss V = 64*(v(t6)>0.6)+32*(v(t5)>0.6)+16*(v(t4)>0.6)+8*(v(t3)>0.6)+4*(v(t2)>0.6)+2*(v(t1)>0.6)+(v(t0)>0.6)
 * pump current code: (35 + 2 icp)/43 of icp at the reset code 4

@@ -146,6 +146,8 @@ uses and goes through these steps:
 | `placed_warmups` | | the placed warm-ups it took (at most eight) |
 | `placed_warmup_charge_fc` | | the pump's mean charge a reference cycle in that warm-up |
 | `placed_warmup_offset_ps` | | that warm-up's reference against the one its own edges place |
+| `late_high_cycles` | | the settling run's last 1 µs: reference cycles on which the pump level's late sample read no divider edge at the DAC window's end (any Φ) |
+| `late_misses` | | the lock detector's late misses over the same 1 µs (late on a cycle with steer 0); 0 in lock |
 
 The bench prints diagnostic figures after these (the tunes it read and held, Icp, the DAC step,
 the lock points, the model's step, the run's minutes). It exits non-zero when a run fails, a
@@ -345,6 +347,19 @@ Design notes (failure: cause -> fix):
  duty 45-47 % at slow: the chain's mean drifts by corner and each stage multiplies it -> a duty
    loop (ep low-passed, 100 kOhm and 150 fF, back into ap through 100 kOhm) beside the self-bias;
    M3an 17 um for the rise.
+```
+
+### benches/blocks/late.sp
+
+```
+The PFD and the pump level, the reference and the divider edge through the pump bench's kit
+inverter chains, the filter forced to vmid; the divider edge starts 0.80 ns after the reference
+and walks 10 ps a cycle later (72 cycles). Figures: late_th_ns, the divider offset (div0 after
+ref0, as the pump bench's t_lock_ns) from which the pump level's late sample reads 1 (the middle
+of the step where it first does); tw_ns, the window's width, and win_end_ns, its end after the
+pump's ref rising (third cycle); late_clk_after_ref0_ns, the sample's clock edge; late_cells_ua,
+the supply current of a copy of the sample's inverter, and2 and flip-flop on their own supply,
+fed from the pump's win, up and dnb. About 6 minutes a corner.
 ```
 
 ### benches/blocks/pump_level.sp

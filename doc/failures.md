@@ -169,7 +169,11 @@ Each table below holds the failures met while building one group of blocks, newe
 | lms | Slow gear 16× slower alone: calibration residual 4.26 %. | The fast gear stopped early on noisy turns. | A turn counts after half a trim step of return: 1.44 %. | model, plan's figures |
 | lms | −2.36 ns setup slack at the slow corner. | Turn tracking built on the accumulator's next value. | Tracked from the register: +1.27 ns. | OpenSTA on the kit's slow library, by hand |
 | lms, seq (DR29) | After a commit 24.0 → 25.2 the gain error stayed 5.44 % 50–60 µs later while status read calibrated (logic bench on the plan's figures, the logic before the fix). | The LMS's turns were cleared only on a load, so after a commit the fast gear lasted one cycle and the slow gear (1.2 % a 16 384 cycles) was left with the 4.8 % move; a fail and the fast gear's time-out never cleared on a commit. | Each commit and each start of the fast gear restart the LMS with its accumulator kept; a commit clears every fault; the fast gear's time-out is a fault (bit 3 of the fault register): 1.16 % and 1.57 % after 24.0 → 25.2 and back. | `python3 model/logic_cases.py model/params_plan.txt` before and after; RTL bench (commit_* checks) |
-| lock_det (DR30, DR37) | A loop slipping 6.7 ps a cycle read as locked. | UP and DN were sampled once, at ref↓, blind over 6.2 of the 6.67 ns, and 256 clean cycles were fewer than a slow slip spends in the blind zone. | DN sampled on ref↑ and UP on ref↓, each through two registers, 1536 clean cycles in a row (1024 missed the 2 ps-a-cycle walk): ±6.7 and ±2 ps-a-cycle walks never lock, a loop 0.5 ns early never locks, lock held 10⁵ cycles at gains 0.8, 1.0, 1.2 with the slow corner's reset. A loop held 0.5 ns late still reads as locked (pending, lock_det_static_late). | RTL bench, scenarios lock_det_tt and lock_det_slow |
+| lock_det (DR30, DR37) | A loop slipping 6.7 ps a cycle read as locked. | UP and DN were sampled once, at ref↓, blind over 6.2 of the 6.67 ns, and 256 clean cycles were fewer than a slow slip spends in the blind zone. | DN sampled on ref↑ and UP on ref↓, each through two registers, 1536 clean cycles in a row (1024 missed the 2 ps-a-cycle walk): ±6.7 and ±2 ps-a-cycle walks never lock, a loop 0.5 ns early never locks, lock held 10⁵ cycles at gains 0.8, 1.0, 1.2 with the slow corner's reset. A loop held 0.5 ns late still read as locked (1466 of 3000 cycles): mended by the late sample (row below). | RTL bench, scenarios lock_det_tt and lock_det_slow |
+| lock_det, pump (DR30, second attempt) | A loop held still 0.5 ns late read as locked: its widest pulse ends at about 2.23 ns at tt, before an in-lock pulse at slow with +20 % gain does (2.11 ns), so no sample on the reference's two edges tells them apart. | The lock point is known only with the cycle's Φ: the in-lock divider edge comes (L + Φ)·Tvco after ref rising. | The pump level samples UP and not DN at the DAC window's end (kit inverter, and2, dfrbpq_1; 7.3–7.6 µA), the logic counts it a miss on cycles with steer 0 (Φ < 0). The sample flips for a divider edge 0.995 / 1.085 / 0.905 ns after ref at tt / slow / fast; the latest judged in-lock edge at gain 1.2 comes 80 / 182 / −10 ps before it, a loop 0.5 ns late is caught on Φ above −0.63 / −0.21 / −0.92. RTL bench: lock_det_static_late_g1.0 0 of 6000 cycles at tt and slow, holds at gains 0.8, 1.0, 1.2 kept. Left open: gain above ≈ 1.16 before calibration at fast. | late bench (`tclsh benches/lib/run_deck.tcl benches/blocks/late.sp CORNER`), RTL bench, by hand on try-lockdet |
+| lock_det (DR30, late sample's cycles) | Judging the late sample on cycles with code 31 or 32 and steer 1 (Φ in 0 … 1/6, the narrowest the code gives) judged none at all on the channels N = 24.0, 24.2, 24.25, 24.33, 24.4, 24.5, 24.67, 24.75, 24.8. | At simple fractions Φ takes a few values, none of them in 0 … 1/6 with that code; the requantizer's ±2 codes let the code bound Φ only within ±1/6. | Dropped: every cycle with steer 0 (Φ < 0) is judged, 50–75 % of cycles on every channel tried, a lower bound on Φ adds nothing, since an in-lock edge with a lower Φ comes earlier still. | a model of pnc.sv's Φ and requantizer over 25 channels, by hand |
+| model (late sample) | With the late sample fed from the model's own PFD at its window's end, the logic bench's channel_change_locked_before failed: lock_o 0 on 24.0. | The model's window is the plan's 0.73 ns from ref rising, while the circuit's sample flips for divider edges 0.9–1.1 ns after it; at 24.0 the locked edge (2.67 Tvco = 0.74 ns) came after the model's window on cycles with Φ just below 0. | The model holds late_i low; the RTL bench and the loop bench judge the sample. | `python3 model/logic_cases.py model/params_plan.txt` by hand |
+| pll_logic_cosim (late sample) | With a 33rd output bit (the late check beside the late miss) the smoke deck's ngspice ran 11 minutes without ending, and a 100 ns cut of it over a minute (the whole 2 µs took 7 s before). | ivlng passes no more than 32 bits back from the output vector: 32 ran, 33 stalled. | One output bit for the late sample (late_miss); the smoke deck and the loop bench count it. | `tclsh rtl/cosim/smoke.tcl` by hand |
 | seq, band_search (logic_timeout) | With the fdiv clock dead the sequencer waited for ever in the band search. | It waited on the channel word's handshake, and the search on a counter echo stuck high, with no time-out. | A 64-cycle handshake time-out and a 32-cycle stop time-out, ending in a state Stopped with bit 0 of the fault register (readable at 0xb). | RTL bench, scenario dead_fdiv |
 | lms | After a commit, a trim left at 0 or 127 failed on its first step, even a step away from the end. | Any step landing on an end set the fail. | Only a step into an end is a fail. | RTL bench, lms_fail |
 | RTL bench (tb_logic) | The strong scenario ran at frac 647168, not 647286. | The first register write after reset was lost in the reset synchronizer. | The bench waits five cycles after reset before its first write. | RTL bench |

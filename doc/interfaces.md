@@ -75,8 +75,8 @@ into the run folder. Supplies are `{vdd}`; nothing else in a deck names a corner
 | cmp | vdd vss inp inn clk q o4 o3 o2 o1 o0 | samples inp − inn on clk↑ (the logic drives clk = not ref, i.e. ref↓), q = 1 when inp > inn; o[4:0] the offset trim code (CMOS, from the logic through kit buffers): code 16 = no trim, each code up adds ≈ 0.47 mV to inp − inn (tt; 0.55 slow, 0.41 fast), monotonic; the sequencer's search is in the cmp trim bench |
 | bias | vdd vss pd ib0 … ib11 ibp0 | see above |
 | ckout | vdd vss ip in ck | CML → CMOS into the ADC clock tree (250 fF) |
-| pll | vdd vss ref pd force vmid b3 b2 b1 b0 t6 t5 t4 t3 t2 t1 t0 p3 p2 p1 p0 c5 c4 c3 c2 c1 c0 steer fdiv_raw q ckout tp tn vta vtb short o4 o3 o2 o1 o0 icp2 icp1 icp0 | the whole analog top; the coil (coil_pi on tp, tn) and the logic stay outside; short, o[4:0] and icp[2:0] as in pump |
-| pump | vdd vss ref up upb dn dnb c5 c4 c3 c2 c1 c0 steer t6 t5 t4 t3 t2 t1 t0 force vmid clk_cmp vta vtb q ibp ibn ib_win ib_trim short o4 o3 o2 o1 o0 icp2 icp1 icp0 | cp + six dac_bit + dac_trim + dacwin + lf + cmp, and the inverter that makes sa/sb from steer; short = 1 ties vta to vtb (for the comparator's offset trim at the lock common mode), o[4:0] is the comparator's offset code (16 = none), icp[2:0] the pump current code (reset 4) |
+| pll | vdd vss ref pd force vmid b3 b2 b1 b0 t6 t5 t4 t3 t2 t1 t0 p3 p2 p1 p0 c5 c4 c3 c2 c1 c0 steer fdiv_raw q ckout tp tn vta vtb short o4 o3 o2 o1 o0 icp2 icp1 icp0 late | the whole analog top; the coil (coil_pi on tp, tn) and the logic stay outside; short, o[4:0], icp[2:0] and late as in pump |
+| pump | vdd vss ref up upb dn dnb c5 c4 c3 c2 c1 c0 steer t6 t5 t4 t3 t2 t1 t0 force vmid clk_cmp vta vtb q ibp ibn ib_win ib_trim short o4 o3 o2 o1 o0 icp2 icp1 icp0 late | cp + six dac_bit + dac_trim + dacwin + lf + cmp, and the inverter that makes sa/sb from steer; short = 1 ties vta to vtb (for the comparator's offset trim at the lock common mode), o[4:0] is the comparator's offset code (16 = none), icp[2:0] the pump current code (reset 4); late is the lock detector's sample (to the logic's late_i): a kit flip-flop clocked at the DAC window's end takes UP and not DN, so late = 1 means no divider edge had come by then; it holds until the next window's end |
 
 ## Timing contract (one reference cycle)
 

@@ -20,7 +20,7 @@ sg13g2_stdcell); the bench is `rtl/tb/`, the ngspice co-simulation wrapper `rtl/
 | `pnc` | both | Φ from e3, requantizer, code, steer, P, the crossing to the reference |
 | `cmp_cal` | reference | comparator offset trim (successive approximation, majority votes) |
 | `lms` | reference | sign-LMS DAC gain trim, two gears, ΔΣ LSB |
-| `lock_det` | reference (both edges) | DN sampled on ref rising, UP on ref falling; 1536 clean cycles in a row |
+| `lock_det` | reference (both edges) | DN sampled on ref rising, UP on ref falling, the pump level's late sample on checked cycles; 1536 clean cycles in a row |
 | `sync2` | any | two-register synchronizer; also the reset synchronizers |
 
 ## Ports
@@ -34,6 +34,7 @@ sg13g2_stdcell); the bench is `rtl/tb/`, the ngspice co-simulation wrapper `rtl/
 | `reg_rdata_o` | out | 8 | the addressed register, combinational |
 | `cmp_q_i` | in | 1 | comparator, 1 when vta > vtb; it decides on ref falling and its latch holds the decision, which the logic takes on the next ref rising through a synchronizer |
 | `up_i`, `dn_i` | in | 1 | PFD outputs for the lock detector, each through a synchronizer: DN sampled on ref rising (just before the reference edge), UP on ref falling |
+| `late_i` | in | 1 | the pump level's late sample (pump port `late`): 1 when UP was still high and DN low at the DAC window's end, so no divider edge had come by then; it changes at the window's end and holds a cycle; taken through a synchronizer on ref rising |
 | `pd_o` | out | 1 | bias power-down (high only in the first state after reset) |
 | `force_o` | out | 1 | tune lines to vmid (reset, bias, band search) |
 | `short_o` | out | 1 | vta–vtb shorted (comparator offset trim) |
@@ -239,11 +240,53 @@ logic has no clock edge there (the reference's two edges are at 0 and 3.33 ns, a
 line would move with the corners by more than the margin), so it samples at ref falling and
 lengthens the count to keep the plan's aim, no slip of 2 ps a cycle read as locked.
 
-What it cannot see: a loop held still with its divider edge late but inside the zone. A
-loop 0.5 ns early against its lock point reads as unlocked (its Φ < −1 edges come before
-ref), but one 0.5 ns late reads as locked, since its widest pulse (≈ 2.2 ns at tt) ends before
-ref falls, as a loop in lock at +20 % gain and slow does (2.11 ns). Such a loop is not
-slipping: it has a static phase error, which the lock-time row reads from the phase.
+Both samples miss a loop held still with its divider edge late but inside the zone: 0.5 ns
+late, its widest pulse (≈ 2.2 ns at tt) ends before ref falls, as a loop in lock at +20 % gain
+and slow does (2.11 ns). A third sample, the pump level's `late`, tells them apart by the
+cycle's Φ:
+
+- The pump level holds a kit flip-flop (sg13g2_dfrbpq_1) clocked at the DAC window's end (win
+  through a kit inverter) on UP and not DN (a kit and2 on up and dnb): `late` = 1 means the PFD
+  still waited for the divider edge when the window closed. The window's end is a fixed time
+  after ref rising (the late bench below), while the locked divider edge comes (L + Φ)·Tvco
+  after it.
+- `late_i` enters through `sync2` on ref rising. A miss is `late` on a cycle with steer 0
+  (Φ < 0); the steer of the window's cycle travels three registers beside the sample. In lock
+  such an edge comes by L·Tvco, before the window's end at every corner; a loop 0.5 ns late
+  brings it after the window's end for Φ above a corner's bound, on 10–40 % of cycles. With
+  the PNC's outputs off steer is 1, so nothing is judged before PNC starts.
+
+The late bench places the threshold: `tclsh benches/lib/run_deck.tcl benches/blocks/late.sp
+CORNER` walks the divider edge 10 ps a cycle later against the reference through the pump
+bench's inverter chains and prints `late_th_ns`, the divider offset (as the pump bench's
+`t_lock_ns`) from which `late` reads 1. The margins below take the latest lock point (the
+calibration's, loop bench) for lock and the earliest (the settling run's) for the late loop,
+at N = 24.6173 (Tvco 0.2708 ns):
+
+| | tt | slow | fast |
+|---|---|---|---|
+| late threshold `late_th_ns` (late bench, by hand on try-lockdet) | 0.995 | 1.085 | 0.905 |
+| window's end after the pump's ref rising; Tw (ns, late bench) | 1.368; 1.11 | 1.596; 1.22 | 1.169; 0.98 |
+| lock point L, earliest and latest (VCO periods: settling run, calibration; loop bench on 8323671) | 2.458, 2.817 | 2.373, 2.780 | 2.420, 2.816 |
+| in lock, gain 1.0: latest judged edge L·Tvco, margin to the threshold (ps) | 763, +232 | 753, +332 | 763, +142 |
+| in lock, gain 1.2: 1.2·L·Tvco, margin (ps) | 915, +80 | 903, +182 | 915, −10 |
+| loop 0.5 ns late, gain 1.0: judged cycles read late for Φ above | −0.63 | −0.21 | −0.92 |
+| its margin on a Φ → 0 cycle (ps) | +171 | +57 | +250 |
+| share of cycles that are misses at N = 24.6173 (model of pnc.sv) | 29 % | 10 % | 40 % |
+
+So at tt and slow the gain may start anywhere from 0.8 to 1.2 and the lock holds; the RTL bench
+holds it 10^5 cycles at slow and 2·10^4 at tt at gains 0.8, 1.0 and 1.2 with these lock points
+and thresholds, and keeps the loop 0.5 ns late unlocked (`lock_det_static_late_g1.0`, at the
+earliest lock point). At fast the latest lock point with +20 % gain leaves no margin (−10 ps;
+−2 ps with the lock point as 2.667·g + 0.15 rather than L·g): above about 1.16× at fast, an
+edge just before Φ = 0 may read late and hold lock_o low until the fast gear has pulled the
+gain down. The trim that cancels at fast is 53 (loop bench), so the reset trim 42 starts the
+gain at 0.88 there. Across the channels Tvco moves ±2.5 %, which moves the latest edge at
+gain 1.2 by ±23 ps. On a channel within a few ppm of an integer N, Φ drifts slowly, and the
+cycles with Φ in −0.21 … 0 that show a late loop at slow can be 2·10^4 cycles apart.
+
+The sample's three cells draw 7.3–7.6 µA (late bench, `late_cells_ua`) on the pump level's
+supply, 0.5 % of its 1.5 mA budget, which it already exceeds (pending: pump_current).
 
 ## Preset mode
 
@@ -270,10 +313,15 @@ domain then runs the channel from its first clock after the reset, before any re
 | `+band=`, `+trim=`, `+cmp_trim=` | 8, 42, 16 | preset band, trim, comparator code |
 | `+lms=` | 0 | 1: the LMS runs in the slow gear from the preset trim |
 
-Its ports stay one input vector `din = {rst_n, ref, fdiv_raw, warm}` and one output vector
-`dout = {steer, c[5:0], p[3:0]}`; `warm` pulses still clock the fdiv domain after the reset, so
-that its reset synchronizer, the channel word, the MASH and the PNC are past their pipelines'
-start when the divider's first edge comes. Compile it with every module:
+Its ports are one input vector `din = {rst_n, ref, fdiv_raw, warm, late}` and one output vector
+`dout = {late_miss, icp[2:0], short, cmp_trim[4:0], trim[6:0], band[3:0], steer, c[5:0], p[3:0]}`
+(32 bits: ivlng passes no more back, and a 33rd stalls the run); `warm` pulses still clock the
+fdiv domain after the reset, so that its reset synchronizer, the channel word, the MASH and the
+PNC are past their pipelines' start when the divider's first edge comes. `late` is the pump
+level's late sample; `late_miss` is high for one reference cycle each time the lock detector
+counts a late miss (two cycles after the window that made it), so the loop bench counts them
+in its settling run. The wrapper ties `up_i` and `dn_i` low: the analog top has no UP or DN
+port, so in the co-simulation only the late sample reaches the lock detector. Compile it with every module:
 `iverilog -g2012 -o logic.vvp rtl/cosim/pll_logic_cosim.sv rtl/*.sv`.
 
 ## Crossings and their margins
@@ -283,7 +331,7 @@ start when the divider's first edge comes. Compile it with every module:
 | channel word, reference → fdiv | four-phase handshake (`chan_sync`): the fdiv side loads the word on every clock while its synchronised enable is high; to change it, the reference side drops the enable, waits for the echo to fall, loads the word and raises the enable | the word is ≥ 2 fdiv clocks old when sampled |
 | band count, fdiv → reference | the window enters the fdiv domain through `sync2`; the counter's echo returns through `sync2`; the count is read once the echo has fallen | quasi-static: still for ≥ 2 reference cycles before it is read |
 | code and steer, fdiv → reference | captured on ref rising of cycle n−1 (the code register updated on fdiv_raw edge n−1 holds the Φ of edge n), moved to the outputs on ref falling | below |
-| comparator, UP, DN | `sync2` on ref rising for q and DN; two registers on ref falling for UP | – |
+| comparator, UP, DN, late | `sync2` on ref rising for q, DN and late; two registers on ref falling for UP | late: changes at the window's end (1.2–1.7 ns after ref rising), 5 ns before the ref rising that takes it |
 
 The code crossing (architecture, section 1; design review, DR12). fdiv_raw leads the retimed
 edge by 11.335 VCO periods at tt (10.953 at slow, 11.870 at fast; loop bench), so in lock
@@ -320,13 +368,13 @@ beside the rest; lock_det_slow's 3·10^5 cycles in lock take about 4 of them). `
 | code_of_edge, xing_margin, code_timing, code_range_pulses (20 points) | a slip of the code against its edge; a capture within 1 ns of an fdiv_raw edge (the fdiv code reads X there); an output change before the last pulse or within 1 ns of ref rising |
 | tb_logic sequence, strong | the sequence's states and timers, the band search's answer and time, PNC held off until the settle timer, the comparator trim, lock in the sequence, the LMS's sign (≥ 3 trim steps the right way in the fast gear's first 640 cycles), gears and convergence, the status register; the commits 24.0 → 25.2 → 24.0 after calibration (DR29): the accumulator kept to the fast gear, the fast gear run anew (≥ 128 cycles, ≥ 3 trim steps the right way), calibrated never claimed before the slow gear, the mean gain within 2 % over the slow gear's first 1000 cycles. The bench's DAC gain that cancels scales with 1/N |
 | tb_logic preset | preset mode, lock within 1536–1540 cycles of the last miss at gains 0.8, 1.0, 1.2, no lock with the divider edge walking 0.5 ns a cycle, one miss clears, the LMS frozen and in the slow gear, leaving preset, a reset mid-run |
-| tb_logic lock_det_tt, lock_det_slow | the lock detector at the PFD reset and fdiv_raw lead of tt (0.47 ns, 11.335) and slow (0.64 ns, 10.953), DR30 and DR37: walks of ±6.7 ps and ±2 ps a cycle from lock (lock_o falls and never rises again over 2.7–4 slips of the whole cycle), the loop held 0.5 ns early at gains 0.8, 1.0, 1.2 (never locked, 6000 cycles), lock held at gains 1.0, 1.2, 0.8 (10^5 cycles each at slow, 2·10^4 at tt); the loop held 0.5 ns late is printed, not judged |
+| tb_logic lock_det_tt, lock_det_slow | the lock detector at the PFD reset, fdiv_raw lead, late threshold and lock points of tt (0.47 ns, 11.335, 995 ps, 2.458–2.817) and slow (0.64 ns, 10.953, 1085 ps, 2.373–2.780), DR30 and DR37: walks of ±6.7 ps and ±2 ps a cycle from lock (lock_o falls and never rises again over 2.7–4 slips of the whole cycle), the loop held 0.5 ns early at gains 0.8, 1.0, 1.2 and 0.5 ns late at gain 1.0 and the earliest lock point (never locked, 6000 cycles each), lock held at gains 1.0, 1.2, 0.8 at the latest lock point (10^5 cycles each at slow, 2·10^4 at tt); the late sample modelled at the late bench's threshold (`+tw`, 995 ps at tt, 1085 ps at slow) |
 | tb_logic timeout | the comparator toggling every cycle through the fast gear: its time-out after 8192 cycles sets fault bit 3 and fail, never calibrated or lock; a commit clears it and the sequence then calibrates |
 | tb_logic dead_fdiv | no fdiv clock during the channel word's handshake: the sequencer stops in Stopped with fault bit 0 within 64 cycles; the clock back and a commit: the sequence calibrates and locks; the clock dying inside a count window: Stopped with fault bit 0 |
 | tb_logic band | the search at 24.15 (the answer is R + 1), 24.6173 (R) and 26.45 (band 0 through the fifth window) |
 | tb_logic lms_fail, cmp_fail | fail set and no lock or calibration claimed; a commit clears it at once, and the sequence finds it again with the same fault bit |
 | reset_x, icp_reset_code (every scenario) | an unknown output after the reset; icp_o off its reset code |
-| cosim_smoke | the d_cosim wrapper's outputs not moving in ngspice |
+| cosim_smoke | the d_cosim wrapper's outputs not moving in ngspice; a late miss with `late` low, or none with it high |
 
 Planted faults (tests/faults/, each caught by the bench): `pnc_one_cycle_slip` (FAIL
 code_of_edge), `pnc_capture_on_ref_fall` (FAIL xing_margin), `lms_sign_inverted` (FAIL
@@ -348,7 +396,10 @@ Its cases:
 | gain_beyond_trim_* | a DAC at 0.4× of the right gain: fail rises, calibrated never does, lock_o stays low after it |
 
 In the model the PFD's outputs reach the logic's pins at ref falling only, so its lock
-detector takes DN half a cycle before the logic would; in lock DN is low at both points.
+detector takes DN half a cycle before the logic would; in lock DN is low at both points. The
+model holds `late_i` low: its DAC window is the plan's (0.73 ns from ref rising on
+params_plan.txt), not the circuit's late threshold (0.9–1.1 ns), so the late sample is judged in
+the RTL bench and the loop bench, not here.
 
 ## Synthesis
 
@@ -432,8 +483,10 @@ DN sampled just before ref rising (on ref rising), UP on ref falling, each throu
 registers (they are asynchronous to the reference out of lock); CYCLES (1536) clean cycles
 in a row is lock, one miss clears it (design review, DR2, DR30, DR37). In offset lock no
 divider edge has come before ref rises, and every pulse has ended by 2.11 ns (slow, +20 %
-gain, Phi = 2), before ref falls. The sequencer never waits on it: PNC comes on after the
-sequencer's settle timer.
+gain, Phi = 2), before ref falls. The pump level's late sample (no divider edge at the DAC
+window's end) is a miss on cycles with steer 0 (Phi < 0), its steer carried beside it through
+the synchronizer: a loop held 0.5 ns late. The sequencer never waits on it: PNC comes on after
+the sequencer's settle timer.
 ```
 
 ### rtl/mash111.sv
@@ -630,13 +683,15 @@ pll_logic in preset mode for the analog loop in ngspice's d_cosim; not for synth
 Icarus: iverilog -g2012 -o pll_logic_cosim.vvp rtl/cosim/pll_logic_cosim.sv rtl/*.sv, then
 in the deck
   .model logic d_cosim simulation="ivlng" delay=10e-12 sim_args=["pll_logic_cosim.vvp" "+N=24.6173"]
-  alogic [rst_n ref fdiv_raw warm] [steer c5 c4 c3 c2 c1 c0 p3 p2 p1 p0] logic
+  alogic [rst_n ref fdiv_raw warm late] [late_miss i2 i1 i0 short o4 ... p0] logic
 One input vector and one output vector (Verilator reorders ports; ivlng maps a vector's
 most significant bit to the first node of the bracket).
-  din  = {rst_n, ref, fdiv_raw, warm}   warm: extra fdiv clock pulses from the deck after the
-         reset, so that the fdiv domain's reset synchronizer, the channel word, the MASH and
-         the PNC are past their pipeline's start when the divider's first edge comes
-  dout = {steer, c[5:0], p[3:0]}
+  din  = {rst_n, ref, fdiv_raw, warm, late}   warm: extra fdiv clock pulses from the deck after
+         the reset, so that the fdiv domain's reset synchronizer, the channel word, the MASH and
+         the PNC are past their pipeline's start when the divider's first edge comes; late: the
+         pump level's late sample
+  dout = {late_miss, icp[2:0], short, cmp_trim[4:0], trim[6:0], band[3:0], steer, c[5:0], p[3:0]}
+         (32 bits, the most ivlng passes back)
 Run-time settings (sim_args after the .vvp file, as vvp plusargs):
   +N=24.6173            channel as a number (nint = 24 or 25, frac = round((N - nint) 2^20))
   +nint=24 +frac=647286 channel as the register words (override +N)
