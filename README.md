@@ -79,6 +79,10 @@ what the review of the second loop found in the pump, the DAC, the logic and the
   the nine loop channels: 9.5–10.0 µs at every corner (39.2 µs at slow before);
 - every channel change re-enters the calibration's fast gear, the lock detector no longer reads
   a slipping loop as locked, and the band search gives up when the divider's clock is dead.
+- the lock detector no longer reads a loop held 0.5 ns late as locked either: a kit flip-flop on
+  the pump level samples, at the DAC window's end, whether the divider edge has come, and the
+  logic counts a miss when it has not on a cycle with Φ < 0 (doc/logic.md, lock detector; its
+  margins need a gain within about 1.16× of unity before calibration at fast).
 - the pump's current follows the logic's icp code: cp switches 2, 4 and 8 of its 43 mirror units
   on icp[2:0] (0.82× to 1.13× in steps of 4.1–4.5 %, the row pump_icp_step), and the reset code 4
   keeps the bandwidth 5 % inside its row at every corner;
@@ -92,8 +96,7 @@ what the review of the second loop found in the pump, the DAC, the logic and the
 What still misses stands in signoff/pending with its best figure and its attempts: the
 fractional spur on one of the eight mismatch samples (the DAC units' own spread), the net
 charge's bow at the bottom of the tune window, the pump level's and the clock output's supply
-current, the divider's current at fast, the clock output's duty at slow, a lock detector that
-cannot yet tell a loop held 0.5 ns late, and the logic's flow. Every loop row, the correction ratio with them, now holds.
+current, the divider's current at fast, the clock output's duty at slow, and the logic's flow. Every loop row, the correction ratio with them, now holds.
 
 | what | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
@@ -126,7 +129,7 @@ cannot yet tell a loop held 0.5 ns late, and the logic's flow. Every loop row, t
 | calibration residual 50–60 µs after ±20 % (%; model estimate) | 2.69 | 1.80 | 2.70 | ≤ 3 | model (CI 5745207) |
 | lock time from reset, worst of the nine loop channels (µs; model estimate) | 9.68 | 9.96 | 9.51 | ≤ 20 | model (CI 5745207) |
 | the 8 mismatch samples at tt: jitter (fs); fractional spur (dBc); reference spur (dBc) | 643.3–786.6; −58.08 to −40.09 (1 above −45); −62.99 to −60.10 | | | ≤ 1500; ≤ −45; ≤ −40 | model, pump (CI 5745207) |
-| logic: RTL bench; logic bench failures | 237 passed, 0 failed; 0 | | | 0 | rtl (`tclsh rtl/tb/run.tcl`), logic cases (`python3 model/logic_cases.py model/params_plan.txt`), both by hand at this revision |
+| logic: RTL bench; logic bench failures | 239 passed, 0 failed; 0 | | | 0 | rtl (`tclsh rtl/tb/run.tcl`), logic cases (`python3 model/logic_cases.py model/params_plan.txt`), both by hand on try-lockdet (1221968) |
 
 The model's figures are estimates from device noise and the blocks' measured figures, with the
 reference taken as a clean 150 MHz square wave with a −155 dBc/Hz floor (an assumption).

@@ -378,7 +378,8 @@ beside the rest; lock_det_slow's 3·10^5 cycles in lock take about 4 of them). `
 
 Planted faults (tests/faults/, each caught by the bench): `pnc_one_cycle_slip` (FAIL
 code_of_edge), `pnc_capture_on_ref_fall` (FAIL xing_margin), `lms_sign_inverted` (FAIL
-lms_sign), `lock_det_one_cycle` (FAIL lock_det_off).
+lms_sign), `lock_det_one_cycle` (FAIL lock_det_off), `lock_det_late_ignored` (FAIL
+lock_det_static_late_g1.0).
 
 ## The logic bench
 
@@ -403,10 +404,11 @@ the RTL bench and the loop bench, not here.
 
 ## Synthesis
 
-pll_logic maps onto 3326 sg13g2_stdcell cells, 58 167 µm² of cell area with the typical
-library, before placement (`tclsh rtl/tb/run.tcl` as run by `tclsh tests/run.tcl`,
-synth_cells). Yosys's generic cells by module: band_search 745, pnc 686, lms 588, mash111 475,
-regs 218, seq 207, chan_sync 152, cmp_cal 142, lock_det 67, band_count 45. Timing closes in
+pll_logic maps onto 3404 sg13g2_stdcell cells, 58 166 µm² of cell area with the typical
+library, before placement (`tclsh rtl/tb/run.tcl`, synth_cells, by hand on try-lockdet).
+Yosys's generic cells by module, before the late sample: band_search 745, pnc 686, lms 588,
+mash111 475, regs 218, seq 207, chan_sync 152, cmp_cal 142, lock_det 67, band_count 45; the late
+sample adds seven to lock_det (65 → 72 in a Yosys synth of lock_det alone, by hand). Timing closes in
 the flow (setup, hold), which is not built yet; lock_det's UP samples, taken on ref falling,
 reach its counter on ref rising: a half-cycle path (3.33 ns).
 

@@ -35,7 +35,8 @@ lock) takes about 4 of them. doc/logic.md is the logic's user guide.
 
 Planted faults in tests/faults/ (each a patch for a copy of the tree): pnc_one_cycle_slip
 (FAIL code_of_edge), pnc_capture_on_ref_fall (FAIL xing_margin), lms_sign_inverted (FAIL
-lms_sign), lock_det_one_cycle (FAIL lock_det_off).
+lms_sign), lock_det_one_cycle (FAIL lock_det_off), lock_det_late_ignored (FAIL
+lock_det_static_late_g1.0).
 
 ## P_LATENCY (pnc parameter, default 0)
 
