@@ -45,7 +45,7 @@ module lock_det #(
   // PNC's outputs off steer is 1: nothing is judged. The sample of cycle n is synchronised on
   // ref rising n+1 and n+2; its steer travels beside it.
   logic       late_sync_q, late_miss;
-  logic [2:0] check_q;          // cycle n's steer 0, n, n+1 and n+2 cycles old
+  logic [2:0] check_q;          // steer 0 of the cycle 0, 1 and 2 back
 
   sync2 #(.RESET_VALUE(1'b1)) u_sync_late (.clk_i, .rst_ni, .d_i(late_i), .q_o(late_sync_q));
 

@@ -39,7 +39,7 @@ XMsp vta shortb vtb vdd sg13_lv_pmos w=2u l=0.2u ng=1 m=1
 Xlwb winb win vdd vss sg13g2_inv_1
 * and2_1: UP and not DN, from the PFD's own dnb (no other load on up and dnb than one gate each)
 Xlud lud up dnb vdd vss sg13g2_and2_1
-* dfrbpq_1: the smallest kit flip-flop with a reset pin (tied off); clocked once a cycle
+* dfrbpq_1: the kit's smallest flip-flop (each has a reset pin; tied off); clocked once a cycle
 Xlff late winb lud vdd vdd vss sg13g2_dfrbpq_1
 * wire loads (planned routes)
 * pump nodes: cp and the 6 DAC bits to the filter halves, 150 um each

@@ -184,6 +184,7 @@ reads the logic's outputs for them at the end of each run and stops if they diff
 | DM at lock, vta − vtb (mV) | 2.831 | 13.400 | 4.325 | near 0 at the pump's unity trim |  |
 | fdiv after fdiv_raw (VCO periods); P's latest move after fdiv_raw (ns) | 11.162, 0.585 | 10.357, 0.604 | 11.759, 0.571 | 0.47–1.54 (divider bench) |  |
 | simulation time (minutes) | 9.6 | 6.8 | 10.6 | a third of 130 |  |
+| settling run, last 1 µs: cycles the late sample read late (any Φ); the lock detector's late misses | 8 of 150; 0 (`tclsh benches/loop.tcl tt` by hand on try-lockdet, the circuits and logic of 1221968) | | |  | none in lock (design review, DR30) |
 
 Run: `signoff sim signoff/bombus_tone.toml loop --corner tt,slow,fast` on 8323671 (this
 revision's circuits and loop bench), the three corners side by side. Every loop row holds at

@@ -266,7 +266,7 @@ at N = 24.6173 (Tvco 0.2708 ns):
 | | tt | slow | fast |
 |---|---|---|---|
 | late threshold `late_th_ns` (late bench, by hand on try-lockdet) | 0.995 | 1.085 | 0.905 |
-| window's end after the pump's ref rising; Tw (ns, late bench) | 1.368; 1.11 | 1.596; 1.22 | 1.169; 0.98 |
+| window's end after the pump's ref rising; its width Tw (ns, late bench) | 1.368; 1.110 | 1.596; 1.237 | 1.169; 0.982 |
 | lock point L, earliest and latest (VCO periods: settling run, calibration; loop bench on 8323671) | 2.458, 2.817 | 2.373, 2.780 | 2.420, 2.816 |
 | in lock, gain 1.0: latest judged edge L·Tvco, margin to the threshold (ps) | 763, +232 | 753, +332 | 763, +142 |
 | in lock, gain 1.2: 1.2·L·Tvco, margin (ps) | 915, +80 | 903, +182 | 915, −10 |
@@ -284,6 +284,12 @@ gain down. The trim that cancels at fast is 53 (loop bench), so the reset trim 4
 gain at 0.88 there. Across the channels Tvco moves ±2.5 %, which moves the latest edge at
 gain 1.2 by ±23 ps. On a channel within a few ppm of an integer N, Φ drifts slowly, and the
 cycles with Φ in −0.21 … 0 that show a late loop at slow can be 2·10^4 cycles apart.
+
+In the loop bench at tt (`tclsh benches/loop.tcl tt`, by hand on try-lockdet, the circuits and logic of 1221968) the
+settling run locked with its phase within 6.6 ps over its last 1 µs, at lock points 2.434
+(settling run) and 2.820 (calibration): the late sample read late on 8 of those 150 cycles (Φ
+above ≈ 1.2) and the co-simulated lock detector counted no late miss. With these lock points
+the tt margins read +79 ps in lock at gain 1.2 and +164 ps for the late loop.
 
 The sample's three cells draw 7.3–7.6 µA (late bench, `late_cells_ua`) on the pump level's
 supply, 0.5 % of its 1.5 mA budget, which it already exceeds (pending: pump_current).
