@@ -136,7 +136,7 @@ Each table below holds the failures met while building one group of blocks, newe
 | cp (vcp diode) | The vcp diode's flicker made 14 % of the UP noise at slow (138 of 367 fs in the per-device reading). | At 0.5u/0.2u (0.1 µm²) its flicker on vcp moves the mirror's drain, which the replica cancels only below the pg pole. | M6 1.4u/0.8u, vcp within 2 mV at slow (M10's drain 5 / 12 mV less at tt / fast): 44 fs; the model's pump line 447.0 → 422.8 fs at slow, 326.4 → 314.8 at tt, 304.0 → 293.7 at fast; UP and DN at DC and the pulse charges at the window's top unchanged within 0.3 µA (cp_out bench at slow). | per-device deck; `tclsh benches/model.tcl CORNER` on 4c79a8f, 5755406, 96927a1; `tclsh benches/lib/run_deck.tcl benches/blocks/cp_out.sp slow` on 43e2fdb and 96927a1 |
 | cp (mirror gm/I, not kept) | The source mirror's units at l=2u cut the UP noise only with the large vcp diode (367 → 303 fs at slow), and UP at DC then fell 1.18 % by 0.75 V and 1.80 % by 0.80 V (0.70 / 1.09 % before). | M10's drain voltage is vcp's diode less the cascode's Vgs (0.14 V at slow) whatever M10's size, so a longer unit comes near triode: the cascode's and vcp's noise reach the output more, and the window's top loses its 0.05 V of margin. | Not taken (l=1.5u: 310 fs, 0.94 / 1.46 %). What is left of the pump's line is white: M10's channel noise and R1's kT/C on pg through M10's gm, both set by the gm/I that the headroom at slow allows; CP at 1.5 times its area would take UP from 345 to 326 fs (+1600 µm²). | per-device deck and a DC sweep of the deck's pumps, slow |
 | dac_bit (cascode 2u/1u, not kept) | With the unit's cascode at 2u/1u (same W/L as the trim's replica) the unit spread at DC fell from 0.755 to 0.608 % (64 units, four seeds), but on the 8 samples at tt frac_spur read −58.31 to −22.56 dBc (−56.54 to −45.90 with 1u/0.5u): sample 8 −41.99 dBc, sample 1 −22.56 dBc with 7465 fs of jitter; the nominal −53.57 dBc (−55.97). | Sample 1's steer bench read −20.3 / −33.9 fC on the steered half after a steer change (0.07 fC with 1u/0.5u), cause not found; the longer gate lifts x from 0.129 to 0.165 V (the master's stays 0.126 V), which costs headroom at the window's bottom (pump_dac_linearity 3.51 → 4.20 % at tt); sample 8's bit pattern moved for the worse. | Not kept: the cascode stays 1u/0.5u. The cascode carries about half of the unit's spread (0.52 % of 0.755 %); a larger one wants dac_trim's master cascodes and replica changed with it, so that x stays at the master's. | `tclsh benches/lib/run_deck.tcl benches/blocks/dac_units_mc.sp tt DIR mismatch` (seeds 1–4 by hand), `tclsh benches/pump.tcl tt` and `signoff sim signoff/bombus_tone.toml model --corner tt --samples 8` on branch try-spur 12409c2 |
-| dac_bit (window pass gates, not kept) | On the tt mismatch samples frac_spur read −40.09 dBc on sample 6: on its pump deck (trim 42, every code at code 32's UP) bit 5 carried 1.91 fC more than 32/31 of bits 0–4 (nominal 0.08 fC); bits 2–4 were 0.9–1.6 % light, bit 5 0.2 %. Over seeds 1–8 that excess spread 0.82 fC rms about the nominal. | No one group. With each group's draws held off in every bit the excess fell by 0.50 fC (sink), 0.22 (cascode), 0.34 (steer and dump switches, dump diode) and 0.76 (gate drivers); with all of dac_bit's held off, to 0.09 fC; with cp's, dac_trim's or dacwin's held off, by under 0.06 fC. The threshold and mobility draws carry 1.37 fC of it, the width and length draws 0.43 fC. The drivers' share did not follow their area (four times their width: 0.79 fC), since each bit's window edges pass its own two-stage chain, and the length draw (2 nm on 0.13 µm, one draw for an instance whatever its m) moves them. The kit's mm_ok=0 skips a device's draws, so every later device takes its neighbour's: the groups were held off through a copy of the kit's MOS library whose off switch scales a draw to nothing but still takes it. | Tried: ga and gb passed from the shared win through a PMOS pass gate on static NAND enables (d.sa, d.sb), the dump gate one NAND from win, weak pull-downs (0.3u/1u, gate gd) taking ga and gb to vss between windows, steer switches 0.6u/0.26u (24 devices, 22 before). The drivers' share fell to 0.10 fC, the excess to 0.44 fC rms over seeds 1–8 (new draws: the two added devices move them), and the model's samples read −52.64 to −41.00 dBc; steer_change_fc 0.21 fC (steer bench), 0.61 (pump bench). Not kept: pump_dac_linearity rose to 3.87 % at tt (4.85 % with the 0.3u/0.13u switches), and the pump level to 1.660 mA, since the pass gate shortens the window the switch sees (DAC gain at trim 42 0.922 against 0.960, unity trim 52 against 47). Without the pull-downs the pass gate left ga at about |Vtp| between windows, and the first window after a steer change swung further: 9.15 fC on the steer bench. The cell stays as it was. | sample 6's pump deck by hand (benches/model/pump.sp with signoff's header for seed 6, codes 0, 31, 32 and single bits at trim 42, groups held off by mm_ok on the copy; script in the run folder, not committed); `tclsh benches/pump.tcl tt` and `tclsh benches/steer.tcl tt` on try-spur3 010866d, and with the 0.3u/0.13u switches; `signoff sim signoff/bombus_tone.toml model --corner tt --samples 8` on 010866d: samples 1–7 −52.64 to −41.00 dBc, one above −45 (sample 1, its bit 4 +0.42 % and bit 5 −0.14 % of their weight; jitter 731.8–1077.1 fs), sample 8 unfinished when recorded; nominal −54.97 dBc, 712.6 fs |
+| dac_bit (window pass gates, not kept) | On the tt mismatch samples frac_spur read −40.09 dBc on sample 6: on its pump deck (trim 42, every code at code 32's UP) bit 5 carried 1.91 fC more than 32/31 of bits 0–4 (nominal 0.08 fC); bits 2–4 were 0.9–1.6 % light, bit 5 0.2 %. Over seeds 1–8 that excess spread 0.82 fC rms about the nominal. | No one group. With each group's draws held off in every bit the excess fell by 0.50 fC (sink), 0.22 (cascode), 0.34 (steer and dump switches, dump diode) and 0.76 (gate drivers); with all of dac_bit's held off, to 0.09 fC; with cp's, dac_trim's or dacwin's held off, by under 0.06 fC. The threshold and mobility draws carry 1.37 fC of it, the width and length draws 0.43 fC. The drivers' share did not follow their area (four times their width: 0.79 fC), since each bit's window edges pass its own two-stage chain, and the length draw (2 nm on 0.13 µm, one draw for an instance whatever its m) moves them. The kit's mm_ok=0 skips a device's draws, so every later device takes its neighbour's: the groups were held off through a copy of the kit's MOS library whose off switch scales a draw to nothing but still takes it. | Tried: ga and gb passed from the shared win through a PMOS pass gate on static NAND enables (d.sa, d.sb), the dump gate one NAND from win, weak pull-downs (0.3u/1u, gate gd) taking ga and gb to vss between windows, steer switches 0.6u/0.26u (24 devices, 22 before). The drivers' share fell to 0.10 fC, the excess to 0.44 fC rms over seeds 1–8 (new draws: the two added devices move them), and the model's samples read −52.64 to −41.00 dBc; steer_change_fc 0.21 fC (steer bench), 0.61 (pump bench). Not kept: pump_dac_linearity rose to 3.87 % at tt (4.85 % with the 0.3u/0.13u switches), and the pump level to 1.660 mA, since the pass gate shortens the window the switch sees (DAC gain at trim 42 0.922 against 0.960, unity trim 52 against 47). Without the pull-downs the pass gate left ga at about |Vtp| between windows, and the first window after a steer change swung further: 9.15 fC on the steer bench. The cell stays as it was. | sample 6's pump deck by hand (benches/model/pump.sp with signoff's header for seed 6, codes 0, 31, 32 and single bits at trim 42, groups held off by mm_ok on the copy; script in the run folder, not committed); `tclsh benches/pump.tcl tt` and `tclsh benches/steer.tcl tt` on try-spur3 010866d, and with the 0.3u/0.13u switches; `signoff sim signoff/bombus_tone.toml model --corner tt --samples 8` on 010866d: the 8 samples −52.64 to −41.00 dBc, one above −45 (sample 1, its bit 4 +0.42 % and bit 5 −0.14 % of their weight), jitter 731.8–1077.1 fs; nominal −54.97 dBc, 712.6 fs |
 
 ## Filter, comparator, pump level (lf_half, lf, cmp, pump)
 
