@@ -27,9 +27,10 @@ differential mode drives a sign-LMS trim of the DAC gain.
     make test     # own tests, signoff run on every configuration in signoff/, the pending list
 
 Run `make` for the main job: it netlists the leaf cells, runs every bench and the model at tt,
-writes the results table to build/results.md and redraws the plots. Its benches at tt took 2.3 to
-9.9 minutes each in the clean-clone CI run of 03dc8e3, where they ran side by side; `make -j4` runs
-them side by side too, the loop bench (about 10 minutes) the longest. Each bench writes into build/runs/, and its log is build/runs/BENCH-tt.out.
+writes the results table to build/results.md and redraws the plots. `make -j4` runs the benches
+side by side; the loop bench is the longest (34.8 minutes at tt by hand on the circuits of 79bc8b8 beside other
+runs, 46.0 in its clean-clone CI run), the pump bench next (9 minutes by hand on 36505e6), the
+pump DC bench a few seconds. Each bench writes into build/runs/, and its log is build/runs/BENCH-tt.out.
 
 Run `make test` for the tests, as CI does (`.ci/run`): the own tests (tests/run.tcl, whose
 sub-tests show their lines as they come), then `signoff run` on each configuration with every
@@ -51,9 +52,10 @@ benches/lib/run_deck.tcl benches/blocks/ckout.sp CORNER`, **pump** = `tclsh benc
 CORNER`, **steer** = `tclsh benches/steer.tcl CORNER`, **model** = `tclsh benches/model.tcl
 CORNER`, **loop** = `tclsh benches/loop.tcl CORNER`, **logic** = `tclsh benches/logic.tcl`,
 **rtl** = `tclsh rtl/tb/run.tcl` (doc/benches.md tells you what each does and prints). A revision
-in the run column says where a run was made by hand; "CI 5745207" is the clean-clone `.ci/run`
-of 5745207, this revision (below), and "CI 675b401" the one of 675b401 before it. 5745207 holds
-this revision's pump, DAC, model bench and model, 0f03aad its other circuits and its logic, 95a4f1e the window and
+in the run column says where a run was made by hand; "CI 79bc8b8" is the clean-clone `.ci/run`
+of 79bc8b8, this revision (below), and "CI 5745207" and "CI 675b401" the ones before it. 79bc8b8
+holds this revision's pump level (with the lock detector's late sample), benches and logic,
+5745207 its pump, DAC, model bench and model, 0f03aad its other circuits, 95a4f1e the window and
 filter, e2d5931 the divider and clock path, which have not changed since. CI's `signoff run`
 repeats every bench at every corner and on the mismatch samples.
 
@@ -112,23 +114,23 @@ current, the divider's current at fast, the clock output's duty at slow, and the
 | divider + retimer current; vcobuf current (mA) | 3.83; 1.21 | 3.41; 1.06 | 4.12; 1.30 | ≤ 4.0; ≤ 1.5 | divider (CI 675b401) |
 | ckout duty over a divider period (%), 20–80 % rise / fall (ps) into 250 fF | 51.7–52.1, 24.0 / 24.7 | 46.0–51.1, 34.3 / 34.7 | 50.9–51.0, 17.5 / 18.3 | 47–53, ≤ 35 | ckout (CI 675b401) |
 | ckout current, tree included (mA) | 4.013 | 3.341 | 4.486 | budget 4.0 at tt | ckout, as above |
-| pump: Icp from its calibration (µA) | 336.8 | 348.4 | 320.7 | plan 400 | pump (CI 5745207) |
-| pump current at icp codes 0 and 7, of the reset code 4's; smallest and largest step (%) | 0.825, 1.127; 4.18–4.44 | 0.827, 1.124; 4.10–4.39 | 0.824, 1.128; 4.22–4.45 | step ≥ 3 (pump_icp_step) | pump (CI 5745207) |
-| net charge against Φ in 0.25 steps, off a line (% of 48 codes) | | 0.70 at 0.75 V | 0.96 at 0.40 V | design review DR39 | pump (CI 5745207) |
-| UP/DN at DC, largest mismatch over the window (%) | 1.36 | 1.61 | 1.20 | ≤ 5 | pump (CI 5745207) |
-| charge after a steer change (fC) | 0.163 | 0.211 | 0.156 | ≤ 1 | steer (CI 5745207) |
-| net charge's bow over Φ = −2, 0, +2 at vt 0.40 V (%) | 3.56 | 3.80 | 3.10 | ≤ 1 | pump (CI 5745207) |
-| reference spur (dBc) | −61.35 | −60.91 | −62.29 | ≤ −40 | pump (CI 5745207) |
+| pump: Icp from its calibration (µA) | 336.9 | 348.6 | 320.9 | plan 400 | pump (CI 79bc8b8) |
+| pump current at icp codes 0 and 7, of the reset code 4's; smallest and largest step (%) | 0.825, 1.127; 4.18–4.44 | 0.827, 1.124; 4.10–4.39 | 0.824, 1.128; 4.22–4.45 | step ≥ 3 (pump_icp_step) | pump_dc (CI 79bc8b8) |
+| net charge against Φ in 0.25 steps, off a line (% of 48 codes) | | 0.74 at 0.75 V | 0.94 at 0.40 V | design review DR39 | pump (CI 79bc8b8) |
+| UP/DN at DC, largest mismatch over the window (%) | 1.36 | 1.61 | 1.20 | ≤ 5 | pump_dc (CI 79bc8b8) |
+| charge after a steer change (fC) | 0.159 | 0.208 | 0.151 | ≤ 1 | steer (CI 79bc8b8) |
+| net charge's bow over Φ = −2, 0, +2 at vt 0.40 V (%) | 3.63 | 3.85 | 3.18 | ≤ 1 | pump (CI 79bc8b8) |
+| reference spur (dBc) | −61.55 | −61.11 | −62.47 | ≤ −40 | pump (CI 79bc8b8) |
 | DAC window Tw (ns) | 1.11 | 1.22 | 0.98 | ≈ 1.0, ±15 % | a dacwin deck by hand (95a4f1e) |
-| pump level's supply current, comparator and trim with it (mA) | 1.584 | 1.478 | 1.715 | cp + DAC + window: budget 1.5 | pump (CI 5745207) |
-| jitter, jitter channel, after calibration (fs rms; model estimate) | 663.1 | 865.3 | 683.8 | ≤ 1500 | model (CI 5745207) |
+| pump level's supply current, comparator, trim and late sample with it (mA) | 1.593 | 1.487 | 1.726 | cp + DAC + window: budget 1.5 | pump (CI 79bc8b8) |
+| jitter, jitter channel, after calibration (fs rms; model estimate) | 664.2 | 866.4 | 684.1 | ≤ 1500 | model (CI 79bc8b8) |
 | its lines: pump noise, DAC noise, bias, DAC charge against code (fs) | 314, 259, 282, 265 | 422, 288, 501, 200 | 293, 270, 212, 379 | pump and DAC together ≤ 600 (goal) | model (CI 5745207) |
-| largest fractional spur from 2.9 MHz (dBc; model estimate) | −55.00 | −57.42 | −54.85 | ≤ −45 | model (CI 5745207) |
+| largest fractional spur from 2.9 MHz (dBc; model estimate) | −55.16 | −57.40 | −55.88 | ≤ −45 | model (CI 79bc8b8) |
 | −3 dB bandwidth over the nine loop channels (MHz; model estimate) | 3.70–4.18 | 3.78–4.69 | 3.20–3.63 | 3.0–5.0 | model (CI 5745207) |
 | phase margin over the nine loop channels (°; model estimate) | 59.5–60.1 | 59.5–61.3 | 59.3–59.5 | ≥ 50 | model (CI 5745207) |
-| calibration residual 50–60 µs after ±20 % (%; model estimate) | 2.69 | 1.80 | 2.70 | ≤ 3 | model (CI 5745207) |
-| lock time from reset, worst of the nine loop channels (µs; model estimate) | 9.68 | 9.96 | 9.51 | ≤ 20 | model (CI 5745207) |
-| the 8 mismatch samples at tt: jitter (fs); fractional spur (dBc); reference spur (dBc) | 643.3–786.6; −58.08 to −40.09 (1 above −45); −62.99 to −60.10 | | | ≤ 1500; ≤ −45; ≤ −40 | model, pump (CI 5745207) |
+| calibration residual 50–60 µs after ±20 % (%; model estimate) | 2.68 | 1.78 | 2.69 | ≤ 3 | model (CI 79bc8b8) |
+| lock time from reset, worst of the nine loop channels (µs; model estimate) | 9.68 | 9.96 | 9.51 | ≤ 20 | model (CI 79bc8b8) |
+| the 8 mismatch samples at tt: jitter (fs); fractional spur (dBc); reference spur (dBc) | 680.3–1368.0; −55.54 to −38.82 (3 above −45); −63.19 to −51.11 | | | ≤ 1500; ≤ −45; ≤ −40 | model, pump (CI 79bc8b8) |
 | logic: RTL bench; logic bench failures | 239 passed, 0 failed; 0 | | | 0 | rtl (`tclsh rtl/tb/run.tcl`), logic cases (`python3 model/logic_cases.py model/params_plan.txt`), both by hand on try-lockdet (1221968) |
 
 The model's figures are estimates from device noise and the blocks' measured figures, with the
@@ -170,27 +172,28 @@ reads the logic's outputs for them at the end of each run and stops if they diff
 
 | figure | tt | slow | fast | limit | row |
 |---|---|---|---|---|---|
-| settling run: largest phase error, last 1 µs (ps) | 10.222 | 13.448 | 11.273 | ≤ 20 | locks, locks_typical |
-| settling run: rms phase error, last 1 µs (ps) | 4.423 | 6.169 | 4.861 |  |  |
-| 100 ps step: largest difference from the event-driven model's step, share of the step (%) | 9.17 | 6.63 | 14.92 | ≤ 20 | model_match |
-| ten cycles: supply power (mW) | 17.806 | 15.691 | 19.669 | ≤ 90 at tt (stretch 60) | power |
+| settling run: largest phase error, last 1 µs (ps) | 9.101 | 14.604 | 7.118 | ≤ 20 | locks, locks_typical |
+| settling run: rms phase error, last 1 µs (ps) | 3.830 | 6.488 | 3.314 |  |  |
+| 100 ps step: largest difference from the event-driven model's step, share of the step (%) | 9.27 | 5.23 | 11.27 | ≤ 20 | model_match |
+| ten cycles: supply power (mW) | 17.809 | 15.699 | 19.678 | ≤ 90 at tt (stretch 60) | power |
 | ten cycles: divider periods off the modulus set | 0 | 0 | 0 | 0 | cycles_count |
-| ten cycles: charge change after the 100 ps step, over Icp × 100 ps | 0.836 | 0.922 | 0.957 | 0.5–2.0 | cycles_correction |
-| placed warm-up: oscillator off the channel under the force (ppm); warm-ups taken | −2, 4 | −5, 2 | −72, 5 | ±100; at most 8 |  |
-| lock point: settling run, calibration, cycles run (VCO periods after the reference, less Φ) | 2.4580, 2.8165, 2.6472 | 2.3725, 2.7802, 2.7802 | 2.4196, 2.8164, 2.5707 |  |  |
-| Icp (µA); DAC step at the trim (fC), from the pump calibration at the lock tune | 337.25, 7.6467 | 345.69, 7.7870 | 321.74, 7.2838 | plan 400; Icp·Tvco/12 |  |
-| band; trim | 7, 47 | 9, 40 | 6, 53 |  |  |
-| tune: channel, settled, held in the cycles run (V) | 0.5616, 0.5617, 0.5578 | 0.6765, 0.6769, 0.6765 | 0.6369, 0.6369, 0.6395 | 0.30 … vdd − 0.35 |  |
-| DM at lock, vta − vtb (mV) | 2.831 | 13.400 | 4.325 | near 0 at the pump's unity trim |  |
-| fdiv after fdiv_raw (VCO periods); P's latest move after fdiv_raw (ns) | 11.162, 0.585 | 10.357, 0.604 | 11.759, 0.571 | 0.47–1.54 (divider bench) |  |
-| simulation time (minutes) | 9.6 | 6.8 | 10.6 | a third of 130 |  |
-| settling run, last 1 µs: cycles the late sample read late (any Φ); the lock detector's late misses | 8 of 150; 0 (`tclsh benches/loop.tcl tt` by hand on try-lockdet, the circuits and logic of 1221968) | | |  | none in lock (design review, DR30) |
+| ten cycles: charge change after the 100 ps step, over Icp × 100 ps | 0.897 | 0.919 | 0.972 | 0.5–2.0 | cycles_correction |
+| placed warm-up: oscillator off the channel under the force (ppm); warm-ups taken | +25, 2 | −10, 2 | −3, 3 | ±100; at most 8 |  |
+| lock point: settling run, calibration, cycles run (VCO periods after the reference, less Φ) | 2.4370, 2.8202, 2.5940 | 2.3889, 2.8036, 2.8036 | 2.4085, 2.8259, 2.5277 |  |  |
+| Icp (µA); DAC step at the trim (fC), from the pump calibration at the lock tune | 336.48, 7.5925 | 345.86, 7.7844 | 321.83, 7.2799 | plan 400; Icp·Tvco/12 |  |
+| band; trim | 7, 47 | 9, 38 | 6, 57 |  |  |
+| tune: channel, settled, held in the cycles run (V) | 0.5608, 0.5609, 0.5588 | 0.6765, 0.6769, 0.6765 | 0.6371, 0.6369, 0.6405 | 0.30 … vdd − 0.35 |  |
+| DM at lock, vta − vtb (mV) | 5.807 | 13.176 | 4.720 | near 0 at the pump's unity trim |  |
+| fdiv after fdiv_raw (VCO periods); P's latest move after fdiv_raw (ns) | 11.170, 0.584 | 10.357, 0.605 | 11.759, 0.572 | 0.47–1.54 (divider bench) |  |
+| simulation time (minutes) | 46.0 | 42.3 | 52.0 | a third of 130 (ci_bench_time) |  |
+| settling run, last 1 µs: cycles the late sample read late (any Φ); the lock detector's late misses | 6 of 150; 0 | 6; 0 | 16; 0 |  | none in lock (design review, DR30) |
 
-Run: `signoff sim signoff/bombus_tone.toml loop --corner tt,slow,fast` on 8323671 (this
-revision's circuits and loop bench), the three corners side by side. Every loop row holds at
-every corner: the correction ratio, which missed at 1.96–2.91 in CI's run of 03dc8e3, now reads
-0.84–0.96, since the placed warm-ups keep the divider's operating point and land within
-±100 ppm (doc/failures.md, loop bench).
+Run: the clean-clone CI run of 79bc8b8, signoff's loop bench at tt, slow and fast beside the
+other benches. Every loop row holds at every corner: the correction ratio, which missed at
+1.96–2.91 in CI's run of 03dc8e3, reads 0.90–0.97, since the placed warm-ups keep the divider's
+operating point and land within ±100 ppm (doc/failures.md, loop bench); the next warm-up's hold
+now comes from the offset and resistance fitted on the ones before (two at tt, where three were
+taken before).
 
 ![tuning curves](doc/img/tuning.png) ![lock transient](doc/img/lock.png)
 
@@ -208,20 +211,19 @@ signed off.** Their limits are the specification's, locked in signoff/bombus_ton
 signoff/bombus_tone_pump.limits.toml (equal copies of the specification owner's). Everything not
 met yet stands in signoff/pending with its reason, and `make test` prints that list.
 
-The clean-clone `.ci/run` of 5745207 (this revision's circuits, benches, model and logic; the
+The clean-clone `.ci/run` of 79bc8b8 (this revision's circuits, benches, model and logic; the
 commits after it change documents only) ended green, SIGNOFF OPEN with every failing item on the
-pending list, in 98.6 minutes on the 8-core machine: 71 s of own tests and 5844 s for `signoff run
-signoff/bombus_tone.toml` (its rows 3721 s, the eight planted faults every one caught). 41 of its
-50 rows are met: jitter 663.1–865.3 fs, frac_spur −57.42 to −54.85 dBc, calibration 1.80–2.70 %,
-lock time 9.51–9.96 µs, bandwidth 3.20–4.69 MHz over the loop channels, pump_icp_step
-4.10–4.22 %, the loop's rows (phase error ≤ 13.21 ps, model_match ≤ 14.85 %, correction
-0.843–0.921, power 17.80 mW at tt). The misses: the fractional spur on one of the eight mismatch
-samples (−40.09 dBc), the logic's flow (five rows), the divider's current at fast, the clock
-output's duty at slow and the net charge's bow (3.10–3.80 %). The run took longer than the 75
-minutes that the issue asks for (32.9 minutes for 675b401): the pump bench's quarter steps, the
-new planted fault on the pump bench and the model bench's second set of DAC codes, on a machine
-that was not idle for the whole run. The results table above quotes this run for the pump, steer and model rows, and CI's run of
-675b401 for the blocks this revision did not change.
+pending list, in 105.0 minutes on the 8-core machine: 77 s of own tests and 6223 s for `signoff run
+signoff/bombus_tone.toml` (its rows 4655 s, the nine planted faults 1566 s, every one caught). 41 of
+its 50 rows are met: jitter 664.2–866.4 fs, frac_spur −57.40 to −55.16 dBc, calibration 1.78–2.68 %,
+lock time 9.51–9.96 µs, pump_icp_step 4.10–4.22 %, the loop's rows (phase error ≤ 14.60 ps,
+model_match ≤ 11.27 %, correction 0.897–0.972, power 17.81 mW at tt). The misses: the fractional
+spur on three of the eight mismatch samples (−38.82 dBc at worst), the logic's flow (five rows),
+the divider's current at fast, the clock output's duty at slow and the net charge's bow
+(3.18–3.85 %). The run is over the 75 minutes that the issue asks for: it took 749 minutes of
+processor time, so no order of its runs on 8 cores brings it under 94 (signoff/pending,
+ci_bench_time). The results table above quotes this run for the pump, steer, model and loop rows,
+and CI's runs of 5745207 and 675b401 for the rows this revision did not rerun or change.
 
 ## Tree
 
