@@ -339,7 +339,9 @@ revision or branch it names; CI's run repeats them at every corner.
        the model bench's free bits had taken the own-UP map's turn (the nominal's bit 0 6.4 %
        light): with the bits' pattern from the codes at code 32's UP the 8 samples read −58.08
        to −40.09 dBc, one above −45, its MSB 0.23 of a unit heavy (`signoff sim ... model
-       --samples 8` on 589e01c) (pending: frac_spur_mismatch, pump_dac_linearity)
+       --samples 8` on 589e01c); a third attempt (dac_bit's window pass gates, not kept) and the
+       lock detector's cells that moved the draws: −55.54 to −38.82 dBc, three above −45, in the
+       clean-clone CI run of 79bc8b8 (pending: frac_spur_mismatch, pump_dac_linearity)
    * - DR27
      - medium
      - The UP source runs out of headroom at the window's top (UP/DN 6 % apart at slow, 12–13 %
