@@ -157,11 +157,13 @@ def lock_point(p, r, n, kvco, span=1500):
     return np.r_[u[1:], u[-1]] - np.convolve(du, 1.0 - s)[:len(u)]
 
 
-def lock_time(r, p, n, t_end_avg=2e-6, limit=20e-12, follow_trim=True):
+def lock_time(r, p, n, t_end_avg=2e-6, limit=20e-12, follow_trim=False):
     """Reset to the cycle after the last one with |phase error| > limit (inf when the last
-    cycle is one): the phase error against the offset lock point of the trim, its settled mean
-    (the last t_end_avg) removed. follow_trim: True, the trim's lock point through the closed
-    loop; "cycle", each cycle's trim as it comes; False, the last trim."""
+    cycle is one). The row's reading (follow_trim False) is the specification's: the output
+    phase against the ideal N fref phase, its settled mean (the last t_end_avg) removed; the
+    run must end late enough that the calibration has stopped moving the lock point (design
+    review, DR42). For the record: True, against the trim's lock point through the closed
+    loop (DR31's reading, replaced by DR42); "cycle", against each cycle's trim as it comes."""
     fref = p["fref"]
     x = phase_error(r, n, fref, 0)
     tail = r["t"] >= r["t"][-1] - t_end_avg
@@ -169,9 +171,10 @@ def lock_time(r, p, n, t_end_avg=2e-6, limit=20e-12, follow_trim=True):
         # The loop's Kvco at the settled tune voltage and band
         kv = events.Oscillator(p).kvco(float(r["vcm"][tail].mean()), int(r["band"][-1]))
         e = x + lock_point(p, r, n, kv)
+    elif follow_trim == "cycle":
+        e = x + dac_q(p, np.full(len(x), 32), r["trim"]) / p["icp"]
     else:
-        trim = r["trim"] if follow_trim == "cycle" else np.full(len(x), r["trim"][-1])
-        e = x + dac_q(p, np.full(len(x), 32), trim) / p["icp"]
+        e = x.copy()
     e = e - e[tail].mean()
     bad = np.nonzero((np.abs(e) > limit) | (r["force"] > 0))[0]
     if len(bad) == 0:

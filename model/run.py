@@ -22,9 +22,8 @@ SETTLE_AFTER_CAL = 3e-6    # slow gear running before the record
 T_CAL_MAX = 80e-6          # a run that reaches no calibration by then has failed
 CAL_WINDOW = (50e-6, 60e-6)
 WORKERS = int(os.environ.get("MODEL_WORKERS", "4"))   # independent runs side by side
-LOCK_TAIL = 300            # loop channels: cycles after SETTLE_AFTER_CAL
 LOCK_PROOF = 3e-6          # a lock time needs this much settled run after it
-LOCK_RUN_MIN = 25e-6       # a loop channel's shortest run
+LOCK_SETTLED = 60e-6       # the settled mean: the last 2 us of a run this long after the LMS start
 CAL_CASES = [(1.2, 1), (1.2, -1), (0.8, 1), (0.8, -1)]   # start gain, comparator sign
 
 
@@ -113,13 +112,19 @@ def channel_figures(r):
 
 
 def lock_figures(p, r):
-    """Lock time of a run from reset (the row's reading, and the two readings that follow the
-    trim cycle by cycle or not at all), the run's length, the slow gear's start, the trace."""
+    """Lock time of a run from reset (the row's reading as the specification defines it, and
+    for the record the readings against the trim's lock point through the closed loop and
+    cycle by cycle), the run's length, the LMS's and the slow gear's start, the trace."""
+    t_fast = r.t_state.get(cosim.ST_FAST)
+    if t_fast is None or r.loop.t < t_fast + LOCK_SETTLED:
+        raise RuntimeError(f"channel {r.n}: the run ends before {LOCK_SETTLED * 1e6:.0f} us "
+                           "after the LMS start, where the lock time's settled mean is taken")
     a = rows.arrays(r.loop)
     t_lock, e = rows.lock_time(a, p, r.ne)
-    fig = {"t": t_lock, "end": float(a["t"][-1]), "slow": r.t_state.get(cosim.ST_SLOW),
-           "cycle": rows.lock_time(a, p, r.ne, follow_trim="cycle")[0],
-           "last": rows.lock_time(a, p, r.ne, follow_trim=False)[0]}
+    fig = {"t": t_lock, "end": float(a["t"][-1]), "fast": t_fast,
+           "slow": r.t_state.get(cosim.ST_SLOW),
+           "through": rows.lock_time(a, p, r.ne, follow_trim=True)[0],
+           "cycle": rows.lock_time(a, p, r.ne, follow_trim="cycle")[0]}
     return fig, np.c_[a["t"], e]
 
 
@@ -142,10 +147,14 @@ def spur_run(p, lib, n):
 
 def loop_run(p, lib, n):
     """A loop channel: lock time; band, tune voltage and pump code after calibration."""
-    r = calibrated_run(p, lib, n, LOCK_TAIL)
-    # Past the row's 20 us, so that a channel never settled fails it
-    if r.loop.t < LOCK_RUN_MIN:
-        r.run(LOCK_RUN_MIN)
+    r = Run(p, lib, n)
+    t_fast = r.run_until(cosim.ST_FAST, T_CAL_MAX)
+    if t_fast is None:
+        raise RuntimeError(f"channel {n}: the LMS never started (states reached: "
+                           f"{sorted(r.t_state)})")
+    # The settled mean late enough that the calibration has stopped moving the lock point
+    r.run(t_fast + LOCK_SETTLED)
+    r.first = int(np.ceil(r.t_state.get(cosim.ST_SLOW, t_fast) * p["fref"]))
     return lock_figures(p, r), channel_figures(r)
 
 
@@ -282,13 +291,14 @@ def lock_rows_print(out, locks):
     for n in LOOP_CHANNELS:
         fig, trace = locks[n]
         np.savetxt(os.path.join(out, f"lock_{n}.txt"), trace, fmt="%.6e",
-                   header=f"t_s phase_error_s (channel {n} from reset, against the trim's lock "
-                          "point through the closed loop, settled mean removed)")
+                   header=f"t_s phase_error_s (channel {n} from reset: output phase against "
+                          "the ideal N fref phase, settled mean removed)")
         t, words = lock_reading(fig)
         slow = f"{fig['slow'] * 1e6:.2f} us" if fig["slow"] is not None else "never"
-        print(f"# lock time, channel {n}: {words} (slow gear from {slow}; the trim's lock "
-              f"point cycle by cycle {fig['cycle'] * 1e6:.3f} us, the last trim's "
-              f"{fig['last'] * 1e6:.3f} us)")
+        print(f"# lock time, channel {n}: {words} (LMS from {fig['fast'] * 1e6:.2f} us, slow "
+              f"gear from {slow}; for the record, against the trim's lock point through the "
+              f"closed loop {fig['through'] * 1e6:.3f} us, cycle by cycle "
+              f"{fig['cycle'] * 1e6:.3f} us)")
         worst = max(worst, (t, n))
     print(f"lock_time_us = {worst[0] * 1e6:.3f}")
     print(f"# worst lock time: channel {worst[1]}")
