@@ -352,3 +352,4 @@ puts "p_early_after_fdiv_raw_ps = [dict get $res f360 p_after_max_ps]"
 puts "p3_deadline_ps = [over $res $all p3_deadline_ps lmin]"
 # a probe unlike the real data measures no window: the bench fails
 if {[llength $problems]} { bench::die [join $problems "; "] }
+bench::report_cpu

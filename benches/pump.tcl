@@ -283,3 +283,4 @@ set beta [expr {abs($kvco) * $acm / (2.0 * $fref)}]
 if {$beta <= 0} { bench::die "ref_spur: no ripple at fref" }
 fig ref_spur_dbc [expr {20.0 * log10($beta)}]
 fig bench_seconds [expr {([clock milliseconds] - $t_start) / 1000.0}]
+bench::report_cpu

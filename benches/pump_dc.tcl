@@ -64,3 +64,4 @@ for {set k 0} {$k < 8} {incr k} {
 fig icp_step_pct_min [tcl::mathfunc::min {*}$steps]
 fig icp_step_pct_max [tcl::mathfunc::max {*}$steps]
 fig bench_seconds [expr {([clock milliseconds] - $t_start) / 1000.0}]
+bench::report_cpu

@@ -285,4 +285,5 @@ puts "startup_band = $wband(q10)"
 puts "startup_gmrp_q8 = [format %.3f $su(q8)]"
 puts "i_core_ma = [format %.3f $icore]"
 puts "swing_vpp_diff = [format %.3f $vpp]"
+bench::report_cpu
 exit 0

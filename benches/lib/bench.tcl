@@ -23,6 +23,20 @@ proc bench::die {msg} {
     exit 1
 }
 
+# Processor minutes
+# this process and every child it has waited for (ngspice runs, the model), user and system
+proc bench::cpu_minutes {} {
+    set f [open /proc/self/stat]; set s [read $f]; close $f
+    set rest [string range $s [expr {[string last ")" $s] + 2}] end]
+    lassign [lrange $rest 11 14] ut st cut cst
+    return [expr {($ut + $st + $cut + $cst) / double([exec getconf CLK_TCK]) / 60.0}]
+}
+
+# The bench's own processor minutes as a figure
+proc bench::report_cpu {} {
+    puts "cpu_minutes = [format %.2f [bench::cpu_minutes]]"
+}
+
 # Value of a sampled quantity at time t (linear between points)
 proc bench::at {ts ys t} {
     set lo 0; set hi [expr {[llength $ts] - 1}]

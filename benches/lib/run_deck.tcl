@@ -12,3 +12,4 @@ set log [bench::run $rundir $deck]
 foreach line [split $log \n] {
     if {[regexp {^\s*[A-Za-z_][A-Za-z0-9_]*\s*=\s*[-+0-9.eE]+\s*$} $line]} { puts [string trim $line] }
 }
+bench::report_cpu
