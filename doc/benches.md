@@ -54,7 +54,7 @@ can run by hand at one corner; by hand each writes into `build/runs/BENCH/CORNER
 | ckout | `tclsh benches/lib/run_deck.tcl benches/blocks/ckout.sp CORNER` | duty and 20–80 % edges into the ADC tree (250 fF) at 3.78 GHz, on vcobuf with the pll's loads, cycle by cycle over one divider period (24 cycles) after the duty loop has settled |
 | pump_dc | `tclsh benches/pump_dc.tcl CORNER` | cp alone at DC (its bias from ideal 50 µA sources): UP and DN over the tune window and their largest difference (updn_abs_pct, the row pump_updn_balance), UP at each icp code 0–7 against the reset code 4 and its smallest and largest step (icp_step_pct_min, the row pump_icp_step and the planted icp_bits_reversed); seconds a corner |
 | pump | `tclsh benches/pump.tcl CORNER` | the charge after a steer change, the charge against Φ from −2 to 2 (and in 0.25 steps at vt 0.75 V at slow and 0.40 V at fast, phi_quarter_nl_pct, design review DR39), the DAC's bow at the window's ends, the tune ripple at fref over the logic's codes, Kvco, ref_spur_dbc |
-| steer | `tclsh benches/steer.tcl CORNER` | the pump level with the PFD's real timing: a short run places the divider edge so that a Φ = 0 cycle nets no charge, then steer changes A B B B A A A; each half's charge in the cycle after a change against the two after it (steer_change_fc; the row pump_steer_change and the planted steering slip) |
+| steer | `tclsh benches/steer.tcl CORNER` | the pump level with the PFD's real timing: a short run places the divider edge so that a Φ = 0 cycle nets no charge, then steer changes A B B B A A A; each half's charge in the cycle after a change against the two after it (steer_change_fc; the row pump_steer_change and the planted steering slip); then codes 8, 31, 32, 31, 32 at Φ = 0: the net charge's step from code 31 to 32 in units of its mean step over codes 8 to 31 (dac_msb_step_lsb; the row dac_msb_step and the planted dac_bit_short) |
 | model | `tclsh benches/model.tcl CORNER` | the blocks' figures measured on transistors, written as the model's parameter file (doc/model.md), then the model's rows: jitter_fs, frac_spur_dbc, bw_mhz and pm_deg for each loop channel, cal_residual_pct, lock_time_us |
 | loop | `tclsh benches/loop.tcl CORNER` | the two-run loop (the README's "The loop"): phase_error_ps, step_error_pct, power_mw, count_errors, correction_ratio |
 | logic | `tclsh benches/logic.tcl ?DIR?` | the RTL bench's failures and the logic's loops closed around the model (doc/model.md, "The logic bench"): failures |
@@ -68,6 +68,11 @@ sampled rows (ref_spur, jitter, frac_spur) need.
 | `PUMP_SAMPLE` | pump | none | a mismatch sample with this seed, in `build/runs/pump/CORNER-sN` |
 | `DIVIDER_REANALYSE` | divider | none | reads a finished run's waveforms again without simulating |
 | `LOOP_TWINS`, `LOOP_TSTOP`, `LOOP_DIR` | loop | | see "The loop bench", below |
+
+Every bench ends with `cpu_minutes = M`: the processor minutes of the bench's own process and of
+every child it has waited for (its ngspice runs, the model, a child bench), user and system
+together, read from /proc at its end (`bench::report_cpu`). CI's time is the machine's
+processor minutes over its cores, so this is the figure to keep small.
 
 ## The loop bench
 
