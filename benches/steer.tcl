@@ -1,8 +1,10 @@
 # Steer bench
 source [file join [file dirname [info script]] lib bench.tcl]
 
-# Corner and run folder
+# Corner, run folder, part
+# a second argument "change" runs the steer changes alone (the model bench's child)
 set corner [bench::corner [expr {[llength $argv] ? [lindex $argv 0] : "tt"}]]
+set msb [expr {[lindex $argv 1] ne "change"}]
 set rundir [file join $bench::root build runs steer $corner]
 if {[info exists ::env(SIGNOFF_DIR)]} { set rundir $::env(SIGNOFF_DIR) }
 bench::prepare $rundir $corner
@@ -34,11 +36,13 @@ foreach s {1 0 0 0 1 1 1} { lappend seq [cyc 0 32 $s] }
 # Codes about the MSB
 # Phi = 0 on half A: code 8, then 31 and 32 twice each
 set k_msb [llength $seq]
-foreach c {8 31 32 31 32} { lappend seq [cyc 0 $c 1] }
+if {$msb} { foreach c {8 31 32 31 32} { lappend seq [cyc 0 $c 1] } }
 set wave [run_cycles steer $seq $trim $vlock]
 
 # Charge after each change
 dict for {n v} [steer_change $wave $k_st] { puts [format "%s = %.4f" $n $v] }
+
+if {!$msb} { bench::report_cpu; exit 0 }
 
 # Step from code 31 to 32
 # a binary DAC steps one unit there: the MSB in, the five bits below it out; the unit is the

@@ -407,9 +407,10 @@ revision or branch it names; CI's run repeats them at every corner.
        run length
      - own test (a toggling-trim record reads 3.000 µs; the old row 6.000); lock_time at every
        corner
-     - answered by hand: 9.827 / 10.653 / 9.573 µs at tt / slow / fast (model bench, branch
-       h-model 2dd5409, the cells before the DAC's repair); at this revision with the repaired DAC 9.767 / 10.120 / 9.513 µs (model bench by hand,
-       0f03aad)
+     - replaced by DR42: this fix read the phase error against the trim's moving lock point,
+       which the specification does not define; the row now reads the output phase against the
+       ideal N·fref phase less its settled mean. Its figures (9.51–9.96 µs in CI's run of
+       79bc8b8) were that kinder reading; the closed-loop reading is still printed for the record
    * - DR32
      - high
      - model_match compares the transistors with the bench's own linear loop
@@ -508,6 +509,5 @@ revision or branch it names; CI's run repeats them at every corner.
      - One current scale cannot hold −3 dB in 3.3–4.6 MHz at slow and fast
      - The target ≥ 5 % inside 3.0–5.0 MHz at every corner and channel with one reset code
      - bandwidth at every corner and loop channel with the icp code driving the pump
-     - answered with DR36: with the icp code driving the pump, its reset code keeps −3 dB 5 %
-       inside 3.0–5.0 MHz at every corner and loop channel, by 0.06 MHz at fast and 0.05 MHz at
-       slow (the runs of DR36)
+     - answered with DR36 on the model bench's twin Icp, which DR43 found is not the loop's:
+       read on the loop's own Icp the fast corner is under 3.0 MHz; see DR43 and DR47
