@@ -71,7 +71,7 @@ proc fig {name value} {
 }
 
 # --- 1. Calibration: the trim for unity gain and the lock point ---
-set c [calibrate $vlock]
+set c [calibrate $vlock $cvar]
 foreach k {icp qtvco qdac12 trim tlock} { set $k [dict get $c $k] }
 fig icp_ua $icp
 fig dac_gain_trim42 [dict get $c g]

@@ -1,4 +1,5 @@
 # Pump cycles
+if {![namespace exists bench]} { source [file join [file dirname [info script]] bench.tcl] }
 
 # Timing of the jitter channel
 set fref 150e6
@@ -56,12 +57,14 @@ proc trim_text {t} {
 }
 
 # Run the cycle deck; returns {times qa qb cm dm} lists and the log
-proc run_cycles {tag cycles trim vstart} {
+# cv: the tune line's capacitance a half (F), the global cvar unless given
+proc run_cycles {tag cycles trim vstart {cv ""}} {
     global rundir here tck tref0 cvar tmax
+    if {$cv eq ""} { set cv $cvar }
     lassign [stimulus $cycles] div logic
     set tstop [expr {$tref0 + [llength $cycles] * $tck - 0.2}]
     set sub [list VLOCK $vstart TREF0 ${tref0}n DIVPWL $div LOGIC $logic TRIM [trim_text $trim] \
-        CVAR $cvar TMAX $tmax TSTOP [num $tstop]n TAVG0 [num [expr {$tref0 + 2 * $tck}]]n TAG $tag]
+        CVAR $cv TMAX $tmax TSTOP [num $tstop]n TAVG0 [num [expr {$tref0 + 2 * $tck}]]n TAG $tag]
     set log [bench::run $rundir $here/pump_cycles.sp $sub {i_pump_ma} $tag]
     set f [open $rundir/$tag.txt]
     set ts {}; set qa {}; set qb {}; set cm {}; set dm {}
@@ -99,11 +102,12 @@ proc ratio {t} { return [expr {(42.0 + $t) / 84.0}] }
 proc trim_of {r} { return [clamp [expr {int(round(84.0 * $r - 42.0))}]] }
 proc clamp {t} { return [expr {$t < 0 ? 0 : ($t > 127 ? 127 : $t)}] }
 
-# Calibration at a tune voltage, on the pump level with the real filter: the trim for unity gain
-# (12 DAC codes = one VCO period of UP) in two steps, and the lock point (the global tlock, ns,
-# where a Phi = 0 cycle nets no charge). Returns icp (uA), qtvco and qdac12 (fC at trim 42), the
-# gains at trim 42, at the first step and at the trim, both trims and tlock.
-proc calibrate {vlock} {
+# Calibration at a tune voltage
+# One procedure for the pump, model and loop benches (design review, DR43), on the pump level
+# with the real filter and the tune line's capacitance cvar (F a half): Icp from one VCO period
+# more of UP at code 32, the trim for 12 DAC codes = one VCO period of UP, the lock point (the
+# global tlock, ns). Returns icp (uA), qtvco and qdac12 (fC at trim 42), g gb gt, trim1, trim, tlock.
+proc calibrate {vlock cvar} {
     global tlock tvco
     # at the trim's middle
     set tlock [expr {2.67 * $tvco}]
@@ -113,7 +117,7 @@ proc calibrate {vlock} {
     lappend cal [cyc 0 32 1] [cyc 1 32 1] [cyc 0 32 1]
     # Phi +1 and -1 with their codes (a first B cycle before it): nearly balanced cycles
     lappend cal [cyc 1 44 1] [cyc 0 32 1] [cyc -1 20 0] [cyc -1 20 0] [cyc 0 32 1] [cyc 0 32 1]
-    set wave [run_cycles cal $cal 42 $vlock]
+    set wave [run_cycles cal $cal 42 $vlock $cvar]
     for {set k 3} {$k < [llength $cal]} {incr k} { set q($k) [lindex [cycle_charge $wave $k] 2] }
     set q0 $q(3)
     set qtvco [expr {$q(4) - $q(3)}]
@@ -131,7 +135,7 @@ proc calibrate {vlock} {
     # the gain again at that trim, then a second step
     set cal2 {}
     lappend cal2 [cyc 0 32 1] [cyc 0 32 1] [cyc 1 44 1] [cyc 0 32 1] [cyc -1 20 0] [cyc -1 20 0] [cyc 0 32 1]
-    set wave [run_cycles cal2 $cal2 $trim1 $vlock]
+    set wave [run_cycles cal2 $cal2 $trim1 $vlock $cvar]
     for {set k 1} {$k < [llength $cal2]} {incr k} { set qc2($k) [lindex [cycle_charge $wave $k] 2] }
     set gb [expr {1.0 - ($qc2(2) - $qc2(5)) / (2.0 * $qtvco)}]
     set trim [trim_of [expr {[ratio $trim1] / $gb}]]
@@ -141,6 +145,17 @@ proc calibrate {vlock} {
     set tlock [expr {$tlock - ($q0b - $d32 * ($gt - $gb) / $g) / $icp}]
     return [dict create icp $icp qtvco $qtvco qdac12 $qdac12 g $g gb $gb gt $gt \
         trim1 $trim1 trim $trim tlock $tlock]
+}
+
+# The calibration from a bench whose own globals differ (model, loop)
+# Called in a child interpreter that has sourced this file alone: its globals, then calibrate.
+proc calibration {dir supply nice vt cvar} {
+    global rundir vdd here
+    set rundir $dir
+    set vdd $supply
+    set here [file join $bench::root benches]
+    set bench::nice $nice
+    return [calibrate $vt $cvar]
 }
 
 # Charge after a steer change: each half's charge in the cycle after a change (to B at k_st + 1,
