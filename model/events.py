@@ -3,15 +3,79 @@
 import numpy as np
 
 
-def dac_code_charge(p, code):
-    """DAC charge of a code at unity trim, pump node at vmid: bits plus bow."""
+def dac_code_charge(p, code, bits=None, bow=None):
+    """DAC charge of a code at unity trim, pump node at vmid: bits plus bow (or the given ones)."""
     code = np.asarray(code, dtype=int)
-    bits = (code[..., None] >> np.arange(6)) & 1
+    b = (code[..., None] >> np.arange(6)) & 1
     # Bow: q_bow = a0 + a2 x^2 + a3 x^3 (+ a4 x^4 ..), x = (c - 32)/24
     x = (code - 32) / 24.0
-    a = p["dac_q_bow"]
-    bow = a[0] + sum(ak * x ** k for k, ak in enumerate(a[1:], 2))
-    return bits @ p["dac_q_bits"] + bow
+    a = p["dac_q_bow"] if bow is None else bow
+    q_bow = a[0] + sum(ak * x ** k for k, ak in enumerate(a[1:], 2))
+    return b @ (p["dac_q_bits"] if bits is None else bits) + q_bow
+
+
+class DacMap:
+    """DAC charge of a code at unity trim against the pump node's voltage v.
+
+    q(c, v) = sum_j alpha_j(v) Q_j(c) over the maps Q_j. With the maps at the window's ends
+    (dac_lo_vt, vmid, dac_hi_vt): linear between the two maps around v, and beyond an end on
+    from its segment's line. Without them: the middle map times 1 + dac_q_vt_slope (v - vmid),
+    or the middle map alone where the file has neither (the linear part)."""
+
+    def __init__(self, p):
+        codes = np.arange(64)
+        mid = dac_code_charge(p, codes)
+        self.vmid = p["vmid"]
+        self.ends = "dac_lo_vt" in p
+        self.slope = p.get("dac_q_vt_slope", 0.0)
+        if self.ends:
+            self.v = np.array([p["dac_lo_vt"], p["vmid"], p["dac_hi_vt"]])
+            lo = dac_code_charge(p, codes, p["dac_q_bits"] * p["dac_lo_scale"], p["dac_lo_bow"])
+            hi = dac_code_charge(p, codes, p["dac_q_bits"] * p["dac_hi_scale"], p["dac_hi_bow"])
+            self.maps = np.array([lo, mid, hi])
+        else:
+            self.maps = mid[None, :]
+
+    def alpha(self, v):
+        """Weights of the maps at node voltages v: shape (len(v), maps)."""
+        v = np.atleast_1d(np.asarray(v, dtype=float))
+        if not self.ends:
+            return (1.0 + self.slope * (v - self.vmid))[:, None]
+        lo, mid, hi = self.v
+        a = np.zeros((len(v), 3))
+        below = v < mid
+        w = np.where(below, (v - lo) / (mid - lo), (v - mid) / (hi - mid))
+        a[below, 0] = 1.0 - w[below]
+        a[below, 1] = w[below]
+        a[~below, 1] = 1.0 - w[~below]
+        a[~below, 2] = w[~below]
+        return a
+
+    def outside(self, v):
+        """How many of the voltages v lie beyond the ends' tunes (0 without the ends)."""
+        if not self.ends:
+            return 0
+        v = np.asarray(v, dtype=float)
+        return int(np.sum((v < self.v[0]) | (v > self.v[2])))
+
+    def q_at(self, code, v):
+        """q(code, v) of one code at one voltage."""
+        m = self.maps
+        if not self.ends:
+            return m[0, code] * (1.0 + self.slope * (v - self.vmid))
+        lo, mid, hi = self.v
+        if v < mid:
+            w = (v - lo) / (mid - lo)
+            return m[0, code] + w * (m[1, code] - m[0, code])
+        w = (v - mid) / (hi - mid)
+        return m[1, code] + w * (m[2, code] - m[1, code])
+
+    def charge(self, code, v):
+        """q(code, v) for codes and voltages of one shape (or a scalar v)."""
+        code = np.asarray(code, dtype=int)
+        a = self.alpha(np.broadcast_to(np.asarray(v, dtype=float), code.shape).ravel())
+        q = np.sum(a * self.maps[:, code.ravel()].T, axis=1)
+        return q.reshape(code.shape)
 
 
 class Filter:
@@ -123,9 +187,9 @@ class Loop:
         self.d_cyc = round(2.0 * p["t_fdiv_delay"] * p["band_f"][int(p["f_vt_band"])]) / 2.0
         self.theta_raw = 24.0
         self.theta_fdiv = []
-        # DAC charge a code, start error in
+        # DAC charge a code against the pump node, start error in
         self.dac_error = dac_error
-        self.q_code = dac_code_charge(p, np.arange(64)) * dac_error
+        self.dac = DacMap(p)
         self.cmp_offset = cmp_offset      # fixed offset after the trim (None: from the trim)
         self.cmp_raw = cmp_raw            # untrimmed offset (used while short_o is high)
         self.ref_step = 0.0               # reference phase step (s), from step_at on
@@ -207,9 +271,8 @@ class Loop:
             self.trim_eff = t + (self.trim_eff - t) * np.exp(-self.tref / tau)
 
     def dac_charge(self, code, v_pump):
-        # Q = q(c) g(trim) (1 + slope (vpump - vmid))
-        q = float(self.q_code[code])
-        return q * self.trim_gain() * (1.0 + self.p["dac_q_vt_slope"] * (v_pump - self.vmid))
+        # Q = q(c, vpump) g(trim), the start error in
+        return float(self.dac.q_at(code, v_pump)) * self.dac_error * self.trim_gain()
 
     def advance(self, t_end):
         """Advance to t_end (no event inside); phase and filter together."""
@@ -387,7 +450,12 @@ class Loop:
         vdm = 0.0 if o["short_o"] else self.flt.w_dm @ self.z
         # Offset: the untrimmed one plus the trim's (a higher code pushes q to 1), or a fixed
         # residual (calibration row)
-        off = self.cmp_raw + (o["cmp_trim_o"] - 16) * self.p["cmp_trim_step"]
+        off = self.cmp_raw
+        if o["cmp_trim_o"] != 16:
+            if "cmp_trim_step" not in self.p:
+                raise RuntimeError("the comparator's trim left code 16, and the parameter file "
+                                   "holds no cmp_trim_step")
+            off += (o["cmp_trim_o"] - 16) * self.p["cmp_trim_step"]
         if self.cmp_offset is not None and not o["short_o"]:
             off = self.cmp_offset
         self.q_cmp = int(vdm + off > 0.0)

@@ -38,25 +38,44 @@ def dac_gain(p, trim):
     return 1.0 + (np.asarray(trim, dtype=float) - p["trim_unity"]) * p["trim_step"]
 
 
-def dac_q(p, code, trim, dac_error=1.0):
-    """DAC charge of each cycle's code (bits and bow, trim, start error)."""
-    return events.dac_code_charge(p, code) * dac_gain(p, trim) * dac_error
+def dac_q(p, code, trim, dac_error=1.0, v=None):
+    """DAC charge of each cycle's code (bits and bow, trim, start error), at the pump node v of
+    each cycle (events.DacMap) or at vmid when v is None."""
+    if v is None:
+        q = events.dac_code_charge(p, code)
+    else:
+        q = events.DacMap(p).charge(code, v)
+    return q * dac_gain(p, trim) * dac_error
 
 
-def lsb_fit(p, used=None):
-    """Best straight line through the DAC's charges at unity trim (slope, offset): over the
+def line_fit(q, used=None):
+    """Best straight line (slope, offset) through a map's charges q[code] at unity trim: over the
     codes a run used, each as often as it came, through code 32 (the least uncancelled charge
     power); over codes 8..56 evenly when no run is given."""
     codes = np.arange(8, 57)
-    q = dac_q(p, codes, np.full(len(codes), p["trim_unity"]))
     if used is None:
-        slope, offset = np.polyfit(codes, q, 1)
-        return slope, offset, codes, q
+        return np.polyfit(codes, q[codes], 1)
     used = np.asarray(used, dtype=int)
     d = used - 32
-    q_used = q[used - 8] - q[32 - 8]
-    slope = np.sum(q_used * d) / np.sum(d * d)
-    return slope, q[32 - 8] - 32 * slope, codes, q
+    slope = np.sum((q[used] - q[32]) * d) / np.sum(d * d)
+    return slope, q[32] - 32 * slope
+
+
+def lsb_fit(p, used=None):
+    """line_fit of the middle map (the pump node at vmid): slope, offset, codes 8..56, charges."""
+    codes = np.arange(8, 57)
+    q = events.dac_code_charge(p, np.arange(64))
+    slope, offset = line_fit(q, used)
+    return slope, offset, codes, q[codes]
+
+
+def map_lines(p, used, v):
+    """line_fit at each cycle's pump node v: the fit is linear in the charges, so each map's
+    line weighted as the map is (events.DacMap). Slopes and offsets, one a cycle."""
+    dm = events.DacMap(p)
+    lines = np.array([line_fit(q, used) for q in dm.maps])
+    a = dm.alpha(v)
+    return a @ lines[:, 0], a @ lines[:, 1]
 
 
 def spur(x, fs, fvco, f_lo=2.9e6, f_ref=None):
@@ -106,21 +125,21 @@ def sequences(p, r, n, kvco):
     # Requantizer: Phi against the code's 12 a period
     req = (phi - (code - 32) / 12.0) * tvco
     req = req - req.mean()
-    # DAC mismatch: the bits' charges against their best straight line
-    slope, offset, codes, q = lsb_fit(p, code)
-    qd = dac_q(p, code, r["trim"])
-    mism = (qd - (slope * code + offset) * dac_gain(p, r["trim"])) / icp
-    # Gain left after calibration: (1 - g) Phi, at the pump node's voltage of each cycle
-    vfac = 1.0 + p["dac_q_vt_slope"] * (r["vpump"] - p["vmid"])
-    g = slope * np.mean(dac_gain(p, r["trim"]) * vfac) / (icp * tvco / 12.0)
+    # DAC mismatch: the charges against their best straight line, both at each cycle's pump node
+    slope, offset = map_lines(p, code, r["vpump"])
+    gain = dac_gain(p, r["trim"])
+    qd = dac_q(p, code, r["trim"], v=r["vpump"])
+    mism = (qd - (slope * code + offset) * gain) / icp
+    # Gain left after calibration: (1 - g) Phi, the line's slope at each cycle's node and trim
+    g = np.mean(slope * gain) / (icp * tvco / 12.0)
     mash = (1.0 - g) * phi * tvco
     # Charge dipole: moment of UP, DN and DAC about ref rising, at the oscillator
     tr = p["t_reset"]
     mom = icp * (t_d + tr) ** 2 / 2.0 - p["idn"] * tr * (t_d + tr / 2.0) - qd * p["tw"] / 2.0
     ctot = p["c1"] + p["c2"] + p["c3"] + 2.0 * p["ct"]
     dip = kvco * (mom - mom.mean()) / (ctot * n * fref)
-    # Trim: the offset lock point moves with the gain
-    q32 = dac_q(p, np.full(len(code), 32), r["trim"])
+    # Trim: the offset lock point moves with code 32's charge at the cycle's trim and node
+    q32 = dac_q(p, np.full(len(code), 32), r["trim"], v=r["vpump"])
     trim = (q32 - q32.mean()) / icp
     seqs = {"requant": (req, "in"), "mismatch": (mism, "in"), "mash": (mash, "in"),
             "dipole": (dip, "vco"), "trim": (trim, "in")}
@@ -149,7 +168,7 @@ def lock_point(p, r, n, kvco, span=1500):
     move through H, as the jitter row's trim line does. The trim recorded at cycle k set the
     window of cycle k - 1, so a change between record k and k + 1 starts at k Tref."""
     icp = p["icp"]
-    u = dac_q(p, np.full(len(r["t"]), 32), r["trim"]) / icp
+    u = dac_q(p, np.full(len(r["t"]), 32), r["trim"], v=r.get("vpump")) / icp
     s = closed_step(p, n, kvco, icp, span)
     # y[n] = u[0] + sum_k<=n du[k] s(n - k), du[k] = u[k+1] - u[k]; s = 1 from span on,
     # so y[n] = u[n+1] - sum_k du[k] (1 - s(n - k))
@@ -172,7 +191,7 @@ def lock_time(r, p, n, t_end_avg=2e-6, limit=20e-12, follow_trim=False):
         kv = events.Oscillator(p).kvco(float(r["vcm"][tail].mean()), int(r["band"][-1]))
         e = x + lock_point(p, r, n, kv)
     elif follow_trim == "cycle":
-        e = x + dac_q(p, np.full(len(x), 32), r["trim"]) / p["icp"]
+        e = x + dac_q(p, np.full(len(x), 32), r["trim"], v=r.get("vpump")) / p["icp"]
     else:
         e = x.copy()
     e = e - e[tail].mean()

@@ -128,66 +128,68 @@ def lock_figures(p, r):
     return fig, np.c_[a["t"], e]
 
 
+def outside(p, r):
+    """Cycles after the band search whose pump node lies beyond the DAC maps' ends, and all such
+    cycles of the run (0 of them without the ends)."""
+    a = rows.arrays(r.loop)
+    sel = a["force"] == 0
+    return events.DacMap(p).outside(a["vpump"][sel]), int(np.sum(sel))
+
+
 # Pool runs: plain numbers back
-def jitter_run(p, lib, n):
-    """The jitter channel: lock time, jitter, its loop figures."""
-    r = calibrated_run(p, lib, n, M_FFT)
-    return lock_figures(p, r), jitter_rows(p, r), channel_figures(r)
-
-
-def spur_run(p, lib, n):
-    """A spur channel: largest line, output phase, lock time, its loop figures."""
+def channel_run(p, lib, n):
+    """A loop channel from reset through calibration and 16384 cycles in the slow gear: its lock
+    time, jitter, largest line and loop figures (every loop channel runs the same record, so
+    that the one that lands lowest in the tune window counts; design review, DR44)."""
     r = calibrated_run(p, lib, n, M_FFT)
     a = rows.arrays(r.loop, r.first)
     x = rows.phase_error2(a, r.ne, p["fref"], r.first)
     db, f = rows.spur(x, 2.0 * p["fref"], r.ne * p["fref"], f_ref=p["fref"])
     t2 = np.repeat(a["t"], 2) + np.tile([0.0, 0.5 / p["fref"]], len(a["t"]))
-    return (db, f, n), np.c_[t2, x], lock_figures(p, r), channel_figures(r)
-
-
-def loop_run(p, lib, n):
-    """A loop channel: lock time; band, tune voltage and pump code after calibration."""
-    r = Run(p, lib, n)
-    t_fast = r.run_until(cosim.ST_FAST, T_CAL_MAX)
-    if t_fast is None:
-        raise RuntimeError(f"channel {n}: the LMS never started (states reached: "
-                           f"{sorted(r.t_state)})")
-    # The settled mean late enough that the calibration has stopped moving the lock point
-    r.run(t_fast + LOCK_SETTLED)
-    r.first = int(np.ceil(r.t_state.get(cosim.ST_SLOW, t_fast) * p["fref"]))
-    return lock_figures(p, r), channel_figures(r)
+    return {"lock": lock_figures(p, r), "channel": channel_figures(r), "jitter": jitter_rows(p, r),
+            "spur": (db, f), "phase": np.c_[t2, x], "outside": outside(p, r)}
 
 
 def cal_run(p, lib, n, start, sign):
     """Largest gain error 50-60 us after the LMS starts, from `start` times the ideal gain,
     with the comparator offset left after its trim at its mean plus `sign` times 3 sigma."""
     tvco = 1.0 / (rows.n_eff(*cosim.channel_words(n)) * p["fref"])
-    slope = rows.lsb_fit(p)[0]
     trim_reset = 42
     ideal = p["icp"] * tvco / 12.0
-    # DAC gain error at the reset trim: start - 1
-    k = start * ideal / (slope * rows.dac_gain(p, trim_reset))
     offset = p["cmp_resid_mean"] + sign * p["cmp_resid_3sigma"]
-    r = Run(p, lib, n, dac_error=k, cmp_offset=offset,
-            cmp_raw=3.0 * p["cmp_sigma"])
+    # DAC gain error at the reset trim: start - 1, against the map's slope over codes 8..56 at
+    # the pump node where the LMS starts (its mean over the microsecond before): a first run
+    # from reset, its start error taken at vmid, finds that node
+    k = start * ideal / (rows.lsb_fit(p)[0] * rows.dac_gain(p, trim_reset))
+    r = Run(p, lib, n, dac_error=k, cmp_offset=offset, cmp_raw=3.0 * p["cmp_sigma"])
+    t_fast = r.run_until(cosim.ST_FAST, T_CAL_MAX)
+    if t_fast is None:
+        raise RuntimeError(f"calibration run {start:+.1f}: the LMS never started")
+    a = rows.arrays(r.loop)
+    sel = (a["t"] >= t_fast - 1e-6) & (a["force"] == 0)
+    v_start = float(a["vpump"][sel].mean())
+    slope = rows.map_lines(p, None, [v_start])[0][0]
+    k = start * ideal / (slope * rows.dac_gain(p, trim_reset))
+    r = Run(p, lib, n, dac_error=k, cmp_offset=offset, cmp_raw=3.0 * p["cmp_sigma"])
     t_fast = r.run_until(cosim.ST_FAST, T_CAL_MAX)
     if t_fast is None:
         raise RuntimeError(f"calibration run {start:+.1f}: the LMS never started")
     r.run(t_fast + CAL_WINDOW[1] + 1e-7)
     a = rows.arrays(r.loop)
-    # Gain at the lock's pump node, against the codes the run used after the LMS start
+    # Gain at each cycle's pump node, against the codes the run used after the LMS start
     used = a["code"][a["t"] >= t_fast].astype(int)
-    slope_w = rows.lsb_fit(p, used)[0]
-    vfac = 1.0 + p["dac_q_vt_slope"] * (a["vpump"] - p["vmid"])
-    gerr = k * slope_w * rows.dac_gain(p, a["trim"]) * vfac / ideal - 1.0
+    slope_w = rows.map_lines(p, used, a["vpump"])[0]
+    gerr = k * slope_w * rows.dac_gain(p, a["trim"]) / ideal - 1.0
     # 50-60 us after the LMS starts, and after reset: the worse of the two readings
     sel = ((a["t"] >= t_fast + CAL_WINDOW[0]) & (a["t"] <= t_fast + CAL_WINDOW[1])) | \
         ((a["t"] >= CAL_WINDOW[0]) & (a["t"] <= CAL_WINDOW[1]))
     res = 100.0 * np.max(np.abs(gerr[sel]))
+    out, cyc = outside(p, r)
     line = (f"# calibration start {100 * (start - 1):+.0f} %, comparator "
-            f"{offset * 1e3:+.2f} mV: LMS from "
+            f"{offset * 1e3:+.2f} mV, the start error at the node's {v_start:.4f} V: LMS from "
             f"{t_fast * 1e6:.2f} us, residual {res:.2f} %, trim "
-            f"{int(a['trim'][-1])}, fail {int(r.failed())}")
+            f"{int(a['trim'][-1])}, fail {int(r.failed())}; pump node beyond the DAC maps' "
+            f"ends on {out} of {cyc} cycles")
     return line, res, np.c_[a["t"], a["trim"], 100 * gerr]
 
 
@@ -214,7 +216,8 @@ def preset_start(p, lib, n, band, trim):
     trim written, comparator code 16, LMS off, PNC and dither on; the tune set where the
     oscillator runs at the channel in that band as the logic enters preset (the deck's hold at
     its preset tune, released). Returns the run and the time of that start."""
-    r = Run(p, lib, n)
+    # the comparator's decisions feed nothing in preset (LMS off): the linear part has no figures
+    r = Run(p, lib, n, **({} if "cmp_sigma" in p else {"cmp_raw": 0.0}))
     r.committed = True
     r.loop.writes += cosim.channel_writes(n) + [
         (cosim.REG_BAND, band), (cosim.REG_TRIM, trim), (cosim.REG_CMP, 16),
@@ -239,6 +242,9 @@ def step_response(p, lib, n, step_s, path, preset=None):
     runs = []
     for s in (0.0, step_s):
         if preset is None:
+            if "cmp_sigma" not in p:
+                raise RuntimeError("step: a file without the comparator's and LMS's figures (the "
+                                   "model bench's linear part) runs the step in preset alone")
             r = Run(p, lib, n)
             t_slow = r.run_until(cosim.ST_SLOW, T_CAL_MAX)
             if t_slow is None:
@@ -429,11 +435,15 @@ def main():
     t_start = time.time()
     if args.step_linear:
         return step_linear(args)
-    p = params.read(args.params)
+    # the step takes its own names: the model bench's linear part holds them alone
+    p = params.read(args.params, params.STEP if args.step else None)
     os.makedirs(args.out, exist_ok=True)
     n_jit = p["n_jitter"]
-    print("# phase-domain model: every row below is a model estimate (reference floor "
-          f"{p['ref_floor']:.0f} dBc/Hz assumed)")
+    if args.step:
+        print("# phase-domain model: the step below is a model estimate")
+    else:
+        print("# phase-domain model: every row below is a model estimate (reference floor "
+              f"{p['ref_floor']:.0f} dBc/Hz assumed)")
     if args.self_check:
         err, db = self_check(p)
         print(f"check_filter_step_rel_err = {err:.3e}")
@@ -460,36 +470,49 @@ def main():
         print(f"# model wall time {time.time() - t_start:.1f} s")
         return 0
     osc = events.Oscillator(p)
-    # Independent runs side by side, the longest first
+    # Independent runs side by side, the jitter channel first
     pool = ProcessPoolExecutor(WORKERS, mp_context=multiprocessing.get_context("fork"))
     try:
-        jit = pool.submit(jitter_run, p, lib, n_jit)
-        spur_runs = [pool.submit(spur_run, p, lib, n) for n in SPUR_CHANNELS]
+        order = [n_jit] + [n for n in LOOP_CHANNELS if n != n_jit]
+        runs = {n: pool.submit(channel_run, p, lib, n) for n in order}
         if not args.sample:
             cal_runs = [pool.submit(cal_run, p, lib, n_jit, *case) for case in CAL_CASES]
-            loop_runs = {n: pool.submit(loop_run, p, lib, n) for n in LOOP_CHANNELS
-                         if n != n_jit and n not in SPUR_CHANNELS}
-        # Jitter channel: lock time, loop, jitter
-        locks = {}
-        locks[n_jit], jitter, lock_fig = jit.result()
-        total, parts, event, g, req_codes, phase = jitter
-        np.savetxt(os.path.join(args.out, "phase_jitter_channel.txt"), phase,
-                   header="t_s output_phase_s (jitter channel, calibrated)")
-        print(f"jitter_fs = {total:.1f}")
+        res = {n: runs[n].result() for n in order}
+        # Each channel's record: where it landed, its largest line, its cycles beyond the maps
+        for n in order:
+            band, vt, icp_code, ne = res[n]["channel"]
+            db, f = res[n]["spur"]
+            out, cyc = res[n]["outside"]
+            print(f"# channel {n}: band {band}, mean tune {vt:.4f} V after calibration, largest "
+                  f"line {db:.1f} dBc at {f / 1e6:.3f} MHz, jitter {res[n]['jitter'][0]:.1f} fs; "
+                  f"pump node beyond the DAC maps' ends on {out} of {cyc} cycles")
+            name = "phase_jitter_channel.txt" if n == n_jit else f"phase_{n}.txt"
+            np.savetxt(os.path.join(args.out, name), res[n]["phase"], fmt="%.6e",
+                       header=f"t_s output_phase_s (channel {n}, calibrated, at ref rising and falling)")
+        # The lowest-landing channel: the lowest mean tune after calibration
+        low = min(order, key=lambda n: res[n]["channel"][1])
+        total, parts, event, g, req_codes, _ = res[n_jit]["jitter"]
+        print(f"# lowest-landing channel {low}: mean tune {res[low]['channel'][1]:.4f} V (band "
+              f"{res[low]['channel'][0]}), jitter {res[low]['jitter'][0]:.1f} fs, largest line "
+              f"{res[low]['spur'][0]:.2f} dBc at {res[low]['spur'][1] / 1e6:.3f} MHz")
+        # Jitter: the jitter channel's, or the lowest-landing channel's where worse
+        worst_j = max((res[n]["jitter"][0], n) for n in {n_jit, low})
+        print(f"jitter_fs = {worst_j[0]:.1f}")
+        print(f"# jitter_fs from channel {worst_j[1]}; the jitter channel by source:")
         for k, v in parts.items():
             print(f"jitter_fs_{k} = {v:.1f}")
         print(f"jitter_fs_event = {event:.1f}")
-        print(f"# jitter channel: DAC gain after calibration {g:.4f}, requantizer "
+        print(f"# jitter channel: {total:.1f} fs, DAC gain after calibration {g:.4f}, requantizer "
               f"{req_codes:.2f} codes rms")
-        lock_rows = {n_jit: lock_fig}
-        # Spur channels, calibrated, LSB dither on
-        spurs = []
-        for n, job in zip(SPUR_CHANNELS, spur_runs):
-            (db, f, _), phase, locks[n], lock_rows[n] = job.result()
-            spurs.append((db, f, n))
-            print(f"# spur channel {n}: largest line {db:.1f} dBc at {f / 1e6:.3f} MHz")
-            np.savetxt(os.path.join(args.out, f"phase_{n}.txt"), phase, fmt="%.6e",
-                       header=f"t_s output_phase_s (channel {n}, calibrated)")
+        if low != n_jit:
+            lt, lparts, levent, lg, lreq, _ = res[low]["jitter"]
+            print(f"# lowest-landing channel {low} by source: "
+                  + ", ".join(f"{k} {v:.1f}" for k, v in lparts.items())
+                  + f", event {levent:.1f} fs; DAC gain after calibration {lg:.4f}")
+        # Fractional spur: the spur channels and the lowest-landing channel, dither on
+        spurs = [(res[n]["spur"][0], res[n]["spur"][1], n) for n in SPUR_CHANNELS]
+        if low not in SPUR_CHANNELS:
+            spurs.append((res[low]["spur"][0], res[low]["spur"][1], low))
         worst = max(spurs)
         print(f"frac_spur_dbc = {worst[0]:.2f}")
         print(f"# worst spur: channel {worst[2]}, {worst[1] / 1e6:.3f} MHz")
@@ -498,10 +521,10 @@ def main():
                   "(mismatch sample: jitter and frac_spur)")
             return 0
         # Loop channels at the band and tune voltage the search leaves, reset pump code
+        locks = {}
         for n in LOOP_CHANNELS:
-            if n not in lock_rows:
-                locks[n], lock_rows[n] = loop_runs[n].result()
-            band, vt, icp_code, ne = lock_rows[n]
+            locks[n] = res[n]["lock"]
+            band, vt, icp_code, ne = res[n]["channel"]
             fig, kv = loop_row(p, osc, band, vt, ne)
             print(f"bw_mhz = {fig['bw'] / 1e6:.4f}")
             print(f"pm_deg = {fig['pm']:.3f}")
@@ -511,8 +534,8 @@ def main():
         # Calibration from +-20 %: the largest residual
         cal, lines = 0.0, []
         for (start, sign), job in zip(CAL_CASES, cal_runs):
-            line, res, trace = job.result()
-            cal = max(cal, res)
+            line, resid, trace = job.result()
+            cal = max(cal, resid)
             lines.append(line)
             name = f"cal_{int(100 * start)}_{'p' if sign > 0 else 'n'}.txt"
             np.savetxt(os.path.join(args.out, name), trace, fmt="%.6g",
