@@ -11,6 +11,15 @@ set mismatch [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne
 set vdd [bench::vdd $corner]
 set t_start [clock milliseconds]
 bench::prepare $rundir $corner $mismatch
+set temp [expr {[info exists ::env(SIGNOFF_TEMP)] ? $::env(SIGNOFF_TEMP) : [lindex [dict get $bench::corners $corner] 2]}]
+
+# Part
+# full: every run and the model; linear (MODEL_PART=linear, the loop bench's child): the
+# oscillator, lock tune, Icp and trim, DAC and trim steps, DN charge, filter and delays alone,
+# up to the parameter file (design review, DR46, DR50)
+set part [expr {[info exists ::env(MODEL_PART)] ? $::env(MODEL_PART) : "full"}]
+if {$part ni {full linear}} { bench::die "model: MODEL_PART is '$part', not full or linear" }
+set linear [expr {$part eq "linear"}]
 
 # Channel and tune window
 # the jitter channel N = 24.6173 (specification, section 2); tune 0.30 V to vdd - 0.35 V
@@ -21,17 +30,19 @@ set tvco [expr {1.0 / $f_chan}]
 set vlo 0.30
 set vhi [expr {$vdd - 0.35}]
 set vmid [expr {($vlo + $vhi) / 2.0}]
-puts "model: corner $corner, vdd $vdd, mismatch $mismatch, channel [format %.6f [expr {$f_chan/1e9}]] GHz, vmid [format %.4f $vmid] V"
+puts "model: corner $corner, vdd $vdd, mismatch $mismatch, part $part, channel [format %.6f [expr {$f_chan/1e9}]] GHz, vmid [format %.4f $vmid] V"
 
 # The charge after a steer change: the steer bench's decks (benches/steer.tcl: pump level,
 # real filter, Phi = 0 at trim 42, A B B B A A A) in this run's own folder, beside the rest
 # with this run's header (a sample's libraries and seed)
-set steer_env [array get ::env SIGNOFF_*]
-set ::env(SIGNOFF_DIR) $rundir/steer
-set ::env(SIGNOFF_HEADER) $rundir/header.spice
-set h_steer [open "|tclsh [file join [file dirname [file normalize [info script]]] steer.tcl] $corner 2>@1" r]
-foreach v {SIGNOFF_DIR SIGNOFF_HEADER} { unset ::env($v) }
-array set ::env $steer_env
+if {!$linear} {
+    set steer_env [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_DIR) $rundir/steer
+    set ::env(SIGNOFF_HEADER) $rundir/header.spice
+    set h_steer [open "|tclsh [file join [file dirname [file normalize [info script]]] steer.tcl] $corner 2>@1" r]
+    foreach v {SIGNOFF_DIR SIGNOFF_HEADER} { unset ::env($v) }
+    array set ::env $steer_env
+}
 
 # name = value lines of the parameter file, each with its source
 set params {}
@@ -133,7 +144,7 @@ foreach f $band_f { lappend l [format %.6e $f] }
 param band_f [join $l] "bands 0 .. 15 at vmid (vco_bands)"
 param ct [format %.5e $ct] "tune-line capacitance, one half, at the lock voltage [format %.4f $vlock] V (vco_cap)"
 
-# the ISF run (section 5) from here on, side by side with the PFD and pump runs
+# the ISF run (section 8) from here on, side by side with the PFD, calibration and pump runs
 set nkick 20
 set mcyc 8
 set ikick 10e-3
@@ -151,7 +162,16 @@ for {set k 0} {$k < $nkick} {incr k} {
 set tstop_isf [expr {[lindex $kicks end] + $mcyc * $tvco}]
 set sub [list VT $vlock KICKS $w TSTEP 5p TSTOP [format %.6e $tstop_isf] \
     TAMP [format %.6e [expr {($tkick0 + $tstop_isf) / 2}]] {*}[bits B $band 4 $vdd]]
-set h_isf [bench::start $rundir $here/model/isf.sp $sub {amp} isf]
+if {!$linear} { set h_isf [bench::start $rundir $here/model/isf.sp $sub {amp} isf] }
+
+# the divider run (section 5) from here on, clocked at the channel
+# the retimer's and its buffer's signal nodes: div.sp's names, then edge_div.sp's
+set div_nodes {xdut.mo2p dp xdut.mo2n dn ckp ckp ckn ckn xdut.xrt.kp xrt.kp xdut.xrt.kn xrt.kn
+    xdut.xrt.mp xrt.mp xdut.xrt.mn xrt.mn xdut.rtp rtp xdut.rtn rtn xdut.xc2.y xc2.y
+    xdut.xc2.yb xc2.yb fdiv fdiv}
+set h_div [bench::start $rundir $here/model/div.sp [list FVCO [format %.6e $f_chan] TSTOP 22n VH [expr {$vdd / 2}] \
+    NODES [join [lmap {a b} $div_nodes {format v(%s) $a}]]] \
+    {t_fdiv_delay div_period}]
 
 # ---------------------------------------------------------------------------------------------
 # Edge noise: a node's timing noise from its noise current at the instant it crosses. Every
@@ -277,51 +297,65 @@ foreach m {t_up t_reset d_up d_dn} { set $m [bench::meas $log $m] }
 if {$t_reset <= 0 || $d_up <= 0} { bench::die "model: PFD pulse makes no sense (reset $t_reset, ref to up $d_up)" }
 lap "PFD: reset [format %.1f [expr {$t_reset*1e12}]] ps, UP [format %.1f [expr {$t_up*1e12}]] ps, ref to UP [format %.1f [expr {$d_up*1e12}]] ps"
 
-# its edge noise (edge_pfd), side by side with the pump runs: the reference's path to the UP
-# switch's gate and the divider's to the DN switch's, each node at its first crossing of vdd/2
-# after its input's edge of the second cycle (7 ns on)
-set waves [edge_waves $rundir/pfd_nodes.txt [llength $pfd_nodes]]
-set holds {}
-set i 0
-foreach n $pfd_nodes { lappend holds $n $i; incr i }
-set path {}
-foreach {tag in nodes} {
-    ref ref {xpfd.x1.clkneg xpfd.x1.clkpos xpfd.x1.net5 xpfd.x1.net1 xpfd.qu upb up xcp.upna}
-    div div {xpfd.x2.clkneg xpfd.x2.clkpos xpfd.x2.net5 xpfd.x2.net1 xpfd.qd dnb dn xcp.x3.net1 xcp.dna}
-} {
-    set vh [expr {$vdd / 2}]
-    set t_in [lindex [edge_crossings [lindex $waves 0] [lindex $waves 1 [dict get $holds $in]] $vh 7e-9 11e-9] 0]
-    if {$t_in eq ""} { bench::die "model: edge noise: no $in edge after 7 ns" }
-    set npath($tag) 0
-    foreach n $nodes {
-        set x [lindex [edge_crossings [lindex $waves 0] [lindex $waves 1 [dict get $holds $n]] $vh $t_in 11e-9] 0]
-        if {$x eq ""} { bench::die "model: edge noise: $n does not cross after the $in edge" }
-        lappend path [list $n $n $x $vh]
-        incr npath($tag)
+if {!$linear} {
+    # its edge noise (edge_pfd), side by side with the calibration: the reference's path to the UP
+    # switch's gate and the divider's to the DN switch's, each node at its first crossing of vdd/2
+    # after its input's edge of the second cycle (7 ns on)
+    set waves [edge_waves $rundir/pfd_nodes.txt [llength $pfd_nodes]]
+    set holds {}
+    set i 0
+    foreach n $pfd_nodes { lappend holds $n $i; incr i }
+    set path {}
+    foreach {tag in nodes} {
+        ref ref {xpfd.x1.clkneg xpfd.x1.clkpos xpfd.x1.net5 xpfd.x1.net1 xpfd.qu upb up xcp.upna}
+        div div {xpfd.x2.clkneg xpfd.x2.clkpos xpfd.x2.net5 xpfd.x2.net1 xpfd.qd dnb dn xcp.x3.net1 xcp.dna}
+    } {
+        set vh [expr {$vdd / 2}]
+        set t_in [lindex [edge_crossings [lindex $waves 0] [lindex $waves 1 [dict get $holds $in]] $vh 7e-9 11e-9] 0]
+        if {$t_in eq ""} { bench::die "model: edge noise: no $in edge after 7 ns" }
+        set npath($tag) 0
+        foreach n $nodes {
+            set x [lindex [edge_crossings [lindex $waves 0] [lindex $waves 1 [dict get $holds $n]] $vh $t_in 11e-9] 0]
+            if {$x eq ""} { bench::die "model: edge noise: $n does not cross after the $in edge" }
+            lappend path [list $n $n $x $vh]
+            incr npath($tag)
+        }
     }
-}
-lassign [edge_deck $waves $holds $path] hl ctl taus_pfd
-set h_edge_pfd [bench::start $rundir $here/model/edge_pfd.sp [list HOLDS $hl POINTS $ctl VT $vlock] {} edge_pfd]
+    lassign [edge_deck $waves $holds $path] hl ctl taus_pfd
+    set h_edge_pfd [bench::start $rundir $here/model/edge_pfd.sp [list HOLDS $hl POINTS $ctl VT $vlock] {} edge_pfd]
 
-# comparator (cmp): the balance input at each trim code 0 .. 31 with the latch in reset, inputs
-# about the lock voltage; then at code 16's balance, the noise of op - on over its DC gain
-set ctl ""
-for {set c 0} {$c < 32} {incr c} {
-    foreach {name v} [bits vo $c 5 $vdd] { append ctl "alter $name dc = $v\n" }
-    append ctl "dc vr -16m 16m 0.1m\nlet a = v(xc.op) - v(xc.on)\nmeas dc zb_$c when a=0\n"
-    if {$c == 16} { append ctl "set vbal = \"\$&zb_16\"\nlet da = deriv(a)\nmeas dc cmp_a0 find da when a=0\nset a0 = \"\$&cmp_a0\"\n" }
+    # comparator (cmp): the balance input at each trim code 0 .. 31 with the latch in reset, inputs
+    # about the lock voltage; then at code 16's balance, the noise of op - on over its DC gain
+    set ctl ""
+    for {set c 0} {$c < 32} {incr c} {
+        foreach {name v} [bits vo $c 5 $vdd] { append ctl "alter $name dc = $v\n" }
+        append ctl "dc vr -16m 16m 0.1m\nlet a = v(xc.op) - v(xc.on)\nmeas dc zb_$c when a=0\n"
+        if {$c == 16} { append ctl "set vbal = \"\$&zb_16\"\nlet da = deriv(a)\nmeas dc cmp_a0 find da when a=0\nset a0 = \"\$&cmp_a0\"\n" }
+    }
+    foreach {name v} [bits vo 16 5 $vdd] { append ctl "alter $name dc = $v\n" }
+    append ctl "alter vr dc = \$vbal\n"
+    append ctl "noise v(xc.op,xc.on) vr dec 10 1e3 1e10\n"
+    append ctl "let vn = onoise_total / abs(\$a0)\necho \"cmp_vn = \$&vn\"\n"
+    set h_cmp [bench::start $rundir $here/model/cmp.sp [list POINTS $ctl CM [format %.4f $vlock]] {cmp_a0 cmp_vn} cmp]
 }
-foreach {name v} [bits vo 16 5 $vdd] { append ctl "alter $name dc = $v\n" }
-append ctl "alter vr dc = \$vbal\n"
-append ctl "noise v(xc.op,xc.on) vr dec 10 1e3 1e10\n"
-append ctl "let vn = onoise_total / abs(\$a0)\necho \"cmp_vn = \$&vn\"\n"
-set h_cmp [bench::start $rundir $here/model/cmp.sp [list POINTS $ctl CM [format %.4f $vlock]] {cmp_a0 cmp_vn} cmp]
 # DAC trim step: its lag (design review, DR40)
 set h_tstep [bench::start $rundir $here/blocks/dac_trim_step.sp {} {settle90_ns} trim_step]
 
 # ---------------------------------------------------------------------------------------------
-# 3. Pump and DAC: charge into half A through the real filter (benches/model/pump.sp): pump a
-# with the UP and DN pulses alone, pump b with the same pulses and the DAC code, in one transient
+# 3. Pump and DAC
+# Icp and the unity trim
+# the calibration's procedure at the lock tune with the tune line's measured capacitance, as the
+# pump and loop benches run it (benches/lib/cycles.tcl; design review, DR43)
+set ci [interp create]
+$ci eval [list source [file join $bench::root benches lib cycles.tcl]]
+set cal [$ci eval [list calibration $rundir $vdd $bench::nice $vlock [format %.4e $ct]]]
+interp delete $ci
+set icp [expr {[dict get $cal icp] * 1e-6}]
+set trim [dict get $cal trim]
+if {$icp <= 0} { bench::die "model: calibration's Icp not positive ($icp A)" }
+if {$trim <= 0 || $trim >= 127} { bench::die "model: the calibration's trim $trim sits at the trim's end (gain [dict get $cal gt])" }
+lap "calibration at [format %.4f $vlock] V (tune line [format %.3f [expr {$ct*1e12}]] pF): Icp [format %.1f [expr {$icp*1e6}]] uA, DAC gain [format %.4f [dict get $cal g]] at trim 42, unity trim $trim (gain [format %.4f [dict get $cal gt]])"
+
 # UP of a cycle with quantization error phi: (2.67 + phi) Tvco + the reset, from ref + d_up
 proc up_width {phi} {
     global tvco t_reset
@@ -360,19 +394,22 @@ proc charge_text {runs} {
     return $ctl
 }
 
+# Charges of twin runs
 # a's charge (the pulses alone) and the DAC's (a's less b's: positive = sunk from the filter);
-# the charges shared by two runs side by side
-proc charges {runs tag} {
+# the runs shared by n runs of the deck side by side
+proc charges {runs tag n} {
     global rundir here
     set hs {}
-    foreach k {1 2} {
+    for {set k 0} {$k < $n} {incr k} {
         set part {}; set need {}
         set i 0
         foreach r $runs {
-            if {$i % 2 == $k - 1} { lappend part $r; lappend need qa_[lindex $r 0] qb_[lindex $r 0] }
+            if {$i % $n == $k} { lappend part $r; lappend need qa_[lindex $r 0] qb_[lindex $r 0] }
             incr i
         }
-        lappend hs [bench::start $rundir $here/model/pump.sp [list POINTS [charge_text $part]] $need ${tag}_$k]
+        if {[llength $part]} {
+            lappend hs [bench::start $rundir $here/model/pump.sp [list POINTS [charge_text $part]] $need ${tag}_[expr {$k + 1}]]
+        }
     }
     set log ""
     foreach h $hs { append log [bench::finish $h] }
@@ -389,73 +426,133 @@ proc charges {runs tag} {
     return $out
 }
 
-# run A at trim 42: codes 8 and 56 with the UP of phi = -2 and +2 over the tune window; the DN
-# pulse of the reset alone
+# The runs
+# charge into half A through the real filter (benches/model/pump.sp), in one transient: pump a
+# with the UP and DN pulses alone, pump b with the same pulses and the DAC code
 set t_a 42
-set vq [list $vlo [expr {$vmid - 0.1}] $vlock [expr {$vmid + 0.1}] $vhi]
-set kq {lo m1 lock p1 hi}
-set wlo [up_width -2]; set whi [up_width 2]
-set runs {}
-foreach v $vq k $kq {
-    lappend runs [list c8_$k $v $t_a 8 $wlo 0] [list c56_$k $v $t_a 56 $whi 0]
-}
-lappend runs [list dn $vlock $t_a 0 0 $t_reset]
-set qa [charges $runs pump_a]
-
-# Icp at the lock voltage: charge against UP width, edges cancel
-set icp [expr {([dict get $qa a_c56_lock] - [dict get $qa a_c8_lock]) / ($whi - $wlo)}]
-# DN charge of the reset pulse
-set q_dn [expr {-[dict get $qa a_dn]}]
-set idn [expr {$q_dn / $t_reset}]
-foreach k $kq {
-    set d8($k) [dict get $qa d_c8_$k]
-    set d56($k) [dict get $qa d_c56_$k]
-}
-set q_u [expr {($d56(lock) - $d8(lock)) / 48.0}]
-if {$icp <= 0 || $idn <= 0 || $q_u <= 0} {
-    bench::die "model: pump measurement makes no sense (Icp $icp, Idn $idn, DAC step $q_u)"
-}
-
-# relative DAC charge per volt of the pump node, codes 8 and 56 within 0.1 V of vmid (least
-# squares); the window's ends for the record
-set xs {}; set ys {}
-foreach k {m1 lock p1} v [lrange $vq 1 3] {
-    foreach d [list $d8($k) $d56($k)] ref [list $d8(lock) $d56(lock)] {
-        lappend xs [expr {$v - $vmid}]; lappend ys [expr {$d / $ref}]
-    }
-}
-set n [llength $xs]
-set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
-foreach x $xs y $ys {
-    set sx [expr {$sx + $x}]; set sy [expr {$sy + $y}]
-    set sxx [expr {$sxx + $x*$x}]; set sxy [expr {$sxy + $x*$y}]
-}
-set slope [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
-set y0 [expr {($sy - $slope * $sx) / $n}]
-set dac_q_vt_slope [expr {$slope / $y0}]
-foreach k $kq v $vq {
-    set iup [expr {([dict get $qa a_c56_$k] - [dict get $qa a_c8_$k]) / ($whi - $wlo)}]
-    puts "model: at [format %.3f $v] V: UP [format %.1f [expr {$iup*1e6}]] uA, DAC code 8 [format %.2f [expr {$d8($k)*1e15}]] fC, code 56 [format %.2f [expr {$d56($k)*1e15}]] fC, lowest pump node [format %.3f [dict get $qa dip_c56_$k]] V"
-}
-
-# trim for unity: 12 DAC steps = Icp x Tvco; Iu scales as (42 + t)/84 (dac_trim)
-set r_meas [expr {(42.0 + $t_a) / 84.0}]
-set r_want [expr {$r_meas * $icp * $tvco / (12.0 * $q_u)}]
-set trim [expr {round(84.0 * $r_want - 42.0)}]
-if {$trim < 0 || $trim > 127} { bench::die "model: trim for unity $trim outside 0..127 (ratio $r_want)" }
-lap "pump: Icp [format %.1f [expr {$icp*1e6}]] uA at [format %.4f $vlock] V, DN [format %.1f [expr {$q_dn*1e15}]] fC in the reset ([format %.1f [expr {$idn*1e6}]] uA), DAC step [format %.3f [expr {$q_u*1e15}]] fC at trim $t_a, trim for unity $trim"
-
-# run B at the unity trim: codes across 8 .. 56, each with its own UP (phi = (code - 32) / 12),
-# as in the loop; code 32 at trim + 16 for the trim step; 19, 26 and 54 hold the bow's ends; the
-# same codes again with code 32's UP, where the node's curve is smooth, for the bits
-set codes {8 9 10 12 16 19 24 26 31 32 33 40 48 54 56}
 set dtrim [expr {$trim <= 111 ? 16 : -16}]
 set runs {}
-foreach c $codes { lappend runs [list k$c $vmid $trim $c [up_width [expr {($c - 32) / 12.0}]] 0] }
-lappend runs [list t16 $vmid [expr {$trim + $dtrim}] 32 [up_width 0] 0]
-foreach c $codes { if {$c != 32} { lappend runs [list f$c $vmid $trim $c [up_width 0] 0] } }
-set qb [charges $runs pump_b]
+# the DN pulse of the reset alone
+lappend runs [list dn $vlock $t_a 0 0 $t_reset]
+# code 32 at the unity trim and at trim + 16: the DAC step and the trim step
+lappend runs [list k32 $vmid $trim 32 [up_width 0] 0] [list t16 $vmid [expr {$trim + $dtrim}] 32 [up_width 0] 0]
+# the middle map: codes across 8 .. 56, each with its own UP (phi = (code - 32) / 12), as in the
+# loop, 19, 26 and 54 holding the bow's ends; the same codes again with code 32's UP, where the
+# node's curve is smooth, for the bits; code 32 with one VCO period more of UP for the UP current
+set codes {8 9 10 12 16 19 24 26 31 32 33 40 48 54 56}
+# the window's ends at the three corners (a sample keeps its own middle map and the slope)
+set v_ends [expr {$mismatch ? {} : {0.40 0.75}}]
+set codes_end {8 14 20 32 44 50 56}
+if {!$linear} {
+    foreach c $codes { if {$c != 32} { lappend runs [list k$c $vmid $trim $c [up_width [expr {($c - 32) / 12.0}]] 0] } }
+    foreach c $codes { if {$c != 32} { lappend runs [list f$c $vmid $trim $c [up_width 0] 0] } }
+    lappend runs [list u $vmid $trim 32 [up_width 1] 0]
+    foreach v $v_ends e {lo hi} {
+        foreach c $codes_end { lappend runs [list ${e}_k$c $v $trim $c [up_width [expr {($c - 32) / 12.0}]] 0] }
+        lappend runs [list ${e}_u $v $trim 32 [up_width 1] 0]
+    }
+}
+# a sample's charge slope against the node: codes 8 and 56 with the UP of phi = -2 and +2 within
+# 0.1 V of vmid, trim 42
+set vq [list [expr {$vmid - 0.1}] $vlock [expr {$vmid + 0.1}]]
+set kq {m1 lock p1}
+if {!$linear && $mismatch} {
+    foreach v $vq k $kq { lappend runs [list c8_$k $v $t_a 8 [up_width -2] 0] [list c56_$k $v $t_a 56 [up_width 2] 0] }
+}
+set qb [charges $runs pump 3]
 
+# DN charge of the reset pulse, code 32, the trim step, the window
+set q_dn [expr {-[dict get $qb a_dn]}]
+set idn [expr {$q_dn / $t_reset}]
+set q32 [dict get $qb d_k32]
+set trim_step [expr {([dict get $qb d_t16] / $q32 - 1.0) / $dtrim}]
+set tw [dict get $qb tw_k32]
+if {$idn <= 0 || $q32 <= 0 || $tw <= 0} {
+    bench::die "model: pump measurement makes no sense (Idn $idn, DAC code 32 $q32, window $tw)"
+}
+lap "pump: DN [format %.1f [expr {$q_dn*1e15}]] fC in the reset ([format %.1f [expr {$idn*1e6}]] uA), DAC code 32 [format %.2f [expr {$q32*1e15}]] fC at trim $trim, window [format %.1f [expr {$tw*1e12}]] ps, step [format %.5f $trim_step] a trim code"
+
+param icp [format %.5e $icp] "pump: the calibration's Icp at the lock tune [format %.4f $vlock] V with the tune line's [format %.3f [expr {$ct*1e12}]] pF a half: one VCO period more of UP at code 32 through the real filter, trim 42 (cal: benches/lib/cycles.tcl)"
+param idn [format %.5e $idn] "DN charge of a reset-wide DN pulse over its width (pump)"
+param t_reset [format %.5e $t_reset] "PFD: DN width with the divider edge 2.67 Tvco late, reference and divider through kit inverters (pfd)"
+param tw [format %.5e $tw] "window: win above vdd/2 (pump)"
+param trim_step [format %.6f $trim_step] "code 32 at trim [expr {$trim + $dtrim}] against $trim (pump)"
+param trim_unity $trim "the calibration's trim for 12 DAC codes = Icp Tvco, in two steps (cal, cal2: benches/lib/cycles.tcl)"
+
+# the pump's and DAC's noise (section 8) beside the filter run: UP, DN and the DAC as in a cycle
+# at lock (UP for the lock's 2.67 Tvco and the reset, DN for the reset, the DAC at code 32 for
+# its window), fed from ideal references and from the bias block (ibp0, ib8, ib11, ib10)
+set t_nup [up_width 0]
+set refs(ideal) "Iibpa ibpa 0 dc 50u\nIibna vdd ibna dc 50u\nIibpb ibpb 0 dc 50u\nIibnb vdd ibnb dc 50u\nIibt vdd ibt dc 50u"
+set refs(bias) "* pump b's ibp from an ideal sink (the bias block has one ibp0)\nIibpb ibpb 0 dc 50u\nVpd pd 0 0\n* the other outputs into 0.6 V, about their blocks' diode level\nVrest rest 0 0.6\nXbias vdd 0 pd rest rest rest rest rest rest rest rest ibna rest ibt ibnb ibpa bias"
+foreach feed [expr {$linear ? {} : {ideal bias}}] {
+    set h_ncp($feed) [bench::start $rundir $here/model/noise_cp.sp [list REFS $refs($feed) FEED $feed \
+        VT $vlock TUP [format %.5e $t_nup] TDN [format %.5e $t_reset] TW [format %.5e $tw] \
+        {*}[bits T $trim 7 $vdd]] {idc_up idc_dn idc_dac} noise_cp_$feed]
+}
+
+# ---------------------------------------------------------------------------------------------
+# 4. Loop filter: one half's elements at 1 MHz and the DM leak (benches/model/lf.sp)
+set log [bench::run $rundir $here/model/lf.sp [list VMID $vmid] {v_leak half_r1 half_c1 half_r3 half_c3 half_c2}]
+foreach m {v_leak half_r1 half_c1 half_r3 half_c3 half_c2} { set $m [bench::meas $log $m] }
+set rl [expr {$v_leak / 10e-6 - 2 * $half_r1}]
+param r [format %.5e [expr {$half_r1 / 2}]] "filter: one half's elements from its port admittances at 1 MHz, as common-mode values (lf)"
+param c1 [format %.5e [expr {2 * $half_c1}]]
+param c2 [format %.5e [expr {2 * $half_c2}]]
+param r3 [format %.5e [expr {$half_r3 / 2}]]
+param c3 [format %.5e [expr {2 * $half_c3}]]
+param rl [format %.5e $rl] "DM leak: DC resistance between the pump nodes less the two series resistors (lf)"
+lap "filter: R [format %.0f [expr {$half_r1/2}]], C1 [format %.2f [expr {2e12*$half_c1}]] pF, C2 [format %.3f [expr {2e12*$half_c2}]] pF, R3 [format %.0f [expr {$half_r3/2}]], C3 [format %.3f [expr {2e12*$half_c3}]] pF, leak [format %.0f $rl] ohm"
+
+# ---------------------------------------------------------------------------------------------
+# 5. Divider: fdiv_raw rising to the retimed fdiv rising, clocked at the channel
+set log [bench::finish $h_div]
+set t_fdiv_delay [bench::meas $log t_fdiv_delay]
+set div_period [bench::meas $log div_period]
+if {abs($div_period * $f_chan - 24) > 0.1} {
+    bench::die "model: divider counted [format %.2f [expr {$div_period * $f_chan}]] periods for modulus 24"
+}
+lap "divider: fdiv [format %.1f [expr {$t_fdiv_delay*1e12}]] ps after fdiv_raw ([format %.2f [expr {$t_fdiv_delay * $f_chan}]] VCO periods)"
+param t_fdiv_delay [format %.5e $t_fdiv_delay] "divider: fdiv_raw rising to fdiv rising, modulus 24, CML clock at the channel (div)"
+
+# the trim's lag
+set log [bench::finish $h_tstep]
+set t90 [bench::meas $log settle90_ns]
+if {$t90 eq "" || $t90 <= 0} { bench::die "model: trim step: no 90 % time" }
+param trim_tau [format %.4e [expr {$t90 * 1e-9 / log(10)}]] "DAC current's lag after a trim step, first order: the 90 % time over ln 10 (trim_step: t = 66 -> 67, [format %.1f $t90] ns to 90 %)"
+lap "trim step: 90 % in [format %.1f $t90] ns"
+
+
+# ---------------------------------------------------------------------------------------------
+# 6. Parameter file
+# its head: the title, then the settings of the specification and the corner
+proc settings {title} {
+    global fref vdd vmid n_jitter temp
+    set p0 [list "# Model bench: $title" \
+        "# written by benches/model.tcl from its runs in this folder; each figure names its run" \
+        "# settings: the specification's reference and jitter channel, the corner's supply and temperature, the tune window's middle"]
+    lappend p0 "fref = $fref" "vdd = $vdd" "vmid = [format %.4f $vmid]" "n_jitter = $n_jitter" "temp = $temp"
+    return $p0
+}
+
+# The linear part's file, and its end
+# the DAC as six ideal binary bits of the measured step, no bow; model/run.py takes it for --step
+# alone
+if {$linear} {
+    set q_u [expr {$q32 / 32.0}]
+    param iu [format %.5e [expr {$q_u / $tw}]] "DAC: code 32's charge over 32 units and the window, at the unity trim (pump)"
+    param dac_q_bits [join [lmap b {0 1 2 3 4 5} {format %.5e [expr {$q_u * (1 << $b)}]}]] "the linear part: six ideal binary bits of the DAC step, code 32's charge over 32 at the unity trim (pump)"
+    param dac_q_bow "0 0 0" "the linear part: no bow"
+    param linear_part 1 "the linear part alone (MODEL_PART=linear): no noise, ISF, edge, comparator, steer or code-map runs, no model run"
+    set title "the linear part at corner $corner[expr {$mismatch ? ", mismatch seed $::env(SIGNOFF_SEED)" : ""}] (MODEL_PART=linear): oscillator, lock tune, Icp and trim by the calibration, DAC and trim steps, DN charge, filter, delays; the DAC as six ideal binary bits of the measured step, no bow"
+    set pfile $rundir/params.txt
+    bench::spit $pfile [join [concat [settings $title] $params] \n]\n
+    lap "parameter file $pfile (the linear part)"
+    exit 0
+}
+# ---------------------------------------------------------------------------------------------
+# 7. The DAC's code maps: the middle one at vmid, and at the three corners the tune window's
+# bottom and top (design review, DR44, DR51)
 # least squares: rows of terms against values (normal equations, Gauss); a pivot under 1e-6 of
 # its own diagonal leaves a term undetermined
 proc lsq {rows ys} {
@@ -515,13 +612,51 @@ set fit_f [lsq $rows_f $qfix]
 set miss_f [lsq_miss $rows_f $qfix $fit_f]
 set qpat [lrange $fit_f 0 5]
 
-# The map from pump b's own net charge: in the loop the DAC and its UP share one pump node, while
-# twin a's node runs up with UP alone and bends its charge (a's compression is no part of the
-# loop). A code's DAC charge: code 32's (a less b) plus Icp times its extra UP, less b's extra net
-# charge, q(c) = q(32) + Icp (w(c) - w(32)) - (b(c) - b(32))
-set w32 [up_width 0]
-set qcodes [lmap c $codes {expr {[dict get $qb d_k32] + $icp * ([up_width [expr {($c - 32) / 12.0}]] - $w32) \
-    - ([dict get $qb b_k$c] - [dict get $qb b_k32])}}]
+# UP current on pump b's own node at a map's tune
+# the calibration's way: code 32 with one VCO period more of UP, against code 32 (runs PREu, PREk32)
+proc up_current {qb pre} {
+    global tvco
+    return [expr {([dict get $qb b_${pre}u] - [dict get $qb b_${pre}k32]) / $tvco}]
+}
+
+# A map's codes from pump b's own net charge
+# In the loop the DAC and its UP share one pump node, while twin a's node runs up with UP alone
+# and bends its charge: q(c) = q(32) + Iup (w(c) - w(32)) - (b(c) - b(32)), q(32) = a(32) - b(32).
+proc map_codes {qb pre codes iup} {
+    set w32 [up_width 0]
+    return [lmap c $codes {expr {[dict get $qb d_${pre}k32] + $iup * ([up_width [expr {($c - 32) / 12.0}]] - $w32) \
+        - ([dict get $qb b_${pre}k$c] - [dict get $qb b_${pre}k32])}}]
+}
+
+# A map's fit: the bits' pattern times one scale, and the bow a0 + a2 x^2 .. a5 x^5
+# returns {scale {a0 a2 .. a5} miss}
+proc map_fit {codes qs qpat} {
+    set rows {}
+    foreach c $codes {
+        set r [dac_row $c 5]
+        lappend rows [concat [tcl::mathop::+ {*}[lmap a [lrange $r 0 5] k $qpat {expr {$a * $k}}]] [lrange $r 6 end]]
+    }
+    set fit [lsq $rows $qs]
+    return [list [lindex $fit 0] [lrange $fit 1 end] [lsq_miss $rows $qs $fit]]
+}
+
+# A map's charge at a code: bits times scale, and the bow
+proc map_q {qbits bow c} {
+    set r [dac_row $c 5]
+    return [expr {[tcl::mathop::+ {*}[lmap a [lrange $r 0 5] k $qbits {expr {$a * $k}}]] \
+        + [tcl::mathop::+ {*}[lmap a [lrange $r 6 end] k $bow {expr {$a * $k}}]]}]
+}
+
+# Three-point bow: code 32 against the mean of 8 and 56, fC and % of q(56) - q(8)
+# the pump bench's reading of the net charge at Phi = -2, 0, 2 (dac_lin_pct), with the DAC's sign
+proc bow3 {q8 q32 q56} {
+    set b [expr {$q32 - ($q8 + $q56) / 2.0}]
+    return [format "%+.2f fC (%+.2f %%)" [expr {$b*1e15}] [expr {100.0 * $b / ($q56 - $q8)}]]
+}
+
+# the middle map
+set iup_mid [up_current $qb ""]
+set qcodes [map_codes $qb "" $codes $iup_mid]
 # the twin's reading (a less b) for the record
 set qtwin [lmap c $codes {dict get $qb d_k$c}]
 set twin_bow [lrange [lsq [lmap c $codes {dac_row $c 3}] $qtwin] 6 8]
@@ -530,22 +665,9 @@ puts "model: DAC map against twin a's UP alone (the twin's compression counted):
 set rows_o [lmap c $codes {dac_row $c 3}]
 set fit_o [lsq $rows_o $qcodes]
 set miss_o [lsq_miss $rows_o $qcodes $fit_o]
-# the map: the bits' pattern times one scale (the own UP's gain), and the bow a0 + a2 x^2 .. a5 x^5
-# (at tt the fifth power meets the codes within 0.7 fC, free bits and a cube within 0.9)
-set rows {}
-foreach c $codes {
-    set r [dac_row $c 5]
-    lappend rows [concat [tcl::mathop::+ {*}[lmap a [lrange $r 0 5] k $qpat {expr {$a * $k}}]] [lrange $r 6 end]]
-}
-set fit [lsq $rows $qcodes]
-set miss [lsq_miss $rows $qcodes $fit]
-set scale [lindex $fit 0]
+# (at tt the fifth power met the codes within 0.7 fC, free bits and a cube within 0.9)
+lassign [map_fit $codes $qcodes $qpat] scale qbow miss
 set qbits [lmap k $qpat {expr {$scale * $k}}]
-set qbow [lrange $fit 1 end]
-set q32 [dict get $qb d_k32]
-set q32t [dict get $qb d_t16]
-set trim_step [expr {($q32t / $q32 - 1.0) / $dtrim}]
-set tw [dict get $qb tw_k32]
 set iu [expr {[tcl::mathop::+ {*}$qbits] / 63.0 / $tw}]
 # each bit against its weight in units of the six bits' mean, per cent
 proc bit_pct {qs} {
@@ -554,49 +676,64 @@ proc bit_pct {qs} {
     for {set b 0} {$b < 6} {incr b} { lappend l [format %+.2f [expr {100.0 * ([lindex $qs $b] / (1 << $b) / $u - 1.0)}]] }
     return [join $l " "]
 }
-puts "model: DAC codes at trim $trim: [join [lmap c $codes q $qcodes {format "%d %.2f" $c [expr {$q*1e15}]}] {, }] fC"
+set q_of [dict create]
+foreach c $codes q $qcodes { dict set q_of $c $q }
+puts "model: DAC codes at trim $trim, vmid [format %.3f $vmid] V: [join [lmap c $codes q $qcodes {format "%d %.2f" $c [expr {$q*1e15}]}] {, }] fC"
 puts "model: DAC codes at trim $trim with code 32's UP: [join [lmap c $codes q $qfix {format "%d %.2f" $c [expr {$q*1e15}]}] {, }] fC; bits and a cubic miss them by [format %.3f [expr {$miss_f*1e15}]] fC"
 puts "model: DAC bits against their weight: [bit_pct $qbits] % (code 32's UP); the earlier form's (each code's own UP, bits free, a cubic): [bit_pct [lrange $fit_o 0 5]] %, missing the codes by [format %.2f [expr {$miss_o*1e15}]] fC"
-lap "DAC at trim $trim: bits [join [lmap q $qbits {format %.3f [expr {$q*1e15}]}] {, }] fC (scale [format %.4f $scale]), bow a0 a2 .. a5 [join [lmap q $qbow {format %.3f [expr {$q*1e15}]}] {, }] fC, missing the codes by [format %.2f [expr {$miss*1e15}]] fC, window [format %.1f [expr {$tw*1e12}]] ps, step [format %.5f $trim_step] a code, charge slope [format %.4f $dac_q_vt_slope] /V"
+lap "DAC map at vmid [format %.3f $vmid] V, trim $trim: UP on b's node [format %.1f [expr {$iup_mid*1e6}]] uA (the calibration's Icp [format %.1f [expr {$icp*1e6}]] at the lock tune), bits [join [lmap q $qbits {format %.3f [expr {$q*1e15}]}] {, }] fC (scale [format %.4f $scale]), bow a0 a2 .. a5 [join [lmap q $qbow {format %.3f [expr {$q*1e15}]}] {, }] fC, missing the codes by [format %.2f [expr {$miss*1e15}]] fC; three-point bow [bow3 [dict get $q_of 8] [dict get $q_of 32] [dict get $q_of 56]] measured, [bow3 [map_q $qbits $qbow 8] [map_q $qbits $qbow 32] [map_q $qbits $qbow 56]] fitted"
 
-param icp [format %.5e $icp] "pump: UP charge against UP width (phi = -2 and +2) at the lock voltage (pump_a, pump a)"
-param idn [format %.5e $idn] "DN charge of a reset-wide DN pulse over its width (pump_a)"
-param t_reset [format %.5e $t_reset] "PFD: DN width with the divider edge 2.67 Tvco late, reference and divider through kit inverters (pfd)"
-param iu [format %.5e $iu] "DAC: the six fitted bits' charge over 63 units and the window, at the unity trim (pump_b)"
-param tw [format %.5e $tw] "window: win above vdd/2 (pump_b)"
-param dac_q_bits [join [lmap q $qbits {format %.5e $q}]] "bit charges: their pattern fitted (least squares, with a cubic) to codes 8 .. 56 at code 32's UP, where the node's curve is smooth (DAC charge a less b; bits and cubic miss by [format %.3f [expr {$miss_f*1e15}]] fC), times the one scale that fits the map below (pump_b)"
-param dac_q_bow [join [lmap q $qbow {format %.5e $q}]] "the map's smooth bow a0 a2 a3 a4 a5 (a0 + a2 x^2 + .. + a5 x^5, x = (code - 32) / 24), fitted with the bits' scale to codes 8 .. 56, each with its own UP pulse through the real filter from vmid: code 32's charge (the twin's UP alone less pump b's) plus Icp times the code's extra UP, less pump b's extra net charge; it misses the codes by [format %.2f [expr {$miss*1e15}]] fC (pump_b)"
-param dac_q_vt_slope [format %.5f $dac_q_vt_slope] "codes 8 and 56 with their UP pulses at vmid - 0.1 V, the lock voltage and vmid + 0.1 V, trim $t_a (pump_a)"
-param trim_step [format %.6f $trim_step] "code 32 at trim [expr {$trim + $dtrim}] against $trim (pump_b)"
-param trim_unity $trim "12 DAC steps = Icp Tvco, from the trim $t_a run"
+param iu [format %.5e $iu] "DAC: the six fitted bits' charge over 63 units and the window, at the unity trim (pump)"
+param dac_q_bits [join [lmap q $qbits {format %.5e $q}]] "bit charges: their pattern fitted (least squares, with a cubic) to codes 8 .. 56 at code 32's UP, where the node's curve is smooth (DAC charge a less b; bits and cubic miss by [format %.3f [expr {$miss_f*1e15}]] fC), times the one scale that fits the map below (pump)"
+param dac_q_bow [join [lmap q $qbow {format %.5e $q}]] "the map's smooth bow a0 a2 a3 a4 a5 (a0 + a2 x^2 + .. + a5 x^5, x = (code - 32) / 24), fitted with the bits' scale to codes 8 .. 56, each with its own UP pulse through the real filter from vmid: code 32's charge (the twin's UP alone less pump b's) plus the UP current on b's own node ([format %.1f [expr {$iup_mid*1e6}]] uA: code 32 with one VCO period more of UP, against code 32) times the code's extra UP, less pump b's extra net charge; it misses the codes by [format %.2f [expr {$miss*1e15}]] fC (pump)"
 
-# the pump's and DAC's noise (section 5) beside the filter run: UP, DN and the DAC as in a cycle
-# at lock (UP for the lock's 2.67 Tvco and the reset, DN for the reset, the DAC at code 32 for
-# its window), fed from ideal references and from the bias block (ibp0, ib8, ib11, ib10)
-set t_nup [up_width 0]
-set refs(ideal) "Iibpa ibpa 0 dc 50u\nIibna vdd ibna dc 50u\nIibpb ibpb 0 dc 50u\nIibnb vdd ibnb dc 50u\nIibt vdd ibt dc 50u"
-set refs(bias) "* pump b's ibp from an ideal sink (the bias block has one ibp0)\nIibpb ibpb 0 dc 50u\nVpd pd 0 0\n* the other outputs into 0.6 V, about their blocks' diode level\nVrest rest 0 0.6\nXbias vdd 0 pd rest rest rest rest rest rest rest rest ibna rest ibt ibnb ibpa bias"
-foreach feed {ideal bias} {
-    set h_ncp($feed) [bench::start $rundir $here/model/noise_cp.sp [list REFS $refs($feed) FEED $feed \
-        VT $vlock TUP [format %.5e $t_nup] TDN [format %.5e $t_reset] TW [format %.5e $tw] \
-        {*}[bits T $trim 7 $vdd]] {idc_up idc_dn idc_dac} noise_cp_$feed]
+# The window's ends
+# codes 8 .. 56 at 0.40 and 0.75 V, each with its own UP, read as the middle map; the bits'
+# pattern from it, their scale and the bow fitted at each end
+foreach v $v_ends e {lo hi} {
+    set iup [up_current $qb ${e}_]
+    set qe [map_codes $qb ${e}_ $codes_end $iup]
+    lassign [map_fit $codes_end $qe $qpat] sc bw ms
+    set qo [dict create]
+    foreach c $codes_end q $qe { dict set qo $c $q }
+    set dip [dict get $qb dip_${e}_k56]
+    puts "model: DAC codes at trim $trim, [format %.3f $v] V: [join [lmap c $codes_end q $qe {format "%d %.2f" $c [expr {$q*1e15}]}] {, }] fC; lowest pump node at code 56 [format %.3f $dip] V"
+    lap "DAC map at [format %.3f $v] V: UP on b's node [format %.1f [expr {$iup*1e6}]] uA, bits' scale [format %.4f [expr {$sc / $scale}]] of vmid's, bow a0 a2 .. a5 [join [lmap q $bw {format %.3f [expr {$q*1e15}]}] {, }] fC, missing the codes by [format %.2f [expr {$ms*1e15}]] fC; three-point bow [bow3 [dict get $qo 8] [dict get $qo 32] [dict get $qo 56]] measured, [bow3 [map_q $qbits $bw 8] [map_q $qbits $bw 32] [map_q $qbits $bw 56]] fitted (bits unscaled)"
+    param dac_${e}_vt [format %.4f $v] "the tune window's [expr {$e eq "lo" ? "bottom" : "top"}]: the pump node's voltage of the map below (pump)"
+    param dac_${e}_scale [format %.6f [expr {$sc / $scale}]] "its bits: dac_q_bits times this scale (the middle map's pattern)"
+    param dac_${e}_bow [join [lmap q $bw {format %.5e $q}]] "its bow a0 a2 .. a5, fitted with the scale to codes [join $codes_end {, }], each with its own UP from [format %.2f $v] V, read as the middle map with the UP current on b's own node there ([format %.1f [expr {$iup*1e6}]] uA); it misses the codes by [format %.2f [expr {$ms*1e15}]] fC (pump)"
 }
 
+# A sample's slope against the node
+# relative DAC charge per volt of the pump node, codes 8 and 56 within 0.1 V of vmid (least squares)
+if {$mismatch} {
+    foreach k $kq {
+        set d8($k) [dict get $qb d_c8_$k]
+        set d56($k) [dict get $qb d_c56_$k]
+    }
+    set xs {}; set ys {}
+    foreach k $kq v $vq {
+        foreach d [list $d8($k) $d56($k)] ref [list $d8(lock) $d56(lock)] {
+            lappend xs [expr {$v - $vmid}]; lappend ys [expr {$d / $ref}]
+        }
+    }
+    set n [llength $xs]
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]; set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x*$x}]; set sxy [expr {$sxy + $x*$y}]
+    }
+    set slope [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
+    set y0 [expr {($sy - $slope * $sx) / $n}]
+    set dac_q_vt_slope [expr {$slope / $y0}]
+    foreach k $kq v $vq {
+        puts "model: at [format %.3f $v] V: DAC code 8 [format %.2f [expr {$d8($k)*1e15}]] fC, code 56 [format %.2f [expr {$d56($k)*1e15}]] fC, lowest pump node [format %.3f [dict get $qb dip_c56_$k]] V"
+    }
+    lap "DAC charge slope [format %.4f $dac_q_vt_slope] /V about vmid"
+    param dac_q_vt_slope [format %.5f $dac_q_vt_slope] "codes 8 and 56 with their UP pulses at vmid - 0.1 V, the lock voltage and vmid + 0.1 V, trim $t_a (pump): a mismatch sample's map has no ends"
+}
 # ---------------------------------------------------------------------------------------------
-# 4. Loop filter: one half's elements at 1 MHz and the DM leak (benches/model/lf.sp)
-set log [bench::run $rundir $here/model/lf.sp [list VMID $vmid] {v_leak half_r1 half_c1 half_r3 half_c3 half_c2}]
-foreach m {v_leak half_r1 half_c1 half_r3 half_c3 half_c2} { set $m [bench::meas $log $m] }
-set rl [expr {$v_leak / 10e-6 - 2 * $half_r1}]
-param r [format %.5e [expr {$half_r1 / 2}]] "filter: one half's elements from its port admittances at 1 MHz, as common-mode values (lf)"
-param c1 [format %.5e [expr {2 * $half_c1}]]
-param c2 [format %.5e [expr {2 * $half_c2}]]
-param r3 [format %.5e [expr {$half_r3 / 2}]]
-param c3 [format %.5e [expr {2 * $half_c3}]]
-param rl [format %.5e $rl] "DM leak: DC resistance between the pump nodes less the two series resistors (lf)"
-lap "filter: R [format %.0f [expr {$half_r1/2}]], C1 [format %.2f [expr {2e12*$half_c1}]] pF, C2 [format %.3f [expr {2e12*$half_c2}]] pF, R3 [format %.0f [expr {$half_r3/2}]], C3 [format %.3f [expr {2e12*$half_c3}]] pF, leak [format %.0f $rl] ohm"
-
-# ---------------------------------------------------------------------------------------------
-# 5. Oscillator noise: the ISF from 20 small kicks in one transient, the device noise by .noise
+# 8. Oscillator noise: the ISF from 20 small kicks in one transient, the device noise by .noise
 # at 16 points of the cycle, the coil's loss from its pi model
 set log [bench::finish $h_isf]
 set amp [bench::meas $log amp]
@@ -691,14 +828,6 @@ foreach vp $vps vn $vns {
     incr j
 }
 set sub [list POINTS $ctl VT $vlock {*}[bits B $band 4 $vdd]]
-# the divider run (section 6) side by side with the noise run
-# the retimer's and its buffer's signal nodes: div.sp's names, then edge_div.sp's
-set div_nodes {xdut.mo2p dp xdut.mo2n dn ckp ckp ckn ckn xdut.xrt.kp xrt.kp xdut.xrt.kn xrt.kn
-    xdut.xrt.mp xrt.mp xdut.xrt.mn xrt.mn xdut.rtp rtp xdut.rtn rtn xdut.xc2.y xc2.y
-    xdut.xc2.yb xc2.yb fdiv fdiv}
-set h_div [bench::start $rundir $here/model/div.sp [list FVCO [format %.6e $f_osc] TSTOP 22n VH [expr {$vdd / 2}] \
-    NODES [join [lmap {a b} $div_nodes {format v(%s) $a}]]] \
-    {t_fdiv_delay div_period}]
 set log [bench::run $rundir $here/model/noise.sp $sub {} noise]
 proc noise_line {log tag n} {
     if {![regexp -line "^$tag = (.*)$" $log -> vals] || [llength $vals] != $n} {
@@ -716,7 +845,6 @@ foreach {name re} {rs {^Rsp\s+\S+\s+\S+\s+(\S+)} rn {^Rsn\s+\S+\s+\S+\s+(\S+)} l
     set v [string map {f e-15 p e-12 n e-9 u e-6} [string tolower $v]]
     set coil_$name [expr {double($v)}]
 }
-set temp [expr {[info exists ::env(SIGNOFF_TEMP)] ? $::env(SIGNOFF_TEMP) : [lindex [dict get $bench::corners $corner] 2]}]
 set kt4 [expr {4 * 1.380649e-23 * ($temp + 273.15)}]
 set w0 [expr {2 * acos(-1) * $f_osc}]
 set g_coil [expr {($coil_rs + $coil_rn) / pow($w0 * $coil_l, 2)}]
@@ -804,16 +932,7 @@ param noise_dac [join [lmap s $spec(ideal,dac) {format %.4e $s}]] "DAC code 32, 
 param noise_bias [join [lmap s $spec(bias) {format %.4e $s}]] "the bias block's part of the net charge (UP [format %.3e $t_nup] s, DN [format %.3e $t_reset] s, DAC [format %.3e $tw] s of each current), C2/Hz: fed from the bias block less fed from ideal references (noise_cp bias, noise_cp ideal)"
 
 # ---------------------------------------------------------------------------------------------
-# 6. Divider: fdiv_raw rising to the retimed fdiv rising, clocked at the lock frequency
-set log [bench::finish $h_div]
-set t_fdiv_delay [bench::meas $log t_fdiv_delay]
-set div_period [bench::meas $log div_period]
-if {abs($div_period * $f_osc - 24) > 0.1} {
-    bench::die "model: divider counted [format %.2f [expr {$div_period * $f_osc}]] periods for modulus 24"
-}
-lap "divider: fdiv [format %.1f [expr {$t_fdiv_delay*1e12}]] ps after fdiv_raw ([format %.2f [expr {$t_fdiv_delay * $f_osc}]] VCO periods)"
-param t_fdiv_delay [format %.5e $t_fdiv_delay] "divider: fdiv_raw rising to fdiv rising, modulus 24, CML clock at the lock frequency (div)"
-
+# 9. The divider's edge noise
 # its edge noise (edge_div): the retimer's output pair, then the buffer's y, yb and fdiv, each
 # at its last crossing before fdiv's last rising edge (the pair at 0, the rest at vdd / 2)
 set waves [edge_waves $rundir/div_nodes.txt [expr {[llength $div_nodes] / 2}]]
@@ -841,7 +960,7 @@ set edge_div_rt [edge_sigma $log $taus_div]
 edge_report "retimer to fdiv" $edge_div_rt
 
 # ---------------------------------------------------------------------------------------------
-# 7. The edges' noise, the comparator and the steer change (the runs started beside the others)
+# 10. The edges' noise, the comparator and the steer change (the runs started beside the others)
 set log [bench::finish $h_edge_pfd]
 set edge_ref [edge_sigma $log [lrange $taus_pfd 0 $npath(ref)-1] 0]
 set edge_div_pfd [edge_sigma $log [lrange $taus_pfd $npath(ref) end] $npath(ref)]
@@ -851,12 +970,6 @@ set s_ref [lindex $edge_ref 0]
 set s_div [expr {hypot([lindex $edge_div_pfd 0], [lindex $edge_div_rt 0])}]
 set div_jitter [expr {hypot($s_ref, $s_div)}]
 lap "edge noise: reference to UP [format %.1f [expr {$s_ref*1e15}]] fs, retimer to DN [format %.1f [expr {$s_div*1e15}]] fs, a cycle's pulse [format %.1f [expr {$div_jitter*1e15}]] fs rms"
-
-set log [bench::finish $h_tstep]
-set t90 [bench::meas $log settle90_ns]
-if {$t90 eq "" || $t90 <= 0} { bench::die "model: trim step: no 90 % time" }
-param trim_tau [format %.4e [expr {$t90 * 1e-9 / log(10)}]] "DAC current's lag after a trim step, first order: the 90 % time over ln 10 (trim_step: t = 66 -> 67, [format %.1f $t90] ns to 90 %)"
-lap "trim step: 90 % in [format %.1f $t90] ns"
 
 set log [bench::finish $h_cmp]
 set zs {}
@@ -935,14 +1048,8 @@ param cmp_sigma $cmp_sigma "comparator offset untrimmed, one sigma: the plan's f
 param q_steer [format %.5e $q_steer] "charge missing on the steered half in the cycle after a steer change, mean of the change to B and back to A (steer: the steer bench's decks in this run's folder steer/)"
 
 # ---------------------------------------------------------------------------------------------
-# 8. Parameter file and the model
-set p0 {}
-lappend p0 "# Model bench: block figures at corner $corner[expr {$mismatch ? ", mismatch seed $::env(SIGNOFF_SEED)" : ""}]"
-lappend p0 "# written by benches/model.tcl from its runs in this folder; each figure names its run"
-lappend p0 "# settings: the specification's reference and jitter channel, the corner's supply and temperature, the tune window's middle"
-lappend p0 "fref = $fref" "vdd = $vdd" "vmid = [format %.4f $vmid]" "n_jitter = $n_jitter"
-lappend p0 "temp = $temp"
-set params [concat $p0 $params]
+# 11. Parameter file and the model
+set params [concat [settings "block figures at corner $corner[expr {$mismatch ? ", mismatch seed $::env(SIGNOFF_SEED)" : ""}]"] $params]
 param ref_floor -155 "reference floor: the specification's assumption (section 2), the one figure no run here measures"
 param seed [expr {$mismatch ? $::env(SIGNOFF_SEED) : 1}] "the model's own draws: the sample's seed"
 set pfile $rundir/params.txt
