@@ -330,24 +330,25 @@ set wr_common "wrdata fraw.txt v(fdiv_raw)\nwrdata fdiv.txt v(xpll.fdiv)\nwrdata
 set save_common "v(fdiv_raw) v(xpll.fdiv) v(p3) v(p2) v(p1) v(p0)"
 
 # --------------------------------------------------------------------------------------------
-# 3. The model bench's characterisation: benches/model.tcl as a child in its own folder, beside
-# the warm-ups and the calibration; its parameter file drives the event-driven model's step (6).
+# 3. The model bench's linear part: benches/model.tcl as a child in its own folder with
+# MODEL_PART=linear (its oscillator, lock tune, Icp and trim by the calibration, DAC and trim
+# steps, DN charge, filter, delays, the trim's lag), beside the warm-ups and the calibration; its
+# parameter file drives the event-driven model's step (6) (design review, DR46, DR50).
 # Under signoff it reads the corner's header and signoff's netlist as signoff wrote it (this
 # bench rewrites the run folder's cells.spice), and it measures the corner's own devices like
-# this bench (no mismatch seed); two model workers unless MODEL_WORKERS says otherwise.
+# this bench (no mismatch seed).
 set modeldir $rundir/model
 file mkdir $modeldir
-set menv [list SIGNOFF_DIR=$modeldir]
+set menv [list SIGNOFF_DIR=$modeldir MODEL_PART=linear]
 if {[info exists ::env(SIGNOFF_NETLIST)]} {
     bench::spit $modeldir/signoff_netlist.spice $bench::signoff_cells
     lappend menv SIGNOFF_NETLIST=$modeldir/signoff_netlist.spice
 }
-if {![info exists ::env(MODEL_WORKERS)]} { lappend menv MODEL_WORKERS=2 }
 set t_model [clock seconds]
 set mch [open "|[list env -u SIGNOFF_SEED {*}$menv [info nameofexecutable] \
     [file join $bench::root benches model.tcl] $corner >& $modeldir/model.out]" w]
-puts "loop: the model bench's characterisation started in [file tail $modeldir]/ (its lines in model.out)"
-# a bench that stops ends the characterisation with it
+puts "loop: the model bench's linear part started in [file tail $modeldir]/ (its lines in model.out)"
+# a bench that stops ends the linear part with it
 rename bench::die bench::die_alone
 proc bench::die {msg} {
     catch {exec kill {*}[pid $::mch]}
@@ -399,17 +400,10 @@ puts "loop: warm-up: oscillator [format %.5f [expr {$f_in/1e9}]] GHz ([format %+
 # the warm-up's oscillator runs at the channel, on the pump level with the real filter and the
 # tune line's measured capacitance: Icp from one VCO period more of UP, the trim for 12 DAC codes
 # = one VCO period of charge, the DAC step at that trim
-set ci [interp create]
-$ci eval [list set ::argv {}]
-$ci eval [list source [file join $bench::root benches lib bench.tcl]]
-$ci eval [list set bench::nice $bench::nice]
-$ci eval [list set rundir $rundir]
-$ci eval [list set here [file join $bench::root benches]]
-$ci eval [list set vdd $vdd]
-$ci eval [list source [file join $bench::root benches lib cycles.tcl]]
-$ci eval [list set cvar [format %.4e $ct]]
 set vcal $vchan
-set cal [$ci eval [list calibrate $vcal]]
+set ci [interp create]
+$ci eval [list source [file join $bench::root benches lib cycles.tcl]]
+set cal [$ci eval [list calibration $rundir $vdd $bench::nice $vcal [format %.4e $ct]]]
 interp delete $ci
 set icp [expr {[dict get $cal icp] * 1e-6}]
 set trim [dict get $cal trim]
@@ -627,10 +621,10 @@ puts "loop: step response: peak [format %.3f $rmax], [format %.3f $rend] of the 
 # step it is the advance, 0 before and 1 after. The same 4-cycle mean as the transistor response,
 # on its grid.
 if {[catch {close $mch} err]} {
-    bench::die "loop: the model bench's characterisation failed (see $modeldir/model.out): [lindex [split [string trim [bench::slurp $modeldir/model.out]] \n] end]"
+    bench::die "loop: the model bench's linear part failed (see $modeldir/model.out): [lindex [split [string trim [bench::slurp $modeldir/model.out]] \n] end]"
 }
 if {![file exists $modeldir/params.txt]} { bench::die "loop: the model bench wrote no $modeldir/params.txt" }
-puts "loop: the model bench's characterisation took [format %.1f [expr {([file mtime $modeldir/model.out] - $t_model) / 60.0}]] minutes ([file tail $modeldir]/params.txt)"
+puts "loop: the model bench's linear part took [format %.1f [expr {([file mtime $modeldir/model.out] - $t_model) / 60.0}]] minutes ([file tail $modeldir]/params.txt)"
 if {[catch {exec python3 [file join $bench::root model run.py] $modeldir/params.txt --step $rundir/step_model.txt \
         --step-ps=[format %.1f [expr {-$tstep * 1e12}]] --preset $band,$trim --channel $N \
         --out $rundir/model_step >& $rundir/step_model.log} err]} {
