@@ -392,6 +392,32 @@ def self_check(p):
     return worst, db
 
 
+def map_check(p):
+    """The DAC's maps against the pump node (a file with the ends): each map at its own tune,
+    halfway between two maps, 50 mV beyond each end on its segment's line, from the maps' own
+    charges; and the per-cycle line (rows.map_lines) against a line fitted to the charges at
+    that node. Largest errors over codes 8..56, relative to code 56's charge."""
+    dm = events.DacMap(p)
+    if not dm.ends:
+        raise RuntimeError("--map-check: the file holds no maps at the window's ends")
+    codes = np.arange(8, 57)
+    lo, mid, hi = (events.dac_code_charge(p, codes, p["dac_q_bits"] * p[f"dac_{e}_scale"],
+                                          p[f"dac_{e}_bow"]) if e else events.dac_code_charge(p, codes)
+                   for e in ("lo", None, "hi"))
+    vl, vm, vh = p["dac_lo_vt"], p["vmid"], p["dac_hi_vt"]
+    want = [(vl, lo), (vm, mid), (vh, hi), ((vl + vm) / 2, (lo + mid) / 2),
+            ((vm + vh) / 2, (mid + hi) / 2), (vl - 0.05, lo - 0.05 / (vm - vl) * (mid - lo)),
+            (vh + 0.05, hi + 0.05 / (vh - vm) * (hi - mid))]
+    err = max(np.max(np.abs(dm.charge(codes, v) - q)) for v, q in want) / abs(mid[-1])
+    used = np.array([8, 20, 31, 32, 32, 33, 40, 56, 44, 32])
+    v = np.array([0.35, 0.45, 0.55, 0.6, 0.7, 0.8])
+    slope, offset = rows.map_lines(p, used, v)
+    ref = np.array([rows.line_fit(np.r_[np.zeros(8), dm.charge(codes, x), np.zeros(7)], used)
+                    for x in v])
+    lerr = np.max(np.abs(slope - ref[:, 0])) * 48 / abs(mid[-1])
+    return err, lerr
+
+
 def step_linear(args):
     """Linear loop's answer to a reference step, from the filter, Icp and the tune curve."""
     p = params.read(args.params, ["fref", "icp", "ct", "r", "c1", "c2", "r3", "c3", "kvco_vt"])
@@ -431,6 +457,8 @@ def main():
                     help="lock time of the synthetic record that CASE describes")
     ap.add_argument("--self-check", action="store_true",
                     help="filter step against scipy's expm, spur reading of a known line")
+    ap.add_argument("--map-check", action="store_true",
+                    help="the DAC's maps against the pump node, from a file with the ends")
     args = ap.parse_args()
     t_start = time.time()
     if args.step_linear:
@@ -448,6 +476,11 @@ def main():
         err, db = self_check(p)
         print(f"check_filter_step_rel_err = {err:.3e}")
         print(f"check_spur_read_db = {db:.3f}")
+        return 0
+    if args.map_check:
+        err, lerr = map_check(p)
+        print(f"check_dac_map_rel_err = {err:.3e}")
+        print(f"check_dac_line_rel_err = {lerr:.3e}")
         return 0
     if args.lock_record:
         return lock_record(p, args.lock_record)

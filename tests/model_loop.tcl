@@ -73,5 +73,20 @@ set fig [figures $case --lock-record tests/cases/model_lock_wander.txt]
 near $fig lock_record_us 11.993 0.004
 near $fig lock_record_settled 0 0
 
+# DAC maps at the window's ends: each map at its tune, halfway, 50 mV beyond each end, and the
+# per-cycle line against a line fitted at the node (tests/cases/model_ends.txt)
+set fig [figures tests/cases/model_ends.txt --map-check]
+foreach name {check_dac_map_rel_err check_dac_line_rel_err} {
+    if {[dict exists $fig $name]} {
+        set e [dict get $fig $name]
+        result "$name $e" [expr {$e < 1e-9}] "relative error $e"
+    } else { result $name 0 "not printed" }
+}
+
+# The linear part: every row refused (tests/cases/model_linear.txt)
+set rc [catch {exec python3 model/run.py tests/cases/model_linear.txt --loop-only 2>@1} out]
+result "linear part refused for the rows" [expr {$rc && [string match "*linear part*only --step*" $out]}] \
+    "exit [expr {$rc ? "non-zero" : 0}]: [lindex [split $out \n] end]"
+
 puts "failures = $failed"
 exit [expr {$failed > 0}]
