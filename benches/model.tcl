@@ -522,10 +522,9 @@ if {$t90 eq "" || $t90 <= 0} { bench::die "model: trim step: no 90 % time" }
 param trim_tau [format %.4e [expr {$t90 * 1e-9 / log(10)}]] "DAC current's lag after a trim step, first order: the 90 % time over ln 10 (trim_step: t = 66 -> 67, [format %.1f $t90] ns to 90 %)"
 lap "trim step: 90 % in [format %.1f $t90] ns"
 
-
 # ---------------------------------------------------------------------------------------------
-# 6. Parameter file
-# its head: the title, then the settings of the specification and the corner
+# 6. The linear part's end
+# the parameter file's head: the title, then the settings of the specification and the corner: the title, then the settings of the specification and the corner
 proc settings {title} {
     global fref vdd vmid n_jitter temp
     set p0 [list "# Model bench: $title" \
@@ -535,9 +534,8 @@ proc settings {title} {
     return $p0
 }
 
-# The linear part's file, and its end
+# The linear part's file
 # the DAC as six ideal binary bits of the measured step, no bow; model/run.py takes it for --step
-# alone
 if {$linear} {
     set q_u [expr {$q32 / 32.0}]
     param iu [format %.5e [expr {$q_u / $tw}]] "DAC: code 32's charge over 32 units and the window, at the unity trim (pump)"
@@ -550,6 +548,7 @@ if {$linear} {
     lap "parameter file $pfile (the linear part)"
     exit 0
 }
+
 # ---------------------------------------------------------------------------------------------
 # 7. The DAC's code maps: the middle one at vmid, and at the three corners the tune window's
 # bottom and top (design review, DR44, DR51)

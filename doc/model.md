@@ -18,22 +18,21 @@ Then give it a parameter file:
 
 It prints `name = number` lines (see "Rows" below) and writes into DIR (default:
 build/runs/model) the Verilated logic and its run files: the output phase of each calibrated channel
-(`phase_N.txt`), the lock trace of each loop channel (`lock_N.txt`), the trims of the
-calibration runs.
-The independent runs (the jitter channel, the six spur channels, the two other loop channels
-and the four calibration cases) go side by side in four worker processes, each with its own
-instance of the Verilated logic; the printed figures and files are the same as one after
-another. One run takes about 50 s on four cores with the plan's figures. `MODEL_WORKERS=2`
-in the environment runs two workers instead of four (the figures stay the same) when you have
-fewer cores; the model and loop benches run it with two unless you set `MODEL_WORKERS`, since
-CI runs eight benches side by side (at tt on 36505e6's parameters: 83 s on four workers, 107 s
-of processor time).
+(`phase_N.txt`, `phase_jitter_channel.txt`), the lock trace of each loop channel (`lock_N.txt`),
+the trims of the calibration runs.
+The independent runs (the nine loop channels, each from reset through calibration and 16384
+cycles in the slow gear, and the four calibration cases) go side by side in four worker
+processes, each with its own instance of the Verilated logic; the printed figures and files are
+the same as one after another. `MODEL_WORKERS=2` in the environment runs two workers instead of
+four (the figures stay the same) when you have fewer cores; the model bench runs it with two
+unless you set `MODEL_WORKERS`, since CI runs eight benches side by side (at tt on c017523's
+parameter file: 71 s on two workers, 134 s of processor time).
 `model/params_plan.txt` holds the plan's figures (architecture, sections 3 and 6, and the figures
 measured so far); use it while you design and in the model's own test.
 
 The step response for the loop bench's comparison (model_match):
 
-    python3 model/run.py PARAMS_FILE --step FILE [--step-ps 100] [--channel N]
+    python3 model/run.py PARAMS_FILE --step FILE [--step-ps 100] [--preset BAND,TRIM] [--channel N]
 
 writes `time_s output_phase_s` pairs to FILE: the output's delay (in seconds of output time,
 against the same run without the step) after a reference phase step of 100 ps at time 0, with the loop locked
@@ -41,13 +40,25 @@ and calibrated on the channel (default: the jitter channel). It prints `step_fin
 The step goes in on the reference cycle 3 µs after calibration (slow gear); the model runs the
 same loop twice, with and without the step, and writes the difference, so the quantization
 and trim sequences that both runs share drop out. Samples are two a reference cycle (at
-ref rising and falling), 0.1 µs before the step to 3 µs after it.
+ref rising and falling), 0.1 µs before the step to 3 µs after it. With `--preset BAND,TRIM`
+the logic runs in its preset mode instead, as the loop bench's deck does: the channel, band and
+trim written, comparator code 16, LMS off, the tune set where the oscillator runs at the
+channel, the step 2 µs on; it also prints `step_vt`, the mean tune before the step.
 
-Two short modes serve the model's own check (`tclsh tests/model_loop.tcl`):
+`--step` reads only the names that the step takes (the list STEP in model/params.py), so it
+runs on the model bench's linear part (`MODEL_PART=linear`, see "The model bench's linear part"
+below), in preset only, since that file holds no comparator or LMS figures. Every other mode
+refuses such a file: it holds no figures for the rows.
+
+Short modes serve the model's own check (`tclsh tests/model_loop.tcl`):
 `--loop-only` prints crossover, −3 dB, phase margin and peaking at vmid of band f_vt_band
 with no logic; `--self-check` compares the filter's exact step against SciPy's matrix
-exponential and reads back a −50 dBc line through the spur estimator; `--lock-record CASE`
-reads the lock time of a synthetic record (see "Lock time" below).
+exponential and reads back a −50 dBc line through the spur estimator; `--map-check` (on a file
+with the maps at the window's ends, tests/cases/model_ends.txt) reads the DAC's charge against
+the pump node at each map's tune, halfway between two maps and 50 mV beyond each end, and the
+per-cycle straight line against one fitted at the node; `--lock-record CASE` reads the lock
+time of a synthetic record (see "Lock time" below). The check also runs
+tests/cases/model_linear.txt, a linear part's file, and wants every row refused on it.
 
 ## Parameters
 
@@ -62,7 +73,7 @@ except where the table gives one).
 | vdd | V | supply of the corner |
 | vmid | V | the middle of the tune window, where force holds both halves during band search |
 | n_jitter | – | the jitter channel (24.6173) |
-| icp | A | UP current of the pump at the lock tune voltage, reset pump-current code |
+| icp | A | UP current of the pump at the lock tune voltage, reset pump-current code: the calibration's reading, one VCO period more of UP at code 32 through the real filter with the tune line's capacitance ct (design review, DR43) |
 | idn | A | DN current during the PFD's reset pulse |
 | t_reset | s | PFD reset pulse width (UP and DN both on), ≈ 0.47e-9 |
 | t_fdiv_delay | s | fdiv_raw rising edge to the retimed fdiv rising edge (≈ 3e-9) |
@@ -70,9 +81,12 @@ except where the table gives one).
 | tw | s | DAC window width from ref rising |
 | dac_q_bits | C (6 values) | charge of bit 0 … bit 5 over one window, at trim_unity and the pump node at vmid: their pattern from the codes at code 32's UP, their scale fitted together with dac_q_bow |
 | dac_q_bow | C (3 values or more) | the code-to-charge map's smooth bow a0, a2, a3, a4 … (see "DAC" below; the bench writes five, up to a5); 0 0 0 takes the bits alone |
-| dac_q_vt_slope | 1/V | relative change of the DAC charge per volt of the pump node (about vmid) |
+| dac_q_vt_slope | 1/V | relative change of the DAC charge per volt of the pump node (about vmid): a mismatch sample's, whose map has no ends; optional where the ends' maps are there |
+| dac_lo_vt, dac_hi_vt | V | the pump node's voltage of the maps at the tune window's bottom and top (0.40 and 0.75 V); optional, the six names together |
+| dac_lo_scale, dac_hi_scale | – | those maps' bits: dac_q_bits times this scale (the middle map's pattern) |
+| dac_lo_bow, dac_hi_bow | C (3 values or more) | those maps' bow a0, a2, a3 … as dac_q_bow |
 | trim_step | – | relative DAC gain per trim code, measured at the unity trim (1/84 by the trim law (42 + t)/84) |
-| trim_unity | code | trim code at which dac_q_bits were measured (gain 1) |
+| trim_unity | code | trim code at which dac_q_bits and the maps were measured (gain 1): the calibration's trim for 12 codes = Icp·Tvco |
 | trim_tau | s | the DAC current's lag after a trim step, first order: the 90 % time of the trim step deck over ln 10 (design review, DR40); the plan's file has 0, no lag |
 | kvco_vt | pairs: V Hz/V | local Kvco against tune voltage, band f_vt_band (≤ 25 mV steps) |
 | f_vt | pairs: V Hz | oscillator frequency against tune voltage, band f_vt_band |
@@ -101,6 +115,7 @@ except where the table gives one).
 | temp | °C | temperature of the corner (filter resistor noise); default 27 |
 | q_steer | C | charge missing from the pulse after a steer change (design review, DR11); default 0 |
 | seed | – | seed of the model's one random draw, the comparator's untrimmed offset (cmp_sigma × a normal draw); default 1 |
+| linear_part | – | 1 in the model bench's linear part (`MODEL_PART=linear`): only `--step` runs on such a file |
 
 The oscillator on another band than f_vt_band follows f_vt shifted by that band's band_f
 against band f_vt_band's, and its Kvco scales as the cube of the frequency ratio.
@@ -133,40 +148,65 @@ code 4; another code scales both by (35 + 2·icp)/43, as the pump's switched mir
 **DAC.** At ref rising the logic's code c and steer s are taken for the cycle. The DAC sinks
 
     q(c) = Σk bitk(c)·qk + a0 + a2·x² + a3·x³ + a4·x⁴ + a5·x⁵,  x = (c − 32)/24
-    Q(c) = q(c) · g(trim) · (1 + dac_q_vt_slope·(vpump − vmid)),
+    Q(c) = q(c, vpump) · g(trim),
     g(trim) = 1 + (trim − trim_unity)·trim_step
     trim[n] = trim_o + (trim[n−1] − trim_o)·exp(−Tref/trim_tau)
 
 as a constant current Q/tw for tw from ref rising; vpump is the steered half's pump node at
 ref rising. The trim in g is the logic's trim_o seen through the DAC bias's lag, first order,
-one update a reference cycle (design review, DR40). The model bench measures the map on twin pumps in one transient (benches/model/pump.sp):
-pump a with the UP pulse alone, pump b with the same UP and the DAC at code c, 15 codes from 8 to
-56, each with its own UP (Φ = (c − 32)/12). In the loop the DAC and its UP share one pump node,
-so a code's DAC charge is read from pump b's own net charge b(c):
+one update a reference cycle (design review, DR40).
 
-    q(c) = q(32) + Icp·(w(c) − w(32)) − (b(c) − b(32)),  q(32) = a(32) − b(32)
+**The maps against the pump node.** q(c, v) comes from up to three maps of the same form: the
+middle one at vmid (dac_q_bits, dac_q_bow), and at the three corners one at the tune window's
+bottom, dac_lo_vt = 0.40 V, and one at its top, dac_hi_vt = 0.75 V (bits dac_q_bits × dac_lo_scale,
+bow dac_lo_bow, and the same for hi). Between two maps q(c, v) is linear in v, code by code:
 
-with w(c) the UP width of Φ = (c − 32)/12. Twin a's node, with no DAC to cancel its UP, runs
-up by as much as 0.47 V and bends a's charge (a2 about −8 fC at tt); reading every code as
-a(c) − b(c), as the bench did before, put that bend into the DAC's map (doc/failures.md, model
-bench). Six binary bits cannot hold the map alone (they miss the codes by 5 to 22 fC): the map
-has a smooth bow besides the bits, and the bench reads the two apart.
+    q(c, v) = q_lo(c) + (v − 0.40)/(vmid − 0.40) · (q_mid(c) − q_lo(c))     0.40 V ≤ v < vmid
+    q(c, v) = q_mid(c) + (v − vmid)/(0.75 − vmid) · (q_hi(c) − q_mid(c))    vmid ≤ v ≤ 0.75 V
 
-- **Bits.** The same 15 codes run a second time, each with code 32's UP. With one UP width the
-  pump node's curve against the code is smooth, and the six bit charges with a cubic meet the
-  codes within about 0.01 fC: the bits' pattern, which carries a sample's mismatch.
+Beyond an end the same line goes on (the outer segment extended, never held at the end's map),
+so a cycle whose node sits below 0.40 V gets more of the bow's growth, not less. Each calibrated
+record and calibration run prints on how many of its cycles after the band search the node
+lay beyond the ends (`pump node beyond the DAC maps' ends on K of M cycles`). A file without
+the ends (a mismatch sample's) scales the middle map by 1 + dac_q_vt_slope·(v − vmid); a file with
+neither (the model bench's linear part) takes the middle map at every node.
+
+**How the bench reads a map.** The model bench measures each map on twin pumps in one transient
+(benches/model/pump.sp) at the unity trim: pump a with the UP pulse alone, pump b with the same
+UP and the DAC at code c, each code with its own UP (Φ = (c − 32)/12), as in the loop. The
+middle map has 15 codes from 8 to 56, the ends seven (8, 14, 20, 32, 44, 50, 56). In the loop
+the DAC and its UP share one pump node, so a code's DAC charge is read from pump b's own net
+charge b(c):
+
+    q(c) = q(32) + Iup·(w(c) − w(32)) − (b(c) − b(32)),  q(32) = a(32) − b(32)
+
+with w(c) the UP width of Φ = (c − 32)/12, and Iup the UP current on pump b's own node at the
+map's tune, read the calibration's way: code 32 with one VCO period more of UP, against code 32,
+b(u) − b(32) over Tvco. Twin a's node, with no DAC to cancel its UP, runs up by as much as
+0.47 V and bends a's charge (a2 about −8 fC at tt); reading every code as a(c) − b(c) put that
+bend into the DAC's map (the failure log, model bench). Six binary bits cannot hold a map alone
+(they miss the codes by 5 to 22 fC): the map has a smooth bow besides the bits, and the bench
+reads the two apart.
+
+- **Bits.** The middle map's 15 codes run a second time, each with code 32's UP. With one UP
+  width the pump node's curve against the code is smooth, and the six bit charges with a cubic
+  meet the codes within about 0.01 fC: the bits' pattern, which carries a sample's mismatch.
+  Mismatch moves the bits, not the node's dip, so the ends take the middle map's pattern.
 - **Bow.** With each code's own UP the curve turns where the UP's end passes the window's end
-  (near code 24 at tt). The map is the bits' pattern times one scale (the own UP's gain) plus
-  a0 + a2·x² + … + a5·x⁵, fitted to the 15 codes by least squares; at tt it misses them by
-  0.68 fC, against 0.89 fC for free bits and a cubic.
+  (near code 24 at tt). Each map is the bits' pattern times one scale (the own UP's gain) plus
+  a0 + a2·x² + … + a5·x⁵, fitted to its codes by least squares (six terms: the ends' seven
+  codes hold them with one to spare). The bench prints each fit's worst miss and each map's
+  three-point bow, q(32) − (q(8) + q(56))/2, in fC and as a share of q(56) − q(8): the pump
+  bench's dac_lin_pct reading of the net charge, with the DAC's sign.
 
-Fitting free bits and a cubic to the own-UP codes, as the bench did before, took the turn into
+Fitting free bits and a cubic to the own-UP codes, as the bench once did, took the turn into
 the bits: bit 0 came out 6.4 % light on the nominal design, whose units are equal, and on the
 mismatch samples the bits carried a pattern of 0.3 to 0.6 fC that no unit has, which made the
-worst fractional spurs (doc/failures.md, model bench). The bow is the net charge's own curve:
+worst fractional spurs (the failure log, model bench). The bow is the net charge's own curve:
 the calibration takes out its gain, not its curve, and what is left goes into the loop every
-cycle (the mismatch line below). A start error of the
-calibration cases multiplies the whole q(c).
+cycle (the mismatch line below). It grows towards the window's bottom, where the DAC's sink
+runs out of headroom (design review, DR44), which is why the lowest-landing channel counts in
+the jitter and spur rows. A start error of the calibration cases multiplies the whole q(c, v).
 
 **Steer.** Pump and DAC currents of the cycle go to half A when s = 1, to half B otherwise.
 q_steer is taken off the steered pump node at ref rising on a cycle whose steer changed
@@ -236,10 +276,10 @@ it enters at the oscillator, and is integrated over 10 kHz–75 MHz:
 | lf | 4kT·r and 4kT·r3 to the tune node | through Kvco/(N·fref·s) and 1/(1 + L) |
 | vco | L(f) = vco_l1m − 20 log(f/1 MHz), 1/f³ below vco_fc | 2·L/(2π·f_vco)² through 1/(1 + L) |
 | requant | (Φ − (c − 32)/12)·Tvco per cycle | Welch spectrum of the run's sequence, through H |
-| mismatch | DAC charge (bits and bow) off its best straight line (least squares through code 32 over the codes the run used), over Icp | the same |
-| mash | (1 − g)·Φ·Tvco, g the calibrated DAC gain | the same |
+| mismatch | DAC charge (bits and bow) off its best straight line (least squares through code 32 over the codes the run used), both at each cycle's pump node, over Icp | the same |
+| mash | (1 − g)·Φ·Tvco, g the calibrated DAC gain (the line's slope at each cycle's node and trim, its mean) | the same |
 | dipole | moment of UP, DN and DAC charge about ref rising, Kvco·M/(Ctot·N·fref) | the same, through 1/(1 + L) |
-| trim | the offset lock point's move, (Q(32, trim) − mean)/Icp | the same, through H |
+| trim | the offset lock point's move, (Q(32, trim, vpump) − mean)/Icp | the same, through H |
 
 Φ is the count of each retimed edge against n·N, from the calibrated run on the jitter
 channel, with its settled mean removed. The run's own output phase x[n] carries every
@@ -288,8 +328,23 @@ Three figures that the event-driven run uses come from the same bench:
   time, reads high, so div_jitter is an upper estimate.
 
 A mismatch sample (SIGNOFF_SEED set) runs the same decks with the sample's libraries (the
-jitter and frac_spur rows that it judges take every figure above), and the model with
-`--sample`.
+jitter and frac_spur rows that it judges take every figure above) but the maps at the window's
+ends: it keeps its own middle map and measures dac_q_vt_slope instead (codes 8 and 56 within
+0.1 V of vmid), since mismatch moves the bits, not the node's dip (design review, DR51). The
+model runs with `--sample`: all nine loop channels' records (it needs them all to know which
+lands lowest), then jitter_fs and frac_spur_dbc alone.
+
+**Pump current and trim.** icp and trim_unity come from the calibration's own procedure
+(benches/lib/cycles.tcl, the same that the pump and loop benches call) at the bench's lock tune
+with its measured tune-line capacitance ct: the pump level with the real filter, five Φ = 0
+cycles to settle, one VCO period more of UP at code 32, then the trim for 12 DAC codes = one VCO
+period of UP in two steps. Where the second step's gain reading misses what the first predicts
+by more than 5 %, the bench stops with both figures: on tt's mismatch draw of seed 1 the second
+run's operating point left the PFD's DN latch set, dumped 0.72 pC into half A before the first
+reference edge and read the gain 0.89 against 0.99, which would have put the map at trim 114. Twin
+a with UP alone at Φ = ±2, which the bench read before, runs its node up and read 371.5 /
+336.8 / 359.1 µA at tt / slow / fast where the calibration reads about 337 / 349 / 321 (design
+review, DR43); bandwidth and phase margin take the calibration's.
 
 ## Rows
 
@@ -297,11 +352,11 @@ Every row is a model estimate, and the model says so in its first line.
 
 | row | how the model gets it |
 |---|---|
-| jitter_fs, jitter_fs_SOURCE | jitter channel (n_jitter): reset, band search, lock, calibration, 3 µs in the slow gear, then 16384 cycles with the LMS running; the sources as above |
-| frac_spur_dbc | each spur channel (24.02, 24.25, 24.5, 24.98, 25.02, 25.18), dither on, the same run: x at ref rising and falling detrended, Blackman–Harris window, a line's power summed over ±4 bins; the largest from 2.9 MHz up over all channels (second review, case 4), the reference's own line at fref (the pump bench's row) left out; a line of phase amplitude φ is (φ/2)² |
+| jitter_fs, jitter_fs_SOURCE | the worse of the jitter channel (n_jitter) and the loop channel that lands lowest in the tune window (the lowest mean tune after calibration; design review, DR44): each from reset, band search, lock, calibration, 3 µs in the slow gear, then 16384 cycles with the LMS running; the sources as above. jitter_fs_SOURCE are the jitter channel's; a `#` line gives the lowest channel's by source |
+| frac_spur_dbc | each spur channel (24.02, 24.25, 24.5, 24.98, 25.02, 25.18) and the lowest-landing channel, dither on, the same record: x at ref rising and falling detrended, Blackman–Harris window, a line's power summed over ±4 bins; the largest from 2.9 MHz up over those channels (second review, case 4), the reference's own line at fref (the pump bench's row) left out; a line of phase amplitude φ is (φ/2)² |
 | bw_mhz, pm_deg | printed once for each loop channel (24.0, 24.6173, 25.2 and the spur channels), at the band and mean tune voltage that the band search and lock leave on that channel, the reset pump-current code (second review, case 5) |
-| cal_residual_pct | jitter channel, DAC gain at the reset trim 1.2× and 0.8× the right one (Icp·Tvco/12 a code), comparator offset 3·cmp_sigma for its trim and cmp_resid_mean ± cmp_resid_3sigma after it: the largest gain error from 50 to 60 µs, read both after the LMS starts and after reset, over the four runs. The gain is the DAC's least-squares slope through code 32 over the codes the run used (each as often as it came), times the trim's gain and the pump node's factor, over Icp·Tvco/12: with mismatched bits and the bow there is no single gain, and this one leaves the least uncancelled charge |
-| lock_time_us | the worst over the nine loop channels, each from reset: the first cycle after which the output phase error stays within 20 ps to the run's end, against the trim's offset lock point passed through the closed loop, its mean over the last 2 µs removed (see "Lock time" below) |
+| cal_residual_pct | jitter channel, DAC gain at the reset trim 1.2× and 0.8× the right one (Icp·Tvco/12 a code), comparator offset 3·cmp_sigma for its trim and cmp_resid_mean ± cmp_resid_3sigma after it: the largest gain error from 50 to 60 µs, read both after the LMS starts and after reset, over the four runs. The gain of a cycle is the DAC's least-squares slope through code 32 over the codes the run used (each as often as it came), of the map at that cycle's pump node, times the trim's gain, over Icp·Tvco/12: with mismatched bits and the bow there is no single gain, and this one leaves the least uncancelled charge. The start error is set against the map's slope over codes 8..56 at the pump node where the LMS starts (its mean over the microsecond before; a first run from reset finds it, and the line prints it) |
+| lock_time_us | the worst over the nine loop channels, each from reset: the first cycle after which the output phase error, as the specification defines it (the output phase against the ideal N·fref phase, its settled mean removed), stays within 20 ps to the run's end (see "Lock time" below) |
 
 Lines that begin with `#` say where each figure came from (band, tune voltage, Kvco, trims,
 the calibration runs, the worst spur's channel and offset).
@@ -312,45 +367,36 @@ The specification's row: from reset, through band search, to a phase error withi
 at most 20 µs. The model prints it as `lock_time_us`, the worst of the nine loop channels
 (24.0, 24.6173, 25.2 and the six spur channels) at the corner of its parameter file.
 
-**Where the records come from.** Every loop channel already runs from reset for its other rows:
-the jitter channel and the spur channels go on 3 µs past the slow gear's start and 16384
-cycles more, 24.0 and 25.2 3 µs past it and 300 cycles more (and to 25 µs at least). The lock
-time reads those records from reset on, so the nine channels cost no run of their own.
+**Where the records come from.** Every loop channel runs one record from reset for all its
+rows: band search, lock, calibration, 3 µs in the slow gear and 16384 cycles more, which ends
+well past 60 µs after the LMS starts (design review, DR49). The lock time reads those records
+from reset on, so the nine channels cost no run of their own.
 
-**What you read as the phase error.** For each reference cycle n the model takes the output
-phase error x[n] (see "Output phase" above) and adds the lock point that the trim sets:
+**What you read as the phase error.** The specification's: for each reference cycle n the
+output phase error x[n] (see "Output phase" above), the output phase against the ideal N·fref
+phase. The trim moves the offset lock point about 7 ps a step while the fast gear runs, and
+that move is a real walk of the output, so the row reads x as it is (design review, DR42).
 
-    e[n] = x[n] + y[n],   y = Q(32, trim)/Icp passed through H = L/(1 + L)
-
-A DAC gain g moves the offset lock point by −Q(32, trim)/Icp; one trim step moves it about
-8.5 ps (248 fC × 1.18 % / 344 µA at slow). The loop follows that move only through its closed
-loop, as the jitter row's `trim` line has it: in the slow gear, trim[0] comes from a
-first-order ΔΣ and toggles from cycle to cycle, and the loop passes the toggle's mean, not the
-toggle. So the model filters the move with the step response of H once a reference cycle
-(an inverse FFT of H at the channel's Kvco, taken at the band and mean tune voltage of the run's
-last 2 µs, with the reset Icp), each trim change starting on the reference cycle whose DAC
-window it set. Adding the trim cycle by cycle instead reads ±4 ps of toggle that the loop
-never has; at slow that pushed the row from 12.4 µs to 39.2 µs (design review, DR31).
-
-**How the time is read.** The mean of e over the run's last 2 µs is taken off (the settled
-lock point). The lock time is the reference cycle after the last one where |e| > 20 ps or the
-tune is forced (band search), so a channel whose error wanders past 20 ps late in its run has
-not locked until after the wander. The settled window must then last at least 3 µs to the
-run's end; when it does not, or the run's last cycle is itself outside 20 ps, the channel has
-not settled in its run and its run length counts as its lock time. That length is over 20 µs
-(every run goes 3 µs past the slow gear, and 24.0 and 25.2 on to 25 µs at least), so the row
-fails: it never reads zero and never skips the channel.
+**How the time is read.** The mean of x over the run's last 2 µs is taken off (the settled
+phase). The lock time is the reference cycle after the last one where |x| > 20 ps or the tune
+is forced (band search), so a channel whose error wanders past 20 ps late in its run has not
+locked until after the wander. The settled window must then last at least 3 µs to the run's
+end; when it does not, or the run's last cycle is itself outside 20 ps, the channel has not
+settled in its run and its run length counts as its lock time. That length is over 100 µs, so
+the row fails: it never reads zero and never skips the channel.
 
 **What it prints.** One line a channel, then the row and its channel:
 
-    # lock time, channel 24.0: within 20 ps from T us to the end of its L us run (slow gear
-      from S us; the trim's lock point cycle by cycle Tc us, the last trim's Tl us)
+    # lock time, channel 24.0: within 20 ps from T us to the end of its L us run (LMS from F us,
+      slow gear from S us; for the record, against the trim's lock point through the closed
+      loop Tt us, cycle by cycle Tc us)
     lock_time_us = T_WORST
     # worst lock time: channel N
 
-The two readings in brackets are for comparison only: the trim's lock point added cycle by
-cycle (the row before DR31) and the last trim held over the whole run. Each channel's e[n]
-goes to `lock_N.txt` in the run folder (`t_s phase_error_s`), for a plot of the settling.
+The two readings in brackets are for comparison only: x plus the trim's offset lock point
+Q(32, trim, vpump)/Icp passed through H = L/(1 + L) (DR31's reading, which DR42 replaced: it
+cancels the output's walk), and the same added cycle by cycle. Each channel's trace goes to
+`lock_N.txt` in the run folder (`t_s phase_error_s`), for a plot of the settling.
 
 **The own check.** `python3 model/run.py tests/cases/model_closed_form.txt --lock-record CASE`
 builds a record from the case file (channel, cycles, band and tune voltage, the trim as a code
@@ -388,23 +434,46 @@ exits 1 when a part could not run.
   written from its own ngspice measurements at the corner (every name of the list above).
   It must exit non-zero when the model does; the model exits non-zero on a missing parameter,
   a failed build of the logic, or a channel that never calibrates.
-- `loop` bench (model_match): `python3 model/run.py PARAMS_FILE --step FILE --out DIR` with
-  the parameters fitted at its corner; FILE holds `time_s output_phase_s` pairs (the output's
-  delay after a 100 ps reference step at time 0, two a reference cycle).
+- `loop` bench (model_match): `python3 model/run.py PARAMS_FILE --step FILE --preset BAND,TRIM
+  --channel N --out DIR` with PARAMS_FILE from the model bench's linear part, which the loop
+  bench starts as its child at its corner (below); FILE holds `time_s output_phase_s` pairs (the
+  output's delay after a 100 ps reference step at time 0, two a reference cycle).
+
+## The model bench's linear part
+
+`MODEL_PART=linear tclsh benches/model.tcl CORNER` runs the model bench's own decks for what the
+event-driven step takes, and stops at its parameter file (design review, DR46, DR50):
+
+| figure | the runs (the same decks as the whole bench) |
+|---|---|
+| f_vt_band, f_vt, kvco_vt, band_f, ct | the oscillator: bands at vmid, the band's tune curve, the tune line's capacitance at the lock tune |
+| icp, trim_unity | the calibration at the lock tune with that capacitance (benches/lib/cycles.tcl, the procedure of the pump and loop benches) |
+| tw, trim_step, dac_q_bits | pump b's code 32 at the unity trim and at the trim + 16 (benches/model/pump.sp) |
+| idn | pump a's DN pulse of the reset |
+| t_reset | the PFD's reset |
+| r, c1, c2, r3, c3, rl | the filter |
+| t_fdiv_delay | the divider, clocked at the channel |
+| trim_tau | the trim step's lag |
+
+Its file says in its first line that it is the linear part, and carries `linear_part = 1`. The
+DAC there is six ideal binary bits of the measured step (code 32's charge over 32), with no bow
+and no change with the pump node. It runs no noise, ISF, edge, comparator, steer or code-map
+deck and no model run, so `model/run.py` takes it for `--step` in preset alone and refuses every
+row on it. The loop bench's part 3 starts it beside its own runs; at tt it took 4.3 minutes
+wall and 6.2 processor-minutes (by hand, branch h3), against the whole bench's 16.
 
 ## What the model leaves out
 
 - The pump node's dip inside the pulse: the DAC's charge follows the pump node's voltage at ref
-  rising; the dip's compression enters through the bow as measured with each code's own UP
-  pulse (Φ = (c − 32)/12), so a cycle whose UP differs from that (the requantizer's error)
-  gets no change of it.
+  rising, between three maps (vmid and, at the corners, 0.40 and 0.75 V), linear between them
+  and beyond the ends; the dip's compression enters through the bow as measured with each
+  code's own UP pulse (Φ = (c − 32)/12), so a cycle whose UP differs from that (the
+  requantizer's error) gets no change of it. A mismatch sample has the middle map alone,
+  scaled with the node.
 - The up/down mismatch's and the pump's charge against Φ beyond its time (only q_steer, the
   steered-pulse loss, is carried).
 - Comparator kickback and the reference spur (the pump bench's row).
 - Device noise in the event-driven run: it goes through the linear part only.
-- The lock time's trim lock point goes through the linear closed loop at one Kvco (the band and
-  tune voltage of the run's last 2 µs) and the reset Icp; before the band search ends the
-  cycles count as out of lock anyway, and the trim does not move there.
 - The correlation of the pump's own mirror noise between UP and DN (one diode sets the other's
   cascode gate), and the bias block's noise folded from above the bands that noise_bias holds
   with each window's sinc: both small beside the lines they belong to.
@@ -476,6 +545,7 @@ from the records that events.Loop keeps a reference cycle.
   python3 model/run.py PARAMS_FILE [--out DIR] [--sample]
   python3 model/run.py PARAMS_FILE --step FILE [--step-ps 100] [--preset BAND,TRIM] [--channel N] [--out DIR]
   python3 model/run.py PARAMS_FILE --loop-only [--channel N]
+  python3 model/run.py PARAMS_FILE --map-check
   python3 model/run.py PARAMS_FILE --step-linear FILE --vt V [--channel N]
   python3 model/run.py PARAMS_FILE --lock-record CASE
 
