@@ -441,13 +441,13 @@ lappend runs [list k32 $vmid $trim 32 [up_width 0] 0] [list t16 $vmid [expr {$tr
 # node's curve is smooth, for the bits; code 32 with one VCO period more of UP for the UP current
 set codes {8 9 10 12 16 19 24 26 31 32 33 40 48 54 56}
 # the window's ends at the three corners (a sample keeps its own middle map and the slope)
-set v_ends [expr {$mismatch ? {} : {0.40 0.75}}]
+set ends [expr {$mismatch ? {} : {lo 0.40 hi 0.75}}]
 set codes_end {8 14 20 32 44 50 56}
 if {!$linear} {
     foreach c $codes { if {$c != 32} { lappend runs [list k$c $vmid $trim $c [up_width [expr {($c - 32) / 12.0}]] 0] } }
     foreach c $codes { if {$c != 32} { lappend runs [list f$c $vmid $trim $c [up_width 0] 0] } }
     lappend runs [list u $vmid $trim 32 [up_width 1] 0]
-    foreach v $v_ends e {lo hi} {
+    foreach {e v} $ends {
         foreach c $codes_end { lappend runs [list ${e}_k$c $v $trim $c [up_width [expr {($c - 32) / 12.0}]] 0] }
         lappend runs [list ${e}_u $v $trim 32 [up_width 1] 0]
     }
@@ -689,7 +689,7 @@ param dac_q_bow [join [lmap q $qbow {format %.5e $q}]] "the map's smooth bow a0 
 # The window's ends
 # codes 8 .. 56 at 0.40 and 0.75 V, each with its own UP, read as the middle map; the bits'
 # pattern from it, their scale and the bow fitted at each end
-foreach v $v_ends e {lo hi} {
+foreach {e v} $ends {
     set iup [up_current $qb ${e}_]
     set qe [map_codes $qb ${e}_ $codes_end $iup]
     lassign [map_fit $codes_end $qe $qpat] sc bw ms
