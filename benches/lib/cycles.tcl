@@ -111,21 +111,19 @@ proc calibrate {vlock cvar} {
     global tlock tvco
     # at the trim's middle
     set tlock [expr {2.67 * $tvco}]
-    # warm-up: five Phi = 0 cycles, so that a start whose operating point left a PFD latch set
-    # (DN on until the first reference edge: 0.7 pC on a mismatch sample) has settled
-    set nw 5
-    set cal [lrepeat $nw [cyc 0 32 1]]
+    set cal {}
+    lappend cal [cyc 0 32 1] [cyc 0 32 1] [cyc 0 32 1]
     # one Tvco more UP, then a cycle to recover
     lappend cal [cyc 0 32 1] [cyc 1 32 1] [cyc 0 32 1]
     # Phi +1 and -1 with their codes (a first B cycle before it): nearly balanced cycles
     lappend cal [cyc 1 44 1] [cyc 0 32 1] [cyc -1 20 0] [cyc -1 20 0] [cyc 0 32 1] [cyc 0 32 1]
     set wave [run_cycles cal $cal 42 $vlock $cvar]
-    for {set k 0} {$k < [llength $cal] - $nw} {incr k} { set q($k) [lindex [cycle_charge $wave [expr {$k + $nw}]] 2] }
-    set q0 $q(0)
-    set qtvco [expr {$q(1) - $q(0)}]
+    for {set k 3} {$k < [llength $cal]} {incr k} { set q($k) [lindex [cycle_charge $wave $k] 2] }
+    set q0 $q(3)
+    set qtvco [expr {$q(4) - $q(3)}]
     set icp [expr {$qtvco / $tvco}]
     # DAC charge of 12 codes from the slope over Phi = -1 .. +1
-    set qdac12 [expr {$qtvco - ($q(3) - $q(6)) / 2.0}]
+    set qdac12 [expr {$qtvco - ($q(6) - $q(9)) / 2.0}]
     set g [expr {$qdac12 / $qtvco}]
     # first step, from the trim law
     set trim1 [trim_of [expr {[ratio 42] / $g}]]
@@ -135,19 +133,20 @@ proc calibrate {vlock cvar} {
     set tlock [expr {$tlock - ($q0 + $d32 - $d32 * $g1 / $g) / $icp}]
 
     # the gain again at that trim, then a second step
-    set cal2 [lrepeat $nw [cyc 0 32 1]]
-    lappend cal2 [cyc 0 32 1] [cyc 1 44 1] [cyc 0 32 1] [cyc -1 20 0] [cyc -1 20 0] [cyc 0 32 1]
+    set cal2 {}
+    lappend cal2 [cyc 0 32 1] [cyc 0 32 1] [cyc 1 44 1] [cyc 0 32 1] [cyc -1 20 0] [cyc -1 20 0] [cyc 0 32 1]
     set wave [run_cycles cal2 $cal2 $trim1 $vlock $cvar]
-    for {set k 0} {$k < [llength $cal2] - $nw} {incr k} { set qc2($k) [lindex [cycle_charge $wave [expr {$k + $nw}]] 2] }
-    set gb [expr {1.0 - ($qc2(1) - $qc2(4)) / (2.0 * $qtvco)}]
-    # the two readings agree within the trim law's and the node's few per cent
+    for {set k 1} {$k < [llength $cal2]} {incr k} { set qc2($k) [lindex [cycle_charge $wave $k] 2] }
+    set gb [expr {1.0 - ($qc2(2) - $qc2(5)) / (2.0 * $qtvco)}]
+    # the two readings agree within the trim law's and the node's few per cent (a start whose
+    # operating point left the PFD's DN latch set reads 0.58 against 0.99 on a mismatch sample)
     if {abs($gb - $g1) > 0.05} {
         bench::die "calibration at $vlock V: the gain at trim $trim1 reads [format %.4f $gb], where trim 42's [format %.4f $g] predicts [format %.4f $g1] (cal.log, cal2.log)"
     }
     set trim [trim_of [expr {[ratio $trim1] / $gb}]]
     set gt [expr {$gb * [ratio $trim] / [ratio $trim1]}]
     # lock point: the Phi = 0 cycles at trim1, moved by the code-32 charge's change
-    set q0b [expr {($qc2(0) + $qc2(2) + $qc2(5)) / 3.0}]
+    set q0b [expr {($qc2(1) + $qc2(3) + $qc2(6)) / 3.0}]
     set tlock [expr {$tlock - ($q0b - $d32 * ($gt - $gb) / $g) / $icp}]
     return [dict create icp $icp qtvco $qtvco qdac12 $qdac12 g $g gb $gb gt $gt \
         trim1 $trim1 trim $trim tlock $tlock]

@@ -336,12 +336,13 @@ lands lowest), then jitter_fs and frac_spur_dbc alone.
 
 **Pump current and trim.** icp and trim_unity come from the calibration's own procedure
 (benches/lib/cycles.tcl, the same that the pump and loop benches call) at the bench's lock tune
-with its measured tune-line capacitance ct: the pump level with the real filter, five Φ = 0
-cycles to settle, one VCO period more of UP at code 32, then the trim for 12 DAC codes = one VCO
-period of UP in two steps. Where the second step's gain reading misses what the first predicts
-by more than 5 %, the bench stops with both figures: on tt's mismatch draw of seed 1 the second
-run's operating point left the PFD's DN latch set, dumped 0.72 pC into half A before the first
-reference edge and read the gain 0.89 against 0.99, which would have put the map at trim 114. Twin
+with its measured tune-line capacitance ct: the pump level with the real filter, one VCO period
+more of UP at code 32, then the trim for 12 DAC codes = one VCO period of UP in two steps. Where
+the second step's gain reading misses what the first predicts by more than 5 %, the bench stops
+with both figures: on tt's mismatch draw of seed 1 the second run's operating point left the
+PFD's DN latch set, dumped 0.72 pC into half A before the first reference edge and read the gain
+0.58 against 0.99, which would have put the map at trim 114 (five cycles to settle still read
+0.89: the charge stays about 40 fC a cycle high on both halves). Twin
 a with UP alone at Φ = ±2, which the bench read before, runs its node up and read 371.5 /
 336.8 / 359.1 µA at tt / slow / fast where the calibration reads about 337 / 349 / 321 (design
 review, DR43); bandwidth and phase margin take the calibration's.
