@@ -25,8 +25,8 @@ cycles in the slow gear, and the four calibration cases) go side by side in four
 processes, each with its own instance of the Verilated logic; the printed figures and files are
 the same as one after another. `MODEL_WORKERS=2` in the environment runs two workers instead of
 four (the figures stay the same) when you have fewer cores; the model bench runs it with two
-unless you set `MODEL_WORKERS`, since CI runs eight benches side by side (at tt on c017523's
-parameter file: 71 s on two workers, 134 s of processor time).
+unless you set `MODEL_WORKERS`, since CI runs eight benches side by side (at tt on the model
+bench's parameter file of branch h3, a849582: 63 s on two workers, 117 s of processor time).
 `model/params_plan.txt` holds the plan's figures (architecture, sections 3 and 6, and the figures
 measured so far); use it while you design and in the model's own test.
 
@@ -184,9 +184,13 @@ with w(c) the UP width of Φ = (c − 32)/12, and Iup the UP current on pump b's
 map's tune, read the calibration's way: code 32 with one VCO period more of UP, against code 32,
 b(u) − b(32) over Tvco. Twin a's node, with no DAC to cancel its UP, runs up by as much as
 0.47 V and bends a's charge (a2 about −8 fC at tt); reading every code as a(c) − b(c) put that
-bend into the DAC's map (the failure log, model bench). Six binary bits cannot hold a map alone
-(they miss the codes by 5 to 22 fC): the map has a smooth bow besides the bits, and the bench
-reads the two apart.
+bend into the DAC's map (the failure log, model bench). q(32) still comes from the twin, and
+where a's UP alone runs out of headroom its compression enters every code of the map: at slow at
+0.75 V a's UP current at the pulse's end reads 214 µA against b's 334, and the top map's code 32
+reads 212.6 fC against 263.5 at vmid (the map bends the channels that land high; at tt and fast
+the top map's code 32 reads 5.1 % and 1.2 % below vmid's). Six binary bits cannot hold a map
+alone (they miss the codes by 5 to 22 fC): the map has a smooth bow besides the bits, and the
+bench reads the two apart.
 
 - **Bits.** The middle map's 15 codes run a second time, each with code 32's UP. With one UP
   width the pump node's curve against the code is smooth, and the six bit charges with a cubic
@@ -460,8 +464,10 @@ Its file says in its first line that it is the linear part, and carries `linear_
 DAC there is six ideal binary bits of the measured step (code 32's charge over 32), with no bow
 and no change with the pump node. It runs no noise, ISF, edge, comparator, steer or code-map
 deck and no model run, so `model/run.py` takes it for `--step` in preset alone and refuses every
-row on it. The loop bench's part 3 starts it beside its own runs; at tt it took 4.3 minutes
-wall and 6.2 processor-minutes (by hand, branch h3), against the whole bench's 16.
+row on it. The loop bench's part 3 starts it beside its own runs. At tt by hand (branch h3,
+a849582, on a machine that other runs shared) it took 4.6 minutes and 6.9 processor-minutes,
+against 12.5 minutes and 28.7 processor-minutes for the whole bench; the calibration's two runs
+are most of both (3.2 minutes of its wall time).
 
 ## What the model leaves out
 
