@@ -756,3 +756,4 @@ puts "cycles_periods = $nper"
 puts "p_after_fdiv_raw_ns = [format %.3f [expr {$p_after*1e9}]]"
 puts "settle_minutes = [format %.1f $min1]"
 puts "sim_minutes = [format %.1f $minutes]"
+bench::report_cpu

@@ -39,7 +39,7 @@ if {!$linear} {
     set steer_env [array get ::env SIGNOFF_*]
     set ::env(SIGNOFF_DIR) $rundir/steer
     set ::env(SIGNOFF_HEADER) $rundir/header.spice
-    set h_steer [open "|tclsh [file join [file dirname [file normalize [info script]]] steer.tcl] $corner 2>@1" r]
+    set h_steer [open "|tclsh [file join [file dirname [file normalize [info script]]] steer.tcl] $corner change 2>@1" r]
     foreach v {SIGNOFF_DIR SIGNOFF_HEADER} { unset ::env($v) }
     array set ::env $steer_env
 }
@@ -546,6 +546,7 @@ if {$linear} {
     set pfile $rundir/params.txt
     bench::spit $pfile [join [concat [settings $title] $params] \n]\n
     lap "parameter file $pfile (the linear part)"
+    bench::report_cpu
     exit 0
 }
 
@@ -1085,3 +1086,4 @@ if {$mismatch} { set rows {jitter_fs frac_spur_dbc} }
 foreach r $rows {
     if {$r ni $seen} { bench::die "model: model/run.py printed no $r" }
 }
+bench::report_cpu

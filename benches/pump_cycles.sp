@@ -60,8 +60,10 @@ Cwire_vta vta 0 30f
 Cwire_vtb vtb 0 30f
 
 * Start in lock: every filter node at vlock
+* the PFD reset (UP and DN low): its flip-flops can settle either way at the operating point,
+* and a DN latched there dumps its current into half A until the first reference edge
 .ic v(xp.outa)={vlock} v(xp.outb)={vlock} v(vta)={vlock} v(vtb)={vlock}
-+ v(xp.xlf.c1a)={vlock} v(xp.xlf.c1b)={vlock}
++ v(xp.xlf.c1a)={vlock} v(xp.xlf.c1b)={vlock} v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd}
 
 .control
 tran 5p @TSTOP@ 0 @TMAX@
