@@ -39,7 +39,7 @@ once.
 | floating | no leaf has an unlabelled net |
 | reasons | every device of every leaf schematic has its size reason in a text beside it |
 | twin | the loop's oscillator and divider twin counts its moduli exactly (tests/cases/vcodiv_twin.sp) |
-| model | the model's linear loop against the closed form of the architecture's section 3 case (tests/cases/model_closed_form.txt), its filter step against the matrix exponential, its spur reading of a known line, and the lock time of a settled record with a toggling trim and of one that wanders to its end (tests/cases/model_lock_record.txt, model_lock_wander.txt) (`tclsh tests/model_loop.tcl`, a few seconds) |
+| model | the model's linear loop against the closed form of the architecture's section 3 case (tests/cases/model_closed_form.txt), its filter step against the matrix exponential, its spur reading of a known line, the lock time of a settled record with a toggling trim and of one that wanders to its end (tests/cases/model_lock_record.txt, model_lock_wander.txt), the DAC's charge between its three maps against the pump node (tests/cases/model_ends.txt), and the linear part's file refused for the rows (tests/cases/model_linear.txt) (`tclsh tests/model_loop.tcl`, a few seconds) |
 | rtl | the RTL bench (`tclsh rtl/tb/run.tcl`) passes |
 
 ## The signoff benches
@@ -68,6 +68,7 @@ sampled rows (ref_spur, jitter, frac_spur) need.
 | `PUMP_SAMPLE` | pump | none | a mismatch sample with this seed, in `build/runs/pump/CORNER-sN` |
 | `DIVIDER_REANALYSE` | divider | none | reads a finished run's waveforms again without simulating |
 | `LOOP_TWINS`, `LOOP_TSTOP`, `LOOP_DIR` | loop | | see "The loop bench", below |
+| `MODEL_PART` | model | full | `linear`: the oscillator, lock tune, Icp and unity trim by the calibration, the DAC and trim steps, the DN charge, the filter, the divider's delay and the trim's lag, up to a parameter file marked `linear_part = 1`; no noise, ISF, edge, comparator, steer or code-map runs and no model run. The loop bench's child runs so |
 
 Every bench ends with `cpu_minutes = M`: the processor minutes of the bench's own process and of
 every child it has waited for (its ngspice runs, the model, a child bench), user and system
