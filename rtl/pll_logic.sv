@@ -2,6 +2,7 @@
 module pll_logic #(
   parameter int         P_LATENCY    = 0,
   parameter logic [2:0] ICP_RESET    = 3'd4,
+  parameter logic [6:0] TRIM_RESET   = 7'd52,  // the LMS's start: the unity trims' middle
   parameter int         CMP_VOTES    = 15,
   parameter logic       CMP_POLARITY = 1'b1
 ) (
@@ -37,7 +38,7 @@ module pll_logic #(
   sync2 u_rst_fdiv (.clk_i(clk_fdiv_i), .rst_ni, .d_i(1'b1), .q_o(rst_fdiv_n));
 
   // Registers
-  logic        preset, lms_run_preset, dither, pnc_off, lms_freeze, commit;
+  logic        preset, lms_run_preset, dither, pnc_off, lms_freeze, commit, icp_write;
   logic [4:0]  nint;
   logic [19:0] frac;
   logic [3:0]  band_preset;
@@ -46,7 +47,7 @@ module pll_logic #(
   logic        band_done, fail, calibrated;
   logic [3:0]  state, fault;
 
-  regs #(.ICP_RESET(ICP_RESET)) u_regs (
+  regs #(.ICP_RESET(ICP_RESET), .TRIM_RESET(TRIM_RESET)) u_regs (
     .clk_i(clk_ref_i), .rst_ni(rst_ref_n),
     .we_i(reg_we_i), .addr_i(reg_addr_i), .wdata_i(reg_wdata_i), .rdata_o(reg_rdata_o),
     .lock_i(lock_o), .band_done_i(band_done), .fail_i(fail), .calibrated_i(calibrated),
@@ -54,7 +55,7 @@ module pll_logic #(
     .state_i(state), .band_i(band_o), .trim_i(trim_o), .cmp_trim_i(cmp_trim_o),
     .preset_o(preset), .lms_run_o(lms_run_preset), .dither_o(dither), .pnc_off_o(pnc_off),
     .lms_freeze_o(lms_freeze), .nint_o(nint), .frac_o(frac), .commit_o(commit),
-    .band_o(band_preset), .trim_o(trim_start), .icp_o(icp_o), .cmp_trim_o(cmp_preset));
+    .icp_write_o(icp_write), .band_o(band_preset), .trim_o(trim_start), .icp_o(icp_o), .cmp_trim_o(cmp_preset));
 
   // Sequencer
   logic chan_busy, cmp_done, cmp_fail, lms_converged, lms_fail, band_error;
@@ -69,7 +70,7 @@ module pll_logic #(
   seq u_seq (
     .clk_i(clk_ref_i), .rst_ni(rst_ref_n),
     .preset_i(preset), .lms_run_i(lms_run_preset), .lms_freeze_i(lms_freeze),
-    .pnc_off_i(pnc_off), .commit_i(commit), .chan_busy_i(chan_busy),
+    .pnc_off_i(pnc_off), .commit_i(commit), .icp_write_i(icp_write), .chan_busy_i(chan_busy),
     .band_done_i(band_done), .band_error_i(band_error), .cmp_done_i(cmp_done),
     .cmp_fail_i(cmp_fail), .lms_converged_i(lms_converged), .fail_i(fail), .state_o(state),
     .fault_o(seq_fault), .pd_o, .force_o, .short_o, .int_mode_o(int_mode),
@@ -131,7 +132,7 @@ module pll_logic #(
     .code_o(cmp_code), .done_o(cmp_done), .fail_o(cmp_fail));
 
   // DAC gain trim
-  lms u_lms (
+  lms #(.START_RESET(TRIM_RESET)) u_lms (
     .clk_i(clk_ref_i), .rst_ni(rst_ref_n), .q_i(cmp_q_sync), .load_i(lms_load),
     .restart_i(lms_restart), .start_i(trim_start), .run_i(lms_run), .slow_i(lms_slow), .trim_o,
     .converged_o(lms_converged), .fail_o(lms_fail));

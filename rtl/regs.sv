@@ -1,7 +1,7 @@
 // Register block
 module regs #(
   parameter logic [2:0] ICP_RESET  = 3'd4,
-  parameter logic [6:0] TRIM_RESET = 7'd42     // (42 + t) / 84 = 1.0
+  parameter logic [6:0] TRIM_RESET = 7'd52     // the unity trims' middle, 41-62 over corners
 ) (
   input  logic        clk_i,          // reference
   input  logic        rst_ni,
@@ -28,6 +28,7 @@ module regs #(
   output logic [4:0]  nint_o,         // committed channel
   output logic [19:0] frac_o,
   output logic        commit_o,       // one cycle
+  output logic        icp_write_o,    // one cycle after an icp write
   output logic [3:0]  band_o,         // preset values
   output logic [6:0]  trim_o,
   output logic [2:0]  icp_o,
@@ -49,7 +50,7 @@ module regs #(
   logic [4:0]  ctrl_q;
   logic [4:0]  nint_shadow_q, nint_q;
   logic [19:0] frac_shadow_q, frac_q;
-  logic        commit_q;
+  logic        commit_q, icp_write_q;
   logic [3:0]  band_q;
   logic [6:0]  trim_q;
   logic [2:0]  icp_q;
@@ -63,12 +64,14 @@ module regs #(
       frac_shadow_q <= '0;
       frac_q        <= '0;
       commit_q      <= 1'b0;
+      icp_write_q   <= 1'b0;
       band_q        <= 4'd8;
       trim_q        <= TRIM_RESET;
       icp_q         <= ICP_RESET;
       cmp_q         <= 5'd16;
     end else begin
-      commit_q <= 1'b0;
+      commit_q    <= 1'b0;
+      icp_write_q <= 1'b0;
       if (we_i) begin
         unique case (addr_i)
           AddrCtrl:   ctrl_q               <= wdata_i[4:0];
@@ -84,7 +87,11 @@ module regs #(
           end
           AddrBand:   band_q <= wdata_i[3:0];
           AddrTrim:   trim_q <= wdata_i[6:0];
-          AddrIcp:    icp_q  <= wdata_i[2:0];
+          // Pump current: the pump follows at once, the LMS restarts (design review, DR45)
+          AddrIcp: begin
+            icp_q       <= wdata_i[2:0];
+            icp_write_q <= 1'b1;
+          end
           AddrCmp:    cmp_q  <= wdata_i[4:0];
           default: ;
         endcase
@@ -118,6 +125,7 @@ module regs #(
   assign nint_o       = nint_q;
   assign frac_o       = frac_q;
   assign commit_o     = commit_q;
+  assign icp_write_o  = icp_write_q;
   assign band_o       = band_q;
   assign trim_o       = trim_q;
   assign icp_o        = icp_q;

@@ -12,6 +12,7 @@ module seq #(
   input  logic       lms_freeze_i,
   input  logic       pnc_off_i,
   input  logic       commit_i,
+  input  logic       icp_write_i,       // the pump current code written
   input  logic       chan_busy_i,       // the fdiv domain's word not yet updated
   input  logic       band_done_i,
   input  logic       band_error_i,      // a window saw no fdiv clock
@@ -51,10 +52,13 @@ module seq #(
   logic [12:0] timer_q;
   logic        started_q;
   logic        no_fdiv_q, cmp_fault_q, timeout_q;
-  logic        commit_taken, cmp_end, fast_start;
+  logic        commit_taken, icp_taken, cmp_end, fast_start;
 
   // A commit restarts at the band search from any state after bias (second review, case 3)
   assign commit_taken = commit_i && !preset_i && state_q != Reset && state_q != Bias;
+  // An icp write after the fast gear has begun starts it again (design review, DR45)
+  assign icp_taken    = icp_write_i && !commit_taken && !preset_i
+                     && (state_q == Fast || state_q == Slow);
   assign cmp_end      = (state_q == CmpTrim) && started_q && cmp_done_i;
   assign fast_start   = cmp_end && !commit_taken && !preset_i;
 
@@ -147,6 +151,11 @@ module seq #(
         cmp_fault_q <= 1'b0;
         timeout_q   <= 1'b0;
         state_q     <= Band;
+      end else if (icp_taken) begin
+        // The gain that cancels moved with Icp: the fast gear again, its time-out cleared
+        timer_q     <= '0;
+        timeout_q   <= 1'b0;
+        state_q     <= Fast;
       end
     end
   end
@@ -171,10 +180,10 @@ module seq #(
   assign cmp_start_o   = (state_q == CmpTrim) && !started_q && timer_q == 13'd0;
   // LMS: loaded from the trim register at the end of bias (after reset: software has 1 µs
   // to write the starting trim) and on entering preset; restarted in the fast gear with its
-  // accumulator kept on a commit and as the fast gear begins
+  // accumulator kept on a commit, as the fast gear begins and on an icp write after that
   assign lms_load_o    = (state_q == Bias && timer_q == 13'(BIAS_CYCLES - 1))
                       || (preset_i && state_q != Preset);
-  assign lms_restart_o = commit_taken || fast_start;
+  assign lms_restart_o = commit_taken || fast_start || icp_taken;
   assign lms_run_o     = !lms_freeze_i && !fail_i
                       && ((state_q == Fast) || (state_q == Slow) || (state_q == Preset && lms_run_i));
   assign lms_slow_o    = (state_q != Fast);

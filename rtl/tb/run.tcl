@@ -117,6 +117,7 @@ if {$ok} {
     foreach sc {
         {sequence +g0=0.8 +cmp_off=2.5}
         {strong +g0=1.2 +cmp_off=-3.1}
+        {icp +g0=1.1 +cmp_off=-1.2}
         {preset}
         {band}
         {lms_fail +g0=0.3}

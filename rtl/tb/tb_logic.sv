@@ -2,7 +2,7 @@
 `timescale 1ps/1fs
 module tb_logic;
   localparam real TREF   = 1.0e6 / 150.0;   // ps
-  localparam real N_CAL  = 24.0;            // channel of g0, the DAC gain at trim 42
+  localparam real N_CAL  = 24.0;            // channel of g0, the DAC gain at the reset trim
   localparam real TP     = 600.0;           // P after fdiv_raw at the divider
   localparam int  LOCK_CYCLES = 1536;       // the lock detector's clean cycles in a row
   localparam int  PSAMPLE = 8;
@@ -24,6 +24,8 @@ module tb_logic;
   int    n_hold = 100000;                   // lock_det: cycles held in lock at each gain
   int    hold_mask = 7;                     // lock_det: gains held, 1.0 / 1.2 / 0.8 as bits 0 / 1 / 2
   bit    walks = 1;                         // lock_det: the walks and static offsets too
+  int    trim_start = 52;                   // the logic's reset trim, read from it at the start
+  int    icp_want = ICP_RESET;              // the icp register as written
 
   logic clk_ref = 0, vco = 0, fdiv_raw = 0, fdiv_ret = 0, rst_n;   // reset asserted at 1 ps (an edge)
   logic we = 0; logic [3:0] addr = 0; logic [7:0] wdata = 0; logic [7:0] rdata;
@@ -119,9 +121,11 @@ module tb_logic;
   // ---------------------------------------------------------------- comparator
   real v_dm = 0.0;
   int  seed = 7;
-  // against the gain that cancels, which scales with Tvco, 1/N (4.8 % from 24.0 to 25.2)
+  // against the gain that cancels, which scales with Tvco, 1/N (4.8 % from 24.0 to 25.2), and
+  // with the pump current, (35 + 2 icp)/43 of code 4's
   function automatic real dac_gain();
-    return g0 * (0.5 + 1.5 * trim / 127.0) / (0.5 + 1.5 * 42 / 127.0) * n_mean() / N_CAL;
+    return g0 * (0.5 + 1.5 * trim / 127.0) / (0.5 + 1.5 * trim_start / 127.0) * n_mean() / N_CAL
+           * 43.0 / (35.0 + 2.0 * icp);
   endfunction
   always @(negedge clk_ref) begin
     real target, vin, noise;
@@ -139,7 +143,7 @@ module tb_logic;
     #1;
     if ((^{pd, force_vmid, short_in, band, trim, cmp_trim, icp, p, code, steer, lock, rdata}) === 1'bx)
       n_unknown++;
-    if (icp != ICP_RESET) n_icp++;
+    if (int'(icp) != icp_want) n_icp++;
     n_watch++;
   end
 
@@ -197,6 +201,19 @@ module tb_logic;
     hold = d;
     repeat (4) @(posedge clk_ref);
   endtask
+  // the lock point follows the DAC gain when told to: L = 2.667 g VCO periods after ref rising,
+  // the oscillator held (or advanced) by each change of L
+  bit  track_lock = 0;
+  real l_prev = 0.0;
+  always @(posedge clk_ref) begin
+    real l_now;
+    l_now = lockpt * dac_gain() * tvco;
+    if (!track_lock) l_prev = l_now;
+    else if (l_now - l_prev > 0.05 || l_prev - l_now > 0.05) begin
+      hold   = l_now - l_prev;
+      l_prev = l_now;
+    end
+  end
   // the last reference cycle with a miss: DN high at ref rising or UP high at ref falling, or
   // the late sample high on a checked cycle (its path is a cycle longer: counted a cycle later)
   longint last_miss = 0;
@@ -276,20 +293,23 @@ module tb_logic;
         $sformatf("cmp_trim %s: offset %.2f mV trimmed to %.2f mV with code %0d in %0d cycles (within one code, %.1f mV)",
                   tag, cmp_off, resid, cmp_trim, ncyc - t0, CMP_LSB));
     end
-    // fast gear: where the trim goes in its first 640 cycles (10 steps at 64 cycles a step)
+    // fast gear: where the trim goes in its first 160 cycles (10 steps of its coarse start at
+    // 16 cycles a step), or by its end if that comes first
     trim0 = trim; first_dir = 0; t0 = ncyc;
     while (state() == 5 && ncyc - t0 < 9000) begin
       @(posedge clk_ref); #2;
-      if (ncyc - t0 == 640) first_dir = int'(trim) - trim0;
+      if (ncyc - t0 <= 160 && state() == 5) first_dir = int'(trim) - trim0;
     end
     t1 = ncyc;
-    // lock (placed at the start of the settle timer, LOCK_CYCLES before this)
+    // lock (placed at the start of the settle timer): LOCK_CYCLES after the placement at least
+    while (ncyc - t_placed < LOCK_CYCLES + 8) @(posedge clk_ref);
+    #2;
     reg_read(4'h6, st);
-    report(st[0] == 1 && lock == 1, $sformatf("lock_in_sequence %s: lock_o %0d, status lock %0d at the end of the fast gear, %0d cycles after the placement",
-                                              tag, lock, st[0], ncyc - t_placed));
+    report(st[0] == 1 && lock == 1, $sformatf("lock_in_sequence %s: lock_o %0d, status lock %0d %0d cycles after the placement (the fast gear ended %0d cycles after it)",
+                                              tag, lock, st[0], ncyc - t_placed, t1 - t_placed));
     report(check_lms_up ? first_dir >= 3 : first_dir <= -3,
-      $sformatf("lms_sign %s: DAC gain %.2f at trim %0d: the fast gear moves the trim by %0d in 640 cycles (%0s wanted: q = 1, vta > vtb, means the DAC is too weak)",
-                tag, g0, trim0, first_dir, check_lms_up ? "up" : "down"));
+      $sformatf("lms_sign %s: DAC gain %.2f at trim %0d: the fast gear moves the trim by %0d in %0d cycles (%0s wanted: q = 1, vta > vtb, means the DAC is too weak)",
+                tag, g0, trim0, first_dir, t1 - t0 < 160 ? t1 - t0 : 160, check_lms_up ? "up" : "down"));
     report(state() == 6, $sformatf("lms_gears %s: fast gear for %0d cycles (%.1f us), then the slow gear (state %0d)",
                                    tag, t1 - t0, (t1 - t0) * TREF / 1e6, state()));
     // slow gear: trim within a few steps, its LSB dithering, the gain error small
@@ -359,6 +379,56 @@ module tb_logic;
     report(st[0] && st[3] && !st[2] && st[7:4] == 6 && (gsum / gn - 1.0) ** 2 <= 0.02 ** 2,
       $sformatf("commit_recalibrated %s: mean DAC gain %.4f over the slow gear's first 1000 cycles (within 2 %%; the gain that cancels moved %.1f %%), lock %0d, calibrated %0d, fail %0d",
                 tag, gsum / gn, 100.0 * (n_mean() / (want_dir > 0 ? 25.2 : 24.0) - 1.0), st[0], st[3], st[2]));
+  endtask
+
+  // ---------------------------------------------------------------- an icp write after calibration
+  // design review, DR45: one code moves Icp, and so the gain that cancels, 4.1-4.5 %; the write
+  // restarts the fast gear with the accumulator kept, the status reads calibrated only once the
+  // slow gear is back, the gain is within 3 % 50-60 us after the write, and lock holds while the
+  // lock point follows the gain
+  task automatic icp_case(input int code, input int want_dir);
+    bit ok; logic [7:0] st; longint t0, tf, ts; logic [16:0] acc0, acc_fast;
+    int trim0, trim_slow, n_cal, n_unlock, n_fail; real g_before, g_after, g_worst;
+    string tag;
+    tag = $sformatf("%0d_to_%0d", icp_want, code);
+    g_before = dac_gain();
+    @(negedge clk_ref); we = 1; addr = 4'h9; wdata = 8'(code);
+    acc0 = u_dut.u_lms.acc_q; trim0 = trim;
+    @(posedge clk_ref); #1 icp_want = code;
+    @(negedge clk_ref); we = 0; addr = 4'h6;
+    t0 = ncyc; g_after = dac_gain();
+    // the fast gear within three cycles, calibrated low, the accumulator kept
+    n_cal = 0; tf = -1; acc_fast = 0;
+    for (int i = 0; i < 4; i++) begin
+      @(posedge clk_ref); #2;
+      if (state() == 5 && tf < 0) begin tf = ncyc; acc_fast = u_dut.u_lms.acc_q; end
+    end
+    report(tf >= 0 && !u_dut.calibrated && (acc_fast >= acc0 ? acc_fast - acc0 : acc0 - acc_fast) <= 1,
+      $sformatf("icp_restart %s: icp %0d written after calibration: state %0d (5 = fast gear) %0d cycles after the write, calibrated %0d, accumulator 0x%05h at the write and 0x%05h in the fast gear (one slow step at most between); the gain against the one that cancels %.4f -> %.4f",
+                tag, code, state(), tf - t0, u_dut.calibrated, acc0, acc_fast, g_before, g_after));
+    // the fast gear, then the slow gear; lock and no fail throughout
+    n_unlock = 0; n_fail = 0; ts = -1; g_worst = 0.0;
+    while (ncyc - t0 < longint'(60.0e6 / TREF)) begin
+      @(posedge clk_ref); #2;
+      if (!lock) n_unlock++;
+      if (u_dut.fail) n_fail++;
+      if (ts < 0 && state() == 6) begin ts = ncyc; trim_slow = trim; end
+      if (ts < 0 && u_dut.calibrated) n_cal++;
+      if (ncyc - t0 >= longint'(50.0e6 / TREF)) begin
+        real e; e = dac_gain() - 1.0; if (e < 0) e = -e;
+        if (e > g_worst) g_worst = e;
+      end
+    end
+    report(ts >= 0 && n_cal == 0 && (want_dir > 0 ? trim_slow - trim0 >= 3 : trim0 - trim_slow >= 3),
+      $sformatf("icp_fast_gear %s: the fast gear ran %0d cycles (%.1f us) and moved the trim %0d -> %0d (%0s wanted); calibrated on %0d cycles before the slow gear",
+                tag, ts >= 0 ? ts - tf : -1, ts >= 0 ? (ts - tf) * TREF / 1e6 : -1.0, trim0, trim_slow, want_dir > 0 ? "up" : "down", n_cal));
+    reg_read(4'h6, st);
+    report(g_worst <= 0.03 && st[3] && !st[2] && st[7:4] == 6,
+      $sformatf("icp_residual %s: largest DAC gain error %.2f %% 50-60 us after the write (3 %% allowed), status 0x%02h (calibrated %0d, fail %0d, state %0d)",
+                tag, 100.0 * g_worst, st, st[3], st[2], st[7:4]));
+    report(n_unlock == 0 && n_fail == 0,
+      $sformatf("icp_lock_held %s: lock_o low on %0d and fail on %0d of the %0d cycles from the write to 60 us after it (the lock point following the gain)",
+                tag, n_unlock, n_fail, ncyc - t0));
   endtask
 
   // ---------------------------------------------------------------- a fault clears on a commit
@@ -457,8 +527,9 @@ module tb_logic;
     void'($value$plusargs("hold=%d", n_hold));
     void'($value$plusargs("hold_mask=%d", hold_mask));
     void'($value$plusargs("walks=%d", walks));
-    $display("tb_logic: scenario %s, DAC gain %.2f at trim 42 on N = %.1f, comparator offset %.2f mV, PFD reset %.0f ps, fdiv_raw lead %.3f VCO periods, late sample at %.0f ps, lock points %.4f (holds) and %.4f (late offset)",
-             scen, g0, N_CAL, cmp_off, trst, lead, tw, lock_hi, lock_lo);
+    trim_start = u_dut.TRIM_RESET;
+    $display("tb_logic: scenario %s, DAC gain %.2f at the reset trim %0d on N = %.1f, comparator offset %.2f mV, PFD reset %.0f ps, fdiv_raw lead %.3f VCO periods, late sample at %.0f ps, lock points %.4f (holds) and %.4f (late offset)",
+             scen, g0, trim_start, N_CAL, cmp_off, trst, lead, tw, lock_hi, lock_lo);
     #1 rst_n = 0;
     #(3 * TREF) rst_n = 1;
     // reset: no unknown output from here on
@@ -478,6 +549,13 @@ module tb_logic;
       commit_case("25.2", -1);
       reg_write(4'h1, 8'd24); reg_write(4'h2, 8'h00); reg_write(4'h3, 8'h00); reg_write(4'h4, 8'h00);
       commit_case("24.0", +1);
+    end else if (scen == "icp") begin
+      // design review, DR45: icp written after calibration, one code up, then two down
+      run_sequence("24.0", g0 < 1.0);
+      track_lock = 1;
+      icp_case(5, +1);
+      icp_case(3, -1);
+      track_lock = 0;
     end else if (scen == "strong") begin
       repeat (5) @(posedge clk_ref);                           // the register block out of reset
       reg_write(4'h2, 8'h76); reg_write(4'h3, 8'he0); reg_write(4'h4, 8'h09);  // frac 647286
@@ -706,8 +784,13 @@ module tb_logic;
     end
     report(n_unknown == 0 && n_watch > 1000,
       $sformatf("reset_x %s: no unknown (X/Z) output on %0d reference edges after the reset: %0d unknown", scen, n_watch, n_unknown));
-    report(n_icp == 0 && n_watch > 1000,
-      $sformatf("icp_reset_code %s: icp_o = %0d (the reset code) on every edge: %0d others", scen, ICP_RESET, n_icp));
+    // the icp register's code on every edge: the reset code, or in scenario icp the codes written
+    if (scen == "icp")
+      report(n_icp == 0 && n_watch > 1000,
+        $sformatf("icp_code_written %s: icp_o = the code written (4, 5, then 3) on every edge: %0d others", scen, n_icp));
+    else
+      report(n_icp == 0 && n_watch > 1000,
+        $sformatf("icp_reset_code %s: icp_o = %0d (the reset code) on every edge: %0d others", scen, ICP_RESET, n_icp));
     $display("tb done: %0d passed, %0d failed", passes, fails);
     $finish;
   end
