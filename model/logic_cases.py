@@ -14,6 +14,8 @@ import run
 
 LOCK_MAX = 20e-6
 PHASE_LIMIT = 20e-12
+SLOW_SPAN = 20e-6          # slow gear's walk: 1 us means over this span
+SLOW_WALK_MAX = 0.5        # trim steps
 failed = 0
 
 
@@ -43,21 +45,69 @@ def settled_error(p, r, t_from):
 
 
 def case_lock(p, lib, n):
+    """Reset to a phase error within 20 ps as the specification reads it (the output phase
+    against the ideal N fref phase, its settled mean removed: the last 2 us of a run that
+    reaches 60 us after the LMS start), lock_o, the calibration."""
     r = run.Run(p, lib, n)
-    t_slow = r.run_until(cosim.ST_SLOW, run.T_CAL_MAX)
-    r.run(r.loop.t + 3e-6)
-    a = rows.arrays(r.loop)
-    t_lock, _ = rows.lock_time(a, p, r.ne)
+    t_fast = r.run_until(cosim.ST_FAST, run.T_CAL_MAX)
+    if t_fast is None:
+        check(f"lock_from_reset_{n}", False, "the LMS never started")
+        return r
+    r.run(t_fast + run.LOCK_SETTLED)
+    fig, _ = run.lock_figures(p, r)
+    t_lock, words = run.lock_reading(fig)
     lock = np.asarray(r.loop.rec["lock"])
     first_lock = np.nonzero(lock)[0]
-    t_det = a["t"][first_lock[0]] if len(first_lock) else np.inf
+    t_det = rows.arrays(r.loop)["t"][first_lock[0]] if len(first_lock) else np.inf
+    t_slow = fig["slow"]
     check(f"lock_from_reset_{n}", t_lock <= LOCK_MAX and t_det <= LOCK_MAX + 5e-6,
-          f"phase within 20 ps at {t_lock * 1e6:.2f} us, lock_o at {t_det * 1e6:.2f} us")
+          f"phase {words}, lock_o at {t_det * 1e6:.2f} us")
     check(f"calibrated_{n}", t_slow is not None and not r.failed(),
           f"slow gear at {t_slow}, fail {int(r.failed())}")
-    print(f"# lock {n}: phase within 20 ps at {t_lock * 1e6:.2f} us, lock_o at "
-          f"{t_det * 1e6:.2f} us, band {r.loop.outs['band_o']}, trim {r.loop.outs['trim_o']}")
+    print(f"# lock {n}: phase {words} (LMS from {t_fast * 1e6:.2f} us, slow gear from "
+          f"{t_slow * 1e6 if t_slow else float('nan'):.2f} us), lock_o at {t_det * 1e6:.2f} us, "
+          f"band {r.loop.outs['band_o']}, trim {r.loop.outs['trim_o']}")
     return r
+
+
+def case_slow_gear(p, r):
+    """The trim's walk in the slow gear: its 1 us means over SLOW_SPAN from 2 us after the
+    slow gear's start move by at most SLOW_WALK_MAX (design review, DR4, DR46). The slow gear
+    moves the accumulator 1/1024 of a step every 16 cycles, at most 0.18 step in 20 us; the
+    fast gear's step, 16/1024 every cycle, walks it a step and more."""
+    t_slow = r.t_state.get(cosim.ST_SLOW)
+    if t_slow is None:
+        check("slow_gear_trim_walk", False, "the slow gear never started")
+        return
+    t0 = t_slow + 2e-6
+    if r.loop.t < t0 + SLOW_SPAN + 1e-7:
+        r.run(t0 + SLOW_SPAN + 1e-7)
+    a = rows.arrays(r.loop)
+    sel = (a["t"] >= t0) & (a["t"] < t0 + SLOW_SPAN)
+    k = int(round(1e-6 * p["fref"]))
+    trim = a["trim"][sel]
+    means = trim[:len(trim) // k * k].reshape(-1, k).mean(axis=1)
+    walk = float(means.max() - means.min()) if len(means) else np.inf
+    gears = set(np.asarray(r.state[:len(a["t"])])[sel].tolist())
+    check("slow_gear_trim_walk", len(means) == round(SLOW_SPAN / 1e-6) and walk <= SLOW_WALK_MAX
+          and gears == {cosim.ST_SLOW},
+          f"the trim's 1 us means moved {walk:.3f} steps over {len(means)} us of the slow gear "
+          f"from {t0 * 1e6:.2f} us ({SLOW_WALK_MAX} allowed; states {sorted(gears)})")
+    print(f"# slow gear: the trim's 1 us means from {t0 * 1e6:.2f} us span {means.min():.3f} to "
+          f"{means.max():.3f}, a walk of {walk:.3f} steps in {SLOW_SPAN * 1e6:.0f} us")
+
+
+def reset_trim(lib):
+    """The logic's trim in reset: the LMS's start (the trim register's reset value). The
+    Verilated registers start at 0, so reset is held over two reference cycles: their
+    asynchronous reset then acts on the clock's edges."""
+    lg = cosim.RtlLogic(lib)
+    lg.pin("rst_ni", 0)
+    for _ in range(2):
+        for level in (1, 0):
+            lg.pin("clk_ref_i", level)
+            lg.eval()
+    return lg.out("trim_o")
 
 
 def gain_error(p, a, k, n, t_lms):
@@ -155,10 +205,11 @@ def settled_error_from(p, a, ne, k_from):
 
 
 def case_gain(p, lib, n, start, name, expect_fail=False):
+    """From `start` times the gain that cancels at the logic's reset trim."""
     tvco = 1.0 / (rows.n_eff(*cosim.channel_words(n)) * p["fref"])
     slope = rows.lsb_fit(p)[0]
     ideal = p["icp"] * tvco / 12.0
-    k = start * ideal / (slope * rows.dac_gain(p, 42))
+    k = start * ideal / (slope * rows.dac_gain(p, reset_trim(lib)))
     r = run.Run(p, lib, n, dac_error=k, cmp_offset=p["cmp_resid_mean"] + p["cmp_resid_3sigma"],
                 cmp_raw=3.0 * p["cmp_sigma"])
     t_fast = r.run_until(cosim.ST_FAST, run.T_CAL_MAX)
@@ -204,7 +255,8 @@ def main():
              if os.path.basename(args.params) == "params_plan.txt" else ""))
     os.makedirs(args.out, exist_ok=True)
     lib = cosim.build_pll_logic(args.out)
-    case_lock(p, lib, p["n_jitter"])
+    r = case_lock(p, lib, p["n_jitter"])
+    case_slow_gear(p, r)
     case_channel_changes(p, lib, [24.0, 25.2, 24.0])
     case_gain(p, lib, p["n_jitter"], 1.2, "gain_start_plus20")
     case_gain(p, lib, p["n_jitter"], 0.8, "gain_start_minus20")
