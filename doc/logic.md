@@ -41,14 +41,15 @@ sg13g2_stdcell); the bench is `rtl/tb/`, the ngspice co-simulation wrapper `rtl/
 | `band_o` | out | 4 | oscillator band, B = 0 the highest |
 | `trim_o` | out | 7 | DAC gain trim, 0.5–2.0× in 128 steps; changes on ref falling |
 | `cmp_trim_o` | out | 5 | comparator offset code, 16 = none |
-| `icp_o` | out | 3 | pump current code: the icp register, reset code 4, never changed by the logic |
+| `icp_o` | out | 3 | pump current code: the icp register, reset code 4, never changed by the logic; a write restarts the LMS's fast gear |
 | `p_o` | out | 4 | modulus − 16 to the four 2/3 cells, from a register on fdiv_raw rising |
 | `code_o` | out | 6 | DAC code 32 + 12Φ (8 … 56), changes on ref falling |
 | `steer_o` | out | 1 | 1: pump and DAC to half A; changes on ref falling |
 | `lock_o` | out | 1 | lock detector, claimed only with the loop closed and no fault |
 
 Parameters of `pll_logic`: `P_LATENCY` (0, the transistor divider: a P presented after
-fdiv_raw edge k sets the period from edge k to edge k+1), `ICP_RESET` (4), `CMP_VOTES` (15,
+fdiv_raw edge k sets the period from edge k to edge k+1), `ICP_RESET` (4), `TRIM_RESET` (52,
+the trim register's reset value and the LMS's start after a reset), `CMP_VOTES` (15,
 odd) and `CMP_POLARITY` (1: a higher comparator code pushes q toward 1). The comparator's trim
 bench (benches/blocks/cmp_trim.sp, 8 mismatch samples at each corner) confirms that polarity (a
 code up adds ≈ 0.47 mV to inp − inn at tt) and shows that a code change needs three reference
@@ -70,8 +71,8 @@ Eight-bit registers on a four-bit address. You write on ref rising with `reg_we_
 | 0x5 | commit | w | – | any write: nint and frac move from the shadows together, and the sequencer restarts at the band search; reads 0 |
 | 0x6 | status | r | – | [0] lock, [1] band search done, [2] fail (any bit of fault), [3] calibrated, [7:4] sequencer state |
 | 0x7 | band | rw | 0x08 | [3:0] the preset band; reads the band in use |
-| 0x8 | trim | rw | 0x2a | [6:0] the preset trim and the LMS's starting trim (42: (42 + 42)/84 = 1.0); reads the trim in use |
-| 0x9 | icp | rw | 0x04 | [2:0] pump current code |
+| 0x8 | trim | rw | 0x34 | [6:0] the preset trim and the LMS's starting trim (52: the middle of the unity trims' spread over the corners, 41–62 in the model); reads the trim in use |
+| 0x9 | icp | rw | 0x04 | [2:0] pump current code; a write in the fast or slow gear restarts the fast gear |
 | 0xa | cmp | rw | 0x10 | [4:0] the preset comparator code; reads the code in use |
 | 0xb | fault | r | 0x00 | [0] no fdiv clock (the channel word's handshake or a count window timed out), [1] comparator trim at an end, [2] LMS trim at an end, [3] the fast gear timed out |
 | 0xc–0xf | – | r | 0x00 | – |
@@ -83,7 +84,16 @@ beyond one band's reach; second review, case 3).
 
 The icp register has one reset code, 4, and the logic never writes it: every row of the
 specification runs with it at every corner (second review, case 5). The bench checks that
-`icp_o` holds it on every reference edge of every scenario.
+`icp_o` holds it on every reference edge of every scenario but one, which writes it.
+
+You may write icp at any time, and the pump follows at once. One code moves Icp by 4.1–4.5 %,
+and the DAC gain that cancels moves with it, about four trim steps, where the slow gear takes
+one step in 109 µs. So a write once the fast gear has begun (state Fast or Slow) restarts the
+fast gear as a commit does, with no band search: the accumulator is kept, the turns, the ΔΣ,
+an LMS fail and the fast gear's time-out are cleared, and status[3] (calibrated) falls until
+the slow gear takes over again (design review, DR45). The loop stays closed and PNC on, so
+lock_o holds while the lock point follows the gain. A write before the fast gear changes
+only the pump; the fast gear starts as usual.
 
 fail (status[2]) is the OR of the fault register's four bits; read 0xb to see which:
 
@@ -92,12 +102,13 @@ fail (status[2]) is the OR of the fault register's four bits; read 0xb to see wh
 | 0, no fdiv clock | the channel word's handshake has not finished 64 cycles (0.43 µs) into the band search, or a count window's echo has not come and gone 32 cycles after the window | the search gives up at once and the sequencer stops in state Stopped (tune at vmid) |
 | 1, comparator | the comparator trim ends at code 0 or 31 | the sequence goes on with the LMS held |
 | 2, LMS | a step of the LMS runs the trim into 0 (stepping down) or 127 (stepping up) | the LMS stops |
-| 3, fast gear time-out | the fast gear has not turned 4 times in 8192 cycles (55 µs) | the slow gear's state, never calibrated |
+| 3, fast gear time-out | the fast gear has not converged (its coarse start's turn, then three turns of the present gear) in 8192 cycles (55 µs) | the slow gear's state, never calibrated |
 
 While any bit is set, `lock_o`, status[0] and status[3] stay low and the LMS stops. Every
 commit clears all four at once (design review, DR29), and the sequence runs again from the
 band search, so a fault that is still there comes back when its step runs again; a reset or
-entering preset clears them too.
+entering preset clears them too. An icp write in the fast or slow gear clears bits 2 and 3,
+the LMS's own.
 
 ## The start-up sequence
 
@@ -110,8 +121,8 @@ entering preset clears them too.
 | Band | 2 | 0 | 1 | 0 | nint | off | held | the search is done (7.4 µs, 9.3 µs with the fifth window); to Stopped if the fdiv clock is dead |
 | Settle | 3 | 0 | 0 | 0 | N | off | held | 300 cycles (2 µs) of closed loop |
 | CmpTrim | 4 | 0 | 0 | 1 | N | on | held | 95 cycles (0.63 µs) |
-| Fast | 5 | 0 | 0 | 0 | N | on | fast gear, restarted with its accumulator kept | the trim has turned 4 times; after 8192 cycles (55 µs) with fault bit 3 |
-| Slow | 6 | 0 | 0 | 0 | N | on | slow gear | stays; status calibrated unless a fault is set |
+| Fast | 5 | 0 | 0 | 0 | N | on | fast gear, restarted with its accumulator kept | the fast gear has converged; after 8192 cycles (55 µs) with fault bit 3 |
+| Slow | 6 | 0 | 0 | 0 | N | on | slow gear | stays, status calibrated unless a fault is set; an icp write: back to Fast |
 | Preset | 7 | 0 | 0 | 0 | N | on | frozen, or slow gear with lms_run | ctrl.preset cleared (back to Reset) |
 | Stopped | 8 | 0 | 1 | 0 | nint | off | held | a commit (back to Band), preset or reset |
 
@@ -120,17 +131,21 @@ review, DR2): its crossing holds its margins only in lock, and until then `code_
 `steer_o` 1. A commit restarts at Band from any state after Bias, Stopped included, and
 clears the faults. The LMS keeps its accumulator, so it goes on from the trim it had, but its
 turns are cleared on the commit and again as the fast gear begins: it runs the fast gear
-until it has turned 4 times anew, and status[3] stays low until the slow gear (design
-review, DR29). That matters because the DAC gain that cancels moves with Tvco, 4.8 % between
-24.0 and 25.2, about 5 trim steps: the fast gear moves them and turns 4 times in 24–28 µs
+anew from its coarse start until it has converged, and status[3] stays low until the slow
+gear (design review, DR29). That matters because the DAC gain that cancels moves with Tvco,
+4.8 % between 24.0 and 25.2, about 5 trim steps: the fast gear moves them in 6–18 µs
 (`tclsh rtl/tb/run.tcl`, tb_logic sequence), where the slow gear's step every 16384 cycles
-would take ≈ 440 µs. You have the whole of Bias (1 µs) to
-write the starting trim after a reset.
+would take ≈ 440 µs. An icp write after the fast gear has begun restarts it in the same way,
+without the band search (see the register map). You have the whole of Bias (1 µs) to write
+the starting trim after a reset.
 
-Times at the bench's channels: band search 7.43–7.49 µs (9.33 µs with the fifth window);
-reset to PNC on ≈ 10.5 µs; the fast gear 16.3 µs from a DAC gain of 0.8 (24.0) and 11.6 µs
-from 1.2 (24.6173), 23.6 µs after the commit 24.0 → 25.2 and 27.5 µs after the one back to
-24.0; lock_o 1538 cycles (10.25 µs) after the last miss (`tclsh rtl/tb/run.tcl`, tb_logic).
+Times at the bench's channels (`tclsh rtl/tb/run.tcl`, tb_logic, on c70defe of branch h2): band
+search 7.43–7.49 µs (9.33 µs with the fifth window); reset to PNC on ≈ 10.5 µs; the fast gear
+25.1 µs from a DAC gain of 0.8 at the reset trim (24.0), 14.9 µs from 1.2 (24.6173) and 4.0 µs
+from 1.1 (24.0), 18.2 µs after the commit 24.0 → 25.2 and 6.2 µs after the one back to 24.0,
+11.8 µs after the icp write 4 → 5 and 9.5 µs after 5 → 3; lock_o 1538 cycles (10.25 µs) after
+the last miss. The bench's comparator sees 0.3 mV rms of noise, far less than the loop's
+4–4.5 mV, so its present step turns more slowly than in the model (the LMS, below).
 On a dead fdiv clock the sequencer stops 65 cycles into the band search (handshake) or
 ≈ 190 cycles after the clock dies in a count window.
 
@@ -171,20 +186,69 @@ The differential charge a cycle is s[n]·(CP − DAC charge), with mean
 is too weak and the trim goes up (architecture, section 4). One 17-bit accumulator,
 acc = trim·2^10 + fraction:
 
-- fast gear: acc += ±16 a cycle, trim = acc ≫ 10 (a 13-bit acc ≫ 6: 64 cycles a trim step);
+- fast gear, coarse start: acc += ±64 a cycle, trim = acc ≫ 10 (16 cycles a trim step),
+  until its first turn;
+- fast gear, present step: acc += ±16 a cycle (a 13-bit acc ≫ 6: 64 cycles a trim step);
 - slow gear: acc += ±1 every 16th cycle (one trim step in 16384 cycles, 109 µs), trim =
   (acc ≫ 10) + the carry of a first-order ΔΣ on the ten dropped bits, updated every cycle, so
   the trim's mean is acc/2^10 and the lock point moves by fractions of a picosecond (design
   review, DR4).
 
-The trim leaves on ref falling, away from the DAC window. The fast gear has converged when
-it has turned 4 times; a turn is the accumulator coming back half a trim step (512) from its
-furthest point in the direction it was going, so a noisy decision at a step's edge does not
-count as one. ctrl.lms_freeze holds the trim where it is; a load (preset, or the end of bias)
-puts acc at the start trim with no fraction. A restart (every commit, and the fast gear's
-start) clears the turns, the slow gear's ΔΣ and a fail, and keeps acc. A fail is a step that
-runs the trim into an end (up into 127, down into 0); a step away from an end is none, so a
-trim left at an end by an earlier channel may come back from it after a commit.
+The trim leaves on ref falling, away from the DAC window. The fast gear runs in three parts
+(architecture, section 4; design review, DR42, DR49):
+
+1. The coarse start. The DM voltage starts from zero, since the comparator's trim shorted vta
+   and vtb, so the first decisions are noise: the coarse start takes its direction only once
+   acc is one trim step from where it began. It ends at its first turn, acc two steps (2048)
+   back from its furthest point. A coarse step overshoots by its rate times the lags (the DM
+   path's 0.2 µs, the DAC bias's trim lag of 0.05–0.08 µs, about 3 cycles of synchronisers:
+   2.5–2.8 steps at four times the present rate), and the DM noise's runs move it about two
+   steps, so a shorter retreat would take noise for its end.
+2. The present step's first leg. It goes on the way acc is going. Its first turn, acc half a
+   step (512) back from its furthest point, still carries the coarse overshoot, so it is not
+   counted.
+3. Two counted turns of the present step (`REVERSALS`). At the second, acc moves to the mean
+   of the two turning points, a high one and a low one, and the slow gear starts there.
+
+A turn counts from half a step back, so a noisy decision at a step's edge is not a turn.
+ctrl.lms_freeze holds the trim where it is; a load (preset, or the end of bias) puts acc at
+the start trim with no fraction. A restart (every commit, every icp write from the fast gear
+on, and the fast gear's start) clears the turns, the slow gear's ΔΣ and a fail, keeps acc, and
+begins again with the coarse start. A fail is a step that runs the trim into an end (up into
+127, down into 0); a step away from an end is none, so a trim left at an end by an earlier
+channel may come back from it after a commit.
+
+Why the fast gear is built this way. The trim moves the offset lock point by about 7 ps a
+step (6–9 ps over the corners), and the lock-time row reads the output phase against its
+settled mean, so the lock time ends only when the trim is near the value where the slow gear
+settles. In the model that value is 39–46 at slow, 52–55 at tt and 63–70 at fast over the
+nine loop channels (unity trims 41 / 53 / 62 at the reset icp code). From the old reset trim 42, one
+step every 0.43 µs took the fast corner past 20 µs. The reset trim is now 52, the middle of the
+unity trims' spread, and the coarse start covers the 13–18 steps left at four times the rate.
+The present step's trim then wanders with the DM's slow noise: its 1 µs means stray up to two
+steps (≈ 19 ps at slow) from where the slow gear settles. Counting four of its turns, the
+first among them, it ran up to 16 µs after the coarse start, and one loop channel at slow (25.18) read 19.1 µs; with two,
+after the uncounted first, the slow gear takes over 14.6–26.3 µs after reset over the nine
+channels and three corners (15.7–32.9 µs on c017523). The turning points' mean
+starts the slow gear between the last high and low turns rather than half a step after the
+last one; over 36 calibration runs a corner (the nine loop channels, ±20 % starts, comparator
+offset at ±3σ), the mean gain error 50–60 µs after the LMS start is 0.94 / 0.94 / 1.22 % rms
+at tt / slow / fast against 1.02 / 1.06 / 1.18 % with the old gear.
+
+Model figures on the model bench's parameter files of c017523 at each corner
+(`MODEL_WORKERS=2 python3 model/run.py PARAMS`, c017523 against c70defe of branch h2):
+
+| figure | tt, c017523 | tt, h2 | slow, c017523 | slow, h2 | fast, c017523 | fast, h2 |
+|---|---|---|---|---|---|---|
+| lock_time_us (worst of nine loop channels, as defined) | 16.91 | 13.77 | 14.15 | 13.10 | 24.21 | 14.11 |
+| cal_residual_pct, ±20 % at the logic's start trim | 2.68 | 1.84 | 1.78 | 2.22 | 2.69 | 1.92 |
+| jitter_fs | 664.2 | 664.1 | 866.4 | 871.5 | 684.1 | 680.0 |
+| frac_spur_dbc | −55.18 | −57.05 | −57.40 | −57.37 | −55.88 | −54.59 |
+
+The calibration row's start error is set at the logic's start trim: model/run.py's `cal_run`
+sets its ±20 % at trim 42, the old reset value, so as it stands it starts the runs at +34 % or
+−11 % from the new start trim 52; the h2 column above reads the row with that one figure set to
+52. As run.py stands it prints 2.73 / 2.06 / 1.34 %.
 
 Why the slow gear is built this way, from the model on the plan's figures
 (`python3 model/run.py model/params_plan.txt`, jitter channel):
@@ -280,8 +344,9 @@ and thresholds, and keeps the loop 0.5 ns late unlocked (`lock_det_static_late_g
 earliest lock point). At fast the latest lock point with +20 % gain leaves no margin (−10 ps;
 −2 ps with the lock point as 2.667·g + 0.15 rather than L·g): above about 1.16× at fast, an
 edge just before Φ = 0 may read late and hold lock_o low until the fast gear has pulled the
-gain down. The trim that cancels at fast is 53 (loop bench), so the reset trim 42 starts the
-gain at 0.88 there. Across the channels Tvco moves ±2.5 %, which moves the latest edge at
+gain down. The trim that cancels at fast is 53 (loop bench) or 62 (model), so the reset trim
+52 starts the gain at 0.99 or 0.90 there; at slow, where the model's unity trim is 41, it
+starts at 1.13×, inside the 1.2× that the slow corner holds with +182 ps. Across the channels Tvco moves ±2.5 %, which moves the latest edge at
 gain 1.2 by ±23 ps. On a channel within a few ppm of an integer N, Φ drifts slowly, and the
 cycles with Φ in −0.21 … 0 that show a late loop at slow can be 2·10^4 cycles apart.
 
@@ -372,20 +437,22 @@ beside the rest; lock_det_slow's 3·10^5 cycles in lock take about 4 of them). `
 | synth_cells | pll_logic not mapping onto sg13g2_stdcell |
 | phi_equals_sum, phi_bounded*, mean_modulus, code_range, pnc_disabled | the MASH, Φ and the requantizer: the phase of the moduli against Φ on every cycle, \|c − 32 − 12Φ\| ≤ 2 on every cycle, clamp events counted |
 | code_of_edge, xing_margin, code_timing, code_range_pulses (20 points) | a slip of the code against its edge; a capture within 1 ns of an fdiv_raw edge (the fdiv code reads X there); an output change before the last pulse or within 1 ns of ref rising |
-| tb_logic sequence, strong | the sequence's states and timers, the band search's answer and time, PNC held off until the settle timer, the comparator trim, lock in the sequence, the LMS's sign (≥ 3 trim steps the right way in the fast gear's first 640 cycles), gears and convergence, the status register; the commits 24.0 → 25.2 → 24.0 after calibration (DR29): the accumulator kept to the fast gear, the fast gear run anew (≥ 128 cycles, ≥ 3 trim steps the right way), calibrated never claimed before the slow gear, the mean gain within 2 % over the slow gear's first 1000 cycles. The bench's DAC gain that cancels scales with 1/N |
+| tb_logic sequence, strong | the sequence's states and timers, the band search's answer and time, PNC held off until the settle timer, the comparator trim, lock in the sequence, the LMS's sign (≥ 3 trim steps the right way in the fast gear's first 160 cycles, its coarse start), gears and convergence, the status register; the commits 24.0 → 25.2 → 24.0 after calibration (DR29): the accumulator kept to the fast gear, the fast gear run anew (≥ 128 cycles, ≥ 3 trim steps the right way), calibrated never claimed before the slow gear, the mean gain within 2 % over the slow gear's first 1000 cycles. The bench's DAC gain that cancels scales with 1/N |
+| tb_logic icp | DR45: after calibration on 24.0 (DAC gain 1.1 at the reset trim), icp written 4 → 5 and then 5 → 3: the fast gear within a cycle with the accumulator kept and calibrated low, the trim ≥ 3 steps the right way before the slow gear, calibrated never claimed before it, the largest gain error ≤ 3 % 50–60 µs after the write, lock_o high and no fail on every cycle from the write to 60 µs after it while the bench's lock point follows the gain (L = 2.667·g VCO periods). The bench's DAC gain that cancels scales with (35 + 2·icp)/43 |
 | tb_logic preset | preset mode, lock within 1536–1540 cycles of the last miss at gains 0.8, 1.0, 1.2, no lock with the divider edge walking 0.5 ns a cycle, one miss clears, the LMS frozen and in the slow gear, leaving preset, a reset mid-run |
 | tb_logic lock_det_tt, lock_det_slow | the lock detector at the PFD reset, fdiv_raw lead, late threshold and lock points of tt (0.47 ns, 11.335, 995 ps, 2.458–2.817) and slow (0.64 ns, 10.953, 1085 ps, 2.373–2.780), DR30 and DR37: walks of ±6.7 ps and ±2 ps a cycle from lock (lock_o falls and never rises again over 2.7–4 slips of the whole cycle), the loop held 0.5 ns early at gains 0.8, 1.0, 1.2 and 0.5 ns late at gain 1.0 and the earliest lock point (never locked, 6000 cycles each), lock held at gains 1.0, 1.2, 0.8 at the latest lock point (10^5 cycles each at slow, 2·10^4 at tt); the late sample modelled at the late bench's threshold (`+tw`, 995 ps at tt, 1085 ps at slow) |
 | tb_logic timeout | the comparator toggling every cycle through the fast gear: its time-out after 8192 cycles sets fault bit 3 and fail, never calibrated or lock; a commit clears it and the sequence then calibrates |
 | tb_logic dead_fdiv | no fdiv clock during the channel word's handshake: the sequencer stops in Stopped with fault bit 0 within 64 cycles; the clock back and a commit: the sequence calibrates and locks; the clock dying inside a count window: Stopped with fault bit 0 |
 | tb_logic band | the search at 24.15 (the answer is R + 1), 24.6173 (R) and 26.45 (band 0 through the fifth window) |
 | tb_logic lms_fail, cmp_fail | fail set and no lock or calibration claimed; a commit clears it at once, and the sequence finds it again with the same fault bit |
-| reset_x, icp_reset_code (every scenario) | an unknown output after the reset; icp_o off its reset code |
+| reset_x, icp_reset_code (every scenario; icp_code_written in scenario icp) | an unknown output after the reset; icp_o off its reset code, or off the code written |
 | cosim_smoke | the d_cosim wrapper's outputs not moving in ngspice; a late miss with `late` low, or none with it high |
 
 Planted faults (tests/faults/, each caught by the bench): `pnc_one_cycle_slip` (FAIL
 code_of_edge), `pnc_capture_on_ref_fall` (FAIL xing_margin), `lms_sign_inverted` (FAIL
 lms_sign), `lock_det_one_cycle` (FAIL lock_det_off), `lock_det_late_ignored` (FAIL
-lock_det_static_late_g1.0).
+lock_det_static_late_g1.0). The logic bench below catches `lms_no_slow_gear` (FAIL
+slow_gear_trim_walk).
 
 ## The logic bench
 
@@ -397,9 +464,10 @@ Its cases:
 
 | case | passes when |
 |---|---|
-| lock_from_reset_24.6173, calibrated_24.6173 | the phase within 20 ps by 20 µs, lock_o by 25 µs, the slow gear with no fault |
+| lock_from_reset_24.6173, calibrated_24.6173 | the phase within 20 ps by 20 µs as the lock-time row reads it (the output phase against the ideal N·fref phase, its settled mean, the last 2 µs of a run 60 µs past the LMS start, removed; within 20 ps for the last 3 µs of the run at least), lock_o by 25 µs, the slow gear with no fault |
+| slow_gear_trim_walk | the same run: the trim's 1 µs means over 20 µs of the slow gear, from 2 µs after it takes over, move 0.5 step at most. The slow gear moves acc 1/1024 of a step every 16 cycles, at most 0.18 step in 20 µs; the fast gear's step, 16/1024 every cycle, walks it by more than a step (DR4, DR46) |
 | channel_change_* (24.0 → 25.2 → 24.0) | after calibration on 24.0, each commit sends the sequencer back to the band search with the tune forced; the fast gear runs again (≥ 1 µs) and calibrated is never claimed from the commit to the slow gear; the gain error, against the gain that cancels on the new channel, is within 3 % 50–60 µs after the commit (DR29); the loop locks on a new band with no fault, its phase within 20 ps over the last 1 µs, its tune inside 0.30 V … vdd − 0.35 V |
-| gain_start_plus20, gain_start_minus20 | gain error ≤ 3 % 50–60 µs after the LMS starts, no fault, calibrated |
+| gain_start_plus20, gain_start_minus20 | from 1.2× and 0.8× of the gain that cancels at the logic's reset trim: gain error ≤ 3 % 50–60 µs after the LMS starts, no fault, calibrated |
 | gain_beyond_trim_* | a DAC at 0.4× of the right gain: fail rises, calibrated never does, lock_o stays low after it |
 
 In the model the PFD's outputs reach the logic's pins at ref falling only, so its lock
@@ -410,11 +478,14 @@ the RTL bench and the loop bench, not here.
 
 ## Synthesis
 
-pll_logic maps onto 3404 sg13g2_stdcell cells, 58 166 µm² of cell area with the typical
-library, before placement (`tclsh rtl/tb/run.tcl`, synth_cells, by hand on try-lockdet).
+pll_logic maps onto 3647 sg13g2_stdcell cells, 61 629 µm² of cell area with the typical
+library, before placement (`tclsh rtl/tb/run.tcl`, synth_cells, on c70defe of branch h2;
+3404 cells and 58 166 µm² before the fast gear's coarse start and the icp restart).
 Yosys's generic cells by module, before the late sample: band_search 745, pnc 686, lms 588,
 mash111 475, regs 218, seq 207, chan_sync 152, cmp_cal 142, lock_det 67, band_count 45; the late
-sample adds seven to lock_det (65 → 72 in a Yosys synth of lock_det alone, by hand). Timing closes in
+sample adds seven to lock_det (65 → 72 in a Yosys synth of lock_det alone, by hand). The coarse
+start and the turning points' mean take lms to 870, the icp restart seq to 218 and regs to 219
+(a Yosys synth of each alone, on branch h2). Timing closes in
 the flow (setup, hold), which is not built yet; lock_det's UP samples, taken on ref falling,
 reach its counter on ref rising: a half-cycle path (3.33 ns).
 
@@ -479,9 +550,13 @@ Time: 5 (SETTLE + VOTES) cycles, 95 at the defaults (0.63 µs).
 
 ```
 Two gears on one accumulator, a DeltaSigma LSB in the slow one, freeze and preset
-(architecture, sections 4 and 8; design review, DR4). The trim leaves on the falling
-reference edge, away from the DAC window. A restart (each commit, and the fast gear's
-start) clears the turns, the DeltaSigma and a fail and keeps the accumulator (DR29).
+(architecture, sections 4 and 8; design review, DR4). The fast gear starts coarse (four
+times the step) until its first turn, then takes the present step; its first turn there is
+not counted, REVERSALS more are convergence, and the slow gear starts at their turning
+points' mean (DR42, DR49). The trim leaves on the falling reference edge, away from the DAC
+window. A restart (each commit, each icp write from the fast gear on, and the fast gear's
+start) clears the turns, the DeltaSigma and a fail, keeps the accumulator and starts coarse
+again (DR29, DR45).
 ```
 
 ### rtl/lock_det.sv
@@ -592,8 +667,9 @@ is high; reg_rdata_o shows the addressed register at once (a read has no side ef
   0x6 status   r         [0] lock  [1] band search done  [2] fail  [3] calibrated
                          [7:4] sequencer state
   0x7 band     rw  0x08  [3:0] preset band; reads the band in use
-  0x8 trim     rw  0x2a  [6:0] preset trim and the LMS's starting trim; reads the trim in use
-  0x9 icp      rw  0x04  [2:0] pump current code (one reset code, used at every corner)
+  0x8 trim     rw  0x34  [6:0] preset trim and the LMS's starting trim; reads the trim in use
+  0x9 icp      rw  0x04  [2:0] pump current code (one reset code, used at every corner); a
+                         write from the fast gear on restarts the fast gear
   0xa cmp      rw  0x10  [4:0] preset comparator offset code; reads the code in use
   0xb fault    r         [0] no fdiv clock  [1] comparator trim at an end  [2] LMS trim at an
                          end  [3] fast gear time-out; status[2] is their OR; a commit clears them
@@ -610,7 +686,9 @@ LMS's fast gear until it has converged, and its slow gear for good (architecture
 section 5). PNC waits for the settle timer, never for the lock detector (design review,
 DR2): its crossing to the reference domain holds its margins only in lock.
 A commit write restarts at the band search (second review, case 3) and clears every fault;
-the LMS goes on from its accumulator, its turns cleared, in the fast gear again (DR29). The
+the LMS goes on from its accumulator, its turns cleared, in the fast gear again (DR29). An
+icp write in the fast or slow gear sends the sequencer back to the fast gear, the loop
+closed, with the LMS restarted the same way and the time-out cleared (DR45). The
 fast gear's time-out is a fault, never calibrated. A dead fdiv clock (the channel word's
 handshake open HANDSHAKE_MAX cycles into the band search, or a window with no echo) stops the
 sequencer in Stopped with fault no_fdiv; a commit, preset or reset leaves it.
@@ -666,11 +744,13 @@ late; the retimed edge +lead VCO periods after fdiv_raw; a PFD (UP from ref risi
 the retimed edge, both reset +trst ps after the later, 470 by default); a comparator on a
 differential voltage that settles in 30 reference cycles to 1.4 mV per 1 % of DAC gain error
 (with PNC on), plus its offset, its trim (0.4 mV a code, code 16 none) and 0.3 mV rms of
-noise. The DAC gain g0 is given at trim 42 on 24.0; the gain that cancels scales with 1/N.
-One scenario a run (+scen=...): sequence, strong, preset, band, lms_fail, cmp_fail, timeout,
-dead_fdiv, lock_det (+trst, +lead, +hold).
+noise. The DAC gain g0 is given at the logic's reset trim on 24.0 and icp code 4; the gain
+that cancels scales with 1/N and with the pump current, (35 + 2 icp)/43 of code 4's.
+One scenario a run (+scen=...): sequence, strong, icp, preset, band, lms_fail, cmp_fail,
+timeout, dead_fdiv, lock_det (+trst, +lead, +hold). In scenario icp the lock point follows
+the DAC gain (the oscillator held or advanced by each change of L).
 Every scenario also checks, on every reference edge after the reset, that no output is
-unknown, and that icp_o keeps its reset code.
+unknown, and that icp_o keeps its reset code (in scenario icp, the code written).
 ```
 
 ### rtl/tb/tb_mash_pnc.sv

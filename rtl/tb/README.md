@@ -21,8 +21,9 @@ lock) takes about 4 of them. doc/logic.md is the logic's user guide.
 | xing_margin | tb_edge | the fdiv code register reads X from 1 ns before to 1 ns after every fdiv_raw edge (forced in the bench), so any capture there reaches the outputs as X; the distances from the capture edge to the fdiv_raw edges on both sides printed |
 | code_timing | tb_edge | code and steer change only from 2.3 ns after ref rising to 1 ns before the next |
 | code_range_pulses | tb_edge | c in 8 … 56 on the pulses |
-| seq_*, band_search*, cmp_trim, lock_in_sequence, lms_*, status | tb_logic sequence (N 24.0, DAC gain 0.8, offset +2.5 mV) and strong (24.6173, 1.2, −3.1 mV) | from reset: bias 150 cycles, band search (behavioural oscillator, band centres as a table) ends on the nearest band within one count in ≤ 10 µs, loop closed 300 cycles with code 32 / steer 1, comparator offset within one code, lock, the LMS's sign (the trim moves at least 3 steps the right way in the fast gear's first 640 cycles), fast then slow gear, mean gain within 2 % over 3000 slow-gear cycles with the ΔΣ LSB moving, status register |
+| seq_*, band_search*, cmp_trim, lock_in_sequence, lms_*, status | tb_logic sequence (N 24.0, DAC gain 0.8, offset +2.5 mV) and strong (24.6173, 1.2, −3.1 mV) | from reset: bias 150 cycles, band search (behavioural oscillator, band centres as a table) ends on the nearest band within one count in ≤ 10 µs, loop closed 300 cycles with code 32 / steer 1, comparator offset within one code, lock, the LMS's sign (the trim moves at least 3 steps the right way in the fast gear's first 160 cycles, its coarse start at 16 cycles a step), fast then slow gear, mean gain within 2 % over 3000 slow-gear cycles with the ΔΣ LSB moving, status register |
 | shadow, commit_restart, band_search_after_commit, commit_acc_kept, commit_fast_gear, commit_recalibrated | tb_logic sequence | writes without a commit change nothing; the commits 24.0 → 25.2 → 24.0 after calibration restart at the band search, which ends on the nearest band; the LMS's accumulator is the same as the fast gear starts; the fast gear runs anew (≥ 128 cycles, the trim ≥ 3 steps the right way), calibrated is never claimed before the slow gear, and the mean gain over the slow gear's first 1000 cycles is within 2 % (second review, case 3; design review, DR29). The bench's DAC gain that cancels scales with 1/N (4.8 % from 24.0 to 25.2) |
+| icp_restart, icp_fast_gear, icp_residual, icp_lock_held | tb_logic icp (N 24.0, DAC gain 1.1 at the reset trim, offset −1.2 mV) | after calibration, icp written 4 → 5, then 5 → 3: the fast gear within a cycle of the write, calibrated low and the accumulator kept; the trim ≥ 3 steps the right way before the slow gear and calibrated never claimed before it; the largest gain error 50–60 µs after the write ≤ 3 %; lock_o high and no fail on every cycle from the write to 60 µs after it, the bench's lock point following the gain (design review, DR45). The bench's DAC gain that cancels scales with (35 + 2·icp)/43 |
 | preset* | tb_logic preset | preset mode: closed-loop outputs and the preset band, trim, code two cycles after the write; fractional P, PNC on, LMS frozen, then the slow gear (+2 steps in 2100 cycles with q = 1); leaving preset restarts the sequence |
 | lock_det_lock_g*, lock_det_relock, lock_det_off, lock_det_miss | tb_logic preset | lock 1536–1540 cycles after the last miss (DN high at ref rising, UP high at ref falling, or the late sample high on a cycle with steer 0) at gains 0.8, 1.0, 1.2; with the divider edge walking 0.5 ns a cycle lock falls and stays low for 3000 cycles; one missed cycle clears it (design review, DR2) |
 | lock_det_walk_*, lock_det_static_early_*, lock_det_static_late_*, lock_det_hold_* | tb_logic lock_det_tt (PFD reset 0.47 ns, lead 11.335, late threshold 995 ps, lock points 2.458–2.817), lock_det_slow (0.64 ns, 10.953, 1085 ps, 2.373–2.780) | design review, DR30 and DR37: from lock, the divider edge walking +6.7, −6.7, +2, −2 ps a cycle: lock falls and never rises again (4000 or 9000 cycles); the loop held 0.5 ns early at gains 0.8, 1.0, 1.2, and 0.5 ns late at gain 1.0 from the earliest lock point: never locked in 6000 cycles; lock held at gains 1.0, 1.2, 0.8 at the latest lock point over 10^5 cycles each (slow; 2·10^4 at tt). The pump level's late sample is modelled as UP and not DN `+tw` ps after ref rising (the late bench's threshold); a late miss counts on cycles with steer 0 |
@@ -30,7 +31,7 @@ lock) takes about 4 of them. doc/logic.md is the logic's user guide.
 | dead_fdiv_handshake, dead_fdiv_retry, dead_fdiv_recovers, dead_fdiv_window | tb_logic dead_fdiv | no fdiv clock during the channel word's handshake: state Stopped, fault 0x01, fail, the tune forced, within 64 cycles; the clock back and a commit: band search, calibrated and locked; the clock dying in a count window: Stopped with fault 0x01 |
 | band_search_0 … 2 | tb_logic band | the search at 24.15 (answer R + 1), 24.6173 (R) and 26.45 (nint 26: band 0 through the fifth window), each on the nearest band within one count and in ≤ 10 µs |
 | lms_fail, cmp_fail, *_clears_on_commit, *_found_again | tb_logic | DAC gain 0.3 (trim runs to 127) and a 9 mV offset (beyond the trim): fail set, no lock or calibration claimed; a commit clears fail and the fault register at once; the sequence finds the same fault again and claims neither |
-| reset_x, icp_reset_code | tb_logic, every scenario | no X or Z on any output at any reference edge after the reset (asserted at 1 ps, released, and once mid-run); icp_o at its reset code throughout (second review, case 5) |
+| reset_x, icp_reset_code, icp_code_written | tb_logic, every scenario | no X or Z on any output at any reference edge after the reset (asserted at 1 ps, released, and once mid-run); icp_o at its reset code throughout (second review, case 5), or in scenario icp at the code written |
 | cosim_smoke | rtl/cosim/smoke.tcl | pll_logic_cosim in ngspice d_cosim (Icarus, ivlng): p0, c0 and steer change; with `late` low no late miss, with it high late misses (on cycles with steer 0) |
 
 Planted faults in tests/faults/ (each a patch for a copy of the tree): pnc_one_cycle_slip
