@@ -478,13 +478,13 @@ the RTL bench and the loop bench, not here.
 
 ## Synthesis
 
-pll_logic maps onto 3647 sg13g2_stdcell cells, 61 629 µm² of cell area with the typical
+pll_logic maps onto 3637 sg13g2_stdcell cells, 61 696 µm² of cell area with the typical
 library, before placement (`tclsh rtl/tb/run.tcl`, synth_cells, on c70defe of branch h2;
 3404 cells and 58 166 µm² before the fast gear's coarse start and the icp restart).
 Yosys's generic cells by module, before the late sample: band_search 745, pnc 686, lms 588,
 mash111 475, regs 218, seq 207, chan_sync 152, cmp_cal 142, lock_det 67, band_count 45; the late
 sample adds seven to lock_det (65 → 72 in a Yosys synth of lock_det alone, by hand). The coarse
-start and the turning points' mean take lms to 870, the icp restart seq to 218 and regs to 219
+start and the turning points' mean take lms to 861, the icp restart seq to 218 and regs to 219
 (a Yosys synth of each alone, on branch h2). Timing closes in
 the flow (setup, hold), which is not built yet; lock_det's UP samples, taken on ref falling,
 reach its counter on ref rising: a half-cycle path (3.33 ns).
