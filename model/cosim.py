@@ -147,3 +147,16 @@ def channel_writes(n):
     nint, frac = channel_words(n)
     return [(REG_NINT, nint), (REG_FRAC0, frac & 255), (REG_FRAC1, frac >> 8 & 255),
             (REG_FRAC2, frac >> 16 & 15), (REG_COMMIT, 1)]
+
+
+def reset_trim(lib):
+    """The logic's trim in reset: the LMS's start (the trim register's reset value). The
+    Verilated registers start at 0, so reset is held over two reference cycles: their
+    asynchronous reset then acts on the clock's edges."""
+    lg = RtlLogic(lib)
+    lg.pin("rst_ni", 0)
+    for _ in range(2):
+        for level in (1, 0):
+            lg.pin("clk_ref_i", level)
+            lg.eval()
+    return lg.out("trim_o")

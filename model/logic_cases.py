@@ -97,19 +97,6 @@ def case_slow_gear(p, r):
           f"{means.max():.3f}, a walk of {walk:.3f} steps in {SLOW_SPAN * 1e6:.0f} us")
 
 
-def reset_trim(lib):
-    """The logic's trim in reset: the LMS's start (the trim register's reset value). The
-    Verilated registers start at 0, so reset is held over two reference cycles: their
-    asynchronous reset then acts on the clock's edges."""
-    lg = cosim.RtlLogic(lib)
-    lg.pin("rst_ni", 0)
-    for _ in range(2):
-        for level in (1, 0):
-            lg.pin("clk_ref_i", level)
-            lg.eval()
-    return lg.out("trim_o")
-
-
 def gain_error(p, a, k, n, t_lms):
     """DAC gain error of each record against the gain that cancels on channel n, over the
     codes the run used from t_lms on (the calibration row's reading)."""
@@ -209,7 +196,7 @@ def case_gain(p, lib, n, start, name, expect_fail=False):
     tvco = 1.0 / (rows.n_eff(*cosim.channel_words(n)) * p["fref"])
     slope = rows.lsb_fit(p)[0]
     ideal = p["icp"] * tvco / 12.0
-    k = start * ideal / (slope * rows.dac_gain(p, reset_trim(lib)))
+    k = start * ideal / (slope * rows.dac_gain(p, cosim.reset_trim(lib)))
     r = run.Run(p, lib, n, dac_error=k, cmp_offset=p["cmp_resid_mean"] + p["cmp_resid_3sigma"],
                 cmp_raw=3.0 * p["cmp_sigma"])
     t_fast = r.run_until(cosim.ST_FAST, run.T_CAL_MAX)

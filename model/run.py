@@ -154,7 +154,8 @@ def cal_run(p, lib, n, start, sign):
     """Largest gain error 50-60 us after the LMS starts, from `start` times the ideal gain,
     with the comparator offset left after its trim at its mean plus `sign` times 3 sigma."""
     tvco = 1.0 / (rows.n_eff(*cosim.channel_words(n)) * p["fref"])
-    trim_reset = 42
+    # the LMS's start: the logic's trim in reset
+    trim_reset = cosim.reset_trim(lib)
     ideal = p["icp"] * tvco / 12.0
     offset = p["cmp_resid_mean"] + sign * p["cmp_resid_3sigma"]
     # DAC gain error at the reset trim: start - 1, against the map's slope over codes 8..56 at
