@@ -511,3 +511,126 @@ revision or branch it names; CI's run repeats them at every corner.
      - bandwidth at every corner and loop channel with the icp code driving the pump
      - answered with DR36 on the model bench's twin Icp, which DR43 found is not the loop's:
        read on the loop's own Icp the fast corner is under 3.0 MHz; see DR43 and DR47
+
+Review of the loop as signed off (DR42–DR51)
+--------------------------------------------
+
+The review's section "Review of the loop as signed off (rows against their definitions)": a
+reading of the loop's rows at e2cc229 against the specification's definitions (DR42–DR46), and
+its reader's findings on the repairs (DR47–DR51). DR42 replaces DR31's fix. "By hand" figures
+come from the runs the row names, on the branch or revision it names; CI's run repeats them at
+every corner (the README's results table).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 6 22 22 20 25
+
+   * - id
+     - severity
+     - finding
+     - fix
+     - test or run that answers it
+     - state
+   * - DR42
+     - high
+     - The lock-time row read the phase error against the trim's moving lock point: read as
+       the specification defines it, 20.5–25.5 µs at fast on all nine loop channels
+     - The row reads the output phase against the ideal N·fref phase less its settled mean,
+       the mean taken over the last 2 µs of a run that lasts 60 µs past the LMS's start
+       (model/rows.py, model/run.py); the fast gear starts with a coarse step (64 of 2^10 a
+       cycle) until its first turn, then the present gear, and the reset trim is 52 (rtl/lms.sv,
+       doc/logic.md)
+     - lock_time at every corner, worst of the nine loop channels
+     - answered by hand: 13.77 / 13.10 / 14.11 µs at tt / slow / fast with the new gears on the
+       baseline's parameter files (branch h2, `python3 model/run.py`), where the row as defined
+       read 16.91 / 14.15 / 24.21 µs (c017523's model on the same files); CI's figures in the
+       README
+   * - DR43
+     - high
+     - The model's Icp came from twin a with UP alone, not from the loop's own calibration;
+       with the loop's Icp the bandwidth leaves its row at fast
+     - The model bench takes Icp and the unity trim from the calibration procedure that the
+       pump and loop benches use (benches/lib/cycles.tcl, `calibration`), at its own lock
+       tune with its measured tune-line capacitance; the pump's reference tracks 1/rppd (see
+       DR47)
+     - bandwidth and phase margin at every corner and loop channel; model_match
+     - in part: Icp 336.2 / 349.4 / 322.9 µA at tt / slow / fast (371.5 / 336.8 / 359.1 from
+       the twin before), unity trims 47 / 38 / 57 (model bench by hand, branch h3); with it
+       bw_mhz 3.32–3.75 / 3.93–4.88 / 2.88–3.25 MHz: fast under 3.0 on four channels and slow
+       past the 4.75 target before the pump reference's repair (pending: bandwidth)
+   * - DR44
+     - high
+     - Jitter and the fractional spur saw the DAC's bow at mid-window only
+     - The code map at 0.40 V and 0.75 V as well as vmid at the three corners (7 codes and the
+       UP current on pump b's own node at each end), each cycle's charge interpolated by its
+       pump node; jitter and frac_spur include the loop channel that lands lowest in the tune
+       window (model/events.py, model/run.py, benches/model.tcl)
+     - jitter and frac_spur at every corner, lowest-landing channel included
+     - answered by hand (branch h3, the cells of c017523): jitter 776.5 / 912.9 / 761.3 fs and
+       frac_spur −55.25 / −50.34 / −54.91 dBc at tt / slow / fast; the lowest-landing channels
+       24.0 (0.518 V), 25.18 (0.470 V), 25.02 (0.534 V); the maps' three-point bow +7.40 /
+       +1.21 / −1.05 fC at 0.40 V / vmid / 0.75 V at tt. A sample keeps its middle map
+       (DR51)
+   * - DR45
+     - medium
+     - An icp write after calibration left the DAC gain off while the status read calibrated
+     - An icp write in the fast or slow gear restarts the fast gear as a commit does
+       (rtl/seq.sv, rtl/regs.sv)
+     - RTL bench: icp 4 → 5 → 3 after calibration, residual ≤ 3 % 50 µs after each, lock held
+     - answered: icp_restart, icp_fast_gear, icp_residual and icp_lock_held pass (`tclsh
+       rtl/tb/run.tcl`, 260 passed, branch h2)
+   * - DR46
+     - medium
+     - A third of CI's processor time repeated other runs' work (the loop's model child, the
+       slow-gear fault at three corners, pump a's unread runs); CI took 106 minutes
+     - The loop's child runs the model bench's linear part alone (MODEL_PART=linear); the
+       slow-gear fault is caught by the logic bench's slow_gear_trim_walk; the DAC bit fault
+       by the steer bench's MSB step (dac_msb_step); pump a's runs at 0.30 V and vdd − 0.35 V
+       gone; every bench prints cpu_minutes
+     - a clean-clone CI within 60 minutes on 8 cores, each bench's processor minutes in
+       doc/benches.md
+     - see doc/benches.md, "Processor minutes", for the clean-clone run and its minutes
+   * - DR47
+     - high
+     - Two bandwidth budgets disagreed; Icp·R·Kvco/N must hold within 1.5× over corners and
+       channels, margins included
+     - One budget (architecture, section 3): the corner part out in circuit, a pump reference
+       whose current tracks 1/rppd feeding the pump and the DAC unit, and the calibration's
+       decks feed the pump from the bias block as the loop does
+     - bandwidth at every corner and loop channel
+     - see the pending list (bandwidth) and the README for the state of the pump reference
+   * - DR48
+     - medium
+     - A Kvco count at two forced tunes cannot set the icp code
+     - No count: the corner part in circuit (DR47); the start trim a reset value (52) in the
+       unity trims' spread, reached by the coarse gear from either side
+     - bandwidth and lock_time at every corner and channel
+     - in part, with DR42 and DR47
+   * - DR49
+     - high
+     - A coarser fast gear overshoots and declares convergence early
+     - The coarse step takes its direction once acc is a step from its start and ends at its
+       first turn (two steps back); the present gear's first turn is not counted, two more
+       are convergence, and the slow gear starts at their turning points' mean; the lock
+       time's settled mean 60 µs past the LMS's start
+     - calibration and lock_time at every corner
+     - answered by hand: calibration 1.84 / 2.22 / 1.92 % from the reset trim 52 (branch h2 on
+       the baseline's files); CI's figures in the README
+   * - DR50
+     - medium
+     - model_match on the loop bench's own parameters would stop checking the model behind
+       the rows
+     - The loop's child runs the model bench's own decks for the linear part (oscillator, lock
+       tune, Icp and trim by the calibration, DAC and trim steps, DN charge, filter, delays)
+       and stops at its parameter file, marked linear_part = 1, which the rows refuse
+     - model_match at every corner; the child's minutes printed
+     - answered: the linear file equals the full one on every linear name (branch h3, tt);
+       6.9 processor-minutes against 16 or more for the whole bench
+   * - DR51
+     - medium
+     - The code map at three tunes would cost more than CI has
+     - Seven codes and one UP-current run at each end, at the three corners only; a mismatch
+       sample keeps its own middle map and its dac_q_vt_slope
+     - the model bench's minutes; CI time
+     - answered: the model bench 21–29 processor-minutes a corner by hand on a loaded machine
+       (branch h3), 14–17 before
