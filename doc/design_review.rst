@@ -3,7 +3,8 @@ bombus-tone: design review table
 
 This table gives you every finding of "bombus-tone: design review of the plan" (DR1–DR25, from
 its opening table and its sections "Review of the first loop as built" and "Review of the changed
-plan") and every case of the second review of the plan (R2-1 … R2-5). Each row tells you how
+plan"), every case of the second review of the plan (R2-1 … R2-5), and the findings of its later
+sections on the loops as built and as signed off (DR26–DR51). Each row tells you how
 serious the finding is, what the plan or the project does about it, which bench, deck, row or RTL
 check answers it, and how far that answer has come.
 
