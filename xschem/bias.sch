@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias: beta multiplier (rppd), start-up, pd = 1 off; 12 PMOS outputs source 50 uA, ibp0 sinks 50 uA} -400 -400 0 0 0.3 0.3 {}
+T {bias: beta multiplier (rppd) with start-up, pd = 1 off: ten PMOS outputs (ib0-ib7, ib9, ib11) source 50 uA at tt; and the pump reference (I = V_GS/R on rppd, below): ib8 and ib10 source, ibp0 sinks, 50 uA at tt, 0.87x at slow and 1.12x at fast} -400 -400 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -280 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -260 0 0 {name=p3 lab=pd}
@@ -97,36 +97,18 @@ C {lab_pin.sym} -20 780 0 0 {name=l48 lab=vbp}
 C {lab_pin.sym} 20 750 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 20 780 0 0 {name=l50 lab=vdd}
 T {MO7: output ib7: 1:1 copy of M3, sources 50 uA into a diode at 0.45-0.6 V} 60 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 780 0 0 {name=MO8 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 470 810 0 0 {name=l51 lab=ib8}
-C {lab_pin.sym} 430 780 0 0 {name=l52 lab=vbp}
-C {lab_pin.sym} 470 750 0 0 {name=l53 lab=vdd}
-C {lab_pin.sym} 470 780 0 0 {name=l54 lab=vdd}
-T {MO8: output ib8: 1:1 copy of M3, sources 50 uA into a diode at 0.45-0.6 V} 510 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 780 0 0 {name=MO9 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 810 0 0 {name=l55 lab=ib9}
 C {lab_pin.sym} 880 780 0 0 {name=l56 lab=vbp}
 C {lab_pin.sym} 920 750 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 920 780 0 0 {name=l58 lab=vdd}
 T {MO9: output ib9: 1:1 copy of M3, sources 50 uA into a diode at 0.45-0.6 V} 960 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1350 780 0 0 {name=MO10 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1370 810 0 0 {name=l59 lab=ib10}
-C {lab_pin.sym} 1330 780 0 0 {name=l60 lab=vbp}
-C {lab_pin.sym} 1370 750 0 0 {name=l61 lab=vdd}
-C {lab_pin.sym} 1370 780 0 0 {name=l62 lab=vdd}
-T {MO10: output ib10: 1:1 copy of M3, sources 50 uA into a diode at 0.45-0.6 V} 1410 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=MO11 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 0 {name=l63 lab=ib11}
 C {lab_pin.sym} -20 1040 0 0 {name=l64 lab=vbp}
 C {lab_pin.sym} 20 1010 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 20 1040 0 0 {name=l66 lab=vdd}
 T {MO11: output ib11: 1:1 copy of M3, sources 50 uA into a diode at 0.45-0.6 V} 60 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 1040 0 0 {name=MO12 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 470 1010 0 0 {name=l67 lab=ibp0}
-C {lab_pin.sym} 430 1040 0 0 {name=l68 lab=vbn}
-C {lab_pin.sym} 470 1070 0 0 {name=l69 lab=vss}
-C {lab_pin.sym} 470 1040 0 0 {name=l70 lab=vss}
-T {MO12: output ibp0: 1:1 copy of M1, sinks 50 uA from the pump PMOS diode} 510 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1040 0 0 {name=MS1 l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1070 0 0 {name=l71 lab=x}
 C {lab_pin.sym} 880 1040 0 0 {name=l72 lab=pd}
@@ -162,7 +144,7 @@ C {lab_pin.sym} 1370 1270 0 0 {name=l91 lab=vbn}
 C {lab_pin.sym} 1330 1300 0 0 {name=l92 lab=pd}
 C {lab_pin.sym} 1370 1330 0 0 {name=l93 lab=vss}
 C {lab_pin.sym} 1370 1300 0 0 {name=l94 lab=vss}
-T {MP2: pd = 1 pulls vbn to vss: core and ibp0 off} 1410 1220 0 0 0.2 0.2 {}
+T {MP2: pd = 1 pulls vbn to vss: core off} 1410 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=MI1p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1590 0 0 {name=l95 lab=pdb}
 C {lab_pin.sym} -20 1560 0 0 {name=l96 lab=pd}
@@ -178,4 +160,77 @@ T {MI1n: pd inverter, NMOS half} 510 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 1560 0 0 {name=C1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 1530 0 0 {name=l103 lab=vbp}
 C {lab_pin.sym} 900 1590 0 0 {name=l104 lab=vdd}
-T {C1: cmim 10x10 um, about 150 fF: holds vbp against the 13 output drains} 960 1480 0 0 0.2 0.2 {}
+T {C1: cmim 10x10 um, about 150 fF: holds vbp against the drains on it (ten outputs and MR0)} 960 1480 0 0 0.2 0.2 {}
+T {Pump reference (design review DR20, DR43, DR47, DR48; architecture, section 3). The pump level's references, ibp0 (cp ibp), ib8 (cp ibn) and ib10 (dac_trim iin, the DAC unit), follow 1/rppd, so that the calibrated Icp times the filter's rppd R holds over corners. MR1 sets rs to its V_GS at a current from the beta multiplier (MR0); the followers MR2 and MR3 hold R2 || R3 at rs and share its current 2:1: MR2's goes straight to the pump's ibp pin (no mirror in between), MR3's through the PMOS diode MR4 to the outputs MO8 and MO10. In the pump's own deck (pump_dc, cp as the load): ibp0 49.9 / 43.5 / 56.0 uA at tt / slow / fast, 0.870x / 1.121x against R_tt/R of 0.896x / 1.120x; the bias bench's ibp0 R reads 0.233 / 0.226 / 0.233 V (0.239 / 0.279 / 0.212 V from the beta multiplier before). Slow sits 3 % low on purpose: the pump's pulse delivers 1.3 % more of its DC current at slow and 3 % less at fast than at tt (cp, M11A), and the pump bench's calibrated Icp times R comes out 1649 / 1616 / 1607 uA kohm (-2.0 %, -2.6 %). The window (ib9) stays on the beta multiplier: on this reference the window would lengthen at slow and shorten at fast and spread the unity trim. No loop of its own: a self-biased V_GS/R source with its own start-up (MR1 fed from its own mirror) made the operating point of the pump decks fail in ngspice (gmin and source stepping both) in three sizings.} 0 1850 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=MR0 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2030 0 0 {name=lr1 lab=rd}
+C {lab_pin.sym} -20 2000 0 0 {name=lr2 lab=vbp}
+C {lab_pin.sym} 20 1970 0 0 {name=lr3 lab=vdd}
+C {lab_pin.sym} 20 2000 0 0 {name=lr4 lab=vdd}
+T {MR0: MR1's bias, a 1/5 copy of the beta multiplier's M3 (about 10 uA; 9.9 / 10.8 / 9.4 uA at tt / slow / fast): MR1's V_GS moves by only n Ut ln of that spread, about 3 mV; vdd - rd of 0.58-0.70 V keeps it saturated} 60 1920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 2000 0 0 {name=MR1 l=2u w=28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 470 1970 0 0 {name=lr5 lab=rd}
+C {lab_pin.sym} 430 2000 0 0 {name=lr6 lab=rs}
+C {lab_pin.sym} 470 2030 0 0 {name=lr7 lab=vss}
+C {lab_pin.sym} 470 2000 0 0 {name=lr8 lab=vss}
+T {MR1: the V_GS device, 28u/2u (W/L 14) at about 10 uA (0.7 uA a square, weak inversion): there its V_GS at ss 105 C, tt 27 C and ff -40 C sits within 3 % (rs 0.231 / 0.238 / 0.239 V), below the density where slow and fast come out equal (about 1.2 uA a square), so that fast is 3 % higher than slow, the pulse share's spread (cp, M11A); L 2u: at 4u the operating point of the pump decks failed; 56 um2, so its V_GS mismatch is about 1 mV (0.4 %)} 510 1920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2000 0 0 {name=MR2 l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1970 0 0 {name=lr9 lab=ibpx}
+C {lab_pin.sym} 880 2000 0 0 {name=lr10 lab=rd}
+C {lab_pin.sym} 920 2030 0 0 {name=lr11 lab=rs}
+C {lab_pin.sym} 920 2000 0 0 {name=lr12 lab=vss}
+T {MR2: follower into the pump's ibp pin, 40u/2u, twice MR3: takes 2/3 of R2 || R3's current, 50 uA at tt; L 2u so the 2:1 share moves under 1.5 % over the pump node's 0.67-0.81 V (at 1u a 20 mV drop in its drain moved 2 % of it to MR3)} 960 1920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 2000 0 0 {name=MR2S l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1370 1970 0 0 {name=lr13 lab=ibp0}
+C {lab_pin.sym} 1330 2000 0 0 {name=lr14 lab=pdb}
+C {lab_pin.sym} 1370 2030 0 0 {name=lr15 lab=ibpx}
+C {lab_pin.sym} 1370 2000 0 0 {name=lr16 lab=vss}
+T {MR2S: pd = 0 switch in MR2's drain (gate pdb), 20u/0.13u, a few mV at 50 uA: blocks MR2's leakage into ibp in power-down (0.49 uA at ff 105 C without it, 0.08 uA with it)} 1410 1920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2260 0 0 {name=MR3 l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2230 0 0 {name=lr17 lab=rg}
+C {lab_pin.sym} -20 2260 0 0 {name=lr18 lab=rd}
+C {lab_pin.sym} 20 2290 0 0 {name=lr19 lab=rs}
+C {lab_pin.sym} 20 2260 0 0 {name=lr20 lab=vss}
+T {MR3: follower into the PMOS diode MR4, 20u/2u, half of MR2: 25 uA at tt; rg - rs of 0.41-0.55 V keeps it saturated} 60 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 450 2260 0 0 {name=R2 w=1u l=24.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 450 2230 0 0 {name=lr21 lab=rs}
+C {lab_pin.sym} 450 2290 0 0 {name=lr22 lab=vss}
+T {R2: rppd w=1u l=24.3u (about 6.4 k), in parallel with R3 (3.2 k): 74 uA at rs = 0.238 V at tt; w=1u and long like the filter's rppd (lf_half, w=1u, l=19-36u), so it moves with the filter's R over corners (x1.116 / x0.893 at slow / fast)} 510 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 2260 0 0 {name=R3 w=1u l=24.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 2230 0 0 {name=lr23 lab=rs}
+C {lab_pin.sym} 900 2290 0 0 {name=lr24 lab=vss}
+T {R3: the twin of R2, in parallel with it} 960 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 2260 0 0 {name=MR4 l=2u w=10u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1370 2290 0 0 {name=lr25 lab=rg}
+C {lab_pin.sym} 1330 2260 0 0 {name=lr26 lab=rg}
+C {lab_pin.sym} 1370 2230 0 0 {name=lr27 lab=vdd}
+C {lab_pin.sym} 1370 2260 0 0 {name=lr28 lab=vdd}
+T {MR4: PMOS diode of MO8 and MO10, 5 units of 10u/2u at 25 uA (5 uA a unit, the outputs' density); vdd - rg 0.49-0.50 V} 1410 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2520 0 0 {name=MO8 l=2u w=9.45u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2550 0 0 {name=lr29 lab=ib8}
+C {lab_pin.sym} -20 2520 0 0 {name=lr30 lab=rg}
+C {lab_pin.sym} 20 2490 0 0 {name=lr31 lab=vdd}
+C {lab_pin.sym} 20 2520 0 0 {name=lr32 lab=vdd}
+T {MO8: output ib8 (cp ibn), 10 units of 9.45u/2u, twice MR4: about 49 uA at tt; 9.45u, not 10u, because the ibn diode's 0.34 V and MR2's higher drain left ib8 4 % above ibp0 and DN 3 % above UP: at 9.45u UP - DN stays within 1.4 % over the tune window at every corner (pump_dc)} 60 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 2520 0 0 {name=MO10 l=2u w=9.6u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 470 2550 0 0 {name=lr33 lab=ib10}
+C {lab_pin.sym} 430 2520 0 0 {name=lr34 lab=rg}
+C {lab_pin.sym} 470 2490 0 0 {name=lr35 lab=vdd}
+C {lab_pin.sym} 470 2520 0 0 {name=lr36 lab=vdd}
+T {MO10: output ib10 (dac_trim iin), 10 units of 9.6u/2u: equal to ibp0 within 1 % in the pump level, so the DAC's unit tracks the pump and the unity trim stays where it was (pump bench 47 / 38 / 56 at tt / slow / fast, 47 / 38 / 57 from ideal sources)} 510 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 2520 0 0 {name=C2 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 900 2490 0 0 {name=lr37 lab=rd}
+C {lab_pin.sym} 900 2550 0 0 {name=lr38 lab=vss}
+T {C2: cmim 26x26 um, about 1 pF on rd, the follower loop's dominant pole: after a 2 uA kick into rs ibp0 settles within 50 ns with no overshoot at tt, slow and fast} 960 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 2520 0 0 {name=MP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1370 2550 0 0 {name=lr39 lab=rg}
+C {lab_pin.sym} 1330 2520 0 0 {name=lr40 lab=pdb}
+C {lab_pin.sym} 1370 2490 0 0 {name=lr41 lab=vdd}
+C {lab_pin.sym} 1370 2520 0 0 {name=lr42 lab=vdd}
+T {MP3: pd = 1 pulls rg to vdd: MO8 and MO10 off} 1410 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2780 0 0 {name=MP4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2750 0 0 {name=lr43 lab=rd}
+C {lab_pin.sym} -20 2780 0 0 {name=lr44 lab=pd}
+C {lab_pin.sym} 20 2810 0 0 {name=lr45 lab=vss}
+C {lab_pin.sym} 20 2780 0 0 {name=lr46 lab=vss}
+T {MP4: pd = 1 pulls rd to vss: MR2 and MR3 off} 60 2700 0 0 0.2 0.2 {}

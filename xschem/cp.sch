@@ -62,7 +62,7 @@ C {lab_pin.sym} 1780 0 0 0 {name=l25 lab=pg}
 C {lab_pin.sym} 1820 0 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 1820 -30 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 1820 30 0 0 {name=l28 lab=ps}
-T {M10: 35 units of M1 always on, 43 with M10C at the reset icp code 4: 430 uA at DC (43/5 of 50 uA). While UP is on the cascode drain pcd rises with the pump node and its charge goes to xd when UP ends, so the pulse delivers less: the pump bench's calibration reads 339 / 351 / 322 uA at tt / slow / fast (351 / 340 / 342 with the 35-unit pump, 287 / 301 / 266 with 39 units and 12u cascode devices); its 860 um2 keep the flicker low and add about 9 pF to the pg filter} 1840 -70 0 0 0.2 0.2 {}
+T {M10: 35 units of M1 always on, 43 with M10C at the reset icp code 4: 430 uA at DC (43/5 of 50 uA). While UP is on the cascode drain pcd rises with the pump node and its charge goes to xd when UP ends, so the pulse delivers less (see M11A): the pump bench's calibration reads 351 / 308 / 383 uA at tt / slow / fast from the bias block's pump reference (337 / 349 / 321 from ideal 50 uA with 60u UP switches; 351 / 340 / 342 with the 35-unit pump, 287 / 301 / 266 with 39 units and 12u cascode devices); its 860 um2 keep the flicker low and add about 9 pF to the pg filter} 1840 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=M13 l=0.2u w=258u ng=43 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 0 0 0 {name=l29 lab=vcp}
 C {lab_pin.sym} 2120 0 0 0 {name=l30 lab=vdd}
@@ -81,13 +81,13 @@ C {lab_pin.sym} 2720 0 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 2720 -30 0 0 {name=l39 lab=ibn}
 C {lab_pin.sym} 2720 30 0 0 {name=l40 lab=n1}
 T {M2C: replica of the cascode M23 (five of its 43 fingers, gate vcn): holds M2 at the drain voltage of M20, so DN is 43/5 of ibn at every corner} 2740 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M11A l=0.13u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M11A l=0.13u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 300 0 0 {name=l41 lab=upna}
 C {lab_pin.sym} 20 300 0 0 {name=l42 lab=vdd}
 C {lab_pin.sym} 20 270 0 0 {name=l43 lab=pcd}
 C {lab_pin.sym} 20 330 0 0 {name=l44 lab=outa}
-T {M11A: UP switch to half A: 44 mV at 0.75 V and 28 mV at 0.875 V at slow (0.11 V at 20u), which the stack gives back to the cascode} 40 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=M11B l=0.13u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M11A: UP switch to half A, 15u/0.13u: small, so that near the lock point it runs near saturation with its gate at 0 and the cascode drain pcd follows the pump node only 0.19 / 0.24 / 0.32 V a volt at slow / tt / fast (0.26 / 0.38 / 0.54 at 60u). While UP is on, pcd charged by that rise is charge the pulse loses (it goes to xd when UP ends), and the strong switch at fast let pcd follow the node most: at 60u the pulse delivered 78.5 / 81.4 / 74.6 % of the DC UP current at tt / slow / fast (calibrated Icp against pump_dc at the lock voltage), at 15u 82.3 / 83.4 / 79.9 %; 12u and 10u gain little more at fast (0.30, 0.29) and cost the stack at the window top at slow (UP 2.6 and 4.2 % low at 0.75 V, 1.6 % at 15u, 0.7 % at 60u). At 15u the switch drops about 0.15 V at 0.75 V at slow, so the cascode keeps about 0.10 V there (UP - DN within 1.4 % over the window, pump_dc)} 40 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=M11B l=0.13u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 300 0 0 {name=l45 lab=upnb}
 C {lab_pin.sym} 320 300 0 0 {name=l46 lab=vdd}
 C {lab_pin.sym} 320 270 0 0 {name=l47 lab=pcd}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 1180 300 0 0 {name=l57 lab=dna}
 C {lab_pin.sym} 1220 300 0 0 {name=l58 lab=vss}
 C {lab_pin.sym} 1220 270 0 0 {name=l59 lab=outa}
 C {lab_pin.sym} 1220 330 0 0 {name=l60 lab=ncd}
-T {M21A: DN switch to half A: NMOS with twice the PMOS mobility, half the width of M11A; at 10u it turned on too weakly at the window top at slow (pump gain 25 % low there)} 1240 230 0 0 0.2 0.2 {}
+T {M21A: DN switch to half A, 30u (the width M11A had at 60u): NMOS with twice the PMOS mobility; at 10u it turned on too weakly at the window top at slow (pump gain 25 % low there)} 1240 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=M21B l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 300 0 0 {name=l61 lab=dnb_b}
 C {lab_pin.sym} 1520 300 0 0 {name=l62 lab=vss}
@@ -149,12 +149,12 @@ C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=C3 model=cap_cmim w=50u l=50u m=1 
 C {lab_pin.sym} 1200 570 0 0 {name=l81 lab=xd}
 C {lab_pin.sym} 1200 630 0 0 {name=l82 lab=vss}
 T {C3: holds xd while the sink draws Icp from it through an UP pulse (about 0.1 V) and sets the buffer's one pole} 1240 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 600 0 0 {name=M12 l=0.13u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 600 0 0 {name=M12 l=0.13u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 600 0 0 {name=l83 lab=updump}
 C {lab_pin.sym} 1820 600 0 0 {name=l84 lab=vdd}
 C {lab_pin.sym} 1820 570 0 0 {name=l85 lab=pcd}
 C {lab_pin.sym} 1820 630 0 0 {name=l86 lab=xd}
-T {M12: UP dump to xd, the twin of M11A, so the cascode sees the same drop whether it feeds the output or the dump} 1840 530 0 0 0.2 0.2 {}
+T {M12: UP dump to xd, the twin of M11A (15u), so the cascode sees the same drop whether it feeds the output or the dump, and pcd sits at the same level in both} 1840 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=M22 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2080 600 0 0 {name=l87 lab=dndump}
 C {lab_pin.sym} 2120 600 0 0 {name=l88 lab=vss}
@@ -254,7 +254,7 @@ T {x1a: first inverter after x1, sized to drive x1b} 40 1430 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_8.sym} 300 1500 0 0 {name=x1b VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 260 1500 0 0 {name=l147 lab=upna1}
 C {lab_pin.sym} 340 1500 0 0 {name=l148 lab=upna}
-T {x1b: drives M11A (about 180 fF of gate): a 2-drive gate turned the 60u switch on in about 0.4 ns and lost 44 fC in the reset pulse at tt (84 at slow)} 340 1430 0 0 0.2 0.2 {}
+T {x1b: drives M11A (about 45 fF of gate at 15u, 180 fF at 60u): a 2-drive gate turned the 60u switch on in about 0.4 ns and lost 44 fC in the reset pulse at tt (84 at slow); kept at 8 so that the switch edges stay as sharp as they were} 340 1430 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 600 1500 0 0 {name=x2a VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 560 1500 0 0 {name=l149 lab=upnb0}
 C {lab_pin.sym} 640 1500 0 0 {name=l150 lab=upnb1}
@@ -262,7 +262,7 @@ T {x2a: first inverter after x2, sized to drive x2b} 640 1430 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_8.sym} 900 1500 0 0 {name=x2b VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 860 1500 0 0 {name=l151 lab=upnb1}
 C {lab_pin.sym} 940 1500 0 0 {name=l152 lab=upnb}
-T {x2b: drives M11B (about 180 fF of gate): a 2-drive gate turned the 60u switch on in about 0.4 ns and lost 44 fC in the reset pulse at tt (84 at slow)} 940 1430 0 0 0.2 0.2 {}
+T {x2b: drives M11B (about 45 fF of gate at 15u, 180 fF at 60u): a 2-drive gate turned the 60u switch on in about 0.4 ns and lost 44 fC in the reset pulse at tt (84 at slow); kept at 8 so that the switch edges stay as sharp as they were} 940 1430 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 1200 1500 0 0 {name=x5a VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 1160 1500 0 0 {name=l153 lab=updump0}
 C {lab_pin.sym} 1240 1500 0 0 {name=l154 lab=updump1}
@@ -270,7 +270,7 @@ T {x5a: first inverter after x5, sized to drive x5b} 1240 1430 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_8.sym} 1500 1500 0 0 {name=x5b VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 1460 1500 0 0 {name=l155 lab=updump1}
 C {lab_pin.sym} 1540 1500 0 0 {name=l156 lab=updump}
-T {x5b: drives M12 (about 180 fF of gate): a 2-drive gate turned the 60u switch on in about 0.4 ns and lost 44 fC in the reset pulse at tt (84 at slow)} 1540 1430 0 0 0.2 0.2 {}
+T {x5b: drives M12 (about 45 fF of gate at 15u, 180 fF at 60u): a 2-drive gate turned the 60u switch on in about 0.4 ns and lost 44 fC in the reset pulse at tt (84 at slow); kept at 8 so that the switch edges stay as sharp as they were} 1540 1430 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 1800 1500 0 0 {name=x3a VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 1760 1500 0 0 {name=l157 lab=dna0}
 C {lab_pin.sym} 1840 1500 0 0 {name=l158 lab=dna1}

@@ -1,4 +1,8 @@
 * Bias bench
+* The beta multiplier's outputs (ib0-ib7, ib9, ib11) and the pump reference's (ib8, ib10, ibp0),
+* their power-down and start-up; and the pump reference against the filter's rppd: ibp0 times
+* R, the loop filter's R (half of lf_half's series rppd, w=1u l=36.3u), which the reference keeps
+* flat over corners so that the pump's Icp R does (design review, DR20, DR47)
 .include header.spice
 .include cells.spice
 Vdd vdd 0 {vdd}
@@ -51,6 +55,9 @@ XMr10 r10 r10 vss vss sg13_lv_nmos w=2u l=0.26u
 XMr11 r11 r11 vss vss sg13_lv_nmos w=2u l=0.26u
 Vmr0 rq rp0 0
 XMrp rq rq vdr vdr sg13_lv_pmos w=8u l=0.26u
+* the filter's series rppd (lf_half R1: 2R), at 1 V
+Vrf rf 0 1
+XRf rf 0 0 rppd w=1u l=36.3u m=1 b=0
 .control
 set num_threads=1
 option method=trap
@@ -190,6 +197,11 @@ end
 meas tran ibp avg i(vmp0) from=2.8u to=3u
 let ibp0_ua = ibp*1e6
 echo "ibp0_ua = $&ibp0_ua"
+meas tran irf avg i(vrf) from=2.8u to=3u
+let r_kohm = -1/irf/2/1000
+echo "r_kohm = $&r_kohm"
+let ibp0_r_v = ibp*r_kohm*1000
+echo "ibp0_r_v = $&ibp0_r_v"
 let ib_min_ua = imin*1e6
 let ib_max_ua = imax*1e6
 echo "ib_min_ua = $&ib_min_ua"
