@@ -34,11 +34,11 @@ Cwire_dnb dnb 0 10f
 @LOGIC@
 
 * Bias references from the bias leaf, as in the pll (pd low): ibp0 to the pump's ibp, ib8 to ibn,
-* ib10 to the DAC trim's iin; the window keeps its 50 uA source; the other outputs end in diode loads
+* ib9 to the window's ib, ib10 to the DAC trim's iin; the other outputs end in diode loads
 Vpd pd 0 0
 * the bias on its own supply source, so that i(vdd) stays the pump level's
 Vddb vddb 0 {vdd}
-xbias vddb 0 pd ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ibn ib9 ib_trim ib11 ibp bias
+xbias vddb 0 pd ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ibn ib_win ib_trim ib11 ibp bias
 XMl0 ib0 ib0 0 0 sg13_lv_nmos w=2u l=0.26u
 XMl1 ib1 ib1 0 0 sg13_lv_nmos w=2u l=0.26u
 XMl2 ib2 ib2 0 0 sg13_lv_nmos w=2u l=0.26u
@@ -47,9 +47,7 @@ XMl4 ib4 ib4 0 0 sg13_lv_nmos w=2u l=0.26u
 XMl5 ib5 ib5 0 0 sg13_lv_nmos w=2u l=0.26u
 XMl6 ib6 ib6 0 0 sg13_lv_nmos w=2u l=0.26u
 XMl7 ib7 ib7 0 0 sg13_lv_nmos w=2u l=0.26u
-XMl9 ib9 ib9 0 0 sg13_lv_nmos w=2u l=0.26u
 XMl11 ib11 ib11 0 0 sg13_lv_nmos w=2u l=0.26u
-Iibw 0 ib_win 50u
 
 * DAC trim from the bench's calibration
 @TRIM@

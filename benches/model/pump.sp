@@ -43,11 +43,11 @@ Vo2 o2 0 0
 Vo1 o1 0 0
 Vo0 o0 0 0
 * each pump's references from its own bias leaf, as in the pll (pd low): ibp0 to ibp, ib8 to ibn,
-* ib10 to the DAC trim's iin; the windows keep their 50 uA sources; the other outputs end in diode loads
+* ib9 to the window's ib, ib10 to the DAC trim's iin; the other outputs end in diode loads
 Vpd pd 0 0
 * the bias leaves on their own supply source, so that i(vdd) stays the pumps'
 Vddb vddb 0 {vdd}
-xbiasa vddb 0 pd ib0a ib1a ib2a ib3a ib4a ib5a ib6a ib7a ibna ib9a ibta ib11a ibpa bias
+xbiasa vddb 0 pd ib0a ib1a ib2a ib3a ib4a ib5a ib6a ib7a ibna ibwa ibta ib11a ibpa bias
 XMl0a ib0a ib0a 0 0 sg13_lv_nmos w=2u l=0.26u
 XMl1a ib1a ib1a 0 0 sg13_lv_nmos w=2u l=0.26u
 XMl2a ib2a ib2a 0 0 sg13_lv_nmos w=2u l=0.26u
@@ -56,9 +56,8 @@ XMl4a ib4a ib4a 0 0 sg13_lv_nmos w=2u l=0.26u
 XMl5a ib5a ib5a 0 0 sg13_lv_nmos w=2u l=0.26u
 XMl6a ib6a ib6a 0 0 sg13_lv_nmos w=2u l=0.26u
 XMl7a ib7a ib7a 0 0 sg13_lv_nmos w=2u l=0.26u
-XMl9a ib9a ib9a 0 0 sg13_lv_nmos w=2u l=0.26u
 XMl11a ib11a ib11a 0 0 sg13_lv_nmos w=2u l=0.26u
-xbiasb vddb 0 pd ib0b ib1b ib2b ib3b ib4b ib5b ib6b ib7b ibnb ib9b ibtb ib11b ibpb bias
+xbiasb vddb 0 pd ib0b ib1b ib2b ib3b ib4b ib5b ib6b ib7b ibnb ibwb ibtb ib11b ibpb bias
 XMl0b ib0b ib0b 0 0 sg13_lv_nmos w=2u l=0.26u
 XMl1b ib1b ib1b 0 0 sg13_lv_nmos w=2u l=0.26u
 XMl2b ib2b ib2b 0 0 sg13_lv_nmos w=2u l=0.26u
@@ -67,10 +66,7 @@ XMl4b ib4b ib4b 0 0 sg13_lv_nmos w=2u l=0.26u
 XMl5b ib5b ib5b 0 0 sg13_lv_nmos w=2u l=0.26u
 XMl6b ib6b ib6b 0 0 sg13_lv_nmos w=2u l=0.26u
 XMl7b ib7b ib7b 0 0 sg13_lv_nmos w=2u l=0.26u
-XMl9b ib9b ib9b 0 0 sg13_lv_nmos w=2u l=0.26u
 XMl11b ib11b ib11b 0 0 sg13_lv_nmos w=2u l=0.26u
-Iibwa vdd ibwa dc 50u
-Iibwb vdd ibwb dc 50u
 * pump current: the reset icp code 4 (icp2 icp1 icp0 = 1 0 0)
 Xa vdd 0 refa up upb dn dnb c00 c00 c00 c00 c00 c00 steer t6 t5 t4 t3 t2 t1 t0 force vmid
 + clk_cmp vtaa vtba qa ibpa ibna ibwa ibta short o4 o3 o2 o1 o0 vdd 0 0 latea pump
