@@ -52,7 +52,7 @@ can run by hand at one corner; by hand each writes into `build/runs/BENCH/CORNER
 | vco | `tclsh benches/vco.tcl CORNER` | the band rows (f_low_ghz, f_high_ghz, overlap_steps), local Kvco over 0.40–0.75 V in 25 mV steps and its spread, the tune line's capacitance, start-up gm·Rp (Q 10 and Q 8), supply pushing, the frequency 20 ns after a 10 mV tune step |
 | divider | `tclsh benches/divider.tcl CORNER ?DIR?` | wrong fdiv_raw and fdiv periods over a random modulus sequence 21–29 through vcobuf with the pll's loads (3.78 GHz with P at its latest, 3.60 GHz with P at its earliest, 4.1 GHz at slow), the retimer's window swept to failure and the data's margins to both ends, currents |
 | ckout | `tclsh benches/lib/run_deck.tcl benches/blocks/ckout.sp CORNER` | duty and 20–80 % edges into the ADC tree (250 fF) at 3.78 GHz, on vcobuf with the pll's loads, cycle by cycle over one divider period (24 cycles) after the duty loop has settled |
-| pump_dc | `tclsh benches/pump_dc.tcl CORNER` | cp alone at DC (its bias from ideal 50 µA sources): UP and DN over the tune window and their largest difference (updn_abs_pct, the row pump_updn_balance), UP at each icp code 0–7 against the reset code 4 and its smallest and largest step (icp_step_pct_min, the row pump_icp_step and the planted icp_bits_reversed); seconds a corner |
+| pump_dc | `tclsh benches/pump_dc.tcl CORNER` | cp alone at DC (its references from the bias leaf, as in the pll): UP and DN over the tune window and their largest difference (updn_abs_pct, the row pump_updn_balance), UP at each icp code 0–7 against the reset code 4 and its smallest and largest step (icp_step_pct_min, the row pump_icp_step and the planted icp_bits_reversed); seconds a corner |
 | pump | `tclsh benches/pump.tcl CORNER` | the charge after a steer change, the charge against Φ from −2 to 2 (and in 0.25 steps at vt 0.75 V at slow and 0.40 V at fast, phi_quarter_nl_pct, design review DR39), the DAC's bow at the window's ends, the tune ripple at fref over the logic's codes, Kvco, ref_spur_dbc |
 | steer | `tclsh benches/steer.tcl CORNER` | the pump level with the PFD's real timing: a short run places the divider edge so that a Φ = 0 cycle nets no charge, then steer changes A B B B A A A; each half's charge in the cycle after a change against the two after it (steer_change_fc; the row pump_steer_change and the planted steering slip); then codes 8, 31, 32, 31, 32 at Φ = 0: the net charge's step from code 31 to 32 in units of its mean step over codes 8 to 31 (dac_msb_step_lsb; the row dac_msb_step and the planted dac_bit_short) |
 | model | `tclsh benches/model.tcl CORNER` | the blocks' figures measured on transistors, written as the model's parameter file (doc/model.md), then the model's rows: jitter_fs, frac_spur_dbc, bw_mhz and pm_deg for each loop channel, cal_residual_pct, lock_time_us |

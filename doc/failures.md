@@ -62,6 +62,8 @@ Each table below holds the failures met while building one group of blocks, newe
 | model bench analysis (ngspice per-device noise) | The per-device contributions named the wrong devices (an UP switch in the DN output). | `wrdata` writes the noise1 plot's per-device vectors in the order they were made; `display` lists them sorted by name. | Names and values from one `write` raw file (`set filetype=ascii`). | the per-device deck, slow |
 | model bench (DAC bits) | On the 8 mismatch samples at tt frac_spur read −56.78 to −41.36 dBc, three above −45, all at the fractional frequency (3.0 MHz on 24.02, 24.98, 25.02); set to the nominal's, the sample's bit charges alone moved sample 8 from −41.36 to −55.92 dBc and sample 4 from −44.33 to −55.91 (pump current, trim map, comparator, steer charge, window, oscillator: under 1 dB). The nominal design's fitted bits were not binary either (bit 0 −6.40 %, bit 4 +0.76 %). | Six free bits and a cubic bow were fitted to 15 codes each run with its own UP; that map turns where the UP's end passes the window's end (near code 24 at tt), a cubic cannot follow it, and the least squares put the rest into the bits: 0.3–0.6 fC of bit pattern that no unit carries (sample 8: bits 0–3 −2.27 −2.71 +0.78 −1.26 % of their weight, against +0.96 −1.08 +0.39 −0.39 % from 35 codes at one UP width, which bits and a cubic meet within 0.007 fC). | The same codes again at code 32's UP give the bits' pattern; the map is that pattern times one scale plus a bow a0 + a2 x² … a5 x⁵ (misses 0.36–0.73 fC). The 8 samples: −56.54 to −45.90 dBc (sample 8 worst); nominal −55.97 dBc, jitter 788 fs (864 before); every row of the bench met. | `signoff sim signoff/bombus_tone.toml model --corner tt --samples 8` on e67053a (before) and on branch try-spur 26fd325 (after); sample 8's pump deck by hand over codes 8–42 at both UP widths; parameter swaps with `python3 model/run.py FILE --sample` |
 | CI time (5745207) | The clean-clone run took 98.6 minutes, the loop bench 50–61 minutes of simulation a corner (a third of its 130: 43) and the faults 35. | Not slower decks: the pump bench at tt took 541 / 560 / 555 / 554 s on e67053a / 43e2fdb / 4c79a8f / 36505e6, and the loop's decks the same on e67053a and 36505e6. The loop is a chain (warm-up, calibration, two or three placed warm-ups, the cycles run: 30.5 and 37.8 minutes at slow and fast by hand beside other runs), and signoff runs eight benches side by side, each model run on four workers, so the chain waited for processors; the first placed warm-up's hold came from a 1.5 kOhm prior where two runs at tt show 0.50 kOhm and a +1.9 mV offset (three warm-ups where two do); the planted icp_bits_reversed reran the whole pump bench at three corners for one DC figure. | The pump's DC figures in their own bench (`pump_dc`, seconds a corner; rows pump_icp_step and pump_updn_balance); the next hold from the offset and rf fitted on the placed warm-ups (0.5 kOhm prior); the model runs on two workers; every bench's ngspice at nice 5 but the loop's own runs. The loop's figures at slow and fast are unchanged (phase error 13.207 / 11.998 ps, correction 0.921 / 0.975). Not enough: CI's clean-clone run of 79bc8b8 took 105.0 minutes with 749 minutes of processor time (at least 94 minutes on 8 cores whatever the order), the loop 42.3–52.0 minutes a corner, its niced model child 39 minutes at fast, where the child's parameters end the loop's chain; still open (pending, ci_bench_time). | `tclsh benches/pump.tcl tt` on four commits and `tclsh benches/loop.tcl tt` on e67053a and 36505e6 side by side; `tclsh benches/loop.tcl slow` and `fast` on b2570f8; `.ci/run` on a clean clone of 79bc8b8 |
+| model bench | A longer warm-up in the calibration moved tt's unity trim from 47 to 48. | The second run's warm-up cycles were built at the first run's lock point. | The calibration's cycle lists as before. | `tclsh benches/model.tcl tt`, branch h3 |
+| model bench | A mismatch sample would have run the ends' code maps at an empty tune. | The ends' loop paired an empty tune list with `{lo hi}`, which Tcl pads. | A name-tune list, empty on a sample. | review of branch h3 |
 
 ## Oscillator (vco_core, vco_bank_bit, vco_var, vco, coil_pi; vco bench)
 
@@ -92,6 +94,7 @@ Each table below holds the failures met while building one group of blocks, newe
 | ckout | On the loop's loads at 3.78 GHz: duty 45.0–46.7 %, rise 35.06 ps at slow. | The single-ended chain has too little gain and bandwidth at slow, so the rise/fall asymmetry builds up. | Tried: a stronger PMOS on the second inverter (the chain dies at slow), larger last stages (duty 41–43 %); both reverted. Open (pending rows ckout_duty_low, ckout_rise). | ckout bench, slow |
 | ckout | At slow a few mV of offset at the first inverter's input stops `ck` switching; loops that sense `ck` (a sense inverter on `bp` or into `ap`, 20 k–400 k) oscillate or limit-cycle (duty 5–97 %), and moving the self-bias resistor to the driver's input leaves the chain unable to start. | At slow the stages after the first do not clip, so an offset in a node's mean is multiplied by each stage's DC gain (about 250 from `ap` to the mean of `ep`), while the clock gains about 1.4 a stage. | R1's local self-bias kept, and a weak duty loop beside it: the driver's input `ep` (five inversions on) low-passed by 100 kΩ and 150 fF (15 ns) back into `ap` through 100 kΩ; M3an 15 → 17 µm for the rise. | ckout bench, slow (trial folders of the ckout work) |
 | ckout | With the duty loop the bench's eight judged cycles read 48.7–50.7 % at slow, but over a whole divider period the duty falls to 46.0 % for 2–3 cycles after each divider event. | The divider's load kick moves vcobuf's common mode; the resistor-tailed preamp passes it to `qp` and the chain amplifies it; the loop is too slow to follow. The bench's eight cycles (20–27 before, 44–51 in the first cut) held none of those cycles. | The bench judges one whole divider period (24 cycles from cycle 44, after the loop has settled): tt 51.7–52.1 %, slow 46.0–51.1 %, fast 50.9–51.0 %; the dip stays open (pending ckout_duty_low): a preamp with less common-mode gain, or both of its outputs. | `tclsh benches/lib/run_deck.tcl benches/blocks/ckout.sp CORNER`, each corner |
+| bias (pump reference) | A self-biased V_GS/R reference (its own start-up) left the pump-cycles deck's operating point unsolved at every corner ("timestep too small at node ref1") when both the pump's ibp and ibn came from it; without the start-up it settled at zero current; a cascoded version failed the same way. | Two coupled self-biased loops (the reference and the pump's mirrors) with a strong start-up kick give the Newton solve no path; an uncascoded copy also tilted ibp0 against ib8 by 2–4 % with vdd. | MR1 biased from the beta multiplier (about 10 µA), its V_GS across rppd R2 ∥ R3: no loop and no start-up of its own; followers at L = 2u hold the 2:1 split. Icp·R within −2.0 / −2.6 % of tt at slow / fast (+15.5 / −15.0 % before). | `tclsh benches/pump.tcl CORNER` and a pll operating point at seven corners, branch h1 (2b127a1) |
 
 ## Pump path (pfd, dacwin, cp, dac_bit, dac_trim)
 
@@ -138,6 +141,8 @@ Each table below holds the failures met while building one group of blocks, newe
 | cp (mirror gm/I, not kept) | The source mirror's units at l=2u cut the UP noise only with the large vcp diode (367 → 303 fs at slow), and UP at DC then fell 1.18 % by 0.75 V and 1.80 % by 0.80 V (0.70 / 1.09 % before). | M10's drain voltage is vcp's diode less the cascode's Vgs (0.14 V at slow) whatever M10's size, so a longer unit comes near triode: the cascode's and vcp's noise reach the output more, and the window's top loses its 0.05 V of margin. | Not taken (l=1.5u: 310 fs, 0.94 / 1.46 %). What is left of the pump's line is white: M10's channel noise and R1's kT/C on pg through M10's gm, both set by the gm/I that the headroom at slow allows; CP at 1.5 times its area would take UP from 345 to 326 fs (+1600 µm²). | per-device deck and a DC sweep of the deck's pumps, slow |
 | dac_bit (cascode 2u/1u, not kept) | With the unit's cascode at 2u/1u (same W/L as the trim's replica) the unit spread at DC fell from 0.755 to 0.608 % (64 units, four seeds), but on the 8 samples at tt frac_spur read −58.31 to −22.56 dBc (−56.54 to −45.90 with 1u/0.5u): sample 8 −41.99 dBc, sample 1 −22.56 dBc with 7465 fs of jitter; the nominal −53.57 dBc (−55.97). | Sample 1's steer bench read −20.3 / −33.9 fC on the steered half after a steer change (0.07 fC with 1u/0.5u), cause not found; the longer gate lifts x from 0.129 to 0.165 V (the master's stays 0.126 V), which costs headroom at the window's bottom (pump_dac_linearity 3.51 → 4.20 % at tt); sample 8's bit pattern moved for the worse. | Not kept: the cascode stays 1u/0.5u. The cascode carries about half of the unit's spread (0.52 % of 0.755 %); a larger one wants dac_trim's master cascodes and replica changed with it, so that x stays at the master's. | `tclsh benches/lib/run_deck.tcl benches/blocks/dac_units_mc.sp tt DIR mismatch` (seeds 1–4 by hand), `tclsh benches/pump.tcl tt` and `signoff sim signoff/bombus_tone.toml model --corner tt --samples 8` on branch try-spur 12409c2 |
 | dac_bit (window pass gates, not kept) | On the tt mismatch samples frac_spur read −40.09 dBc on sample 6: on its pump deck (trim 42, every code at code 32's UP) bit 5 carried 1.91 fC more than 32/31 of bits 0–4 (nominal 0.08 fC); bits 2–4 were 0.9–1.6 % light, bit 5 0.2 %. Over seeds 1–8 that excess spread 0.82 fC rms about the nominal. | No one group. With each group's draws held off in every bit the excess fell by 0.50 fC (sink), 0.22 (cascode), 0.34 (steer and dump switches, dump diode) and 0.76 (gate drivers); with all of dac_bit's held off, to 0.09 fC; with cp's, dac_trim's or dacwin's held off, by under 0.06 fC. The threshold and mobility draws carry 1.37 fC of it, the width and length draws 0.43 fC. The drivers' share did not follow their area (four times their width: 0.79 fC), since each bit's window edges pass its own two-stage chain, and the length draw (2 nm on 0.13 µm, one draw for an instance whatever its m) moves them. The kit's mm_ok=0 skips a device's draws, so every later device takes its neighbour's: the groups were held off through a copy of the kit's MOS library whose off switch scales a draw to nothing but still takes it. | Tried: ga and gb passed from the shared win through a PMOS pass gate on static NAND enables (d.sa, d.sb), the dump gate one NAND from win, weak pull-downs (0.3u/1u, gate gd) taking ga and gb to vss between windows, steer switches 0.6u/0.26u (24 devices, 22 before). The drivers' share fell to 0.10 fC, the excess to 0.44 fC rms over seeds 1–8 (new draws: the two added devices move them), and the model's samples read −52.64 to −41.00 dBc; steer_change_fc 0.21 fC (steer bench), 0.61 (pump bench). Not kept: pump_dac_linearity rose to 3.87 % at tt (4.85 % with the 0.3u/0.13u switches), and the pump level to 1.660 mA, since the pass gate shortens the window the switch sees (DAC gain at trim 42 0.922 against 0.960, unity trim 52 against 47). Without the pull-downs the pass gate left ga at about |Vtp| between windows, and the first window after a steer change swung further: 9.15 fC on the steer bench. The cell stays as it was. | sample 6's pump deck by hand (benches/model/pump.sp with signoff's header for seed 6, codes 0, 31, 32 and single bits at trim 42, groups held off by mm_ok on the copy; script in the run folder, not committed); `tclsh benches/pump.tcl tt` and `tclsh benches/steer.tcl tt` on try-spur3 010866d, and with the 0.3u/0.13u switches; `signoff sim signoff/bombus_tone.toml model --corner tt --samples 8` on 010866d: the 8 samples −52.64 to −41.00 dBc, one above −45 (sample 1, its bit 4 +0.42 % and bit 5 −0.14 % of their weight), jitter 731.8–1077.1 fs; nominal −54.97 dBc, 712.6 fs |
+| cp | The pulse delivered 74.6 % of the pump's DC UP current at fast and 81.4 % at slow, 6.8 points apart. | While UP is on, the cascode drain rides up with the pump node (0.54 V a volt at fast with 60 µm switches, 0.26 at slow) and that charge goes to the source's node when UP ends. | UP switches 60u → 15u: the drain follows 0.19 / 0.24 / 0.32 V a volt at slow / tt / fast, the share 82.3 / 83.4 / 79.9 % (3.5 points); 30u, 20u, L = 0.26u switches, a shorter cascode, smaller DN switches and a larger C3 each did less. | `tclsh benches/pump.tcl CORNER` and `tclsh benches/pump_dc.tcl CORNER`, branch h1 |
+| pump cycles (calibration) | On the tt mismatch sample of seed 1 the calibration's second run read the DAC gain 0.58 against the first run's 0.99 and put the unity trim at 114. | The PFD's kit flip-flops settled with DN latched at that sample's operating point: DN dumped 0.72 pC into half A before the first reference edge, and the charge stayed about 40 fC a cycle high on both halves. | The deck starts the PFD reset (.ic on up, dn and their complements): trim 51 on that sample (`PUMP_SAMPLE=1 tclsh benches/pump.tcl tt`); the calibration also stops a bench where its second gain reading misses the first's prediction by more than 5 %. | model bench on the tt sample of seed 1, branch h3; pump bench by hand on main |
 
 ## Filter, comparator, pump level (lf_half, lf, cmp, pump)
 
@@ -179,6 +184,11 @@ Each table below holds the failures met while building one group of blocks, newe
 | seq, band_search (logic_timeout) | With the fdiv clock dead the sequencer waited for ever in the band search. | It waited on the channel word's handshake, and the search on a counter echo stuck high, with no time-out. | A 64-cycle handshake time-out and a 32-cycle stop time-out, ending in a state Stopped with bit 0 of the fault register (readable at 0xb). | RTL bench, scenario dead_fdiv |
 | lms | After a commit, a trim left at 0 or 127 failed on its first step, even a step away from the end. | Any step landing on an end set the fail. | Only a step into an end is a fail. | RTL bench, lms_fail |
 | RTL bench (tb_logic) | The strong scenario ran at frac 647168, not 647286. | The first register write after reset was lost in the reset synchronizer. | The bench waits five cycles after reset before its first write. | RTL bench |
+| lms | A coarse fast gear (64 of 2^10 a cycle) ended at once on slow's channel 25.2: lock 15.1 µs. | The DM voltage starts at zero after the comparator trim's short, so the first decision is noise, and the move the right way counted as the coarse start's turn. | The coarse start takes its direction once acc is a step from where it began. | `python3 model/run.py` on the slow parameter file, branch h2 |
+| lms | With four counted turns, slow's channel 25.18 locked at 19.1 µs. | The present step's trim wanders up to two steps (≈ 19 ps) with the DM voltage's slow noise, which counts as turns. | The present gear's first turn, which carries the coarse overshoot, is not counted; two more are convergence. | the same |
+| lms | Handing the slow gear the last acc, or a mean with the first turn in it, left +20 % starts on the start side: 3.05 % at fast. | The first turn carries the coarse overshoot. | The slow gear starts at the mean of the two counted turning points: calibration 1.84 / 2.22 / 1.92 % from the reset trim 52 on the baseline's files. | the same, at the three corners |
+| RTL bench (tb_logic) | lms_sign and lock_in_sequence failed on the new gears. | Both assumed a fast gear of at least 640 and 1536 cycles; it now ends after about 600. | The sign read within the first 160 cycles (or at the fast gear's end), lock read at least 1544 cycles after placement. | `tclsh rtl/tb/run.tcl`, branch h2 |
+| logic bench | The logic's trim in reset read 0 from the Verilated logic. | Its registers start at 0 and the asynchronous reset acts only on a clock edge. | Reset held over two reference cycles (cosim.reset_trim). | `tclsh benches/logic.tcl`, branch h2 |
 
 ## Divider (div23_cml, cml2cmos, div23_cmos, retimer, divider)
 

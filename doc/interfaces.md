@@ -30,7 +30,10 @@ into the run folder. Supplies are `{vdd}`; nothing else in a deck names a corner
 
 ## Bias
 
-`bias` (beta multiplier, start-up, `pd` high = off) delivers 50 µA reference currents:
+`bias` (beta multiplier, start-up, `pd` high = off) delivers 50 µA reference currents at tt. The
+pump's three (`ibp0`, `ib8`, `ib10`) come from its pump reference, a V_GS across rppd, so that they
+track 1/rppd over corners (about 0.90× at slow, 1.12× at fast) and the pump's Icp·R holds; the
+others from the beta multiplier:
 - `ib0 … ib11`: each **sources** 50 µA into a block's `ibias`-type pin; the block terminates the pin
   in a diode-connected NMOS to vss (about 0.45–0.6 V) and mirrors it.
 - `ibp0`: **sinks** 50 µA from the pump's `ibp` pin; the pump terminates it in a diode-connected PMOS to vdd.
