@@ -2,6 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source [file join $root benches lib bench.tcl]
 if {$argc > 0} {
     set run [file normalize [lindex $argv 0]]
 } elseif {[info exists env(SIGNOFF_DIR)]} {
@@ -106,4 +107,5 @@ if {!$ok || $n < 0} {
 }
 
 puts "failures = $failures"
+bench::report_cpu
 exit $broken
