@@ -83,8 +83,11 @@ def case_slow_gear(p, r):
     if r.loop.t < t0 + SLOW_SPAN + 1e-7:
         r.run(t0 + SLOW_SPAN + 1e-7)
     a = rows.arrays(r.loop)
-    sel = (a["t"] >= t0) & (a["t"] < t0 + SLOW_SPAN)
+    # SLOW_SPAN's cycles from t0, counted
     k = int(round(1e-6 * p["fref"]))
+    i0 = int(np.searchsorted(a["t"], t0))
+    sel = np.zeros(len(a["t"]), dtype=bool)
+    sel[i0:i0 + k * int(round(SLOW_SPAN / 1e-6))] = True
     trim = a["trim"][sel]
     means = trim[:len(trim) // k * k].reshape(-1, k).mean(axis=1)
     walk = float(means.max() - means.min()) if len(means) else np.inf

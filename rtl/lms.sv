@@ -1,6 +1,6 @@
 // Sign-LMS trim of the DAC gain
 module lms #(
-  parameter int         REVERSALS   = 2,      // 1, 2 or 4: their mean is a shift
+  parameter int         REVERSALS   = 4,      // 1, 2 or 4: their mean is a shift
   parameter logic [6:0] START_RESET = 7'd52,
   parameter int         SLOW_SHIFT  = 4      // slow gear: one acc step every 2^SLOW_SHIFT cycles
 ) (

@@ -187,6 +187,7 @@ Each table below holds the failures met while building one group of blocks, newe
 | lms | A coarse fast gear (64 of 2^10 a cycle) ended at once on slow's channel 25.2: lock 15.1 µs. | The DM voltage starts at zero after the comparator trim's short, so the first decision is noise, and the move the right way counted as the coarse start's turn. | The coarse start takes its direction once acc is a step from where it began. | `python3 model/run.py` on the slow parameter file, branch h2 |
 | lms | With four counted turns, slow's channel 25.18 locked at 19.1 µs. | The present step's trim wanders up to two steps (≈ 19 ps) with the DM voltage's slow noise, which counts as turns. | The present gear's first turn, which carries the coarse overshoot, is not counted; two more are convergence. | the same |
 | lms | Handing the slow gear the last acc, or a mean with the first turn in it, left +20 % starts on the start side: 3.05 % at fast. | The first turn carries the coarse overshoot. | The slow gear starts at the mean of the two counted turning points: calibration 1.84 / 2.22 / 1.92 % from the reset trim 52 on the baseline's files. | the same, at the three corners |
+| lms | With the pump reference of 2b127a1 the calibration read 2.96 / 3.01 / 1.02 % at tt / slow / fast (limit 3): the +20 % start with the comparator at +3 sigma sat at trim 37, +1.25 % off, and touched 38, +2.52 %. | The slow gear moves acc at most 0.18 of a step in the 50–60 µs window, so the residual is where the mean of the two counted turning points lands, and the DM voltage's slow noise moves each turning point by a step or so. | Four counted turns (REVERSALS 4): 1.72 / 2.93 / 0.99 %, lock time 14.52 / 13.11 / 11.99 µs (14.52 / 12.69 / 11.90 with two). | `python3 model/run.py params.txt` on each corner's parameter file of `tclsh benches/model.tcl CORNER`, by hand on 65f87b5 |
 | RTL bench (tb_logic) | lms_sign and lock_in_sequence failed on the new gears. | Both assumed a fast gear of at least 640 and 1536 cycles; it now ends after about 600. | The sign read within the first 160 cycles (or at the fast gear's end), lock read at least 1544 cycles after placement. | `tclsh rtl/tb/run.tcl`, branch h2 |
 | logic bench | The logic's trim in reset read 0 from the Verilated logic. | Its registers start at 0 and the asynchronous reset acts only on a clock edge. | Reset held over two reference cycles (cosim.reset_trim). | `tclsh benches/logic.tcl`, branch h2 |
 

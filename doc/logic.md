@@ -207,8 +207,14 @@ The trim leaves on ref falling, away from the DAC window. The fast gear runs in 
 2. The present step's first leg. It goes on the way acc is going. Its first turn, acc half a
    step (512) back from its furthest point, still carries the coarse overshoot, so it is not
    counted.
-3. Two counted turns of the present step (`REVERSALS`). At the second, acc moves to the mean
-   of the two turning points, a high one and a low one, and the slow gear starts there.
+3. Four counted turns of the present step (`REVERSALS`). At the fourth, acc moves to the mean
+   of the four turning points, two high and two low, and the slow gear starts there. The slow
+   gear moves acc at most 0.18 of a step in 20 µs, so the calibration's residual 50–60 µs
+   after the LMS starts is where this mean lands: with two turns the DM voltage's slow noise
+   left the mean up to a step off, and the calibration read 2.96 / 3.01 / 1.02 % at tt / slow /
+   fast (limit 3); with four, 1.72 / 2.93 / 0.99 %, the lock time 14.52 / 13.11 / 11.99 µs
+   (`python3 model/run.py params.txt` on the parameter files of `tclsh benches/model.tcl
+   CORNER` by hand on 65f87b5, the logic of 65f87b5 with REVERSALS 2 and 4).
 
 A turn counts from half a step back, so a noisy decision at a step's edge is not a turn.
 ctrl.lms_freeze holds the trim where it is; a load (preset, or the end of bias) puts acc at
