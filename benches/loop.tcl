@@ -344,6 +344,12 @@ if {[info exists ::env(SIGNOFF_NETLIST)]} {
     bench::spit $modeldir/signoff_netlist.spice $bench::signoff_cells
     lappend menv SIGNOFF_NETLIST=$modeldir/signoff_netlist.spice
 }
+# its own header copy
+# prepare_cells below rewrites this folder's header.spice while the child reads it
+if {[info exists ::env(SIGNOFF_HEADER)]} {
+    bench::spit $modeldir/signoff_header.spice [bench::slurp $rundir/header.spice]
+    lappend menv SIGNOFF_HEADER=$modeldir/signoff_header.spice
+}
 set t_model [clock seconds]
 set mch [open "|[list env -u SIGNOFF_SEED {*}$menv [info nameofexecutable] \
     [file join $bench::root benches model.tcl] $corner >& $modeldir/model.out]" w]
