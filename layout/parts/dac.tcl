@@ -1,0 +1,318 @@
+# DAC unit and array of the drawn pump
+
+namespace eval cpdac {
+    # unit outline: width set by the sink, height by the rows
+    variable WU 13.6
+    variable HU 20.4
+}
+
+# --- small drawing helpers, all in um ---
+
+proc cpdac::g {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
+
+proc cpdac::rect {layer x1 y1 x2 y2} {
+    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+
+# via1 at (x, y); metal1 and metal2 landings of the given sizes
+proc cpdac::v1 {x y {m1w 0.22} {m1h 0.3} {m2w 0.3} {m2h 0.3}} {
+    rect m1 [expr {$x - $m1w / 2}] [expr {$y - $m1h / 2}] [expr {$x + $m1w / 2}] [expr {$y + $m1h / 2}]
+    rect m2 [expr {$x - $m2w / 2}] [expr {$y - $m2h / 2}] [expr {$x + $m2w / 2}] [expr {$y + $m2h / 2}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# via2 at (x, y) with metal2 and metal3 landings
+proc cpdac::v2 {x y} {
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# vertical and horizontal metal1 wires of width w
+proc cpdac::m1v {x y1 y2 {w 0.22}} { rect m1 [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2 }
+proc cpdac::m1h {y x1 x2 {h 0.16}} { rect m1 $x1 [expr {$y - $h / 2}] $x2 [expr {$y + $h / 2}] }
+
+# a labelled port on a rectangle of the given layer
+proc cpdac::pin {name layer x1 y1 x2 y2} {
+    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    label $name c $layer
+    port make
+}
+
+# --- kit MOS from the generator ---
+# x: left edge of the diffusion, yb: bottom of the diffusion.  Gate pads
+# only where asked (topc, botc); no vias, no ring, no labels: the wiring
+# below is drawn by hand.
+proc cpdac::mos {type name w l nf x yb topc botc} {
+    set pm [string match *pmos $type]
+    set dx [expr {$pm ? 0.31 : 0.0}]
+    set dy [expr {$botc ? 0.37 : ($pm ? 0.31 : 0.18)}]
+    set x0 [expr {$x - $dx}]
+    set y0 [expr {$yb - $dy}]
+    box values [g $x0]um [g $y0]um [g $x0]um [g $y0]um
+    magic::gencell sg13g2::$type $name w $w l $l nf $nf m 1 guard 0 \
+        viasrc 0 viadrn 0 viagate 0 topc $topc botc $botc doports 0
+    # check the generator's outline against the positions used below
+    select cell $name
+    set b [box values]
+    set wd [expr {$nf * $l + ($nf - 1) * 0.38 + 0.68 + 2 * $dx}]
+    if {abs([lindex $b 0] - $x0) > 0.003 || abs([lindex $b 2] - $x0 - $wd) > 0.003} {
+        puts "cpdac: $name outline $b, expected x $x0 + $wd"
+    }
+    select clear
+}
+
+# centres of diffusion strip k and gate k of a device at x
+proc cpdac::sx {x l k} { return [expr {$x + 0.15 + $k * ($l + 0.38)}] }
+proc cpdac::gx {x l k} { return [expr {$x + 0.34 + $l / 2.0 + $k * ($l + 0.38)}] }
+
+# --- the parts that unit and dummy share ---
+
+# rails: vss at the bottom on a ptap strip, vdd at the top on an ntap
+# strip in the row's NWell; gaps in the ntap metal let lanes through
+proc cpdac::rails {w h gaps} {
+    rect m2 0 0 $w 0.6
+    rect psd 0 0.1 $w 0.5
+    rect psc 0.25 0.17 [expr {$w - 0.25}] 0.43
+    rect m1 0.2 0.17 [expr {$w - 0.2}] 0.43
+    for {set x 0.6} {$x < $w - 0.4} {set x [expr {$x + 1.2}]} { v1 $x 0.3 0.3 0.26 }
+    rect nwell 0 17.5 $w $h
+    rect m2 0 [expr {$h - 0.6}] $w $h
+    rect nsd 0.24 19.75 [expr {$w - 0.24}] 20.15
+    set segs {}
+    set a 0.1
+    foreach {g1 g2} $gaps { lappend segs $a $g1; set a $g2 }
+    lappend segs $a [expr {$w - 0.1}]
+    foreach {a b} $segs {
+        rect m1 $a 19.82 $b 20.08
+        rect nsc [expr {max($a + 0.1, 0.31)}] 19.82 [expr {min($b - 0.1, $w - 0.31)}] 20.08
+        for {set x [expr {$a + 0.35}]} {$x < $b - 0.3} {set x [expr {$x + 1.2}]} { v1 $x 19.95 0.3 0.26 }
+    }
+}
+
+# the unit sink M1: w 24 (2 x 12) l 4, turned so its gates run along the
+# row; gate pads on the left, sources outside, drain x in the middle
+# (strips at y 0.95, 5.33, 9.71; pads x 0.5-0.8)
+proc cpdac::sink {name} {
+    mos sg13_lv_nmos $name 12 4 2 0.5 0.98 1 0
+    # the generator placed it upright at lower left (0.5, 0.8); turn it
+    select cell $name
+    clockwise 270
+    set b [box values]
+    if {abs([lindex $b 0] - 0.5) > 0.003 || abs([lindex $b 1] - 0.8) > 0.003} {
+        puts "cpdac: sink turned to $b"
+    }
+    select clear
+    # bottom source to the ptap strip
+    foreach x {2.0 6.5 11.0} { rect m1 $x 0.17 [expr {$x + 0.6}] 1.08 }
+    # both sources to the vss rail on Metal2 straps
+    foreach x {3.5 9.9} {
+        rect m2 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 9.86
+        v1 $x 0.95 0.3 0.26 0.6 0.3
+        v1 $x 9.71 0.3 0.26 0.6 0.3
+    }
+}
+
+# --- dac_bit: one unit ---
+proc cpdac::draw_dac_bit {} {
+    variable WU
+    variable HU
+    load dac_bit -quiet
+    box values 0 0 0 0
+    select top cell
+    # gaps in the ntap metal for lane d
+    rails $WU $HU {1.84 2.48}
+    sink M1
+
+    # vbn: both sink gate pads to the lowest track on Metal2
+    foreach y {3.14 7.52} { v1 0.65 $y 0.21 0.5 0.25 0.3 }
+    rect m2 0.525 3.0 0.775 10.4
+
+    # drain x: out to the right and up to the cascode M6
+    rect m1 12.8 5.2 13.26 5.46
+    rect m1 13.0 5.2 13.26 13.8
+
+    # channel L tracks (full width: vbn, outa, outb)
+    rect m2 0 10.1 $WU 10.4
+    rect m2 0 11.9 $WU 12.4
+    rect m2 0 12.7 $WU 13.2
+
+    # N row: diffusion tops at 14.5, gate pads above (pad row 14.72)
+    set tn 14.5
+    set pr 14.72
+    # NAND pull-down: enb|win|e1|d|vss
+    set xa 0.56
+    mos sg13_lv_nmos M12 0.6 0.13 2 $xa [expr {$tn - 0.6}] 1 0
+    # NOT enb -> eb2
+    set xi1 2.47
+    mos sg13_lv_nmos M41 0.4 0.13 1 $xi1 [expr {$tn - 0.4}] 1 0
+    # NOT eb2 -> gd
+    set xi2 3.84
+    mos sg13_lv_nmos M43 0.4 0.13 1 $xi2 [expr {$tn - 0.4}] 1 0
+    # dump switch M4: y|gd|z
+    set x4 5.39
+    mos sg13_lv_nmos M4 0.3 0.13 1 $x4 [expr {$tn - 0.3}] 1 0
+    # NOR ga pull-down: vss|sb|ga|enb|vss
+    set xna 6.76
+    mos sg13_lv_nmos M23 0.4 0.13 2 $xna [expr {$tn - 0.4}] 1 0
+    # steer pair M2, M3 mirrored about y: outa|ga|y|gb|outb
+    set xp 8.66
+    mos sg13_lv_nmos M2 0.3 0.13 2 $xp [expr {$tn - 0.3}] 1 0
+    # NOR gb pull-down, mirrored: vss|enb|gb|sa|vss
+    set xnb 10.56
+    mos sg13_lv_nmos M32 0.4 0.13 2 $xnb [expr {$tn - 0.4}] 1 0
+    # cascode M6: y|vcas|x, its x strip over the x strap
+    set x6 12.1
+    mos sg13_lv_nmos M6 1.0 0.5 1 $x6 [expr {$tn - 1.0}] 1 0
+
+    # P row: diffusion bottoms at 17.9, gates joined to the N row's in poly
+    set bp 17.9
+    mos sg13_lv_pmos M10 0.6 0.13 2 $xa $bp 0 0
+    mos sg13_lv_pmos M40 0.6 0.13 1 $xi1 $bp 0 0
+    mos sg13_lv_pmos M42 0.6 0.13 1 $xi2 $bp 0 0
+    # dump diode M5: vdd|z|z, gate pad below
+    set x5 [expr {$x4 - 0.17}]
+    mos sg13_lv_pmos M5 1.5 0.3 1 $x5 $bp 0 1
+    mos sg13_lv_pmos M20 0.6 0.13 2 $xna $bp 0 0
+    mos sg13_lv_pmos M31 0.6 0.13 2 $xnb $bp 0 0
+
+    # lanes: metal1 columns between devices
+    set l_enb 0.26
+    set l_d 2.165
+    set l_eb2 3.56
+    set l_gd 4.93
+    set l_z 6.48
+    set l_ga 8.365
+    set l_gb 10.265
+
+    # gate columns
+    set gwin [gx $xa 0.13 0]
+    set gd_ [gx $xa 0.13 1]
+    set gi1 [gx $xi1 0.13 0]
+    set gi2 [gx $xi2 0.13 0]
+    set g4 [gx $x4 0.13 0]
+    set gsb [gx $xna 0.13 0]
+    set genba [gx $xna 0.13 1]
+    set gga [gx $xp 0.13 0]
+    set ggb [gx $xp 0.13 1]
+    set genbb [gx $xnb 0.13 0]
+    set gsa [gx $xnb 0.13 1]
+    set g6 [gx $x6 0.5 0]
+    set g5 [gx $x5 0.3 0]
+
+    # poly from each N gate pad up into its P gate
+    foreach x [list $gwin $gd_ $gi1 $gi2 $gsb $genba $genbb $gsa] {
+        rect poly [expr {$x - 0.065}] 14.8 [expr {$x + 0.065}] 17.8
+    }
+
+    # vss: N sources down to the sink's upper source strip
+    foreach {x yb} [list [sx $xa 0.13 2] 14.1 [sx $xi1 0.13 0] 14.3 [sx $xi2 0.13 0] 14.3 \
+                        [sx $xna 0.13 0] 14.3 [sx $xna 0.13 2] 14.3 \
+                        [sx $xnb 0.13 0] 14.3 [sx $xnb 0.13 2] 14.3] {
+        m1v $x 9.6 $yb 0.26
+    }
+    # vdd: P sources up to the ntap strip
+    foreach x [list [sx $xa 0.13 0] [sx $xa 0.13 2] [sx $xi1 0.13 0] [sx $xi2 0.13 0] \
+                   [sx $x5 0.3 0] [sx $xna 0.13 0] [sx $xnb 0.13 2]] {
+        m1v $x 18.3 19.9 0.26
+    }
+
+    # channel M tracks: enb (local), win, sb, sa, vcas
+    set yenb 15.2
+    set ywin 15.75
+    set ysb 16.3
+    set ysa 16.85
+    set yvcas 17.4
+    rect m2 0.11 [expr {$yenb - 0.15}] [expr {$genbb + 0.15}] [expr {$yenb + 0.15}]
+    foreach y [list $ywin $ysb $ysa $yvcas] {
+        rect m2 0 [expr {$y - 0.15}] $WU [expr {$y + 0.15}]
+    }
+    # gate columns up to their tracks
+    foreach {x y} [list $gwin $ywin $gi1 $yenb $gsb $ysb $genba $yenb $genbb $yenb $gsa $ysa $g6 $yvcas] {
+        m1v $x [expr {$pr - 0.08}] [expr {$y + 0.15}]
+        v1 $x $y
+    }
+
+    # enb: NAND output (N left strip, P middle strip) on lane enb
+    m1v $l_enb 14.07 19.05
+    m1h 14.2 $l_enb [sx $xa 0.13 0] 0.26
+    v1 $l_enb $yenb
+    m1v [sx $xa 0.13 1] 18.4 19.05 0.26
+    rect m2 0.11 18.75 [expr {[sx $xa 0.13 1] + 0.15}] 19.05
+    v1 $l_enb 18.9
+    v1 [sx $xa 0.13 1] 18.9 0.26
+
+    # d: from the top edge down lane d to the NAND's d gate
+    m1v $l_d [expr {$pr - 0.08}] $HU
+    m1h $pr [expr {$gd_ - 0.13}] [expr {$l_d + 0.11}]
+
+    # eb2: inverter 1 output to inverter 2 gate
+    m1v $l_eb2 14.07 18.33
+    m1h 14.3 [sx $xi1 0.13 1] $l_eb2 0.26
+    m1h 18.2 [sx $xi1 0.13 1] $l_eb2 0.26
+    m1h $pr [expr {$l_eb2 - 0.11}] [expr {$gi2 + 0.13}]
+
+    # gd: inverter 2 output to the dump switch gate
+    m1v $l_gd 14.07 18.33
+    m1h 14.3 [sx $xi2 0.13 1] $l_gd 0.26
+    m1h 18.2 [sx $xi2 0.13 1] $l_gd 0.26
+    m1h $pr [expr {$l_gd - 0.11}] [expr {$g4 + 0.13}]
+
+    # z: dump switch to the diode's drain and gate
+    m1v $l_z 14.07 18.33
+    m1h 14.33 [sx $x4 0.13 1] $l_z 0.26
+    m1h 18.2 [sx $x5 0.3 1] $l_z 0.26
+    m1h [expr {$bp - 0.22}] [expr {$g5 - 0.13}] [expr {$l_z + 0.11}]
+
+    # ga and gb: NOR outputs to the steer pair's gates, mirrored
+    set ygg 10.85
+    foreach {lane sn gate dir} [list $l_ga [sx $xna 0.13 1] $gga -1 $l_gb [sx $xnb 0.13 1] $ggb 1] {
+        m1v $lane [expr {$ygg - 0.15}] 18.33
+        m1v $sn [expr {$ygg - 0.15}] 14.3 0.26
+        v1 $lane $ygg
+        v1 $sn $ygg 0.26
+        rect m2 [expr {min($lane, $sn) - 0.15}] [expr {$ygg - 0.15}] [expr {max($lane, $sn) + 0.15}] [expr {$ygg + 0.15}]
+        m1h $pr [expr {min($lane, $gate) - 0.13}] [expr {max($lane, $gate) + 0.13}]
+    }
+    m1h 18.2 [sx $xna 0.13 2] $l_ga 0.26
+    m1h 18.2 $l_gb [sx $xnb 0.13 0] 0.26
+
+    # y: dump switch, pair middle and cascode drain on one local track
+    set yy 11.45
+    foreach x [list [sx $x4 0.13 0] [sx $xp 0.13 1] [sx $x6 0.5 0]] {
+        m1v $x [expr {$yy - 0.15}] 14.4 0.26
+        v1 $x $yy 0.26
+    }
+    rect m2 [expr {[sx $x4 0.13 0] - 0.15}] [expr {$yy - 0.15}] [expr {[sx $x6 0.5 0] + 0.15}] [expr {$yy + 0.15}]
+
+    # outa and outb: pair's outer strips down to their tracks
+    m1v [sx $xp 0.13 0] 12.0 14.4 0.26
+    v1 [sx $xp 0.13 0] 12.15 0.26
+    m1v [sx $xp 0.13 2] 12.8 14.4 0.26
+    v1 [sx $xp 0.13 2] 12.95 0.26
+
+    # ports
+    pin vss m2 0 0 0.6 0.6
+    pin vdd m2 0 [expr {$HU - 0.6}] 0.6 $HU
+    pin vbn m2 0 10.1 0.4 10.4
+    pin outa m2 0 11.9 0.4 12.4
+    pin outb m2 0 12.7 0.4 13.2
+    pin win m2 0 [expr {$ywin - 0.15}] 0.4 [expr {$ywin + 0.15}]
+    pin sb m2 0 [expr {$ysb - 0.15}] 0.4 [expr {$ysb + 0.15}]
+    pin sa m2 0 [expr {$ysa - 0.15}] 0.4 [expr {$ysa + 0.15}]
+    pin vcas m2 0 [expr {$yvcas - 0.15}] 0.4 [expr {$yvcas + 0.15}]
+    pin d m1 [expr {$l_d - 0.11}] [expr {$HU - 0.3}] [expr {$l_d + 0.11}] $HU
+    select clear
+}
+
+# the unit's Metal1 and Metal2 ports in its own um (it has no Metal3 pads:
+# dac_array wires it by abutment and carries the pads)
+proc cpdac::pins_dac_bit {} {
+    variable WU
+    variable HU
+    return [dict create vss [list 0 0 $WU 0.6] vdd [list 0 [expr {$HU - 0.6}] $WU $HU] \
+        vbn [list 0 10.1 $WU 10.4] outa [list 0 11.9 $WU 12.4] outb [list 0 12.7 $WU 13.2] \
+        win [list 0 15.6 $WU 15.9] sb [list 0 16.15 $WU 16.45] sa [list 0 16.7 $WU 17.0] \
+        vcas [list 0 17.25 $WU 17.55] d [list 2.055 [expr {$HU - 0.3}] 2.275 $HU]]
+}
