@@ -316,3 +316,199 @@ proc cpdac::pins_dac_bit {} {
         win [list 0 15.6 $WU 15.9] sb [list 0 16.15 $WU 16.45] sa [list 0 16.7 $WU 17.0] \
         vcas [list 0 17.25 $WU 17.55] d [list 2.055 [expr {$HU - 0.3}] 2.275 $HU]]
 }
+
+# --- dac_dummy: a unit's outline with its sink shorted to vss ---
+proc cpdac::draw_dac_dummy {} {
+    variable WU
+    variable HU
+    load dac_dummy -quiet
+    box values 0 0 0 0
+    rails $WU $HU {}
+    sink MD
+    # gate pads down to the vss rail, drain onto the source straps
+    foreach y {3.14 7.52} { v1 0.65 $y 0.21 0.5 0.25 0.3 }
+    rect m2 0.525 0 0.775 7.7
+    foreach x {3.5 9.9} { v1 $x 5.33 0.3 0.26 0.6 0.3 }
+    select clear
+}
+
+# --- dac_array: 63 units in common centroid inside a ring of dummies ---
+namespace eval cpdac {
+    # 8 x 8 active sites, one dummy ring around them
+    variable NA 8
+    # code band above each active row: c5 .. c0 on Metal2
+    variable HCB 3.65
+    # left trunks (Metal1) from the outside in, their centres in um
+    variable TRUNK [dict create vbn 5.9 vcas 6.9 win 7.9 sa 8.9 sb 9.9 \
+        c5 10.9 c4 11.9 c3 12.9 c2 13.9 c1 14.9 c0 15.9]
+    # block (dummies included) from BX0; first dummy row at BY0
+    variable BX0 18.4
+    variable BY0 1.8
+}
+
+# bit of active site (r, c): each bit's sites are symmetric about the centre
+# (bit 0 and the one spare site share the centre pair)
+proc cpdac::site_bit {r c} {
+    if {($r + $c) % 2} { return 5 }
+    if {$r in {1 2 5 6}} { return 4 }
+    if {$c in {1 2 5 6}} { return 3 }
+    switch "$r$c" {
+        00 - 77 - 37 - 40 { return 2 }
+        04 - 73 { return 1 }
+        33 { return 0 }
+        44 { return D }
+    }
+    error "cpdac: no bit for site $r $c"
+}
+
+proc cpdac::array_geom {} {
+    variable WU
+    variable HU
+    variable NA
+    variable HCB
+    variable BX0
+    variable BY0
+    set bx1 [expr {$BX0 + ($NA + 2) * $WU}]
+    set yr0 [expr {$BY0 + $HU + 1.0}]
+    set ytop [expr {$yr0 + $NA * ($HU + $HCB)}]
+    set h [expr {$ytop + $HU + 3.0}]
+    set w [expr {$bx1 + 4.4}]
+    return [list $bx1 $yr0 $ytop $w $h]
+}
+
+proc cpdac::draw_dac_array {} {
+    variable WU
+    variable HU
+    variable NA
+    variable HCB
+    variable TRUNK
+    variable BX0
+    variable BY0
+    foreach c {dac_bit dac_dummy} {
+        if {![cellname list exists $c]} { draw_$c }
+    }
+    lassign [array_geom] bx1 yr0 ytop w h
+    load dac_array -quiet
+    box values 0 0 0 0
+
+    # dummy rows below and above, dummy sites at both row ends
+    for {set c 0} {$c < $NA + 2} {incr c} {
+        set x [expr {$BX0 + $c * $WU}]
+        foreach y [list $BY0 $ytop] tag {b t} {
+            box values [g $x]um [g $y]um [g $x]um [g $y]um
+            getcell dac_dummy
+            identify dm_${tag}_$c
+        }
+    }
+    # active rows: each unit's lane d up to its bit's code track
+    set lane_d 2.165
+    for {set r 0} {$r < $NA} {incr r} {
+        set y [expr {$yr0 + $r * ($HU + $HCB)}]
+        for {set c -1} {$c <= $NA} {incr c} {
+            set x [expr {$BX0 + ($c + 1) * $WU}]
+            set bit [expr {($c < 0 || $c == $NA) ? "D" : [site_bit $r $c]}]
+            box values [g $x]um [g $y]um [g $x]um [g $y]um
+            if {$bit eq "D"} {
+                getcell dac_dummy
+                identify dm_${r}_[expr {$c + 1}]
+                continue
+            }
+            getcell dac_bit
+            identify u${bit}_${r}_$c
+            set yc [expr {$y + $HU + 0.45 + (5 - $bit) * 0.55}]
+            m1v [expr {$x + $lane_d}] [expr {$y + $HU - 0.2}] [expr {$yc + 0.15}]
+            v1 [expr {$x + $lane_d}] $yc
+        }
+    }
+
+    # array rails and the ptap guard ring around the block
+    rect m2 0 0 $w 1.0
+    rect m2 0 [expr {$h - 1.0}] $w $h
+    set gl [expr {$BX0 - 1.6}]
+    set gr [expr {$bx1 + 1.0}]
+    set gt [expr {$ytop + $HU + 1.0}]
+    foreach {x1 y1 x2 y2} [list $gl 0.2 [expr {$gr + 0.6}] 0.8 $gl $gt [expr {$gr + 0.6}] [expr {$gt + 0.6}] \
+                              $gl 0.2 [expr {$gl + 0.6}] [expr {$gt + 0.6}] $gr 0.2 [expr {$gr + 0.6}] [expr {$gt + 0.6}]] {
+        rect psd $x1 $y1 $x2 $y2
+        rect psc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+        rect m1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    }
+    for {set x [expr {$gl + 1.0}]} {$x < $gr} {set x [expr {$x + 3.0}]} { v1 $x 0.5 0.4 0.4 }
+
+    # trunks: vss and vdd wide Metal1, signals Metal1, outb and outa wide Metal2
+    set xs 3.3
+    set xd 4.8
+    set ylo [expr {$yr0 - 1.0 - 0.6}]
+    rect m1 [expr {$xs - 0.5}] 0 [expr {$xs + 0.5}] [expr {$ytop + 0.6}]
+    rect m1 [expr {$xd - 0.5}] [expr {$BY0 + $HU - 0.6}] [expr {$xd + 0.5}] $h
+    v1 $xs 0.5 0.9 0.6 0.9 0.6
+    v1 $xd [expr {$h - 0.5}] 0.9 0.6 0.9 0.6
+    set yisl [expr {$gt - 0.3}]
+    dict for {n x} $TRUNK {
+        rect m1 [expr {$x - 0.2}] [expr {$yr0 + 10.0}] [expr {$x + 0.2}] [expr {$yisl + 0.2}]
+    }
+
+    # supply rails of every row (dummy rows too) out to the trunks
+    set rows [list $BY0 D $ytop D]
+    for {set r 0} {$r < $NA} {incr r} { lappend rows [expr {$yr0 + $r * ($HU + $HCB)}] A }
+    foreach {y kind} $rows {
+        rect m2 [expr {$xs - 0.5}] $y $BX0 [expr {$y + 0.6}]
+        rect m2 [expr {$xd - 0.5}] [expr {$y + $HU - 0.6}] $BX0 [expr {$y + $HU}]
+        v1 $xs [expr {$y + 0.3}] 0.9 0.4 0.9 0.6
+        v1 $xd [expr {$y + $HU - 0.3}] 0.9 0.4 0.9 0.6
+        v1 [expr {$gl + 0.3}] [expr {$y + 0.3}] 0.4 0.4 0.4 0.6
+        if {$kind ne "A"} { continue }
+        # signal tracks of the row and its code band out to their trunks
+        set tracks [dict create vbn 10.25 win 15.75 sb 16.3 sa 16.85 vcas 17.4]
+        foreach b {5 4 3 2 1 0} { dict set tracks c$b [expr {$HU + 0.45 + (5 - $b) * 0.55}] }
+        dict for {n dy} $tracks {
+            set x [dict get $TRUNK $n]
+            rect m2 [expr {$x - 0.2}] [expr {$y + $dy - 0.15}] $bx1 [expr {$y + $dy + 0.15}]
+            v1 $x [expr {$y + $dy}] 0.4 0.3 0.4 0.3
+        }
+        # outb collected to the left, outa to the right: mirrored
+        rect m2 0.3 [expr {$y + 12.7}] $bx1 [expr {$y + 13.2}]
+        rect m2 $BX0 [expr {$y + 11.9}] [expr {$w - 0.3}] [expr {$y + 12.4}]
+    }
+    set yb0 [expr {$yr0 + 12.7}]
+    set yb1 [expr {$yr0 + ($NA - 1) * ($HU + $HCB) + 13.2}]
+    rect m2 0.3 $yb0 2.3 $yb1
+    rect m2 [expr {$w - 2.3}] [expr {$yb0 - 0.8}] [expr {$w - 0.3}] [expr {$yb1 - 0.8}]
+
+    # Metal3 pads at the edges
+    dict for {n p} [pins_dac_array] {
+        lassign $p x1 y1 x2 y2
+        rect m3 $x1 $y1 $x2 $y2
+        set xc [expr {($x1 + $x2) / 2.0}]
+        switch $n {
+            vss { v2 $xc 0.5 }
+            vdd { v2 $xc [expr {$h - 0.5}] }
+            outb - outa {
+                set yc [expr {($y1 + $y2) / 2.0}]
+                foreach dx {-0.5 0.5} { v2 [expr {$xc + $dx}] $yc }
+            }
+            default {
+                rect m2 [expr {$xc - 0.25}] [expr {$yisl - 0.2}] [expr {$xc + 0.25}] [expr {$yisl + 0.8}]
+                v1 $xc $yisl 0.4 0.3 0.5 0.3
+                v2 $xc [expr {$yisl + 0.55}]
+            }
+        }
+        pin $n m3 $x1 $y1 $x2 $y2
+    }
+    select clear
+}
+
+# the array's Metal3 pads in its own um
+proc cpdac::pins_dac_array {} {
+    variable TRUNK
+    lassign [array_geom] bx1 yr0 ytop w h
+    set yisl [expr {$ytop + [set cpdac::HU] + 0.7}]
+    set ym [expr {$yr0 + 3.5 * ([set cpdac::HU] + [set cpdac::HCB]) + 12.95}]
+    set p [dict create vss [list 30.0 0 31.0 1.0] vdd [list 30.0 [expr {$h - 1.0}] 31.0 $h] \
+        outb [list 0 [expr {$ym - 0.5}] 2.3 [expr {$ym + 0.5}]] \
+        outa [list [expr {$w - 2.3}] [expr {$ym - 1.3}] $w [expr {$ym - 0.3}]]]
+    dict for {n x} $TRUNK {
+        dict set p $n [list [expr {$x - 0.35}] [expr {$yisl + 0.3}] [expr {$x + 0.35}] $h]
+    }
+    return $p
+}
