@@ -2,7 +2,7 @@
 
 namespace eval cpdac {
     # unit outline: width set by the sink, height by the rows
-    variable WU 13.6
+    variable WU 13.7
     variable HU 20.4
 }
 
@@ -115,28 +115,36 @@ proc cpdac::sink {name} {
 }
 
 # --- dac_bit: one unit ---
+namespace eval cpdac {
+    # the unit's Metal2 tracks (bottom, top); all but y, ga and gb run full width
+    variable TRK [dict create vbn {10.6 10.9} outa {11.45 11.95} y {12.45 12.69} \
+        outb {13.19 13.69} ga {13.95 14.25} gb {13.95 14.25} enb {15.05 15.35} win {15.6 15.9} sb {16.15 16.45} sa {16.7 17.0} \
+        vcas {17.25 17.55}]
+}
+proc cpdac::ty {n} { variable TRK; return [expr {[::tcl::mathop::+ {*}[dict get $TRK $n]] / 2.0}] }
+
 proc cpdac::draw_dac_bit {} {
     variable WU
     variable HU
+    variable TRK
     load dac_bit -quiet
     box values 0 0 0 0
     select top cell
     # gaps in the ntap metal for lane d
     rails $WU $HU {1.84 2.48}
     sink M1
+    # upper source strip on past the sink's end, for the last NOR source
+    rect m1 12.7 9.58 13.31 9.84
 
     # vbn: both sink gate pads to the lowest track on Metal2
     foreach y {3.14 7.52} { v1 0.65 $y 0.21 0.5 0.25 0.3 }
-    rect m2 0.525 3.0 0.775 10.4
+    rect m2 0.525 3.0 0.775 [lindex [dict get $TRK vbn] 1]
 
-    # drain x: out to the right and up to the cascode M6
-    rect m1 12.8 5.2 13.26 5.46
-    rect m1 13.0 5.2 13.26 13.8
-
-    # channel L tracks (full width: vbn, outa, outb)
-    rect m2 0 10.1 $WU 10.4
-    rect m2 0 11.9 $WU 12.4
-    rect m2 0 12.7 $WU 13.2
+    # channel L tracks (full width: vbn, outa, outb); y sits between
+    # outa and outb, so that it couples to both alike
+    foreach n {vbn outa outb} {
+        rect m2 0 [lindex [dict get $TRK $n] 0] $WU [lindex [dict get $TRK $n] 1]
+    }
 
     # N row: diffusion tops at 14.5, gate pads above (pad row 14.72)
     set tn 14.5
@@ -150,29 +158,29 @@ proc cpdac::draw_dac_bit {} {
     # NOT eb2 -> gd
     set xi2 3.84
     mos sg13_lv_nmos M43 0.4 0.13 1 $xi2 [expr {$tn - 0.4}] 1 0
-    # dump switch M4: y|gd|z
-    set x4 5.39
-    mos sg13_lv_nmos M4 0.3 0.13 1 $x4 [expr {$tn - 0.3}] 1 0
+    # dump switch M4: z|gd|y, gate pad below so its drains leave sideways
+    set x4 5.62
+    mos sg13_lv_nmos M4 0.3 0.13 1 $x4 [expr {$tn - 0.3}] 0 1
+    # cascode M6: y|vcas|x, its y strip faces M4's
+    set x6 6.73
+    mos sg13_lv_nmos M6 1.0 0.5 1 $x6 [expr {$tn - 1.0}] 1 0
     # NOR ga pull-down: vss|sb|ga|enb|vss
-    set xna 6.76
+    set xna 8.21
     mos sg13_lv_nmos M23 0.4 0.13 2 $xna [expr {$tn - 0.4}] 1 0
     # steer pair M2, M3 mirrored about y: outa|ga|y|gb|outb
-    set xp 8.66
+    set xp 10.11
     mos sg13_lv_nmos M2 0.3 0.13 2 $xp [expr {$tn - 0.3}] 1 0
     # NOR gb pull-down, mirrored: vss|enb|gb|sa|vss
-    set xnb 10.56
+    set xnb 12.01
     mos sg13_lv_nmos M32 0.4 0.13 2 $xnb [expr {$tn - 0.4}] 1 0
-    # cascode M6: y|vcas|x, its x strip over the x strap
-    set x6 12.1
-    mos sg13_lv_nmos M6 1.0 0.5 1 $x6 [expr {$tn - 1.0}] 1 0
 
     # P row: diffusion bottoms at 17.9, gates joined to the N row's in poly
     set bp 17.9
     mos sg13_lv_pmos M10 0.6 0.13 2 $xa $bp 0 0
     mos sg13_lv_pmos M40 0.6 0.13 1 $xi1 $bp 0 0
     mos sg13_lv_pmos M42 0.6 0.13 1 $xi2 $bp 0 0
-    # dump diode M5: vdd|z|z, gate pad below
-    set x5 [expr {$x4 - 0.17}]
+    # dump diode M5 over M4: z|z|vdd, gate pad below
+    set x5 $x4
     mos sg13_lv_pmos M5 1.5 0.3 1 $x5 $bp 0 1
     mos sg13_lv_pmos M20 0.6 0.13 2 $xna $bp 0 0
     mos sg13_lv_pmos M31 0.6 0.13 2 $xnb $bp 0 0
@@ -182,9 +190,9 @@ proc cpdac::draw_dac_bit {} {
     set l_d 2.165
     set l_eb2 3.56
     set l_gd 4.93
-    set l_z 6.48
-    set l_ga 8.365
-    set l_gb 10.265
+    set l_z 5.34
+    set l_ga 9.82
+    set l_gb 11.72
 
     # gate columns
     set gwin [gx $xa 0.13 0]
@@ -192,13 +200,13 @@ proc cpdac::draw_dac_bit {} {
     set gi1 [gx $xi1 0.13 0]
     set gi2 [gx $xi2 0.13 0]
     set g4 [gx $x4 0.13 0]
+    set g6 [gx $x6 0.5 0]
     set gsb [gx $xna 0.13 0]
     set genba [gx $xna 0.13 1]
     set gga [gx $xp 0.13 0]
     set ggb [gx $xp 0.13 1]
     set genbb [gx $xnb 0.13 0]
     set gsa [gx $xnb 0.13 1]
-    set g6 [gx $x6 0.5 0]
     set g5 [gx $x5 0.3 0]
 
     # poly from each N gate pad up into its P gate
@@ -214,24 +222,21 @@ proc cpdac::draw_dac_bit {} {
     }
     # vdd: P sources up to the ntap strip
     foreach x [list [sx $xa 0.13 0] [sx $xa 0.13 2] [sx $xi1 0.13 0] [sx $xi2 0.13 0] \
-                   [sx $x5 0.3 0] [sx $xna 0.13 0] [sx $xnb 0.13 2]] {
+                   [sx $x5 0.3 1] [sx $xna 0.13 0] [sx $xnb 0.13 2]] {
         m1v $x 18.3 19.9 0.26
     }
 
     # channel M tracks: enb (local), win, sb, sa, vcas
-    set yenb 15.2
-    set ywin 15.75
-    set ysb 16.3
-    set ysa 16.85
-    set yvcas 17.4
-    rect m2 0.11 [expr {$yenb - 0.15}] [expr {$genbb + 0.15}] [expr {$yenb + 0.15}]
-    foreach y [list $ywin $ysb $ysa $yvcas] {
-        rect m2 0 [expr {$y - 0.15}] $WU [expr {$y + 0.15}]
+    set yenb [ty enb]
+    lassign [dict get $TRK enb] y1 y2
+    rect m2 0.11 $y1 [expr {$genbb + 0.15}] $y2
+    foreach n {win sb sa vcas} {
+        rect m2 0 [lindex [dict get $TRK $n] 0] $WU [lindex [dict get $TRK $n] 1]
     }
     # gate columns up to their tracks
-    foreach {x y} [list $gwin $ywin $gi1 $yenb $gsb $ysb $genba $yenb $genbb $yenb $gsa $ysa $g6 $yvcas] {
-        m1v $x [expr {$pr - 0.08}] [expr {$y + 0.15}]
-        v1 $x $y
+    foreach {x n} [list $gwin win $gi1 enb $gsb sb $genba enb $genbb enb $gsa sa $g6 vcas] {
+        m1v $x [expr {$pr - 0.08}] [expr {[ty $n] + 0.15}]
+        v1 $x [ty $n]
     }
 
     # enb: NAND output (N left strip, P middle strip) on lane enb
@@ -253,21 +258,37 @@ proc cpdac::draw_dac_bit {} {
     m1h 18.2 [sx $xi1 0.13 1] $l_eb2 0.26
     m1h $pr [expr {$l_eb2 - 0.11}] [expr {$gi2 + 0.13}]
 
-    # gd: inverter 2 output to the dump switch gate
-    m1v $l_gd 14.07 18.33
+    # gd: inverter 2 output under lane z to the dump switch's gate pad
+    m1v $l_gd 13.7 18.33
     m1h 14.3 [sx $xi2 0.13 1] $l_gd 0.26
     m1h 18.2 [sx $xi2 0.13 1] $l_gd 0.26
-    m1h $pr [expr {$l_gd - 0.11}] [expr {$g4 + 0.13}]
+    rect m1 [expr {$l_gd - 0.11}] 13.7 [expr {$g4 + 0.13}] 13.96
 
     # z: dump switch to the diode's drain and gate
-    m1v $l_z 14.07 18.33
-    m1h 14.33 [sx $x4 0.13 1] $l_z 0.26
-    m1h 18.2 [sx $x5 0.3 1] $l_z 0.26
-    m1h [expr {$bp - 0.22}] [expr {$g5 - 0.13}] [expr {$l_z + 0.11}]
+    m1v $l_z 14.22 18.33
+    m1h 14.35 $l_z [sx $x4 0.13 0] 0.26
+    m1h 18.2 $l_z [sx $x5 0.3 0] 0.26
+    m1h [expr {$bp - 0.22}] [expr {$l_z - 0.11}] [expr {$g5 + 0.13}]
 
-    # ga and gb: NOR outputs to the steer pair's gates, mirrored
-    set ygg 10.85
-    foreach {lane sn gate dir} [list $l_ga [sx $xna 0.13 1] $gga -1 $l_gb [sx $xnb 0.13 1] $ggb 1] {
+    # y: dump switch and cascode face to face, one short track to the pair
+    m1h 14.3 [sx $x4 0.13 1] [sx $x6 0.5 0] 0.2
+    set yy [ty y]
+    foreach x [list [sx $x6 0.5 0] [sx $xp 0.13 1]] {
+        m1v $x [expr {$yy - 0.15}] 14.4 0.26
+        v1 $x $yy 0.26 0.3 0.3 0.24
+    }
+    rect m2 [expr {[sx $x6 0.5 0] - 0.15}] [lindex [dict get $TRK y] 0] [expr {[sx $xp 0.13 1] + 0.15}] [lindex [dict get $TRK y] 1]
+
+    # x: cascode source straight down to the sink's drain, Metal2 over the sink
+    set xx [sx $x6 0.5 1]
+    m1v $xx 10.05 13.8 0.26
+    v1 $xx 10.2 0.26 0.3 0.3 0.3
+    rect m2 [expr {$xx - 0.15}] 5.18 [expr {$xx + 0.15}] 10.35
+    v1 $xx 5.33 0.3 0.26 0.3 0.3
+
+    # ga and gb: NOR outputs to the steer pair's gates, mirrored, on one
+    # level just under the N row
+    foreach {lane sn gate ygg} [list $l_ga [sx $xna 0.13 1] $gga [ty ga] $l_gb [sx $xnb 0.13 1] $ggb [ty gb]] {
         m1v $lane [expr {$ygg - 0.15}] 18.33
         m1v $sn [expr {$ygg - 0.15}] 14.3 0.26
         v1 $lane $ygg
@@ -278,30 +299,19 @@ proc cpdac::draw_dac_bit {} {
     m1h 18.2 [sx $xna 0.13 2] $l_ga 0.26
     m1h 18.2 $l_gb [sx $xnb 0.13 0] 0.26
 
-    # y: dump switch, pair middle and cascode drain on one local track
-    set yy 11.45
-    foreach x [list [sx $x4 0.13 0] [sx $xp 0.13 1] [sx $x6 0.5 0]] {
-        m1v $x [expr {$yy - 0.15}] 14.4 0.26
-        v1 $x $yy 0.26
-    }
-    rect m2 [expr {[sx $x4 0.13 0] - 0.15}] [expr {$yy - 0.15}] [expr {[sx $x6 0.5 0] + 0.15}] [expr {$yy + 0.15}]
-
     # outa and outb: pair's outer strips down to their tracks
-    m1v [sx $xp 0.13 0] 12.0 14.4 0.26
-    v1 [sx $xp 0.13 0] 12.15 0.26
-    m1v [sx $xp 0.13 2] 12.8 14.4 0.26
-    v1 [sx $xp 0.13 2] 12.95 0.26
+    m1v [sx $xp 0.13 0] [expr {[ty outa] - 0.15}] 14.4 0.26
+    v1 [sx $xp 0.13 0] [ty outa] 0.26
+    m1v [sx $xp 0.13 2] [expr {[ty outb] - 0.15}] 14.4 0.26
+    v1 [sx $xp 0.13 2] [ty outb] 0.26
 
     # ports
     pin vss m2 0 0 0.6 0.6
     pin vdd m2 0 [expr {$HU - 0.6}] 0.6 $HU
-    pin vbn m2 0 10.1 0.4 10.4
-    pin outa m2 0 11.9 0.4 12.4
-    pin outb m2 0 12.7 0.4 13.2
-    pin win m2 0 [expr {$ywin - 0.15}] 0.4 [expr {$ywin + 0.15}]
-    pin sb m2 0 [expr {$ysb - 0.15}] 0.4 [expr {$ysb + 0.15}]
-    pin sa m2 0 [expr {$ysa - 0.15}] 0.4 [expr {$ysa + 0.15}]
-    pin vcas m2 0 [expr {$yvcas - 0.15}] 0.4 [expr {$yvcas + 0.15}]
+    foreach n {vbn outa outb win sb sa vcas} {
+        lassign [dict get $TRK $n] y1 y2
+        pin $n m2 0 $y1 0.4 $y2
+    }
     pin d m1 [expr {$l_d - 0.11}] [expr {$HU - 0.3}] [expr {$l_d + 0.11}] $HU
     select clear
 }
@@ -311,10 +321,14 @@ proc cpdac::draw_dac_bit {} {
 proc cpdac::pins_dac_bit {} {
     variable WU
     variable HU
-    return [dict create vss [list 0 0 $WU 0.6] vdd [list 0 [expr {$HU - 0.6}] $WU $HU] \
-        vbn [list 0 10.1 $WU 10.4] outa [list 0 11.9 $WU 12.4] outb [list 0 12.7 $WU 13.2] \
-        win [list 0 15.6 $WU 15.9] sb [list 0 16.15 $WU 16.45] sa [list 0 16.7 $WU 17.0] \
-        vcas [list 0 17.25 $WU 17.55] d [list 2.055 [expr {$HU - 0.3}] 2.275 $HU]]
+    variable TRK
+    set p [dict create vss [list 0 0 $WU 0.6] vdd [list 0 [expr {$HU - 0.6}] $WU $HU] \
+        d [list 2.055 [expr {$HU - 0.3}] 2.275 $HU]]
+    foreach n {vbn outa outb win sb sa vcas} {
+        lassign [dict get $TRK $n] y1 y2
+        dict set p $n [list 0 $y1 $WU $y2]
+    }
+    return $p
 }
 
 # --- dac_dummy: a unit's outline with its sink shorted to vss ---
@@ -377,6 +391,7 @@ proc cpdac::array_geom {} {
 }
 
 proc cpdac::draw_dac_array {} {
+    variable TRK
     variable WU
     variable HU
     variable NA
@@ -459,7 +474,8 @@ proc cpdac::draw_dac_array {} {
         v1 [expr {$gl + 0.3}] [expr {$y + 0.3}] 0.4 0.4 0.4 0.6
         if {$kind ne "A"} { continue }
         # signal tracks of the row and its code band out to their trunks
-        set tracks [dict create vbn 10.25 win 15.75 sb 16.3 sa 16.85 vcas 17.4]
+        set tracks [dict create]
+        foreach n {vbn win sb sa vcas} { dict set tracks $n [ty $n] }
         foreach b {5 4 3 2 1 0} { dict set tracks c$b [expr {$HU + 0.45 + (5 - $b) * 0.55}] }
         dict for {n dy} $tracks {
             set x [dict get $TRUNK $n]
@@ -467,13 +483,14 @@ proc cpdac::draw_dac_array {} {
             v1 $x [expr {$y + $dy}] 0.4 0.3 0.4 0.3
         }
         # outb collected to the left, outa to the right: mirrored
-        rect m2 0.3 [expr {$y + 12.7}] $bx1 [expr {$y + 13.2}]
-        rect m2 $BX0 [expr {$y + 11.9}] [expr {$w - 0.3}] [expr {$y + 12.4}]
+        lassign [dict get $TRK outb] b1 b2
+        lassign [dict get $TRK outa] a1 a2
+        rect m2 0.3 [expr {$y + $b1}] $bx1 [expr {$y + $b2}]
+        rect m2 $BX0 [expr {$y + $a1}] [expr {$w - 0.3}] [expr {$y + $a2}]
     }
-    set yb0 [expr {$yr0 + 12.7}]
-    set yb1 [expr {$yr0 + ($NA - 1) * ($HU + $HCB) + 13.2}]
-    rect m2 0.3 $yb0 2.3 $yb1
-    rect m2 [expr {$w - 2.3}] [expr {$yb0 - 0.8}] [expr {$w - 0.3}] [expr {$yb1 - 0.8}]
+    set ylast [expr {$yr0 + ($NA - 1) * ($HU + $HCB)}]
+    rect m2 0.3 [expr {$yr0 + $b1}] 2.3 [expr {$ylast + $b2}]
+    rect m2 [expr {$w - 2.3}] [expr {$yr0 + $a1}] [expr {$w - 0.3}] [expr {$ylast + $a2}]
 
     # Metal3 pads at the edges
     dict for {n p} [pins_dac_array] {
@@ -503,10 +520,13 @@ proc cpdac::pins_dac_array {} {
     variable TRUNK
     lassign [array_geom] bx1 yr0 ytop w h
     set yisl [expr {$ytop + [set cpdac::HU] + 0.7}]
-    set ym [expr {$yr0 + 3.5 * ([set cpdac::HU] + [set cpdac::HCB]) + 12.95}]
+    # outa and outb pads halfway up their trunks
+    set ym [expr {$yr0 + 3.5 * ([set cpdac::HU] + [set cpdac::HCB])}]
+    set yb [expr {$ym + [ty outb]}]
+    set ya [expr {$ym + [ty outa]}]
     set p [dict create vss [list 30.0 0 31.0 1.0] vdd [list 30.0 [expr {$h - 1.0}] 31.0 $h] \
-        outb [list 0 [expr {$ym - 0.5}] 2.3 [expr {$ym + 0.5}]] \
-        outa [list [expr {$w - 2.3}] [expr {$ym - 1.3}] $w [expr {$ym - 0.3}]]]
+        outb [list 0 [expr {$yb - 0.5}] 2.3 [expr {$yb + 0.5}]] \
+        outa [list [expr {$w - 2.3}] [expr {$ya - 0.5}] $w [expr {$ya + 0.5}]]]
     dict for {n x} $TRUNK {
         dict set p $n [list [expr {$x - 0.35}] [expr {$yisl + 0.3}] [expr {$x + 0.35}] $h]
     }
