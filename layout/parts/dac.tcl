@@ -40,6 +40,20 @@ proc cpdac::pin {name layer x1 y1 x2 y2} {
     port make
 }
 
+# open a cell for drawing, emptied if it was read from disk or drawn before
+proc cpdac::fresh {name} {
+    load $name -quiet
+    foreach i [cellname list childinst $name] {
+        select cell $i
+        delete
+    }
+    box values -1000um -1000um 1000um 1000um
+    select area
+    delete
+    box values 0 0 0 0
+    select clear
+}
+
 # --- kit MOS from the generator ---
 # x: left edge of the diffusion, yb: bottom of the diffusion.  Gate pads
 # only where asked (topc, botc); no vias, no ring, no labels: the wiring
@@ -127,9 +141,7 @@ proc cpdac::draw_dac_bit {} {
     variable WU
     variable HU
     variable TRK
-    load dac_bit -quiet
-    box values 0 0 0 0
-    select top cell
+    fresh dac_bit
     # gaps in the ntap metal for lane d
     rails $WU $HU {1.84 2.48}
     sink M1
@@ -335,8 +347,7 @@ proc cpdac::pins_dac_bit {} {
 proc cpdac::draw_dac_dummy {} {
     variable WU
     variable HU
-    load dac_dummy -quiet
-    box values 0 0 0 0
+    fresh dac_dummy
     rails $WU $HU {}
     sink MD
     # gate pads down to the vss rail, drain onto the source straps
@@ -399,12 +410,11 @@ proc cpdac::draw_dac_array {} {
     variable TRUNK
     variable BX0
     variable BY0
-    foreach c {dac_bit dac_dummy} {
-        if {![cellname list exists $c]} { draw_$c }
-    }
+    # the unit and the dummy, drawn anew
+    draw_dac_bit
+    draw_dac_dummy
     lassign [array_geom] bx1 yr0 ytop w h
-    load dac_array -quiet
-    box values 0 0 0 0
+    fresh dac_array
 
     # dummy rows below and above, dummy sites at both row ends
     for {set c 0} {$c < $NA + 2} {incr c} {
