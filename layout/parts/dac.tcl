@@ -131,7 +131,7 @@ proc cpdac::sink {name} {
 # --- dac_bit: one unit ---
 namespace eval cpdac {
     # the unit's Metal2 tracks (bottom, top); all but y, ga and gb run full width
-    variable TRK [dict create vbn {10.6 10.9} outa {11.45 11.95} y {12.45 12.69} \
+    variable TRK [dict create vbn {10.56 10.76} outa {11.45 11.95} y {12.45 12.69} \
         outb {13.19 13.69} ga {13.95 14.25} gb {13.95 14.25} enb {15.05 15.35} win {15.6 15.9} sb {16.15 16.45} sa {16.7 17.0} \
         vcas {17.25 17.55}]
 }
@@ -485,12 +485,16 @@ proc cpdac::draw_dac_array {} {
         if {$kind ne "A"} { continue }
         # signal tracks of the row and its code band out to their trunks
         set tracks [dict create]
-        foreach n {vbn win sb sa vcas} { dict set tracks $n [ty $n] }
-        foreach b {5 4 3 2 1 0} { dict set tracks c$b [expr {$HU + 0.45 + (5 - $b) * 0.55}] }
-        dict for {n dy} $tracks {
+        foreach n {vbn win sb sa vcas} { dict set tracks $n [dict get $TRK $n] }
+        foreach b {5 4 3 2 1 0} {
+            set yc [expr {$HU + 0.45 + (5 - $b) * 0.55}]
+            dict set tracks c$b [list [expr {$yc - 0.15}] [expr {$yc + 0.15}]]
+        }
+        dict for {n t} $tracks {
+            lassign $t t1 t2
             set x [dict get $TRUNK $n]
-            rect m2 [expr {$x - 0.2}] [expr {$y + $dy - 0.15}] $bx1 [expr {$y + $dy + 0.15}]
-            v1 $x [expr {$y + $dy}] 0.4 0.3 0.4 0.3
+            rect m2 [expr {$x - 0.2}] [expr {$y + $t1}] $bx1 [expr {$y + $t2}]
+            v1 $x [expr {$y + ($t1 + $t2) / 2.0}] 0.4 0.3 0.4 0.3
         }
         # outb collected to the left, outa to the right: mirrored
         lassign [dict get $TRK outb] b1 b2
