@@ -1,6 +1,7 @@
 # DAC unit and array of the drawn pump
 
-namespace eval cpdac {
+# helpers and sizes in cpdac::dac, apart from the other parts' procs
+namespace eval cpdac::dac {
     # unit outline: width set by the sink, height by the rows
     variable WU 13.7
     variable HU 20.4
@@ -8,40 +9,40 @@ namespace eval cpdac {
 
 # --- small drawing helpers, all in um ---
 
-proc cpdac::g {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
+proc cpdac::dac::g {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
 
-proc cpdac::rect {layer x1 y1 x2 y2} {
+proc cpdac::dac::rect {layer x1 y1 x2 y2} {
     box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
     paint $layer
 }
 
 # via1 at (x, y); metal1 and metal2 landings of the given sizes
-proc cpdac::v1 {x y {m1w 0.22} {m1h 0.3} {m2w 0.3} {m2h 0.3}} {
+proc cpdac::dac::v1 {x y {m1w 0.22} {m1h 0.3} {m2w 0.3} {m2h 0.3}} {
     rect m1 [expr {$x - $m1w / 2}] [expr {$y - $m1h / 2}] [expr {$x + $m1w / 2}] [expr {$y + $m1h / 2}]
     rect m2 [expr {$x - $m2w / 2}] [expr {$y - $m2h / 2}] [expr {$x + $m2w / 2}] [expr {$y + $m2h / 2}]
     rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 # via2 at (x, y) with metal2 and metal3 landings
-proc cpdac::v2 {x y} {
+proc cpdac::dac::v2 {x y} {
     rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     rect m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 # vertical and horizontal metal1 wires of width w
-proc cpdac::m1v {x y1 y2 {w 0.22}} { rect m1 [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2 }
-proc cpdac::m1h {y x1 x2 {h 0.16}} { rect m1 $x1 [expr {$y - $h / 2}] $x2 [expr {$y + $h / 2}] }
+proc cpdac::dac::m1v {x y1 y2 {w 0.22}} { rect m1 [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2 }
+proc cpdac::dac::m1h {y x1 x2 {h 0.16}} { rect m1 $x1 [expr {$y - $h / 2}] $x2 [expr {$y + $h / 2}] }
 
 # a labelled port on a rectangle of the given layer
-proc cpdac::pin {name layer x1 y1 x2 y2} {
+proc cpdac::dac::pin {name layer x1 y1 x2 y2} {
     box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
     label $name c $layer
     port make
 }
 
 # open a cell for drawing, emptied if it was read from disk or drawn before
-proc cpdac::fresh {name} {
+proc cpdac::dac::fresh {name} {
     load $name -quiet
     foreach i [cellname list childinst $name] {
         select cell $i
@@ -58,7 +59,7 @@ proc cpdac::fresh {name} {
 # x: left edge of the diffusion, yb: bottom of the diffusion.  Gate pads
 # only where asked (topc, botc); no vias, no ring, no labels: the wiring
 # below is drawn by hand.
-proc cpdac::mos {type name w l nf x yb topc botc} {
+proc cpdac::dac::mos {type name w l nf x yb topc botc} {
     set pm [string match *pmos $type]
     set dx [expr {$pm ? 0.31 : 0.0}]
     set dy [expr {$botc ? 0.37 : ($pm ? 0.31 : 0.18)}]
@@ -78,14 +79,14 @@ proc cpdac::mos {type name w l nf x yb topc botc} {
 }
 
 # centres of diffusion strip k and gate k of a device at x
-proc cpdac::sx {x l k} { return [expr {$x + 0.15 + $k * ($l + 0.38)}] }
-proc cpdac::gx {x l k} { return [expr {$x + 0.34 + $l / 2.0 + $k * ($l + 0.38)}] }
+proc cpdac::dac::sx {x l k} { return [expr {$x + 0.15 + $k * ($l + 0.38)}] }
+proc cpdac::dac::gx {x l k} { return [expr {$x + 0.34 + $l / 2.0 + $k * ($l + 0.38)}] }
 
 # --- the parts that unit and dummy share ---
 
 # rails: vss at the bottom on a ptap strip, vdd at the top on an ntap
 # strip in the row's NWell; gaps in the ntap metal let lanes through
-proc cpdac::rails {w h gaps} {
+proc cpdac::dac::rails {w h gaps} {
     rect m2 0 0 $w 0.6
     rect psd 0 0.1 $w 0.5
     rect psc 0.25 0.17 [expr {$w - 0.25}] 0.43
@@ -108,7 +109,7 @@ proc cpdac::rails {w h gaps} {
 # the unit sink M1: w 24 (2 x 12) l 4, turned so its gates run along the
 # row; gate pads on the left, sources outside, drain x in the middle
 # (strips at y 0.95, 5.33, 9.71; pads x 0.5-0.8)
-proc cpdac::sink {name} {
+proc cpdac::dac::sink {name} {
     mos sg13_lv_nmos $name 12 4 2 0.5 0.98 1 0
     # the generator placed it upright at lower left (0.5, 0.8); turn it
     select cell $name
@@ -129,15 +130,15 @@ proc cpdac::sink {name} {
 }
 
 # --- dac_bit: one unit ---
-namespace eval cpdac {
+namespace eval cpdac::dac {
     # the unit's Metal2 tracks (bottom, top); all but y, ga and gb run full width
     variable TRK [dict create vbn {10.56 10.76} outa {11.45 11.95} y {12.45 12.69} \
         outb {13.19 13.69} ga {13.95 14.25} gb {13.95 14.25} enb {15.05 15.35} win {15.6 15.9} sb {16.15 16.45} sa {16.7 17.0} \
         vcas {17.25 17.55}]
 }
-proc cpdac::ty {n} { variable TRK; return [expr {[::tcl::mathop::+ {*}[dict get $TRK $n]] / 2.0}] }
+proc cpdac::dac::ty {n} { variable TRK; return [expr {[::tcl::mathop::+ {*}[dict get $TRK $n]] / 2.0}] }
 
-proc cpdac::draw_dac_bit {} {
+proc cpdac::dac::draw_dac_bit {} {
     variable WU
     variable HU
     variable TRK
@@ -330,7 +331,7 @@ proc cpdac::draw_dac_bit {} {
 
 # the unit's Metal1 and Metal2 ports in its own um (it has no Metal3 pads:
 # dac_array wires it by abutment and carries the pads)
-proc cpdac::pins_dac_bit {} {
+proc cpdac::dac::pins_dac_bit {} {
     variable WU
     variable HU
     variable TRK
@@ -344,7 +345,7 @@ proc cpdac::pins_dac_bit {} {
 }
 
 # --- dac_dummy: a unit's outline with its sink shorted to vss ---
-proc cpdac::draw_dac_dummy {} {
+proc cpdac::dac::draw_dac_dummy {} {
     variable WU
     variable HU
     fresh dac_dummy
@@ -358,7 +359,7 @@ proc cpdac::draw_dac_dummy {} {
 }
 
 # --- dac_array: 63 units in common centroid inside a ring of dummies ---
-namespace eval cpdac {
+namespace eval cpdac::dac {
     # 8 x 8 active sites, one dummy ring around them
     variable NA 8
     # code band above each active row: c5 .. c0 on Metal2
@@ -373,7 +374,7 @@ namespace eval cpdac {
 
 # bit of active site (r, c): each bit's sites are symmetric about the centre
 # (bit 0 and the one spare site share the centre pair)
-proc cpdac::site_bit {r c} {
+proc cpdac::dac::site_bit {r c} {
     if {($r + $c) % 2} { return 5 }
     if {$r in {1 2 5 6}} { return 4 }
     if {$c in {1 2 5 6}} { return 3 }
@@ -386,7 +387,7 @@ proc cpdac::site_bit {r c} {
     error "cpdac: no bit for site $r $c"
 }
 
-proc cpdac::array_geom {} {
+proc cpdac::dac::array_geom {} {
     variable WU
     variable HU
     variable NA
@@ -401,7 +402,7 @@ proc cpdac::array_geom {} {
     return [list $bx1 $yr0 $ytop $w $h]
 }
 
-proc cpdac::draw_dac_array {} {
+proc cpdac::dac::draw_dac_array {} {
     variable TRK
     variable WU
     variable HU
@@ -530,12 +531,14 @@ proc cpdac::draw_dac_array {} {
 }
 
 # the array's Metal3 pads in its own um
-proc cpdac::pins_dac_array {} {
+proc cpdac::dac::pins_dac_array {} {
     variable TRUNK
+    variable HU
+    variable HCB
     lassign [array_geom] bx1 yr0 ytop w h
-    set yisl [expr {$ytop + [set cpdac::HU] + 0.7}]
+    set yisl [expr {$ytop + $HU + 0.7}]
     # outa and outb pads halfway up their trunks
-    set ym [expr {$yr0 + 3.5 * ([set cpdac::HU] + [set cpdac::HCB])}]
+    set ym [expr {$yr0 + 3.5 * ($HU + $HCB)}]
     set yb [expr {$ym + [ty outb]}]
     set ya [expr {$ym + [ty outa]}]
     set p [dict create vss [list 30.0 0 31.0 1.0] vdd [list 30.0 [expr {$h - 1.0}] 31.0 $h] \
@@ -546,3 +549,9 @@ proc cpdac::pins_dac_array {} {
     }
     return $p
 }
+
+# --- the part's interface ---
+proc cpdac::draw_dac_bit {} { dac::draw_dac_bit }
+proc cpdac::pins_dac_bit {} { dac::pins_dac_bit }
+proc cpdac::draw_dac_array {} { dac::draw_dac_array }
+proc cpdac::pins_dac_array {} { dac::pins_dac_array }
