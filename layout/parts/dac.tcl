@@ -121,19 +121,17 @@ proc cpdac::dac::sink {name} {
     select clear
     # bottom source to the ptap strip
     foreach x {2.0 6.5 11.0} { rect m1 $x 0.17 [expr {$x + 0.6}] 1.08 }
-    # both sources to the vss rail on Metal2 straps
-    foreach x {3.5 9.9} {
-        rect m2 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 9.86
-        v1 $x 0.95 0.3 0.26 0.6 0.3
-        v1 $x 9.71 0.3 0.26 0.6 0.3
-    }
+    # upper source down the sink's far end on Metal1, past the drain's end:
+    # Metal2 over the sink stays free for vbn
+    rect m1 12.7 9.58 13.31 9.84
+    rect m1 13.05 0.17 13.31 9.84
 }
 
 # --- dac_bit: one unit ---
 namespace eval cpdac::dac {
     # the unit's Metal2 tracks (bottom, top); all but y, ga and gb run full width
-    variable TRK [dict create vbn {10.56 10.76} outa {11.45 11.95} y {12.45 12.69} \
-        outb {13.19 13.69} ga {13.95 14.25} gb {13.95 14.25} enb {15.05 15.35} win {15.6 15.9} sb {16.15 16.45} sa {16.7 17.0} \
+    variable TRK [dict create vbn {2.99 3.29} outa {11.15 11.65} y {12.15 12.39} \
+        outb {12.89 13.39} ga {13.95 14.25} gb {13.95 14.25} enb {15.05 15.35} win {15.6 15.9} sb {16.15 16.45} sa {16.7 17.0} \
         vcas {17.25 17.55}]
 }
 proc cpdac::dac::ty {n} { variable TRK; return [expr {[::tcl::mathop::+ {*}[dict get $TRK $n]] / 2.0}] }
@@ -146,15 +144,13 @@ proc cpdac::dac::draw_dac_bit {} {
     # gaps in the ntap metal for lane d
     rails $WU $HU {1.84 2.48}
     sink M1
-    # upper source strip on past the sink's end, for the last NOR source
-    rect m1 12.7 9.58 13.31 9.84
 
-    # vbn: both sink gate pads to the lowest track on Metal2
+    # vbn: both sink gate pads onto a track over the sink, away from outa
     foreach y {3.14 7.52} { v1 0.65 $y 0.21 0.5 0.25 0.3 }
-    rect m2 0.525 3.0 0.775 [lindex [dict get $TRK vbn] 1]
+    rect m2 0.525 3.0 0.775 7.67
 
-    # channel L tracks (full width: vbn, outa, outb); y sits between
-    # outa and outb, so that it couples to both alike
+    # full-width tracks: vbn over the sink; outa and outb with y between
+    # them, so that it couples to both alike
     foreach n {vbn outa outb} {
         rect m2 0 [lindex [dict get $TRK $n] 0] $WU [lindex [dict get $TRK $n] 1]
     }
@@ -351,10 +347,10 @@ proc cpdac::dac::draw_dac_dummy {} {
     fresh dac_dummy
     rails $WU $HU {}
     sink MD
-    # gate pads down to the vss rail, drain onto the source straps
-    foreach y {3.14 7.52} { v1 0.65 $y 0.21 0.5 0.25 0.3 }
-    rect m2 0.525 0 0.775 7.7
-    foreach x {3.5 9.9} { v1 $x 5.33 0.3 0.26 0.6 0.3 }
+    # gate pads to a vss strap on the left, drain to the one on the right
+    rect m1 0.1 0.17 0.35 7.67
+    foreach y {3.14 7.52} { rect m1 0.1 [expr {$y - 0.15}] 0.755 [expr {$y + 0.15}] }
+    rect m1 12.7 5.2 13.31 5.46
     select clear
 }
 
@@ -471,7 +467,7 @@ proc cpdac::dac::draw_dac_array {} {
     v1 $xd [expr {$h - 0.5}] 0.9 0.6 0.9 0.6
     set yisl [expr {$gt - 0.3}]
     dict for {n x} $TRUNK {
-        rect m1 [expr {$x - 0.2}] [expr {$yr0 + 10.0}] [expr {$x + 0.2}] [expr {$yisl + 0.2}]
+        rect m1 [expr {$x - 0.2}] [expr {$yr0 + 2.8}] [expr {$x + 0.2}] [expr {$yisl + 0.2}]
     }
 
     # supply rails of every row (dummy rows too) out to the trunks
