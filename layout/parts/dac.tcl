@@ -85,13 +85,15 @@ proc cpdac::dac::gx {x l k} { return [expr {$x + 0.34 + $l / 2.0 + $k * ($l + 0.
 # --- the parts that unit and dummy share ---
 
 # rails: vss at the bottom on a ptap strip, vdd at the top on an ntap
-# strip in the row's NWell; gaps in the ntap metal let lanes through
-proc cpdac::dac::rails {w h gaps} {
+# strip in the row's NWell (not in the dummy rows); gaps in the ntap metal
+# let lanes through
+proc cpdac::dac::rails {w h gaps {vdd 1}} {
     rect m2 0 0 $w 0.6
     rect psd 0 0.1 $w 0.5
     rect psc 0.25 0.17 [expr {$w - 0.25}] 0.43
     rect m1 0.2 0.17 [expr {$w - 0.2}] 0.43
     for {set x 0.6} {$x < $w - 0.4} {set x [expr {$x + 1.2}]} { v1 $x 0.3 0.3 0.26 }
+    if {!$vdd} { return }
     rect nwell 0 17.5 $w $h
     rect m2 0 [expr {$h - 0.6}] $w $h
     rect nsd 0.24 19.75 [expr {$w - 0.24}] 20.15
@@ -108,9 +110,10 @@ proc cpdac::dac::rails {w h gaps} {
 
 # the unit sink M1: w 24 (2 x 12) l 4, turned so its gates run along the
 # row; gate pads on the left, sources outside, drain x in the middle
-# (strips at y 0.95, 5.33, 9.71; pads x 0.5-0.8)
-proc cpdac::dac::sink {name} {
-    mos sg13_lv_nmos $name 12 4 2 0.5 0.98 1 0
+# (strips at y 0.95, 5.33, 9.71; pads x 0.5-0.8); a dummy's fingers may
+# be shorter (wf)
+proc cpdac::dac::sink {name {wf 12}} {
+    mos sg13_lv_nmos $name $wf 4 2 0.5 0.98 1 0
     # the generator placed it upright at lower left (0.5, 0.8); turn it
     select cell $name
     clockwise 270
@@ -120,11 +123,11 @@ proc cpdac::dac::sink {name} {
     }
     select clear
     # bottom source to the ptap strip
-    foreach x {2.0 6.5 11.0} { rect m1 $x 0.17 [expr {$x + 0.6}] 1.08 }
+    for {set x 2.0} {$x + 0.6 < $wf + 0.8} {set x [expr {$x + 4.5}]} { rect m1 $x 0.17 [expr {$x + 0.6}] 1.08 }
     # upper source down the sink's far end on Metal1, past the drain's end:
     # Metal2 over the sink stays free for vbn
-    rect m1 12.7 9.58 13.31 9.84
-    rect m1 13.05 0.17 13.31 9.84
+    rect m1 [expr {$wf + 0.7}] 9.58 [expr {$wf + 1.31}] 9.84
+    rect m1 [expr {$wf + 1.05}] 0.17 [expr {$wf + 1.31}] 9.84
 }
 
 # --- dac_bit: one unit ---
@@ -340,18 +343,34 @@ proc cpdac::dac::pins_dac_bit {} {
     return $p
 }
 
-# --- dac_dummy: a unit's outline with its sink shorted to vss ---
-proc cpdac::dac::draw_dac_dummy {} {
-    variable WU
+# --- dummies: a sink shorted to vss on a unit's rails ---
+namespace eval cpdac::dac {
+    # row ends: 3 um fingers give the end unit's sink its neighbour
+    variable WE 4.4
+    # dummy rows: the sink and its vss rail alone
+    variable HD 10.3
+}
+proc cpdac::dac::draw_dummy {name w h wf} {
     variable HU
-    fresh dac_dummy
-    rails $WU $HU {}
-    sink MD
+    fresh $name
+    rails $w $h {} [expr {$h == $HU}]
+    sink MD $wf
     # gate pads to a vss strap on the left, drain to the one on the right
     rect m1 0.1 0.17 0.35 7.67
     foreach y {3.14 7.52} { rect m1 0.1 [expr {$y - 0.15}] 0.755 [expr {$y + 0.15}] }
-    rect m1 12.7 5.2 13.31 5.46
+    rect m1 [expr {$wf + 0.7}] 5.2 [expr {$wf + 1.31}] 5.46
     select clear
+}
+# the spare site, row ends, dummy rows and corners
+proc cpdac::dac::draw_dac_dummy {} {
+    variable WU
+    variable HU
+    variable WE
+    variable HD
+    draw_dummy dac_dummy $WU $HU 12
+    draw_dummy dac_dummy_end $WE $HU 3
+    draw_dummy dac_dummy_row $WU $HD 12
+    draw_dummy dac_dummy_corner $WE $HD 3
 }
 
 # --- dac_array: 63 units in common centroid inside a ring of dummies ---
@@ -386,14 +405,16 @@ proc cpdac::dac::site_bit {r c} {
 proc cpdac::dac::array_geom {} {
     variable WU
     variable HU
+    variable WE
+    variable HD
     variable NA
     variable HCB
     variable BX0
     variable BY0
-    set bx1 [expr {$BX0 + ($NA + 2) * $WU}]
-    set yr0 [expr {$BY0 + $HU + 1.0}]
+    set bx1 [expr {$BX0 + 2 * $WE + $NA * $WU}]
+    set yr0 [expr {$BY0 + $HD}]
     set ytop [expr {$yr0 + $NA * ($HU + $HCB)}]
-    set h [expr {$ytop + $HU + 3.0}]
+    set h [expr {$ytop + $HD + 3.0}]
     set w [expr {$bx1 + 4.4}]
     return [list $bx1 $yr0 $ytop $w $h]
 }
@@ -407,19 +428,22 @@ proc cpdac::dac::draw_dac_array {} {
     variable TRUNK
     variable BX0
     variable BY0
-    # the unit and the dummy, drawn anew
+    variable WE
+    variable HD
+    # the unit and the dummies, drawn anew
     draw_dac_bit
     draw_dac_dummy
     lassign [array_geom] bx1 yr0 ytop w h
     fresh dac_array
 
     # dummy rows below and above, dummy sites at both row ends
-    for {set c 0} {$c < $NA + 2} {incr c} {
-        set x [expr {$BX0 + $c * $WU}]
+    for {set c -1} {$c <= $NA} {incr c} {
+        set x [expr {$BX0 + ($c < 0 ? 0 : $WE + $c * $WU)}]
+        set cell [expr {($c < 0 || $c == $NA) ? "dac_dummy_corner" : "dac_dummy_row"}]
         foreach y [list $BY0 $ytop] tag {b t} {
             box values [g $x]um [g $y]um [g $x]um [g $y]um
-            getcell dac_dummy
-            identify dm_${tag}_$c
+            getcell $cell
+            identify dm_${tag}_[expr {$c + 1}]
         }
     }
     # active rows: each unit's lane d up to its bit's code track
@@ -427,9 +451,14 @@ proc cpdac::dac::draw_dac_array {} {
     for {set r 0} {$r < $NA} {incr r} {
         set y [expr {$yr0 + $r * ($HU + $HCB)}]
         for {set c -1} {$c <= $NA} {incr c} {
-            set x [expr {$BX0 + ($c + 1) * $WU}]
-            set bit [expr {($c < 0 || $c == $NA) ? "D" : [site_bit $r $c]}]
+            set x [expr {$BX0 + ($c < 0 ? 0 : $WE + $c * $WU)}]
             box values [g $x]um [g $y]um [g $x]um [g $y]um
+            if {$c < 0 || $c == $NA} {
+                getcell dac_dummy_end
+                identify dm_${r}_[expr {$c + 1}]
+                continue
+            }
+            set bit [site_bit $r $c]
             if {$bit eq "D"} {
                 getcell dac_dummy
                 identify dm_${r}_[expr {$c + 1}]
@@ -448,7 +477,7 @@ proc cpdac::dac::draw_dac_array {} {
     rect m2 0 [expr {$h - 1.0}] $w $h
     set gl [expr {$BX0 - 1.6}]
     set gr [expr {$bx1 + 1.0}]
-    set gt [expr {$ytop + $HU + 1.0}]
+    set gt [expr {$ytop + $HD + 1.0}]
     foreach {x1 y1 x2 y2} [list $gl 0.2 [expr {$gr + 0.6}] 0.8 $gl $gt [expr {$gr + 0.6}] [expr {$gt + 0.6}] \
                               $gl 0.2 [expr {$gl + 0.6}] [expr {$gt + 0.6}] $gr 0.2 [expr {$gr + 0.6}] [expr {$gt + 0.6}]] {
         rect psd $x1 $y1 $x2 $y2
@@ -462,7 +491,7 @@ proc cpdac::dac::draw_dac_array {} {
     set xd 4.8
     set ylo [expr {$yr0 - 1.0 - 0.6}]
     rect m1 [expr {$xs - 0.5}] 0 [expr {$xs + 0.5}] [expr {$ytop + 0.6}]
-    rect m1 [expr {$xd - 0.5}] [expr {$BY0 + $HU - 0.6}] [expr {$xd + 0.5}] $h
+    rect m1 [expr {$xd - 0.5}] [expr {$yr0 + $HU - 0.6}] [expr {$xd + 0.5}] $h
     v1 $xs 0.5 0.9 0.6 0.9 0.6
     v1 $xd [expr {$h - 0.5}] 0.9 0.6 0.9 0.6
     set yisl [expr {$gt - 0.3}]
@@ -475,11 +504,11 @@ proc cpdac::dac::draw_dac_array {} {
     for {set r 0} {$r < $NA} {incr r} { lappend rows [expr {$yr0 + $r * ($HU + $HCB)}] A }
     foreach {y kind} $rows {
         rect m2 [expr {$xs - 0.5}] $y $BX0 [expr {$y + 0.6}]
-        rect m2 [expr {$xd - 0.5}] [expr {$y + $HU - 0.6}] $BX0 [expr {$y + $HU}]
         v1 $xs [expr {$y + 0.3}] 0.9 0.4 0.9 0.6
-        v1 $xd [expr {$y + $HU - 0.3}] 0.9 0.4 0.9 0.6
         v1 [expr {$gl + 0.3}] [expr {$y + 0.3}] 0.4 0.4 0.4 0.6
         if {$kind ne "A"} { continue }
+        rect m2 [expr {$xd - 0.5}] [expr {$y + $HU - 0.6}] $BX0 [expr {$y + $HU}]
+        v1 $xd [expr {$y + $HU - 0.3}] 0.9 0.4 0.9 0.6
         # signal tracks of the row and its code band out to their trunks
         set tracks [dict create]
         foreach n {vbn win sb sa vcas} { dict set tracks $n [dict get $TRK $n] }
@@ -530,9 +559,10 @@ proc cpdac::dac::draw_dac_array {} {
 proc cpdac::dac::pins_dac_array {} {
     variable TRUNK
     variable HU
+    variable HD
     variable HCB
     lassign [array_geom] bx1 yr0 ytop w h
-    set yisl [expr {$ytop + $HU + 0.7}]
+    set yisl [expr {$ytop + $HD + 0.7}]
     # outa and outb pads halfway up their trunks
     set ym [expr {$yr0 + 3.5 * ($HU + $HCB)}]
     set yb [expr {$ym + [ty outb]}]
