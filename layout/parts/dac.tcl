@@ -340,7 +340,7 @@ proc cpdac::dac::pins_dac_bit {} {
         lassign [dict get $TRK $n] y1 y2
         dict set p $n [list 0 $y1 $WU $y2]
     }
-    return $p
+    dict map {n r} $p { lmap v $r { g $v } }
 }
 
 # --- dummies: a sink shorted to vss on a unit's rails ---
@@ -573,7 +573,8 @@ proc cpdac::dac::pins_dac_array {} {
     dict for {n x} $TRUNK {
         dict set p $n [list [expr {$x - 0.35}] [expr {$yisl + 0.3}] [expr {$x + 0.35}] $h]
     }
-    return $p
+    # on the 5 nm grid
+    dict map {n r} $p { lmap v $r { g $v } }
 }
 
 # --- the part's interface ---
