@@ -429,7 +429,7 @@ proc cpdac::tpad {name x y x1 y1 x2 y2} {
     port make
     select clear
     units microns
-    dict set TRPINS $name [list $x1 $y1 $x2 $y2]
+    dict set TRPINS $name [lmap v [list $x1 $y1 $x2 $y2] {cpdac::tg $v}]
 }
 
 proc cpdac::draw_dac_trim {} {
@@ -461,7 +461,7 @@ proc cpdac::draw_dac_trim {} {
     set TR(extblock) [list 2.57 [expr {$ryc - 21.28}] 6.43 [expr {$ryc + 21.28}]]
     set rtop [expr {$ryc + 20.91}]
     set rbot [expr {$ryc - 20.91}]
-    cpdac::tring p 0.5 [expr {$m8y1 - 0.36}] 8.5 [expr {$ryc + 21.1 + 0.5 + 0.36}]
+    cpdac::tring p 0.5 [expr {$m8y1 - 0.36}] 8.5 [expr {$ryc + 21.1 + 0.7 + 0.36}]
     # series links: 1-2 at the bottom, 2-3 at the top
     cpdac::tr m2 3.0 [expr {$rbot - 0.185}] 4.5 [expr {$rbot + 0.185}]
     cpdac::tr m2 4.5 [expr {$rtop - 0.185}] 6.0 [expr {$rtop + 0.185}]
