@@ -36,7 +36,7 @@ proc cpdac::trim_v2 {x y} {
     cpdac::trim_r m3 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
 }
 
-# vertical M2 wire 0.3 wide, with vias at its ends when asked
+# vertical M2 wire 0.3 wide
 proc cpdac::trim_m2v {x y1 y2} {
     cpdac::trim_r m2 [expr {$x-0.15}] $y1 [expr {$x+0.15}] $y2
 }
@@ -44,11 +44,6 @@ proc cpdac::trim_m2v {x y1 y2} {
 # horizontal M1 wire 0.3 wide
 proc cpdac::trim_m1h {y x1 x2} {
     cpdac::trim_r m1 $x1 [expr {$y-0.15}] $x2 [expr {$y+0.15}]
-}
-
-# vertical M1 wire 0.3 wide
-proc cpdac::trim_m1v {x y1 y2} {
-    cpdac::trim_r m1 [expr {$x-0.15}] $y1 [expr {$x+0.15}] $y2
 }
 
 # horizontal M2 wire 0.3 wide
@@ -83,6 +78,7 @@ proc cpdac::trim_dev {type x y params} {
 }
 
 # tap ring: ptap (p) or ntap (n), outer box, M1 over it
+# (0.36 diffusion: contact 0.16 and 0.1 surround)
 proc cpdac::trim_ring {kind x1 y1 x2 y2} {
     if {$kind eq "p"} {set d psd; set c psc} else {set d nsd; set c nsc}
     set dw 0.36
@@ -112,13 +108,14 @@ proc cpdac::trim_ring {kind x1 y1 x2 y2} {
 
 # common-centroid map of the copies: 13 x 13, t0 at the centre
 proc cpdac::trim_ccmap {} {
-    # pairs of units each weight holds, half of its units
+    # pairs each weight holds (half its units); t0's one unit sits at the centre
     set groups {b0 21 d6 32 d5 16 d4 8 d3 4 d2 2 d1 1}
     set total 84
     set cw [dict create]
     foreach {g w} $groups {dict set cw $g 0}
     set map [dict create]
-    # smooth weighted round robin along the raster of one half
+    # smooth weighted round robin along one half's raster spreads each
+    # weight evenly; the 180-degree image fills the other half
     for {set i 0} {$i < $total} {incr i} {
         set best ""
         foreach {g w} $groups {
@@ -137,7 +134,9 @@ proc cpdac::trim_ccmap {} {
 proc cpdac::trim_cell {r c} {
     if {$c == 0 || $c == 14} {return {vss vss}}
     set cc [expr {$c - 1}]
-    # outer rows of the input diode hold the spare units as dummies
+    # input diode (133) in six rows below and six above the copies, so its
+    # centroid is the copies'; the 23 spare cells there are dummies, in
+    # the outermost rows, which so act as dummy rows
     if {$r == 0} {
         if {$cc == 6} {return {iin iin}} else {return {vss vss}}
     }
@@ -157,9 +156,11 @@ proc cpdac::trim_array {bx0 by0} {
     set TRIMMAP [cpdac::trim_ccmap]
     set nr 25
     set nc 15
-    # unit pitch: diffusion 8.68 plus spacing
+    # 13 copy columns and a dummy column at each end
+    # unit pitch: diffusion 8.68 plus 0.22 spacing
     set px 8.9
-    # left trunks, right trunks (one per net)
+    # M2 trunks, one a net: gf and iin toward the resistor on the left,
+    # b0 and d[6:0] toward the switches on the right (0.55 pitch, M2.b)
     set lnets {gf iin}
     set rnets {b0 d0 d1 d2 d3 d4 d5 d6}
     set xl 0
@@ -175,16 +176,17 @@ proc cpdac::trim_array {bx0 by0} {
         incr xr
     }
     set bx1 [expr {$TRIM(trunk,d6) + 0.15 + 0.6 + 0.36}]
-    # rows: even rows gate down (A), odd rows gate up (B)
+    # rows: even rows gate down (A), odd rows gate up (B, A turned 180
+    # degrees), so a row pair shares one S/D channel and the array is
+    # point-symmetric like its map
     set cells [dict create]
     for {set r 0} {$r < $nr} {incr r} {
         for {set c 0} {$c < $nc} {incr c} {
             dict set cells $r,$c [cpdac::trim_cell $r $c]
         }
     }
-    # channel nets
+    # nets each row needs
     set y [expr {$by0 + 0.36 + 0.6}]
-    set chans {}
     set taps {}
     for {set r 0} {$r < $nr} {incr r} {
         set gn {}
@@ -212,7 +214,8 @@ proc cpdac::trim_array {bx0 by0} {
             # S/D channel above an A row
             set dn $rown($r,d)
             if {$r + 1 < $nr} {set dn [lsort -unique [concat $dn $rown([expr {$r+1}],d)]]}
-            # two rows get a ptap strip under their vss track (latch-up)
+            # ptap strips under rows 8 and 16's vss tracks: no unit more
+            # than 20 um from a tap (LU.b)
             if {$r == 8 || $r == 16} {set o 0.4; lappend taps [expr {$yo + 0.9}]} else {set o 0.0}
             lappend tracks [list vss [expr {$yo + 0.7 + $o / 2.0}]]
             set TRIM(vssA,$r) [expr {$yo + 0.7 + $o / 2.0}]
@@ -272,7 +275,7 @@ proc cpdac::trim_array {bx0 by0} {
             if {$isa} {set yv $TRIM(vssA,$r)} else {set yv $TRIM(vssB,$r)}
             set xd [expr {$xc - 4.19 * $s}]
             set xs [expr {$xc + 4.19 * $s}]
-            # source jog to the near vss track
+            # source: M1 jog to the vss track next to its row
             cpdac::trim_r m1 [expr {$xs-0.13}] [expr {$yo + 0.275*$s}] [expr {$xs+0.13}] $yv
             if {$d eq "vss"} {
                 # dummy: drain to vss, gate to its drain
@@ -295,7 +298,7 @@ proc cpdac::trim_array {bx0 by0} {
             cpdac::trim_v1 $xg $yt
         }
     }
-    # tracks: vss from ring to ring, the others to their trunk
+    # M1 tracks: vss from ring to ring, the others to their trunk
     set xa [expr {$xc0 - 4.34}]
     set xb [expr {$xcl + 4.34}]
     foreach t $tracks {
@@ -394,10 +397,10 @@ proc cpdac::trim_cvert {x y w l nf s j yto} {
 # a stack of MOS capacitors: n devices w x l, gate bar at the centre,
 # source and drain strapped sideways to the ptap ring; returns ring box
 proc cpdac::trim_capstack {x0 y0 w l n} {
-    # ring margins: 0.86 to the diffusion
+    # ring 0.5 from the diffusion (nFET to tap 0.3)
     set hx [expr {$l / 2.0 + 0.34}]
     set xc [expr {$x0 + 0.86 + $hx}]
-    # device pitch: poly extents plus spacing
+    # device pitch: poly extents (w + 0.55) plus 0.25
     set py [expr {$w + 0.8}]
     set yc0 [expr {$y0 + 0.86 + 0.18 + $w / 2.0 + 0.095}]
     for {set i 0} {$i < $n} {incr i} {
@@ -443,14 +446,17 @@ proc cpdac::draw_dac_trim {} {
     cellname create dac_trim_work
     load dac_trim_work
     set y0 0.5
-    # ---- unit array
+    # ---- unit array, rails at y 0 and H
     lassign [cpdac::trim_array 24.0 $y0] ax0 ay0 ax1 ay1
-    # street buses above the array
+    # street above the array: sum, vbn, vcas buses, then the staircase
+    # of b0 and d[6:0] to the switches
     set ysum [expr {$ay1 + 0.85}]
     set yvbn [expr {$ysum + 0.5}]
     set yvcas [expr {$ysum + 1.0}]
     set yjog0 [expr {$ysum + 1.5}]
-    # ---- left column: gf capacitor M8, then the filter resistor
+    # ---- left column: gf capacitor M8, then the filter resistor beside
+    # the gf and iin trunks; R1 as three 41.34 um bars in series (124.02 um,
+    # netgen adds series lengths) fits the array's height
     lassign [cpdac::trim_capstack 0.5 $y0 10 20 4] m8x0 m8y0 m8x1 m8y1 m8gx m8gy
     set rx {3.0 4.5 6.0}
     set ryc [expr {$m8y1 + 0.36 + 0.5 + 21.1}]
@@ -477,7 +483,9 @@ proc cpdac::draw_dac_trim {} {
     cpdac::trim_m2h $yiin 2.85 [expr {$TRIM(trunk,iin) + 0.15}]
     cpdac::trim_m2v $TRIM(trunk,iin) $TRIM(tlo,iin) [expr {$yiin + 0.15}]
     cpdac::trim_pad iin 0.45 $rtop 0.0 [expr {$rtop - 0.4}] 0.8 [expr {$rtop + 0.4}]
-    # ---- right column: M30 and M34 caps, replica sink M33 above them
+    # ---- right column: M30 and M34 caps, replica sink M33 above them;
+    # M30 and M34 centred on M33 fingers 4 and 12, so the vbn and vcas
+    # lines down to their gates pass over M33's gates, clear of its straps
     set x33 214.15
     set l33 4.0
     set fx33 {}
@@ -486,7 +494,8 @@ proc cpdac::draw_dac_trim {} {
     lassign [cpdac::trim_capstack $m30x0 $y0 10 40 5] c30x0 c30y0 c30x1 c30y1 m30gx m30gy
     set m34x0 [expr {[lindex $fx33 12] - 11.2}]
     lassign [cpdac::trim_capstack $m34x0 $y0 10 20 2] c34x0 c34y0 c34x1 c34y1 m34gx m34gy
-    # M33: two rows of 12 fingers and a dummy at each end
+    # M33: 24 fingers of 12u/4u in two rows of 12, a dummy at each end
+    # (the rows face each other, gates in the middle)
     set r33y0 [expr {$c30y1 - 0.36}]
     set ylo [expr {$r33y0 + 7.135}]
     set yup [expr {$ylo + 12.8}]
@@ -527,11 +536,12 @@ proc cpdac::draw_dac_trim {} {
     cpdac::trim_v1 $m34gx $yvcas
     cpdac::trim_m2v $m34gx $m34gy $yvcas
     cpdac::trim_v1 $m34gx $m34gy
-    # ---- top row: switches, M7, M32, M6 in one ptap ring
+    # ---- top row: switches, M7, M32, M6 in one ptap ring, above the
+    # buses they use; gates of M7, M32, M6 face the buses
     set tr0 [expr {$yjog0 + 4.0}]
     set ysw [expr {$tr0 + 1.5}]
     set rnets {b0 d0 d1 d2 d3 d4 d5 d6}
-    set gnets {vdd t0 t1 t2 t3 t4 t5 t6}
+    # switches 1.6 apart, so each gate gets its own 0.8 um port pad above
     for {set i 0} {$i < 8} {incr i} {
         set xs [expr {168.5 + 1.6 * $i}]
         cpdac::trim_frow sg13_lv_nmos $xs $ysw 1 0.13 1 1
@@ -571,7 +581,8 @@ proc cpdac::draw_dac_trim {} {
         cpdac::trim_m2v $xv $yvbn $yv
         cpdac::trim_v1 $xv $yvbn
     }
-    # M32: cascode replica as a diode on vcas, source xr
+    # M32: cascode replica as a diode on vcas; its source over M33's
+    # finger 2, so xr drops straight onto M33's gate plate
     set x32 [expr {[lindex $fx33 2] - 0.44}]
     cpdac::trim_frow sg13_lv_nmos $x32 $y7 1 0.5 1 -1
     cpdac::trim_dtie $x32 $y7 1 0.5 1 -1 0 0
@@ -581,9 +592,9 @@ proc cpdac::draw_dac_trim {} {
     lassign [cpdac::trim_cvia $x32 $y7 1 0.5 1 -1 1 0] xv yv
     cpdac::trim_m2v $xv $ypl $yv
     cpdac::trim_v1 $xv $ypl
-    # M6: master, eight fingers and a dummy at each end, gates below
+    # M6: master, eight fingers of 12u/4u and a dummy at each end
     set x6 217.2
-    set y6 [expr {$tr0 + 0.86 + 6.405 + 0.2 - 0.36 + 0.36}]
+    set y6 [expr {$tr0 + 0.86 + 6.405 + 0.2}]
     cpdac::trim_frow sg13_lv_nmos $x6 $y6 12 4 10 -1
     lassign [cpdac::trim_gbar $x6 $y6 12 4 10 -1 1 8] g1 g2 g3 g4
     set tr1 [expr {$y6 + 6.095 + 0.86}]
@@ -615,7 +626,8 @@ proc cpdac::draw_dac_trim {} {
     cpdac::trim_v1 $xv [expr {$tr0 + 0.18}]
     cpdac::trim_v1 $xv [expr {$r33y1 - 0.18}]
     cpdac::trim_m2v $xv [expr {$r33y1 - 0.18}] [expr {$tr0 + 0.18}]
-    # ---- PMOS mirror: 18 fingers and a dummy at each end, gates below
+    # ---- PMOS mirror: 18 fingers of 5u/4u (M4 8, M5 8, M31 2) and a
+    # dummy at each end, gates below toward the buses, sources up to vdd
     set xp 73.0
     set yp [expr {$tr0 + 3.6}]
     cpdac::trim_frow sg13_lv_pmos $xp $yp 5 4 20 -1
@@ -632,7 +644,8 @@ proc cpdac::draw_dac_trim {} {
         lassign [cpdac::trim_cvia $xp $yp 5 4 20 -1 $j 1] xv yv
         cpdac::trim_m2v $xv $yv [expr {$yrail + 0.5}]
     }
-    # drains: M4 sum, M5 vbn, M31 vcas, common centroid
+    # drains (pairs of fingers): M4 sum, M5 vbn, M31 vcas, symmetric
+    # about the centre pair, so M4 and M5 share one centroid
     set dn {sum vbn sum vbn vcas vbn sum vbn sum}
     for {set p 0} {$p < 9} {incr p} {
         set j [expr {2 + 2 * $p}]
@@ -642,7 +655,7 @@ proc cpdac::draw_dac_trim {} {
         cpdac::trim_m2v $xv $yb $yv
         cpdac::trim_v1 $xv $yb
     }
-    # gates to sum
+    # gates to sum, from two fingers
     foreach k {5 14} {
         set xgp [cpdac::trim_fx $xp 4 20 $k]
         cpdac::trim_r m1 [expr {$xgp - 0.15}] [expr {$g2 - 0.2}] [expr {$xgp + 0.15}] $g4
@@ -694,6 +707,12 @@ proc cpdac::draw_dac_trim {} {
     foreach k [array names TRIMDEV] {cellname delete $TRIMDEV($k)}
     array unset TRIMDEV
     select top cell
+}
+
+# EXTBlock (111/0) box over the resistor, for the GDS Magic writes
+proc cpdac::extblock_dac_trim {} {
+    variable TRIM
+    return $TRIM(extblock)
 }
 
 proc cpdac::pins_dac_trim {} {
