@@ -1,0 +1,583 @@
+# Charge pump layout
+
+namespace eval cpdac {
+    variable cp_pins {}
+    variable cp_size {}
+    variable cp_cells
+    array set cp_cells {}
+}
+
+# --- drawing primitives (um in, 5 nm internal units out) ---
+
+# snapped to the 10 nm grid
+proc cpdac::iu {v} { return [expr {2 * int(round($v * 100.0))}] }
+
+proc cpdac::sn {v} { return [expr {round($v * 100.0) / 100.0}] }
+
+proc cpdac::rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values [iu $x1] [iu $y1] [iu $x2] [iu $y2]
+    paint $layer
+}
+
+# via1 with 0.22 x 0.3 um pads on both metals
+proc cpdac::v1 {x y} {
+    set x [sn $x]
+    set y [sn $y]
+    rect metal1 [expr {$x-0.11}] [expr {$y-0.15}] [expr {$x+0.11}] [expr {$y+0.15}]
+    rect metal2 [expr {$x-0.11}] [expr {$y-0.15}] [expr {$x+0.11}] [expr {$y+0.15}]
+    rect via1 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+}
+
+# vertical and horizontal wires, 0.2 um on metal1, 0.24 um on metal2
+proc cpdac::vw {layer x y1 y2} {
+    set x [sn $x]
+    set h [expr {$layer eq "metal1" ? 0.1 : 0.12}]
+    rect $layer [expr {$x-$h}] $y1 [expr {$x+$h}] $y2
+}
+proc cpdac::hw {layer y x1 x2} {
+    set y [sn $y]
+    set h [expr {$layer eq "metal1" ? 0.1 : 0.12}]
+    rect $layer $x1 [expr {$y-$h}] $x2 [expr {$y+$h}]
+}
+
+# --- kit cells, made once each and measured ---
+
+proc cpdac::mkcell {key gen args} {
+    variable cp_cells
+    if {[info exists cp_cells($key)]} {return [lindex $cp_cells($key) 0]}
+    set here [cellname list window]
+    set c [magic::gencell_makecell $gen {*}$args]
+    load $c
+    select top cell
+    set b [lmap v [box values] {expr {$v / 200.0}}]
+    select clear
+    load $here
+    set cp_cells($key) [list $c $b]
+    return $c
+}
+proc cpdac::bbox {key} {
+    variable cp_cells
+    return [lindex $cp_cells($key) 1]
+}
+
+# --- row elements: a dict of instances, extent and pins ---
+# pins: {net x y kind}; kind up (to the channel above), down (to the
+# channel below) or std (a standard cell pin, climbs on metal2 first)
+
+# MOS from the kit generator: gate contacts at the bottom only, so the
+# source and drain columns rise and the gate drops
+proc cpdac::mos {name type w l nf d g s} {
+    set gen [expr {$type eq "n" ? "sg13g2::sg13_lv_nmos" : "sg13g2::sg13_lv_pmos"}]
+    set key "$type/$w/$l/$nf"
+    set c [mkcell $key $gen w $w l $l nf $nf m 1 guard 0 topc 0 botc 1 \
+        viasrc 0 viadrn 0 viagate 0 conn_gates [expr {$nf > 1}] doports 0]
+    lassign [bbox $key] x1 y1 x2 y2
+    set p [expr {$l + 0.38}]
+    set pins {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {($i - $nf / 2.0) * $p}]
+        lappend pins [list [expr {$i % 2 == 0 ? $d : $s}] $x 0.0 up]
+    }
+    lappend pins [list $g 0.0 [expr {-$w / 2.0 - 0.125}] down]
+    return [dict create name $name insts [list [list $c 0 0.0 0.0]] \
+        x1 $x1 y1 $y1 x2 $x2 y2 $y2 pins $pins]
+}
+
+# stacked rppd segments, laid flat and staggered by 0.6 um so that the
+# end contacts of each rise clear of the ones above
+proc cpdac::rstack {name segs} {
+    set insts {}
+    set pins {}
+    set k 0
+    set xmax 0.0
+    foreach sg $segs {
+        lassign $sg l na nb
+        set key "rppd/$l"
+        set c [mkcell $key sg13g2::rppd w 0.5 l $l m 1 nx 1 bar 0 guard 0 \
+            vias 0 doports 0]
+        lassign [bbox $key] bx1 by1 bx2 by2
+        set len [expr {$by2 - $by1}]
+        set x0 [expr {$k * 0.6}]
+        set y0 [expr {$k * 2.0}]
+        lappend insts [list $c 90 [expr {$x0 + $len / 2.0}] $y0]
+        lappend pins [list $na [expr {$x0 + 0.15}] $y0 up]
+        lappend pins [list $nb [expr {$x0 + $len - 0.15}] $y0 up]
+        set xmax [expr {max($xmax, $x0 + $len)}]
+        incr k
+    }
+    return [dict create name $name insts $insts x1 0.0 y1 -0.25 \
+        x2 $xmax y2 [expr {($k - 1) * 2.0 + 0.25}] pins $pins]
+}
+
+# standard cell pins: via points picked by hand from the kit's LEF, each
+# clear of the other pins' climbs; nor2_2's Y leaves downwards
+proc cpdac::stdpins {cell} {
+    return [dict get {
+        sg13g2_inv_1 {SIZE 1.44 A {0.4675 1.685 up} Y {0.97 2.5 up}}
+        sg13g2_inv_2 {SIZE 1.92 A {0.445 1.685 up} Y {1.23 1.685 up}}
+        sg13g2_inv_8 {SIZE 4.8 A {1.65 1.7 up} Y {3.39 1.685 up}}
+        sg13g2_nand2_2 {SIZE 2.88 A {1.92 2.0 up} B {0.96 1.67 up} Y {1.44 2.2 up}}
+        sg13g2_and2_2 {SIZE 2.88 A {0.44 0.68 up} B {0.975 1.67 up} X {1.94 2.69 up}}
+        sg13g2_nor2_2 {SIZE 2.88 A {0.94 1.685 up} B {1.96 1.685 up} Y {1.96 0.85 down}}
+    } $cell]
+}
+
+proc cpdac::std {name cell conn} {
+    set lp [stdpins $cell]
+    set pins {}
+    foreach {pn net} $conn {
+        lassign [dict get $lp $pn] x y dir
+        lappend pins [list $net $x $y std$dir]
+    }
+    return [dict create name $name insts [list [list $cell 0 0.0 0.0]] \
+        x1 0.0 y1 -0.22 x2 [dict get $lp SIZE] y2 4.0 pins $pins]
+}
+
+# --- mirror arrays: common centroid over two rows ---
+# groups: {name count drain gate}; pairs of slots (0,c) and (1,n-1-c) sit
+# point-symmetric about the array's centre, so a group dealt whole pairs
+# has its centroid there; the two odd groups share one pair at the middle
+proc cpdac::ccarray {type w l groups src} {
+    set n 0
+    set odd {}
+    set items {}
+    foreach gr $groups {
+        lassign $gr gn cnt
+        incr n $cnt
+        set np [expr {$cnt / 2}]
+        if {$cnt % 2} {lappend odd $gn}
+        for {set k 0} {$k < $np} {incr k} {
+            lappend items [list [expr {($k + 0.5) / $np}] $gn]
+        }
+    }
+    set ncol [expr {$n / 2}]
+    set items [lsort -real -index 0 $items]
+    set seq [lmap it $items {lindex $it 1}]
+    if {[llength $odd] == 2} {
+        set mid [expr {[llength $seq] / 2}]
+        set seq [linsert $seq $mid ODD]
+    }
+    set rowA {}
+    set rowB {}
+    for {set c 0} {$c < $ncol} {incr c} {
+        set g [lindex $seq $c]
+        if {$g eq "ODD"} {
+            lappend rowA [lindex $odd 0]
+            set gB([expr {$ncol - 1 - $c}]) [lindex $odd 1]
+        } else {
+            lappend rowA $g
+            set gB([expr {$ncol - 1 - $c}]) $g
+        }
+    }
+    for {set c 0} {$c < $ncol} {incr c} {lappend rowB $gB($c)}
+    foreach gr $groups {lassign $gr gn cnt d g; set gd($gn) [list $d $g]}
+    set rows {}
+    foreach r [list $rowA $rowB] tag {a b} {
+        # dummies at both ends, every terminal on the supply
+        set els [list [mos d${tag}0 $type $w $l 1 $src $src $src]]
+        set i 0
+        foreach gn $r {
+            lassign $gd($gn) d g
+            lappend els [mos $gn.$tag$i $type $w $l 1 $d $g $src]
+            incr i
+        }
+        lappend els [mos d${tag}1 $type $w $l 1 $src $src $src]
+        lappend rows $els
+    }
+    return $rows
+}
+
+# --- the cell ---
+
+proc cpdac::draw_cp {} {
+    variable cp_pins
+    variable cp_size
+    set oldunits [units]
+    units internal
+
+    if {![cellname list exists sg13g2_nand2_2]} {
+        gds readonly true
+        gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+    }
+    load cp
+
+    # NMOS rows, bottom up
+    set N1 [list [mos CN1 n 20 5 16 vss ng vss] [mos CN2 n 20 5 16 vss ng vss]]
+    # R3 and R4 as four 48 um segments in series, R1 and R2 whole
+    set rs [rstack R {
+        {48 vcpd r3a} {48 r3a r3b} {48 r3b r3c} {48 r3c vcp}
+        {48 vcnd r4a} {48 r4a r4b} {48 r4b r4c} {48 r4c vcn}
+        {51 ibp pg} {51 ibn ng}}]
+    set N2 [list [mos CNC n 20 5 9 vss vcn vss] $rs \
+        [mos M4 n 0.8 2 1 vcnd vcnd vss] [mos M5 n 2.5 1 1 vcpd ibn vss]]
+    # sink units 5u/1u: M2 masters, M20 fixed, M20A-C switched, M30 tail
+    lassign [ccarray n 5 1 {
+        {M2 5 n1 ibn} {M20 35 ns ng} {M20A 2 nsw0 ng} {M20B 4 nsw1 ng}
+        {M20C 8 nsw2 ng} {M30 10 tl ibn}} vss] N3a N4a
+    set N3 [concat $N3a [list [mos M2C n 4 0.3 5 ibn vcn n1] \
+        [mos M23 n 4 0.3 43 ncd vcn ns]]]
+    # A left, dump in the middle, B right
+    set N4 [concat $N4a [list \
+        [mos MN0 n 2 0.13 1 ns icp0 nsw0] [mos MN1 n 4 0.13 1 ns icp1 nsw1] \
+        [mos MN2 n 4 0.13 2 ns icp2 nsw2] \
+        [mos M31A n 5 0.3 2 od outa tl] [mos M21A n 5 0.13 6 outa dna ncd] \
+        [mos M22 n 5 0.13 6 xd dndump ncd] [mos M32 n 5 0.3 4 xd xd tl] \
+        [mos M21B n 5 0.13 6 outb dnb_b ncd] [mos M31B n 5 0.3 2 od outb tl]]]
+
+    # kit gates, A on the left and B on the right of the dump gates
+    set S [list \
+        [std xi0 sg13g2_inv_1 {Y icpb0 A icp0}] \
+        [std xi1 sg13g2_inv_1 {Y icpb1 A icp1}] \
+        [std x3 sg13g2_and2_2 {X dna0 A dn B sa}] \
+        [std x3a sg13g2_inv_2 {Y dna1 A dna0}] \
+        [std x3b sg13g2_inv_8 {Y dna A dna1}] \
+        [std x1 sg13g2_nand2_2 {Y upna0 A up B sa}] \
+        [std x1a sg13g2_inv_2 {Y upna1 A upna0}] \
+        [std x1b sg13g2_inv_8 {Y upna A upna1}] \
+        [std x5 sg13g2_nand2_2 {Y updump0 A upna0 B upnb0}] \
+        [std x5a sg13g2_inv_2 {Y updump1 A updump0}] \
+        [std x5b sg13g2_inv_8 {Y updump A updump1}] \
+        [std x6 sg13g2_nor2_2 {Y dndump0 A dna0 B dnb0}] \
+        [std x6a sg13g2_inv_2 {Y dndump1 A dndump0}] \
+        [std x6b sg13g2_inv_8 {Y dndump A dndump1}] \
+        [std x2 sg13g2_nand2_2 {Y upnb0 A up B sb}] \
+        [std x2a sg13g2_inv_2 {Y upnb1 A upnb0}] \
+        [std x2b sg13g2_inv_8 {Y upnb A upnb1}] \
+        [std x4 sg13g2_and2_2 {X dnb0 A dn B sb}] \
+        [std x4a sg13g2_inv_2 {Y dnb1 A dnb0}] \
+        [std x4b sg13g2_inv_8 {Y dnb_b A dnb1}] \
+        [std xi2 sg13g2_inv_1 {Y icpb2 A icp2}]]
+
+    # PMOS rows, bottom up
+    set P1 [list \
+        [mos MS0 p 4 0.13 2 ps icpb0 psw0] [mos MS1 p 4 0.13 4 ps icpb1 psw1] \
+        [mos MS2 p 4 0.13 8 ps icpb2 psw2] \
+        [mos M33 p 5 0.5 2 od od vdd] [mos M11A p 5 0.13 3 outa upna pcd] \
+        [mos M12 p 5 0.13 3 xd updump pcd] [mos M11B p 5 0.13 3 outb upnb pcd] \
+        [mos M34 p 5 0.5 2 xd od vdd] \
+        [mos M6 p 1.4 0.8 1 vcpd vcpd vdd] [mos M3 p 10 1 1 vcnd ibp vdd] \
+        [mos M1C p 6 0.2 5 ibp vcp p1] [mos M13 p 6 0.2 43 pcd vcp ps]]
+    # source units 20u/1u: M1 masters, M10 fixed, M10A-C switched
+    lassign [ccarray p 20 1 {
+        {M1 5 p1 ibp} {M10 35 ps pg} {M10A 2 psw0 pg} {M10B 4 psw1 pg}
+        {M10C 8 psw2 pg}} vdd] P2a P3a
+    set P2 [concat $P2a [list [mos CPC p 20 5 9 vdd vcp vdd]]]
+    set P3 $P3a
+    set P4 [list [mos CP1 p 20 5 16 vdd pg vdd] [mos CP2 p 20 5 16 vdd pg vdd]]
+
+    set nrows [list $N1 $N2 $N3 $N4]
+    set prows [list $P1 $P2 $P3 $P4]
+
+    # widths: rows packed from the left with 1 um between elements
+    set gap 1.0
+    set xin 2.0
+    set wmax 0.0
+    foreach r [concat $nrows $prows] {
+        set w 0.0
+        foreach e $r {set w [expr {$w + [dict get $e x2] - [dict get $e x1] + $gap}]}
+        set wmax [expr {max($wmax, $w)}]
+    }
+    set sw 0.0
+    foreach e $S {set sw [expr {$sw + [dict get $e x2]}]}
+    set wmax [expr {max($wmax, $sw + 3.84)}]
+    # ring sides (centres) at xl and xr; the gate row fills between them
+    set xl 1.2
+    set ns [expr {int(ceil(($wmax + 2 * $xin) / 0.48))}]
+    set xs0 [expr {$xl - 0.24}]
+    set xr [expr {$xs0 + $ns * 0.48 - 0.24}]
+
+    # x placement
+    set placed {}
+    foreach r [concat $nrows $prows] {
+        set x [expr {$xl + $xin}]
+        set pr {}
+        foreach e $r {
+            set ox [expr {$x - [dict get $e x1]}]
+            dict set e ox $ox
+            lappend pr $e
+            set x [expr {$x + [dict get $e x2] - [dict get $e x1] + $gap}]
+        }
+        lappend placed $pr
+    }
+    set nrows [lrange $placed 0 3]
+    set prows [lrange $placed 4 7]
+    # gate row: fill under the ring side, cells, then fill to the right side
+    set x [expr {$xs0 + 1.92}]
+    set fills [list [list sg13g2_fill_4 $xs0]]
+    set pr {}
+    foreach e $S {
+        dict set e ox $x
+        lappend pr $e
+        set x [expr {$x + [dict get $e x2]}]
+    }
+    set S $pr
+    set xend [expr {$xs0 + $ns * 0.48}]
+    while {$x < $xend - 0.01} {
+        set left [expr {$xend - $x}]
+        foreach {fc fw} {sg13g2_fill_8 3.84 sg13g2_fill_4 1.92 sg13g2_fill_2 0.96 sg13g2_fill_1 0.48} {
+            if {$fw <= $left + 0.001} break
+        }
+        lappend fills [list $fc $x]
+        set x [expr {$x + $fw}]
+    }
+
+    # zones: each channel has a low zone (pins rising from the row below)
+    # and a high zone (pins dropping from the row above)
+    set seq {}
+    foreach r $nrows {lappend seq $r}
+    lappend seq STD
+    foreach r $prows {lappend seq $r}
+    # pins per zone, zone k low = row k-1 up pins, high = row k down pins
+    set nr [llength $seq]
+    for {set k 0} {$k <= $nr} {incr k} {set zl($k) {}; set zh($k) {}}
+    for {set k 0} {$k < $nr} {incr k} {
+        set r [lindex $seq $k]
+        if {$r eq "STD"} {
+            foreach e $S {
+                foreach p [dict get $e pins] {
+                    lassign $p net px py kind
+                    set ax [expr {[dict get $e ox] + $px}]
+                    if {$kind eq "stdup"} {
+                        lappend zl([expr {$k + 1}]) [list $net $ax $py $kind $k]
+                    } else {
+                        lappend zh($k) [list $net $ax $py $kind $k]
+                    }
+                }
+            }
+            continue
+        }
+        foreach e $r {
+            foreach p [dict get $e pins] {
+                lassign $p net px py kind
+                set ax [expr {[dict get $e ox] + $px}]
+                if {$kind eq "up"} {
+                    lappend zl([expr {$k + 1}]) [list $net $ax $py up $k [dict get $e y1]]
+                } else {
+                    lappend zh($k) [list $net $ax $py down $k [dict get $e y1]]
+                }
+            }
+        }
+    }
+    # the gate row's channel below and the top channel's high zone are empty
+    set ports {vdd vss up upb dn dnb sa sb outa outb ibp ibn icp2 icp1 icp0}
+    # nets per zone and nets that need a spine
+    foreach z {l h} {
+        for {set k 0} {$k <= $nr} {incr k} {
+            set nets {}
+            foreach p [set z${z}($k)] {
+                set net [lindex $p 0]
+                if {[lsearch $nets $net] < 0} {lappend nets $net}
+            }
+            set znets($z,$k) [lsort $nets]
+            foreach net $nets {lappend nzones($net) $z$k}
+        }
+    }
+    set spines {}
+    foreach net [lsort [array names nzones]] {
+        if {[llength $nzones($net)] > 1 || [lsearch $ports $net] >= 0} {
+            lappend spines $net
+        }
+    }
+    # supplies first, then the rest
+    set spines [concat {vss vdd} [lsearch -all -inline -not -regexp $spines {^(vdd|vss)$}]]
+
+    # y placement
+    set y 0.6
+    # ring bottom side centre at 0.6; its top edge at 0.9
+    set ybase 0.9
+    set rowy {}
+    for {set k 0} {$k <= $nr} {incr k} {
+        set nl [llength $znets(l,$k)]
+        set nh [llength $znets(h,$k)]
+        set t [expr {$ybase + 1.2}]
+        set i 0
+        foreach net $znets(l,$k) {set ty(l,$k,$net) [expr {$t + $i * 0.6}]; incr i}
+        if {$nl > 0} {set t [expr {$t + ($nl - 1) * 0.6 + 0.9}]}
+        set i 0
+        foreach net $znets(h,$k) {set ty(h,$k,$net) [expr {$t + $i * 0.6}]; incr i}
+        if {$nh > 0} {set t [expr {$t + ($nh - 1) * 0.6}]}
+        set ytop [expr {$t + 1.2}]
+        if {$k == $nr} break
+        set r [lindex $seq $k]
+        if {$r eq "STD"} {
+            set ys [expr {$ytop + 0.3}]
+            lappend rowy [list $ys [expr {$ys - 0.22}] [expr {$ys + 4.0}]]
+            set ybase [expr {$ys + 4.0}]
+            continue
+        }
+        set h 0.0
+        foreach e $r {set h [expr {max($h, [dict get $e y2] - [dict get $e y1])}]}
+        lappend rowy [list $ytop $ytop [expr {$ytop + $h}]]
+        set ybase [expr {$ytop + $h}]
+    }
+    set ytopring [expr {$ytop + 0.3}]
+    set kstd [lsearch $seq STD]
+    set ys [lindex $rowy $kstd 0]
+
+    # corridor of spines right of the rings, pads at the right edge
+    set xc0 [expr {$xr + 1.5}]
+    set i 0
+    foreach net $spines {set sx($net) [expr {$xc0 + $i * 0.6}]; incr i}
+    set W [expr {$xc0 + ($i - 1) * 0.6 + 2.5}]
+    set H [expr {$ytopring + 0.9}]
+    set cp_size [list $W $H]
+
+    # --- paint ---
+    # instances
+    for {set k 0} {$k < $nr} {incr k} {
+        set r [lindex $seq $k]
+        if {$r eq "STD"} {
+            foreach e $S {
+                box values 0 0 0 0
+                getcell [lindex [dict get $e insts] 0 0] child 0 0 parent [iu [dict get $e ox]] [iu $ys]
+            }
+            foreach f $fills {
+                getcell [lindex $f 0] child 0 0 parent [iu [lindex $f 1]] [iu $ys]
+            }
+            continue
+        }
+        set yb [lindex $rowy $k 1]
+        foreach e $r {
+            set oy [expr {$yb - [dict get $e y1]}]
+            foreach in [dict get $e insts] {
+                lassign $in c orient dx dy
+                set px [iu [expr {[dict get $e ox] + $dx}]]
+                set py [iu [expr {$oy + $dy}]]
+                if {$orient == 0} {
+                    getcell $c child 0 0 parent $px $py
+                } else {
+                    getcell $c $orient child 0 0 parent $px $py
+                }
+            }
+        }
+    }
+
+    # guard rings: ptap around the NMOS rows up to the gate row's vss rail,
+    # ntap in the NWell of the PMOS rows from the gate row's vdd rail
+    set yvdd [expr {$ys + 3.78}]
+    foreach {y1 y2 dt ct} [list 0.6 $ys psd psc $yvdd $ytopring nsd nsc] {
+        set dy1 [expr {$y1 == 0.6 ? 0.3 : $y1 + 0.6}]
+        set dy2 [expr {$y2 == $ytopring ? $y2 + 0.3 : $y2 - 0.6}]
+        foreach xx [list $xl $xr] {
+            rect metal1 [expr {$xx - 0.15}] [expr {$y1 - 0.15}] [expr {$xx + 0.15}] [expr {$y2 + 0.15}]
+            rect $dt [expr {$xx - 0.3}] $dy1 [expr {$xx + 0.3}] $dy2
+            rect $ct [expr {$xx - 0.1}] [expr {$dy1 + 0.2}] [expr {$xx + 0.1}] [expr {$dy2 - 0.2}]
+        }
+        set yy [expr {$y1 == 0.6 ? $y1 : $y2}]
+        rect metal1 [expr {$xl - 0.15}] [expr {$yy - 0.15}] [expr {$xr + 0.15}] [expr {$yy + 0.15}]
+        rect $dt [expr {$xl - 0.3}] [expr {$yy - 0.3}] [expr {$xr + 0.3}] [expr {$yy + 0.3}]
+        rect $ct [expr {$xl - 0.1}] [expr {$yy - 0.1}] [expr {$xr + 0.1}] [expr {$yy + 0.1}]
+    }
+    rect nwell [expr {$xl - 0.8}] [expr {$yvdd - 0.2}] [expr {$xr + 0.8}] [expr {$ytopring + 0.7}]
+
+    # supply rails on metal2, tied to the ring sides
+    rect metal2 0 0 $W 1.2
+    rect metal2 0 [expr {$ytopring - 0.6}] $W $H
+    for {set x [expr {$xl + 1.0}]} {$x < $xr - 0.5} {set x [expr {$x + 2.0}]} {
+        v1 $x 0.6
+        v1 $x $ytopring
+    }
+
+    # channels
+    for {set k 0} {$k <= $nr} {incr k} {
+        foreach z {l h} {
+            foreach net $znets($z,$k) {
+                set t $ty($z,$k,$net)
+                set xs {}
+                foreach p [set z${z}($k)] {
+                    lassign $p pn px py kind rk ry1
+                    if {$pn ne $net} continue
+                    lappend xs $px
+                    if {[string match std* $kind]} {
+                        # via on the pin, metal2 over the cell, metal1 onwards
+                        set ay [sn [expr {$ys + $py}]]
+                        set px [sn $px]
+                        if {$kind eq "stdup"} {
+                            set yv [expr {$ys + 3.78 + 0.22 + 0.35}]
+                        } else {
+                            set yv [expr {$ys - 0.22 - 0.35}]
+                        }
+                        vw metal2 $px [expr {$ay - 0.15}] $yv
+                        rect metal2 [expr {$px - 0.11}] [expr {$ay - 0.15}] [expr {$px + 0.11}] [expr {$ay + 0.15}]
+                        rect via1 [expr {$px - 0.1}] [expr {$ay - 0.1}] [expr {$px + 0.1}] [expr {$ay + 0.1}]
+                        v1 $px $yv
+                        vw metal1 $px $yv $t
+                    } else {
+                        set r [lindex $seq $rk]
+                        set yb [lindex $rowy $rk 1]
+                        set ay [expr {$yb - $ry1 + $py}]
+                        vw metal1 $px $ay $t
+                    }
+                    v1 $px $t
+                }
+                if {[info exists sx($net)]} {lappend xs $sx($net); v1 $sx($net) $t}
+                set xs [lsort -real $xs]
+                hw metal2 $t [expr {[lindex $xs 0] - 0.15}] [expr {[lindex $xs end] + 0.15}]
+                lappend spy($net) $t
+            }
+        }
+    }
+    # spines; the supplies reach their rails
+    lappend spy(vss) 0.6
+    lappend spy(vdd) $ytopring
+    v1 $sx(vss) 0.6
+    v1 $sx(vdd) $ytopring
+
+    # ports: metal3 pads at the right edge, rows' y bands for their lines
+    set bands {}
+    for {set k 0} {$k < $nr} {incr k} {
+        if {$k == $kstd} continue
+        lassign [lindex $rowy $k] - b1 b2
+        for {set yy [expr {$b1 + 1.0}]} {$yy < $b2 - 1.0} {set yy [expr {$yy + 2.0}]} {
+            lappend bands $yy
+        }
+    }
+    set cp_pins {}
+    set pw 1.0
+    set i 0
+    foreach net $ports {
+        if {$net eq "vss"} {
+            set py 0.6
+        } elseif {$net eq "vdd"} {
+            set py $ytopring
+        } else {
+            set py [lindex $bands [expr {$i * 3}]]
+            incr i
+            if {[info exists sx($net)]} {
+                v1 $sx($net) $py
+                lappend spy($net) $py
+                hw metal2 $py $sx($net) $W
+            }
+        }
+        set x1 [expr {$W - $pw}]
+        set y1 [expr {$py - $pw / 2}]
+        rect metal2 $x1 [expr {$y1 + 0.1}] $W [expr {$y1 + $pw - 0.1}]
+        rect metal3 $x1 $y1 $W [expr {$y1 + $pw}]
+        foreach dx {0.29 0.71} {
+            foreach dy {-0.21 0.21} {
+                set vx [expr {$x1 + $dx}]
+                set vy [expr {$py + $dy}]
+                rect via2 [expr {$vx - 0.1}] [expr {$vy - 0.1}] [expr {$vx + 0.1}] [expr {$vy + 0.1}]
+            }
+        }
+        box values [iu $x1] [iu $y1] [iu $W] [iu [expr {$y1 + $pw}]]
+        label $net c metal3
+        port make
+        dict set cp_pins $net [list $x1 $y1 $W [expr {$y1 + $pw}]]
+    }
+    foreach net $spines {
+        set ys_ [lsort -real $spy($net)]
+        vw metal1 $sx($net) [expr {[lindex $ys_ 0] - 0.15}] [expr {[lindex $ys_ end] + 0.15}]
+    }
+
+    select clear
+    box values 0 0 0 0
+    catch {units {*}$oldunits}
+}
+
+proc cpdac::pins_cp {} {
+    variable cp_pins
+    return $cp_pins
+}
