@@ -85,6 +85,38 @@ proc cpdac::mos {name type w l nf d g s} {
         x1 $x1 y1 $y1 x2 $x2 y2 $y2 pins $pins]
 }
 
+# well tie column (latch-up: every diffusion within 20 um of a tie)
+proc cpdac::tap {type h} {
+    if {$type eq "n"} {
+        lassign {psd psc vss} dt ct net
+    } else {
+        lassign {nsd nsc vdd} dt ct net
+    }
+    set paint [list [list $dt -0.3 0.0 0.3 $h] [list metal1 -0.15 0.1 0.15 [expr {$h - 0.1}]] \
+        [list $ct -0.1 0.2 0.1 [expr {$h - 0.2}]]]
+    return [dict create name tap insts {} paint $paint x1 -0.3 y1 0.0 x2 0.3 y2 $h \
+        pins [list [list $net 0.0 [expr {$h / 2.0}] up]]]
+}
+
+# a row with a tie at each end and between elements at most 'span' um apart
+proc cpdac::taprow {type row {span 26.0}} {
+    set h 0.0
+    foreach e $row {set h [expr {max($h, [dict get $e y2] - [dict get $e y1])}]}
+    set out [list [tap $type $h]]
+    set run 0.0
+    foreach e $row {
+        set w [expr {[dict get $e x2] - [dict get $e x1] + 1.0}]
+        if {$run + $w > $span && $run > 0} {
+            lappend out [tap $type $h]
+            set run 0.0
+        }
+        lappend out $e
+        set run [expr {$run + $w}]
+    }
+    lappend out [tap $type $h]
+    return $out
+}
+
 # stacked rppd segments, laid flat and staggered by 0.6 um so that the
 # end contacts of each rise clear of the ones above
 proc cpdac::rstack {name segs} {
@@ -204,13 +236,15 @@ proc cpdac::draw_cp {} {
     load cp
 
     # NMOS rows, bottom up
-    set N1 [list [mos CN1 n 20 5 16 vss ng vss] [mos CN2 n 20 5 16 vss ng vss]]
+    # MOS capacitors in slices of at most six fingers, ties between them
+    set N1 {}
+    foreach nf {6 5 5 6 5 5} {lappend N1 [mos CN n 20 5 $nf vss ng vss]}
     # R3 and R4 as four 48 um segments in series, R1 and R2 whole
     set rs [rstack R {
         {48 vcpd r3a} {48 r3a r3b} {48 r3b r3c} {48 r3c vcp}
         {48 vcnd r4a} {48 r4a r4b} {48 r4b r4c} {48 r4c vcn}
         {51 ibp pg} {51 ibn ng}}]
-    set N2 [list [mos CNC n 20 5 9 vss vcn vss] $rs \
+    set N2 [list [mos CNC n 20 5 5 vss vcn vss] [mos CNC n 20 5 4 vss vcn vss] $rs \
         [mos M4 n 0.8 2 1 vcnd vcnd vss] [mos M5 n 2.5 1 1 vcpd ibn vss]]
     # sink units 5u/1u: M2 masters, M20 fixed, M20A-C switched, M30 tail
     lassign [ccarray n 5 1 {
@@ -263,12 +297,13 @@ proc cpdac::draw_cp {} {
     lassign [ccarray p 20 1 {
         {M1 5 p1 ibp} {M10 35 ps pg} {M10A 2 psw0 pg} {M10B 4 psw1 pg}
         {M10C 8 psw2 pg}} vdd] P2a P3a
-    set P2 [concat $P2a [list [mos CPC p 20 5 9 vdd vcp vdd]]]
+    set P2 [concat $P2a [list [mos CPC p 20 5 5 vdd vcp vdd] [mos CPC p 20 5 4 vdd vcp vdd]]]
     set P3 $P3a
-    set P4 [list [mos CP1 p 20 5 16 vdd pg vdd] [mos CP2 p 20 5 16 vdd pg vdd]]
+    set P4 {}
+    foreach nf {6 5 5 6 5 5} {lappend P4 [mos CP p 20 5 $nf vdd pg vdd]}
 
-    set nrows [list $N1 $N2 $N3 $N4]
-    set prows [list $P1 $P2 $P3 $P4]
+    set nrows [lmap r [list $N1 $N2 $N3 $N4] {taprow n $r}]
+    set prows [lmap r [list $P1 $P2 $P3 $P4] {taprow p $r}]
 
     # widths: rows packed from the left with 1 um between elements
     set gap 1.0
@@ -441,6 +476,13 @@ proc cpdac::draw_cp {} {
         set yb [lindex $rowy $k 1]
         foreach e $r {
             set oy [expr {$yb - [dict get $e y1]}]
+            if {[dict exists $e paint]} {
+                set ox [dict get $e ox]
+                foreach pr [dict get $e paint] {
+                    lassign $pr ly a b c d
+                    rect $ly [expr {$ox + $a}] [expr {$oy + $b}] [expr {$ox + $c}] [expr {$oy + $d}]
+                }
+            }
             foreach in [dict get $e insts] {
                 lassign $in c orient dx dy
                 set px [iu [expr {[dict get $e ox] + $dx}]]
