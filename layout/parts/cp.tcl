@@ -85,6 +85,25 @@ proc cpdac::mos {name type w l nf d g s} {
         x1 $x1 y1 $y1 x2 $x2 y2 $y2 pins $pins]
 }
 
+# via stack from metal2 up to 'top' (4 or 5) at x y, 0.8 um pads
+proc cpdac::stack {x y top} {
+    set x [sn $x]
+    set y [sn $y]
+    set ms {metal2 metal3 metal4 metal5}
+    set vs {via2 via3 via4}
+    for {set i 0} {$i < $top - 1} {incr i} {
+        rect [lindex $ms $i] [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    }
+    for {set i 0} {$i < $top - 2} {incr i} {
+        foreach dx {-0.23 0.23} {
+            foreach dy {-0.23 0.23} {
+                rect [lindex $vs $i] [expr {$x + $dx - 0.1}] [expr {$y + $dy - 0.1}] \
+                    [expr {$x + $dx + 0.1}] [expr {$y + $dy + 0.1}]
+            }
+        }
+    }
+}
+
 # well tie column (latch-up: every diffusion within 20 um of a tie)
 proc cpdac::tap {type h} {
     if {$type eq "n"} {
@@ -609,6 +628,59 @@ proc cpdac::draw_cp {} {
         port make
         dict set cp_pins $net [list $x1 $y1 $W [expr {$y1 + $pw}]]
     }
+    # MIMs from the kit generator over the MOS rows: bottom plates on
+    # Metal5 tabs down to the supply rails, top plates on TopMetal1 straps
+    # to their spines; C3 left and C2 right in the NMOS half so that C3's
+    # strap passes above C2, C1 under the vdd rail
+    set used [lmap n $ports {dict get $cp_pins $n}]
+    set usedy [lmap b $used {expr {([lindex $b 1] + [lindex $b 3]) / 2.0}}]
+    set mims [list \
+        [list C3 50 vss xd [expr {$xl + 4.0}] 3.0 lo] \
+        [list C2 26 vss vcn [expr {$xr - 4.0 - 27.2}] 3.0 lo] \
+        [list C1 26 vdd vcp [expr {$xr - 4.0 - 27.2}] [expr {$ytopring - 1.5 - 27.2}] hi]]
+    set c2top [expr {3.0 + 27.2}]
+    foreach m $mims {
+        lassign $m mn sz bot top mx my side
+        set key "mim/$sz"
+        set c [mkcell $key sg13g2::cap_cmim w $sz l $sz m 1 doports 0]
+        lassign [bbox $key] bx1 by1 bx2 by2
+        set cx [expr {$mx - $bx1}]
+        set cy [expr {$my - $by1}]
+        getcell $c child 0 0 parent [iu $cx] [iu $cy]
+        set half [expr {$sz / 2.0 + 0.6}]
+        # bottom plate tab and stacks onto the rail, between the ring's vias
+        set tx [expr {$xl + 2.0 * round(($cx - $xl) / 2.0)}]
+        if {$side eq "lo"} {
+            rect metal5 [expr {$tx - 2.0}] 0.1 [expr {$tx + 2.0}] [expr {$cy - $half + 0.1}]
+            set ry 0.6
+        } else {
+            rect metal5 [expr {$tx - 2.0}] [expr {$cy + $half - 0.1}] [expr {$tx + 2.0}] [expr {$ytopring + 0.5}]
+            set ry $ytopring
+        }
+        stack [expr {$tx - 1.0}] $ry 5
+        stack [expr {$tx + 1.0}] $ry 5
+        # top plate strap at a row band clear of the ports and of C2
+        set lo [expr {$cy - $half + 2.0}]
+        if {$mn eq "C3"} {set lo [expr {max($lo, $c2top + 2.0)}]}
+        set hi [expr {$cy + $half - 2.0}]
+        set sy {}
+        foreach b $bands {
+            if {$b < $lo || $b > $hi} continue
+            set ok 1
+            foreach u $usedy {if {abs($u - $b) < 1.5} {set ok 0}}
+            if {$ok} {set sy $b; break}
+        }
+        set x2 [expr {$sx($top) + 1.0}]
+        rect metal6 $cx [expr {$sy - 1.0}] $x2 [expr {$sy + 1.0}]
+        rect metal5 [expr {$sx($top) - 1.0}] [expr {$sy - 1.0}] $x2 [expr {$sy + 1.0}]
+        rect via5 [expr {$sx($top) - 0.31}] [expr {$sy - 0.31}] [expr {$sx($top) + 0.31}] [expr {$sy + 0.31}]
+        stack $sx($top) $sy 4
+        rect via4 [expr {$sx($top) - 0.1}] [expr {$sy - 0.1}] [expr {$sx($top) + 0.1}] [expr {$sy + 0.1}]
+        v1 $sx($top) $sy
+        lappend spy($top) $sy
+        lappend usedy $sy
+    }
+
     foreach net $spines {
         set ys_ [lsort -real $spy($net)]
         vw metal1 $sx($net) [expr {[lindex $ys_ 0] - 0.15}] [expr {[lindex $ys_ end] + 0.15}]
