@@ -3,6 +3,7 @@
 namespace eval cpdac {
     variable cp_pins {}
     variable cp_size {}
+    variable cp_axis {}
     variable cp_cells
     array set cp_cells {}
 }
@@ -117,24 +118,6 @@ proc cpdac::tap {type h} {
         pins [list [list $net 0.0 [expr {$h / 2.0}] up]]]
 }
 
-# a row with a tie at each end and between elements at most 'span' um apart
-proc cpdac::taprow {type row {span 26.0}} {
-    set h 0.0
-    foreach e $row {set h [expr {max($h, [dict get $e y2] - [dict get $e y1])}]}
-    set out [list [tap $type $h]]
-    set run 0.0
-    foreach e $row {
-        set w [expr {[dict get $e x2] - [dict get $e x1] + 1.0}]
-        if {$run + $w > $span && $run > 0} {
-            lappend out [tap $type $h]
-            set run 0.0
-        }
-        lappend out $e
-        set run [expr {$run + $w}]
-    }
-    lappend out [tap $type $h]
-    return $out
-}
 
 # stacked rppd segments, laid flat and staggered by 0.6 um so that the
 # end contacts of each rise clear of the ones above
@@ -240,11 +223,126 @@ proc cpdac::ccarray {type w l groups src} {
     return $rows
 }
 
+# mirrored copy of an element about its origin's vertical
+proc cpdac::flip {e} {
+    set x1 [dict get $e x1]
+    set x2 [dict get $e x2]
+    dict set e x1 [expr {-$x2}]
+    dict set e x2 [expr {-$x1}]
+    dict set e pins [lmap p [dict get $e pins] {lreplace $p 1 1 [expr {-[lindex $p 1]}]}]
+    dict set e insts [lmap in [dict get $e insts] {
+        lassign $in c o dx dy
+        list $c [dict get {0 h h 0} $o] [expr {-$dx}] $dy
+    }]
+    return $e
+}
+
+proc cpdac::wd {e} { return [expr {[dict get $e x2] - [dict get $e x1]}] }
+
+# a row about the axis: {elements leftextent rightextent}, each element
+# with rx, its origin's offset from the axis; ties mirrored in the core,
+# at its ends, then every 'span' um outwards (none in the gate row)
+proc cpdac::rowspec {type left core right {span 26.0}} {
+    set tp [expr {$type ne "s"}]
+    set gap [expr {$tp ? 1.0 : 0.0}]
+    set h 0.0
+    foreach e [concat $left $core $right] {
+        set h [expr {max($h, [dict get $e y2] - [dict get $e y1])}]
+    }
+    set coretap 0
+    if {$tp && [llength $core] == 0} {set core [list [tap $type $h]]; set coretap 1}
+    set n [llength $core]
+    set m [expr {$n / 2}]
+    set L {}
+    set R {}
+    set run [expr {$n % 2 ? [wd [lindex $core $m]] / 2.0 : 0.0}]
+    # the first pair of ties stands 'span' apart across the axis
+    set k 2.0
+    for {set i 0} {$i < $m} {incr i} {
+        set eL [lindex $core [expr {$m - 1 - $i}]]
+        set eR [lindex $core [expr {$n - $m + $i}]]
+        set w [expr {[wd $eL] + $gap}]
+        if {$tp && $run > 0 && $k * ($run + $w) > $span} {
+            lappend L [tap $type $h]
+            lappend R [tap $type $h]
+            set run 0.0
+            set k 1.0
+        }
+        lappend L $eL
+        lappend R $eR
+        set run [expr {$run + $w}]
+    }
+    if {$tp && !$coretap} {
+        lappend L [tap $type $h]
+        lappend R [tap $type $h]
+    }
+    set mid {}
+    if {$n % 2} {set mid [list [lindex $core $m]]}
+    set cs [concat [lreverse $L] $mid $R]
+    foreach side {left right} {
+        set out {}
+        set run 0.0
+        foreach e [set $side] {
+            set w [expr {[wd $e] + $gap}]
+            if {$tp && $run > 0 && $run + $w > $span} {
+                lappend out [tap $type $h]
+                set run 0.0
+            }
+            lappend out $e
+            set run [expr {$run + $w}]
+        }
+        if {$tp && [llength $out]} {lappend out [tap $type $h]}
+        set side_$side $out
+    }
+    # offsets from the axis
+    set wc [expr {-$gap}]
+    foreach e $cs {set wc [expr {$wc + [wd $e] + $gap}]}
+    set els {}
+    set x [expr {-$wc / 2.0}]
+    foreach e $cs {
+        dict set e rx [expr {$x - [dict get $e x1]}]
+        lappend els $e
+        set x [expr {$x + [wd $e] + $gap}]
+    }
+    set xr [expr {$x - $gap}]
+    foreach e $side_right {
+        dict set e rx [expr {$x - [dict get $e x1]}]
+        lappend els $e
+        set x [expr {$x + [wd $e] + $gap}]
+        set xr [expr {$x - $gap}]
+    }
+    set x [expr {-$wc / 2.0 - $gap}]
+    set xl [expr {-$wc / 2.0}]
+    foreach e $side_left {
+        dict set e rx [expr {$x - [dict get $e x2]}]
+        set els [linsert $els 0 $e]
+        set xl [expr {$x - [wd $e]}]
+        set x [expr {$x - [wd $e] - $gap}]
+    }
+    return [list $els [expr {-$xl}] $xr]
+}
+
+# fill cells over the gate row from a to b
+proc cpdac::fillrun {a b} {
+    set out {}
+    set x $a
+    while {$x < $b - 0.01} {
+        set left [expr {$b - $x}]
+        foreach {fc fw} {sg13g2_fill_8 3.84 sg13g2_fill_4 1.92 sg13g2_fill_2 0.96 sg13g2_fill_1 0.48} {
+            if {$fw <= $left + 0.001} break
+        }
+        lappend out [list $fc $x]
+        set x [expr {$x + $fw}]
+    }
+    return $out
+}
+
 # --- the cell ---
 
 proc cpdac::draw_cp {} {
     variable cp_pins
     variable cp_size
+    variable cp_axis
     set oldunits [units]
     units internal
 
@@ -254,128 +352,110 @@ proc cpdac::draw_cp {} {
     }
     load cp
 
-    # NMOS rows, bottom up
+    # NMOS rows, bottom up; each row is {left core right} about one axis,
+    # left and right listed outwards from the core
     # MOS capacitors in slices of at most six fingers, ties between them
-    set N1 {}
-    foreach nf {6 5 5 6 5 5} {lappend N1 [mos CN n 20 5 $nf vss ng vss]}
+    set cn [lmap nf {6 5 5 6 5 5} {mos CN n 20 5 $nf vss ng vss}]
     # R3 and R4 as four 48 um segments in series, R1 and R2 whole
     set rs [rstack R {
         {48 vcpd r3a} {48 r3a r3b} {48 r3b r3c} {48 r3c vcp}
         {48 vcnd r4a} {48 r4a r4b} {48 r4b r4c} {48 r4c vcn}
         {51 ibp pg} {51 ibn ng}}]
-    set N2 [list [mos CNC n 20 5 5 vss vcn vss] [mos CNC n 20 5 4 vss vcn vss] $rs \
-        [mos M4 n 0.8 2 1 vcnd vcnd vss] [mos M5 n 2.5 1 1 vcpd ibn vss]]
+    set N1 [rowspec n [lrange $cn 0 1] {} [list [lindex $cn 2] $rs]]
+    # output switches and buffer inputs: A left, dump on the axis, B mirrored
+    set sw [list [mos M31A n 5 0.3 2 od outa tl] [mos M21A n 5 0.13 6 outa dna ncd] \
+        [mos M22 n 5 0.13 6 xd dndump ncd] \
+        [flip [mos M21B n 5 0.13 6 outb dnb_b ncd]] [flip [mos M31B n 5 0.3 2 od outb tl]]]
+    set N2 [rowspec n [list [lindex $cn 3] [mos CNC n 20 5 5 vss vcn vss] [mos M4 n 0.8 2 1 vcnd vcnd vss]] \
+        $sw [list [lindex $cn 4] [lindex $cn 5] [mos CNC n 20 5 4 vss vcn vss] \
+        [mos M5 n 2.5 1 1 vcpd ibn vss]]]
     # sink units 5u/1u: M2 masters, M20 fixed, M20A-C switched, M30 tail
     lassign [ccarray n 5 1 {
         {M2 5 n1 ibn} {M20 35 ns ng} {M20A 2 nsw0 ng} {M20B 4 nsw1 ng}
         {M20C 8 nsw2 ng} {M30 10 tl ibn}} vss] N3a N4a
-    set N3 [concat $N3a [list [mos M2C n 4 0.3 5 ibn vcn n1] \
-        [mos M23 n 4 0.3 43 ncd vcn ns]]]
-    # A left, dump in the middle, B right
-    set N4 [concat $N4a [list \
-        [mos MN0 n 2 0.13 1 ns icp0 nsw0] [mos MN1 n 4 0.13 1 ns icp1 nsw1] \
-        [mos MN2 n 4 0.13 2 ns icp2 nsw2] \
-        [mos M31A n 5 0.3 2 od outa tl] [mos M21A n 5 0.13 6 outa dna ncd] \
-        [mos M22 n 5 0.13 6 xd dndump ncd] [mos M32 n 5 0.3 4 xd xd tl] \
-        [mos M21B n 5 0.13 6 outb dnb_b ncd] [mos M31B n 5 0.3 2 od outb tl]]]
+    set N3 [rowspec n [list [mos M2C n 4 0.3 5 ibn vcn n1]] $N3a \
+        [list [mos M23 n 4 0.3 43 ncd vcn ns]]]
+    set N4 [rowspec n [list [mos M32 n 5 0.3 4 xd xd tl]] $N4a \
+        [list [mos MN0 n 2 0.13 1 ns icp0 nsw0] [mos MN1 n 4 0.13 1 ns icp1 nsw1] \
+        [mos MN2 n 4 0.13 2 ns icp2 nsw2]]]
 
-    # kit gates, A on the left and B on the right of the dump gates
-    set S [list \
-        [std xi0 sg13g2_inv_1 {Y icpb0 A icp0}] \
-        [std xi1 sg13g2_inv_1 {Y icpb1 A icp1}] \
-        [std x3 sg13g2_and2_2 {X dna0 A dn B sa}] \
-        [std x3a sg13g2_inv_2 {Y dna1 A dna0}] \
+    # kit gates: the A chains left of the axis, the B chains mirrored right,
+    # the dump gates on the axis
+    set core [list \
         [std x3b sg13g2_inv_8 {Y dna A dna1}] \
-        [std x1 sg13g2_nand2_2 {Y upna0 A up B sa}] \
-        [std x1a sg13g2_inv_2 {Y upna1 A upna0}] \
+        [std x3a sg13g2_inv_2 {Y dna1 A dna0}] \
+        [std x3 sg13g2_and2_2 {X dna0 A dn B sa}] \
         [std x1b sg13g2_inv_8 {Y upna A upna1}] \
+        [std x1a sg13g2_inv_2 {Y upna1 A upna0}] \
+        [std x1 sg13g2_nand2_2 {Y upna0 A up B sa}] \
         [std x5 sg13g2_nand2_2 {Y updump0 A upna0 B upnb0}] \
         [std x5a sg13g2_inv_2 {Y updump1 A updump0}] \
         [std x5b sg13g2_inv_8 {Y updump A updump1}] \
-        [std x6 sg13g2_nor2_2 {Y dndump0 A dna0 B dnb0}] \
-        [std x6a sg13g2_inv_2 {Y dndump1 A dndump0}] \
-        [std x6b sg13g2_inv_8 {Y dndump A dndump1}] \
-        [std x2 sg13g2_nand2_2 {Y upnb0 A up B sb}] \
-        [std x2a sg13g2_inv_2 {Y upnb1 A upnb0}] \
-        [std x2b sg13g2_inv_8 {Y upnb A upnb1}] \
-        [std x4 sg13g2_and2_2 {X dnb0 A dn B sb}] \
-        [std x4a sg13g2_inv_2 {Y dnb1 A dnb0}] \
-        [std x4b sg13g2_inv_8 {Y dnb_b A dnb1}] \
-        [std xi2 sg13g2_inv_1 {Y icpb2 A icp2}]]
+        [flip [std x6b sg13g2_inv_8 {Y dndump A dndump1}]] \
+        [flip [std x6a sg13g2_inv_2 {Y dndump1 A dndump0}]] \
+        [flip [std x6 sg13g2_nor2_2 {Y dndump0 A dna0 B dnb0}]] \
+        [flip [std x2 sg13g2_nand2_2 {Y upnb0 A up B sb}]] \
+        [flip [std x2a sg13g2_inv_2 {Y upnb1 A upnb0}]] \
+        [flip [std x2b sg13g2_inv_8 {Y upnb A upnb1}]] \
+        [flip [std x4 sg13g2_and2_2 {X dnb0 A dn B sb}]] \
+        [flip [std x4a sg13g2_inv_2 {Y dnb1 A dnb0}]] \
+        [flip [std x4b sg13g2_inv_8 {Y dnb_b A dnb1}]]]
+    set S [rowspec s [list [std xi1 sg13g2_inv_1 {Y icpb1 A icp1}] \
+        [std xi0 sg13g2_inv_1 {Y icpb0 A icp0}]] $core \
+        [list [std xi2 sg13g2_inv_1 {Y icpb2 A icp2}]]]
 
     # PMOS rows, bottom up
-    set P1 [list \
-        [mos MS0 p 4 0.13 2 ps icpb0 psw0] [mos MS1 p 4 0.13 4 ps icpb1 psw1] \
-        [mos MS2 p 4 0.13 8 ps icpb2 psw2] \
-        [mos M33 p 5 0.5 2 od od vdd] [mos M11A p 5 0.13 3 outa upna pcd] \
-        [mos M12 p 5 0.13 3 xd updump pcd] [mos M11B p 5 0.13 3 outb upnb pcd] \
-        [mos M34 p 5 0.5 2 xd od vdd] \
-        [mos M6 p 1.4 0.8 1 vcpd vcpd vdd] [mos M3 p 10 1 1 vcnd ibp vdd] \
-        [mos M1C p 6 0.2 5 ibp vcp p1] [mos M13 p 6 0.2 43 pcd vcp ps]]
+    set P1 [rowspec p \
+        [list [mos M1C p 6 0.2 5 ibp vcp p1] [mos M13 p 6 0.2 43 pcd vcp ps]] \
+        [list [mos M33 p 5 0.5 2 od od vdd] [mos M11A p 5 0.13 3 outa upna pcd] \
+        [mos M12 p 5 0.13 3 xd updump pcd] [flip [mos M11B p 5 0.13 3 outb upnb pcd]] \
+        [flip [mos M34 p 5 0.5 2 xd od vdd]]] \
+        [list [mos MS2 p 4 0.13 8 ps icpb2 psw2] [mos MS1 p 4 0.13 4 ps icpb1 psw1] \
+        [mos MS0 p 4 0.13 2 ps icpb0 psw0] \
+        [mos M6 p 1.4 0.8 1 vcpd vcpd vdd] [mos M3 p 10 1 1 vcnd ibp vdd]]]
     # source units 20u/1u: M1 masters, M10 fixed, M10A-C switched
     lassign [ccarray p 20 1 {
         {M1 5 p1 ibp} {M10 35 ps pg} {M10A 2 psw0 pg} {M10B 4 psw1 pg}
         {M10C 8 psw2 pg}} vdd] P2a P3a
-    set P2 [concat $P2a [list [mos CPC p 20 5 5 vdd vcp vdd] [mos CPC p 20 5 4 vdd vcp vdd]]]
-    set P3 $P3a
-    set P4 {}
-    foreach nf {6 5 5 6 5 5} {lappend P4 [mos CP p 20 5 $nf vdd pg vdd]}
+    set cpl [lmap nf {5 5 5 5 6 6} {mos CP p 20 5 $nf vdd pg vdd}]
+    set P2 [rowspec p [lrange $cpl 0 0] $P2a [lrange $cpl 1 1]]
+    set P3 [rowspec p [lrange $cpl 2 2] $P3a [lrange $cpl 3 3]]
+    set P4 [rowspec p [list [lindex $cpl 4] [mos CPC p 20 5 5 vdd vcp vdd]] {} \
+        [list [lindex $cpl 5] [mos CPC p 20 5 4 vdd vcp vdd]]]
 
-    set nrows [lmap r [list $N1 $N2 $N3 $N4] {taprow n $r}]
-    set prows [lmap r [list $P1 $P2 $P3 $P4] {taprow p $r}]
-
-    # widths: rows packed from the left with 1 um between elements
-    set gap 1.0
+    # the axis: far enough right for every row's left part, on the gate
+    # row's 0.48 um grid
     set xin 2.0
-    set wmax 0.0
-    foreach r [concat $nrows $prows] {
-        set w 0.0
-        foreach e $r {set w [expr {$w + [dict get $e x2] - [dict get $e x1] + $gap}]}
-        set wmax [expr {max($wmax, $w)}]
-    }
-    set sw 0.0
-    foreach e $S {set sw [expr {$sw + [dict get $e x2]}]}
-    set wmax [expr {max($wmax, $sw + 3.84)}]
-    # ring sides (centres) at xl and xr; the gate row fills between them
     set xl 1.2
-    set ns [expr {int(ceil(($wmax + 2 * $xin) / 0.48))}]
     set xs0 [expr {$xl - 0.24}]
-    set xr [expr {$xs0 + $ns * 0.48 - 0.24}]
-
-    # x placement
-    set placed {}
-    foreach r [concat $nrows $prows] {
-        set x [expr {$xl + $xin}]
-        set pr {}
-        foreach e $r {
-            set ox [expr {$x - [dict get $e x1]}]
-            dict set e ox $ox
-            lappend pr $e
-            set x [expr {$x + [dict get $e x2] - [dict get $e x1] + $gap}]
-        }
-        lappend placed $pr
+    set lx 0.0
+    set rx 0.0
+    foreach r [list $N1 $N2 $N3 $N4 $S $P1 $P2 $P3 $P4] {
+        set lx [expr {max($lx, [lindex $r 1])}]
+        set rx [expr {max($rx, [lindex $r 2])}]
     }
-    set nrows [lrange $placed 0 3]
-    set prows [lrange $placed 4 7]
-    # gate row: fill under the ring side, cells, then fill to the right side
-    set x [expr {$xs0 + 1.92}]
-    set fills [list [list sg13g2_fill_4 $xs0]]
-    set pr {}
-    foreach e $S {
-        dict set e ox $x
-        lappend pr $e
-        set x [expr {$x + [dict get $e x2]}]
-    }
-    set S $pr
+    set k [expr {int(ceil(($xl + $xin + $lx - [lindex $S 1] - $xs0) / 0.48 - 1e-6))}]
+    set xc [expr {$xs0 + [lindex $S 1] + $k * 0.48}]
+    set ns [expr {int(ceil(($xc + $rx + $xin - $xs0) / 0.48))}]
     set xend [expr {$xs0 + $ns * 0.48}]
-    while {$x < $xend - 0.01} {
-        set left [expr {$xend - $x}]
-        foreach {fc fw} {sg13g2_fill_8 3.84 sg13g2_fill_4 1.92 sg13g2_fill_2 0.96 sg13g2_fill_1 0.48} {
-            if {$fw <= $left + 0.001} break
-        }
-        lappend fills [list $fc $x]
-        set x [expr {$x + $fw}]
+    set xr [expr {$xend - 0.24}]
+    set cp_axis $xc
+
+    set place {}
+    foreach r [list $N1 $N2 $N3 $N4 $S $P1 $P2 $P3 $P4] {
+        lappend place [lmap e [lindex $r 0] {dict set e ox [expr {$xc + [dict get $e rx]}]}]
     }
+    set nrows [lrange $place 0 3]
+    set S [lindex $place 4]
+    set prows [lrange $place 5 8]
+    # gate row: fill from the ring sides to the cells
+    set xa 1e9
+    set xb -1e9
+    foreach e $S {
+        set xa [expr {min($xa, [dict get $e ox] + [dict get $e x1])}]
+        set xb [expr {max($xb, [dict get $e ox] + [dict get $e x2])}]
+    }
+    set fills [concat [fillrun $xs0 $xa] [fillrun $xb $xend]]
 
     # zones: each channel has a low zone (pins rising from the row below)
     # and a high zone (pins dropping from the row above)
@@ -484,8 +564,8 @@ proc cpdac::draw_cp {} {
         set r [lindex $seq $k]
         if {$r eq "STD"} {
             foreach e $S {
-                box values 0 0 0 0
-                getcell [lindex [dict get $e insts] 0 0] child 0 0 parent [iu [dict get $e ox]] [iu $ys]
+                lassign [lindex [dict get $e insts] 0] c o
+                getcell $c $o child 0 0 parent [iu [dict get $e ox]] [iu $ys]
             }
             foreach f $fills {
                 getcell [lindex $f 0] child 0 0 parent [iu [lindex $f 1]] [iu $ys]
