@@ -79,9 +79,9 @@ proc cpdac::mos {name type w l nf d g s} {
     set pins {}
     for {set i 0} {$i <= $nf} {incr i} {
         set x [expr {($i - $nf / 2.0) * $p}]
-        lappend pins [list [expr {$i % 2 == 0 ? $d : $s}] $x 0.0 up]
+        lappend pins [list [expr {$i % 2 == 0 ? $d : $s}] $x 0.0 up [expr {0.4 - $w / 2.0}]]
     }
-    lappend pins [list $g 0.0 [expr {-$w / 2.0 - 0.125}] down]
+    lappend pins [list $g 0.0 [expr {-$w / 2.0 - 0.125}] down 0.0]
     return [dict create name $name insts [list [list $c 0 0.0 0.0]] \
         x1 $x1 y1 $y1 x2 $x2 y2 $y2 pins $pins]
 }
@@ -115,7 +115,7 @@ proc cpdac::tap {type h} {
     set paint [list [list $dt -0.3 0.0 0.3 $h] [list metal1 -0.15 0.1 0.15 [expr {$h - 0.1}]] \
         [list $ct -0.1 0.2 0.1 [expr {$h - 0.2}]]]
     return [dict create name tap insts {} paint $paint x1 -0.3 y1 0.0 x2 0.3 y2 $h \
-        pins [list [list $net 0.0 [expr {$h / 2.0}] up]]]
+        pins [list [list $net 0.0 [expr {$h / 2.0}] up 0.3]]]
 }
 
 
@@ -136,8 +136,8 @@ proc cpdac::rstack {name segs} {
         set x0 [expr {$k * 0.6}]
         set y0 [expr {$k * 2.0}]
         lappend insts [list $c 90 [expr {$x0 + $len / 2.0}] $y0]
-        lappend pins [list $na [expr {$x0 + 0.15}] $y0 up]
-        lappend pins [list $nb [expr {$x0 + $len - 0.15}] $y0 up]
+        lappend pins [list $na [expr {$x0 + 0.15}] $y0 up $y0]
+        lappend pins [list $nb [expr {$x0 + $len - 0.15}] $y0 up $y0]
         set xmax [expr {max($xmax, $x0 + $len)}]
         incr k
     }
@@ -337,6 +337,26 @@ proc cpdac::fillrun {a b} {
     return $out
 }
 
+# the free y nearest to y0 within lo..hi for a shape of half height h,
+# 0.25 um clear of the ones in the list named by busyvar; taken into it
+proc cpdac::freey {busyvar y0 h lo hi} {
+    upvar $busyvar busy
+    for {set i 0} {$i < 4000} {incr i} {
+        set y [sn [expr {$y0 + ($i % 2 ? -1 : 1) * ($i / 2) * 0.05}]]
+        if {$y < $lo || $y > $hi} continue
+        set ok 1
+        foreach b $busy {
+            lassign $b by bh
+            if {abs($y - $by) < $h + $bh + 0.25} {set ok 0; break}
+        }
+        if {$ok} {
+            lappend busy [list $y $h]
+            return $y
+        }
+    }
+    error "no free y near $y0"
+}
+
 # --- the cell ---
 
 proc cpdac::draw_cp {} {
@@ -484,10 +504,10 @@ proc cpdac::draw_cp {} {
         }
         foreach e $r {
             foreach p [dict get $e pins] {
-                lassign $p net px py kind
+                lassign $p net px py kind ylo
                 set ax [expr {[dict get $e ox] + $px}]
                 if {$kind eq "up"} {
-                    lappend zl([expr {$k + 1}]) [list $net $ax $py up $k [dict get $e y1]]
+                    lappend zl([expr {$k + 1}]) [list $net $ax $py up $k [dict get $e y1] $ylo]
                 } else {
                     lappend zh($k) [list $net $ax $py down $k [dict get $e y1]]
                 }
@@ -514,25 +534,50 @@ proc cpdac::draw_cp {} {
             lappend spines $net
         }
     }
-    # supplies first, then the rest
-    set spines [concat {vss vdd} [lsearch -all -inline -not -regexp $spines {^(vdd|vss)$}]]
+    # supplies first, then inner nets, the ports' spines nearest the pads
+    set inner {}
+    set outer {}
+    foreach net $spines {
+        if {$net in {vdd vss}} continue
+        if {$net in $ports} {lappend outer $net} else {lappend inner $net}
+    }
+    set spines [concat {vss vdd} $inner $outer]
 
-    # y placement
-    set y 0.6
-    # ring bottom side centre at 0.6; its top edge at 0.9
+    # y placement: the tracks of a row's sources and drains run over the
+    # row itself from 1 um above its bottom, each net as low as all its
+    # pins reach; the gate tracks of the row above follow in the channel
     set ybase 0.9
+    set ylast $ybase
     set rowy {}
     for {set k 0} {$k <= $nr} {incr k} {
-        set nl [llength $znets(l,$k)]
-        set nh [llength $znets(h,$k)]
         set t [expr {$ybase + 1.2}]
+        if {$k > 0} {
+            lassign [lindex $rowy end] - yb yt
+            set t [expr {$yb + 1.0}]
+            set lo {}
+            foreach p $zl($k) {
+                lassign $p net px py kind rk ry1 ylo
+                if {[string match std* $kind]} {
+                    set m [expr {$yt + 0.35 + 0.6}]
+                } else {
+                    set m [expr {$yb - $ry1 + $ylo}]
+                }
+                if {![dict exists $lo $net] || [dict get $lo $net] < $m} {dict set lo $net $m}
+            }
+            set order [lsort -real -stride 2 -index 1 $lo]
+            set znets(l,$k) {}
+            foreach {net m} $order {
+                set t [expr {max($t, $m)}]
+                set ty(l,$k,$net) $t
+                lappend znets(l,$k) $net
+                set ylast $t
+                set t [expr {$t + 0.6}]
+            }
+            set t [expr {max($yt + 0.6, $ylast + 0.9)}]
+        }
         set i 0
-        foreach net $znets(l,$k) {set ty(l,$k,$net) [expr {$t + $i * 0.6}]; incr i}
-        if {$nl > 0} {set t [expr {$t + ($nl - 1) * 0.6 + 0.9}]}
-        set i 0
-        foreach net $znets(h,$k) {set ty(h,$k,$net) [expr {$t + $i * 0.6}]; incr i}
-        if {$nh > 0} {set t [expr {$t + ($nh - 1) * 0.6}]}
-        set ytop [expr {$t + 1.2}]
+        foreach net $znets(h,$k) {set ty(h,$k,$net) [expr {$t + $i * 0.6}]; set ylast [expr {$t + $i * 0.6}]; incr i}
+        set ytop [expr {max($ylast + 1.2, $ybase + 1.2)}]
         if {$k == $nr} break
         set r [lindex $seq $k]
         if {$r eq "STD"} {
@@ -666,15 +711,9 @@ proc cpdac::draw_cp {} {
     v1 $sx(vss) 0.6
     v1 $sx(vdd) $ytopring
 
-    # ports: metal3 pads at the right edge, rows' y bands for their lines
-    set bands {}
-    for {set k 0} {$k < $nr} {incr k} {
-        if {$k == $kstd} continue
-        lassign [lindex $rowy $k] - b1 b2
-        for {set yy [expr {$b1 + 1.0}]} {$yy < $b2 - 1.0} {set yy [expr {$yy + 2.0}]} {
-            lappend bands $yy
-        }
-    }
+    # ports: metal3 pads at the right edge, spread over the height, their
+    # lines on metal2 clear of every track
+    set pads [list [list 0.6 0.85] [list $ytopring 0.85]]
     set cp_pins {}
     set pw 1.0
     set i 0
@@ -684,7 +723,16 @@ proc cpdac::draw_cp {} {
         } elseif {$net eq "vdd"} {
             set py $ytopring
         } else {
-            set py [lindex $bands [expr {$i * 3}]]
+            # clear of the pads and of the tracks that cross its line
+            set busy $pads
+            foreach key [array names ty] {
+                set tn [lindex [split $key ,] 2]
+                if {[info exists sx($net)] && [info exists sx($tn)] && $sx($tn) > $sx($net)} {
+                    lappend busy [list $ty($key) 0.15]
+                }
+            }
+            set py [freey busy [expr {4.0 + $i * ($H - 8.0) / 12.0}] 0.15 2.0 [expr {$H - 2.0}]]
+            lappend pads [list $py 0.85]
             incr i
             if {[info exists sx($net)]} {
                 v1 $sx($net) $py
@@ -712,8 +760,6 @@ proc cpdac::draw_cp {} {
     # Metal5 tabs down to the supply rails, top plates on TopMetal1 straps
     # to their spines; C3 left and C2 right in the NMOS half so that C3's
     # strap passes above C2, C1 under the vdd rail
-    set used [lmap n $ports {dict get $cp_pins $n}]
-    set usedy [lmap b $used {expr {([lindex $b 1] + [lindex $b 3]) / 2.0}}]
     set mims [list \
         [list C3 50 vss xd [expr {$xl + 4.0}] 3.0 lo] \
         [list C2 26 vss vcn [expr {$xr - 4.0 - 27.2}] 3.0 lo] \
@@ -740,25 +786,25 @@ proc cpdac::draw_cp {} {
         stack [expr {$tx - 1.0}] $ry 5
         stack [expr {$tx + 1.0}] $ry 5
         # top plate strap at a row band clear of the ports and of C2
+        # on the top net's own track nearest the middle, left of its spine
         set lo [expr {$cy - $half + 2.0}]
         if {$mn eq "C3"} {set lo [expr {max($lo, $c2top + 2.0)}]}
         set hi [expr {$cy + $half - 2.0}]
         set sy {}
-        foreach b $bands {
-            if {$b < $lo || $b > $hi} continue
-            set ok 1
-            foreach u $usedy {if {abs($u - $b) < 1.5} {set ok 0}}
-            if {$ok} {set sy $b; break}
+        foreach key [array names ty *,$top] {
+            set t $ty($key)
+            if {$t < $lo || $t > $hi} continue
+            if {$sy eq "" || abs($t - $cy) < abs($sy - $cy)} {set sy $t}
         }
-        set x2 [expr {$sx($top) + 1.0}]
-        rect metal6 $cx [expr {$sy - 1.0}] $x2 [expr {$sy + 1.0}]
-        rect metal5 [expr {$sx($top) - 1.0}] [expr {$sy - 1.0}] $x2 [expr {$sy + 1.0}]
-        rect via5 [expr {$sx($top) - 0.31}] [expr {$sy - 0.31}] [expr {$sx($top) + 0.31}] [expr {$sy + 0.31}]
-        stack $sx($top) $sy 4
-        rect via4 [expr {$sx($top) - 0.1}] [expr {$sy - 0.1}] [expr {$sx($top) + 0.1}] [expr {$sy + 0.1}]
-        v1 $sx($top) $sy
-        lappend spy($top) $sy
-        lappend usedy $sy
+        set lx [expr {$sx($top) - 0.3}]
+        rect metal6 $cx [expr {$sy - 1.0}] [expr {$lx + 1.0}] [expr {$sy + 1.0}]
+        rect metal5 [expr {$lx - 1.0}] [expr {$sy - 1.0}] [expr {$lx + 1.0}] [expr {$sy + 1.0}]
+        rect via5 [expr {$lx - 0.31}] [expr {$sy - 0.31}] [expr {$lx + 0.31}] [expr {$sy + 0.31}]
+        rect metal2 [expr {$lx - 0.2}] [expr {$sy - 0.2}] [expr {$sx($top) + 0.11}] [expr {$sy + 0.2}]
+        foreach {ml vl} {metal3 via2 metal4 via3 metal5 via4} {
+            rect $ml [expr {$lx - 0.2}] [expr {$sy - 0.2}] [expr {$lx + 0.2}] [expr {$sy + 0.2}]
+            rect $vl [expr {$lx - 0.1}] [expr {$sy - 0.1}] [expr {$lx + 0.1}] [expr {$sy + 0.1}]
+        }
     }
 
     foreach net $spines {
