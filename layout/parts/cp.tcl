@@ -395,8 +395,10 @@ proc cpdac::draw_cp {} {
         {M20C 8 nsw2 ng} {M30 10 tl ibn}} vss] N3a N4a
     set N3 [rowspec n [list [mos M2C n 4 0.3 5 ibn vcn n1]] $N3a \
         [list [mos M23 n 4 0.3 43 ncd vcn ns]]]
+    # MN0 and MN1 in two fingers each: a lone 0.13 um gate's contact pad
+    # is under Metal1's minimum area
     set N4 [rowspec n [list [mos M32 n 5 0.3 4 xd xd tl]] $N4a \
-        [list [mos MN0 n 2 0.13 1 ns icp0 nsw0] [mos MN1 n 4 0.13 1 ns icp1 nsw1] \
+        [list [mos MN0 n 1 0.13 2 ns icp0 nsw0] [mos MN1 n 2 0.13 2 ns icp1 nsw1] \
         [mos MN2 n 4 0.13 2 ns icp2 nsw2]]]
 
     # kit gates: the A chains left of the axis, the B chains mirrored right,
