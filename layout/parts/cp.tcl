@@ -357,6 +357,45 @@ proc cpdac::freey {busyvar y0 h lo hi} {
     error "no free y near $y0"
 }
 
+# tracks for {net lowest-y x1 x2} items, in order: the lowest track at
+# or above the net's lowest y whose spans stay 0.6 um clear, else a new
+# one 0.6 um above the last; returns net y pairs
+proc cpdac::pack {items t0} {
+    set tracks {}
+    set out {}
+    foreach it $items {
+        lassign $it net m a b
+        set done 0
+        set i 0
+        foreach tr $tracks {
+            lassign $tr y spans
+            if {$y >= $m} {
+                set free 1
+                foreach sp $spans {
+                    lassign $sp sa sb
+                    if {$a < $sb + 0.6 && $sa < $b + 0.6} {set free 0; break}
+                }
+                if {$free} {
+                    lappend spans [list $a $b]
+                    lset tracks $i [list $y $spans]
+                    lappend out $net $y
+                    set done 1
+                    break
+                }
+            }
+            incr i
+        }
+        if {!$done} {
+            set y $t0
+            if {[llength $tracks]} {set y [expr {[lindex $tracks end 0] + 0.6}]}
+            set y [expr {max($y, $m)}]
+            lappend tracks [list $y [list [list $a $b]]]
+            lappend out $net $y
+        }
+    }
+    return $out
+}
+
 # --- the cell ---
 
 proc cpdac::draw_cp {} {
@@ -545,40 +584,55 @@ proc cpdac::draw_cp {} {
     }
     set spines [concat {vss vdd} $inner $outer]
 
+    # corridor of spines right of the rings, pads at the right edge
+    set xc0 [expr {$xr + 1.5}]
+    set i 0
+    foreach net $spines {set sx($net) [expr {$xc0 + $i * 0.6}]; incr i}
+    set W [expr {$xc0 + ($i - 1) * 0.6 + 2.5}]
+
     # y placement: the tracks of a row's sources and drains run over the
     # row itself from 1 um above its bottom, each net as low as all its
-    # pins reach; the gate tracks of the row above follow in the channel
+    # pins reach; the gate tracks of the row above follow in the channel;
+    # nets whose spans part share a track
     set ybase 0.9
     set ylast $ybase
     set rowy {}
     for {set k 0} {$k <= $nr} {incr k} {
         set t [expr {$ybase + 1.2}]
-        if {$k > 0} {
-            lassign [lindex $rowy end] - yb yt
-            set t [expr {$yb + 1.0}]
+        foreach z {l h} {
+            if {$z eq "l" && $k == 0} continue
+            if {$z eq "l"} {
+                lassign [lindex $rowy end] - yb yt
+                set t [expr {$yb + 1.0}]
+            }
             set lo {}
-            foreach p $zl($k) {
+            set xa {}
+            set xb {}
+            foreach p [set z${z}($k)] {
                 lassign $p net px py kind rk ry1 ylo
-                if {[string match std* $kind]} {
+                if {$z eq "h"} {
+                    set m $t
+                } elseif {[string match std* $kind]} {
                     set m [expr {$yt + 0.35 + 0.6}]
                 } else {
                     set m [expr {$yb - $ry1 + $ylo}]
                 }
                 if {![dict exists $lo $net] || [dict get $lo $net] < $m} {dict set lo $net $m}
+                if {![dict exists $xa $net] || [dict get $xa $net] > $px} {dict set xa $net $px}
+                if {![dict exists $xb $net] || [dict get $xb $net] < $px} {dict set xb $net $px}
             }
-            set order [lsort -real -stride 2 -index 1 $lo]
-            set znets(l,$k) {}
-            foreach {net m} $order {
-                set t [expr {max($t, $m)}]
-                set ty(l,$k,$net) $t
-                lappend znets(l,$k) $net
-                set ylast $t
-                set t [expr {$t + 0.6}]
+            set items {}
+            foreach {net m} [lsort -real -stride 2 -index 1 $lo] {
+                set b [dict get $xb $net]
+                if {[info exists sx($net)]} {set b $sx($net)}
+                lappend items [list $net $m [expr {[dict get $xa $net] - 0.2}] [expr {$b + 0.2}]]
             }
-            set t [expr {max($yt + 0.6, $ylast + 0.9)}]
+            foreach {net y} [pack $items $t] {
+                set ty($z,$k,$net) $y
+                set ylast [expr {max($ylast, $y)}]
+            }
+            if {$z eq "l"} {set t [expr {max($yt + 0.6, $ylast + 0.9)}]}
         }
-        set i 0
-        foreach net $znets(h,$k) {set ty(h,$k,$net) [expr {$t + $i * 0.6}]; set ylast [expr {$t + $i * 0.6}]; incr i}
         set ytop [expr {max($ylast + 1.2, $ybase + 1.2)}]
         if {$k == $nr} break
         set r [lindex $seq $k]
@@ -597,11 +651,6 @@ proc cpdac::draw_cp {} {
     set kstd [lsearch $seq STD]
     set ys [lindex $rowy $kstd 0]
 
-    # corridor of spines right of the rings, pads at the right edge
-    set xc0 [expr {$xr + 1.5}]
-    set i 0
-    foreach net $spines {set sx($net) [expr {$xc0 + $i * 0.6}]; incr i}
-    set W [expr {$xc0 + ($i - 1) * 0.6 + 2.5}]
     set H [expr {$ytopring + 0.9}]
     set cp_size [list $W $H]
 
