@@ -64,8 +64,9 @@ proc cpdac::bbox {key} {
 }
 
 # --- row elements: a dict of instances, extent and pins ---
-# pins: {net x y kind}; kind up (to the channel above), down (to the
-# channel below) or std (a standard cell pin, climbs on metal2 first)
+# pins: {net x y kind ylo}; kind up (to a track over the row or the
+# channel above, reached from ylo up), down (to the channel below), or
+# stdup and stddown (a standard cell pin, which crosses its cell on metal2)
 
 # MOS from the kit generator: gate contacts at the bottom only, so the
 # source and drain columns rise and the gate drops
@@ -117,7 +118,6 @@ proc cpdac::tap {type h} {
     return [dict create name tap insts {} paint $paint x1 -0.3 y1 0.0 x2 0.3 y2 $h \
         pins [list [list $net 0.0 [expr {$h / 2.0}] up 0.3]]]
 }
-
 
 # stacked rppd segments, laid flat and staggered by 0.6 um so that the
 # end contacts of each rise clear of the ones above
@@ -357,19 +357,19 @@ proc cpdac::freey {busyvar y0 h lo hi} {
     error "no free y near $y0"
 }
 
-# tracks for {net lowest-y x1 x2} items, in order: the lowest track at
-# or above the net's lowest y whose spans stay 0.6 um clear, else a new
-# one 0.6 um above the last; returns net y pairs
+# tracks for {net lowest-y x1 x2 half-height} items, in order: the
+# lowest thin track at or above the net's lowest y whose spans stay 0.6 um
+# clear, else a new track 0.3 um clear of the last; wide ones alone
 proc cpdac::pack {items t0} {
     set tracks {}
     set out {}
     foreach it $items {
-        lassign $it net m a b
+        lassign $it net m a b hh
         set done 0
         set i 0
         foreach tr $tracks {
-            lassign $tr y spans
-            if {$y >= $m} {
+            lassign $tr y th spans
+            if {$y >= $m && $th == $hh && $hh < 0.2} {
                 set free 1
                 foreach sp $spans {
                     lassign $sp sa sb
@@ -377,7 +377,7 @@ proc cpdac::pack {items t0} {
                 }
                 if {$free} {
                     lappend spans [list $a $b]
-                    lset tracks $i [list $y $spans]
+                    lset tracks $i [list $y $th $spans]
                     lappend out $net $y
                     set done 1
                     break
@@ -386,10 +386,13 @@ proc cpdac::pack {items t0} {
             incr i
         }
         if {!$done} {
-            set y $t0
-            if {[llength $tracks]} {set y [expr {[lindex $tracks end 0] + 0.6}]}
-            set y [expr {max($y, $m)}]
-            lappend tracks [list $y [list [list $a $b]]]
+            set y [expr {$t0 + $hh - 0.15}]
+            if {[llength $tracks]} {
+                lassign [lindex $tracks end] ly lh
+                set y [expr {$ly + $lh + $hh + 0.3}]
+            }
+            set y [expr {max($y, $m + $hh - 0.15)}]
+            lappend tracks [list $y $hh [list [list $a $b]]]
             lappend out $net $y
         }
     }
@@ -585,10 +588,13 @@ proc cpdac::draw_cp {} {
     set spines [concat {vss vdd} $inner $outer]
 
     # corridor of spines right of the rings, pads at the right edge
+    # (vss and vdd on 2 um of Metal1: they carry the mirrors' currents)
     set xc0 [expr {$xr + 1.5}]
+    set sx(vss) [expr {$xc0 + 1.0}]
+    set sx(vdd) [expr {$xc0 + 3.5}]
     set i 0
-    foreach net $spines {set sx($net) [expr {$xc0 + $i * 0.6}]; incr i}
-    set W [expr {$xc0 + ($i - 1) * 0.6 + 2.5}]
+    foreach net [lrange $spines 2 end] {set sx($net) [expr {$xc0 + 5.2 + $i * 0.6}]; incr i}
+    set W [expr {$xc0 + 5.2 + ($i - 1) * 0.6 + 2.5}]
 
     # y placement: the tracks of a row's sources and drains run over the
     # row itself from 1 um above its bottom, each net as low as all its
@@ -625,11 +631,14 @@ proc cpdac::draw_cp {} {
             foreach {net m} [lsort -real -stride 2 -index 1 $lo] {
                 set b [dict get $xb $net]
                 if {[info exists sx($net)]} {set b $sx($net)}
-                lappend items [list $net $m [expr {[dict get $xa $net] - 0.2}] [expr {$b + 0.2}]]
+                # supplies of a row's sources: a 1.2 um strap
+                set hh [expr {$z eq "l" && $net in {vdd vss} ? 0.6 : 0.15}]
+                set th($z,$k,$net) $hh
+                lappend items [list $net $m [expr {[dict get $xa $net] - 0.2}] [expr {$b + 0.2}] $hh]
             }
             foreach {net y} [pack $items $t] {
                 set ty($z,$k,$net) $y
-                set ylast [expr {max($ylast, $y)}]
+                set ylast [expr {max($ylast, $y + $th($z,$k,$net) - 0.15)}]
             }
             if {$z eq "l"} {set t [expr {max($yt + 0.6, $ylast + 0.9)}]}
         }
@@ -745,13 +754,35 @@ proc cpdac::draw_cp {} {
                         set r [lindex $seq $rk]
                         set yb [lindex $rowy $rk 1]
                         set ay [expr {$yb - $ry1 + $py}]
-                        vw metal1 $px $ay $t
+                        # as wide as a source or drain column, so no notch
+                        set px [sn $px]
+                        rect metal1 [expr {$px - 0.13}] $ay [expr {$px + 0.13}] $t
                     }
-                    v1 $px $t
+                    if {$th($z,$k,$net) > 0.2} {
+                        rect metal1 [expr {[sn $px] - 0.11}] [expr {$t - 0.3}] [expr {[sn $px] + 0.11}] [expr {$t + 0.3}]
+                        v1 $px [expr {$t - 0.3}]
+                        v1 $px [expr {$t + 0.3}]
+                    } else {
+                        v1 $px $t
+                    }
                 }
-                if {[info exists sx($net)]} {lappend xs $sx($net); v1 $sx($net) $t}
                 set xs [lsort -real $xs]
-                hw metal2 $t [expr {[lindex $xs 0] - 0.15}] [expr {[lindex $xs end] + 0.15}]
+                set x1 [expr {[lindex $xs 0] - 0.15}]
+                set x2 [expr {[lindex $xs end] + 0.15}]
+                if {$net in {vdd vss}} {
+                    # onto the wide spine through a row of vias
+                    set x2 [expr {$sx($net) + 1.0}]
+                    foreach dx {-0.6 0.0 0.6} {
+                        foreach dy [expr {$th($z,$k,$net) > 0.2 ? {-0.3 0.3} : {0.0}}] {
+                            v1 [expr {$sx($net) + $dx}] [expr {$t + $dy}]
+                        }
+                    }
+                } elseif {[info exists sx($net)]} {
+                    set x2 [expr {$sx($net) + 0.15}]
+                    v1 $sx($net) $t
+                }
+                set hh [expr {max(0.12, $th($z,$k,$net))}]
+                rect metal2 $x1 [expr {$t - $hh}] $x2 [expr {$t + $hh}]
                 lappend spy($net) $t
             }
         }
@@ -759,12 +790,21 @@ proc cpdac::draw_cp {} {
     # spines; the supplies reach their rails
     lappend spy(vss) 0.6
     lappend spy(vdd) $ytopring
-    v1 $sx(vss) 0.6
-    v1 $sx(vdd) $ytopring
+    foreach net {vss vdd} yy [list 0.6 $ytopring] {
+        foreach dx {-0.6 0.0 0.6} {v1 [expr {$sx($net) + $dx}] $yy}
+    }
+    # the gate row's rails straight to the supply spines as well
+    foreach net {vss vdd} yy [list $ys [expr {$ys + 3.78}]] {
+        rect metal2 [expr {$xend - 3.0}] [expr {$yy - 0.2}] [expr {$sx($net) + 1.0}] [expr {$yy + 0.2}]
+        foreach x [list [expr {$xend - 2.5}] [expr {$xend - 1.7}] [expr {$sx($net) - 0.6}] $sx($net) [expr {$sx($net) + 0.6}]] {
+            v1 $x $yy
+        }
+        lappend spy($net) $yy
+    }
 
     # ports: metal3 pads at the right edge, spread over the height, their
     # lines on metal2 clear of every track
-    set pads [list [list 0.6 0.85] [list $ytopring 0.85]]
+    set pads [list [list 0.6 0.85] [list $ytopring 0.85] [list $ys 0.7] [list [expr {$ys + 3.78}] 0.7]]
     set cp_pins {}
     set pw 1.0
     set i 0
@@ -860,7 +900,9 @@ proc cpdac::draw_cp {} {
 
     foreach net $spines {
         set ys_ [lsort -real $spy($net)]
-        vw metal1 $sx($net) [expr {[lindex $ys_ 0] - 0.15}] [expr {[lindex $ys_ end] + 0.15}]
+        set hw_ [expr {$net in {vdd vss} ? 1.0 : 0.1}]
+        rect metal1 [expr {$sx($net) - $hw_}] [expr {[lindex $ys_ 0] - 0.15}] \
+            [expr {$sx($net) + $hw_}] [expr {[lindex $ys_ end] + 0.15}]
     }
 
     select clear
