@@ -408,11 +408,17 @@ proc cpdac::draw_cp {} {
     set oldunits [units]
     units internal
 
-    if {![cellname list exists sg13g2_nand2_2]} {
+    if {[cellname list exists sg13g2_nand2_2] eq "0"} {
         gds readonly true
         gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
     }
+    # a new cell, never one read from a stale file; emptied if drawn before
+    if {[cellname list exists cp] eq "0"} {cellname create cp}
     load cp
+    select top cell
+    select area
+    delete
+    select clear
 
     # NMOS rows, bottom up; each row is {left core right} about one axis,
     # left and right listed outwards from the core
