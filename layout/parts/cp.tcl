@@ -606,6 +606,8 @@ proc cpdac::draw_cp {} {
     # row itself from 1 um above its bottom, each net as low as all its
     # pins reach; the gate tracks of the row above follow in the channel;
     # nets whose spans part share a track
+    set twins {outa outb upna upnb dna dnb_b upna0 upnb0 upna1 upnb1
+        dna0 dnb0 dna1 dnb1 sa sb}
     set ybase 0.9
     set ylast $ybase
     set rowy {}
@@ -632,6 +634,21 @@ proc cpdac::draw_cp {} {
                 if {![dict exists $lo $net] || [dict get $lo $net] < $m} {dict set lo $net $m}
                 if {![dict exists $xa $net] || [dict get $xa $net] > $px} {dict set xa $net $px}
                 if {![dict exists $xb $net] || [dict get $xb $net] < $px} {dict set xb $net $px}
+            }
+            # an A net's track and its B twin's as long as each other: the
+            # shorter one runs on past its last pin (equal wire loads)
+            foreach {na nb} $twins {
+                if {![dict exists $xa $na] || ![dict exists $xa $nb]} continue
+                set len {}
+                foreach n [list $na $nb] {
+                    set b [dict get $xb $n]
+                    if {[info exists sx($n)]} {set b $sx($n)}
+                    dict set len $n [expr {$b - [dict get $xa $n]}]
+                }
+                set d [expr {[dict get $len $na] - [dict get $len $nb]}]
+                set n [expr {$d > 0 ? $nb : $na}]
+                dict set xa $n [expr {[dict get $xa $n] - abs($d)}]
+                set ext($z,$k,$n) [dict get $xa $n]
             }
             set items {}
             foreach {net m} [lsort -real -stride 2 -index 1 $lo] {
@@ -772,6 +789,7 @@ proc cpdac::draw_cp {} {
                         v1 $px $t
                     }
                 }
+                if {[info exists ext($z,$k,$net)]} {lappend xs $ext($z,$k,$net)}
                 set xs [lsort -real $xs]
                 set x1 [expr {[lindex $xs 0] - 0.15}]
                 set x2 [expr {[lindex $xs end] + 0.15}]
@@ -820,11 +838,11 @@ proc cpdac::draw_cp {} {
         } elseif {$net eq "vdd"} {
             set py $ytopring
         } else {
-            # clear of the pads and of the tracks that cross its line
+            # clear of the pads, its own tracks and the tracks that cross its line
             set busy $pads
             foreach key [array names ty] {
                 set tn [lindex [split $key ,] 2]
-                if {[info exists sx($net)] && [info exists sx($tn)] && $sx($tn) > $sx($net)} {
+                if {[info exists sx($net)] && [info exists sx($tn)] && $sx($tn) >= $sx($net)} {
                     lappend busy [list $ty($key) 0.15]
                 }
             }
