@@ -584,23 +584,28 @@ proc cpdac::draw_cp {} {
             lappend spines $net
         }
     }
-    # supplies first, then inner nets, the ports' spines nearest the pads
-    set inner {}
-    set outer {}
+    # corridor of spines right of the rings, pads at the right edge:
+    # vss, the logic's nets, vdd, the analog nets (the supplies on 2 um of
+    # Metal1, as they carry the mirrors' currents, and vdd shields the
+    # analog spines from the switching ones); ports nearest the pads
+    set logic {up dn sa sb icp0 icp1 icp2 icpb0 icpb1 icpb2 upna upnb updump
+        dna dnb_b dndump upna0 upnb0 upna1 upnb1 dna0 dnb0 dna1 dnb1
+        updump0 updump1 dndump0 dndump1}
+    foreach g {li lo ai ao} {set grp($g) {}}
     foreach net $spines {
         if {$net in {vdd vss}} continue
-        if {$net in $ports} {lappend outer $net} else {lappend inner $net}
+        set g [expr {$net in $logic ? "l" : "a"}][expr {$net in $ports ? "o" : "i"}]
+        lappend grp($g) $net
     }
-    set spines [concat {vss vdd} $inner $outer]
-
-    # corridor of spines right of the rings, pads at the right edge
-    # (vss and vdd on 2 um of Metal1: they carry the mirrors' currents)
+    set spines [concat {vss vdd} $grp(li) $grp(lo) $grp(ai) $grp(ao)]
     set xc0 [expr {$xr + 1.5}]
     set sx(vss) [expr {$xc0 + 1.0}]
-    set sx(vdd) [expr {$xc0 + 3.5}]
-    set i 0
-    foreach net [lrange $spines 2 end] {set sx($net) [expr {$xc0 + 5.2 + $i * 0.6}]; incr i}
-    set W [expr {$xc0 + 5.2 + ($i - 1) * 0.6 + 2.5}]
+    set x [expr {$xc0 + 2.7}]
+    foreach net [concat $grp(li) $grp(lo)] {set sx($net) $x; set x [expr {$x + 0.6}]}
+    set sx(vdd) [expr {$x + 1.1}]
+    set x [expr {$x + 2.8}]
+    foreach net [concat $grp(ai) $grp(ao)] {set sx($net) $x; set x [expr {$x + 0.6}]}
+    set W [expr {$x - 0.6 + 2.5}]
 
     # y placement: the tracks of a row's sources and drains run over the
     # row itself from 1 um above its bottom, each net as low as all its
