@@ -611,6 +611,7 @@ proc cpdac::draw_cp {} {
     # row itself from 1 um above its bottom, each net as low as all its
     # pins reach; the gate tracks of the row above follow in the channel;
     # nets whose spans part share a track
+    set kstd [lsearch $seq STD]
     set twins {outa outb upna upnb dna dnb_b upna0 upnb0 upna1 upnb1
         dna0 dnb0 dna1 dnb1 sa sb}
     set ybase 0.9
@@ -655,6 +656,16 @@ proc cpdac::draw_cp {} {
                 dict set xa $n [expr {[dict get $xa $n] - abs($d)}]
                 set ext($z,$k,$n) [dict get $xa $n]
             }
+            # gate tracks: bias and analog nets next to the analog tracks
+            # below, the logic's away from them (next to them above the gate row)
+            if {$z eq "h"} {
+                set an {}
+                set ln {}
+                dict for {net m} $lo {
+                    if {$net in $logic} {lappend ln $net $m} else {lappend an $net $m}
+                }
+                set lo [expr {$k == $kstd + 1 ? [concat $ln $an] : [concat $an $ln]}]
+            }
             set items {}
             foreach {net m} [lsort -real -stride 2 -index 1 $lo] {
                 set b [dict get $xb $net]
@@ -685,7 +696,6 @@ proc cpdac::draw_cp {} {
         set ybase [expr {$ytop + $h}]
     }
     set ytopring [expr {$ytop + 0.3}]
-    set kstd [lsearch $seq STD]
     set ys [lindex $rowy $kstd 0]
 
     set H [expr {$ytopring + 0.9}]
