@@ -424,7 +424,8 @@ proc cpdac::draw_cp {} {
     # left and right listed outwards from the core
     # MOS capacitors in slices of at most six fingers, ties between them
     set cn [lmap nf {6 5 5 6 5 5} {mos CN n 20 5 $nf vss ng vss}]
-    # R3 and R4 as four 48 um segments in series, R1 and R2 whole
+    # R3 and R4 as four 48 um segments in series (a 192 um bar would be
+    # wider than the cell), R1 and R2 whole
     set rs [rstack R {
         {48 vcpd r3a} {48 r3a r3b} {48 r3b r3c} {48 r3c vcp}
         {48 vcnd r4a} {48 r4a r4b} {48 r4b r4c} {48 r4c vcn}
@@ -564,7 +565,7 @@ proc cpdac::draw_cp {} {
             }
         }
     }
-    # the gate row's channel below and the top channel's high zone are empty
+    # the top channel's high zone is empty
     set ports {vdd vss up upb dn dnb sa sb outa outb ibp ibn icp2 icp1 icp0}
     # nets per zone and nets that need a spine
     foreach z {l h} {
