@@ -9,6 +9,7 @@ order written below; a bus `x[k:0]` is flattened to ports `xk … x0`, most sign
 | where | what |
 |---|---|
 | `xschem/CELL.sch` | leaf cells, one a file; `make netlist` writes `build/netlist/CELL.spice` (a `.subckt CELL`) |
+| `xschem/cpdac.sch` | the pump's drawn block, a schematic of leaves (`xschem/CELL.sym`); its netlist carries the leaves' subcircuits |
 | `spice/LEVEL.spice` | hand-SPICE levels above the leaves (`vco`, `divider`, `lf`, `pump`, `pll`, `coil_pi`) |
 | `spice/behav/*.spice` | behavioural twins of the blocks, same ports; the reference for the model |
 | `benches/blocks/*.sp` | one plain ngspice deck a block bench; `tclsh benches/lib/run_deck.tcl DECK CORNER` runs one |
@@ -73,6 +74,7 @@ others from the beta multiplier:
 | cp | vdd vss up upb dn dnb sa sb outa outb ibp ibn icp2 icp1 icp0 | icp[2:0] sets Icp to (35 + 2·icp)/43 of the reset code 4's (0.81× at 0, 1.14× at 7, 4.7 % a step; the logic's icp register, reset value 4); Icp ≈ 390 µA (UP 390, DN 386–391 µA at DC over the 0.40–0.75 V window at tt, pump output bench); sa = 1 sends the pulse to outa, sb = 1 to outb (sb = not sa); fixed cascode gates, the output switches gated by up·sa, up·sb, dn·sa, dn·sb, so a steer change alone switches nothing; between pulses source and sink run into a dump node that a buffer holds at the mean of outa and outb, so no drain collapses to a rail; up and dn drive it (dn one PFD inverter after dnb, like up), upb and dnb are unused; ≈ 0.55–0.6 mA from vdd |
 | dac_bit | vdd vss d win sa sb outa outb vbn vcas | sinks m·Iu (Iu ≈ 8 µA at unity trim, tt) from the steered output while d and win are high: the sink sits under a cascode whose gate stays at vcas, so its own node stays put while the pump node moves; small switches steer the cascode's drain to outa, outb or a dump |
 | dac_trim | vdd vss t6 t5 t4 t3 t2 t1 t0 iin vbn vcas | vbn sets Iu ≈ 8 µA × (42 + t)/84 at tt; vcas, from a replica of the unit's sink and cascode, holds the units' sink node at ≈ 0.17 V (the master sits under the same cascode); the input mirror's noise filter (≈ 0.17 MHz, near the pump's mirror poles) sits ahead of the trim's switches, so a trim step is not delayed by it |
+| cpdac | vdd vss ref up upb dn dnb steer c5 c4 c3 c2 c1 c0 t6 t5 t4 t3 t2 t1 t0 outa outb ibp ibn ib_win ib_trim icp2 icp1 icp0 win | the pump's drawn block: cp, six dac_bit (m = 32 … 1 on c5 … c0), dac_trim, dacwin and the two kit inverters (sg13g2_inv_4) that make sb = not steer and sa = not sb, wired as in pump; ib_win is dacwin's ib, ib_trim dac_trim's iin; win is the DAC window (for the pump's lock detector); sa, sb, vbn and vcas stay inside |
 | lf_half | in vt vss c1 | series 2R ≈ 9.4 kΩ + C1/2 ≈ 33 pF, C2/2 ≈ 1.3 pF, R3 ≈ 5.0 kΩ; C3 is the varactor's tune-line capacitance on vt (≈ 0.7 pF a half with its route: third pole ≈ 45 MHz); in = pump node, vt = to the varactor, c1 = the C1/2 top plate (for the DM leak) |
 | lf | outa outb vta vtb force vmid vss vdd | two lf_half, DM leak τ ≈ 0.2 µs, force = 1 ties both to vmid (vdd for the switches' drivers) |
 | cmp | vdd vss inp inn clk q o4 o3 o2 o1 o0 | samples inp − inn on clk↑ (the logic drives clk = not ref, i.e. ref↓), q = 1 when inp > inn; o[4:0] the offset trim code (CMOS, from the logic through kit buffers): code 16 = no trim, each code up adds ≈ 0.47 mV to inp − inn (tt; 0.55 slow, 0.41 fast), monotonic; the sequencer's search is in the cmp trim bench |
