@@ -4,13 +4,18 @@ TCLSH ?= tclsh
 SCH   := $(wildcard xschem/*.sch)
 NETS  := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCH))
 
-.PHONY: all netlist test clean
+.PHONY: all netlist layout test clean
 all: netlist
 
 netlist: $(NETS)
 
 build/netlist/%.spice: xschem/%.sch benches/lib/netlist.tcl
 	$(TCLSH) benches/lib/netlist.tcl $< build/netlist
+
+# the pump's drawn block (cpdac) and its leaves: build/layout/*.mag
+layout: build/layout/cpdac.mag
+build/layout/cpdac.mag: layout/cpdac.tcl $(wildcard layout/parts/*.tcl)
+	PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cpdac.tcl </dev/null
 
 clean:
 	rm -rf build
