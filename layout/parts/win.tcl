@@ -7,13 +7,14 @@ namespace eval cpdac::win {
     variable H 11.3
     # analog row centre line
     variable Yc 7.9
-    # device centres: M1 (ib diode), M2 (its copy), M3 (starved switch), M4 (reset)
-    variable X1 3.0
-    variable X2 6.6
-    variable X3 9.6
-    variable X4 12.6
+    # device centres: mirror M1 / M2 (one row of fingers), M3 (starved switch), M4 (reset)
+    variable X12 6.6
+    variable X3 13.1
+    variable X4 16.1
+    # n1 column between M3 and M4; the cap's top-plate stack lands on it
+    variable XN1 14.45
     # timing cap centre
-    variable CX 6.3
+    variable CX 9.75
     variable CY 6.0
 }
 
@@ -102,20 +103,23 @@ proc cpdac::pins_dacwin {} {
         vdd [list [expr {$W-0.8}] [expr {$H-0.8}] $W $H] \
         vss [list 0 0 0.8 0.8] \
         ref [list 0 [expr {$H-1.6}] 0.8 $H] \
-        ib  [list 1.2 [expr {$H-1.8}] 2.0 $H] \
+        ib  [list 3.56 [expr {$H-1.8}] 4.36 $H] \
         win [list [expr {$W-0.8}] 2.5 $W 3.3]]
 }
 
 proc cpdac::draw_dacwin {} { cpdac::win::draw }
 
 proc cpdac::win::draw {} {
-    variable W; variable H; variable Yc; variable X1; variable X2; variable X3; variable X4
+    variable W; variable H; variable Yc; variable X12; variable X3; variable X4; variable XN1
     variable CX; variable CY
+    set oldunits [units]
+    units microns
     stdcells
 
     # devices from the kit generators: gate contacts top and bottom, ptap / ntap ring
-    # M1, M2: w 2 l 0.5, two fingers each (m = 2 in the schematic); via on the middle contact
-    set nmir [device sg13_lv_nmos {w 2 l 0.5 nf 2 m 1 guard 1 botc 1 viasrc 100 viadrn 0 viagate 0}]
+    # M1 / M2 mirror: ten fingers w 1 l 0.5 in one row, dummy A B B A A B B A dummy as
+    # D A A B B B B A A D (four fingers each = m 2 x w 2), common centroid, dummies at the ends
+    set nmir [device sg13_lv_nmos {w 1 l 0.5 nf 10 m 1 guard 1 botc 1 viasrc 0 viadrn 0 viagate 0}]
     # M3: w 1 l 0.13, the starved pull-down switch
     set nsw  [device sg13_lv_nmos {w 1 l 0.13 nf 1 m 1 guard 1 botc 1 viasrc 0 viadrn 0 viagate 0}]
     # M4: w 2 l 0.13, reset of n1
@@ -135,9 +139,8 @@ proc cpdac::win::draw {} {
     # x5 flipped: its input faces x4
     place sg13g2_inv_16 x5 8.22 $y0 h 9.12 0
 
-    # --- analog row: mirror pair, switch (flipped: drain faces M4), reset ---
-    place $nmir M1 $X1 $Yc
-    place $nmir M2 $X2 $Yc
+    # --- analog row: mirror, switch (flipped: drain faces M4), reset ---
+    place $nmir M12 $X12 $Yc
     place $nsw  M3 $X3 $Yc h
     place $prst M4 $X4 $Yc
     # cap: plate over the gap and the mirror (Metal5 / TopMetal1 only)
@@ -150,43 +153,50 @@ proc cpdac::win::draw {} {
     for {set x 1.8} {$x < 17.2} {set x [expr {$x + 0.8}]} {
         R via1 [expr {$x-0.1}] 0.3 [expr {$x+0.1}] 0.5
     }
-    # row VDD rail to the vdd rail: two straps over x5
-    foreach x {14.1 16.9} {
-        V1 $x 4.18 0
-        wv metal2 $x 4.18 [expr {$H-0.25}]
-    }
+    # row VDD rail to the vdd rail: a strap beside M4's ring (it takes the ring too)
+    V1 16.9 4.18 0
+    wv metal2 16.9 4.18 [expr {$H-0.25}]
 
-    # --- M1, M2: outer contacts (sources) to the ring sides, gates joined by a Metal1 bar ---
-    foreach X [list $X1 $X2] {
-        R metal1 [expr {$X-1.33}] [expr {$Yc-0.13}] [expr {$X-1.0}] [expr {$Yc+0.13}]
-        R metal1 [expr {$X+1.0}] [expr {$Yc-0.13}] [expr {$X+1.33}] [expr {$Yc+0.13}]
-        R metal1 [expr {$X-0.67}] [expr {$Yc+1.12}] [expr {$X+0.67}] [expr {$Yc+1.33}]
-        R metal1 [expr {$X-0.67}] [expr {$Yc-1.33}] [expr {$X+0.67}] [expr {$Yc-1.12}]
+    # --- mirror: contact k at X12 + 0.88 (k - 5), finger k between contacts k and k+1 ---
+    foreach k {0 1 2 3 4 5 6 7 8 9 10} { set xc($k) [expr {$X12 + 0.88 * ($k - 5)}] }
+    # gate bars over fingers 1..8 (ib), top and bottom; drains of M1 (contacts 2, 8) up into it
+    R metal1 [expr {$xc(1)+0.21}] [expr {$Yc+0.61}] [expr {$xc(9)-0.21}] [expr {$Yc+0.82}]
+    R metal1 [expr {$xc(1)+0.21}] [expr {$Yc-0.82}] [expr {$xc(9)-0.21}] [expr {$Yc-0.61}]
+    foreach k {2 8} { R metal1 [expr {$xc($k)-0.13}] [expr {$Yc+0.4}] [expr {$xc($k)+0.13}] [expr {$Yc+0.7}] }
+    # dummy gates (fingers 0, 9) to the ptap ring, top and bottom
+    foreach k {0 9} {
+        set xf [expr {$xc($k) + 0.44}]
+        R metal1 [expr {$xf-0.23}] [expr {$Yc+0.7}] [expr {$xf+0.23}] [expr {$Yc+1.05}]
+        R metal1 [expr {$xf-0.23}] [expr {$Yc-1.05}] [expr {$xf+0.23}] [expr {$Yc-0.7}]
     }
-    # M1 diode: its middle contact (drain) up to the gate bar
-    R metal1 [expr {$X1-0.15}] [expr {$Yc+0.9}] [expr {$X1+0.15}] [expr {$Yc+1.15}]
-    # ptap rings joined (M1-M2 at the bottom, M2-M3 at M3's bottom band)
-    R metal1 [expr {$X1+1.3}] [expr {$Yc-1.67}] [expr {$X2-1.3}] [expr {$Yc-1.51}]
-    R metal1 [expr {$X2+1.3}] [expr {$Yc-1.17}] [expr {$X3-0.7}] [expr {$Yc-1.01}]
-    # ring of M1 to the vss rail: left strap
-    R metal1 1.0 [expr {$Yc-1.2}] [expr {$X1-1.31}] [expr {$Yc-0.9}]
-    V1 1.15 [expr {$Yc-1.05}]
-    wv metal2 1.15 0.4 [expr {$Yc-1.05}]
-
-    # --- ib: pad, line onto the gate bars (vias left of M2's middle contact) ---
-    set yib [expr {$Yc+1.225}]
-    foreach X [list $X1 $X2] {
-        R via1 [expr {$X-0.6}] [expr {$Yc+1.125}] [expr {$X-0.4}] [expr {$Yc+1.325}]
+    # sources and dummy drains (vss) up over the gate bar onto the ring's top band
+    foreach k {0 1 3 5 7 9 10} {
+        V1 $xc($k) [expr {$Yc+0.1}] 0
+        wv metal2 $xc($k) [expr {$Yc+0.1}] [expr {$Yc+1.21}]
+        R metal1 [expr {$xc($k)-0.15}] [expr {$Yc+1.01}] [expr {$xc($k)+0.15}] [expr {$Yc+1.31}]
+        R via1 [expr {$xc($k)-0.1}] [expr {$Yc+1.06}] [expr {$xc($k)+0.1}] [expr {$Yc+1.26}]
     }
-    R metal2 1.5 [expr {$Yc+1.12}] [expr {$X2-0.355}] [expr {$Yc+1.36}]
-    R metal2 [expr {$X1-0.1}] [expr {$Yc+0.9}] [expr {$X1+0.1}] [expr {$Yc+1.2}]
-    wv metal2 1.6 $yib [expr {$H-1.5}]
-    V2 1.6 [expr {$H-1.5}]
+    # M1 / M3 rings joined at their bottom bands
+    R metal1 [expr {$X12+4.8}] [expr {$Yc-1.17}] [expr {$X3-0.7}] [expr {$Yc-1.01}]
+    # ring to the vss rail: left strap
+    R metal1 1.0 [expr {$Yc-0.3}] [expr {$X12-4.83}] [expr {$Yc+0.0}]
+    V1 1.15 [expr {$Yc-0.15}]
+    wv metal2 1.15 0.4 [expr {$Yc-0.15}]
 
-    # --- s1: M2's middle contact down to a bar under the pair, up to M3's source ---
-    set ys1 [expr {$Yc-2.0}]
-    wv metal2 $X2 $ys1 [expr {$Yc-0.9}]
-    wh metal2 $ys1 $X2 [expr {$X3-0.255}]
+    # --- ib: gate bar (via over contact 2) straight up to its pad ---
+    set xib $xc(2)
+    R via1 [expr {$xib-0.1}] [expr {$Yc+0.615}] [expr {$xib+0.1}] [expr {$Yc+0.815}]
+    R metal2 [expr {$xib-0.15}] [expr {$Yc+0.61}] [expr {$xib+0.15}] [expr {$Yc+0.82}]
+    wv metal2 $xib [expr {$Yc+0.715}] [expr {$H-1.5}]
+    V2 $xib [expr {$H-1.5}]
+
+    # --- s1: M2's drains (contacts 4, 6) down to a bar under the ring, up to M3's source ---
+    set ys1 [expr {$Yc-1.7}]
+    foreach k {4 6} {
+        V1 $xc($k) [expr {$Yc-0.15}] 0
+        wv metal2 $xc($k) $ys1 [expr {$Yc-0.15}]
+    }
+    wh metal2 $ys1 $xc(4) [expr {$X3-0.255}]
     wv metal2 [expr {$X3-0.255}] $ys1 [expr {$Yc-0.2}]
     V1 [expr {$X3-0.255}] [expr {$Yc-0.2}] 0
 
@@ -203,7 +213,7 @@ proc cpdac::win::draw {} {
     V1 [expr {$X3+0.255}] $yn1 0
     V1 [expr {$X4-0.255}] $yn1 0
     wh metal2 $yn1 [expr {$X3+0.255}] [expr {$X4-0.255}]
-    set xn1 11.0
+    set xn1 $XN1
     # gap track T_n1 (Metal1) to x1.A
     set tn1 5.25
     wv metal2 $xn1 $tn1 $yn1
@@ -227,15 +237,18 @@ proc cpdac::win::draw {} {
     set tref 5.75
     set yref [expr {$H-0.9}]
     V2 0.4 $yref
-    wh metal2 $yref 0.4 $X4
+    V1 0.4 $yref
+    wh metal1 $yref 0.4 $X4 0.24
     wv metal2 0.4 $tref $yref
     V1 0.4 $tref
     wh metal1 $tref 0.4 3.4075
     V1 3.4075 $tref
     wv metal2 3.4075 2.085 $tref
     V1 3.4075 2.085 0
-    wv metal2 $X3 [expr {$Yc+0.72}] $yref
-    wv metal2 $X4 [expr {$Yc+1.22}] $yref
+    foreach {X dy} [list $X3 0.72 $X4 1.22] {
+        V1 $X $yref
+        wv metal2 $X [expr {$Yc+$dy}] $yref
+    }
 
     # --- refb: x2.Y to x3.A ---
     V1 3.91 1.4 0
@@ -263,7 +276,6 @@ proc cpdac::win::draw {} {
     R metal1 [expr {$X4+0.385}] [expr {$Yc-0.13}] [expr {$X4+0.7}] [expr {$Yc+0.13}]
     R metal1 [expr {$X4+0.66}] [expr {$Yc-0.15}] [expr {$X4+0.96}] [expr {$Yc+0.15}]
     V1 [expr {$X4+0.81}] $Yc 0
-    wh metal2 $Yc [expr {$X4+0.81}] 14.1
 
     # --- cap: top plate (n1) by a TopMetal1 tab, TopVia1 and a stack onto the n1 column ---
     R metal6 [expr {$CX+3.0}] [expr {$CY-0.9}] [expr {$CX+6.3}] [expr {$CY+0.9}]
@@ -284,4 +296,5 @@ proc cpdac::win::draw {} {
         port make
     }
     box values 0 0 0 0
+    units {*}$oldunits
 }
