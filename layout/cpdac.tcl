@@ -12,13 +12,15 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 namespace eval cpdac {}
 namespace eval cpdac::top {
     variable root
-    # leaves in drawing order (dac_array instantiates dac_bit)
-    variable order {cp dac_bit dac_array dac_trim dacwin}
-    # leaf -> {w h}, leaf -> pins
+    # leaves in drawing order (dac_array draws the unit and the dummy it instantiates)
+    variable order {cp dac_array dac_trim dacwin}
+    # leaf -> {w h}, leaf -> pins, leaf -> its own EXTBlock box (parts with rppd may give one)
     variable size
     variable pins
+    variable extblock
     array set size {}
     array set pins {}
+    array set extblock {}
     # track pitch and width (Metal3 under 0.39 um keeps the 0.21 um spacing)
     variable pitch 1.0
     variable tw 0.36
@@ -83,6 +85,7 @@ proc cpdac::top::leaves {} {
     variable order
     variable size
     variable pins
+    variable extblock
     foreach f [lsort [glob -nocomplain $root/layout/parts/*.tcl]] {
         uplevel #0 [list source $f]
         foreach leaf $order {
@@ -98,6 +101,7 @@ proc cpdac::top::leaves {} {
             lassign [box values] x1 y1 x2 y2
             set size($leaf) [list $x2 $y2]
             set pins($leaf) [::cpdac::pins_$leaf]
+            if {[info commands ::cpdac::extblock_$leaf] ne ""} { set extblock($leaf) [::cpdac::extblock_$leaf] }
             select clear
             puts "cpdac: $leaf [g $x2] x [g $y2] um"
         }
@@ -301,10 +305,12 @@ proc cpdac::top::draw {} {
     set xvE [expr {$xoa + 2.5}]
     set XE [expr {$xvE + $pw / 2.0 + 1.0}]
 
-    # --- rows above: middle channel (vdd, vss lines), dac_trim over cp ---
-    set yvddm [expr {$hcp + 2.5}]
-    set yvssm [expr {$hcp + 5.5}]
-    set ty [expr {$hcp + 8.0}]
+    # --- rows above: middle channel (vdd, vss lines) over cp and over the steer cell and the
+    #     window above the array; dac_trim over cp ---
+    set ymid [expr {max($hcp, $atop + 12.0 + $hw + 2.0)}]
+    set yvddm [expr {$ymid + 2.5}]
+    set yvssm [expr {$ymid + 5.5}]
+    set ty [expr {$ymid + 8.0}]
     # trim's east pads (vbn, vcas) must stay west of the array's vbn / vcas pads
     lassign [pc dac_array vbn] xavbn
     set tx [expr {min(0.0, $xavbn - 1.0 - $wt)}]
@@ -325,7 +331,6 @@ proc cpdac::top::draw {} {
     set wx [expr {$ax + 40.0}]
     set wy [expr {$atop + 12.0}]
     place dacwin dacwin $wx $wy 1
-    if {$wy + $hw > $yvddm - 2.0} { puts stderr "cpdac: dacwin does not fit under the middle channel" }
 
     # --- cp's east pads onto channel W ---
     foreach n {up upb dn dnb ibp ibn icp2 icp1 icp0} {
@@ -438,26 +443,50 @@ proc cpdac::top::draw {} {
     plabel vdd metal4 $XW [expr {$yvddm - $pw / 2.0}] [expr {$XW + 0.5}] [expr {$yvddm + $pw / 2.0}]
     plabel vss metal4 $XW [expr {$yvssb - $pw / 2.0}] [expr {$XW + 0.5}] [expr {$yvssb + $pw / 2.0}]
 
-    # outline
-    property FIXED_BBOX "[expr {int(round($XW * 200))}] [expr {int(round($YB * 200))}] [expr {int(round($XE * 200))}] [expr {int(round($YT * 200))}]"
     select clear
     box values 0 0 0 0
     puts "cpdac: [g [expr {$XE - $XW}]] x [g [expr {$YT - $YB}]] um (x [g $XW] .. [g $XE], y [g $YB] .. [g $YT])"
 }
 
-# --- run: draw, write build/layout ---
+# --- run: draw; GDS with EXTBlock; the .mag files read back from it ---
+# Magic's GDS lacks the rppd's EXTBlock (111/0): layout/extblock.py adds it, and the cells are
+# read back from that GDS (gds readonly), so the GDS that Magic writes of build/layout/*.mag
+# carries it too
 if {[catch {cpdac::top::draw} err]} {
     puts stderr "cpdac: $err"
     exit 1
 }
 set out [file join $root build layout]
 file mkdir $out
+foreach f [glob -nocomplain -directory $out *.mag *.gds] { file delete $f }
 # kit standard cells that no cell uses are not written
 foreach c [cellname list allcells] {
     if {[string match sg13g2_* $c] && [cellname list parents $c] eq ""} { catch {cellname delete $c} }
 }
-cd $out
 load cpdac
-writeall force
-puts "cpdac: wrote $out/cpdac.mag"
-if {![info exists ::cpdac_keep_open]} { quit -noprompt }
+gds write [file join $out cpdac_raw.gds]
+set boxes {}
+foreach leaf [array names cpdac::top::extblock] {
+    lappend boxes --box $leaf {*}$cpdac::top::extblock($leaf)
+}
+set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+if {[catch {exec $py [file join $root layout extblock.py] [file join $out cpdac_raw.gds] \
+        [file join $out cpdac.gds] {*}$boxes 2>@1} msg]} {
+    puts stderr "cpdac: extblock: $msg"
+    exit 1
+}
+puts $msg
+set f [open [file join $out reread.tcl] w]
+puts $f "cd [list $out]\ngds readonly true\ngds read cpdac.gds\nload cpdac\nwriteall force\nquit -noprompt"
+close $f
+set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+if {[catch {exec magic -dnull -noconsole -rcfile $rc [file join $out reread.tcl] </dev/null 2>@1} msg]} {
+    puts stderr "cpdac: read-back: $msg"
+    exit 1
+}
+if {![file exists [file join $out cpdac.mag]]} {
+    puts stderr "cpdac: no $out/cpdac.mag after the read-back"
+    exit 1
+}
+puts "cpdac: wrote $out/cpdac.mag and the leaves' .mag, read back from cpdac.gds"
+quit -noprompt
