@@ -38,6 +38,9 @@ bench at tt, slow and fast and the mismatch samples, then the pending list. It p
 sign-off and the pending list even when an own test fails, and exits non-zero when anything
 failed.
 
+`make layout` draws the pump's block (cpdac: cp, the DAC array, its trim, the window and the steer
+inverters) in Magic and writes build/layout/cpdac.mag with its leaves (layout/cpdac.tcl).
+
 Both need the machine's tools: ngspice 45 (with d_cosim and the IHP OSDI models), xschem, Icarus
 Verilog, Verilator, Yosys with read_slang, g++, tclsh, the IHP SG13G2 kit under `$PDK_ROOT`, and
 `signoff`. `make` and the model need Python 3 with NumPy, SciPy and Matplotlib (`python3 -m pip

@@ -10,6 +10,7 @@ order written below; a bus `x[k:0]` is flattened to ports `xk … x0`, most sign
 |---|---|
 | `xschem/CELL.sch` | leaf cells, one a file; `make netlist` writes `build/netlist/CELL.spice` (a `.subckt CELL`) |
 | `xschem/cpdac.sch` | the pump's drawn block, a schematic of leaves (`xschem/CELL.sym`); its netlist carries the leaves' subcircuits |
+| `layout/cpdac.tcl`, `layout/parts/*.tcl` | the pump's drawn block in Magic: a part file of procs a leaf (`cpdac::draw_LEAF` draws it, `cpdac::pins_LEAF` gives its Metal3 pads), the top that sources them, places and wires the leaves; `make layout` writes `build/layout/cpdac.mag` and the leaves' `.mag` beside it, read back from `build/layout/cpdac.gds`, which `layout/extblock.py` gives the resistors' EXTBlock |
 | `spice/LEVEL.spice` | hand-SPICE levels above the leaves (`vco`, `divider`, `lf`, `pump`, `pll`, `coil_pi`) |
 | `spice/behav/*.spice` | behavioural twins of the blocks, same ports; the reference for the model |
 | `benches/blocks/*.sp` | one plain ngspice deck a block bench; `tclsh benches/lib/run_deck.tcl DECK CORNER` runs one |
