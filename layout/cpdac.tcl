@@ -3,8 +3,8 @@
 # Floorplan (x east, the filter side; y north):
 #   west margin: vdd and vss columns, ib_trim port
 #   cp (its pads on its east edge) | channel W | dac_array | channel E | outa, outb ports
-#   above the array: vss line, steer cell, window (dacwin) by the array's top-edge pads
-#   middle channel: vdd and vss lines; dac_trim above cp, its vbn / vcas pads by the array's
+#   above the array: vss line, steer cell, window (dacwin) by the array's top-edge pads, vdd line
+#   middle channel over cp: vdd and vss lines; dac_trim on it, its vbn / vcas pads by the array's
 #   north: control ports (t, c, ref, ib_win, steer, win); south: cp's control ports
 # Wires: Metal3 vertical, Metal4 horizontal, vias at the pads and the turns.
 
@@ -305,15 +305,12 @@ proc cpdac::top::draw {} {
     set xvE [expr {$xoa + 2.5}]
     set XE [expr {$xvE + $pw / 2.0 + 1.0}]
 
-    # --- rows above: middle channel (vdd, vss lines) over cp and over the steer cell and the
-    #     window above the array; dac_trim over cp ---
-    set ymid [expr {max($hcp, $atop + 12.0 + $hw + 2.0)}]
-    set yvddm [expr {$ymid + 2.5}]
-    set yvssm [expr {$ymid + 5.5}]
-    set ty [expr {$ymid + 8.0}]
-    # trim's east pads (vbn, vcas) must stay west of the array's vbn / vcas pads
-    lassign [pc dac_array vbn] xavbn
-    set tx [expr {min(0.0, $xavbn - 1.0 - $wt)}]
+    # --- rows above: middle channel (vdd, vss lines) over cp, dac_trim on it, west of channel W
+    #     (its vbn / vcas pads face the array's, which sit at the array's top-left corner) ---
+    set yvddm [expr {$hcp + 2.5}]
+    set yvssm [expr {$hcp + 5.5}]
+    set ty [expr {$hcp + 8.0}]
+    set tx [expr {$xw0 - 1.0 - $wt}]
     place dac_trim dac_trim $tx $ty
     set yvddt [expr {$ty + $ht + 2.0}]
     set YT [expr {$yvddt + $pw / 2.0 + 1.0}]
@@ -331,6 +328,8 @@ proc cpdac::top::draw {} {
     set wx [expr {$ax + 40.0}]
     set wy [expr {$atop + 12.0}]
     place dacwin dacwin $wx $wy 1
+    # vdd line over the window, fed by channel W's vdd track
+    set yvdda [expr {$wy + $hw + 2.5}]
 
     # --- cp's east pads onto channel W ---
     foreach n {up upb dn dnb ibp ibn icp2 icp1 icp0} {
@@ -343,8 +342,9 @@ proc cpdac::top::draw {} {
     m3 $xw(vss) $yvssb $py
     v3 $xw(vss) $yvssb
     set py [tox cp vdd $xw(vdd)]
-    m3 $xw(vdd) $py $yvddm
+    m3 $xw(vdd) $py $yvdda
     v3 $xw(vdd) $yvddm
+    v3 $xw(vdd) $yvdda
 
     # --- outa, outb: cp's pads straight east over the array to the filter edge (Metal4, 1 um),
     #     each array pad on a short track: outa in channel E, outb in channel W ---
@@ -419,7 +419,8 @@ proc cpdac::top::draw {} {
     # --- supplies: Metal4 lines, Metal3 columns at the west and east edges ---
     # bottom vss line, middle vdd and vss lines, top vdd line, vss line over the array
     m4 $yvssb $XW $XE $pw
-    m4 $yvddm $XW [expr {$wx + $ww}] $pw
+    m4 $yvddm $XW [expr {$xw(vdd) + 0.2}] $pw
+    m4 $yvdda [expr {$xw(vdd) - 0.2}] [expr {$wx + $ww}] $pw
     m4 $yvssm $XW [expr {$tx + 3.0}] $pw
     m4 $yvddt $XW [expr {$tx + 3.0}] $pw
     m4 $yvssa [expr {$sx - 1.0}] [expr {$xvE + $pw / 2.0}] $pw
@@ -434,8 +435,8 @@ proc cpdac::top::draw {} {
     v3w $xvE $yvssb $pw
     v3w $xvE $yvssa $pw
     # leaves' supply pads onto the lines
-    foreach {inst n y} [list dac_array vss $yvssb dac_array vdd $yvddm dac_trim vss $yvssm \
-            dac_trim vdd $yvddt dacwin vdd $yvddm dacwin vss $yvssa Xsteer vdd $yvddm Xsteer vss $yvssa] {
+    foreach {inst n y} [list dac_array vss $yvssb dac_array vdd $yvdda dac_trim vss $yvssm \
+            dac_trim vdd $yvddt dacwin vdd $yvdda dacwin vss $yvssa Xsteer vdd $yvdda Xsteer vss $yvssa] {
         lassign [pc $inst $n] px py
         m3 $px $py $y 0.8
         v3 $px $y
