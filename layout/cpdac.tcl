@@ -26,6 +26,8 @@ namespace eval cpdac::top {
     variable tw 0.36
     # supply lines and columns
     variable pw 2.0
+    # the DAC array's row pitch (from its part, if it tells), 0 if unknown
+    variable arow 0
 }
 set cpdac::top::root $root
 
@@ -102,6 +104,9 @@ proc cpdac::top::leaves {} {
             set size($leaf) [list $x2 $y2]
             set pins($leaf) [::cpdac::pins_$leaf]
             if {[info commands ::cpdac::extblock_$leaf] ne ""} { set extblock($leaf) [::cpdac::extblock_$leaf] }
+            if {$leaf eq "dac_array" && [info exists ::cpdac::HU] && [info exists ::cpdac::HCB]} {
+                set cpdac::top::arow [expr {$::cpdac::HU + $::cpdac::HCB}]
+            }
             select clear
             puts "cpdac: $leaf [g $x2] x [g $y2] um"
         }
@@ -281,8 +286,8 @@ proc cpdac::top::draw {} {
 
     # --- cp at the origin; channel W east of it ---
     place cp cp 0 0
-    # channel W, west to east: cp's south-going nets, its supplies, the steer lines, outb
-    set chw {up upb dn dnb ibp ibn icp2 icp1 icp0 vss vdd sa sb outb}
+    # channel W, west to east: cp's south-going nets, its supplies, the steer lines, the outputs
+    set chw {up upb dn dnb ibp ibn icp2 icp1 icp0 vss vdd sa sb outa outb}
     set xw0 [expr {$wcp + 1.5}]
     set k 0
     foreach n $chw { set xw($n) [expr {$xw0 + $k * $pitch}]; incr k }
@@ -346,22 +351,37 @@ proc cpdac::top::draw {} {
     v3 $xw(vdd) $yvddm
     v3 $xw(vdd) $yvdda
 
-    # --- outa, outb: cp's pads straight east over the array to the filter edge (Metal4, 1 um),
-    #     each array pad on a short track: outa in channel E, outb in channel W ---
-    lassign [pc cp outa] px pya
-    v3 $px $pya
-    m4 $pya $px $XE 1.0
-    lassign [pc cp outb] px pyb
-    v3 $px $pyb
-    m4 $pyb $px $XE 1.0
+    # --- outa, outb: one Metal4 line each (1 um) from channel W over the array to the filter
+    #     edge, one array row pitch apart and centred on cp's pads, so both lines cross the same
+    #     features of the array and both jogs are equally long; the array's pads sit midway
+    #     (placement above), on short tracks: outa in channel E, outb in channel W ---
+    lassign [pc cp outa] - pya
+    lassign [pc cp outb] - pyb
+    variable arow
+    if {$arow > 0} {
+        set k [expr {max(1, int(round(abs($pyb - $pya) / $arow)))}]
+        set sgn [expr {$pyb >= $pya ? 1 : -1}]
+        set yla [expr {($pya + $pyb - $sgn * $k * $arow) / 2.0}]
+        set ylb [expr {($pya + $pyb + $sgn * $k * $arow) / 2.0}]
+    } else {
+        set yla $pya
+        set ylb $pyb
+    }
+    foreach n {outa outb} yp [list $pya $pyb] yl [list $yla $ylb] {
+        tox cp $n $xw($n)
+        m3 $xw($n) $yp $yl
+        v3 $xw($n) $yl
+        m4 $yl $xw($n) $XE 1.0
+        plabel $n metal4 [expr {$XE - 0.5}] [expr {$yl - 0.5}] $XE [expr {$yl + 0.5}]
+    }
     set py [tox dac_array outa $xoa]
-    m3 $xoa $pya $py
-    v3 $xoa $pya
+    m3 $xoa $yla $py
+    v3 $xoa $yla
     set py [tox dac_array outb $xw(outb)]
     m3 $xw(outb) $py $pyb
-    v3 $xw(outb) $pyb
-    plabel outa metal4 [expr {$XE - 0.5}] [expr {$pya - 0.5}] $XE [expr {$pya + 0.5}]
-    plabel outb metal4 [expr {$XE - 0.5}] [expr {$pyb - 0.5}] $XE [expr {$pyb + 0.5}]
+    puts "cpdac: outa, outb lines at y [g $yla], [g $ylb]; cp's jogs [g [expr {abs($yla - $pya)}]],\
+ [g [expr {abs($ylb - $pyb)}]] um; the array's tracks [g [expr {abs($py - $ylb)}]] (outb) and\
+ [g [expr {abs([lindex [pc dac_array outa] 1] - $yla)}]] (outa) um"
 
     # --- steer lines: cp's pads up channel W, east over the array's pads to the steer cell ---
     foreach n {sa sb} {
