@@ -14,7 +14,7 @@ build/netlist/%.spice: xschem/%.sch benches/lib/netlist.tcl
 
 # the pump's drawn block (cpdac) and its leaves: build/layout/*.mag
 layout: build/layout/cpdac.mag
-build/layout/cpdac.mag: layout/cpdac.tcl $(wildcard layout/parts/*.tcl)
+build/layout/cpdac.mag: layout/cpdac.tcl layout/extblock.py $(wildcard layout/parts/*.tcl)
 	PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cpdac.tcl </dev/null
 
 clean:
