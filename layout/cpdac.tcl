@@ -335,6 +335,7 @@ proc cpdac::top::draw {} {
     place dacwin dacwin $wx $wy 1
     # vdd line over the window, fed by channel W's vdd track
     set yvdda [expr {$wy + $hw + 2.5}]
+    set YT [expr {max($YT, $yvdda + $pw / 2.0 + 1.0)}]
 
     # --- cp's east pads onto channel W ---
     foreach n {up upb dn dnb ibp ibn icp2 icp1 icp0} {
