@@ -104,8 +104,12 @@ proc cpdac::top::leaves {} {
             set size($leaf) [list $x2 $y2]
             set pins($leaf) [::cpdac::pins_$leaf]
             if {[info commands ::cpdac::extblock_$leaf] ne ""} { set extblock($leaf) [::cpdac::extblock_$leaf] }
-            if {$leaf eq "dac_array" && [info exists ::cpdac::HU] && [info exists ::cpdac::HCB]} {
-                set cpdac::top::arow [expr {$::cpdac::HU + $::cpdac::HCB}]
+            # the array's row pitch: unit height and code band (its part's variables)
+            foreach ns {::cpdac::dac ::cpdac} {
+                if {$leaf eq "dac_array" && [info exists ${ns}::HU] && [info exists ${ns}::HCB]} {
+                    set cpdac::top::arow [expr {[set ${ns}::HU] + [set ${ns}::HCB]}]
+                    break
+                }
             }
             select clear
             puts "cpdac: $leaf [g $x2] x [g $y2] um"
