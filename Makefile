@@ -49,7 +49,7 @@ plots: runs
 # --- the tests: own tests, the sign-off, the pending list ---
 # every configuration in signoff/ (the limits files are included by them, not run)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-test: netlist
+test: netlist layout
 	@st=0; t0=$$(date +%s); \
 	$(TCLSH) tests/run.tcl || st=1; \
 	echo "own tests: $$(( $$(date +%s) - t0 )) s"; \
