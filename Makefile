@@ -42,9 +42,10 @@ build/runs/logic-tt.out: $(SRCS) $(wildcard rtl/tb/*)
 results: runs
 	$(TCLSH) benches/lib/results.tcl $(RUNS)
 
-plots: runs
+plots: runs layout
 	python3 -c "import numpy, matplotlib" || { echo "plots: pip install -r model/requirements.txt"; exit 1; }
 	python3 model/plots.py build/runs/vco/tt/vco_table.txt build/runs/loop/tt/tune.txt doc/img
+	$${PYTHON_EXE:-python3} layout/plot.py build/layout/cpdac.gds doc/img/cpdac_layout.png
 
 # --- the tests: own tests, the sign-off, the pending list ---
 # every configuration in signoff/ (the limits files are included by them, not run)
