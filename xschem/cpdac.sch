@@ -6,6 +6,7 @@ S {}
 E {}
 T {cpdac: the pump's drawn block: cp, six binary DAC bits, dac_trim, dacwin and the two steer inverters, wired as in the pump level} -1000 -300 0 0 0.3 0.3 {}
 T {every net runs on its own horizontal bus below the cells; a pin drops to it from its own stub} -1000 -260 0 0 0.3 0.3 {}
+T {the leaves enter through the cpdac_LEAF symbols (the leaf's symbol and schematic): the netlist holds them as cpdac_LEAF, so the benches' decks, which read every build/netlist file, never see a .subckt twice (ngspice stops on a repeated .subckt called with m)} -1000 -220 0 0 0.3 0.3 {}
 T {Xsb: sg13g2_inv_4, sb = not steer; the logic's steer line sees one gate} 0 -140 0 0 0.2 0.2 {}
 T {Xsa: sg13g2_inv_4, sa = not sb: both steer lines from x4 drivers, sharp equal edges into the 64 steered cells} 300 -140 0 0 0.2 0.2 {}
 T {Xcp: the split cascode pump, about 390 uA into outa (sa) or outb (sb)} 700 -140 0 0 0.2 0.2 {}
@@ -50,15 +51,15 @@ C {ipin.sym} -1000 580 0 0 {name=p30 lab=icp0}
 C {opin.sym} -1000 600 0 0 {name=p31 lab=win}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 0 0 0 0 {name=Xsb VDD=vdd VSS=vss prefix=sg13g2_ }
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 300 0 0 0 {name=Xsa VDD=vdd VSS=vss prefix=sg13g2_ }
-C {xschem/cp.sym} 700 0 0 0 {name=Xcp}
-C {xschem/dacwin.sym} 1300 0 0 0 {name=Xwin}
-C {xschem/dac_trim.sym} 1900 0 0 0 {name=Xtrim}
-C {xschem/dac_bit.sym} 2500 0 0 0 {name=Xd5 m=32}
-C {xschem/dac_bit.sym} 3100 0 0 0 {name=Xd4 m=16}
-C {xschem/dac_bit.sym} 3700 0 0 0 {name=Xd3 m=8}
-C {xschem/dac_bit.sym} 4300 0 0 0 {name=Xd2 m=4}
-C {xschem/dac_bit.sym} 4900 0 0 0 {name=Xd1 m=2}
-C {xschem/dac_bit.sym} 5500 0 0 0 {name=Xd0 m=1}
+C {xschem/cpdac_cp.sym} 700 0 0 0 {name=Xcp}
+C {xschem/cpdac_dacwin.sym} 1300 0 0 0 {name=Xwin}
+C {xschem/cpdac_dac_trim.sym} 1900 0 0 0 {name=Xtrim}
+C {xschem/cpdac_dac_bit.sym} 2500 0 0 0 {name=Xd5 m=32}
+C {xschem/cpdac_dac_bit.sym} 3100 0 0 0 {name=Xd4 m=16}
+C {xschem/cpdac_dac_bit.sym} 3700 0 0 0 {name=Xd3 m=8}
+C {xschem/cpdac_dac_bit.sym} 4300 0 0 0 {name=Xd2 m=4}
+C {xschem/cpdac_dac_bit.sym} 4900 0 0 0 {name=Xd1 m=2}
+C {xschem/cpdac_dac_bit.sym} 5500 0 0 0 {name=Xd0 m=1}
 C {lab_pin.sym} 50 1620 0 0 {name=l_sb sig_type=std_logic lab=sb}
 C {lab_pin.sym} 350 1640 0 0 {name=l_sa sig_type=std_logic lab=sa}
 C {lab_pin.sym} 2060 1660 0 0 {name=l_vbn sig_type=std_logic lab=vbn}
