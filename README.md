@@ -39,11 +39,13 @@ sign-off and the pending list even when an own test fails, and exits non-zero wh
 failed.
 
 `make layout` draws the pump's block (cpdac: cp, the DAC array, its trim, the window and the steer
-inverters) in Magic and writes build/layout/cpdac.mag with its leaves (layout/cpdac.tcl).
+inverters) in Magic (layout/cpdac.tcl) and writes build/layout/cpdac.gds, where
+layout/extblock.py gives the rppd resistors the EXTBlock layer that Magic leaves out, and the
+leaves' .mag read back from it; `make test` draws it first.
 
 Both need the machine's tools: ngspice 45 (with d_cosim and the IHP OSDI models), xschem, Icarus
-Verilog, Verilator, Yosys with read_slang, g++, tclsh, the IHP SG13G2 kit under `$PDK_ROOT`, and
-`signoff`. `make` and the model need Python 3 with NumPy, SciPy and Matplotlib (`python3 -m pip
+Verilog, Verilator, Yosys with read_slang, g++, tclsh, Magic, Netgen, KLayout with its Python
+module (`$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. `make` and the model need Python 3 with NumPy, SciPy and Matplotlib (`python3 -m pip
 install -r model/requirements.txt`); `.ci/run` installs what the tests use and stops with a clear
 error where a tool or the kit is missing.
 
@@ -205,6 +207,35 @@ has not changed since); the lock transient is the loop bench's settling run at t
 reference step at 2 µs (`signoff sim signoff/bombus_tone.toml loop --corner tt,slow,fast` on
 8323671); both drawn by model/plots.py.
 
+### The drawn pump
+
+The pump's block, cpdac, is drawn in Magic by one Tcl script, layout/cpdac.tcl, which sources
+one part a leaf (layout/parts/) and places and wires them with straight Metal3 and Metal4
+segments; `make layout` runs it. `signoff run signoff/bombus_tone_pump.toml` judges it as an
+analog block: DRC in the kit's KLayout deck, LVS against xschem/cpdac.sch (1540 devices, 31
+ports), capacitance extraction, and the planted slip dac_outa_via_missing (the DAC unit's
+steer-to-A switch left off its outa track), which LVS catches.
+
+![drawn pump](doc/img/cpdac_layout.png)
+
+| leaf | what is drawn | size (µm) |
+|---|---|---|
+| cp | the source and sink mirrors' 43 units each about their masters in common centroid over two rows, dummies at the row ends, A and B mirrored about one axis, the kit gates as subcells, the three MIMs and the rppd gate filters | 218.5 × 182.3 |
+| dac_array | 63 units of dac_bit (13.7 × 20.4) on an 8 × 8 grid, bit 5 on a checkerboard and bits 4 to 1 each symmetric about the centre, bit 0 in the centre pair, a ring of dummy sinks, a ptap guard ring; outa collected to the east and outb to the west on Metal2 trunks | 141.2 × 217.8 |
+| dac_trim | the 169 trim copies in a 13 × 13 block, point-symmetric, inside the 133 units of the input diode, dummy rows and columns; the PMOS mirror in one row about its centroid; the rppd filter in its ring | 250.0 × 109.7 |
+| dacwin | the window's mirror in one row of ten fingers about its centroid, the kit gates, its timing MIM | 18.2 × 11.3 |
+| cpdac | cp west, the DAC array east (the filter side), dac_trim over cp, the window and the steer inverters above the array | 422.2 × 318.9, 134 660 µm² (cpdac.area_um2) |
+
+Run: `signoff run signoff/bombus_tone_pump.toml` by hand on 860dfa6 (DRC, LVS, extraction and
+the fault passed, SIGNOFF OPEN on ref_spur_drawn), and the clean-clone CI run below. Its
+extraction (`signoff extract signoff/bombus_tone_pump.toml cpdac` by hand on 860dfa6, the
+capacitors of build/extracted/cpdac.spice summed by net pair) puts 355 fF of wiring on outa and
+336 fF on outb, of which 56 fF lies between them and 102 / 93 fF to vss: the pump nodes' halves
+differ by 19 fF (6 %), beside the filter's C2/2 of about 1.3 pF a half. The block is
+not back in the loop yet: signoff/bombus_tone.toml still lists the leaves with their wire
+loads, so the pump, model and loop benches above simulate the schematic, and the pump bench on
+the block alone (ref_spur_drawn) is not built (signoff/pending, pump_layout).
+
 ## Sign-off
 
 The project needs the `signoff` tool (installed on the machine image, not in this repository).
@@ -232,12 +263,13 @@ and CI's runs of 5745207 and 675b401 for the rows this revision did not rerun or
 
 | where | what |
 |---|---|
-| `xschem/` | leaf cells, one xschem schematic each, with the reason for each size beside the device |
+| `xschem/` | leaf cells, one xschem schematic each, with the reason for each size beside the device; `cpdac.sch`, the drawn pump's schematic of leaves (through the `cpdac_LEAF` symbols, so its netlist holds them as `cpdac_cp` and so on beside the benches' leaves) |
 | `spice/` | hand-SPICE levels: `vco`, `divider`, `vcodiv` (oscillator, buffer, divider, clock output), `lf`, `pump`, `pll`, and the coil model `coil_pi` |
 | `spice/behav/` | behavioural twins of the blocks (same ports): the reference for the model; `vcodiv` is the loop bench's fitted oscillator and divider |
 | `rtl/` | SystemVerilog, one module a file: `pll_logic` (top), `regs`, `seq`, `band_search`, `band_count`, `chan_sync`, `cmp_cal`, `lms`, `lock_det`, `mash111`, `pnc`, `sync2` (doc/logic.md); `rtl/tb/` the RTL bench; `rtl/cosim/` the d_cosim wrapper |
 | `benches/` | ngspice decks and their Tcl drivers: `vco`, `divider`, `pump`, `steer`, `model`, `loop`, `logic`, `crossings` (doc/benches.md); `benches/lib/` the shared plumbing (`bench.tcl`) and the pump level's cycle tools and calibration (`cycles.tcl`); `benches/model/` the model bench's decks; `benches/blocks/` one deck a block |
 | `model/` | the phase-domain model, NumPy and SciPy (doc/model.md), and the plots |
+| `layout/` | the drawn pump: `cpdac.tcl`, the Magic script that draws, places and wires it, its parts a leaf (`parts/cp.tcl`, `dac.tcl`, `trim.tcl`, `win.tcl`), the EXTBlock step (`extblock.py`) and the layout plot (`plot.py`), both through KLayout's Python |
 | `signoff/` | the sign-off configuration, the locked limits, the pending list |
 | `tests/` | own tests (`tests/run.tcl`, `tests/model_loop.tcl`), planted faults (`tests/faults/`), inputs (`tests/cases/`) |
 | `doc/` | interfaces between the blocks (`interfaces.md`), the benches (`benches.md`), the logic (`logic.md`), the model (`model.md`), the twins (`twins.md`), the review table (`design_review.rst`), design failures (`failures.md`), the crossing corners (`crossings.md`), the plots (`img/`) |
