@@ -48,15 +48,25 @@ plots: runs layout
 	$${PYTHON_EXE:-python3} layout/plot.py build/layout/cpdac.gds doc/img/cpdac_layout.png
 
 # --- the tests: own tests, the sign-off, the pending list ---
-# every configuration in signoff/ (the limits files are included by them, not run)
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# every configuration in signoff/ (the limits files are included by them, not run): the first
+# (the synthesizer's, the longest) in the foreground, the others beside it, each into its log
+# in build/test/ and printed when it ends
+CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 test: netlist layout
-	@st=0; t0=$$(date +%s); \
+	@st=0; t0=$$(date +%s); mkdir -p build/test; \
 	$(TCLSH) tests/run.tcl || st=1; \
 	echo "own tests: $$(( $$(date +%s) - t0 )) s"; \
-	for c in $(CONFIGS); do \
-	  t0=$$(date +%s); signoff run $$c || st=1; \
-	  echo "signoff run $$c: $$(( $$(date +%s) - t0 )) s"; \
+	first=$(firstword $(CONFIGS)); pids=""; \
+	for c in $(wordlist 2,99,$(CONFIGS)); do \
+	  n=$$(basename $$c .toml); \
+	  ( t1=$$(date +%s); signoff run $$c > build/test/$$n.log 2>&1; r=$$?; \
+	    echo "signoff run $$c: $$(( $$(date +%s) - t1 )) s" >> build/test/$$n.log; exit $$r ) & pids="$$pids $$!"; \
+	done; \
+	t0=$$(date +%s); signoff run $$first || st=1; \
+	echo "signoff run $$first: $$(( $$(date +%s) - t0 )) s"; \
+	for p in $$pids; do wait $$p || st=1; done; \
+	for c in $(wordlist 2,99,$(CONFIGS)); do \
+	  echo "--- signoff run $$c (beside the first) ---"; cat build/test/$$(basename $$c .toml).log; \
 	done; \
 	echo "--- signoff/pending: what is not met or not built yet ---"; \
 	cat signoff/pending; \

@@ -362,8 +362,9 @@ proc up_width {phi} {
     return [expr {(2.67 + $phi) * $tvco + $t_reset}]
 }
 
-# Control text of one charge: {tag vt trim code upw dnw}; the probes' integrals over 60 ns
-proc charge_text {runs} {
+# Control text of one charge: {tag vt trim code upw dnw}; the probes' integrals over 60 ns,
+# twin a's only in a twin deck
+proc charge_text {runs twin} {
     global vdd d_up
     set t0 [expr {1e-9 + $d_up}]
     set ctl ""
@@ -382,7 +383,7 @@ proc charge_text {runs} {
         append ctl "alter @vdnb\[pulse\] = \[ $vdd 0 $td 20p 20p $wd 400n \]\n"
         # fine steps through the edges, up to 1 ns while the filter relaxes
         append ctl "tran 2p 60n 0 1n\n"
-        append ctl "meas tran qa_$tag integ i(v.xa.vqa) from=0 to=60n\n"
+        if {$twin} { append ctl "meas tran qa_$tag integ i(v.xa.vqa) from=0 to=60n\n" }
         append ctl "meas tran qb_$tag integ i(v.xb.vqa) from=0 to=60n\n"
         append ctl "meas tran dip_$tag min v(xb.outa) from=1n to=6n\n"
         append ctl "meas tran twr when v(xb.win)=[expr {$vdd/2}] rise=1\n"
@@ -394,21 +395,36 @@ proc charge_text {runs} {
     return $ctl
 }
 
-# Charges of twin runs
-# a's charge (the pulses alone) and the DAC's (a's less b's: positive = sunk from the filter);
-# the runs shared by n runs of the deck side by side
+# Charges of the runs
+# a twin run {tag vt trim code upw dnw 1}: a's charge (the pulses alone) and the DAC's (a's less
+# b's: positive = sunk from the filter); a b run (last element 0): pump b alone, its own net
+# charge, in a third of a twin run's time. Twin and b runs in decks of their own, n decks side
+# by side, shared by their cost.
 proc charges {runs tag n} {
     global rundir here
+    set twins {}; set bs {}
+    foreach r $runs { if {[lindex $r 6]} { lappend twins $r } else { lappend bs $r } }
+    set ct [expr {3.0 * [llength $twins]}]
+    set nt 0
+    if {[llength $twins]} { set nt [expr {max(1, min($n - 1, round($n * $ct / ($ct + [llength $bs]))))}] }
     set hs {}
-    for {set k 0} {$k < $n} {incr k} {
-        set part {}; set need {}
-        set i 0
-        foreach r $runs {
-            if {$i % $n == $k} { lappend part $r; lappend need qa_[lindex $r 0] qb_[lindex $r 0] }
-            incr i
-        }
-        if {[llength $part]} {
-            lappend hs [bench::start $rundir $here/model/pump.sp [list POINTS [charge_text $part]] $need ${tag}_[expr {$k + 1}]]
+    set k 0
+    foreach kind {1 0} group [list $twins $bs] m [list $nt [expr {$n - $nt}]] {
+        for {set j 0} {$j < $m} {incr j} {
+            set part {}; set need {}
+            set i 0
+            foreach r $group {
+                if {$i % $m == $j} {
+                    lappend part $r
+                    if {$kind} { lappend need qa_[lindex $r 0] }
+                    lappend need qb_[lindex $r 0]
+                }
+                incr i
+            }
+            if {![llength $part]} { continue }
+            set twin [expr {$kind ? ".include [file join $here model pump_a.spice]" : "* pump b alone"}]
+            lappend hs [bench::start $rundir $here/model/pump.sp [list TWIN $twin POINTS [charge_text $part $kind]] \
+                $need ${tag}_[incr k]]
         }
     }
     set log ""
@@ -416,10 +432,13 @@ proc charges {runs tag n} {
     set out {}
     foreach r $runs {
         set k [lindex $r 0]
-        set qa [bench::meas $log qa_$k]
-        dict set out a_$k $qa
-        dict set out b_$k [bench::meas $log qb_$k]
-        dict set out d_$k [expr {$qa - [bench::meas $log qb_$k]}]
+        set qb [bench::meas $log qb_$k]
+        dict set out b_$k $qb
+        if {[lindex $r 6]} {
+            set qa [bench::meas $log qa_$k]
+            dict set out a_$k $qa
+            dict set out d_$k [expr {$qa - $qb}]
+        }
         dict set out dip_$k [bench::meas $log dip_$k]
         dict set out tw_$k [bench::meas $log tw_$k]
     }
@@ -427,29 +446,33 @@ proc charges {runs tag n} {
 }
 
 # The runs
-# charge into half A through the real filter (benches/model/pump.sp), in one transient: pump a
-# with the UP and DN pulses alone, pump b with the same pulses and the DAC code
+# charge into half A through the real filter (benches/model/pump.sp), in one transient: pump b
+# with the UP and DN pulses and the DAC code; in a twin run pump a beside it with the pulses alone
 set t_a 42
 set dtrim [expr {$trim <= 111 ? 16 : -16}]
 set runs {}
-# the DN pulse of the reset alone
-lappend runs [list dn $vlock $t_a 0 0 $t_reset]
+# the DN pulse of the reset alone (code 0: b's charge is the pulse's)
+lappend runs [list dn $vlock $t_a 0 0 $t_reset 0]
 # code 32 at the unity trim and at trim + 16: the DAC step and the trim step
-lappend runs [list k32 $vmid $trim 32 [up_width 0] 0] [list t16 $vmid [expr {$trim + $dtrim}] 32 [up_width 0] 0]
+lappend runs [list k32 $vmid $trim 32 [up_width 0] 0 1] [list t16 $vmid [expr {$trim + $dtrim}] 32 [up_width 0] 0 1]
 # the middle map: codes across 8 .. 56, each with its own UP (phi = (code - 32) / 12), as in the
 # loop, 19, 26 and 54 holding the bow's ends; the same codes again with code 32's UP, where the
-# node's curve is smooth, for the bits; code 32 with one VCO period more of UP for the UP current
+# node's curve is smooth, for the bits; code 32 with one VCO period more of UP for the UP current.
+# All on pump b alone, against b's own code 32 (z32): the DAC charge is code 32's (twin k32)
+# plus b's change, since twin a sees the same pulses at code 32's UP.
 set codes {8 9 10 12 16 19 24 26 31 32 33 40 48 54 56}
 # the window's ends at the three corners (a sample keeps its own middle map and the slope)
 set ends [expr {$mismatch ? {} : {lo 0.40 hi 0.75}}]
 set codes_end {8 14 20 32 44 50 56}
 if {!$linear} {
-    foreach c $codes { if {$c != 32} { lappend runs [list k$c $vmid $trim $c [up_width [expr {($c - 32) / 12.0}]] 0] } }
-    foreach c $codes { if {$c != 32} { lappend runs [list f$c $vmid $trim $c [up_width 0] 0] } }
-    lappend runs [list u $vmid $trim 32 [up_width 1] 0]
+    lappend runs [list z32 $vmid $trim 32 [up_width 0] 0 0]
+    foreach c $codes { if {$c != 32} { lappend runs [list k$c $vmid $trim $c [up_width [expr {($c - 32) / 12.0}]] 0 0] } }
+    foreach c $codes { if {$c != 32} { lappend runs [list f$c $vmid $trim $c [up_width 0] 0 0] } }
+    lappend runs [list u $vmid $trim 32 [up_width 1] 0 0]
     foreach {e v} $ends {
-        foreach c $codes_end { lappend runs [list ${e}_k$c $v $trim $c [up_width [expr {($c - 32) / 12.0}]] 0] }
-        lappend runs [list ${e}_u $v $trim 32 [up_width 1] 0]
+        lappend runs [list ${e}_k32 $v $trim 32 [up_width 0] 0 1] [list ${e}_z32 $v $trim 32 [up_width 0] 0 0]
+        foreach c $codes_end { if {$c != 32} { lappend runs [list ${e}_k$c $v $trim $c [up_width [expr {($c - 32) / 12.0}]] 0 0] } }
+        lappend runs [list ${e}_u $v $trim 32 [up_width 1] 0 0]
     }
 }
 # a sample's charge slope against the node: codes 8 and 56 with the UP of phi = -2 and +2 within
@@ -457,12 +480,12 @@ if {!$linear} {
 set vq [list [expr {$vmid - 0.1}] $vlock [expr {$vmid + 0.1}]]
 set kq {m1 lock p1}
 if {!$linear && $mismatch} {
-    foreach v $vq k $kq { lappend runs [list c8_$k $v $t_a 8 [up_width -2] 0] [list c56_$k $v $t_a 56 [up_width 2] 0] }
+    foreach v $vq k $kq { lappend runs [list c8_$k $v $t_a 8 [up_width -2] 0 1] [list c56_$k $v $t_a 56 [up_width 2] 0 1] }
 }
-set qb [charges $runs pump 3]
+set qb [charges $runs pump 4]
 
 # DN charge of the reset pulse, code 32, the trim step, the window
-set q_dn [expr {-[dict get $qb a_dn]}]
+set q_dn [expr {-[dict get $qb b_dn]}]
 set idn [expr {$q_dn / $t_reset}]
 set q32 [dict get $qb d_k32]
 set trim_step [expr {([dict get $qb d_t16] / $q32 - 1.0) / $dtrim}]
@@ -606,17 +629,23 @@ proc dac_row {c deg} {
 # With each code's own UP the curve turns where the UP's end passes the window's end; bits and a
 # cubic fitted there took that turn into the bits (bit 0 6 % light at nominal, where the units
 # are equal), a bit pattern that no unit carries.
-set qfix [lmap c $codes {dict get $qb [expr {$c == 32 ? "d_k32" : "d_f$c"}]}]
+# pump b's change from its code 32 (z32) at a map's tune; 0 at code 32
+proc b_change {qb pre run c} {
+    if {$c == 32} { return 0.0 }
+    return [expr {[dict get $qb b_${pre}$run$c] - [dict get $qb b_${pre}z32]}]
+}
+# each code's DAC charge at code 32's UP: code 32's (a less b) less b's change
+set qfix [lmap c $codes {expr {[dict get $qb d_k32] - [b_change $qb "" f $c]}}]
 set rows_f [lmap c $codes {dac_row $c 3}]
 set fit_f [lsq $rows_f $qfix]
 set miss_f [lsq_miss $rows_f $qfix $fit_f]
 set qpat [lrange $fit_f 0 5]
 
 # UP current on pump b's own node at a map's tune
-# the calibration's way: code 32 with one VCO period more of UP, against code 32 (runs PREu, PREk32)
+# the calibration's way: code 32 with one VCO period more of UP, against code 32 (runs PREu, PREz32)
 proc up_current {qb pre} {
     global tvco
-    return [expr {([dict get $qb b_${pre}u] - [dict get $qb b_${pre}k32]) / $tvco}]
+    return [expr {([dict get $qb b_${pre}u] - [dict get $qb b_${pre}z32]) / $tvco}]
 }
 
 # A map's codes from pump b's own net charge
@@ -625,7 +654,7 @@ proc up_current {qb pre} {
 proc map_codes {qb pre codes iup} {
     set w32 [up_width 0]
     return [lmap c $codes {expr {[dict get $qb d_${pre}k32] + $iup * ([up_width [expr {($c - 32) / 12.0}]] - $w32) \
-        - ([dict get $qb b_${pre}k$c] - [dict get $qb b_${pre}k32])}}]
+        - [b_change $qb $pre k $c]}}]
 }
 
 # A map's fit: the bits' pattern times one scale, and the bow a0 + a2 x^2 .. a5 x^5
@@ -657,10 +686,6 @@ proc bow3 {q8 q32 q56} {
 # the middle map
 set iup_mid [up_current $qb ""]
 set qcodes [map_codes $qb "" $codes $iup_mid]
-# the twin's reading (a less b) for the record
-set qtwin [lmap c $codes {dict get $qb d_k$c}]
-set twin_bow [lrange [lsq [lmap c $codes {dac_row $c 3}] $qtwin] 6 8]
-puts "model: DAC map against twin a's UP alone (the twin's compression counted): bow a0 a2 a3 [join [lmap q $twin_bow {format %.3f [expr {$q*1e15}]}] {, }] fC"
 # the bench's earlier form for the record: free bits and a cubic on the own-UP codes
 set rows_o [lmap c $codes {dac_row $c 3}]
 set fit_o [lsq $rows_o $qcodes]
@@ -684,7 +709,7 @@ puts "model: DAC bits against their weight: [bit_pct $qbits] % (code 32's UP); t
 lap "DAC map at vmid [format %.3f $vmid] V, trim $trim: UP on b's node [format %.1f [expr {$iup_mid*1e6}]] uA (the calibration's Icp [format %.1f [expr {$icp*1e6}]] at the lock tune), bits [join [lmap q $qbits {format %.3f [expr {$q*1e15}]}] {, }] fC (scale [format %.4f $scale]), bow a0 a2 .. a5 [join [lmap q $qbow {format %.3f [expr {$q*1e15}]}] {, }] fC, missing the codes by [format %.2f [expr {$miss*1e15}]] fC; three-point bow [bow3 [dict get $q_of 8] [dict get $q_of 32] [dict get $q_of 56]] measured, [bow3 [map_q $qbits $qbow 8] [map_q $qbits $qbow 32] [map_q $qbits $qbow 56]] fitted"
 
 param iu [format %.5e $iu] "DAC: the six fitted bits' charge over 63 units and the window, at the unity trim (pump)"
-param dac_q_bits [join [lmap q $qbits {format %.5e $q}]] "bit charges: their pattern fitted (least squares, with a cubic) to codes 8 .. 56 at code 32's UP, where the node's curve is smooth (DAC charge a less b; bits and cubic miss by [format %.3f [expr {$miss_f*1e15}]] fC), times the one scale that fits the map below (pump)"
+param dac_q_bits [join [lmap q $qbits {format %.5e $q}]] "bit charges: their pattern fitted (least squares, with a cubic) to codes 8 .. 56 at code 32's UP, where the node's curve is smooth (DAC charge: code 32's a less b, less b's change from it; bits and cubic miss by [format %.3f [expr {$miss_f*1e15}]] fC), times the one scale that fits the map below (pump)"
 param dac_q_bow [join [lmap q $qbow {format %.5e $q}]] "the map's smooth bow a0 a2 a3 a4 a5 (a0 + a2 x^2 + .. + a5 x^5, x = (code - 32) / 24), fitted with the bits' scale to codes 8 .. 56, each with its own UP pulse through the real filter from vmid: code 32's charge (the twin's UP alone less pump b's) plus the UP current on b's own node ([format %.1f [expr {$iup_mid*1e6}]] uA: code 32 with one VCO period more of UP, against code 32) times the code's extra UP, less pump b's extra net charge; it misses the codes by [format %.2f [expr {$miss*1e15}]] fC (pump)"
 
 # The window's ends

@@ -5,8 +5,6 @@
 Vdd  vdd 0 {vdd}
 * reference: one edge, through a kit inverter chain to each pump (the pll's ref line)
 Vrefi refi 0 pulse(0 {vdd} 1n 20p 20p 3.313n 100n)
-Xra1 refab refi vdd 0 sg13g2_inv_1
-Xra2 refa refab vdd 0 sg13g2_inv_4
 Xrb1 refbb refi vdd 0 sg13g2_inv_1
 Xrb2 refb refbb vdd 0 sg13g2_inv_4
 * UP and DN: altered a charge, parked past the run when unused
@@ -47,16 +45,6 @@ Vo0 o0 0 0
 Vpd pd 0 0
 * the bias leaves on their own supply source, so that i(vdd) stays the pumps'
 Vddb vddb 0 {vdd}
-xbiasa vddb 0 pd ib0a ib1a ib2a ib3a ib4a ib5a ib6a ib7a ibna ibwa ibta ib11a ibpa bias
-XMl0a ib0a ib0a 0 0 sg13_lv_nmos w=2u l=0.26u
-XMl1a ib1a ib1a 0 0 sg13_lv_nmos w=2u l=0.26u
-XMl2a ib2a ib2a 0 0 sg13_lv_nmos w=2u l=0.26u
-XMl3a ib3a ib3a 0 0 sg13_lv_nmos w=2u l=0.26u
-XMl4a ib4a ib4a 0 0 sg13_lv_nmos w=2u l=0.26u
-XMl5a ib5a ib5a 0 0 sg13_lv_nmos w=2u l=0.26u
-XMl6a ib6a ib6a 0 0 sg13_lv_nmos w=2u l=0.26u
-XMl7a ib7a ib7a 0 0 sg13_lv_nmos w=2u l=0.26u
-XMl11a ib11a ib11a 0 0 sg13_lv_nmos w=2u l=0.26u
 xbiasb vddb 0 pd ib0b ib1b ib2b ib3b ib4b ib5b ib6b ib7b ibnb ibwb ibtb ib11b ibpb bias
 XMl0b ib0b ib0b 0 0 sg13_lv_nmos w=2u l=0.26u
 XMl1b ib1b ib1b 0 0 sg13_lv_nmos w=2u l=0.26u
@@ -68,14 +56,12 @@ XMl6b ib6b ib6b 0 0 sg13_lv_nmos w=2u l=0.26u
 XMl7b ib7b ib7b 0 0 sg13_lv_nmos w=2u l=0.26u
 XMl11b ib11b ib11b 0 0 sg13_lv_nmos w=2u l=0.26u
 * pump current: the reset icp code 4 (icp2 icp1 icp0 = 1 0 0)
-Xa vdd 0 refa up upb dn dnb c00 c00 c00 c00 c00 c00 steer t6 t5 t4 t3 t2 t1 t0 force vmid
-+ clk_cmp vtaa vtba qa ibpa ibna ibwa ibta short o4 o3 o2 o1 o0 vdd 0 0 latea pump
 Xb vdd 0 refb up upb dn dnb c5 c4 c3 c2 c1 c0 steer t6 t5 t4 t3 t2 t1 t0 force vmid
 + clk_cmp vtab vtbb qb ibpb ibnb ibwb ibtb short o4 o3 o2 o1 o0 vdd 0 0 lateb pump
 * the tune lines held at vtune through 1 MOhm (70 us with the filter: still over a charge)
 Vtune vtune 0 0.575
-Rtaa vtaa vtune 1meg
-Rtba vtba vtune 1meg
+* twin a (benches/model/pump_a.spice) where the run needs the pulses' charge alone
+@TWIN@
 Rtab vtab vtune 1meg
 Rtbb vtbb vtune 1meg
 .options method=trap reltol=1e-4 chgtol=1e-16

@@ -171,18 +171,22 @@ lay beyond the ends (`pump node beyond the DAC maps' ends on K of M cycles`). A 
 the ends (a mismatch sample's) scales the middle map by 1 + dac_q_vt_slope·(v − vmid); a file with
 neither (the model bench's linear part) takes the middle map at every node.
 
-**How the bench reads a map.** The model bench measures each map on twin pumps in one transient
-(benches/model/pump.sp) at the unity trim: pump a with the UP pulse alone, pump b with the same
-UP and the DAC at code c, each code with its own UP (Φ = (c − 32)/12), as in the loop. The
+**How the bench reads a map.** The model bench measures each map in one transient a code
+(benches/model/pump.sp) at the unity trim: pump b with the UP pulse and the DAC at code c, each
+code with its own UP (Φ = (c − 32)/12), as in the loop; at code 32 alone twin pump a runs beside
+it with the same UP and no DAC (benches/model/pump_a.spice), and every other code runs pump b
+alone, in a third of a twin run's time. The
 middle map has 15 codes from 8 to 56, the ends seven (8, 14, 20, 32, 44, 50, 56). In the loop
 the DAC and its UP share one pump node, so a code's DAC charge is read from pump b's own net
 charge b(c):
 
-    q(c) = q(32) + Iup·(w(c) − w(32)) − (b(c) − b(32)),  q(32) = a(32) − b(32)
+    q(c) = q(32) + Iup·(w(c) − w(32)) − (b(c) − b(32)),  q(32) = a(32) − b'(32)
 
 with w(c) the UP width of Φ = (c − 32)/12, and Iup the UP current on pump b's own node at the
 map's tune, read the calibration's way: code 32 with one VCO period more of UP, against code 32,
-b(u) − b(32) over Tvco. Twin a's node, with no DAC to cancel its UP, runs up by as much as
+b(u) − b(32) over Tvco. b(32) is pump b alone at code 32, b'(32) the same beside twin a, so that
+every difference of b's charges comes from runs of one deck (pump b alone and beside the twin
+agree within 0.01 fC at tt). Twin a's node, with no DAC to cancel its UP, runs up by as much as
 0.47 V and bends a's charge (a2 about −8 fC at tt); reading every code as a(c) − b(c) put that
 bend into the DAC's map (the failure log, model bench). q(32) still comes from the twin, and
 where a's UP alone runs out of headroom its compression enters every code of the map: at slow at
