@@ -312,16 +312,17 @@ gain (the input noise).
 ### benches/model/pump.sp
 
 ```
-Two equal pump levels (cp, six DAC bits, trim, window, split filter, comparator), each with its
-real filter: a runs the UP and DN pulses alone, b the same pulses with the DAC code. Both run in
-one transient, on the same time steps, so that the integration error of the pulses cancels. At
-code 32, a's charge less b's is the DAC's charge; every other code's follows from b's own net
-charge against code 32's (benches/model.tcl), since a's node, with no DAC to cancel its UP, runs
-up and bends a's charge where b's, like the loop's, stays near its start.
+Pump level b (cp, six DAC bits, trim, window, split filter, comparator) with its real filter,
+the UP and DN pulses and the DAC code; for a twin run benches/model.tcl puts twin a beside it
+(benches/model/pump_a.spice at @TWIN@: the same pump level with the pulses alone), both in one
+transient on the same time steps, so that the integration error of the pulses cancels. At code
+32, a's charge less b's is the DAC's charge; every other code's follows from b's own net charge
+against code 32's, run on b alone (a third of a twin run's time), since a's node, with no DAC to
+cancel its UP, runs up and bends a's charge where b's, like the loop's, stays near its start.
 The charge probes v.xa.vqa and v.xb.vqa count what reaches half A.
 benches/model.tcl fills the control block: one group a charge (alter codes, pulses, tune, tran).
 It runs each of the map's codes twice: with its own UP, for the map's bow, and with code 32's UP,
-where a's charge less b's is the DAC's alone on a smooth node curve, for the bits' pattern.
+where b's change from code 32 is the DAC's alone on a smooth node curve, for the bits' pattern.
 ```
 
 ### benches/blocks/bias.sp
