@@ -542,10 +542,10 @@ every corner (the README's results table).
        cycle) until its first turn, then the present gear, and the reset trim is 52 (rtl/lms.sv,
        doc/logic.md)
      - lock_time at every corner, worst of the nine loop channels
-     - answered by hand: 13.77 / 13.10 / 14.11 µs at tt / slow / fast with the new gears on the
-       baseline's parameter files (branch h2, `python3 model/run.py`), where the row as defined
-       read 16.91 / 14.15 / 24.21 µs (c017523's model on the same files); CI's figures in the
-       README
+     - answered: lock_time as defined 14.520 / 13.107 / 11.987 µs at tt / slow / fast, worst of
+       the nine loop channels (clean-clone CI of 0ffce3c), where the row as defined read 16.91 /
+       14.15 / 24.21 µs on c017523's model; 13.77 / 13.10 / 14.11 µs by hand with the new gears
+       before the four counted turns (branch h2)
    * - DR43
      - high
      - The model's Icp came from twin a with UP alone, not from the loop's own calibration;
@@ -555,10 +555,11 @@ every corner (the README's results table).
        tune with its measured tune-line capacitance; the pump's reference tracks 1/rppd (see
        DR47)
      - bandwidth and phase margin at every corner and loop channel; model_match
-     - in part: Icp 336.2 / 349.4 / 322.9 µA at tt / slow / fast (371.5 / 336.8 / 359.1 from
-       the twin before), unity trims 47 / 38 / 57 (model bench by hand, branch h3); with it
-       bw_mhz 3.32–3.75 / 3.93–4.88 / 2.88–3.25 MHz: fast under 3.0 on four channels and slow
-       past the 4.75 target before the pump reference's repair (pending: bandwidth)
+     - answered with DR47: Icp by the calibration 344.2 / 312.3 / 385.3 µA at tt / slow / fast,
+       unity trims 47 / 44 / 52; bw_mhz 3.41–3.85 / 3.47–4.32 / 3.44–3.90 MHz and pm_deg
+       59.9–60.3 / 60.3–61.8 / 59.5–59.5 over the nine loop channels, each 5 % inside its row
+       (clean-clone CI of 0ffce3c; 2.88–3.25 MHz at fast before the pump reference, branch h3).
+       model_match on the loop's own Icp misses at fast (22.67 %, pending)
    * - DR44
      - high
      - Jitter and the fractional spur saw the DAC's bow at mid-window only
@@ -567,11 +568,11 @@ every corner (the README's results table).
        pump node; jitter and frac_spur include the loop channel that lands lowest in the tune
        window (model/events.py, model/run.py, benches/model.tcl)
      - jitter and frac_spur at every corner, lowest-landing channel included
-     - answered by hand (branch h3, the cells of c017523): jitter 776.5 / 912.9 / 761.3 fs and
-       frac_spur −55.25 / −50.34 / −54.91 dBc at tt / slow / fast; the lowest-landing channels
-       24.0 (0.518 V), 25.18 (0.470 V), 25.02 (0.534 V); the maps' three-point bow +7.40 /
-       +1.21 / −1.05 fC at 0.40 V / vmid / 0.75 V at tt. A sample keeps its middle map
-       (DR51)
+     - answered: jitter 1009.9 / 882.0 / 928.7 fs and frac_spur −52.22 / −55.20 / −54.75 dBc
+       at tt / slow / fast, each the worst of the channel list with the lowest-landing channel
+       (24.0 at 0.518 V, 25.18 at 0.471 V, 25.02 at 0.534 V; the jitter channel alone 616.7 /
+       754.6 / 676.3 fs), clean-clone CI of 0ffce3c; the maps' three-point bow +7.72 / +2.64 /
+       +0.62 fC at 0.40 V / vmid / 0.75 V at tt. A sample keeps its middle map (DR51)
    * - DR45
      - medium
      - An icp write after calibration left the DAC gain off while the status read calibrated
@@ -590,7 +591,9 @@ every corner (the README's results table).
        gone; every bench prints cpu_minutes
      - a clean-clone CI within 60 minutes on 8 cores, each bench's processor minutes in
        doc/benches.md
-     - see doc/benches.md, "Processor minutes", for the clean-clone run and its minutes
+     - not met: the clean-clone CI of 0ffce3c took longer than 60 minutes (signoff/pending,
+       ci_bench_time); each bench's processor minutes from that run in doc/benches.md,
+       "Processor minutes"
    * - DR47
      - high
      - Two bandwidth budgets disagreed; Icp·R·Kvco/N must hold within 1.5× over corners and
@@ -599,7 +602,8 @@ every corner (the README's results table).
        whose current tracks 1/rppd feeding the pump and the DAC unit, and the calibration's
        decks feed the pump from the bias block as the loop does
      - bandwidth at every corner and loop channel
-     - see the pending list (bandwidth) and the README for the state of the pump reference
+     - answered: bandwidth 3.41–4.32 MHz over the three corners and nine loop channels, 5 %
+       inside 3.0–5.0 (clean-clone CI of 0ffce3c)
    * - DR48
      - medium
      - A Kvco count at two forced tunes cannot set the icp code
@@ -615,8 +619,9 @@ every corner (the README's results table).
        are convergence, and the slow gear starts at their turning points' mean; the lock
        time's settled mean 60 µs past the LMS's start
      - calibration and lock_time at every corner
-     - answered by hand: calibration 1.84 / 2.22 / 1.92 % from the reset trim 52 (branch h2 on
-       the baseline's files); CI's figures in the README
+     - answered: calibration 1.746 / 2.922 / 1.009 % and lock_time 14.520 / 13.107 / 11.987 µs
+       at tt / slow / fast (clean-clone CI of 0ffce3c, the slow gear from the mean of four
+       counted turning points; doc/logic.md)
    * - DR50
      - medium
      - model_match on the loop bench's own parameters would stop checking the model behind
@@ -633,5 +638,6 @@ every corner (the README's results table).
      - Seven codes and one UP-current run at each end, at the three corners only; a mismatch
        sample keeps its own middle map and its dac_q_vt_slope
      - the model bench's minutes; CI time
-     - answered: the model bench 21–29 processor-minutes a corner by hand on a loaded machine
-       (branch h3), 14–17 before
+     - answered: the model bench 20.13 / 18.63 / 21.05 processor-minutes at tt / slow / fast
+       and 18.75–19.30 a mismatch sample (clean-clone CI of 0ffce3c), the maps' codes on pump b
+       alone (29.33 / 26.99 / 31.20 before, CI of 860dfa6)

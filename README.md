@@ -57,86 +57,74 @@ benches/lib/run_deck.tcl benches/blocks/ckout.sp CORNER`, **pump** = `tclsh benc
 CORNER`, **steer** = `tclsh benches/steer.tcl CORNER`, **model** = `tclsh benches/model.tcl
 CORNER`, **loop** = `tclsh benches/loop.tcl CORNER`, **logic** = `tclsh benches/logic.tcl`,
 **rtl** = `tclsh rtl/tb/run.tcl` (doc/benches.md tells you what each does and prints). A revision
-in the run column says where a run was made by hand; "CI 79bc8b8" is the clean-clone `.ci/run`
-of 79bc8b8, this revision (below), and "CI 5745207" and "CI 675b401" the ones before it. 79bc8b8
-holds this revision's pump level (with the lock detector's late sample), benches and logic,
-5745207 its pump, DAC, model bench and model, 0f03aad its other circuits, 95a4f1e the window and
-filter, e2d5931 the divider and clock path, which have not changed since. CI's `signoff run`
-repeats every bench at every corner and on the mismatch samples.
+in the run column says where a run was made by hand; "CI 0ffce3c" is the clean-clone `.ci/run`
+of 0ffce3c, this revision's circuits, benches, model and logic (the commits after it change
+documents only). CI's `signoff run` repeats every bench at every corner and on the mismatch
+samples.
 
-**Where the design stands.** The oscillator, divider, clock path, logic and model of the
-first two reviews are built and hold their rows at tt, slow and fast. This revision repairs
-what the review of the second loop found in the pump, the DAC, the logic and the model:
+**Where the design stands.** The oscillator, divider, clock path, pump, DAC, logic and model
+of the earlier reviews are built. This revision reads the loop's rows as the specification
+defines them (design review, DR42–DR51) and repairs what those readings exposed:
 
-- the DAC's sink sits under a cascode held at vcas (a replica in dac_trim), with its steer and
-  dump switches above it, and its window is 1.1 ns; its units are four times larger in gate area
-  (24u/4u) with a 1u/0.5u cascode, so they match within 0.77 % a unit at tt (2.97 % before);
-- the pump's mirrors are replica-cascoded (43:5), their gates filtered (rppd and MOS
-  capacitance, 0.1–0.2 MHz), and its cascodes are shared-drain fingers: UP and DN balance within
-  1.6 % at every corner (6.0 % at slow before) and the bias block's noise line falls by half;
-- the model bench feeds the pump and DAC from the bias block, measures every input of the jitter
-  itself but the reference floor and the comparator's offset sigma, runs the sequencer's offset
-  trim on draws for the comparator's residual, and reads each code's DAC charge from the pump's
-  own net charge, where it read it against a twin pump with UP alone, whose node runs up and bent
-  the map (the model's bow 7–13 fC before, 1.2–2.5 fC now);
-- with all of it, the model's jitter falls from 2.8–3.2 ps to 0.66–0.87 ps and its fractional
-  spur from −40…−43 to −55…−57 dBc, the calibration settles within 1.8–2.7 % and the bandwidth
-  sits 5 % inside its row at every corner: all met at tt, slow and fast;
-- the lock time follows the trim's lock-point move through the closed loop and is the worst of
-  the nine loop channels: 9.5–10.0 µs at every corner (39.2 µs at slow before);
-- every channel change re-enters the calibration's fast gear, the lock detector no longer reads
-  a slipping loop as locked, and the band search gives up when the divider's clock is dead.
-- the lock detector no longer reads a loop held 0.5 ns late as locked either: a kit flip-flop on
-  the pump level samples, at the DAC window's end, whether the divider edge has come, and the
-  logic counts a miss when it has not on a cycle with Φ < 0 (doc/logic.md, lock detector; its
-  margins need a gain within about 1.16× of unity before calibration at fast).
-- the pump's current follows the logic's icp code: cp switches 2, 4 and 8 of its 43 mirror units
-  on icp[2:0] (0.82× to 1.13× in steps of 4.1–4.5 %, the row pump_icp_step), and the reset code 4
-  keeps the bandwidth 5 % inside its row at every corner;
-- dac_trim's copies are long and narrow (0.5u/8u), its PMOS mirror at l=4u and its filter at 65 k,
-  and the pump's vcp diode is 1.4u/0.8u: the pump's and DAC's noise lines together fall from
-  557 / 639 / 573 fs to 408 / 511 / 399 fs at tt / slow / fast (goal 600);
-- the model bench takes the DAC bits' pattern from the codes run at code 32's UP (its free bits
-  had taken the own-UP map's turn, bit 0 6.4 % light on the nominal design), and the model
-  passes each trim step through the DAC bias's measured lag (design review, DR40).
+- the lock time is the output phase against the ideal N·fref phase less its settled mean (taken
+  60 µs past the LMS's start), worst of the nine loop channels: 14.52 / 13.11 / 11.99 µs at tt /
+  slow / fast. The LMS's fast gear starts with a coarse step until its first turn, the reset trim
+  is 52, and the slow gear starts at the mean of four counted turning points (doc/logic.md);
+- the model bench takes Icp from the pump calibration that the pump and loop benches run
+  (benches/lib/cycles.tcl) at its own lock tune: 344.2 / 312.3 / 385.3 µA, where the twin pump
+  with UP alone had read 10 % high. With it and the pump reference that tracks 1/rppd, the
+  bandwidth is 3.41–4.32 MHz and the phase margin 59.5–61.8° over the corners and channels, each
+  5 % inside its row;
+- the DAC's code map is measured at the tune window's bottom and top as well as its middle, and
+  the jitter and fractional-spur rows include each corner's lowest-landing channel: jitter
+  882–1010 fs (the jitter channel alone 617–755 fs) and frac_spur −52.2 to −55.2 dBc;
+- an icp write after calibration restarts the LMS's fast gear (RTL bench, icp_residual);
+- the slow-gear fault is caught by the logic bench's own check of the trim, the loop bench's
+  model child runs the model bench's linear part alone, the model bench runs its maps' codes on
+  one pump instead of a twin pair (20 processor minutes a run where 27–31 were), and every bench
+  prints its processor minutes (doc/benches.md, "Processor minutes");
+- the split pump with its DAC cells is drawn in Magic, DRC clean and LVS matched ("The drawn
+  pump", below), though not yet simulated back in the loop.
 
-What still misses stands in signoff/pending with its best figure and its attempts: the
-fractional spur on one of the eight mismatch samples (the DAC units' own spread), the net
-charge's bow at the bottom of the tune window, the pump level's and the clock output's supply
-current, the divider's current at fast, the clock output's duty at slow, and the logic's flow. Every loop row, the correction ratio with them, now holds.
+What still misses stands in signoff/pending with its best figure and its attempts: the loop's
+step against the model at fast (model_match 22.67 %), the ten cycles' correction at slow
+(−0.881), the fractional spur on one of the eight mismatch samples, the net charge's bow at the
+bottom of the tune window, the pump level's and the clock output's supply current, the
+divider's current at fast, the clock output's duty at slow, the logic's flow, and CI's time.
 
 | what | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| lowest / highest frequency of the bank (GHz) | 3.4134 / 4.0197 | 3.4264 / 4.1162 | 3.3979 / 3.9243 | ≤ 3.60 / ≥ 3.78 | vco (CI 675b401) |
+| lowest / highest frequency of the bank (GHz) | 3.4134 / 4.0197 | 3.4264 / 4.1162 | 3.3979 / 3.9243 | ≤ 3.60 / ≥ 3.78 | vco (CI 0ffce3c) |
 | smallest band overlap (band steps) | 2.417 | 1.830 | 3.135 | ≥ 1.0 (plan ≥ 1.5 at slow) | vco, as above |
 | local Kvco over 0.40–0.75 V, 25 mV steps (MHz/V) | 201.9–235.4 | 190.2–245.3 | 181.5–226.8 | 180–250 | vco, as above |
 | its spread over the window (%) | 7.66 | 12.66 | 11.10 | ≤ 15 | vco, as above |
 | start-up gm·Rp, worst band, Q 10 / Q 8 | 3.02 / 2.64 | 2.14 / 1.86 | 3.77 / 3.31 | ≥ 2 / ≥ 1.5 | vco, as above |
 | f 20 ns after a 10 mV step, of its DC value (%) | 100.27 | 99.87 | 98.23 | 97–103 | vco, as above |
 | supply pushing (MHz/V); core current (mA) | −377; 3.19 | −457; 2.89 | −331; 3.44 | measured; budget 3.5 | vco, as above |
-| divider: wrong fdiv_raw / fdiv periods | 0 / 0 | 0 / 0 (4.1 GHz too) | 0 / 0 | 0 | divider (CI 675b401) |
-| retimer: margin to the swept window's hold / setup end (ps) | 62.7 / 133.5 | 55.3 / 66.9 | 48.7 / 169.3 | ≥ 30 | divider (CI 675b401) |
-| divider + retimer current; vcobuf current (mA) | 3.83; 1.21 | 3.41; 1.06 | 4.12; 1.30 | ≤ 4.0; ≤ 1.5 | divider (CI 675b401) |
-| ckout duty over a divider period (%), 20–80 % rise / fall (ps) into 250 fF | 51.7–52.1, 24.0 / 24.7 | 46.0–51.1, 34.3 / 34.7 | 50.9–51.0, 17.5 / 18.3 | 47–53, ≤ 35 | ckout (CI 675b401) |
+| divider: wrong fdiv_raw / fdiv periods | 0 / 0 | 0 / 0 (4.1 GHz too) | 0 / 0 | 0 | divider (CI 0ffce3c) |
+| retimer: margin to the swept window's hold / setup end (ps) | 62.7 / 133.5 | 55.3 / 66.9 | 48.7 / 169.3 | ≥ 30 | divider, as above |
+| divider + retimer current; vcobuf current (mA) | 3.83; 1.21 | 3.41; 1.06 | **4.12**; 1.30 | ≤ 4.0; ≤ 1.5 | divider, as above |
+| ckout duty over a divider period (%), 20–80 % rise / fall (ps) into 250 fF | 51.7–52.1, 24.0 / 24.7 | **46.0**–51.1, 34.3 / 34.7 | 50.9–51.0, 17.5 / 18.3 | 47–53, ≤ 35 | ckout (CI 0ffce3c) |
 | ckout current, tree included (mA) | 4.013 | 3.341 | 4.486 | budget 4.0 at tt | ckout, as above |
-| pump: Icp from its calibration (µA) | 336.9 | 348.6 | 320.9 | plan 400 | pump (CI 79bc8b8) |
-| pump current at icp codes 0 and 7, of the reset code 4's; smallest and largest step (%) | 0.825, 1.127; 4.18–4.44 | 0.827, 1.124; 4.10–4.39 | 0.824, 1.128; 4.22–4.45 | step ≥ 3 (pump_icp_step) | pump_dc (CI 79bc8b8) |
-| net charge against Φ in 0.25 steps, off a line (% of 48 codes) | | 0.74 at 0.75 V | 0.94 at 0.40 V | design review DR39 | pump (CI 79bc8b8) |
-| UP/DN at DC, largest mismatch over the window (%) | 1.36 | 1.61 | 1.20 | ≤ 5 | pump_dc (CI 79bc8b8) |
-| charge after a steer change (fC) | 0.159 | 0.208 | 0.151 | ≤ 1 | steer (CI 79bc8b8) |
-| net charge's bow over Φ = −2, 0, +2 at vt 0.40 V (%) | 3.63 | 3.85 | 3.18 | ≤ 1 | pump (CI 79bc8b8) |
-| reference spur (dBc) | −61.55 | −61.11 | −62.47 | ≤ −40 | pump (CI 79bc8b8) |
+| pump: Icp from its calibration (µA) | 351.0 | 310.6 | 381.9 | plan 400 | pump (CI 0ffce3c) |
+| pump current at icp codes 0 and 7, of the reset code 4's; smallest and largest step (%) | 0.827, 1.124; 4.07–4.39 | 0.831, 1.120; 3.93–4.32 | 0.825, 1.126; 4.16–4.43 | step ≥ 3 (pump_icp_step) | pump_dc (CI 0ffce3c) |
+| net charge against Φ in 0.25 steps, off a line (% of 48 codes) | | 0.49 at 0.75 V | 1.11 at 0.40 V | design review DR39 | pump (CI 0ffce3c) |
+| UP/DN at DC, largest mismatch over the window (%) | 1.25 | 1.41 | 0.94 | ≤ 5 | pump_dc (CI 0ffce3c) |
+| charge after a steer change (fC); the DAC's step at its MSB (units) | 0.298; 1.031 | 0.265; 0.960 | 0.325; 1.075 | ≤ 1; 0.5–1.5 | steer (CI 0ffce3c) |
+| net charge's bow over Φ = −2, 0, +2 at vt 0.40 V (%) | **3.14** | **3.55** | **2.69** | ≤ 1 | pump (CI 0ffce3c) |
+| reference spur (dBc) | −57.92 | −59.68 | −57.11 | ≤ −40 | pump (CI 0ffce3c) |
 | DAC window Tw (ns) | 1.11 | 1.22 | 0.98 | ≈ 1.0, ±15 % | a dacwin deck by hand (95a4f1e) |
-| pump level's supply current, comparator, trim and late sample with it (mA) | 1.593 | 1.487 | 1.726 | cp + DAC + window: budget 1.5 | pump (CI 79bc8b8) |
-| jitter, jitter channel, after calibration (fs rms; model estimate) | 664.2 | 866.4 | 684.1 | ≤ 1500 | model (CI 79bc8b8) |
-| its lines: pump noise, DAC noise, bias, DAC charge against code (fs) | 314, 259, 282, 265 | 422, 288, 501, 200 | 293, 270, 212, 379 | pump and DAC together ≤ 600 (goal) | model (CI 5745207) |
-| largest fractional spur from 2.9 MHz (dBc; model estimate) | −55.16 | −57.40 | −55.88 | ≤ −45 | model (CI 79bc8b8) |
-| −3 dB bandwidth over the nine loop channels (MHz; model estimate) | 3.70–4.18 | 3.78–4.69 | 3.20–3.63 | 3.0–5.0 | model (CI 5745207) |
-| phase margin over the nine loop channels (°; model estimate) | 59.5–60.1 | 59.5–61.3 | 59.3–59.5 | ≥ 50 | model (CI 5745207) |
-| calibration residual 50–60 µs after ±20 % (%; model estimate) | 2.68 | 1.78 | 2.69 | ≤ 3 | model (CI 79bc8b8) |
-| lock time from reset, worst of the nine loop channels (µs; model estimate) | 9.68 | 9.96 | 9.51 | ≤ 20 | model (CI 79bc8b8) |
-| the 8 mismatch samples at tt: jitter (fs); fractional spur (dBc); reference spur (dBc) | 680.3–1368.0; −55.54 to −38.82 (3 above −45); −63.19 to −51.11 | | | ≤ 1500; ≤ −45; ≤ −40 | model, pump (CI 79bc8b8) |
-| logic: RTL bench; logic bench failures | 239 passed, 0 failed; 0 | | | 0 | rtl (`tclsh rtl/tb/run.tcl`), logic cases (`python3 model/logic_cases.py model/params_plan.txt`), both by hand on try-lockdet (1221968) |
+| pump level's supply current, comparator, trim and late sample with it (mA) | 1.565 | 1.352 | 1.821 | cp + DAC + window: budget 1.5 | pump (CI 0ffce3c) |
+| jitter after calibration, worst of the channel list with the lowest-landing channel (fs rms; model estimate) | 1009.9 (24.0) | 882.0 (25.18) | 928.7 (25.02) | ≤ 1500 | model (CI 0ffce3c) |
+| the jitter channel 24.6173 alone (fs rms) | 616.7 | 754.6 | 676.3 | | model, as above |
+| the lowest-landing channel's lines: pump, DAC noise, bias, DAC charge against code (fs) | 335, 268, 172, 736 | 413, 298, 214, 552 | 270, 253, 297, 708 | pump and DAC together ≤ 600 (goal) | model, as above |
+| largest fractional spur from 2.9 MHz over the channel list (dBc; model estimate) | −52.22 | −55.20 | −54.75 | ≤ −45 | model, as above |
+| −3 dB bandwidth over the nine loop channels (MHz; model estimate) | 3.41–3.85 | 3.47–4.32 | 3.44–3.90 | 3.0–5.0 | model, as above |
+| phase margin over the nine loop channels (°; model estimate) | 59.9–60.3 | 60.3–61.8 | 59.5–59.5 | ≥ 50 | model, as above |
+| calibration residual 50–60 µs after ±20 % (%; model estimate) | 1.75 | 2.92 | 1.01 | ≤ 3 | model, as above |
+| lock time from reset, output phase within 20 ps of its settled mean, worst of the nine loop channels (µs; model estimate) | 14.52 | 13.11 | 11.99 | ≤ 20 | model, as above |
+| the 8 mismatch samples at tt: jitter (fs); fractional spur (dBc); reference spur (dBc) | 642.9–966.5; −53.87 to **−44.74** (1 above −45); −59.83 to −56.12 | | | ≤ 1500; ≤ −45; ≤ −40 | model, pump (CI 0ffce3c) |
+| logic: RTL bench; logic bench failures | 260 passed, 0 failed; 0 | | | 0 | rtl and logic (CI 0ffce3c, the own tests and the logic bench) |
 
 The model's figures are estimates from device noise and the blocks' measured figures, with the
 reference taken as a clean 150 MHz square wave with a −155 dBc/Hz floor (an assumption).
@@ -177,28 +165,36 @@ reads the logic's outputs for them at the end of each run and stops if they diff
 
 | figure | tt | slow | fast | limit | row |
 |---|---|---|---|---|---|
-| settling run: largest phase error, last 1 µs (ps) | 9.101 | 14.604 | 7.118 | ≤ 20 | locks, locks_typical |
-| settling run: rms phase error, last 1 µs (ps) | 3.830 | 6.488 | 3.314 |  |  |
-| 100 ps step: largest difference from the event-driven model's step, share of the step (%) | 9.27 | 5.23 | 11.27 | ≤ 20 | model_match |
-| ten cycles: supply power (mW) | 17.809 | 15.699 | 19.678 | ≤ 90 at tt (stretch 60) | power |
+| settling run: largest phase error, last 1 µs (ps) | 5.903 | 16.485 | 10.985 | ≤ 20 | locks, locks_typical |
+| settling run: rms phase error, last 1 µs (ps) | 2.642 | 6.600 | 5.085 |  |  |
+| 100 ps step: largest difference from the event-driven model's step, share of the step (%) | 4.92 | 5.52 | **22.67** | ≤ 20 | model_match (pending) |
+| 100 ps step: peak of the transistor loop's response; of the model's | 1.133; 1.159 | 1.143; 1.138 | 1.302; 1.184 |  |  |
+| ten cycles: supply power (mW) | 17.802 | 15.453 | 19.935 | ≤ 90 at tt (stretch 60) | power |
 | ten cycles: divider periods off the modulus set | 0 | 0 | 0 | 0 | cycles_count |
-| ten cycles: charge change after the 100 ps step, over Icp × 100 ps | 0.897 | 0.919 | 0.972 | 0.5–2.0 | cycles_correction |
-| placed warm-up: oscillator off the channel under the force (ppm); warm-ups taken | +25, 2 | −10, 2 | −3, 3 | ±100; at most 8 |  |
-| lock point: settling run, calibration, cycles run (VCO periods after the reference, less Φ) | 2.4370, 2.8202, 2.5940 | 2.3889, 2.8036, 2.8036 | 2.4085, 2.8259, 2.5277 |  |  |
-| Icp (µA); DAC step at the trim (fC), from the pump calibration at the lock tune | 336.48, 7.5925 | 345.86, 7.7844 | 321.83, 7.2799 | plan 400; Icp·Tvco/12 |  |
-| band; trim | 7, 47 | 9, 38 | 6, 57 |  |  |
-| tune: channel, settled, held in the cycles run (V) | 0.5608, 0.5609, 0.5588 | 0.6765, 0.6769, 0.6765 | 0.6371, 0.6369, 0.6405 | 0.30 … vdd − 0.35 |  |
-| DM at lock, vta − vtb (mV) | 5.807 | 13.176 | 4.720 | near 0 at the pump's unity trim |  |
-| fdiv after fdiv_raw (VCO periods); P's latest move after fdiv_raw (ns) | 11.170, 0.584 | 10.357, 0.605 | 11.759, 0.572 | 0.47–1.54 (divider bench) |  |
-| simulation time (minutes) | 46.0 | 42.3 | 52.0 | a third of 130 (ci_bench_time) |  |
-| settling run, last 1 µs: cycles the late sample read late (any Φ); the lock detector's late misses | 6 of 150; 0 | 6; 0 | 16; 0 |  | none in lock (design review, DR30) |
+| ten cycles: charge change after the 100 ps step, over Icp × 100 ps | 0.870 | **−0.881** | 0.895 | 0.5–2.0 | cycles_correction (pending) |
+| placed warm-up: oscillator off the channel under the force (ppm); warm-ups taken | +20, 2 | +54, 4 | −25, 3 | ±100; at most 8 |  |
+| lock point: settling run, calibration, cycles run (VCO periods after the reference, less Φ) | 2.6195, 2.8205, 2.8180 | 2.5992, 2.8028, 3.0766 | 2.7456, 2.8595, 2.8803 |  |  |
+| Icp (µA); DAC step at the trim (fC), from the pump calibration at the lock tune | 349.23, 7.8898 | 306.93, 6.8910 | 383.99, 8.6866 | Icp·Tvco/12 |  |
+| band; trim | 7, 47 | 9, 44 | 6, 52 |  |  |
+| tune: channel, settled, held in the cycles run (V) | 0.5607, 0.5608, 0.5587 | 0.6784, 0.6788, 0.6296 | 0.6365, 0.6364, 0.6400 | 0.30 … vdd − 0.35 |  |
+| DM at lock, vta − vtb (mV) | 0.769 | 2.495 | −1.655 | near 0 at the pump's unity trim |  |
+| fdiv after fdiv_raw (VCO periods); P's latest move after fdiv_raw (ns) | 11.170, 0.584 | 10.347, 0.603 | 11.759, 0.571 | 0.47–1.54 (divider bench) |  |
+| simulation time (minutes); processor minutes, the model child's with them | 37.4; 51.64 | 45.1; 57.26 | 43.8; 58.16 | ci_bench_time |  |
+| settling run, last 1 µs: cycles the late sample read late (any Φ); the lock detector's late misses | 18 of 150; 0 | 18; 0 | 33; 0 |  | none in lock (design review, DR30) |
 
-Run: the clean-clone CI run of 79bc8b8, signoff's loop bench at tt, slow and fast beside the
-other benches. Every loop row holds at every corner: the correction ratio, which missed at
-1.96–2.91 in CI's run of 03dc8e3, reads 0.90–0.97, since the placed warm-ups keep the divider's
-operating point and land within ±100 ppm (doc/failures.md, loop bench); the next warm-up's hold
-now comes from the offset and resistance fitted on the ones before (two at tt, where three were
-taken before).
+Run: the clean-clone CI run of 0ffce3c, signoff's loop bench at tt, slow and fast beside the
+other benches (the same figures by hand on 05dcdd6 at slow and fast). Two loop rows miss and
+stand in signoff/pending with their analysis and attempts (doc/failures.md, loop bench):
+
+- model_match at fast: since the pump reference (DR47) raised the loop's Icp at fast from 322 to
+  384 µA, the transistor loop rises faster than the model on the loop's own linear-part
+  parameters (0.98 of the step at 100 ns against 0.81) and peaks higher; at slow the two agree
+  within 0.05 all the way, and no single scaling of the model's Icp, C1, C2, R or tune-line
+  capacitance meets both the rise and the peak at fast.
+- cycles_correction at slow: the placed warm-ups land within ±100 ppm, but at slow the tune under
+  the force sits 40–52 mV above its hold, and their lock point (3.077 VCO periods) lies far from
+  the free settling run's (2.599), so the ten cycles do not start in lock. Dropping the early
+  reference edge and placing on the force's measured current were tried; neither was kept.
 
 ![tuning curves](doc/img/tuning.png) ![lock transient](doc/img/lock.png)
 

@@ -75,6 +75,32 @@ every child it has waited for (its ngspice runs, the model, a child bench), user
 together, read from /proc at its end (`bench::report_cpu`). CI's time is the machine's
 processor minutes over its cores, so this is the figure to keep small.
 
+### Processor minutes
+
+Each bench's `cpu_minutes` in the clean-clone CI run of 0ffce3c (signoff's runs side by side on
+the 8-core machine; the wall minutes are each run's folder from its first file to its last, so
+they include the time the run waited for a processor):
+
+| bench | runs | processor minutes a run | wall minutes a run | processor minutes in all |
+|---|---|---|---|---|
+| loop (its model child included) | tt, slow, fast | 51.64, 57.26, 58.16 | 37.4, 45.1, 43.8 | 167.1 |
+| model | tt, slow, fast | 20.13, 18.63, 21.05 | 29.0, 28.0, 30.2 | 59.8 |
+| model | 8 mismatch samples at tt | 18.41–19.30 | 17.7–29.0 | 151.4 |
+| pump | tt, slow, fast | 11.40, 13.50, 15.36 | 13.4, 15.0, 16.6 | 40.3 |
+| pump | 8 mismatch samples at tt | 7.01–7.65 | 7.6–8.1 | 57.8 |
+| divider | tt, slow, fast | 5.79, 6.48, 5.55 | 6.0, 6.6, 5.6 | 17.8 |
+| steer | tt, slow, fast | 3.49, 3.22, 3.57 | 3.5, 3.2, 3.6 | 10.3 |
+| vco | tt, slow, fast | 3.93, 2.78, 3.10 | 3.9, 3.1, 3.5 | 9.8 |
+| ckout | tt, slow, fast | 3.04, 2.81, 2.64 | 3.0, 2.8, 2.6 | 8.5 |
+| logic | once | 4.47 | | 4.5 |
+| pump_dc | tt, slow, fast | 0.06, 0.05, 0.08 | 0.1 | 0.2 |
+| all the rows | 47 runs | | 67.4 (signoff's spec group) | 527.3 |
+
+The rows alone keep the eight cores busy (527 processor minutes in 67 minutes, 7.8 cores on
+average), so no order of the runs brings them under an hour: the model bench's mismatch samples
+and the loop bench together are 60 % of it. The planted faults run after the rows
+(signoff/pending, ci_bench_time, for the whole run's minutes).
+
 ## The loop bench
 
 `tclsh benches/loop.tcl CORNER` runs the loop on the jitter channel (N = 24.6173, 3.692595 GHz)
