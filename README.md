@@ -28,15 +28,17 @@ differential mode drives a sign-LMS trim of the DAC gain.
 
 Run `make` for the main job: it netlists the leaf cells, runs every bench and the model at tt,
 writes the results table to build/results.md and redraws the plots. `make -j4` runs the benches
-side by side; the loop bench is the longest (34.8 minutes at tt by hand on the circuits of 79bc8b8 beside other
-runs, 46.0 in its clean-clone CI run), the pump bench next (9 minutes by hand on 36505e6), the
-pump DC bench a few seconds. Each bench writes into build/runs/, and its log is build/runs/BENCH-tt.out.
+side by side; the loop bench is the longest (37.4 minutes at tt in the clean-clone CI run of
+0ffce3c, 51.6 processor minutes with its model child), the model bench next (20.1 processor
+minutes at tt), the pump DC bench a few seconds. Each bench writes into build/runs/, and its log
+is build/runs/BENCH-tt.out.
 
 Run `make test` for the tests, as CI does (`.ci/run`): the own tests (tests/run.tcl, whose
 sub-tests show their lines as they come), then `signoff run` on each configuration with every
 bench at tt, slow and fast and the mismatch samples, then the pending list. It prints the
 sign-off and the pending list even when an own test fails, and exits non-zero when anything
-failed.
+failed. The drawn pump's sign-off runs beside the synthesizer's, its lines in
+build/test/bombus_tone_pump.log, printed when it ends.
 
 `make layout` draws the pump's block (cpdac: cp, the DAC array, its trim, the window and the steer
 inverters) in Magic (layout/cpdac.tcl) and writes build/layout/cpdac.gds, where
@@ -222,8 +224,8 @@ steer-to-A switch left off its outa track), which LVS catches.
 | dacwin | the window's mirror in one row of ten fingers about its centroid, the kit gates, its timing MIM | 18.2 × 11.3 |
 | cpdac | cp west, the DAC array east (the filter side), dac_trim over cp, the window and the steer inverters above the array | 422.2 × 318.9, 134 660 µm² (cpdac.area_um2) |
 
-Run: `signoff run signoff/bombus_tone_pump.toml` by hand on 860dfa6 (DRC, LVS, extraction and
-the fault passed, SIGNOFF OPEN on ref_spur_drawn), and the clean-clone CI run below. Its
+Run: `signoff run signoff/bombus_tone_pump.toml` by hand on 860dfa6 and in the clean-clone CI
+run of 0ffce3c (DRC, LVS, extraction and the fault passed, SIGNOFF OPEN on ref_spur_drawn). Its
 extraction (`signoff extract signoff/bombus_tone_pump.toml cpdac` by hand on 860dfa6, the
 capacitors of build/extracted/cpdac.spice summed by net pair) puts 355 fF of wiring on outa and
 336 fF on outb, of which 56 fF lies between them and 102 / 93 fF to vss: the pump nodes' halves
@@ -241,19 +243,22 @@ signed off.** Their limits are the specification's, locked in signoff/bombus_ton
 signoff/bombus_tone_pump.limits.toml (equal copies of the specification owner's). Everything not
 met yet stands in signoff/pending with its reason, and `make test` prints that list.
 
-The clean-clone `.ci/run` of 79bc8b8 (this revision's circuits, benches, model and logic; the
-commits after it change documents only) ended green, SIGNOFF OPEN with every failing item on the
-pending list, in 105.0 minutes on the 8-core machine: 77 s of own tests and 6223 s for `signoff run
-signoff/bombus_tone.toml` (its rows 4655 s, the nine planted faults 1566 s, every one caught). 41 of
-its 50 rows are met: jitter 664.2–866.4 fs, frac_spur −57.40 to −55.16 dBc, calibration 1.78–2.68 %,
-lock time 9.51–9.96 µs, pump_icp_step 4.10–4.22 %, the loop's rows (phase error ≤ 14.60 ps,
-model_match ≤ 11.27 %, correction 0.897–0.972, power 17.81 mW at tt). The misses: the fractional
-spur on three of the eight mismatch samples (−38.82 dBc at worst), the logic's flow (five rows),
-the divider's current at fast, the clock output's duty at slow and the net charge's bow
-(3.18–3.85 %). The run is over the 75 minutes that the issue asks for: it took 749 minutes of
-processor time, so no order of its runs on 8 cores brings it under 94 (signoff/pending,
-ci_bench_time). The results table above quotes this run for the pump, steer, model and loop rows,
-and CI's runs of 5745207 and 675b401 for the rows this revision did not rerun or change.
+The clean-clone `.ci/run` of 0ffce3c (this revision's circuits, benches, model and logic) took
+81.7 minutes on the 8-core machine with nothing else running: 84 s of own tests and 4810 s for
+`signoff run signoff/bombus_tone.toml` (its rows 4042 s, the nine planted faults 767 s), with
+`signoff run signoff/bombus_tone_pump.toml` (50 s: DRC, LVS, extraction and its planted layout
+slip) beside it. 40 of the 51 rows are met, and every one that misses is on the pending list: the
+loop's step against the model at fast, the ten cycles' correction at slow, the fractional spur on
+one of the eight mismatch samples (−44.74 dBc), the logic's flow (five rows), the divider's
+current at fast, the clock output's duty at slow and the net charge's bow (2.69–3.55 %). Its
+verdict was SIGNOFF FAIL on two planted faults that the rows' changes had left behind:
+cp_cascode_gate_steer's patch no longer applied to cp (its UP switches are 15u since the pump
+reference), and lms_no_slow_gear was judged by the logic bench's exit code, which stays 0 with
+its failures figure. 0298cd6 makes the patch again on this cp (286 fC after a steer change at tt
+by hand, limit 1) and judges the slow-gear fault by the row logic_bench; its own clean-clone run
+is in doc/failures.md (CI time). The run is over the hour that the issue asks for: the rows alone
+kept the eight cores busy (527 processor minutes in 67 minutes; doc/benches.md, "Processor
+minutes"), so no order of its runs brings it under an hour (signoff/pending, ci_bench_time).
 
 ## Tree
 
