@@ -255,8 +255,9 @@ verdict was SIGNOFF FAIL on two planted faults that the rows' changes had left b
 cp_cascode_gate_steer's patch no longer applied to cp (its UP switches are 15u since the pump
 reference), and lms_no_slow_gear was judged by the logic bench's exit code, which stays 0 with
 its failures figure. 0298cd6 makes the patch again on this cp (286 fC after a steer change at tt
-by hand, limit 1) and judges the slow-gear fault by the row logic_bench; its own clean-clone run
-is in doc/failures.md (CI time). The run is over the hour that the issue asks for: the rows alone
+by hand, limit 1) and judges the slow-gear fault by the row logic_bench, whose figure the
+fault's logic bench run in that CI already put at 3 failures and more (doc/failures.md, planted
+faults). The run is over the hour that the issue asks for: the rows alone
 kept the eight cores busy (527 processor minutes in 67 minutes; doc/benches.md, "Processor
 minutes"), so no order of its runs brings it under an hour (signoff/pending, ci_bench_time).
 
