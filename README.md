@@ -257,7 +257,9 @@ reference), and lms_no_slow_gear was judged by the logic bench's exit code, whic
 its failures figure. 0298cd6 makes the patch again on this cp (286 fC after a steer change at tt
 by hand, limit 1) and judges the slow-gear fault by the row logic_bench, whose figure the
 fault's logic bench run in that CI already put at 3 failures and more (doc/failures.md, planted
-faults). The run is over the hour that the issue asks for: the rows alone
+faults). The clean-clone `.ci/run` of 0298cd6 then ended green in 90.6 minutes: SIGNOFF OPEN on
+both configurations, every failing row on the pending list, all nine planted faults caught (850
+s), the rows 4495 s. The run is over the hour that the issue asks for: the rows alone
 kept the eight cores busy (527 processor minutes in 67 minutes; doc/benches.md, "Processor
 minutes"), so no order of its runs brings it under an hour (signoff/pending, ci_bench_time).
 

@@ -66,7 +66,7 @@ Each table below holds the failures met while building one group of blocks, newe
 | model bench (DAC bits) | On the 8 mismatch samples at tt frac_spur read −56.78 to −41.36 dBc, three above −45, all at the fractional frequency (3.0 MHz on 24.02, 24.98, 25.02); set to the nominal's, the sample's bit charges alone moved sample 8 from −41.36 to −55.92 dBc and sample 4 from −44.33 to −55.91 (pump current, trim map, comparator, steer charge, window, oscillator: under 1 dB). The nominal design's fitted bits were not binary either (bit 0 −6.40 %, bit 4 +0.76 %). | Six free bits and a cubic bow were fitted to 15 codes each run with its own UP; that map turns where the UP's end passes the window's end (near code 24 at tt), a cubic cannot follow it, and the least squares put the rest into the bits: 0.3–0.6 fC of bit pattern that no unit carries (sample 8: bits 0–3 −2.27 −2.71 +0.78 −1.26 % of their weight, against +0.96 −1.08 +0.39 −0.39 % from 35 codes at one UP width, which bits and a cubic meet within 0.007 fC). | The same codes again at code 32's UP give the bits' pattern; the map is that pattern times one scale plus a bow a0 + a2 x² … a5 x⁵ (misses 0.36–0.73 fC). The 8 samples: −56.54 to −45.90 dBc (sample 8 worst); nominal −55.97 dBc, jitter 788 fs (864 before); every row of the bench met. | `signoff sim signoff/bombus_tone.toml model --corner tt --samples 8` on e67053a (before) and on branch try-spur 26fd325 (after); sample 8's pump deck by hand over codes 8–42 at both UP widths; parameter swaps with `python3 model/run.py FILE --sample` |
 | CI time (5745207) | The clean-clone run took 98.6 minutes, the loop bench 50–61 minutes of simulation a corner (a third of its 130: 43) and the faults 35. | Not slower decks: the pump bench at tt took 541 / 560 / 555 / 554 s on e67053a / 43e2fdb / 4c79a8f / 36505e6, and the loop's decks the same on e67053a and 36505e6. The loop is a chain (warm-up, calibration, two or three placed warm-ups, the cycles run: 30.5 and 37.8 minutes at slow and fast by hand beside other runs), and signoff runs eight benches side by side, each model run on four workers, so the chain waited for processors; the first placed warm-up's hold came from a 1.5 kOhm prior where two runs at tt show 0.50 kOhm and a +1.9 mV offset (three warm-ups where two do); the planted icp_bits_reversed reran the whole pump bench at three corners for one DC figure. | The pump's DC figures in their own bench (`pump_dc`, seconds a corner; rows pump_icp_step and pump_updn_balance); the next hold from the offset and rf fitted on the placed warm-ups (0.5 kOhm prior); the model runs on two workers; every bench's ngspice at nice 5 but the loop's own runs. The loop's figures at slow and fast are unchanged (phase error 13.207 / 11.998 ps, correction 0.921 / 0.975). Not enough: CI's clean-clone run of 79bc8b8 took 105.0 minutes with 749 minutes of processor time (at least 94 minutes on 8 cores whatever the order), the loop 42.3–52.0 minutes a corner, its niced model child 39 minutes at fast, where the child's parameters end the loop's chain; still open (pending, ci_bench_time). | `tclsh benches/pump.tcl tt` on four commits and `tclsh benches/loop.tcl tt` on e67053a and 36505e6 side by side; `tclsh benches/loop.tcl slow` and `fast` on b2570f8; `.ci/run` on a clean clone of 79bc8b8 |
 | CI time (0ffce3c) | The clean-clone run took 81.7 minutes (the hour the issue asks for): its rows 67.4 minutes with 527 processor minutes, the nine faults 12.8 more. | The rows keep the eight cores busy: the model bench's eight mismatch samples (151 processor minutes), the loop bench (167, its model child inside), the pump bench's samples and corners (98). The loop's chain is no longer the end (37–45 minutes). | The model bench reads its maps' codes on pump b alone (a third of a twin run's time): 20.1 / 18.6 / 21.1 processor minutes at tt / slow / fast and 18.4–19.3 a sample (29.3 / 27.0 / 31.2 and about 28 in CI's run of 860dfa6); the drawn pump's sign-off runs beside the synthesizer's (50 s). Not enough: still open (signoff/pending, ci_bench_time). | `.ci/run` on a clean clone of 0ffce3c; each bench's cpu_minutes (doc/benches.md, "Processor minutes") |
-| planted faults (0ffce3c) | The clean-clone CI run of 0ffce3c ended SIGNOFF FAIL on two faults, every row that missed being pending: cp_cascode_gate_steer's patch failed to apply (two of three hunks), and lms_no_slow_gear printed 'FAIL slow_gear_trim_walk' but exited 0. | The pump reference of 2b127a1 resized cp's UP switches (15u), which the patch's context still held at 60u; the fault moved to the logic bench (DR46) as a command with a printed line, and signoff takes a command fault as caught only when the command fails, while the logic bench exits 0 with its failures figure for the row logic_bench. | The patch made again on this cp (the same fault: one UP switch shared by both halves, the cascodes' gates muxed between vcp and vdd by the steer; steer_change_fc 286.09 at tt by hand, limit 1); lms_no_slow_gear judged by the row logic_bench (`fails = "spec:logic_bench"`; failures 3 and more with it, 0 clean). | the clean-clone CI run of 0ffce3c (the fault's logic bench run: rtl_bench_failures = 3); `tclsh benches/steer.tcl tt` on a copy with the new patch |
+| planted faults (0ffce3c) | The clean-clone CI run of 0ffce3c ended SIGNOFF FAIL on two faults, every row that missed being pending: cp_cascode_gate_steer's patch failed to apply (two of three hunks), and lms_no_slow_gear printed 'FAIL slow_gear_trim_walk' but exited 0. | The pump reference of 2b127a1 resized cp's UP switches (15u), which the patch's context still held at 60u; the fault moved to the logic bench (DR46) as a command with a printed line, and signoff takes a command fault as caught only when the command fails, while the logic bench exits 0 with its failures figure for the row logic_bench. | The patch made again on this cp (the same fault: one UP switch shared by both halves, the cascodes' gates muxed between vcp and vdd by the steer; steer_change_fc 286.09 at tt by hand, limit 1); lms_no_slow_gear judged by the row logic_bench (`fails = "spec:logic_bench"`; failures 3 and more with it, 0 clean). | the clean-clone CI run of 0ffce3c (the fault's logic bench run: rtl_bench_failures = 3); `tclsh benches/steer.tcl tt` on a copy with the new patch; the clean-clone CI run of 0298cd6 (all nine faults caught, SIGNOFF OPEN, 90.6 minutes) |
 | model bench | A longer warm-up in the calibration moved tt's unity trim from 47 to 48. | The second run's warm-up cycles were built at the first run's lock point. | The calibration's cycle lists as before. | `tclsh benches/model.tcl tt`, branch h3 |
 | model bench | A mismatch sample would have run the ends' code maps at an empty tune. | The ends' loop paired an empty tune list with `{lo hi}`, which Tcl pads. | A name-tune list, empty on a sample. | review of branch h3 |
 
