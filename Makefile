@@ -23,7 +23,7 @@ clean:
 # --- the main job: every bench and the model at tt, the results table, the plots ---
 .PHONY: runs results plots
 all: runs results plots
-BENCHES := vco divider pump_dc pump steer model loop
+BENCHES := vco divider chain pump_dc pump steer model loop
 RUNS := $(patsubst %,build/runs/%-tt.out,$(BENCHES)) build/runs/logic-tt.out
 runs: $(RUNS)
 

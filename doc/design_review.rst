@@ -4,7 +4,8 @@ bombus-tone: design review table
 This table gives you every finding of "bombus-tone: design review of the plan" (DR1–DR25, from
 its opening table and its sections "Review of the first loop as built" and "Review of the changed
 plan"), every case of the second review of the plan (R2-1 … R2-5), and the findings of its later
-sections on the loops as built and as signed off (DR26–DR51). Each row tells you how
+sections on the loops as built and as signed off (DR26–DR51), and later findings on the blocks at
+the crossings and on the documents (DR52–DR53). Each row tells you how
 serious the finding is, what the plan or the project does about it, which bench, deck, row or RTL
 check answers it, and how far that answer has come.
 
@@ -26,7 +27,8 @@ How to read a row
 The runs named below, from the repository root (doc/benches.md tells what each prints):
 
 - **vco bench**: ``tclsh benches/vco.tcl CORNER``
-- **divider bench**: ``tclsh benches/divider.tcl CORNER``; **ckout bench**: ``tclsh
+- **divider bench**: ``tclsh benches/divider.tcl CORNER``; **chain bench**: ``tclsh
+  benches/chain.tcl CORNER``; **ckout bench**: ``tclsh
   benches/lib/run_deck.tcl benches/blocks/ckout.sp CORNER``
 - **pump bench**: ``tclsh benches/pump.tcl CORNER``; **model bench**: ``tclsh benches/model.tcl
   CORNER``; **loop bench**: ``tclsh benches/loop.tcl CORNER``; **logic bench**: ``tclsh
@@ -591,9 +593,9 @@ every corner (the README's results table).
        gone; every bench prints cpu_minutes
      - a clean-clone CI within 60 minutes on 8 cores, each bench's processor minutes in
        doc/benches.md
-     - not met: the clean-clone CI of 0ffce3c took longer than 60 minutes (signoff/pending,
-       ci_bench_time); each bench's processor minutes from that run in doc/benches.md,
-       "Processor minutes"
+     - not met: the clean-clone CI runs of 0ffce3c and 0298cd6 took 81.7 and 90.6 minutes
+       (signoff/pending, ci_bench_time); each bench's processor minutes from the run of 0298cd6
+       in doc/benches.md, "Processor minutes"
    * - DR47
      - high
      - Two bandwidth budgets disagreed; Icp·R·Kvco/N must hold within 1.5× over corners and
@@ -641,3 +643,30 @@ every corner (the README's results table).
      - answered: the model bench 20.13 / 18.63 / 21.05 processor-minutes at tt / slow / fast
        and 18.75–19.30 a mismatch sample (clean-clone CI of 0ffce3c), the maps' codes on pump b
        alone (29.33 / 26.99 / 31.20 before, CI of 860dfa6)
+
+Later findings (DR52–DR53)
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 6 22 22 20 25
+
+   * - id
+     - severity
+     - finding
+     - fix
+     - test or run that answers it
+     - state
+   * - DR52
+     - high
+     - On the bias block the divider miscounts from 3.66 GHz at ss, −40 °C, 1.14 V
+     - Divider references: half beta multiplier, half pump reference
+     - chain bench (chain_counts, chain_counts_retimed)
+     - answered: 0 of 37 periods wrong, 11 before (chain bench, slow_cold)
+   * - DR53
+     - low
+     - Documents claimed more than the circuit holds: drawn pump, divider at 4.1 GHz, lock
+       detector's UP and DN, loop at the crossings
+     - Each stated as it stands
+     - README, doc/logic.md, doc/crossings.md, signoff/pending
+     - answered

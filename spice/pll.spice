@@ -4,8 +4,9 @@
 .subckt pll vdd vss ref pd force vmid b3 b2 b1 b0 t6 t5 t4 t3 t2 t1 t0 p3 p2 p1 p0
 + c5 c4 c3 c2 c1 c0 steer fdiv_raw q ckout tp tn vta vtb short o4 o3 o2 o1 o0 icp2 icp1 icp0 late
 
-* the bias: a beta multiplier feeds every block with 50 uA references, and its pump reference
-* (V_GS/R on rppd) feeds the pump level: ibp0, ib8, ib10 (doc/interfaces.md, Bias)
+* the bias: a beta multiplier feeds the blocks with 50 uA references, its pump reference
+* (V_GS/R on rppd) the pump level (ibp0, ib8, ib10), and the two, half each, the divider
+* (ib2-ib7) (doc/interfaces.md, Bias)
 xbias vdd vss pd ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ibp0 bias
 * oscillator, buffer, divider and clock output
 xosc vdd vss tp tn vta vtb b3 b2 b1 b0 p3 p2 p1 p0 fdiv fdiv_raw ckout ib0 ib1 ib2 ib3 ib4 ib5

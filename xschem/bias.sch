@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias: beta multiplier (rppd) with start-up, pd = 1 off: ten PMOS outputs (ib0-ib7, ib9, ib11) source 50 uA at tt; and the pump reference (I = V_GS/R on rppd, below): ib8 and ib10 source, ibp0 sinks, 50 uA at tt, 0.87x at slow and 1.12x at fast} -400 -400 0 0 0.3 0.3 {}
+T {bias: beta multiplier (rppd) with start-up, pd = 1 off: PMOS outputs ib0, ib1, ib9 and ib11 source 50 uA at tt, and the divider's ib2-ib7 50 uA at tt, half from it and half from the pump reference (MQ2); and the pump reference (I = V_GS/R on rppd, below): ib8 and ib10 source, ibp0 sinks, 50 uA at tt, 0.87x at slow and 1.12x at fast} -400 -400 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -280 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -260 0 0 {name=p3 lab=pd}
@@ -61,42 +61,42 @@ C {lab_pin.sym} 880 260 0 0 {name=l24 lab=vbp}
 C {lab_pin.sym} 920 230 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 920 260 0 0 {name=l26 lab=vdd}
 T {MO1: output ib1: 1:1 copy of M3, sources 50 uA into a diode at 0.45-0.6 V} 960 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1350 260 0 0 {name=MO2 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 260 0 0 {name=MO2 l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1370 290 0 0 {name=l27 lab=ib2}
 C {lab_pin.sym} 1330 260 0 0 {name=l28 lab=vbp}
 C {lab_pin.sym} 1370 230 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 1370 260 0 0 {name=l30 lab=vdd}
-T {MO2: output ib2: 1:1 copy of M3, sources 50 uA into a diode at 0.45-0.6 V} 1410 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MO3 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MO2: output ib2 (divider), its beta-multiplier half: a half copy of M3 (5u/1u, one finger at M3's density), 25 uA at tt} 1410 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MO3 l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 550 0 0 {name=l31 lab=ib3}
 C {lab_pin.sym} -20 520 0 0 {name=l32 lab=vbp}
 C {lab_pin.sym} 20 490 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 20 520 0 0 {name=l34 lab=vdd}
-T {MO3: output ib3: 1:1 copy of M3, sources 50 uA into a diode at 0.45-0.6 V} 60 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 520 0 0 {name=MO4 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MO3: output ib3 (divider), its beta-multiplier half: a half copy of M3 (5u/1u, one finger at M3's density), 25 uA at tt} 60 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 520 0 0 {name=MO4 l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 470 550 0 0 {name=l35 lab=ib4}
 C {lab_pin.sym} 430 520 0 0 {name=l36 lab=vbp}
 C {lab_pin.sym} 470 490 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 470 520 0 0 {name=l38 lab=vdd}
-T {MO4: output ib4: 1:1 copy of M3, sources 50 uA into a diode at 0.45-0.6 V} 510 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 520 0 0 {name=MO5 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MO4: output ib4 (divider), its beta-multiplier half: a half copy of M3 (5u/1u, one finger at M3's density), 25 uA at tt} 510 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 520 0 0 {name=MO5 l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 550 0 0 {name=l39 lab=ib5}
 C {lab_pin.sym} 880 520 0 0 {name=l40 lab=vbp}
 C {lab_pin.sym} 920 490 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 920 520 0 0 {name=l42 lab=vdd}
-T {MO5: output ib5: 1:1 copy of M3, sources 50 uA into a diode at 0.45-0.6 V} 960 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1350 520 0 0 {name=MO6 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MO5: output ib5 (divider), its beta-multiplier half: a half copy of M3 (5u/1u, one finger at M3's density), 25 uA at tt} 960 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 520 0 0 {name=MO6 l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1370 550 0 0 {name=l43 lab=ib6}
 C {lab_pin.sym} 1330 520 0 0 {name=l44 lab=vbp}
 C {lab_pin.sym} 1370 490 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 1370 520 0 0 {name=l46 lab=vdd}
-T {MO6: output ib6: 1:1 copy of M3, sources 50 uA into a diode at 0.45-0.6 V} 1410 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=MO7 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MO6: output ib6 (divider), its beta-multiplier half: a half copy of M3 (5u/1u, one finger at M3's density), 25 uA at tt} 1410 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=MO7 l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 810 0 0 {name=l47 lab=ib7}
 C {lab_pin.sym} -20 780 0 0 {name=l48 lab=vbp}
 C {lab_pin.sym} 20 750 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 20 780 0 0 {name=l50 lab=vdd}
-T {MO7: output ib7: 1:1 copy of M3, sources 50 uA into a diode at 0.45-0.6 V} 60 700 0 0 0.2 0.2 {}
+T {MO7: output ib7 (divider), its beta-multiplier half: a half copy of M3 (5u/1u, one finger at M3's density), 25 uA at tt} 60 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 780 0 0 {name=MO9 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 810 0 0 {name=l55 lab=ib9}
 C {lab_pin.sym} 880 780 0 0 {name=l56 lab=vbp}
@@ -234,3 +234,39 @@ C {lab_pin.sym} -20 2780 0 0 {name=lr44 lab=pd}
 C {lab_pin.sym} 20 2810 0 0 {name=lr45 lab=vss}
 C {lab_pin.sym} 20 2780 0 0 {name=lr46 lab=vss}
 T {MP4: pd = 1 pulls rd to vss: MR2 and MR3 off} 60 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 2780 0 0 {name=MQ2 l=2u w=9.6u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 470 2810 0 0 {name=lq2a lab=ib2}
+C {lab_pin.sym} 430 2780 0 0 {name=lq2b lab=rg}
+C {lab_pin.sym} 470 2750 0 0 {name=lq2c lab=vdd}
+C {lab_pin.sym} 470 2780 0 0 {name=lq2d lab=vdd}
+T {MQ2: output ib2 (divider), its pump-reference half: 5 units at MR4's density (9.6u/2u, as MO10), 25 uA at tt. The divider's six references (ib2-ib7) each join a half from the beta multiplier, whose current falls as it cools (31 uA at ss, -40 C, 1.14 V, wcs; 75 uA at ff, 105 C, 1.14 V, bcs), and a half from the pump reference, V_GS/R, which rises as it cools (57 / 41 uA there): the sum holds 40-62 uA over the corners and four crossings (49.9 / 48.7 / 52.0 uA at tt / slow / fast, 44.5 at ss, -40 C, 1.14 V; bias bench), and its product with the CML loads' rppd, the stages' swing, within 13 % of tt's. On the beta multiplier alone the divider miscounted from 3.71 GHz at ss, -40 C, 1.14 V (chain bench)} 510 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2780 0 0 {name=MQ3 l=2u w=9.6u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 2810 0 0 {name=lq3a lab=ib3}
+C {lab_pin.sym} 880 2780 0 0 {name=lq3b lab=rg}
+C {lab_pin.sym} 920 2750 0 0 {name=lq3c lab=vdd}
+C {lab_pin.sym} 920 2780 0 0 {name=lq3d lab=vdd}
+T {MQ3: output ib3 (divider), its pump-reference half, as MQ2} 960 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 2780 0 0 {name=MQ4 l=2u w=9.6u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1370 2810 0 0 {name=lq4a lab=ib4}
+C {lab_pin.sym} 1330 2780 0 0 {name=lq4b lab=rg}
+C {lab_pin.sym} 1370 2750 0 0 {name=lq4c lab=vdd}
+C {lab_pin.sym} 1370 2780 0 0 {name=lq4d lab=vdd}
+T {MQ4: output ib4 (divider), its pump-reference half, as MQ2} 1410 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3040 0 0 {name=MQ5 l=2u w=9.6u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3070 0 0 {name=lq5a lab=ib5}
+C {lab_pin.sym} -20 3040 0 0 {name=lq5b lab=rg}
+C {lab_pin.sym} 20 3010 0 0 {name=lq5c lab=vdd}
+C {lab_pin.sym} 20 3040 0 0 {name=lq5d lab=vdd}
+T {MQ5: output ib5 (divider), its pump-reference half, as MQ2} 60 2960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 3040 0 0 {name=MQ6 l=2u w=9.6u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 470 3070 0 0 {name=lq6a lab=ib6}
+C {lab_pin.sym} 430 3040 0 0 {name=lq6b lab=rg}
+C {lab_pin.sym} 470 3010 0 0 {name=lq6c lab=vdd}
+C {lab_pin.sym} 470 3040 0 0 {name=lq6d lab=vdd}
+T {MQ6: output ib6 (divider), its pump-reference half, as MQ2} 510 2960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3040 0 0 {name=MQ7 l=2u w=9.6u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 3070 0 0 {name=lq7a lab=ib7}
+C {lab_pin.sym} 880 3040 0 0 {name=lq7b lab=rg}
+C {lab_pin.sym} 920 3010 0 0 {name=lq7c lab=vdd}
+C {lab_pin.sym} 920 3040 0 0 {name=lq7d lab=vdd}
+T {MQ7: output ib7 (divider), its pump-reference half, as MQ2} 960 2960 0 0 0.2 0.2 {}

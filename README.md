@@ -85,14 +85,22 @@ defines them (design review, DR42–DR51) and repairs what those readings expose
   model child runs the model bench's linear part alone, the model bench runs its maps' codes on
   one pump instead of a twin pair (20 processor minutes a run where 27–31 were), and every bench
   prints its processor minutes (doc/benches.md, "Processor minutes");
-- the split pump with its DAC cells is drawn in Magic, DRC clean and LVS matched ("The drawn
-  pump", below), though not yet simulated back in the loop.
+- the divider's six references each join a half from the beta multiplier and a half from the
+  pump reference, so that they hold 40–62 µA over the corners and four crossings where the beta
+  multiplier alone gave 31–76 µA; fed by the bias block, the divider chain now counts every
+  modulus at the channels and the band search's trials with slow transistors at −40 °C and
+  1.14 V, where it miscounted 11 of 37 periods (chain bench, rows chain_counts and
+  chain_counts_retimed; doc/crossings.md);
+- the split pump with its DAC cells is drawn in Magic, DRC clean and LVS matched, but fails in
+  the loop: simulated from its extraction, its halves net different charges for the same pulse
+  and code ("The drawn pump", below).
 
 What still misses stands in signoff/pending with its best figure and its attempts: the loop's
 step against the model at fast (model_match 22.67 %), the ten cycles' correction at slow
 (−0.881), the fractional spur on one of the eight mismatch samples, the net charge's bow at the
 bottom of the tune window, the pump level's and the clock output's supply current, the
-divider's current at fast, the clock output's duty at slow, the logic's flow, and CI's time.
+divider's current at fast, the clock output's duty at slow, the logic's flow, the drawn pump in
+the loop, the blocks and the loop's bandwidth at the crossings (doc/crossings.md), and CI's time.
 
 | what | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
@@ -103,7 +111,8 @@ divider's current at fast, the clock output's duty at slow, the logic's flow, an
 | start-up gm·Rp, worst band, Q 10 / Q 8 | 3.02 / 2.64 | 2.14 / 1.86 | 3.77 / 3.31 | ≥ 2 / ≥ 1.5 | vco, as above |
 | f 20 ns after a 10 mV step, of its DC value (%) | 100.27 | 99.87 | 98.23 | 97–103 | vco, as above |
 | supply pushing (MHz/V); core current (mA) | −377; 3.19 | −457; 2.89 | −331; 3.44 | measured; budget 3.5 | vco, as above |
-| divider: wrong fdiv_raw / fdiv periods | 0 / 0 | 0 / 0 (4.1 GHz too) | 0 / 0 | 0 | divider (CI 0ffce3c) |
+| divider: wrong fdiv_raw / fdiv periods | 0 / 0 | 0 / 0 (at 4.1 GHz, modulus 24 only; moduli with p0 set miscount there) | 0 / 0 | 0 | divider (CI 0ffce3c); 4.1 GHz on the bias block: chain by hand |
+| divider chain on the bias block: wrong fdiv_raw / fdiv periods over the band search's trials at vmid and N 25.2, 24.6173, 24.0 through moduli 21–29 | 0 / 0 | 0 / 0 at −40 °C; 0 / 0 at 105 °C | 0 / 0 | 0 | chain (see below) |
 | retimer: margin to the swept window's hold / setup end (ps) | 62.7 / 133.5 | 55.3 / 66.9 | 48.7 / 169.3 | ≥ 30 | divider, as above |
 | divider + retimer current; vcobuf current (mA) | 3.83; 1.21 | 3.41; 1.06 | **4.12**; 1.30 | ≤ 4.0; ≤ 1.5 | divider, as above |
 | ckout duty over a divider period (%), 20–80 % rise / fall (ps) into 250 fF | 51.7–52.1, 24.0 / 24.7 | **46.0**–51.1, 34.3 / 34.7 | 50.9–51.0, 17.5 / 18.3 | 47–53, ≤ 35 | ckout (CI 0ffce3c) |
@@ -130,6 +139,18 @@ divider's current at fast, the clock output's duty at slow, the logic's flow, an
 
 The model's figures are estimates from device noise and the blocks' measured figures, with the
 reference taken as a clean 150 MHz square wave with a −155 dBc/Hz floor (an assumption).
+
+The divider chain's row is the chain bench (doc/benches.md): the oscillator, buffer, divider
+and clock output as the analog top instances them, fed by the bias block, at the band search's
+trials at vmid and at each channel's band and tune through every modulus; CI's sign-off runs
+it at slow with the die at −40 °C alone (the rows chain_counts and chain_counts_retimed). The
+figures are `tclsh benches/chain.tcl CORNER` by hand on this revision's circuits, at −40 °C as
+`tclsh benches/chain.tcl slow_cold` (36.3 processor minutes). With the
+divider's references on the beta multiplier alone, the bench at −40 °C read 11 / 11 wrong
+periods (doc/failures.md, divider). At slow, band 0 at 0.75 V (4.09 GHz, beyond the range),
+moduli 21, 25 and 29 count one short and 24 right (`tclsh benches/chain.tcl slow DIR 0 0.75 21
+29 21 29 24 25 24 25` by hand on this revision's circuits): a band search trial that high would only read higher
+still.
 
 ### The loop
 
@@ -228,11 +249,24 @@ Run: `signoff run signoff/bombus_tone_pump.toml` by hand on 860dfa6 and in the c
 run of 0ffce3c (DRC, LVS, extraction and the fault passed, SIGNOFF OPEN on ref_spur_drawn). Its
 extraction (`signoff extract signoff/bombus_tone_pump.toml cpdac` by hand on 860dfa6, the
 capacitors of build/extracted/cpdac.spice summed by net pair) puts 355 fF of wiring on outa and
-336 fF on outb, of which 56 fF lies between them and 102 / 93 fF to vss: the pump nodes' halves
-differ by 19 fF (6 %), beside the filter's C2/2 of about 1.3 pF a half. The block is
-not back in the loop yet: signoff/bombus_tone.toml still lists the leaves with their wire
-loads, so the pump, model and loop benches above simulate the schematic, and the pump bench on
-the block alone (ref_spur_drawn) is not built (signoff/pending, pump_layout).
+336 fF on outb, of which 56 fF lies between them and 102 / 93 fF to vss.
+
+The drawn pump fails in the loop. Simulated from its extraction in the pump level (the leaves
+cp, dac_bit, dac_trim and dacwin with their extracted capacitance, the rest of the pump level as
+the schematic has it), its two halves net different charges for the same UP pulse and DAC code
+at tt, slow and fast: a cycle steered to half A nets less than one steered to half B, where the
+schematic with its wire loads nets the same on both. The sign-LMS takes that difference for a
+DAC gain error, so with the drawn pump the calibration settles outside the specification's 3 %,
+and the lock time, the jitter and the fractional spur fail with it. Where the halves part shows
+in the block's extraction (`signoff extract signoff/bombus_tone_pump.toml cpdac` by hand on the
+revision of the divider chain bench, capacitors summed by net pair): dac_bit's steer line sa runs
+beside the units' cascode gate vcas and sb beside the window win, 193 fF between sa and vcas
+against 6 fF between sb and vcas, and 192 fF between sb and win against 16 fF between sa and win,
+so every steer change kicks the cascode gates one way or the other; and cp's routing puts its
+nodes unevenly on the halves (ncd 23 / 5 fF to outa / outb, xd 21 / 40 fF). The rows above
+still simulate the schematic
+(signoff/bombus_tone.toml lists the leaves with their wire loads), and the pump bench on the
+drawn block (ref_spur_drawn) is not built (signoff/pending, pump_layout).
 
 ## Sign-off
 
@@ -260,8 +294,9 @@ fault's logic bench run in that CI already put at 3 failures and more (doc/failu
 faults). The clean-clone `.ci/run` of 0298cd6 then ended green in 90.6 minutes: SIGNOFF OPEN on
 both configurations, every failing row on the pending list, all nine planted faults caught (850
 s), the rows 4495 s. The run is over the hour that the issue asks for: the rows alone
-kept the eight cores busy (527 processor minutes in 67 minutes; doc/benches.md, "Processor
-minutes"), so no order of its runs brings it under an hour (signoff/pending, ci_bench_time).
+kept the eight cores busy (527 processor minutes in 67 minutes; 588 in 75 in the run of 0298cd6,
+doc/benches.md, "Processor minutes"), so no order of its runs brings it under an hour
+(signoff/pending, ci_bench_time).
 
 ## Tree
 
@@ -271,7 +306,7 @@ minutes"), so no order of its runs brings it under an hour (signoff/pending, ci_
 | `spice/` | hand-SPICE levels: `vco`, `divider`, `vcodiv` (oscillator, buffer, divider, clock output), `lf`, `pump`, `pll`, and the coil model `coil_pi` |
 | `spice/behav/` | behavioural twins of the blocks (same ports): the reference for the model; `vcodiv` is the loop bench's fitted oscillator and divider |
 | `rtl/` | SystemVerilog, one module a file: `pll_logic` (top), `regs`, `seq`, `band_search`, `band_count`, `chan_sync`, `cmp_cal`, `lms`, `lock_det`, `mash111`, `pnc`, `sync2` (doc/logic.md); `rtl/tb/` the RTL bench; `rtl/cosim/` the d_cosim wrapper |
-| `benches/` | ngspice decks and their Tcl drivers: `vco`, `divider`, `pump`, `steer`, `model`, `loop`, `logic`, `crossings` (doc/benches.md); `benches/lib/` the shared plumbing (`bench.tcl`) and the pump level's cycle tools and calibration (`cycles.tcl`); `benches/model/` the model bench's decks; `benches/blocks/` one deck a block |
+| `benches/` | ngspice decks and their Tcl drivers: `vco`, `divider`, `chain`, `pump`, `steer`, `model`, `loop`, `logic`, `crossings` (doc/benches.md); `benches/lib/` the shared plumbing (`bench.tcl`) and the pump level's cycle tools and calibration (`cycles.tcl`); `benches/model/` the model bench's decks; `benches/blocks/` one deck a block |
 | `model/` | the phase-domain model, NumPy and SciPy (doc/model.md), and the plots |
 | `layout/` | the drawn pump: `cpdac.tcl`, the Magic script that draws, places and wires it, its parts a leaf (`parts/cp.tcl`, `dac.tcl`, `trim.tcl`, `win.tcl`), the EXTBlock step (`extblock.py`) and the layout plot (`plot.py`), both through KLayout's Python |
 | `signoff/` | the sign-off configuration, the locked limits, the pending list |

@@ -44,13 +44,14 @@ once.
 
 ## The signoff benches
 
-Each is a command that signoff runs at tt, slow and fast (the logic bench once), and that you
+Each is a command that signoff runs at tt, slow and fast (the logic bench once, the chain bench at slow at −40 °C), and that you
 can run by hand at one corner; by hand each writes into `build/runs/BENCH/CORNER`.
 
 | bench | command by hand | what it prints |
 |---|---|---|
 | vco | `tclsh benches/vco.tcl CORNER` | the band rows (f_low_ghz, f_high_ghz, overlap_steps), local Kvco over 0.40–0.75 V in 25 mV steps and its spread, the tune line's capacitance, start-up gm·Rp (Q 10 and Q 8), supply pushing, the frequency 20 ns after a 10 mV tune step |
 | divider | `tclsh benches/divider.tcl CORNER ?DIR?` | wrong fdiv_raw and fdiv periods over a random modulus sequence 21–29 through vcobuf with the pll's loads (3.78 GHz with P at its latest, 3.60 GHz with P at its earliest, 4.1 GHz at slow), the retimer's window swept to failure and the data's margins to both ends, currents |
+| chain | `tclsh benches/chain.tcl CORNER ?DIR?` | the divider chain as pll instances it (vcodiv with the coil, fed by the bias block, the PFD and the ADC tree as loads): the bank at vmid, then the band search's trial bands at vmid on their nint and each channel's band and tune through moduli 21–29; wrong fdiv_raw and fdiv periods (fails, rfails, each period in words), the highest frequency judged, how far each channel ran off its frequency, the divider's first reference, the chain's current. signoff runs it at slow with the temperature at −40 °C only (rows chain_counts, chain_counts_retimed) |
 | ckout | `tclsh benches/lib/run_deck.tcl benches/blocks/ckout.sp CORNER` | duty and 20–80 % edges into the ADC tree (250 fF) at 3.78 GHz, on vcobuf with the pll's loads, cycle by cycle over one divider period (24 cycles) after the duty loop has settled |
 | pump_dc | `tclsh benches/pump_dc.tcl CORNER` | cp alone at DC (its references from the bias leaf, as in the pll): UP and DN over the tune window and their largest difference (updn_abs_pct, the row pump_updn_balance), UP at each icp code 0–7 against the reset code 4 and its smallest and largest step (icp_step_pct_min, the row pump_icp_step and the planted icp_bits_reversed); seconds a corner |
 | pump | `tclsh benches/pump.tcl CORNER` | the charge after a steer change, the charge against Φ from −2 to 2 (and in 0.25 steps at vt 0.75 V at slow and 0.40 V at fast, phi_quarter_nl_pct, design review DR39), the DAC's bow at the window's ends, the tune ripple at fref over the logic's codes, Kvco, ref_spur_dbc |
@@ -77,29 +78,33 @@ processor minutes over its cores, so this is the figure to keep small.
 
 ### Processor minutes
 
-Each bench's `cpu_minutes` in the clean-clone CI run of 0ffce3c (signoff's runs side by side on
-the 8-core machine; the wall minutes are each run's folder from its first file to its last, so
-they include the time the run waited for a processor):
+Each bench's `cpu_minutes` in the clean-clone CI run of 0298cd6, the last one (signoff's runs
+side by side on the 8-core machine; the wall minutes are each run's folder from its first file
+to its last, so they include the time the run waited for a processor). Every figure the benches
+printed there equals the run of 0ffce3c's, which took 10 % fewer processor minutes on the same
+machine (527 for the rows).
 
-| bench | runs | processor minutes a run | wall minutes a run | processor minutes in all |
-|---|---|---|---|---|
-| loop (its model child included) | tt, slow, fast | 51.64, 57.26, 58.16 | 37.4, 45.1, 43.8 | 167.1 |
-| model | tt, slow, fast | 20.13, 18.63, 21.05 | 29.0, 28.0, 30.2 | 59.8 |
-| model | 8 mismatch samples at tt | 18.41–19.30 | 17.7–29.0 | 151.4 |
-| pump | tt, slow, fast | 11.40, 13.50, 15.36 | 13.4, 15.0, 16.6 | 40.3 |
-| pump | 8 mismatch samples at tt | 7.01–7.65 | 7.6–8.1 | 57.8 |
-| divider | tt, slow, fast | 5.79, 6.48, 5.55 | 6.0, 6.6, 5.6 | 17.8 |
-| steer | tt, slow, fast | 3.49, 3.22, 3.57 | 3.5, 3.2, 3.6 | 10.3 |
-| vco | tt, slow, fast | 3.93, 2.78, 3.10 | 3.9, 3.1, 3.5 | 9.8 |
-| ckout | tt, slow, fast | 3.04, 2.81, 2.64 | 3.0, 2.8, 2.6 | 8.5 |
-| logic | once | 4.47 | | 4.5 |
-| pump_dc | tt, slow, fast | 0.06, 0.05, 0.08 | 0.1 | 0.2 |
-| all the rows | 47 runs | | 67.4 (signoff's spec group) | 527.3 |
+| bench | runs | processor minutes a run | wall minutes a run | a third of its `minutes` | processor minutes in all |
+|---|---|---|---|---|---|
+| loop (its model child included) | tt, slow, fast | 58.59, 63.86, 64.21 | 41.8, **50.1**, **47.4** | 43.3 | 186.7 |
+| model | tt, slow, fast | 22.24, 20.58, 23.54 | **32.3**, **31.0**, **33.8** | 20 | 66.4 |
+| model | 8 mismatch samples at tt | 18.51–21.34 | 13.0–**32.8** | 20 | 158.9 |
+| pump | tt, slow, fast | 13.76, 16.32, 18.57 | 16.1, 17.7, 19.8 | 20 | 48.6 |
+| pump | 8 mismatch samples at tt | 8.59–9.15 | 9.1–9.6 | 20 | 71.0 |
+| divider | tt, slow, fast | 6.07, 7.13, 6.18 | 6.1, 7.1, 6.2 | 20 | 19.4 |
+| steer | tt, slow, fast | 3.69, 3.46, 3.72 | 3.7, 3.5, 3.7 | 6.7 | 10.9 |
+| vco | tt, slow, fast | 4.89, 3.26, 3.63 | 4.9, 3.7, 4.1 | 10 | 11.8 |
+| ckout | tt, slow, fast | 3.21, 3.02, 3.03 | 3.2, 3.0, 3.0 | 6.7 | 9.3 |
+| logic | once | 4.85 | | 6.7 | 4.8 |
+| pump_dc | tt, slow, fast | 0.06, 0.05, 0.08 | 0.1 | 3.3 | 0.2 |
+| all the rows | 47 runs | | 74.9 (signoff's spec group) | | 587.9 |
 
-The rows alone keep the eight cores busy (527 processor minutes in 67 minutes, 7.8 cores on
+The rows alone keep the eight cores busy (588 processor minutes in 75 minutes, 7.8 cores on
 average), so no order of the runs brings them under an hour: the model bench's mismatch samples
-and the loop bench together are 60 % of it. The planted faults run after the rows
-(signoff/pending, ci_bench_time, for the whole run's minutes).
+and the loop bench together are 59 % of it. The loop bench at slow and fast and the model bench
+on its corners and first samples ran past a third of their `minutes` beside the other runs (in
+bold; signoff/pending, ci_bench_time). The planted faults run after the rows (850 s). The whole
+run took 90.6 minutes (signoff/pending, ci_bench_time).
 
 ## The loop bench
 
@@ -232,6 +237,36 @@ margin_next_ps (the data's distance to the earlier and to the capturing sampling
 hold_margin_ps and setup_margin_ps (to the window's ends; these four the least of 3.60 and
 3.78 GHz), i_divider_ma, chain_delay_ps, the P timing, ckout (a coarse look: the ckout bench
 judges it at a 1 ps step).
+```
+
+### benches/chain.tcl
+
+```
+Usage: tclsh benches/chain.tcl ?CORNER? ?RUNDIR? ?BAND VT MODULUS...?  (under signoff: its corner,
+temperature and folder; BAND VT MODULUS..., by hand only, runs one band and tune through the
+moduli given, with no bank run and no search)
+
+The oscillator, buffer, divider and clock output as pll instances them (vcodiv), the coil on the
+tank, fed by the bias block (its other outputs into diodes like their blocks' inputs), the PFD
+on fdiv (reference held low), 5 fF on fdiv_raw, 250 fF on ckout; both tune lines on one level;
+the tank started by a 1 mA, 200 ps kick; the state machines' clock is fdiv_raw from 1 ns on, so
+that the operating point sees no digital edge. Deck benches/chain.sp, 5 ps steps, two runs:
+  bank  every band for 2 ns at vmid (vdd/2 - 25 mV) after a 6 ns warm-up, P at 24: each band's
+        frequency over its last 1.4 ns
+  run   the logic's band search (doc/logic.md, Band search) on those frequencies for N 25.2,
+        24.6173 and 24.0 gives each channel's trial bands and its band; its tune is vmid plus the
+        frequency still missing over 215 MHz/V (the middle of the oscillator's Kvco row). One
+        state machine on fdiv_raw rising sets a divider period's modulus (P at the logic's latest,
+        1.45 ns, through kit buffers), another its band and tune 0.1 ns after fdiv_raw, so that
+        each period runs at its own band and tune: three warm periods, each trial band at vmid
+        for one period on its channel's nint, then each channel through 21 29 22 28 23 27 24 26 25.
+A period's count is the tank's phase (rising zero crossings, the fraction after the last one
+taken on the period before it) between successive fdiv_raw edges, as the state machines saw
+them; the retimed period the same between the fdiv edges after them. A period the run
+did not reach counts as wrong. The bench stops when a channel ran more than 1 % off its frequency
+(the tune guess missed).
+Figures: fails, rfails, periods, f_max_ghz, chan_off_pct, i_ref_ua (ib2 into the divider),
+i_chain_ma (the chain's and the bias block's supply).
 ```
 
 ### benches/logic.tcl

@@ -214,4 +214,5 @@ Each table below holds the failures met while building one group of blocks, newe
 | retimer | A series resistor at the input shrank the window to 62 ps at slow; a clock lead network cut it 240 → 217 ps at fast. | Slower data edges; less setup at slow 4.1 GHz. | Both reverted; differential sampling with a faster master: window ≥ 153 ps, margins ≥ 49 ps. | divider bench, slow and fast |
 | divider | 4.1 GHz at slow miscounted. | Stage 4's p3 deadline (above). | Fixed with pck: 24.00 × 3 at 4.1 GHz, setup margin 11 ps there. | `tclsh benches/divider.tcl slow` |
 | divider | 4.115 mA at fast against the 4.0 mA budget. | The faster master (+100 µA, DR16) and the new inverter. | Open (pending row divider_current). | divider bench, fast |
+| divider, bias | Fed by the bias block with slow transistors and passives at −40 °C and 1.14 V, the chain counts 23 for 21 and 31 for 29 at N 24.6173 and 25.2 (3.70 and 3.79 GHz), 22 for 23 at 3.79 GHz, and 27–29 for 25 wherever P sets 25: at N 25.2 and on all four of its search trials at vmid (3.66–3.80 GHz): 11 of 37 periods wrong, fdiv_raw and fdiv alike; N 24.0 (3.59 GHz) and the trials on nint 24 count right. The divider bench, on ideal 50 µA references, never saw it. | The beta multiplier's current falls as it cools: the divider's references read 31.6 µA there where 50 µA are meant (the stages' swing 0.69 of tt's); on ideal references the same chain counts right from 38 µA. | The divider's six references each join a half from the beta multiplier and a half from the pump reference (V_GS/R on rppd), whose current rises as it cools: 44.5 µA there, 40–62 µA over the corners and four crossings, 49.9 / 48.7 / 52.0 µA at tt / slow / fast. 0 of 37 periods wrong. | `tclsh benches/chain.tcl slow_cold` by hand before and after the change (bench_sc, 37.2 processor minutes); the reference sweep on chain.sp by hand (38, 42, 46 µA); `tclsh benches/lib/run_deck.tcl benches/blocks/bias.sp CORNER` at seven corners |
 

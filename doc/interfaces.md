@@ -34,8 +34,12 @@ into the run folder. Supplies are `{vdd}`; nothing else in a deck names a corner
 
 `bias` (beta multiplier, start-up, `pd` high = off) delivers 50 µA reference currents at tt. The
 pump's three (`ibp0`, `ib8`, `ib10`) come from its pump reference, a V_GS across rppd, so that they
-track 1/rppd over corners (about 0.90× at slow, 1.12× at fast) and the pump's Icp·R holds; the
-others from the beta multiplier:
+track 1/rppd over corners (about 0.90× at slow, 1.12× at fast) and the pump's Icp·R holds. The
+divider's six (`ib2` … `ib7`) each join a half from the beta multiplier, whose current falls as
+it cools, and a half from the pump reference, whose current rises as it cools, so that they hold
+40–62 µA over the corners and four crossings (49.9 / 48.7 / 52.0 µA at tt / slow / fast, 44.5 µA
+with slow transistors at −40 °C and 1.14 V; `tclsh benches/lib/run_deck.tcl
+benches/blocks/bias.sp CORNER`, ib2_ua). The others come from the beta multiplier:
 - `ib0 … ib11`: each **sources** 50 µA into a block's `ibias`-type pin; the block terminates the pin
   in a diode-connected NMOS to vss (about 0.45–0.6 V) and mirrors it.
 - `ibp0`: **sinks** 50 µA from the pump's `ibp` pin; the pump terminates it in a diode-connected PMOS to vdd.

@@ -33,7 +33,7 @@ sg13g2_stdcell); the bench is `rtl/tb/`, the ngspice co-simulation wrapper `rtl/
 | `reg_we_i`, `reg_addr_i`, `reg_wdata_i` | in | 1, 4, 8 | register write, taken on ref rising |
 | `reg_rdata_o` | out | 8 | the addressed register, combinational |
 | `cmp_q_i` | in | 1 | comparator, 1 when vta > vtb; it decides on ref falling and its latch holds the decision, which the logic takes on the next ref rising through a synchronizer |
-| `up_i`, `dn_i` | in | 1 | PFD outputs for the lock detector, each through a synchronizer: DN sampled on ref rising (just before the reference edge), UP on ref falling |
+| `up_i`, `dn_i` | in | 1 | PFD outputs for the lock detector, each through a synchronizer: DN sampled on ref rising (just before the reference edge), UP on ref falling. The analog top (pll) brings out no UP or DN, so with the top as delivered both are tied low and `lock_o` rests on the late sample alone |
 | `late_i` | in | 1 | the pump level's late sample (pump port `late`): 1 when UP was still high and DN low at the DAC window's end, so no divider edge had come by then; it changes at the window's end and holds a cycle; taken through a synchronizer on ref rising |
 | `pd_o` | out | 1 | bias power-down (high only in the first state after reset) |
 | `force_o` | out | 1 | tune lines to vmid (reset, bias, band search) |
@@ -304,6 +304,10 @@ falls and a leading one has no edge before ref yet. A slip of s a cycle crosses 
 2.9 ns / s cycles, so lock takes 1536 clean cycles in a row, and one miss clears it: any slip
 of 1.9 ps a cycle or more (2.2 ps with no reset at all) never reads as locked. `lock_o` rises 1538 cycles (10.25 µs) after
 the last miss (two cycles for the synchronizer).
+
+That slip bound holds only with UP and DN connected. The analog top brings out no UP or DN
+port, so with the top as delivered `up_i` and `dn_i` are tied low (as the co-simulation wrapper
+ties them), and `lock_o` then rests on the late sample below alone.
 
 The plan put the UP sample ≈ 2.5 ns after ref rising for a 2 ns zone and 1024 cycles; the
 logic has no clock edge there (the reference's two edges are at 0 and 3.33 ns, and a delay
