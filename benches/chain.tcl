@@ -52,16 +52,17 @@ proc after_t {list t} {
 }
 
 # --------------------------------------------------------------------------------------------
-# The bank at vmid: every band in turn, P held at 24; returns each band's frequency
-proc bank_run {} {
+# The bank at vmid, P held at 24: two runs side by side, bands 0-7 and 8-15 in turn, each after
+# a warm-up in its first band; returns each band's frequency
+proc bank_start {tag bands} {
     global rundir vdd vmid bank_t0 bank_tb
     set drive "* P held at 24 (the search's nint for N 24.x)\n"
     foreach b [bits 8 4] k {3 2 1 0} { append drive "Vpl$k pl$k 0 [expr {$b * $vdd}]\n" }
-    append drive "* bands 0 to 15, $bank_tb s each after a warm-up in band 0\n"
-    foreach k {3 2 1 0} { set pwl($k) "0 0" }
-    for {set b 1} {$b < 16} {incr b} {
-        set ts [expr {$bank_t0 + $b * $bank_tb}]
-        foreach bit [bits $b 4] k {3 2 1 0} old [bits [expr {$b - 1}] 4] {
+    append drive "* bands $bands, $bank_tb s each after a warm-up\n"
+    foreach k {3 2 1 0} bit [bits [lindex $bands 0] 4] { set pwl($k) "0 [expr {$bit * $vdd}]" }
+    for {set i 1} {$i < [llength $bands]} {incr i} {
+        set ts [expr {$bank_t0 + $i * $bank_tb}]
+        foreach bit [bits [lindex $bands $i] 4] k {3 2 1 0} old [bits [lindex $bands $i-1] 4] {
             if {$bit != $old} {
                 append pwl($k) " [format %.4e $ts] [expr {$old * $vdd}] [format %.4e [expr {$ts + 20e-12}]] [expr {$bit * $vdd}]"
             }
@@ -69,19 +70,30 @@ proc bank_run {} {
     }
     foreach k {3 2 1 0} { append drive "Vb$k b$k 0 PWL($pwl($k))\n" }
     append drive "Vvt vt 0 $vmid\n"
-    set tstop [expr {$bank_t0 + 16 * $bank_tb}]
-    bench::run $rundir $bench::root/benches/chain.sp [dict create TAG bank DRIVE $drive \
-        TSTOP [format %.4e $tstop] TJ0 [format %.4e $bank_t0]] {i_chain} bank
-    set cr [phase::edges $rundir/bank_tank.txt 0.0]
-    set fvmid {}
-    for {set b 0} {$b < 16} {incr b} {
-        set ta [expr {$bank_t0 + $b * $bank_tb + 0.6e-9}]
-        set tb [expr {$bank_t0 + ($b + 1) * $bank_tb}]
+    set tstop [expr {$bank_t0 + [llength $bands] * $bank_tb}]
+    return [bench::start $rundir $bench::root/benches/chain.sp [dict create TAG $tag DRIVE $drive \
+        TSTOP [format %.4e $tstop] TJ0 [format %.4e $bank_t0]] {i_chain} $tag]
+}
+proc bank_read {tag bands} {
+    global rundir bank_t0 bank_tb
+    set cr [phase::edges $rundir/${tag}_tank.txt 0.0]
+    set out {}
+    for {set i 0} {$i < [llength $bands]} {incr i} {
+        set ta [expr {$bank_t0 + $i * $bank_tb + 0.6e-9}]
+        set tb [expr {$bank_t0 + ($i + 1) * $bank_tb}]
         set w {}
         foreach t $cr { if {$t > $ta && $t < $tb} { lappend w $t } }
-        if {[llength $w] < 3} { bench::die "band $b: [llength $w] tank crossings in its window" }
-        lappend fvmid [expr {([llength $w] - 1) / ([lindex $w end] - [lindex $w 0])}]
+        if {[llength $w] < 3} { bench::die "band [lindex $bands $i]: [llength $w] tank crossings in its window" }
+        lappend out [expr {([llength $w] - 1) / ([lindex $w end] - [lindex $w 0])}]
     }
+    return $out
+}
+proc bank_run {} {
+    global vmid
+    set lo {0 1 2 3 4 5 6 7}; set hi {8 9 10 11 12 13 14 15}
+    set ha [bank_start banka $lo]; set hb [bank_start bankb $hi]
+    bench::finish $ha; bench::finish $hb
+    set fvmid [concat [bank_read banka $lo] [bank_read bankb $hi]]
     puts "chain: bank at vmid [format %.3f $vmid] V (GHz, band 0 to 15): [lmap f $fvmid {format %.4f [expr {$f / 1e9}]}]"
     return $fvmid
 }
@@ -116,18 +128,20 @@ proc search {n} {
 # fdiv_raw, so that each period runs at its own band and tune from its start. Tune levels: 0
 # vmid, 1-3 the channels' tunes. By hand, one band and tune through the moduli given.
 
-set sched {}
+# Four parts side by side, each its own run: the trials, then each channel.
+set parts {}
 if {$hold_band ne ""} {
     if {![llength $hold_moduli]} { bench::die "usage: tclsh benches/chain.tcl CORNER RUNDIR BAND VT MODULUS..." }
     set channels {}
     # the run's length from a frequency below any band's
     set fvmid [lrepeat 16 3.3e9]
     set tl [list $vmid $hold_vt $vmid $vmid]
-    foreach m $hold_moduli { lappend sched [list $m $hold_band 1 "band $hold_band at $hold_vt V"] }
+    dict set parts run [lmap m $hold_moduli { list $m $hold_band 1 "band $hold_band at $hold_vt V" }]
 } else {
     set fvmid [bank_run]
     set found [lmap n $channels {search $n}]
     set tl [list $vmid {*}[lmap x $found {lindex $x 2}]]
+    set sched {}
     set seen {}
     foreach n $channels x $found {
         set nint [expr {int($n)}]
@@ -137,102 +151,113 @@ if {$hold_band ne ""} {
             lappend sched [list $nint $b 0 "trial band $b at vmid, N $n"]
         }
     }
+    dict set parts trials $sched
     foreach n $channels x $found sel {1 2 3} {
-        foreach m $moduli { lappend sched [list $m [lindex $x 1] $sel "N $n, band [lindex $x 1]"] }
+        dict set parts ch$sel [lmap m $moduli { list $m [lindex $x 1] $sel "N $n, band [lindex $x 1]" }]
     }
 }
-# warm states ahead, in the first judged state's band and tune; one more state closes the last period
-set first [lindex $sched 0]
-for {set k 0} {$k < $warm} {incr k} { set sched [linsert $sched 0 [lreplace $first 0 0 24]] }
-lappend sched [lindex $sched end]
-set nstates [llength $sched]
-
-# state files: P (the logic's latest), band and tune (early)
-set tp ""; set tb ""
-for {set k 0} {$k < $nstates} {incr k} {
-    lassign [lindex $sched $k] m b s
-    set nx [expr {min($k + 1, $nstates - 1)}]
-    set pb [lmap x [bits [expr {$m - 16}] 4] {string cat $x s}]
-    set bb [lmap x [concat [bits $b 4] [bits $s 2]] {string cat $x s}]
-    foreach in {0 1} {
-        append tp "$k [join $pb " "] $in -> $nx\n"
-        append tb "$k [join $bb " "] $in -> $nx\n"
+# One part: warm states ahead, in its first judged state's band and tune, and one more state that
+# closes the last period; its state files and drive. Returns {schedule substitutions}.
+proc part {tag sched} {
+    global warm rundir p_late tl vdd
+    set first [lindex $sched 0]
+    for {set k 0} {$k < $warm} {incr k} { set sched [linsert $sched 0 [lreplace $first 0 0 24]] }
+    lappend sched [lindex $sched end]
+    set nstates [llength $sched]
+    # state files: P (the logic's latest), band and tune (early)
+    set tp ""; set tb ""
+    for {set k 0} {$k < $nstates} {incr k} {
+        lassign [lindex $sched $k] m b s
+        set nx [expr {min($k + 1, $nstates - 1)}]
+        set pb [lmap x [bits [expr {$m - 16}] 4] {string cat $x s}]
+        set bb [lmap x [concat [bits $b 4] [bits $s 2]] {string cat $x s}]
+        foreach in {0 1} {
+            append tp "$k [join $pb " "] $in -> $nx\n"
+            append tb "$k [join $bb " "] $in -> $nx\n"
+        }
     }
+    bench::spit $rundir/${tag}_p.state $tp
+    bench::spit $rundir/${tag}_b.state $tb
+    set drive "* P: the logic's sequence on fdiv_raw rising, at its latest\n"
+    append drive "Aseqp \[dzero\] dclk dzero \[dp3 dp2 dp1 dp0\] seqp\n"
+    append drive ".model seqp d_state(clk_delay=$p_late reset_delay=1e-12 state_file=\"${tag}_p.state\" reset_state=0)\n"
+    append drive "Apout \[dp3 dp2 dp1 dp0\] \[pl3 pl2 pl1 pl0\] pout\n"
+    append drive "* band and tune select, 0.1 ns after fdiv_raw\n"
+    append drive "Aseqb \[dzero\] dclk dzero \[db3 db2 db1 db0 ds1 ds0\] seqb\n"
+    append drive ".model seqb d_state(clk_delay=1e-10 reset_delay=1e-12 state_file=\"${tag}_b.state\" reset_state=0)\n"
+    append drive "About \[db3 db2 db1 db0 ds1 ds0\] \[b3 b2 b1 b0 s1 s0\] pout\n"
+    append drive "* tune: vmid, or one of the channels' tunes\n"
+    lassign $tl v0 v1 v2 v3
+    set x1 "(v(s1)/$vdd)"; set x0 "(v(s0)/$vdd)"
+    append drive "Bvt vt 0 V = $v0*(1-$x1)*(1-$x0) + $v1*(1-$x1)*$x0 + $v2*$x1*(1-$x0) + $v3*$x1*$x0\n"
+    # run length: the warm-up, every state's modulus at its band's frequency, and room
+    set tstop 6e-9
+    foreach st $sched { set tstop [expr {$tstop + 1.03 * [lindex $st 0] / [fstate $st]}] }
+    set tstop [expr {$tstop + 2e-9}]
+    set tj0 [expr {6e-9 + $warm * 24 / [fstate $first]}]
+    return [list $sched [dict create TAG $tag DRIVE $drive TSTOP [format %.4e $tstop] TJ0 [format %.4e $tj0]]]
 }
-bench::spit $rundir/run_p.state $tp
-bench::spit $rundir/run_b.state $tb
 
-set drive "* P: the logic's sequence on fdiv_raw rising, at its latest\n"
-append drive "Aseqp \[dzero\] dclk dzero \[dp3 dp2 dp1 dp0\] seqp\n"
-append drive ".model seqp d_state(clk_delay=$p_late reset_delay=1e-12 state_file=\"run_p.state\" reset_state=0)\n"
-append drive "Apout \[dp3 dp2 dp1 dp0\] \[pl3 pl2 pl1 pl0\] pout\n"
-append drive "* band and tune select, 0.1 ns after fdiv_raw\n"
-append drive "Aseqb \[dzero\] dclk dzero \[db3 db2 db1 db0 ds1 ds0\] seqb\n"
-append drive ".model seqb d_state(clk_delay=1e-10 reset_delay=1e-12 state_file=\"run_b.state\" reset_state=0)\n"
-append drive "About \[db3 db2 db1 db0 ds1 ds0\] \[b3 b2 b1 b0 s1 s0\] pout\n"
-append drive "* tune: vmid, or one of the channels' tunes\n"
-lassign $tl v0 v1 v2 v3
-set x1 "(v(s1)/$vdd)"; set x0 "(v(s0)/$vdd)"
-append drive "Bvt vt 0 V = $v0*(1-$x1)*(1-$x0) + $v1*(1-$x1)*$x0 + $v2*$x1*(1-$x0) + $v3*$x1*$x0\n"
-
-# run length: the warm-up, every state's modulus at its band's frequency, and room
+# A state's frequency: its band's at vmid, moved by its tune at the guessed gain
 proc fstate {st} {
     global fvmid tl vmid kvco
     lassign $st m b s
     return [expr {[lindex $fvmid $b] + ([lindex $tl $s] - $vmid) * $kvco}]
 }
-set tstop 6e-9
-foreach st $sched { set tstop [expr {$tstop + 1.03 * [lindex $st 0] / [fstate $st]}] }
-set tstop [expr {$tstop + 2e-9}]
-set tj0 [expr {6e-9 + $warm * 24 / [fstate $first]}]
-set log [bench::run $rundir $bench::root/benches/chain.sp [dict create TAG run DRIVE $drive \
-    TSTOP [format %.4e $tstop] TJ0 [format %.4e $tj0]] {i_chain i_ref} run]
+
+# the parts side by side, one ngspice each
+set handles {}
+dict for {tag sched} $parts {
+    lassign [part $tag $sched] sched sub
+    dict set full $tag $sched
+    lappend handles [bench::start $rundir $bench::root/benches/chain.sp $sub {i_chain i_ref} $tag]
+}
+set logs [lmap h $handles {bench::finish $h}]
 
 # --------------------------------------------------------------------------------------------
 # Counts: period k runs from fdiv_raw edge k to k+1 and counts state k's modulus; the retimed
 # period from the fdiv edge after each. The edges are those the state machines saw (fdiv_raw
 # from 1 ns on). A period the run did not reach fails.
 
-set cr [phase::edges $rundir/run_tank.txt 0.0]
-set raw [phase::edges $rundir/run_fraw.txt [expr {$vdd / 2}]]
-set ret [phase::edges $rundir/run_fdiv.txt [expr {$vdd / 2}]]
 set fails 0; set rfails 0; set judged 0; set fmax 0
 set lines {}
-for {set k $warm} {$k < $nstates - 1} {incr k} {
-    lassign [lindex $sched $k] m b s what
-    incr judged
-    if {$k >= [llength $raw]} {
-        incr fails; incr rfails
-        lappend lines "$what: modulus $m, not reached"
-        continue
+set fchan {}
+dict for {tag sched} $full {
+    set cr [phase::edges $rundir/${tag}_tank.txt 0.0]
+    set raw [phase::edges $rundir/${tag}_fraw.txt [expr {$vdd / 2}]]
+    set ret [phase::edges $rundir/${tag}_fdiv.txt [expr {$vdd / 2}]]
+    for {set k $warm} {$k < [llength $sched] - 1} {incr k} {
+        lassign [lindex $sched $k] m b s what
+        incr judged
+        if {$k >= [llength $raw]} {
+            incr fails; incr rfails
+            lappend lines "$what: modulus $m, not reached"
+            continue
+        }
+        set ta [lindex $raw $k-1]; set tb [lindex $raw $k]
+        set per [expr {[tank_phase $cr $tb] - [tank_phase $cr $ta]}]
+        set f [expr {$per / ($tb - $ta)}]
+        set fmax [expr {max($fmax, $f)}]
+        if {$s > 0} { dict lappend fchan $s $f }
+        if {abs($per - $m) > 0.3} { incr fails }
+        set ra [after_t $ret [expr {$ta + 20e-12}]]
+        set rb [after_t $ret [expr {$tb + 20e-12}]]
+        if {$ra eq "" || $rb eq "" || $rb > [lindex $cr end]} {
+            set rper none; incr rfails
+        } else {
+            set rper [format %.2f [expr {[tank_phase $cr $rb] - [tank_phase $cr $ra]}]]
+            if {abs($rper - $m) > 0.3} { incr rfails }
+        }
+        lappend lines "$what: [format %.4f [expr {$f / 1e9}]] GHz, modulus $m, counted [format %.2f $per], retimed $rper"
     }
-    set ta [lindex $raw $k-1]; set tb [lindex $raw $k]
-    set per [expr {[tank_phase $cr $tb] - [tank_phase $cr $ta]}]
-    set f [expr {$per / ($tb - $ta)}]
-    set fmax [expr {max($fmax, $f)}]
-    if {abs($per - $m) > 0.3} { incr fails }
-    set ra [after_t $ret [expr {$ta + 20e-12}]]
-    set rb [after_t $ret [expr {$tb + 20e-12}]]
-    if {$ra eq "" || $rb eq "" || $rb > [lindex $cr end]} {
-        set rper none; incr rfails
-    } else {
-        set rper [format %.2f [expr {[tank_phase $cr $rb] - [tank_phase $cr $ra]}]]
-        if {abs($rper - $m) > 0.3} { incr rfails }
-    }
-    lappend lines "$what: [format %.4f [expr {$f / 1e9}]] GHz, modulus $m, counted [format %.2f $per], retimed $rper"
 }
 foreach l $lines { puts "chain: $l" }
 
 # channels: the frequency reached against the channel's
 set off 0
 foreach n $channels s [lrange {1 2 3} 0 [llength $channels]-1] {
-    set fs {}
-    for {set k $warm} {$k < min($nstates - 1, [llength $raw])} {incr k} {
-        if {[lindex $sched $k 2] != $s} { continue }
-        set ta [lindex $raw $k-1]; set tb [lindex $raw $k]
-        lappend fs [expr {([tank_phase $cr $tb] - [tank_phase $cr $ta]) / ($tb - $ta)}]
-    }
-    if {![llength $fs]} { continue }
+    if {![dict exists $fchan $s]} { continue }
+    set fs [dict get $fchan $s]
     set o [expr {100 * ([lsum $fs] / [llength $fs] / ($n * $fref) - 1)}]
     puts "chain: N $n ran [format %+.3f $o] % off its channel"
     set off [expr {max($off, abs($o))}]
@@ -244,6 +269,8 @@ puts "fails = $fails"
 puts "rfails = $rfails"
 puts "f_max_ghz = [format %.4f [expr {$fmax / 1e9}]]"
 puts "chan_off_pct = [format %.3f $off]"
+# the references and the supply on the highest channel's run (the hold run by hand)
+set log [lindex $logs [expr {[llength $logs] > 1}]]
 puts "i_ref_ua = [format %.2f [expr {1e6 * [bench::meas $log i_ref]}]]"
 puts "i_chain_ma = [format %.3f [expr {-1e3 * [bench::meas $log i_chain]}]]"
 bench::report_cpu

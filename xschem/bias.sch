@@ -239,7 +239,7 @@ C {lab_pin.sym} 470 2810 0 0 {name=lq2a lab=ib2}
 C {lab_pin.sym} 430 2780 0 0 {name=lq2b lab=rg}
 C {lab_pin.sym} 470 2750 0 0 {name=lq2c lab=vdd}
 C {lab_pin.sym} 470 2780 0 0 {name=lq2d lab=vdd}
-T {MQ2: output ib2 (divider), its pump-reference half: 5 units at MR4's density (9.6u/2u, as MO10), 25 uA at tt. The divider's six references (ib2-ib7) each join a half from the beta multiplier, whose current falls as it cools (31 uA at ss, -40 C, 1.14 V, wcs; 75 uA at ff, 105 C, 1.14 V, bcs), and a half from the pump reference, V_GS/R, which rises as it cools (57 / 41 uA there): the sum holds 40-62 uA over the corners and four crossings (49.9 / 48.7 / 52.0 uA at tt / slow / fast, 44.5 at ss, -40 C, 1.14 V; bias bench), and its product with the CML loads' rppd, the stages' swing, within 13 % of tt's. On the beta multiplier alone the divider miscounted from 3.71 GHz at ss, -40 C, 1.14 V (chain bench)} 510 2700 0 0 0.2 0.2 {}
+T {MQ2: output ib2 (divider), its pump-reference half: 5 units at MR4's density (9.6u/2u, as MO10), 25 uA at tt. The divider's six references (ib2-ib7) each join a half from the beta multiplier, whose current falls as it cools (31 uA at ss, -40 C, 1.14 V, wcs; 75 uA at ff, 105 C, 1.14 V, bcs), and a half from the pump reference, V_GS/R, which rises as it cools (57 / 41 uA there): the sum holds 40-62 uA over the corners and four crossings (49.9 / 48.7 / 52.0 uA at tt / slow / fast, 44.5 at ss, -40 C, 1.14 V; bias bench), and its product with the CML loads' rppd, the stages' swing, within 13 % of tt's.} 510 2700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 2780 0 0 {name=MQ3 l=2u w=9.6u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 2810 0 0 {name=lq3a lab=ib3}
 C {lab_pin.sym} 880 2780 0 0 {name=lq3b lab=rg}

@@ -59,9 +59,9 @@ benches/lib/run_deck.tcl benches/blocks/ckout.sp CORNER`, **pump** = `tclsh benc
 CORNER`, **steer** = `tclsh benches/steer.tcl CORNER`, **model** = `tclsh benches/model.tcl
 CORNER`, **loop** = `tclsh benches/loop.tcl CORNER`, **logic** = `tclsh benches/logic.tcl`,
 **rtl** = `tclsh rtl/tb/run.tcl` (doc/benches.md tells you what each does and prints). A revision
-in the run column says where a run was made by hand; "CI 0ffce3c" is the clean-clone `.ci/run`
-of 0ffce3c, this revision's circuits, benches, model and logic (the commits after it change
-documents only). CI's `signoff run` repeats every bench at every corner and on the mismatch
+in the run column says where a run was made by hand; "CI b8e8fdb" is the clean-clone `.ci/run`
+of b8e8fdb, this revision's circuits, model and logic (the commits after it split the chain
+bench's runs and change documents). CI's `signoff run` repeats every bench at every corner and on the mismatch
 samples.
 
 **Where the design stands.** The oscillator, divider, clock path, pump, DAC, logic and model
@@ -79,7 +79,7 @@ defines them (design review, DR42–DR51) and repairs what those readings expose
   5 % inside its row;
 - the DAC's code map is measured at the tune window's bottom and top as well as its middle, and
   the jitter and fractional-spur rows include each corner's lowest-landing channel: jitter
-  882–1010 fs (the jitter channel alone 617–755 fs) and frac_spur −52.2 to −55.2 dBc;
+  878–981 fs (the jitter channel alone 617–755 fs) and frac_spur −52.4 to −55.4 dBc;
 - an icp write after calibration restarts the LMS's fast gear (RTL bench, icp_residual);
 - the slow-gear fault is caught by the logic bench's own check of the trim, the loop bench's
   model child runs the model bench's linear part alone, the model bench runs its maps' codes on
@@ -87,55 +87,53 @@ defines them (design review, DR42–DR51) and repairs what those readings expose
   prints its processor minutes (doc/benches.md, "Processor minutes");
 - the divider's six references each join a half from the beta multiplier and a half from the
   pump reference, so that they hold 40–62 µA over the corners and four crossings where the beta
-  multiplier alone gave 31–76 µA; fed by the bias block, the divider chain now counts every
+  multiplier alone gives 31–76 µA; fed by the bias block, the divider chain counts every
   modulus at the channels and the band search's trials with slow transistors at −40 °C and
-  1.14 V, where it miscounted 11 of 37 periods (chain bench, rows chain_counts and
-  chain_counts_retimed; doc/crossings.md);
+  1.14 V (chain bench, rows chain_counts and chain_counts_retimed; doc/crossings.md);
 - the split pump with its DAC cells is drawn in Magic, DRC clean and LVS matched, but fails in
   the loop: simulated from its extraction, its halves net different charges for the same pulse
   and code ("The drawn pump", below).
 
-What still misses stands in signoff/pending with its best figure and its attempts: the loop's
-step against the model at fast (model_match 22.67 %), the ten cycles' correction at slow
-(−0.881), the fractional spur on one of the eight mismatch samples, the net charge's bow at the
+What still misses stands in signoff/pending with its best figure and its attempts: the ten
+cycles' correction at slow (−0.878), the fractional spur on five of the eight mismatch samples, the net charge's bow at the
 bottom of the tune window, the pump level's and the clock output's supply current, the
 divider's current at fast, the clock output's duty at slow, the logic's flow, the drawn pump in
 the loop, the blocks and the loop's bandwidth at the crossings (doc/crossings.md), and CI's time.
 
 | what | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| lowest / highest frequency of the bank (GHz) | 3.4134 / 4.0197 | 3.4264 / 4.1162 | 3.3979 / 3.9243 | ≤ 3.60 / ≥ 3.78 | vco (CI 0ffce3c) |
+| lowest / highest frequency of the bank (GHz) | 3.4134 / 4.0197 | 3.4264 / 4.1162 | 3.3979 / 3.9243 | ≤ 3.60 / ≥ 3.78 | vco (CI b8e8fdb) |
 | smallest band overlap (band steps) | 2.417 | 1.830 | 3.135 | ≥ 1.0 (plan ≥ 1.5 at slow) | vco, as above |
 | local Kvco over 0.40–0.75 V, 25 mV steps (MHz/V) | 201.9–235.4 | 190.2–245.3 | 181.5–226.8 | 180–250 | vco, as above |
 | its spread over the window (%) | 7.66 | 12.66 | 11.10 | ≤ 15 | vco, as above |
 | start-up gm·Rp, worst band, Q 10 / Q 8 | 3.02 / 2.64 | 2.14 / 1.86 | 3.77 / 3.31 | ≥ 2 / ≥ 1.5 | vco, as above |
 | f 20 ns after a 10 mV step, of its DC value (%) | 100.27 | 99.87 | 98.23 | 97–103 | vco, as above |
 | supply pushing (MHz/V); core current (mA) | −377; 3.19 | −457; 2.89 | −331; 3.44 | measured; budget 3.5 | vco, as above |
-| divider: wrong fdiv_raw / fdiv periods | 0 / 0 | 0 / 0 (at 4.1 GHz, modulus 24 only; moduli with p0 set miscount there) | 0 / 0 | 0 | divider (CI 0ffce3c); 4.1 GHz on the bias block: chain by hand |
+| divider: wrong fdiv_raw / fdiv periods | 0 / 0 | 0 / 0 (at 4.1 GHz, modulus 24 only; moduli with p0 set miscount there) | 0 / 0 | 0 | divider (CI b8e8fdb); 4.1 GHz on the bias block: chain by hand |
 | divider chain on the bias block: wrong fdiv_raw / fdiv periods over the band search's trials at vmid and N 25.2, 24.6173, 24.0 through moduli 21–29 | 0 / 0 | 0 / 0 at −40 °C; 0 / 0 at 105 °C | 0 / 0 | 0 | chain (see below) |
 | retimer: margin to the swept window's hold / setup end (ps) | 62.7 / 133.5 | 55.3 / 66.9 | 48.7 / 169.3 | ≥ 30 | divider, as above |
 | divider + retimer current; vcobuf current (mA) | 3.83; 1.21 | 3.41; 1.06 | **4.12**; 1.30 | ≤ 4.0; ≤ 1.5 | divider, as above |
-| ckout duty over a divider period (%), 20–80 % rise / fall (ps) into 250 fF | 51.7–52.1, 24.0 / 24.7 | **46.0**–51.1, 34.3 / 34.7 | 50.9–51.0, 17.5 / 18.3 | 47–53, ≤ 35 | ckout (CI 0ffce3c) |
+| ckout duty over a divider period (%), 20–80 % rise / fall (ps) into 250 fF | 51.7–52.1, 24.0 / 24.7 | **46.0**–51.1, 34.3 / 34.7 | 50.9–51.0, 17.5 / 18.3 | 47–53, ≤ 35 | ckout (CI b8e8fdb) |
 | ckout current, tree included (mA) | 4.013 | 3.341 | 4.486 | budget 4.0 at tt | ckout, as above |
-| pump: Icp from its calibration (µA) | 351.0 | 310.6 | 381.9 | plan 400 | pump (CI 0ffce3c) |
-| pump current at icp codes 0 and 7, of the reset code 4's; smallest and largest step (%) | 0.827, 1.124; 4.07–4.39 | 0.831, 1.120; 3.93–4.32 | 0.825, 1.126; 4.16–4.43 | step ≥ 3 (pump_icp_step) | pump_dc (CI 0ffce3c) |
-| net charge against Φ in 0.25 steps, off a line (% of 48 codes) | | 0.49 at 0.75 V | 1.11 at 0.40 V | design review DR39 | pump (CI 0ffce3c) |
-| UP/DN at DC, largest mismatch over the window (%) | 1.25 | 1.41 | 0.94 | ≤ 5 | pump_dc (CI 0ffce3c) |
-| charge after a steer change (fC); the DAC's step at its MSB (units) | 0.298; 1.031 | 0.265; 0.960 | 0.325; 1.075 | ≤ 1; 0.5–1.5 | steer (CI 0ffce3c) |
-| net charge's bow over Φ = −2, 0, +2 at vt 0.40 V (%) | **3.14** | **3.55** | **2.69** | ≤ 1 | pump (CI 0ffce3c) |
-| reference spur (dBc) | −57.92 | −59.68 | −57.11 | ≤ −40 | pump (CI 0ffce3c) |
+| pump: Icp from its calibration (µA) | 351.0 | 310.6 | 381.9 | plan 400 | pump (CI b8e8fdb) |
+| pump current at icp codes 0 and 7, of the reset code 4's; smallest and largest step (%) | 0.827, 1.124; 4.07–4.39 | 0.831, 1.120; 3.93–4.32 | 0.825, 1.126; 4.16–4.43 | step ≥ 3 (pump_icp_step) | pump_dc (CI b8e8fdb) |
+| net charge against Φ in 0.25 steps, off a line (% of 48 codes) | | 0.49 at 0.75 V | 1.11 at 0.40 V | design review DR39 | pump (CI b8e8fdb) |
+| UP/DN at DC, largest mismatch over the window (%) | 1.25 | 1.41 | 0.94 | ≤ 5 | pump_dc (CI b8e8fdb) |
+| charge after a steer change (fC); the DAC's step at its MSB (units) | 0.298; 1.029 | 0.265; 0.960 | 0.326; 1.076 | ≤ 1; 0.5–1.5 | steer (CI b8e8fdb) |
+| net charge's bow over Φ = −2, 0, +2 at vt 0.40 V (%) | **3.14** | **3.55** | **2.68** | ≤ 1 | pump (CI b8e8fdb) |
+| reference spur (dBc) | −57.92 | −59.68 | −57.11 | ≤ −40 | pump (CI b8e8fdb) |
 | DAC window Tw (ns) | 1.11 | 1.22 | 0.98 | ≈ 1.0, ±15 % | a dacwin deck by hand (95a4f1e) |
-| pump level's supply current, comparator, trim and late sample with it (mA) | 1.565 | 1.352 | 1.821 | cp + DAC + window: budget 1.5 | pump (CI 0ffce3c) |
-| jitter after calibration, worst of the channel list with the lowest-landing channel (fs rms; model estimate) | 1009.9 (24.0) | 882.0 (25.18) | 928.7 (25.02) | ≤ 1500 | model (CI 0ffce3c) |
-| the jitter channel 24.6173 alone (fs rms) | 616.7 | 754.6 | 676.3 | | model, as above |
-| the lowest-landing channel's lines: pump, DAC noise, bias, DAC charge against code (fs) | 335, 268, 172, 736 | 413, 298, 214, 552 | 270, 253, 297, 708 | pump and DAC together ≤ 600 (goal) | model, as above |
-| largest fractional spur from 2.9 MHz over the channel list (dBc; model estimate) | −52.22 | −55.20 | −54.75 | ≤ −45 | model, as above |
+| pump level's supply current, comparator, trim and late sample with it (mA) | 1.565 | 1.352 | 1.821 | cp + DAC + window: budget 1.5 | pump (CI b8e8fdb) |
+| jitter after calibration, worst of the channel list with the lowest-landing channel (fs rms; model estimate) | 980.8 (24.0) | 877.6 (25.18) | 930.8 (25.02) | ≤ 1500 | model (CI b8e8fdb) |
+| the jitter channel 24.6173 alone (fs rms) | 616.7 | 754.7 | 671.6 | | model, as above |
+| the lowest-landing channel's lines: pump, DAC noise, bias, DAC charge against code (fs) | 335, 268, 172, 737 | 413, 298, 214, 548 | 270, 253, 297, 707 | pump and DAC together ≤ 600 (goal) | model, as above |
+| largest fractional spur from 2.9 MHz over the channel list (dBc; model estimate) | −52.36 | −55.40 | −54.59 | ≤ −45 | model, as above |
 | −3 dB bandwidth over the nine loop channels (MHz; model estimate) | 3.41–3.85 | 3.47–4.32 | 3.44–3.90 | 3.0–5.0 | model, as above |
 | phase margin over the nine loop channels (°; model estimate) | 59.9–60.3 | 60.3–61.8 | 59.5–59.5 | ≥ 50 | model, as above |
-| calibration residual 50–60 µs after ±20 % (%; model estimate) | 1.75 | 2.92 | 1.01 | ≤ 3 | model, as above |
+| calibration residual 50–60 µs after ±20 % (%; model estimate) | 1.82 | 2.93 | 1.00 | ≤ 3 | model, as above |
 | lock time from reset, output phase within 20 ps of its settled mean, worst of the nine loop channels (µs; model estimate) | 14.52 | 13.11 | 11.99 | ≤ 20 | model, as above |
-| the 8 mismatch samples at tt: jitter (fs); fractional spur (dBc); reference spur (dBc) | 642.9–966.5; −53.87 to **−44.74** (1 above −45); −59.83 to −56.12 | | | ≤ 1500; ≤ −45; ≤ −40 | model, pump (CI 0ffce3c) |
-| logic: RTL bench; logic bench failures | 260 passed, 0 failed; 0 | | | 0 | rtl and logic (CI 0ffce3c, the own tests and the logic bench) |
+| the 8 mismatch samples at tt: jitter (fs); fractional spur (dBc); reference spur (dBc) | 641.0–1117.5; −56.27 to **−41.05** (5 above −45); −60.00 to −57.06 | | | ≤ 1500; ≤ −45; ≤ −40 | model, pump (CI b8e8fdb) |
+| logic: RTL bench; logic bench failures | 260 passed, 0 failed; 0 | | | 0 | rtl and logic (CI b8e8fdb, the own tests and the logic bench) |
 
 The model's figures are estimates from device noise and the blocks' measured figures, with the
 reference taken as a clean 150 MHz square wave with a −155 dBc/Hz floor (an assumption).
@@ -144,13 +142,11 @@ The divider chain's row is the chain bench (doc/benches.md): the oscillator, buf
 and clock output as the analog top instances them, fed by the bias block, at the band search's
 trials at vmid and at each channel's band and tune through every modulus; CI's sign-off runs
 it at slow with the die at −40 °C alone (the rows chain_counts and chain_counts_retimed). The
-figures are `tclsh benches/chain.tcl CORNER` by hand on this revision's circuits, at −40 °C as
-`tclsh benches/chain.tcl slow_cold` (36.3 processor minutes). With the
-divider's references on the beta multiplier alone, the bench at −40 °C read 11 / 11 wrong
-periods (doc/failures.md, divider). At slow, band 0 at 0.75 V (4.09 GHz, beyond the range),
-moduli 21, 25 and 29 count one short and 24 right (`tclsh benches/chain.tcl slow DIR 0 0.75 21
-29 21 29 24 25 24 25` by hand on this revision's circuits): a band search trial that high would only read higher
-still.
+figures are `tclsh benches/chain.tcl CORNER` by hand on b8e8fdb's circuits (at −40 °C `tclsh
+benches/chain.tcl slow_cold`), and at −40 °C CI's run of b8e8fdb read the same. At slow, band 0 at 0.75 V (4.09 GHz,
+beyond the range), moduli 21, 25 and 29 count one short and 24 right (`tclsh benches/chain.tcl
+slow DIR 0 0.75 21 29 21 29 24 25 24 25` by hand on b8e8fdb's circuits): a band search trial that
+high would only read higher still.
 
 ### The loop
 
@@ -188,35 +184,32 @@ reads the logic's outputs for them at the end of each run and stops if they diff
 
 | figure | tt | slow | fast | limit | row |
 |---|---|---|---|---|---|
-| settling run: largest phase error, last 1 µs (ps) | 5.903 | 16.485 | 10.985 | ≤ 20 | locks, locks_typical |
-| settling run: rms phase error, last 1 µs (ps) | 2.642 | 6.600 | 5.085 |  |  |
-| 100 ps step: largest difference from the event-driven model's step, share of the step (%) | 4.92 | 5.52 | **22.67** | ≤ 20 | model_match (pending) |
-| 100 ps step: peak of the transistor loop's response; of the model's | 1.133; 1.159 | 1.143; 1.138 | 1.302; 1.184 |  |  |
-| ten cycles: supply power (mW) | 17.802 | 15.453 | 19.935 | ≤ 90 at tt (stretch 60) | power |
+| settling run: largest phase error, last 1 µs (ps) | 5.718 | 16.930 | 8.582 | ≤ 20 | locks, locks_typical |
+| settling run: rms phase error, last 1 µs (ps) | 2.492 | 6.814 | 3.895 |  |  |
+| 100 ps step: largest difference from the event-driven model's step, share of the step (%) | 4.18 | 5.47 | 18.81 | ≤ 20 | model_match |
+| 100 ps step: peak of the transistor loop's response; of the model's | 1.151; 1.158 | 1.147; 1.138 | 1.276; 1.184 |  |  |
+| ten cycles: supply power (mW) | 17.787 | 15.126 | 20.373 | ≤ 90 at tt (stretch 60) | power |
 | ten cycles: divider periods off the modulus set | 0 | 0 | 0 | 0 | cycles_count |
-| ten cycles: charge change after the 100 ps step, over Icp × 100 ps | 0.870 | **−0.881** | 0.895 | 0.5–2.0 | cycles_correction (pending) |
-| placed warm-up: oscillator off the channel under the force (ppm); warm-ups taken | +20, 2 | +54, 4 | −25, 3 | ±100; at most 8 |  |
-| lock point: settling run, calibration, cycles run (VCO periods after the reference, less Φ) | 2.6195, 2.8205, 2.8180 | 2.5992, 2.8028, 3.0766 | 2.7456, 2.8595, 2.8803 |  |  |
-| Icp (µA); DAC step at the trim (fC), from the pump calibration at the lock tune | 349.23, 7.8898 | 306.93, 6.8910 | 383.99, 8.6866 | Icp·Tvco/12 |  |
+| ten cycles: charge change after the 100 ps step, over Icp × 100 ps | 0.867 | **−0.878** | 0.934 | 0.5–2.0 | cycles_correction (pending) |
+| placed warm-up: oscillator off the channel under the force (ppm); warm-ups taken | +23, 2 | +14, 5 | +13, 2 | ±100; at most 8 |  |
+| lock point: settling run, calibration, cycles run (VCO periods after the reference, less Φ) | 2.6201, 2.8206, 2.8179 | 2.6024, 2.8040, 3.0801 | 2.7368, 2.8594, 2.8029 |  |  |
+| Icp (µA); DAC step at the trim (fC), from the pump calibration at the lock tune | 349.26, 7.8890 | 306.67, 6.8853 | 384.10, 8.6878 | Icp·Tvco/12 |  |
 | band; trim | 7, 47 | 9, 44 | 6, 52 |  |  |
-| tune: channel, settled, held in the cycles run (V) | 0.5607, 0.5608, 0.5587 | 0.6784, 0.6788, 0.6296 | 0.6365, 0.6364, 0.6400 | 0.30 … vdd − 0.35 |  |
-| DM at lock, vta − vtb (mV) | 0.769 | 2.495 | −1.655 | near 0 at the pump's unity trim |  |
-| fdiv after fdiv_raw (VCO periods); P's latest move after fdiv_raw (ns) | 11.170, 0.584 | 10.347, 0.603 | 11.759, 0.571 | 0.47–1.54 (divider bench) |  |
-| simulation time (minutes); processor minutes, the model child's with them | 37.4; 51.64 | 45.1; 57.26 | 43.8; 58.16 | ci_bench_time |  |
-| settling run, last 1 µs: cycles the late sample read late (any Φ); the lock detector's late misses | 18 of 150; 0 | 18; 0 | 33; 0 |  | none in lock (design review, DR30) |
+| tune: channel, settled, held in the cycles run (V) | 0.5609, 0.5610, 0.5587 | 0.6805, 0.6809, 0.6288 | 0.6379, 0.6379, 0.6412 | 0.30 … vdd − 0.35 |  |
+| DM at lock, vta − vtb (mV) | 0.553 | 2.671 | −1.497 | near 0 at the pump's unity trim |  |
+| fdiv after fdiv_raw (VCO periods); P's latest move after fdiv_raw (ns) | 11.171, 0.582 | 10.380, 0.603 | 11.771, 0.570 | 0.47–1.54 (divider bench) |  |
+| simulation time (minutes); processor minutes, the model child's with them | 51.9; 74.24 | 69.0; 87.62 | 53.2; 76.67 | ci_bench_time |  |
+| settling run, last 1 µs: cycles the late sample read late (any Φ); the lock detector's late misses | 18 of 150; 0 | 18; 0 | 32; 0 |  | none in lock (design review, DR30) |
 
-Run: the clean-clone CI run of 0ffce3c, signoff's loop bench at tt, slow and fast beside the
-other benches (the same figures by hand on 05dcdd6 at slow and fast). Two loop rows miss and
-stand in signoff/pending with their analysis and attempts (doc/failures.md, loop bench):
+Run: the clean-clone CI run of b8e8fdb, signoff's loop bench at tt, slow and fast beside the
+other benches. model_match at fast holds with 1.2 points to spare: the transistor loop still
+rises faster than the model on the loop's own linear-part parameters and peaks higher (1.276
+against 1.184; doc/failures.md, loop bench). One loop row misses and stands in signoff/pending
+with its analysis and attempts:
 
-- model_match at fast: since the pump reference (DR47) raised the loop's Icp at fast from 322 to
-  384 µA, the transistor loop rises faster than the model on the loop's own linear-part
-  parameters (0.98 of the step at 100 ns against 0.81) and peaks higher; at slow the two agree
-  within 0.05 all the way, and no single scaling of the model's Icp, C1, C2, R or tune-line
-  capacitance meets both the rise and the peak at fast.
 - cycles_correction at slow: the placed warm-ups land within ±100 ppm, but at slow the tune under
-  the force sits 40–52 mV above its hold, and their lock point (3.077 VCO periods) lies far from
-  the free settling run's (2.599), so the ten cycles do not start in lock. Dropping the early
+  the force sits 40–52 mV above its hold, and their lock point (3.080 VCO periods) lies far from
+  the free settling run's (2.602), so the ten cycles do not start in lock. Dropping the early
   reference edge and placing on the force's measured current were tried; neither was kept.
 
 ![tuning curves](doc/img/tuning.png) ![lock transient](doc/img/lock.png)

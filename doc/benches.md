@@ -244,29 +244,31 @@ judges it at a 1 ps step).
 ```
 Usage: tclsh benches/chain.tcl ?CORNER? ?RUNDIR? ?BAND VT MODULUS...?  (under signoff: its corner,
 temperature and folder; BAND VT MODULUS..., by hand only, runs one band and tune through the
-moduli given, with no bank run and no search)
+moduli given in one run, with no bank run and no search)
 
 The oscillator, buffer, divider and clock output as pll instances them (vcodiv), the coil on the
 tank, fed by the bias block (its other outputs into diodes like their blocks' inputs), the PFD
 on fdiv (reference held low), 5 fF on fdiv_raw, 250 fF on ckout; both tune lines on one level;
 the tank started by a 1 mA, 200 ps kick; the state machines' clock is fdiv_raw from 1 ns on, so
-that the operating point sees no digital edge. Deck benches/chain.sp, 5 ps steps, two runs:
-  bank  every band for 2 ns at vmid (vdd/2 - 25 mV) after a 6 ns warm-up, P at 24: each band's
-        frequency over its last 1.4 ns
-  run   the logic's band search (doc/logic.md, Band search) on those frequencies for N 25.2,
+that the operating point sees no digital edge. Deck benches/chain.sp, 5 ps steps:
+  bank  every band for 2 ns at vmid (vdd/2 - 25 mV), P at 24, in two runs side by side (bands
+        0-7, 8-15), each after a 6 ns warm-up: each band's frequency over its last 1.4 ns
+  runs  the logic's band search (doc/logic.md, Band search) on those frequencies for N 25.2,
         24.6173 and 24.0 gives each channel's trial bands and its band; its tune is vmid plus the
         frequency still missing over 215 MHz/V (the middle of the oscillator's Kvco row). One
         state machine on fdiv_raw rising sets a divider period's modulus (P at the logic's latest,
         1.45 ns, through kit buffers), another its band and tune 0.1 ns after fdiv_raw, so that
         each period runs at its own band and tune: three warm periods, each trial band at vmid
-        for one period on its channel's nint, then each channel through 21 29 22 28 23 27 24 26 25.
+        for one period on its channel's nint, then each channel through 21 29 22 28 23 27 24 26 25:
+        four runs side by side (trials, ch1 N 25.2, ch2 N 24.6173, ch3 N 24.0), three warm
+        periods each.
 A period's count is the tank's phase (rising zero crossings, the fraction after the last one
 taken on the period before it) between successive fdiv_raw edges, as the state machines saw
 them; the retimed period the same between the fdiv edges after them. A period the run
 did not reach counts as wrong. The bench stops when a channel ran more than 1 % off its frequency
 (the tune guess missed).
 Figures: fails, rfails, periods, f_max_ghz, chan_off_pct, i_ref_ua (ib2 into the divider),
-i_chain_ma (the chain's and the bias block's supply).
+i_chain_ma (the chain's and the bias block's supply), both on N 25.2's run.
 ```
 
 ### benches/logic.tcl

@@ -29,7 +29,7 @@ build/runs/crossings/CORNER/ckout`, each corner). No other deck was run twice.
 The bias deck's rows and the divider chain's are from a later revision, the one whose divider
 references join the beta multiplier and the pump reference: `tclsh
 benches/lib/run_deck.tcl benches/blocks/bias.sp CORNER` and `tclsh benches/chain.tcl CORNER` by
-hand at each crossing (the chain at slow_cold also before the change). The chain bench feeds the
+hand at each crossing. The chain bench feeds the
 oscillator, buffer, divider and clock output from the bias block as the analog top does
 (doc/benches.md).
 
@@ -47,7 +47,7 @@ limit that the specification's corners hold it to, where there is one.
 | vcobuf (vcobuf.sp) | swing a side (V) | 0.392 | 0.380 | 0.336 | 0.452 | |
 | divider (div_fast.sp, 4.1 GHz, ideal clock) | wrong periods | 0 | **deck failed** | **deck failed** | 0 | 0 |
 | divider (div_fast.sp) | current (mA) | 3.86 | — | — | 4.52 | budget 4.0 |
-| divider chain on the bias block (chain bench) | wrong fdiv_raw / fdiv periods over the band search's trials at vmid and three channels through moduli 21–29 | 0 / 0 (11 / 11 on the beta multiplier alone) | 0 / 0 | 0 / 0 | 0 / 0 | 0 (chain_counts, at slow_cold) |
+| divider chain on the bias block (chain bench) | wrong fdiv_raw / fdiv periods over the band search's trials at vmid and three channels through moduli 21–29 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 (chain_counts, at slow_cold) |
 | divider chain (chain bench) | the highest frequency judged (GHz) | 3.805 | 3.779 | 3.783 | 3.822 | |
 | comparator (cmp.sp) | decisions not resolved in time | **14** | 0 | 0 | 0 | 0 |
 | comparator (cmp.sp) | decision time (ps) | 739 | 646 | 874 | 452 | |

@@ -60,7 +60,7 @@ Each table below holds the failures met while building one group of blocks, newe
 | loop bench, cycles run at slow (old pump) | With the pump before this revision's cascode fingers the slow corner read −0.814: the tune under the force sat 49–55 mV above the hold with about 5 fC of net charge a cycle, and after the release the oscillator ran 400–6500 ppm fast. | Not found: the hold sat 55 mV below the operating point; a 50 ns force did not help (−1.032). | Gone with this revision's pump (0.922 at slow, placed at −5 ppm); the cause at 105 °C was not isolated. | `tclsh benches/loop.tcl slow` by hand on branch try-loop (slow_r1); `signoff sim ... loop` on 8323671 |
 | loop bench, model_match (DR32) | step_error_pct compared the transistors with the bench's own linear loop. | The bench never read the model bench's parameters, so no model error could move the row. | The bench runs benches/model.tcl as a child in its model/ folder (signoff's netlist and header, two model workers) and compares the settling run's step with the event-driven model's (`model/run.py --step --preset BAND,TRIM`: the logic in preset like the deck, LMS off, the tune from the model's channel tune), four-cycle means: 9.17 / 6.63 / 14.92 % at tt / slow / fast. | `signoff sim signoff/bombus_tone.toml loop --corner tt,slow,fast` on 8323671 |
 | loop bench, its model child (MODEL_PART=linear) | In the clean-clone CI run of da320ea the child at slow stopped at once: "unknown subckt" in its first oscillator deck, its header.spice empty. | The child read signoff's header from the loop's own folder while the loop's prepare_cells rewrote that file (truncated, then written) beside it: a race that its timing had missed before. | The loop hands the child a header copy of its own in the child's folder (benches/loop.tcl). | clean-clone `.ci/run` of da320ea, then of 56df1e8 |
-| loop bench, model_match at fast (DR32, DR47) | In the clean-clone CI run of 860dfa6 the transistor loop's 100 ps step peaks at 1.302 against the event-driven model's 1.184: step_error_pct 22.67 at fast (limit 20; 4.92 / 5.52 at tt / slow, 11.27 at fast in CI's run of 79bc8b8). | The pump reference of 2b127a1 raised the loop's Icp at fast from 321.8 to 384.0 µA. The transistor loop rises faster (0.98 of the step at 100 ns against the model's 0.81) and overshoots more (1.30 against 1.18), and still stands at 1.22 after 375 ns (model 1.13); at slow the two agree within 0.05 all the way. The child's parameters equal the loop's own figures (Icp 385.3 / 384.0 µA, Kvco 217.2 / 218.0 MHz/V, the divider's delay 11.70 / 11.76 VCO periods), and no single change of the model's Icp, C1, C2, R or tune-line capacitance (×0.6 to ×2) meets both the rise and the peak (the least difference 14.9 % with C1 × 0.6). A run with the PFD's behavioural twin (LOOP_TWINS=pfd) settled with 28.8 ps rms of phase error, too noisy to judge. Not traced. | Open (signoff/pending, model_match): no circuit attempt yet. | `tclsh benches/loop.tcl fast` by hand on 05dcdd6 (the circuits of 860dfa6); `model/run.py --step` on the child's parameter file with one parameter scaled |
+| loop bench, model_match at fast (DR32, DR47) | In the clean-clone CI run of 860dfa6 the transistor loop's 100 ps step peaks at 1.302 against the event-driven model's 1.184: step_error_pct 22.67 at fast (limit 20; 4.92 / 5.52 at tt / slow, 11.27 at fast in CI's run of 79bc8b8). | The pump reference of 2b127a1 raised the loop's Icp at fast from 321.8 to 384.0 µA. The transistor loop rises faster (0.98 of the step at 100 ns against the model's 0.81) and overshoots more (1.30 against 1.18), and still stands at 1.22 after 375 ns (model 1.13); at slow the two agree within 0.05 all the way. The child's parameters equal the loop's own figures (Icp 385.3 / 384.0 µA, Kvco 217.2 / 218.0 MHz/V, the divider's delay 11.70 / 11.76 VCO periods), and no single change of the model's Icp, C1, C2, R or tune-line capacitance (×0.6 to ×2) meets both the rise and the peak (the least difference 14.9 % with C1 × 0.6). A run with the PFD's behavioural twin (LOOP_TWINS=pfd) settled with 28.8 ps rms of phase error, too noisy to judge. Not traced. | No circuit attempt on this row. With the divider's references half from the pump reference (the bias leaf's change for the divider chain) the row reads 18.81 % at fast in the clean-clone CI run of b8e8fdb, inside its 20 %, the transistor loop still peaking higher (1.276 against 1.184); the settling run's divider is the twin, so the change reaches it through the warm-up's fit of that twin (fdiv 11.771 VCO periods after fdiv_raw, 11.759 before) and through the pump reference's mirror line; which of them moved it is not traced. | `tclsh benches/loop.tcl fast` by hand on 05dcdd6 (the circuits of 860dfa6); `model/run.py --step` on the child's parameter file with one parameter scaled; the clean-clone CI run of b8e8fdb |
 | loop bench, cycles run at slow (new pump reference) | In the clean-clone CI run of 860dfa6 the correction ratio at slow reads −0.881 (limit 0.5–2.0; 0.870 / 0.895 at tt / fast): the ten cycles' charges run 10–111 fC below the bench's prediction, most on the cycles with the lowest codes. | The placed warm-ups land within ±100 ppm (+54 ppm), but the tune under the force sits 40–52 mV above the hold at slow (0.1–1.9 mV at tt and fast), and the lock point they set (3.077 VCO periods) is far from the free settling run's (2.599). Two causes were tried: the early reference edge's UP, which runs 7 ns to the first divider edge (1.6 pC, the tune 0.90 V at 5 ns and 0.68 V at the release), and a DC current into the filter that the force sinks. The tank's own current on the tune line is 1.2–2.4 µA at slow over 0.50–0.76 V (band 9, a deck by hand), but the force's current over the last 5 ns reads +26 to +58 µA: a transient still draining at the release, not a leak. Between the runs the cycles' residuals repeat within 1 fC cycle by cycle: they follow the run's codes, not its start. | Attempt 1: the placed warm-ups drop the early edge where the train's first edge comes before the last run's first retimed edge: −0.867 at slow (six warm-ups, one more), 1.059 at fast; not kept. Attempt 2: the lock point and the hold placed on the force's measured current (i(vvmid)) instead of the pump's charge: at slow the lock point jumped by two VCO periods on the transient current and the warm-ups ran misplaced; stopped after four, not kept. Open (signoff/pending, cycles_correction). | `LOOP_DIR=build/runs/loop/slow-v2 tclsh benches/loop.tcl slow` and `fast` by hand (attempt 1), the same as slow-v3 (attempt 2), on 13f9fe4 (the circuits of 860dfa6) with each change; the tank's current from the loop's vco_cap deck at six tunes |
 | model bench analysis (ngspice per-device noise) | The per-device contributions named the wrong devices (an UP switch in the DN output). | `wrdata` writes the noise1 plot's per-device vectors in the order they were made; `display` lists them sorted by name. | Names and values from one `write` raw file (`set filetype=ascii`). | the per-device deck, slow |
 | model bench (DAC bits) | On the 8 mismatch samples at tt frac_spur read −56.78 to −41.36 dBc, three above −45, all at the fractional frequency (3.0 MHz on 24.02, 24.98, 25.02); set to the nominal's, the sample's bit charges alone moved sample 8 from −41.36 to −55.92 dBc and sample 4 from −44.33 to −55.91 (pump current, trim map, comparator, steer charge, window, oscillator: under 1 dB). The nominal design's fitted bits were not binary either (bit 0 −6.40 %, bit 4 +0.76 %). | Six free bits and a cubic bow were fitted to 15 codes each run with its own UP; that map turns where the UP's end passes the window's end (near code 24 at tt), a cubic cannot follow it, and the least squares put the rest into the bits: 0.3–0.6 fC of bit pattern that no unit carries (sample 8: bits 0–3 −2.27 −2.71 +0.78 −1.26 % of their weight, against +0.96 −1.08 +0.39 −0.39 % from 35 codes at one UP width, which bits and a cubic meet within 0.007 fC). | The same codes again at code 32's UP give the bits' pattern; the map is that pattern times one scale plus a bow a0 + a2 x² … a5 x⁵ (misses 0.36–0.73 fC). The 8 samples: −56.54 to −45.90 dBc (sample 8 worst); nominal −55.97 dBc, jitter 788 fs (864 before); every row of the bench met. | `signoff sim signoff/bombus_tone.toml model --corner tt --samples 8` on e67053a (before) and on branch try-spur 26fd325 (after); sample 8's pump deck by hand over codes 8–42 at both UP widths; parameter swaps with `python3 model/run.py FILE --sample` |
