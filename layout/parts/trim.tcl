@@ -400,20 +400,41 @@ proc cpdac::trim_capstack {x0 y0 w l n} {
     # ring 0.5 from the diffusion (nFET to tap 0.3)
     set hx [expr {$l / 2.0 + 0.34}]
     set xc [expr {$x0 + 0.86 + $hx}]
+    set x1 [expr {$x0 + 2 * (0.86 + $hx)}]
     # device pitch: poly extents (w + 0.55) plus 0.25
     set py [expr {$w + 0.8}]
-    set yc0 [expr {$y0 + 0.86 + 0.18 + $w / 2.0 + 0.095}]
+    # channel middle beyond 20 um of the side rings (LU.b): a ptap
+    # strip above every second device, 0.5 from the polys on both sides
+    set strips [expr {0.5 + $hx > 19.5}]
+    set ps [expr {$w + 0.55 + 0.5 + 0.36 + 0.5}]
+    set yc [expr {$y0 + 0.86 + 0.18 + $w / 2.0 + 0.095}]
+    set yc0 $yc
+    set ty {}
     for {set i 0} {$i < $n} {incr i} {
-        set yc [expr {$yc0 + $i * $py}]
         cpdac::trim_frow sg13_lv_nmos $xc $yc $w $l 1 1
         cpdac::trim_cside $xc $yc $w $l 1 1 0 [expr {$x0 + 0.2}]
-        cpdac::trim_cside $xc $yc $w $l 1 1 1 [expr {$x0 + 2 * (0.86 + $hx) - 0.2}]
+        cpdac::trim_cside $xc $yc $w $l 1 1 1 [expr {$x1 - 0.2}]
+        set ytop $yc
+        if {$i == $n - 1} {break}
+        if {$strips && $i % 2 == 1} {
+            lappend ty [expr {$yc + $w / 2.0 + 0.275 + 0.5}]
+            set yc [expr {$yc + $ps}]
+        } else {
+            set yc [expr {$yc + $py}]
+        }
     }
-    set ytop [expr {$yc0 + ($n - 1) * $py}]
+    # strips: diffusion ring to ring, contacts and M1 clear of the gate bar
+    foreach sb $ty {
+        set st [expr {$sb + 0.36}]
+        cpdac::trim_r psd $x0 $sb $x1 $st
+        foreach {a b} [list $x0 [expr {$xc - 0.45}] [expr {$xc + 0.45}] $x1] {
+            cpdac::trim_r psc [expr {$a + 0.1}] [expr {$sb + 0.1}] [expr {$b - 0.1}] [expr {$st - 0.1}]
+            cpdac::trim_r m1 [expr {$a + 0.05}] [expr {$sb + 0.05}] [expr {$b - 0.05}] [expr {$st - 0.05}]
+        }
+    }
     lassign [cpdac::trim_stripy $ytop $w 1] s1 s2
     lassign [cpdac::trim_stripy $yc0 $w 1] b1 b2
     cpdac::trim_r m1 [expr {$xc - 0.15}] $b1 [expr {$xc + 0.15}] $s2
-    set x1 [expr {$x0 + 2 * (0.86 + $hx)}]
     set y1 [expr {$ytop + $w / 2.0 + 0.275 + 0.18 + 0.86 - 0.095}]
     cpdac::trim_ring p $x0 $y0 $x1 $y1
     # the gate's pin: top strip centre
