@@ -5,7 +5,7 @@ This table gives you every finding of "bombus-tone: design review of the plan" (
 its opening table and its sections "Review of the first loop as built" and "Review of the changed
 plan"), every case of the second review of the plan (R2-1 … R2-5), and the findings of its later
 sections on the loops as built and as signed off (DR26–DR51), and later findings on the blocks at
-the crossings and on the documents (DR52–DR53). Each row tells you how
+the crossings, on the documents and on the drawn pump's layout (DR52–DR54). Each row tells you how
 serious the finding is, what the plan or the project does about it, which bench, deck, row or RTL
 check answers it, and how far that answer has come.
 
@@ -644,7 +644,7 @@ every corner (the README's results table).
        and 18.75–19.30 a mismatch sample (clean-clone CI of 0ffce3c), the maps' codes on pump b
        alone (29.33 / 26.99 / 31.20 before, CI of 860dfa6)
 
-Later findings (DR52–DR53)
+Later findings (DR52–DR54)
 --------------------------
 
 .. list-table::
@@ -670,3 +670,15 @@ Later findings (DR52–DR53)
      - Each stated as it stands
      - README, doc/logic.md, doc/crossings.md, signoff/pending
      - answered
+   * - DR54
+     - medium
+     - In the drawn pump the kit's latch-up rule LU.b, read part by part, fails in three places
+       (bombus_tone_pump:drc:cpdac/LU.b): the middle of dac_trim's vbn decap (M30, five 10u/40u
+       devices) lies up to 20.84 µm from a substrate tie; the kit's deck flags only a diffusion
+       with no part in reach
+     - A ptap strip over every second device of a decap stack whose channel middle lies beyond
+       19.5 µm of its side rings
+     - KLayout by hand: the kit's N+Activ in PWell less its ptaps grown by 20 µm, on
+       build/layout/cpdac.gds; `signoff run signoff/bombus_tone_pump.toml --only drc,lvs,pex`
+     - answered: no part beyond 20 µm (three before), the decap's within 10.8 µm; DRC, LVS and
+       extraction passed (by hand on 33e6fe1)

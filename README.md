@@ -234,12 +234,17 @@ steer-to-A switch left off its outa track), which LVS catches.
 |---|---|---|
 | cp | the source and sink mirrors' 43 units each about their masters in common centroid over two rows, dummies at the row ends, A and B mirrored about one axis, the kit gates as subcells, the three MIMs and the rppd gate filters | 218.5 × 182.3 |
 | dac_array | 63 units of dac_bit (13.7 × 20.4) on an 8 × 8 grid, bit 5 on a checkerboard and bits 4 to 1 each symmetric about the centre, bit 0 in the centre pair, a ring of dummy sinks, a ptap guard ring; outa collected to the east and outb to the west on Metal2 trunks | 141.2 × 217.8 |
-| dac_trim | the 169 trim copies in a 13 × 13 block, point-symmetric, inside the 133 units of the input diode, dummy rows and columns; the PMOS mirror in one row about its centroid; the rppd filter in its ring | 250.0 × 109.7 |
+| dac_trim | the 169 trim copies in a 13 × 13 block, point-symmetric, inside the 133 units of the input diode, dummy rows and columns; the PMOS mirror in one row about its centroid; the rppd filter in its ring; the MOS decaps on gf, vbn and vcas in ptap rings, the vbn decap's 40 µm channels with a ptap strip over every second device, so that every part of its diffusion lies within 20 µm of a substrate tie (LU.b) | 250.0 × 109.7 |
 | dacwin | the window's mirror in one row of ten fingers about its centroid, the kit gates, its timing MIM | 18.2 × 11.3 |
 | cpdac | cp west, the DAC array east (the filter side), dac_trim over cp, the window and the steer inverters above the array | 422.2 × 318.9, 134 660 µm² (cpdac.area_um2) |
 
 Run: `signoff run signoff/bombus_tone_pump.toml` by hand on 860dfa6 and in the clean-clone CI
-run of 0ffce3c (DRC, LVS, extraction and the fault passed, SIGNOFF OPEN on ref_spur_drawn). Its
+run of 0ffce3c (DRC, LVS, extraction and the fault passed, SIGNOFF OPEN on ref_spur_drawn); its
+DRC, LVS and extraction (`--only drc,lvs,pex`) by hand on 33e6fe1, all three passed. The kit's
+deck flags under LU.b only a diffusion with no part within 20 µm of a tie; read part by part
+(the kit's N+Activ in PWell less its ptaps grown by 20 µm, KLayout by hand on 33e6fe1's
+build/layout/cpdac.gds), no part of cpdac lies beyond 20 µm of a tie, and none of dac_trim's
+vbn decap beyond 10.8 µm. Its
 extraction (`signoff extract signoff/bombus_tone_pump.toml cpdac` by hand on 860dfa6, the
 capacitors of build/extracted/cpdac.spice summed by net pair) puts 355 fF of wiring on outa and
 336 fF on outb, of which 56 fF lies between them and 102 / 93 fF to vss.

@@ -148,6 +148,7 @@ Each table below holds the failures met while building one group of blocks, newe
 | dac_bit (window pass gates, not kept) | On the tt mismatch samples frac_spur read −40.09 dBc on sample 6: on its pump deck (trim 42, every code at code 32's UP) bit 5 carried 1.91 fC more than 32/31 of bits 0–4 (nominal 0.08 fC); bits 2–4 were 0.9–1.6 % light, bit 5 0.2 %. Over seeds 1–8 that excess spread 0.82 fC rms about the nominal. | No one group. With each group's draws held off in every bit the excess fell by 0.50 fC (sink), 0.22 (cascode), 0.34 (steer and dump switches, dump diode) and 0.76 (gate drivers); with all of dac_bit's held off, to 0.09 fC; with cp's, dac_trim's or dacwin's held off, by under 0.06 fC. The threshold and mobility draws carry 1.37 fC of it, the width and length draws 0.43 fC. The drivers' share did not follow their area (four times their width: 0.79 fC), since each bit's window edges pass its own two-stage chain, and the length draw (2 nm on 0.13 µm, one draw for an instance whatever its m) moves them. The kit's mm_ok=0 skips a device's draws, so every later device takes its neighbour's: the groups were held off through a copy of the kit's MOS library whose off switch scales a draw to nothing but still takes it. | Tried: ga and gb passed from the shared win through a PMOS pass gate on static NAND enables (d.sa, d.sb), the dump gate one NAND from win, weak pull-downs (0.3u/1u, gate gd) taking ga and gb to vss between windows, steer switches 0.6u/0.26u (24 devices, 22 before). The drivers' share fell to 0.10 fC, the excess to 0.44 fC rms over seeds 1–8 (new draws: the two added devices move them), and the model's samples read −52.64 to −41.00 dBc; steer_change_fc 0.21 fC (steer bench), 0.61 (pump bench). Not kept: pump_dac_linearity rose to 3.87 % at tt (4.85 % with the 0.3u/0.13u switches), and the pump level to 1.660 mA, since the pass gate shortens the window the switch sees (DAC gain at trim 42 0.922 against 0.960, unity trim 52 against 47). Without the pull-downs the pass gate left ga at about |Vtp| between windows, and the first window after a steer change swung further: 9.15 fC on the steer bench. The cell stays as it was. | sample 6's pump deck by hand (benches/model/pump.sp with signoff's header for seed 6, codes 0, 31, 32 and single bits at trim 42, groups held off by mm_ok on the copy; script in the run folder, not committed); `tclsh benches/pump.tcl tt` and `tclsh benches/steer.tcl tt` on try-spur3 010866d, and with the 0.3u/0.13u switches; `signoff sim signoff/bombus_tone.toml model --corner tt --samples 8` on 010866d: the 8 samples −52.64 to −41.00 dBc, one above −45 (sample 1, its bit 4 +0.42 % and bit 5 −0.14 % of their weight), jitter 731.8–1077.1 fs; nominal −54.97 dBc, 712.6 fs |
 | cp | The pulse delivered 74.6 % of the pump's DC UP current at fast and 81.4 % at slow, 6.8 points apart. | While UP is on, the cascode drain rides up with the pump node (0.54 V a volt at fast with 60 µm switches, 0.26 at slow) and that charge goes to the source's node when UP ends. | UP switches 60u → 15u: the drain follows 0.19 / 0.24 / 0.32 V a volt at slow / tt / fast, the share 82.3 / 83.4 / 79.9 % (3.5 points); 30u, 20u, L = 0.26u switches, a shorter cascode, smaller DN switches and a larger C3 each did less. | `tclsh benches/pump.tcl CORNER` and `tclsh benches/pump_dc.tcl CORNER`, branch h1 |
 | pump cycles (calibration) | On the tt mismatch sample of seed 1 the calibration's second run read the DAC gain 0.58 against the first run's 0.99 and put the unity trim at 114. | The PFD's kit flip-flops settled with DN latched at that sample's operating point: DN dumped 0.72 pC into half A before the first reference edge, and the charge stayed about 40 fC a cycle high on both halves. | The deck starts the PFD reset (.ic on up, dn and their complements): trim 51 on that sample (`PUMP_SAMPLE=1 tclsh benches/pump.tcl tt`); the calibration also stops a bench where its second gain reading misses the first's prediction by more than 5 %. | model bench on the tt sample of seed 1, branch h3; pump bench by hand on main |
+| dac_trim (layout) | Read part by part, the kit's latch-up rule LU.b (every part of N+Activ outside NWell within 20 µm of a substrate tie) failed in three places: the middle 1.68 µm of the vbn decap's devices 1 to 3 lay up to 20.84 µm from a tie. The kit's deck passed it, since it flags only a diffusion with no part in reach. | A 40 µm channel puts its middle 20.84 µm from the stack's side rings, and the five devices stood 10.8 µm apart with ties only at the stack's bottom and top. | A ptap strip over every second device where the channel middle lies beyond 19.5 µm of the side rings: M30's stack 2.22 µm taller, M33 moved up with it, the block's size the same; every part of the decap within 10.8 µm of a tie. | KLayout by hand on build/layout/cpdac.gds (the kit's N+Activ in PWell less its ptaps grown by 20 µm: 3 parts before, 0 on 33e6fe1); `signoff run signoff/bombus_tone_pump.toml --only drc,lvs,pex` on 33e6fe1 |
 
 ## Filter, comparator, pump level (lf_half, lf, cmp, pump)
 
