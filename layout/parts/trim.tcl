@@ -77,33 +77,25 @@ proc cpdac::trim_dev {type x y params} {
     units microns
 }
 
-# tap ring: ptap (p) or ntap (n), outer box, M1 over it
+# tap bands: ptap (p) or ntap (n) boxes, each with its contacts and M1
 # (0.36 diffusion: contact 0.16 and 0.1 surround)
-proc cpdac::trim_ring {kind x1 y1 x2 y2} {
+proc cpdac::trim_taps {kind boxes} {
     if {$kind eq "p"} {set d psd; set c psc} else {set d nsd; set c nsc}
+    foreach {layer i} [list $d 0.0 $c 0.1 m1 0.05] {
+        foreach b $boxes {
+            lassign $b x1 y1 x2 y2
+            cpdac::trim_r $layer [expr {$x1+$i}] [expr {$y1+$i}] [expr {$x2-$i}] [expr {$y2-$i}]
+        }
+    }
+}
+
+# tap ring: ptap (p) or ntap (n), outer box
+proc cpdac::trim_ring {kind x1 y1 x2 y2} {
     set dw 0.36
-    foreach {a b cc e} [list $x1 $y1 $x2 [expr {$y1+$dw}] \
-            $x1 [expr {$y2-$dw}] $x2 $y2 \
-            $x1 $y1 [expr {$x1+$dw}] $y2 \
-            [expr {$x2-$dw}] $y1 $x2 $y2] {
-        cpdac::trim_r $d $a $b $cc $e
-    }
-    set i 0.1
-    set o 0.26
-    foreach {a b cc e} [list [expr {$x1+$i}] [expr {$y1+$i}] [expr {$x2-$i}] [expr {$y1+$o}] \
-            [expr {$x1+$i}] [expr {$y2-$o}] [expr {$x2-$i}] [expr {$y2-$i}] \
-            [expr {$x1+$i}] [expr {$y1+$i}] [expr {$x1+$o}] [expr {$y2-$i}] \
-            [expr {$x2-$o}] [expr {$y1+$i}] [expr {$x2-$i}] [expr {$y2-$i}]] {
-        cpdac::trim_r $c $a $b $cc $e
-    }
-    set i 0.05
-    set o 0.31
-    foreach {a b cc e} [list [expr {$x1+$i}] [expr {$y1+$i}] [expr {$x2-$i}] [expr {$y1+$o}] \
-            [expr {$x1+$i}] [expr {$y2-$o}] [expr {$x2-$i}] [expr {$y2-$i}] \
-            [expr {$x1+$i}] [expr {$y1+$i}] [expr {$x1+$o}] [expr {$y2-$i}] \
-            [expr {$x2-$o}] [expr {$y1+$i}] [expr {$x2-$i}] [expr {$y2-$i}]] {
-        cpdac::trim_r m1 $a $b $cc $e
-    }
+    cpdac::trim_taps $kind [list [list $x1 $y1 $x2 [expr {$y1+$dw}]] \
+            [list $x1 [expr {$y2-$dw}] $x2 $y2] \
+            [list $x1 $y1 [expr {$x1+$dw}] $y2] \
+            [list [expr {$x2-$dw}] $y1 $x2 $y2]]
 }
 
 # common-centroid map of the copies: 13 x 13, t0 at the centre
@@ -427,10 +419,8 @@ proc cpdac::trim_capstack {x0 y0 w l n} {
     foreach sb $ty {
         set st [expr {$sb + 0.36}]
         cpdac::trim_r psd $x0 $sb $x1 $st
-        foreach {a b} [list $x0 [expr {$xc - 0.45}] [expr {$xc + 0.45}] $x1] {
-            cpdac::trim_r psc [expr {$a + 0.1}] [expr {$sb + 0.1}] [expr {$b - 0.1}] [expr {$st - 0.1}]
-            cpdac::trim_r m1 [expr {$a + 0.05}] [expr {$sb + 0.05}] [expr {$b - 0.05}] [expr {$st - 0.05}]
-        }
+        cpdac::trim_taps p [list [list $x0 $sb [expr {$xc - 0.45}] $st] \
+                [list [expr {$xc + 0.45}] $sb $x1 $st]]
     }
     lassign [cpdac::trim_stripy $ytop $w 1] s1 s2
     lassign [cpdac::trim_stripy $yc0 $w 1] b1 b2
