@@ -593,9 +593,9 @@ every corner (the README's results table).
        gone; every bench prints cpu_minutes
      - a clean-clone CI within 60 minutes on 8 cores, each bench's processor minutes in
        doc/benches.md
-     - not met: the clean-clone CI runs of 0ffce3c and 0298cd6 took 81.7 and 90.6 minutes
-       (signoff/pending, ci_bench_time); each bench's processor minutes from the run of 0298cd6
-       in doc/benches.md, "Processor minutes"
+     - not met: the clean-clone CI runs of 0ffce3c, 0298cd6 and 973ba07 took 81.7, 90.6 and
+       90.4 minutes (signoff/pending, ci_bench_time); each bench's processor minutes from the run
+       of 973ba07 in doc/benches.md, "Processor minutes"
    * - DR47
      - high
      - Two bandwidth budgets disagreed; Icp·R·Kvco/N must hold within 1.5× over corners and

@@ -28,8 +28,8 @@ differential mode drives a sign-LMS trim of the DAC gain.
 
 Run `make` for the main job: it netlists the leaf cells, runs every bench and the model at tt,
 writes the results table to build/results.md and redraws the plots. `make -j4` runs the benches
-side by side; the loop bench is the longest (37.4 minutes at tt in the clean-clone CI run of
-0ffce3c, 51.6 processor minutes with its model child), the model bench next (20.1 processor
+side by side; the loop bench is the longest (37.5 minutes at tt in the clean-clone CI run of
+973ba07, 53.2 processor minutes with its model child), the model bench next (21.3 processor
 minutes at tt), the pump DC bench a few seconds. Each bench writes into build/runs/, and its log
 is build/runs/BENCH-tt.out.
 
@@ -275,26 +275,18 @@ signed off.** Their limits are the specification's, locked in signoff/bombus_ton
 signoff/bombus_tone_pump.limits.toml (equal copies of the specification owner's). Everything not
 met yet stands in signoff/pending with its reason, and `make test` prints that list.
 
-The clean-clone `.ci/run` of 0ffce3c (this revision's circuits, benches, model and logic) took
-81.7 minutes on the 8-core machine with nothing else running: 84 s of own tests and 4810 s for
-`signoff run signoff/bombus_tone.toml` (its rows 4042 s, the nine planted faults 767 s), with
-`signoff run signoff/bombus_tone_pump.toml` (50 s: DRC, LVS, extraction and its planted layout
-slip) beside it. 40 of the 51 rows are met, and every one that misses is on the pending list: the
-loop's step against the model at fast, the ten cycles' correction at slow, the fractional spur on
-one of the eight mismatch samples (−44.74 dBc), the logic's flow (five rows), the divider's
-current at fast, the clock output's duty at slow and the net charge's bow (2.69–3.55 %). Its
-verdict was SIGNOFF FAIL on two planted faults that the rows' changes had left behind:
-cp_cascode_gate_steer's patch no longer applied to cp (its UP switches are 15u since the pump
-reference), and lms_no_slow_gear was judged by the logic bench's exit code, which stays 0 with
-its failures figure. 0298cd6 makes the patch again on this cp (286 fC after a steer change at tt
-by hand, limit 1) and judges the slow-gear fault by the row logic_bench, whose figure the
-fault's logic bench run in that CI already put at 3 failures and more (doc/failures.md, planted
-faults). The clean-clone `.ci/run` of 0298cd6 then ended green in 90.6 minutes: SIGNOFF OPEN on
-both configurations, every failing row on the pending list, all nine planted faults caught (850
-s), the rows 4495 s. The run is over the hour that the issue asks for: the rows alone
-kept the eight cores busy (527 processor minutes in 67 minutes; 588 in 75 in the run of 0298cd6,
-doc/benches.md, "Processor minutes"), so no order of its runs brings it under an hour
-(signoff/pending, ci_bench_time).
+The clean-clone `.ci/run` of 973ba07 with an empty HOME took 90.4 minutes on the 8-core machine
+with nothing else running: 84 s of own tests and 5317 s for `signoff run signoff/bombus_tone.toml`
+(its rows 4371 s, the nine planted faults 945 s, all caught), with `signoff run
+signoff/bombus_tone_pump.toml` (53 s: DRC, LVS, extraction and its planted layout slip, all
+passed) beside it. Both ended SIGNOFF OPEN: 43 of the 53 rows are met, and every one that misses
+is on the pending list: the ten cycles' correction at slow, the fractional spur on five of the
+eight mismatch samples (−56.27 to −41.05 dBc), the logic's flow (five rows), the divider's
+current at fast, the clock output's duty at slow and the net charge's bow (2.68–3.55 %); the
+drawn pump's ref_spur_drawn is not built. The run is over the hour that the issue asks for: the
+rows alone kept the eight cores busy (572 processor minutes in 73 minutes, doc/benches.md,
+"Processor minutes"), so no order of its runs brings it under an hour (signoff/pending,
+ci_bench_time).
 
 ## Tree
 

@@ -78,33 +78,33 @@ processor minutes over its cores, so this is the figure to keep small.
 
 ### Processor minutes
 
-Each bench's `cpu_minutes` in the clean-clone CI run of 0298cd6, the last one (signoff's runs
+Each bench's `cpu_minutes` in the clean-clone CI run of 973ba07, the last one (signoff's runs
 side by side on the 8-core machine; the wall minutes are each run's folder from its first file
-to its last, so they include the time the run waited for a processor). Every figure the benches
-printed there equals the run of 0ffce3c's, which took 10 % fewer processor minutes on the same
-machine (527 for the rows).
+to its last, so they include the time the run waited for a processor).
 
 | bench | runs | processor minutes a run | wall minutes a run | a third of its `minutes` | processor minutes in all |
 |---|---|---|---|---|---|
-| loop (its model child included) | tt, slow, fast | 58.59, 63.86, 64.21 | 41.8, **50.1**, **47.4** | 43.3 | 186.7 |
-| model | tt, slow, fast | 22.24, 20.58, 23.54 | **32.3**, **31.0**, **33.8** | 20 | 66.4 |
-| model | 8 mismatch samples at tt | 18.51–21.34 | 13.0–**32.8** | 20 | 158.9 |
-| pump | tt, slow, fast | 13.76, 16.32, 18.57 | 16.1, 17.7, 19.8 | 20 | 48.6 |
-| pump | 8 mismatch samples at tt | 8.59–9.15 | 9.1–9.6 | 20 | 71.0 |
-| divider | tt, slow, fast | 6.07, 7.13, 6.18 | 6.1, 7.1, 6.2 | 20 | 19.4 |
-| steer | tt, slow, fast | 3.69, 3.46, 3.72 | 3.7, 3.5, 3.7 | 6.7 | 10.9 |
-| vco | tt, slow, fast | 4.89, 3.26, 3.63 | 4.9, 3.7, 4.1 | 10 | 11.8 |
-| ckout | tt, slow, fast | 3.21, 3.02, 3.03 | 3.2, 3.0, 3.0 | 6.7 | 9.3 |
-| logic | once | 4.85 | | 6.7 | 4.8 |
-| pump_dc | tt, slow, fast | 0.06, 0.05, 0.08 | 0.1 | 3.3 | 0.2 |
-| all the rows | 47 runs | | 74.9 (signoff's spec group) | | 587.9 |
+| loop (its model child included) | tt, slow, fast | 53.17, 61.57, 54.31 | 37.5, **48.2**, 37.7 | 43.3 | 169.1 |
+| model | tt, slow, fast | 21.25, 19.96, 21.75 | **30.5**, **29.4**, **31.7** | 20 | 63.0 |
+| model | 8 mismatch samples at tt | 17.29–20.29 | 12.9–**30.7** | 20 | 148.9 |
+| pump | tt, slow, fast | 12.18, 13.30, 15.34 | 17.6, 14.7, 16.9 | 20 | 40.8 |
+| pump | 8 mismatch samples at tt | 7.05–7.46 | 7.1–8.5 | 20 | 57.8 |
+| chain | slow at −40 °C | 38.12 | 13.0 | 30 | 38.1 |
+| divider | tt, slow, fast | 6.47, 7.35, 6.38 | 8.8, 9.7, 8.4 | 20 | 20.2 |
+| steer | tt, slow, fast | 3.75, 3.48, 3.88 | 4.9, 4.4, 5.7 | 6.7 | 11.1 |
+| vco | tt, slow, fast | 3.80, 2.63, 3.03 | 4.2, 2.6, 3.5 | 10 | 9.5 |
+| ckout | tt, slow, fast | 3.25, 2.91, 2.95 | 4.4, 3.3, 3.1 | 6.7 | 9.1 |
+| logic | once | 4.38 | | 6.7 | 4.4 |
+| pump_dc | tt, slow, fast | 0.06, 0.07, 0.09 | 0.1 | 3.3 | 0.2 |
+| all the rows | 42 runs | | 72.9 (signoff's spec group) | | 572.2 |
 
-The rows alone keep the eight cores busy (588 processor minutes in 75 minutes, 7.8 cores on
+The rows alone keep the eight cores busy (572 processor minutes in 73 minutes, 7.8 cores on
 average), so no order of the runs brings them under an hour: the model bench's mismatch samples
-and the loop bench together are 59 % of it. The loop bench at slow and fast and the model bench
-on its corners and first samples ran past a third of their `minutes` beside the other runs (in
-bold; signoff/pending, ci_bench_time). The planted faults run after the rows (850 s). The whole
-run took 90.6 minutes (signoff/pending, ci_bench_time).
+and the loop bench together are 56 % of it. The loop bench at slow, the model bench on its
+corners and its first two samples ran past a third of their `minutes` beside the other runs (in
+bold; signoff/pending, ci_bench_time). The planted faults run after the rows (945 s), the own
+tests before them (84 s), the drawn pump's sign-off beside them (53 s). The whole run took
+90.4 minutes (signoff/pending, ci_bench_time).
 
 ## The loop bench
 
